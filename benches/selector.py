@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Selector bench: glitch-free handovers of akerin_selector, loaded by akerin_outbuf and 20 fF.
+
+One transient at the corner that signoff hands this script (transistors: selector and buffer):
+  - ref: 312.5 MHz nominal from a pulse source with 20 ps edges behind an inverter written here
+    (NMOS and PMOS of 3 fins, the size of the kit's INVx1). Its period is 3.207 ns, 0.2% long, so that
+    the reference walks 7 ps a cycle against ck and the crossings between the two clock domains are
+    met at every relative phase (a ck period, 200 ps, is walked in 29 cycles, about the run's length).
+  - ck: 5.0 GHz, 50% duty, 20 ps edges, behind an inverter of 4 NMOS
+    and 5 PMOS fins (a VCO output restorer; 5/4 because the kit's PMOS is ~10% weaker: ck at 50.0% at tt).
+  - supplies ramp from 0 in the first 0.1 ns; rst_n low for the first 1 ns (selects bypass), then high; sel_vco behind 1 kOhm, 20 ps edges.
+  - 12 handovers, alternately bypass->VCO and VCO->bypass, one every 7.725 ns. 7.725 ns is 2.41 ref
+    periods and 38.625 ck periods, so the select edge falls at a new place in both clocks' cycles each
+    time: 12 points spread over the ref period and eight 25 ps steps over the ck period.
+Each handover must finish inside its slot (both enables settled the right way at the slot's end).
+
+Figure: min_pulse_ps, printed once per handover: the shortest pulse, high or low, between adjacent
+vdd/2 crossings that starts inside the handover's slot, taken at both the selector's output (where a
+glitch is made) and the buffer's output pin (where it does harm: the buffer can narrow a pulse, or
+drop one that never reaches the rails); the smaller of the two is printed. A runt (a swing that crosses
+a quarter or three quarters of vdd but not vdd/2) counts as a pulse of its width at that level, so it
+can't hide. A handover that did not finish prints 0. Also printed (no row): the selector's and the
+buffer's supply power on the VCO side at 5 GHz and in bypass.
+
+Exits non-zero when the simulation or a measurement fails.
+"""
+
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from akerin import measure, spice  # noqa: E402
+
+T_REF = 3.207e-9      # reference period: 312.5 MHz, 0.2% long to walk its phase against ck
+T_CK = 200e-12        # VCO at 5.0 GHz
+EDGE = 20e-12         # edge time of every bench source
+T_RST = 1.0e-9        # rst_n released
+T_SEL0 = 2.0e-9       # first select edge
+T_SLOT = 7.725e-9     # one handover
+N_HAND = 12           # handovers, alternately bypass->VCO and VCO->bypass
+C_LOAD = "20f"        # output pin load
+T_STEP = 1e-12        # maximum time step
+
+
+def deck(hdr, net, vdd, table):
+    t_stop = T_SEL0 + N_HAND * T_SLOT
+    # sel_vco: high on even handovers (bypass->VCO), low on odd ones (VCO->bypass)
+    pts = [(0.0, 0.0)]
+    level = 0.0
+    for k in range(N_HAND):
+        t = T_SEL0 + k * T_SLOT
+        new = vdd if k % 2 == 0 else 0.0
+        pts += [(t, level), (t + EDGE, new)]
+        level = new
+    sel = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+    return f"""* selector bench: handovers at swept select times
+.include {hdr}
+.include {net}
+.options method=trap
+
+* supplies ramp up from 0 in 0.1 ns: a power-up that the reset holds, in place of an operating point
+* that the latches' keepers make bistable (it fails at ss_cold)
+Vdrv vdrv 0 pwl(0 0 0.1n {{vdd}})
+Vsel vdds 0 pwl(0 0 0.1n {{vdd}})
+Vbuf vddb 0 pwl(0 0 0.1n {{vdd}})
+
+* clock sources: pulse with 20 ps edges, inverted by a real inverter (the input is the complement)
+Vrefi refi 0 pulse({{vdd}} 0 0.3n {EDGE:.3e} {EDGE:.3e} {T_REF/2 - EDGE:.4e} {T_REF:.4e})
+Nrs_n ref refi 0    0    nmos_lvt l=20n nfin=3
+Nrs_p ref refi vdrv vdrv pmos_lvt l=20n nfin=3
+Vcki cki 0 pulse({{vdd}} 0 0.35n {EDGE:.3e} {EDGE:.3e} {T_CK/2 - EDGE:.4e} {T_CK:.4e})
+Ncs_n ck cki 0    0    nmos_lvt l=20n nfin=4
+Ncs_p ck cki vdrv vdrv pmos_lvt l=20n nfin=5
+
+* static controls behind 1 kOhm with 20 ps edges
+Vrst rsts 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + EDGE:.4e} {{vdd}})
+Rrst rsts rst_n 1k
+Vselv sels 0 pwl({sel})
+Rsel sels sel_vco 1k
+
+xsel vdds 0 ref ck sel_vco rst_n selout akerin_selector
+xbuf vddb 0 selout out akerin_outbuf
+Cload out 0 {C_LOAD}
+
+.tran 0.5p {t_stop:.4e} 0 {T_STEP:.1e}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata {table} v(selout) v(out) v(xsel.en_ref) v(xsel.en_vco) i(vsel) i(vbuf)
+.endc
+.end
+"""
+
+
+def pulses(t, v, level):
+    """(start, width) of every pulse between adjacent crossings of level, either kind."""
+    e = np.sort(np.concatenate([measure.crossings(t, v, level, "rise"),
+                                measure.crossings(t, v, level, "fall")]))
+    return e[:-1], np.diff(e)
+
+
+def runts(t, v, vdd):
+    """(start, width) of every runt: a rise through vdd/4 and the next fall back through it with no
+    vdd/2 crossing between (a bump), or a fall through 3vdd/4 and the next rise (a dip)."""
+    mid = np.sort(np.concatenate([measure.crossings(t, v, vdd / 2, "rise"),
+                                  measure.crossings(t, v, vdd / 2, "fall")]))
+    starts, widths = [], []
+    for frac, first, second in ((0.25, "rise", "fall"), (0.75, "fall", "rise")):
+        a = measure.crossings(t, v, frac * vdd, first)
+        b = measure.crossings(t, v, frac * vdd, second)
+        for x in a:
+            j = np.searchsorted(b, x)
+            if j == b.size:
+                continue
+            y = b[j]
+            if not np.any((mid > x) & (mid < y)):
+                starts.append(x)
+                widths.append(y - x)
+    return np.array(starts), np.array(widths)
+
+
+def slot_min_pulse(t, v, vdd, a, b):
+    """Shortest pulse between vdd/2 crossings, or runt at vdd/4 or 3vdd/4, starting in [a, b)."""
+    s, w = pulses(t, v, vdd / 2)
+    m = (s >= a) & (s < b)
+    if not np.any(m):
+        raise spice.SimError(f"no pulse in the slot [{a:.3e}, {b:.3e}]")
+    p = float(np.min(w[m]))
+    rs, rw = runts(t, v, vdd)
+    if rs.size:
+        k = (rs >= a) & (rs < b)
+        if np.any(k):
+            return min(p, float(np.min(rw[k]))), True
+    return p, False
+
+
+def main():
+    hdr, net = spice.corner_files()
+    vdd = float(spice.corner_param("vdd"))
+    corner = spice.corner_param("corner", "tt")
+    name = f"selector-{corner}"
+    d = spice.workdir(name)
+    table = d / "sel.txt"
+    d, _ = spice.run(deck(hdr, net, vdd, table.name), name)
+    w = spice.read_table(table, ["time", "v(selout)", "v(out)", "v(xsel.en_ref)",
+                                 "v(xsel.en_vco)", "i(vsel)", "i(vbuf)"])
+    t = w["time"]
+    src = f"schematic, run {d}"
+    worst = np.inf
+    for k in range(N_HAND):
+        a = T_SEL0 + k * T_SLOT
+        b = a + T_SLOT
+        to_vco = k % 2 == 0
+        # handover finished: enables at the slot's end
+        j = np.searchsorted(t, b - 2e-12)
+        en_r, en_v = w["v(xsel.en_ref)"][j] > vdd / 2, w["v(xsel.en_vco)"][j] > vdd / 2
+        done = (en_v and not en_r) if to_vco else (en_r and not en_v)
+        p_sel, r_sel = slot_min_pulse(t, w["v(selout)"], vdd, a, b)
+        p_out, r_out = slot_min_pulse(t, w["v(out)"], vdd, a, b)
+        p = min(p_sel, p_out) * 1e12 if done else 0.0
+        worst = min(worst, p)
+        way = "bypass->VCO" if to_vco else "VCO->bypass"
+        ph_ref = ((a - 0.3e-9) % T_REF) / T_REF
+        ph_ck = ((a - 0.35e-9) % T_CK) / T_CK
+        print(f"# handover {k} {way} at {a*1e9:.3f} ns (ref phase {ph_ref:.2f}, ck phase {ph_ck:.3f}): "
+              f"selector out {p_sel*1e12:.1f} ps{' (runt)' if r_sel else ''}, "
+              f"pin {p_out*1e12:.1f} ps{' (runt)' if r_out else ''}"
+              f"{'' if done else ', NOT FINISHED in its slot'}", flush=True)
+        spice.figure("min_pulse_ps", p, src)
+    # power on each side: the last ref period before a select edge that ends a settled state
+    for label, k in (("vco", 1), ("bypass", 2)):
+        b = T_SEL0 + k * T_SLOT
+        a = b - 4 * T_CK if label == "vco" else b - T_REF
+        ps = measure.mean_power(t, w["i(vsel)"], vdd, a, b)
+        pb = measure.mean_power(t, w["i(vbuf)"], vdd, a, b)
+        spice.figure(f"selector_power_{label}_uw", ps * 1e6, src)
+        spice.figure(f"outbuf_power_{label}_uw", pb * 1e6, src)
+    print(f"# shortest over all handovers: {worst:.1f} ps", flush=True)
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "selector")

@@ -1,0 +1,218 @@
+* akerin_selector: glitch-free two-input clock selector, ref (bypass, 312.5 MHz) or ck (VCO, 3.75..6.5 GHz).
+*
+*   out = (ref & en_ref) | (ck & en_vco), as NAND-NAND.
+*   en_ref = two falling-edge flops on ref of  d_ref = !sel & !en_vco   (set by rst_n = 0: bypass)
+*   en_vco = two falling-edge flops on ck  of  d_vco =  sel & !en_ref   (cleared by rst_n = 0)
+*
+* A side's enable moves only after its own clock's falling edge, while that clock is low, so its gate
+* never cuts or starts a pulse; and a side is enabled only after the other side's final flop has turned
+* off. Handover bypass -> VCO: last ref pulse whole, two ref falls, two ck falls, then whole ck pulses;
+* the reverse likewise. rst_n is asynchronous and is not a glitch-free path (reset is not a handover).
+*
+* Flops: static transmission-gate master-slave, master transparent while its clock is high, so the
+* slave takes the master's value at the falling edge. Timing that matters: the ck flops' clock-to-en
+* (clock inverter, inverter, TG, gate: about 22 ps at ff_hot, 26 ps at ss_cold, estimated) must end
+* inside ck's low phase (77 ps at 6.5 GHz).
+* Every device is L = 20 nm (speed at 6.5 GHz; no analog role). PMOS and NMOS of the kit's LVT flavour
+* are close in drive (FO4 at tt: tphl 5.9 ps, tplh 6.5 ps at equal fins), so gates use equal fins
+* except where a stack doubles them.
+*
+* Ports: vdd vss ref ck sel_vco rst_n out. Inputs 0..vdd. out drives the output buffer (akerin_outbuf).
+* Input loads (gate fins, ~0.06 fF a fin): ref and ck 9 fins each (~0.5 fF), sel_vco and rst_n 2 fins each.
+* A handover needs both clocks running: the side being left turns off only on its own clock's edges.
+.subckt akerin_selector vdd vss ref ck sel_vco rst_n out
+
+* ---- control inputs: one inverter each as a clean, local copy (the logic drives them from afar)
+Nsb_n  selb  sel_vco vss vss nmos_lvt l=20n nfin=1   $ min size: static input, edge speed irrelevant
+Nsb_p  selb  sel_vco vdd vdd pmos_lvt l=20n nfin=1   $ min size
+Nsi_n  seli  selb    vss vss nmos_lvt l=20n nfin=1   $ min size: drives two NOR inputs
+Nsi_p  seli  selb    vdd vdd pmos_lvt l=20n nfin=1   $ min size
+Nrb_n  rstb  rst_n   vss vss nmos_lvt l=20n nfin=1   $ min size: static input
+Nrb_p  rstb  rst_n   vdd vdd pmos_lvt l=20n nfin=1   $ min size
+Nri_n  rsti  rstb    vss vss nmos_lvt l=20n nfin=2   $ fans out to 8 reset gates
+Nri_p  rsti  rstb    vdd vdd pmos_lvt l=20n nfin=2   $ same
+
+* ---- local clocks: rkb/rki from ref, vkb/vki from ck (each drives 2 flops x 4 TG gates + 1 inverter)
+Nrkb_n rkb ref vss vss nmos_lvt l=20n nfin=2         $ 2 fins: drives 9 fin-gates, ~1 fF, edges ~8 ps
+Nrkb_p rkb ref vdd vdd pmos_lvt l=20n nfin=2         $ same
+Nrki_n rki rkb vss vss nmos_lvt l=20n nfin=2         $ same load as rkb
+Nrki_p rki rkb vdd vdd pmos_lvt l=20n nfin=2         $ same
+Nvkb_n vkb ck  vss vss nmos_lvt l=20n nfin=2         $ as rkb; at 6.5 GHz the edges must be << 77 ps
+Nvkb_p vkb ck  vdd vdd pmos_lvt l=20n nfin=2         $ same
+Nvki_n vki vkb vss vss nmos_lvt l=20n nfin=2         $ same
+Nvki_p vki vkb vdd vdd pmos_lvt l=20n nfin=2         $ same
+
+* ---- d_ref = NOR(seli, en_vco)
+Nrd_p1 rdx  seli   vdd vdd pmos_lvt l=20n nfin=2     $ 2 in series: doubled to match one NMOS
+Nrd_p2 rd   en_vco rdx vdd pmos_lvt l=20n nfin=2     $ same
+Nrd_n1 rd   seli   vss vss nmos_lvt l=20n nfin=1     $ min size
+Nrd_n2 rd   en_vco vss vss nmos_lvt l=20n nfin=1     $ min size
+
+* ---- ref flop 1 (set by reset): d = rd, q = rq1
+Nr1a_n rm1  rki rd   vss  nmos_lvt l=20n nfin=1      $ TG in, on while ref high; min size
+Nr1a_p rm1  rkb rd   vdd  pmos_lvt l=20n nfin=1      $ same
+Nr1m_n rm2  rm1 vss  vss  nmos_lvt l=20n nfin=1      $ master inverter, min size
+Nr1m_p rm2  rm1 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
+Nr1f_n rm1f rm2 vss  vss  nmos_lvt l=20n nfin=1      $ master keeper inverter, min size
+Nr1f_p rm1f rm2 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
+Nr1b_n rm1  rkb rm1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ref low
+Nr1b_p rm1  rki rm1f vdd  pmos_lvt l=20n nfin=1      $ same
+Nr1c_n rs1  rkb rm2  vss  nmos_lvt l=20n nfin=1      $ slave TG, on while ref low
+Nr1c_p rs1  rki rm2  vdd  pmos_lvt l=20n nfin=1      $ same
+Nr1q_p rq1  rs1 vdd  vdd  pmos_lvt l=20n nfin=1      $ q = NAND(rs1, rsti): rsti low forces q = 1
+Nr1r_p rq1  rsti vdd vdd  pmos_lvt l=20n nfin=1      $ same
+Nr1q_n rq1  rs1 rq1x vss  nmos_lvt l=20n nfin=2      $ 2-stack: doubled
+Nr1r_n rq1x rsti vss vss  nmos_lvt l=20n nfin=2      $ same
+Nr1k_n rs1f rq1 vss  vss  nmos_lvt l=20n nfin=1      $ slave keeper inverter, min size
+Nr1k_p rs1f rq1 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
+Nr1d_n rs1  rki rs1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ref high
+Nr1d_p rs1  rkb rs1f vdd  pmos_lvt l=20n nfin=1      $ same
+
+* ---- ref flop 2 (set by reset): d = rq1, q = en_ref
+Nr2a_n rn1  rki rq1  vss  nmos_lvt l=20n nfin=1      $ as flop 1
+Nr2a_p rn1  rkb rq1  vdd  pmos_lvt l=20n nfin=1
+Nr2m_n rn2  rn1 vss  vss  nmos_lvt l=20n nfin=1
+Nr2m_p rn2  rn1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nr2f_n rn1f rn2 vss  vss  nmos_lvt l=20n nfin=1
+Nr2f_p rn1f rn2 vdd  vdd  pmos_lvt l=20n nfin=1
+Nr2b_n rn1  rkb rn1f vss  nmos_lvt l=20n nfin=1
+Nr2b_p rn1  rki rn1f vdd  pmos_lvt l=20n nfin=1
+Nr2c_n rt1  rkb rn2  vss  nmos_lvt l=20n nfin=1
+Nr2c_p rt1  rki rn2  vdd  pmos_lvt l=20n nfin=1
+Nr2q_p en_ref rt1  vdd vdd pmos_lvt l=20n nfin=2     $ 2 fins: drives the gate NAND and the ck-side NOR
+Nr2r_p en_ref rsti vdd vdd pmos_lvt l=20n nfin=2     $ same
+Nr2q_n en_ref rt1  rq2x vss nmos_lvt l=20n nfin=3    $ 2-stack, ~1.5x the PMOS
+Nr2r_n rq2x   rsti vss  vss nmos_lvt l=20n nfin=3    $ same
+Nr2k_n rt1f en_ref vss vss nmos_lvt l=20n nfin=1
+Nr2k_p rt1f en_ref vdd vdd pmos_lvt l=20n nfin=1
+Nr2d_n rt1  rki rt1f vss  nmos_lvt l=20n nfin=1
+Nr2d_p rt1  rkb rt1f vdd  pmos_lvt l=20n nfin=1
+
+* ---- d_vco = NOR(selb, en_ref) = sel & !en_ref
+Nvd_p1 vdx  selb   vdd vdd pmos_lvt l=20n nfin=2     $ 2 in series: doubled
+Nvd_p2 vd   en_ref vdx vdd pmos_lvt l=20n nfin=2     $ same
+Nvd_n1 vd   selb   vss vss nmos_lvt l=20n nfin=1     $ min size
+Nvd_n2 vd   en_ref vss vss nmos_lvt l=20n nfin=1     $ min size
+
+* ---- ck flop 1 (cleared by reset): d = vd, q = vq1
+Nv1a_n vm1  vki vd   vss  nmos_lvt l=20n nfin=1      $ TG in, on while ck high; min size keeps ck load low
+Nv1a_p vm1  vkb vd   vdd  pmos_lvt l=20n nfin=1      $ same
+Nv1m_p vm2  vm1 vdd  vdd  pmos_lvt l=20n nfin=1      $ master NAND(vm1, rsti): rsti low forces vm2 = 1
+Nv1r_p vm2  rsti vdd vdd  pmos_lvt l=20n nfin=1      $ same
+Nv1m_n vm2  vm1 vm2x vss  nmos_lvt l=20n nfin=2      $ 2-stack: doubled
+Nv1r_n vm2x rsti vss vss  nmos_lvt l=20n nfin=2      $ same
+Nv1f_n vm1f vm2 vss  vss  nmos_lvt l=20n nfin=1      $ master keeper inverter
+Nv1f_p vm1f vm2 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
+Nv1b_n vm1  vkb vm1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ck low
+Nv1b_p vm1  vki vm1f vdd  pmos_lvt l=20n nfin=1      $ same
+Nv1c_n vs1  vkb vm2  vss  nmos_lvt l=20n nfin=1      $ slave TG, on while ck low
+Nv1c_p vs1  vki vm2  vdd  pmos_lvt l=20n nfin=1      $ same
+Nv1q_n vq1  vs1 vss  vss  nmos_lvt l=20n nfin=1      $ q = !vs1, min size
+Nv1q_p vq1  vs1 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
+Nv1k_p vs1f vq1 vdd  vdd  pmos_lvt l=20n nfin=1      $ slave keeper NAND(vq1, rsti): reset holds vs1 = 1
+Nv1r2_p vs1f rsti vdd vdd pmos_lvt l=20n nfin=1      $ same
+Nv1k_n vs1f vq1 vs1x vss  nmos_lvt l=20n nfin=2      $ 2-stack: doubled
+Nv1r2_n vs1x rsti vss vss nmos_lvt l=20n nfin=2      $ same
+Nv1d_n vs1  vki vs1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ck high
+Nv1d_p vs1  vkb vs1f vdd  pmos_lvt l=20n nfin=1      $ same
+
+* ---- ck flop 2 (cleared by reset): d = vq1, q = en_vco
+Nv2a_n vn1  vki vq1  vss  nmos_lvt l=20n nfin=1      $ as ck flop 1
+Nv2a_p vn1  vkb vq1  vdd  pmos_lvt l=20n nfin=1
+Nv2m_p vn2  vn1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nv2r_p vn2  rsti vdd vdd  pmos_lvt l=20n nfin=1
+Nv2m_n vn2  vn1 vn2x vss  nmos_lvt l=20n nfin=2
+Nv2r_n vn2x rsti vss vss  nmos_lvt l=20n nfin=2
+Nv2f_n vn1f vn2 vss  vss  nmos_lvt l=20n nfin=1
+Nv2f_p vn1f vn2 vdd  vdd  pmos_lvt l=20n nfin=1
+Nv2b_n vn1  vkb vn1f vss  nmos_lvt l=20n nfin=1
+Nv2b_p vn1  vki vn1f vdd  pmos_lvt l=20n nfin=1
+Nv2c_n vt1  vkb vn2  vss  nmos_lvt l=20n nfin=1
+Nv2c_p vt1  vki vn2  vdd  pmos_lvt l=20n nfin=1
+Nv2q_n en_vco vt1 vss vss nmos_lvt l=20n nfin=2      $ 2 fins: drives the gate NAND and the ref-side NOR
+Nv2q_p en_vco vt1 vdd vdd pmos_lvt l=20n nfin=2      $ same
+Nv2k_p vt1f en_vco vdd vdd pmos_lvt l=20n nfin=1
+Nv2r2_p vt1f rsti vdd vdd pmos_lvt l=20n nfin=1
+Nv2k_n vt1f en_vco vt1x vss nmos_lvt l=20n nfin=2
+Nv2r2_n vt1x rsti vss vss nmos_lvt l=20n nfin=2
+Nv2d_n vt1  vki vt1f vss  nmos_lvt l=20n nfin=1
+Nv2d_p vt1  vkb vt1f vdd  pmos_lvt l=20n nfin=1
+
+* ---- output: out = NAND(NAND(ref, en_ref), NAND(ck, en_vco))
+Ngr_p1 gr  ref    vdd vdd pmos_lvt l=20n nfin=2      $ gate NANDs: 2 fins drive the output NAND (~0.3 fF)
+Ngr_p2 gr  en_ref vdd vdd pmos_lvt l=20n nfin=2      $ same
+Ngr_n1 gr  ref    grx vss nmos_lvt l=20n nfin=3      $ clock input at the output end of the stack (faster)
+Ngr_n2 grx en_ref vss vss nmos_lvt l=20n nfin=3      $ 2-stack, ~1.5x the PMOS
+* The ck path (gv NAND, then the output NAND through gv) is the clock's duty path: each of its
+* devices is split into 1-fin instances, because mismatch is drawn per instance and the duty moves
+* ~0.1% per 12 mV on one device here (a sensitivity run at ss_cold, 5 GHz); n instances average it
+* down by sqrt(n). The ref path (gr) carries 312.5 MHz, where 0.1 ps is nothing: it is not split.
+Ngv_p1a gv ck     vdd vdd pmos_lvt l=20n nfin=1      $ 2 x 1 fin: rise of gv
+Ngv_p1b gv ck     vdd vdd pmos_lvt l=20n nfin=1      $ same
+Ngv_p2 gv  en_vco vdd vdd pmos_lvt l=20n nfin=2      $ off while the VCO side is on: not in the duty path
+Ngv_n1a gv ck     gvx vss nmos_lvt l=20n nfin=1      $ 3 x 1 fin: 2-stack, ~1.5x the PMOS
+Ngv_n1b gv ck     gvx vss nmos_lvt l=20n nfin=1      $ same
+Ngv_n1c gv ck     gvx vss nmos_lvt l=20n nfin=1      $ same
+Ngv_n2a gvx en_vco vss vss nmos_lvt l=20n nfin=1     $ 3 x 1 fin, on while the VCO side is on
+Ngv_n2b gvx en_vco vss vss nmos_lvt l=20n nfin=1     $ same
+Ngv_n2c gvx en_vco vss vss nmos_lvt l=20n nfin=1     $ same
+No_p1  out gr     vdd vdd pmos_lvt l=20n nfin=2      $ output NAND, ref side: off while the VCO side is on
+No_p2a out gv     vdd vdd pmos_lvt l=20n nfin=1      $ 2 x 1 fin: rise of out; pin duty 49.65% at 5 GHz (3 fins: 50.8%)
+No_p2b out gv     vdd vdd pmos_lvt l=20n nfin=1      $ same
+No_n1a out gr     ox  vss nmos_lvt l=20n nfin=1      $ 3 x 1 fin: 2-stack, ~1.5x the PMOS; gr high on the VCO side
+No_n1b out gr     ox  vss nmos_lvt l=20n nfin=1      $ same
+No_n1c out gr     ox  vss nmos_lvt l=20n nfin=1      $ same
+No_n2a ox  gv     vss vss nmos_lvt l=20n nfin=1      $ 3 x 1 fin: fall of out
+No_n2b ox  gv     vss vss nmos_lvt l=20n nfin=1      $ same
+No_n2c ox  gv     vss vss nmos_lvt l=20n nfin=1      $ same
+
+* ---- estimated wire load on every net and on the output
+Cw01 selb   vss {cwire}
+Cw02 seli   vss {cwire}
+Cw03 rstb   vss {cwire}
+Cw04 rsti   vss {cwire}
+Cw05 rkb    vss {cwire}
+Cw06 rki    vss {cwire}
+Cw07 vkb    vss {cwire}
+Cw08 vki    vss {cwire}
+Cw09 rdx    vss {cwire}
+Cw10 rd     vss {cwire}
+Cw11 rm1    vss {cwire}
+Cw12 rm2    vss {cwire}
+Cw13 rm1f   vss {cwire}
+Cw14 rs1    vss {cwire}
+Cw15 rq1    vss {cwire}
+Cw16 rq1x   vss {cwire}
+Cw17 rs1f   vss {cwire}
+Cw18 rn1    vss {cwire}
+Cw19 rn2    vss {cwire}
+Cw20 rn1f   vss {cwire}
+Cw21 rt1    vss {cwire}
+Cw22 en_ref vss {cwire}
+Cw23 rq2x   vss {cwire}
+Cw24 rt1f   vss {cwire}
+Cw25 vdx    vss {cwire}
+Cw26 vd     vss {cwire}
+Cw27 vm1    vss {cwire}
+Cw28 vm2    vss {cwire}
+Cw29 vm2x   vss {cwire}
+Cw30 vm1f   vss {cwire}
+Cw31 vs1    vss {cwire}
+Cw32 vq1    vss {cwire}
+Cw33 vs1f   vss {cwire}
+Cw34 vs1x   vss {cwire}
+Cw35 vn1    vss {cwire}
+Cw36 vn2    vss {cwire}
+Cw37 vn2x   vss {cwire}
+Cw38 vn1f   vss {cwire}
+Cw39 vt1    vss {cwire}
+Cw40 en_vco vss {cwire}
+Cw41 vt1f   vss {cwire}
+Cw42 vt1x   vss {cwire}
+Cw43 gr     vss {cwire}
+Cw44 grx    vss {cwire}
+Cw45 gv     vss {cwire}
+Cw46 gvx    vss {cwire}
+Cw47 ox     vss {cwire}
+Cw48 out    vss {cwire}
+.ends akerin_selector

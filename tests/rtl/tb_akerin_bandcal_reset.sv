@@ -1,0 +1,132 @@
+`timescale 1ps / 1ps
+// Reset test of the band search in Icarus (four-state): every output must be known (no x or z) from
+// 1 ps after rst_n falls, however the flops powered up, and at every ref cycle afterwards.
+//
+// Phases:
+//   1 power-up with no clocks at all: rst_n falls, outputs checked while the clocks stay stopped
+//   2 reset held for 4 ref cycles with both clocks running, then released with start = 1: a whole
+//     search is watched for 320 ref cycles
+//   3 reset asserted in the middle of a search: outputs return to reset values at once
+//   4 reset released with fb stopped (the fb domain stays in reset): a whole search, then fb starts
+//   5 reset released with start = 0: the block waits, outputs at reset values
+// It prints "reset_unknowns = N", one line a phase and "N passed, N failed", and exits non-zero on a failure.
+module tb_akerin_bandcal_reset;
+
+  logic       clk_ref = 1'b0, clk_fb = 1'b0, rst_n = 1'b1, start = 1'b1;
+  logic [2:0] band;
+  logic       hold, pump_en, cal_done, cal_fail;
+  bit         ref_on = 1'b0, fb_on = 1'b0;
+
+  akerin_bandcal dut (
+      .clk_ref, .clk_fb, .rst_n, .start, .band, .hold, .pump_en, .cal_done, .cal_fail
+  );
+
+  always begin
+    #1600;
+    if (ref_on) clk_ref = ~clk_ref;
+  end
+  always begin
+    #1371;                          // fb a little faster than ref (N f_ref / f_vco = 0.857)
+    if (fb_on) clk_fb = ~clk_fb;
+  end
+
+  integer unknowns = 0, phase_unknowns = 0, passed = 0, failed = 0;
+
+  task automatic sample(input string where);
+    // (reduction XOR: x when any bit is x or z; Icarus 13's $isunknown is wrong on a concatenation)
+    if ((^{band, hold, pump_en, cal_done, cal_fail}) === 1'bx) begin
+      unknowns = unknowns + 1;
+      phase_unknowns = phase_unknowns + 1;
+      if (phase_unknowns <= 3)
+        $display("    unknown output at %0t ps (%s): band %b hold %b pump_en %b cal_done %b cal_fail %b",
+                 $time, where, band, hold, pump_en, cal_done, cal_fail);
+    end
+  endtask
+
+  task automatic reset_values(input string where);
+    sample(where);
+    if (!(band === 3'b100 && hold === 1'b1 && pump_en === 1'b0 && cal_done === 1'b0 && cal_fail === 1'b0)) begin
+      phase_unknowns = phase_unknowns + 1;
+      $display("    not at reset values at %0t ps (%s)", $time, where);
+    end
+  endtask
+
+  task automatic watch(input integer cycles, input string where);
+    repeat (cycles) begin
+      #3200;
+      sample(where);
+    end
+  endtask
+
+  task automatic close_phase(input string name);
+    if (phase_unknowns == 0) passed = passed + 1;
+    else failed = failed + 1;
+    $display("%-4s %s", (phase_unknowns == 0) ? "PASS" : "FAIL", name);
+    phase_unknowns = 0;
+  endtask
+
+  initial begin
+    // 1: the flops power up unknown; reset falls with no clock running
+    #5000;
+    rst_n = 1'b0;
+    #1;
+    reset_values("reset asserted, no clocks");
+    watch(4, "reset held, no clocks");
+    close_phase("reset asserted with no clock: outputs known at once");
+
+    // 2: clocks on, reset held, then released with start = 1
+    ref_on = 1'b1;
+    fb_on  = 1'b1;
+    watch(4, "reset held, clocks running");
+    #777;
+    rst_n = 1'b1;
+    watch(320, "search after release");
+    if (cal_done !== 1'b1) begin
+      phase_unknowns = phase_unknowns + 1;
+      $display("    no cal_done after 320 ref cycles");
+    end
+    close_phase("release with clocks: known through a whole search");
+
+    // 3: restart, then reset in the middle of the search
+    start = 1'b0;
+    watch(2, "start low");
+    start = 1'b1;
+    watch(100, "second search");
+    #500;
+    rst_n = 1'b0;
+    #1;
+    reset_values("reset during a search");
+    watch(3, "reset held");
+    close_phase("reset during a search: reset values at once");
+
+    // 4: fb stopped at release
+    fb_on = 1'b0;
+    #2000;
+    rst_n = 1'b1;
+    watch(400, "search with fb stopped");
+    if (cal_done !== 1'b1 || cal_fail !== 1'b1) begin
+      phase_unknowns = phase_unknowns + 1;
+      $display("    fb stopped: cal_done %b cal_fail %b, expected 1 1", cal_done, cal_fail);
+    end
+    fb_on = 1'b1;
+    watch(20, "fb started after the search");
+    close_phase("release with fb stopped: known, search ends with cal_fail");
+
+    // 5: release with start low: the block waits at reset values
+    rst_n = 1'b0;
+    start = 1'b0;
+    watch(3, "reset held");
+    rst_n = 1'b1;
+    repeat (50) begin
+      #3200;
+      reset_values("waiting for start");
+    end
+    close_phase("release with start low: waits at reset values");
+
+    $display("reset_unknowns = %0d", unknowns);
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "reset test failed");
+    $finish;
+  end
+
+endmodule

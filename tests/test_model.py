@@ -1,0 +1,146 @@
+"""Tests of akerin/model.py: the tuning fit, the event readers, the lock figures, the pump scaling,
+and one short ngspice run of the model (a phase step must read +step first, and decay)."""
+
+import shutil
+
+import numpy as np
+import pytest
+
+from akerin import model, spice
+
+TT = {"vdd": 0.7, "rspread": 1.0, "cspread": 1.0}
+
+
+def test_table_passes_through_every_point_and_extends_by_end_slope():
+    v = np.array([0.15, 0.20, 0.2655, 0.3255, 0.3855, 0.45, 0.50])
+    f = np.array([[1.0 + 0.3 * b + 4.0 * x + (2.0 if x > 0.3 else 0.0) for x in v] for b in range(8)])
+    fit = model.fit_vco({"vctrl": v, "f_ghz": f, "vdd": 0.7, "vmid": 0.3287})
+    assert fit["vfit"] == pytest.approx(0.3287)
+    assert fit["levels"].size == 8 and fit["levels"][-1] == pytest.approx(0.55)
+    for b in (0, 5):
+        for x, y in zip(v, f[b]):
+            assert model.ring_f(fit, b, x) == pytest.approx(y)
+    # between levels: linear; band 5 at the middle of 0.3255..0.3855 (f jumps by 2 GHz across 0.3)
+    assert model.ring_f(fit, 5, 0.3555) == pytest.approx(0.5 * (f[5, 3] + f[5, 4]))
+    # beyond the table: the end slope (4 GHz/V), on both sides, and never below the floor
+    assert model.ring_f(fit, 2, 0.60) == pytest.approx(f[2, -1] + 4.0 * 0.10)
+    assert model.ring_f(fit, 2, 0.05) == pytest.approx(f[2, 0] - 4.0 * 0.10)
+    assert model.ring_f(fit, 0, -2.0) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("bad", [
+    {"vctrl": np.linspace(0.1, 0.5, 5), "f_ghz": np.ones((7, 5))},            # 7 bands
+    {"vctrl": np.linspace(0.5, 0.1, 5), "f_ghz": np.ones((8, 5))},            # descending
+    {"vctrl": np.linspace(0.1, 0.5, 5), "f_ghz": np.full((8, 5), np.nan)},    # NaN
+    {"vctrl": np.linspace(0.1, 0.5, 5), "f_ghz": -np.ones((8, 5))},           # negative f
+    {"vctrl": np.array([0.3]), "f_ghz": np.ones((8, 1))},                     # one level
+    {"vctrl": np.linspace(0.1, 0.5, 9), "f_ghz": np.ones((8, 9))},            # more than 8 levels
+])
+def test_fit_rejects_garbled_tables(bad):
+    with pytest.raises(ValueError):
+        model.fit_vco(bad)
+
+
+def test_made_up_table_ends():
+    tab = model.dev_table(0.7)
+    fit = model.fit_vco(tab)
+    f_mid = [model.ring_f(fit, b, 0.325) for b in range(8)]
+    assert f_mid[0] == pytest.approx(3.5, rel=1e-6)
+    assert f_mid[7] == pytest.approx(5.4, rel=1e-6)
+    assert np.all(np.diff(f_mid) > 0)
+
+
+def test_rising_edges_only_from_low():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([1, 0, 1, 0, -1, 1])      # starts high: not an edge; unknown then 1: not an edge
+    assert list(model.rising(t, v)) == [2.0]
+
+
+def test_read_events(tmp_path):
+    p = tmp_path / "ev.txt"
+    p.write_text("Time or Step\nfb_d\n\n0.000000000e+00    0s\n1.5e-09    1s\n2.0e-09    0s\n3.5e-09    1s\n")
+    t, v = model.read_events(p)
+    assert list(model.rising(t, v)) == [1.5e-9, 3.5e-9]
+    with pytest.raises(spice.SimError):
+        model.read_events(tmp_path / "missing.txt")
+    q = tmp_path / "garbled.txt"
+    q.write_text("no events here\n")
+    with pytest.raises(spice.SimError):
+        model.read_events(q)
+
+
+def test_lock_figures_last_bad_cycle_and_missing_edges():
+    T = model.TREF
+    ref = 1e-9 + T * np.arange(100)
+    err = np.where(np.arange(100) < 40, 200e-12, 5e-12)
+    err[60] = -31e-12                                   # a late excursion, negative: still bad
+    keep = np.arange(100) != 80                         # cycle 80 has no fb edge: bad too
+    t_slow = np.linspace(0, ref[-1], 2000)
+    f = model.lock_figures(ref, ref[keep], err[keep], t_slow, 0.3 + 0 * t_slow, t_close=ref[10])
+    assert f["lock_time_us"] == pytest.approx(ref[81] * 1e6)
+    assert f["locked"] and f["vctrl_lock_v"] == pytest.approx(0.3)
+    err2 = err.copy()
+    err2[95] = 40e-12                                   # bad inside the last 10: not locked
+    f2 = model.lock_figures(ref, ref, err2, t_slow, 0.3 + 0 * t_slow, t_close=ref[10])
+    assert not f2["locked"]
+
+
+def test_pump_scales_with_vdd_over_r():
+    _, _, i_tt = model._pump_expr(None, 0.7, 1.0, 16e-6)
+    _, _, i_ss = model._pump_expr(None, 0.665, 1.2, 16e-6)
+    assert i_tt == pytest.approx(16e-6)
+    assert i_ss == pytest.approx(16e-6 * 0.665 / 0.7 / 1.2)
+    up, dn, i = model._pump_expr({"vctrl": [0.1, 0.3, 0.5], "i_up": [16e-6, 16e-6, 8e-6],
+                                  "i_dn": [4e-6, 16e-6, 16e-6]}, 0.7, 1.0, 16e-6)
+    assert up.startswith("pwl(v(vctrl)") and "8e-06" in up and "4e-06" in dn
+    with pytest.raises(ValueError):
+        model._pump_expr({"vctrl": [0.3, 0.1], "i_up": [1, 2], "i_dn": [1, 2]}, 0.7, 1.0, 16e-6)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("openvaf") is None,
+                    reason="needs ngspice and openvaf")
+def test_step_reads_plus_step_first_and_settles(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tab = model.dev_table(0.7)
+    vlock = 5.0 / (5.4 * (5.4 / 3.5) ** (-1 / 7)) * 0.475 - 0.15
+    r = model.step(tab, TT, band=6, vctrl0=vlock, ratio=16, step_ps=100.0, t_stop=150e-9, name="t_step")
+    e = r["phase_error"] * 1e12
+    assert e[0] == pytest.approx(100.0, abs=5.0)        # reference early: fb late, positive
+    assert e[1] < e[0]                                  # and correcting
+    assert np.max(np.abs(e[-5:])) < 30.0
+
+
+def test_loop_gain_known_answer_and_corner_free():
+    tab = model.dev_table(0.7)
+    vl = 0.318
+    g = model.loop_gain(tab, TT, band=6, vctrl=vl, ratio=16)
+    k = g["kvco_ghz_per_v"] * 1e9
+    assert k == pytest.approx(5.4 * (5.4 / 3.5) ** (-1 / 7) / 0.475 * 1e9, rel=1e-6)
+    # well above the zero and below the pole, |L| = Icp Kvco R / (2 pi f N)
+    assert g["bw_mhz"] == pytest.approx(16e-6 * k * 5e3 / (2 * np.pi * 16) / 1e6, rel=0.06)
+    assert 55 < g["pm_deg"] < 70
+    # the pump follows the resistors (I_u = k vdd / R_u): fc hardly moves with R
+    g8 = model.loop_gain(tab, TT, band=6, vctrl=vl, ratio=16, r_scale=0.8, c_scale=1.2)
+    assert g8["bw_mhz"] == pytest.approx(g["bw_mhz"], rel=0.05)
+    # a 5 ns V-to-I pole costs about atan(2 pi fc 5 ns) of margin
+    gp = model.loop_gain(tab, TT, band=6, vctrl=vl, ratio=16, tau_vi=5e-9)
+    lost = np.degrees(np.arctan(2 * np.pi * g["bw_mhz"] * 1e6 * 5e-9))
+    assert g["pm_deg"] - gp["pm_deg"] == pytest.approx(lost, abs=3.0)
+
+
+def test_read_tuning_round_trip_and_garbled(tmp_path):
+    p = tmp_path / "tuning.txt"
+    head = "# akerin_vco f (GHz), schematic; vdd = 0.700 V, vmid = 0.3251 V; ck loaded by x\n"
+    body = "band   0.1500   0.3250   0.5000\n" + "".join(
+        f"{b:4d}   {3 + 0.2 * b:.4f}   {4 + 0.2 * b:.4f}   {5 + 0.2 * b:.4f}\n" for b in range(8))
+    p.write_text(head + body)
+    t = model.read_tuning(p)
+    assert t["vmid"] == pytest.approx(0.3251) and t["vdd"] == pytest.approx(0.7)
+    assert t["f_ghz"].shape == (8, 3) and t["f_ghz"][7, 2] == pytest.approx(6.4)
+    q = tmp_path / "bad.txt"
+    q.write_text(head + body.replace("4.2000", "x"))
+    with pytest.raises(spice.SimError):
+        model.read_tuning(q)
+    q.write_text(head + "\n".join(body.splitlines()[:-1]))       # band 7 missing
+    with pytest.raises(spice.SimError):
+        model.read_tuning(q)

@@ -1,0 +1,126 @@
+"""Tests of akerin.spice: the table reader, the runner's log check, the corner files and figure()."""
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from akerin import spice
+from akerin.spice import SimError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+# A two-line RC: 1 kOhm into 1 pF (tau = 1 ns), a 0 -> 1 V step with a 10 ps edge.
+RC_DECK = """rc step
+V1 in 0 pulse(0 1 0 10p 10p 5n 10n)
+R1 in out 1k
+C1 out 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 3n
+wrdata rc.txt v(out) i(v1)
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def runs(tmp_path, monkeypatch):
+    """Runs land in a fresh folder, not in the project's build/."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+# --- read_table -------------------------------------------------------------------------------
+
+def test_read_table_known_values():
+    t = spice.read_table(CASES / "table_ok.txt", names=["time", "v(out)", "i(v1)"])
+    assert list(t) == ["time", "v(out)", "i(v1)"]
+    np.testing.assert_array_equal(t["time"], [0.0, 1e-10, 2.5e-10])
+    np.testing.assert_array_equal(t["v(out)"], [0.0, 0.25, 0.7])
+    np.testing.assert_array_equal(t["i(v1)"], [0.0, -1.5e-3, -2e-3])  # sign kept as written
+
+
+@pytest.mark.parametrize("case", [
+    "table_missing.txt",        # no such file
+    "table_empty.txt",          # empty file
+    "table_header_only.txt",    # names but no rows
+    "table_no_header.txt",      # numbers but no names
+    "table_ragged.txt",         # a row short of a cell
+    "table_text.txt",           # a cell that is not a number
+    "table_nan.txt",            # nan
+    "table_inf.txt",            # -inf
+])
+def test_read_table_refuses_garbled(case):
+    with pytest.raises(SimError):
+        spice.read_table(CASES / case)
+
+
+def test_read_table_missing_column():
+    with pytest.raises(SimError, match="no column v\\(nope\\)"):
+        spice.read_table(CASES / "table_ok.txt", names=["time", "v(nope)"])
+
+
+# --- run and its log check ----------------------------------------------------------------------
+
+def test_run_rc_known_answer(runs):
+    d, log = spice.run(RC_DECK, "rc")
+    assert d == runs / "rc" and (d / "run.log").read_text() == log
+    t = spice.read_table(d / "rc.txt", names=["time", "v(out)", "i(v1)"])
+    tau, t_mid = 1e-9, 5e-12  # the step's mid-point
+    for when in (1e-9, 2e-9):
+        want = 1 - math.exp(-(when - t_mid) / tau)
+        assert np.interp(when, t["time"], t["v(out)"]) == pytest.approx(want, rel=1e-2)
+    # The source delivers: its branch current reads negative, 1 mA just after the step.
+    assert np.interp(20e-12, t["time"], t["i(v1)"]) == pytest.approx(-1e-3, rel=3e-2)
+
+
+def test_run_raises_on_nonzero_exit(runs):
+    deck = "bad subckt\nV1 in 0 1\nX1 in 0 nosuch\n.tran 1p 10p\n.end\n"
+    with pytest.raises(SimError):
+        spice.run(deck, "bad_subckt")
+
+
+# A measure that fails: ngspice still exits 0, so only the log tells.
+FAILED_MEAS = RC_DECK.replace("wrdata rc.txt v(out) i(v1)", "meas tran tx when v(out)=5 rise=1")
+
+
+def test_run_raises_on_error_in_log_with_exit_0(runs):
+    with pytest.raises(SimError, match="tx"):
+        spice.run(FAILED_MEAS, "bad_meas")
+
+
+def test_run_allow_lets_an_expected_line_pass(runs):
+    d, log = spice.run(FAILED_MEAS, "bad_meas_allowed", allow=[r"\btx\b"])
+    assert "failed" in log
+
+
+# --- corner files and figures -----------------------------------------------------------------
+
+def test_corner_files_unset_raises(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SimError):
+        spice.corner_files()
+
+
+def test_corner_files_missing_file_raises(monkeypatch, tmp_path):
+    (tmp_path / "hdr.sp").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "hdr.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "gone.sp"))
+    with pytest.raises(SimError):
+        spice.corner_files()
+
+
+def test_figure_prints_name_equals_number(capsys):
+    spice.figure("phase_error_ps", 13.25, "run loop/tt, schematic")
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["# phase_error_ps: run loop/tt, schematic", "phase_error_ps = 13.25"]
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf")])
+def test_figure_refuses_non_finite(bad):
+    with pytest.raises(SimError):
+        spice.figure("x", bad, "test")

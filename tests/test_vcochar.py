@@ -1,0 +1,109 @@
+"""Known-answer tests of the VCO bench's figures (benches/vco.py figures()) and of the tuning table
+text (akerin.vcochar): synthetic tables with f = c_b (vctrl + V0), tight enough to catch a factor of
+2, a swapped band or a swapped sign; the worst pickers see unequal values in both orders; missing or
+garbled input must raise."""
+
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from akerin import vcochar
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+_spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
+vco_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(vco_bench)
+
+VDD = 0.7
+V0 = 0.15
+C = np.array([4.0, 4.6, 5.3, 6.1, 7.0, 8.1, 9.3, 10.7])   # GHz/V, bands 0..7
+
+
+def table(c=C, levels=None, vmid=0.3255, flip=False):
+    v = vcochar.default_levels(VDD) if levels is None else np.asarray(levels)
+    f = np.outer(c, v + V0)
+    if flip:  # a falling characteristic: max and min are no longer at the ends the code might assume
+        f = np.outer(c, 1.0 - v)
+    return {"vctrl": v, "f_ghz": f, "p_mw": np.full_like(f, 0.2), "bands": list(range(len(c))),
+            "vdd": VDD, "vmid": vmid}
+
+
+def figs(tab):
+    out = {}
+    for k, v in vco_bench.figures(tab):
+        out.setdefault(k, []).append(v)
+    return out
+
+
+def test_known_answers():
+    r = figs(table())
+    assert r["f_low_ghz"] == [pytest.approx(4.0 * 0.35)]
+    assert r["f_high_ghz"] == [pytest.approx(10.7 * 0.60)]
+    # overlap of bands k, k+1: fmax(k) at 0.45 V, fmin(k+1) at 0.20 V
+    want = [100 * (C[k] * 0.60 - C[k + 1] * 0.35) / (C[k + 1] * 0.35) for k in range(7)]
+    assert r["overlap_pct"] == pytest.approx(want)
+    assert r["kvco_ghz_per_v"] == pytest.approx(list(C), rel=1e-9)
+    assert r["tune_up_pct"] == pytest.approx([100 * (0.60 / 0.4755 - 1)] * 8)
+    assert r["tune_dn_pct"] == pytest.approx([100 * (1 - 0.35 / 0.4755)] * 8)
+    assert r["step_pct"] == pytest.approx([100 * (C[k + 1] / C[k] - 1) for k in range(7)])
+    assert r["f_vmid_b7_ghz"] == [pytest.approx(10.7 * 0.4755)]
+
+
+def test_worst_picks_both_orders():
+    # a falling curve: fmax of band k is at 0.20 V and fmin of band k+1 at 0.45 V
+    r = figs(table(flip=True))
+    want = [100 * (C[k] * 0.80 - C[k + 1] * 0.55) / (C[k + 1] * 0.55) for k in range(7)]
+    assert r["overlap_pct"] == pytest.approx(want)
+    # the DR-2 margin takes the larger adjacent step, whichever side it is on
+    c_up = np.array([4, 5, 5.5, 6, 7, 8, 9, 10.0])
+    c_dn = np.array([4, 4.4, 5.5, 6, 7, 8, 9, 10.0])
+    m_up = figs(table(c_up))["dr2_margin_pct"][1]
+    m_dn = figs(table(c_dn))["dr2_margin_pct"][1]
+    tune = min(100 * (0.60 / 0.4755 - 1), 100 * (1 - 0.35 / 0.4755))
+    assert m_up == pytest.approx(tune - (25.0 / 2 + 100 / 64 + 2))
+    assert m_dn == pytest.approx(tune - (25.0 / 2 + 100 / 64 + 2))
+
+
+def test_vmid_outside_table_raises():
+    with pytest.raises(ValueError):
+        vco_bench.figures(table(levels=[0.25, 0.30, 0.35, 0.40]))
+
+
+def test_table_text_round_trip(tmp_path):
+    tab = table()
+    tab["loads"] = ["prescaler", "selector"]
+    p = tmp_path / "tuning.txt"
+    vcochar.write_table(p, tab)
+    back = vcochar.read_tuning(p)
+    assert back["vmid"] == pytest.approx(0.3255)
+    assert back["f_ghz"] == pytest.approx(tab["f_ghz"], abs=1e-4)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "band 0.1 0.2\n0 1 2\n",                                       # no header
+    "# vdd = 0.700 V, vmid = 0.3255 V\nband 0.1 0.2\n0 1\n",        # ragged
+    "# vdd = 0.700 V, vmid = x V\nband 0.1 0.2\n0 1 2\n",           # garbled
+])
+def test_garbled_table_raises(tmp_path, text):
+    p = tmp_path / "t.txt"
+    p.write_text(text)
+    with pytest.raises(ValueError):
+        vcochar.read_tuning(p)
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(OSError):
+        vcochar.read_tuning(tmp_path / "none.txt")
+
+
+def test_schedule_order_and_windows():
+    lv = vcochar.default_levels(VDD)
+    steps, t_end = vcochar.schedule(lv)
+    assert [s[1] for s in steps[:7]] == list(range(7))
+    assert [s[1] for s in steps[7:14]] == list(range(7))
+    for b, i, t0, m0, m1 in steps:
+        assert t0 < m0 < m1 <= t_end
+    assert all(steps[k][4] <= steps[k + 1][2] + 1e-15 for k in range(len(steps) - 1))

@@ -1,0 +1,16 @@
+# cp: up current falls at the top of the control range
+
+**Run:** `/tmp` DC decks of akerin_cp (vctrl forced, code 3), ss_hot and tt; dev bench
+`build/signoff/dev-pfd-cp-lpf.sim.pfdcp_dev` at tt (first run, 19:53).
+
+**What failed:** with 2-fin PMOS units and 2-fin steering switches, Iup at vctrl = 0.45 V was 14.3 uA at
+tt (-7% from its value at 0.325 V) and 12.7 uA at ss_hot (-20%). The PMOS steering switch has only
+Vsg = v(sp) (~0.45 V) of drive, so sp rose 0.13 V above vctrl (0.22 V at vctrl = 0.2 V) and left the
+source stack too little of vdd - vctrl.
+
+**Fix:** PMOS steering switches 6 fins (NMOS 4), PMOS source and diode units 3 fins (lower Vsg, more
+room). ss_hot at 0.45 V: 13.9 uA (from 12.7); tt: see the datasheet figures of the later run.
+
+**Still open:** at ss_hot the up current still drops 10% from 0.325 V to 0.45 V (13.9 uA, up/dn -13.9%,
+run 21:12 in docs/pfd-cp-lpf.md); a larger PMOS switch, or
+an up current trimmed per band (the icp code) are the next steps.

@@ -1,0 +1,20 @@
+# outbuf: duty under mismatch came within 0.2% of the limit at ss_cold
+
+**Run:** `signoff sim benches/dev/selector-outbuf.toml buffer --corner ss_cold` with the first cut (buffer stages of
+1, 4, 2 x 8 and 4 x 16 fins; the selector's ck-path NANDs as single 2- and 3-fin devices), run folder
+build/signoff/dev-selector-outbuf.sim.buffer/spec/buffer/ss_cold: 30 seeds, duty at 5 GHz 49.60 +- 0.47% (sigma),
+lowest 48.20% against the stretch limit of 48. Passed, with no margin for a second draw of seeds.
+
+**Cause:** the bench draws one 12 mV threshold shift per device instance, whatever its size, so a
+single large device averages nothing. A sensitivity run at ss_cold, 5 GHz (+12 mV on one device at a
+time, scripts kept out of the project) showed the duty moving 0.17..0.22% per device for the buffer's
+1-fin and 4-fin first two stages, 0.14% for the output NAND's pull-up and ~0.1% for each of the gate
+NAND's devices; the last two stages, already split, gave 0.04..0.10% per instance. The root sum of
+squares, 0.51%, matched the measured sigma.
+
+**Fix:** every device on the ck-to-pin path is split into parallel unit instances: the buffer is now
+2 x 1, 8 x 1, 6 x 4 and 8 x 8 fins (stages of 2, 8, 24, 64 fins: the first stage doubled so it could be
+split, tapers 4, 3, 2.7 and fanout 2.7 into 20 fF), and the selector's gv NAND and the output NAND's
+ck-side devices are 1-fin instances. Rerun at ss_cold (same bench, same seeds): 49.52 +- 0.32% at
+5 GHz, range 48.92..50.02; at 3.75 GHz 49.65 +- 0.24%. The remaining offset (-0.5%) is the output
+NAND (2 PMOS fins: 49.65% at tt; 3 fins overshoot to 50.8%).
