@@ -17,7 +17,7 @@ Public functions:
   step(vco_table, corner=None, band, vctrl0, ratio=16, step_ps=100, t_stop=250e-9) -> dict
   closed(vco_table, corner=None, band, vctrl0, ratio=16, t_stop=...) -> dict   fixed band from vctrl0
   loop_gain(vco_table, corner=None, band, vctrl, ratio) -> dict(bw_mhz, pm_deg)   linearised loop
-  fit_vco(table), dev_table(vdd), transistor_ic(vctrl0)
+  fit_vco(table), dev_table(vdd)
 
 Sign convention everywhere: phase error = fb rising edge - ref rising edge (s), positive = fb late.
 A phase step of step_ps moves every reference edge step_ps EARLY of the locked position, so the
@@ -523,31 +523,6 @@ def loop_gain(vco_table, corner=None, band=0, vctrl=0.325, ratio=16, pump=None, 
     pm = 180.0 + np.degrees(np.angle(L(fc)))
     return {"bw_mhz": float(fc / 1e6), "pm_deg": float(pm), "kvco_ghz_per_v": float(kvco / 1e9),
             "icp": float(icp)}
-
-
-def transistor_ic(vctrl0):
-    """Start nodes for the transistor loop deck (blocks/akerin_pll.sp as xpll): vctrl and the filter's
-    C1 node, both at vctrl0. The C1 node is read from blocks/akerin_lpf.sp: the far end of the resistor
-    whose one end is vctrl."""
-    ic = {"vctrl": vctrl0}
-    lpf = ROOT / "blocks" / "akerin_lpf.sp"
-    if lpf.is_file():
-        for ln in lpf.read_text().splitlines():
-            f = ln.split()
-            if len(f) >= 4 and f[0][0] in "rR" and "vctrl" in f[1:3]:
-                other = f[2] if f[1] == "vctrl" else f[1]
-                ic[f"xpll.xlpf.{other}"] = vctrl0
-                break
-    # the ring's start: two adjacent ring nodes (r1 -> r2) set to opposite rails, so the ring does not
-    # sit at its balanced operating point; only when blocks/akerin_vco.sp names them so
-    vco = ROOT / "blocks" / "akerin_vco.sp"
-    if vco.is_file():
-        nets = set(re.findall(r"\b(r[1-5])\b", vco.read_text()))
-        if {"r1", "r2"} <= nets:
-            vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-            ic["xpll.xvco.r1"] = 0.0
-            ic["xpll.xvco.r2"] = vdd
-    return ic
 
 
 def _check():

@@ -32,9 +32,21 @@ T_STOP = 250e-9      # transistor run length
 T_RAMP = 0.2e-9      # every supply and control ramps up from 0 V: the run starts as a power-up
 T_RST = 1.0e-9       # divider and selector reset release
 LAST = 10            # rows judge the last 10 reference cycles
+PRE_STOP = 20e-9     # open-loop runs: long enough for the bias start-up and three feedback edges
+PRE_WINDOW = 8e-9    # the settled end of an open-loop run, over which its frequency is measured
 R_SRC = 1e3          # source impedance of every static control and of the reset
 R_REF = 200.0        # source impedance of the reference clock
 EDGE = 20e-12        # edge time of every bench source
+
+
+def kvco_hz_per_v(table, band, v, dv=5e-3):
+    """Slope of one band's measured tuning curve at v (Hz/V), by linear interpolation of the table."""
+    f = np.asarray(table["f_ghz"])[band] * 1e9
+    x = np.asarray(table["vctrl"])
+    k = (np.interp(v + dv, x, f) - np.interp(v - dv, x, f)) / (2 * dv)
+    if not k > 0:
+        raise ValueError(f"band {band} has no positive tuning slope at {v:.3f} V")
+    return k
 
 
 def ratio_codes(n):
@@ -105,7 +117,7 @@ def transistor_deck(band, vctrl0, ref_edges, t_stop, vdd, ic_nodes, pump_on_at=N
         "+ sel_vco out vctrl ck fb akerin_pll",
         "* the 20 fF output load",
         "Cload out 0 20f",
-        ".ic " + " ".join(f"v({n})={v:.4g}" for n, v in ic_nodes(vctrl0).items()),
+        ".ic " + " ".join(f"v({n})={v:.5f}" for n, v in ic_nodes(vctrl0).items()),
         f".tran 1p {t_stop:.4e} 0 4p",
         ".control",
         "set wr_singlescale",
@@ -116,6 +128,28 @@ def transistor_deck(band, vctrl0, ref_edges, t_stop, vdd, ic_nodes, pump_on_at=N
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def analyse(tr, vdd):
+    """Lock figures of the transistor run from its table (time, v(ref), v(fb), v(ck), i(Vdd)):
+    per-cycle phase errors (fb edge minus ref edge, positive = fb late), the largest |error| over the
+    last LAST reference cycles, the largest |ck cycles between adjacent fb edges - N| over the last LAST
+    fb intervals, and the mean supply power over the last LAST reference cycles."""
+    t, half = tr["time"], vdd / 2
+    ref_e = measure.crossings(t, tr["v(ref)"], half, "rise")
+    fb_e = measure.crossings(t, tr["v(fb)"], half, "rise")
+    ck_e = measure.crossings(t, tr["v(ck)"], half, "rise")
+    if len(ref_e) < LAST + 1 or len(fb_e) < LAST + 1:
+        raise ValueError(f"the run has {len(ref_e)} reference and {len(fb_e)} feedback edges, "
+                         f"fewer than the {LAST + 1} the figures need")
+    err = measure.phase_errors(ref_e, fb_e)
+    return {
+        "errors": err,
+        "ref_edges": ref_e,
+        "phase_error_ps": measure.last_cycles_max_abs(err, LAST) * 1e12,
+        "count_error": measure.count_error(ck_e, fb_e[-(LAST + 1):], N_LOOP, skip=0),
+        "power_mw": measure.mean_power(t, tr["i(Vdd)"], vdd, ref_e[-LAST - 1], ref_e[-1]) * 1e3,
+    }
 
 
 def main():
@@ -140,31 +174,33 @@ def main():
     print(f"# divider on transistors at {1.1 * fmax:.3f} GHz, N = 12..16: worst count error {div_err}",
           flush=True)
 
-    # 4. The whole loop on transistors. A short run with the loop open (pump_en low, reference low)
-    #    finds where the feedback edges fall at the lock point; the main run raises pump_en half a
-    #    reference period before the third of them and puts every reference edge from there on
-    #    STEP_PS early: the loop starts in lock with a reference phase step.
-    ic = start_nodes
-    pre_stop = T_RST + 4 * TREF + 2e-9
-    d, _ = spice.run(transistor_deck(band, vctrl0, [], pre_stop, vdd, ic), "loop_pre")
-    pre = spice.read_table(d / "tr.txt", ["time", "v(fb)"])
-    fb0 = measure.crossings(pre["time"], pre["v(fb)"], half, "rise")
+    # 4. The whole loop on transistors, started in lock with a reference phase step. Open-loop runs
+    #    (pump_en low, reference low) from the power-up find the transistor lock point and the feedback
+    #    edges: the first corrects the start voltage by the frequency error it measures over its last
+    #    PRE_WINDOW (the model's lock point is a fit, a few mV off), the second, at the corrected
+    #    voltage, gives the edge times. The main run raises pump_en half a reference period before the
+    #    third feedback edge and puts every reference edge from there on STEP_PS early.
+    v_start = vctrl0
+    for k in range(2):
+        d, _ = spice.run(transistor_deck(band, v_start, [], PRE_STOP, vdd, start_nodes), f"loop_pre{k}")
+        pre = spice.read_table(d / "tr.txt", ["time", "v(fb)", "v(ck)", "v(vctrl)"])
+        tp = pre["time"]
+        f_meas = measure.frequency(tp, pre["v(ck)"], half, PRE_STOP - PRE_WINDOW, PRE_STOP)
+        v_meas = float(np.mean(pre["v(vctrl)"][tp > PRE_STOP - PRE_WINDOW]))
+        print(f"# open-loop run {k} on transistors at {corner}: start {v_start:.4f} V, vctrl {v_meas:.4f} V, "
+              f"f {f_meas / 1e9:.4f} GHz (target {N_LOOP * FREF / 1e9:.4f})", flush=True)
+        if k == 0:
+            v_start += (N_LOOP * FREF - f_meas) / kvco_hz_per_v(table, band, v_meas)
+    fb0 = measure.crossings(tp, pre["v(fb)"], half, "rise")
     if len(fb0) < 3:
-        raise spice.SimError(f"the open-loop start-up run gave {len(fb0)} feedback edges, not 3")
+        raise spice.SimError(f"the open-loop run gave {len(fb0)} feedback edges, not 3")
     t0 = fb0[2] - STEP_PS * 1e-12
     edges = t0 + TREF * np.arange(int((T_STOP - t0) / TREF) + 1)
-    d, _ = spice.run(transistor_deck(band, vctrl0, edges, T_STOP, vdd, ic, pump_on_at=t0 - TREF / 2),
-                     "loop_tr")
+    d, _ = spice.run(transistor_deck(band, v_start, edges, T_STOP, vdd, start_nodes,
+                                     pump_on_at=t0 - TREF / 2), "loop_tr")
     tr = spice.read_table(d / "tr.txt", ["time", "v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)"])
-    t = tr["time"]
-    ref_e = measure.crossings(t, tr["v(ref)"], half, "rise")
-    fb_e = measure.crossings(t, tr["v(fb)"], half, "rise")
-    ck_e = measure.crossings(t, tr["v(ck)"], half, "rise")
-    err_tr = measure.phase_errors(ref_e, fb_e)
-    phase_ps = measure.last_cycles_max_abs(err_tr, LAST) * 1e12
-    t_last = ref_e[-LAST - 1]
-    cnt = measure.count_error(ck_e[ck_e > t_last - TREF], fb_e[fb_e > t_last - TREF], N_LOOP, skip=0)
-    p_mw = measure.mean_power(t, tr["i(Vdd)"], vdd, t_last, ref_e[-1]) * 1e3
+    fig = analyse(tr, vdd)
+    err_tr, ref_e, t = fig["errors"], fig["ref_edges"], tr["time"]
 
     # 5. The behavioural loop from the same state and step.
     stepped = model.step(table, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=STEP_PS, t_stop=T_STOP)
@@ -173,11 +209,11 @@ def main():
     agree = measure.agreement_pct(err_md[:k], err_tr[:k])
 
     src = f"transistor loop run at {corner}, N = {N_LOOP}, band {band}, 100 ps step, {T_STOP * 1e9:.0f} ns"
-    spice.figure("phase_error_ps", phase_ps, src + ", last 10 reference cycles (schematic)")
-    spice.figure("count_error", float(cnt), src + ", last 10 reference cycles (schematic)")
+    spice.figure("phase_error_ps", fig["phase_error_ps"], src + ", last 10 reference cycles (schematic)")
+    spice.figure("count_error", float(fig["count_error"]), src + ", last 10 reference cycles (schematic)")
     spice.figure("count_error", float(div_err),
                  f"transistor divider open loop at {corner}, N = 12..16, {1.1 * fmax:.3f} GHz (schematic)")
-    spice.figure("power_mw", p_mw, src + ", mean supply power over the last 10 cycles, 20 fF load (schematic)")
+    spice.figure("power_mw", fig["power_mw"], src + ", mean supply power over the last 10 cycles, 20 fF load (schematic)")
     spice.figure("agreement_pct", agree,
                  f"model step run vs the transistor loop run at {corner}, {k} reference cycles (model and schematic)")
 
