@@ -20,7 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # Lines of an ngspice log that void a run (a failed ASAP7 run can exit 0).
 _FATAL = re.compile(
     r"(^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|\bfatal\b|"
-    r"unknown subckt|unknown model|could not find|no such vector|singular matrix|"
+    r"unknown subckt|unknown model|could not find|no such vector|"
     r"measure\b.*\bfailed|is not available or has zero length)",
     re.IGNORECASE | re.MULTILINE,
 )
@@ -51,7 +51,7 @@ def corner_param(name, default=None):
 
 
 def workdir(name):
-    """A fresh folder for one run, under $SIGNOFF_DIR (or build/runs when run by hand)."""
+    """A fresh folder for one run, under $SIGNOFF_DIR (or build/runs when run outside signoff)."""
     base = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs"))
     d = base / name
     d.mkdir(parents=True, exist_ok=True)

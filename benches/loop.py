@@ -37,6 +37,7 @@ PRE_WINDOW = 8e-9    # the settled end of an open-loop run, over which its frequ
 R_SRC = 1e3          # source impedance of every static control and of the reset
 R_REF = 200.0        # source impedance of the reference clock
 EDGE = 20e-12        # edge time of every bench source
+T_MAX = 2e-12        # largest time step: at 4 ps trap stalls at ff_cold (docs/failures/loop-trap-stall.md)
 
 
 def kvco_hz_per_v(table, band, v, dv=5e-3):
@@ -118,7 +119,7 @@ def transistor_deck(band, vctrl0, ref_edges, t_stop, vdd, ic_nodes, pump_on_at=N
         "* the 20 fF output load",
         "Cload out 0 20f",
         ".ic " + " ".join(f"v({n})={v:.5f}" for n, v in ic_nodes(vctrl0).items()),
-        f".tran 1p {t_stop:.4e} 0 4p",
+        f".tran 1p {t_stop:.4e} 0 {T_MAX:g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

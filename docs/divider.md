@@ -109,7 +109,7 @@ before the decision (bench `divider --at cwire=0.3f`).
   the decision (bench `divmm`, ff_hot). No statistical run of more seeds.
 - Stage-3 dip: a TSPC output that stays high across an edge dips while its stage-2 node discharges;
   q2 dips to 0.45 V at ss_cold (0.665 V supply) and 0.48 V at tt. The two inverters to p filter it
-  (p stays within 10 mV of its rail); fb and mc stay within 35 mV of theirs (read by hand from the
+  (p stays within 10 mV of its rail); fb and mc stay within 35 mV of theirs (read from the
   tables of the tt, ss_cold and ff_hot runs at the stated frequencies).
 - No DC operating point with ck or p held at a rail (dynamic nodes; docs/failures/prescaler-dc-operating-point.md).
   A deck with these blocks must ramp its supplies, start with uic, or drive ck from the ring.

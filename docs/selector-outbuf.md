@@ -106,13 +106,14 @@ Same runs as the selector table. The selector's ck-side flops keep toggling in b
 With the ck side's flops on the wrong clock edge (their transmission-gate clocks swapped, so en_vco
 moves while ck is high), the same bench at tt prints min_pulse_ps = 22.2 ps on every VCO-to-bypass
 handover and 76.2 ps on every bypass-to-VCO one (schematic, the final design with the patch applied,
-run by hand at 21:12 with tt's header, folder outside the project). The patch is build/dev/h4-fault-selector-rising-edge.patch, offered
-as the project's circuit [[fault]] on row handover.
+a one-off run at 21:12 with tt's header, in a folder outside the project). The patch is
+tests/faults/selector_rising_edge.patch, the project's circuit [[fault]] `selector_rising_edge` on row
+handover in signoff/akerin.toml, which signoff reruns at every corner.
 
 ## Not done, and known weaknesses
 
 - ck is 5.0 GHz at every corner, as the row states. A one-off run at ff_hot with ck at 6.5 GHz
-  (the ring's fastest; by hand, on the first cut, before the duty path was split) handed over
+  (the ring's fastest; a one-off deck, on the first cut, before the duty path was split) handed over
   cleanly both ways: the shortest pulse, 76.3 ps, is ck's own half
   period (76.9 ps), below 80 ps only because the clock itself is.
 - The selector bench costs 2.7 (tt) to 3.4 (ss_cold) minutes a corner, the buffer bench ~4.5
