@@ -32,8 +32,9 @@ T_STOP = 250e-9      # transistor run length
 T_RAMP = 0.2e-9      # every supply and control ramps up from 0 V: the run starts as a power-up
 T_RST = 1.0e-9       # divider and selector reset release
 LAST = 10            # rows judge the last 10 reference cycles
-PRE_STOP = 20e-9     # open-loop runs: long enough for the bias start-up and three feedback edges
+PRE_STOP = 26e-9     # open-loop runs: the bias start-up, the start-up kick's decay and 5 feedback edges
 PRE_WINDOW = 8e-9    # the settled end of an open-loop run, over which its frequency is measured
+STEP_EDGE = 4        # the step starts at the fifth feedback edge of the open-loop run (about 16 ns)
 R_SRC = 1e3          # source impedance of every static control and of the reset
 R_REF = 200.0        # source impedance of the reference clock
 EDGE = 20e-12        # edge time of every bench source
@@ -179,8 +180,9 @@ def main():
     #    (pump_en low, reference low) from the power-up find the transistor lock point and the feedback
     #    edges: the first corrects the start voltage by the frequency error it measures over its last
     #    PRE_WINDOW (the model's lock point is a fit, a few mV off), the second, at the corrected
-    #    voltage, gives the edge times. The main run raises pump_en half a reference period before the
-    #    third feedback edge and puts every reference edge from there on STEP_PS early.
+    #    voltage, gives the edge times. The main run raises pump_en half a reference period before
+    #    feedback edge STEP_EDGE, once the start-up has settled, and puts every reference edge from
+    #    there on STEP_PS early.
     v_start = vctrl0
     for k in range(2):
         d, _ = spice.run(transistor_deck(band, v_start, [], PRE_STOP, vdd, start_nodes), f"loop_pre{k}")
@@ -191,11 +193,14 @@ def main():
         print(f"# open-loop run {k} on transistors at {corner}: start {v_start:.4f} V, vctrl {v_meas:.4f} V, "
               f"f {f_meas / 1e9:.4f} GHz (target {N_LOOP * FREF / 1e9:.4f})", flush=True)
         if k == 0:
-            v_start += (N_LOOP * FREF - f_meas) / kvco_hz_per_v(table, band, v_meas)
+            # the power-up kicks vctrl, and the kick drains from C2 into C1 (R*C2, a few ns) while the
+            # window is measured: the lock point is v_meas moved by the frequency error, and the run
+            # started there settles back to it after the same kick.
+            v_start = v_meas + (N_LOOP * FREF - f_meas) / kvco_hz_per_v(table, band, v_meas)
     fb0 = measure.crossings(tp, pre["v(fb)"], half, "rise")
-    if len(fb0) < 3:
-        raise spice.SimError(f"the open-loop run gave {len(fb0)} feedback edges, not 3")
-    t0 = fb0[2] - STEP_PS * 1e-12
+    if len(fb0) <= STEP_EDGE:
+        raise spice.SimError(f"the open-loop run gave {len(fb0)} feedback edges, not {STEP_EDGE + 1}")
+    t0 = fb0[STEP_EDGE] - STEP_PS * 1e-12
     edges = t0 + TREF * np.arange(int((T_STOP - t0) / TREF) + 1)
     d, _ = spice.run(transistor_deck(band, v_start, edges, T_STOP, vdd, start_nodes,
                                      pump_on_at=t0 - TREF / 2), "loop_tr")
