@@ -32,7 +32,7 @@ T_STOP = 250e-9      # transistor run length
 T_RAMP = 0.2e-9      # every supply and control ramps up from 0 V: the run starts as a power-up
 T_RST = 1.0e-9       # divider and selector reset release
 LAST = 10            # rows judge the last 10 reference cycles
-PRE_STOP = 26e-9     # open-loop runs: the bias start-up, the start-up kick's decay and 5 feedback edges
+PRE_STOP = 24e-9     # open-loop runs: the bias start-up (under 10 ns) and 5 feedback edges
 PRE_WINDOW = 8e-9    # the settled end of an open-loop run, over which its frequency is measured
 STEP_EDGE = 4        # the step starts at the fifth feedback edge of the open-loop run (about 16 ns)
 R_SRC = 1e3          # source impedance of every static control and of the reset
@@ -82,9 +82,10 @@ def ref_pwl(edges, t_stop, vdd):
 
 
 def start_nodes(vctrl0):
-    """Initial conditions of the run started in lock: both filter capacitors at the lock point. Every
-    other node starts from the power-up (dynamic and latching nodes have no DC operating point of their
-    own: docs/failures/prescaler-dc-operating-point.md)."""
+    """Initial conditions of the run started in lock: both filter capacitors at the lock point. The run
+    skips the operating point (uic): every other node starts at 0 V with the supplies, a power-up
+    (dynamic and latching nodes have no DC operating point of their own, and where ngspice's
+    operating point fails it drops the initial conditions: docs/failures/loop-operating-point.md)."""
     return {"vctrl": vctrl0, "xpll.xlpf.nz": vctrl0}
 
 
@@ -120,7 +121,7 @@ def transistor_deck(band, vctrl0, ref_edges, t_stop, vdd, ic_nodes, pump_on_at=N
         "* the 20 fF output load",
         "Cload out 0 20f",
         ".ic " + " ".join(f"v({n})={v:.5f}" for n, v in ic_nodes(vctrl0).items()),
-        f".tran 1p {t_stop:.4e} 0 {T_MAX:g}",
+        f".tran 1p {t_stop:.4e} 0 {T_MAX:g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -193,10 +194,8 @@ def main():
         print(f"# open-loop run {k} on transistors at {corner}: start {v_start:.4f} V, vctrl {v_meas:.4f} V, "
               f"f {f_meas / 1e9:.4f} GHz (target {N_LOOP * FREF / 1e9:.4f})", flush=True)
         if k == 0:
-            # the power-up kicks vctrl, and the kick drains from C2 into C1 (R*C2, a few ns) while the
-            # window is measured: the lock point is v_meas moved by the frequency error, and the run
-            # started there settles back to it after the same kick.
-            v_start = v_meas + (N_LOOP * FREF - f_meas) / kvco_hz_per_v(table, band, v_meas)
+            # move the start by the frequency error over the measured slope
+            v_start += (N_LOOP * FREF - f_meas) / kvco_hz_per_v(table, band, v_meas)
     fb0 = measure.crossings(tp, pre["v(fb)"], half, "rise")
     if len(fb0) <= STEP_EDGE:
         raise spice.SimError(f"the open-loop run gave {len(fb0)} feedback edges, not {STEP_EDGE + 1}")
