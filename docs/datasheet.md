@@ -31,7 +31,23 @@ yet (docs/logic.md).
 
 ## Figures
 
-FIGURES_TABLE
+All from the clean-clone `.ci/run` of 2026-12-21 22:57 unless a row says otherwise; "schematic" is
+transistors, "model" the behavioural loop. Worst over the five corners unless a corner is named.
+
+| quantity | value | limit | source |
+|---|---|---|---|
+| output range, band 0 at 0.20 V / band 7 at 0.45 V | ≤ 2.44 GHz / ≥ 7.31 GHz | ≤ 3.75 / ≥ 5.0 GHz | `vco` bench, schematic |
+| bands at vmid (band 0 / band 7) | 1.61–3.23 / 5.98–8.01 GHz | cover 3.75–5.0 GHz | `vco` bench, schematic |
+| adjacent-band overlap | ≥ 24.8% | ≥ 8% | `vco` bench, schematic |
+| ring Kvco per band at vmid (tt) | 4.3–11.9 GHz/V | (spur budget assumed ≤ 7) | `vco` bench, schematic |
+| lock: largest \|phase error\| over the last 10 cycles after a 100 ps step | 1.04 ps (tt), ≤ 6.94 ps (ss_cold) | ≤ 30 ps | `loop` bench, schematic |
+| divider count error, N = 12..16 at the ring's highest frequency + 10% | 0 | 0 | `loop` bench, schematic |
+| supply power, N = 16, 5 GHz, 20 fF load (tt) | 0.457 mW | ≤ 13 mW | `loop` bench, schematic |
+| model vs transistors, phase-step response | ≤ 14.1% (ss_cold) | ≤ 20% | `loop` bench, model and schematic |
+| shortest output pulse over handovers | 98.9 ps | ≥ 80 ps | `selector` bench, schematic |
+| output duty, 30 mismatch seeds, 3.75 and 5.0 GHz | 48.9–50.3% | 48–52% (stretch) | `buffer` bench, schematic |
+| band search (RTL) | 21 of 21 cases; cal_done 0.86 µs after reset release | | tests/rtl, Icarus; RTL simulation |
+| cold start, N = 16 | band 5, vctrl 0.3686 V, lock 1.20 µs (tt); 0.98–1.36 µs over corners | 3 µs | `loop` bench notes, model |
 
 ## What is not measured yet
 

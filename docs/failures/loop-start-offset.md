@@ -18,3 +18,12 @@ last 8 ns and corrects the start voltage by the error over the measured tuning s
 open-loop run at the corrected voltage (5.0004 GHz at tt) gives the feedback edges that the reference
 is placed against. The count window now takes all ring edges and the last 11 feedback edges. Rerun at
 tt 2026-12-21 21:51: phase_error_ps 2.78, agreement_pct 17.4.
+
+**Second attempt, and what was still wrong:** in the clean-clone signoff run of 2026-12-21 22:09 the
+same bench read agreement_pct 35.8% at ss_hot: the transistor error decayed with a slow positive tail
+(9.7 ps after 250 ns) where the model undershot. The runs then computed an operating point before the
+power-up, and the start-up kicked vctrl up by 1 to 2 mV; that charge drained into C1 for tens of ns, so
+the ring's frequency drifted after the window in which the open-loop run had measured it. **Fix:** with
+`uic` (loop-operating-point.md) there is no kick (vctrl stays at its start to 0.1 mV), and the step
+starts at the fifth feedback edge (about 16 ns), after the bias has settled. The `.ci/run` of
+2026-12-21 22:57 read agreement_pct 4.6% at tt and 5.4% at ss_hot.
