@@ -17,13 +17,13 @@ build: model rtl
 test: build rtl-test
 	$(PYTHON) -m pytest -q tests
 
-# The typical-corner closed loop, through signoff's runner; writes docs/plots/lock_transient.png.
+# The typical-corner closed loop, through signoff's runner; writes doc/plots/lock_transient.png.
 loop-tt: build
-	AKERIN_PLOT_DIR=$(CURDIR)/docs/plots signoff sim signoff/akerin.toml loop --corner tt
+	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml loop --corner tt
 
-# The VCO bench at the typical corner; writes docs/plots/vco_tuning.png.
+# The VCO bench at the typical corner; writes doc/plots/vco_tuning.png.
 vco-tt:
-	AKERIN_PLOT_DIR=$(CURDIR)/docs/plots signoff sim signoff/akerin.toml vco --corner tt
+	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml vco --corner tt
 
 signoff: build
 	@set -e; for c in signoff/*.toml; do \

@@ -38,7 +38,7 @@ STEP_EDGE = 4        # the step starts at the fifth feedback edge of the open-lo
 R_SRC = 1e3          # source impedance of every static control and of the reset
 R_REF = 200.0        # source impedance of the reference clock
 EDGE = 20e-12        # edge time of every bench source
-T_MAX = 2e-12        # largest time step: at 4 ps trap stalls at ff_cold (docs/failures/loop-trap-stall.md)
+T_MAX = 2e-12        # largest time step: at 4 ps trap stalls at ff_cold (doc/failures/loop-trap-stall.md)
 
 
 def kvco_hz_per_v(table, band, v, dv=5e-3):
@@ -85,7 +85,7 @@ def start_nodes(vctrl0):
     """Initial conditions of the run started in lock: both filter capacitors at the lock point. The run
     skips the operating point (uic): every other node starts at 0 V with the supplies, a power-up
     (dynamic and latching nodes have no DC operating point of their own, and where ngspice's
-    operating point fails it drops the initial conditions: docs/failures/loop-operating-point.md)."""
+    operating point fails it drops the initial conditions: doc/failures/loop-operating-point.md)."""
     return {"vctrl": vctrl0, "xpll.xlpf.nz": vctrl0}
 
 

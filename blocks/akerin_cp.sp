@@ -18,7 +18,7 @@
 *   Code: column 0 always on; icp0 switches 1 column, icp1 2, icp2 4, each side, by the gate of the
 *   column's device at the rail (an NMOS pass from the bias line, an off device tying it to the rail);
 *   the other three devices of a column stay biased, so no node of an off column floats (an off PMOS
-*   stack with floating inner nodes gives NaN in the operating point at -40 C: docs/failures).
+*   stack with floating inner nodes gives NaN in the operating point at -40 C: doc/failures).
 *   Gate switching adds no drop in series with the stacks (compliance 0.20..0.45 V at 0.665 V).
 * Headroom: the sink stack needs ~0.15 V for 97% of its current; the source stack the same from vdd.
 * The steering switches float their common node to where they conduct (sp ~0.3 V when vctrl = 0.2 V),
@@ -29,7 +29,7 @@
 * point of 0.20..0.45 V; a half whose pair is cut off gives no output current. Tails from vbn (NMOS,
 * l = 40n as the bias block's unit) and from a local PMOS diode fed from vbn: 16 uA each, so that one
 * half alone can carry the whole code-3 current that the dump takes while only up or only dn is on
-* (a weaker amplifier let the dump node slew, and sp/sn shared that charge into vctrl: docs/failures).
+* (a weaker amplifier let the dump node slew, and sp/sn shared that charge into vctrl: doc/failures).
 * In lock the dump node sinks or sources only the up/dn current mismatch.
 *
 * Bulk of NMOS at vss, of PMOS at vdd. Ports: vdd vss up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl.

@@ -27,7 +27,7 @@ Nvco vring band2 band1 band0 en_a cki vco_fit
 + ${vco_table}
 * 1 ps RC on the ring output (1 Ohm, 1 pF: 0.7 pC, far above the charge tolerance): its truncation error
 * makes the step control place time points on every edge, so the bridge fires within about 0.5 ps of
-* the crossing without a 1 ps step everywhere (docs/failures/model-edge-step-control.md)
+* the crossing without a 1 ps step everywhere (doc/failures/model-edge-step-control.md)
 Rck cki ck 1
 Cck ck 0 1p
 ack [ck] [ck_d] ck_bridge

@@ -56,13 +56,13 @@ search through d_cosim from vctrl = 0, then the loop closing) at N = 16 picks ba
 caught by row handover at every corner.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints. The lock
-transient at tt (docs/plots/lock_transient.png) is the tt transistor run of the same `.ci/run` with the
-model's step response replotted beside it; the tuning curves (docs/plots/vco_tuning.png) are the `vco`
+transient at tt (doc/plots/lock_transient.png) is the tt transistor run of the same `.ci/run` with the
+model's step response replotted beside it; the tuning curves (doc/plots/vco_tuning.png) are the `vco`
 bench at tt (schematic).
 
 ## Commands
 
-- Main job, the typical-corner closed loop (its lock figures, and docs/plots/lock_transient.png):
+- Main job, the typical-corner closed loop (its lock figures, and doc/plots/lock_transient.png):
   `make loop-tt`
 - Tests (unit tests, the logic's tests, then `signoff run` whole on each configuration in signoff/):
   `make check`
@@ -78,7 +78,7 @@ all four benches run together), 5 minutes of the planted fault's reruns, and the
 bench's wall time a corner, as `.ci/run` prints it: `loop` 1834–1948 s, `vco` 422–469 s, `buffer`
 398–429 s, `selector` 266–389 s. This misses the plan's budgets (the loop bench at most 25 minutes a
 corner, a whole run at most 40 minutes): the loop bench's whole-loop transistor run takes a 2 ps maximum
-step, which the ff_cold corner needs (docs/failures/loop-trap-stall.md), and it repeats the VCO
+step, which the ff_cold corner needs (doc/failures/loop-trap-stall.md), and it repeats the VCO
 sweep that the `vco` bench also runs, since benches share no results.
 
 ## Tools the project needs
@@ -98,5 +98,5 @@ means that everything that failed is on the pending list, and is not a sign-off.
 | model/ | the behavioural loop: OpenVAF ring, XSPICE detector and divider, pump, filter, RTL through d_cosim |
 | rtl/ | SystemVerilog logic (the band search) and its d_cosim wrapper |
 | tests/ | unit tests (pytest), RTL tests (tests/rtl), cases/ (inputs written here), faults/ (planted bugs) |
-| docs/ | datasheet.md, review.md (the review table), logic.md, failures/ (design failures), plots/ |
+| doc/ | datasheet.md, review.md (the review table), logic.md, failures/ (design failures), plots/ |
 | signoff/ | akerin.toml, the locked limits copy akerin.limits.toml, and pending |

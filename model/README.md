@@ -116,7 +116,7 @@ and a 100 ps step on the made-up table; the loop bench feeds the table measured 
 
 ## Results at tt (model, on the VCO bench's first-cut table)
 
-Run: `AKERIN_TUNING=build/dev/h5_vco_tuning_tt.txt AKERIN_PLOT_DIR=docs/plots signoff sim benches/dev/model.toml
+Run: `AKERIN_TUNING=build/dev/h5_vco_tuning_tt.txt AKERIN_PLOT_DIR=doc/plots signoff sim benches/dev/model.toml
 model_dev --corner tt` (build/signoff/dev-model.sim.model_dev). The tuning table is the VCO bench's first cut at
 tt (schematic: bias, VCO, prescaler and selector loads; build/signoff/dev-model.sim.model_vco, vcochar), the
 pump a constant 16 µA, the other parameters the first-cut values above. Model figures; the loop bench
@@ -134,5 +134,5 @@ Lock time is from the reset release, band search included (3 µs runs, RTL throu
 bw and PM are at the corner's R and C; with R and C at 0.8 / 1.2 of nominal they stay within 6.8–8.4 MHz
 and 61.2–65.3° at every ratio. 100 ps phase step at N = 16 from lock: first error +100.1 ps, largest
 |error| over the last 10 cycles of 250 ns 2.8 ps. `hold_error_mv` (|vctrl − vmid| at the first count)
-is 22 mV with the assumed 1 kΩ hold path: see docs/failures/model-hold-settle.md.
-docs/plots/model_cold_start.png is the N = 16 run.
+is 22 mV with the assumed 1 kΩ hold path: see doc/failures/model-hold-settle.md.
+doc/plots/model_cold_start.png is the N = 16 run.

@@ -23,7 +23,7 @@ signoff/pending under which the open part is printed by CI.
 | case | state | what was done, or where the rule stands |
 |---|---|---|
 | 1 no transistor run makes the prescaler divide by 5 | fixed | the loop bench runs the transistor divider (prescaler + swallow) open loop at N = 12..16 at the VCO's highest frequency + 10% at every corner, and prints its worst count error as a second loop.count_error value (row divide_ratio) |
-| 2 a repeated band search counts before vctrl settles | not built yet | rule for the sequencer (docs/logic.md): every search, not only the one after reset, waits with hold = 1 until vctrl is within 10 mV of vmid from any start; pending `case-research-settle` |
-| 3 reference loss during a band search is never flagged | not built yet | rule for akerin_refmon (docs/logic.md): armed whenever the VCO is enabled, with a higher threshold (8 fb edges) while the pump is off; pending `case-lor-during-search` |
-| 4 lock declared on a frequency error that loss of lock rejects | not built yet | rule for akerin_lockdet (docs/logic.md): the loss-of-lock conditions apply during acquisition too; a slip or same-sign ±1 in consecutive windows restarts the four-window count; pending `case-lock-on-slip` |
+| 2 a repeated band search counts before vctrl settles | not built yet | rule for the sequencer (doc/logic.md): every search, not only the one after reset, waits with hold = 1 until vctrl is within 10 mV of vmid from any start; pending `case-research-settle` |
+| 3 reference loss during a band search is never flagged | not built yet | rule for akerin_refmon (doc/logic.md): armed whenever the VCO is enabled, with a higher threshold (8 fb edges) while the pump is off; pending `case-lor-during-search` |
+| 4 lock declared on a frequency error that loss of lock rejects | not built yet | rule for akerin_lockdet (doc/logic.md): the loss-of-lock conditions apply during acquisition too; a slip or same-sign ±1 in consecutive windows restarts the four-window count; pending `case-lock-on-slip` |
 | 5 a ring sized by the plan's rule raises cal_fail at end ratios | fixed | the ring is sized so that the bands at vmid alone cover 3.75 to 5.0 GHz at every corner: the `vco` bench (schematic, signoff run of 2026-12-21 22:09) prints f_vmid_b0_ghz 1.61 to 3.23 GHz and f_vmid_b7_ghz 5.98 to 8.01 GHz over the five corners |

@@ -7,7 +7,7 @@ controls as constant sources.
 **What happened:** "Transient solution failed" before the first time step, every node nan.
 
 **Cause:** the TSPC divider's dynamic nodes and the selector's and detector's static latches have no
-single DC operating point with the clocks held at a rail (docs/failures/prescaler-dc-operating-point.md,
+single DC operating point with the clocks held at a rail (doc/failures/prescaler-dc-operating-point.md,
 selector-op-ss-cold.md); together they left the Newton iteration nothing to settle on.
 
 **Fix:** the loop deck starts as a power-up: the supply and every static control ramp from 0 V in

@@ -111,7 +111,7 @@ before the decision (bench `divider --at cwire=0.3f`).
   q2 dips to 0.45 V at ss_cold (0.665 V supply) and 0.48 V at tt. The two inverters to p filter it
   (p stays within 10 mV of its rail); fb and mc stay within 35 mV of theirs (read from the
   tables of the tt, ss_cold and ff_hot runs at the stated frequencies).
-- No DC operating point with ck or p held at a rail (dynamic nodes; docs/failures/prescaler-dc-operating-point.md).
+- No DC operating point with ck or p held at a rail (dynamic nodes; doc/failures/prescaler-dc-operating-point.md).
   A deck with these blocks must ramp its supplies, start with uic, or drive ck from the ring.
 - The dynamic nodes hold state for half a ck period; counted right at 1 GHz at ff_hot. Below that,
   and with the ring stopped, the state is lost (it recovers within two edges when ck returns).

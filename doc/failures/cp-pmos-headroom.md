@@ -12,5 +12,5 @@ source stack too little of vdd - vctrl.
 room). ss_hot at 0.45 V: 13.9 uA (from 12.7); tt: see the datasheet figures of the later run.
 
 **Still open:** at ss_hot the up current still drops 10% from 0.325 V to 0.45 V (13.9 uA, up/dn -13.9%,
-run 21:12 in docs/pfd-cp-lpf.md); a larger PMOS switch, or
+run 21:12 in doc/pfd-cp-lpf.md); a larger PMOS switch, or
 an up current trimmed per band (the icp code) are the next steps.

@@ -53,7 +53,7 @@ load. Band: 2.4, 4.8, 9.6 fF at every node through NMOS switches (on for a 0 bit
 | bias power: hold / lock / en = 0 | 0.104 mW / 0.049 mW / 5 nW | `bias` tt, 21:09 |
 | start-up (supply ramp to I0 in range) | 7.7 ns | `bias` tt, 21:09 |
 
-The tuning curves at tt: docs/plots/vco_tuning.png.
+The tuning curves at tt: doc/plots/vco_tuning.png.
 
 ## Corners (bench `vco`, schematic, 2026-12-21 21:08..21:31; ff_cold from the first cut)
 

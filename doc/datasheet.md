@@ -27,7 +27,7 @@ This page gives the IP's figures; each block has a page of its own:
 
 The logic (rtl/) drives every input but ref, vdd and vss. Built so far: the band search
 (akerin_bandcal); the sequencer, lock detector, loss-of-reference monitor and registers are not built
-yet (docs/logic.md).
+yet (doc/logic.md).
 
 ## Figures
 

@@ -46,7 +46,7 @@ gap, then whole pulses of the new one.
 Buffer: inverters of 2, 8, 24 and 64 fins (NMOS = PMOS), tapers 4, 3, 2.7 and a fanout of 2.7
 into 20 fF; non-inverting, so out has ck's polarity. Every device on the ck-to-pin duty path, in
 both blocks, is split into parallel unit instances, because the mismatch the benches apply is a
-12 mV threshold draw per device instance (see docs/failures/outbuf-duty-mismatch.md).
+12 mV threshold draw per device instance (see doc/failures/outbuf-duty-mismatch.md).
 
 ## Figures (schematic)
 
