@@ -8,4 +8,21 @@ package akerin_pkg;
   // The hold bench and the model read this value from here.
   localparam int unsigned FIRST_COUNT_CYC = 128;
 
+  // Sequencer states, as read in STATUS[12:9]
+  typedef enum logic [3:0] {
+    SEQ_OFF     = 4'd0,
+    SEQ_SEARCH  = 4'd1,
+    SEQ_WAIT    = 4'd2,
+    SEQ_ACQUIRE = 4'd3,
+    SEQ_LOCKED  = 4'd4,
+    SEQ_FAIL    = 4'd5,
+    SEQ_LOR     = 4'd6
+  } seq_state_t;
+
+  // Decode N = 4 M + S into {m4, s1, s0}. M = 3 for 12..15 and M = 4 only for 16, so m4 = 1 only with
+  // S = 0; every ratio output of the logic comes from here.
+  function automatic logic [2:0] ratio_code(input logic [4:0] n);
+    return (n == 5'd16) ? 3'b100 : {1'b0, n[1:0]};
+  endfunction
+
 endpackage

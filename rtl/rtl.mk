@@ -1,9 +1,9 @@
-# rtl.mk: the logic's build and tests (included by the top Makefile; `make -f rtl/rtl.mk TARGET` works too).
-#   make rtl             the band search's d_cosim libraries in build/rtl/, from source:
-#                          akerin_cal_cosim.so  (Verilator, through ngspice's vlnggen script)
-#                          akerin_cal_cosim.vvp (Icarus, for d_cosim simulation="ivlng")
-#   make rtl-test        the Icarus bench of the band search, the reset test, and the d_cosim decks
-#   make rtl-lint        Verilator lint of the RTL, all warnings
+# Akerin logic: build and tests (included by the top Makefile; `make -f rtl/rtl.mk TARGET` works too)
+#   make rtl             the band search's d_cosim libraries in build/rtl/
+#   make rtl-test        lint, the controller, lock detector and band search benches, both reset tests,
+#                        the d_cosim decks
+#   make rtl-lint        Verilator lint, all warnings
+#   make rtl-synth       Yosys generic synthesis of akerin_ctrl, printing its cell count
 SHELL := /bin/bash
 
 RTL_MK    := $(lastword $(MAKEFILE_LIST))
@@ -16,11 +16,15 @@ NGSPICE   ?= ngspice
 IVERILOG  ?= iverilog
 VVP       ?= vvp
 VERILATOR ?= verilator
+YOSYS     ?= yosys
 
-# The band search and its d_cosim top (one input and one output vector).
-RTL_CAL_SV := $(RTL_SRC)/akerin_cal_cosim.sv $(RTL_SRC)/akerin_bandcal.sv
+# Sources in compile order: the package first.
+RTL_CAL_SV  := $(addprefix $(RTL_SRC)/,akerin_pkg.sv akerin_sync.sv akerin_bandcal.sv akerin_cal_cosim.sv)
+RTL_CTRL_SV := $(addprefix $(RTL_SRC)/,akerin_pkg.sv akerin_sync.sv akerin_regs.sv akerin_seq.sv \
+                 akerin_bandcal.sv akerin_lockdet.sv akerin_refmon.sv akerin_ctrl.sv)
 
-.PHONY: rtl rtl-test rtl-lint rtl-bench rtl-reset rtl-cosim-test rtl-clean
+.PHONY: rtl rtl-test rtl-lint rtl-bench rtl-ctrl-bench rtl-lockdet-bench rtl-reset rtl-ctrl-reset \
+        rtl-cosim-test rtl-synth rtl-clean
 
 rtl: $(RTL_BUILD)/akerin_cal_cosim.so $(RTL_BUILD)/akerin_cal_cosim.vvp
 
@@ -39,21 +43,44 @@ $(RTL_BUILD)/akerin_cal_cosim.vvp: $(RTL_CAL_SV)
 	$(IVERILOG) -g2012 -Wall -s akerin_cal_cosim -o $@ $(RTL_CAL_SV)
 
 rtl-lint:
+	@echo "# lint: akerin_ctrl"
+	$(VERILATOR) --lint-only -Wall --top-module akerin_ctrl $(RTL_CTRL_SV)
+	@echo "# lint: akerin_cal_cosim"
 	$(VERILATOR) --lint-only -Wall --top-module akerin_cal_cosim $(RTL_CAL_SV)
 
-rtl-test: rtl-lint rtl-bench rtl-reset rtl-cosim-test
+rtl-test: rtl-lint rtl-ctrl-bench rtl-lockdet-bench rtl-bench rtl-ctrl-reset rtl-reset rtl-cosim-test
 
-# Self-checking bench: one line a case, then "N passed, N failed"; vvp exits non-zero on a failure.
-rtl-bench: $(RTL_TEST)/tb_akerin_bandcal.sv $(RTL_SRC)/akerin_bandcal.sv
+# Self-checking benches: one line a case, then "N passed, N failed"; vvp exits non-zero on a failure.
+rtl-ctrl-bench: $(RTL_TEST)/tb_akerin_ctrl.sv $(RTL_CTRL_SV)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_akerin_bandcal -o $(RTL_BUILD)/tb_akerin_bandcal.vvp $^
+	$(IVERILOG) -g2012 -Wall -s tb_akerin_ctrl -o $(RTL_BUILD)/tb_akerin_ctrl.vvp $(RTL_CTRL_SV) $<
+	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_ctrl.vvp | tee $(RTL_BUILD)/tb_akerin_ctrl.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_ctrl.log
+
+rtl-lockdet-bench: $(RTL_TEST)/tb_akerin_lockdet.sv $(RTL_SRC)/akerin_sync.sv $(RTL_SRC)/akerin_lockdet.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s tb_akerin_lockdet -o $(RTL_BUILD)/tb_akerin_lockdet.vvp \
+	  $(RTL_SRC)/akerin_sync.sv $(RTL_SRC)/akerin_lockdet.sv $<
+	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_lockdet.vvp | tee $(RTL_BUILD)/tb_akerin_lockdet.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_lockdet.log
+
+rtl-bench: $(RTL_TEST)/tb_akerin_bandcal.sv $(RTL_CAL_SV)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s tb_akerin_bandcal -o $(RTL_BUILD)/tb_akerin_bandcal.vvp $(RTL_CAL_SV) $<
 	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_bandcal.vvp | tee $(RTL_BUILD)/tb_akerin_bandcal.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_bandcal.log
 
-# Reset test: fails on any unknown (x or z) output after reset.
-rtl-reset: $(RTL_TEST)/tb_akerin_bandcal_reset.sv $(RTL_SRC)/akerin_bandcal.sv
+# Reset tests: fail on any unknown (x or z) output after reset.
+rtl-ctrl-reset: $(RTL_TEST)/tb_akerin_ctrl_reset.sv $(RTL_CTRL_SV)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_akerin_bandcal_reset -o $(RTL_BUILD)/tb_akerin_bandcal_reset.vvp $^
+	$(IVERILOG) -g2012 -Wall -s tb_akerin_ctrl_reset -o $(RTL_BUILD)/tb_akerin_ctrl_reset.vvp $(RTL_CTRL_SV) $<
+	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_ctrl_reset.vvp | tee $(RTL_BUILD)/tb_akerin_ctrl_reset.log
+	@grep -Eq '^reset_unknowns = 0$$' $(RTL_BUILD)/tb_akerin_ctrl_reset.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_ctrl_reset.log
+
+rtl-reset: $(RTL_TEST)/tb_akerin_bandcal_reset.sv $(RTL_CAL_SV)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s tb_akerin_bandcal_reset -o $(RTL_BUILD)/tb_akerin_bandcal_reset.vvp $(RTL_CAL_SV) $<
 	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_bandcal_reset.vvp | tee $(RTL_BUILD)/tb_akerin_bandcal_reset.log
 	@grep -Eq '^reset_unknowns = 0$$' $(RTL_BUILD)/tb_akerin_bandcal_reset.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_bandcal_reset.log
@@ -64,6 +91,18 @@ rtl-cosim-test: rtl
 	  $(NGSPICE) -b $(RTL_TEST)/cosim_bandcal.cir 2>&1 | tee cosim_bandcal.log | grep -E '^(cosim|band_code|t_done_ns)'
 	cd $(RTL_BUILD) && set -o pipefail && \
 	  $(NGSPICE) -b $(RTL_TEST)/cosim_bandcal_icarus.cir 2>&1 | tee cosim_bandcal_icarus.log | grep -E '^(cosim|band_code|t_done_ns)'
+
+# Generic cells, flattened: the size that rtl/README.md quotes. Yosys's slang front end needs a
+# writable TMPDIR.
+rtl-synth: $(RTL_CTRL_SV)
+	@mkdir -p $(RTL_BUILD)
+	@echo "# synthesis: akerin_ctrl, Yosys generic cells"
+	TMPDIR=/tmp $(YOSYS) -q -l $(RTL_BUILD)/synth.log -p "read_slang $(RTL_CTRL_SV) --top akerin_ctrl; \
+	  synth -flatten -top akerin_ctrl; tee -o $(RTL_BUILD)/synth_stat.txt stat"
+	@flops=$$(grep -E '^ +[0-9]+ +\$$_(S?DFF|DFFE)' $(RTL_BUILD)/synth_stat.txt | awk '{s += $$1} END {print s + 0}'); \
+	  cells=$$(grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/synth_stat.txt | awk '{print $$1}'); \
+	  test -n "$$cells" || { echo "rtl.mk: no cell count in the synthesis report"; exit 1; }; \
+	  echo "akerin_ctrl: $$cells cells, $$flops flip-flops"
 
 rtl-clean:
 	rm -rf $(RTL_BUILD)

@@ -38,7 +38,7 @@ acal_out [band2_d band1_d band0_d hold_d pump_en_d cal_done_d cal_fail_d]
 .model akerin_d_out dac_bridge out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12
 rload cal_done 0 1meg
 
-.tran 10p 1.1u
+.tran 10p 1.5u
 
 .control
 run
@@ -49,7 +49,7 @@ meas tran t_done when cal_done=0.35 rise=1
 let hold_mid = hold[last/2]
 print band_code cal_fail[last] hold[last] pump_en[last] hold_mid
 let ok = (band_code eq 5) and (cal_fail[last] lt 0.35) and (hold[last] lt 0.35) and (pump_en[last] gt 0.35)
-let ok = ok and (hold_mid gt 0.35) and (t_done gt 0.8u) and (t_done lt 1.0u)
+let ok = ok and (hold_mid gt 0.35) and (t_done gt 0.85u) and (t_done lt 1.3u)
 let t_done_ns = t_done * 1e9
 print t_done_ns
 if ok

@@ -1,15 +1,8 @@
 `timescale 1ps / 1ps
-// Reset test of the band search in Icarus (four-state): every output must be known (no x or z) from
-// 1 ps after rst_n falls, however the flops powered up, and at every ref cycle afterwards.
-//
-// Phases:
-//   1 power-up with no clocks at all: rst_n falls, outputs checked while the clocks stay stopped
-//   2 reset held for 4 ref cycles with both clocks running, then released with start = 1: a whole
-//     search is watched for 320 ref cycles
-//   3 reset asserted in the middle of a search: outputs return to reset values at once
-//   4 reset released with fb stopped (the fb domain stays in reset): a whole search, then fb starts
-//   5 reset released with start = 0: the block waits, outputs at reset values
-// It prints "reset_unknowns = N", one line a phase and "N passed, N failed", and exits non-zero on a failure.
+// Akerin band search reset test
+
+// Every output must be known (no x or z) from 1 ps after rst_n falls, however the flops powered up,
+// and at every ref cycle afterwards.
 module tb_akerin_bandcal_reset;
 
   logic       clk_ref = 1'b0, clk_fb = 1'b0, rst_n = 1'b1, start = 1'b1;
@@ -17,8 +10,9 @@ module tb_akerin_bandcal_reset;
   logic       hold, pump_en, cal_done, cal_fail;
   bit         ref_on = 1'b0, fb_on = 1'b0;
 
-  akerin_bandcal dut (
-      .clk_ref, .clk_fb, .rst_n, .start, .band, .hold, .pump_en, .cal_done, .cal_fail
+  akerin_cal_cosim dut (
+      .din ({clk_ref, clk_fb, rst_n, start}),
+      .dout({band, hold, pump_en, cal_done, cal_fail})
   );
 
   always begin
@@ -80,10 +74,10 @@ module tb_akerin_bandcal_reset;
     watch(4, "reset held, clocks running");
     #777;
     rst_n = 1'b1;
-    watch(320, "search after release");
+    watch(420, "search after release");
     if (cal_done !== 1'b1) begin
       phase_unknowns = phase_unknowns + 1;
-      $display("    no cal_done after 320 ref cycles");
+      $display("    no cal_done after 420 ref cycles");
     end
     close_phase("release with clocks: known through a whole search");
 
@@ -91,7 +85,7 @@ module tb_akerin_bandcal_reset;
     start = 1'b0;
     watch(2, "start low");
     start = 1'b1;
-    watch(100, "second search");
+    watch(200, "second search");
     #500;
     rst_n = 1'b0;
     #1;
@@ -103,7 +97,7 @@ module tb_akerin_bandcal_reset;
     fb_on = 1'b0;
     #2000;
     rst_n = 1'b1;
-    watch(400, "search with fb stopped");
+    watch(450, "search with fb stopped");
     if (cal_done !== 1'b1 || cal_fail !== 1'b1) begin
       phase_unknowns = phase_unknowns + 1;
       $display("    fb stopped: cal_done %b cal_fail %b, expected 1 1", cal_done, cal_fail);

@@ -1,0 +1,205 @@
+`timescale 1ps / 1ps
+// Akerin start-up and mode sequencer
+
+module akerin_seq
+  import akerin_pkg::FIRST_COUNT_CYC, akerin_pkg::seq_state_t, akerin_pkg::ratio_code,
+         akerin_pkg::SEQ_OFF, akerin_pkg::SEQ_SEARCH, akerin_pkg::SEQ_WAIT, akerin_pkg::SEQ_ACQUIRE,
+         akerin_pkg::SEQ_LOCKED, akerin_pkg::SEQ_FAIL, akerin_pkg::SEQ_LOR;
+(
+    input  logic       clk_ref,
+    input  logic       rst_ref_n,
+
+    // registers
+    input  logic       run,
+    input  logic       auto_cal,
+    input  logic       research,
+    input  logic       ratio_new,
+    input  logic [4:0] ratio,
+    input  logic [2:0] band_set,
+
+    // band search
+    output logic       cal_start,
+    output logic       cal_freeze,
+    input  logic [2:0] cal_band,
+    input  logic       cal_done_in,
+    input  logic       cal_fail_in,
+
+    // lock and reference
+    output logic       lock_clear,
+    input  logic       lock_ok,
+    input  logic       lor,
+    output logic       release_req,
+
+    // analog controls
+    output logic       en,
+    output logic       hold,
+    output logic       pump_en,
+    output logic       sel_vco,
+    output logic       m4,
+    output logic [1:0] s,
+    output logic [2:0] band,
+
+    // status and events
+    output logic       locked,
+    output logic       lol,
+    output logic       cal_done,
+    output logic       cal_fail,
+    output seq_state_t state,
+    output logic       ev_lol,
+    output logic       ev_lor,
+    output logic       ev_fail,
+    output logic       ev_lock
+);
+
+  localparam int unsigned RETURN_EDGES = 8;
+  localparam int unsigned TMR_W        = $clog2(FIRST_COUNT_CYC);
+
+  logic [TMR_W-1:0] tmr;
+  logic             use_set;
+  logic [2:0]       band_fixed;
+
+  wire restart = research || ratio_new;
+
+  assign band       = use_set ? band_fixed : cal_band;
+  assign cal_freeze = lor || (state == SEQ_LOR);
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      state       <= SEQ_OFF;
+      tmr         <= '0;
+      use_set     <= 1'b0;
+      band_fixed  <= 3'b100;
+      cal_start   <= 1'b0;
+      lock_clear  <= 1'b1;
+      release_req <= 1'b0;
+      en          <= 1'b0;
+      hold        <= 1'b0;
+      pump_en     <= 1'b0;
+      sel_vco     <= 1'b0;
+      {m4, s}     <= ratio_code(5'd16);
+      locked      <= 1'b0;
+      lol         <= 1'b0;
+      cal_done    <= 1'b0;
+      cal_fail    <= 1'b0;
+      ev_lol      <= 1'b0;
+      ev_lor      <= 1'b0;
+      ev_fail     <= 1'b0;
+      ev_lock     <= 1'b0;
+    end else begin
+      cal_start <= 1'b0;
+      ev_lol    <= 1'b0;
+      ev_lor    <= 1'b0;
+      ev_fail   <= 1'b0;
+      ev_lock   <= 1'b0;
+
+      if (!run) begin
+        // stop the ring on bypass
+        state       <= SEQ_OFF;
+        en          <= 1'b0;
+        hold        <= 1'b0;
+        pump_en     <= 1'b0;
+        sel_vco     <= 1'b0;
+        lock_clear  <= 1'b1;
+        release_req <= 1'b0;
+        locked      <= 1'b0;
+        lol         <= 1'b0;
+        cal_done    <= 1'b0;
+        cal_fail    <= 1'b0;
+      end else if (lor && state != SEQ_LOR && state != SEQ_OFF) begin
+        // Reference lost: the monitor has already cut the pump and cleared locked in the fb domain.
+        // Band, hold and output selection stay where they are.
+        state      <= SEQ_LOR;
+        tmr        <= '0;
+        pump_en    <= 1'b0;
+        lock_clear <= 1'b1;
+        locked     <= 1'b0;
+        ev_lor     <= 1'b1;
+      end else begin
+        case (state)
+          SEQ_OFF: begin_search();
+
+          // The search's done flag is stale while its start is on the way.
+          SEQ_SEARCH:
+            if (restart) begin_search();
+            else if (!cal_start && cal_done_in) begin
+              cal_done <= 1'b1;
+              if (cal_fail_in) begin
+                state    <= SEQ_FAIL;
+                cal_fail <= 1'b1;
+                ev_fail  <= 1'b1;
+              end else close_loop();
+            end
+
+          SEQ_WAIT:
+            if (restart) begin_search();
+            else if (tmr != '0) tmr <= tmr - 1'b1;
+            else begin
+              cal_done <= 1'b1;
+              close_loop();
+            end
+
+          SEQ_ACQUIRE:
+            if (restart) begin_search();
+            else if (lock_ok) begin
+              state   <= SEQ_LOCKED;
+              sel_vco <= 1'b1;
+              locked  <= 1'b1;
+              lol     <= 1'b0;
+              ev_lock <= 1'b1;
+            end
+
+          SEQ_LOCKED:
+            if (restart) begin_search();
+            else if (!lock_ok) begin
+              lol    <= 1'b1;
+              ev_lol <= 1'b1;
+              begin_search();
+            end
+
+          SEQ_FAIL:
+            if (restart) begin_search();
+
+          // Reference back: hold lor for RETURN_EDGES edges, have the monitor drop its trip, then
+          // treat it as a loss of lock.
+          SEQ_LOR:
+            if (!lor) begin
+              release_req <= 1'b0;
+              lol         <= 1'b1;
+              ev_lol      <= 1'b1;
+              begin_search();
+            end else if (tmr == TMR_W'(RETURN_EDGES - 1)) release_req <= 1'b1;
+            else tmr <= tmr + 1'b1;
+
+          default: state <= SEQ_OFF;
+        endcase
+      end
+    end
+
+  // Hold the filter at vmid with the ring on, output on bypass, ratio and band source loaded, and
+  // start the search or the timed wait of a band override.
+  task automatic begin_search();
+    if (auto_cal) state <= SEQ_SEARCH;
+    else          state <= SEQ_WAIT;
+    en         <= 1'b1;
+    hold       <= 1'b1;
+    pump_en    <= 1'b0;
+    sel_vco    <= 1'b0;
+    locked     <= 1'b0;
+    lock_clear <= 1'b1;
+    {m4, s}    <= ratio_code(ratio);
+    use_set    <= !auto_cal;
+    band_fixed <= band_set;
+    cal_start  <= auto_cal;
+    cal_done   <= 1'b0;
+    cal_fail   <= 1'b0;
+    tmr        <= TMR_W'(FIRST_COUNT_CYC - 1);
+  endtask
+
+  task automatic close_loop();
+    state      <= SEQ_ACQUIRE;
+    hold       <= 1'b0;
+    pump_en    <= 1'b1;
+    lock_clear <= 1'b0;
+  endtask
+
+endmodule

@@ -1,0 +1,766 @@
+`timescale 1ps / 10fs
+// Akerin controller testbench
+
+module tb_akerin_ctrl;
+  import akerin_pkg::*;
+
+  localparam real TREF = 3200.0;   // ps, 312.5 MHz
+
+  logic        clk_ref = 1'b0, clk_fb = 1'b0, rst_n = 1'b1, we = 1'b0;
+  logic [3:0]  addr = 4'd0;
+  logic [15:0] wdata = 16'd0, rdata;
+  logic [2:0]  band, icp;
+  logic        m4;
+  logic [1:0]  s;
+  logic        en, hold, pump_en, sel_vco, locked, lol, lor, cal_fail;
+
+  akerin_ctrl dut (
+      .clk_ref, .clk_fb, .rst_n, .we, .addr, .wdata, .rdata,
+      .band, .icp, .m4, .s, .en, .hold, .pump_en, .sel_vco, .locked, .lol, .lor, .cal_fail
+  );
+
+  // reference; it stops low while ref_on is 0
+  bit  ref_on = 1'b1;
+  real t_ref_rise = 0.0;
+  always begin
+    #(TREF / 2.0);
+    if (ref_on || clk_ref) clk_ref = !clk_ref;
+  end
+  always @(posedge clk_ref) t_ref_rise = $realtime;
+
+  // ---------------------------------------------------------------- ring and divider
+  // The ring runs at f_mid[band] (1 + x), x the offset that vctrl gives it: 0 while hold = 1; with the
+  // loop closed it ramps to the target over settle_ps and, when the target lies inside the band's
+  // tuning, fb then follows the reference's rising edges (plus offset_ps and jitter). fb = f_ring / N,
+  // N from m4 and s.
+  real    f_mid [0:7];
+  real    tune_up = 0.167, tune_dn = 0.186;
+  bit     pull_on = 1'b1;
+  bit     broken = 1'b0;
+  real    kick = 0.0;
+  real    settle_ps = 900.0e3;
+  real    offset_ps = 0.0, jit_ps = 2.0;
+  integer slip_every = 0;
+  real    ring_delay_ps = 500.0;
+  integer seed = 11;
+
+  real    x = 0.0, x0 = 0.0, t_close = 0.0;
+  bit     loop_closed = 1'b0, phase_locked = 1'b0;
+
+  function automatic integer ratio_n();
+    return m4 ? 16 : 12 + s;
+  endfunction
+
+  function automatic real f_target();
+    return ratio_n() * 0.3125;
+  endfunction
+
+  function automatic real need(input integer b);
+    return f_target() / f_mid[b] - 1.0;
+  endfunction
+
+  function automatic bit reachable(input integer b);
+    return need(b) <= tune_up && need(b) >= -tune_dn;
+  endfunction
+
+  function automatic real goal(input integer b);
+    real g;
+    g = need(b);
+    if (g > tune_up) g = tune_up;
+    if (g < -tune_dn) g = -tune_dn;
+    return g;
+  endfunction
+
+  function automatic real jitter();
+    return jit_ps * ($random(seed) % 1001) / 1000.0;
+  endfunction
+
+  always #100 begin
+    real frac;
+    if (en !== 1'b1 || hold !== 1'b0) begin
+      x = 0.0;
+      loop_closed  = 1'b0;
+      phase_locked = 1'b0;
+    end else if (broken) begin
+      x = kick;
+      loop_closed  = 1'b0;
+      phase_locked = 1'b0;
+    end else if (pump_en === 1'b1 && pull_on) begin
+      if (!loop_closed) begin
+        loop_closed = 1'b1;
+        t_close = $realtime;
+        x0 = x;
+      end
+      frac = ($realtime - t_close) / settle_ps;
+      if (frac > 1.0) frac = 1.0;
+      x = x0 + (goal(band) - x0) * frac;
+      if (frac >= 1.0 && reachable(band)) phase_locked = 1'b1;
+    end else begin
+      loop_closed  = 1'b0;
+      phase_locked = 1'b0;
+    end
+  end
+
+  function automatic real fb_period();
+    return 1000.0 * ratio_n() / (f_mid[band] * (1.0 + x));
+  endfunction
+
+  initial begin : ring
+    real    t_ideal, t_edge, per;
+    bit     was_locked;
+    integer cycles;
+    forever begin
+      clk_fb = 1'b0;
+      wait (en === 1'b1);
+      #(ring_delay_ps);
+      t_ideal    = $realtime;
+      was_locked = 1'b0;
+      cycles     = 0;
+      while (en === 1'b1) begin
+        t_edge = t_ideal + jitter() + (was_locked ? offset_ps : 0.0);
+        if (t_edge > $realtime) #(t_edge - $realtime);
+        if (en !== 1'b1) break;
+        clk_fb = 1'b1;
+        per = phase_locked ? TREF : fb_period();
+        #(per / 2.0);
+        clk_fb = 1'b0;
+        if (phase_locked && was_locked) begin
+          t_ideal = t_ideal + TREF;
+          cycles  = cycles + 1;
+          if (slip_every != 0 && cycles % slip_every == 0) t_ideal = t_ideal + TREF;
+        end else if (phase_locked) begin
+          t_ideal    = t_ref_rise + TREF * $ceil(($realtime + TREF / 4.0 - t_ref_rise) / TREF);
+          was_locked = 1'b1;
+        end else begin
+          t_ideal    = t_ideal + per;
+          was_locked = 1'b0;
+        end
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- checks
+  integer errors = 0, passed = 0, failed = 0;
+
+  function automatic void check(input bit ok, input string what);
+    if (!ok) begin
+      errors = errors + 1;
+      if (errors <= 6) $display("    check failed at %0.1f ns: %s", $realtime / 1000.0, what);
+    end
+  endfunction
+
+  // m4 = 1 only with S = 0
+  integer m4_bad = 0;
+  always @(m4 or s) #0 if (m4 === 1'b1 && s !== 2'b00) m4_bad = m4_bad + 1;
+
+  // en and hold rise together; hold = 1 keeps pump and output off; sel_vco rises with locked
+  always @(posedge en) #1 check(hold === 1'b1, "en rose without hold");
+  always @(negedge clk_ref) begin
+    if (hold === 1'b1) check(pump_en === 1'b0 && sel_vco === 1'b0, "pump or output on while hold = 1");
+  end
+  always @(posedge sel_vco) #1 check(locked === 1'b1, "sel_vco rose without locked");
+
+  // first count window of every search, in ref cycles from hold rising and from the search's start
+  real    t_hold_rise = 0.0, t_cal_start = 0.0;
+  bit     first_pending = 1'b0;
+  integer searches = 0;
+  real    least_from_hold = 1.0e9, least_from_start = 1.0e9;
+  always @(posedge hold) t_hold_rise = $realtime;
+  always @(posedge clk_ref)
+    if (dut.u_cal.start === 1'b1) begin
+      t_cal_start   = $realtime;
+      first_pending = 1'b1;
+    end
+  always @(posedge dut.u_cal.win_ref)
+    if (first_pending) begin
+      real from_hold, from_start;
+      first_pending = 1'b0;
+      searches   = searches + 1;
+      from_hold  = ($realtime - t_hold_rise) / TREF;
+      from_start = ($realtime - t_cal_start) / TREF;
+      if (from_hold < least_from_hold) least_from_hold = from_hold;
+      if (from_start < least_from_start) least_from_start = from_start;
+      check(hold === 1'b1, "first window opened with hold = 0");
+      check(from_hold > FIRST_COUNT_CYC - 0.01 && from_start > FIRST_COUNT_CYC - 0.01,
+            $sformatf("first window %.2f cycles after hold, %.2f after start", from_hold, from_start));
+    end
+
+  // lock windows judged, locked rises, lol rises
+  integer windows = 0, lock_rises = 0, lol_rises = 0;
+  always @(posedge clk_ref) if (dut.u_lockdet.new_win === 1'b1) windows = windows + 1;
+  always @(posedge locked) lock_rises = lock_rises + 1;
+  always @(posedge lol) lol_rises = lol_rises + 1;
+
+  // band search: 16-cycle count of band 4, the first trial
+  integer band4_short = -1;
+  always @(posedge clk_ref)
+    if (dut.u_cal.state == 3'd5 && dut.u_cal.ph == 3'd0) band4_short = dut.u_cal.meas;
+
+  // ---------------------------------------------------------------- bus
+  task automatic bus_write(input logic [3:0] a, input logic [15:0] d);
+    @(negedge clk_ref);
+    we    = 1'b1;
+    addr  = a;
+    wdata = d;
+    @(negedge clk_ref);
+    we    = 1'b0;
+  endtask
+
+  task automatic bus_read(input logic [3:0] a, output logic [15:0] d);
+    @(negedge clk_ref);
+    addr = a;
+    #1;
+    d = rdata;
+  endtask
+
+  // ---------------------------------------------------------------- case frame
+  string  note;
+  real    t_release;
+
+  // tt-like bank: steps 10 % at the bottom to 24 % at the top
+  task automatic bank_tt();
+    real step [0:6];
+    step = '{0.100, 0.115, 0.135, 0.155, 0.180, 0.210, 0.237};
+    f_mid[0] = 2.270;
+    for (int b = 1; b < 8; b++) f_mid[b] = f_mid[b - 1] * (1.0 + step[b - 1]);
+  endtask
+
+  // ss_cold-like bank: 1.61 GHz to 6.2 GHz, 31 % at the top
+  task automatic bank_ss_cold();
+    real step [0:6];
+    step = '{0.104, 0.125, 0.150, 0.180, 0.215, 0.255, 0.311};
+    f_mid[0] = 1.607;
+    for (int b = 1; b < 8; b++) f_mid[b] = f_mid[b - 1] * (1.0 + step[b - 1]);
+  endtask
+
+  // scale the bank so that band b runs at f_ghz
+  task automatic scale_bank(input integer b, input real f_ghz);
+    real r;
+    r = f_ghz / f_mid[b];
+    for (int k = 0; k < 8; k++) f_mid[k] = f_mid[k] * r;
+  endtask
+
+  // nearest band at vmid to the target of ratio n
+  function automatic integer nearest(input integer n);
+    integer best;
+    real    e, eb;
+    best = 0;
+    eb   = 1.0e9;
+    for (int b = 0; b < 8; b++) begin
+      e = (f_mid[b] > n * 0.3125) ? f_mid[b] / (n * 0.3125) - 1.0 : 1.0 - f_mid[b] / (n * 0.3125);
+      if (e < eb) begin
+        eb   = e;
+        best = b;
+      end
+    end
+    return best;
+  endfunction
+
+  task automatic reset_pulse();
+    lock_rises  = 0;
+    lol_rises   = 0;
+    band4_short = -1;
+    @(negedge clk_ref);
+    rst_n = 1'b0;
+    repeat (4) @(negedge clk_ref);
+    #(700 + $unsigned($random(seed)) % 1200);
+    rst_n     = 1'b1;
+    t_release = $realtime;
+    // the bus is out of reset two ref edges after rst_n rises
+    repeat (3) @(negedge clk_ref);
+  endtask
+
+  task automatic begin_case();
+    errors = 0;
+    note   = "";
+    m4_bad = 0;
+    reset_pulse();
+  endtask
+
+  task automatic end_case(input string name);
+    check(m4_bad == 0, "m4 = 1 with S != 0");
+    if (errors == 0) passed = passed + 1;
+    else failed = failed + 1;
+    $display("%s %s%s", (errors == 0) ? "PASS" : "FAIL", name, note);
+  endtask
+
+  // wait up to max_cycles ref cycles for a condition
+  task automatic wait_locked(input integer max_cycles, output bit ok);
+    ok = 1'b0;
+    for (int k = 0; k < max_cycles && !ok; k++) begin
+      @(negedge clk_ref);
+      ok = (locked === 1'b1);
+    end
+  endtask
+
+  task automatic wait_state(input seq_state_t st, input integer max_cycles, output bit ok);
+    ok = 1'b0;
+    for (int k = 0; k < max_cycles && !ok; k++) begin
+      @(negedge clk_ref);
+      ok = (dut.state == st);
+    end
+  endtask
+
+  // ---------------------------------------------------------------- cases
+  task automatic case_power_up(input integer n);
+    bit          ok;
+    logic [15:0] d;
+    integer      want;
+    bank_tt();
+    begin_case();
+    if (n != 16) bus_write(4'h1, 16'(n));
+    wait_locked(1500, ok);
+    check(ok, "no lock within 1500 ref cycles");
+    want = nearest(n);
+    check(band == 3'(want), $sformatf("band %0d, nearest %0d", band, want));
+    check(m4 == (n == 16) && s == 2'(n % 4), $sformatf("m4 %b s %b for N = %0d", m4, s, n));
+    check(sel_vco === 1'b1 && cal_fail === 1'b0 && lol === 1'b0 && lor === 1'b0, "status pins");
+    check(hold === 1'b0 && pump_en === 1'b1 && en === 1'b1, "loop controls");
+    bus_read(4'h5, d);
+    check(d[0] && d[5] && !d[3] && d[4] && d[8:6] == band && d[12:9] == 4'(SEQ_LOCKED),
+          $sformatf("STATUS 0x%04h", d));
+    bus_read(4'h7, d);
+    check(d == 16'hA4E1, $sformatf("ID 0x%04h", d));
+    note = $sformatf(": band %0d, locked %.2f us after reset release (ring model settle %.1f us)",
+                     band, ($realtime - t_release) / 1.0e6, settle_ps / 1.0e6);
+    end_case($sformatf("power-up to lock, N = %0d", n));
+  endtask
+
+  task automatic case_unreachable(input real scale, input string name);
+    bit          ok;
+    logic [15:0] d;
+    bank_tt();
+    for (int b = 0; b < 8; b++) f_mid[b] = f_mid[b] * scale;
+    begin_case();
+    wait_state(SEQ_FAIL, 800, ok);
+    check(ok, "no FAIL state within 800 ref cycles");
+    repeat (400) begin
+      @(negedge clk_ref);
+      check(locked === 1'b0 && sel_vco === 1'b0, "locked or output on VCO");
+    end
+    check(cal_fail === 1'b1 && hold === 1'b1 && pump_en === 1'b0 && en === 1'b1, "parked outputs");
+    bus_read(4'h6, d);
+    check(d[2] === 1'b1, $sformatf("EVENTS 0x%04h", d));
+    note = $sformatf(": band %0d kept, cal_fail %b, parked with hold = 1", band, cal_fail);
+    end_case(name);
+  endtask
+
+  // Kept band at an exact 64-cycle count (half counts avoid the boundary's +-1)
+  task automatic case_fail_limit(input integer b, input real count, input bit want_fail);
+    bit ok;
+    bank_tt();
+    jit_ps = 0.0;
+    scale_bank(b, 5.0 * count / 64.0);
+    begin_case();
+    wait_state(want_fail ? SEQ_FAIL : SEQ_LOCKED, 2000, ok);
+    check(ok, want_fail ? "no FAIL state" : "no lock");
+    check(band == 3'(b) && cal_fail === want_fail, $sformatf("band %0d cal_fail %b", band, cal_fail));
+    jit_ps = 2.0;
+    note = $sformatf(": band %0d counts %.1f of 64, cal_fail %b", b, count, cal_fail);
+    end_case($sformatf("cal_fail limit, band %0d at %.1f counts", b, count));
+  endtask
+
+  task automatic case_ratio_change();
+    bit ok;
+    real t_sel, t_code;
+    bank_tt();
+    begin_case();
+    wait_locked(1500, ok);
+    check(ok, "no lock at N = 16");
+    bus_write(4'h1, 16'd16);
+    repeat (300) @(negedge clk_ref);
+    check(locked === 1'b1 && sel_vco === 1'b1 && lock_rises == 1, "rewriting N = 16 disturbed the lock");
+    fork
+      bus_write(4'h1, 16'd13);
+      begin
+        @(negedge sel_vco) t_sel = $realtime;
+      end
+      begin
+        @(m4 or s) t_code = $realtime;
+      end
+    join
+    check(t_sel <= t_code, "ratio outputs moved before the output went to bypass");
+    check(hold === 1'b1, "no re-search");
+    wait_locked(1500, ok);
+    check(ok, "no lock at N = 13");
+    check(m4 === 1'b0 && s === 2'b01 && band == 3'(nearest(13)) && sel_vco === 1'b1,
+          $sformatf("after the change: m4 %b s %b band %0d", m4, s, band));
+    note = $sformatf(": 16 -> 13, band %0d, relocked %.2f us after the write", band,
+                     ($realtime - t_sel) / 1.0e6);
+    bus_write(4'h1, 16'd11);
+    bus_write(4'h1, 16'd17);
+    repeat (50) @(negedge clk_ref);
+    check(m4 === 1'b0 && s === 2'b01 && locked === 1'b1, "a write outside 12..16 was taken");
+    end_case("ratio change with bypass, re-search and hand-over");
+  endtask
+
+  task automatic case_loss_of_lock();
+    bit ok;
+    real t_break;
+    integer cycles;
+    logic [15:0] d;
+    bank_tt();
+    begin_case();
+    wait_locked(1500, ok);
+    check(ok, "no first lock");
+    t_break = $realtime;
+    kick   = goal(band) + 0.05;
+    broken = 1'b1;
+    cycles = 0;
+    while (lol !== 1'b1 && cycles < 200) begin
+      @(negedge clk_ref);
+      cycles = cycles + 1;
+    end
+    check(lol === 1'b1, "no lol within 200 ref cycles");
+    check(sel_vco === 1'b0 && hold === 1'b1 && locked === 1'b0, "no bypass and re-search on lol");
+    broken = 1'b0;
+    wait_locked(1500, ok);
+    check(ok, "no lock after the re-search");
+    check(lol === 1'b0 && sel_vco === 1'b1, "lol not cleared by the new lock");
+    bus_read(4'h6, d);
+    check(d[0] && d[3], $sformatf("EVENTS 0x%04h", d));
+    bus_write(4'h6, 16'h0009);
+    bus_read(4'h6, d);
+    check(d == 16'h0000, $sformatf("EVENTS 0x%04h after clearing", d));
+    note = $sformatf(": ring 5 %% fast, lol %0d ref cycles later, relocked in band %0d", cycles, band);
+    end_case("loss of lock, bypass, re-search, relock");
+  endtask
+
+  task automatic case_lor_locked();
+    bit ok;
+    real t_stop, t_trip;
+    integer fb_edges, ref_edges;
+    logic [2:0] band_before;
+    logic [15:0] d;
+    bank_tt();
+    begin_case();
+    wait_locked(1500, ok);
+    check(ok, "no first lock");
+    band_before = band;
+    @(negedge clk_ref);
+    ref_on = 1'b0;
+    t_stop = $realtime;
+    fb_edges = 0;
+    fork
+      begin : count_fb
+        forever @(posedge clk_fb) fb_edges = fb_edges + 1;
+      end
+      begin
+        wait (lor === 1'b1);
+        t_trip = $realtime;
+      end
+      #(100.0e3);
+    join_any
+    disable fork;
+    check(lor === 1'b1, "no lor within 100 ns");
+    #1;
+    check(pump_en === 1'b0 && locked === 1'b0, "pump or locked on after the trip");
+    check(sel_vco === 1'b1 && en === 1'b1 && hold === 1'b0 && band == band_before,
+          "output, ring, hold or band moved");
+    #(2.0e6);
+    check(lor === 1'b1 && pump_en === 1'b0 && sel_vco === 1'b1 && band == band_before,
+          "lor, pump, output or band moved while the reference was away");
+    ref_on = 1'b1;
+    ref_edges = 0;
+    while (lor === 1'b1 && ref_edges < 100) begin
+      @(posedge clk_ref);
+      ref_edges = ref_edges + 1;
+    end
+    check(ref_edges >= 8 && lor === 1'b0, $sformatf("lor fell %0d ref edges after the return", ref_edges));
+    repeat (4) @(negedge clk_ref);
+    check(lol === 1'b1 && hold === 1'b1 && sel_vco === 1'b0, "no loss of lock after the return");
+    wait_locked(1500, ok);
+    check(ok, "no relock after the return");
+    bus_read(4'h6, d);
+    check(d[1] && d[0], $sformatf("EVENTS 0x%04h", d));
+    note = $sformatf(": lor %.1f ns (%0d fb edges) after the last ref edge, held %0d ref edges, relocked",
+                     (t_trip - t_stop) / 1000.0, fb_edges, ref_edges);
+    end_case("loss of reference while locked, and its return");
+  endtask
+
+  task automatic case_lor_search();
+    bit ok;
+    real t_stop, t_trip;
+    logic [2:0] band_stop;
+    bank_tt();
+    begin_case();
+    repeat (200) @(negedge clk_ref);
+    check(dut.state == SEQ_SEARCH && dut.u_cal.state != 3'd1, "not inside the binary steps");
+    ref_on = 1'b0;
+    t_stop = $realtime;
+    band_stop = band;
+    fork
+      wait (lor === 1'b1);
+      #(100.0e3);
+    join_any
+    disable fork;
+    t_trip = $realtime;
+    check(lor === 1'b1, "no lor within 100 ns");
+    check(pump_en === 1'b0 && sel_vco === 1'b0, "pump or output on");
+    #(1.0e6);
+    check(lor === 1'b1 && hold === 1'b1 && band == band_stop, "lor, hold or band moved while away");
+    ref_on = 1'b1;
+    wait_locked(2000, ok);
+    check(ok, "no lock after the return");
+    check(band == 3'(nearest(16)), "wrong band after the re-search");
+    note = $sformatf(": stopped in band %0d, lor %.1f ns later, relocked in band %0d",
+                     band_stop, (t_trip - t_stop) / 1000.0, band);
+    end_case("loss of reference during a search");
+  endtask
+
+  task automatic case_override(input real off, input bit pull, input string name);
+    bit ok;
+    integer b, w0;
+    bank_tt();
+    b = nearest(16);
+    scale_bank(b, 5.0 * (1.0 + off));
+    pull_on = pull;
+    begin_case();
+    bus_write(4'h2, 16'(b));
+    bus_write(4'h0, 16'h0001);
+    repeat (2) @(negedge clk_ref);
+    w0 = windows;
+    if (pull) begin
+      wait_locked(1500, ok);
+      check(ok, "no lock in the override band");
+      check(band == 3'(b) && sel_vco === 1'b1, "band or output");
+      note = $sformatf(": band %0d from BAND, locked, output on the VCO", band);
+    end else begin
+      repeat (150 * 32) begin
+        @(negedge clk_ref);
+        check(band == 3'(b) && sel_vco === 1'b0, "band or output");
+      end
+      check(lock_rises == 0 && dut.state == SEQ_ACQUIRE, "locked pulsed");
+      note = $sformatf(": band %0d from BAND, %0d lock windows, locked rose %0d times", band, windows - w0,
+                       lock_rises);
+    end
+    pull_on = 1'b1;
+    end_case(name);
+  endtask
+
+  // A write of BAND while the search is the source changes nothing; clearing auto_cal, a new BAND while
+  // it is the source, and setting auto_cal again each start over with hold = 1.
+  task automatic case_band_source();
+    bit ok;
+    integer b;
+    logic [15:0] d;
+    bank_tt();
+    begin_case();
+    wait_locked(1500, ok);
+    check(ok, "no first lock");
+    b = band;
+    bus_write(4'h2, 16'(b - 1));
+    repeat (3) @(negedge clk_ref);
+    check(locked === 1'b1 && hold === 1'b0 && band == 3'(b), "BAND write disturbed the search's lock");
+    bus_write(4'h2, 16'(b));
+    bus_write(4'h0, 16'h0001);
+    @(negedge clk_ref);
+    check(hold === 1'b1 && sel_vco === 1'b0 && band == 3'(b), "clearing auto_cal did not start over");
+    wait_locked(1500, ok);
+    check(ok && band == 3'(b), "no lock in the override band");
+    bus_write(4'h2, 16'(b - 1));
+    @(negedge clk_ref);
+    check(hold === 1'b1 && band == 3'(b - 1), "a new BAND did not start over");
+    bus_read(4'h5, d);
+    check(d[12:9] == 4'(SEQ_WAIT), $sformatf("STATUS 0x%04h, expected the override's wait", d));
+    bus_write(4'h0, 16'h0003);
+    @(negedge clk_ref);
+    check(hold === 1'b1 && dut.state == SEQ_SEARCH, "setting auto_cal did not start a search");
+    wait_locked(1500, ok);
+    check(ok && band == 3'(b), "no lock after returning to the search");
+    note = $sformatf(": band %0d by search, override and search again", band);
+    end_case("band source changes start over");
+  endtask
+
+  task automatic case_r12();
+    bit ok;
+    integer runs, wrong, sixteen;
+    real saved;
+    // band 4 5.7 % below the target, band 5 3.0 % above: the nearer is band 5
+    bank_ss_cold();
+    scale_bank(4, 5.0 * (1.0 - 0.057));
+    for (int k = 7; k >= 5; k--) f_mid[k] = f_mid[k] / f_mid[5] * 5.0 * 1.030;
+    jit_ps = 0.0;
+    saved = ring_delay_ps;
+    runs = 0;
+    wrong = 0;
+    sixteen = 0;
+    errors = 0;
+    m4_bad = 0;
+    for (int p = 0; p < 64; p++) begin
+      ring_delay_ps = 500.0 + p * (1000.0 * 16 / f_mid[4]) / 64.0;
+      reset_pulse();
+      wait_state(SEQ_ACQUIRE, 800, ok);
+      runs = runs + 1;
+      if (!ok || band != 3'd5 || cal_fail !== 1'b0) wrong = wrong + 1;
+      if (band4_short == 16) sixteen = sixteen + 1;
+    end
+    ring_delay_ps = saved;
+    jit_ps = 2.0;
+    check(wrong == 0, $sformatf("%0d of %0d searches kept another band", wrong, runs));
+    check(sixteen > 0, "band 4 never counted 16: the case does not reach the old rule's miss");
+    note = $sformatf({": band 4 -5.7 %%, band 5 +3.0 %%, band 5 kept in %0d of %0d start phases;",
+                      " band 4 read 16 (the old rule's miss) in %0d"}, runs - wrong, runs, sixteen);
+    end_case("R-12 uneven steps, nearest band kept");
+  endtask
+
+  task automatic case_offset_sweep();
+    bit ok;
+    integer w0, lol0;
+    bank_tt();
+    begin_case();
+    wait_locked(1500, ok);
+    check(ok, "no lock");
+    w0   = windows;
+    lol0 = lol_rises;
+    jit_ps = 3.0;
+    for (int k = 0; k <= 120 * 32; k++) begin
+      offset_ps = -5.0 + 10.0 * k / (120.0 * 32.0);
+      @(negedge clk_ref);
+      check(locked === 1'b1 && sel_vco === 1'b1, "lock lost during the sweep");
+    end
+    check(lol_rises == lol0 && windows - w0 >= 100, $sformatf("%0d windows", windows - w0));
+    note = $sformatf(": offset -5 to +5 ps, jitter +-%.0f ps, %0d windows, no loss of lock",
+                     jit_ps, windows - w0);
+    offset_ps = 0.0;
+    jit_ps = 2.0;
+    end_case("lock windows across the aligned edges");
+  endtask
+
+  // A slipping loop, either from the moment it closes or after the settling ramp, whose last windows
+  // can count 33 and offset a slip in the drift.
+  task automatic case_slipping(input real settle, input string name);
+    integer w0;
+    bank_tt();
+    slip_every = 50;
+    settle_ps  = settle;
+    begin_case();
+    w0 = windows;
+    repeat (6000) @(negedge clk_ref);
+    check(lock_rises == 0 && dut.state == SEQ_ACQUIRE, "lock declared on a slipping loop");
+    note = $sformatf(": one cycle slipped every 50 ref cycles, %0d windows, locked rose %0d times",
+                     windows - w0, lock_rises);
+    slip_every = 0;
+    settle_ps  = 900.0e3;
+    end_case(name);
+  endtask
+
+  task automatic case_research();
+    bit ok;
+    logic [2:0] b0;
+    logic [15:0] d;
+    bank_tt();
+    begin_case();
+    wait_locked(1500, ok);
+    check(ok, "no first lock");
+    b0 = band;
+    bus_write(4'h0, 16'h0007);
+    @(negedge clk_ref);
+    check(hold === 1'b1 && sel_vco === 1'b0, "no re-search");
+    bus_read(4'h0, d);
+    check(d == 16'h0003, $sformatf("CTRL reads 0x%04h", d));
+    wait_locked(1500, ok);
+    check(ok && band == b0, "no relock in the same band");
+    note = $sformatf(": band %0d again", band);
+    end_case("research bit");
+  endtask
+
+  task automatic case_run_stop();
+    bit ok;
+    bank_tt();
+    begin_case();
+    wait_locked(1500, ok);
+    bus_write(4'h0, 16'h0002);
+    @(negedge clk_ref);
+    check(en === 1'b0 && hold === 1'b0 && pump_en === 1'b0 && sel_vco === 1'b0 && locked === 1'b0,
+          "run = 0 left the ring or output on");
+    repeat (100) @(negedge clk_ref);
+    check(dut.state == SEQ_OFF && lor === 1'b0, "not stopped");
+    bus_write(4'h0, 16'h0003);
+    wait_locked(1500, ok);
+    check(ok, "no lock after run = 1");
+    end_case("run = 0 stops the ring on bypass, run = 1 starts again");
+  endtask
+
+  task automatic case_icp();
+    bit ok;
+    logic [15:0] d;
+    bank_tt();
+    begin_case();
+    bus_write(4'h3, 16'hFEDC);   // bands 3..0: 7 6 5 4, with the unused bits set
+    bus_write(4'h4, 16'h0123);   // bands 7..4: 0 1 2 3
+    wait_locked(1500, ok);
+    check(ok, "no lock");
+    check(icp == ((band < 4) ? 3'(band + 4) : 3'(7 - band)), $sformatf("icp %0d in band %0d", icp, band));
+    bus_read(4'h3, d);
+    check(d == 16'h7654, $sformatf("ICP_LO reads 0x%04h", d));
+    bus_write(4'h2, 16'd0);
+    bus_write(4'h0, 16'h0005);
+    repeat (5) @(negedge clk_ref);
+    check(band == 3'd0 && icp == 3'd4, $sformatf("icp %0d in band %0d", icp, band));
+    note = $sformatf(": icp follows the band in use");
+    end_case("pump code by band");
+  endtask
+
+  task automatic case_ratios();
+    bit ok;
+    string got;
+    bank_tt();
+    begin_case();
+    got = "";
+    for (int n = 12; n <= 16; n++) begin
+      bus_write(4'h1, 16'(n));
+      wait_locked(1500, ok);
+      check(ok && ratio_n() == n && m4 == (n == 16), $sformatf("N = %0d: m4 %b s %b", n, m4, s));
+      got = {got, $sformatf(" %0d:%b%b", n, m4, s)};
+    end
+    note = $sformatf(": N:m4 s1 s0 =%s", got);
+    end_case("every ratio locks, m4 = 1 only with S = 0");
+  endtask
+
+  initial begin
+    $display("# akerin_ctrl bench: behavioural ring and divider, ref 312.5 MHz, FIRST_COUNT_CYC = %0d",
+             FIRST_COUNT_CYC);
+    case_power_up(16);
+    case_power_up(12);
+    case_ratios();
+    case_unreachable(0.55, "target above band 7: cal_fail");
+    case_unreachable(3.00, "target below band 0: cal_fail");
+    case_fail_limit(7, 55.5, 1'b0);
+    case_fail_limit(7, 53.5, 1'b1);
+    case_fail_limit(0, 77.5, 1'b0);
+    case_fail_limit(0, 79.5, 1'b1);
+    case_ratio_change();
+    case_loss_of_lock();
+    case_lor_locked();
+    case_lor_search();
+    case_override(-0.02, 1'b0, "band override 2 % below target never locks");
+    case_override(-0.02, 1'b1, "band override with the loop pulling locks");
+    case_band_source();
+    case_r12();
+    case_offset_sweep();
+    case_slipping(1.0, "slipping loop never locks");
+    case_slipping(900.0e3, "slipping loop after a settling ramp never locks");
+    case_research();
+    case_run_stop();
+    case_icp();
+
+    errors = 0;
+    check(searches > 0, "no search seen");
+    note = $sformatf(": %0d searches, least %.0f ref cycles from hold rising, %.0f from the search's start",
+                     searches, least_from_hold, least_from_start);
+    end_case($sformatf("first window no earlier than FIRST_COUNT_CYC = %0d", FIRST_COUNT_CYC));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "akerin_ctrl bench failed");
+    $finish;
+  end
+
+  // bound on the whole run
+  initial begin
+    #(2.0e9);
+    $display("0 passed, 1 failed");
+    $fatal(1, "bench timed out");
+  end
+
+endmodule

@@ -1,30 +1,232 @@
-# Akerin logic: what is built and the rules for what is not yet
+# Akerin logic
 
-The logic is synthesisable SystemVerilog in rtl/, clocked by the reference (ref) and the divided VCO clock
-(fb). Built so far: akerin_bandcal, the calibrated band search that places the ring before the loop closes
-(rtl/README.md gives its ports and its d_cosim use). Not built yet, and listed in signoff/pending: the
-top akerin_ctrl, akerin_regs, akerin_seq, akerin_lockdet, akerin_refmon and akerin_sync, the logic's
-self-checking bench closed around the model, and the stock flow.
+The logic starts the PLL, places the ring's band, watches the lock and the reference, and holds the
+registers. It is synthesisable SystemVerilog in rtl/, one module a file, with akerin_ctrl at the top. It
+runs on two clocks: the reference (ref, 312.5 MHz) and the divided VCO clock (fb). The two are
+asynchronous, and every signal that crosses between them goes through a two-flop synchroniser
+(akerin_sync) or a handshake built on one.
 
-## Rules the parts not yet built must keep
+| module | clock | what it does |
+|---|---|---|
+| akerin_ctrl | both | top: resets, the gates after the sequencer, the pins |
+| akerin_regs | ref | bus, registers, the pump code of the band in use |
+| akerin_seq | ref | start-up and mode sequencer |
+| akerin_bandcal | both | band search with fb counts |
+| akerin_lockdet | both | lock and loss of lock from 32-cycle fb counts |
+| akerin_refmon | both | loss of reference, judged in the fb domain |
+| akerin_sync | any | two-flop synchroniser, also used as a reset synchroniser |
+| akerin_pkg | | FIRST_COUNT_CYC, the sequencer's state codes and the ratio decode |
 
-These come from the plan and from cases found in a second read of it; each has a logic-bench case to
-write with the part.
+## Ports
 
-- Start-up and every re-search (sequencer). Hold (vctrl tied to the buffered vmid) is asserted together
-  with en. Before every band search, the one after reset and each one after loss of lock, loss of
-  reference or a ratio change, the sequencer waits with hold = 1 until vctrl has settled within 10 mV of
-  vmid from any starting voltage (0 V after a long loss of reference, or a rail after loss of lock). The
-  wait is sized from the hold bench's worst settling time at ss_cold, not fixed at the 32 cycles of the
-  start from reset. Case: a re-search from vctrl = 0 V at ss_cold picks the same band as a search from
-  vmid.
-- Loss of reference (akerin_refmon, fb domain). It counts fb edges since the last synchronised ref edge
-  whenever the VCO is enabled, not only while the pump is on: at 4 edges while the pump is on, and at 8
-  while it is off (a band search visits high bands, where fb runs near 1.2 ns). On a trip it drops the
-  detector's enable, clears locked, holds the band and raises lor (a pin). On return lor holds for 8 ref
-  edges, then it is a loss of lock. Case: the reference stops during a band search; lor rises.
-- Lock detection (akerin_lockdet). Windows of 32 ref cycles launched on the ref falling edge; lock on
-  |Δcount| ≤ 1 for 4 windows. The loss-of-lock conditions (|Δcount| ≥ 2, same-sign ±1 in consecutive
-  windows, a cycle slip) apply during acquisition too: any of them restarts the four-window count, so a
-  loop slipping a cycle every 50 reference cycles never declares lock. Case: a band override 2% below
-  target stays on bypass, unlocked, with locked never pulsing.
+Every output is a flop, or a gate of flops where noted.
+
+| port | dir | meaning |
+|---|---|---|
+| clk_ref | in | reference |
+| clk_fb | in | divided VCO clock, period 1.2 ns or longer |
+| rst_n | in | reset, asserted asynchronously, released through two flops in each domain |
+| we, addr[3:0], wdata[15:0] | in | register write on the ref rising edge with we = 1 |
+| rdata[15:0] | out | register read, combinational from addr |
+| band[2:0] | out | ring band, code up is frequency up |
+| icp[2:0] | out | pump code of the band in use (a multiplexer of register flops) |
+| m4, s[1:0] | out | divider ratio N = 4M + S, M = 4 when m4 = 1, else 3 |
+| en | out | ring and bias enable |
+| hold | out | loop filter held at vmid |
+| pump_en | out | charge pump enable (the sequencer's enable, gated off by the reference monitor) |
+| sel_vco | out | output selector: 1 VCO, 0 bypass to the reference |
+| locked | out | lock declared (gated off by the reference monitor) |
+| lol | out | lock lost, recovering |
+| lor | out | reference lost (the monitor's fb-domain flop) |
+| cal_fail | out | no band reaches the target inside the lock control range |
+
+## Registers
+
+All registers are 16 bits wide. Writes take effect on the ref rising edge. A write to an address not
+listed is ignored, and such an address reads 0.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | 0x0003 | [0] run: 1 runs the PLL, 0 stops the ring on bypass. [1] auto_cal: 1 takes the band from the search, 0 from BAND, and a change starts over. [2] research: writing 1 starts a new search, and the bit reads 0 |
+| 0x1 | RATIO | rw | 16 | [4:0] N, 12 to 16. A write outside 12 to 16 is ignored. A write of a new N starts a ratio change, and rewriting the current N does nothing |
+| 0x2 | BAND | rw | 0 | [2:0] band used while auto_cal = 0. A new value while auto_cal = 0 starts over |
+| 0x3 | ICP_LO | rw | 0x3333 | pump code of bands 0 to 3 in [2:0], [6:4], [10:8], [14:12], other bits read 0 |
+| 0x4 | ICP_HI | rw | 0x3333 | pump code of bands 4 to 7, same layout |
+| 0x5 | STATUS | ro | | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] sel_vco, [8:6] band in use, [12:9] sequencer state |
+| 0x6 | EVENTS | rw1c | 0 | sticky, write 1 to clear: [0] lol seen, [1] lor seen, [2] cal_fail seen, [3] lock seen |
+| 0x7 | ID | ro | 0xA4E1 | constant |
+
+STATUS[2] is the reference monitor's trip brought into the ref domain. cal_done is 1 once the band in
+use is final for the current start, after a search or after the wait of a band override. An event in the
+same cycle as a write that clears it is kept.
+
+| state | code | en | hold | pump_en | sel_vco |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 0 | 0 |
+| SEARCH | 1 | 1 | 1 | 0 | 0 |
+| WAIT (band override) | 2 | 1 | 1 | 0 | 0 |
+| ACQUIRE | 3 | 1 | 0 | 1 | 0 |
+| LOCKED | 4 | 1 | 0 | 1 | 1 |
+| FAIL | 5 | 1 | 1 | 0 | 0 |
+| LOR | 6 | 1 | held | 0 | held |
+
+## Bring-up from reset
+
+With the reset values alone the PLL starts, searches and locks at N = 16, so you need no bus write.
+
+1. Hold rst_n low for at least one ref period. Every output takes its reset value at once: ring off,
+   bypass, band 100, N = 16 (m4 = 1, s = 00), icp 3.
+2. Release rst_n. The ref domain leaves reset on the second ref rising edge. On the next edge en and
+   hold rise together, and the search begins. The bus takes writes from that edge on.
+3. The search waits FIRST_COUNT_CYC (128) ref cycles with hold = 1 so that vctrl settles at vmid, then
+   counts fb (below). The fb domain leaves reset two fb edges after the ring starts.
+4. At the end of the search hold falls and pump_en rises on the same edge (state ACQUIRE).
+5. After four good lock windows sel_vco and locked rise on the same edge (state LOCKED), and the output
+   is handed to the VCO.
+
+To run at another ratio, write RATIO at any time, for example right after reset. To stop, write CTRL =
+0x0002. Writing 0x0003 starts again as in step 2. The logic sets no time limit on acquisition: if lock
+never comes, it stays in ACQUIRE with the output on bypass, and your driver should time out and write
+the research bit.
+
+| step (ref cycles from the edge where en and hold rise) | cycles |
+|---|---|
+| first count window opens | 129 |
+| search ends, pump on | 283 to 365 (0.91 to 1.17 µs) |
+| lock declared | four 32-cycle windows after the loop has settled, plus up to one window and a few cycles of synchronisers |
+
+The start fits the lock-time limit as follows: reset to en 3 cycles, search up to 1.17 µs including the
+0.41 µs wait, analog settling about 0.9 µs, lock detection 0.41 to 0.53 µs, 2.6 µs at most against 3 µs.
+
+## Band search
+
+The search runs with hold = 1 and the divider at the wanted N, so the ring sits at its band's frequency
+at vmid and the target fb count in W ref cycles is W.
+
+1. Band 100 is set and held through the wait of FIRST_COUNT_CYC cycles.
+2. Three binary steps set the trial bit, wait 8 cycles and count fb over 16 cycles. A count of 16 or
+   less keeps the bit.
+3. The result b is counted over 64 cycles. A count of exactly 64 keeps b.
+4. Otherwise the neighbour towards the target (b + 1 when b counted below 64) is counted over 64 cycles
+   after an 8-cycle wait, and the nearer of the two is kept (b on a tie). At band 0 or 7 with no
+   neighbour that way, b is kept.
+5. cal_fail is set when the kept band counted below 55 or above 78.
+
+Each wait follows a band change. A step that leaves the band unchanged opens its window on the next
+cycle.
+
+Keeping the bit on a count of 16 is what makes the three candidates enough. A 16-cycle count reads
+within one of 16·f/f_target, so a kept band is at most 1/16 fast and the band above it is surely fast.
+The nearest band is then b - 1, b or b + 1, and the sign of b's 64-cycle error shows which neighbour can
+be nearer, because the bands are monotonic. This holds while every band step exceeds 1/16 (6.25 %), and
+the ring's steps are 9 % or more. The kept band is the nearest at vmid within one count (1.6 %). The
+first cut kept the bit only below 16. With uneven steps it could then end one band low, count b and
+b + 1, and never count b + 2, the nearest (R-12).
+
+The cal_fail limits come from the least tuning that any band has inside the lock control range (0.20 to
+0.45 V) at any corner: 16.7 % above vmid (tune_up_pct at ff_hot) and 18.6 % below (tune_dn_pct at
+ss_hot), from the `vco` bench on the schematic. A band counting 55 needs 16.4 % up, 54 would need 18.5 %.
+A band counting 78 needs 17.9 % down, 79 would need 19.0 %. A target midway in the widest step (31 % at
+ss_cold) needs 14.5 % up from the band below, which counts 55.9, so every target from 3.75 to 5.0 GHz
+passes. The limits (SLOW_ERR_MAX and FAST_ERR_MAX in akerin_bandcal) must be revised when the ring's
+tuning or band steps change.
+
+Each count window is a ref-domain request brought into the fb domain by two flops. The fb counter counts
+while the synchronised request is high and saturates at 255. The request comes back to ref through two
+flops, and the count is read only after that acknowledge has been seen and has fallen again, so the
+counter has stopped. A window with no clean handshake within 16 cycles reads 0, which happens when fb is
+stopped or slower than about ref/7.
+
+On a failed search the sequencer parks in FAIL with hold = 1, the pump off and the output on bypass,
+keeping the band it found. It leaves FAIL on a research write, a ratio change or run going 0 then 1.
+
+## Lock detection
+
+The lock detector cuts time into windows of 32 ref cycles, with boundaries on the ref falling edge. In
+lock the fb rising edges sit on the ref rising edges, half a period from every boundary, so every count
+is exactly 32. Each boundary is a toggle brought into the fb domain by two flops. The fb counter
+starts again at every boundary it sees and holds the finished count, which returns to ref with the
+toggle's acknowledge. The windows therefore tile time with no gap, and the sum of (count - 32) over
+windows is the phase drift in cycles within one.
+
+A window is good when its count is 31, 32 or 33 and none of the following holds:
+
+- the same ±1 as the window before
+- a cycle slip, which is either a second window of 31 or 33 within four windows, or the sum of
+  (count - 32) since the last bad window reaching ±2
+- no count within 48 ref cycles (fb stopped)
+
+Lock is declared after four good windows in a row. Any bad window restarts the count, also during
+acquisition, and counts as a window of 31 or 33 for the next three. A loop slipping one cycle every 50
+ref cycles loses 2.6 cycles in any four windows and is never declared locked, and neither is a band 2 %
+off target with the control voltage fixed (0.64 cycles a window). The first window after the sequencer
+enables the detector is dropped, because it began before.
+
+## Loss of lock
+
+A bad window while locked is a loss of lock. On the next edge lol rises, sel_vco falls (bypass), hold
+rises, the pump stops, and a new search starts. lol falls at the next lock. EVENTS[0] records it.
+
+## Ratio change
+
+A write of a new N to RATIO makes a ratio change. On one edge the output goes to bypass, hold rises, the
+pump stops and m4 and s take the new ratio. The search, lock and hand-over then follow as at start-up.
+m4 and s come only from akerin_pkg's ratio_code, which sets m4 = 1 only for N = 16 (S = 0).
+
+## Band override and new searches
+
+With auto_cal = 0 the band comes from BAND. To override the search, write BAND and then CTRL = 0x0001.
+Every change of the band's source starts over as a research write does: clearing or setting auto_cal,
+and a new BAND value while auto_cal = 0. A BAND write while the search is the source is only stored. The
+override still waits FIRST_COUNT_CYC cycles with hold = 1, then closes the loop and needs lock before
+the output is handed over. Writing CTRL = 0x0003 returns to the search.
+
+## Loss of reference
+
+The reference monitor runs in the fb domain whenever the ring is enabled. Every ref falling edge
+advances a three-bit Gray count, which the fb domain samples through two flops. The monitor counts fb
+edges with no change of that count and trips at 4 while the pump is on, or at 8 while it is off, because
+fb runs up to 2.7 times the reference while a search visits band 7.
+
+On a trip, in the fb domain and with no ref edge needed, pump_en and locked fall and lor rises. The band,
+en, hold and sel_vco stay as they were, so the output stays on the VCO. When ref edges come back the
+sequencer enters LOR, freezes the search, and after 8 more ref edges asks the monitor to drop its trip.
+Once lor has fallen it treats the event as a loss of lock: lol rises and a new search starts. lor
+therefore lasts about 14 ref edges after the reference returns. EVENTS[1] records it.
+
+The fb domain is held in reset while en = 0, so the trip clears when you stop the PLL.
+
+## Clocks and timing constraints
+
+clk_ref and clk_fb are asynchronous clock groups. The paths that cross are the first flops of each
+akerin_sync, and the held counts of the band search (cnt) and the lock detector (held), which the
+handshakes keep stable while they are read. Both edges of clk_ref are used: the lock windows' boundaries
+and the monitor's Gray count are launched on the falling edge. clk_fb's fastest period is 1.2 ns.
+
+## Verification
+
+`make rtl-test` runs the Verilator lint, the three Icarus benches, the two reset tests and the band
+search's d_cosim decks. The benches drive a behavioural ring and divider in SystemVerilog: the ring runs
+at its band's frequency at vmid, moves towards the target over 0.9 µs once the loop closes, and when the
+target lies inside the band's tuning fb then follows the ref rising edges with an offset and jitter.
+
+| test | what it shows |
+|---|---|
+| tests/rtl/tb_akerin_ctrl.sv | power-up to lock at N = 12 and 16 and at every ratio, targets no band reaches, the cal_fail limits, ratio change, loss of lock, loss of reference while locked and during a search, a band override 2 % off that never locks and one that locks, changes of the band's source, the R-12 case over 64 start phases, the ref-to-fb offset swept through 0 ± 5 ps with jitter over 120 windows, slipping loops that never lock, research, run and pump codes, and the first window of every search no earlier than FIRST_COUNT_CYC cycles after hold rises |
+| tests/rtl/tb_akerin_lockdet.sv | the lock rules on exact window counts: each restart condition with both signs, in acquisition and in lock, and fb stopping |
+| tests/rtl/tb_akerin_bandcal.sv | the search rule decision by decision against the counts taken, the count accuracy and the window timing |
+| tests/rtl/tb_akerin_ctrl_reset.sv, tb_akerin_bandcal_reset.sv | no output or register read is unknown after reset, with and without clocks |
+| `make rtl-synth` | akerin_ctrl synthesises (Yosys generic cells) and prints its size |
+
+| figure | value | run |
+|---|---|---|
+| tb_akerin_ctrl | 24 passed, 0 failed | `make rtl-ctrl-bench` (RTL, behavioural ring) |
+| reset to lock, N = 16 / 12 | 2.39 / 2.18 µs | `make rtl-ctrl-bench`, behavioural ring with 0.9 µs settling |
+| lor after the last ref edge, locked | 20.8 ns (7 fb edges) | `make rtl-ctrl-bench` |
+| first window after hold rises, 97 searches | 129 ref cycles at least | `make rtl-ctrl-bench` |
+| tb_akerin_lockdet | 14 passed, 0 failed | `make rtl-lockdet-bench` |
+| tb_akerin_bandcal | 24 passed, 0 failed | `make rtl-bench` |
+| reset tests | reset_unknowns = 0, 5 passed each | `make rtl-ctrl-reset`, `make rtl-reset` |
+| size | 1104 cells, 202 flip-flops | `make rtl-synth` |
+
+The logic has not yet run closed around the model or through the stock flow.
