@@ -1,31 +1,40 @@
-# Akerin: build, test and sign-off.
-#   make build     compiles the behavioural VCO (OpenVAF) and the band search's d_cosim library
-#   make loop-tt   the main job: the closed loop at the typical corner, its lock figures and lock-transient plot
-#   make check     the tests: unit tests, the logic's tests, then `signoff run` whole on each configuration
+# Akerin build, tests and sign-off
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all build test check loop-tt vco-tt signoff clean
+.PHONY: all deps build test check loop-tt vco-tt signoff clean
 all: build
 
 include model/model.mk
 include rtl/rtl.mk
+include sw/sw.mk
 
-build: model rtl
+# pinned Python packages
+# Installed once for each change of the pin list, so that a fresh machine needs only the tools.
+DEPS_STAMP := build/deps.stamp
+deps: $(DEPS_STAMP)
+$(DEPS_STAMP): ci/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $<
+	@mkdir -p $(@D) && touch $@
 
-test: build rtl-test
+# ring model, band search and whole-logic d_cosim libraries, bring-up driver
+build: model rtl sw sw-cosim
+
+test: deps build rtl-test sw-test
 	$(PYTHON) -m pytest -q tests
 
-# The typical-corner closed loop, through signoff's runner; writes doc/plots/lock_transient.png.
-loop-tt: build
+# typical-corner closed loop
+# Writes doc/plots/lock_transient.png.
+loop-tt: deps build
 	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml loop --corner tt
 
-# The VCO bench at the typical corner; writes doc/plots/vco_tuning.png.
-vco-tt:
+# typical-corner VCO bench
+# Writes doc/plots/vco_tuning.png.
+vco-tt: deps
 	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml vco --corner tt
 
-signoff: build
+signoff: deps build
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done

@@ -1,29 +1,27 @@
-"""Run Akerin's ngspice decks and read the tables they write.
-
-A bench deck is text that includes the corner header and the cell netlist that signoff hands a
-command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). Each run gets its own folder with a .spiceinit
-that loads the kit's BSIM-CMG model and keeps ngspice to one thread. A run fails loudly: a non-zero
-exit, an error line in the log, a missing table or a garbled one is an exception, never a zero.
-"""
+"""ngspice runner and table reader"""
 
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # Lines of an ngspice log that void a run (a failed ASAP7 run can exit 0).
 _FATAL = re.compile(
     r"(^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|\bfatal\b|"
-    r"unknown subckt|unknown model|could not find|no such vector|"
+    r"singular matrix|unknown subckt|unknown model|could not find|no such vector|"
     r"measure\b.*\bfailed|is not available or has zero length)",
     re.IGNORECASE | re.MULTILINE,
 )
+
+# d_cosim's report that an analog time point reached the digital side late: the header, then the
+# two times on their own lines.
+_BEHIND = re.compile(r"XSPICE time is behind vtime:[^\n]*", re.IGNORECASE)
+_BEHIND_TIMES = re.compile(r"[^\n]*\n\s*XSPICE\s+(\S+)\s*\n\s*Cosim\s+(\S+)", re.IGNORECASE)
 
 
 class SimError(RuntimeError):
@@ -50,34 +48,76 @@ def corner_param(name, default=None):
     return v
 
 
+def kit_osdi():
+    """The kit's compiled BSIM-CMG model, from $PDK_ROOT; SimError when either is missing."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimError("PDK_ROOT is not set: point it at the folder that holds asap7/")
+    osdi = pathlib.Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimError(f"missing kit model {osdi} (PDK_ROOT={pdk})")
+    return osdi
+
+
 def workdir(name):
-    """A fresh folder for one run, under $SIGNOFF_DIR (or build/runs when run outside signoff)."""
+    """The folder of one run, under $SIGNOFF_DIR (or build/runs when run outside signoff)."""
     base = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs"))
     d = base / name
     d.mkdir(parents=True, exist_ok=True)
     return d
 
 
-def run(deck, name, osdi=(), allow=()):
+def check_log(log, name, allow=()):
+    """Raise SimError on the first line of an ngspice log that voids the run.
+
+    allow: regular expressions of fatal-looking lines that this run expects. d_cosim's "XSPICE time
+    is behind vtime" passes only when its two times are equal, because unequal ones mean the digital
+    side ran past an analog step that was then rejected.
+    """
+    for m in _FATAL.finditer(log):
+        line = log[log.rfind("\n", 0, m.start()) + 1: log.find("\n", m.end())]
+        if not any(re.search(a, line, re.IGNORECASE) for a in allow):
+            raise SimError(f"{name}: {line.strip()}")
+    for m in _BEHIND.finditer(log):
+        times = _BEHIND_TIMES.match(log, m.start())
+        if not times:
+            raise SimError(f"{name}: d_cosim's time report is not followed by its two times")
+        try:
+            xspice, cosim = float(times.group(1)), float(times.group(2))
+        except ValueError:
+            raise SimError(f"{name}: unreadable d_cosim times {times.group(1)!r}, {times.group(2)!r}") from None
+        if xspice != cosim:
+            raise SimError(f"{name}: d_cosim reports unequal times, XSPICE {xspice:.16g} and the digital "
+                           f"side {cosim:.16g}")
+
+
+def run(deck, name, osdi=(), allow=(), inputs=None):
     """Run one deck in its own folder; return (folder, log text). Raise SimError on any failure.
 
     osdi: extra compiled Verilog-A models to load besides the kit's. allow: regular expressions
-    of log lines that this deck expects and that are not failures.
+    of log lines that this deck expects and that are not failures. inputs: file name -> text of
+    extra files the deck reads from its folder.
     """
+    kit = kit_osdi()
     d = workdir(name)
-    init = ["set num_threads=1", "set ng_nomodcheck", f"osdi {OSDI}"]
+    # Empty the folder first: a run that dies early must not leave the previous run's tables to be read.
+    shutil.rmtree(d)
+    d.mkdir(parents=True)
+    init = ["set num_threads=1", "set ng_nomodcheck", f"osdi {kit}"]
     init += [f"osdi {pathlib.Path(o).resolve()}" for o in osdi]
     (d / ".spiceinit").write_text("\n".join(init) + "\n")
     (d / "run.sp").write_text(deck)
+    for file_name, text in (inputs or {}).items():
+        (d / file_name).write_text(text)
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (d / "run.log").write_text(log)
     if p.returncode != 0:
         raise SimError(f"{name}: ngspice exit {p.returncode}; see {d / 'run.log'}")
-    for m in _FATAL.finditer(log):
-        line = log[log.rfind("\n", 0, m.start()) + 1: log.find("\n", m.end())]
-        if not any(re.search(a, line, re.IGNORECASE) for a in allow):
-            raise SimError(f"{name}: {line.strip()}; see {d / 'run.log'}")
+    try:
+        check_log(log, name, allow)
+    except SimError as e:
+        raise SimError(f"{e}; see {d / 'run.log'}") from None
     return d, log
 
 

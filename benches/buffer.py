@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Buffer bench: duty cycle at the output pin (akerin_outbuf into 20 fF) under threshold mismatch.
-
-The buffer is driven as in the product, by the selector (akerin_selector) with the VCO side chosen, so the
-figure is the duty of the whole path after the oscillator: the selector's gate NANDs and the four
-buffer stages. Transistors, at the corner that signoff hands this script.
-  - ck: a 50% clock from a PWL source with 20 ps edges behind an inverter written here (the VCO
-    output restorer: 4 NMOS and 5 PMOS fins, 5/4 because the kit's PMOS is ~10% weaker, which puts ck
-    at 50.0% at tt), 3.75 GHz first and then 5.0 GHz in the same run.
-  - ref: three 250 ps pulses at the start (to walk the selector through its handover to the VCO side),
-    then held low; supplies ramp from 0 in 50 ps; sel_vco high, rst_n released at 0.1 ns, both behind 1 kOhm with 20 ps edges.
-  - out loaded by 20 fF.
-Mismatch: every transistor instance of the two blocks gets a threshold shift delvtrand drawn from a
-normal distribution of 12 mV sigma; seed s draws with numpy's default generator seeded SEED0 + s, in
-the order of the device lines of the cell netlist. The bench's own source inverter has none.
-
-Figures: duty_pct, once per seed and frequency (2 x N_SEEDS values), each the mean over the measured
-whole periods at vdd/2 of out. Also printed (no row): duty_nominal_pct at each frequency, without
-mismatch. Exits non-zero when a simulation or a measurement fails.
-"""
+"""Akerin buffer bench: output duty under threshold mismatch"""
 
 import pathlib
 import re
@@ -31,14 +13,16 @@ sys.path.insert(0, str(ROOT))
 from akerin import measure, spice  # noqa: E402
 
 N_SEEDS = 30          # mismatch seeds
-SEED0 = 4000          # seed s uses SEED0 + s
+SEED0 = 4000          # seed s seeds numpy's default generator with SEED0 + s, drawn in netlist order
 SIGMA_VT = 0.012      # threshold mismatch per instance, volts
 EDGE = 20e-12         # edge time of every bench source
 C_LOAD = "20f"        # output pin load
-T_STEP = 1e-12        # maximum time step
+T_STEP = 2e-12        # maximum time step: within 0.02% of the duty at 1 ps, at half the cost
 T_CK0 = 0.15e-9       # first ck edge
 # (frequency, cycles run, cycles measured at the end of that stretch)
-PLAN = ((3.75e9, 10, 5), (5.0e9, 8, 5))
+# The handover ends with out's first rise near 0.74 ns; that first period reads up to 0.05% high, and
+# every later one is within 0.001% of the last, so each window opens a period after a change.
+PLAN = ((3.75e9, 6, 3), (5.0e9, 3, 2))
 REF_PULSES = (0.2e-9, 0.45e-9, 0.7e-9)   # ref rising edges; 125 ps high each
 
 _DEVICE = re.compile(r"^(N\S+)(\s.*)$", re.IGNORECASE)
@@ -93,9 +77,11 @@ def deck(hdr, net, vdd, table):
 * that the latches' keepers make bistable (it fails at ss_cold)
 Vdrv vdrv 0 pwl(0 0 50p {{vdd}})
 Vdd  vdd  0 pwl(0 0 50p {{vdd}})
+* ck restorer, 5 PMOS fins to 4 NMOS: the kit's PMOS is about 10% weaker, and ck is then 50.0% at tt
 Vcki cki 0 pwl({ck})
 Ncs_n ck cki 0    0    nmos_lvt l=20n nfin=4
 Ncs_p ck cki vdrv vdrv pmos_lvt l=20n nfin=5
+* ref: three pulses walk the selector over to the VCO side, then it stays low
 Vref refs 0 pwl({ref})
 Rref refs ref 1k
 Vrst rsts 0 pwl(0 0 0.1n 0 0.12n {{vdd}})
@@ -120,9 +106,8 @@ wrdata {table} v(out)
     return text, windows
 
 
-def duties(d, windows, vdd):
-    w = spice.read_table(d / "buf.txt", ["time", "v(out)"])
-    t, v = w["time"], w["v(out)"]
+def window_duties(t, v, windows, vdd):
+    """[(frequency, duty %)] of out over each stretch's measured window, at vdd/2."""
     res = []
     for f, a, b in windows:
         m = (t >= a - 30e-12) & (t <= b + 30e-12)
@@ -130,26 +115,31 @@ def duties(d, windows, vdd):
     return res
 
 
+def duties(d, windows, vdd):
+    w = spice.read_table(d / "buf.txt", ["time", "v(out)"])
+    return window_duties(w["time"], w["v(out)"], windows, vdd)
+
+
 def main():
     hdr, net = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     corner = spice.corner_param("corner", "tt")
     net_text = pathlib.Path(net).read_text()
+
     # nominal, no mismatch
     name = f"buffer-{corner}-nominal"
     text, windows = deck(hdr, net, vdd, "buf.txt")
     d, _ = spice.run(text, name)
     for f, du in duties(d, windows, vdd):
         spice.figure("duty_nominal_pct", du, f"schematic, no mismatch, {f/1e9:.2f} GHz, run {d}")
+
     worst = 0.0
     for s in range(N_SEEDS):
         rng = np.random.default_rng(SEED0 + s)
         name = f"buffer-{corner}-seed{SEED0 + s}"
         mm, n = with_mismatch(net_text, rng)
-        wd = spice.workdir(name)
-        (wd / "cells_mismatch.spice").write_text(mm)
-        text, windows = deck(hdr, str(wd / "cells_mismatch.spice"), vdd, "buf.txt")
-        d, _ = spice.run(text, name)
+        text, windows = deck(hdr, "cells_mismatch.spice", vdd, "buf.txt")
+        d, _ = spice.run(text, name, inputs={"cells_mismatch.spice": mm})
         for f, du in duties(d, windows, vdd):
             worst = max(worst, abs(du - 50.0))
             spice.figure("duty_pct", du, f"schematic, seed {SEED0 + s} ({n} instances, "

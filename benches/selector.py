@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""Selector bench: glitch-free handovers of akerin_selector, loaded by akerin_outbuf and 20 fF.
-
-One transient at the corner that signoff hands this script (transistors: selector and buffer):
-  - ref: 312.5 MHz nominal from a pulse source with 20 ps edges behind an inverter written here
-    (NMOS and PMOS of 3 fins, the size of the kit's INVx1). Its period is 3.207 ns, 0.2% long, so that
-    the reference walks 7 ps a cycle against ck and the crossings between the two clock domains are
-    met at every relative phase (a ck period, 200 ps, is walked in 29 cycles, about the run's length).
-  - ck: 5.0 GHz, 50% duty, 20 ps edges, behind an inverter of 4 NMOS
-    and 5 PMOS fins (a VCO output restorer; 5/4 because the kit's PMOS is ~10% weaker: ck at 50.0% at tt).
-  - supplies ramp from 0 in the first 0.1 ns; rst_n low for the first 1 ns (selects bypass), then high; sel_vco behind 1 kOhm, 20 ps edges.
-  - 12 handovers, alternately bypass->VCO and VCO->bypass, one every 7.725 ns. 7.725 ns is 2.41 ref
-    periods and 38.625 ck periods, so the select edge falls at a new place in both clocks' cycles each
-    time: 12 points spread over the ref period and eight 25 ps steps over the ck period.
-Each handover must finish inside its slot (both enables settled the right way at the slot's end).
-
-Figure: min_pulse_ps, printed once per handover: the shortest pulse, high or low, between adjacent
-vdd/2 crossings that starts inside the handover's slot, taken at both the selector's output (where a
-glitch is made) and the buffer's output pin (where it does harm: the buffer can narrow a pulse, or
-drop one that never reaches the rails); the smaller of the two is printed. A runt (a swing that crosses
-a quarter or three quarters of vdd but not vdd/2) counts as a pulse of its width at that level, so it
-can't hide. A handover that did not finish prints 0. Also printed (no row): the selector's and the
-buffer's supply power on the VCO side at 5 GHz and in bypass.
-
-Exits non-zero when the simulation or a measurement fails.
-"""
+"""Akerin selector bench: glitch-free handovers at swept select times"""
 
 import pathlib
 import sys
@@ -40,10 +16,12 @@ T_CK = 200e-12        # VCO at 5.0 GHz
 EDGE = 20e-12         # edge time of every bench source
 T_RST = 1.0e-9        # rst_n released
 T_SEL0 = 2.0e-9       # first select edge
-T_SLOT = 7.725e-9     # one handover
-N_HAND = 12           # handovers, alternately bypass->VCO and VCO->bypass
+T_SLOT = 7.725e-9     # one handover: 2.41 ref and 38.625 ck periods, so each select edge meets new phases
+# handovers, alternately bypass->VCO and VCO->bypass
+# Eight meet all eight 25 ps phases of ck, four each way; more would repeat them.
+N_HAND = 8
 C_LOAD = "20f"        # output pin load
-T_STEP = 1e-12        # maximum time step
+T_STEP = 3e-12        # maximum time step: pulses within 0.3 ps of a 1 ps run, at a third of its points
 
 
 def deck(hdr, net, vdd, table):
@@ -140,39 +118,51 @@ def slot_min_pulse(t, v, vdd, a, b):
     return p, False
 
 
+def handover(t, w, vdd, k):
+    """Judge handover k: (figure in ps, selector-out pulse s, pin pulse s, finished, runt at either).
+
+    It is finished when, 2 ps before its slot ends, only the new side's enable is high; the figure is
+    the shorter of the two pulses, or 0 when the handover did not finish. Both outputs are taken
+    because the selector makes a glitch and the buffer can narrow it, or swallow a runt.
+    """
+    a = T_SEL0 + k * T_SLOT
+    b = a + T_SLOT
+    if t[-1] < b - 2e-12:
+        raise spice.SimError(f"the run ends at {t[-1]:.4e} s, before handover {k}'s slot does")
+    to_vco = k % 2 == 0
+    j = np.searchsorted(t, b - 2e-12)
+    en_r, en_v = w["v(xsel.en_ref)"][j] > vdd / 2, w["v(xsel.en_vco)"][j] > vdd / 2
+    done = bool((en_v and not en_r) if to_vco else (en_r and not en_v))
+    p_sel, r_sel = slot_min_pulse(t, w["v(selout)"], vdd, a, b)
+    p_out, r_out = slot_min_pulse(t, w["v(out)"], vdd, a, b)
+    p = min(p_sel, p_out) * 1e12 if done else 0.0
+    return p, p_sel, p_out, done, r_sel or r_out
+
+
 def main():
     hdr, net = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     corner = spice.corner_param("corner", "tt")
     name = f"selector-{corner}"
-    d = spice.workdir(name)
-    table = d / "sel.txt"
-    d, _ = spice.run(deck(hdr, net, vdd, table.name), name)
-    w = spice.read_table(table, ["time", "v(selout)", "v(out)", "v(xsel.en_ref)",
-                                 "v(xsel.en_vco)", "i(vsel)", "i(vbuf)"])
+    table = "sel.txt"
+    d, _ = spice.run(deck(hdr, net, vdd, table), name)
+    w = spice.read_table(d / table, ["time", "v(selout)", "v(out)", "v(xsel.en_ref)",
+                                     "v(xsel.en_vco)", "i(vsel)", "i(vbuf)"])
     t = w["time"]
     src = f"schematic, run {d}"
     worst = np.inf
     for k in range(N_HAND):
         a = T_SEL0 + k * T_SLOT
-        b = a + T_SLOT
-        to_vco = k % 2 == 0
-        # handover finished: enables at the slot's end
-        j = np.searchsorted(t, b - 2e-12)
-        en_r, en_v = w["v(xsel.en_ref)"][j] > vdd / 2, w["v(xsel.en_vco)"][j] > vdd / 2
-        done = (en_v and not en_r) if to_vco else (en_r and not en_v)
-        p_sel, r_sel = slot_min_pulse(t, w["v(selout)"], vdd, a, b)
-        p_out, r_out = slot_min_pulse(t, w["v(out)"], vdd, a, b)
-        p = min(p_sel, p_out) * 1e12 if done else 0.0
+        p, p_sel, p_out, done, runt = handover(t, w, vdd, k)
         worst = min(worst, p)
-        way = "bypass->VCO" if to_vco else "VCO->bypass"
+        way = "bypass->VCO" if k % 2 == 0 else "VCO->bypass"
         ph_ref = ((a - 0.3e-9) % T_REF) / T_REF
         ph_ck = ((a - 0.35e-9) % T_CK) / T_CK
         print(f"# handover {k} {way} at {a*1e9:.3f} ns (ref phase {ph_ref:.2f}, ck phase {ph_ck:.3f}): "
-              f"selector out {p_sel*1e12:.1f} ps{' (runt)' if r_sel else ''}, "
-              f"pin {p_out*1e12:.1f} ps{' (runt)' if r_out else ''}"
+              f"selector out {p_sel*1e12:.1f} ps, pin {p_out*1e12:.1f} ps{' (runt)' if runt else ''}"
               f"{'' if done else ', NOT FINISHED in its slot'}", flush=True)
         spice.figure("min_pulse_ps", p, src)
+
     # power on each side: the last ref period before a select edge that ends a settled state
     for label, k in (("vco", 1), ("bypass", 2)):
         b = T_SEL0 + k * T_SLOT

@@ -1,6 +1,4 @@
-"""Tests of the buffer bench's mismatch draw (benches/buffer.py: with_mismatch): every transistor line
-and nothing else gets one delvtrand, the draw repeats for a seed and differs between seeds, its spread
-is the stated sigma (a factor of 2 fails), and a netlist it can't handle must raise."""
+"""Tests of the buffer bench's mismatch draw and duty"""
 
 import importlib.util
 import pathlib
@@ -58,3 +56,61 @@ def test_unhandled_netlists_raise():
     with pytest.raises(SimError):
         buf.with_mismatch(".subckt x\nNn d g s b nmos_lvt\n+ l=20n nfin=1\n.ends x\n",
                           np.random.default_rng(1))
+
+
+# --- duty over the bench's own windows ---------------------------------------------------------
+
+VDD = 0.7
+
+
+def out_from_source(vdd, high_trim=None):
+    """The pin as the deck makes it: the complement of the ck source's PWL (one inversion, none in the
+    path). high_trim: {frequency: seconds} taken off every high pulse of the pin at that frequency, by
+    moving the source's rising edge earlier."""
+    pwl, windows, _ = buf.ck_pwl(vdd)
+    v = np.array(pwl.split(), dtype=float)
+    t, src = v[0::2], v[1::2]
+    # after the first point, each cycle is four points: fall, low, rise start, rise end
+    freqs = [f for f, n_run, _ in buf.PLAN for _ in range(n_run)]
+    assert len(t) == 1 + 4 * len(freqs)
+    for k, f in enumerate(freqs):
+        trim = (high_trim or {}).get(f, 0.0)
+        t[1 + 4 * k + 2] -= trim
+        t[1 + 4 * k + 3] -= trim
+    fine = np.arange(0.0, t[-1], 0.1e-12)
+    return fine, vdd - np.interp(fine, t, src), windows
+
+
+def test_windows_lie_at_the_end_of_each_stretch():
+    _, windows, t_stop = buf.ck_pwl(VDD)
+    assert [w[0] for w in windows] == [f for f, _, _ in buf.PLAN]
+    t = buf.T_CK0
+    for (f, n_run, n_meas), (wf, a, b) in zip(buf.PLAN, windows):
+        t += n_run / f
+        assert b == pytest.approx(t, abs=1e-15)
+        assert b - a == pytest.approx(n_meas / f, rel=1e-9)
+    assert t_stop == pytest.approx(t, abs=1e-15)
+
+
+def test_ideal_source_reads_fifty_percent():
+    t, out, windows = out_from_source(VDD)
+    for f, du in buf.window_duties(t, out, windows, VDD):
+        assert du == pytest.approx(50.0, abs=0.05)
+
+
+@pytest.mark.parametrize("trims", [{3.75e9: 20e-12, 5.0e9: 10e-12}, {3.75e9: 10e-12, 5.0e9: 20e-12}])
+def test_shortened_high_pulses_give_their_duty_at_each_frequency(trims):
+    # 20 ps off a 133.3 ps high at 3.75 GHz is 42.5%; 10 ps off 100 ps at 5 GHz is 45%; and swapped.
+    t, out, windows = out_from_source(VDD, trims)
+    got = dict(buf.window_duties(t, out, windows, VDD))
+    for f, trim in trims.items():
+        assert got[f] == pytest.approx(100.0 * (0.5 / f - trim) * f, abs=0.05)
+
+
+def test_duty_of_a_flat_or_garbled_output_raises():
+    t, out, windows = out_from_source(VDD)
+    with pytest.raises(ValueError):
+        buf.window_duties(t, np.zeros_like(out), windows, VDD)
+    out[len(out) // 2] = np.nan
+    with pytest.raises(ValueError):
+        buf.window_duties(t, out, windows, VDD)

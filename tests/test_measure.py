@@ -268,11 +268,20 @@ def test_agreement_pct_worst_in_both_orders(model):
     assert m.agreement_pct(model, ref) == pytest.approx(25.0)
 
 
-def test_agreement_pct_refuses_mismatch_and_zero_reference():
-    with pytest.raises(ValueError):
-        m.agreement_pct([1.0, 2.0], [1.0, 2.0, 3.0])
+def test_agreement_pct_refuses_zero_reference():
     with pytest.raises(ValueError):
         m.agreement_pct([1.0, 2.0], [0.0, 0.0])
+
+
+@pytest.mark.parametrize("model, ref", [
+    ([10.0, 20.0], [10.0, 20.0, 5.0]),      # the reference is longer
+    ([10.0, 20.0, 5.0], [10.0, 20.0]),      # the model is longer
+])
+def test_agreement_pct_refuses_lists_of_unequal_length(model, ref):
+    # Unequal lists are an error, never cut to the shorter: here the cut would read 0%, while the
+    # missing cycle could hold the worst difference.
+    with pytest.raises(ValueError, match=f"model has {len(model)} cycles, reference {len(ref)}"):
+        m.agreement_pct(model, ref)
 
 
 @pytest.mark.parametrize("values", [[1.0, -5.0], [-5.0, 1.0]])

@@ -1,7 +1,4 @@
-"""Known-answer tests of the selector bench's pulse measurement (benches/selector.py: pulses, runts,
-slot_min_pulse), on synthetic waveforms: tight enough to catch a factor of 2, a missed runt or a pulse
-taken from the wrong slot; the shortest is picked with unequal pulses in both orders; missing or
-garbled input must raise."""
+"""Known-answer tests of the selector bench's measurement"""
 
 import importlib.util
 import pathlib
@@ -82,3 +79,86 @@ def test_garbled_input_raises():
         sel.slot_min_pulse(T, v, VDD, 0.0, 10 * NS)
     with pytest.raises(ValueError):
         sel.slot_min_pulse(T[::-1], clock(200 * PS), VDD, 0.0, 10 * NS)
+
+
+# --- handover: finished or not, and the shorter of the two outputs -------------------------------
+
+TH = np.arange(0.0, sel.T_SEL0 + 2 * sel.T_SLOT + 0.1 * NS, 0.2 * PS)
+
+
+def enables(ref_high_until=None, vco_high_from=None, ref_high_from=None, vco_high_until=None):
+    """en_ref and en_vco as 0/VDD steps at the given times (None: no step)."""
+    en_r = np.full_like(TH, VDD)
+    en_v = np.zeros_like(TH)
+    if ref_high_until is not None:
+        en_r[TH >= ref_high_until] = 0.0
+    if ref_high_from is not None:
+        en_r[TH >= ref_high_from] = VDD
+    if vco_high_from is not None:
+        en_v[TH >= vco_high_from] = VDD
+    if vco_high_until is not None:
+        en_v[TH >= vco_high_until] = 0.0
+    return en_r, en_v
+
+
+def outputs(cut_near, width, on="v(out)"):
+    """Both outputs a 200 ps clock; in one of them the high pulse that starts nearest cut_near is cut
+    to `width`, as a late enable would cut it."""
+    base = clock(200 * PS, TH)
+    w = {"v(selout)": base.copy(), "v(out)": base.copy()}
+    start = round(cut_near / (200 * PS)) * 200 * PS
+    w[on][(TH >= start + width) & (TH < start + 101 * PS)] = 0.0
+    return w
+
+
+SLOT0 = sel.T_SEL0                      # handover 0: bypass->VCO
+SLOT1 = sel.T_SEL0 + sel.T_SLOT         # handover 1: VCO->bypass
+
+
+@pytest.mark.parametrize("on", ["v(out)", "v(selout)"])
+def test_finished_handover_prints_the_shorter_pulse_of_either_output(on):
+    w = outputs(SLOT0 + 3 * NS, 40 * PS, on)
+    w["v(xsel.en_ref)"], w["v(xsel.en_vco)"] = enables(ref_high_until=SLOT0 + 2 * NS, vco_high_from=SLOT0 + 3 * NS)
+    p, p_sel, p_out, done, _ = sel.handover(TH, w, VDD, 0)
+    assert done and p == pytest.approx(40.0, abs=0.5)
+    longer = p_sel if on == "v(out)" else p_out
+    assert longer == pytest.approx(100 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("vco_from", [None, SLOT0 + sel.T_SLOT - 1 * PS])
+def test_unfinished_bypass_to_vco_prints_zero(vco_from):
+    # en_vco never rises, or rises after the judging point 2 ps before the slot's end
+    w = outputs(SLOT0 + 3 * NS, 40 * PS)
+    w["v(xsel.en_ref)"], w["v(xsel.en_vco)"] = enables(ref_high_until=SLOT0 + 2 * NS, vco_high_from=vco_from)
+    p, _, p_out, done, _ = sel.handover(TH, w, VDD, 0)
+    assert not done and p == 0.0
+    assert p_out == pytest.approx(40 * PS, abs=0.5 * PS)
+
+
+def test_both_enables_high_is_not_finished():
+    w = outputs(SLOT0 + 3 * NS, 40 * PS)
+    w["v(xsel.en_ref)"], w["v(xsel.en_vco)"] = enables(vco_high_from=SLOT0 + 3 * NS)
+    p, _, _, done, _ = sel.handover(TH, w, VDD, 0)
+    assert not done and p == 0.0
+
+
+def test_vco_to_bypass_finished_and_unfinished():
+    w = outputs(SLOT1 + 3 * NS, 60 * PS)
+    # handover 0 done, then back: en_vco falls and en_ref rises inside slot 1
+    w["v(xsel.en_ref)"], w["v(xsel.en_vco)"] = enables(
+        ref_high_until=SLOT0 + 2 * NS, vco_high_from=SLOT0 + 3 * NS,
+        vco_high_until=SLOT1 + 2 * NS, ref_high_from=SLOT1 + 3 * NS)
+    p, _, _, done, _ = sel.handover(TH, w, VDD, 1)
+    assert done and p == pytest.approx(60.0, abs=0.5)
+    w["v(xsel.en_ref)"], w["v(xsel.en_vco)"] = enables(
+        ref_high_until=SLOT0 + 2 * NS, vco_high_from=SLOT0 + 3 * NS, vco_high_until=SLOT1 + 2 * NS)
+    p, _, _, done, _ = sel.handover(TH, w, VDD, 1)
+    assert not done and p == 0.0
+
+
+def test_run_that_ends_inside_the_slot_raises():
+    w = outputs(SLOT0 + 3 * NS, 40 * PS)
+    w["v(xsel.en_ref)"], w["v(xsel.en_vco)"] = enables(ref_high_until=SLOT0 + 2 * NS, vco_high_from=SLOT0 + 3 * NS)
+    cut = TH < SLOT1 - 1 * NS
+    with pytest.raises(SimError, match="before handover 0"):
+        sel.handover(TH[cut], {k: v[cut] for k, v in w.items()}, VDD, 0)

@@ -1,4 +1,4 @@
-"""Tests of akerin.spice: the table reader, the runner's log check, the corner files and figure()."""
+"""Tests of the ngspice runner and table reader"""
 
 import math
 import pathlib
@@ -95,6 +95,86 @@ def test_run_raises_on_error_in_log_with_exit_0(runs):
 def test_run_allow_lets_an_expected_line_pass(runs):
     d, log = spice.run(FAILED_MEAS, "bad_meas_allowed", allow=[r"\btx\b"])
     assert "failed" in log
+
+
+def test_run_abort_with_exit_0_raises(runs):
+    deck = (CASES / "abort_exit0.sp").read_text()
+    # Allow the source's own error lines, so that only the abort can void the run.
+    with pytest.raises(SimError, match="(?i)timestep too small|aborted"):
+        spice.run(deck, "abort", allow=[r"out of range for sqrt"])
+    # ngspice did exit 0 and left a part of its table.
+    assert (runs / "abort" / "part.txt").is_file()
+
+
+def test_reused_folder_never_hands_over_the_last_table(runs):
+    d, _ = spice.run(RC_DECK, "same")
+    assert (d / "rc.txt").is_file()
+    deck = (CASES / "abort_exit0.sp").read_text()
+    with pytest.raises(SimError):
+        spice.run(deck, "same")
+    assert not (d / "rc.txt").exists()
+    with pytest.raises(SimError, match="missing table"):
+        spice.read_table(d / "rc.txt")
+
+
+def test_run_writes_its_inputs_after_emptying_the_folder(runs):
+    (runs / "inc").mkdir()
+    (runs / "inc" / "stale.txt").write_text("old\n")
+    deck = RC_DECK.replace("C1 out 0 1p", ".include load.sp")
+    d, _ = spice.run(deck, "inc", inputs={"load.sp": "C1 out 0 2p\n"})
+    assert not (d / "stale.txt").exists()
+    t = spice.read_table(d / "rc.txt", names=["time", "v(out)"])
+    # 2 pF gives tau = 2 ns (1 pF, the deck's own, would read 0.63 at 1 ns).
+    want = 1 - math.exp(-(1e-9 - 5e-12) / 2e-9)
+    assert np.interp(1e-9, t["time"], t["v(out)"]) == pytest.approx(want, rel=1e-2)
+
+
+def test_missing_pdk_root_fails(runs, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimError, match="PDK_ROOT"):
+        spice.run(RC_DECK, "nokit")
+    assert not (runs / "nokit").exists()
+
+
+def test_pdk_root_without_the_kit_fails(runs, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SimError, match="bsimcmg.osdi"):
+        spice.run(RC_DECK, "nokit")
+
+
+# --- log check: singular matrix and d_cosim times -----------------------------------------------
+
+def test_singular_matrix_is_fatal():
+    log = (CASES / "log_singular_matrix.txt").read_text()
+    with pytest.raises(SimError, match="singular matrix"):
+        spice.check_log(log, "loop")
+
+
+def test_singular_matrix_passes_only_where_allowed():
+    log = (CASES / "log_singular_matrix.txt").read_text()
+    spice.check_log(log, "loop", allow=[r"singular matrix"])
+    with pytest.raises(SimError):
+        spice.check_log(log, "loop", allow=[r"\btx\b"])
+
+
+def test_cosim_equal_times_pass():
+    spice.check_log((CASES / "log_cosim_behind_equal.txt").read_text(), "model")
+
+
+@pytest.mark.parametrize("case", ["log_cosim_behind_late.txt", "log_cosim_behind_ahead.txt"])
+def test_cosim_unequal_times_fail_either_way(case):
+    with pytest.raises(SimError, match="unequal times"):
+        spice.check_log((CASES / case).read_text(), "model")
+
+
+@pytest.mark.parametrize("case", ["log_cosim_behind_cut.txt", "log_cosim_behind_garbled.txt"])
+def test_cosim_report_without_readable_times_fails(case):
+    with pytest.raises(SimError, match="d_cosim"):
+        spice.check_log((CASES / case).read_text(), "model")
+
+
+def test_clean_log_passes():
+    spice.check_log("Circuit: rc step\nNo. of Data Rows : 615\n", "rc")
 
 
 # --- corner files and figures -----------------------------------------------------------------

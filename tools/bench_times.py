@@ -1,32 +1,133 @@
 #!/usr/bin/env python3
-"""Print each bench's wall time per corner from a signoff run's folders.
+"""Bench wall times and core-minutes of a signoff run."""
 
-A run's start is the time signoff wrote its command line (command.log.cmd or run.log.cmd), its end the
-last write of the log beside it. Usage: bench_times.py build/signoff/NAME
-"""
+import json
 import pathlib
+import subprocess
 import sys
+
+CORE_MINUTES_BUDGET = 300
+
+
+class TimesError(RuntimeError):
+    pass
+
+
+def read_report(folder):
+    """The run's report.json as a dict, with its spec check; TimesError when missing or garbled."""
+    path = folder / "report.json"
+    if not path.is_file():
+        raise TimesError(f"no {path}: the signoff run did not finish")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise TimesError(f"{path} is not JSON: {e}") from None
+    checks = report.get("checks") if isinstance(report, dict) else None
+    if not isinstance(checks, dict) or not isinstance(checks.get("spec"), dict):
+        raise TimesError(f"{path} has no spec check")
+    for name, check in checks.items():
+        if not isinstance(check, dict) or not isinstance(check.get("seconds"), (int, float)):
+            raise TimesError(f"{path}: check {name} has no wall time")
+        if not isinstance(check.get("items", []), list):
+            raise TimesError(f"{path}: check {name} has no list of items")
+    return report
+
+
+def birth_time(path):
+    """When the file was created (s), or None where the file system does not keep it."""
+    done = subprocess.run(["stat", "-c", "%.9W", str(path)], capture_output=True, text=True)
+    try:
+        t = float(done.stdout.strip())
+    except ValueError:
+        return None
+    return t if done.returncode == 0 and t > 0 else None
+
+
+def corner_seconds(corner_folder):
+    """Wall seconds of one bench at one corner, summed over its tool runs.
+
+    A run ends when its log was last written. It starts when signoff created the log, which it does once
+    a core is free; the command line beside it is written before the wait, so its time is used only
+    where the file system keeps no creation time.
+    """
+    total, runs = 0.0, 0
+    for cmd in sorted(corner_folder.rglob("*.log.cmd")):
+        log = cmd.with_name(cmd.name[: -len(".cmd")])
+        if not log.is_file():
+            raise TimesError(f"{cmd} has no log beside it")
+        start = max(cmd.stat().st_mtime, birth_time(log) or 0.0)
+        seconds = log.stat().st_mtime - start
+        if seconds < 0:
+            raise TimesError(f"{log} is older than its command line {cmd}")
+        total += seconds
+        runs += 1
+    if runs == 0:
+        raise TimesError(f"{corner_folder} holds no run")
+    return total
+
+
+def bench_rows(spec_folder):
+    """[(bench, corner, wall seconds)] of one signoff run's spec folder."""
+    if not spec_folder.is_dir():
+        raise TimesError(f"no folder {spec_folder}")
+    rows = []
+    for bench in sorted(p for p in spec_folder.iterdir() if p.is_dir()):
+        corners = sorted(p for p in bench.iterdir() if p.is_dir())
+        if not corners:
+            raise TimesError(f"{bench} holds no corner")
+        rows += [(bench.name, c.name, corner_seconds(c)) for c in corners]
+    if not rows:
+        raise TimesError(f"no bench run under {spec_folder}")
+    return rows
+
+
+def collect(folder):
+    """The run's bench rows, the rows of each fault's rerun (and of any clean rerun beside them) and
+    the checks' wall times."""
+    folder = pathlib.Path(folder)
+    report = read_report(folder)
+    benches = bench_rows(folder / "spec")
+    faults = {}
+    for item in report["checks"].get("faults", {}).get("items", []):
+        name = item.get("name") if isinstance(item, dict) else None
+        if not isinstance(name, str) or not name:
+            raise TimesError(f"{folder / 'report.json'}: a fault item has no name")
+        if not name.startswith("pending/"):
+            faults[name] = bench_rows(folder / "faults" / name / "run" / "spec")
+    for extra in sorted((folder / "faults").glob("*/run/spec")):
+        name = extra.parent.parent.name
+        if name not in faults:
+            faults[name] = bench_rows(extra)
+    checks = {name: check["seconds"] for name, check in report["checks"].items()}
+    return benches, faults, checks
+
+
+def core_minutes(rows):
+    return sum(s for _, _, s in rows) / 60.0
 
 
 def main(folder):
-    spec = pathlib.Path(folder) / "spec"
-    if not spec.is_dir():
-        print(f"bench_times: no folder {spec}", file=sys.stderr)
+    print(f"# bench times of {folder}", flush=True)
+    try:
+        benches, faults, checks = collect(folder)
+    except TimesError as e:
+        print(f"bench_times: {e}", file=sys.stderr)
         return 1
-    rows = []
-    for cmd in sorted(spec.glob("*/*/*.log.cmd")):
-        log = cmd.with_suffix("")
-        if not log.is_file():
-            print(f"bench_times: {cmd} has no log beside it", file=sys.stderr)
-            return 1
-        bench, corner = cmd.parent.parent.name, cmd.parent.name
-        rows.append((bench, corner, log.stat().st_mtime - cmd.stat().st_mtime))
-    if not rows:
-        print(f"bench_times: no bench run under {spec}", file=sys.stderr)
-        return 1
-    print(f"{'bench':<12}{'corner':<10}{'wall s':>8}")
-    for b, c, s in rows:
-        print(f"{b:<12}{c:<10}{s:8.0f}")
+    print(f"{'run':<28}{'bench':<12}{'corner':<10}{'wall s':>8}")
+    for bench, corner, s in benches:
+        print(f"{'benches':<28}{bench:<12}{corner:<10}{s:8.0f}")
+    for name, rows in faults.items():
+        for bench, corner, s in rows:
+            print(f"{'fault ' + name:<28}{bench:<12}{corner:<10}{s:8.0f}")
+    bench_total = core_minutes(benches)
+    fault_total = sum(core_minutes(rows) for rows in faults.values())
+    print(f"benches: {bench_total:.1f} core-minutes")
+    print(f"fault reruns: {fault_total:.1f} core-minutes")
+    total = bench_total + fault_total
+    print(f"benches and fault reruns: {total:.1f} core-minutes (budget {CORE_MINUTES_BUDGET})")
+    if total > CORE_MINUTES_BUDGET:
+        print(f"note: {total - CORE_MINUTES_BUDGET:.1f} core-minutes over the budget")
+    print("check wall times: " + ", ".join(f"{name} {s / 60:.1f} min" for name, s in checks.items()))
     return 0
 
 

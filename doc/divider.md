@@ -64,7 +64,7 @@ Device count: prescaler 37 transistors, counter 49 (86 together).
 
 ## Figures (schematic, open loop, every ratio 12..16 in one run)
 
-Each run: `signoff sim benches/dev/divider.toml BENCH --corner C` (the private development configuration),
+Each run: `signoff sim benches/dev/divider.toml BENCH --corner C` (the development configuration in benches/dev/),
 which runs `python3 -m akerin.divchar F` at the corner; the clock is a pulse source behind a
 two-inverter driver in the deck, controls through 1 kOhm with 20 ps edges, 7 fb periods at each
 ratio of which the last 4 are counted. count_error = max |counted ck cycles between adjacent fb
