@@ -1,6 +1,6 @@
 akerin_bias bench: power-up start-up, reference currents, vmid accuracy and output resistance, power
 * Loads as the receiving blocks present them: iu_cp into the pump's NMOS diode (l = 40n, 4 fins), iu_vco
-* into the VCO's diode (l = 40n, 8 fins, with the VCO's 1:1 V-to-I copy absent: I0 alone), vbn onto 12 fins
+* into the VCO's diode (l = 40n, 44 fins, with the VCO's 1:1 V-to-I copy absent: I0 alone), vbn onto 12 fins
 * of tail gates, vbp onto 4; vmid drives the filter through a 2 kOhm hold gate: C2 = 0.67 pF on vctrl,
 * R = 5 kOhm + C1 = 20 pF, both starting at 0 V.
 * en and hold come from 0..vdd sources with 20 ps edges behind 1 kOhm. Timeline:
@@ -16,10 +16,10 @@ xb vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
 Vmcp iu_cp dcp 0
 Ndcp dcp dcp 0 0 nmos_lvt l=40n nfin=4
 Vmvc iu_vco dvc 0
-Ndvc dvc dvc 0 0 nmos_lvt l=40n nfin=8
+Ndvc dvc dvc 0 0 nmos_lvt l=40n nfin=44
 * V0 = I0 * R_deg with the VCO's R_deg at this corner's spread (a bench probe, not part of the IP)
 Fv0 0 nv0 Vmvc 1
-Rv0 nv0 0 {9.4k*rspread}
+Rv0 nv0 0 {1.709k*rspread}
 Ntl1 tl1 vbn 0 0 nmos_lvt l=40n nfin=12
 Vtl1 vdd tl1 0
 Ntl2 tl2 vbp vdd vdd pmos_lvt l=40n nfin=4

@@ -9,51 +9,109 @@ none is from the model. Runs are named by bench and corner; their logs were kept
 
 | block | ports (in order) | levels and loads |
 |---|---|---|
-| akerin_bias | vdd vss en hold vbn vbp iu_cp iu_vco vmid | en, hold: static logic 0..vdd. vbn: NMOS gate bias, ~1.1 uA a fin at l = 40n (tt; 0.7..2.1 over corners, the beta multiplier's spread). vbp: PMOS gate bias, same unit. iu_cp: sources I_u = 0.6 vdd / R_u (4.16 uA at tt) into the pump's NMOS diode. iu_vco: sources I0 = 4 I_u (16.5 uA at tt) into the VCO's diode. vmid: 0.465 vdd, buffered while hold = 1 and en = 1, floating otherwise. |
-| akerin_vco | vdd vss en vctrl band2 band1 band0 vbn iu_vco ck | vctrl: gate load only (~6 fins at l = 40n). band2..0: static logic, code 0 lowest band. en = 0 stops the ring (ck high) and cuts its current. ck: rail to rail, drives ~21 fins of gate (prescaler 12, selector 9) plus wire. |
+| akerin_bias | vdd vss en hold vbn vbp iu_cp iu_vco vmid | en, hold: static logic 0..vdd. vbn: NMOS gate bias, about 1.1 uA a fin at l = 40n (tt). vbp: PMOS gate bias, same unit. iu_cp: sources I_u = 0.6 vdd / R_u (4.09 uA at tt) into the pump's NMOS diode. iu_vco: sources I0 = 22 I_u (89.8 uA at tt) into the VCO's diode. vmid: 0.465 vdd, buffered while en = 1 (push-pull while hold = 1, a 4 uA keeper in lock). |
+| akerin_vco | vdd vss en vctrl band2 band1 band0 vbn iu_vco ck | vctrl: gate load only (22 fins at l = 40n, about 2 fF). band2..0: static logic, code 0 is the lowest band. en = 0 stops the ring (ck high) and cuts its current. iu_vco: takes I0 = 88 uA from the bias block into the VCO's diode. ck: rail to rail, drives about 21 fins of gate (prescaler 12, selector 9) plus wire. |
 
 ## How they work
 
-**Bias.** A beta multiplier (1x and 4x NMOS at l = 40n over R_b = 25 kOhm, PMOS mirror) gives ~2 uA a branch
-and the vbn/vbp biases. Its start-up branch copies the branch current into 1 MOhm to enb: in the
-zero-current state that node is low and a PMOS injects ~40 uA into vbn; once running it rises to vdd and
-the injector is off (en = 0 pulls it to vdd through the same resistor, with no current). The V/R
-reference: an NMOS-pair amplifier forces vk = 0.6 vdd (divider) across R_u = 105 kOhm through a PMOS
-whose l = 40n mirrors source iu_cp (4 fins) and iu_vco (16 fins). R_u is the same kind of ideal resistor as
-the VCO's R_deg, so V0 = I0 R_deg = 0.6 vdd x 4 x 9.4k/105k = 0.15 V (at 0.7 V) carries no resistor spread.
-vmid: divider tap 0.465 vdd into a PMOS-pair amplifier driving a 16-fin PMOS source device against a
-class-A NMOS sink of 20 V/R units (80 uA at tt), Miller-compensated (100 fF + 2 kOhm); both cut while
-hold = 0. 35 transistors.
+**Bias.** A beta multiplier (one-fin NMOS units, 2 and 8 of them at l = 40n over R_b = 25 kOhm, and
+a PMOS mirror of 2 and 2 units) gives about 2 uA a branch and the vbn and vbp biases. Its start-up
+branch copies the branch current into 1 MOhm to enb: in the zero-current state that node is low and a
+PMOS injects about 40 uA into vbn, and once the multiplier runs it rises to vdd and the injector is off.
 
-**VCO.** I_v = vctrl/R_deg + I0: a rail-to-rail amplifier (NMOS and PMOS pairs, summed outputs) drives
-Mvi so that vctrl stands across R_deg = 9.4 kOhm; Mvc copies that current into the NMOS diode (iu_vco
-node) where I0 adds. The diode sets five 32-fin NMOS starvers (4x) and, through a 1:1 copy and a PMOS
-diode, five 48-fin PMOS starvers (l = 40n). The five inverters are 44/44 fins (l = 20n), five times the
-starvers' current so that the starvers set it; their own capacitance (~8 fF a node) is the ring's fixed
-load. Band: 2.4, 4.8, 9.6 fF at every node through NMOS switches (on for a 0 bit). ck: r5 through a
-2-fin restorer and a 6-fin driver. 68 transistors.
+The V/R reference forces vk = 0.6 vdd across R_u = 105 kOhm: amplifier A1 (an NMOS pair of 4 + 4 units,
+36 uA of tail) drives the gate gr of the reference device Npr. The mirrors to the pump (Npcp, 4 units,
+I_u) and to the VCO (Npvc, 4 units of 22 fins, I0 = 22 I_u) take their gate from gf, which follows gr
+through Rf = 20 MOhm with Cf = 1 pF to vdd. That 8 kHz pole keeps the noise of the reference device, of
+A1 and of the divider out of the loop's band. Rf is shorted while hold = 1 and for the first 70 ns after
+en rises, so gf has settled before the loop closes. Each mirror group has a source resistor that drops
+80 mV at tt, which divides the units' threshold mismatch in the current by about 2.5. R_u and the VCO's
+R_deg are the same kind of resistor, so V0 = I0 R_deg carries no resistor spread. The divider is
+compensated (Cdt across Rd1, Cdb across Rd2 + Rd3), so vk is right the moment en closes it.
+
+vmid comes from the divider tap vm through amplifier A2 (a PMOS pair of 8 + 8 units with degenerated
+NMOS loads) driving a 16-fin PMOS source against a class-A sink of 80 uA while hold = 1. In lock the sink
+is cut and a 4 uA keeper from vbn remains, so vmid never floats: both devices of the filter's hold gate
+stay at least 0.2 V below threshold. 101 transistors.
+
+**VCO.** The control current is I_v = vctrl/R_deg + I0. A rail-to-rail amplifier (NMOS and PMOS
+pairs with summed outputs) drives Mvi so that vctrl stands across R_deg = 1.709 kOhm, and Mvc copies
+that current into the NMOS diode (the iu_vco node), where I0 = 88 uA from the bias block adds. The ring
+runs at f close to c(band)·I_v, so Kvco/f = 1/(vctrl + V0) with V0 = I0·R_deg = 0.15 V, and the same
+resistor spread as the pump's R_u cancels in V0. The diode sets five 176-fin NMOS starvers (4x the
+diode) and, through a 1:1 copy and a PMOS diode, five 264-fin PMOS starvers, all at l = 40n. The five
+inverters are 242/242 fins at l = 20n, five times the starvers' current, so the starvers set it and the
+inverters' own capacitance is the ring's fixed load, with 3 fF a node added. The band bank puts 13.2,
+26.4 and 52.8 fF at every node through NMOS switches that are on for a 0 bit. ck is taken from r5
+through a 2-fin restorer and a 6-fin driver. 68 transistors.
+
+Every current in the V-to-I, the diodes, the copies and the ring is 5.5 times the first cut's at the
+same fins per uA (R_deg divided and the band capacitors multiplied by 5.5). Because f follows I_v, each
+noise current in that chain is frequency noise, and its share of the jitter falls by about the square
+root of the scale. V0, Kvco/f and the V-to-I's pole are unchanged by construction; the price is about
+1.4 mW of supply power at 5 GHz.
 
 ## Figures at tt (schematic)
 
 | figure | value | run |
 |---|---|---|
-| f_low_ghz (band 0, 0.20 V; row vco_low, at most 3.75) | 1.731 | `vco` tt, 21:08 |
-| f_high_ghz (band 7, 0.45 V; row vco_high, at least 5.0) | 8.454 | `vco` tt, 21:08 |
-| overlap_pct (row band_overlap, at least 8) | 30.3 .. 46.3 | `vco` tt, 21:08 |
-| band 0 / band 7 at vmid | 2.270 / 6.992 GHz | `vco` tt, 21:08 |
-| kvco at vmid, band 0 .. 7 | 4.28 .. 11.91 GHz/V | `vco` tt, 21:08 |
-| tuning above / below vmid inside 0.20..0.45 V (least over bands) | 20.9% / 22.1% | `vco` tt, 21:08 |
-| largest band step at vmid | 23.7% (band 5 to 6) | `vco` tt, 21:08 |
-| DR-2 margin (least over bands) | +6.35% | `vco` tt, 21:08 |
-| VCO power at the point nearest 5 GHz | 0.224 mW | `vco` tt, 21:08 |
-| vmid (hold = 1, unloaded) | 0.3287 V (0.465 vdd + 3.2 mV) | `vco` tt, 21:08 |
-| I_u at iu_cp, I0 at iu_vco | 4.157 uA, 16.50 uA | `bias` tt, 21:09 |
-| vbn unit | 1.14 uA a fin (l = 40n) | `bias` tt, 21:09 |
-| vmid Rout sourcing / sinking 60 uA | 39 / 63 Ohm | `bias` tt, 21:09 |
-| bias power: hold / lock / en = 0 | 0.104 mW / 0.049 mW / 5 nW | `bias` tt, 21:09 |
-| start-up (supply ramp to I0 in range) | 7.7 ns | `bias` tt, 21:09 |
+| f_low_ghz (band 0, 0.20 V; row vco_low, at most 3.75) | 1.693 | `vco` tt |
+| f_high_ghz (band 7, 0.45 V; row vco_high, at least 5.0) | 8.368 | `vco` tt |
+| overlap_pct (row band_overlap, at least 8) | 28.9 .. 45.8 | `vco` tt |
+| band 0 / band 7 at vmid | 2.217 / 6.892 GHz | `vco` tt |
+| kvco at vmid, band 0 .. 7 | 4.23 .. 11.96 GHz/V | `vco` tt |
+| tuning above / below vmid inside 0.20..0.45 V (least over bands) | 21.4% / 22.0% | `vco` tt |
+| largest band step at vmid | 23.6% (band 6 to 7) | `vco` tt |
+| DR-2 margin (least over bands) | +6.07% (band 7) | `vco` tt |
+| VCO power at the table point nearest 5 GHz (band 4, 0.45 V) | 1.697 mW | `vco` tt |
+| vmid (hold = 1, loaded by the VCO bench only) | 0.3274 V | `vco` tt |
+| I_u at iu_cp, I0 at iu_vco | 4.094 uA, 89.76 uA | `bias` tt (benches/bias.sp) |
+| vbn unit | 1.14 uA a fin (l = 40n) | `bias` tt |
+| vmid (hold = 1, unloaded) | 0.3273 V (0.465 vdd + 1.8 mV) | `bias` tt |
+| vmid Rout sourcing / sinking 60 uA | 33 / 53 Ohm | `bias` tt |
+| bias power with I0 = 88 uA: hold / lock | 0.177 mW / 0.118 mW | `bias` tt |
+| start-up (supply ramp to I0 at 95%) | 23.4 ns | `bias` tt |
 
 The tuning curves at tt: doc/plots/vco_tuning.png.
+
+## Bias spread, hold settling and leakage
+
+Mismatch is drawn as a threshold shift of 12 mV (sigma) on every transistor instance, 30 fixed seeds,
+with `signoff sim benches/dev/bias-mismatch.toml spread --corner tt` (benches/dev/bias_mismatch.py, the
+bias block alone, hold = 1, its outputs into NMOS diodes, read 100 to 119 ns after the supply ramp;
+the first cut is commit a653878's block, given as the script's argument).
+
+| quantity (tt, 30 seeds, schematic) | first cut (single instances) | unit instances |
+|---|---|---|
+| I_u at iu_cp, sigma | 28.5% | 7.0% |
+| I0 at iu_vco, sigma | 33.1% | 6.8% |
+| vmid, sigma | 24 mV | 8.9 mV |
+| vmid, mean offset from 0.465 vdd | +4.8 mV | +2.6 mV |
+
+The pump's current Icp is (code + 1) I_u, so the bias contributes 7.0% (sigma) to Icp's spread; the
+pump's own arrays add to it.
+
+The `hold` bench powers up the bias block, the filter with its hold gate, the pump (up and dn off,
+code 3) and the VCO's input (ring parked), with vctrl and C1 starting at 0 V and at 0.45 V. It prints
+error_mv = |vctrl - vmid| at the first count, FIRST_COUNT_CYC reference cycles after hold rises, read
+from rtl/akerin_pkg.sv (128 cycles, 409.6 ns). Row hold_settle allows 10 mV.
+
+| corner | error_mv from 0 V | error_mv from 0.45 V | under 10 mV after | under 5 mV after |
+|---|---|---|---|---|
+| ss_cold | 2.61 | 1.57 | 60 cycles | 95 cycles |
+| ss_hot | 2.51 | 1.36 | 58 cycles | 93 cycles |
+| tt | 0.69 | 0.32 | 36 cycles | 60 cycles |
+| ff_hot | 0.09 | 0.03 | 23 cycles | 39 cycles |
+| ff_cold | 0.07 | 0.03 | 21 cycles | 36 cycles |
+
+The last two columns are the later of the two starts, read from the bench's waveforms.
+doc/plots/hold_settle.png shows both starts at ss_cold (written by the bench with AKERIN_PLOT_DIR set:
+`AKERIN_PLOT_DIR=$PWD/doc/plots signoff sim signoff/akerin.toml hold --corner ss_cold`).
+
+In lock the hold gate's leakage into vctrl is at most 0.24 nA at ff_hot over vctrl = 0.20 to 0.45 V,
+with vmid kept at 0.441 V (`signoff sim benches/dev/hold-leak.toml leak --corner ff_hot`, a DC sweep).
+The first cut's blocks (commit a653878) in the same deck let vmid float to 0.534 V and leaked 0.31 nA. Through Rf, the
+leakage on gf moves it 0.63 mV from gr at ff_hot.
 
 ## Corners (bench `vco`, schematic, 2026-12-21 21:08..21:31; ff_cold from the first cut)
 
@@ -78,7 +136,7 @@ holds with the measured per-band tuning r = f(0.45)/f(0.20) of 1.4..1.6. The fir
 - The V-to-I's loop gain is ~11: Kvco is ~9% under 1/R_deg and compresses outside 0.20..0.45 V.
 - Band steps are uneven (binary capacitors): 10% at the bottom, 24..31% at the top; the DR-2 margin is
   thinnest at band 7 at ss_hot.
-- vmid carries the buffer's offset: +3 mV at tt, +9.4 mV at ff_hot.
+- vmid carries the buffer's offset: +1.8 mV at tt (`bias` bench), +7.3 mV at ff_hot (`hold` bench).
 - The vmid sink is class A from the V/R reference: at ss_hot (R x1.2) it has 66 uA, so its Rout sinking
   60 uA is 386 Ohm (limit 500).
 - The highest frequency is ~10 GHz (band 7, 0.50 V, ff_cold); the band search visits band 7 at vmid,
