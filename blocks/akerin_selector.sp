@@ -1,46 +1,37 @@
-* akerin_selector: glitch-free two-input clock selector, ref (bypass, 312.5 MHz) or ck (VCO, 3.75..6.5 GHz).
-*
-*   out = (ref & en_ref) | (ck & en_vco), as NAND-NAND.
-*   en_ref = two falling-edge flops on ref of  d_ref = !sel & !en_vco   (set by rst_n = 0: bypass)
-*   en_vco = two falling-edge flops on ck  of  d_vco =  sel & !en_ref   (cleared by rst_n = 0)
-*
-* A side's enable moves only after its own clock's falling edge, while that clock is low, so its gate
-* never cuts or starts a pulse; and a side is enabled only after the other side's final flop has turned
-* off. Handover bypass -> VCO: last ref pulse whole, two ref falls, two ck falls, then whole ck pulses;
-* the reverse likewise. rst_n is asynchronous and is not a glitch-free path (reset is not a handover).
-*
-* Flops: static transmission-gate master-slave, master transparent while its clock is high, so the
-* slave takes the master's value at the falling edge. Timing that matters: the ck flops' clock-to-en
-* (clock inverter, inverter, TG, gate: about 22 ps at ff_hot, 26 ps at ss_cold, estimated) must end
-* inside ck's low phase (77 ps at 6.5 GHz).
-* Every device is L = 20 nm (speed at 6.5 GHz; no analog role). PMOS and NMOS of the kit's LVT flavour
-* are close in drive (FO4 at tt: tphl 5.9 ps, tplh 6.5 ps at equal fins), so gates use equal fins
-* except where a stack doubles them.
-*
-* Ports: vdd vss ref ck sel_vco rst_n out. Inputs 0..vdd. out drives the output buffer (akerin_outbuf).
-* Input loads (gate fins, ~0.06 fF a fin): ref and ck 9 fins each (~0.5 fF), sel_vco and rst_n 2 fins each.
-* A handover needs both clocks running: the side being left turns off only on its own clock's edges.
+* Akerin output clock selector
 .subckt akerin_selector vdd vss ref ck sel_vco rst_n out
 
-* ---- control inputs: one inverter each as a clean, local copy (the logic drives them from afar)
-Nsb_n  selb  sel_vco vss vss nmos_lvt l=20n nfin=1   $ min size: static input, edge speed irrelevant
-Nsb_p  selb  sel_vco vdd vdd pmos_lvt l=20n nfin=1   $ min size
-Nsi_n  seli  selb    vss vss nmos_lvt l=20n nfin=1   $ min size: drives two NOR inputs
-Nsi_p  seli  selb    vdd vdd pmos_lvt l=20n nfin=1   $ min size
-Nrb_n  rstb  rst_n   vss vss nmos_lvt l=20n nfin=1   $ min size: static input
-Nrb_p  rstb  rst_n   vdd vdd pmos_lvt l=20n nfin=1   $ min size
-Nri_n  rsti  rstb    vss vss nmos_lvt l=20n nfin=2   $ fans out to 8 reset gates
-Nri_p  rsti  rstb    vdd vdd pmos_lvt l=20n nfin=2   $ same
+* out = (ref & en_ref) | (ck & en_vco) as NAND-NAND. Each enable comes from two falling-edge flops on
+* its own clock, so it moves only while that clock is low, and a side turns on only after the other
+* side's second flop is off. rst_n is asynchronous and is not a glitch-free path.
+* Every device is L = 20 nm. The kit's LVT PMOS and NMOS are close in drive (FO4 at tt: tphl 5.9 ps,
+* tplh 6.5 ps at equal fins), so gates use equal fins except where a stack doubles them.
 
-* ---- local clocks: rkb/rki from ref, vkb/vki from ck (each drives 2 flops x 4 TG gates + 1 inverter)
-Nrkb_n rkb ref vss vss nmos_lvt l=20n nfin=2         $ 2 fins: drives 9 fin-gates, ~1 fF, edges ~8 ps
-Nrkb_p rkb ref vdd vdd pmos_lvt l=20n nfin=2         $ same
-Nrki_n rki rkb vss vss nmos_lvt l=20n nfin=2         $ same load as rkb
-Nrki_p rki rkb vdd vdd pmos_lvt l=20n nfin=2         $ same
-Nvkb_n vkb ck  vss vss nmos_lvt l=20n nfin=2         $ as rkb; at 6.5 GHz the edges must be << 77 ps
-Nvkb_p vkb ck  vdd vdd pmos_lvt l=20n nfin=2         $ same
-Nvki_n vki vkb vss vss nmos_lvt l=20n nfin=2         $ same
-Nvki_p vki vkb vdd vdd pmos_lvt l=20n nfin=2         $ same
+* ---- control inputs
+Nsb_n  selb  sel_vco vss vss nmos_lvt l=20n nfin=1   $ local copy of a static input driven from afar
+Nsb_p  selb  sel_vco vdd vdd pmos_lvt l=20n nfin=1
+Nsi_n  seli  selb    vss vss nmos_lvt l=20n nfin=1   $ drives the ref-side NOR and the release clear
+Nsi_p  seli  selb    vdd vdd pmos_lvt l=20n nfin=1
+Nrb_n  rstb  rst_n   vss vss nmos_lvt l=20n nfin=1
+Nrb_p  rstb  rst_n   vdd vdd pmos_lvt l=20n nfin=1
+Nri_n  rst_ref rstb  vss vss nmos_lvt l=20n nfin=2   $ ref flops' reset: 2 NANDs
+Nri_p  rst_ref rstb  vdd vdd pmos_lvt l=20n nfin=2
+
+* ---- ck side's reset, rsti = NOR(rstb, release): it also clears the ck flops when the stop release fires
+Nvr_p1 rsix  rstb    vdd  vdd pmos_lvt l=20n nfin=2  $ 2 in series: doubled; drives 4 NANDs (12 fins)
+Nvr_p2 rsti  release rsix vdd pmos_lvt l=20n nfin=2
+Nvr_n1 rsti  rstb    vss  vss nmos_lvt l=20n nfin=1
+Nvr_n2 rsti  release vss  vss nmos_lvt l=20n nfin=1
+
+* ---- local clocks
+Nrkb_n rkb ref vss vss nmos_lvt l=20n nfin=2         $ 5 flops x 4 TG gates and rki (24 fins, ~1.5 fF); slow edges are harmless at 312.5 MHz
+Nrkb_p rkb ref vdd vdd pmos_lvt l=20n nfin=2
+Nrki_n rki rkb vss vss nmos_lvt l=20n nfin=2
+Nrki_p rki rkb vdd vdd pmos_lvt l=20n nfin=2
+Nvkb_n vkb ck  vss vss nmos_lvt l=20n nfin=2         $ 2 flops x 4 TG gates and vki; edges << 77 ps at 6.5 GHz
+Nvkb_p vkb ck  vdd vdd pmos_lvt l=20n nfin=2
+Nvki_n vki vkb vss vss nmos_lvt l=20n nfin=2
+Nvki_p vki vkb vdd vdd pmos_lvt l=20n nfin=2
 
 * ---- d_ref = NOR(seli, en_vco)
 Nrd_p1 rdx  seli   vdd vdd pmos_lvt l=20n nfin=2     $ 2 in series: doubled to match one NMOS
@@ -59,10 +50,10 @@ Nr1b_n rm1  rkb rm1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ref l
 Nr1b_p rm1  rki rm1f vdd  pmos_lvt l=20n nfin=1      $ same
 Nr1c_n rs1  rkb rm2  vss  nmos_lvt l=20n nfin=1      $ slave TG, on while ref low
 Nr1c_p rs1  rki rm2  vdd  pmos_lvt l=20n nfin=1      $ same
-Nr1q_p rq1  rs1 vdd  vdd  pmos_lvt l=20n nfin=1      $ q = NAND(rs1, rsti): rsti low forces q = 1
-Nr1r_p rq1  rsti vdd vdd  pmos_lvt l=20n nfin=1      $ same
+Nr1q_p rq1  rs1 vdd  vdd  pmos_lvt l=20n nfin=1      $ q = NAND(rs1, rst_ref): reset forces q = 1
+Nr1r_p rq1  rst_ref vdd vdd pmos_lvt l=20n nfin=1    $ same
 Nr1q_n rq1  rs1 rq1x vss  nmos_lvt l=20n nfin=2      $ 2-stack: doubled
-Nr1r_n rq1x rsti vss vss  nmos_lvt l=20n nfin=2      $ same
+Nr1r_n rq1x rst_ref vss vss nmos_lvt l=20n nfin=2    $ same
 Nr1k_n rs1f rq1 vss  vss  nmos_lvt l=20n nfin=1      $ slave keeper inverter, min size
 Nr1k_p rs1f rq1 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
 Nr1d_n rs1  rki rs1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ref high
@@ -80,13 +71,16 @@ Nr2b_p rn1  rki rn1f vdd  pmos_lvt l=20n nfin=1
 Nr2c_n rt1  rkb rn2  vss  nmos_lvt l=20n nfin=1
 Nr2c_p rt1  rki rn2  vdd  pmos_lvt l=20n nfin=1
 Nr2q_p en_ref rt1  vdd vdd pmos_lvt l=20n nfin=2     $ 2 fins: drives the gate NAND and the ck-side NOR
-Nr2r_p en_ref rsti vdd vdd pmos_lvt l=20n nfin=2     $ same
+Nr2r_p en_ref rst_ref vdd vdd pmos_lvt l=20n nfin=2     $ same
 Nr2q_n en_ref rt1  rq2x vss nmos_lvt l=20n nfin=3    $ 2-stack, ~1.5x the PMOS
-Nr2r_n rq2x   rsti vss  vss nmos_lvt l=20n nfin=3    $ same
+Nr2r_n rq2x   rst_ref vss  vss nmos_lvt l=20n nfin=3    $ same
 Nr2k_n rt1f en_ref vss vss nmos_lvt l=20n nfin=1
 Nr2k_p rt1f en_ref vdd vdd pmos_lvt l=20n nfin=1
 Nr2d_n rt1  rki rt1f vss  nmos_lvt l=20n nfin=1
 Nr2d_p rt1  rkb rt1f vdd  pmos_lvt l=20n nfin=1
+
+* The ck flops' clock-to-en (clock inverter, inverter, TG, gate: about 22 ps at ff_hot, 26 ps at
+* ss_cold, estimated) must end inside ck's low phase (77 ps at 6.5 GHz).
 
 * ---- d_vco = NOR(selb, en_ref) = sel & !en_ref
 Nvd_p1 vdx  selb   vdd vdd pmos_lvt l=20n nfin=2     $ 2 in series: doubled
@@ -166,53 +160,159 @@ No_n2a ox  gv     vss vss nmos_lvt l=20n nfin=1      $ 3 x 1 fin: fall of out
 No_n2b ox  gv     vss vss nmos_lvt l=20n nfin=1      $ same
 No_n2c ox  gv     vss vss nmos_lvt l=20n nfin=1      $ same
 
-* ---- estimated wire load on every net and on the output
-Cw01 selb   vss {cwire}
-Cw02 seli   vss {cwire}
-Cw03 rstb   vss {cwire}
-Cw04 rsti   vss {cwire}
-Cw05 rkb    vss {cwire}
-Cw06 rki    vss {cwire}
-Cw07 vkb    vss {cwire}
-Cw08 vki    vss {cwire}
-Cw09 rdx    vss {cwire}
-Cw10 rd     vss {cwire}
-Cw11 rm1    vss {cwire}
-Cw12 rm2    vss {cwire}
-Cw13 rm1f   vss {cwire}
-Cw14 rs1    vss {cwire}
-Cw15 rq1    vss {cwire}
-Cw16 rq1x   vss {cwire}
-Cw17 rs1f   vss {cwire}
-Cw18 rn1    vss {cwire}
-Cw19 rn2    vss {cwire}
-Cw20 rn1f   vss {cwire}
-Cw21 rt1    vss {cwire}
-Cw22 en_ref vss {cwire}
-Cw23 rq2x   vss {cwire}
-Cw24 rt1f   vss {cwire}
-Cw25 vdx    vss {cwire}
-Cw26 vd     vss {cwire}
-Cw27 vm1    vss {cwire}
-Cw28 vm2    vss {cwire}
-Cw29 vm2x   vss {cwire}
-Cw30 vm1f   vss {cwire}
-Cw31 vs1    vss {cwire}
-Cw32 vq1    vss {cwire}
-Cw33 vs1f   vss {cwire}
-Cw34 vs1x   vss {cwire}
-Cw35 vn1    vss {cwire}
-Cw36 vn2    vss {cwire}
-Cw37 vn2x   vss {cwire}
-Cw38 vn1f   vss {cwire}
-Cw39 vt1    vss {cwire}
-Cw40 en_vco vss {cwire}
-Cw41 vt1f   vss {cwire}
-Cw42 vt1x   vss {cwire}
-Cw43 gr     vss {cwire}
-Cw44 grx    vss {cwire}
-Cw45 gv     vss {cwire}
-Cw46 gvx    vss {cwire}
-Cw47 ox     vss {cwire}
-Cw48 out    vss {cwire}
+* ---- stop release
+* A stopped ring can't clock en_vco off. A chain of three ref flops samples en_vco at every ref fall,
+* and two falls after a sample that found it high, release clears the ck flops through rsti. The chain is
+* held clear while sel_vco is high and in reset, so release fires only after sel_vco has been low for two
+* whole ref periods (6.4 ns). By then a running ring has cleared en_vco itself with two ck falls (down to
+* about 0.3 GHz), and release only re-clears flops that are already clear. With ck parked high or low the
+* clear cuts no pulse. release stays high for three ref periods, so it is not a self-timed pulse.
+Nwc_p1 wcx  seli  vdd  vdd pmos_lvt l=20n nfin=2     $ clr = NOR(seli, rstb), low clears the chain; 2-stack doubled
+Nwc_p2 clr  rstb  wcx  vdd pmos_lvt l=20n nfin=2
+Nwc_n1 clr  seli  vss  vss nmos_lvt l=20n nfin=1
+Nwc_n2 clr  rstb  vss  vss nmos_lvt l=20n nfin=1
+
+* ---- chain flop 1: d = en_vco, q = w1q
+Nw1a_n w1m1  rki en_vco vss  nmos_lvt l=20n nfin=1  $ TG in, on while ref high; min size
+Nw1a_p w1m1  rkb en_vco vdd  pmos_lvt l=20n nfin=1
+Nw1m_p w1m2  w1m1 vdd  vdd  pmos_lvt l=20n nfin=1  $ master NAND(m1, clr)
+Nw1r_p w1m2  clr  vdd  vdd  pmos_lvt l=20n nfin=1
+Nw1m_n w1m2  w1m1 w1m2x vss  nmos_lvt l=20n nfin=2  $ 2-stack: doubled
+Nw1r_n w1m2x clr  vss  vss  nmos_lvt l=20n nfin=2
+Nw1f_n w1m1f w1m2 vss  vss  nmos_lvt l=20n nfin=1  $ master keeper
+Nw1f_p w1m1f w1m2 vdd  vdd  pmos_lvt l=20n nfin=1
+Nw1b_n w1m1  rkb w1m1f vss  nmos_lvt l=20n nfin=1
+Nw1b_p w1m1  rki w1m1f vdd  pmos_lvt l=20n nfin=1
+Nw1c_n w1s1  rkb w1m2  vss  nmos_lvt l=20n nfin=1  $ slave TG, on while ref low
+Nw1c_p w1s1  rki w1m2  vdd  pmos_lvt l=20n nfin=1
+Nw1q_n w1q w1s1 vss  vss  nmos_lvt l=20n nfin=1
+Nw1q_p w1q w1s1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nw1k_p w1s1f w1q vdd  vdd  pmos_lvt l=20n nfin=1  $ slave keeper NAND(q, clr)
+Nw1r2_p w1s1f clr vdd  vdd  pmos_lvt l=20n nfin=1
+Nw1k_n w1s1f w1q w1s1x vss  nmos_lvt l=20n nfin=2
+Nw1r2_n w1s1x clr vss  vss  nmos_lvt l=20n nfin=2
+Nw1d_n w1s1  rki w1s1f vss  nmos_lvt l=20n nfin=1
+Nw1d_p w1s1  rkb w1s1f vdd  pmos_lvt l=20n nfin=1
+
+* ---- chain flop 2: d = w1q, q = w2q
+Nw2a_n w2m1  rki w1q vss  nmos_lvt l=20n nfin=1  $ TG in, on while ref high; min size
+Nw2a_p w2m1  rkb w1q vdd  pmos_lvt l=20n nfin=1
+Nw2m_p w2m2  w2m1 vdd  vdd  pmos_lvt l=20n nfin=1  $ master NAND(m1, clr)
+Nw2r_p w2m2  clr  vdd  vdd  pmos_lvt l=20n nfin=1
+Nw2m_n w2m2  w2m1 w2m2x vss  nmos_lvt l=20n nfin=2  $ 2-stack: doubled
+Nw2r_n w2m2x clr  vss  vss  nmos_lvt l=20n nfin=2
+Nw2f_n w2m1f w2m2 vss  vss  nmos_lvt l=20n nfin=1  $ master keeper
+Nw2f_p w2m1f w2m2 vdd  vdd  pmos_lvt l=20n nfin=1
+Nw2b_n w2m1  rkb w2m1f vss  nmos_lvt l=20n nfin=1
+Nw2b_p w2m1  rki w2m1f vdd  pmos_lvt l=20n nfin=1
+Nw2c_n w2s1  rkb w2m2  vss  nmos_lvt l=20n nfin=1  $ slave TG, on while ref low
+Nw2c_p w2s1  rki w2m2  vdd  pmos_lvt l=20n nfin=1
+Nw2q_n w2q w2s1 vss  vss  nmos_lvt l=20n nfin=1
+Nw2q_p w2q w2s1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nw2k_p w2s1f w2q vdd  vdd  pmos_lvt l=20n nfin=1  $ slave keeper NAND(q, clr)
+Nw2r2_p w2s1f clr vdd  vdd  pmos_lvt l=20n nfin=1
+Nw2k_n w2s1f w2q w2s1x vss  nmos_lvt l=20n nfin=2
+Nw2r2_n w2s1x clr vss  vss  nmos_lvt l=20n nfin=2
+Nw2d_n w2s1  rki w2s1f vss  nmos_lvt l=20n nfin=1
+Nw2d_p w2s1  rkb w2s1f vdd  pmos_lvt l=20n nfin=1
+
+* ---- chain flop 3: d = w2q, q = release
+Nw3a_n w3m1  rki w2q vss  nmos_lvt l=20n nfin=1  $ TG in, on while ref high; min size
+Nw3a_p w3m1  rkb w2q vdd  pmos_lvt l=20n nfin=1
+Nw3m_p w3m2  w3m1 vdd  vdd  pmos_lvt l=20n nfin=1  $ master NAND(m1, clr)
+Nw3r_p w3m2  clr  vdd  vdd  pmos_lvt l=20n nfin=1
+Nw3m_n w3m2  w3m1 w3m2x vss  nmos_lvt l=20n nfin=2  $ 2-stack: doubled
+Nw3r_n w3m2x clr  vss  vss  nmos_lvt l=20n nfin=2
+Nw3f_n w3m1f w3m2 vss  vss  nmos_lvt l=20n nfin=1  $ master keeper
+Nw3f_p w3m1f w3m2 vdd  vdd  pmos_lvt l=20n nfin=1
+Nw3b_n w3m1  rkb w3m1f vss  nmos_lvt l=20n nfin=1
+Nw3b_p w3m1  rki w3m1f vdd  pmos_lvt l=20n nfin=1
+Nw3c_n w3s1  rkb w3m2  vss  nmos_lvt l=20n nfin=1  $ slave TG, on while ref low
+Nw3c_p w3s1  rki w3m2  vdd  pmos_lvt l=20n nfin=1
+Nw3q_n release w3s1 vss  vss  nmos_lvt l=20n nfin=1
+Nw3q_p release w3s1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nw3k_p w3s1f release vdd  vdd  pmos_lvt l=20n nfin=1  $ slave keeper NAND(q, clr)
+Nw3r2_p w3s1f clr vdd  vdd  pmos_lvt l=20n nfin=1
+Nw3k_n w3s1f release w3s1x vss  nmos_lvt l=20n nfin=2
+Nw3r2_n w3s1x clr vss  vss  nmos_lvt l=20n nfin=2
+Nw3d_n w3s1  rki w3s1f vss  nmos_lvt l=20n nfin=1
+Nw3d_p w3s1  rkb w3s1f vdd  pmos_lvt l=20n nfin=1
+
+* ---- estimated wire load on every net
+Cw01 selb    vss {cwire}
+Cw02 seli    vss {cwire}
+Cw03 rstb    vss {cwire}
+Cw04 rsti    vss {cwire}
+Cw05 rkb     vss {cwire}
+Cw06 rki     vss {cwire}
+Cw07 vkb     vss {cwire}
+Cw08 vki     vss {cwire}
+Cw09 rdx     vss {cwire}
+Cw10 rd      vss {cwire}
+Cw11 rm1     vss {cwire}
+Cw12 rm2     vss {cwire}
+Cw13 rm1f    vss {cwire}
+Cw14 rs1     vss {cwire}
+Cw15 rq1     vss {cwire}
+Cw16 rq1x    vss {cwire}
+Cw17 rs1f    vss {cwire}
+Cw18 rn1     vss {cwire}
+Cw19 rn2     vss {cwire}
+Cw20 rn1f    vss {cwire}
+Cw21 rt1     vss {cwire}
+Cw22 en_ref  vss {cwire}
+Cw23 rq2x    vss {cwire}
+Cw24 rt1f    vss {cwire}
+Cw25 vdx     vss {cwire}
+Cw26 vd      vss {cwire}
+Cw27 vm1     vss {cwire}
+Cw28 vm2     vss {cwire}
+Cw29 vm2x    vss {cwire}
+Cw30 vm1f    vss {cwire}
+Cw31 vs1     vss {cwire}
+Cw32 vq1     vss {cwire}
+Cw33 vs1f    vss {cwire}
+Cw34 vs1x    vss {cwire}
+Cw35 vn1     vss {cwire}
+Cw36 vn2     vss {cwire}
+Cw37 vn2x    vss {cwire}
+Cw38 vn1f    vss {cwire}
+Cw39 vt1     vss {cwire}
+Cw40 en_vco  vss {cwire}
+Cw41 vt1f    vss {cwire}
+Cw42 vt1x    vss {cwire}
+Cw43 gr      vss {cwire}
+Cw44 grx     vss {cwire}
+Cw45 gv      vss {cwire}
+Cw46 gvx     vss {cwire}
+Cw47 ox      vss {cwire}
+Cw48 out     vss {cwire}
+Cw49 rst_ref vss {cwire}
+Cw50 rsix    vss {cwire}
+Cw51 clr     vss {cwire}
+Cw52 wcx     vss {cwire}
+Cw53 release vss {cwire}
+Cw54 w1m1    vss {cwire}
+Cw55 w1m2    vss {cwire}
+Cw56 w1m2x   vss {cwire}
+Cw57 w1m1f   vss {cwire}
+Cw58 w1s1    vss {cwire}
+Cw59 w1s1f   vss {cwire}
+Cw60 w1s1x   vss {cwire}
+Cw61 w2m1    vss {cwire}
+Cw62 w2m2    vss {cwire}
+Cw63 w2m2x   vss {cwire}
+Cw64 w2m1f   vss {cwire}
+Cw65 w2s1    vss {cwire}
+Cw66 w2s1f   vss {cwire}
+Cw67 w2s1x   vss {cwire}
+Cw68 w3m1    vss {cwire}
+Cw69 w3m2    vss {cwire}
+Cw70 w3m2x   vss {cwire}
+Cw71 w3m1f   vss {cwire}
+Cw72 w3s1    vss {cwire}
+Cw73 w3s1f   vss {cwire}
+Cw74 w3s1x   vss {cwire}
+Cw75 w1q     vss {cwire}
+Cw76 w2q     vss {cwire}
 .ends akerin_selector

@@ -3,7 +3,8 @@
 The loop's output path on transistors: a glitch-free selector (`blocks/akerin_selector.sp`) between
 the reference (bypass) and the ring (VCO), and a four-stage inverter buffer (`blocks/akerin_outbuf.sp`)
 into the 20 fF pin load. Every figure here is from the schematic (ASAP7 LVT transistors, every net
-loaded with cwire = 0.15 fF) run through signoff with `benches/dev/selector-outbuf.toml`; none is from the model.
+loaded with cwire = 0.15 fF) run through signoff; none is from the model. The selector has 190
+transistors and the buffer 48.
 
 ## Ports
 
@@ -18,8 +19,8 @@ rst_n 2 fins each (~0.12 fF). The selector's out sees the buffer's 2-fin first s
 | sel_vco | rst_n | out |
 |---|---|---|
 | x | 0 | ref (asynchronously: en_ref set, en_vco cleared) |
-| 0 | 1 | ref, after a glitch-free handover |
-| 1 | 1 | ck, after a glitch-free handover |
+| 0 | 1 | ref, after a glitch-free handover, also when ck has stopped |
+| 1 | 1 | ck, after a glitch-free handover (both clocks must run) |
 
 ## How it works
 
@@ -39,9 +40,25 @@ gap, then whole pulses of the new one.
   from ck, an estimate well inside ck's low phase (100 ps at 5 GHz, 77 ps at 6.5 GHz).
 - Reset: rst_n = 0 sets the ref side's flops and clears the ck side's at once. It is not a
   glitch-free path: asserting it while the output is on ck can cut a ck pulse.
-- **A handover needs both clocks running.** The side being left turns off only on its own clock's
-  falling edges, so with a stopped ring (en = 0) the output can't leave ck for ref by sel_vco, nor
-  leave a dead reference for ck. Use rst_n to force bypass when the ring is stopped.
+
+### Return to bypass from a stopped ring
+
+The ck side turns off on ck's own falling edges, so a stopped ring (en = 0 parks ck high, and a fault
+can park it either way) would hold en_vco on. A stop release takes the output back to ref instead.
+Three falling-edge flops on ref sample en_vco. They are held clear while sel_vco is high and in reset.
+Two ref falls after a sample that found en_vco high, their output (release) clears the ck flops through
+the ck side's reset net, and the ref side then turns on through its normal path, two ref falls later.
+
+- Release fires only once sel_vco has been low for two whole ref periods (6.4 ns). A running ring has
+  cleared en_vco by then with two ck falls, down to about 0.3 GHz, so on a running ring the release
+  only clears flops that are already clear. The slowest ring is about 1.6 GHz at vmid in band 0.
+- With ck parked high, the pin falls when release clears en_vco and stays low until the first whole
+  ref pulse. With ck parked low, the pin is already low. Either way no pulse is cut.
+- Release stays high for three ref periods, so the clear is not a self-timed pulse. A ring that restarts
+  while sel_vco is still low stays off, because its flops are cleared and their input is low.
+- Latency from sel_vco falling to the first ref pulse at the pin: at most five ref periods plus half
+  a period (17.6 ns).
+- The reverse still needs both clocks: with the reference stopped, the output can't leave ref for ck.
 
 Buffer: inverters of 2, 8, 24 and 64 fins (NMOS = PMOS), tapers 4, 3, 2.7 and a fanout of 2.7
 into 20 fF; non-inverting, so out has ck's polarity. Every device on the ck-to-pin duty path, in
@@ -53,22 +70,46 @@ both blocks, is split into parallel unit instances, because the mismatch the ben
 Selector bench (`benches/selector.py`, bench `selector`): selector loaded by the buffer and 20 fF;
 ref 312.5 MHz (period 3.207 ns, 0.2% long so its phase walks 7 ps a cycle against ck) behind a
 3-fin inverter; ck 5.0 GHz behind a 4/5-fin inverter; sel_vco and rst_n behind 1 kOhm with 20 ps
-edges; 12 handovers, alternately each way, one every 7.725 ns, so the select edge lands at 12
-phases of ref and 8 phases (25 ps apart) of ck. min_pulse_ps is the shortest pulse between vdd/2
+edges; 8 handovers, alternately each way, one every 7.725 ns, so the select edge lands at 8 phases
+of ref and all 8 phases (25 ps apart) of ck. min_pulse_ps is the shortest pulse between vdd/2
 crossings (or runt at vdd/4 or 3vdd/4) that starts in a handover's slot, at the selector's output
 and at the pin, the smaller printed, once per handover; a handover that does not finish in its slot
 prints 0.
 
-| corner | min_pulse_ps, 12 handovers (limit >= 80) | at the selector's output | at the pin | handovers finished | run (start time) |
-|---|---|---|---|---|---|
-| tt | 99.06 .. 99.18 | 99.1 .. 99.2 | 99.3 .. 99.4 | 12 of 12 | `signoff sim benches/dev/selector-outbuf.toml selector --corner tt`, 20:48 |
-| ss_cold | 98.87 .. 99.01 | 98.9 .. 99.0 | 99.1 .. 99.3 | 12 of 12 | same, `--corner ss_cold`, 20:52 |
-| ff_hot | 99.42 .. 99.55 | 99.4 .. 99.5 | 99.6 .. 99.7 | 12 of 12 | same, `--corner ff_hot`, 20:57 |
-| ss_hot | 99.25 .. 99.41 | | | 12 of 12 | same, `--corner ss_hot`, 21:05 |
-| ff_cold | 98.98 .. 99.10 | | | 12 of 12 | same, `--corner ff_cold`, 21:09 |
+| corner | min_pulse_ps, 8 handovers (limit >= 80) | handovers finished | run |
+|---|---|---|---|
+| tt | 98.91 .. 98.99 | 8 of 8 | `signoff sim signoff/akerin.toml selector --corner tt` |
+| ss_cold | 99.06 .. 99.18 | 8 of 8 | same, `--corner ss_cold` |
+| ff_hot | 99.37 .. 99.41 | 8 of 8 | same, `--corner ff_hot` |
+| ss_hot | 99.35 .. 99.40 | 8 of 8 | same, `--corner ss_hot` |
+| ff_cold | 99.10 .. 99.21 | 8 of 8 | same, `--corner ff_cold` |
 
 In every handover the shortest pulse is a whole half period of ck (100 ps less the path's duty
-error); no handover made a shorter pulse or a runt, at any of the five corners.
+error); no handover made a shorter pulse or a runt.
+
+Selstop bench (`benches/selstop.py` with `benches/selstop.sp`, bench `selstop`): the same selector,
+buffer, load and sources as the selector bench, with ref at 3.2 ns. The output is handed to ck, then
+the ck source stops after its 27th pulse. In case park-high, ck rests high and sel_vco falls 0.5 ns
+after the last ck edge. In case park-low-sel-first, ck rests low and sel_vco falls 150 ps before it,
+as when run = 0 lowers en and sel_vco together, so the ck flops see one more ck fall. min_pulse_ps is
+the shortest pulse (or runt), at the selector's output or the pin, that starts after the stop (after
+sel_vco falls in the second case) and before the run ends, two ref cycles after the return. returned
+is 1 when every ref edge of those last two cycles has exactly one pin edge the same way within 0.3 ns.
+A case that does not return prints min_pulse_ps = 0.
+
+| corner | min_pulse_ps (limit >= 80) | returned | release after sel_vco falls (park-high, park-low-sel-first) | en_ref on after sel_vco falls | run |
+|---|---|---|---|---|---|
+| tt | 99.07 | 1, 1 | 7.09 ns, 7.74 ns | 13.49 ns, 14.14 ns | `signoff sim signoff/akerin.toml selstop --corner tt` |
+| ss_cold | 99.25 | 1, 1 | 7.09 ns, 7.74 ns | 13.49 ns, 14.14 ns | same, `--corner ss_cold` |
+| ff_hot | 99.48 | 1, 1 | 7.08 ns, 7.73 ns | 13.49 ns, 14.14 ns | same, `--corner ff_hot` |
+| ss_hot | 99.47 | 1, 1 | 7.10 ns, 7.75 ns | 13.50 ns, 14.15 ns | same, `--corner ss_hot` |
+| ff_cold | 99.21 | 1, 1 | 7.08 ns, 7.73 ns | 13.48 ns, 14.13 ns | same, `--corner ff_cold` |
+
+The shortest pulse in every run is the last whole ck pulse of case park-low-sel-first. In case
+park-high it is 1598.7 .. 1598.9 ps, a half period of ref: the pin's parked high ends at the release,
+and the low that follows ends at the first whole ref pulse. Release and en_ref come on ref falls, so
+they hardly move with the corner. Before the stop release, the same bench at tt gave min_pulse_ps = 0
+and returned = 0 in both cases (doc/failures/selector-stopped-ring.md).
 
 Buffer bench (`benches/buffer.py`, bench `buffer`): the selector on ck drives the buffer and 20 fF,
 ck 3.75 GHz then 5.0 GHz in one run from a 50% source behind a 4/5-fin inverter; 30 fixed seeds
@@ -85,7 +126,9 @@ of both blocks; duty_pct at vdd/2 of the pin, each seed and frequency.
 | ff_hot | 5.0 | 49.82 | 49.78 +- 0.21 | 49.41 .. 50.13 | same run |
 
 Every seed is inside the stretch limit 50 +- 2% at the three corners run; ss_hot and ff_cold were
-not run.
+not run. These runs predate the stop release, which leaves the ck path as it was. A rerun at tt with it
+(`signoff sim signoff/akerin.toml buffer --corner tt`) gave a nominal duty of 49.64 .. 49.74% and
+49.12 .. 49.99% over the 30 seeds at both frequencies.
 
 Power (no row; the budget for selector + buffer is 0.8 mW, the selector's own 0.3 mW, the buffer's
 0.5 mW): from the selector bench's separate supplies, mean over four ck periods on the VCO side and
@@ -93,20 +136,22 @@ one ref period in bypass.
 
 | corner | selector, VCO side (uW) | selector, bypass (uW) | buffer into 20 fF, 5 GHz (uW) | buffer, bypass (uW) |
 |---|---|---|---|---|
-| tt | 6.5 | 3.5 | 90 | 4.3 |
-| ss_cold | 5.2 | 2.9 | 76 | 3.7 |
-| ff_hot | 8.6 | 4.8 | 111 | 5.8 |
-| ss_hot | 5.6 | 3.1 | 79 | 4.1 |
-| ff_cold | 7.9 | 4.3 | 106 | 4.9 |
+| tt | 6.5 | 3.7 | 91 | 4.3 |
+| ss_cold | 5.2 | 3.0 | 77 | 3.7 |
+| ff_hot | 8.8 | 5.2 | 112 | 5.8 |
+| ss_hot | 5.7 | 3.3 | 79 | 4.1 |
+| ff_cold | 7.9 | 4.6 | 107 | 5.0 |
 
-Same runs as the selector table. The selector's ck-side flops keep toggling in bypass.
+Same runs as the selector table. The selector's ck-side flops keep toggling in bypass, and the stop
+release's three ref flops add about 0.2 uW in bypass at tt.
 
 ## Checked by a planted slip
 
 With the ck side's flops on the wrong clock edge (their transmission-gate clocks swapped, so en_vco
-moves while ck is high), the same bench at tt prints min_pulse_ps = 22.2 ps on every VCO-to-bypass
-handover and 76.2 ps on every bypass-to-VCO one (schematic, the final design with the patch applied,
-a one-off run at 21:12 with tt's header, in a folder outside the project). The patch is
+moves while ck is high), the selector bench at tt prints min_pulse_ps = 22.6 .. 25.4 ps on the
+VCO-to-bypass handovers and 75.6 ps on the bypass-to-VCO ones (schematic, the design with the stop
+release, the patch applied with `patch -p1` in a copy of the tree and `signoff sim
+signoff/akerin.toml selector --corner tt` run there). The patch is
 tests/faults/selector_rising_edge.patch, the project's circuit [[fault]] `selector_rising_edge` on row
 handover in signoff/akerin.toml, which signoff reruns at every corner.
 
@@ -116,10 +161,15 @@ handover in signoff/akerin.toml, which signoff reruns at every corner.
   (the ring's fastest; a one-off deck, on the first cut, before the duty path was split) handed over
   cleanly both ways: the shortest pulse, 76.3 ps, is ck's own half
   period (76.9 ps), below 80 ps only because the clock itself is.
-- The selector bench costs 2.7 (tt) to 3.4 (ss_cold) minutes a corner, the buffer bench ~4.5
-  minutes (31 runs of ~180 transistors); the plan had 1 and 0.5.
+- The selector bench took 2.0 minutes at tt with 8 handovers, the selstop bench about 1 minute a
+  corner, while other runs shared the machine.
 - The buffer's duty sits 0.3..0.5% below 50 at 5 GHz (the output NAND's pull-up: 2 fins give
   49.65% at tt, 3 fins 50.8%); a finer trim was not tried.
 - The duty figure takes ck at 50%: the ring restorer's own duty error adds to it one for one.
 - Handovers with sel_vco toggling faster than a handover takes were not run; nor was the buffer
-  bench at ss_hot and ff_cold, nor either bench with cwire doubled.
+  bench at ss_hot and ff_cold, nor any of the three benches with cwire doubled.
+- The stop release can cut a pulse in two cases, neither run. A ring slower than about 0.3 GHz with
+  sel_vco low counts as stopped, so release may clear en_vco while ck is high. A ring that restarts
+  less than about two of its periods before release fires still has en_vco high and can lose a pulse.
+- The selstop bench places sel_vco at one phase of ref; the release is timed by ref alone, so other
+  phases move it by whole ref periods only, but they were not run.
