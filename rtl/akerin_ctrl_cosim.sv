@@ -1,0 +1,93 @@
+`timescale 1ps / 1ps
+// Akerin logic with its bring-up driver, one d_cosim instance
+
+module akerin_ctrl_cosim (
+    input  logic [3:0]  din,   // {ref, fb, ck, rst_n}
+    output logic [19:0] dout   // {fb_div, band[2:0], icp[2:0], m4, s[1:0], en, hold, pump_en,
+                               //  sel_vco, locked, lol, lor, cal_fail, sw_done, sw_pass}
+);
+
+  import "DPI-C" function int akerin_sw_cycle(input int rdata);
+
+  logic clk_ref, clk_fb, ck, rst_n;
+  assign {clk_ref, clk_fb, ck, rst_n} = din;
+
+  logic        we;
+  logic [3:0]  addr;
+  logic [15:0] wdata, rdata;
+  logic [2:0]  band, icp;
+  logic        m4;
+  logic [1:0]  s;
+  logic        en, hold, pump_en, sel_vco, locked, lol, lor, cal_fail;
+
+  akerin_ctrl u_ctrl (
+      .clk_ref (clk_ref),
+      .clk_fb  (clk_fb),
+      .rst_n   (rst_n),
+      .we      (we),
+      .addr    (addr),
+      .wdata   (wdata),
+      .rdata   (rdata),
+      .band    (band),
+      .icp     (icp),
+      .m4      (m4),
+      .s       (s),
+      .en      (en),
+      .hold    (hold),
+      .pump_en (pump_en),
+      .sel_vco (sel_vco),
+      .locked  (locked),
+      .lol     (lol),
+      .lor     (lor),
+      .cal_fail(cal_fail)
+  );
+
+  // synchronise the bus master's reset release
+  logic [1:0] bus_rst;
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) bus_rst <= '0;
+    else bus_rst <= {bus_rst[0], 1'b1};
+
+  // Take each bus cycle from the driver. The call sees rdata as the closing edge samples it, so a
+  // read presented in one cycle returns its data at the next call.
+  logic sw_done, sw_pass;
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      we      <= 1'b0;
+      addr    <= '0;
+      wdata   <= '0;
+      sw_done <= 1'b0;
+      sw_pass <= 1'b0;
+    end else if (bus_rst[1]) begin
+      /* verilator lint_off UNUSEDSIGNAL */
+      int op;
+      /* verilator lint_on UNUSEDSIGNAL */
+      op = akerin_sw_cycle({16'd0, rdata});
+      we      <= op[20];
+      addr    <= op[19:16];
+      wdata   <= op[15:0];
+      sw_done <= op[24];
+      sw_pass <= op[25];
+    end
+
+  // Divide the ring clock by N = 4M + S as the prescaler and swallow counter do: M = 3 or 4 by m4,
+  // S = 0..3 (at M = 4 the swallow program gives 16, 17, 18 and 20). A new N is taken at the wrap.
+  logic [4:0] ratio, count;
+  logic       fb_div;
+  always_comb
+    if (m4) ratio = (s == 2'd0) ? 5'd16 : (s == 2'd1) ? 5'd17 : (s == 2'd2) ? 5'd18 : 5'd20;
+    else ratio = 5'd12 + {3'd0, s};
+
+  always_ff @(posedge ck or negedge rst_n)
+    if (!rst_n) begin
+      count  <= '0;
+      fb_div <= 1'b0;
+    end else begin
+      count  <= (count >= ratio - 5'd1) ? 5'd0 : count + 5'd1;
+      fb_div <= (count >= ratio - 5'd1) || (count < {1'b0, ratio[4:1]} - 5'd1);
+    end
+
+  assign dout = {fb_div, band, icp, m4, s, en, hold, pump_en, sel_vco, locked, lol, lor, cal_fail,
+                 sw_done, sw_pass};
+
+endmodule

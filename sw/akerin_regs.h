@@ -1,0 +1,54 @@
+// Akerin register map
+#pragma once
+
+#include <cstdint>
+
+namespace akerin {
+
+// addresses
+enum Reg : uint8_t {
+  REG_CTRL = 0x0,
+  REG_RATIO = 0x1,
+  REG_BAND = 0x2,
+  REG_ICP_LO = 0x3,
+  REG_ICP_HI = 0x4,
+  REG_STATUS = 0x5,
+  REG_EVENTS = 0x6,
+  REG_ID = 0x7,
+};
+
+// CTRL fields
+constexpr uint16_t CTRL_RUN = 1u << 0;
+constexpr uint16_t CTRL_AUTO_CAL = 1u << 1;
+constexpr uint16_t CTRL_RESEARCH = 1u << 2;
+
+// STATUS fields
+constexpr uint16_t STATUS_LOCKED = 1u << 0;
+constexpr uint16_t STATUS_LOL = 1u << 1;
+constexpr uint16_t STATUS_LOR = 1u << 2;
+constexpr uint16_t STATUS_CAL_FAIL = 1u << 3;
+constexpr uint16_t STATUS_CAL_DONE = 1u << 4;
+constexpr uint16_t STATUS_SEL_VCO = 1u << 5;
+constexpr unsigned STATUS_BAND_SHIFT = 6;
+constexpr unsigned STATUS_STATE_SHIFT = 9;
+
+// EVENTS fields, sticky, write 1 to clear
+constexpr uint16_t EVENT_LOL = 1u << 0;
+constexpr uint16_t EVENT_LOR = 1u << 1;
+constexpr uint16_t EVENT_CAL_FAIL = 1u << 2;
+constexpr uint16_t EVENT_LOCK = 1u << 3;
+constexpr uint16_t EVENT_ALL = 0xF;
+
+// reset values and limits
+constexpr uint16_t CTRL_RESET = CTRL_RUN | CTRL_AUTO_CAL;
+constexpr uint16_t RATIO_RESET = 16;
+constexpr uint16_t ICP_RESET = 0x3333;
+constexpr uint16_t ID_VALUE = 0xA4E1;
+constexpr unsigned RATIO_MIN = 12;
+constexpr unsigned RATIO_MAX = 16;
+constexpr unsigned BANDS = 8;
+
+// reference clock
+constexpr double REF_HZ = 312.5e6;
+
+}  // namespace akerin

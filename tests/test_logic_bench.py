@@ -1,0 +1,193 @@
+"""Tests of the logic bench's own measurement code (benches/logic.py)"""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+TREF = logic.TREF
+
+
+# driver log
+
+def test_driver_log_pass():
+    log = logic.parse_driver_log((CASES / "logic_sw_pass.log").read_text())
+    assert log["scenario"] == "power_up_16" and log["pass"]
+    assert [name for name, _ in log["checks"]] == ["id", "locked", "ratio 16", "lock event"]
+    assert all(ok for _, ok in log["checks"])
+    assert log["results"] == {"band": 6}
+
+
+def test_driver_log_miss():
+    log = logic.parse_driver_log((CASES / "logic_sw_miss.log").read_text())
+    assert not log["pass"] and log["missed"] == 1
+    assert dict(log["checks"]) == {"band in use": True, "never locked": False}
+    assert log["results"]["locked_reads"] == 12
+
+
+@pytest.mark.parametrize("name", ["logic_sw_unfinished.log", "logic_sw_mismatch.log"])
+def test_driver_log_refused(name):
+    with pytest.raises(ValueError):
+        logic.parse_driver_log((CASES / name).read_text())
+
+
+def test_driver_log_empty():
+    with pytest.raises(ValueError):
+        logic.parse_driver_log("")
+
+
+# digital events
+
+T = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+V = np.array([0, 1, 0, 0, 1])
+
+
+def test_value_at():
+    assert logic.value_at(T, V, -1e-9) == -1
+    assert logic.value_at(T, V, 0.5e-9) == 0
+    assert logic.value_at(T, V, 1e-9) == 1
+    assert logic.value_at(T, V, 2.5e-9) == 0
+    assert logic.value_at(T, V, 9e-9) == 1
+
+
+def test_rises_and_falls_are_not_swapped():
+    assert np.allclose(logic.rises(T, V), [1e-9, 4e-9])
+    assert np.allclose(logic.falls(T, V), [2e-9])
+    assert np.allclose(logic.rises(T, V, after=1e-9), [4e-9])
+    assert np.allclose(logic.rises(T, V, before=3e-9), [1e-9])
+
+
+# analog figures
+
+def test_droop_known_answer():
+    t = np.linspace(0, 100e-9, 101)
+    v = np.where(t < 40e-9, 0.30, 0.30 - 0.02 * np.minimum((t - 40e-9) / 20e-9, 1.0))
+    assert logic.droop_mv(t, v, 40e-9, 90e-9) == pytest.approx(20.0, abs=1e-6)
+    assert logic.droop_mv(t, v, 0.0, 30e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(+0.010, -0.025), (-0.025, +0.010)])
+def test_droop_takes_the_larger_excursion_either_order(first, second):
+    t = np.linspace(0, 100e-9, 101)
+    v = np.full(t.size, 0.30)
+    v[(t >= 20e-9) & (t < 40e-9)] += first
+    v[(t >= 60e-9) & (t < 80e-9)] += second
+    assert logic.droop_mv(t, v, 10e-9, 90e-9) == pytest.approx(25.0, abs=1e-6)
+
+
+def test_droop_outside_the_waveform_fails():
+    t = np.linspace(0, 100e-9, 11)
+    with pytest.raises(ValueError):
+        logic.droop_mv(t, np.zeros(11), 50e-9, 200e-9)
+
+
+def test_windows_run():
+    w = 32 * TREF
+    assert logic.windows_run(1e-6, 1e-6 + 110.5 * w) == 110
+    assert logic.windows_run(1e-6, 1e-6 + 99.9 * w) == 99
+    with pytest.raises(ValueError):
+        logic.windows_run(2e-6, 1e-6)
+
+
+# divider controls
+
+def test_ratio_of_every_code():
+    got = {(m4, s1, s0): logic.ratio_of(m4, s1, s0) for m4 in (0, 1) for s1 in (0, 1) for s0 in (0, 1)}
+    assert got == {(0, 0, 0): 12, (0, 0, 1): 13, (0, 1, 0): 14, (0, 1, 1): 15,
+                   (1, 0, 0): 16, (1, 0, 1): 17, (1, 1, 0): 18, (1, 1, 1): 20}
+
+
+def test_m4_with_s_nonzero():
+    tables = {"m4": (np.array([0.0, 1e-9, 3e-9]), np.array([0, 1, 0])),
+              "s1": (np.array([0.0]), np.array([0])),
+              "s0": (np.array([0.0, 2e-9, 4e-9]), np.array([0, 1, 0]))}
+    assert logic.m4_with_s_nonzero(tables) == [2e-9]
+    tables["s0"] = (np.array([0.0, 3e-9]), np.array([0, 1]))
+    assert logic.m4_with_s_nonzero(tables) == []
+
+
+# reference edges
+
+def test_ref_edges_plain_gap_and_step():
+    e = logic.ref_edges(1e-6)
+    assert e[0] == pytest.approx(1e-9) and np.allclose(np.diff(e), TREF)
+    g = logic.ref_edges(1e-6, gap=(200e-9, 400e-9))
+    assert not np.any((g >= 200e-9) & (g < 400e-9))
+    assert g[g >= 400e-9][0] - 400e-9 < TREF
+    s = logic.ref_edges(1e-6, period_after=(500e-9, TREF / 0.88))
+    d = np.diff(s)
+    assert np.allclose(d[s[:-1] < 500e-9 - TREF], TREF)
+    assert np.allclose(d[s[:-1] >= 500e-9], TREF / 0.88)
+
+
+def test_ref_edges_jitter_is_seeded():
+    a = logic.ref_edges(20e-6, jitter_ps=1.0)
+    b = logic.ref_edges(20e-6, jitter_ps=1.0)
+    assert np.array_equal(a, b)
+    dev = a - logic.ref_edges(20e-6)
+    assert np.std(dev) == pytest.approx(1e-12, rel=0.1)
+
+
+# reset test output
+
+def test_reset_count():
+    assert logic.reset_count("PASS reset\nreset_unknowns = 0\n1 passed, 0 failed\n", 0) == 0
+    assert logic.reset_count("FAIL reset\nreset_unknowns = 3\n0 passed, 1 failed\n", 1) == 3
+
+
+@pytest.mark.parametrize("text, code", [
+    ("1 passed, 0 failed\n", 0),
+    ("reset_unknowns = 0\nreset_unknowns = 0\n", 0),
+    ("reset_unknowns = 0\n0 passed, 1 failed\n", 1),
+    ("reset_unknowns = x\n", 0),
+])
+def test_reset_count_refused(text, code):
+    with pytest.raises(ValueError):
+        logic.reset_count(text, code)
+
+
+def test_reset_test_missing_file_fails(tmp_path):
+    with pytest.raises(logic.spice.SimError):
+        logic.reset_test(tmp_path / "tb_missing.sv")
+
+
+def test_flat_above():
+    table = {"vctrl": np.array([0.20, 0.33, 0.45, 0.50]), "f_ghz": np.tile([4.0, 4.5, 5.0, 5.2], (8, 1)), "vdd": 0.7}
+    flat = logic.flat_above(table, 0.45)
+    assert np.allclose(flat["vctrl"], [0.20, 0.33, 0.45, 0.50])
+    assert np.allclose(flat["f_ghz"][3], [4.0, 4.5, 5.0, 5.0])
+    three = {"vctrl": np.array([0.20, 0.33, 0.45]), "f_ghz": np.tile([4.0, 4.5, 5.0], (8, 1))}
+    flat = logic.flat_above(three, 0.45)
+    assert np.allclose(flat["vctrl"], [0.20, 0.33, 0.45, 0.50]) and np.allclose(flat["f_ghz"][0, 2:], 5.0)
+
+
+# phase error of the last cycles
+
+def _edges(n=20):
+    return 1e-9 + TREF * np.arange(n)
+
+
+def test_last_cycles_fb_after_the_done_flag():
+    ref = _edges()
+    fb = ref + 10e-12
+    assert logic.last_cycles_ps(ref, fb, ref[-1] + 5e-12) == pytest.approx(10.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(-12e-12, 8e-12), (8e-12, -12e-12)])
+def test_last_cycles_worst_either_order(first, second):
+    ref = _edges()
+    fb = ref + np.where(np.arange(ref.size) % 2, first, second)
+    assert logic.last_cycles_ps(ref, fb, ref[-1] + TREF) == pytest.approx(12.0, abs=1e-6)
+
+
+def test_last_cycles_missing_fb_edge():
+    ref = _edges()
+    fb = np.delete(ref + 5e-12, ref.size - 4)
+    assert logic.last_cycles_ps(ref, fb, ref[-1] + TREF) == np.inf
+    assert logic.last_cycles_ps(ref[:5], ref[:5], ref[4] + TREF) == np.inf
