@@ -21,7 +21,7 @@ $(DEPS_STAMP): ci/requirements.txt
 # ring model, band search and whole-logic d_cosim libraries, bring-up driver
 build: model rtl sw sw-cosim
 
-test: deps build rtl-test sw-test
+test: deps build rtl-test sw-test sw-cosim-test
 	$(PYTHON) -m pytest -q tests
 
 # typical-corner closed loop

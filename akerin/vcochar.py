@@ -1,18 +1,4 @@
-"""Tuning table of Akerin's VCO on transistors: f(band, vctrl) at the corner signoff set up.
-
-One ngspice transient holds the bias block, the VCO and the VCO's real loads (the prescaler's
-TSPC clock input and the selector's ck input when those cells are in the netlist; otherwise two
-inverters of the kit's INVx1 size written in the deck, said in the table's header). The bands
-are switched inside the run (band bits from 0..vdd sources with 20 ps edges behind 1 kOhm), and
-within each band vctrl steps through the levels (a source behind 1 kOhm: the VCO's input is a
-gate). Each level is held for SETTLE_S, then its frequency is taken from the rising crossings
-of ck at vdd/2 over the next MEASURE_S.
-
-measure(levels=None) -> {'vctrl': levels (V), 'f_ghz': 8 x len(levels) array, 'p_mw': the VCO's
-own supply power at each point (mW), 'vdd': V,
-'vmid': V (the bias block's buffered vmid, measured), 'vmid_nominal': 0.465*vdd, 'run': folder}.
-It writes the table as tuning.txt in its run folder.
-"""
+"""Akerin VCO tuning table on transistors."""
 
 import numpy as np
 
@@ -20,37 +6,48 @@ from akerin import measure as ms
 from akerin import spice
 
 BANDS = tuple(range(8))
-SETTLE_S = 0.7e-9     # after a 50..65 mV step up the ring is within 0.1% in ~0.6 ns
-BAND_SETTLE_S = 1.8e-9  # more at each band's first level: vctrl falls 0.35 V there and the V-to-I slews
-# measurement window by band: >= 2 whole periods at the band's slowest corner and level (edges are
-# interpolated and the run is noiseless, so two periods give the frequency to ~1e-4)
-MEASURE_S = (3.0e-9, 2.6e-9, 1.8e-9, 1.4e-9, 1.0e-9, 1.0e-9, 1.0e-9, 1.0e-9)
-START_S = 25.0e-9     # power-up: supply ramp, bias start-up, ring start (10 ns was short at ss_cold)
+SETTLE_S = 1.4e-9       # after a vctrl step of up to 0.13 V upwards (0.6% left after 1.0 ns at ss_hot)
+SETTLE_DOWN_S = 1.8e-9  # downwards: near 0.20 V the V-to-I has less loop gain and settles more slowly
+BAND_SETTLE_S = 0.6e-9  # after a band switch at constant vctrl: only the ring moves
+# Lower bounds of each band's frequency at 0.20 V over the five corners (GHz, with ~5% margin): the
+# windows hold WINDOW_PERIODS of these periods, so at least three rising crossings at any corner.
+F_SLOW_GHZ = (1.2, 1.42, 1.69, 2.0, 2.37, 2.81, 3.34, 4.0)
+WINDOW_PERIODS = 3.1
+SETTLE_LIMIT = 0.005
+START_S = 50.0e-9     # power-up: the bias block's start-up allowance, then the ring
 MAX_STEP_S = 2e-12    # >= 50 steps a cycle up to 10 GHz; 3 ps made trap stall at ff_cold
 EDGE_S = 20e-12
 VMID_RATIO = 0.465
 
 
 def default_levels(vdd):
-    """Seven levels over 0.15..0.50 V: the lock range's ends, vmid and vmid +- 60 mV."""
-    vm = VMID_RATIO * vdd
-    return np.array([0.15, 0.20, vm - 0.06, vm, vm + 0.06, 0.45, 0.50])
+    """The coarse table: the lock range's ends and vmid."""
+    return np.array([0.20, VMID_RATIO * vdd, 0.45])
+
+
+def window_s(band):
+    """Measurement window of a band (s)."""
+    return WINDOW_PERIODS / (F_SLOW_GHZ[band] * 1e9)
 
 
 def schedule(levels, bands=BANDS):
     """Start and measurement window of each (band, level) step, in run order.
 
-    Band-major, levels always stepping up: the V-to-I settles fast on small steps up and slowly on
-    steps down (its amplifier has little gain left near 0.15 V), so the one step down, to a band's
-    first level, gets BAND_SETTLE_S more.
+    Levels run up in even bands and down in odd ones (by position in the run, so any band list
+    works), and a band keeps the last level of the band before it.
     """
     steps = []
     t = START_S
-    for b in bands:
-        for n, i in enumerate(range(len(levels))):
-            settle = SETTLE_S + (BAND_SETTLE_S if n == 0 else 0.0)
-            steps.append((b, i, t, t + settle, t + settle + MEASURE_S[b]))
-            t += settle + MEASURE_S[b]
+    order = list(range(len(levels)))
+    for n, b in enumerate(bands):
+        seq = order if n % 2 == 0 else order[::-1]
+        for k, i in enumerate(seq):
+            settle = BAND_SETTLE_S if k == 0 else (SETTLE_S if i > seq[k - 1] else SETTLE_DOWN_S)
+            if n == 0 and k == 0:
+                settle = 0.0
+            m1 = t + settle + window_s(b)
+            steps.append((b, i, t, t + settle, m1))
+            t = m1
     return steps, t
 
 
@@ -149,7 +146,19 @@ wrdata ck.tsv v(ck) v(vctrl) v(vmid) i(Vddv)
 
 
 def measure(levels=None, name="vcochar", bands=BANDS):
-    """Run the tuning sweep at this corner; return the table (see the module's docstring)."""
+    """f(band, vctrl) at the corner signoff set up, from one transient of bias, VCO and ck's loads.
+
+    The loads are the prescaler's and selector's clock inputs when those cells are in the netlist,
+    else two INVx1-sized inverters (said in the table's header). Bands switch inside the run, and vctrl
+    (behind 1 kOhm) steps through the levels, up in even bands and down in odd ones, so a band switch
+    never comes with a vctrl step. Each level's frequency comes from the rising crossings of ck at
+    vdd/2 over a window of WINDOW_PERIODS slowest periods, and a window whose first and last periods
+    differ by more than SETTLE_LIMIT fails the run.
+
+    Returns {'vctrl': levels (V), 'f_ghz': bands x levels, 'p_mw': the VCO's own supply power (mW),
+    'bands', 'vdd', 'vmid' (measured, hold = 1), 'vmid_nominal', 'run' (folder), 'loads',
+    'settle_pct' (largest period drift inside a window)}, and writes tuning.txt in the run folder.
+    """
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     levels = default_levels(vdd) if levels is None else np.asarray(levels, dtype=float)
@@ -162,6 +171,8 @@ def measure(levels=None, name="vcochar", bands=BANDS):
     t, ck = tab["time"], tab["v(ck)"]
     f = np.full((len(bands), levels.size), np.nan)
     p = np.full_like(f, np.nan)
+    edges = ms.crossings(t, ck, vdd / 2, "rise")
+    drift = 0.0
     for b, i, _, m0, m1 in steps:
         w = (t >= m0) & (t <= m1)
         # mean VCO supply power over the window (trapezoid over the uneven time steps)
@@ -170,12 +181,26 @@ def measure(levels=None, name="vcochar", bands=BANDS):
             f[bands.index(b), i] = ms.frequency(t, ck, vdd / 2, m0, m1) / 1e9
         except ValueError as e:
             raise spice.SimError(f"band {b} at {levels[i]:.3f} V: {e}") from None
-    sel = t > START_S
+        drift = max(drift, settle_drift(edges, m0, m1))
+    if drift > SETTLE_LIMIT:
+        raise spice.SimError(f"the ring was still moving inside a window: period drift {100 * drift:.2f}%")
+    # take vmid over the run's second half: it settles more slowly than the ring
+    sel = t > t[-1] / 2
     vmid = float(np.mean(tab["v(vmid)"][sel]))
     out = {"vctrl": levels, "f_ghz": f, "p_mw": p, "bands": bands, "vdd": vdd, "vmid": vmid,
-           "vmid_nominal": VMID_RATIO * vdd, "run": folder, "loads": real}
+           "vmid_nominal": VMID_RATIO * vdd, "run": folder, "loads": real, "settle_pct": 100 * drift}
     write_table(folder / "tuning.txt", out)
     return out
+
+
+def settle_drift(edges, m0, m1):
+    """Relative change from the first to the last whole period inside [m0, m1]."""
+    inside = edges[(edges >= m0) & (edges <= m1)]
+    if inside.size < 3:
+        raise spice.SimError(f"{inside.size} ck edges in the window at {m0 * 1e9:.3f} ns: "
+                             "settling needs two whole periods")
+    p = np.diff(inside)
+    return abs(p[0] / p[-1] - 1.0)
 
 
 def write_table(path, tab):

@@ -102,8 +102,46 @@ def test_missing_table_raises(tmp_path):
 def test_schedule_order_and_windows():
     lv = vcochar.default_levels(VDD)
     steps, t_end = vcochar.schedule(lv)
-    assert [s[1] for s in steps[:7]] == list(range(7))
-    assert [s[1] for s in steps[7:14]] == list(range(7))
+    assert [s[0] for s in steps[:6]] == [0, 0, 0, 1, 1, 1]
+    # up in even bands, down in odd ones: a band switch never steps vctrl
+    assert [s[1] for s in steps[:9]] == [0, 1, 2, 2, 1, 0, 0, 1, 2]
     for b, i, t0, m0, m1 in steps:
-        assert t0 < m0 < m1 <= t_end
+        assert t0 <= m0 < m1 <= t_end
+        assert m1 - m0 == pytest.approx(vcochar.WINDOW_PERIODS / (vcochar.F_SLOW_GHZ[b] * 1e9))
     assert all(steps[k][4] <= steps[k + 1][2] + 1e-15 for k in range(len(steps) - 1))
+    # a vctrl step up waits SETTLE_S, one down SETTLE_DOWN_S, a band switch BAND_SETTLE_S
+    assert steps[1][3] - steps[1][2] == pytest.approx(vcochar.SETTLE_S)
+    assert steps[3][3] - steps[3][2] == pytest.approx(vcochar.BAND_SETTLE_S)
+    assert steps[4][3] - steps[4][2] == pytest.approx(vcochar.SETTLE_DOWN_S)
+    assert steps[5][3] - steps[5][2] == pytest.approx(vcochar.SETTLE_DOWN_S)
+
+
+def test_default_levels_are_the_coarse_table():
+    assert list(vcochar.default_levels(VDD)) == pytest.approx([0.20, 0.3255, 0.45])
+
+
+def test_settle_drift():
+    # a ring whose period shrinks from 103 to 100 ps inside the window
+    edges = np.array([0.0, 103e-12, 205e-12, 305e-12])
+    assert vcochar.settle_drift(edges, -1e-12, 400e-12) == pytest.approx(0.03)
+    # the other way round: growing
+    edges = np.array([0.0, 100e-12, 202e-12, 305e-12])
+    assert vcochar.settle_drift(edges, -1e-12, 400e-12) == pytest.approx(1 - 100 / 103)
+    # only the window's edges count
+    assert vcochar.settle_drift(edges, 50e-12, 400e-12) == pytest.approx(1 - 102 / 103)
+    with pytest.raises(vcochar.spice.SimError):
+        vcochar.settle_drift(np.array([0.0, 100e-12, 200e-12]), 50e-12, 350e-12)
+
+
+def test_kvco_from_the_parabola():
+    # f = a v^2 + b v + c through the coarse levels: the slope at vmid is exact
+    lv = vcochar.default_levels(VDD)
+    a, b, c = 30.0, -5.0, 1.0
+    f = np.outer(np.linspace(1, 2, 8), a * lv ** 2 + b * lv + c)
+    tab = {"vctrl": lv, "f_ghz": f, "p_mw": np.full_like(f, 1.0), "bands": list(range(8)), "vdd": VDD,
+           "vmid": 0.33}
+    k = figs(tab)["kvco_ghz_per_v"]
+    assert k == pytest.approx(list(np.linspace(1, 2, 8) * (2 * a * 0.33 + b)), rel=1e-9)
+    # a falling band gives a negative slope, not its magnitude
+    tab["f_ghz"] = np.outer(np.ones(8), 3.0 - 2.0 * lv)
+    assert figs(tab)["kvco_ghz_per_v"] == pytest.approx([-2.0] * 8)

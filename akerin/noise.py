@@ -1,0 +1,534 @@
+"""Akerin phase-noise budget (an estimate)."""
+
+import re
+
+import numpy as np
+
+from akerin import measure as ms
+from akerin import spice
+
+K_BOLTZMANN = 1.380649e-23
+F_LO, F_HI = 1e4, 1e8          # integration band of the jitter row
+STAGES = 5
+
+# ring transient: start-up, kicks, injections
+START_S = 50.0e-9              # the bias block's start-up allowance
+MAX_STEP_S = 1.5e-12
+KICKS = 30
+KICK_SPACING = 3.618           # periods between kicks: the fraction walks the kicks through the cycle
+KICK_Q = 1.0e-15               # charge of one kick (C), alternating in sign
+KICK_WIDTH_S = 2e-12
+DRIFT_DEGREE = 6
+INJECT_A = 3.0e-6              # current stepped into iu_vco, then into pd, for df/dV
+INJECT_SETTLE_S = 1.5e-9
+INJECT_WINDOW_S = 1.5e-9
+PHASES = 20                    # bias points of the cycle for .noise
+
+# assumed values, printed with the budget until a bench measures them
+PUMP_GM_ID = 10.0              # gm/I of the pump's current sources (1/V)
+PUMP_GAMMA = 1.0
+DIVIDER_JITTER_S = 0.1e-12     # white jitter the divider adds to each fb edge
+
+# chain groups: (name, block, device-name pattern)
+CHAIN_GROUPS = (
+    ("V/R reference (Npr, A1, R_u)", "xbias", r"(npr|nta|nia|npa|ru|rspr)\w*"),
+    ("I0 mirror (Npvc)", "xbias", r"(npvc|rsvc)\w*"),
+    ("bias divider", "xbias", r"(rd\d|nxdv)\w*"),
+    ("beta multiplier", "xbias", r"(nbp\d|nbn\d|rb|nsm|rsu|nst)\w*"),
+    ("mirror gate filter (Rf)", "xbias", r"(rf|nbyp|nbyh|rdl|ndl)\w*"),
+    ("V-to-I amplifier", "xvco", r"(nlb|nplb|ntn|nna|nnb|npma|npmb|nptp|nppa|nppb|nma|nmb)\w*"),
+    ("V-to-I pass and copy (Mvi, Mvc)", "xvco", r"(nmvi|nmvc)\w*"),
+    ("R_deg", "xvco", r"rdeg\w*"),
+    ("NMOS diode Nd", "xvco", r"nd\w*"),
+    ("PMOS copy and diode (Nmp, Npd)", "xvco", r"(nmp|npd)\w*"),
+)
+PD_GROUP = "PMOS copy and diode (Nmp, Npd)"
+RING_GROUPS = (
+    ("ring inverters", r"(npi|ni)\d\w*"),
+    ("ring starvers", r"(nps|ns)\d\w*"),
+    ("band switches", r"n\d\d\w*"),
+)
+
+
+# ---------------------------------------------------------------------------------------------
+# Netlist helpers
+# ---------------------------------------------------------------------------------------------
+
+def subckt(text, name):
+    """Lines of one .subckt of a netlist, continuation lines joined."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        ln = raw.strip()
+        low = ln.lower()
+        if low.startswith(".subckt") and low.split()[1] == name:
+            inside = True
+        if inside:
+            if ln.startswith("+") and lines:
+                lines[-1] += " " + ln[1:]
+            else:
+                lines.append(ln)
+            if low.startswith(".ends"):
+                return lines
+    raise spice.SimError(f"no .subckt {name} in the netlist")
+
+
+def devices(lines):
+    """Names (lower case) of the transistors and resistors of a subckt."""
+    out = []
+    for ln in lines[1:-1]:
+        if ln and ln[0].lower() in "nr":
+            out.append(ln.split()[0].lower())
+    return out
+
+
+def probe_vco(lines):
+    """The VCO's own lines as akerin_vco_probe, with r1..r5 and pd brought out as ports."""
+    head = lines[0].split()
+    head[1] = "akerin_vco_probe"
+    return "\n".join([" ".join(head + ["r1", "r2", "r3", "r4", "r5", "pd"])] + lines[1:-1] +
+                     [".ends akerin_vco_probe"])
+
+
+def noise_name(block, dev):
+    """ngspice's name of a device's noise density inside an instance (onoise_n.xvco.nd)."""
+    return f"onoise_{dev[0]}.{block}.{dev}"
+
+
+def chain_group(block, dev):
+    """The chain group of a device of the bias block (xbias) or the VCO (xvco), or None."""
+    return group_of(dev, [(n, p) for n, b, p in CHAIN_GROUPS if b == block])
+
+
+def noise_of(table, block, dev):
+    """One device's noise density from a noise table; a device the table lacks is an error."""
+    key = noise_name(block, dev)
+    if key not in table:
+        raise spice.SimError(f"the noise table has no {key}")
+    return table[key]
+
+
+def group_of(dev, groups):
+    for name, pattern in groups:
+        if re.fullmatch(pattern, dev):
+            return name
+    return None
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------------------------
+
+def _bench_lines(vdd, vctrl, band, ramp):
+    """Supplies, static controls and vctrl, each through 1 kOhm.
+
+    The transient (ramp) holds hold = 1, which shorts the bias block's mirror-gate filter so that I0
+    settles within the start; the .noise runs take hold = 0, as in lock. Both have the same DC point.
+    """
+    def src(v):
+        return f"pwl(0 0 0.2n {v:.6g})" if ramp else f"{v:.6g}"
+    rows = [f"Vdd vdd 0 {src(vdd)}", f"Vddv vddv 0 {src(vdd)}",
+            f"Vens ens 0 {src(vdd)}", "Ren ens en 1k", "Rbe ens ben 1k",
+            "Rho ens hold 1k" if ramp else "Rho 0 hold 1k",
+            f"Vvcs vcs 0 {src(vctrl)}", "Rvc vcs vctrl 1k"]
+    for k in range(3):
+        rows += [f"Vb{k}s b{k}s 0 {src(vdd * ((band >> k) & 1))}", f"Rb{k} b{k}s band{k} 1k"]
+    for n in ("en", "ben", "hold", "vctrl", "band2", "band1", "band0"):
+        rows.append(f"Cw{n} {n} 0 20f")
+    rows += ["xbias vdd 0 ben hold vbn vbp iu_cp iu_vco vmid akerin_bias",
+             "Ncpd iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4",
+             "xvco vddv 0 en vctrl band2 band1 band0 vbn iu_vco ck r1 r2 r3 r4 r5 pd akerin_vco_probe",
+             # ck's load: the prescaler's and selector's clock gates (about 21 fins); the ring does
+             # not see past the restorer, so inverters of the same gate area stand in
+             "Nlc1 ckl ck 0 0 nmos_lvt l=20n nfin=5", "Nlc2 ckl ck vdd vdd pmos_lvt l=20n nfin=5",
+             "Nlc3 ckm ck 0 0 nmos_lvt l=20n nfin=5", "Nlc4 ckm ck vdd vdd pmos_lvt l=20n nfin=6",
+             "Cckl ckl 0 1f", "Cckm ckm 0 1f"]
+    return rows
+
+
+def kick_times(t0, period):
+    return [t0 + j * KICK_SPACING * period for j in range(KICKS)]
+
+
+def isf_deck(header, netlist, probe, vdd, vctrl, band, period):
+    """One transient: start-up, KICKS charge kicks into r1, then steps into iu_vco and pd."""
+    kicks = kick_times(START_S + 2 * period, period)
+    pts = [(0.0, 0.0)]
+    for j, tk in enumerate(kicks):
+        amp = (1 if j % 2 == 0 else -1) * KICK_Q / KICK_WIDTH_S
+        pts += [(tk, 0.0), (tk + KICK_WIDTH_S, amp), (tk + 2 * KICK_WIDTH_S, 0.0)]
+    t_i = kicks[-1] + 2 * period + INJECT_WINDOW_S
+    win = {"base": (t_i - INJECT_WINDOW_S, t_i)}
+    t_iu = t_i + 50e-12
+    win["iu"] = (t_iu + INJECT_SETTLE_S, t_iu + INJECT_SETTLE_S + INJECT_WINDOW_S)
+    t_pd = win["iu"][1] + 50e-12
+    win["pd"] = (t_pd + INJECT_SETTLE_S, t_pd + INJECT_SETTLE_S + INJECT_WINDOW_S)
+    t_end = win["pd"][1] + 10e-12
+    iu = [(0, 0), (t_i, 0), (t_iu, INJECT_A), (win["iu"][1], INJECT_A), (t_pd, 0)]
+    pd = [(0, 0), (win["iu"][1], 0), (t_pd, INJECT_A)]
+
+    def pwl(p):
+        return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in p) + ")"
+    rows = ["akerin noise: ring impulse sensitivity and control gain, one transient",
+            f".include {header}", f".include {netlist}", probe]
+    rows += _bench_lines(vdd, vctrl, band, ramp=True)
+    # charge kicks into r1 and the control-node steps: measurement stimuli, not part of the design
+    rows += [f"Ik 0 r1 {pwl(pts)}", f"Iiu 0 iu_vco {pwl(iu)}", f"Ipd 0 pd {pwl(pd)}",
+             ".options method=trap",
+             f".tran 1p {t_end:.6e} 0 {MAX_STEP_S:.3e} uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+             "wrdata isf.tsv v(ck) v(r1) v(r2) v(r3) v(r4) v(r5) v(iu_vco) v(pd)",
+             ".endc", ".end"]
+    return "\n".join(rows) + "\n", kicks, win
+
+
+def noise_deck(header, netlist, probe, vdd, vctrl, band, samples, chain_sample):
+    """.noise at the cycle's bias points: ring held (r1..r5, iu_vco, pd) with the current into r1
+    as output, one run a point; then the chain (ring held at one point, iu_vco and pd free above DC)
+    into iu_vco and pd."""
+    rows = ["akerin noise: device noise at the cycle's bias points",
+            f".include {header}", f".include {netlist}", probe]
+    rows += _bench_lines(vdd, vctrl, band, ramp=False)
+    rows[rows.index(f"Vvcs vcs 0 {vctrl:.6g}")] = f"Vvcs vcs 0 {vctrl:.6g} ac 1"
+    s0 = samples[0]
+    for k in range(1, 6):
+        rows.append(f"Vh{k} r{k} 0 {s0[f'v(r{k})']:.6g}")
+    # Hold iu_vco and pd through 1 mOhm for the ring's points; for the chain's, the resistors open and
+    # 1 MH keeps the same DC point while leaving the nodes free above 1 Hz (6 GOhm at 1 kHz).
+    rows += [f"Vhiu hiu 0 {s0['v(iu_vco)']:.6g}", f"Vhpd hpd 0 {s0['v(pd)']:.6g}",
+             "Rhiu hiu iu_vco 1m", "Rhpd hpd pd 1m", "Lhiu hiu iu_vco 1e6", "Lhpd hpd pd 1e6",
+             "Hsense sense 0 Vh1 1",
+             ".options sparse", ".control", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames"]
+    n = 0
+    for k, s in enumerate(samples):
+        for j in range(1, 6):
+            rows.append(f"alter vh{j} dc={s[f'v(r{j})']:.6g}")
+        rows += [f"alter vhiu dc={s['v(iu_vco)']:.6g}", f"alter vhpd dc={s['v(pd)']:.6g}",
+                 "noise v(sense) vvcs dec 1 1e4 1e9 1", f"setplot noise{2 * n + 1}", f"write ring_{k}.raw"]
+        n += 1
+    c = chain_sample
+    for j in range(1, 6):
+        rows.append(f"alter vh{j} dc={c[f'v(r{j})']:.6g}")
+    rows += [f"alter vhiu dc={c['v(iu_vco)']:.6g}", f"alter vhpd dc={c['v(pd)']:.6g}",
+             "alter rhiu resistance=1e12", "alter rhpd resistance=1e12"]
+    for k, node in enumerate(("iu_vco", "pd")):
+        rows += [f"noise v({node}) vvcs dec 5 1e3 1e9 1", f"setplot noise{2 * n + 1}", f"write chain_{node}.raw"]
+        n += 1
+    rows += [".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def read_raw(path):
+    """An ngspice ASCII raw file of one real plot: dict of vector name -> array."""
+    if not path.is_file():
+        raise spice.SimError(f"missing noise table {path}")
+    text = path.read_text().splitlines()
+    try:
+        nvar = int(next(ln for ln in text if ln.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(ln for ln in text if ln.startswith("No. Points:")).split(":")[1])
+        iv = text.index("Variables:")
+        ival = text.index("Values:")
+        names = [text[iv + 1 + k].split()[1] for k in range(nvar)]
+        vals = []
+        for ln in text[ival + 1:]:
+            parts = ln.split()
+            if parts:
+                vals.append(float(parts[-1]))
+    except (StopIteration, ValueError, IndexError) as e:
+        raise spice.SimError(f"garbled noise table {path}: {e}") from None
+    if len(vals) != nvar * npts:
+        raise spice.SimError(f"noise table {path}: {len(vals)} values for {nvar} x {npts}")
+    a = np.array(vals).reshape(npts, nvar)
+    if not np.all(np.isfinite(a)):
+        raise spice.SimError(f"noise table {path} holds a non-finite value")
+    out = {}
+    for k, nm in enumerate(names):
+        out.setdefault(nm.lower(), a[:, k])     # the first of repeated names (device totals come first)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------------------------
+
+def isf_from_edges(edges, kicks, period_guess):
+    """Phase shift of each kick from the rising ck edges of one noiseless run.
+
+    Fits t_n = a + n T + sum_k c_k x^k (k = 2..6, x = n / edges) + sum_j d_j [t_n > t_j + T] by least
+    squares, leaving out the edges within one period after a kick. The polynomial takes up a slow drift
+    of the period, such as the bias still settling at the slow corners (at ss_cold a cubic left 64 fs
+    rms, the sixth degree 4 fs). Returns (a, T, phase of each kick in cycles, dphi of each kick in rad).
+    """
+    e = np.asarray(edges, float)
+    kicks = np.asarray(kicks, float)
+    if e.size < 8 or kicks.size < 1:
+        raise spice.SimError("too few ck edges to read the kicks")
+    n = np.round((e - e[0]) / period_guess)
+    if np.any(np.diff(n) != 1):
+        n = np.arange(e.size, dtype=float)
+    keep = np.ones(e.size, bool)
+    for tk in kicks:
+        keep &= ~((e > tk) & (e <= tk + 1.2 * period_guess))
+    x = n / n[-1]
+    cols = [np.ones(e.size), n] + [x ** k for k in range(2, DRIFT_DEGREE + 1)]
+    cols += [(e > tk + 1.2 * period_guess).astype(float) for tk in kicks]
+    a_mat = np.array(cols).T[keep]
+    sol, *_ = np.linalg.lstsq(a_mat, e[keep], rcond=None)
+    a, period, d = sol[0], sol[1], sol[DRIFT_DEGREE + 1:]
+    # a ring still settling leaves residuals of its own; the kicks' steps must stand well above them
+    resid = e[keep] - a_mat @ sol
+    if np.sqrt(np.mean(resid ** 2)) > 0.2 * np.sqrt(np.mean(d ** 2)):
+        raise spice.SimError(f"the kick fit leaves {np.sqrt(np.mean(resid ** 2)) * 1e15:.0f} fs rms against "
+                             f"steps of {np.sqrt(np.mean(d ** 2)) * 1e15:.0f} fs rms: the ring was not steady")
+    if not 0.5 * period_guess < period < 2 * period_guess:
+        raise spice.SimError(f"the ring's period {period:g} s is far from the expected {period_guess:g} s")
+    phase = np.mod((kicks - a) / period, 1.0)
+    return a, period, phase, -2 * np.pi * d / period
+
+
+def periodic_interp(x, xp, fp):
+    """Linear interpolation of samples of a 1-periodic function."""
+    o = np.argsort(xp)
+    xp, fp = np.asarray(xp)[o], np.asarray(fp)[o]
+    return np.interp(np.mod(x, 1.0), np.r_[xp[-1] - 1, xp, xp[0] + 1], np.r_[fp[-1], fp, fp[0]])
+
+
+def ring_terms(phase, h, psi, s_white, s_flicker, stages=STAGES):
+    """Frequency noise of one device of every stage: (white S_f in Hz^2/Hz, flicker S_f x f in Hz^2).
+
+    phase, h: the ISF samples (cycles, rad/C); psi: the bias points (cycles) where the device's noise
+    current into the held node is s_white (A^2/Hz) and s_flicker (A^2 at 1 Hz). White noise adds in
+    power over the cycle; flicker is slow, so its modulated amplitude adds first.
+    """
+    grid = np.arange(400) / 400
+    hg = periodic_interp(grid, phase, h)
+    white = np.mean(hg ** 2 * periodic_interp(grid, psi, s_white))
+    flicker = np.mean(hg * np.sqrt(periodic_interp(grid, psi, s_flicker))) ** 2
+    return stages * white / (4 * np.pi ** 2), stages * flicker / (4 * np.pi ** 2)
+
+
+def window_mean(t, v, t0, t1):
+    w = (t >= t0) & (t <= t1)
+    if w.sum() < 3:
+        raise spice.SimError(f"window {t0:g}..{t1:g} s holds no samples")
+    return float(np.trapezoid(v[w], t[w]) / (t[w][-1] - t[w][0]))
+
+
+def measure(band, vctrl, f_ghz, name="noise"):
+    """The noise sources of the ring and its control chain at one band and vctrl of this corner.
+
+    f_ghz: the table's frequency there (places the kicks). Returns a dict for jitter().
+    """
+    header, netlist = spice.corner_files()
+    vdd = float(spice.corner_param("vdd"))
+    temp_c = float(spice.corner_param("temp"))
+    text = open(netlist).read()
+    vco_lines = subckt(text, "akerin_vco")
+    bias_lines = subckt(text, "akerin_bias")
+    probe = probe_vco(vco_lines)
+    period = 1e-9 / f_ghz
+
+    # run the ring transient
+    print(f"# noise: ring transient, band {band}, vctrl {vctrl:.4f} V, {KICKS} kicks", flush=True)
+    deck, kicks, win = isf_deck(header, netlist, probe, vdd, vctrl, band, period)
+    folder, _ = spice.run(deck, f"{name}_isf")
+    cols = ["time", "v(ck)", "v(r1)", "v(r2)", "v(r3)", "v(r4)", "v(r5)", "v(iu_vco)", "v(pd)"]
+    tab = spice.read_table(folder / "isf.tsv", cols)
+    t = tab["time"]
+    edges = ms.crossings(t, tab["v(ck)"], vdd / 2, "rise")
+    seg = edges[(edges > kicks[0] - 4 * period) & (edges < win["base"][1])]
+    a, t_ring, phase, dphi = isf_from_edges(seg, kicks, period)
+    q = np.array([KICK_Q if j % 2 == 0 else -KICK_Q for j in range(KICKS)])
+    h = dphi / q                                  # rad per coulomb into r1
+
+    # control gains from the two steps
+    f_base = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["base"])
+    f_iu = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["iu"])
+    f_pd = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["pd"])
+    v_iu = [window_mean(t, tab["v(iu_vco)"], *win[k]) for k in ("base", "iu", "pd")]
+    v_pd = [window_mean(t, tab["v(pd)"], *win[k]) for k in ("base", "iu", "pd")]
+    if abs(v_iu[1] - v_iu[0]) < 1e-4 or abs(v_pd[2] - v_pd[1]) < 1e-4:
+        raise spice.SimError("a control step moved its node by under 0.1 mV")
+    gain = {"dfdv_iu": (f_iu - f_base) / (v_iu[1] - v_iu[0]),
+            "dfdv_pd": (f_pd - f_iu) / (v_pd[2] - v_pd[1]),
+            "dfdi_iu": (f_iu - f_base) / INJECT_A,
+            "zi_iu": (v_iu[1] - v_iu[0]) / INJECT_A}
+    print(f"# noise: f {f_base / 1e9:.4f} GHz, df/dV(iu_vco) {gain['dfdv_iu'] / 1e9:.3f} GHz/V, "
+          f"df/dV(pd) {gain['dfdv_pd'] / 1e9:.3f} GHz/V, df/dI_v {gain['dfdi_iu'] * 1e-9 * 1e-6:.4f} GHz/uA",
+          flush=True)
+
+    # sample the bias points over one clean cycle before the kicks
+    n0 = np.floor((kicks[0] - a) / t_ring) - 1
+    ts = a + (n0 + np.arange(PHASES) / PHASES) * t_ring
+    samples = [{c: float(np.interp(x, t, tab[c])) for c in cols[2:]} for x in ts]
+    psi = np.arange(PHASES) / PHASES
+
+    # run the .noise points
+    print(f"# noise: .noise at {PHASES} bias points and the chain", flush=True)
+    deck = noise_deck(header, netlist, probe, vdd, vctrl, band, samples, samples[0])
+    # Allow the singular-matrix notes of gmin and source stepping: the ring is held part-way through its
+    # swing, so most operating points start far off and pass through singular steps on the way. A point
+    # that does not converge aborts its analysis (a fatal line), and every point's table must be there.
+    nfolder, _ = spice.run(deck, f"{name}_dev", allow=(r"singular matrix:\s+check node",))
+    vco_devs, bias_devs = devices(vco_lines), devices(bias_lines)
+    ring_s = []
+    for k in range(PHASES):
+        r = read_raw(nfolder / f"ring_{k}.raw")
+        ring_s.append({d: noise_of(r, "xvco", d) ** 2 for d in vco_devs})
+        f_ring = r["frequency"]
+    chain = {node: read_raw(nfolder / f"chain_{node}.raw") for node in ("iu_vco", "pd")}
+
+    # ring devices: white and flicker parts of each group, weighted by the ISF
+    i_hi, i_lo = int(np.argmax(f_ring)), int(np.argmin(f_ring))
+    groups_ring = RING_GROUPS + (("ring, other", r".*"),)
+    ring = {g: {"white": 0.0, "flicker": 0.0} for g, _ in groups_ring}
+    for d in vco_devs:
+        s_w = np.array([s[d][i_hi] for s in ring_s])
+        s_fl = np.clip(np.array([s[d][i_lo] for s in ring_s]) - s_w, 0, None) * f_ring[i_lo]
+        w, fl = ring_terms(phase, h, psi, s_w, s_fl)
+        g = group_of(d, groups_ring)
+        ring[g]["white"] += w
+        ring[g]["flicker"] += fl
+
+    # control chain: each group through the measured control gain
+    f_ch = chain["iu_vco"]["frequency"]
+    groups = {}
+    for blk, devs in (("xbias", bias_devs), ("xvco", vco_devs)):
+        for d in devs:
+            if group_of(d, RING_GROUPS) and blk == "xvco":
+                continue
+            gname = chain_group(blk, d) or ("bias, other" if blk == "xbias" else "VCO control, other")
+            node, dfdv = ("pd", gain["dfdv_pd"]) if gname == PD_GROUP else ("iu_vco", gain["dfdv_iu"])
+            groups.setdefault(gname, np.zeros_like(f_ch))
+            groups[gname] = groups[gname] + dfdv ** 2 * noise_of(chain[node], blk, d) ** 2
+    return {"f0": f_base, "band": band, "vctrl": vctrl, "temp_c": temp_c, "vdd": vdd,
+            "ring": ring, "chain_f": f_ch, "chain": groups, "gain": gain,
+            "isf": {"phase": phase, "h": h, "q": KICK_Q}, "runs": (str(folder), str(nfolder))}
+
+
+# ---------------------------------------------------------------------------------------------
+# Budget
+# ---------------------------------------------------------------------------------------------
+
+LOOP_KEYS = ("ratio", "fref", "icp", "kvco", "r", "c1", "c2", "tau_vi", "t_on")
+
+
+def check_loop(loop):
+    """Raise ValueError on a missing or unusable loop parameter."""
+    need = ("f0",) if "open_loop" in loop else LOOP_KEYS
+    for k in need:
+        if k not in loop:
+            raise ValueError(f"loop parameter {k} is missing")
+    for k in LOOP_KEYS + ("f0", "s_icp", "temp_c"):
+        if k not in loop or loop[k] is None:
+            continue
+        try:
+            v = float(loop[k])
+        except (TypeError, ValueError):
+            raise ValueError(f"loop parameter {k} = {loop[k]!r} is not a number") from None
+        floor_ok = k in ("tau_vi", "t_on", "s_icp", "temp_c")
+        if not np.isfinite(v) or (v < 0 and k != "temp_c") or (v == 0 and not floor_ok):
+            raise ValueError(f"loop parameter {k} = {loop[k]} is not a usable value")
+
+
+def open_loop(loop, f):
+    """The loop gain at offset f (Hz), or the callable the loop dict carries in its place."""
+    if "open_loop" in loop:
+        return loop["open_loop"](f)
+    s = 2j * np.pi * f
+    r, c1, c2 = loop["r"], loop["c1"], loop["c2"]
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    tref = 1 / loop["fref"]
+    return loop["icp"] * loop["kvco"] * z / (loop["ratio"] * s) * np.exp(-s * tref / 2) / (1 + s * loop["tau_vi"])
+
+
+def jitter(sources, loop, f=None):
+    """Output phase noise by source and the integrated jitter at one ratio.
+
+    sources: measure()'s dict (or one of the same form). loop: ratio, fref, icp (A), kvco (Hz/V at the
+    lock point), r (ohm), c1, c2 (F), tau_vi and t_on (s); optional f0 (Hz, default ratio x fref),
+    s_icp (A^2/Hz), temp_c, open_loop (a callable f -> loop gain, replacing the pump loop's).
+    """
+    check_loop(loop)
+    for k in ("f0", "ring", "chain", "chain_f"):
+        if k not in sources:
+            raise ValueError(f"noise sources lack {k}")
+    f = np.logspace(np.log10(F_LO), np.log10(F_HI), 801) if f is None else np.asarray(f, float)
+    f0 = float(loop.get("f0", loop.get("ratio", 0) * loop.get("fref", 0)))
+    if not f0 > 0:
+        raise ValueError("no output frequency: give f0, or ratio and fref")
+    scale = (f0 / sources["f0"]) ** 2           # S_f of the ring and chain taken as ~ f^2
+    g = open_loop(loop, f)
+    hp = np.abs(1 / (1 + g)) ** 2
+    lp = np.abs(g / (1 + g)) ** 2
+    s_phi = {}
+    for name, s in sources["ring"].items():
+        s_phi[name] = scale * (s["white"] + s["flicker"] / f) / f ** 2 * hp
+    cf = np.asarray(sources["chain_f"], float)
+    for name, s in sources["chain"].items():
+        s_f = np.exp(np.interp(np.log(f), np.log(cf), np.log(np.maximum(s, 1e-300))))
+        s_phi[name] = scale * s_f / f ** 2 * hp
+    if "open_loop" not in loop:
+        temp = float(loop.get("temp_c", sources.get("temp_c", 27.0))) + 273.15
+        s = 2j * np.pi * f
+        vco = loop["kvco"] / (1j * f) / (1 + s * loop["tau_vi"])      # rad per volt on vctrl
+        z = np.abs((1 + s * loop["r"] * loop["c1"]) /
+                   (s * (loop["c1"] + loop["c2"]) * (1 + s * loop["r"] * loop["c1"] * loop["c2"] /
+                                                    (loop["c1"] + loop["c2"]))))
+        s_icp = loop.get("s_icp")
+        if s_icp is None:
+            duty = loop["t_on"] * loop["fref"]
+            s_icp = 2 * 4 * K_BOLTZMANN * temp * PUMP_GAMMA * PUMP_GM_ID * loop["icp"] * duty
+        s_phi["pump"] = s_icp * z ** 2 * np.abs(vco) ** 2 * hp
+        t_r = loop["c1"] / (loop["c1"] + loop["c2"] + s * loop["r"] * loop["c1"] * loop["c2"])
+        s_phi["filter R"] = 4 * K_BOLTZMANN * temp * loop["r"] * np.abs(t_r * vco) ** 2 * hp
+        s_div = (2 * np.pi * loop["fref"] * DIVIDER_JITTER_S) ** 2 / (loop["fref"] / 2)
+        s_phi["divider"] = loop["ratio"] ** 2 * s_div * lp
+    shares = {k: float(np.sqrt(np.trapezoid(v, f)) / (2 * np.pi * f0) * 1e12) for k, v in s_phi.items()}
+    total = sum(s_phi.values())
+    jit = float(np.sqrt(np.trapezoid(total, f)) / (2 * np.pi * f0) * 1e12)
+    if not np.isfinite(jit):
+        raise ValueError("the integrated jitter is not finite")
+    return {"jitter_ps": jit, "shares_ps": shares, "f": f,
+            "L_dbc": {k: 10 * np.log10(v / 2) for k, v in s_phi.items()},
+            "L_total": 10 * np.log10(total / 2), "f0": f0}
+
+
+def report(res, label):
+    """Print each source's share, the largest first, and what the budget takes as given."""
+    print(f"# noise budget {label}: estimate, from the ring's impulse sensitivity and .noise "
+          f"(schematic); reference taken as ideal", flush=True)
+    for k, v in sorted(res["shares_ps"].items(), key=lambda kv: -kv[1]):
+        print(f"#   {k:34s} {v:7.3f} ps", flush=True)
+    print(f"#   {'total (rss)':34s} {res['jitter_ps']:7.3f} ps, 10 kHz..100 MHz", flush=True)
+    print(f"#   assumed: pump gm/I {PUMP_GM_ID} /V with gamma {PUMP_GAMMA} (unless the loop gives s_icp), "
+          f"divider {DIVIDER_JITTER_S * 1e12:.2f} ps white a fb edge; ring and chain S_f scaled as f^2 "
+          f"from the measured point", flush=True)
+
+
+def plot(res, path, title, shown=8):
+    """Phase noise by source (PNG): the largest shown sources apiece, the rest summed."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    order = sorted(res["L_dbc"], key=lambda k: -res["shares_ps"][k])
+    rest = order[shown:]
+    fig, ax = plt.subplots(figsize=(7.2, 4.4), dpi=100)
+    for k, colour in zip(order[:shown], plt.cm.tab10.colors):
+        ax.semilogx(res["f"], res["L_dbc"][k], lw=1.2, color=colour, label=f"{k} ({res['shares_ps'][k]:.2f} ps)")
+    if rest:
+        power = sum(10 ** (res["L_dbc"][k] / 10) for k in rest)
+        share = np.sqrt(sum(res["shares_ps"][k] ** 2 for k in rest))
+        ax.semilogx(res["f"], 10 * np.log10(power), "--", lw=1, color="0.5",
+                    label=f"{len(rest)} others together ({share:.2f} ps)")
+    ax.semilogx(res["f"], res["L_total"], "k", lw=2, label=f"total ({res['jitter_ps']:.2f} ps rms)")
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(title, fontsize=9)
+    top = float(np.max(res["L_total"]))
+    ax.set_ylim(top - 50, top + 5)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=6.5, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)

@@ -1,0 +1,200 @@
+"""Known-answer and bad-input tests of the noise budget (akerin.noise)."""
+
+import pathlib
+
+import numpy as np
+import pytest
+
+from akerin import noise, spice
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def white_sources(s0, f0=5e9):
+    return {"f0": f0, "ring": {"white FM": {"white": s0, "flicker": 0.0}},
+            "chain_f": np.array([1e3, 1e9]), "chain": {}}
+
+
+def pump_loop(**over):
+    loop = dict(ratio=16, fref=312.5e6, icp=16e-6, kvco=8e9, r=5e3, c1=20e-12, c2=0.67e-12,
+                tau_vi=0.0, t_on=70e-12, temp_c=27.0)
+    loop.update(over)
+    return loop
+
+
+def test_white_fm_first_order_loop():
+    # S_phi,out = S0 / (f^2 + fc^2): the integral has a closed form
+    s0, fc, f0 = 1e5, 1e6, 5e9
+    res = noise.jitter(white_sources(s0), {"f0": f0, "open_loop": lambda f: fc / (1j * f)})
+    var = s0 / fc * (np.arctan(noise.F_HI / fc) - np.arctan(noise.F_LO / fc))
+    want = np.sqrt(var) / (2 * np.pi * f0) * 1e12
+    assert res["shares_ps"]["white FM"] == pytest.approx(want, rel=0.2)
+    assert res["shares_ps"]["white FM"] == pytest.approx(want, rel=0.01)
+
+
+def test_white_fm_through_the_pump_loop():
+    # with C2 and the delays gone the loop is the textbook second-order one:
+    # integral of S0/f^2 |1/(1+G)|^2 over all f = S0 pi^2 / (2 zeta wn)
+    s0 = 2.0e5
+    loop = pump_loop(c2=1e-18, fref=1e15, icp=40e-6)
+    wn = np.sqrt(loop["icp"] * loop["kvco"] / (loop["ratio"] * loop["c1"]))
+    zeta = loop["icp"] * loop["kvco"] * loop["r"] / loop["ratio"] / (2 * wn)
+    res = noise.jitter(white_sources(s0, 5e9), loop)
+    want = np.sqrt(s0 * np.pi ** 2 / (2 * zeta * wn)) / (2 * np.pi * 5e9) * 1e12
+    assert res["shares_ps"]["white FM"] == pytest.approx(want, rel=0.2)
+
+
+def test_ring_noise_scales_with_frequency_squared():
+    # sources measured at 5 GHz, budget at 3.75 GHz: the same jitter in seconds (S_phi ~ f0^2)
+    loop = {"f0": 3.75e9, "open_loop": lambda f: 1e6 / (1j * f)}
+    a = noise.jitter(white_sources(1e5, 5e9), loop)["shares_ps"]["white FM"]
+    b = noise.jitter(white_sources(1e5, 3.75e9), loop)["shares_ps"]["white FM"]
+    assert a == pytest.approx(b * 3.75 / 5.0, rel=1e-9)
+
+
+def test_phase_noise_far_out_is_the_free_ring():
+    s0 = 1e5
+    res = noise.jitter(white_sources(s0), {"f0": 5e9, "open_loop": lambda f: 1e4 / (1j * f)})
+    assert res["L_dbc"]["white FM"][-1] == pytest.approx(10 * np.log10(s0 / (2 * 1e8 ** 2)), abs=0.01)
+
+
+def test_in_band_pump_and_divider():
+    # far inside the loop the output follows N times the detector-referred noise
+    loop = pump_loop(s_icp=1e-22)
+    res = noise.jitter(white_sources(1e-9), loop)
+    k = 0                                       # 10 kHz
+    want_pump = loop["s_icp"] * (2 * np.pi / loop["icp"]) ** 2 * loop["ratio"] ** 2
+    assert res["L_dbc"]["pump"][k] == pytest.approx(10 * np.log10(want_pump / 2), abs=0.3)
+    s_div = (2 * np.pi * loop["fref"] * noise.DIVIDER_JITTER_S) ** 2 / (loop["fref"] / 2)
+    want_div = s_div * loop["ratio"] ** 2
+    assert res["L_dbc"]["divider"][k] == pytest.approx(10 * np.log10(want_div / 2), abs=0.3)
+
+
+def test_ring_terms():
+    phase = np.arange(40) / 40
+    psi = np.arange(20) / 20
+    # h = cos: white adds <h^2> = 1/2, flicker averages to zero
+    w, fl = noise.ring_terms(phase, np.cos(2 * np.pi * phase), psi, np.full(20, 4e-24), np.full(20, 1e-18))
+    assert w == pytest.approx(5 * 0.5 * 4e-24 / (4 * np.pi ** 2), rel=0.01)
+    assert fl == pytest.approx(0.0, abs=1e-3 * 5 * 1e-18 / (4 * np.pi ** 2))
+    # h = 1 + cos: flicker sees the mean of h
+    w, fl = noise.ring_terms(phase, 1 + np.cos(2 * np.pi * phase), psi, np.full(20, 4e-24), np.full(20, 1e-18))
+    assert w == pytest.approx(5 * 1.5 * 4e-24 / (4 * np.pi ** 2), rel=0.01)
+    assert fl == pytest.approx(5 * 1e-18 / (4 * np.pi ** 2), rel=0.01)
+
+
+def test_isf_from_edges_known_shifts():
+    period = 200e-12
+    kicks = np.array([1.05e-9, 1.83e-9, 2.61e-9])
+    d = np.array([-0.5e-12, 0.2e-12, -0.1e-12])        # unequal, both signs
+    n = np.arange(20)
+    e = 0.3e-12 + n * period
+    for tk, dk in zip(kicks, d):
+        e = e + np.where(e > tk, dk, 0.0)
+    a, t, phase, dphi = noise.isf_from_edges(e, kicks, 190e-12)
+    assert t == pytest.approx(period, rel=1e-9)
+    assert dphi == pytest.approx(-2 * np.pi * d / period, rel=1e-6)
+    assert phase == pytest.approx(np.mod((kicks - 0.3e-12) / period, 1.0), abs=1e-6)
+
+
+def test_isf_from_edges_takes_up_a_slow_drift():
+    # the period creeps by 1e-4 a cycle while three kicks of unequal size and sign land
+    period = 200e-12
+    kicks = np.array([1.05e-9, 2.45e-9, 3.93e-9])
+    d = np.array([0.4e-12, -0.25e-12, 0.1e-12])
+    n = np.arange(30)
+    e = period * n * (1 - 1e-4 * n)
+    for tk, dk in zip(kicks, d):
+        e = e + np.where(e > tk, dk, 0.0)
+    _, _, _, dphi = noise.isf_from_edges(e, kicks, period)
+    assert -dphi * period / (2 * np.pi) == pytest.approx(d, abs=0.01e-12)
+
+
+def test_isf_from_edges_rejects_a_ring_that_jumps():
+    # a period that jumps by 1% away from any kick is not a steady ring
+    period = 200e-12
+    n = np.arange(30)
+    e = period * n + np.where(n > 17, 2e-12 * (n - 17), 0.0)
+    with pytest.raises(spice.SimError):
+        noise.isf_from_edges(e, [1.05e-9, 2.45e-9], period)
+
+
+def test_isf_from_edges_rejects_too_few():
+    with pytest.raises(spice.SimError):
+        noise.isf_from_edges(np.arange(4) * 2e-10, [1e-10], 2e-10)
+
+
+def test_probe_of_the_real_vco():
+    lines = noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco")
+    text = noise.probe_vco(lines)
+    head = text.splitlines()[0].split()
+    assert head[1] == "akerin_vco_probe" and head[-6:] == ["r1", "r2", "r3", "r4", "r5", "pd"]
+    devs = noise.devices(lines)
+    assert "nd" in devs and "rdeg" in devs and "ns1" in devs
+    assert noise.group_of("ns3", noise.RING_GROUPS) == "ring starvers"
+    assert noise.group_of("ni3", noise.RING_GROUPS) == "ring inverters"
+    assert noise.group_of("n24", noise.RING_GROUPS) == "band switches"
+    assert noise.chain_group("xvco", "nmvc") == "V-to-I pass and copy (Mvi, Mvc)"
+    assert noise.chain_group("xvco", "nd") == "NMOS diode Nd"
+    assert noise.chain_group("xbias", "npr") == "V/R reference (Npr, A1, R_u)"
+    assert noise.chain_group("xbias", "npvc") == "I0 mirror (Npvc)"
+    assert noise.chain_group("xbias", "nd") is None
+    lines = noise.subckt((ROOT / "blocks" / "akerin_bias.sp").read_text(), "akerin_bias")
+    named = {noise.chain_group("xbias", d) for d in noise.devices(lines)}
+    assert {"V/R reference (Npr, A1, R_u)", "I0 mirror (Npvc)", "bias divider"} <= named
+    with pytest.raises(spice.SimError):
+        noise.subckt("* nothing\n", "akerin_vco")
+
+
+def test_read_raw_known_and_garbled():
+    r = noise.read_raw(CASES / "noise_ok.rawtxt")
+    assert list(r["frequency"]) == [1e3, 1e4]
+    assert r["onoise_n.xvco.nd"] == pytest.approx([2e-12, 1e-12])
+    assert noise.noise_of(r, "xvco", "nd") == pytest.approx([2e-12, 1e-12])
+    with pytest.raises(spice.SimError):
+        noise.noise_of(r, "xvco", "nmp")
+    for bad in ("noise_truncated.rawtxt", "noise_text.rawtxt", "missing.raw"):
+        with pytest.raises(spice.SimError):
+            noise.read_raw(CASES / bad)
+
+
+@pytest.mark.parametrize("drop", ["icp", "kvco", "r", "ratio"])
+def test_missing_loop_parameter_fails(drop):
+    loop = pump_loop()
+    del loop[drop]
+    with pytest.raises(ValueError):
+        noise.jitter(white_sources(1e5), loop)
+
+
+@pytest.mark.parametrize("key,value", [("icp", -1e-6), ("c1", 0.0), ("kvco", float("nan")), ("r", "5k")])
+def test_garbled_loop_parameter_fails(key, value):
+    with pytest.raises(ValueError):
+        noise.jitter(white_sources(1e5), pump_loop(**{key: value}))
+
+
+def test_incomplete_sources_fail():
+    src = white_sources(1e5)
+    del src["ring"]
+    with pytest.raises(ValueError):
+        noise.jitter(src, pump_loop())
+
+
+def test_decks_hold_and_kicks():
+    lines = noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco")
+    probe = noise.probe_vco(lines)
+    deck, kicks, win = noise.isf_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, 200e-12)
+    # the transient starts with hold = 1 (the mirror-gate filter bypassed), the .noise runs hold = 0
+    assert "Rho ens hold 1k" in deck
+    assert "Rho 0 hold 1k" in "\n".join(noise._bench_lines(0.7, 0.35, 5, ramp=False))
+    # band 5 = 101: bits 2 and 0 at vdd
+    assert "Vb2s b2s 0 pwl(0 0 0.2n 0.7)" in deck and "Vb1s b1s 0 pwl(0 0 0.2n 0)" in deck
+    # kicks: KICKS pulses of KICK_Q each, alternating in sign, all before the control steps
+    pwl = next(ln for ln in deck.splitlines() if ln.startswith("Ik "))
+    vals = [float(x) for x in pwl[pwl.index("(") + 1:pwl.index(")")].split()]
+    t, i = np.array(vals[0::2]), np.array(vals[1::2])
+    peaks = i[np.abs(i) > 0]
+    assert peaks.size == noise.KICKS
+    assert np.all(np.sign(peaks[::2]) > 0) and np.all(np.sign(peaks[1::2]) < 0)
+    assert abs(np.trapezoid(np.clip(i, 0, None), t)) == pytest.approx(noise.KICKS / 2 * noise.KICK_Q, rel=1e-6)
+    assert max(kicks) < win["base"][0] < win["iu"][0] < win["pd"][0]

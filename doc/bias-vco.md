@@ -1,9 +1,9 @@
 # Bias and VCO datasheet: akerin_bias and akerin_vco
 
-First cuts, 2026-12-21. Every figure here is from the schematic (ASAP7 LVT transistors, every net loaded
-with cwire = 0.15 fF, ideal R and C with the corner's spread) run through signoff with `benches/dev/bias-vco.toml`;
-none is from the model. Runs are named by bench and corner; their logs were kept under build/dev/h1runs/
-(not committed).
+Every figure here is from the schematic (ASAP7 LVT transistors, every net loaded with cwire = 0.15 fF,
+ideal R and C with the corner's spread) run through signoff; none is from the model. Runs are named by
+bench and corner: the `vco` bench is `signoff sim signoff/akerin.toml vco --corner C`, and the `bias`
+bench is `signoff sim benches/dev/bias-vco.toml bias --corner C`.
 
 ## Ports
 
@@ -113,31 +113,81 @@ with vmid kept at 0.441 V (`signoff sim benches/dev/hold-leak.toml leak --corner
 The first cut's blocks (commit a653878) in the same deck let vmid float to 0.534 V and leaked 0.31 nA. Through Rf, the
 leakage on gf moves it 0.63 mV from gr at ff_hot.
 
-## Corners (bench `vco`, schematic, 2026-12-21 21:08..21:31; ff_cold from the first cut)
+## Corners (bench `vco`, schematic)
+
+Each row is one run of `signoff sim signoff/akerin.toml vco --corner C` on the 5.5x VCO with I0 = 88 uA.
+The ring table has three levels (0.20 V, vmid, 0.45 V) in every band, and ck is loaded by the prescaler
+and the selector.
 
 | corner | vmid V | f_low GHz | f_high GHz | band 0 / 7 at vmid GHz | least overlap % | least tune up / down % | largest step % | least DR-2 margin % | VCO mW near 5 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3287 | 1.731 | 8.454 | 2.270 / 6.992 | 30.3 | 20.9 / 22.1 | 23.7 | +6.35 | 0.224 |
-| ss_hot | 0.3131 | 1.308 | 7.315 | 1.636 / 5.982 | 24.8 | 22.3 / 18.6 | 29.1 | +2.57 | 0.151 |
-| ss_cold | 0.3093 | 1.263 | 7.752 | 1.607 / 6.236 | 26.5 | 24.3 / 19.7 | 31.1 | +2.34 | 0.131 |
-| ff_hot | 0.3517 | 2.438 | 8.948 | 3.211 / 7.665 | 31.5 | 16.7 / 22.8 | 16.9 | +5.12 | 0.493 |
-| ff_cold (first cut) | 0.3454 | 2.382 | 9.465 | 3.245 / 8.030 | 35.7 | 17.9 / 25.0 | 17.8 | +5.72 | 0.345 |
+| tt | 0.3274 | 1.693 | 8.368 | 2.217 / 6.892 | 28.9 | 21.4 / 22.0 | 23.6 | +6.07 | 1.697 |
+| ss_hot | 0.3111 | 1.286 | 7.167 | 1.599 / 5.831 | 22.7 | 22.9 / 17.8 | 28.1 | +1.08 | 0.799 |
+| ss_cold | 0.3089 | 1.225 | 7.527 | 1.564 / 6.034 | 25.1 | 24.8 / 19.5 | 29.9 | +1.46 | 0.689 |
+| ff_hot | 0.3490 | 2.410 | 9.024 | 3.157 / 7.699 | 29.8 | 17.2 / 22.4 | 17.6 | +4.86 | 1.591 |
+| ff_cold | 0.3444 | 2.322 | 9.472 | 3.165 / 8.000 | 34.7 | 18.4 / 25.1 | 18.8 | +5.44 | 1.330 |
 
-Rows vco_low, vco_high and band_overlap hold at all five. Corner spread at vmid: K = 2.00 for band 0
-(1.61..3.25 GHz) and 1.34 for band 7 (5.98..8.03 GHz), including ff_cold from the first cut; the band
-plan keeps 13.5% below 3.75 GHz and 19.6% above 5.0 GHz. The DR-7 rule r(1 + 7(r/1.1 - 1)) >= 1.333 K
-holds with the measured per-band tuning r = f(0.45)/f(0.20) of 1.4..1.6. The first cut (16-fin Mvi,
-4-fin pairs) ran all five corners too and met the same rows; its DR-2 margin was -0.12% at ss_hot.
+Rows vco_low, vco_high and band_overlap hold at all five corners. The corner spread at vmid is K = 2.02
+for band 0 (1.56 to 3.17 GHz) and 1.37 for band 7 (5.83 to 8.00 GHz), and the band plan keeps 15.6% below
+3.75 GHz and 16.6% above 5.0 GHz. The DR-7 rule r(1 + 7(r/1.1 - 1)) >= 1.333 K holds with the measured
+per-band tuning r = f(0.45)/f(0.20) of 1.55 to 1.62. The power column is the table point nearest 5 GHz,
+which is a different band and level at each corner. The largest period drift inside a measurement
+window was 0.18 to 0.24%, and each run took 5.1 to 6.2 minutes of wall time on the shared machine.
+
+The first cut (R_deg = 9.4 kOhm, I0 = 16 uA, 1/5.5 of every width here) met the same rows at the same
+corners, with bands at vmid 0.4% below to 3.3% above these and a least DR-2 margin of +2.34%
+(ss_cold). Its VCO drew 0.22 mW near 5 GHz at tt.
+
+## Phase noise and jitter (estimate)
+
+ngspice's transient is noiseless, so jitter is estimated by akerin/noise.py, and every figure below is
+an estimate from simulated sensitivities and device noise (schematic), with the reference taken as
+ideal. The budget measures, at the corner and at the N = 16 lock point:
+
+- the ring's impulse sensitivity at r1, from 30 charge kicks of 1 fC (alternating in sign) in one
+  transient of the bias block and the VCO;
+- each ring device's noise current into r1, from .noise at 20 bias points of the cycle (the ring's
+  nodes held at their values from the same transient), split into thermal and flicker parts;
+- each control-chain device's noise at the starvers' gates (iu_vco and pd), from .noise, turned into
+  frequency noise by df/dV of those nodes, measured in the same transient by small current steps.
+
+These are then passed through the loop's transfer functions with the pump, the filter resistor and
+the divider, and integrated from 10 kHz to 100 MHz for each ratio. The pump's gm/I (10 /V) and the
+divider's added jitter (0.1 ps a fb edge) are assumed until their benches give them, and the ring's
+and chain's frequency noise is scaled as f^2 from 5 GHz to each ratio's frequency.
+
+The model bench prints jitter_ps and the shares with its fitted loop. With the first cut's loop values
+instead (Icp 16 uA scaled by vdd/R, R 5 kOhm, C1 20 pF, C2 0.67 pF with the corner's spread, V-to-I pole
+0.25 ns, pump on-time 70 ps, Kvco from the VCO bench's table at each lock point), the budget gives:
+
+| corner | jitter, worst ratio (ps) | N = 12 .. 16 (ps) |
+|---|---|---|
+| tt | 3.66 (N = 16) | 3.56 .. 3.66 |
+| ss_hot | 4.56 (N = 16) | 4.45 .. 4.56 |
+| ss_cold | 4.12 (N = 13) | 3.97 .. 4.12 |
+| ff_hot | 3.63 (N = 14) | 3.61 .. 3.63 |
+| ff_cold | 3.19 (N = 13) | 3.10 .. 3.19 |
+
+Each corner's sources come from one `noise.measure` run at that corner's N = 16 lock point, which took
+125 to 138 s of wall time on the shared machine. The jitter row (5 ps) holds at every corner in
+this estimate, and the stretch row (4 ps) misses at ss_hot and ss_cold.
+
+At ss_hot, N = 16, the largest shares are the PMOS copy and diode Nmp, Npd (2.08 ps), the V-to-I's
+Mvi and Mvc (1.92), the diode Nd (1.85), the V-to-I amplifier (1.80), the filter resistor (1.65) and
+the ring's starvers (1.19). The mirror-gate filter's resistor gives 0.18 ps and the V/R reference 0.01.
+The same budget gave 10.9 ps at tt for the first cut, 10.6 ps of it from the control chain.
 
 ## Known weaknesses
 
 - Kvco is high: f/(vctrl + V0_eff) with V0_eff ~0.27 V (the ring departs from f proportional to I at the
-  top), 12 GHz/V at band 7 and vmid at tt, 14 GHz/V at ff_cold, against the spur budget's 7 GHz/V.
+  top), 12.0 GHz/V at band 7 and vmid at tt, 13.9 GHz/V at ff_cold, against the spur budget's 7 GHz/V.
 - The V-to-I's loop gain is ~11: Kvco is ~9% under 1/R_deg and compresses outside 0.20..0.45 V.
-- Band steps are uneven (binary capacitors): 10% at the bottom, 24..31% at the top; the DR-2 margin is
-  thinnest at band 7 at ss_hot.
+- Band steps are uneven (binary capacitors): 11.5% at the bottom, 23.6..29.9% at the top. The least DR-2
+  margin is +1.08% (band 7, ss_hot), against +2.57% there on the first cut.
 - vmid carries the buffer's offset: +1.8 mV at tt (`bias` bench), +7.3 mV at ff_hot (`hold` bench).
 - The vmid sink is class A from the V/R reference: at ss_hot (R x1.2) it has 66 uA, so its Rout sinking
   60 uA is 386 Ohm (limit 500).
-- The highest frequency is ~10 GHz (band 7, 0.50 V, ff_cold); the band search visits band 7 at vmid,
-  up to 8.0 GHz.
+- The highest frequency the search can meet is band 7 at vmid, up to 8.0 GHz (ff_cold). The table
+  stops at 0.45 V (9.47 GHz at ff_cold); the first cut's seven-level table reached about 10 GHz at 0.50 V.
+- The scaled VCO draws about 1.7 mW at 5 GHz (tt), 1.4 mW more than the first cut, to lower its control
+  chain's noise.

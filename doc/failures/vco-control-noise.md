@@ -35,18 +35,33 @@ reach I0 through the unfiltered mirror gate.
 
 ## What changed
 
-1. The bias block filters the gate of the fixed-current mirrors and compensates its divider. This took
-   the V/R reference from 5.4 to 0.5 ps and the divider from 3.7 to 0.1 ps. The filter's own resistor
-   (4 MOhm with 100 fF) then became the largest source, 12.9 ps, because the mirrors see the
-   resistor's kT/C noise (about 200 uV rms on their gate) below the filter's 400 kHz pole.
+1. The bias block filters the gate of the fixed-current mirrors and compensates its divider. With the
+   first filter (4 MOhm and 100 fF, a 400 kHz pole) the V/R reference fell from 5.4 to 0.5 ps and the
+   divider from 3.7 to 0.1 ps, but the filter resistor itself gave 12.9 ps: the mirrors saw its kT/C
+   noise (about 200 uV rms on their gate) below the pole, and the loop passes much of it. The filter is
+   now 20 MOhm with 1 pF (an 8 kHz pole), and each mirror group has a source resistor.
 2. The VCO runs 5.5 times the current at the same fins per uA through the V-to-I amplifier, Mvi and
    Mvc, the diodes, the copies and the ring (R_deg 9.4 to 1.709 kOhm, band capacitors x5.5, I0 16 to 88
-   uA). V0, Kvco/f and the band plan stay put; 3 fF a ring node holds the top band where it was.
-   Each VCO chain term fell by about 2.4 (Mvi and Mvc 1.8 ps, Nmp and Npd 1.7, Nd 1.6, amplifier 1.3,
-   I0 mirror 1.2, R_deg 0.7), and the ring's devices to 1.7 ps.
+   uA). V0, Kvco/f and the band plan stay put, and 3 fF a ring node holds the top band where it was.
+   The vco bench's rows hold at all five corners.
 
 ## Figure after
 
-At tt and N = 16 with both changes: 13.5 ps, of which the filter resistor gives 12.9 ps; every other
-source together gives 4.2 ps. The row needs the filter resistor's share brought under about 1 ps
-(Rf*Cf^2 several hundred times larger), which is open in the bias block.
+At tt with both changes, the same budget gives 3.66 ps at N = 16 (3.56 to 3.66 ps over N = 12 to 16),
+and 3.19 (ff_cold) to 4.56 ps (ss_hot) over the five corners. The shares at tt:
+
+| source | share (ps) |
+|---|---|
+| PMOS copy and diode (Nmp, Npd) | 1.71 |
+| V-to-I pass and copy (Mvi, Mvc) | 1.67 |
+| NMOS diode Nd | 1.53 |
+| filter R | 1.30 |
+| V-to-I amplifier | 1.26 |
+| ring starvers | 0.92 |
+| I0 mirror | 0.69 |
+| R_deg | 0.68 |
+| mirror gate filter (Rf) | 0.18 |
+| V/R reference | 0.01 |
+
+The row holds in this estimate; the stretch row (4 ps) misses at ss_hot and ss_cold. The model bench
+prints the same budget with its fitted loop values, which move these shares.

@@ -5,8 +5,8 @@ Small hand-written tables in the layout of ngspice's `wrdata` with `wr_singlesca
 tests/test_spice.py. `table_ok.txt` holds known values; each other file is garbled in the one way
 its name says, and `akerin.spice.read_table` must refuse it.
 
-`noise_ok.raw` is an ngspice ASCII raw file of a two-point noise plot with known densities, read by
-tests/test_noise.py; `noise_truncated.raw` stops short of its values and `noise_text.raw` holds a word
+`noise_ok.rawtxt` is an ngspice ASCII raw file of a two-point noise plot with known densities, read by
+tests/test_noise.py; `noise_truncated.rawtxt` stops short of its values and `noise_text.rawtxt` holds a word
 where a number should be, and `akerin.noise.read_raw` must refuse both.
 
 `logic_sw_pass.log` and `logic_sw_miss.log` are logs of the C++ driver's scenarios as the logic bench
