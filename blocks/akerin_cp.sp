@@ -1,310 +1,349 @@
-* akerin_cp: current-steering charge pump with a replica-held dump node and a 3-bit current code.
-*
-*   Icp = (icp + 1) * I_u, I_u = 4 uA sourced by akerin_bias into iu_cp; default code 3 = 16 uA.
-*   An always-on PMOS source (into node sp) and NMOS sink (out of node sn) are each switched between
-*   vctrl (up = 1 / dn = 1) and a dump node that a unity-gain amplifier holds at vctrl, so sp and sn
-*   do not move when the switches change over (no charge sharing into vctrl).
-*
-* Matching (DR-6): the mismatch draw is per device instance, so every current source and its mirror
-* reference is an array of unit instances. Unit column = 4 in series x nfin 2 (NMOS) or 3 (PMOS)
-* (L = 4 x 20 nm in effect: the stack cuts DIBL). At code 3 the sink and the source are 4 columns each
-* (4 x 4 = 16 draws, sigma/4); the NMOS run at 2 uA a fin where gm/I is ~12 /V (tt): 12 mV per device
-* gives ~3.5% per array. The PMOS take 3 fins for headroom (lower Vsg: at ss_hot and vctrl = 0.45 V
-* the source keeps 87% of its current instead of 80%) at a slightly higher gm/I. up vs dn passes the leg, the PMOS diode, the source and the
-* sink arrays (the NMOS reference is common to both): 3 sigma(dI/I) ~ 21%, the plan's budget.
-*   NMOS reference: 8 series x 2 parallel, nfin 2 (16 draws): its W/L equals one sink column's, so a
-*   column carries I_u; it is longer rather than narrower so that it runs at the sink's density.
-*   Leg: 4 sink columns (4 I_u) into the PMOS diode, 4 columns (4 x 4) = one code-3 source array.
-*   Code: column 0 always on; icp0 switches 1 column, icp1 2, icp2 4, each side, by the gate of the
-*   column's device at the rail (an NMOS pass from the bias line, an off device tying it to the rail);
-*   the other three devices of a column stay biased, so no node of an off column floats (an off PMOS
-*   stack with floating inner nodes gives NaN in the operating point at -40 C: doc/failures).
-*   Gate switching adds no drop in series with the stacks (compliance 0.20..0.45 V at 0.665 V).
-* Headroom: the sink stack needs ~0.15 V for 97% of its current; the source stack the same from vdd.
-* The steering switches float their common node to where they conduct (sp ~0.3 V when vctrl = 0.2 V),
-* which the stacks have room for.
-*
-* Dump amplifier: two 5-transistor follower halves with their outputs tied, an NMOS pair (works for
-* vctrl above ~0.3 V) and a PMOS pair (works below ~0.4 V at ss_cold), so one of them covers every
-* point of 0.20..0.45 V; a half whose pair is cut off gives no output current. Tails from vbn (NMOS,
-* l = 40n as the bias block's unit) and from a local PMOS diode fed from vbn: 16 uA each, so that one
-* half alone can carry the whole code-3 current that the dump takes while only up or only dn is on
-* (a weaker amplifier let the dump node slew, and sp/sn shared that charge into vctrl: doc/failures).
-* In lock the dump node sinks or sources only the up/dn current mismatch.
-*
-* Bulk of NMOS at vss, of PMOS at vdd. Ports: vdd vss up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl.
+* Akerin charge pump
 .subckt akerin_cp vdd vss up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl
 
-* ================= NMOS reference (diode, 8 series x 2 parallel, nfin 2) =================
-Nra1      iu_cp  iu_cp  nra1   vss  nmos_lvt l=20n nfin=2   $ I_u/2 a column; W/L of 2 columns of 8 = one sink column of 4
-Nra2      nra1   iu_cp  nra2   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nra3      nra2   iu_cp  nra3   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nra4      nra3   iu_cp  nra4   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nra5      nra4   iu_cp  nra5   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nra6      nra5   iu_cp  nra6   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nra7      nra6   iu_cp  nra7   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nra8      nra7   iu_cp  vss    vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nrb1      iu_cp  iu_cp  nrb1   vss  nmos_lvt l=20n nfin=2   $ I_u/2 a column; W/L of 2 columns of 8 = one sink column of 4
-Nrb2      nrb1   iu_cp  nrb2   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nrb3      nrb2   iu_cp  nrb3   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nrb4      nrb3   iu_cp  nrb4   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nrb5      nrb4   iu_cp  nrb5   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nrb6      nrb5   iu_cp  nrb6   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nrb7      nrb6   iu_cp  nrb7   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nrb8      nrb7   iu_cp  vss    vss  nmos_lvt l=20n nfin=2   $ unit of the stack
+* NMOS reference, 8 series x 2 parallel
+* Each half of the reference has the W/L of one sink column, so a sink column carries I_u.
+Nra1      iu_cp   iu_cp   nra1    vss  nmos_lvt l=20n nfin=2   $ I_u/2
+Nra2      nra1    iu_cp   nra2    vss  nmos_lvt l=20n nfin=2
+Nra3      nra2    iu_cp   nra3    vss  nmos_lvt l=20n nfin=2
+Nra4      nra3    iu_cp   nra4    vss  nmos_lvt l=20n nfin=2
+Nra5      nra4    iu_cp   nra5    vss  nmos_lvt l=20n nfin=2
+Nra6      nra5    iu_cp   nra6    vss  nmos_lvt l=20n nfin=2
+Nra7      nra6    iu_cp   nra7    vss  nmos_lvt l=20n nfin=2
+Nra8      nra7    iu_cp   vss     vss  nmos_lvt l=20n nfin=2
+Nrb1      iu_cp   iu_cp   nrb1    vss  nmos_lvt l=20n nfin=2   $ I_u/2
+Nrb2      nrb1    iu_cp   nrb2    vss  nmos_lvt l=20n nfin=2
+Nrb3      nrb2    iu_cp   nrb3    vss  nmos_lvt l=20n nfin=2
+Nrb4      nrb3    iu_cp   nrb4    vss  nmos_lvt l=20n nfin=2
+Nrb5      nrb4    iu_cp   nrb5    vss  nmos_lvt l=20n nfin=2
+Nrb6      nrb5    iu_cp   nrb6    vss  nmos_lvt l=20n nfin=2
+Nrb7      nrb6    iu_cp   nrb7    vss  nmos_lvt l=20n nfin=2
+Nrb8      nrb7    iu_cp   vss     vss  nmos_lvt l=20n nfin=2
 
-* ================= leg: 4 columns of I_u into the PMOS diode =================
-Nl01      vpb    iu_cp  nl01   vss  nmos_lvt l=20n nfin=2   $ leg column = sink column: I_u each, 4 in parallel
-Nl02      nl01   iu_cp  nl02   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl03      nl02   iu_cp  nl03   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl04      nl03   iu_cp  vss    vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl11      vpb    iu_cp  nl11   vss  nmos_lvt l=20n nfin=2   $ leg column = sink column: I_u each, 4 in parallel
-Nl12      nl11   iu_cp  nl12   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl13      nl12   iu_cp  nl13   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl14      nl13   iu_cp  vss    vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl21      vpb    iu_cp  nl21   vss  nmos_lvt l=20n nfin=2   $ leg column = sink column: I_u each, 4 in parallel
-Nl22      nl21   iu_cp  nl22   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl23      nl22   iu_cp  nl23   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl24      nl23   iu_cp  vss    vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl31      vpb    iu_cp  nl31   vss  nmos_lvt l=20n nfin=2   $ leg column = sink column: I_u each, 4 in parallel
-Nl32      nl31   iu_cp  nl32   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl33      nl32   iu_cp  nl33   vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nl34      nl33   iu_cp  vss    vss  nmos_lvt l=20n nfin=2   $ unit of the stack
+* leg: I_u into the PMOS diode
+* One column each: the replica loop corrects their mismatch, and a small diode current lets the
+* amplifier's current move vpb with a high gain.
+Nl01      vpb     iu_cp   l0_1    vss  nmos_lvt l=20n nfin=2
+Nl02      l0_1    iu_cp   l0_2    vss  nmos_lvt l=20n nfin=2
+Nl03      l0_2    iu_cp   l0_3    vss  nmos_lvt l=20n nfin=2
+Nl04      l0_3    iu_cp   vss     vss  nmos_lvt l=20n nfin=2
 
-* ================= PMOS diode: 4 columns (4 I_u), gate line vpb =================
-Npd01     pd01   vpb    vdd    vdd  pmos_lvt l=20n nfin=3   $ diode column = source column (3 fins): 4 columns carry the leg's 4 I_u
-Npd02     pd02   vpb    pd01   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd03     pd03   vpb    pd02   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd04     vpb    vpb    pd03   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd11     pd11   vpb    vdd    vdd  pmos_lvt l=20n nfin=3   $ diode column = source column (3 fins): 4 columns carry the leg's 4 I_u
-Npd12     pd12   vpb    pd11   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd13     pd13   vpb    pd12   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd14     vpb    vpb    pd13   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd21     pd21   vpb    vdd    vdd  pmos_lvt l=20n nfin=3   $ diode column = source column (3 fins): 4 columns carry the leg's 4 I_u
-Npd22     pd22   vpb    pd21   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd23     pd23   vpb    pd22   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd24     vpb    vpb    pd23   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd31     pd31   vpb    vdd    vdd  pmos_lvt l=20n nfin=3   $ diode column = source column (3 fins): 4 columns carry the leg's 4 I_u
-Npd32     pd32   vpb    pd31   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd33     pd33   vpb    pd32   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Npd34     vpb    vpb    pd33   vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
+* PMOS diode
+Npd01     pd0_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3   $ 3 fins a unit as the source columns
+Npd02     pd0_2   vpb     pd0_1   vdd  pmos_lvt l=20n nfin=3
+Npd03     pd0_3   vpb     pd0_2   vdd  pmos_lvt l=20n nfin=3
+Npd04     vpb     vpb     pd0_3   vdd  pmos_lvt l=20n nfin=3
 
-* ================= NMOS sink: 8 columns of I_u into sn (col 0 always; icp0: 1; icp1: 2, 3; icp2: 4..7) =================
-Nsk01     sn     iu_cp  ns0_1  vss  nmos_lvt l=20n nfin=2   $ sink column 0: I_u
-Nsk02     ns0_1  iu_cp  ns0_2  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk03     ns0_2  iu_cp  ns0_3  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk04     ns0_3  iu_cp  vss    vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk11     sn     iu_cp  ns1_1  vss  nmos_lvt l=20n nfin=2   $ sink column 1: I_u; upper three always biased (no floating node when off)
-Nsk12     ns1_1  iu_cp  ns1_2  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk13     ns1_2  iu_cp  ns1_3  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk14     ns1_3  gn0    vss    vss  nmos_lvt l=20n nfin=2   $ sink column 1: bottom device takes the code's gate line
-Nsk21     sn     iu_cp  ns2_1  vss  nmos_lvt l=20n nfin=2   $ sink column 2: I_u; upper three always biased (no floating node when off)
-Nsk22     ns2_1  iu_cp  ns2_2  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk23     ns2_2  iu_cp  ns2_3  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk24     ns2_3  gn1    vss    vss  nmos_lvt l=20n nfin=2   $ sink column 2: bottom device takes the code's gate line
-Nsk31     sn     iu_cp  ns3_1  vss  nmos_lvt l=20n nfin=2   $ sink column 3: I_u; upper three always biased (no floating node when off)
-Nsk32     ns3_1  iu_cp  ns3_2  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk33     ns3_2  iu_cp  ns3_3  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk34     ns3_3  gn1    vss    vss  nmos_lvt l=20n nfin=2   $ sink column 3: bottom device takes the code's gate line
-Nsk41     sn     iu_cp  ns4_1  vss  nmos_lvt l=20n nfin=2   $ sink column 4: I_u; upper three always biased (no floating node when off)
-Nsk42     ns4_1  iu_cp  ns4_2  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk43     ns4_2  iu_cp  ns4_3  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk44     ns4_3  gn2    vss    vss  nmos_lvt l=20n nfin=2   $ sink column 4: bottom device takes the code's gate line
-Nsk51     sn     iu_cp  ns5_1  vss  nmos_lvt l=20n nfin=2   $ sink column 5: I_u; upper three always biased (no floating node when off)
-Nsk52     ns5_1  iu_cp  ns5_2  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk53     ns5_2  iu_cp  ns5_3  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk54     ns5_3  gn2    vss    vss  nmos_lvt l=20n nfin=2   $ sink column 5: bottom device takes the code's gate line
-Nsk61     sn     iu_cp  ns6_1  vss  nmos_lvt l=20n nfin=2   $ sink column 6: I_u; upper three always biased (no floating node when off)
-Nsk62     ns6_1  iu_cp  ns6_2  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk63     ns6_2  iu_cp  ns6_3  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk64     ns6_3  gn2    vss    vss  nmos_lvt l=20n nfin=2   $ sink column 6: bottom device takes the code's gate line
-Nsk71     sn     iu_cp  ns7_1  vss  nmos_lvt l=20n nfin=2   $ sink column 7: I_u; upper three always biased (no floating node when off)
-Nsk72     ns7_1  iu_cp  ns7_2  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk73     ns7_2  iu_cp  ns7_3  vss  nmos_lvt l=20n nfin=2   $ unit of the stack
-Nsk74     ns7_3  gn2    vss    vss  nmos_lvt l=20n nfin=2   $ sink column 7: bottom device takes the code's gate line
+* replica: a code-3 source and sink, both switches on, into rx
+* The amplifier below moves vpb until rx sits at vctrl, so the source gives exactly the sink's current
+* at the control voltage in use. This takes out the source's droop near 0.45 V and the sink's near
+* 0.20 V. Both halves are full 4 x 4 arrays: a smaller replica would add its own mismatch to the pump's.
+Nrp01     rp0_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3   $ replica source column
+Nrp02     rp0_2   vpb     rp0_1   vdd  pmos_lvt l=20n nfin=3
+Nrp03     rp0_3   vpb     rp0_2   vdd  pmos_lvt l=20n nfin=3
+Nrp04     rsp     vpb     rp0_3   vdd  pmos_lvt l=20n nfin=3
+Nrp11     rp1_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3
+Nrp12     rp1_2   vpb     rp1_1   vdd  pmos_lvt l=20n nfin=3
+Nrp13     rp1_3   vpb     rp1_2   vdd  pmos_lvt l=20n nfin=3
+Nrp14     rsp     vpb     rp1_3   vdd  pmos_lvt l=20n nfin=3
+Nrp21     rp2_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3
+Nrp22     rp2_2   vpb     rp2_1   vdd  pmos_lvt l=20n nfin=3
+Nrp23     rp2_3   vpb     rp2_2   vdd  pmos_lvt l=20n nfin=3
+Nrp24     rsp     vpb     rp2_3   vdd  pmos_lvt l=20n nfin=3
+Nrp31     rp3_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3
+Nrp32     rp3_2   vpb     rp3_1   vdd  pmos_lvt l=20n nfin=3
+Nrp33     rp3_3   vpb     rp3_2   vdd  pmos_lvt l=20n nfin=3
+Nrp34     rsp     vpb     rp3_3   vdd  pmos_lvt l=20n nfin=3
+Nrswp     rx      vss     rsp     vdd  pmos_lvt l=20n nfin=6   $ on: as the up switch
+Nrswn     rx      vdd     rsn     vss  nmos_lvt l=20n nfin=4   $ on: as the dn switch
+Nrn01     rsn     iu_cp   rn0_1   vss  nmos_lvt l=20n nfin=2   $ replica sink column
+Nrn02     rn0_1   iu_cp   rn0_2   vss  nmos_lvt l=20n nfin=2
+Nrn03     rn0_2   iu_cp   rn0_3   vss  nmos_lvt l=20n nfin=2
+Nrn04     rn0_3   iu_cp   vss     vss  nmos_lvt l=20n nfin=2
+Nrn11     rsn     iu_cp   rn1_1   vss  nmos_lvt l=20n nfin=2
+Nrn12     rn1_1   iu_cp   rn1_2   vss  nmos_lvt l=20n nfin=2
+Nrn13     rn1_2   iu_cp   rn1_3   vss  nmos_lvt l=20n nfin=2
+Nrn14     rn1_3   iu_cp   vss     vss  nmos_lvt l=20n nfin=2
+Nrn21     rsn     iu_cp   rn2_1   vss  nmos_lvt l=20n nfin=2
+Nrn22     rn2_1   iu_cp   rn2_2   vss  nmos_lvt l=20n nfin=2
+Nrn23     rn2_2   iu_cp   rn2_3   vss  nmos_lvt l=20n nfin=2
+Nrn24     rn2_3   iu_cp   vss     vss  nmos_lvt l=20n nfin=2
+Nrn31     rsn     iu_cp   rn3_1   vss  nmos_lvt l=20n nfin=2
+Nrn32     rn3_1   iu_cp   rn3_2   vss  nmos_lvt l=20n nfin=2
+Nrn33     rn3_2   iu_cp   rn3_3   vss  nmos_lvt l=20n nfin=2
+Nrn34     rn3_3   iu_cp   vss     vss  nmos_lvt l=20n nfin=2
+Crx       rx      vctrl   {1p*cspread}     $ dominant pole of the loop; to vctrl, so rx follows a step of vctrl at once
 
-* ================= PMOS source: 8 columns of I_u out of sp (as the sink) =================
-Nsr01     ps0_1  vpb    vdd    vdd  pmos_lvt l=20n nfin=3   $ source column 0: I_u
-Nsr02     ps0_2  vpb    ps0_1  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr03     ps0_3  vpb    ps0_2  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr04     sp     vpb    ps0_3  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr11     ps1_1  gp0    vdd    vdd  pmos_lvt l=20n nfin=3   $ source column 1: top device takes the code's gate line; lower three always biased
-Nsr12     ps1_2  vpb    ps1_1  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr13     ps1_3  vpb    ps1_2  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr14     sp     vpb    ps1_3  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr21     ps2_1  gp1    vdd    vdd  pmos_lvt l=20n nfin=3   $ source column 2: top device takes the code's gate line; lower three always biased
-Nsr22     ps2_2  vpb    ps2_1  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr23     ps2_3  vpb    ps2_2  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr24     sp     vpb    ps2_3  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr31     ps3_1  gp1    vdd    vdd  pmos_lvt l=20n nfin=3   $ source column 3: top device takes the code's gate line; lower three always biased
-Nsr32     ps3_2  vpb    ps3_1  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr33     ps3_3  vpb    ps3_2  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr34     sp     vpb    ps3_3  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr41     ps4_1  gp2    vdd    vdd  pmos_lvt l=20n nfin=3   $ source column 4: top device takes the code's gate line; lower three always biased
-Nsr42     ps4_2  vpb    ps4_1  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr43     ps4_3  vpb    ps4_2  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr44     sp     vpb    ps4_3  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr51     ps5_1  gp2    vdd    vdd  pmos_lvt l=20n nfin=3   $ source column 5: top device takes the code's gate line; lower three always biased
-Nsr52     ps5_2  vpb    ps5_1  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr53     ps5_3  vpb    ps5_2  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr54     sp     vpb    ps5_3  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr61     ps6_1  gp2    vdd    vdd  pmos_lvt l=20n nfin=3   $ source column 6: top device takes the code's gate line; lower three always biased
-Nsr62     ps6_2  vpb    ps6_1  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr63     ps6_3  vpb    ps6_2  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr64     sp     vpb    ps6_3  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr71     ps7_1  gp2    vdd    vdd  pmos_lvt l=20n nfin=3   $ source column 7: top device takes the code's gate line; lower three always biased
-Nsr72     ps7_2  vpb    ps7_1  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr73     ps7_3  vpb    ps7_2  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
-Nsr74     sp     vpb    ps7_3  vdd  pmos_lvt l=20n nfin=3   $ unit of the stack
+* replica amplifier: rx against vctrl, output current into vpb
+* Two halves with tied outputs cover 0.20..0.45 V as the dump amplifier does. rx above vctrl means the
+* source is too strong: the output then sources into vpb, the diode's current falls and vpb rises.
+* Each half's gm is about five times the diode's, so the loop keeps a gain of about 20 where the source
+* nears triode at 0.45 V (the replica's own gain there is only about 4).
+Nqnt      qtn     vbn     vss     vss  nmos_lvt l=40n nfin=20  $ tail about 20 uA from vbn
+Nqn1      qa1     rx      qtn     vss  nmos_lvt l=20n nfin=8
+Nqn2      vpb     vctrl   qtn     vss  nmos_lvt l=20n nfin=8
+Nql1      qa1     qa1     vdd     vdd  pmos_lvt l=20n nfin=4
+Nql2      vpb     qa1     vdd     vdd  pmos_lvt l=20n nfin=4
+Nqpt      qtp     vbpl    vdd     vdd  pmos_lvt l=20n nfin=10  $ tail about 20 uA from the dump amplifier's bias
+Nqp1      qa2     rx      qtp     vdd  pmos_lvt l=20n nfin=8
+Nqp2      vpb     vctrl   qtp     vdd  pmos_lvt l=20n nfin=8
+Nql3      qa2     qa2     vss     vss  nmos_lvt l=20n nfin=4
+Nql4      vpb     qa2     vss     vss  nmos_lvt l=20n nfin=4
 
-* ================= steering switches =================
-Nswpu     vctrl  upb    sp     vdd  pmos_lvt l=20n nfin=6   $ source to vctrl while up; 6 fins: its Vsg is only sp (~0.5 V at vctrl 0.45)
-Nswpd     dump   up     sp     vdd  pmos_lvt l=20n nfin=6   $ source to dump otherwise; same size: same sp, equal gate load on up/upb
-Nswnu     vctrl  dn     sn     vss  nmos_lvt l=20n nfin=4   $ sink from vctrl while dn; 4 fins: < 30 mV drop at 16 uA, vctrl 0.45 V
-Nswnd     dump   dnb    sn     vss  nmos_lvt l=20n nfin=4   $ sink from dump otherwise; same size
+* NMOS sink: columns 0..7 into sn
+* Column 0 is always on; icp0 adds column 1, icp1 columns 2 and 3, icp2 columns 4 to 7. Only the device
+* at the rail takes the code's gate line: an off stack whose inner nodes float solves to kilovolts at
+* -40 C in the kit's model, which has no voltage limiting.
+Nsk01     sn      iu_cp   sk0_1   vss  nmos_lvt l=20n nfin=2
+Nsk02     sk0_1   iu_cp   sk0_2   vss  nmos_lvt l=20n nfin=2
+Nsk03     sk0_2   iu_cp   sk0_3   vss  nmos_lvt l=20n nfin=2
+Nsk04     sk0_3   iu_cp   vss     vss  nmos_lvt l=20n nfin=2
+Nsk11     sn      iu_cp   sk1_1   vss  nmos_lvt l=20n nfin=2
+Nsk12     sk1_1   iu_cp   sk1_2   vss  nmos_lvt l=20n nfin=2
+Nsk13     sk1_2   iu_cp   sk1_3   vss  nmos_lvt l=20n nfin=2
+Nsk14     sk1_3   gn0     vss     vss  nmos_lvt l=20n nfin=2
+Nsk21     sn      iu_cp   sk2_1   vss  nmos_lvt l=20n nfin=2
+Nsk22     sk2_1   iu_cp   sk2_2   vss  nmos_lvt l=20n nfin=2
+Nsk23     sk2_2   iu_cp   sk2_3   vss  nmos_lvt l=20n nfin=2
+Nsk24     sk2_3   gn1     vss     vss  nmos_lvt l=20n nfin=2
+Nsk31     sn      iu_cp   sk3_1   vss  nmos_lvt l=20n nfin=2
+Nsk32     sk3_1   iu_cp   sk3_2   vss  nmos_lvt l=20n nfin=2
+Nsk33     sk3_2   iu_cp   sk3_3   vss  nmos_lvt l=20n nfin=2
+Nsk34     sk3_3   gn1     vss     vss  nmos_lvt l=20n nfin=2
+Nsk41     sn      iu_cp   sk4_1   vss  nmos_lvt l=20n nfin=2
+Nsk42     sk4_1   iu_cp   sk4_2   vss  nmos_lvt l=20n nfin=2
+Nsk43     sk4_2   iu_cp   sk4_3   vss  nmos_lvt l=20n nfin=2
+Nsk44     sk4_3   gn2     vss     vss  nmos_lvt l=20n nfin=2
+Nsk51     sn      iu_cp   sk5_1   vss  nmos_lvt l=20n nfin=2
+Nsk52     sk5_1   iu_cp   sk5_2   vss  nmos_lvt l=20n nfin=2
+Nsk53     sk5_2   iu_cp   sk5_3   vss  nmos_lvt l=20n nfin=2
+Nsk54     sk5_3   gn2     vss     vss  nmos_lvt l=20n nfin=2
+Nsk61     sn      iu_cp   sk6_1   vss  nmos_lvt l=20n nfin=2
+Nsk62     sk6_1   iu_cp   sk6_2   vss  nmos_lvt l=20n nfin=2
+Nsk63     sk6_2   iu_cp   sk6_3   vss  nmos_lvt l=20n nfin=2
+Nsk64     sk6_3   gn2     vss     vss  nmos_lvt l=20n nfin=2
+Nsk71     sn      iu_cp   sk7_1   vss  nmos_lvt l=20n nfin=2
+Nsk72     sk7_1   iu_cp   sk7_2   vss  nmos_lvt l=20n nfin=2
+Nsk73     sk7_2   iu_cp   sk7_3   vss  nmos_lvt l=20n nfin=2
+Nsk74     sk7_3   gn2     vss     vss  nmos_lvt l=20n nfin=2
 
-* ================= current code: gate-line switches =================
-Nic0_n    icb0   icp0   vss    vss  nmos_lvt l=20n nfin=1   $ icp0 complement, min size (static)
-Nic0_p    icb0   icp0   vdd    vdd  pmos_lvt l=20n nfin=1   $ min size
-Nic1_n    icb1   icp1   vss    vss  nmos_lvt l=20n nfin=1   $ min size
-Nic1_p    icb1   icp1   vdd    vdd  pmos_lvt l=20n nfin=1   $ min size
-Nic2_n    icb2   icp2   vss    vss  nmos_lvt l=20n nfin=1   $ min size
-Nic2_p    icb2   icp2   vdd    vdd  pmos_lvt l=20n nfin=1   $ min size
-Ngn0      iu_cp  icp0   gn0    vss  nmos_lvt l=20n nfin=1   $ passes the NMOS bias (~0.4 V) to 1 column; DC only
-Ngn0o     gn0    icb0   vss    vss  nmos_lvt l=20n nfin=1   $ holds the column off
-Ngn1      iu_cp  icp1   gn1    vss  nmos_lvt l=20n nfin=1   $ 2 columns
-Ngn1o     gn1    icb1   vss    vss  nmos_lvt l=20n nfin=1   $ off
-Ngn2      iu_cp  icp2   gn2    vss  nmos_lvt l=20n nfin=1   $ 4 columns
-Ngn2o     gn2    icb2   vss    vss  nmos_lvt l=20n nfin=1   $ off
-Ngp0      vpb    icp0   gp0    vss  nmos_lvt l=20n nfin=1   $ passes the PMOS bias (~0.3 V): an NMOS conducts it well
-Ngp0o     gp0    icp0   vdd    vdd  pmos_lvt l=20n nfin=1   $ holds the column off (gate line at vdd)
-Ngp1      vpb    icp1   gp1    vss  nmos_lvt l=20n nfin=1   $ 2 columns
-Ngp1o     gp1    icp1   vdd    vdd  pmos_lvt l=20n nfin=1   $ off
-Ngp2      vpb    icp2   gp2    vss  nmos_lvt l=20n nfin=1   $ 4 columns
-Ngp2o     gp2    icp2   vdd    vdd  pmos_lvt l=20n nfin=1   $ off
+* PMOS source: columns 0..7 out of sp, switched as the sink
+Nsr01     sr0_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3
+Nsr02     sr0_2   vpb     sr0_1   vdd  pmos_lvt l=20n nfin=3
+Nsr03     sr0_3   vpb     sr0_2   vdd  pmos_lvt l=20n nfin=3
+Nsr04     sp      vpb     sr0_3   vdd  pmos_lvt l=20n nfin=3
+Nsr11     sr1_1   gp0     vdd     vdd  pmos_lvt l=20n nfin=3
+Nsr12     sr1_2   vpb     sr1_1   vdd  pmos_lvt l=20n nfin=3
+Nsr13     sr1_3   vpb     sr1_2   vdd  pmos_lvt l=20n nfin=3
+Nsr14     sp      vpb     sr1_3   vdd  pmos_lvt l=20n nfin=3
+Nsr21     sr2_1   gp1     vdd     vdd  pmos_lvt l=20n nfin=3
+Nsr22     sr2_2   vpb     sr2_1   vdd  pmos_lvt l=20n nfin=3
+Nsr23     sr2_3   vpb     sr2_2   vdd  pmos_lvt l=20n nfin=3
+Nsr24     sp      vpb     sr2_3   vdd  pmos_lvt l=20n nfin=3
+Nsr31     sr3_1   gp1     vdd     vdd  pmos_lvt l=20n nfin=3
+Nsr32     sr3_2   vpb     sr3_1   vdd  pmos_lvt l=20n nfin=3
+Nsr33     sr3_3   vpb     sr3_2   vdd  pmos_lvt l=20n nfin=3
+Nsr34     sp      vpb     sr3_3   vdd  pmos_lvt l=20n nfin=3
+Nsr41     sr4_1   gp2     vdd     vdd  pmos_lvt l=20n nfin=3
+Nsr42     sr4_2   vpb     sr4_1   vdd  pmos_lvt l=20n nfin=3
+Nsr43     sr4_3   vpb     sr4_2   vdd  pmos_lvt l=20n nfin=3
+Nsr44     sp      vpb     sr4_3   vdd  pmos_lvt l=20n nfin=3
+Nsr51     sr5_1   gp2     vdd     vdd  pmos_lvt l=20n nfin=3
+Nsr52     sr5_2   vpb     sr5_1   vdd  pmos_lvt l=20n nfin=3
+Nsr53     sr5_3   vpb     sr5_2   vdd  pmos_lvt l=20n nfin=3
+Nsr54     sp      vpb     sr5_3   vdd  pmos_lvt l=20n nfin=3
+Nsr61     sr6_1   gp2     vdd     vdd  pmos_lvt l=20n nfin=3
+Nsr62     sr6_2   vpb     sr6_1   vdd  pmos_lvt l=20n nfin=3
+Nsr63     sr6_3   vpb     sr6_2   vdd  pmos_lvt l=20n nfin=3
+Nsr64     sp      vpb     sr6_3   vdd  pmos_lvt l=20n nfin=3
+Nsr71     sr7_1   gp2     vdd     vdd  pmos_lvt l=20n nfin=3
+Nsr72     sr7_2   vpb     sr7_1   vdd  pmos_lvt l=20n nfin=3
+Nsr73     sr7_3   vpb     sr7_2   vdd  pmos_lvt l=20n nfin=3
+Nsr74     sp      vpb     sr7_3   vdd  pmos_lvt l=20n nfin=3
 
-* ================= dump amplifier (unity-gain follower: in vctrl, out dump) =================
-* NMOS half
-Namnt     tn     vbn    vss    vss  nmos_lvt l=40n nfin=16  $ tail ~16 uA: 16 units of vbn (the bias block's unit: 1 uA a fin at l = 40n)
-Namn1     an1    vctrl  tn     vss  nmos_lvt l=20n nfin=12  $ pair: wide, ~0.7 uA a fin, low Vgs for input range
-Namn2     dump   dump   tn     vss  nmos_lvt l=20n nfin=12  $ pair, feedback side
-Naml1     an1    an1    vdd    vdd  pmos_lvt l=20n nfin=6   $ mirror load, diode
-Naml2     dump   an1    vdd    vdd  pmos_lvt l=20n nfin=6   $ mirror load, output
-* PMOS half
-Nambn     vbpl   vbn    vss    vss  nmos_lvt l=40n nfin=4   $ local PMOS bias: 4 units of vbn (~4 uA) into a diode; l as vbn's unit
-Nambp     vbpl   vbpl   vdd    vdd  pmos_lvt l=20n nfin=2   $ local PMOS bias diode, 2 fins
-Nampt     tp     vbpl   vdd    vdd  pmos_lvt l=20n nfin=8   $ tail ~16 uA: 4x the local diode
-Namp1     ap1    vctrl  tp     vdd  pmos_lvt l=20n nfin=12  $ pair: wide, ~0.7 uA a fin, low Vsg for input range
-Namp2     dump   dump   tp     vdd  pmos_lvt l=20n nfin=12  $ pair, feedback side
-Naml3     ap1    ap1    vss    vss  nmos_lvt l=20n nfin=6   $ mirror load, diode
-Naml4     dump   ap1    vss    vss  nmos_lvt l=20n nfin=6   $ mirror load, output
+* steering switches
+Nswpu     vctrl   upb     sp      vdd  pmos_lvt l=20n nfin=6   $ Vsg is only v(sp), about 0.5 V at 0.45 V
+Nswpd     dump    up      sp      vdd  pmos_lvt l=20n nfin=6
+Nswnu     vctrl   dn      sn      vss  nmos_lvt l=20n nfin=4
+Nswnd     dump    dnb     sn      vss  nmos_lvt l=20n nfin=4
 
-* ================= wire load on every net =================
-Cw1       iu_cp  vss {cwire}
-Cw2       vpb    vss {cwire}
-Cw3       sp     vss {cwire}
-Cw4       sn     vss {cwire}
-Cw5       dump   vss {cwire}
-Cw6       vctrl  vss {cwire}
-Cw7       icb0   vss {cwire}
-Cw8       icb1   vss {cwire}
-Cw9       icb2   vss {cwire}
-Cw10      gn0    vss {cwire}
-Cw11      gn1    vss {cwire}
-Cw12      gn2    vss {cwire}
-Cw13      gp0    vss {cwire}
-Cw14      gp1    vss {cwire}
-Cw15      gp2    vss {cwire}
-Cw16      tn     vss {cwire}
-Cw17      an1    vss {cwire}
-Cw18      vbpl   vss {cwire}
-Cw19      tp     vss {cwire}
-Cw20      ap1    vss {cwire}
-* stack-internal nodes
-Cs1   nra1   vss {cwire}
-Cs2   nra2   vss {cwire}
-Cs3   nra3   vss {cwire}
-Cs4   nra4   vss {cwire}
-Cs5   nra5   vss {cwire}
-Cs6   nra6   vss {cwire}
-Cs7   nra7   vss {cwire}
-Cs8   nrb1   vss {cwire}
-Cs9   nrb2   vss {cwire}
-Cs10  nrb3   vss {cwire}
-Cs11  nrb4   vss {cwire}
-Cs12  nrb5   vss {cwire}
-Cs13  nrb6   vss {cwire}
-Cs14  nrb7   vss {cwire}
-Cs15  nl01   vss {cwire}
-Cs16  nl02   vss {cwire}
-Cs17  nl03   vss {cwire}
-Cs18  nl11   vss {cwire}
-Cs19  nl12   vss {cwire}
-Cs20  nl13   vss {cwire}
-Cs21  nl21   vss {cwire}
-Cs22  nl22   vss {cwire}
-Cs23  nl23   vss {cwire}
-Cs24  nl31   vss {cwire}
-Cs25  nl32   vss {cwire}
-Cs26  nl33   vss {cwire}
-Cs27  pd01   vss {cwire}
-Cs28  pd02   vss {cwire}
-Cs29  pd03   vss {cwire}
-Cs30  pd11   vss {cwire}
-Cs31  pd12   vss {cwire}
-Cs32  pd13   vss {cwire}
-Cs33  pd21   vss {cwire}
-Cs34  pd22   vss {cwire}
-Cs35  pd23   vss {cwire}
-Cs36  pd31   vss {cwire}
-Cs37  pd32   vss {cwire}
-Cs38  pd33   vss {cwire}
-Cs39  ns0_1  vss {cwire}
-Cs40  ns0_2  vss {cwire}
-Cs41  ns0_3  vss {cwire}
-Cs42  ns1_1  vss {cwire}
-Cs43  ns1_2  vss {cwire}
-Cs44  ns1_3  vss {cwire}
-Cs45  ns2_1  vss {cwire}
-Cs46  ns2_2  vss {cwire}
-Cs47  ns2_3  vss {cwire}
-Cs48  ns3_1  vss {cwire}
-Cs49  ns3_2  vss {cwire}
-Cs50  ns3_3  vss {cwire}
-Cs51  ns4_1  vss {cwire}
-Cs52  ns4_2  vss {cwire}
-Cs53  ns4_3  vss {cwire}
-Cs54  ns5_1  vss {cwire}
-Cs55  ns5_2  vss {cwire}
-Cs56  ns5_3  vss {cwire}
-Cs57  ns6_1  vss {cwire}
-Cs58  ns6_2  vss {cwire}
-Cs59  ns6_3  vss {cwire}
-Cs60  ns7_1  vss {cwire}
-Cs61  ns7_2  vss {cwire}
-Cs62  ns7_3  vss {cwire}
-Cs63  ps0_1  vss {cwire}
-Cs64  ps0_2  vss {cwire}
-Cs65  ps0_3  vss {cwire}
-Cs66  ps1_1  vss {cwire}
-Cs67  ps1_2  vss {cwire}
-Cs68  ps1_3  vss {cwire}
-Cs69  ps2_1  vss {cwire}
-Cs70  ps2_2  vss {cwire}
-Cs71  ps2_3  vss {cwire}
-Cs72  ps3_1  vss {cwire}
-Cs73  ps3_2  vss {cwire}
-Cs74  ps3_3  vss {cwire}
-Cs75  ps4_1  vss {cwire}
-Cs76  ps4_2  vss {cwire}
-Cs77  ps4_3  vss {cwire}
-Cs78  ps5_1  vss {cwire}
-Cs79  ps5_2  vss {cwire}
-Cs80  ps5_3  vss {cwire}
-Cs81  ps6_1  vss {cwire}
-Cs82  ps6_2  vss {cwire}
-Cs83  ps6_3  vss {cwire}
-Cs84  ps7_1  vss {cwire}
-Cs85  ps7_2  vss {cwire}
-Cs86  ps7_3  vss {cwire}
+* code gate lines
+Nic0_n    icb0    icp0    vss     vss  nmos_lvt l=20n nfin=1
+Nic0_p    icb0    icp0    vdd     vdd  pmos_lvt l=20n nfin=1
+Nic1_n    icb1    icp1    vss     vss  nmos_lvt l=20n nfin=1
+Nic1_p    icb1    icp1    vdd     vdd  pmos_lvt l=20n nfin=1
+Nic2_n    icb2    icp2    vss     vss  nmos_lvt l=20n nfin=1
+Nic2_p    icb2    icp2    vdd     vdd  pmos_lvt l=20n nfin=1
+Ngn0      iu_cp   icp0    gn0     vss  nmos_lvt l=20n nfin=1   $ passes the bias, DC only
+Ngn0o     gn0     icb0    vss     vss  nmos_lvt l=20n nfin=1
+Ngn1      iu_cp   icp1    gn1     vss  nmos_lvt l=20n nfin=1
+Ngn1o     gn1     icb1    vss     vss  nmos_lvt l=20n nfin=1
+Ngn2      iu_cp   icp2    gn2     vss  nmos_lvt l=20n nfin=1
+Ngn2o     gn2     icb2    vss     vss  nmos_lvt l=20n nfin=1
+Ngp0      vpb     icp0    gp0     vss  nmos_lvt l=20n nfin=1   $ an NMOS passes vpb (about 0.3 V) well
+Ngp0o     gp0     icp0    vdd     vdd  pmos_lvt l=20n nfin=1
+Ngp1      vpb     icp1    gp1     vss  nmos_lvt l=20n nfin=1
+Ngp1o     gp1     icp1    vdd     vdd  pmos_lvt l=20n nfin=1
+Ngp2      vpb     icp2    gp2     vss  nmos_lvt l=20n nfin=1
+Ngp2o     gp2     icp2    vdd     vdd  pmos_lvt l=20n nfin=1
+
+* dump amplifier: unity-gain follower, in vctrl, out dump
+* The NMOS half works above about 0.3 V and the PMOS half below about 0.4 V at ss_cold, so at either end
+* of the range one half alone takes the whole idle current while only up or only dn is on. Each tail is
+* 56 units of vbn, sized for the code-7 current with margin because vbn spreads with the beta
+* multiplier and I_u does not. Pairs and loads are unit instances to average the offset, which dump
+* shares into vctrl through sp and sn at every change-over.
+Namnt     tn      vbn     vss     vss  nmos_lvt l=40n nfin=56  $ tail about 56 uA
+Namn1a    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10  $ pair: 0.7 uA a fin
+Namn1b    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
+Namn1c    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
+Namn1d    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
+Namn2a    dump    dump    tn      vss  nmos_lvt l=20n nfin=10
+Namn2b    dump    dump    tn      vss  nmos_lvt l=20n nfin=10
+Namn2c    dump    dump    tn      vss  nmos_lvt l=20n nfin=10
+Namn2d    dump    dump    tn      vss  nmos_lvt l=20n nfin=10
+Naml1a    an1     an1     vdd     vdd  pmos_lvt l=20n nfin=7   $ mirror load
+Naml1b    an1     an1     vdd     vdd  pmos_lvt l=20n nfin=7
+Naml1c    an1     an1     vdd     vdd  pmos_lvt l=20n nfin=7
+Naml2a    dump    an1     vdd     vdd  pmos_lvt l=20n nfin=7
+Naml2b    dump    an1     vdd     vdd  pmos_lvt l=20n nfin=7
+Naml2c    dump    an1     vdd     vdd  pmos_lvt l=20n nfin=7
+Nambn     vbpl    vbn     vss     vss  nmos_lvt l=40n nfin=14  $ local PMOS bias: 14 units of vbn
+Nambp     vbpl    vbpl    vdd     vdd  pmos_lvt l=20n nfin=7   $ 2 uA a fin
+Nampt     tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=28  $ tail about 56 uA
+Namp1a    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10  $ pair
+Namp1b    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10
+Namp1c    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10
+Namp1d    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10
+Namp2a    dump    dump    tp      vdd  pmos_lvt l=20n nfin=10
+Namp2b    dump    dump    tp      vdd  pmos_lvt l=20n nfin=10
+Namp2c    dump    dump    tp      vdd  pmos_lvt l=20n nfin=10
+Namp2d    dump    dump    tp      vdd  pmos_lvt l=20n nfin=10
+Naml3a    ap1     ap1     vss     vss  nmos_lvt l=20n nfin=7   $ mirror load
+Naml3b    ap1     ap1     vss     vss  nmos_lvt l=20n nfin=7
+Naml3c    ap1     ap1     vss     vss  nmos_lvt l=20n nfin=7
+Naml4a    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
+Naml4b    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
+Naml4c    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
+
+* wire load
+Cw1    iu_cp   vss {cwire}
+Cw2    vpb     vss {cwire}
+Cw3    sp      vss {cwire}
+Cw4    sn      vss {cwire}
+Cw5    dump    vss {cwire}
+Cw6    vctrl   vss {cwire}
+Cw7    rsp     vss {cwire}
+Cw8    rsn     vss {cwire}
+Cw9    rx      vss {cwire}
+Cw10   qtn     vss {cwire}
+Cw11   qa1     vss {cwire}
+Cw12   qtp     vss {cwire}
+Cw13   qa2     vss {cwire}
+Cw14   icb0    vss {cwire}
+Cw15   icb1    vss {cwire}
+Cw16   icb2    vss {cwire}
+Cw17   gn0     vss {cwire}
+Cw18   gn1     vss {cwire}
+Cw19   gn2     vss {cwire}
+Cw20   gp0     vss {cwire}
+Cw21   gp1     vss {cwire}
+Cw22   gp2     vss {cwire}
+Cw23   tn      vss {cwire}
+Cw24   an1     vss {cwire}
+Cw25   vbpl    vss {cwire}
+Cw26   tp      vss {cwire}
+Cw27   ap1     vss {cwire}
+Cw28   nra1    vss {cwire}
+Cw29   nra2    vss {cwire}
+Cw30   nra3    vss {cwire}
+Cw31   nra4    vss {cwire}
+Cw32   nra5    vss {cwire}
+Cw33   nra6    vss {cwire}
+Cw34   nra7    vss {cwire}
+Cw35   nrb1    vss {cwire}
+Cw36   nrb2    vss {cwire}
+Cw37   nrb3    vss {cwire}
+Cw38   nrb4    vss {cwire}
+Cw39   nrb5    vss {cwire}
+Cw40   nrb6    vss {cwire}
+Cw41   nrb7    vss {cwire}
+Cw42   l0_1    vss {cwire}
+Cw43   l0_2    vss {cwire}
+Cw44   l0_3    vss {cwire}
+Cw45   pd0_1   vss {cwire}
+Cw46   pd0_2   vss {cwire}
+Cw47   pd0_3   vss {cwire}
+Cw48   rp0_1   vss {cwire}
+Cw49   rp0_2   vss {cwire}
+Cw50   rp0_3   vss {cwire}
+Cw51   rp1_1   vss {cwire}
+Cw52   rp1_2   vss {cwire}
+Cw53   rp1_3   vss {cwire}
+Cw54   rp2_1   vss {cwire}
+Cw55   rp2_2   vss {cwire}
+Cw56   rp2_3   vss {cwire}
+Cw57   rp3_1   vss {cwire}
+Cw58   rp3_2   vss {cwire}
+Cw59   rp3_3   vss {cwire}
+Cw60   rn0_1   vss {cwire}
+Cw61   rn0_2   vss {cwire}
+Cw62   rn0_3   vss {cwire}
+Cw63   rn1_1   vss {cwire}
+Cw64   rn1_2   vss {cwire}
+Cw65   rn1_3   vss {cwire}
+Cw66   rn2_1   vss {cwire}
+Cw67   rn2_2   vss {cwire}
+Cw68   rn2_3   vss {cwire}
+Cw69   rn3_1   vss {cwire}
+Cw70   rn3_2   vss {cwire}
+Cw71   rn3_3   vss {cwire}
+Cw72   sk0_1   vss {cwire}
+Cw73   sk0_2   vss {cwire}
+Cw74   sk0_3   vss {cwire}
+Cw75   sk1_1   vss {cwire}
+Cw76   sk1_2   vss {cwire}
+Cw77   sk1_3   vss {cwire}
+Cw78   sk2_1   vss {cwire}
+Cw79   sk2_2   vss {cwire}
+Cw80   sk2_3   vss {cwire}
+Cw81   sk3_1   vss {cwire}
+Cw82   sk3_2   vss {cwire}
+Cw83   sk3_3   vss {cwire}
+Cw84   sk4_1   vss {cwire}
+Cw85   sk4_2   vss {cwire}
+Cw86   sk4_3   vss {cwire}
+Cw87   sk5_1   vss {cwire}
+Cw88   sk5_2   vss {cwire}
+Cw89   sk5_3   vss {cwire}
+Cw90   sk6_1   vss {cwire}
+Cw91   sk6_2   vss {cwire}
+Cw92   sk6_3   vss {cwire}
+Cw93   sk7_1   vss {cwire}
+Cw94   sk7_2   vss {cwire}
+Cw95   sk7_3   vss {cwire}
+Cw96   sr0_1   vss {cwire}
+Cw97   sr0_2   vss {cwire}
+Cw98   sr0_3   vss {cwire}
+Cw99   sr1_1   vss {cwire}
+Cw100  sr1_2   vss {cwire}
+Cw101  sr1_3   vss {cwire}
+Cw102  sr2_1   vss {cwire}
+Cw103  sr2_2   vss {cwire}
+Cw104  sr2_3   vss {cwire}
+Cw105  sr3_1   vss {cwire}
+Cw106  sr3_2   vss {cwire}
+Cw107  sr3_3   vss {cwire}
+Cw108  sr4_1   vss {cwire}
+Cw109  sr4_2   vss {cwire}
+Cw110  sr4_3   vss {cwire}
+Cw111  sr5_1   vss {cwire}
+Cw112  sr5_2   vss {cwire}
+Cw113  sr5_3   vss {cwire}
+Cw114  sr6_1   vss {cwire}
+Cw115  sr6_2   vss {cwire}
+Cw116  sr6_3   vss {cwire}
+Cw117  sr7_1   vss {cwire}
+Cw118  sr7_2   vss {cwire}
+Cw119  sr7_3   vss {cwire}
 .ends akerin_cp

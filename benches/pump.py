@@ -1,0 +1,230 @@
+"""Akerin pump bench: reference spur from the locked pump's control ripple."""
+
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, ".")
+from akerin import measure as ms  # noqa: E402
+from akerin import pumpchar, spice  # noqa: E402
+
+DECK = pathlib.Path(__file__).with_name("pump.sp")
+
+CODES = (3, 7)
+TREF = 3.2e-9
+VMID_RATIO = 0.465
+T_HOLD = 50e-9
+T_PUMP = 58e-9
+T_FIRST = 60e-9
+LEAD = 0.4e-9
+RELEASE_AFTER = 2.4e-9  # the forcing lets go this long after a level's first edge
+GAP_S = 30e-9           # unmeasured time between levels: the replica loop settles in up to 20 ns (ss_hot, 0.45 V)
+STEP_IN_GAP = 0.5e-9
+OFFSETS_S = (-10e-12, 0.0, 10e-12)
+MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias is not running
+G_FORCE = 0.1
+MAX_STEP_S = 100e-12
+KVCO_BAND = 7           # the highest band has the highest gain (f is proportional to the ring current)
+KVCO_DV = 0.025
+VCO_DECK = pathlib.Path(__file__).with_name("pump_vco.sp")
+VCO_ON_S = 55e-9        # the ring starts after the bias block's start-up
+VCO_START_S = 62e-9
+VCO_SETTLE_S = 0.7e-9
+VCO_MEASURE_S = 1.0e-9
+VCO_MAX_STEP_S = 5e-12
+
+
+def levels(vdd):
+    """The lock control range's ends and vmid."""
+    return (0.20, VMID_RATIO * vdd, 0.45)
+
+
+def offset_plan():
+    """Forced run: (level, offset, ref edge) of every cycle, the level steps and the run's end.
+
+    As in the detector bench: a warm-up cycle, then three offsets a level with a gap between levels.
+    """
+    cycles, steps, t = [(None, OFFSETS_S[0], T_FIRST)], [], T_FIRST + TREF
+    for lv in range(3):
+        for off in OFFSETS_S:
+            cycles.append((lv, off, t))
+            t += TREF
+        if lv < 2:
+            steps.append(t - LEAD + STEP_IN_GAP)
+            t += GAP_S
+    return cycles, steps, t - LEAD + 50e-12
+
+
+def ripple_plan():
+    """Free run: (level, ref edge, measured) of every cycle, the level steps, gate points and end.
+
+    A level takes four cycles: the first forced (the forcing lets go just before the second edge), one
+    free cycle to settle, two free cycles measured. Between levels the clocks pause for GAP_S while
+    the forcing holds vctrl through the step, so that the pump's replica loop settles.
+    """
+    cycles, steps, gate, t = [], [], [(0.0, 1.0)], T_FIRST
+    for lv in range(3):
+        if lv:
+            gate += [(t - LEAD + 0.1e-9, 0.0), (t - LEAD + 0.12e-9, 1.0)]
+            steps.append(t - LEAD + STEP_IN_GAP)
+            t += GAP_S
+        release = t + RELEASE_AFTER
+        gate += [(release, 1.0), (release + 20e-12, 0.0)]
+        for k in range(4):
+            cycles.append((lv, t, k >= 2))
+            t += TREF
+    return cycles, steps, gate, t - LEAD + 50e-12
+
+
+def _params(vdd, code, steps, t_end):
+    lv = levels(vdd)
+    return {
+        "thold": T_HOLD, "tpump": T_PUMP, "tend": t_end, "maxstep": MAX_STEP_S, "gforce": G_FORCE,
+        "tstep2": steps[0], "tstep3": steps[1], "level1": lv[0], "level2": lv[1], "level3": lv[2],
+        "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
+    }
+
+
+def _include(header, params, ref, fb, gate, vdd):
+    lines = [f".include {header}", ".include cells.sp"]
+    lines += [f".param {k}={v:.6g}" for k, v in params.items()]
+    lines.append(pumpchar.clock_source("Vrs", "rs", ref, TREF, vdd))
+    lines.append(pumpchar.clock_source("Vfs", "fs", fb, TREF, vdd))
+    lines.append("Vgate gate 0 " + pumpchar.pwl(gate))
+    return "\n".join(lines) + "\n"
+
+
+def offset_include(header, vdd, code):
+    cycles, steps, t_end = offset_plan()
+    ref = [t for _, _, t in cycles]
+    fb = [t + off for _, off, t in cycles]
+    return _include(header, _params(vdd, code, steps, t_end), ref, fb, [(0.0, 1.0)], vdd)
+
+
+def ripple_include(header, vdd, code, lock):
+    """Free run with fb at each level's lock offset (lock: three offsets in seconds)."""
+    cycles, steps, gate, t_end = ripple_plan()
+    ref = [t for _, t, _ in cycles]
+    fb = [t + lock[lv] for lv, t, _ in cycles]
+    return _include(header, _params(vdd, code, steps, t_end), ref, fb, gate, vdd)
+
+
+def lock_offsets(t, i):
+    """Zero-charge offset (s) at each level from the forced run, and whether it lay inside the offsets run."""
+    cycles = [c for c in offset_plan()[0] if c[0] is not None]
+    q = pumpchar.cycle_charges(t, i, [(e - LEAD, e - LEAD + TREF) for _, _, e in cycles])
+    out = []
+    for lv in range(3):
+        sel = [k for k, c in enumerate(cycles) if c[0] == lv]
+        out.append(pumpchar.zero_offset([cycles[k][1] for k in sel], q[sel], MIN_SLOPE_A))
+    return out
+
+
+def ripple(t, v, t0, n_periods, f_ref):
+    """Peak amplitude (V) of v at f_ref over n whole periods from t0, after removing the straight line
+    through v at both ends (a drift; a periodic ripple has equal values there)."""
+    t1 = t0 + n_periods / f_ref
+    v0, v1 = np.interp(t0, t, v), np.interp(t1, t, v)
+    flat = v - (v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+    return ms.tone_amplitude(t, flat, f_ref, t0, t1)
+
+
+def ripples(t, v):
+    """Ripple amplitude (V) at fref at each level from the free run."""
+    cycles = ripple_plan()[0]
+    out = []
+    for lv in range(3):
+        first = min(e for c_lv, e, m in cycles if c_lv == lv and m)
+        out.append(ripple(t, v, first - LEAD, 2, 1.0 / TREF))
+    return out
+
+
+def vco_plan(vdd):
+    """VCO run: the six levels, their (settle end, measure end) windows and the run's end."""
+    lv = levels(vdd)
+    pts = sorted(x + s * KVCO_DV for x in lv for s in (-1, 1))
+    windows, t = [], VCO_START_S
+    for _ in pts:
+        windows.append((t + VCO_SETTLE_S, t + VCO_SETTLE_S + VCO_MEASURE_S))
+        t += VCO_SETTLE_S + VCO_MEASURE_S
+    return pts, windows, t
+
+
+def vco_include(header, vdd):
+    pts, windows, t_end = vco_plan(vdd)
+    src = [(0.0, pts[0])]
+    for v, (w0, _) in zip(pts[1:], windows[1:]):
+        t = w0 - VCO_SETTLE_S
+        src += [(t, src[-1][1]), (t + 20e-12, v)]
+    params = {"tend": t_end, "maxstep": VCO_MAX_STEP_S, "tvco": VCO_ON_S,
+              "band2": (KVCO_BAND >> 2) & 1, "band1": (KVCO_BAND >> 1) & 1, "band0": KVCO_BAND & 1}
+    lines = [f".include {header}", ".include cells.sp"]
+    lines += [f".param {k}={v:.6g}" for k, v in params.items()]
+    lines.append("Vvcs vcs 0 " + pumpchar.pwl(src))
+    return "\n".join(lines) + "\n"
+
+
+def gains(vdd, t, ck):
+    """Kvco (Hz/V) at the three levels from the VCO run, central differences; and the six frequencies."""
+    pts, windows, _ = vco_plan(vdd)
+    f = []
+    for v, (w0, w1) in zip(pts, windows):
+        try:
+            f.append(ms.frequency(t, ck, vdd / 2, w0, w1))
+        except ValueError as e:
+            raise spice.SimError(f"band {KVCO_BAND} at {v:.3f} V: {e}") from None
+    return [(f[2 * k + 1] - f[2 * k]) / (2 * KVCO_DV) for k in range(3)], f
+
+
+def main():
+    header, netlist = spice.corner_files()
+    vdd = float(spice.corner_param("vdd"))
+    net_text = open(netlist).read()
+    low = net_text.lower()
+    for cell in ("akerin_bias", "akerin_pfd", "akerin_cp", "akerin_lpf", "akerin_vco", "akerin_prescaler",
+                 "akerin_selector"):
+        if f".subckt {cell}" not in low:
+            raise spice.SimError(f"the cell netlist has no {cell}")
+    lv = levels(vdd)
+    deck = DECK.read_text()
+    start = time.time()
+
+    print(f"# pump: oscillator gain of band {KVCO_BAND} at {lv[0]:.3f} {lv[1]:.3f} {lv[2]:.3f} V", flush=True)
+    folder, _ = spice.run(VCO_DECK.read_text(), "pump-vco",
+                          inputs={"case.inc": vco_include(header, vdd), "cells.sp": net_text})
+    tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)"])
+    kv, freqs = gains(vdd, tab["time"], tab["v(ck)"])
+    for x, g in zip(lv, kv):
+        print(f"# kvco at {x:.3f} V: {g / 1e9:.2f} GHz/V ({time.time() - start:.0f} s)", flush=True)
+    print("# band 7 f (GHz): " + " ".join(f"{x / 1e9:.4f}" for x in freqs), flush=True)
+    src_vco = f"schematic, run {folder.name}, band {KVCO_BAND}"
+    for g in kv:
+        spice.figure("kvco_ghz_per_v", g / 1e9, src_vco)
+
+    for code in CODES:
+        folder, _ = spice.run(deck, f"pump-code{code}-offset",
+                              inputs={"case.inc": offset_include(header, vdd, code), "cells.sp": net_text})
+        tab = spice.read_table(folder / "pump.tsv", ["time", "i(Vfam)"])
+        lock = lock_offsets(tab["time"], tab["i(Vfam)"])
+        print(f"# code {code}: lock offsets {' '.join(f'{x * 1e12:+.2f}' for x, _ in lock)} ps "
+              f"({time.time() - start:.0f} s)", flush=True)
+        folder2, _ = spice.run(deck, f"pump-code{code}-ripple",
+                               inputs={"case.inc": ripple_include(header, vdd, code, [x for x, _ in lock]),
+                                       "cells.sp": net_text})
+        tab2 = spice.read_table(folder2 / "pump.tsv", ["time", "v(vctrl)"])
+        amps = ripples(tab2["time"], tab2["v(vctrl)"])
+        src = f"schematic, runs {folder.name} and {folder2.name}, code {code}"
+        for x, (off, inside), a, g in zip(lv, lock, amps, kv):
+            note = "" if inside else " (outside the offsets run)"
+            print(f"# code {code} at {x:.3f} V: lock offset {off * 1e12:+.2f} ps{note}, "
+                  f"ripple {a * 1e6:.2f} uV, kvco {g / 1e9:.2f} GHz/V", flush=True)
+            spice.figure("ripple_uv", a * 1e6, src)
+            spice.figure("spur_dbc", ms.spur_dbc(g, a, 1.0 / TREF), src + f", kvco of band {KVCO_BAND}")
+        print(f"# code {code} done ({time.time() - start:.0f} s)", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "pump")

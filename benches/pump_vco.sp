@@ -1,0 +1,52 @@
+Akerin pump bench: VCO frequency of one band at stepped control levels, for the oscillator gain
+* case.inc holds the corner header, the cell netlist, the band's parameters and the vctrl source
+.include case.inc
+
+* supply and static controls, each through 1 kOhm with 20 ps edges
+Vdd   vdd 0 pwl(0 0 1n {vdd})
+Vens  ens 0 pwl(0 0 1n {vdd})
+Ren   ens en 1k
+Cen   en 0 20f
+Vhs   hs 0 pwl(0 0 1n {vdd})
+Rh    hs hold 1k
+Ch    hold 0 20f
+Vvens vens 0 pwl(0 0 {tvco} 0 {tvco+20p} {vdd})
+Rven  vens ven 1k
+Cven  ven 0 20f
+Vb2s  b2s 0 pwl(0 0 1n {vdd*band2})
+Rb2   b2s band2 1k
+Cb2   band2 0 20f
+Vb1s  b1s 0 pwl(0 0 1n {vdd*band1})
+Rb1   b1s band1 1k
+Cb1   band1 0 20f
+Vb0s  b0s 0 pwl(0 0 1n {vdd*band0})
+Rb0   b0s band0 1k
+Cb0   band0 0 20f
+
+* vctrl from a source behind 1 kOhm: the VCO's input is a gate
+Rvc   vcs vctrl 1k
+Cvc   vctrl 0 20f
+
+* bias and VCO; ck loaded by the prescaler (mc = 0) and the selector (VCO side selected)
+xbias vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
+Ncpd  iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4
+* the ring starts once the bias block has settled
+xvco  vdd 0 ven vctrl band2 band1 band0 vbn iu_vco ck akerin_vco
+xpre  vdd 0 ck mcl p akerin_prescaler
+Vmc   mcl 0 0
+xsel  vdd 0 refl ck en en selout akerin_selector
+Vref  refl 0 0
+Csel  selout 0 2f
+
+* Set chgtol far under its 1e-14 C default: a node here holds about 1e-16 C, so the default lets trap
+* take long steps through a switching edge, and the run then stops on "timestep too small".
+.options method=trap chgtol=1e-16
+.tran 1p {tend} 0 {maxstep} uic
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+run
+wrdata ck.tsv v(ck)
+.endc
+.end

@@ -1,0 +1,220 @@
+"""Tests of the pump characterisation (akerin.pumpchar) and the pump bench's measurement (benches/pump.py)."""
+
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from akerin import pumpchar, spice
+
+_PATH = pathlib.Path(__file__).resolve().parents[1] / "benches" / "pump.py"
+_spec = importlib.util.spec_from_file_location("pump_bench", _PATH)
+pump = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(pump)
+
+PS = 1e-12
+VDD = 0.7
+
+
+# pump current against vctrl
+
+def iv_table(levels, up, dn, mid=0.3255):
+    """A run table that holds up[k] (into vctrl) and -dn[k] from each level's start to its window's end."""
+    windows, t_end = pumpchar.schedule(levels, mid)
+    t = np.linspace(0.0, t_end, 200001)
+    i = np.zeros_like(t)
+    for phase, k, start, a, b in windows:
+        sel = (t >= start + 0.5e-9) & (t <= b)
+        i[sel] = up[k] if phase == "up" else -dn[k]
+    return {"time": t, "i(Vvc)": i}
+
+
+def test_currents_known_answer_up_and_dn_not_swapped():
+    levels = np.array([0.2, 0.3, 0.45])
+    up = np.array([16e-6, 15.5e-6, 14e-6])
+    dn = np.array([15e-6, 16e-6, 16.5e-6])
+    windows, _ = pumpchar.schedule(levels, 0.3255)
+    i_up, i_dn = pumpchar.currents(iv_table(levels, up, dn), windows, levels)
+    assert i_up == pytest.approx(up, rel=1e-6)
+    assert i_dn == pytest.approx(dn, rel=1e-6)
+
+
+def test_schedule_sweeps_from_the_middle_and_lies_inside_the_run():
+    levels = pumpchar.default_levels(VDD)
+    windows, t_end = pumpchar.schedule(levels, 0.3255)
+    assert len(windows) == 2 * levels.size
+    up = [levels[k] for phase, k, *_ in windows if phase == "up"]
+    assert up[0] == pytest.approx(0.35) and up[up.index(max(up)) + 1] == pytest.approx(0.30)
+    assert sorted(up) == pytest.approx(sorted(levels))
+    starts = [w[2] for w in windows]
+    assert all(np.diff(starts) > 0) and windows[-1][4] <= t_end
+    assert all(start + pumpchar.STEP_S - pumpchar.AVERAGE_S <= a < b for _, _, start, a, b in windows)
+    assert levels[0] == pytest.approx(0.05) and levels[-1] == pytest.approx(0.65)
+
+
+def test_order_both_ways():
+    assert pumpchar.order(np.array([0.1, 0.2, 0.3, 0.4]), 0.25) == [2, 3, 1, 0]
+    assert pumpchar.order(np.array([0.4, 0.3, 0.2, 0.1]), 0.25) == [1, 0, 2, 3]
+
+
+def test_currents_refuse_an_empty_window():
+    levels = np.array([0.2, 0.3])
+    windows, _ = pumpchar.schedule(levels, 0.3255)
+    tab = {"time": np.array([0.0, 1e-9]), "i(Vvc)": np.array([0.0, 0.0])}
+    with pytest.raises(spice.SimError):
+        pumpchar.currents(tab, windows, levels)
+
+
+def test_iv_refuses_bad_code_and_missing_corner(monkeypatch):
+    with pytest.raises(ValueError):
+        pumpchar.iv(code=8)
+    with pytest.raises(ValueError):
+        pumpchar.iv(code=2.5)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SimError):
+        pumpchar.iv(code=3)
+
+
+# mismatch, stimulus, charge and lock offset
+
+NET = """.subckt a vdd vss x
+N1 x x vss vss nmos_lvt l=20n nfin=2
+N2 x vss vdd vdd pmos_lvt l=20n nfin=2
+R1 x vss 1k
+.ends a
+"""
+
+
+def test_with_mismatch_one_draw_per_transistor_and_fixed_seed():
+    text, n = pumpchar.with_mismatch(NET, np.random.default_rng(5))
+    assert n == 2
+    assert text.count("delvtrand=") == 2 and "R1 x vss 1k\n" in text
+    again, _ = pumpchar.with_mismatch(NET, np.random.default_rng(5))
+    assert again == text
+    other, _ = pumpchar.with_mismatch(NET, np.random.default_rng(6))
+    assert other != text
+
+
+def test_with_mismatch_sigma():
+    big = ".subckt a x\n" + "".join(f"N{k} x x 0 0 nmos_lvt l=20n nfin=1\n" for k in range(4000)) + ".ends\n"
+    text, _ = pumpchar.with_mismatch(big, np.random.default_rng(1))
+    d = np.array([float(ln.split("delvtrand=")[1]) for ln in text.splitlines() if "delvtrand" in ln])
+    assert np.std(d) == pytest.approx(0.012, rel=0.05)
+    assert abs(np.mean(d)) < 0.001
+
+
+def test_with_mismatch_refuses():
+    with pytest.raises(spice.SimError):
+        pumpchar.with_mismatch("R1 a b 1k\n", np.random.default_rng(1))
+    with pytest.raises(spice.SimError):
+        pumpchar.with_mismatch("N1 a b c d nmos_lvt\n+ nfin=2\n", np.random.default_rng(1))
+    with pytest.raises(spice.SimError):
+        pumpchar.with_mismatch("N1 a b c d nmos_lvt delvtrand=0.01\n", np.random.default_rng(1))
+
+
+def test_clock_source_edges():
+    line = pumpchar.clock_source("Vx", "x", [1e-9, 4.21e-9], 3.2e-9, VDD)
+    assert line.startswith("Vx x 0 pwl(")
+    nums = [float(v) for v in line[line.index("(") + 1:-1].split()]
+    t, v = np.array(nums[0::2]), np.array(nums[1::2])
+    assert np.all(np.diff(t) >= 0)
+    falls = t[1:][(v[:-1] == VDD) & (v[1:] == 0.0)]
+    assert falls == pytest.approx([1e-9 + 20e-12, 4.21e-9 + 20e-12])
+    with pytest.raises(ValueError):
+        pumpchar.clock_source("Vx", "x", [1e-9, 2e-9], 3.2e-9, VDD)
+
+
+def test_cycle_charges_known_answer():
+    t = np.array([0.0, 1.0, 1.0, 2.0, 3.0])
+    i = np.array([1.0, 1.0, 3.0, 3.0, 3.0])
+    assert pumpchar.cycle_charges(t, i, [(0.0, 1.0), (1.0, 3.0), (0.5, 2.5)]) == pytest.approx([1.0, 6.0, 0.5 + 4.5])
+    with pytest.raises(ValueError):
+        pumpchar.cycle_charges(t, i, [(0.0, 4.0)])
+    with pytest.raises(ValueError):
+        pumpchar.cycle_charges(t[::-1], i, [(0.0, 1.0)])
+
+
+def test_zero_offset_piecewise_and_order():
+    # slope 1 below zero offset, slope 2 above: the zero lies on the upper segment
+    x = [-10.0, 0.0, 10.0]
+    q = [-8.0, 2.0, 22.0]
+    assert pumpchar.zero_offset(x, q) == pytest.approx((-2.0, True))
+    assert pumpchar.zero_offset(x[::-1], q[::-1]) == pytest.approx((-2.0, True))
+    assert pumpchar.zero_offset(x, [1.0, 3.0, 5.0]) == pytest.approx((-15.0, False))
+    assert pumpchar.zero_offset(x, [-5.0, -3.0, -1.0]) == pytest.approx((15.0, False))
+    with pytest.raises(ValueError):
+        pumpchar.zero_offset(x, [5.0, 3.0, 1.0])
+    with pytest.raises(ValueError):
+        pumpchar.zero_offset([1.0], [1.0])
+    with pytest.raises(ValueError):
+        pumpchar.zero_offset(x, [1.0, np.nan, 2.0])
+
+
+# pump bench
+
+def test_ripple_known_amplitude_with_drift_removed():
+    f = 312.5e6
+    t = np.linspace(0.0, 20e-9, 40001)
+    v = 0.3 + 2e-6 * np.sin(2 * np.pi * f * t + 0.4) + 1e-6 * np.sin(2 * np.pi * 3 * f * t) + 50.0 * t * 1e-6
+    assert pump.ripple(t, v, 3.3e-9, 2, f) == pytest.approx(2e-6, rel=0.01)
+
+
+def test_ripples_use_measured_cycles_of_each_level():
+    cycles, steps, gate, t_end = pump.ripple_plan()
+    t = np.linspace(0.0, t_end, 200001)
+    v = np.full_like(t, 0.3)
+    amp = (1e-6, 3e-6, 7e-6)
+    for lv in range(3):
+        edges = [e for c, e, _ in cycles if c == lv]
+        sel = (t >= edges[0] - pump.LEAD) & (t < edges[-1] + pump.TREF)
+        v[sel] += amp[lv] * np.sin(2 * np.pi * t[sel] / pump.TREF)
+    assert pump.ripples(t, v) == pytest.approx(amp, rel=0.01)
+    # the forcing lets go inside each level's first cycle and is back on before the next level
+    gt = np.array([p[0] for p in gate])
+    assert np.all(np.diff(gt) >= 0)
+    for s in steps:
+        assert np.interp(s, gt, [p[1] for p in gate]) == 1.0
+
+
+def test_gains_known_slope():
+    pts, windows, t_end = pump.vco_plan(VDD)
+    t = np.linspace(0.0, t_end, 2000001)
+    freq = np.full_like(t, 1e9)
+    for v, (w0, w1) in zip(pts, windows):
+        freq[(t >= w0 - pump.VCO_SETTLE_S) & (t <= w1)] = 5e9 + 12e9 * (v - 0.3)
+    phase = 2 * np.pi * np.cumsum(freq) * (t[1] - t[0])
+    ck = VDD / 2 + VDD / 2 * np.sin(phase)
+    kv, f = pump.gains(VDD, t, ck)
+    assert kv == pytest.approx([12e9] * 3, rel=0.01)
+
+
+def test_gains_fail_without_oscillation():
+    pts, windows, t_end = pump.vco_plan(VDD)
+    t = np.linspace(0.0, t_end, 1001)
+    with pytest.raises(spice.SimError):
+        pump.gains(VDD, t, np.zeros_like(t))
+
+
+def test_lock_offsets_on_synthetic_charge():
+    cycles, _, t_end = pump.offset_plan()
+    lock = (-3 * PS, 1 * PS, 5 * PS)
+    t, i = [0.0], [0.0]
+    for lv, off, e in cycles:
+        amp = 0.0 if lv is None else 16e-6 * (off - lock[lv]) / 41e-12
+        for x, y in ((e + 49e-12, 0.0), (e + 50e-12, amp), (e + 90e-12, amp), (e + 91e-12, 0.0)):
+            t.append(x)
+            i.append(y)
+    t.append(t_end)
+    i.append(0.0)
+    got = pump.lock_offsets(np.array(t), np.array(i))
+    assert [x for x, _ in got] == pytest.approx(lock, abs=0.01 * PS)
+
+
+def test_zero_offset_refuses_a_pump_that_barely_answers():
+    x = [-10e-12, 0.0, 10e-12]
+    q = [-1e-17, 0.0, 1e-17]                      # 1 uA: the bias has not started
+    with pytest.raises(ValueError):
+        pumpchar.zero_offset(x, q, min_slope=5e-6)
+    assert pumpchar.zero_offset(x, [-1.6e-16, 0.0, 1.6e-16], min_slope=5e-6) == pytest.approx((0.0, True))
