@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all deps build test check loop-tt vco-tt signoff clean
+.PHONY: all deps build test check loop-tt vco-tt phase-noise signoff clean
 all: build
 
 include model/model.mk
@@ -33,6 +33,11 @@ loop-tt: deps build
 # Writes doc/plots/vco_tuning.png.
 vco-tt: deps
 	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml vco --corner tt
+
+# model bench at the noise budget's worst corner
+# Writes doc/plots/phase_noise.png and doc/plots/model_cold_start.png.
+phase-noise: deps build
+	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml model --corner ss_hot --out build/sig-phase-noise
 
 signoff: deps build
 	@set -e; for c in signoff/*.toml; do \

@@ -73,9 +73,9 @@ def _pwl(levels_times, vdd):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def deck(header, netlist, f_in, ratios, vdd, step=1e-12, duty=0.5):
+def deck(header, netlist, f_in, ratios, vdd, step=1e-12, duty=0.5, periods=PERIODS):
     """The deck text for one run; writes table tr.txt. duty: the clock source's high share."""
-    t_rst, segs, t_stop = schedule(f_in, ratios)
+    t_rst, segs, t_stop = schedule(f_in, ratios, periods)
     per = 1.0 / f_in
     e_ck = min(EDGE, per / 4)                   # the source's edges; the driver sharpens them
     if not 0.2 <= duty <= 0.8:
@@ -134,9 +134,9 @@ wrdata tr.txt v(ck) v(fb) v(mc) v(p) v(xps.q2) i(Vdp) i(Vds) i(Vdk)
 """
 
 
-def analyse(tab, f_in, ratios, vdd):
+def analyse(tab, f_in, ratios, vdd, periods=PERIODS):
     """Counts per ratio, block powers (mW) and the mc margin (ck periods) from one run's table."""
-    t_rst, segs, _ = schedule(f_in, ratios)
+    t_rst, segs, _ = schedule(f_in, ratios, periods)
     t = tab["time"]
     half = vdd / 2.0
     ck = meas.crossings(t, tab["v(ck)"], half, "rise")
@@ -224,9 +224,10 @@ def with_mismatch(netlist_text, seed, sigma=SIGMA_VT):
     return "\n".join(out) + "\n"
 
 
-def characterise(f_in_ghz, ratios=RATIOS, files=None, name=None, duty=0.5, seed=None):
+def characterise(f_in_ghz, ratios=RATIOS, files=None, name=None, duty=0.5, seed=None, periods=PERIODS):
     """Run the divider at f_in_ghz (GHz) through ratios; see analyse() for what it returns.
-    seed: a fixed mismatch draw (SIGMA_VT threshold offset on every block transistor); None = none."""
+    seed: a fixed mismatch draw (SIGMA_VT threshold offset on every block transistor); None = none.
+    periods: fb periods at each ratio, the first SETTLE of them not counted."""
     hdr, net = files or spice.corner_files()
     if seed is not None:
         wd = spice.workdir(f"divchar_mm{seed}")
@@ -237,11 +238,11 @@ def characterise(f_in_ghz, ratios=RATIOS, files=None, name=None, duty=0.5, seed=
     vdd = float(spice.corner_param("vdd"))
     f_in = float(f_in_ghz) * 1e9
     step = min(1e-12, 1.0 / f_in / 100.0)
-    d, _ = spice.run(deck(hdr, net, f_in, tuple(ratios), vdd, step, duty),
+    d, _ = spice.run(deck(hdr, net, f_in, tuple(ratios), vdd, step, duty, periods),
                      name or f"divchar_{f_in_ghz:.4g}ghz")
     tab = spice.read_table(d / "tr.txt", ["time", "v(ck)", "v(fb)", "v(mc)", "v(xps.q2)",
                                           "i(Vdp)", "i(Vds)", "i(Vdk)"])
-    return analyse(tab, f_in, tuple(ratios), vdd)
+    return analyse(tab, f_in, tuple(ratios), vdd, periods)
 
 
 def measure(f_in_ghz, ratios=RATIOS, files=None):

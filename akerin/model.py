@@ -1,28 +1,4 @@
-"""Akerin behavioural loop model: build the ngspice decks, run them, return the loop's response.
-
-The loop (model/akerin_loop.sp, filled here):
-  ring      f(vctrl, band): piecewise linear through the VCO bench's table (fit_vco), end slopes beyond
-            it; continuous phase in Verilog-A (model/akerin_vco.va)
-  divider   XSPICE d_fdiv, N = ratio, delay t_div
-  detector  XSPICE tri-state PFD: two d_dff and an AND reset with delay t_rst; held reset while pump_en = 0
-  pump      i = Iup(vctrl) up - Idn(vctrl) dn (constant Icp, or the pump bench's fitted curves)
-  filter    R = 5k, C1 = 20p, C2 = 0.67p, each times the corner's rspread / cspread
-  hold      vmid (the table's measured vmid, else 0.465 vdd) through Rout, current limited to the
-            buffer's drive, while hold = 1
-  logic     fixed levels (band, hold = 0, pump_en = 1), or the RTL band search through d_cosim
-
-Public functions:
-  cold_start(vco_table, corner=None, ratio=16, ...) -> dict   filter at 0 V, reset released at 3.5 ns,
-                                                              RTL band search, lock
-  step(vco_table, corner=None, band, vctrl0, ratio=16, step_ps=100, t_stop=250e-9) -> dict
-  closed(vco_table, corner=None, band, vctrl0, ratio=16, t_stop=...) -> dict   fixed band from vctrl0
-  loop_gain(vco_table, corner=None, band, vctrl, ratio) -> dict(bw_mhz, pm_deg)   linearised loop
-  fit_vco(table), dev_table(vdd)
-
-Sign convention everywhere: phase error = fb rising edge - ref rising edge (s), positive = fb late.
-A phase step of step_ps moves every reference edge step_ps EARLY of the locked position, so the
-first phase errors read +step_ps.
-"""
+"""Akerin behavioural loop model."""
 
 import os
 import pathlib
@@ -34,7 +10,7 @@ import time
 
 import numpy as np
 
-from akerin import measure, spice
+from akerin import measure, rtlconst, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "model" / "akerin_loop.sp"
@@ -43,26 +19,14 @@ OSDI = ROOT / "build" / "model" / "akerin_vco.osdi"
 
 FREF = 312.5e6
 TREF = 1.0 / FREF
-VMID_FRAC = 0.465          # vmid = 0.465 vdd (architecture: bias block)
-LOCK_PS = 30.0             # lock: |phase error| under 30 ps (limits: lock_time)
+VMID_FRAC = 0.465
+LOCK_PS = 30.0
+LOCK_RANGE = (0.20, 0.45)
 
-# Loop parameters of the first cut (architecture, "Analog blocks"); the bench refits what it measures.
-DEFAULTS = dict(
-    icp=16e-6,        # pump current at code 3 and tt, (3+1)*I_u, I_u = 4 uA; scales as vdd/rspread
-    t_div=30e-12,     # divider: ring edge to fb edge
-    t_ff=10e-12,      # detector flop: clock to up/dn, and reset to clear
-    t_rst=60e-12,     # detector reset delay (AND plus the delay chain that clears the dead zone)
-    t_edge=10e-12,    # up/dn rise and fall at the pump
-    r_hold=1.0e3,     # vmid buffer Rout (<= 500) plus the hold gate (<= 2k at ss_cold): tt estimate
-    i_hold=60e-6,     # vmid buffer drive each way (>= 60 uA)
-    tau_vi=100e-12,   # V-to-I amplifier pole (placeholder until the VCO bench fits it; any value under
-                      # 1 ns moves the phase margin by under 0.04 deg at 10 MHz)
-)
+# Every parameter the deck takes; blockfit.fit() measures each at the corner.
+PARAMS = ("vdd", "rspread", "cspread", "r", "c1", "c2", "pump", "hold", "vmid_hold", "t_div", "t_up",
+          "t_dn", "t_rst", "t_edge", "tau_vi")
 
-
-# ---------------------------------------------------------------------------------------------
-# Inputs: corner, tuning table, pump
-# ---------------------------------------------------------------------------------------------
 
 def corner_values(corner=None):
     """vdd, rspread, cspread of the corner: from the dict given, else from signoff's SIGNOFF_* variables."""
@@ -75,11 +39,46 @@ def corner_values(corner=None):
     return c
 
 
-def dev_table(vdd=0.7):
-    """A MADE-UP tuning table of the right shape, for development until the VCO bench's table exists.
+def first_cut(corner):
+    """MADE-UP parameters from the first cut's sizing, for development runs and tests only.
 
-    f = fc_b (vctrl + 0.15) / (0.325 + 0.15), fc_b from 3.5 to 5.4 GHz over the 8 bands (even steps
-    in log f). Never a figure: the loop bench feeds the table the VCO bench measures at its corner.
+    Never a figure: the benches take every parameter from blockfit.fit() at their corner.
+    """
+    c = corner_values(corner)
+    icp = 16e-6 * (c["vdd"] / 0.7) / c["rspread"]
+    vm = VMID_FRAC * c["vdd"]
+    return dict(c, r=5e3 * c["rspread"], c1=20e-12 * c["cspread"], c2=0.67e-12 * c["cspread"],
+                pump={"vctrl": np.array([0.0, c["vdd"]]), "i_up": np.array([icp, icp]),
+                      "i_dn": np.array([icp, icp])},
+                hold={"vctrl": np.array([vm - 0.06, vm + 0.06]), "i": np.array([60e-6, -60e-6])},
+                vmid_hold=vm, t_div=30e-12, t_up=10e-12, t_dn=10e-12, t_rst=60e-12, t_edge=10e-12,
+                tau_vi=100e-12, made_up=True)
+
+
+def check_params(params):
+    """The parameter dict, checked: every key present and positive where it must be."""
+    missing = [k for k in PARAMS if k not in params]
+    if missing:
+        raise ValueError(f"model parameters missing: {', '.join(missing)}")
+    for k in PARAMS:
+        if k in ("pump", "hold"):
+            continue
+        v = float(params[k])
+        if not np.isfinite(v) or (v <= 0 and k not in ("t_div", "t_up", "t_dn")):
+            raise ValueError(f"model parameter {k} = {v} is not a positive number")
+    for table, keys in (("pump", ("i_up", "i_dn")), ("hold", ("i",))):
+        v = np.asarray(params[table]["vctrl"], float)
+        for key in keys:
+            i = np.asarray(params[table][key], float)
+            if i.shape != v.shape or v.size < 2 or np.any(np.diff(v) <= 0) or not np.all(np.isfinite(i)):
+                raise ValueError(f"{table} table {key} must match an ascending vctrl")
+    return params
+
+
+def dev_table(vdd=0.7):
+    """A MADE-UP tuning table of the right shape, for development and tests only.
+
+    f = fc_b (vctrl + 0.15) / (0.325 + 0.15), fc_b from 3.5 to 5.4 GHz over the 8 bands.
     """
     v = np.linspace(0.15, 0.50, 8)
     fc = 3.5 * (5.4 / 3.5) ** (np.arange(8) / 7.0)
@@ -88,8 +87,7 @@ def dev_table(vdd=0.7):
 
 
 def read_tuning(path):
-    """A tuning table written by akerin.vcochar.write_table (tuning.txt): the same dict as measure()
-    returns (vctrl, f_ghz, vdd, vmid), for model runs on a table measured earlier."""
+    """A tuning table written by akerin.vcochar.write_table (tuning.txt), as measure() returns it."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise spice.SimError(f"missing tuning table {path}")
@@ -108,17 +106,14 @@ def read_tuning(path):
             "vmid": float(m.group(2)), "run": str(path.parent)}
 
 
-NLEV = 8                   # control levels the ring model takes (model/akerin_vco.va)
+NLEV = 8
 
 
 def fit_vco(table):
     """The ring model's parameters from a tuning table: piecewise linear through every point.
 
-    table: dict with 'vctrl' (K ascending levels, 2 <= K <= 8, V) and 'f_ghz' (8 x K, GHz), optionally
-    'vmid' (the hold target and the centre of the lock range; else 0.465 vdd). A table of fewer than 8
-    levels is extended along its end slope (which the model follows beyond the table anyway).
-    Returns dict(levels (8, V), f (8 bands x 8 levels, GHz), vfit (vmid), vlo, vhi (the table's ends),
-    max_err_pct (0: the interpolation passes through every point)).
+    A table of fewer than 8 levels is extended along its end slope, which the model follows beyond
+    the table anyway. Returns dict(levels, f (8 x 8, GHz), vfit (vmid), vlo, vhi).
     """
     v = np.asarray(table["vctrl"], float)
     f = np.asarray(table["f_ghz"], float)
@@ -130,18 +125,17 @@ def fit_vco(table):
     vdd = float(table.get("vdd", 0.7))
     vfit = float(table.get("vmid", VMID_FRAC * vdd))
     lev, ff = list(v), [list(r) for r in f]
-    while len(lev) < NLEV:                          # extend the end segment
+    while len(lev) < NLEV:
         dv = lev[-1] - lev[-2]
         for r in ff:
             r.append(r[-1] + (r[-1] - r[-2]))
         lev.append(lev[-1] + dv)
     return {"levels": np.array(lev), "f": np.array(ff), "vfit": vfit, "vlo": float(v[0]),
-            "vhi": float(v[-1]), "max_err_pct": 0.0}
+            "vhi": float(v[-1])}
 
 
 def ring_f(fit, band, v):
-    """f (GHz) of one band at control voltage v, as the Verilog-A ring computes it (piecewise linear,
-    end slopes beyond the levels, floor 0.05 GHz)."""
+    """f (GHz) of one band at v, as the Verilog-A ring computes it (end slopes, floor 0.05 GHz)."""
     lev, fb = fit["levels"], fit["f"][int(band)]
     vc = min(max(float(v), lev[0]), lev[-1])
     f = float(np.interp(vc, lev, fb))
@@ -159,30 +153,18 @@ def _vco_params(fit):
     return "\n+ ".join(rows)
 
 
-def _pump_expr(pump, vdd, rspread, icp):
-    """Iup and Idn as B-source expressions of v(vctrl).
-
-    pump None: constant Icp = icp * (vdd/0.7) / rspread (I_u = k vdd / R_u, architecture DR-3).
-    pump dict: 'vctrl' (V, ascending), 'i_up' and 'i_dn' (A, positive magnitudes), from the pump bench,
-    held flat beyond the table's ends (pwl).
-    """
-    if pump is None:
-        i = icp * (vdd / 0.7) / rspread
-        return f"{i:.6g}", f"{i:.6g}", i
-    v = np.asarray(pump["vctrl"], float)
-    out = []
-    for key in ("i_up", "i_dn"):
-        i = np.asarray(pump[key], float)
-        if i.shape != v.shape or v.size < 2 or np.any(np.diff(v) <= 0) or not np.all(np.isfinite(i)):
-            raise ValueError(f"pump table {key} must match an ascending vctrl")
-        pts = ", ".join(f"{a:.5g}, {b:.6g}" for a, b in zip(v, i))
-        out.append(f"pwl(v(vctrl), {pts})")
-    return out[0], out[1], float(np.interp(VMID_FRAC * vdd, v, pump["i_up"]))
+def _pwl_expr(v, i):
+    """A B-source pwl() of v(vctrl), held flat beyond the table's ends."""
+    pts = ", ".join(f"{a:.5g}, {b:.6g}" for a, b in zip(np.asarray(v, float), np.asarray(i, float)))
+    return f"pwl(v(vctrl), {pts})"
 
 
-# ---------------------------------------------------------------------------------------------
+def pump_at(pump, v):
+    """Mean of the up and down currents at v (A)."""
+    return 0.5 * float(np.interp(v, pump["vctrl"], pump["i_up"]) + np.interp(v, pump["vctrl"], pump["i_dn"]))
+
+
 # Deck
-# ---------------------------------------------------------------------------------------------
 
 def osdi_path():
     """The compiled ring; built (make -f model/model.mk model) when missing or older than its source."""
@@ -204,7 +186,7 @@ def ref_pwl(edges, t_stop, vdd, ramp=0.2e-12):
                 pts.append((ta, va))
     if len(pts) == 1:
         pts.append((t_stop, 0.0))
-    return " ".join(f"{t:.7e} {v:.4g}" for t, v in pts)
+    return " ".join(f"{t:.10e} {v:.4g}" for t, v in pts)
 
 
 def fixed_logic(band):
@@ -219,15 +201,27 @@ def fixed_logic(band):
     return "\n".join(lines)
 
 
-def build_deck(fit, corner, ratio, ref_edges, t_stop, vctrl0, logic, logic_kind, title,
-               pump=None, t_max=4e-12, t_print=1e-9, pump_on=True, events=(), **over):
-    c = corner_values(corner)
-    p = dict(DEFAULTS, **over)
-    i_up, i_dn, icp = _pump_expr(pump, c["vdd"], c["rspread"], p["icp"])
-    if not pump_on:
-        i_up = i_dn = "0"
+def divider_text(ratio, t_div):
+    """The fixed divider: d_fdiv, one fb rising edge each N ring cycles, t_div after the ring edge."""
+    n = int(ratio)
+    return "\n".join([
+        f"* ---- divider: N = {n}; fb starts low and first rises at ring edge N - N/2 - 1 (0-based)",
+        "adiv ck_d fb_d divn",
+        f".model divn d_fdiv div_factor={n} high_cycles={n // 2} i_count={n // 2 + 1}",
+        f"+ rise_delay={t_div:.4g} fall_delay={t_div:.4g}",
+    ])
+
+
+def build_deck(fit, params, ratio, ref_edges, t_stop, vctrl0, logic, logic_kind, title,
+               t_max=4e-12, t_print=1e-9, pump_on=True, events=(), divider=True):
+    """The loop deck. divider=False leaves the divider to the logic text, which then drives fb_d from ck_d."""
+    p = check_params(params)
     if not 12 <= int(ratio) <= 16:
         raise ValueError(f"ratio {ratio} outside 12..16")
+    pump = p["pump"]
+    i_up, i_dn = ((_pwl_expr(pump["vctrl"], pump["i_up"]), _pwl_expr(pump["vctrl"], pump["i_dn"]))
+                  if pump_on else ("0", "0"))
+    t_clear = 0.5 * (p["t_up"] + p["t_dn"])
     post = "\n".join([
         "eprint fb_d > fb_events.txt",
         "eprint ref_d > ref_events.txt",
@@ -240,24 +234,25 @@ def build_deck(fit, corner, ratio, ref_edges, t_stop, vctrl0, logic, logic_kind,
     ])
     sub = dict(
         title=title, logic_kind=logic_kind,
-        vdd=f"{c['vdd']:.6g}", rspread=f"{c['rspread']:.6g}", cspread=f"{c['cspread']:.6g}",
-        vmid=f"{fit['vfit']:.6g}",
-        ref_pwl=ref_pwl(ref_edges, t_stop, c["vdd"]),
+        vdd=f"{p['vdd']:.6g}", vmid=f"{fit['vfit']:.6g}",
+        ref_pwl=ref_pwl(ref_edges, t_stop, p["vdd"]),
         phi0="0.25",
         vco_table=_vco_params(fit),
-        ratio=str(int(ratio)), ratio_half=str(int(ratio) // 2), div_count0=str(int(ratio) // 2 + 1),
-        t_div=f"{p['t_div']:.4g}", t_ff=f"{p['t_ff']:.4g}", t_rst=f"{p['t_rst']:.4g}",
-        t_edge=f"{p['t_edge']:.4g}", c_vi=f"{p['tau_vi'] / 1e3:.4g}",
-        i_up=i_up, i_dn=i_dn, i_hold=f"{p['i_hold']:.4g}", r_hold=f"{p['r_hold']:.4g}",
+        divider=divider_text(ratio, max(p["t_div"], 1e-12)) if divider else
+        "* ---- divider: in the logic text (it drives fb_d from ck_d)",
+        t_up=f"{max(p['t_up'], 1e-12):.4g}", t_dn=f"{max(p['t_dn'], 1e-12):.4g}",
+        t_clear=f"{max(t_clear, 1e-12):.4g}", t_rst=f"{p['t_rst']:.4g}", t_edge=f"{p['t_edge']:.4g}",
+        c_vi=f"{p['tau_vi'] / 1e3:.4g}",
+        i_up=i_up, i_dn=i_dn,
+        r_filt=f"{p['r']:.6g}", c1_filt=f"{p['c1']:.6g}", c2_filt=f"{p['c2']:.6g}",
+        i_hold=_pwl_expr(p["hold"]["vctrl"], p["hold"]["i"]),
         logic=logic, vctrl0=f"{vctrl0:.6g}",
         t_print=f"{t_print:.4g}", t_stop=f"{t_stop:.6g}", t_max=f"{t_max:.4g}", post=post,
     )
-    return string.Template(TEMPLATE.read_text()).substitute(sub), icp
+    return string.Template(TEMPLATE.read_text()).substitute(sub)
 
 
-# ---------------------------------------------------------------------------------------------
 # Results
-# ---------------------------------------------------------------------------------------------
 
 def read_events(path):
     """XSPICE eprint output of one node: (times, values) with values 0, 1 or -1 (unknown)."""
@@ -308,10 +303,16 @@ def rising(t, v):
     return t[k]
 
 
+def first_high(t, v):
+    """The first time a digital node reads 1 (its first event at 1 or its first rise)."""
+    k = np.nonzero(v == 1)[0]
+    if k.size == 0:
+        raise spice.SimError("the node never reads 1")
+    return float(t[k[0]])
+
+
 def edge_errors(ref_edges, fb_edges):
-    """Per-cycle phase error by the loop bench's own rule (akerin.measure.phase_errors): for each
-    reference edge, the nearest fb edge minus it (s, positive = fb late); reference edges with no fb
-    edge within half a reference period are left out. Returns (kept reference edges, errors)."""
+    """Per-cycle phase error (fb edge minus ref edge, s, positive = fb late) by akerin.measure.phase_errors."""
     return measure.phase_errors(ref_edges, fb_edges, with_times=True)
 
 
@@ -321,78 +322,82 @@ def _run(deck, name):
     return d, log, time.time() - t0
 
 
-# ---------------------------------------------------------------------------------------------
-# Runs
-# ---------------------------------------------------------------------------------------------
+def hold_error_mv(t_slow, vctrl, t_count, vmid):
+    """|vctrl - vmid| (mV) at the first count, vctrl interpolated on its waveform."""
+    t_slow = np.asarray(t_slow, float)
+    if not t_slow[0] <= t_count <= t_slow[-1]:
+        raise ValueError(f"the first count at {t_count * 1e9:.1f} ns is outside the run")
+    return abs(float(np.interp(t_count, t_slow, vctrl)) - vmid) * 1e3
 
-def step(vco_table, corner=None, band=0, vctrl0=0.325, ratio=16, step_ps=100.0, t_stop=250e-9,
-         pump=None, name="model_step", **over):
+
+# Runs
+
+def step(vco_table, params, band=0, vctrl0=0.325, ratio=16, step_ps=100.0, t_stop=250e-9,
+         name="model_step", cycles=None):
     """Phase-step response from lock at a fixed band.
 
-    The filter starts at vctrl0 (C1 and C2 pre-charged); every reference edge sits step_ps EARLY of
-    the position where the fb edge falls in lock (found by a short pre-run of the same loop with the
-    reference held off), so the first phase errors read about +step_ps and decay.
-    Returns dict(t (ref edge times, s), phase_error (s, one per reference cycle), vctrl (t_slow, v),
-    run, seconds, band, icp).
+    Every reference edge sits step_ps early of where the free fb edge falls (a short pre-run with the
+    pump off finds it), so the first phase errors read about +step_ps and decay. cycles: the number of
+    reference edges from the step (then the run ends half a period after the last; else at t_stop).
+    Returns t (ref edges), phase_error (s), t_slow and vctrl, run, seconds, band, t_step (the first
+    stepped reference edge).
     """
     fit = fit_vco(vco_table)
-    c = corner_values(corner)
     logic = fixed_logic(band)
-    # pre-run, reference held low: where does the free fb edge fall, and at what period?
-    n_pre = 12
-    t_pre = n_pre * TREF
-    deck, _ = build_deck(fit, c, ratio, [], t_pre, vctrl0, logic, "fixed levels",
-                         f"step pre-run, band {band}, N = {ratio}, pump off", pump, pump_on=False, **over)
+    t_pre = 12 * TREF
+    deck = build_deck(fit, params, ratio, [], t_pre, vctrl0, logic, "fixed levels",
+                      f"step pre-run, band {band}, N = {ratio}, pump off", pump_on=False)
     d, _, _ = _run(deck, name + "_pre")
     fb = rising(*read_events(d / "fb_events.txt"))
     if fb.size < 2:
         raise spice.SimError(f"{name}: the pre-run gave {fb.size} feedback edges")
-    t_fb0 = fb[0]                                        # the first fb edge: ring edge N - N//2 - 1
+    t_fb0 = fb[0]
     if not 0 < t_fb0 - step_ps * 1e-12 < TREF:
         raise ValueError(f"step of {step_ps} ps puts the first reference edge outside the first period")
-    edges = t_fb0 - step_ps * 1e-12 + TREF * np.arange(int((t_stop - t_fb0) / TREF) + 1)
-    deck, icp = build_deck(fit, c, ratio, edges, t_stop, vctrl0, logic, "fixed levels",
-                           f"phase step {step_ps:g} ps, band {band}, N = {ratio}", pump, **over)
+    count = int((t_stop - t_fb0) / TREF) + 1 if cycles is None else int(cycles)
+    edges = t_fb0 - step_ps * 1e-12 + TREF * np.arange(count)
+    if cycles is not None:
+        t_stop = edges[-1] + TREF / 2
+    deck = build_deck(fit, params, ratio, edges, t_stop, vctrl0, logic, "fixed levels",
+                      f"phase step {step_ps:g} ps, band {band}, N = {ratio}")
     d, _, secs = _run(deck, name)
     fb = rising(*read_events(d / "fb_events.txt"))
     ref = rising(*read_events(d / "ref_events.txt"))
     t_ref, err = edge_errors(ref, fb)
     slow = spice.read_table(d / "slow.txt", ["time", "v(vctrl)"])
     return {"t": t_ref, "phase_error": err, "t_slow": slow["time"], "vctrl": slow["v(vctrl)"],
-            "run": str(d), "seconds": secs, "band": int(band), "icp": icp}
+            "run": str(d), "seconds": secs, "band": int(band), "t_step": float(edges[0]),
+            "ref_edges": ref}
 
 
-def closed(vco_table, corner=None, band=0, vctrl0=0.0, ratio=16, t_stop=2e-6, pump=None,
-           name="model_closed", **over):
+def closed(vco_table, params, band=0, vctrl0=0.0, ratio=16, t_stop=2e-6, name="model_closed"):
     """The loop closed from t = 0 at a fixed band, filter starting at vctrl0, reference from 1 ns."""
     fit = fit_vco(vco_table)
-    c = corner_values(corner)
     edges = 1e-9 + TREF * np.arange(int((t_stop - 1e-9) / TREF) + 1)
-    deck, icp = build_deck(fit, c, ratio, edges, t_stop, vctrl0, fixed_logic(band), "fixed levels",
-                           f"closed loop, band {band}, N = {ratio}, from vctrl = {vctrl0:g} V", pump, **over)
+    deck = build_deck(fit, params, ratio, edges, t_stop, vctrl0, fixed_logic(band), "fixed levels",
+                      f"closed loop, band {band}, N = {ratio}, from vctrl = {vctrl0:g} V")
     d, _, secs = _run(deck, name)
-    return _loop_result(d, secs, band, icp, fit, t_close=0.0)
+    return _loop_result(d, secs, band, t_close=0.0)
 
 
-def _loop_result(d, secs, band, icp, fit, t_close):
+def _loop_result(d, secs, band, t_close, t_flag=None):
     fb = rising(*read_events(d / "fb_events.txt"))
     ref = rising(*read_events(d / "ref_events.txt"))
     t_ref, err = edge_errors(ref, fb)
     slow = spice.read_table(d / "slow.txt", ["time", "v(vctrl)"])
     res = {"t": t_ref, "phase_error": err, "t_slow": slow["time"], "vctrl": slow["v(vctrl)"],
-           "run": str(d), "seconds": secs, "band": int(band), "icp": icp,
-           "t_close": t_close}
-    res.update(lock_figures(ref, t_ref, err, slow["time"], slow["v(vctrl)"], t_close))
+           "run": str(d), "seconds": secs, "band": int(band), "t_close": t_close}
+    res.update(lock_figures(ref, t_ref, err, slow["time"], slow["v(vctrl)"], t_close, t_flag=t_flag))
     return res
 
 
-def lock_figures(ref, t_ref, err, t_slow, vctrl, t_close, n_last=10):
+def lock_figures(ref, t_ref, err, t_slow, vctrl, t_close, n_last=10, t_flag=None):
     """Lock figures from the per-cycle phase errors after the loop closes (at t_close).
 
-    A reference cycle is bad when |error| > 30 ps or when it has no fb edge within half a period
-    (ref edges missing from t_ref). lock_time_us: the first reference edge after the last bad one
-    (absolute time, us); locked: the last n_last reference cycles are all good; vctrl_lock_v: mean
-    vctrl over the last n_last reference cycles.
+    A reference cycle is bad when |error| > 30 ps or it has no fb edge within half a period.
+    lock_time_us: the later of the lock flag's rise (t_flag, when the logic has one) and the first
+    reference edge after the last bad cycle (absolute time, us); locked: the last n_last cycles are
+    good (and the flag, when given, has risen); vctrl_lock_v: mean vctrl over the last n_last cycles.
     """
     ref = np.asarray(ref, float)
     good = np.zeros(ref.size, bool)
@@ -405,6 +410,9 @@ def lock_figures(ref, t_ref, err, t_slow, vctrl, t_close, n_last=10):
     first = int(bad[-1]) + 1 if bad.size else int(np.nonzero(after)[0][0])
     locked = first <= ref.size - n_last
     t_lock = float(ref[first]) if first < ref.size else float("nan")
+    if t_flag is not None:
+        locked = locked and np.isfinite(t_flag)
+        t_lock = max(t_lock, float(t_flag))
     m = (t_slow >= ref[-1] - n_last * TREF) & (t_slow <= ref[-1])
     if not np.any(m):
         raise ValueError("no vctrl sample in the last reference cycles")
@@ -412,7 +420,7 @@ def lock_figures(ref, t_ref, err, t_slow, vctrl, t_close, n_last=10):
 
 
 CAL_TEMPLATE = ROOT / "model" / "akerin_cal.sp"
-CAL_LIB = {"verilator": ROOT / "build" / "rtl" / "akerin_cal_cosim.so",     # rtl/rtl.mk: make rtl
+CAL_LIB = {"verilator": ROOT / "build" / "rtl" / "akerin_cal_cosim.so",
            "icarus": ROOT / "build" / "rtl" / "akerin_cal_cosim.vvp"}
 T_RELEASE = 3.5e-9          # reset release: rst_n low over the first reference edge (at 1 ns)
 
@@ -439,74 +447,73 @@ def cal_logic(sim="verilator", t_release=T_RELEASE):
         t_release=f"{t_release:.6g}", t_release_end=f"{t_release + 20e-12:.6g}", cal_sim=model_args)
 
 
-def cold_start(vco_table, corner=None, ratio=16, t_stop=3e-6, pump=None, name="model_cold",
-               logic_sim="verilator", **over):
-    """Cold start: filter at 0 V, reset released at T_RELEASE, the RTL band search with the loop open
-    (hold = 1, pump off), then the loop closes and locks.
+def cold_start(vco_table, params, ratio=16, t_stop=3.5e-6, name="model_cold", logic=None,
+               logic_kind="the RTL band search", events=("cal_done", "cal_fail"), divider=True,
+               t_release=T_RELEASE):
+    """Cold start: filter at 0 V, reset released at t_release, the logic's band search with the loop
+    open (hold = 1, pump off), then the loop closes and locks.
 
-    Returns dict(band, cal_fail, vctrl_lock_v, lock_time_us (from reset release), locked, t (ref edges),
-    phase_error (s, per ref cycle, NaN where no fb edge within Tref/2), t_close (s, hold falls),
-    t_cal_done, bands (event times and codes), t_slow/vctrl, run, seconds).
+    logic: XSPICE text of the logic (default the band search through d_cosim, Verilator). When events
+    holds "locked", the lock flag's last rise counts in the lock time. Returns band, cal_fail,
+    vctrl_lock_v, lock_time_us (from the reset release), locked, t and phase_error, t_close (hold
+    falls), t_hold (hold first high), t_count (the first count: t_hold + the RTL's FIRST_COUNT_CYC),
+    hold_error_mv, band_events, t_slow and vctrl, run, seconds.
     """
     fit = fit_vco(vco_table)
-    c = corner_values(corner)
     edges = 1e-9 + TREF * np.arange(int((t_stop - 1e-9) / TREF) + 1)
-    deck, icp = build_deck(fit, c, ratio, edges, t_stop, 0.0, cal_logic(logic_sim),
-                           f"the RTL band search ({logic_sim})",
-                           f"cold start, N = {ratio}, band search by the RTL", pump,
-                           events=("cal_done", "cal_fail"), **over)
+    text = cal_logic("verilator", t_release) if logic is None else logic
+    deck = build_deck(fit, params, ratio, edges, t_stop, 0.0, text, logic_kind,
+                      f"cold start, N = {ratio}, {logic_kind}", events=events, divider=divider)
     d, _, secs = _run(deck, name)
     tb, bits = read_bus_events(d / "band_events.txt", 3)
     codes = bits[:, 0] * 4 + bits[:, 1] * 2 + bits[:, 2]
     th, vh = read_events(d / "hold_events.txt")
-    tc, vc = read_events(d / "cal_done_events.txt")
-    tf, vf = read_events(d / "cal_fail_events.txt")
     falls = th[1:][(vh[1:] == 0) & (vh[:-1] == 1)]
     if falls.size == 0:
         raise spice.SimError(f"{name}: hold never fell: the band search did not finish; see {d}")
     t_close = float(falls[-1])
-    done = rising(tc, vc)
+    t_flag = None
+    if "locked" in events:
+        tl, vl = read_events(d / "locked_events.txt")
+        up = rising(tl, vl)
+        t_flag = float(up[-1]) if up.size and vl[-1] == 1 else float("nan")
     band = int(codes[tb <= t_close + 1e-12][-1])
-    res = _loop_result(d, secs, band, icp, fit, t_close)
-    res["lock_time_us"] -= T_RELEASE * 1e6
-    # |vctrl - vmid| when the first count starts: 2 reset-synchroniser cycles + 32 settle cycles after
-    # the release (rtl/README.md); the hold_settle row's quantity, here from the model's Rout and slew
-    t_count = T_RELEASE + 34 * TREF
-    vmid = fit["vfit"]
-    res["hold_error_mv"] = abs(float(np.interp(t_count, res["t_slow"], res["vctrl"])) - vmid) * 1e3
-    res.update({"cal_fail": int(vf[tf <= t_close + 1e-9][-1]) if np.any(tf <= t_close + 1e-9) else 0,
-                "t_cal_done": float(done[0]) if done.size else float("nan"),
-                "t_release": T_RELEASE, "band_events": (tb, codes)})
+    res = _loop_result(d, secs, band, t_close, t_flag=t_flag)
+    res["lock_time_us"] -= t_release * 1e6
+    res["t_hold"] = first_high(th, vh)
+    res["t_count"] = res["t_hold"] + rtlconst.first_count_s()
+    res["hold_error_mv"] = hold_error_mv(res["t_slow"], res["vctrl"], res["t_count"], params["vmid_hold"])
+    cal_fail = 0
+    if "cal_fail" in events:
+        tf, vf = read_events(d / "cal_fail_events.txt")
+        cal_fail = int(vf[tf <= t_close + 1e-9][-1]) if np.any(tf <= t_close + 1e-9) else 0
+    res.update({"cal_fail": cal_fail, "t_release": t_release, "band_events": (tb, codes)})
     return res
 
 
-def loop_gain(vco_table, corner=None, band=0, vctrl=0.325, ratio=16, pump=None, r_scale=None,
-              c_scale=None, **over):
-    """Open-loop unity-gain frequency and phase margin of the same loop, linearised at vctrl:
+def loop_gain(vco_table, params, band=0, vctrl=0.325, ratio=16, r_scale=None, c_scale=None,
+              icp_scale=1.0):
+    """Open-loop unity-gain frequency and phase margin, linearised at vctrl:
 
-        L(s) = Icp * Kvco * Z(s) / (N s) * exp(-s Tref/2) / (1 + s tau_vi)
+        L(s) = Icp Kvco Z(s) / (N s) exp(-s Tref/2) / (1 + s tau_vi)
         Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
 
-    Kvco (Hz/V) is the table's slope of the band at vctrl (over +-5 mV), Icp the pump current there (the mean of up
-    and down for a fitted pump), exp(-s Tref/2) the detector's sampling delay. R and C take the
-    corner's spread, or r_scale / c_scale in its place (the 0.8 / 1.2 cases). Returns dict(bw_mhz,
-    pm_deg, kvco_ghz_per_v, icp).
+    Kvco is the table's slope at vctrl (+-5 mV), Icp the mean of the fitted up and down currents there.
+    R, C1, C2 are the fitted values (the corner's spread in them). r_scale / c_scale put every R / C at
+    that multiple of nominal instead; the pump follows its V/R reference (I_u = k vdd / R_u), so Icp
+    moves as 1/R with it. icp_scale multiplies Icp (the mismatch cases). Returns bw_mhz, pm_deg,
+    kvco_ghz_per_v, icp.
     """
     fit = fit_vco(vco_table)
-    c = corner_values(corner)
-    p = dict(DEFAULTS, **over)
-    rs = c["rspread"] if r_scale is None else float(r_scale)
-    cs = c["cspread"] if c_scale is None else float(c_scale)
-    if pump is None:                          # I_u = k vdd / R_u: the pump scales with the resistors too
-        icp = p["icp"] * (c["vdd"] / 0.7) / rs
-    else:
-        icp = 0.5 * float(np.interp(vctrl, pump["vctrl"], pump["i_up"]) +
-                          np.interp(vctrl, pump["vctrl"], pump["i_dn"]))
-    dv = 5e-3                                  # Kvco: the table's slope over +-5 mV
+    p = check_params(params)
+    rs = 1.0 if r_scale is None else float(r_scale) / p["rspread"]
+    cs = 1.0 if c_scale is None else float(c_scale) / p["cspread"]
+    icp = pump_at(p["pump"], vctrl) / rs * float(icp_scale)
+    dv = 5e-3
     kvco = (ring_f(fit, band, vctrl + dv) - ring_f(fit, band, vctrl - dv)) / (2 * dv) * 1e9
     if kvco <= 0 or icp <= 0:
         raise ValueError(f"no loop gain at vctrl = {vctrl}: Kvco {kvco:g} Hz/V, Icp {icp:g} A")
-    R, C1, C2 = 5e3 * rs, 20e-12 * cs, 0.67e-12 * cs
+    R, C1, C2 = p["r"] * rs, p["c1"] * cs, p["c2"] * cs
 
     def L(f):
         s = 2j * np.pi * f
@@ -516,21 +523,21 @@ def loop_gain(vco_table, corner=None, band=0, vctrl=0.325, ratio=16, pump=None, 
     lo, hi = 1e4, 1e10
     if not abs(L(lo)) > 1 > abs(L(hi)):
         raise ValueError("the loop gain does not cross unity between 10 kHz and 10 GHz")
-    for _ in range(200):                     # bisection in log f, bounded by a count
+    for _ in range(200):
         mid = np.sqrt(lo * hi)
         lo, hi = (mid, hi) if abs(L(mid)) > 1 else (lo, mid)
     fc = np.sqrt(lo * hi)
     pm = 180.0 + np.degrees(np.angle(L(fc)))
     return {"bw_mhz": float(fc / 1e6), "pm_deg": float(pm), "kvco_ghz_per_v": float(kvco / 1e9),
-            "icp": float(icp)}
+            "icp": float(icp), "r": R, "c1": C1, "c2": C2}
 
 
 def _check():
-    """make model-check: a fixed-band closed loop at tt from the made-up table (development only)."""
-    corner = {"vdd": 0.7, "rspread": 1.0, "cspread": 1.0}
+    """make model-check: a fixed-band closed loop at tt on the made-up table and first-cut values."""
     tab = dev_table(0.7)
-    r = closed(tab, corner, band=4, vctrl0=0.325, ratio=16, t_stop=1.5e-6, name="model_check")
-    print(f"model check (made-up table, tt, band 4, N = 16): lock {r['lock_time_us']:.3f} us, "
+    params = first_cut({"vdd": 0.7, "rspread": 1.0, "cspread": 1.0})
+    r = closed(tab, params, band=4, vctrl0=0.325, ratio=16, t_stop=1.5e-6, name="model_check")
+    print(f"model check (MADE-UP table and parameters, tt, band 4, N = 16): lock {r['lock_time_us']:.3f} us, "
           f"vctrl {r['vctrl_lock_v']:.4f} V, locked {r['locked']}, run {r['seconds']:.1f} s, {r['run']}")
     return 0 if r["locked"] else 1
 
@@ -541,9 +548,9 @@ def plot_cold_start(res, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    rel = T_RELEASE if "t_release" in res else 0.0
+    rel = res.get("t_release", 0.0)
     a.plot((res["t_slow"] - rel) * 1e6, res["vctrl"], lw=0.8, label="vctrl")
-    a.axhspan(0.20, 0.45, color="0.92", label="lock control range")
+    a.axhspan(*LOCK_RANGE, color="0.92", label="lock control range")
     if "band_events" in res:
         tb, codes = res["band_events"]
         a2 = a.twinx()
@@ -566,68 +573,13 @@ def plot_cold_start(res, path, title):
     plt.close(fig)
 
 
-def _bench(table_kind):
-    """Command bench (dev config): cold start at every ratio and a 100 ps step at N = 16, at the corner
-    that signoff hands this process; prints figures with the run that made each. table_kind "made-up"
-    uses dev_table (development only); "vco" measures the tuning table on transistors first
-    (akerin.vcochar, which needs the bias, VCO and load cells in the bench's netlist)."""
-    corner = corner_values(None)
-    name = spice.corner_param("corner", "?")
-    if table_kind in ("vco", "file"):
-        if table_kind == "vco":
-            from akerin import vcochar
-            tab = vcochar.measure()
-        else:
-            tab = read_tuning(os.environ["AKERIN_TUNING"])
-        fit = fit_vco(tab)
-        src = f"model fitted to the VCO bench (schematic) at {name} ({tab.get('run', '?')}), constant Icp"
-        print(f"# tuning table: {len(tab['vctrl'])} levels {tab['vctrl'][0]:.3f}..{tab['vctrl'][-1]:.3f} V, "
-              f"vmid {fit['vfit']:.4f} V, piecewise linear", flush=True)
-    else:
-        tab = dev_table(corner["vdd"])
-        src = f"model, MADE-UP tuning table (development), constant Icp, corner {name}"
-    last = None
-    for n in (12, 13, 14, 15, 16):
-        r = cold_start(tab, corner, ratio=n, name=f"model_cold_n{n}")
-        print(f"# N = {n}: band {r['band']} (cal_fail {r['cal_fail']}), hold falls at "
-              f"{(r['t_close'] - r['t_release']) * 1e6:.3f} us, locked {r['locked']}, run {r['seconds']:.1f} s, "
-              f"{r['run']}", flush=True)
-        if not r["locked"]:
-            raise spice.SimError(f"N = {n}: not locked at the end of the run {r['run']}")
-        spice.figure("lock_time_us", r["lock_time_us"], f"{src}, N = {n}, {r['run']}")
-        spice.figure("vctrl_lock_v", r["vctrl_lock_v"], f"{src}, N = {n}, {r['run']}")
-        print(f"# N = {n}: |vctrl - vmid| at the first count {r['hold_error_mv']:.1f} mV (model, r_hold "
-              f"{DEFAULTS['r_hold']:g} Ohm assumed)", flush=True)
-        for rs, cs in ((None, None), (0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2)):
-            g = loop_gain(tab, corner, band=r["band"], vctrl=r["vctrl_lock_v"], ratio=n, r_scale=rs, c_scale=cs)
-            case = "corner R, C" if rs is None else f"R x{rs}, C x{cs}"
-            spice.figure("bw_mhz", g["bw_mhz"], f"{src}, N = {n}, band {r['band']}, {case}, linear loop gain")
-            spice.figure("pm_deg", g["pm_deg"], f"{src}, N = {n}, band {r['band']}, {case}, linear loop gain")
-        last = r
-    s = step(tab, corner, band=last["band"], vctrl0=last["vctrl_lock_v"], ratio=16, name="model_step_n16")
-    pk = float(np.nanmax(np.abs(s["phase_error"])))
-    spice.figure("step_peak_ps", pk * 1e12, f"{src}, N = 16, 100 ps step, {s['run']}")
-    spice.figure("step_last10_ps", float(np.nanmax(np.abs(s["phase_error"][-10:]))) * 1e12,
-                 f"{src}, N = 16, 100 ps step, last 10 cycles, {s['run']}")
-    plot_dir = os.environ.get("AKERIN_PLOT_DIR")
-    if plot_dir:
-        plot_cold_start(last, pathlib.Path(plot_dir) / "model_cold_start.png",
-                        f"Akerin model cold start, {name}, N = 16, band {last['band']} "
-                        + ("(VCO bench table, constant Icp)" if table_kind != "made-up"
-                           else "(MADE-UP tuning table, constant Icp)"))
-    return 0
-
-
 if __name__ == "__main__":
-    try:
-        if "--check" in sys.argv:
+    if "--check" in sys.argv:
+        try:
             sys.exit(_check())
-        if "--bench" in sys.argv:
-            kind = "vco" if "--vco" in sys.argv else "file" if os.environ.get("AKERIN_TUNING") else "made-up"
-            sys.exit(_bench(kind))
-    except (spice.SimError, ValueError) as e:
-        print(f"model failed: {e}", file=sys.stderr)
-        sys.exit(1)
-    print("usage: python3 -m akerin.model --check | --bench [--vco]  (AKERIN_TUNING=tuning.txt: a table "
-          "measured earlier)", file=sys.stderr)
+        except (spice.SimError, ValueError) as e:
+            print(f"model failed: {e}", file=sys.stderr)
+            sys.exit(1)
+    print("usage: python3 -m akerin.model --check   (the benches are benches/model.py and benches/loop.py)",
+          file=sys.stderr)
     sys.exit(2)

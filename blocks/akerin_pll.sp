@@ -1,8 +1,4 @@
-* akerin_pll: the Akerin clock multiplier, the nine analog leaf blocks wired as architecture.md draws them.
-* Not a cell: benches .include it after signoff's cell netlist. No device of its own: every net here is a
-* block output and carries its {cwire} inside the block that drives it.
-* Ports: supplies; the reference; the logic's static controls (en, hold and its complement, pump_en, band,
-* icp, m4, s, rst_n, sel_vco); the output; and three observation nodes (vctrl, ck, fb) for benches.
+* Akerin clock multiplier, analog top
 .subckt akerin_pll vdd vss ref rst_n en hold holdb pump_en band2 band1 band0 icp2 icp1 icp0 m4 s1 s0
 + sel_vco out vctrl ck fb
 xbias vdd vss en hold vbn vbp iu_cp iu_vco vmid akerin_bias

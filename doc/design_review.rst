@@ -28,8 +28,7 @@ Design review of the plan
      - vmid = 0.465·vdd from a resistor ratio, push-pull buffered while hold = 1 (blocks/akerin_bias.sp);
        hold gate in blocks/akerin_lpf.sp; the search waits FIRST_COUNT_CYC reference cycles with
        hold = 1 (R-1).
-     - Row hold_settle, `hold` bench from C1 at 0 V and 0.45 V: not in CI yet
-       (``akerin:spec:hold_settle``, ``bench-hold``).
+     - Row hold_settle, `hold` bench from C1 at 0 V and 0.45 V at every corner.
    * - DR-2
      - The search keeps the band below the target; the lock point leaves the pump's range.
      - high
@@ -59,20 +58,22 @@ Design review of the plan
      - Static phase error with one mismatch draw a device: 64–160 ps at 3σ.
      - high
      - Pump sources and mirror references as arrays of unit instances (blocks/akerin_cp.sp).
-     - Row static_phase_error, `detector` bench over 30 seeds: not in CI yet
-       (``akerin:spec:static_phase_error``, ``bench-detector``).
+     - Row static_phase_error, `detector` bench, 30 seeds of 12 mV delvtrand on every transistor of
+       bias, detector, pump, filter and VCO (schematic): σ 3.5–4.3 ps at tt, 3.9–5.0 ps at ss_hot,
+       2.6–2.9 ps at ff_hot; spe_ps 13.9, 16.4 and 10.0 ps.
    * - DR-7
      - The band plan tolerates 2.0× of corner spread; the plan fed it 2.6×.
      - high
      - Hold-point current from the V/R reference; band capacitors sized from the measured spread K.
-     - `vco` bench at five corners (schematic): K = 2.01 (band 0) and 1.34 (band 7), rows vco_low,
-       vco_high and band_overlap met; doubled wire load not run (``wire-load-report``).
+     - `vco` bench at five corners (schematic, scaled VCO): K = 2.02 (band 0) and 1.37 (band 7), rows
+       vco_low, vco_high and band_overlap met; doubled wire load not run (``wire-load-report``).
    * - DR-8
      - Jitter budget mis-added and not stated at the worst corner.
      - medium
      - Every term at (125 °C, fc_min, R ×1.2, peak Kvco/f); the noise budget carries each source.
-     - Noise budget with each source's share at every corner: not in CI yet (``akerin:spec:jitter``,
-       ``noise-budget``).
+     - akerin/noise.py prints each source's share at every ratio, called by the `model` bench at every
+       corner; ss_hot (125 °C, R ×1.2) is the worst corner of the estimate with the first cut's loop
+       values (4.56 ps at N = 16). With the fitted loop: not in CI yet (``akerin:spec:jitter``).
    * - DR-9
      - The CI budget didn't add up.
      - medium
@@ -137,44 +138,71 @@ Review of the first loop
        (limit 10).
      - high
      - A timed wait of FIRST_COUNT_CYC = 128 reference cycles before every search, read from
-       rtl/akerin_pkg.sv by the hold bench and the model (akerin/rtlconst.py).
-     - Row hold_settle, `hold` bench from 0 V and 0.45 V: not in CI yet (``akerin:spec:hold_settle``).
+       rtl/akerin_pkg.sv by the hold bench and the model (akerin/rtlconst.py); hold gate 16 fins a
+       device (blocks/akerin_lpf.sp).
+     - Row hold_settle, `hold` bench (benches/hold.py) from 0 V and 0.45 V at every corner: at most
+       2.61 mV (ss_cold, from 0 V; schematic); tests/test_hold_bench.py.
    * - R-2
      - Control-chain noise gives about 9 ps of jitter against 5 ps.
      - high
-     - Filtered gates on the fixed-current mirrors, then the V-to-I, copies and ring at several times
-       the current at unchanged gm/I.
-     - Noise budget by source, rows jitter and jitter_stretch (`model` bench),
-       doc/plots/phase_noise.png: not in CI yet (``akerin:spec:jitter``).
+     - Filtered gates on the fixed-current mirrors (Rf = 20 MΩ, Cf = 1 pF, shorted while hold = 1)
+       and a compensated bias divider (blocks/akerin_bias.sp), then the VCO at 5.5 times the current
+       at unchanged gm/I: R_deg 1.709 kΩ, I0 88 µA, V-to-I, diodes, copies, ring and band capacitors
+       ×5.5 (blocks/akerin_vco.sp), about 1.4 mW more at 5 GHz.
+     - Noise budget (akerin/noise.py, schematic sources, first cut's loop values): 10.9 ps at tt
+       before, 10.6 of it from the chain, confirming the case; after, 3.19 (ff_cold) to 4.56 ps (ss_hot).
+       The `vco` bench's rows hold at all five corners after the change
+       (doc/failures/vco-control-noise.md). Rows jitter and jitter_stretch with the fitted loop
+       (`model` bench) and doc/plots/phase_noise.png: not in CI yet (``akerin:spec:jitter``).
    * - R-3
      - Static phase error has no room for leakage at ff_hot; up current droops at 0.45 V at ss_hot.
      - high
-     - Leakage path and droop repaired; unit instances in the detector and dump amplifier.
-     - Row static_phase_error, `detector` bench with the real vmid node and hold gate: not in CI yet
-       (``akerin:spec:static_phase_error``).
+     - Leakage path and droop repaired. vmid is kept in lock by its buffer and a 4 µA keeper, so
+       neither hold-gate device nears Vgs = 0 (blocks/akerin_bias.sp). A replica loop sets the pump's
+       source to the sink's current at the vctrl in use, and the dump amplifier's pairs and loads are
+       unit instances (blocks/akerin_cp.sp). The detector's flops stay single instances: with the
+       mismatch drawn on them alone they add σ ≈ 1 ps.
+     - Row static_phase_error, `detector` bench with the real vmid node and hold gate (schematic):
+       13.9 ps at tt, 16.4 ps at ss_hot, 10.0 ps at ff_hot. Up/dn mismatch over 0.20–0.45 V, code 3,
+       `pump_iv` in benches/dev/pfd-cp-lpf.toml: within 0.3% at tt, ss_cold and ff_cold, +1.7/−1.4% at
+       ss_hot (was +7.4/−9.5%), +2.6% at 0.20 V at ff_hot. Hold-gate leakage into vctrl in lock at ff_hot,
+       benches/dev/hold_leak.sp (DC, schematic): 0.31 nA with the first cut's floating vmid, 0.24 nA
+       kept.
    * - R-4
      - Single-instance bias mirrors: Icp σ ≈ 34%, bandwidth 3.6 MHz at 2σ at ss_hot, N = 13.
      - high
-     - Mirrors and amplifier pairs split into unit instances.
-     - Seeded Icp and vmid spread in the datasheet, bandwidth and phase margin at the 3σ Icp as notes
-       of the `model` bench: not built yet.
+     - Mirrors, amplifier pairs, the beta multiplier and the vmid sink split into unit instances;
+       80 mV source resistors on the mirror groups; degenerated loads in the vmid buffer
+       (blocks/akerin_bias.sp, 101 transistors).
+     - benches/dev/bias_mismatch.py, 30 seeds at tt (schematic): I_u sigma 28.5% to 7.0%, I0 33.1% to
+       6.8%, vmid 24 to 8.9 mV (doc/bias-vco.md); bandwidth and phase margin at the 3σ Icp as notes of
+       the `model` bench.
    * - R-5
      - The dump amplifier can't carry pump codes of 4 and above.
      - high
-     - Amplifier sized for the highest code the registers allow.
-     - `pump` bench at the highest code: not in CI yet (``akerin:spec:ref_spur``, ``bench-pump``).
+     - Amplifier sized for the highest code the registers allow (code 7): tails of 56 units of vbn
+       in each half, pairs and loads as unit instances (blocks/akerin_cp.sp).
+     - Row ref_spur, `pump` bench at codes 3 and 7 (schematic): −83.4 dBc at tt, −89.6 dBc at ss_hot,
+       worst over the lock control range.
    * - R-6
      - The model is fitted only on the ring; icp, delays, hold and V-to-I pole are fixed values.
      - medium
-     - Every parameter fitted from a block run at the corner in the same bench (akerin/blockfit.py).
-     - `model` bench prints each fitted parameter with its run: not in CI yet (``bench-model``).
+     - Every parameter fitted from a block run at the corner in the same bench (akerin/blockfit.py):
+       the ring table and, from its steps, the V-to-I pole; the pump's currents against vctrl; the
+       detector's delays, pulse and edges; the hold path's current against vctrl; the filter from an AC
+       run; the divider's delay. No first-cut value reaches a bench (model/README.md).
+     - `model` and `loop` benches print each fitted parameter with its run as a note (tt, schematic:
+       pump 16.1 µA at vmid, t_up 23.9 ps, t_dn 23.2 ps, t_rst 17.1 ps, hold 1.34 kΩ about vmid,
+       τ_vi 204 ps, t_div 49.6 ps); tests/test_blockfit.py (known answers of every fit). The planted
+       fault lpf_c1_tenth (C1 2 pF) is seen through the filter fit: pm_deg 11–22° at tt.
    * - R-7
      - The loop bench trusts a failed calibration.
      - medium
      - The bench stops on cal_fail, no lock, a start outside 0.20–0.45 V or an open-loop frequency
        error out of bounds.
-     - tests/test_loop_bench.py: stops on cal_fail, no lock and lock point, start voltage bounds,
-       open-loop bound both ways.
+     - tests/test_loop_bench.py: stops on cal_fail, no lock and a lock point outside 0.20–0.45 V
+       (`model` and `loop` benches), the start voltage, and the open-loop frequency bound (1%) both
+       ways. The `model` bench has no open-loop run.
    * - R-8
      - Simulator failures pass: "singular matrix" never fatal, unequal d_cosim times, a dead run read
        from the previous table, a fixed PDK_ROOT fallback.
@@ -189,7 +217,7 @@ Review of the first loop
      - Two cell reasons untrue: akerin_lpf's says the loop stands in, akerin_pfd's cites the divider.
      - low
      - Each cell names the bench that exercises it (signoff/akerin.toml): akerin_lpf and akerin_bias
-       the `hold` bench; akerin_pfd the `detector` bench (not changed yet).
+       the `hold` bench; akerin_pfd the `detector` bench; akerin_cp the `pump` bench.
      - Row hold_settle (`hold` bench) for the filter and bias; row static_phase_error (`detector`
        bench) for the detector: not in CI yet (``akerin:spec:hold_settle``,
        ``akerin:spec:static_phase_error``).
@@ -244,18 +272,24 @@ Read of the revised plan
      - Most of R-2's repairs move another row.
      - high
      - Filtered mirror gates, then more current at unchanged gm/I with the ring scaled up.
-     - The noise budget's shares and the `vco` bench's rows at every corner after the change: not in CI
-       yet (``akerin:spec:jitter``).
+     - The `vco` bench's rows (vco_low, vco_high, band_overlap) met at all five corners on the scaled
+       VCO, band 0 and 7 at vmid within 3.3% of the first cut, least DR-2 margin +1.08% (ss_hot); the
+       noise budget's shares at every corner (doc/bias-vco.md). Row jitter with the fitted loop: not
+       in CI yet (``akerin:spec:jitter``).
    * - P-3
      - A fast hold network spends R-3's leakage room.
      - medium
      - The timed wait of R-1, with the first-count time read from the RTL.
-     - Row hold_settle (`hold` bench) and row static_phase_error (`detector` bench): not in CI yet.
+     - Row hold_settle (`hold` bench, at most 2.61 mV) and row static_phase_error (`detector`
+       bench): the latter not in CI yet.
    * - P-4
      - A budget without the control chain prints about 3.9 ps while the chain alone gives 9.
      - high
      - The chain's sources by name, each through ∂f/∂I measured at the corner, each with its share.
-     - Known white-FM case reproduced within 20% (tests/test_noise.py): not in CI yet
+     - tests/test_noise.py: a white-FM case through a first-order loop and through the pump loop
+       against closed forms (within 1% and 20%), the in-band pump and divider terms, the ISF fit with
+       unequal kicks of both signs and a drifting ring, garbled inputs. The budget names 13 chain and
+       ring groups; the first cut's chain gave 10.6 of 10.9 ps at tt. Not in CI's rows yet
        (``noise-budget``).
    * - P-5
      - The C++ driver could be a toy that no row runs.

@@ -1,9 +1,9 @@
 * Akerin behavioural loop: ${title}
 * Deck template filled by akerin/model.py (string.Template: each $${name} is a value from the fit).
-* Analog: Verilog-A ring (OpenVAF), pump current, the real filter R, C1, C2 with the corner's spread,
-* the vmid hold buffer. Digital (XSPICE): detector, divider; the control logic is ${logic_kind}.
+* Analog: Verilog-A ring (OpenVAF), pump current, the filter's R, C1, C2 as fitted from its block (spread
+* included), the vmid hold buffer. Digital (XSPICE): detector, divider; the control logic is ${logic_kind}.
 * Every digital delay is set here in ps: the XSPICE default is 1 ns.
-.param vdd=${vdd} rspread=${rspread} cspread=${cspread}
+.param vdd=${vdd}
 .param vmid=${vmid}
 
 Vdd vdd 0 {vdd}
@@ -33,21 +33,20 @@ Cck ck 0 1p
 ack [ck] [ck_d] ck_bridge
 .model ck_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
-* ---- divider: N = ${ratio}, one fb rising edge each N ring cycles; the count starts at
-*      high_cycles + 1: fb starts low and first rises at ring edge N - high_cycles - 1 (0-based)
-adiv ck_d fb_d divn
-.model divn d_fdiv div_factor=${ratio} high_cycles=${ratio_half} i_count=${div_count0}
-+ rise_delay=${t_div} fall_delay=${t_div}
+${divider}
 
 * ---- tri-state detector: two resettable flops clocked by ref and fb, data tied high;
 *      reset = (up AND dn) OR NOT pump_en, released after the reset delay t_rst
 aone one pull_one
 .model pull_one d_pullup
-aup one ref_d zero pfd_rst up_d up_n pfd_ff
-adn one fb_d  zero pfd_rst dn_d dn_n pfd_ff
+*      up and dn keep their own clock-to-output delay (the detector's skew)
+aup one ref_d zero pfd_rst up_d up_n pfd_ff_up
+adn one fb_d  zero pfd_rst dn_d dn_n pfd_ff_dn
 azero zero pull_zero
 .model pull_zero d_pulldown
-.model pfd_ff d_dff clk_delay=${t_ff} set_delay=${t_ff} reset_delay=${t_ff} ic=0
+.model pfd_ff_up d_dff clk_delay=${t_up} set_delay=${t_up} reset_delay=${t_clear} ic=0
++ rise_delay=1e-12 fall_delay=1e-12
+.model pfd_ff_dn d_dff clk_delay=${t_dn} set_delay=${t_dn} reset_delay=${t_clear} ic=0
 + rise_delay=1e-12 fall_delay=1e-12
 aboth [up_d dn_d] both_d pfd_and
 .model pfd_and d_and rise_delay=1e-12 fall_delay=1e-12
@@ -65,12 +64,13 @@ aupdn [up_d dn_d] [up_a dn_a] pump_bridge
 Bcp 0 vctrl I = v(up_a)*${i_up} - v(dn_a)*${i_dn}
 
 * ---- filter: series R and C1 to ground, C2 on vctrl
-R1 vctrl n1 {5k*rspread}
-C1 n1 0 {20p*cspread}
-C2 vctrl 0 {0.67p*cspread}
+R1 vctrl n1 ${r_filt}
+C1 n1 0 ${c1_filt}
+C2 vctrl 0 ${c2_filt}
 
-* ---- hold: vmid buffer while hold = 1, Rout in series, current limited to the buffer's drive (slew)
-Bhold 0 vctrl I = v(hold_a)/vdd * max(-${i_hold}, min(${i_hold}, ({vmid} - v(vctrl))/${r_hold}))
+* ---- hold: while hold = 1, the vmid buffer and hold gate's measured current against vctrl (pwl, flat
+*      beyond the ends)
+Bhold 0 vctrl I = v(hold_a)/vdd * ${i_hold}
 
 * ---- logic levels back to the analog side: band, en and hold at 0/vdd
 alev [band2_d band1_d band0_d en_d hold_d] [band2 band1 band0 en_a hold_a] level_bridge

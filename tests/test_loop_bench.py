@@ -1,4 +1,5 @@
-"""Tests of the loop bench's own measurement code (benches/loop.py): analyse, kvco_hz_per_v, ratio_codes."""
+"""Tests of the loop and model benches' own code (benches/loop.py, benches/model.py): analyse, the
+bench's stops, the settling that sizes the run, the cycle pairing of the agreement, ratio codes."""
 
 import pathlib
 import sys
@@ -20,15 +21,22 @@ def square(t, period, delay):
 
 
 def run_table(fb_delay, n_cycles=14, n=16, i_supply=-1e-3):
-    """A loop run's table: ref at 312.5 MHz, fb the same delayed by fb_delay, ck at n x fref."""
+    """A loop run's table: ref at 312.5 MHz, fb the same delayed by fb_delay (s, or one value a cycle),
+    ck at n x fref, the supply current constant or one value a cycle."""
     t = np.arange(0.0, n_cycles * TREF, 0.25e-12)
     t0 = 0.3e-9
+    cyc = np.clip(np.floor((t - t0) / TREF).astype(int), 0, n_cycles - 1)
+    rises = t0 + TREF * np.arange(n_cycles) + np.broadcast_to(np.asarray(fb_delay, float), (n_cycles,))
+    pts_t, pts_v = [t[0] - 1.0], [0.0]
+    for r in rises:
+        pts_t += [r - 0.1e-12, r + 0.1e-12, r + TREF / 2 - 0.1e-12, r + TREF / 2 + 0.1e-12]
+        pts_v += [0.0, VDD, VDD, 0.0]
     return {
         "time": t,
         "v(ref)": square(t, TREF, t0),
-        "v(fb)": square(t, TREF, t0 + fb_delay),
-        "v(ck)": square(t, TREF / n, t0 + fb_delay - 1e-12),
-        "i(Vdd)": np.full_like(t, i_supply),
+        "v(fb)": np.interp(t, pts_t, pts_v),
+        "v(ck)": square(t, TREF / n, t0 + float(np.ravel(fb_delay)[-1]) - 1e-12),
+        "i(Vdd)": np.broadcast_to(np.asarray(i_supply, float), (n_cycles,))[cyc].copy(),
     }
 
 
@@ -44,6 +52,22 @@ def test_analyse_known_lead_has_negative_errors():
     fig = loop.analyse(run_table(-21e-12), VDD)
     assert fig["phase_error_ps"] == pytest.approx(21.0, abs=0.3)
     assert np.all(fig["errors"] < 0)
+
+
+def test_analyse_judges_only_the_last_ten_cycles_and_their_power():
+    # 24 cycles: large early errors and a high early current, then settled; the worst of the last
+    # ten (-9 ps) sits among smaller ones of both signs
+    late = [4e-12, -3e-12, 6e-12, -9e-12, 2e-12, 5e-12, -1e-12, 3e-12, -2e-12, 1e-12]
+    delays = [80e-12, -60e-12, 40e-12, 25e-12] + [10e-12] * 10 + late
+    # cycles 13..22 lie between the last 11 reference edges; 4 mA outside them on both sides
+    current = [-4e-3] * 13 + [-1e-3, -2e-3] * 5 + [-4e-3]
+    fig = loop.analyse(run_table(delays, n_cycles=24, i_supply=current), VDD)
+    assert fig["phase_error_ps"] == pytest.approx(9.0, abs=0.3)
+    # ten cycles of 1 and 2 mA at 0.7 V: 1.05 mW, not the run's mean
+    assert fig["power_mw"] == pytest.approx(1.05, rel=0.03)
+    # the same values in the other order give the same worst
+    fig2 = loop.analyse(run_table(delays[:14] + late[::-1], n_cycles=24, i_supply=current), VDD)
+    assert fig2["phase_error_ps"] == pytest.approx(9.0, abs=0.3)
 
 
 def test_analyse_counts_a_wrong_ratio():
@@ -81,3 +105,120 @@ def test_ratio_codes():
     for bad in (11, 17):
         with pytest.raises(ValueError):
             loop.ratio_codes(bad)
+
+
+def cold(**over):
+    res = {"cal_fail": 0, "locked": True, "vctrl_lock_v": 0.33, "band": 5, "run": "run"}
+    res.update(over)
+    return res
+
+
+def test_model_bench_stops_on_cal_fail_no_lock_or_lock_point():
+    mb = loop.model_bench
+    assert mb.check_cold(cold(), 16)["vctrl_lock_v"] == 0.33
+    for bad in (cold(cal_fail=1), cold(locked=False), cold(vctrl_lock_v=0.466), cold(vctrl_lock_v=0.19)):
+        with pytest.raises(mb.Stop):
+            mb.check_cold(bad, 16)
+    for edge in (0.20, 0.45):
+        mb.check_cold(cold(vctrl_lock_v=edge), 12)
+
+
+def test_stop_is_a_simulation_failure():
+    # bench_main exits non-zero on SimError: a stop must be one
+    assert issubclass(loop.Stop, loop.spice.SimError)
+
+
+def test_open_loop_frequency_bound_both_ways():
+    assert loop.check_open_loop(5.004e9, 5.0e9) == pytest.approx(0.0008)
+    assert loop.check_open_loop(4.96e9, 5.0e9) == pytest.approx(-0.008)
+    for f in (5.06e9, 4.94e9, float("nan")):
+        with pytest.raises(loop.Stop):
+            loop.check_open_loop(f, 5.0e9)
+
+
+def test_start_voltage_bounds():
+    assert loop.check_start(0.3) == 0.3
+    for v in (0.199, 0.4501, float("nan")):
+        with pytest.raises(loop.Stop):
+            loop.check_start(v)
+
+
+def test_settled_index_is_after_the_last_excursion():
+    e = np.array([100, 60, 25, 15, -12, -22, -14, -8, -3, 1]) * 1e-12
+    assert loop.settled_index(e) == 6
+    assert loop.settled_index(e, limit_ps=30) == 2
+    assert loop.settled_index(-e) == 6
+    with pytest.raises(ValueError):
+        loop.settled_index(np.array([100, 50, 40]) * 1e-12)
+    with pytest.raises(ValueError):
+        loop.settled_index([])
+
+
+def test_cycles_from_step_pairs_by_index_or_fails():
+    t0 = 16e-9
+    t = t0 + TREF * np.arange(6)
+    e = np.array([100, 70, 40, 20, 5, -3]) * 1e-12
+    got = loop.cycles_from_step(t, e, t0, 6)
+    assert np.array_equal(got, e)
+    # an edge before the step is left out; the count from the step decides
+    got = loop.cycles_from_step(np.concatenate([[t0 - TREF], t]), np.concatenate([[9e-12], e]), t0, 4)
+    assert np.array_equal(got, e[:4])
+    # a missing cycle, or a run shorter than asked, is an error, never a silent truncation
+    with pytest.raises(ValueError):
+        loop.cycles_from_step(np.delete(t, 2), np.delete(e, 2), t0, 6)
+    with pytest.raises(ValueError):
+        loop.cycles_from_step(t, e, t0, 7)
+    with pytest.raises(ValueError):
+        loop.cycles_from_step(t + 0.4 * TREF, e, t0, 6)
+
+
+def test_ring_edges_rescale_with_frequency():
+    fb = np.array([5e-9, 8.2e-9, 11.4e-9])
+    same = loop.ring_edges_at(fb, 1e-9, 5e9, 5e9)
+    assert np.allclose(same, fb)
+    slow = loop.ring_edges_at(fb, 1e-9, 4.99e9, 5e9)
+    assert np.allclose(slow - 1e-9, (fb - 1e-9) * 0.998)
+
+
+def test_subckt_nodes_lists_inner_nodes_once():
+    text = "\n".join([
+        "* a cell",
+        ".subckt cellx vdd vss a y",
+        "N1 m a vss vss nmos_lvt l=20n nfin=2  $ note",
+        "N2 y m vdd vdd pmos_lvt l=20n nfin=2",
+        "R1 y z {1k*rspread}",
+        "C1 z vss {1f*cspread}",
+        "Cw m vss {cwire}",
+        ".ends cellx",
+        ".subckt other vdd q",
+        "N3 q q w vdd pmos_lvt l=20n nfin=1",
+        ".ends other",
+    ])
+    ports, inner = loop.subckt_nodes(text, "cellx")
+    assert ports == ["vdd", "vss", "a", "y"]
+    assert inner == ["m", "z"]
+    with pytest.raises(loop.spice.SimError):
+        loop.subckt_nodes(text, "missing")
+    with pytest.raises(loop.spice.SimError):
+        loop.subckt_nodes(text.replace("R1 y z", "B1 y z"), "cellx")
+
+
+def test_settled_state_judges_the_nets_between_blocks():
+    t = np.linspace(0, 200e-9, 2001)
+    tab = {"time": t,
+           "v(vbn)": 0.3223 + 0 * t,
+           "v(up)": 0.7 - 0.05 * np.exp(-t / 100e-9),            # a logic level still creeping
+           "v(vmid)": 0.33 + 2e-3 * np.exp(-t / 60e-9),          # 0.3 mV to go: within 0.5
+           "v(xc.sr4_2)": 0.33 - 0.1 * t / t[-1]}                # an off stack's inner node: not judged
+    probes = {"v(vbn)": "xpll.vbn", "v(up)": "xpll.up", "v(vmid)": "xpll.vmid", "v(xc.sr4_2)": "xpll.xcp.sr4_2"}
+    state = loop.settled(tab, probes, loop.NETS, VDD)
+    assert state["xpll.vbn"] == pytest.approx(0.3223)
+    assert state["xpll.up"] == pytest.approx(0.7 - 0.05 * np.exp(-2.0))
+    assert state["xpll.xcp.sr4_2"] == pytest.approx(0.23)
+    tab["v(vmid)"] = 0.33 + 20e-3 * np.exp(-t / 60e-9)          # 1.8 mV over the last 40 ns
+    with pytest.raises(loop.spice.SimError):
+        loop.settled(tab, probes, loop.NETS, VDD)
+    tab["v(vmid)"] = 0.33 + 0 * t
+    tab["v(vbn)"] = 0.35 + 0.1 * t / t[-1]                       # a mid-rail net still moving
+    with pytest.raises(loop.spice.SimError):
+        loop.settled(tab, probes, loop.NETS, VDD)

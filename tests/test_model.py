@@ -1,5 +1,5 @@
-"""Tests of akerin/model.py: the tuning fit, the event readers, the lock figures, the pump scaling,
-and one short ngspice run of the model (a phase step must read +step first, and decay)."""
+"""Tests of akerin/model.py: the tuning fit, the event readers, the lock figures, the hold error, the
+loop gain, and one short ngspice run of the model (a phase step must read +step first, and decay)."""
 
 import shutil
 
@@ -85,25 +85,74 @@ def test_lock_figures_last_bad_cycle_and_missing_edges():
     assert not f2["locked"]
 
 
-def test_pump_scales_with_vdd_over_r():
-    _, _, i_tt = model._pump_expr(None, 0.7, 1.0, 16e-6)
-    _, _, i_ss = model._pump_expr(None, 0.665, 1.2, 16e-6)
-    assert i_tt == pytest.approx(16e-6)
-    assert i_ss == pytest.approx(16e-6 * 0.665 / 0.7 / 1.2)
-    up, dn, i = model._pump_expr({"vctrl": [0.1, 0.3, 0.5], "i_up": [16e-6, 16e-6, 8e-6],
-                                  "i_dn": [4e-6, 16e-6, 16e-6]}, 0.7, 1.0, 16e-6)
-    assert up.startswith("pwl(v(vctrl)") and "8e-06" in up and "4e-06" in dn
+def test_first_cut_pump_scales_with_vdd_over_r_and_pwl_text():
+    p_tt = model.first_cut(TT)
+    p_ss = model.first_cut({"vdd": 0.665, "rspread": 1.2, "cspread": 1.2})
+    assert model.pump_at(p_tt["pump"], 0.3) == pytest.approx(16e-6)
+    assert model.pump_at(p_ss["pump"], 0.3) == pytest.approx(16e-6 * 0.665 / 0.7 / 1.2)
+    assert p_ss["r"] == pytest.approx(6e3) and p_ss["c1"] == pytest.approx(24e-12)
+    text = model._pwl_expr([0.1, 0.3, 0.5], [16e-6, 16e-6, 8e-6])
+    assert text == "pwl(v(vctrl), 0.1, 1.6e-05, 0.3, 1.6e-05, 0.5, 8e-06)"
+
+
+def test_pump_at_is_the_mean_of_unequal_up_and_down():
+    pump = {"vctrl": np.array([0.1, 0.5]), "i_up": np.array([20e-6, 10e-6]), "i_dn": np.array([12e-6, 16e-6])}
+    assert model.pump_at(pump, 0.3) == pytest.approx(0.5 * (15e-6 + 14e-6))
+
+
+def test_check_params_refuses_missing_or_garbled():
+    p = model.first_cut(TT)
+    model.check_params(p)
+    for key in ("t_rst", "pump", "hold"):
+        q = dict(p)
+        del q[key]
+        with pytest.raises(ValueError):
+            model.check_params(q)
     with pytest.raises(ValueError):
-        model._pump_expr({"vctrl": [0.3, 0.1], "i_up": [1, 2], "i_dn": [1, 2]}, 0.7, 1.0, 16e-6)
+        model.check_params(dict(p, tau_vi=0.0))
+    with pytest.raises(ValueError):
+        model.check_params(dict(p, r=float("nan")))
+    with pytest.raises(ValueError):
+        model.check_params(dict(p, hold={"vctrl": np.array([0.4, 0.2]), "i": np.array([1e-5, -1e-5])}))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("openvaf") is None,
-                    reason="needs ngspice and openvaf")
+def test_hold_error_known_answer():
+    # C1 from 0 V towards vmid with tau = 120 ns: 325.5 mV exp(-409.6/120) = 10.71 mV at 128 cycles
+    vmid, tau = 0.3255, 120e-9
+    t = np.linspace(0, 1e-6, 1001)
+    v = vmid * (1 - np.exp(-t / tau))
+    t_count = 128 * model.TREF
+    assert model.hold_error_mv(t, v, t_count, vmid) == pytest.approx(325.5 * np.exp(-409.6 / 120), abs=0.02)
+    assert model.hold_error_mv(t, v, t_count / 2, vmid) == pytest.approx(325.5 * np.exp(-204.8 / 120), abs=0.05)
+    with pytest.raises(ValueError):
+        model.hold_error_mv(t, v, 2e-6, vmid)
+
+
+def test_lock_time_is_the_later_of_flag_and_phase():
+    T = model.TREF
+    ref = 1e-9 + T * np.arange(100)
+    err = np.where(np.arange(100) < 40, 200e-12, 5e-12)
+    t_slow = np.linspace(0, ref[-1], 2000)
+    vc = 0.3 + 0 * t_slow
+    late_flag = model.lock_figures(ref, ref, err, t_slow, vc, t_close=ref[10], t_flag=ref[60])
+    early_flag = model.lock_figures(ref, ref, err, t_slow, vc, t_close=ref[10], t_flag=ref[20])
+    assert late_flag["lock_time_us"] == pytest.approx(ref[60] * 1e6)
+    assert early_flag["lock_time_us"] == pytest.approx(ref[40] * 1e6)
+    assert late_flag["locked"] and early_flag["locked"]
+    never = model.lock_figures(ref, ref, err, t_slow, vc, t_close=ref[10], t_flag=float("nan"))
+    assert not never["locked"]
+
+
 def test_step_reads_plus_step_first_and_settles(tmp_path, monkeypatch):
+    # a check that can't run fails: no skip when a tool is missing
+    for tool in ("ngspice", "openvaf"):
+        assert shutil.which(tool), f"{tool} is not installed: the model's run can't be tested"
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     tab = model.dev_table(0.7)
     vlock = 5.0 / (5.4 * (5.4 / 3.5) ** (-1 / 7)) * 0.475 - 0.15
-    r = model.step(tab, TT, band=6, vctrl0=vlock, ratio=16, step_ps=100.0, t_stop=150e-9, name="t_step")
+    r = model.step(tab, model.first_cut(TT), band=6, vctrl0=vlock, ratio=16, step_ps=100.0, cycles=40,
+                   name="t_step")
+    assert len(r["phase_error"]) == 40
     e = r["phase_error"] * 1e12
     assert e[0] == pytest.approx(100.0, abs=5.0)        # reference early: fb late, positive
     assert e[1] < e[0]                                  # and correcting
@@ -113,17 +162,27 @@ def test_step_reads_plus_step_first_and_settles(tmp_path, monkeypatch):
 def test_loop_gain_known_answer_and_corner_free():
     tab = model.dev_table(0.7)
     vl = 0.318
-    g = model.loop_gain(tab, TT, band=6, vctrl=vl, ratio=16)
+    p = model.first_cut(TT)
+    g = model.loop_gain(tab, p, band=6, vctrl=vl, ratio=16)
     k = g["kvco_ghz_per_v"] * 1e9
     assert k == pytest.approx(5.4 * (5.4 / 3.5) ** (-1 / 7) / 0.475 * 1e9, rel=1e-6)
     # well above the zero and below the pole, |L| = Icp Kvco R / (2 pi f N)
     assert g["bw_mhz"] == pytest.approx(16e-6 * k * 5e3 / (2 * np.pi * 16) / 1e6, rel=0.06)
     assert 55 < g["pm_deg"] < 70
     # the pump follows the resistors (I_u = k vdd / R_u): fc hardly moves with R
-    g8 = model.loop_gain(tab, TT, band=6, vctrl=vl, ratio=16, r_scale=0.8, c_scale=1.2)
+    g8 = model.loop_gain(tab, p, band=6, vctrl=vl, ratio=16, r_scale=0.8, c_scale=1.2)
     assert g8["bw_mhz"] == pytest.approx(g["bw_mhz"], rel=0.05)
+    assert g8["r"] == pytest.approx(4e3) and g8["c1"] == pytest.approx(24e-12)
+    # the scales replace the corner's spread rather than multiply it
+    p_ss = dict(p, r=6e3, c1=24e-12, c2=0.804e-12, rspread=1.2, cspread=1.2)
+    g_ss = model.loop_gain(tab, p_ss, band=6, vctrl=vl, ratio=16, r_scale=0.8, c_scale=1.2)
+    assert g_ss["r"] == pytest.approx(4e3) and g_ss["c1"] == pytest.approx(24e-12)
+    # half the pump current: about half the bandwidth and less margin
+    gh = model.loop_gain(tab, p, band=6, vctrl=vl, ratio=16, icp_scale=0.5)
+    assert gh["icp"] == pytest.approx(0.5 * g["icp"])
+    assert 0.45 < gh["bw_mhz"] / g["bw_mhz"] < 0.65 and gh["pm_deg"] < g["pm_deg"]
     # a 5 ns V-to-I pole costs about atan(2 pi fc 5 ns) of margin
-    gp = model.loop_gain(tab, TT, band=6, vctrl=vl, ratio=16, tau_vi=5e-9)
+    gp = model.loop_gain(tab, dict(p, tau_vi=5e-9), band=6, vctrl=vl, ratio=16)
     lost = np.degrees(np.arctan(2 * np.pi * g["bw_mhz"] * 1e6 * 5e-9))
     assert g["pm_deg"] - gp["pm_deg"] == pytest.approx(lost, abs=3.0)
 

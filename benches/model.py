@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Akerin model bench."""
+
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from akerin import blockfit, ctrl, model, noise, spice, vcochar  # noqa: E402
+
+RATIOS = (12, 13, 14, 15, 16)
+T_COLD = 3.5e-6
+RC_CASES = ((0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2))
+# Seeded sigma of the pump unit current: the bias block's share, 30 seeds of 12 mV at tt
+# (`signoff sim benches/dev/bias-mismatch.toml spread --corner tt`). The pump's own arrays add to it.
+ICP_SIGMA = 0.070
+
+
+class Stop(spice.SimError):
+    """A result that voids the rest of the bench: a failed search, no lock, a lock point or an
+    open-loop frequency outside its bounds."""
+
+
+def check_cold(res, ratio):
+    """Stop on cal_fail, on no lock at the end of the run, or on a lock point outside 0.20..0.45 V."""
+    if res["cal_fail"]:
+        raise Stop(f"N = {ratio}: the band search raised cal_fail (band {res['band']}); see {res['run']}")
+    if not res["locked"]:
+        raise Stop(f"N = {ratio}: not locked at the end of the cold start; see {res['run']}")
+    v = res["vctrl_lock_v"]
+    lo, hi = model.LOCK_RANGE
+    if not lo <= v <= hi:
+        raise Stop(f"N = {ratio}: lock point {v:.4f} V outside {lo:.2f}..{hi:.2f} V (band {res['band']}); "
+                   f"see {res['run']}")
+    return res
+
+
+def ring_table():
+    """One coarse ring table: every band at 0.20 V, vmid and 0.45 V."""
+    vdd = float(spice.corner_param("vdd"))
+    return vcochar.measure(levels=[0.20, model.VMID_FRAC * vdd, 0.45])
+
+
+def characterise(divider_run=None, divider_source=None):
+    """The ring table and every model parameter, fitted from block runs at this corner."""
+    corner = spice.corner_param("corner", "?")
+    print(f"# ring table at {corner}: 8 bands at 0.20 V, vmid, 0.45 V", flush=True)
+    table = ring_table()
+    print(f"# ring table done: {table['run']}, vmid {table['vmid']:.4f} V, "
+          f"{table['f_ghz'].min():.3f}..{table['f_ghz'].max():.3f} GHz", flush=True)
+    params, sources, extra = blockfit.fit(table, divider_run, divider_source)
+    blockfit.report(params, sources, extra)
+    return table, params, sources, extra
+
+
+def cold(table, params, ratio):
+    """A cold start at one ratio with the whole logic and its C++ driver, checked by check_cold."""
+    if ratio == 16:
+        ctrl.set_scenario("power_up_16")
+    else:
+        ctrl.set_scenario("power_up_n", ratio=ratio)
+    res = model.cold_start(table, params, ratio=ratio, t_stop=T_COLD, name=f"model_cold_n{ratio}",
+                           logic=ctrl.logic_text(params["t_div"]), logic_kind="the whole logic (d_cosim)",
+                           events=("locked", "cal_fail"), divider=False, t_release=ctrl.T_RELEASE)
+    print(f"# N = {ratio}: band {res['band']} (cal_fail {res['cal_fail']}), hold falls at "
+          f"{(res['t_close'] - res['t_release']) * 1e6:.3f} us, locked {res['locked']}, "
+          f"lock point {res['vctrl_lock_v']:.4f} V, run {res['seconds']:.1f} s, {res['run']}", flush=True)
+    return check_cold(res, ratio)
+
+
+def loop_rows(table, params, res, ratio, src):
+    """bw_mhz and pm_deg at the corner's R and C and at the four R, C cases; the 3-sigma Icp as notes."""
+    at = dict(band=res["band"], vctrl=res["vctrl_lock_v"], ratio=ratio)
+    g = model.loop_gain(table, params, **at)
+    case = f"{src}, N = {ratio}, band {res['band']}, linearised loop gain"
+    spice.figure("bw_mhz", g["bw_mhz"], f"{case}, corner R and C")
+    spice.figure("pm_deg", g["pm_deg"], f"{case}, corner R and C")
+    for rs, cs in RC_CASES:
+        gc = model.loop_gain(table, params, r_scale=rs, c_scale=cs, **at)
+        spice.figure("bw_mhz", gc["bw_mhz"], f"{case}, every R x{rs}, every C x{cs} of nominal")
+        spice.figure("pm_deg", gc["pm_deg"], f"{case}, every R x{rs}, every C x{cs} of nominal")
+    if ICP_SIGMA is None:
+        print(f"# N = {ratio}: bw and pm at the 3-sigma Icp not given: the seeded Icp spread is not "
+              f"measured yet", flush=True)
+    else:
+        for k in (-3, 3):
+            gs = model.loop_gain(table, params, icp_scale=1 + k * ICP_SIGMA, **at)
+            print(f"# N = {ratio}: Icp {k:+d} sigma ({100 * k * ICP_SIGMA:+.0f}%): bw {gs['bw_mhz']:.2f} MHz, "
+                  f"pm {gs['pm_deg']:.1f} deg (model)", flush=True)
+    return g
+
+
+def jitter_rows(sources, params, res, ratio, g, src):
+    """jitter_ps from the noise budget, with each source's share as notes."""
+    loop = {"ratio": ratio, "fref": model.FREF, "icp": g["icp"], "kvco": g["kvco_ghz_per_v"] * 1e9,
+            "r": params["r"], "c1": params["c1"], "c2": params["c2"], "tau_vi": params["tau_vi"],
+            "t_on": params["t_on"]}
+    j = noise.jitter(sources, loop)
+    noise.report(j, f"N = {ratio}")
+    spice.figure("jitter_ps", j["jitter_ps"], f"{src}, N = {ratio}, band {res['band']}, noise budget "
+                 f"(an estimate from the ring's impulse sensitivity and .noise; reference ideal)")
+    return j
+
+
+def main():
+    corner = spice.corner_param("corner", "?")
+    table, params, _, _ = characterise()
+    src = f"model fitted at {corner} to this bench's block runs"
+    runs = {}
+    for n in RATIOS:
+        res = cold(table, params, n)
+        spice.figure("lock_time_us", res["lock_time_us"], f"{src}, N = {n}, cold start from vctrl = 0, {res['run']}")
+        spice.figure("vctrl_lock_v", res["vctrl_lock_v"], f"{src}, N = {n}, mean of the last 10 cycles, {res['run']}")
+        print(f"# N = {n}: |vctrl - vmid| at the first count {res['hold_error_mv']:.1f} mV "
+              f"({(res['t_count'] - res['t_hold']) * 1e9:.0f} ns after hold rises; model)", flush=True)
+        runs[n] = (res, loop_rows(table, params, res, n, src))
+    top, _ = runs[max(RATIOS)]
+    f_ghz = model.ring_f(model.fit_vco(table), top["band"], top["vctrl_lock_v"])
+    print(f"# noise runs at {corner}: band {top['band']}, {top['vctrl_lock_v']:.4f} V, {f_ghz:.3f} GHz",
+          flush=True)
+    sources = noise.measure(top["band"], top["vctrl_lock_v"], f_ghz)
+    jit = {n: jitter_rows(sources, params, res, n, g, src) for n, (res, g) in runs.items()}
+    plot_dir = os.environ.get("AKERIN_PLOT_DIR")
+    if plot_dir:
+        last, _ = runs[16]
+        model.plot_cold_start(last, pathlib.Path(plot_dir) / "model_cold_start.png",
+                              f"Akerin model cold start, {corner}, N = 16, band {last['band']} (model)")
+        worst = max(jit, key=lambda n: jit[n]["jitter_ps"])
+        noise.plot(jit[worst], pathlib.Path(plot_dir) / "phase_noise.png",
+                   f"Akerin phase noise by source, {corner}, N = {worst} "
+                   f"(estimate: schematic sources, model loop)")
+    return 0
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "model")

@@ -1,0 +1,158 @@
+"""Known-answer tests of the model's block fits (akerin.blockfit) on synthetic tables."""
+
+import numpy as np
+import pytest
+
+from akerin import blockfit
+
+PS = 1e-12
+VDD = 0.7
+
+
+def trapezoid(t, rises, falls, ramp=6 * PS):
+    """0/VDD waveform on grid t, 50% points at the given times, linear ramps of `ramp` 0 to VDD."""
+    pts = sorted([(r, 1) for r in rises] + [(f, 0) for f in falls])
+    tp, vp = [t[0] - 1.0], [0.0]
+    for tc, lv in pts:
+        tp += [tc - ramp / 2, tc + ramp / 2]
+        vp += [VDD * (1 - lv), VDD * lv]
+    return np.interp(t, tp, vp)
+
+
+def detector_table(t_up, t_dn, reset, ramp=6 * PS):
+    """The detector run as a tri-state detector with the given delays would write it."""
+    s = blockfit.schedule(VDD)
+    t = np.arange(0.0, s["detector_stop"], 0.5 * PS)
+    ur, ufall, dr, dfall = [], [], [], []
+    for r, f in zip(s["ref"], s["fb"]):
+        u, d = r + t_up, f + t_dn
+        clear = max(u, d) + reset
+        ur.append(u), dr.append(d), ufall.append(clear), dfall.append(clear)
+    return {"time": t,
+            "v(ref)": trapezoid(t, s["ref"], s["ref"] + blockfit.TREF / 2, 20 * PS),
+            "v(fb)": trapezoid(t, s["fb"], s["fb"] + blockfit.TREF / 2, 20 * PS),
+            "v(up)": trapezoid(t, ur, ufall, ramp), "v(dn)": trapezoid(t, dr, dfall, ramp)}, s
+
+
+def test_detector_delays_widths_and_edges():
+    tab, s = detector_table(30 * PS, 25 * PS, 40 * PS)
+    d = blockfit.detector(tab, VDD, s)
+    assert d["t_up"] == pytest.approx(30 * PS, abs=0.3 * PS)
+    assert d["t_dn"] == pytest.approx(25 * PS, abs=0.3 * PS)
+    assert d["skew"] == pytest.approx(-5 * PS, abs=0.4 * PS)
+    # coincident edges: up clears 40 ps after dn's later rise, dn 40 ps after its own
+    assert d["width_up"] == pytest.approx(40 * PS, abs=0.3 * PS)
+    assert d["width_dn"] == pytest.approx(45 * PS, abs=0.3 * PS)
+    assert d["rise_up"] == pytest.approx(3.6 * PS, abs=0.2 * PS)
+
+
+def test_detector_skew_has_its_sign_both_ways():
+    a = blockfit.detector(*detector_table(22 * PS, 31 * PS, 40 * PS)[0:1], VDD, blockfit.schedule(VDD))
+    assert a["skew"] == pytest.approx(9 * PS, abs=0.4 * PS)
+    assert a["t_up"] == pytest.approx(22 * PS, abs=0.3 * PS)
+
+
+def test_detector_with_a_dead_output_fails():
+    tab, s = detector_table(30 * PS, 25 * PS, 40 * PS)
+    tab["v(dn)"] = np.zeros_like(tab["time"])
+    with pytest.raises(ValueError):
+        blockfit.detector(tab, VDD, s)
+    del tab["v(up)"]
+    with pytest.raises(KeyError):
+        blockfit.detector(tab, VDD, s)
+
+
+def test_fit_detector_gives_the_deck_the_measured_pulse():
+    det = {"t_up": 30 * PS, "t_dn": 26 * PS, "width_up": 50 * PS, "width_dn": 54 * PS,
+           "rise_up": 6 * PS, "rise_dn": 6 * PS, "skew": -4 * PS}
+    f = blockfit.fit_detector(det)
+    assert f["t_edge"] == pytest.approx(10 * PS)
+    assert f["t_up"] == pytest.approx(25 * PS) and f["t_dn"] == pytest.approx(21 * PS)
+    # width 52 = t_rst + mean(t_up, t_dn) 23 + 2 ps of gates
+    assert f["t_rst"] == pytest.approx(27 * PS)
+    assert f["t_on"] == pytest.approx(52 * PS)
+    det["width_up"] = det["width_dn"] = 20 * PS
+    with pytest.raises(ValueError):
+        blockfit.fit_detector(det)
+
+
+def test_filter_known_network_and_a_wrong_one():
+    f = np.logspace(3, 10, 71)
+    s = 2j * np.pi * f
+    r, c1, c2 = 6e3, 24e-12, 0.8e-12
+    y = s * c2 + s * c1 / (1 + s * r * c1)
+    got = blockfit.fit_filter(f, y.real, y.imag)
+    assert got["r"] == pytest.approx(r, rel=1e-4)
+    assert got["c1"] == pytest.approx(c1, rel=1e-4)
+    assert got["c2"] == pytest.approx(c2, rel=1e-3)
+    # C1 ten times smaller is told apart
+    y2 = s * c2 + s * 2.4e-12 / (1 + s * r * 2.4e-12)
+    assert blockfit.fit_filter(f, y2.real, y2.imag)["c1"] == pytest.approx(2.4e-12, rel=1e-3)
+    # a resistor alone is no such filter
+    with pytest.raises(ValueError):
+        blockfit.fit_filter(f, np.full(f.size, 1 / r), np.zeros(f.size))
+    with pytest.raises(ValueError):
+        blockfit.fit_filter(f[::-1], y.real, y.imag)
+
+
+def test_hold_fit_known_answer():
+    v = blockfit.hold_levels(VDD)
+    vm, r, src, snk = 0.330, 1200.0, 300e-6, 90e-6
+    i = np.clip((vm - v) / r, -snk, src)
+    h = blockfit.fit_hold(v, i)
+    assert h["r_hold"] == pytest.approx(r, rel=1e-6)
+    assert h["vmid_hold"] == pytest.approx(vm, abs=1e-6)
+    assert h["i_hold_src"] == pytest.approx(min(src, vm / r))
+    assert h["i_hold_snk"] == pytest.approx(snk)
+    assert np.array_equal(h["hold"]["vctrl"], np.sort(v))
+    assert np.all(np.diff(h["hold"]["i"]) <= 0)
+    # the run order does not matter
+    k = np.arange(v.size)[::-1]
+    assert blockfit.fit_hold(v[k], i[k])["r_hold"] == pytest.approx(r, rel=1e-6)
+
+
+def test_hold_levels_start_next_to_vmid():
+    v = blockfit.hold_levels(VDD)
+    vm = 0.465 * VDD
+    assert abs(v[0] - vm) < 0.03 and abs(v[1] - vm) < 0.03
+    assert v.min() == 0.0 and v.max() >= 0.45
+
+
+def test_hold_fit_refuses_a_path_that_only_sources():
+    v = blockfit.hold_levels(VDD)
+    with pytest.raises(ValueError):
+        blockfit.fit_hold(v, np.full(v.size, 10e-6))
+    with pytest.raises(ValueError):
+        blockfit.fit_hold(np.concatenate([v[:-1], v[:1]]), np.linspace(1e-4, -1e-4, v.size))
+
+
+def first_order_edges(f0, f1, tau, t_step, t_end):
+    """Rising edges of a ring whose frequency steps from f0 to f1 at t_step with time constant tau."""
+    t = np.arange(0.0, t_end, 0.05 * PS)
+    f = np.where(t < t_step, f0, f1 - (f1 - f0) * np.exp(-(t - t_step) / tau))
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    k = np.arange(1, int(phase[-1]))
+    return np.interp(k, phase, t)
+
+
+def test_step_tau_known_answer():
+    for tau in (150 * PS, 400 * PS):
+        e = first_order_edges(4.0e9, 4.6e9, tau, 2e-9, 6e-9)
+        assert blockfit.step_tau(e, 2e-9, 4.0e9, 4.6e9) == pytest.approx(tau, rel=0.05)
+
+
+def test_step_tau_downward_and_refusals():
+    e = first_order_edges(5.0e9, 4.4e9, 250 * PS, 1e-9, 5e-9)
+    assert blockfit.step_tau(e, 1e-9, 5.0e9, 4.4e9) == pytest.approx(250 * PS, rel=0.05)
+    with pytest.raises(ValueError):
+        blockfit.step_tau(e, 1e-9, 4.4e9, 4.4e9)
+    with pytest.raises(ValueError):
+        blockfit.step_tau(e[:3], 0.0, 5.0e9, 4.4e9)
+
+
+def test_window_mean_is_time_weighted():
+    t = np.array([0.0, 1.0, 1.1, 3.0])
+    y = np.array([1.0, 1.0, 3.0, 3.0])
+    assert blockfit._window_mean(t, y, 0.0, 3.0) == pytest.approx((1.0 + 0.2 + 5.7) / 3.0)
+    with pytest.raises(ValueError):
+        blockfit._window_mean(t, y, 5.0, 6.0)
