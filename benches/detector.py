@@ -17,9 +17,13 @@ SEED0 = 7100
 CODE = 3
 TREF = 3.2e-9
 VMID_RATIO = 0.465
-T_HOLD = 50e-9        # hold falls after the bias block's start-up (at most 50 ns)
-T_PUMP = 58e-9        # pump_en rises
-T_FIRST = 60e-9       # first reference edge
+# Release hold only once the bias block has settled. With mismatch at ss_cold its start took up to
+# 152 ns in runs of the bias alone, because a weak seed's beta multiplier leaves A1's tail a few uA
+# to slew Cf.
+T_HOLD = 200e-9
+T_PUMP = 208e-9       # pump_en rises
+T_FIRST = 210e-9      # first reference edge
+SETTLE_V = 2e-3       # iu_cp's window means may differ by this much
 LEAD = 0.4e-9         # a cycle's charge window opens this long before its ref edge
 GAP_S = 30e-9         # unmeasured time between levels: the replica loop settles in up to 20 ns (ss_hot, 0.45 V)
 STEP_IN_GAP = 0.5e-9  # vctrl steps this long into the gap
@@ -95,6 +99,26 @@ def lock_offsets(t, i):
     return out
 
 
+def check_settled(t, v_iu):
+    """Fail when the mean of iu_cp over a window differs from another's by more than SETTLE_V.
+
+    A bias still starting gives a pump current that changes under the measurement, so the offsets
+    would be wrong without any other sign. Window means are compared because each switching edge
+    kicks iu_cp by about 10 mV for a few picoseconds.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v_iu, dtype=float)
+    if t.ndim != 1 or t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)):
+        raise ValueError("iu_cp must be a finite 1-D array as long as the time axis")
+    w = [(a, b) for _, _, a, b in windows()]
+    means = pumpchar.cycle_charges(t, v, w) / np.array([b - a for a, b in w])
+    span = float(np.max(means) - np.min(means))
+    if span > SETTLE_V:
+        raise ValueError(f"the bias had not settled: iu_cp moves {span * 1e3:.1f} mV over the windows "
+                         f"(at most {SETTLE_V * 1e3:.1f} mV)")
+    return span
+
+
 def summary(spe):
     """(mean, sigma, |mean| + 3 sigma) in ps for each level of an (n_seeds, 3) array of offsets (s)."""
     a = np.asarray(spe, dtype=float) * 1e12
@@ -120,13 +144,14 @@ def main():
         rng = np.random.default_rng(SEED0 + s)
         cells, n = pumpchar.with_mismatch(net_text, rng)
         folder, _ = spice.run(deck, f"detector-seed{SEED0 + s}", inputs={"case.inc": include, "cells.sp": cells})
-        tab = spice.read_table(folder / "charge.tsv", ["time", "i(Vforce)"])
+        tab = spice.read_table(folder / "charge.tsv", ["time", "i(Vforce)", "v(iu_cp)"])
+        span = check_settled(tab["time"], tab["v(iu_cp)"])
         res = lock_offsets(tab["time"], tab["i(Vforce)"])
         spe.append([x for x, _ in res])
         outside = [f"{lv[j]:.3f} V" for j, (_, inside) in enumerate(res) if not inside]
         note = f"; outside the offsets run at {', '.join(outside)}" if outside else ""
         print(f"# seed {SEED0 + s}: {' '.join(f'{x * 1e12:+7.2f}' for x, _ in res)} ps "
-              f"({n} instances, {time.time() - t0:.0f} s{note})", flush=True)
+              f"(iu_cp within {span * 1e3:.2f} mV, {n} instances, {time.time() - t0:.0f} s{note})", flush=True)
     src = f"schematic, {N_SEEDS} seeds {SEED0}..{SEED0 + N_SEEDS - 1} of 12 mV delvtrand, code {CODE}, {corner}"
     for j, (mean, sigma, worst) in enumerate(summary(spe)):
         print(f"# vctrl = {lv[j]:.3f} V", flush=True)

@@ -58,6 +58,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata charge.tsv i(Vforce)
+wrdata charge.tsv i(Vforce) v(iu_cp)
 .endc
 .end

@@ -40,7 +40,8 @@ Csel  selout 0 2f
 
 * Set chgtol far under its 1e-14 C default: a node here holds about 1e-16 C, so the default lets trap
 * take long steps through a switching edge, and the run then stops on "timestep too small".
-.options method=trap chgtol=1e-16
+* Set reltol to 1e-4 as well: at ff_cold the ring's first edges still stopped the run with chgtol alone.
+.options method=trap reltol=1e-4 chgtol=1e-16
 .tran 1p {tend} 0 {maxstep} uic
 .control
 set wr_singlescale

@@ -97,7 +97,7 @@ void Pll::release_override() { bus_.write16(REG_CTRL, CTRL_RUN | CTRL_AUTO_CAL);
 void Pll::stop() { bus_.write16(REG_CTRL, CTRL_AUTO_CAL); }
 
 Outcome Pll::recover(uint16_t events) {
-  // wait for the reference, then for the re-lock in the held band
+  // wait for the reference, then for the new search and lock
   if (events & EVENT_LOR) {
     if (!wait_status(STATUS_LOR, false, timing_.lor_timeout)) return Outcome::lost_reference;
   }

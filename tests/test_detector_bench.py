@@ -120,3 +120,58 @@ def test_case_include_has_sources_and_parameters():
         assert f".param {name}=" in text
     assert "Vrs rs 0 pwl(" in text and "Vfs fs 0 pwl(" in text
     assert ".param icp2=0" in text and ".param icp1=1" in text and ".param icp0=1" in text
+
+
+def bias_waveform(start_mv=0.0, kick_mv=10.0):
+    """iu_cp at 0.38 V with a 10 mV, 5 ps kick at every ref edge, plus a linear drift of start_mv over
+    the measured windows (positive: still rising at the first window)."""
+    cycles, _, t_end = det.plan()
+    w = det.windows()
+    t0, t1 = w[0][2], w[-1][3]
+    t = [0.0]
+    for _, _, e in cycles:
+        t += [e, e + 1e-12, e + 5e-12, e + 6e-12]
+    t = np.array(t + [t_end])
+    v = 0.38 - start_mv * 1e-3 * np.clip((t1 - t) / (t1 - t0), 0.0, None)
+    kick = np.zeros(t.size)
+    kick[2::4] = kick_mv * 1e-3
+    kick[3::4] = kick_mv * 1e-3
+    return t, v + kick
+
+
+def test_settled_bias_passes_despite_edge_kicks():
+    t, v = bias_waveform(0.0)
+    assert det.check_settled(t, v) < 0.1e-3
+
+
+def test_settled_span_known_answer():
+    # a 1.5 mV drift over the windows: the window means span a little under 1.5 mV
+    t, v = bias_waveform(1.5, kick_mv=0.0)
+    span = det.check_settled(t, v)
+    assert 1.2e-3 < span < 1.5e-3
+
+
+def test_bias_still_starting_fails():
+    t, v = bias_waveform(3.0)
+    with pytest.raises(ValueError, match="not settled"):
+        det.check_settled(t, v)
+    t, v = bias_waveform(-3.0)
+    with pytest.raises(ValueError, match="not settled"):
+        det.check_settled(t, v)
+
+
+def test_settled_check_refuses_garbled():
+    t, v = bias_waveform(0.0)
+    with pytest.raises(ValueError):
+        det.check_settled(t, v[:-1])
+    v2 = v.copy()
+    v2[len(v2) // 2] = np.nan
+    with pytest.raises(ValueError):
+        det.check_settled(t, v2)
+    keep = t < det.windows()[-1][3] - 1e-9
+    with pytest.raises(ValueError):
+        det.check_settled(t[keep], v[keep])
+
+
+def test_clocks_start_after_hold_and_pump_enable():
+    assert det.T_HOLD < det.T_PUMP < det.T_FIRST < det.windows()[0][2]

@@ -1,58 +1,98 @@
-# Akerin datasheet (first cut)
+# Akerin datasheet
 
-Akerin is an integer-N charge-pump PLL on ASAP7 LVT FinFETs: 312.5 MHz × N, N = 12..16, 3.75 to 5.0 GHz,
-0.7 V ± 5%, −40 to 125 °C. Pre-layout, on predictive models; every analog block is a hand-written
-transistor schematic simulated with an estimated 0.15 fF on every net and ideal R and C with ±20% spread.
-This page gives the IP's figures; each block has a page of its own:
-[bias and VCO](bias-vco.md), [detector, pump and filter](pfd-cp-lpf.md), [divider](divider.md),
-[selector and output buffer](selector-outbuf.md), [logic](logic.md), and the model in
-[model/README.md](../model/README.md) and the band search in [rtl/README.md](../rtl/README.md).
+Akerin gives you a 3.75 to 5.0 GHz transmit clock from a 312.5 MHz reference, for a 5 GHz serial-link PHY
+on ASAP7 low-threshold FinFETs. It is an integer-N charge-pump PLL with N = 12 to 16, at 0.7 V ± 5% from
+−40 to 125 °C. After reset it places its ring oscillator's band by a calibrated search, closes the loop,
+and hands its output over from the reference to the ring once it has locked, with no register write
+needed at N = 16. It is a pre-layout design on predictive models: every analog block is a hand-written
+transistor schematic simulated with an estimated 0.15 fF on every net and ideal R and C with ±20%
+spread. The block pages are [bias and VCO](bias-vco.md), [detector, pump and filter](pfd-cp-lpf.md),
+[divider](divider.md), [selector and output buffer](selector-outbuf.md) and [logic](logic.md). The
+model is described in [model/README.md](../model/README.md) and the bring-up driver in
+[sw/README.md](../sw/README.md).
 
-## Pins of akerin_pll (blocks/akerin_pll.sp)
+## Specification
 
-| pin | dir | what |
+SPEC_TABLE
+
+## Pins
+
+The analog top (blocks/akerin_pll.sp):
+
+| pin | dir | meaning |
 |---|---|---|
 | vdd, vss | supply | 0.7 V ± 5% |
-| ref | in | 312.5 MHz reference (also the bypass clock) |
-| rst_n | in | 0 resets the divider and puts the output on bypass |
-| en | in | 1 enables bias and ring |
-| hold, holdb | in | 1/0: vctrl tied to the buffered vmid (band search) |
+| ref | in | 312.5 MHz reference, also the bypass clock |
+| rst_n | in | 0 resets the divider and the selector (output on bypass) |
+| en | in | 1 enables the bias and the ring |
+| hold, holdb | in | 1 and 0 tie vctrl to the buffered vmid (band search) |
 | pump_en | in | 1 enables the detector (0 holds up = dn = 0) |
-| band2..0 | in | ring band, code up = frequency up |
-| icp2..0 | in | pump current (icp + 1) × I_u, I_u = 0.6·vdd/R_u (4 µA at tt); 3 = 16 µA |
-| m4, s1, s0 | in | N = 4M + S: m4 = 1 gives M = 4 (S must be 0), else M = 3; S = s1 s0 |
+| band2..0 | in | ring band, code up is frequency up |
+| icp2..0 | in | pump current (icp + 1) × I_u, I_u = 0.6·vdd/R_u (4 µA at tt), code 3 is 16 µA |
+| m4, s1, s0 | in | divider ratio (programming table below) |
 | sel_vco | in | 1 hands the output over to the ring, glitch-free |
 | out | out | the clock, into 20 fF |
 | vctrl, ck, fb | observe | control voltage, ring output, divided clock |
 
-The logic (rtl/) drives every input but ref, vdd and vss. Built so far: the band search
-(akerin_bandcal); the sequencer, lock detector, loss-of-reference monitor and registers are not built
-yet (doc/logic.md).
+The logic's top, akerin_ctrl (rtl/), drives every analog input except ref, rst_n and the supplies. Its
+ports are clk_ref (ref), clk_fb (fb), rst_n, the register bus (we, addr[3:0], wdata[15:0],
+rdata[15:0]), the analog controls above, and the status pins locked, lol, lor and cal_fail.
 
-## Figures
+## Programming
 
-All from the clean-clone `.ci/run` of 2026-12-21 22:57 unless a row says otherwise; "schematic" is
-transistors, "model" the behavioural loop. Worst over the five corners unless a corner is named.
+The divider divides by N = 4M + S. The logic decodes the RATIO register into m4, s1 and s0, and never
+sets m4 = 1 with S > 0.
 
-| quantity | value | limit | source |
-|---|---|---|---|
-| output range, band 0 at 0.20 V / band 7 at 0.45 V | ≤ 2.44 GHz / ≥ 7.31 GHz | ≤ 3.75 / ≥ 5.0 GHz | `vco` bench, schematic |
-| bands at vmid (band 0 / band 7) | 1.61–3.23 / 5.98–8.01 GHz | cover 3.75–5.0 GHz | `vco` bench, schematic |
-| adjacent-band overlap | ≥ 24.8% | ≥ 8% | `vco` bench, schematic |
-| ring Kvco per band at vmid (tt) | 4.3–11.9 GHz/V | (spur budget assumed ≤ 7) | `vco` bench, schematic |
-| lock: largest \|phase error\| over the last 10 cycles after a 100 ps step | 1.04 ps (tt), ≤ 6.94 ps (ss_cold) | ≤ 30 ps | `loop` bench, schematic |
-| divider count error, N = 12..16 at the ring's highest frequency + 10% | 0 | 0 | `loop` bench, schematic |
-| supply power, N = 16, 5 GHz, 20 fF load (tt) | 0.457 mW | ≤ 13 mW | `loop` bench, schematic |
-| model vs transistors, phase-step response | ≤ 14.1% (ss_cold) | ≤ 20% | `loop` bench, model and schematic |
-| shortest output pulse over handovers | 98.9 ps | ≥ 80 ps | `selector` bench, schematic |
-| output duty, 30 mismatch seeds, 3.75 and 5.0 GHz | 48.9–50.3% | 48–52% (stretch) | `buffer` bench, schematic |
-| band search (RTL) | 21 of 21 cases; cal_done 0.86 µs after reset release | | tests/rtl, Icarus; RTL simulation |
-| cold start, N = 16 | band 5, vctrl 0.3686 V, lock 1.20 µs (tt); 0.98–1.36 µs over corners | 3 µs | `loop` bench notes, model |
+| N | output at 312.5 MHz | m4 | s1 | s0 |
+|---|---|---|---|---|
+| 12 | 3.750 GHz | 0 | 0 | 0 |
+| 13 | 4.0625 GHz | 0 | 0 | 1 |
+| 14 | 4.375 GHz | 0 | 1 | 0 |
+| 15 | 4.6875 GHz | 0 | 1 | 1 |
+| 16 | 5.000 GHz | 1 | 0 | 0 |
 
-## What is not measured yet
+## Registers
 
-The rows in signoff/pending: the model bench (lock time, bandwidth, phase margin, jitter and lock point
-at every ratio), the hold bench, the pump bench (reference spur), the detector bench (static phase error
-over mismatch), the logic bench and its flow, the noise budget and the wire-load report. Jitter is not
-stated: no noise budget exists yet, and the jitter of a noiseless transient is never given as random
-jitter.
+The bus is synchronous to ref: a write takes effect on the ref rising edge with we = 1, and rdata follows
+addr. All registers are 16 bits wide.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | 0x0003 | [0] run: 1 runs the PLL, 0 stops the ring on bypass. [1] auto_cal: 1 takes the band from the search, 0 from BAND. [2] research: writing 1 starts a new search (reads 0) |
+| 0x1 | RATIO | rw | 16 | [4:0] N, 12 to 16. A value outside 12 to 16 is ignored. A new N starts a ratio change |
+| 0x2 | BAND | rw | 0 | [2:0] band used while auto_cal = 0 |
+| 0x3 | ICP_LO | rw | 0x3333 | pump code of bands 0 to 3 in [2:0], [6:4], [10:8], [14:12] |
+| 0x4 | ICP_HI | rw | 0x3333 | pump code of bands 4 to 7, same layout |
+| 0x5 | STATUS | ro | | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] sel_vco, [8:6] band in use, [12:9] sequencer state |
+| 0x6 | EVENTS | rw1c | 0 | sticky, write 1 to clear: [0] lol seen, [1] lor seen, [2] cal_fail seen, [3] lock seen |
+| 0x7 | ID | ro | 0xA4E1 | constant |
+
+## Bring-up
+
+The sequence below is the C++ driver's (sw/), and each step has run in the logic bench against the model.
+
+1. Release rst_n. With the reset values alone the PLL searches and locks at N = 16: en and hold rise on
+   the third ref edge, the search waits 128 ref cycles for vctrl to settle at vmid, counts, and then
+   releases the loop.
+2. For another ratio, call `power_up(n)`. It stops the PLL, writes RATIO (and the pump codes), clears
+   EVENTS and runs it again, so that the search runs once at the new ratio.
+3. Poll STATUS until locked = 1 and sel_vco = 1 (`wait_lock()`). A cal_fail result means that no band
+   reaches the target inside the lock control range, and the part can't run at that ratio.
+4. To move between ratios while running, write RATIO (`change_ratio(n)`): the output goes to bypass,
+   the band is searched again, and the output returns to the ring after lock.
+5. On a loss of lock the logic returns the output to the reference and searches again by itself. On a
+   loss of reference it turns the pump off, holds the band and the output, raises lor, and searches again
+   once the reference is back (`recover()`).
+
+LOGIC_FIGURES
+
+## What was not run
+
+- Nothing analog is drawn on this kit, so no figure comes from an extracted layout. The report of every
+  margin with wire loads doubled, and the runs at the corners' crossings, are not made yet.
+- Random jitter and phase noise are estimates from the ring's impulse sensitivity and .noise, with the
+  reference taken as ideal: ngspice has no periodic noise analysis and its devices are silent in a
+  transient. The pump's noise uses an assumed gm/I of 10 /V, the divider an assumed 0.1 ps an edge.
+- The logic has not been through the stock OpenROAD flow yet, so its area, power and timing are not
+  given.
+- Mismatch is drawn only where a bench says so (detector, buffer, and the bias block's spread run).

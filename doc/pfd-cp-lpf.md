@@ -79,6 +79,13 @@ vctrl held at each level; the zero-charge offset of fb against ref at each level
 | tt | +1.02 / +0.97 / +1.72 | 4.28 / 3.47 / 3.57 | 13.86 |
 | ss_hot | +1.50 / +1.19 / +3.38 | 4.97 / 3.88 / 4.20 | 16.43 |
 | ff_hot | −1.22 / +0.35 / +1.07 | 2.92 / 2.56 / 2.64 | 9.99 |
+| ss_cold | +1.42 / +1.54 / +1.95 | 4.96 / 4.63 / 5.08 | 17.18 |
+
+Each row is a `signoff sim signoff/akerin.toml detector --corner C` run (schematic). The ss_cold row
+is from the bench as it stands, which releases hold at 200 ns and starts its clocks at 210 ns, because
+one seed's bias was still starting at 60 ns at ss_cold. The other rows were made when the clocks
+started at 60 ns; seed 7100 gives the same figures both ways. The figures at every corner from the
+bench as it stands are in the README's results.
 
 
 ### Reference spur
@@ -114,7 +121,7 @@ At tt and code 3 the pump draws, by design, about 4 µA (reference) + 4 µA (leg
 
 ## Not done
 
-- The detector and pump benches were run at tt and ss_hot, and the detector bench at ff_hot; the
-  other corners run in CI.
+- The tables above are from runs at single corners while designing; CI runs both benches at every
+  corner.
 - The detector's flops are single instances; the pump's arrays carry most of the mismatch.
 - The pump's noise with the replica amplifier (its current into vpb) is not in the noise budget yet.

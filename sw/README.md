@@ -49,7 +49,7 @@ can't run at that ratio. Call `stop()` and report the failure.
 EVENTS holds a sticky bit for each loss of lock, loss of reference, failed search and lock. Poll it
 with `take_events()` as often as your link tolerates a late reaction. The logic reacts to every event
 on its own: after a loss of lock it returns the output to the reference and searches again, and after
-a loss of reference it holds the band, waits for the reference, and locks again in the held band.
+a loss of reference it holds the band and the output while the reference is away, then searches again once it returns and locks.
 The driver only has to wait for it with `recover()`.
 
 ## Building
