@@ -118,6 +118,17 @@ def last_cycles_ps(ref, fb, t_end, n=10):
     return float(np.max(np.abs(err))) * 1e12 if err.size == n else np.inf
 
 
+def nearest_bands(f_vmid_ghz, ratio, window=64, fref=model.FREF):
+    """Bands the search may keep: those whose count over the check window at vmid lies within one
+    count of the least error. The search resolves one count, so a target near the middle of two bands
+    may end in either."""
+    counts = np.asarray(f_vmid_ghz, float) * 1e9 / ratio / fref * window
+    if counts.ndim != 1 or counts.size != 8 or not np.all(np.isfinite(counts)) or np.any(counts <= 0):
+        raise ValueError(f"eight positive band frequencies expected, got {f_vmid_ghz}")
+    err = np.abs(counts - window)
+    return {int(k) for k in np.flatnonzero(err <= err.min() + 1.0)}
+
+
 def ratio_of(m4, s1, s0):
     """N from the divider controls, as the prescaler and swallow counter divide."""
     s = 2 * s1 + s0
@@ -365,7 +376,11 @@ def lor_search(b):
     r = run_model(case, "lor_search", b.fit, b.params, edges, T_CEILING + LOR_SEARCH_GAP)
     ev = r["events"]
     case.check("lor raised", rises(*ev["lor"], after=t_gap, before=t_gap + LOR_SEARCH_GAP).size > 0)
-    case.check("same band as power-up", value_at(*ev["band"], r["t_end"]) == b.band16)
+    kept = int(value_at(*ev["band"], r["t_end"]))
+    # judge at the hold voltage, where the search counts
+    near = nearest_bands([model.ring_f(b.fit, k, b.params["vmid_hold"]) for k in range(8)], 16)
+    case.check("same band as power-up, or its twin in a near tie", kept == b.band16 or {kept, b.band16} <= near,
+               f"band {kept}, power-up {b.band16}, within one count of the nearest: {sorted(near)}")
     locked_at_end(case, r, 16)
     return case
 

@@ -33,27 +33,32 @@ Design review of the plan
      - The search keeps the band below the target; the lock point leaves the pump's range.
      - high
      - Band b and its neighbour counted over 64 cycles, the nearer kept; vmid a fixed fraction of vdd.
-     - `vco` bench: dr2_margin_pct per band at every corner (schematic); row lock_point (`model` bench)
-       not in CI yet (``akerin:spec:lock_point``).
+     - `vco` bench: dr2_margin_pct per band at every corner (schematic); row lock_point, `model` bench:
+       the lock vctrl of every ratio at every corner (model, fitted at the corner); the R-12 rows below.
    * - DR-3
      - Loop gain spreads beyond 4–16 MHz and 50° over corners, Icp and R, C.
      - high
      - V-to-I forcing vctrl across an ideal R_deg plus I0 from the V/R reference; pump unit current from
        the same reference.
-     - Rows bandwidth and phase_margin (`model` bench, with R and C at ×0.8 and ×1.2): not in CI yet
-       (``akerin:spec:bandwidth``, ``akerin:spec:phase_margin``).
+     - Rows bandwidth and phase_margin, `model` bench: every ratio at every corner, at the corner's R
+       and C and with all R and all C at ×0.8 and ×1.2 of nominal, the detector's sampling delay and
+       the fitted V-to-I pole in the loop gain (model).
    * - DR-4
      - Loss of reference drags vctrl away, and the ref-clocked logic can't react.
      - high
      - akerin_refmon in the fb domain drops the pump and locked itself (rtl/akerin_refmon.sv).
-     - Logic bench's loss-of-reference case: not built yet (``logic-refmon``,
-       ``akerin:spec:logic_bench``).
+     - Row logic_bench, `logic` bench: loss of reference while locked (pump off 25 ns after the last
+       edge, lor raised, band held, the vctrl droop printed) and its return (the time to re-lock
+       printed), and loss of reference during a search (model with the whole logic in d_cosim);
+       tb_akerin_ctrl (Icarus).
    * - DR-5
      - Lock windows sample at the edges the loop aligns; ±1 counts raise loss of lock in steady lock.
      - high
      - Windows launched on the reference's falling edge; lock on \|Δcount\| ≤ 1 (rtl/akerin_lockdet.sv).
-     - Logic-bench case sweeping the ref-to-fb offset through 0 ± 5 ps: not built yet
-       (``logic-lockdet``).
+     - Row logic_bench, `logic` bench: 102 lock windows with the ref-to-fb offset swept through
+       0 ± 5 ps and 1 ps rms reference jitter, no loss of lock (model); tb_akerin_lockdet (14
+       known-answer cases). The planted fault logic_window_rising_edge (windows on the rising edge)
+       is caught by the same case.
    * - DR-6
      - Static phase error with one mismatch draw a device: 64–160 ps at 3σ.
      - high
@@ -73,7 +78,8 @@ Design review of the plan
      - Every term at (125 °C, fc_min, R ×1.2, peak Kvco/f); the noise budget carries each source.
      - akerin/noise.py prints each source's share at every ratio, called by the `model` bench at every
        corner; ss_hot (125 °C, R ×1.2) is the worst corner of the estimate with the first cut's loop
-       values (4.56 ps at N = 16). With the fitted loop: not in CI yet (``akerin:spec:jitter``).
+       values (4.56 ps at N = 16). Row jitter with the fitted loop, clean-clone CI run of 2026-12-22:
+       4.50 ps at ss_hot at worst (model loop, schematic sources, an estimate).
    * - DR-9
      - The CI budget didn't add up.
      - medium
@@ -103,17 +109,21 @@ Second review of the plan
      - high
      - Every search, not only the one after reset, waits FIRST_COUNT_CYC reference cycles with
        hold = 1 (rtl/akerin_pkg.sv).
-     - Logic-bench case of a re-search from vctrl = 0: not built yet (``case-research-settle``).
+     - Row logic_bench, `logic` bench: a search from vctrl near 0 V (26 mV) and one from vmid pick the
+       same band (model); row hold_settle, `hold` bench, from 0 V and 0.45 V at every corner.
    * - 3
      - Loss of reference during a band search is never flagged.
      - high
      - akerin_refmon armed whenever the ring runs, 8 fb edges while the pump is off.
-     - Logic-bench case: not built yet (``case-lor-during-search``).
+     - Row logic_bench, `logic` bench: the reference stops during a search, lor rises, and the search
+       runs again after its return (model); tb_akerin_ctrl (Icarus).
    * - 4
      - Lock declared on a frequency error that loss of lock rejects.
      - high
      - The loss-of-lock conditions apply during acquisition too, and restart the window count.
-     - Logic-bench case: not built yet (``case-lock-on-slip``).
+     - tb_akerin_lockdet and tb_akerin_ctrl (Icarus): a loop slipping a cycle every 50 reference
+       cycles never locks; row logic_bench, `logic` bench: a band override 2% below target never
+       declares lock (model).
    * - 5
      - A ring sized by the plan's rule raises cal_fail at the end ratios.
      - high
@@ -152,8 +162,9 @@ Review of the first loop
      - Noise budget (akerin/noise.py, schematic sources, first cut's loop values): 10.9 ps at tt
        before, 10.6 of it from the chain, confirming the case; after, 3.19 (ff_cold) to 4.56 ps (ss_hot).
        The `vco` bench's rows hold at all five corners after the change
-       (doc/failures/vco-control-noise.md). Rows jitter and jitter_stretch with the fitted loop
-       (`model` bench) and doc/plots/phase_noise.png: not in CI yet (``akerin:spec:jitter``).
+       (doc/failures/vco-control-noise.md). Row jitter with the fitted loop (`model` bench, CI run of
+       2026-12-22): 3.05 to 4.50 ps over the corners and ratios, met; the stretch row (4 ps) is missed
+       at tt, ss_hot and ss_cold. doc/plots/phase_noise.png (`make phase-noise`, ss_hot).
    * - R-3
      - Static phase error has no room for leakage at ff_hot; up current droops at 0.45 V at ss_hot.
      - high
@@ -219,8 +230,7 @@ Review of the first loop
      - Each cell names the bench that exercises it (signoff/akerin.toml): akerin_lpf and akerin_bias
        the `hold` bench; akerin_pfd the `detector` bench; akerin_cp the `pump` bench.
      - Row hold_settle (`hold` bench) for the filter and bias; row static_phase_error (`detector`
-       bench) for the detector: not in CI yet (``akerin:spec:hold_settle``,
-       ``akerin:spec:static_phase_error``).
+       bench) for the detector; row ref_spur (`pump` bench) for the pump.
    * - R-10
      - Tests that can't catch their fault: equal errors in loop.analyse's test; no known answer for the
        buffer's duty, the VCO power, the model's hold error, the selector's unfinished handover or the
@@ -274,14 +284,14 @@ Read of the revised plan
      - Filtered mirror gates, then more current at unchanged gm/I with the ring scaled up.
      - The `vco` bench's rows (vco_low, vco_high, band_overlap) met at all five corners on the scaled
        VCO, band 0 and 7 at vmid within 3.3% of the first cut, least DR-2 margin +1.08% (ss_hot); the
-       noise budget's shares at every corner (doc/bias-vco.md). Row jitter with the fitted loop: not
-       in CI yet (``akerin:spec:jitter``).
+       noise budget's shares at every corner (doc/bias-vco.md). Row jitter with the fitted loop: 4.50 ps
+       at worst (ss_hot), met, in the clean-clone CI run of 2026-12-22; bandwidth 6.71 MHz at least.
    * - P-3
      - A fast hold network spends R-3's leakage room.
      - medium
      - The timed wait of R-1, with the first-count time read from the RTL.
      - Row hold_settle (`hold` bench, at most 2.61 mV) and row static_phase_error (`detector`
-       bench): the latter not in CI yet.
+       bench with the real vmid node and hold gate, 17.2 ps at worst, ss_cold).
    * - P-4
      - A budget without the control chain prints about 3.9 ps while the chain alone gives 9.
      - high
@@ -289,10 +299,41 @@ Read of the revised plan
      - tests/test_noise.py: a white-FM case through a first-order loop and through the pump loop
        against closed forms (within 1% and 20%), the in-band pump and divider terms, the ISF fit with
        unequal kicks of both signs and a drifting ring, garbled inputs. The budget names 13 chain and
-       ring groups; the first cut's chain gave 10.6 of 10.9 ps at tt. Not in CI's rows yet
-       (``noise-budget``).
+       ring groups; the first cut's chain gave 10.6 of 10.9 ps at tt. Row jitter, `model` bench:
+       every ratio at every corner with each source's share printed (model loop, schematic sources).
    * - P-5
      - The C++ driver could be a toy that no row runs.
      - medium
      - The logic bench's scenarios are the driver's, built by g++ in CI; logic_cases counts them.
-     - Rows logic_bench and logic_cases: not in CI yet (``akerin:spec:logic_cases``, ``bringup-cpp``).
+     - Rows logic_bench and logic_cases, `logic` bench: ten scenarios of the driver (sw/), built by g++
+       and Verilator from sw/sw.mk in `make build`; `make sw-test` runs the driver against a register
+       model.
+
+Found while building the first loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 30 29
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F-1
+     - m4 = 1 with S > 0 divides by 17, 18 or 20.
+     - medium
+     - The ratio is decoded from the RATIO register in one place (rtl/akerin_pkg.sv), which sets m4 = 1
+       only for N = 16 with S = 0; a write outside 12 to 16 is ignored.
+     - tb_akerin_ctrl (Icarus): m4 and s checked at every ratio it locks at, and a monitor that counts
+       any m4 = 1 with S ≠ 0 over the whole bench; row logic_bench, `logic` bench: the ratio-change case
+       writes 11 and sees it ignored (model).
+   * - F-2
+     - With the ring stopped, only rst_n returns the output to bypass, and rst_n is no glitch-free path.
+     - high
+     - A ref-timed release in the selector (blocks/akerin_selector.sp): when sel_vco is low and the VCO
+       side is still on after two ref falls, the ring has stopped, so the VCO side is cleared from the
+       ref side, cutting no pulse, and the ref side enables through its normal path.
+     - Rows handover_stopped and handover_stopped_returned, `selstop` bench: ck parked high and parked
+       low at every corner (schematic); row handover still met (`selector` bench).

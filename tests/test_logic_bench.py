@@ -191,3 +191,24 @@ def test_last_cycles_missing_fb_edge():
     fb = np.delete(ref + 5e-12, ref.size - 4)
     assert logic.last_cycles_ps(ref, fb, ref[-1] + TREF) == np.inf
     assert logic.last_cycles_ps(ref[:5], ref[:5], ref[4] + TREF) == np.inf
+
+
+def test_nearest_bands_clear_winner_and_near_tie():
+    # N = 16, target 5 GHz: 64 counts. Band 5 at 4.9 GHz counts 62.7; band 6 at 5.6 GHz counts 71.7.
+    f = [2.2, 2.5, 2.8, 3.2, 3.8, 4.9, 5.6, 6.9]
+    assert logic.nearest_bands(f, 16) == {5}
+    # 4.5085 and 5.5555 GHz count 57.7 and 71.1: errors 6.3 and 7.1, within one count.
+    f[5] = 4.5085
+    f[6] = 5.5555
+    assert logic.nearest_bands(f, 16) == {5, 6}
+    # the same tie mirrored: the higher band nearer
+    f[5], f[6] = 4.45, 5.5
+    assert logic.nearest_bands(f, 16) == {5, 6}
+    f[5], f[6] = 4.2, 5.3
+    assert logic.nearest_bands(f, 16) == {6}
+
+
+def test_nearest_bands_refuses_garbled_input():
+    for bad in ([1.0] * 7, [1.0] * 7 + [float("nan")], [1.0] * 7 + [-1.0]):
+        with pytest.raises(ValueError):
+            logic.nearest_bands(bad, 16)

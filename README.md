@@ -3,11 +3,12 @@
 Akerin is the transmit-clock PLL of a 5 GHz serial-link PHY on ASAP7 low-threshold FinFETs, designed at
 transistor level: an integer-N charge-pump loop that multiplies a 312.5 MHz reference by 12 to 16 to give
 3.75 to 5.0 GHz, at 0.7 V ± 5% from −40 to 125 °C. The oscillator is a five-stage current-starved ring with
-eight switched-capacitor bands; before the analog loop closes, a calibrated binary band search in the logic
+eight switched-capacitor bands. Before the analog loop closes, a calibrated band search in the logic
 counts divided ring cycles against the reference and places the ring, so that the loop locks at every
 corner with no hand bring-up. It is a pre-layout design on predictive models: every analog block is a
-hand-written SPICE subcircuit in blocks/, the logic is SystemVerilog in rtl/, and the behavioural model
-(model/) is an ngspice loop with an OpenVAF ring and the RTL through d_cosim.
+hand-written SPICE subcircuit in blocks/, the logic is SystemVerilog in rtl/, the bring-up driver is C++
+in sw/, and the behavioural model (model/) is an ngspice loop with an OpenVAF ring and the whole logic
+through d_cosim. The datasheet is doc/datasheet.md.
 
 ```
  ref ──┬──────────────────────────────────────────────────────────────┐ bypass
@@ -20,83 +21,118 @@ hand-written SPICE subcircuit in blocks/, the logic is SystemVerilog in rtl/, an
        └────┤ swallow  │◄────┤ prescaler │◄─────────────────────────────────
             │ M=3,4 S=0..3   │ TSPC 4/5  │
             └──────────┘     └───────────┘
- bias: beta multiplier + start-up; V/R reference I_u = k·vdd/R_u (pump unit, ring's I0); vmid buffered in hold
- logic (rtl/): band search (built); sequencer, lock and loss-of-lock, loss of reference, registers (not yet)
+ bias: beta multiplier + start-up; V/R reference I_u = k·vdd/R_u (pump unit, ring's I0 through a
+       filtered mirror gate); vmid buffered, kept in lock
+ logic (rtl/, clocks ref and fb): akerin_ctrl = registers, sequencer, band search, lock and loss of lock,
+       loss-of-reference monitor, synchronisers; drives en, hold, pump_en, band, icp, m4, s, sel_vco
+ sw/: C++ bring-up driver on the register bus
 ```
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on 2026-12-21 at 22:57 (`signoff run
-signoff/akerin.toml`, all five corners of the limits file); "schematic" means transistors (ASAP7 LVT,
-0.15 fF on every net, ideal R and C with the corner's spread), "model" the behavioural loop. The worst
-value over the corners is given, with its corner.
+The figures come from the clean-clone run of `.ci/run` on 2026-12-22 from 05:33 (`signoff run
+signoff/akerin.toml`, all five corners of the limits file), except where a row names another run.
+"Schematic" means transistors (ASAP7 LVT, 0.15 fF on every net, ideal R and C with the corner's spread).
+"Model" means the behavioural loop, fitted at each corner to block runs of the same bench. The worst value
+over the corners is given, with its corner.
 
 | row | limit | value | corner | run (bench) | source |
 |---|---|---|---|---|---|
-| vco_low | ≤ 3.75 GHz | 2.44 GHz | ff_hot | `vco`: band 0 at 0.20 V | schematic |
-| vco_high | ≥ 5.0 GHz | 7.31 GHz | ss_hot | `vco`: band 7 at 0.45 V | schematic |
-| band_overlap | ≥ 8% | 24.8% | ss_hot | `vco`: each adjacent pair over 0.20–0.45 V | schematic |
-| handover | ≥ 80 ps | 98.9 ps | ss_cold | `selector`: 12 handovers both ways at swept select times | schematic |
+| vco_low | ≤ 3.75 GHz | 2.41 GHz | ff_hot | `vco`: band 0 at 0.20 V | schematic |
+| vco_high | ≥ 5.0 GHz | 7.17 GHz | ss_hot | `vco`: band 7 at 0.45 V | schematic |
+| band_overlap | ≥ 8% | 22.7% | ss_hot | `vco`: each adjacent pair over 0.20–0.45 V | schematic |
+| lock_time | ≤ 3 µs | 1.76 µs | ss_hot | `model`: cold start from vctrl = 0 with the whole logic and the driver in d_cosim, N = 12..16 | model |
+| bandwidth | 4–16 MHz | 6.71–8.30 MHz | ff_hot (lowest) | `model`: linearised loop at each ratio's lock point, at the corner's R and C and at every R, C ×0.8 and ×1.2 | model |
+| phase_margin | ≥ 50° | 60.4° | ss_hot | `model`: as bandwidth, with the detector's sampling delay and the fitted V-to-I pole | model |
+| jitter | ≤ 5 ps | 4.50 ps | ss_hot | `model`: noise budget, 10 kHz–100 MHz, every ratio (an estimate: ring ISF and .noise of the schematic, the model's loop, reference ideal) | model, estimate |
+| jitter_stretch (stretch) | ≤ 4 ps | 4.50 ps, missed at tt, ss_hot, ss_cold | ss_hot | as jitter | model, estimate |
+| lock_point | 0.20–0.45 V | 0.272–0.380 V | tt (lowest), ff_hot (highest) | `model`: mean vctrl over the last 10 cycles of each cold start | model |
+| hold_settle | ≤ 10 mV | 2.61 mV | ss_cold | `hold`: \|vctrl − vmid\| 128 ref cycles after hold rises, from 0 V and 0.45 V | schematic |
+| ref_spur | ≤ −35 dBc | −82.8 dBc | ff_hot | `pump`: ripple at fref and band 7's Kvco, 0.20 V, vmid, 0.45 V, codes 3 and 7; ff_cold (−84.3 dBc) from `signoff sim ... pump --corner ff_cold` on the bench as committed | schematic |
+| static_phase_error | ≤ 30 ps | 17.2 ps | ss_cold | `detector`: \|mean\| + 3σ over 30 seeds of 12 mV, at 0.20 V, vmid, 0.45 V; ss_cold from `signoff sim ... detector --corner ss_cold` on the bench as committed (tt 12.6 ps the same way); the other corners from the CI run with the clocks starting at 60 ns (tt 13.9, ss_hot 16.4, ff_hot 10.0, ff_cold 10.5 ps) | schematic |
+| handover | ≥ 80 ps | 98.9 ps | tt | `selector`: 8 handovers both ways at swept select times | schematic |
+| handover_stopped (project row) | ≥ 80 ps | 99.1 ps | tt | `selstop`: the ring stops with the output on the VCO (ck parked high, and low), then sel_vco falls | schematic |
+| handover_stopped_returned (project row) | ≥ 1 | 1 | every corner | `selstop`: the output follows ref at the end | schematic |
 | duty_stretch (stretch) | 48–52% | 48.9–50.3% | ss_cold, ss_hot | `buffer`: 30 mismatch seeds, 3.75 and 5.0 GHz | schematic |
-| lock_tt | ≤ 30 ps | 1.04 ps | tt | `loop`: whole loop on transistors, started in lock, 100 ps reference step, 250 ns, largest \|fb − ref\| over the last 10 cycles | schematic |
-| lock | ≤ 30 ps | 6.94 ps | ss_cold | `loop`, as lock_tt, every corner (tt 1.04, ss_hot 2.39, ff_hot 1.22, ff_cold 2.64 ps) | schematic |
-| divide_ratio | ≤ 0 | 0 | every corner | `loop`: ring cycles per feedback cycle in the closed loop (N = 16), and the open-loop divider at N = 12..16 at the ring's highest frequency + 10% | schematic |
-| power | ≤ 13 mW | 0.457 mW | tt | `loop`: mean supply power over the last 10 cycles at N = 16, 20 fF load (the logic's power not included) | schematic |
-| model_agreement | ≤ 20% | 14.1% | ss_cold | `loop`: the model's and the transistors' responses to the same step (tt 4.6, ss_hot 5.4, ff_hot 3.1, ff_cold 3.6%) | model and schematic |
-| lock_time, bandwidth, phase_margin, jitter, lock_point | | not measured | | `model` bench not built yet | |
-| hold_settle, ref_spur, static_phase_error | | not measured | | `hold`, `pump`, `detector` benches not built yet | |
-| logic_bench, logic_cases, logic_reset, flow_routed, flow_slack | | not measured | | logic bench and flow not built yet | |
+| lock_tt | ≤ 30 ps | 10.2 ps | tt | `loop`: whole loop on transistors from a settled bias, 100 ps reference step, largest \|fb − ref\| over the last 10 cycles | schematic |
+| lock | ≤ 30 ps | 15.3 ps | ff_hot | `loop`, as lock_tt (tt 10.2, ss_hot 6.2, ss_cold 6.9, ff_cold 13.8 ps) | schematic |
+| divide_ratio | ≤ 0 | 0 | every corner | `loop`: ring cycles a feedback cycle in the closed loop (N = 16), and the divider open loop at N = 12..16 | schematic |
+| power | ≤ 13 mW | 1.54 mW | tt | `loop`: mean supply power over the last 10 cycles at N = 16, 20 fF load (the logic's power not included) | schematic |
+| model_agreement | ≤ 20% | 10.9% | ss_hot | `loop`: the model's and the transistors' responses to the same step, paired cycle by cycle | model and schematic |
+| logic_bench | ≤ 0 | 0 | tt | `logic`: ten scenarios of the C++ driver through the model with the whole logic; `signoff sim signoff/akerin.toml logic --corner tt` with the corrected near-tie check (the CI run printed 1, doc/failures/logic-bench-near-tie.md) | model |
+| logic_cases | ≥ 8 | 10 | tt | `logic`, as above | model |
+| logic_reset | ≤ 0 | 0 | tt | `logic`: Icarus reset test of akerin_ctrl | RTL simulation |
+| flow_routed, flow_slack | | not measured | | the stock flow is not built yet | |
 
-The VCO bench also prints the bands at vmid: band 0 from 1.61 (ss_cold) to 3.23 GHz (ff_cold), band 7
-from 5.98 (ss_hot) to 8.01 GHz (ff_cold), so the search's judgement at vmid alone covers 3.75–5.0 GHz at
-every corner; the corner spread K is 2.01 (band 0) and 1.34 (band 7). The model's cold start (the RTL band
-search through d_cosim from vctrl = 0, then the loop closing) at N = 16 picks band 5 at tt and locks at
-0.3686 V 1.20 µs after reset release; over the corners it picks bands 4 to 6 and locks in 0.98 to
-1.36 µs (model, printed as notes by the `loop` bench; the lock_time row itself needs the `model` bench). The planted selector fault (tests/faults/) is
-caught by row handover at every corner.
+The `model` bench also prints, as notes, bandwidth and phase margin at ±3σ of the pump unit current
+(σ = 7.0% from the bias block's seeded run, `signoff sim benches/dev/bias-mismatch.toml spread --corner
+tt`). The noise budget's largest shares at ss_hot, N = 16, are the ring's PMOS copy and diode (about
+2.0 ps), the V-to-I pass and copy devices, the diode Nd and the V-to-I amplifier (model bench notes,
+same run). The phase-noise plot doc/plots/phase_noise.png is `make phase-noise` (the model bench at
+ss_hot), the lock transient doc/plots/lock_transient.png is `make loop-tt`, the tuning curves
+doc/plots/vco_tuning.png are `make vco-tt`, and doc/plots/hold_settle.png is the hold bench at ss_cold.
 
-Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints. The lock
-transient at tt (doc/plots/lock_transient.png) is the tt transistor run of the same `.ci/run` with the
-model's step response replotted beside it; the tuning curves (doc/plots/vco_tuning.png) are the `vco`
-bench at tt (schematic).
+Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints. Three planted
+faults are in signoff/akerin.toml: the selector's flops on the wrong edge (row handover), the filter's C1
+at a tenth (row phase_margin, a model row), and the lock windows launched on the ref rising edge (row
+logic_bench). The logic's layout fault comes with the flow.
 
 ## Commands
 
 - Main job, the typical-corner closed loop (its lock figures, and doc/plots/lock_transient.png):
   `make loop-tt`
-- Tests (unit tests, the logic's tests, then `signoff run` whole on each configuration in signoff/):
-  `make check`
+- Tests (unit tests, the logic's and the driver's tests, then `signoff run` whole on each configuration
+  in signoff/): `make check`
 
-`.ci/run` installs the pinned Python packages (ci/requirements.txt), builds everything from source
-(`make build`: the OpenVAF ring model and the band search's d_cosim library), runs `make check`, prints
-signoff/pending and each bench's wall time per corner.
+Both install the pinned Python packages (ci/requirements.txt) themselves. `make build` compiles the
+OpenVAF ring model, the band search's d_cosim libraries, the C++ driver, and the whole logic's d_cosim
+library with the driver linked in. `.ci/run` installs the packages, runs `make build` and `make check`,
+prints signoff/pending, and prints each bench's wall time a corner with the core-minutes of the benches
+and fault reruns.
 
 ## CI cost
 
-The `.ci/run` of 2026-12-21 22:57 on 8 cores took 51 minutes: 41 minutes of benches (all five corners of
-all four benches run together), 5 minutes of the planted fault's reruns, and the build and tests. Each
-bench's wall time a corner, as `.ci/run` prints it: `loop` 1834–1948 s, `vco` 422–469 s, `buffer`
-398–429 s, `selector` 266–389 s. This misses the plan's budgets (the loop bench at most 25 minutes a
-corner, a whole run at most 40 minutes): the loop bench's whole-loop transistor run takes a 2 ps maximum
-step, which the ff_cold corner needs (doc/failures/loop-trap-stall.md), and it repeats the VCO
-sweep that the `vco` bench also runs, since benches share no results.
+The clean-clone `.ci/run` of 2026-12-22 from 05:33 on 8 cores took 85 minutes: 50 minutes of benches,
+34.5 minutes of fault reruns, and the build and tests. The benches took 340 core-minutes and the fault
+reruns 79, 419 core-minutes in all. Both the run and its core-minutes are over what is aimed at (45
+minutes, 300 core-minutes), and signoff/pending lists the benches over their allowances. Each bench's wall
+time a corner, as `.ci/run` printed it:
+
+| bench | minutes a corner | fault rerun |
+|---|---|---|
+| loop | 22.1 to 23.2 | |
+| detector | 13.2 to 15.6 | |
+| model | 13.6 to 13.9 | lpf_c1_tenth, 11.2 to 12.2 at each corner |
+| logic | 12.3 (tt only) | logic_window_rising_edge, 12.5 |
+| vco | 7.4 to 7.7 | |
+| pump | 3.9 to 4.2 | |
+| buffer | 2.5 to 2.8 | |
+| selector | 1.4 to 2.3 | selector_rising_edge, 1.5 to 1.9 at each corner |
+| selstop, hold | about 1 | |
+
+Since that run the detector bench waits 200 ns for the bias block's start at every seed (16.6 minutes at
+ss_cold by `signoff sim`), and the pump bench's VCO run takes a tighter tolerance (5.5 minutes at tt),
+so the next run will take a few minutes longer. The levers not yet pulled are the specification's
+two-run form for the loop bench's settling, a start from a settled bias for each detector seed, and the
+noise runs' share of the model bench, which every fault on a model row repeats at five corners.
 
 ## Tools the project needs
 
-ngspice 45 with OSDI and XSPICE (d_cosim), OpenVAF, Verilator and Icarus Verilog, Python 3.11 with numpy
-(pytest, scipy and matplotlib are installed by .ci/run), the ASAP7 kit under $PDK_ROOT, and `signoff`, the
-project's sign-off. signoff's last line is its verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed is on the pending list, and is not a sign-off.
+ngspice 45 with OSDI and XSPICE (d_cosim), OpenVAF, Verilator and Icarus Verilog, g++, Python 3.11 with
+numpy (pytest and matplotlib are installed by the commands above), the ASAP7 kit under $PDK_ROOT, and
+`signoff`, the project's sign-off. signoff's last line is its verdict: only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
 
 ## Layout of the tree
 
 | folder | what |
 |---|---|
 | blocks/ | the nine analog leaf blocks, one .subckt a file, and akerin_pll.sp wiring them |
-| benches/ | the signoff benches (`vco`, `loop`) and development decks |
-| akerin/ | Python: ngspice runner and table reader, measurements, VCO and divider characterisation, the model's driver |
-| model/ | the behavioural loop: OpenVAF ring, XSPICE detector and divider, pump, filter, RTL through d_cosim |
-| rtl/ | SystemVerilog logic (the band search) and its d_cosim wrapper |
+| benches/ | the signoff benches (decks and the Python that runs and measures them); dev/ holds development configurations |
+| akerin/ | Python: ngspice runner, measurements, VCO, pump and divider characterisation, block fits, the model's driver, the noise budget |
+| model/ | the behavioural loop: OpenVAF ring, XSPICE detector and divider, pump, filter, hold path |
+| rtl/ | the logic, one module a file, and its d_cosim tops |
+| sw/ | the C++ bring-up driver, its DPI glue and its build rules |
 | tests/ | unit tests (pytest), RTL tests (tests/rtl), cases/ (inputs written here), faults/ (planted bugs) |
-| doc/ | datasheet.md, review.md (the review table), logic.md, failures/ (design failures), plots/ |
+| doc/ | datasheet.md, design_review.rst (the review table), the block pages, logic.md, failures/, plots/ |
 | signoff/ | akerin.toml, the locked limits copy akerin.limits.toml, and pending |

@@ -13,7 +13,36 @@ model is described in [model/README.md](../model/README.md) and the bring-up dri
 
 ## Specification
 
-SPEC_TABLE
+Figures are from the clean-clone `.ci/run` of 2026-12-22 from 05:33 unless a row names another run.
+"Schematic" is transistors, "model" the behavioural loop fitted at each corner to its bench's own block
+runs. Minimum and maximum are over the five corners (tt; ss at 0.665 V, −40 and 125 °C; ff at 0.735 V,
+−40 and 125 °C; R and C at ×1.2 with ss and ×0.8 with ff).
+
+| parameter | min | typ (tt) | max | unit | limit | bench, source |
+|---|---|---|---|---|---|---|
+| output frequency, N = 12..16 | 3.75 | | 5.0 | GHz | | |
+| lowest ring frequency (band 0, 0.20 V) | 1.23 | 1.69 | 2.41 | GHz | ≤ 3.75 | `vco`, schematic |
+| highest ring frequency (band 7, 0.45 V) | 7.17 | 8.37 | 9.47 | GHz | ≥ 5.0 | `vco`, schematic |
+| overlap of adjacent bands | 22.7 | | | % | ≥ 8 | `vco`, schematic |
+| lock time from reset release, search included | 1.35 | 1.66 | 1.76 | µs | ≤ 3 | `model`, model |
+| loop bandwidth, every ratio, R and C ×0.8 and ×1.2 | 6.71 | 7.35–8.30 | 8.30 | MHz | 4 to 16 | `model`, model |
+| phase margin, same points | 60.4 | 61.4 | | ° | ≥ 50 | `model`, model |
+| random jitter, 10 kHz to 100 MHz (estimate) | 3.05 | 4.33 | 4.50 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate |
+| control voltage at lock | 0.272 | | 0.380 | V | 0.20 to 0.45 | `model`, model |
+| vctrl − vmid at the search's first count | | 0.69 | 2.61 | mV | ≤ 10 | `hold`, schematic |
+| reference spur | | −83.4 | −82.8 | dBc | ≤ −35 | `pump`, schematic |
+| static phase error, \|mean\| + 3σ, 30 seeds | | 12.6 | 17.2 | ps | ≤ 30 | `detector`, schematic (tt and ss_cold by `signoff sim` on the bench as committed) |
+| shortest output pulse at a handover | 98.9 | | | ps | ≥ 80 | `selector`, schematic |
+| shortest output pulse, ring stopped | 99.1 | | | ps | ≥ 80 | `selstop`, schematic |
+| output duty, 30 seeds, 3.75 and 5.0 GHz | 48.9 | | 50.3 | % | 48 to 52 (stretch) | `buffer`, schematic |
+| phase error after a 100 ps step, last 10 cycles | | 10.2 | 15.3 | ps | ≤ 30 | `loop`, schematic |
+| supply power at 5 GHz into 20 fF (logic not included) | | 1.54 | | mW | ≤ 13 | `loop`, schematic |
+| model against transistors, phase-step response | | 6.9 | 10.9 | % | ≤ 20 | `loop`, model and schematic |
+
+The seeded spread of the bias block (30 seeds of 12 mV on every transistor, tt,
+`signoff sim benches/dev/bias-mismatch.toml spread --corner tt`, schematic) is σ = 7.0% for the pump unit
+current I_u, 6.8% for the ring's I0 and 8.9 mV for vmid. The `model` bench prints the bandwidth and phase
+margin at ±3σ of I_u as notes.
 
 ## Pins
 
@@ -84,7 +113,14 @@ The sequence below is the C++ driver's (sw/), and each step has run in the logic
    loss of reference it turns the pump off, holds the band and the output, raises lor, and searches again
    once the reference is back (`recover()`).
 
-LOGIC_FIGURES
+The logic bench (`logic`, model fitted at tt, the whole logic and this driver in d_cosim) runs ten
+scenarios of the driver: power-up and lock at N = 16 (1.66 µs from reset release, band 6) and at N = 12;
+a target no band reaches (cal_fail, never locked); a ratio change from 16 to 12 with a write of 11
+ignored; a loss of lock (the reference stepped to 234.4 MHz), bypass and a new search; a loss of reference
+while locked (pump off 25.6 ns after the last edge, vctrl droop 87.9 mV at most over a 1 µs gap) and
+its return (locked again 1.65 µs after it); a loss of
+reference during the search; a band override 2% short that never declares lock; a search from vctrl
+near 0 V against one from vmid; and 102 lock windows with the ref-to-fb offset swept through 0 ± 5 ps.
 
 ## What was not run
 
