@@ -74,8 +74,8 @@ doc/plots/vco_tuning.png are `make vco-tt`, and doc/plots/hold_settle.png is the
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints. Three planted
 faults are in signoff/akerin.toml: the selector's flops on the wrong edge (row handover, caught at every
-corner in the CI run), the filter's C1 at a tenth (row phase_margin, a model row: pm_deg 10.3 to 11.9°
-at four corners, but at ff_cold the model bench's noise run stops, so it is listed in signoff/pending),
+corner in the CI run), the filter's C1 at a tenth (row phase_margin, a model row: least pm_deg 10.3 to 11.3°
+at tt, ss_hot, ss_cold and ff_hot, but at ff_cold the model bench's noise run stops, so it is listed in signoff/pending),
 and the lock windows launched on the ref rising edge (row logic_bench: failures = 2, from
 `signoff sim ... logic --corner tt` on a patched copy). The logic's layout fault comes with the flow.
 
