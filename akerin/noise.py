@@ -11,10 +11,13 @@ K_BOLTZMANN = 1.380649e-23
 F_LO, F_HI = 1e4, 1e8          # integration band of the jitter row
 STAGES = 5
 
-# ring transient: start-up, kicks, injections
+# settling run, then the ring transient from its state: kicks, injections
 START_S = 50.0e-9              # the bias block's start-up allowance
+SETTLE_MAX_STEP_S = 5e-12      # at 10 ps trap stalls in the power-up at ff_cold
+RESTART_S = 2.0e-9             # the ring's own swing after the restart from the settled state
+STEADY_V = 0.02                # a node moving less over the settling run's last ns is steady
 MAX_STEP_S = 1.5e-12
-KICKS = 30
+KICKS = 20
 KICK_SPACING = 3.618           # periods between kicks: the fraction walks the kicks through the cycle
 KICK_Q = 1.0e-15               # charge of one kick (C), alternating in sign
 KICK_WIDTH_S = 2e-12
@@ -23,6 +26,7 @@ INJECT_A = 3.0e-6              # current stepped into iu_vco, then into pd, for 
 INJECT_SETTLE_S = 1.5e-9
 INJECT_WINDOW_S = 1.5e-9
 PHASES = 20                    # bias points of the cycle for .noise
+RSHUNT_OHM = 1e12              # fallback for a .noise operating point that fails
 
 # assumed values, printed with the budget until a bench measures them
 PUMP_GM_ID = 10.0              # gm/I of the pump's current sources (1/V)
@@ -43,6 +47,7 @@ CHAIN_GROUPS = (
     ("PMOS copy and diode (Nmp, Npd)", "xvco", r"(nmp|npd)\w*"),
 )
 PD_GROUP = "PMOS copy and diode (Nmp, Npd)"
+BIAS_OUTPUTS = ("vbn", "vbp", "iu_cp", "vmid")
 RING_GROUPS = (
     ("ring inverters", r"(npi|ni)\d\w*"),
     ("ring starvers", r"(nps|ns)\d\w*"),
@@ -81,12 +86,40 @@ def devices(lines):
     return out
 
 
+PROBE_PORTS = ("r1", "r2", "r3", "r4", "r5", "pd")
+TOP_NODES = ("vdd", "vddv", "ens", "en", "ben", "hold", "vcs", "vctrl", "b0s", "b1s", "b2s", "band0", "band1",
+             "band2", "vbn", "vbp", "iu_cp", "iu_vco", "vmid", "ck", "ckl", "ckm") + PROBE_PORTS
+
+
 def probe_vco(lines):
     """The VCO's own lines as akerin_vco_probe, with r1..r5 and pd brought out as ports."""
     head = lines[0].split()
     head[1] = "akerin_vco_probe"
-    return "\n".join([" ".join(head + ["r1", "r2", "r3", "r4", "r5", "pd"])] + lines[1:-1] +
-                     [".ends akerin_vco_probe"])
+    return "\n".join([" ".join(head + list(PROBE_PORTS))] + lines[1:-1] + [".ends akerin_vco_probe"])
+
+
+def inner_nodes(lines):
+    """Nodes of a subckt (lines as subckt() gives them) that are not its ports, in order of use."""
+    ports = set(n.lower() for n in lines[0].split()[2:])
+    out = []
+    for ln in lines[1:-1]:
+        if not ln or ln[0] in "*.":
+            continue
+        count = {"n": 4, "r": 2, "c": 2}.get(ln[0].lower())
+        if count is None:
+            raise spice.SimError(f"unexpected device line in a subckt: {ln}")
+        for node in ln.split()[1:1 + count]:
+            node = node.lower()
+            if node not in ports and node not in ("0", "gnd") and node not in out:
+                out.append(node)
+    return out
+
+
+def state_nodes(bias_lines, vco_lines):
+    """Every node of the bench with a voltage to carry from the settling run to the ring transient."""
+    nodes = [f"xbias.{n}" for n in inner_nodes(bias_lines)]
+    nodes += [f"xvco.{n}" for n in inner_nodes(vco_lines) if n not in PROBE_PORTS]
+    return TOP_NODES + tuple(nodes)
 
 
 def noise_name(block, dev):
@@ -118,17 +151,20 @@ def group_of(dev, groups):
 # Decks
 # ---------------------------------------------------------------------------------------------
 
-def _bench_lines(vdd, vctrl, band, ramp):
+def _bench_lines(vdd, vctrl, band, ramp, hold=None):
     """Supplies, static controls and vctrl, each through 1 kOhm.
 
-    The transient (ramp) holds hold = 1, which shorts the bias block's mirror-gate filter so that I0
-    settles within the start; the .noise runs take hold = 0, as in lock. Both have the same DC point.
+    The transients hold hold = 1 (the default with ramp), which shorts the bias block's mirror-gate
+    filter so that I0 settles within the start; the .noise runs take hold = 0, as in lock. Both have
+    the same DC point.
     """
+    hold = ramp if hold is None else hold
+
     def src(v):
         return f"pwl(0 0 0.2n {v:.6g})" if ramp else f"{v:.6g}"
     rows = [f"Vdd vdd 0 {src(vdd)}", f"Vddv vddv 0 {src(vdd)}",
             f"Vens ens 0 {src(vdd)}", "Ren ens en 1k", "Rbe ens ben 1k",
-            "Rho ens hold 1k" if ramp else "Rho 0 hold 1k",
+            "Rho ens hold 1k" if hold else "Rho 0 hold 1k",
             f"Vvcs vcs 0 {src(vctrl)}", "Rvc vcs vctrl 1k"]
     for k in range(3):
         rows += [f"Vb{k}s b{k}s 0 {src(vdd * ((band >> k) & 1))}", f"Rb{k} b{k}s band{k} 1k"]
@@ -149,9 +185,39 @@ def kick_times(t0, period):
     return [t0 + j * KICK_SPACING * period for j in range(KICKS)]
 
 
-def isf_deck(header, netlist, probe, vdd, vctrl, band, period):
-    """One transient: start-up, KICKS charge kicks into r1, then steps into iu_vco and pd."""
-    kicks = kick_times(START_S + 2 * period, period)
+def settle_deck(header, netlist, probe, vdd, vctrl, band, nodes):
+    """The bench powered up from 0 V over START_S in coarse steps; writes every node in nodes over
+    the last 2 ns."""
+    rows = ["akerin noise: bias and ring settling from power-up",
+            f".include {header}", f".include {netlist}", probe]
+    rows += _bench_lines(vdd, vctrl, band, ramp=True)
+    rows += [".options method=trap",
+             f".tran 10p {START_S:.6e} {START_S - 2e-9:.6e} {SETTLE_MAX_STEP_S:.3e} uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+             "wrdata state.tsv " + " ".join(f"v({n})" for n in nodes),
+             ".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def settled(tab, nodes):
+    """The last value of each node of the settling run's table, and the nodes steady over its last ns."""
+    t = tab["time"]
+    late = t >= t[-1] - 1e-9
+    if t[-1] - t[0] < 1e-9 or late.sum() < 3:
+        raise spice.SimError("the settling run holds under 3 samples in its last ns")
+    missing = [n for n in nodes if f"v({n})" not in tab]
+    if missing:
+        raise spice.SimError(f"the settling run's table lacks {', '.join(missing)}")
+    state = {n: float(tab[f"v({n})"][-1]) for n in nodes}
+    steady = {n: state[n] for n in nodes if np.ptp(tab[f"v({n})"][late]) < STEADY_V}
+    return state, steady
+
+
+def isf_deck(header, netlist, probe, vdd, vctrl, band, period, state=None):
+    """One transient from the settled state (settle_deck): KICKS charge kicks into r1, then steps into
+    iu_vco and pd. Without a state it starts at power-up and waits START_S."""
+    t_start = RESTART_S if state else START_S
+    kicks = kick_times(t_start + 2 * period, period)
     pts = [(0.0, 0.0)]
     for j, tk in enumerate(kicks):
         amp = (1 if j % 2 == 0 else -1) * KICK_Q / KICK_WIDTH_S
@@ -170,7 +236,10 @@ def isf_deck(header, netlist, probe, vdd, vctrl, band, period):
         return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in p) + ")"
     rows = ["akerin noise: ring impulse sensitivity and control gain, one transient",
             f".include {header}", f".include {netlist}", probe]
-    rows += _bench_lines(vdd, vctrl, band, ramp=True)
+    rows += _bench_lines(vdd, vctrl, band, ramp=not state, hold=True)
+    # Restart every node where the settling run left it, because uic starts a node without .ic at 0 V.
+    if state:
+        rows += [".ic " + " ".join(f"v({n})={v:.9g}" for n, v in state.items())]
     # charge kicks into r1 and the control-node steps: measurement stimuli, not part of the design
     rows += [f"Ik 0 r1 {pwl(pts)}", f"Iiu 0 iu_vco {pwl(iu)}", f"Ipd 0 pd {pwl(pd)}",
              ".options method=trap",
@@ -181,13 +250,18 @@ def isf_deck(header, netlist, probe, vdd, vctrl, band, period):
     return "\n".join(rows) + "\n", kicks, win
 
 
-def noise_deck(header, netlist, probe, vdd, vctrl, band, samples, chain_sample):
+def noise_deck(header, netlist, probe, vdd, vctrl, band, samples, chain_sample, nodeset=None, rshunt=None):
     """.noise at the cycle's bias points: ring held (r1..r5, iu_vco, pd) with the current into r1
     as output, one run a point; then the chain (ring held at one point, iu_vco and pd free above DC)
-    into iu_vco and pd."""
+    into iu_vco and pd. nodeset: node voltages that guide every operating point; rshunt (ohm): a
+    shunt from every node to ground for the operating points, a fallback only."""
     rows = ["akerin noise: device noise at the cycle's bias points",
             f".include {header}", f".include {netlist}", probe]
     rows += _bench_lines(vdd, vctrl, band, ramp=False)
+    # Guide every operating point with the settled bias and the VCO's steady nodes. From zero, the bias
+    # block's zero-current solution and the held ring stopped the Newton iteration at ff_cold.
+    if nodeset:
+        rows += [".nodeset " + " ".join(f"v({n})={v:.9g}" for n, v in nodeset.items())]
     rows[rows.index(f"Vvcs vcs 0 {vctrl:.6g}")] = f"Vvcs vcs 0 {vctrl:.6g} ac 1"
     s0 = samples[0]
     for k in range(1, 6):
@@ -197,7 +271,7 @@ def noise_deck(header, netlist, probe, vdd, vctrl, band, samples, chain_sample):
     rows += [f"Vhiu hiu 0 {s0['v(iu_vco)']:.6g}", f"Vhpd hpd 0 {s0['v(pd)']:.6g}",
              "Rhiu hiu iu_vco 1m", "Rhpd hpd pd 1m", "Lhiu hiu iu_vco 1e6", "Lhpd hpd pd 1e6",
              "Hsense sense 0 Vh1 1",
-             ".options sparse", ".control", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames"]
+             ".options sparse" + (f" rshunt={rshunt:g}" if rshunt else ""), ".control", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames"]
     n = 0
     for k, s in enumerate(samples):
         for j in range(1, 6):
@@ -313,6 +387,37 @@ def window_mean(t, v, t0, t1):
     return float(np.trapezoid(v[w], t[w]) / (t[w][-1] - t[w][0]))
 
 
+def run_noise(make_deck, name):
+    """Run the .noise deck make_deck(None) and return its folder. When an operating point fails, rerun
+    make_deck(RSHUNT_OHM) once and print that it did."""
+    # Allow the singular-matrix notes of gmin and source stepping: the ring is held part-way through its
+    # swing, so most operating points start far off and pass through singular steps on the way. A point
+    # that does not converge aborts its analysis (a fatal line), and every point's table must be there.
+    allow = (r"singular matrix:\s+check node",)
+    try:
+        return spice.run(make_deck(None), name, allow=allow)[0]
+    except spice.SimError as e:
+        if "op failed" not in str(e).lower() and "operating point" not in str(e).lower():
+            raise
+        # Rerun with a 1 TOhm shunt on every node (an operating point failed at ss_cold with the nodeset).
+        # The shunt moves the chain's noise by up to 8% at 1 GHz, so the budget says it was used.
+        print(f"# noise: an operating point failed ({e}); the .noise runs are repeated with rshunt = "
+              f"{RSHUNT_OHM:g} Ohm, which moves the chain's noise by up to 8%", flush=True)
+        return spice.run(make_deck(RSHUNT_OHM), f"{name}_rshunt", allow=allow)[0]
+
+
+def cycle_mean(t, v, edges, t0, t1):
+    """Mean of v over the whole ring cycles inside t0..t1, from the first to the last rising edge there.
+
+    A step of 3 uA moves iu_vco by about 1 mV under a ripple of tens of mV at the ring's frequency, so a
+    part-cycle left in the mean moved df/dV by several percent.
+    """
+    inside = np.asarray(edges)[(np.asarray(edges) >= t0) & (np.asarray(edges) <= t1)]
+    if inside.size < 3:
+        raise spice.SimError(f"window {t0:g}..{t1:g} s holds under 2 ring cycles")
+    return window_mean(t, v, inside[0], inside[-1])
+
+
 def measure(band, vctrl, f_ghz, name="noise"):
     """The noise sources of the ring and its control chain at one band and vctrl of this corner.
 
@@ -327,9 +432,16 @@ def measure(band, vctrl, f_ghz, name="noise"):
     probe = probe_vco(vco_lines)
     period = 1e-9 / f_ghz
 
+    # settle the bias and the ring
+    print(f"# noise: settling run, band {band}, vctrl {vctrl:.4f} V, {START_S * 1e9:.0f} ns", flush=True)
+    nodes = state_nodes(bias_lines, vco_lines)
+    sfolder, _ = spice.run(settle_deck(header, netlist, probe, vdd, vctrl, band, nodes), f"{name}_settle")
+    tab = spice.read_table(sfolder / "state.tsv", ["time"] + [f"v({n})" for n in nodes])
+    state, steady = settled(tab, nodes)
+
     # run the ring transient
-    print(f"# noise: ring transient, band {band}, vctrl {vctrl:.4f} V, {KICKS} kicks", flush=True)
-    deck, kicks, win = isf_deck(header, netlist, probe, vdd, vctrl, band, period)
+    print(f"# noise: ring transient from the settled state, {KICKS} kicks", flush=True)
+    deck, kicks, win = isf_deck(header, netlist, probe, vdd, vctrl, band, period, state)
     folder, _ = spice.run(deck, f"{name}_isf")
     cols = ["time", "v(ck)", "v(r1)", "v(r2)", "v(r3)", "v(r4)", "v(r5)", "v(iu_vco)", "v(pd)"]
     tab = spice.read_table(folder / "isf.tsv", cols)
@@ -344,8 +456,8 @@ def measure(band, vctrl, f_ghz, name="noise"):
     f_base = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["base"])
     f_iu = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["iu"])
     f_pd = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["pd"])
-    v_iu = [window_mean(t, tab["v(iu_vco)"], *win[k]) for k in ("base", "iu", "pd")]
-    v_pd = [window_mean(t, tab["v(pd)"], *win[k]) for k in ("base", "iu", "pd")]
+    v_iu = [cycle_mean(t, tab["v(iu_vco)"], edges, *win[k]) for k in ("base", "iu", "pd")]
+    v_pd = [cycle_mean(t, tab["v(pd)"], edges, *win[k]) for k in ("base", "iu", "pd")]
     if abs(v_iu[1] - v_iu[0]) < 1e-4 or abs(v_pd[2] - v_pd[1]) < 1e-4:
         raise spice.SimError("a control step moved its node by under 0.1 mV")
     gain = {"dfdv_iu": (f_iu - f_base) / (v_iu[1] - v_iu[0]),
@@ -364,11 +476,9 @@ def measure(band, vctrl, f_ghz, name="noise"):
 
     # run the .noise points
     print(f"# noise: .noise at {PHASES} bias points and the chain", flush=True)
-    deck = noise_deck(header, netlist, probe, vdd, vctrl, band, samples, samples[0])
-    # Allow the singular-matrix notes of gmin and source stepping: the ring is held part-way through its
-    # swing, so most operating points start far off and pass through singular steps on the way. A point
-    # that does not converge aborts its analysis (a fatal line), and every point's table must be there.
-    nfolder, _ = spice.run(deck, f"{name}_dev", allow=(r"singular matrix:\s+check node",))
+    guide = {n: v for n, v in steady.items() if n.startswith(("xbias.", "xvco.")) or n in BIAS_OUTPUTS}
+    nfolder = run_noise(lambda rshunt: noise_deck(header, netlist, probe, vdd, vctrl, band, samples,
+                                                  samples[0], guide, rshunt), f"{name}_dev")
     vco_devs, bias_devs = devices(vco_lines), devices(bias_lines)
     ring_s = []
     for k in range(PHASES):
@@ -402,7 +512,7 @@ def measure(band, vctrl, f_ghz, name="noise"):
             groups[gname] = groups[gname] + dfdv ** 2 * noise_of(chain[node], blk, d) ** 2
     return {"f0": f_base, "band": band, "vctrl": vctrl, "temp_c": temp_c, "vdd": vdd,
             "ring": ring, "chain_f": f_ch, "chain": groups, "gain": gain,
-            "isf": {"phase": phase, "h": h, "q": KICK_Q}, "runs": (str(folder), str(nfolder))}
+            "isf": {"phase": phase, "h": h, "q": KICK_Q}, "runs": (str(sfolder), str(folder), str(nfolder))}
 
 
 # ---------------------------------------------------------------------------------------------

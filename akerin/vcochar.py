@@ -6,17 +6,40 @@ from akerin import measure as ms
 from akerin import spice
 
 BANDS = tuple(range(8))
-SETTLE_S = 1.4e-9       # after a vctrl step of up to 0.13 V upwards (0.6% left after 1.0 ns at ss_hot)
-SETTLE_DOWN_S = 1.8e-9  # downwards: near 0.20 V the V-to-I has less loop gain and settles more slowly
-BAND_SETTLE_S = 0.6e-9  # after a band switch at constant vctrl: only the ring moves
-# Lower bounds of each band's frequency at 0.20 V over the five corners (GHz, with ~5% margin): the
-# windows hold WINDOW_PERIODS of these periods, so at least three rising crossings at any corner.
-F_SLOW_GHZ = (1.2, 1.42, 1.69, 2.0, 2.37, 2.81, 3.34, 4.0)
+# Settling after each kind of step. At ss_hot, the slowest corner, a window then drifts by 0.26% at
+# most and reads within 0.08% of what 0.1 ns more settling gives.
+SETTLE_S = 1.3e-9       # after a vctrl step of up to 0.13 V upwards
+SETTLE_DOWN_S = 1.7e-9  # downwards: near 0.20 V the V-to-I has less loop gain and settles more slowly
+BAND_SETTLE_S = 0.5e-9  # after a band switch at constant vctrl: only the ring moves
+# Lower bounds of each band's frequency at 0.20 V over the five corners (GHz, 5% under the slowest
+# corner, ss_cold for bands 0 to 6 and ss_hot for band 7): the windows hold WINDOW_PERIODS of these
+# periods, so at least three rising crossings at any corner.
+F_SLOW_GHZ = (1.17, 1.31, 1.51, 1.76, 2.13, 2.65, 3.46, 4.55)
 WINDOW_PERIODS = 3.1
+# Above 0.20 V each band's lower bound rises by this much a volt (at least 1.93 at every corner).
+TUNE_SLOPE_PER_V = 1.7
 SETTLE_LIMIT = 0.005
-START_S = 50.0e-9     # power-up: the bias block's start-up allowance, then the ring
+START_S = 1.0e-9      # the ring released at t = 0 from its held operating point
 MAX_STEP_S = 2e-12    # >= 50 steps a cycle up to 10 GHz; 3 ps made trap stall at ff_cold
 EDGE_S = 20e-12
+# The power-up run parks the ring, so its step can be 25 times longer (70 ps stalled trap in the supply
+# ramp at ss_cold). The supply ramps over 2 ns because at 0.2 ns trap stalls in the bias block's start
+# at ss_cold.
+POWERUP_S = 120e-9
+POWERUP_STEP_S = 50e-12
+POWERUP_RAMP_S = 2e-9
+POWERUP_TAIL_S = 30e-9  # the bias must be flat over this last stretch of the power-up
+BIAS_DRIFT_I0 = 1e-3    # relative change of I0 over the tail (under 1e-4 at every corner)
+BIAS_DRIFT_VMID = 0.5e-3  # change of vmid over the tail (V; 10 uV at most)
+# I0 (88 uA at tt) within a factor of 2: the zero-current state gives nA
+I0_MIN_A = 44e-6
+I0_MAX_A = 176e-6
+# The ring table's operating point holds every node where the power-up left it except these and the
+# VCO's internal nodes, which it solves with en = 1. The ring stays held where the power-up parked it:
+# held at exact rails instead, r5 sat at exactly 0 V under an off Nxr, and the kit's model gave a
+# singular matrix at ff_cold.
+FREE_NODES = ("en", "iu_b", "iu_vco")
+RING_NODES = ("xvco.r1", "xvco.r2", "xvco.r3", "xvco.r4", "xvco.r5")
 VMID_RATIO = 0.465
 
 
@@ -25,9 +48,10 @@ def default_levels(vdd):
     return np.array([0.20, VMID_RATIO * vdd, 0.45])
 
 
-def window_s(band):
-    """Measurement window of a band (s)."""
-    return WINDOW_PERIODS / (F_SLOW_GHZ[band] * 1e9)
+def window_s(band, vctrl=0.20):
+    """Measurement window of a band at a vctrl (s): WINDOW_PERIODS periods of its lower bound."""
+    gain = 1.0 + TUNE_SLOPE_PER_V * max(0.0, vctrl - 0.20)
+    return WINDOW_PERIODS / (F_SLOW_GHZ[band] * gain * 1e9)
 
 
 def schedule(levels, bands=BANDS):
@@ -45,7 +69,7 @@ def schedule(levels, bands=BANDS):
             settle = BAND_SETTLE_S if k == 0 else (SETTLE_S if i > seq[k - 1] else SETTLE_DOWN_S)
             if n == 0 and k == 0:
                 settle = 0.0
-            m1 = t + settle + window_s(b)
+            m1 = t + settle + window_s(b, levels[i])
             steps.append((b, i, t, t + settle, m1))
             t = m1
     return steps, t
@@ -56,8 +80,89 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
+# The selector loads ck only through its ck input stage. In bypass (sel_vco = 0, rst_n = 1) the ck
+# flops hold zeros, so every transmission gate's channel sits at a static level and gv is held high by
+# Ngv_p2. The stand-in keeps each device of the stage and of its fan-out with the selector's names, sizes
+# and nets, and holds each net outside the stage at its bypass level through 10 kOhm, about a min-size
+# gate's output. A terminal tied straight to a rail, so that drain and source are one node, gave the
+# kit's model a singular matrix in the operating point.
+SELECTOR_CK_STAGE = """\
+.subckt akerin_selector_ck vdd vss ck
+* ck input stage
+Nvkb_n  vkb ck  vss vss nmos_lvt l=20n nfin=2
+Nvkb_p  vkb ck  vdd vdd pmos_lvt l=20n nfin=2
+Ngv_p1a gv  ck  vdd vdd pmos_lvt l=20n nfin=1
+Ngv_p1b gv  ck  vdd vdd pmos_lvt l=20n nfin=1
+Ngv_n1a gv  ck  gvx vss nmos_lvt l=20n nfin=1
+Ngv_n1b gv  ck  gvx vss nmos_lvt l=20n nfin=1
+Ngv_n1c gv  ck  gvx vss nmos_lvt l=20n nfin=1
+
+* local clock inverter
+Nvki_n  vki vkb vss vss nmos_lvt l=20n nfin=2
+Nvki_p  vki vkb vdd vdd pmos_lvt l=20n nfin=2
+
+* ck flop 1 gates
+Nv1a_n  vm1 vki vd   vss nmos_lvt l=20n nfin=1
+Nv1a_p  vm1 vkb vd   vdd pmos_lvt l=20n nfin=1
+Nv1b_n  vm1 vkb vm1f vss nmos_lvt l=20n nfin=1
+Nv1b_p  vm1 vki vm1f vdd pmos_lvt l=20n nfin=1
+Nv1c_n  vs1 vkb vm2  vss nmos_lvt l=20n nfin=1
+Nv1c_p  vs1 vki vm2  vdd pmos_lvt l=20n nfin=1
+Nv1d_n  vs1 vki vs1f vss nmos_lvt l=20n nfin=1
+Nv1d_p  vs1 vkb vs1f vdd pmos_lvt l=20n nfin=1
+
+* ck flop 2 gates
+Nv2a_n  vn1 vki vq1  vss nmos_lvt l=20n nfin=1
+Nv2a_p  vn1 vkb vq1  vdd pmos_lvt l=20n nfin=1
+Nv2b_n  vn1 vkb vn1f vss nmos_lvt l=20n nfin=1
+Nv2b_p  vn1 vki vn1f vdd pmos_lvt l=20n nfin=1
+Nv2c_n  vt1 vkb vn2  vss nmos_lvt l=20n nfin=1
+Nv2c_p  vt1 vki vn2  vdd pmos_lvt l=20n nfin=1
+Nv2d_n  vt1 vki vt1f vss nmos_lvt l=20n nfin=1
+Nv2d_p  vt1 vkb vt1f vdd pmos_lvt l=20n nfin=1
+
+* gv NAND's en_vco side
+Ngv_p2  gv  en_vco vdd vdd pmos_lvt l=20n nfin=2
+Ngv_n2a gvx en_vco vss vss nmos_lvt l=20n nfin=1
+Ngv_n2b gvx en_vco vss vss nmos_lvt l=20n nfin=1
+Ngv_n2c gvx en_vco vss vss nmos_lvt l=20n nfin=1
+
+* output NAND's gv side
+No_p2a  out gv  vdd vdd pmos_lvt l=20n nfin=1
+No_p2b  out gv  vdd vdd pmos_lvt l=20n nfin=1
+No_n2a  ox  gv  vss vss nmos_lvt l=20n nfin=1
+No_n2b  ox  gv  vss vss nmos_lvt l=20n nfin=1
+No_n2c  ox  gv  vss vss nmos_lvt l=20n nfin=1
+
+* bypass levels: d_vco low, both flops clear, en_vco low, out low
+Rlvd    vd     vss 10k
+Rlvm1   vm1    vss 10k
+Rlvm1f  vm1f   vss 10k
+Rlvm2   vm2    vdd 10k
+Rlvs1   vs1    vdd 10k
+Rlvs1f  vs1f   vdd 10k
+Rlvq1   vq1    vss 10k
+Rlvn1   vn1    vss 10k
+Rlvn1f  vn1f   vss 10k
+Rlvn2   vn2    vdd 10k
+Rlvt1   vt1    vdd 10k
+Rlvt1f  vt1f   vdd 10k
+Rlen    en_vco vss 10k
+Rlout   out    vss 10k
+Rlox    ox     vss 10k
+
+* wire load
+Cw07 vkb vss {cwire}
+Cw08 vki vss {cwire}
+Cw45 gv  vss {cwire}
+Cw46 gvx vss {cwire}
+.ends akerin_selector_ck
+"""
+
+
 def _loads(netlist_text):
-    """Instances that load ck: the real prescaler and selector when they are cells, else inverters."""
+    """Instances that load ck: the real prescaler and the selector's ck stage when those cells are in
+    the netlist, else inverters."""
     low = netlist_text.lower()
     lines, real = [], []
     if ".subckt akerin_prescaler" in low:
@@ -69,12 +174,9 @@ def _loads(netlist_text):
         lines.append("Nlp1 ld1 ck 0 0 nmos_lvt l=20n nfin=3")
         lines.append("Nlp2 ld1 ck vdd vdd pmos_lvt l=20n nfin=3")
     if ".subckt akerin_selector" in low:
-        lines.append("xsel vdd 0 refl ck sell rstl selout akerin_selector")
-        lines.append("Vref refl 0 0")
-        lines.append("Vsel sell 0 0")
-        lines.append("Vrst rstl 0 {vdd}")
-        lines.append("Csel selout 0 2f")
-        real.append("selector")
+        lines.append(SELECTOR_CK_STAGE.rstrip())
+        lines.append("xsel vdd 0 ck akerin_selector_ck")
+        real.append("selector ck stage")
     else:
         lines.append("* stand-in for the selector's ck input: a kit INVx1-sized inverter (3/3 fins)")
         lines.append("Nls1 ld2 ck 0 0 nmos_lvt l=20n nfin=3")
@@ -82,8 +184,78 @@ def _loads(netlist_text):
     return "\n".join(lines), real
 
 
-def deck(levels, vdd, header, netlist, bands=BANDS):
-    """The deck text for one run over all bands and levels, and its total time."""
+def _circuit(header, netlist, supply, en, vctrl, bits):
+    """The bias, VCO and ck loads behind their sources, and the loads' names."""
+    with open(netlist) as f:
+        loads, real = _loads(f.read())
+    text = f""".include {header}
+.include {netlist}
+Vdd vdd 0 {supply}
+* the VCO has its own supply source so that its power is measured apart from the bias and the loads
+Vddv vddv 0 {supply}
+Vens ens 0 {supply}
+Ren {en} en 1k
+Rbe ens ben 1k
+Rho ens hold 1k
+Vvcs vcs 0 {vctrl}
+Rvc vcs vctrl 1k
+Vb2s b2s 0 {bits[2]}
+Rb2 b2s band2 1k
+Vb1s b1s 0 {bits[1]}
+Rb1 b1s band1 1k
+Vb0s b0s 0 {bits[0]}
+Rb0 b0s band0 1k
+* 20 fF of wire on each control node the deck drives: a node of gate capacitance alone behind 1 kOhm
+* (tau ~ 0.1..1 ps, far under the time step) made trap ring and stalled the time step at ff_cold
+Cwen en 0 20f
+Cwbe ben 0 20f
+Cwho hold 0 20f
+Cwvc vctrl 0 20f
+Cwb2 band2 0 20f
+Cwb1 band1 0 20f
+Cwb0 band0 0 20f
+xbias vdd 0 ben hold vbn vbp iu_cp iu_b vmid akerin_bias
+* the pump's unit current goes into a diode as the pump's input presents it
+Ncpd iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4
+* ammeter of I0, the bias block's current into the VCO
+Viu iu_b iu_vco 0
+xvco vddv 0 en vctrl band2 band1 band0 vbn iu_vco ck akerin_vco
+{loads}
+"""
+    return text, real
+
+
+def powerup_deck(levels, vdd, header, netlist, bands=BANDS):
+    """The power-up deck: the supply ramps with en = 0 (ring parked), hold = 1 and the first step's
+    controls, and the run writes every node at its end and I0 and vmid over its last POWERUP_TAIL_S."""
+    b, i = schedule(levels, bands)[0][0][:2]
+    bits = [f"{vdd * ((b >> k) & 1):.6g}" for k in range(3)]
+    body, real = _circuit(header, netlist, _pwl([(0.0, 0.0), (POWERUP_RAMP_S, vdd)]), "0",
+                          f"{levels[i]:.6g}", bits)
+    text = f"""akerin_vco tuning: power-up of the bias with the ring parked
+{body}.options method=trap interp
+.tran 1n {POWERUP_S:.6e} {POWERUP_S - POWERUP_TAIL_S:.6e} {POWERUP_STEP_S:.3e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata tail.tsv v(vmid) i(Viu)
+set filetype=ascii
+write nodes.raw
+.endc
+.end
+"""
+    return text, real
+
+
+def deck(levels, vdd, header, netlist, bands=BANDS, start=None):
+    """The deck text for one run over all bands and levels, its steps, and the loads' names.
+
+    start: node -> voltage at the end of the power-up run. The operating point holds each node at it
+    (.ic without uic) except FREE_NODES and the VCO's own but RING_NODES, and the transient releases
+    them at t = 0.
+    """
     steps, t_end = schedule(levels, bands)
     vc = [(0.0, levels[steps[0][1]])]
     bits = {k: [(0.0, vdd * ((steps[0][0] >> k) & 1))] for k in range(3)}
@@ -95,68 +267,85 @@ def deck(levels, vdd, header, netlist, bands=BANDS):
             new = vdd * ((b >> k) & 1)
             if new != old:
                 bits[k] += [(t0, old), (t0 + EDGE_S, new)]
-    with open(netlist) as f:
-        loads, real = _loads(f.read())
+    body, real = _circuit(header, netlist, f"{vdd:.6g}", "ens", _pwl(vc), [_pwl(bits[k]) for k in range(3)])
+    ics = held_ics(start or {}, body)
     text = f"""akerin_vco tuning: bias + vco + ck loads, bands and vctrl stepped in one run
-.include {header}
-.include {netlist}
-* Power-up from 0 V (uic): the supply ramps in 0.2 ns with en = 1 and hold = 1, so each run starts the
-* bias block from its zero state; the first level is measured after START_S. Static controls through 1 kOhm.
-Vdd vdd 0 pwl(0 0 0.2n {{vdd}})
-* the VCO has its own supply source so that its power is measured apart from the bias and the loads
-Vddv vddv 0 pwl(0 0 0.2n {{vdd}})
-Vens ens 0 pwl(0 0 0.2n {{vdd}})
-Ren ens en 1k
-Rbe ens ben 1k
-Rho ens hold 1k
-Vvcs vcs 0 {_pwl(vc)}
-Rvc vcs vctrl 1k
-Vb2s b2s 0 {_pwl(bits[2])}
-Rb2 b2s band2 1k
-Vb1s b1s 0 {_pwl(bits[1])}
-Rb1 b1s band1 1k
-Vb0s b0s 0 {_pwl(bits[0])}
-Rb0 b0s band0 1k
-* 20 fF of wire on each control node the deck drives: a node of gate capacitance alone behind 1 kOhm
-* (tau ~ 0.1..1 ps, far under the time step) made trap ring and stalled the time step at ff_cold
-Cwen en 0 20f
-Cwbe ben 0 20f
-Cwho hold 0 20f
-Cwvc vctrl 0 20f
-Cwb2 band2 0 20f
-Cwb1 band1 0 20f
-Cwb0 band0 0 20f
-xbias vdd 0 ben hold vbn vbp iu_cp iu_vco vmid akerin_bias
-* the pump's unit current goes into a diode as the pump's input presents it
-Ncpd iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4
-xvco vddv 0 en vctrl band2 band1 band0 vbn iu_vco ck akerin_vco
-{loads}
+* The operating point holds the bias, the loads and the ring where the power-up run left them, and
+* solves the VCO's control path with en = 1; the transient releases the ring at t = 0.
+{body}{ics}
 .options method=trap
-.tran 1p {t_end:.6e} 0 {MAX_STEP_S:.3e} uic
+.tran 1p {t_end:.6e} 0 {MAX_STEP_S:.3e}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata ck.tsv v(ck) v(vctrl) v(vmid) i(Vddv)
+wrdata ck.tsv v(ck) v(vctrl) v(vmid) i(Vddv) i(Viu)
 .endc
 .end
 """
     return text, steps, real
 
 
+def held_ics(start, body, free=FREE_NODES):
+    """.ic lines that hold each node of start (node -> V) except the free ones, the VCO's own but
+    RING_NODES, and the nodes a voltage source of body drives."""
+    held = {n: v for n, v in start.items() if n not in free and (n in RING_NODES or not n.startswith("xvco."))}
+    driven = {ln.split()[1] for ln in body.splitlines() if ln.startswith("V")}
+    return "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(held.items()) if n not in driven)
+
+
+def read_nodes(path):
+    """Node voltages at the last point of an ngspice ASCII raw file: name -> V (internal device nodes
+    left out)."""
+    if not path.is_file():
+        raise spice.SimError(f"missing power-up table {path}")
+    lines = path.read_text().splitlines()
+    try:
+        nvar = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(ln for ln in lines if ln.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(nvar)]
+        values = [float(ln.split()[-1]) for ln in lines[lines.index("Values:") + 1:] if ln.strip()]
+    except (StopIteration, ValueError, IndexError) as e:
+        raise spice.SimError(f"garbled power-up table {path}: {e}") from None
+    if npts < 1 or len(values) != nvar * npts:
+        raise spice.SimError(f"power-up table {path}: {len(values)} values for {nvar} x {npts}")
+    last = values[-nvar:]
+    if not np.all(np.isfinite(last)):
+        raise spice.SimError(f"power-up table {path} holds a non-finite value")
+    return {n[2:-1]: v for n, v in zip(names, last) if n.startswith("v(") and "#" not in n}
+
+
+def check_powerup(tail, folder="the run"):
+    """Fail unless I0 and vmid are flat over the power-up's tail and I0 is in its working range."""
+    i0, vmid = tail["i(Viu)"], tail["v(vmid)"]
+    check_start(i0[-1], f"at the end of the power-up ({folder})")
+    di0 = abs(i0[-1] / i0[0] - 1)
+    dvmid = abs(vmid[-1] - vmid[0])
+    if di0 > BIAS_DRIFT_I0 or dvmid > BIAS_DRIFT_VMID:
+        raise spice.SimError(f"the bias block was still moving at the end of the power-up: I0 by "
+                             f"{100 * di0:.3f}%, vmid by {dvmid * 1e3:.3f} mV over the last "
+                             f"{POWERUP_TAIL_S * 1e9:.0f} ns ({folder})")
+
+
 def measure(levels=None, name="vcochar", bands=BANDS):
     """f(band, vctrl) at the corner signoff set up, from one transient of bias, VCO and ck's loads.
 
-    The loads are the prescaler's and selector's clock inputs when those cells are in the netlist,
-    else two INVx1-sized inverters (said in the table's header). Bands switch inside the run, and vctrl
+    A power-up run with the ring parked and a long time step settles the bias block first. It must end
+    with I0 and vmid flat (BIAS_DRIFT_I0, BIAS_DRIFT_VMID) and I0 in I0_MIN_A..I0_MAX_A, because the
+    beta multiplier also has a zero-current state. The table's run starts from an operating point that
+    holds those nodes, and its I0 at t = 0 must be in range too.
+
+    The loads are the prescaler and the selector's ck stage when those cells are in the netlist, else
+    two INVx1-sized inverters (said in the table's header). Bands switch inside the run, and vctrl
     (behind 1 kOhm) steps through the levels, up in even bands and down in odd ones, so a band switch
     never comes with a vctrl step. Each level's frequency comes from the rising crossings of ck at
-    vdd/2 over a window of WINDOW_PERIODS slowest periods, and a window whose first and last periods
-    differ by more than SETTLE_LIMIT fails the run.
+    vdd/2 over a window of WINDOW_PERIODS periods of the band's lower bound at that level (window_s),
+    and a window whose first and last periods differ by more than SETTLE_LIMIT fails the run.
 
     Returns {'vctrl': levels (V), 'f_ghz': bands x levels, 'p_mw': the VCO's own supply power (mW),
-    'bands', 'vdd', 'vmid' (measured, hold = 1), 'vmid_nominal', 'run' (folder), 'loads',
+    'bands', 'vdd', 'vmid' (measured over the windows, hold = 1), 'vmid_nominal', 'run' (folder), 'loads',
     'settle_pct' (largest period drift inside a window)}, and writes tuning.txt in the run folder.
     """
     header, netlist = spice.corner_files()
@@ -165,9 +354,18 @@ def measure(levels=None, name="vcochar", bands=BANDS):
     bands = list(bands)
     if levels.ndim != 1 or levels.size < 2 or np.any(np.diff(levels) <= 0):
         raise spice.SimError(f"levels must be an ascending list of at least 2 voltages: {levels}")
-    text, steps, real = deck(levels, vdd, header, netlist, bands)
+
+    # power up the bias with the ring parked
+    text, _ = powerup_deck(levels, vdd, header, netlist, bands)
+    up, _ = spice.run(text, name + "_powerup")
+    check_powerup(spice.read_table(up / "tail.tsv", ["time", "v(vmid)", "i(Viu)"]), up)
+    start = read_nodes(up / "nodes.raw")
+
+    # run the table from the held operating point
+    text, steps, real = deck(levels, vdd, header, netlist, bands, start)
     folder, _ = spice.run(text, name)
-    tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)", "v(vmid)", "i(Vddv)"])
+    tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)", "v(vmid)", "i(Vddv)", "i(Viu)"])
+    check_start(tab["i(Viu)"][0], f"at t = 0 ({folder})")
     t, ck = tab["time"], tab["v(ck)"]
     f = np.full((len(bands), levels.size), np.nan)
     p = np.full_like(f, np.nan)
@@ -184,13 +382,24 @@ def measure(levels=None, name="vcochar", bands=BANDS):
         drift = max(drift, settle_drift(edges, m0, m1))
     if drift > SETTLE_LIMIT:
         raise spice.SimError(f"the ring was still moving inside a window: period drift {100 * drift:.2f}%")
-    # take vmid over the run's second half: it settles more slowly than the ring
-    sel = t > t[-1] / 2
-    vmid = float(np.mean(tab["v(vmid)"][sel]))
+
+    # take vmid over the measurement windows: the bias block is settled from the operating point
+    w = np.zeros(t.size, bool)
+    for _, _, _, m0, m1 in steps:
+        w |= (t >= m0) & (t <= m1)
+    vmid = float(np.mean(tab["v(vmid)"][w]))
     out = {"vctrl": levels, "f_ghz": f, "p_mw": p, "bands": bands, "vdd": vdd, "vmid": vmid,
            "vmid_nominal": VMID_RATIO * vdd, "run": folder, "loads": real, "settle_pct": 100 * drift}
     write_table(folder / "tuning.txt", out)
     return out
+
+
+def check_start(i0, where="at t = 0"):
+    """Fail unless I0 shows the bias block in its working state, not the beta multiplier's zero-current
+    state."""
+    if not np.isfinite(i0) or not I0_MIN_A <= i0 <= I0_MAX_A:
+        raise spice.SimError(f"the bias block is not in its working state: I0 = {i0 * 1e6:.2f} uA {where}, "
+                             f"{I0_MIN_A * 1e6:.0f}..{I0_MAX_A * 1e6:.0f} uA expected")
 
 
 def settle_drift(edges, m0, m1):

@@ -1,6 +1,7 @@
 """Akerin detector bench: static phase error over mismatch seeds."""
 
 import pathlib
+import re
 import sys
 import time
 
@@ -11,18 +12,22 @@ from akerin import measure as ms  # noqa: E402
 from akerin import pumpchar, spice  # noqa: E402
 
 DECK = pathlib.Path(__file__).with_name("detector.sp")
+START_DECK = pathlib.Path(__file__).with_name("detector_start.sp")
 
 N_SEEDS = 30
 SEED0 = 7100
 CODE = 3
 TREF = 3.2e-9
 VMID_RATIO = 0.465
-# Release hold only once the bias block has settled. With mismatch at ss_cold its start took up to
-# 152 ns in runs of the bias alone, because a weak seed's beta multiplier leaves A1's tail a few uA
-# to slew Cf.
-T_HOLD = 200e-9
-T_PUMP = 208e-9       # pump_en rises
-T_FIRST = 210e-9      # first reference edge
+# Every seed's run starts from its own operating point with hold low, as in lock. pump_en rises at T_PUMP
+# and the clocks follow 2 ns later.
+T_PUMP = 1e-9
+T_FIRST = 3e-9
+# The nominal power-up that gives every seed's operating point its starting guess: hold falls once the
+# bias runs and the run ends once vmid has returned.
+START_HOLD_S = 100e-9
+START_END_S = 150e-9
+START_SAMPLE_S = 5e-9
 SETTLE_V = 2e-3       # iu_cp's window means may differ by this much
 LEAD = 0.4e-9         # a cycle's charge window opens this long before its ref edge
 GAP_S = 30e-9         # unmeasured time between levels: the replica loop settles in up to 20 ns (ss_hot, 0.45 V)
@@ -30,6 +35,19 @@ STEP_IN_GAP = 0.5e-9  # vctrl steps this long into the gap
 OFFSETS_S = (-10e-12, 0.0, 10e-12)
 MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias is not running
 MAX_STEP_S = 100e-12
+# I_u must lie in this range at t = 0 (4 uA at tt): a beta multiplier in its zero-current state gives nA.
+IU_RANGE_A = (2e-6, 8e-6)
+# Newton finds no operating point at -40 C for the nodes that only leakage holds: the detector's latches
+# in reset, the parked ring and the inner nodes of the pump's off columns. The operating point holds
+# these at the nominal power-up's voltages and solves the bias block, the pump's active columns, its
+# replica and dump loops, vmid and the filter. The held nodes are released at t = 0.
+HELD_BLOCKS = ("xpfd", "xvco")
+HELD_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "ck")
+# Newton's first try can meet a singular matrix at a device's internal node (n.<instance>#t) before gmin
+# stepping finds the operating point. The run passes only if every such line comes before stepping
+# completes; one later, in the transient, voids it.
+SINGULAR_AT_OP = r"singular matrix:\s+check nodes? n\.\S+#t\b"
+OP_FOUND = re.compile(r"(dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
 
 
 def levels(vdd):
@@ -59,12 +77,60 @@ def windows():
     return [(lv, off, t - LEAD, t - LEAD + TREF) for lv, off, t in plan()[0] if lv is not None]
 
 
-def case_include(header, vdd, code):
-    """The case's include: header, the seed's cells, parameters and the two clock sources."""
+def start_include(header, vdd, code):
+    """The power-up's include: header, the nominal cells and parameters."""
+    params = {
+        "thold": START_HOLD_S, "tend": START_END_S, "tsample": START_SAMPLE_S, "maxstep": MAX_STEP_S,
+        "level1": levels(vdd)[0], "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
+    }
+    lines = [f".include {header}", ".include cells.sp"]
+    lines += [f".param {k}={v:.6g}" for k, v in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def start_guess(tab):
+    """Every node's voltage at the power-up's last row (internal device nodes and currents left out)."""
+    guess = {}
+    for name, values in tab.items():
+        if name == "time" or "#" in name or name.startswith("i("):
+            continue
+        node = name[2:-1] if name.startswith("v(") else name
+        guess[node] = float(values[-1])
+    missing = [n for n in ("vbn", "vmid", "vctrl", "xbias.gf", "xcp.rx", "xvco.r1") if n not in guess]
+    if missing:
+        raise spice.SimError(f"the power-up's state has no node {', '.join(missing)}")
+    return guess
+
+
+def off_columns(code):
+    """The pump's columns that the code leaves off (column 0 is always on, icp0 adds 1, icp1 2 and 3,
+    icp2 4 to 7)."""
+    on = {0}
+    on |= {1} if code & 1 else set()
+    on |= {2, 3} if code & 2 else set()
+    on |= set(range(4, 8)) if code & 4 else set()
+    return [k for k in range(8) if k not in on]
+
+
+def held(node, code=CODE):
+    """Whether the operating point holds this node at the power-up's voltage."""
+    inner = {f"xcp.{side}{k}_{j}" for k in off_columns(code) for side in ("sr", "sk") for j in (1, 2, 3)}
+    return node.split(".")[0] in HELD_BLOCKS or node in HELD_NETS or node in inner
+
+
+def guess_lines(guess):
+    """.ic lines for the held blocks' nodes, .nodeset lines for the bias block and every other node."""
+    lines = [f".nodeset v({n})={v:.6g}" for n, v in sorted(guess.items()) if not held(n)]
+    lines += [f".ic v({n})={v:.6g}" for n, v in sorted(guess.items()) if held(n)]
+    return lines
+
+
+def case_include(header, vdd, code, guess=None):
+    """The case's include: header, the seed's cells, parameters, the two clock sources and the guess."""
     lv = levels(vdd)
     cycles, steps, t_end = plan()
     params = {
-        "thold": T_HOLD, "tpump": T_PUMP, "tend": t_end, "maxstep": MAX_STEP_S,
+        "tpump": T_PUMP, "tend": t_end, "maxstep": MAX_STEP_S,
         "tstep2": steps[0], "tstep3": steps[1], "level1": lv[0], "level2": lv[1], "level3": lv[2],
         "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
     }
@@ -74,6 +140,7 @@ def case_include(header, vdd, code):
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
     lines.append(pumpchar.clock_source("Vrs", "rs", ref, TREF, vdd))
     lines.append(pumpchar.clock_source("Vfs", "fs", fb, TREF, vdd))
+    lines += guess_lines(guess) if guess else []
     return "\n".join(lines) + "\n"
 
 
@@ -97,6 +164,40 @@ def lock_offsets(t, i):
         sel = [k for k, x in enumerate(w) if x[0] == lv]
         out.append(pumpchar.zero_offset([w[k][1] for k in sel], q[sel], MIN_SLOPE_A))
     return out
+
+
+def check_bias(i_u, where):
+    """Fail unless I_u (A) lies in IU_RANGE_A: the bias block is in its working state."""
+    lo, hi = IU_RANGE_A
+    if not lo <= i_u <= hi:
+        raise ValueError(f"the bias is not running {where}: I_u is {i_u * 1e6:.3f} uA "
+                         f"(expected {lo * 1e6:.0f} to {hi * 1e6:.0f} uA)")
+    return i_u
+
+
+def check_start(t, i_u):
+    """Fail unless the run's first point is its operating point with the bias block working.
+
+    The beta multiplier also solves with no current. Returns I_u (A) at t = 0.
+    """
+    t = np.asarray(t, dtype=float)
+    i_u = np.asarray(i_u, dtype=float)
+    if t.ndim != 1 or t.size < 1 or i_u.shape != t.shape:
+        raise ValueError("I_u must be a 1-D array as long as the time axis")
+    if t[0] != 0.0:
+        raise ValueError(f"the run's first point is at {t[0]:.3e} s, not at the operating point")
+    return check_bias(float(i_u[0]), "at the operating point")
+
+
+def check_op_log(log):
+    """Fail when the log has a singular matrix after the operating point was found, or with no sign
+    that stepping found it."""
+    singular = [m.start() for m in re.finditer(r"singular matrix", log, re.IGNORECASE)]
+    if not singular:
+        return
+    found = [m.start() for m in OP_FOUND.finditer(log)]
+    if not found or max(singular) > min(found):
+        raise spice.SimError("a singular matrix outside the operating point's search")
 
 
 def check_settled(t, v_iu):
@@ -135,23 +236,40 @@ def main():
     net_text = open(netlist).read()
     check_filter(net_text)
     deck = DECK.read_text()
-    include = case_include(header, vdd, CODE)
     lv = levels(vdd)
     print(f"# detector: {N_SEEDS} seeds, code {CODE}, levels {lv[0]:.3f} {lv[1]:.3f} {lv[2]:.3f} V", flush=True)
+
+    # Power up the nominal cells once for the seeds' starting guess
+    t0 = time.time()
+    folder, _ = spice.run(START_DECK.read_text(), "detector-start",
+                          inputs={"start.inc": start_include(header, vdd, CODE), "cells.sp": net_text})
+    start = spice.read_table(folder / "start.tsv", ["time", "i(Viu)", "v(vmid)"])
+    i_nominal = check_bias(float(start["i(Viu)"][-1]), "at the end of the nominal power-up")
+    guess = start_guess(spice.read_table(folder / "state.tsv"))
+    print(f"# nominal power-up: I_u {i_nominal * 1e6:.3f} uA, vmid {start['v(vmid)'][-1]:.4f} V, "
+          f"{len(guess)} nodes, {time.time() - t0:.0f} s", flush=True)
+    include = case_include(header, vdd, CODE, guess)
+
+    # Run every seed from its own operating point
     spe = []
     for s in range(N_SEEDS):
         t0 = time.time()
         rng = np.random.default_rng(SEED0 + s)
         cells, n = pumpchar.with_mismatch(net_text, rng)
-        folder, _ = spice.run(deck, f"detector-seed{SEED0 + s}", inputs={"case.inc": include, "cells.sp": cells})
-        tab = spice.read_table(folder / "charge.tsv", ["time", "i(Vforce)", "v(iu_cp)"])
+        folder, log = spice.run(deck, f"detector-seed{SEED0 + s}", allow=(SINGULAR_AT_OP,),
+                                inputs={"case.inc": include, "cells.sp": cells})
+        check_op_log(log)
+        tab = spice.read_table(folder / "charge.tsv", ["time", "i(Vforce)", "v(iu_cp)", "i(Viu)", "v(vmid)"])
+        i_u = check_start(tab["time"], tab["i(Viu)"])
         span = check_settled(tab["time"], tab["v(iu_cp)"])
         res = lock_offsets(tab["time"], tab["i(Vforce)"])
         spe.append([x for x, _ in res])
         outside = [f"{lv[j]:.3f} V" for j, (_, inside) in enumerate(res) if not inside]
         note = f"; outside the offsets run at {', '.join(outside)}" if outside else ""
         print(f"# seed {SEED0 + s}: {' '.join(f'{x * 1e12:+7.2f}' for x, _ in res)} ps "
-              f"(iu_cp within {span * 1e3:.2f} mV, {n} instances, {time.time() - t0:.0f} s{note})", flush=True)
+              f"(I_u {i_u * 1e6:.3f} uA and vmid {tab['v(vmid)'][0]:.4f} V at the start, iu_cp within "
+              f"{span * 1e3:.2f} mV, {n} instances, {tab['time'].size} points, {time.time() - t0:.0f} s{note})",
+              flush=True)
     src = f"schematic, {N_SEEDS} seeds {SEED0}..{SEED0 + N_SEEDS - 1} of 12 mV delvtrand, code {CODE}, {corner}"
     for j, (mean, sigma, worst) in enumerate(summary(spe)):
         print(f"# vctrl = {lv[j]:.3f} V", flush=True)

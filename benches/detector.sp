@@ -1,28 +1,31 @@
 Akerin detector bench: pump net charge against ref-to-fb offset, vctrl stepped, one mismatch seed
-* case.inc holds the corner header, the seed's cell netlist, the case's parameters and the clock sources
+* case.inc holds the corner header, the seed's cell netlist, the case's parameters, the clock sources and
+* the nominal power-up's node voltages
 .include case.inc
 
-* supply and static controls, each through 1 kOhm with 20 ps edges
-Vdd   vdd 0 pwl(0 0 1n {vdd})
-Vens  ens 0 pwl(0 0 1n {vdd})
+* supply and static controls, each through 1 kOhm
+* Every source sits at its lock level from the operating point on (hold low), except pump_en, which
+* rises at tpump.
+Vdd   vdd 0 {vdd}
+Vens  ens 0 {vdd}
 Ren   ens en 1k
 Cen   en 0 20f
-Vhs   hs 0 pwl(0 0 1n {vdd} {thold} {vdd} {thold+20p} 0)
+Vhs   hs 0 0
 Rh    hs hold 1k
 Ch    hold 0 20f
-Vhbs  hbs 0 pwl(0 0 {thold} 0 {thold+20p} {vdd})
+Vhbs  hbs 0 {vdd}
 Rhb   hbs holdb 1k
 Chb   holdb 0 20f
 Vpes  pes 0 pwl(0 0 {tpump} 0 {tpump+20p} {vdd})
 Rpe   pes pump_en 1k
 Cpe   pump_en 0 20f
-Vc2s  c2s 0 pwl(0 0 0.2n {vdd*icp2})
+Vc2s  c2s 0 {vdd*icp2}
 Rc2   c2s icp2 1k
 Cc2   icp2 0 20f
-Vc1s  c1s 0 pwl(0 0 0.2n {vdd*icp1})
+Vc1s  c1s 0 {vdd*icp1}
 Rc1   c1s icp1 1k
 Cc1   icp1 0 20f
-Vc0s  c0s 0 pwl(0 0 0.2n {vdd*icp0})
+Vc0s  c0s 0 {vdd*icp0}
 Rc0   c0s icp0 1k
 Cc0   icp0 0 20f
 
@@ -35,7 +38,8 @@ Cref  ref 0 {cwire}
 Cfb   fb 0 {cwire}
 
 * detector, pump, filter with its hold gate, bias with vmid, and the VCO's input (ring stopped)
-xbias vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
+xbias vdd 0 en hold vbn vbp iub iu_vco vmid akerin_bias
+Viu   iub iu_cp 0                                  $ I_u probe, read at t = 0
 xpfd  vdd 0 ref fb pump_en up upb dn dnb akerin_pfd
 xcp   vdd 0 up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl akerin_cp
 xlpf  0 vctrl vmid hold holdb akerin_lpf
@@ -51,13 +55,15 @@ Vc1   xlpf.nz 0 pwl(0 {level1} {tstep2} {level1} {tstep2+20p} {level2} {tstep3} 
 
 * Set chgtol far under its 1e-14 C default: a node here holds about 1e-16 C, so the default lets trap
 * take 10 ps steps through a latch's switching, and the run then stops on "timestep too small".
+* Start from the operating point (no uic). case.inc holds the nodes that only leakage sets by .ic and
+* guesses the rest by .nodeset.
 .options method=trap reltol=1e-4 chgtol=1e-16
-.tran 1p {tend} 0 {maxstep} uic
+.tran 1p {tend} 0 {maxstep}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata charge.tsv i(Vforce) v(iu_cp)
+wrdata charge.tsv i(Vforce) v(iu_cp) i(Viu) v(vmid)
 .endc
 .end

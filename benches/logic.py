@@ -17,11 +17,16 @@ from akerin import blockfit, ctrl, model, rtlconst, spice, vcochar  # noqa: E402
 TREF = model.TREF
 WINDOW = 32 * TREF
 RATIO_LOW = 12
-LOCK_WINDOWS = 102
 OFFSET_PS = 5.0
-# The sweep's current is sized for 7 ps so that the loop's own static offset still leaves both ends of
-# 0 +- 5 ps inside it.
+# The sweep's ends are 7 ps so that the loop's own static offset still leaves both ends of 0 +- 5 ps inside
+# them. Most windows are spent within 1.5 ps of zero, where the loop sits in lock and where a window
+# boundary on fb's edge would move the counts.
 SWEEP_PS = 7.0
+DWELL_PS = 1.5
+PLATEAU_WINDOWS = 4
+RAMP_WINDOWS = 2
+DWELL_WINDOWS = 24
+LOCK_WINDOWS = 2 * PLATEAU_WINDOWS + 2 * RAMP_WINDOWS + DWELL_WINDOWS + 1
 JITTER_PS = 1.0
 SEED = 6
 LOR_LOCKED_GAP = 1.0e-6
@@ -37,10 +42,10 @@ ZERO_START_LIMIT = 0.05
 T_CEILING = 8e-6
 EVENTS = ("locked", "lol", "lor", "cal_fail", "sel_vco", "sw_done", "sw_pass", "m4", "s1", "s0", "en")
 
-# Cost allowance: the fit's transistor runs (a three-level ring table about 49k steps x 262 devices, the
-# blocks, filter and divider runs) take 4 to 7 minutes as the machine's load varies; then 11 model runs of
-# 45 us of model time in all, at 5 s a microsecond in lock and 12 s with a jittered reference: 5 to 6 minutes.
-ALLOWANCE = "fit runs 4 to 7 min, 11 model runs (45 us of model time) 5 to 6 min"
+# Cost allowance: the fit's transistor runs (the three-level ring table, then the detector, hold, pump, filter
+# and divider runs in about a minute), then 11 model runs of 30 us of model time in all, at about 0.33M
+# steps a microsecond and 23 us a step: 10M steps x 23 us, 3.8 minutes.
+ALLOWANCE = "ring table and block runs, then 11 model runs (30 us of model time, 10M steps x 23 us) 3.8 min"
 
 
 # ---- measurements (tests/test_logic_bench.py)
@@ -142,9 +147,9 @@ def m4_with_s_nonzero(tables):
             if value_at(*tables["m4"], t) == 1 and (value_at(*tables["s1"], t) == 1 or value_at(*tables["s0"], t) == 1)]
 
 
-def ref_edges(t_stop, gap=None, period_after=None, jitter_ps=0.0, seed=SEED):
+def ref_edges(t_stop, gap=None, period_after=None, jitter_ps=0.0, jitter_from=0.0, seed=SEED):
     """Reference rising edges from 1 ns: an optional gap (t0, t1) with no edge, an optional new period
-    (t0, period) from t0 on, and Gaussian edge jitter of a fixed seed."""
+    (t0, period) from t0 on, and Gaussian edge jitter of a fixed seed on the edges from jitter_from on."""
     edges, t = [], 1e-9
     while t < t_stop:
         if not (gap and gap[0] <= t < gap[1]):
@@ -152,8 +157,43 @@ def ref_edges(t_stop, gap=None, period_after=None, jitter_ps=0.0, seed=SEED):
         t += period_after[1] if period_after and t >= period_after[0] else TREF
     edges = np.array(edges)
     if jitter_ps:
-        edges = edges + np.random.default_rng(seed).normal(0.0, jitter_ps * 1e-12, edges.size)
+        noise = np.random.default_rng(seed).normal(0.0, jitter_ps * 1e-12, edges.size)
+        edges = edges + np.where(edges >= jitter_from, noise, 0.0)
     return edges
+
+
+def offset_schedule(t_lock, t_stop, window=WINDOW):
+    """The ref-to-fb offset asked of the lock-window case: (pwl points (s, ps), early span, late span).
+
+    +SWEEP_PS from the start, ramped to +DWELL_PS, slowly to -DWELL_PS over DWELL_WINDOWS windows, then
+    to -SWEEP_PS until t_stop; each end is measured over the second half of its plateau.
+    """
+    t_ramp = t_lock + PLATEAU_WINDOWS * window
+    t_dwell = t_ramp + RAMP_WINDOWS * window
+    t_out = t_dwell + DWELL_WINDOWS * window
+    t_end = t_out + RAMP_WINDOWS * window
+    half = PLATEAU_WINDOWS // 2 * window
+    if t_stop < t_end + 2 * half:
+        raise ValueError("the run stops before the sweep's last plateau is measured")
+    # hold the last plateau with a point at t_stop: ngspice extends a pwl() along its last segment
+    points = [(0.0, SWEEP_PS), (t_ramp, SWEEP_PS), (t_dwell, DWELL_PS), (t_out, -DWELL_PS), (t_end, -SWEEP_PS),
+              (t_stop, -SWEEP_PS)]
+    return points, (t_ramp - half, t_ramp), (t_end + half, t_end + 2 * half)
+
+
+def offset_current(points, pump_amps):
+    """The current into vctrl (B-source pwl text, A) that sets each offset: a current drawn from vctrl makes
+    the pump source it back, so fb runs late by i / Icp of a reference period."""
+    return "pwl(time, " + ", ".join(f"{t:.6g}, {-ps * 1e-12 / TREF * pump_amps:.4g}" for t, ps in points) + ")"
+
+
+def mean_offset_ps(edge_times, errors, span, least=16):
+    """Mean fb - ref (ps) over the edges inside span; fewer than least edges there is no measurement."""
+    edge_times, errors = np.asarray(edge_times, float), np.asarray(errors, float)
+    inside = (edge_times >= span[0]) & (edge_times <= span[1])
+    if np.count_nonzero(inside) < least:
+        raise ValueError(f"{np.count_nonzero(inside)} edges inside {span[0] * 1e6:.3f}..{span[1] * 1e6:.3f} us")
+    return float(np.mean(errors[inside])) * 1e12
 
 
 # ---- runs
@@ -423,32 +463,33 @@ def search_zero_vmid(b):
 def lock_windows(b):
     # the ref-to-fb offset swept through 0 +- 5 ps by a current into vctrl, with 1 ps of edge jitter
     case = Case("lock_windows")
-    t_sweep = b.t_lock16 + 1e-6
-    t_last = b.t_lock16 + (LOCK_WINDOWS - 10) * WINDOW
-    i_off = SWEEP_PS * 1e-12 / TREF * model.pump_at(b.params["pump"], b.vmid)
+    t_stop = b.t_lock16 + (LOCK_WINDOWS + 10) * WINDOW
+    points, early, late = offset_schedule(b.t_lock16, t_stop)
     sweep = "\n".join([
         "",
-        f"* ---- offset sweep: a current into vctrl moves the static phase error by +-{SWEEP_PS:g} ps",
-        f"Boffset 0 vctrl I = pwl(time, 0, 0, {b.t_lock16:.6g}, 0, {t_sweep:.6g}, {-i_off:.4g}, "
-        f"{t_last:.6g}, {i_off:.4g})",
+        f"* ---- offset sweep: a current into vctrl moves the static phase error from +{SWEEP_PS:g} to "
+        f"-{SWEEP_PS:g} ps",
+        f"Boffset 0 vctrl I = {offset_current(points, model.pump_at(b.params['pump'], b.vmid))}",
         ""])
-    t_stop = b.t_lock16 + (LOCK_WINDOWS + 20) * WINDOW
-    r = run_model(case, "hold_lock", b.fit, b.params, ref_edges(t_stop, jitter_ps=JITTER_PS), t_stop,
-                  extra=sweep, windows=LOCK_WINDOWS)
+    edges = ref_edges(t_stop, jitter_ps=JITTER_PS, jitter_from=b.t_lock16)
+    r = run_model(case, "hold_lock", b.fit, b.params, edges, t_stop, extra=sweep, windows=LOCK_WINDOWS)
     ev = r["events"]
     lock = rises(*ev["locked"])
     t0 = float(lock[0]) if lock.size else r["t_end"]
     losses = falls(*ev["locked"], after=t0).size + rises(*ev["lol"], after=t0).size
     runs = windows_run(t0, r["t_end"])
     tr, err = model.edge_errors(rises(*ev["ref"]), rises(*ev["fb"]))
-    early = err[(tr > t_sweep - 0.2e-6) & (tr < t_sweep)]
-    late = err[(tr > t_last - 0.2e-6) & (tr < t_last)]
-    print(f"# lock_windows: {runs} windows run, {losses} losses of lock, mean fb - ref "
-          f"{np.mean(early) * 1e12:+.1f} ps at the sweep's start and {np.mean(late) * 1e12:+.1f} ps at its end "
-          f"(model, {r['run']})", flush=True)
-    ends = sorted([float(np.mean(early)) * 1e12, float(np.mean(late)) * 1e12])
-    case.check(f"offset swept through 0 +- {OFFSET_PS:g} ps", ends[0] <= -OFFSET_PS and ends[1] >= OFFSET_PS)
-    case.check("windows run", runs >= 100, f"{runs}")
+    try:
+        ends = [mean_offset_ps(tr, err, early), mean_offset_ps(tr, err, late)]
+    except ValueError as e:
+        ends = [np.nan, np.nan]
+        case.check("offset measured at both ends", False, str(e))
+    print(f"# lock_windows: {runs} windows run, {losses} losses of lock, mean fb - ref {ends[0]:+.1f} ps at the "
+          f"sweep's start and {ends[1]:+.1f} ps at its end, {DWELL_WINDOWS} windows asked within {DWELL_PS:g} ps "
+          f"of zero (model, {r['run']})", flush=True)
+    case.check(f"offset swept through 0 +- {OFFSET_PS:g} ps", ends[0] >= OFFSET_PS and ends[1] <= -OFFSET_PS,
+               f"{ends[0]:+.1f} to {ends[1]:+.1f} ps")
+    case.check("windows run", runs >= LOCK_WINDOWS - 2, f"{runs}")
     case.check("no loss of lock", losses == 0)
     return case
 

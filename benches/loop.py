@@ -4,6 +4,7 @@
 import importlib.util
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -25,12 +26,19 @@ N_LOOP = 16
 STEP_PS = 100.0
 T_RST = 1.0e-9
 LAST = 10
-PRE_STOP = 24e-9
-PRE_WINDOW = 8e-9
-STEP_EDGE = 4
+# the open-loop run ends about 1 ns before its third fb edge after the reset (8.5 ns at tt), so the
+# stepped reference edge comes early in the step run
+PRE_STOP = 7.5e-9
+PRE_WINDOW = 4e-9
+# the detector's enable must come after the last free fb edge and before the stepped ref edge
+ENABLE_GAP = 0.5e-9
+ENABLE_FIRST = 0.1e-9
 BIAS_STOP = 250e-9
 # the settling run's supply ramp: at 0.2 ns trap stalls during the ramp with a 20 ps step
 SETTLE_RAMP = 2e-9
+# only the power-up needs 20 ps steps; the settling after it, resumed from its state, takes 100 ps
+SETTLE_UP = 5e-9
+SETTLE_STEP = 100e-12
 BIAS_SETTLED_V = 0.5e-3
 LOGIC_LEVEL = 0.15
 NETS = ("v(vbn)", "v(vbp)", "v(iu_cp)", "v(vmid)", "v(up)", "v(upb)", "v(dn)", "v(dnb)")
@@ -39,9 +47,16 @@ R_REF = 200.0
 EDGE = 20e-12
 T_MAX = 2e-12        # at 4 ps trap stalls at ff_cold (doc/failures/loop-trap-stall.md)
 OPEN_LOOP_BOUND = 0.01
+# The step run ends MARGIN_CYCLES + LAST cycles after the model's error stays within 20 ps. Without the
+# margin the last cycles still carry the step's tail (18.6 ps at tt, 24.5 ps at ss_cold).
 SETTLED_PS = 20.0
 MARGIN_CYCLES = 3
 SIZING_STOP = 250e-9
+TAIL = TREF / 4
+DIVIDER_PERIODS = 5
+REPLICA = "xpll.xcp.rx"
+SAVED = ("v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)")
+STATE_LINE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 
 
 def kvco_hz_per_v(table, band, v, dv=5e-3):
@@ -107,9 +122,10 @@ def subckt_nodes(text, name):
 
 def settled_state(vdd, vctrl):
     """The settled node voltages of the bias, detector and pump at this corner with vctrl held at the
-    start voltage, from a run of those blocks alone: a power-up with hold and pump_en low, the clocks
-    low, the VCO's input diode on iu_vco, BIAS_STOP long. Returns {node inside akerin_pll: volts} for
-    the loop deck to start from; fails when a net between the blocks has not settled (settled())."""
+    start voltage, from runs of those blocks alone: a power-up over SETTLE_UP with 20 ps steps, then
+    the rest of BIAS_STOP with up to SETTLE_STEP, resumed from the power-up's state. The clocks are
+    low and the VCO's input diode loads iu_vco. Returns {node inside akerin_pll: volts} for the loop
+    deck to start from; fails when a net between the blocks has not settled (settled())."""
     hdr, net = spice.corner_files()
     text = open(net).read()
     blocks = {"xb": ("akerin_bias", "xbias"), "xp": ("akerin_pfd", "xpfd"), "xc": ("akerin_cp", "xcp")}
@@ -119,15 +135,29 @@ def settled_state(vdd, vctrl):
         probes.update({f"v({inst}.{n})": f"xpll.{name}.{n}" for n in inner})
     for probe in NETS:
         probes[probe] = f"xpll.{probe[2:-1]}"
+    d_up, _ = spice.run(bias_deck(hdr, net, vdd, vctrl, probes, None), "loop_settle_up")
+    d, _ = spice.run(bias_deck(hdr, net, vdd, vctrl, probes, read_state(d_up / "state.ic")), "loop_settle")
+    tab = spice.read_table(d / "state.txt", ["time"] + list(probes))
+    return settled(tab, probes, NETS, vdd, f"see {d}"), d
+
+
+def bias_deck(hdr, net, vdd, vctrl, probes, start):
+    """The bias, detector and pump alone. start None: the power-up from 0 V, which ends by writing
+    its state (state.ic); else the settling from the node voltages in start."""
     code = controls(0, N_LOOP)
+    up = start is None
+
+    def level(value):
+        return f"PWL(0 0 {SETTLE_RAMP:.4e} {value:.4g})" if up else f"{value:.4g}"
+
     lines = [
         "* Akerin bias, detector and pump alone: settled state for the loop run",
         f".include {hdr}",
         f".include {net}",
-        f"Vdd vdd 0 PWL(0 0 {SETTLE_RAMP:.4e} {vdd:.4g})",
+        f"Vdd vdd 0 {level(vdd)}",
     ]
     for name in ("en", "hold", "pump_en", "icp2", "icp1", "icp0"):
-        lines += [f"V{name} {name}_s 0 PWL(0 0 {SETTLE_RAMP:.4e} {code[name] * vdd:.4g})",
+        lines += [f"V{name} {name}_s 0 {level(code[name] * vdd)}",
                   f"R{name} {name}_s {name} {R_SRC:g}", f"Cw{name} {name} 0 20f"]
     lines += [
         "Vref ref 0 0",
@@ -139,19 +169,15 @@ def settled_state(vdd, vctrl):
         "* the VCO's input diode as iu_vco's load",
         "Nvcd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=16",
         ".options method=trap",
-        f".tran 10p {BIAS_STOP:.4e} 0 20p uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "run",
-        f"wrdata state.txt {' '.join(probes)}",
-        ".endc",
-        ".end",
     ]
-    d, _ = spice.run("\n".join(lines) + "\n", "loop_settle")
-    tab = spice.read_table(d / "state.txt", ["time"] + list(probes))
-    return settled(tab, probes, NETS, vdd, f"see {d}"), d
+    if up:
+        lines += [f".tran 10p {SETTLE_UP:.4e} 0 20p uic", ".control", "run", "wrnodev state.ic"]
+    else:
+        lines += [f".ic v({n})={v:.6g}" for n, v in start.items()]
+        lines += [f".tran 10p {BIAS_STOP - SETTLE_UP:.4e} 0 {SETTLE_STEP:g}", ".control",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+                  f"wrdata state.txt {' '.join(probes)}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def settled(tab, probes, nets, vdd, where=""):
@@ -173,8 +199,8 @@ def settled(tab, probes, nets, vdd, where=""):
 
 
 def start_nodes(vctrl0, bias=None):
-    """Initial conditions of the run started in lock: both filter capacitors at the lock point, and the
-    bias, detector and pump in their settled state (settled_state). The run skips the operating point
+    """Initial conditions of the open-loop run: both filter capacitors at vctrl0, and the bias,
+    detector and pump in their settled state (settled_state). The run skips the operating point
     (uic); every other node starts at 0 V under the full supply (dynamic and latching nodes have no DC
     operating point of their own: doc/failures/loop-operating-point.md)."""
     nodes = {"vctrl": vctrl0, "xpll.xlpf.nz": vctrl0}
@@ -182,10 +208,56 @@ def start_nodes(vctrl0, bias=None):
     return nodes
 
 
-def transistor_deck(band, vctrl0, ref_edges, t_stop, vdd, ic_nodes, pump_on_at=None):
-    """The whole loop on transistors, from the supply and static controls at full level and the nodes
-    ic_nodes(vctrl0) gives. pump_on_at: when the detector's enable rises (as the logic raises pump_en
-    once the band is placed); None keeps it low (the loop open)."""
+def resume_nodes(state, vctrl):
+    """The open-loop run's last node voltages with both filter capacitors moved to vctrl. The pump's
+    replica node rx moves by the same step, as it does through Crx in the circuit; held, it would
+    kick vctrl by as much again over 2 ns."""
+    for node in ("vctrl", "xpll.xlpf.nz", REPLICA):
+        if node not in state:
+            raise spice.SimError(f"the open-loop run's state has no node {node}")
+    nodes = dict(state)
+    nodes[REPLICA] = state[REPLICA] + vctrl - state["vctrl"]
+    nodes.update({"vctrl": vctrl, "xpll.xlpf.nz": vctrl})
+    return nodes
+
+
+def read_state(path):
+    """Node voltages from ngspice's wrnodev file ('.ic v(node) = volts' a line, after '*' comment
+    lines). Branch and device internal nodes (names with '#') are left out; any other line is an
+    error."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise spice.SimError(f"missing state file {path}")
+    state = {}
+    for k, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        m = STATE_LINE.fullmatch(line.strip())
+        if not m:
+            raise spice.SimError(f"{path} line {k}: not an .ic line: {line!r}")
+        name = m.group(1).lower()
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            value = np.nan
+        if not np.isfinite(value):
+            raise spice.SimError(f"{path} line {k}: {name} has no finite value")
+        if "#" not in name:
+            state[name] = value
+    if not state:
+        raise spice.SimError(f"{path} holds no node voltage")
+    return state
+
+
+def transistor_deck(band, start, ref_edges, t_stop, vdd, pump_on_at=None, resumed=False):
+    """The whole loop on transistors, from the supply and static controls at full level and the node
+    voltages in start. pump_on_at: when the detector's enable rises (as the logic raises pump_en
+    once the band is placed); None keeps it low (the loop open). resumed: the run continues an
+    open-loop run from its state, so the divider's reset stays released; otherwise the run ends by
+    writing its own state (state.ic)."""
+    # A resumed run takes its operating point with every node held at its .ic value, which solves
+    # the transistors' internal nodes. With uic those would start at 0 V and kick vctrl by 4 mV.
+    start_mode = "" if resumed else " uic"
     hdr, net = spice.corner_files()
     lines = [
         "* Akerin loop on transistors: started in lock, reference phase step",
@@ -205,7 +277,10 @@ def transistor_deck(band, vctrl0, ref_edges, t_stop, vdd, ic_nodes, pump_on_at=N
     else:
         lines.append(f"Vpump_en pump_en_s 0 PWL(0 0 {pump_on_at:.4e} 0 {pump_on_at + EDGE:.4e} {vdd:.4g})")
     lines.append(f"Rpump_en pump_en_s pump_en {R_SRC:g}")
-    lines.append(f"Vrst rst_n_s 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + EDGE:.4e} {vdd:.4g})")
+    if resumed:
+        lines.append(f"Vrst rst_n_s 0 {vdd:.4g}")
+    else:
+        lines.append(f"Vrst rst_n_s 0 PWL(0 0 {T_RST:.4e} 0 {T_RST + EDGE:.4e} {vdd:.4g})")
     lines.append(f"Rrst rst_n_s rst_n {R_SRC:g}")
     lines.append(f"Vref ref_s 0 PWL({ref_pwl(ref_edges, t_stop, vdd)})")
     lines.append(f"Rref ref_s ref {R_REF:g}")
@@ -216,13 +291,15 @@ def transistor_deck(band, vctrl0, ref_edges, t_stop, vdd, ic_nodes, pump_on_at=N
         "Cload out 0 20f",
         "* the supply's node too: with uic a capacitor to vdd otherwise starts as if vdd were 0 V",
         f".ic v(vdd)={vdd:.4g}",
-        *[f".ic v({n})={v:.6f}" for n, v in ic_nodes(vctrl0).items()],
-        f".tran 1p {t_stop:.4e} 0 {T_MAX:g} uic",
+        *[f".ic v({n})={v:.6g}" for n, v in start.items() if n != "vdd"],
+        f".save {' '.join(SAVED)}",
+        f".tran 1p {t_stop:.4e} 0 {T_MAX:g}{start_mode}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata tr.txt v(ref) v(fb) v(ck) v(vctrl) i(Vdd)",
+        f"wrdata tr.txt {' '.join(SAVED)}",
+        *([] if resumed else ["wrnodev state.ic"]),
         ".endc",
         ".end",
     ]
@@ -298,11 +375,42 @@ def cycles_from_step(t_edges, errors, t_first, n):
     return err[np.searchsorted(idx, want)]
 
 
-def ring_edges_at(fb_edges, t_ring, f_meas, f_target):
-    """Where the fb edges of an open-loop run fall once the ring runs at f_target instead of f_meas:
-    the ring's phase from its first edge t_ring scales with the frequency."""
-    fb = np.asarray(fb_edges, float)
-    return t_ring + (fb - t_ring) * f_meas / f_target
+def step_times(fb_edges, t_resume, period, step):
+    """(detector enable, first stepped reference edge) of the step run, in its own time from t_resume
+    of the open-loop run whose fb rising edges are given. The free fb edges go on at the period from
+    the last one; the reference edge falls step (s) before one of them, with the enable at least
+    ENABLE_GAP after the fb edge before it and ENABLE_GAP before the reference edge."""
+    fb = np.asarray(fb_edges, float) - t_resume
+    if fb.size == 0 or not np.all(np.isfinite(fb)) or fb[-1] > 0:
+        raise ValueError("the open-loop run has no fb edge before the step run's start")
+    if not 0 < step < period / 2:
+        raise ValueError(f"a step of {step * 1e12:g} ps does not fit in half of a {period * 1e9:g} ns period")
+    for k in range(1, 4):
+        before, t_ref = fb[-1] + (k - 1) * period, fb[-1] + k * period - step
+        t_on = max(ENABLE_FIRST, before + ENABLE_GAP, t_ref - TREF / 2)
+        if t_ref - t_on >= ENABLE_GAP:
+            return t_on, t_ref
+    raise ValueError(f"no fb edge leaves room for the enable at a {period * 1e9:g} ns period")
+
+
+def check_correction(errors, where=""):
+    """Stop unless the step run corrects its step: fb late at the step (positive), earlier on the next
+    cycle, and smaller in size at the run's end."""
+    e = np.asarray(errors, float)
+    if e.size < 2 or not np.all(np.isfinite(e)):
+        raise ValueError("fewer than 2 finite phase errors to judge the correction by")
+    if not (e[0] > 0 and e[1] < e[0] and abs(e[-1]) < e[0]):
+        raise Stop(f"the step is not corrected: {e[0] * 1e12:+.1f} ps at the step, {e[1] * 1e12:+.1f} ps "
+                   f"a cycle later, {e[-1] * 1e12:+.1f} ps at the end; {where}")
+    return e
+
+
+def static_error(errors, n=LAST):
+    """(mean, largest |error|) over the last n cycles of a settled run, in s."""
+    e = np.asarray(errors, float)
+    if e.size < n or not np.all(np.isfinite(e[-n:])):
+        raise ValueError(f"{e.size} phase errors, fewer than the {n} a static error needs")
+    return float(np.mean(e[-n:])), float(np.max(np.abs(e[-n:])))
 
 
 def main():
@@ -316,13 +424,14 @@ def main():
     table = model_bench.ring_table()
     fmax = float(np.max(table["f_ghz"]))
     f_div = 1.1 * fmax
-    print(f"# divider on transistors at {f_div:.3f} GHz (the table's highest + 10%), N = 12..16", flush=True)
-    div = divchar.characterise(f_div)
+    print(f"# divider on transistors at {f_div:.3f} GHz (the table's highest + 10%), N = 12..16, "
+          f"{DIVIDER_PERIODS} fb periods each", flush=True)
+    div = divchar.characterise(f_div, periods=DIVIDER_PERIODS)
     div_err = divchar.count_error(div["counts"])
-    print(f"# divider: worst count error {div_err}, fb {div['fb_delay_ps']:.1f} ps after its ring edge",
-          flush=True)
-    params, sources, extra = blockfit.fit(
-        table, divider_run=div, divider_source=f"divider open loop at {corner}, N = 12..16, {f_div:.3f} GHz (schematic)")
+    div_src = f"divider open loop at {corner}, N = 12..16, {f_div:.3f} GHz"
+    print(f"# divider: worst count error {div_err} over {sum(map(len, div['counts'].values()))} intervals, "
+          f"fb {div['fb_delay_ps']:.1f} ps after its ring edge", flush=True)
+    params, sources, extra = blockfit.fit(table, divider_run=div, divider_source=f"{div_src} (schematic)")
     blockfit.report(params, sources, extra)
 
     # model cold start at N = 16: band and lock point
@@ -331,59 +440,68 @@ def main():
     print(f"# model cold start at {corner}: band {band}, lock vctrl {vctrl0:.4f} V, "
           f"lock time {cold['lock_time_us']:.3f} us", flush=True)
 
-    # the settled state of the bias, detector and pump, which both transistor runs start from: the
-    # bias's own start takes 30 to 40 ns, longer than the step run could wait
+    # settle the bias, detector and pump alone: the bias's own start takes 30 to 40 ns
     bias, d_bias = settled_state(vdd, vctrl0)
     print(f"# bias, detector and pump settled alone at {corner}: {len(bias)} nodes; {d_bias}", flush=True)
 
-    def nodes(v):
-        return start_nodes(v, bias)
-
-    # One open-loop run at the model's lock point: the frequency error moves the start voltage over
-    # the table's slope, and the fb edges, rescaled to the target frequency, place the stepped reference.
-    d, _ = spice.run(transistor_deck(band, check_start(vctrl0), [], PRE_STOP, vdd, nodes), "loop_open")
-    pre = spice.read_table(d / "tr.txt", ["time", "v(fb)", "v(ck)", "v(vctrl)"])
+    # Run the loop open at the model's lock point: the frequency error moves the start voltage over
+    # the table's slope, and the run's last state, with vctrl moved there, starts the step run. The
+    # ring's start kicks vctrl by about 1 mV, which C1 takes back over a few ns, so the correction
+    # starts from the window's own mean vctrl.
+    start = start_nodes(check_start(vctrl0), bias)
+    d_open, _ = spice.run(transistor_deck(band, start, [], PRE_STOP, vdd), "loop_open")
+    pre = spice.read_table(d_open / "tr.txt", ["time", "v(fb)", "v(ck)", "v(vctrl)"])
     tp = pre["time"]
     f_meas = measure.frequency(tp, pre["v(ck)"], half, PRE_STOP - PRE_WINDOW, PRE_STOP)
     v_meas = float(np.mean(pre["v(vctrl)"][tp > PRE_STOP - PRE_WINDOW]))
     f_err = check_open_loop(f_meas, f_target)
-    v_start = check_start(vctrl0 + (f_target - f_meas) / kvco_hz_per_v(table, band, v_meas))
+    v_start = check_start(v_meas + (f_target - f_meas) / kvco_hz_per_v(table, band, v_meas))
+    state = read_state(d_open / "state.ic")
     print(f"# open-loop run on transistors at {corner}: vctrl {v_meas:.4f} V, f {f_meas / 1e9:.4f} GHz "
-          f"({100 * f_err:+.3f}%), start moved to {v_start:.4f} V; {d}", flush=True)
-    fb0 = measure.crossings(tp, pre["v(fb)"], half, "rise")
-    ck0 = measure.crossings(tp, pre["v(ck)"], half, "rise")
-    if len(fb0) <= STEP_EDGE or len(ck0) == 0:
-        raise spice.SimError(f"the open-loop run gave {len(fb0)} feedback edges, not {STEP_EDGE + 1}")
-    t0 = float(ring_edges_at(fb0, ck0[0], f_meas, f_target)[STEP_EDGE]) - STEP_PS * 1e-12
+          f"({100 * f_err:+.3f}%), start moved to {v_start:.4f} V; {len(state)} nodes at "
+          f"{tp[-1] * 1e9:.1f} ns; {d_open}", flush=True)
 
-    # length of the transistor run: the model's settling to SETTLED_PS, a margin, and LAST cycles
+    # size the step run by the model's settling within SETTLED_PS, a margin, then LAST cycles
     sizing = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=STEP_PS,
                         t_stop=SIZING_STOP, name="model_step_sizing")
     k_settled = settled_index(sizing["phase_error"])
     n_cycles = k_settled + MARGIN_CYCLES + LAST
+    fb_open = measure.crossings(tp, pre["v(fb)"], half, "rise")
+    t_on, t0 = step_times(fb_open, tp[-1], N_LOOP / f_target, STEP_PS * 1e-12)
     edges = t0 + TREF * np.arange(n_cycles)
-    t_stop = edges[-1] + TREF / 2
+    t_stop = edges[-1] + TAIL
     print(f"# model step settles within {SETTLED_PS:g} ps at cycle {k_settled}: transistor run of "
-          f"{n_cycles} reference cycles, {t_stop * 1e9:.1f} ns", flush=True)
+          f"{n_cycles} reference cycles, {t_stop * 1e9:.1f} ns, detector enabled at {t_on * 1e9:.2f} ns",
+          flush=True)
 
-    d, _ = spice.run(transistor_deck(band, v_start, edges, t_stop, vdd, nodes,
-                                     pump_on_at=t0 - TREF / 2), "loop_tr")
+    # Step the reference on transistors, resumed from the open-loop state. The settling to the
+    # static error would take about 250 ns, over 30 minutes, so the model's run of the same step
+    # shows it and this run holds the rows' last 10 cycles.
+    d, _ = spice.run(transistor_deck(band, resume_nodes(state, v_start), edges, t_stop, vdd,
+                                     pump_on_at=t_on, resumed=True), "loop_tr")
     tr = spice.read_table(d / "tr.txt", ["time", "v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)"])
     fig = analyse(tr, vdd)
     err_tr = cycles_from_step(fig["error_edges"], fig["errors"], fig["ref_edges"][0], n_cycles)
+    check_correction(err_tr, f"see {d}")
 
-    # the model from the same state and the step the transistors saw
+    # run the model from the same state and step until settled
     step_ps = float(err_tr[0]) * 1e12
     stepped = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=step_ps,
-                         cycles=n_cycles, name="model_step")
+                         t_stop=SIZING_STOP, name="model_step")
     err_md = cycles_from_step(stepped["t"], stepped["phase_error"], stepped["t_step"], n_cycles)
     agree = measure.agreement_pct(err_md, err_tr)
+    k_md = settled_index(stepped["phase_error"])
+    mean_md, worst_md = static_error(stepped["phase_error"])
+    print(f"# settling (model step run {stepped['run']}, {step_ps:.1f} ps, "
+          f"{len(stepped['phase_error'])} cycles): within {SETTLED_PS:g} ps from cycle {k_md}, static "
+          f"error {mean_md * 1e12:+.1f} ps (largest {worst_md * 1e12:.1f} ps over the last {LAST} cycles)",
+          flush=True)
 
-    src = f"transistor loop run at {corner}, N = {N_LOOP}, band {band}, {step_ps:.1f} ps step, {n_cycles} cycles, {d}"
+    src = (f"transistor loop run at {corner} resumed in lock, N = {N_LOOP}, band {band}, {step_ps:.1f} ps "
+           f"step, {n_cycles} cycles, {d}")
     spice.figure("phase_error_ps", fig["phase_error_ps"], src + ", last 10 reference cycles (schematic)")
     spice.figure("count_error", float(fig["count_error"]), src + ", last 10 reference cycles (schematic)")
-    spice.figure("count_error", float(div_err),
-                 f"transistor divider open loop at {corner}, N = 12..16, {f_div:.3f} GHz (schematic)")
+    spice.figure("count_error", float(div_err), f"transistor {div_src} (schematic)")
     spice.figure("power_mw", fig["power_mw"], src + ", mean supply power over the last 10 cycles, 20 fF load (schematic)")
     spice.figure("agreement_pct", agree,
                  f"model step run {stepped['run']} against the transistor loop run at {corner}, "
@@ -391,23 +509,31 @@ def main():
 
     plot_dir = os.environ.get("AKERIN_PLOT_DIR")
     if plot_dir:
-        plot(plot_dir, corner, edges, err_tr, err_md, tr["time"], tr["v(vctrl)"], band)
+        plot(plot_dir, corner, edges, err_tr, stepped, tr["time"], tr["v(vctrl)"], band)
 
 
-def plot(folder, corner, t_ref, err_tr, err_md, t, vctrl, band):
+def plot(folder, corner, t_ref, err_tr, model_run, t, vctrl, band):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a, b) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
-    a.plot(t_ref * 1e9, err_tr * 1e12, "o-", ms=3, label="transistors")
-    a.plot(t_ref * 1e9, err_md * 1e12, "s--", ms=3, label="model")
+    t_md = (np.asarray(model_run["t"]) - model_run["t_step"]) * 1e9
+    a.plot(t_md, np.asarray(model_run["phase_error"]) * 1e12, "-", lw=1.0, color="tab:orange",
+           label="model, to the static error")
+    a.plot((t_ref - t_ref[0]) * 1e9, err_tr * 1e12, "o", ms=3, color="tab:blue", label="transistors")
     a.axhspan(-30, 30, color="0.9")
     a.set_ylabel("fb - ref (ps)")
     a.legend()
-    a.set_title(f"Akerin lock transient, {corner}, N = 16, band {band}, phase step")
-    b.plot(t * 1e9, vctrl, lw=0.6)
-    b.set_ylabel("vctrl (V)")
-    b.set_xlabel("time (ns)")
+    a.set_title(f"Akerin lock transient, {corner}, N = 16, band {band}, phase step\n"
+                f"transistor run loop_tr (schematic), model run model_step (model)", fontsize=10)
+    # draw vctrl from its own start: the two runs start at their own lock points
+    t_slow = np.asarray(model_run["t_slow"])
+    v_md = np.asarray(model_run["vctrl"]) - np.interp(model_run["t_step"], t_slow, model_run["vctrl"])
+    b.plot((t_slow - model_run["t_step"]) * 1e9, v_md * 1e3, lw=0.6, color="tab:orange", label="model")
+    b.plot((t - t_ref[0]) * 1e9, (vctrl - vctrl[0]) * 1e3, lw=0.6, color="tab:blue", label="transistors")
+    b.set_ylabel("vctrl from its start (mV)")
+    b.set_xlabel("time from the step (ns)")
+    b.legend()
     fig.tight_layout()
     out = pathlib.Path(folder) / "lock_transient.png"
     fig.savefig(out, dpi=90)

@@ -66,7 +66,8 @@ def cold(table, params, ratio):
                            events=("locked", "cal_fail"), divider=False, t_release=ctrl.T_RELEASE)
     print(f"# N = {ratio}: band {res['band']} (cal_fail {res['cal_fail']}), hold falls at "
           f"{(res['t_close'] - res['t_release']) * 1e6:.3f} us, locked {res['locked']}, "
-          f"lock point {res['vctrl_lock_v']:.4f} V, run {res['seconds']:.1f} s, {res['run']}", flush=True)
+          f"lock point {res['vctrl_lock_v']:.4f} V, run to {res['t_slow'][-1] * 1e6:.3f} us in "
+          f"{res['seconds']:.1f} s, {res['run']}", flush=True)
     return check_cold(res, ratio)
 
 

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, ".")
 from akerin import measure as ms  # noqa: E402
-from akerin import pumpchar, spice  # noqa: E402
+from akerin import pumpchar, spice, vcochar  # noqa: E402
 
 DECK = pathlib.Path(__file__).with_name("pump.sp")
 
@@ -29,8 +29,8 @@ MAX_STEP_S = 100e-12
 KVCO_BAND = 7           # the highest band has the highest gain (f is proportional to the ring current)
 KVCO_DV = 0.025
 VCO_DECK = pathlib.Path(__file__).with_name("pump_vco.sp")
-VCO_ON_S = 55e-9        # the ring starts after the bias block's start-up
-VCO_START_S = 62e-9
+VCO_FREE_NODES = ("ven", "iu_b", "iu_vco")  # solved by the measured run's operating point with the ring on
+VCO_START_S = 7e-9      # the ring released at t = 0 from where the power-up parked it
 VCO_SETTLE_S = 0.7e-9
 VCO_MEASURE_S = 1.0e-9
 VCO_MAX_STEP_S = 5e-12
@@ -152,18 +152,45 @@ def vco_plan(vdd):
     return pts, windows, t
 
 
-def vco_include(header, vdd):
+def vco_include(header, vdd, start=None):
+    """case.inc of the VCO run: the power-up with the ring parked, or with start (node -> V at the end of
+    the power-up) the measured run that holds those nodes and steps vctrl."""
     pts, windows, t_end = vco_plan(vdd)
+    params = {"band2": (KVCO_BAND >> 2) & 1, "band1": (KVCO_BAND >> 1) & 1, "band0": KVCO_BAND & 1,
+              "tramp": vcochar.POWERUP_RAMP_S}
     src = [(0.0, pts[0])]
-    for v, (w0, _) in zip(pts[1:], windows[1:]):
-        t = w0 - VCO_SETTLE_S
-        src += [(t, src[-1][1]), (t + 20e-12, v)]
-    params = {"tend": t_end, "maxstep": VCO_MAX_STEP_S, "tvco": VCO_ON_S,
-              "band2": (KVCO_BAND >> 2) & 1, "band1": (KVCO_BAND >> 1) & 1, "band0": KVCO_BAND & 1}
+    if start is None:
+        params.update(powerup=1, ring=0, vstart=0.0, tend=vcochar.POWERUP_S,
+                      tstart=vcochar.POWERUP_S - vcochar.POWERUP_TAIL_S, maxstep=vcochar.POWERUP_STEP_S)
+    else:
+        params.update(powerup=0, ring=1, vstart=vdd, tend=t_end, tstart=0.0, maxstep=VCO_MAX_STEP_S)
+        for v, (w0, _) in zip(pts[1:], windows[1:]):
+            t = w0 - VCO_SETTLE_S
+            src += [(t, src[-1][1]), (t + 20e-12, v)]
     lines = [f".include {header}", ".include cells.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
     lines.append("Vvcs vcs 0 " + pumpchar.pwl(src))
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    if start is not None:
+        text += vcochar.held_ics(start, VCO_DECK.read_text() + text, VCO_FREE_NODES) + "\n"
+    return text
+
+
+def vco_run(header, vdd, net_text):
+    """Power up the bias with the ring parked, check it, and run the VCO from the saved nodes; the
+    measured run's table (time, v(ck), i(Viu)) and its folder."""
+    deck = VCO_DECK.read_text()
+    up, _ = spice.run(deck, "pump-vco-powerup",
+                      inputs={"case.inc": vco_include(header, vdd), "cells.sp": net_text})
+    tail = spice.read_table(up / "tail.tsv", ["time", "v(vmid)", "i(Viu)"])
+    vcochar.check_powerup(tail, up)
+    print(f"# bias powered up: I0 {tail['i(Viu)'][-1] * 1e6:.1f} uA, vmid {tail['v(vmid)'][-1]:.4f} V", flush=True)
+    start = vcochar.read_nodes(up / "nodes.raw")
+    folder, _ = spice.run(deck, "pump-vco",
+                          inputs={"case.inc": vco_include(header, vdd, start), "cells.sp": net_text})
+    tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)", "i(Viu)"])
+    vcochar.check_start(tab["i(Viu)"][0], f"at t = 0 ({folder})")
+    return tab, folder
 
 
 def gains(vdd, t, ck):
@@ -192,9 +219,7 @@ def main():
     start = time.time()
 
     print(f"# pump: oscillator gain of band {KVCO_BAND} at {lv[0]:.3f} {lv[1]:.3f} {lv[2]:.3f} V", flush=True)
-    folder, _ = spice.run(VCO_DECK.read_text(), "pump-vco",
-                          inputs={"case.inc": vco_include(header, vdd), "cells.sp": net_text})
-    tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)"])
+    tab, folder = vco_run(header, vdd, net_text)
     kv, freqs = gains(vdd, tab["time"], tab["v(ck)"])
     for x, g in zip(lv, kv):
         print(f"# kvco at {x:.3f} V: {g / 1e9:.2f} GHz/V ({time.time() - start:.0f} s)", flush=True)

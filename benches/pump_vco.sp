@@ -1,25 +1,30 @@
 Akerin pump bench: VCO frequency of one band at stepped control levels, for the oscillator gain
-* case.inc holds the corner header, the cell netlist, the band's parameters and the vctrl source
+* case.inc holds the corner header, the cell netlist, the run's parameters, the vctrl source and, in the
+* measured run, the .ic lines from the power-up
 .include case.inc
+.csparam powerup={powerup}
+.csparam tend={tend}
+.csparam tstart={tstart}
+.csparam maxstep={maxstep}
 
-* supply and static controls, each through 1 kOhm with 20 ps edges
-Vdd   vdd 0 pwl(0 0 1n {vdd})
-Vens  ens 0 pwl(0 0 1n {vdd})
+* supply and static controls, each through 1 kOhm; they ramp from vstart over tramp
+Vdd   vdd 0 pwl(0 {vstart} {tramp} {vdd})
+Vens  ens 0 pwl(0 {vstart} {tramp} {vdd})
 Ren   ens en 1k
 Cen   en 0 20f
-Vhs   hs 0 pwl(0 0 1n {vdd})
+Vhs   hs 0 pwl(0 {vstart} {tramp} {vdd})
 Rh    hs hold 1k
 Ch    hold 0 20f
-Vvens vens 0 pwl(0 0 {tvco} 0 {tvco+20p} {vdd})
+Vvens vens 0 {vdd*ring}
 Rven  vens ven 1k
 Cven  ven 0 20f
-Vb2s  b2s 0 pwl(0 0 1n {vdd*band2})
+Vb2s  b2s 0 pwl(0 {vstart*band2} {tramp} {vdd*band2})
 Rb2   b2s band2 1k
 Cb2   band2 0 20f
-Vb1s  b1s 0 pwl(0 0 1n {vdd*band1})
+Vb1s  b1s 0 pwl(0 {vstart*band1} {tramp} {vdd*band1})
 Rb1   b1s band1 1k
 Cb1   band1 0 20f
-Vb0s  b0s 0 pwl(0 0 1n {vdd*band0})
+Vb0s  b0s 0 pwl(0 {vstart*band0} {tramp} {vdd*band0})
 Rb0   b0s band0 1k
 Cb0   band0 0 20f
 
@@ -28,9 +33,9 @@ Rvc   vcs vctrl 1k
 Cvc   vctrl 0 20f
 
 * bias and VCO; ck loaded by the prescaler (mc = 0) and the selector (VCO side selected)
-xbias vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
+xbias vdd 0 en hold vbn vbp iu_cp iu_b vmid akerin_bias
 Ncpd  iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4
-* the ring starts once the bias block has settled
+Viu   iu_b iu_vco 0
 xvco  vdd 0 ven vctrl band2 band1 band0 vbn iu_vco ck akerin_vco
 xpre  vdd 0 ck mcl p akerin_prescaler
 Vmc   mcl 0 0
@@ -42,12 +47,21 @@ Csel  selout 0 2f
 * take long steps through a switching edge, and the run then stops on "timestep too small".
 * Set reltol to 1e-4 as well: at ff_cold the ring's first edges still stopped the run with chgtol alone.
 .options method=trap reltol=1e-4 chgtol=1e-16
-.tran 1p {tend} 0 {maxstep} uic
+
+* Power up with uic and the ring parked (ring = 0), because a plain operating point of this circuit
+* stalls on node en. The measured run starts from the power-up's nodes (.ic, no uic) with ring = 1.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-run
-wrdata ck.tsv v(ck)
+if powerup
+  tran 1n $&tend $&tstart $&maxstep uic
+  wrdata tail.tsv v(vmid) i(Viu)
+  set filetype=ascii
+  write nodes.raw
+else
+  tran 1p $&tend 0 $&maxstep
+  wrdata ck.tsv v(ck) i(Viu)
+end
 .endc
 .end

@@ -55,8 +55,8 @@ Design review of the plan
      - Lock windows sample at the edges the loop aligns; ±1 counts raise loss of lock in steady lock.
      - high
      - Windows launched on the reference's falling edge; lock on \|Δcount\| ≤ 1 (rtl/akerin_lockdet.sv).
-     - Row logic_bench, `logic` bench: 102 lock windows with the ref-to-fb offset swept through
-       0 ± 5 ps and 1 ps rms reference jitter, no loss of lock (model); tb_akerin_lockdet (14
+     - Row logic_bench, `logic` bench: 37 lock windows with the ref-to-fb offset swept from +7.6 to
+       −6.3 ps, 24 of them within 1.5 ps of zero, under 1 ps rms reference jitter, no loss of lock (model); tb_akerin_lockdet (14
        known-answer cases). The planted fault logic_window_rising_edge (windows on the rising edge)
        is caught by the same case.
    * - DR-6

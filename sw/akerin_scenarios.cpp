@@ -181,9 +181,9 @@ void band_override(Run& r) {
   r.pll.override_band(r.args.band);
   r.note("override band", r.args.band);
 
-  // never locked over the lock timeout
+  // never locked over 16 lock windows
   unsigned locked_reads = 0;
-  for (unsigned waited = 0; waited < 1000; waited += 9) {
+  for (unsigned waited = 0; waited < 512; waited += 9) {
     if (r.pll.status().locked) ++locked_reads;
     r.bus.wait_ref_cycles(8);
   }

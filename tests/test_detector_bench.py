@@ -116,7 +116,7 @@ def test_check_filter_needs_c1_node():
 def test_case_include_has_sources_and_parameters():
     text = det.case_include("/x/header.spice", 0.7, 3)
     assert text.startswith(".include /x/header.spice\n.include cells.sp\n")
-    for name in ("tstep2", "tstep3", "level1", "level2", "level3", "icp0", "thold", "tpump"):
+    for name in ("tstep2", "tstep3", "level1", "level2", "level3", "icp0", "tpump"):
         assert f".param {name}=" in text
     assert "Vrs rs 0 pwl(" in text and "Vfs fs 0 pwl(" in text
     assert ".param icp2=0" in text and ".param icp1=1" in text and ".param icp0=1" in text
@@ -173,5 +173,150 @@ def test_settled_check_refuses_garbled():
         det.check_settled(t[keep], v[keep])
 
 
-def test_clocks_start_after_hold_and_pump_enable():
-    assert det.T_HOLD < det.T_PUMP < det.T_FIRST < det.windows()[0][2]
+def test_clocks_start_after_pump_enable():
+    assert 0.0 < det.T_PUMP < det.T_FIRST < det.windows()[0][2]
+
+
+def start_table(i_u=4e-6, t0=0.0):
+    """Time and I_u of a run whose operating point holds i_u; the bias stays there."""
+    t = np.array([t0, 1e-9, 2e-9])
+    return t, np.full(3, i_u)
+
+
+def test_working_bias_start_passes():
+    assert det.check_start(*start_table()) == pytest.approx(4e-6)
+
+
+def test_zero_current_bias_start_fails():
+    # the beta multiplier's other operating point: nA of leakage through its devices
+    with pytest.raises(ValueError, match="bias is not running at the operating point"):
+        det.check_start(*start_table(i_u=3e-9))
+    with pytest.raises(ValueError, match="not running"):
+        det.check_start(*start_table(i_u=0.0))
+
+
+def test_bias_start_bounds_catch_a_factor_of_two_and_sign():
+    for i_u in (1.5e-6, 9e-6, -4e-6):
+        with pytest.raises(ValueError, match="I_u"):
+            det.check_start(*start_table(i_u=i_u))
+    for i_u in (3.2e-6, 5.3e-6):  # ss and ff: 0.6 vdd across 105 kOhm spread by 1.2 and 0.8
+        det.check_start(*start_table(i_u=i_u))
+
+
+def test_bias_start_check_refuses_garbled():
+    t, i_u = start_table()
+    with pytest.raises(ValueError, match="operating point"):
+        det.check_start(t + 1e-12, i_u)
+    with pytest.raises(ValueError):
+        det.check_start(t, i_u[:-1])
+    with pytest.raises(ValueError):
+        det.check_start(t, np.full(3, np.nan))
+    with pytest.raises(ValueError):
+        det.check_start(t[:0], i_u[:0])
+
+
+HELD = ["xvco.r1", "xvco.sp2", "xvco.g", "xpfd.au", "ref", "up", "dnb", "xcp.sr4_1", "xcp.sk7_3"]
+SOLVED = ["vdd", "vbn", "vmid", "vctrl", "xlpf.nz", "xbias.gf", "xbias.den", "xcp.rx", "xcp.sr1_2", "xcp.sk3_3"]
+
+
+def state_table(skip=()):
+    """The power-up's state table as ngspice writes it: every node, branch currents and device nodes."""
+    names = [*SOLVED, *HELD, "vforce#branch", "n.xvco.nps3#t"]
+    tab = {"time": np.array([0.0, 150e-9])}
+    for k, name in enumerate(n for n in names if n not in skip):
+        tab[name] = np.array([0.0, 0.01 * k])
+    return tab
+
+
+def test_start_guess_takes_the_last_row_of_every_node():
+    tab = state_table()
+    guess = det.start_guess(tab)
+    assert "vforce#branch" not in guess and "n.xvco.nps3#t" not in guess and "time" not in guess
+    assert len(guess) == len(SOLVED) + len(HELD)
+    assert guess["vbn"] == pytest.approx(0.01)
+    assert guess["xvco.r1"] == tab["xvco.r1"][-1]
+    with pytest.raises(Exception, match="xbias.gf"):
+        det.start_guess(state_table(skip=("xbias.gf",)))
+
+
+def test_off_columns_follow_the_code():
+    assert det.off_columns(3) == [4, 5, 6, 7]
+    assert det.off_columns(7) == []
+    assert det.off_columns(0) == [1, 2, 3, 4, 5, 6, 7]
+    assert det.off_columns(4) == [1, 2, 3]
+
+
+def test_held_nodes_are_the_latches_ring_and_off_columns_only():
+    for node in HELD:
+        assert det.held(node, code=3), node
+    for node in SOLVED:
+        assert not det.held(node, code=3), node
+    # code 7 turns every column on: none of the pump's nodes is held
+    assert not det.held("xcp.sr4_1", code=7)
+
+
+def test_guess_lines_hold_some_nodes_and_guess_the_rest():
+    guess = det.start_guess(state_table())
+    lines = det.guess_lines(guess)
+    ic = [ln for ln in lines if ln.startswith(".ic ")]
+    nodeset = [ln for ln in lines if ln.startswith(".nodeset ")]
+    assert len(ic) == len(HELD) and len(nodeset) == len(SOLVED) and len(lines) == len(guess)
+    assert ".ic v(xcp.sr4_1)=" in "\n".join(ic) and ".nodeset v(vbn)=0.01" in nodeset
+    text = det.case_include("/x/header.spice", 0.7, 3, guess)
+    assert all(ln in text.splitlines() for ln in lines)
+
+
+def test_start_include_has_the_power_up_parameters():
+    text = det.start_include("/x/header.spice", 0.7, 3)
+    assert text.startswith(".include /x/header.spice\n.include cells.sp\n")
+    for name in ("thold", "tend", "tsample", "maxstep", "level1", "icp2", "icp1", "icp0"):
+        assert f".param {name}=" in text
+    assert det.START_HOLD_S < det.START_END_S
+
+
+def test_deck_starts_from_the_operating_point_and_writes_the_start_probes():
+    deck = det.DECK.read_text().lower()
+    tran = [ln for ln in deck.splitlines() if ln.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    wr = [ln for ln in deck.splitlines() if ln.startswith("wrdata charge.tsv")]
+    assert len(wr) == 1
+    for probe in ("i(vforce)", "v(iu_cp)", "i(viu)", "v(vmid)"):
+        assert probe in wr[0]
+
+
+def test_power_up_deck_writes_the_state_the_guess_needs():
+    deck = det.START_DECK.read_text().lower()
+    assert ".include start.inc" in deck
+    tran = [ln for ln in deck.splitlines() if ln.startswith(".tran")]
+    assert len(tran) == 1 and "uic" in tran[0]
+    assert "wrdata state.tsv all" in deck and "wrdata start.tsv i(viu) v(vmid)" in deck
+    # the enable delay starts high, so that the guess has the gate filter's bypass off as at DC
+    assert ".ic v(xbias.den)={vdd}" in deck
+
+
+OP_LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes n.xcp.nsk62#t and xcp.sk6_1
+Warning: singular matrix:  check node n.xcp.nsk73#t
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_matrix_while_stepping_to_the_operating_point_passes():
+    det.check_op_log("Initial Transient Solution\n")
+    det.check_op_log(OP_LOG)
+    det.check_op_log(OP_LOG.replace("Dynamic gmin", "Source"))
+
+
+def test_singular_matrix_outside_the_operating_point_search_fails():
+    with pytest.raises(Exception, match="singular"):
+        det.check_op_log(OP_LOG + "Warning: singular matrix:  check node n.xcp.nsk73#t\n")
+    with pytest.raises(Exception, match="singular"):
+        det.check_op_log(OP_LOG.replace("Note: Dynamic gmin stepping completed\n", ""))
+
+
+def test_only_device_internal_nodes_are_allowed_a_singular_matrix():
+    import re
+    assert re.search(det.SINGULAR_AT_OP, "Warning: singular matrix:  check nodes n.xcp.nsk62#t and xcp.sk6_1")
+    assert re.search(det.SINGULAR_AT_OP, "Warning: singular matrix:  check node n.xvco.npi1#t")
+    assert not re.search(det.SINGULAR_AT_OP, "Warning: singular matrix:  check node vctrl")
+    assert not re.search(det.SINGULAR_AT_OP, "Warning: singular matrix:  check nodes xcp.sk6_1 and vdd")

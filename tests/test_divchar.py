@@ -22,12 +22,12 @@ def wave(t, rises, falls, edge=10 * PS):
     return np.interp(t, tp, vp)
 
 
-def synthetic(f_in, ratios, wrong=None, i_ps=-10e-6, i_sw=-4e-6, mc_delay=50 * PS):
+def synthetic(f_in, ratios, wrong=None, i_ps=-10e-6, i_sw=-4e-6, mc_delay=50 * PS, periods=divchar.PERIODS):
     """A table as the deck writes it, for a divider that divides right (or counts `wrong` = (N, k, d):
     the k-th counted interval of ratio N off by d). q2 falls 20 ps after each 4th ck edge; mc moves
     mc_delay after a decision edge."""
     per = 1.0 / f_in
-    t_rst, segs, t_stop = divchar.schedule(f_in, ratios)
+    t_rst, segs, t_stop = divchar.schedule(f_in, ratios, periods)
     t = np.arange(0.0, t_stop, per / 40)
     ck_r = np.arange(0.0, t_stop - per, per) + per / 4
     fb_r = []
@@ -83,6 +83,19 @@ def test_a_miscount_shows_with_its_size_and_ratio():
     assert all(c == 13 for c in r["counts"][13])
     assert sorted(set(r["counts"][15])) == [15, 16]
     assert divchar.count_error(r["counts"]) == 1
+
+
+def test_shorter_stretches_still_count_and_catch_a_miscount():
+    # five fb periods a ratio, as the loop bench runs it at 9.2 GHz
+    f, ratios, periods = 9.2e9, (12, 13, 14, 15, 16), 5
+    r = divchar.analyse(synthetic(f, ratios, periods=periods), f, ratios, VDD, periods)
+    assert all(len(r["counts"][n]) >= 1 and set(r["counts"][n]) == {n} for n in ratios)
+    assert divchar.count_error(r["counts"]) == 0
+    for wrong in ((12, 0, -1), (16, 0, 1), (14, 0, 2)):
+        tab = synthetic(f, ratios, wrong=wrong, periods=periods)
+        r = divchar.analyse(tab, f, ratios, VDD, periods)
+        assert divchar.count_error(r["counts"]) == abs(wrong[2])
+        assert wrong[0] + wrong[2] in r["counts"][wrong[0]]
 
 
 def test_count_error_picks_worst_in_either_order():

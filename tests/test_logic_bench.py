@@ -134,6 +134,75 @@ def test_ref_edges_jitter_is_seeded():
     assert np.std(dev) == pytest.approx(1e-12, rel=0.1)
 
 
+def test_ref_edges_jitter_from():
+    plain = logic.ref_edges(20e-6)
+    late = logic.ref_edges(20e-6, jitter_ps=1.0, jitter_from=10e-6)
+    assert np.array_equal(late[plain < 10e-6], plain[plain < 10e-6])
+    dev = (late - plain)[plain >= 10e-6]
+    assert np.std(dev) == pytest.approx(1e-12, rel=0.1)
+    assert np.array_equal(late, logic.ref_edges(20e-6, jitter_ps=1.0, jitter_from=10e-6))
+
+
+# lock-window offset sweep
+
+W = logic.WINDOW
+
+
+def _offset_at(points, t):
+    return float(np.interp(t, [p[0] for p in points], [p[1] for p in points]))
+
+
+def test_offset_schedule_shape():
+    t_lock, t_stop = 2e-6, 2e-6 + (logic.LOCK_WINDOWS + 10) * W
+    points, early, late = logic.offset_schedule(t_lock, t_stop)
+    times = [p[0] for p in points]
+    assert times == sorted(times) and times[-1] == t_stop
+    # both ends held through their measured spans
+    for t in np.linspace(*early, 5):
+        assert _offset_at(points, t) == pytest.approx(logic.SWEEP_PS)
+    for t in np.linspace(*late, 5):
+        assert _offset_at(points, t) == pytest.approx(-logic.SWEEP_PS)
+    assert early[0] >= t_lock and early[1] < late[0] and late[1] <= t_stop
+    # the windows within DWELL_PS of zero
+    grid = np.arange(0.0, t_stop, W / 64)
+    near = np.array([abs(_offset_at(points, t)) <= logic.DWELL_PS + 1e-9 for t in grid])
+    assert np.count_nonzero(near) * W / 64 == pytest.approx(logic.DWELL_WINDOWS * W, rel=0.02)
+    # zero passed once, from + to -, between the measured ends
+    crossing = grid[np.nonzero(np.diff([_offset_at(points, t) > 0 for t in grid]))[0]]
+    assert crossing.size == 1 and early[1] < crossing[0] < late[0]
+
+
+def test_offset_schedule_too_short_a_run():
+    with pytest.raises(ValueError):
+        logic.offset_schedule(2e-6, 2e-6 + 30 * W)
+
+
+def test_offset_current_sign_and_scale():
+    text = logic.offset_current([(0.0, 7.0), (1e-6, -3.5)], 16e-6)
+    assert text.startswith("pwl(time, ") and text.endswith(")")
+    values = [float(x) for x in text[len("pwl(time, "):-1].split(",")]
+    # 7 ps of a 3.2 ns period at 16 uA: 35 nA drawn from vctrl, so fb runs late
+    assert values[1] == pytest.approx(-7e-12 / TREF * 16e-6, rel=1e-3)
+    assert values[1] == pytest.approx(-35e-9, rel=1e-3)
+    assert values[3] == pytest.approx(17.5e-9, rel=1e-3)
+    assert values[0] == 0.0 and values[2] == pytest.approx(1e-6)
+
+
+def test_mean_offset_known_answer():
+    t = 1e-9 + TREF * np.arange(200)
+    err = np.where(t < 320e-9, 7e-12, -6e-12)
+    assert logic.mean_offset_ps(t, err, (0.0, 300e-9)) == pytest.approx(7.0)
+    assert logic.mean_offset_ps(t, err, (330e-9, 600e-9)) == pytest.approx(-6.0)
+
+
+def test_mean_offset_too_few_edges():
+    t = 1e-9 + TREF * np.arange(200)
+    with pytest.raises(ValueError):
+        logic.mean_offset_ps(t, np.zeros(200), (10e-9, 40e-9))
+    with pytest.raises(ValueError):
+        logic.mean_offset_ps([], [], (0.0, 1e-6))
+
+
 # reset test output
 
 def test_reset_count():

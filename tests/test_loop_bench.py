@@ -1,5 +1,6 @@
 """Tests of the loop and model benches' own code (benches/loop.py, benches/model.py): analyse, the
-bench's stops, the settling that sizes the run, the cycle pairing of the agreement, ratio codes."""
+bench's stops, the settling that sizes the run, the step run's start from the open-loop state, the
+cycle pairing of the agreement, ratio codes."""
 
 import pathlib
 import sys
@@ -172,12 +173,134 @@ def test_cycles_from_step_pairs_by_index_or_fails():
         loop.cycles_from_step(t + 0.4 * TREF, e, t0, 6)
 
 
-def test_ring_edges_rescale_with_frequency():
-    fb = np.array([5e-9, 8.2e-9, 11.4e-9])
-    same = loop.ring_edges_at(fb, 1e-9, 5e9, 5e9)
-    assert np.allclose(same, fb)
-    slow = loop.ring_edges_at(fb, 1e-9, 4.99e9, 5e9)
-    assert np.allclose(slow - 1e-9, (fb - 1e-9) * 0.998)
+def test_step_times_place_the_step_after_the_enable():
+    period, step = TREF, 100e-12
+    # last free fb edge 2 ns before the resume: the next falls at 1.2 ns, room for the enable
+    t_on, t0 = loop.step_times([-5.2e-9, -2e-9], 0.0, period, step)
+    assert t0 == pytest.approx(1.1e-9)
+    assert t_on == pytest.approx(loop.ENABLE_FIRST)
+    # the same with the open-loop run's own time: edges and resume time shift together
+    assert loop.step_times([6.8e-9, 10e-9], 12e-9, period, step) == pytest.approx((t_on, t0))
+    # an fb edge just before the resume: the enable comes half a period before the step
+    t_on, t0 = loop.step_times([-0.2e-9], 0.0, period, step)
+    assert t0 == pytest.approx(period - 0.2e-9 - step)
+    assert t_on == pytest.approx(t0 - TREF / 2)
+    # the next fb edge 0.3 ns after the resume leaves no room, so the step goes on the one after
+    t_on, t0 = loop.step_times([-period + 0.3e-9], 0.0, period, step)
+    assert t0 == pytest.approx(period + 0.3e-9 - step)
+    assert t_on == pytest.approx(t0 - TREF / 2)
+    assert t_on >= 0.3e-9 + loop.ENABLE_GAP and t0 - t_on >= loop.ENABLE_GAP
+
+
+def test_step_times_bad_input_fails():
+    for fb, t_resume in (([], 0.0), ([1e-9], 0.0), ([float("nan")], 1e-9)):
+        with pytest.raises(ValueError):
+            loop.step_times(fb, t_resume, TREF, 100e-12)
+    for step in (0.0, -100e-12, TREF / 2):
+        with pytest.raises(ValueError):
+            loop.step_times([-1e-9], 0.0, TREF, step)
+
+
+def test_check_correction_needs_the_right_sign():
+    e = np.array([81, 70, 58, 47, 37, 28, 21, 15, 10, 6, 3, 1, -1, -3]) * 1e-12
+    assert np.array_equal(loop.check_correction(e), e)
+    # a loop with the pump reversed: fb drifts further late
+    with pytest.raises(loop.Stop):
+        loop.check_correction(np.array([81, 90, 99, 108]) * 1e-12)
+    # fb early at the step: the reference was placed on the wrong side
+    with pytest.raises(loop.Stop):
+        loop.check_correction(-e)
+    # corrected at first, then larger than the step at the end
+    with pytest.raises(loop.Stop):
+        loop.check_correction(np.array([81, 70, 40, -90]) * 1e-12)
+    with pytest.raises(ValueError):
+        loop.check_correction([81e-12])
+    with pytest.raises(ValueError):
+        loop.check_correction([81e-12, float("nan")])
+
+
+def test_static_error_takes_the_last_cycles():
+    e = np.array([80, 40, 10] + [-9, -11] * 5) * 1e-12
+    mean, worst = loop.static_error(e)
+    assert mean == pytest.approx(-10e-12)
+    assert worst == pytest.approx(11e-12)
+    mean, worst = loop.static_error((-e[::-1][:10]).tolist() + [12e-12] * 3, n=3)
+    assert mean == pytest.approx(12e-12)
+    with pytest.raises(ValueError):
+        loop.static_error(e[:5])
+
+
+STATE = """* Intermediate Transient Solution
+* Recorded at simulation time: 8e-09
+.ic v(vdd) = 0.7
+.ic v(vctrl) = 0.275234
+.ic v(xpll.xlpf.nz) = 0.275101
+.ic v(xpll.xvco.n3) = -1.2e-05
+.ic v(xpll.xcp.rx) = 0.274
+.ic v(vdd#branch) = -0.0021
+"""
+
+
+def test_read_state_known_answer(tmp_path):
+    f = tmp_path / "state.ic"
+    f.write_text(STATE)
+    state = loop.read_state(f)
+    assert state == {"vdd": 0.7, "vctrl": 0.275234, "xpll.xlpf.nz": 0.275101, "xpll.xvco.n3": -1.2e-05,
+                     "xpll.xcp.rx": 0.274}
+    # both filter nodes move to the corrected start, rx by the same step; every other node is kept
+    nodes = loop.resume_nodes(state, 0.2771)
+    assert nodes["vctrl"] == nodes["xpll.xlpf.nz"] == 0.2771
+    assert nodes["xpll.xcp.rx"] == pytest.approx(0.274 + 0.2771 - 0.275234, abs=1e-12)
+    assert loop.resume_nodes(state, 0.2701)["xpll.xcp.rx"] == pytest.approx(0.274 - 0.005134, abs=1e-12)
+    assert nodes["xpll.xvco.n3"] == -1.2e-05
+    assert state["vctrl"] == 0.275234
+
+
+def test_read_state_garbled_or_missing_fails(tmp_path):
+    f = tmp_path / "state.ic"
+    with pytest.raises(loop.spice.SimError):
+        loop.read_state(f)
+    for bad in (STATE + "v(out) 0.3\n", STATE + " * a comment after indentation\n",
+                STATE.replace("0.275234", "0.27x"), "", "\n\n",
+                ".ic v(vdd#branch) = 1\n", STATE.replace("0.7", "nan")):
+        f.write_text(bad)
+        with pytest.raises(loop.spice.SimError):
+            loop.read_state(f)
+    for name in ("v(xpll.xlpf.nz)", "v(xpll.xcp.rx)"):
+        f.write_text(STATE.replace(name, "v(xpll.other)"))
+        with pytest.raises(loop.spice.SimError):
+            loop.resume_nodes(loop.read_state(f), 0.3)
+
+
+def deck_env(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text("* corner file\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / name))
+
+
+def test_open_deck_writes_its_state_and_resets_the_divider(tmp_path, monkeypatch):
+    deck_env(tmp_path, monkeypatch)
+    deck = loop.transistor_deck(5, {"vctrl": 0.3, "xpll.xlpf.nz": 0.3}, [], 12e-9, VDD)
+    assert "wrnodev state.ic" in deck
+    assert "Vrst rst_n_s 0 PWL(0 0 1.0000e-09 0" in deck
+    assert "Vpump_en pump_en_s 0 0\n" in deck
+    assert ".ic v(vctrl)=0.3\n" in deck
+    assert ".save v(ref) v(fb) v(ck) v(vctrl) i(Vdd)" in deck
+    assert deck.count(" uic\n") == 1
+
+
+def test_resumed_deck_keeps_the_reset_released(tmp_path, monkeypatch):
+    deck_env(tmp_path, monkeypatch)
+    start = {"vdd": VDD, "vctrl": 0.2771, "xpll.xsw.q1": 0.69}
+    deck = loop.transistor_deck(5, start, [1.1e-9, 1.1e-9 + TREF], 1.1e-9 + 1.5 * TREF, VDD,
+                                pump_on_at=0.1e-9, resumed=True)
+    assert "wrnodev" not in deck
+    assert f"Vrst rst_n_s 0 {VDD:.4g}\n" in deck
+    assert "Vpump_en pump_en_s 0 PWL(0 0 1.0000e-10 0 1.2000e-10 0.7)" in deck
+    assert ".ic v(xpll.xsw.q1)=0.69\n" in deck
+    assert deck.count(".ic v(vdd)") == 1
+    # an operating point with every node held, never uic
+    assert "uic" not in deck.split(".tran")[1].split("\n")[0]
 
 
 def test_subckt_nodes_lists_inner_nodes_once():
@@ -222,3 +345,18 @@ def test_settled_state_judges_the_nets_between_blocks():
     tab["v(vbn)"] = 0.35 + 0.1 * t / t[-1]                       # a mid-rail net still moving
     with pytest.raises(loop.spice.SimError):
         loop.settled(tab, probes, loop.NETS, VDD)
+
+
+def test_bias_decks_power_up_then_settle_from_its_state():
+    probes = {"v(vbn)": "xpll.vbn", "v(xb.cz)": "xpll.xbias.cz"}
+    up = loop.bias_deck("h.sp", "n.sp", VDD, 0.2721, probes, None)
+    assert f"Vdd vdd 0 PWL(0 0 2.0000e-09 {VDD:.4g})" in up
+    assert "Vhold hold_s 0 PWL(0 0 2.0000e-09 0)" in up
+    assert ".tran 10p 5.0000e-09 0 20p uic" in up and "wrnodev state.ic" in up
+    assert "wrdata" not in up and ".ic v(" not in up
+    rest = loop.bias_deck("h.sp", "n.sp", VDD, 0.2721, probes, {"vdd": VDD, "xb.cz": 0.512345678})
+    assert f"Vdd vdd 0 {VDD:.4g}\n" in rest and "PWL" not in rest
+    assert ".ic v(xb.cz)=0.512346\n" in rest
+    # the rest of the 250 ns, with an operating point held at the state, never uic
+    assert ".tran 10p 2.4500e-07 0 1e-10\n" in rest
+    assert "wrdata state.txt v(vbn) v(xb.cz)" in rest and "wrnodev" not in rest

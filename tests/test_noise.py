@@ -198,3 +198,75 @@ def test_decks_hold_and_kicks():
     assert np.all(np.sign(peaks[::2]) > 0) and np.all(np.sign(peaks[1::2]) < 0)
     assert abs(np.trapezoid(np.clip(i, 0, None), t)) == pytest.approx(noise.KICKS / 2 * noise.KICK_Q, rel=1e-6)
     assert max(kicks) < win["base"][0] < win["iu"][0] < win["pd"][0]
+
+
+def test_inner_nodes_and_state_nodes():
+    lines = ["* c", ".subckt blk a b", "N1 x a y 0 nmos_lvt l=20n nfin=1", "R1 y b 1k", "C1 x 0 1f", ".ends"]
+    lines = noise.subckt("\n".join(lines) + "\n", "blk")
+    assert noise.inner_nodes(lines) == ["x", "y"]
+    with pytest.raises(spice.SimError):
+        noise.inner_nodes([".subckt blk a", "X1 a b sub", ".ends"])
+    vco = noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco")
+    bias = noise.subckt((ROOT / "blocks" / "akerin_bias.sp").read_text(), "akerin_bias")
+    nodes = noise.state_nodes(bias, vco)
+    # the probe's own ports are top nodes, never xvco.r1
+    assert "r1" in nodes and "xvco.r1" not in nodes and "xvco.g" in nodes and "xbias.gf" in nodes
+    assert len(nodes) == len(set(nodes))
+
+
+def test_settled_last_values_and_steady_nodes():
+    t = np.linspace(0, 5e-9, 501)
+    tab = {"time": t, "v(a)": 0.3 + 0.0 * t, "v(b)": 0.35 + 0.2 * np.sin(2 * np.pi * 5e9 * t),
+           "v(c)": 0.5 - 0.1 * np.exp(-t / 1e-10)}
+    state, steady = noise.settled(tab, ["a", "b", "c"])
+    assert state["a"] == pytest.approx(0.3) and state["b"] == pytest.approx(tab["v(b)"][-1])
+    assert set(steady) == {"a", "c"}
+    with pytest.raises(spice.SimError):
+        noise.settled({"time": t[:2], "v(a)": t[:2]}, ["a"])
+    with pytest.raises(spice.SimError):
+        noise.settled(tab, ["a", "missing"])
+
+
+def test_restart_and_nodeset_decks():
+    lines = noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco")
+    probe = noise.probe_vco(lines)
+    state = {"vdd": 0.7, "xbias.gf": 0.4123, "r1": 0.1}
+    deck, kicks, win = noise.isf_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, 200e-12, state)
+    # full supplies and hold = 1 from t = 0, every node restarted where the settling run left it
+    assert "Vdd vdd 0 0.7" in deck and "Rho ens hold 1k" in deck
+    assert ".ic v(vdd)=0.7 v(xbias.gf)=0.4123 v(r1)=0.1" in deck
+    assert noise.RESTART_S < kicks[0] < noise.RESTART_S + 3 * 200e-12 and len(kicks) == noise.KICKS
+    assert noise.KICKS >= 20
+    cold, cold_kicks, _ = noise.isf_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, 200e-12)
+    assert ".ic" not in cold and cold_kicks[0] > noise.START_S
+    samples = [{f"v(r{k})": 0.1 * k for k in range(1, 6)} | {"v(iu_vco)": 0.3, "v(pd)": 0.4}] * 2
+    text = noise.noise_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, samples, samples[0], {"xbias.gf": 0.4123})
+    assert ".nodeset v(xbias.gf)=0.4123" in text and "Rho 0 hold 1k" in text
+    assert ".nodeset" not in noise.noise_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, samples, samples[0])
+    # the fallback deck shunts every node for its operating points
+    assert "rshunt" not in text
+    shunted = noise.noise_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, samples, samples[0], None, 1e12)
+    assert ".options sparse rshunt=1e+12" in shunted
+
+
+def test_run_noise_falls_back_to_rshunt_on_a_failed_operating_point(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(deck, name, allow=()):
+        calls.append((deck, name))
+        if deck == "plain":
+            raise spice.SimError(f"{name}: Error: Transient op failed, timestep too small")
+        if deck == "broken":
+            raise spice.SimError(f"{name}: unknown subckt")
+        return tmp_path / name, ""
+
+    monkeypatch.setattr(noise.spice, "run", fake_run)
+    folder = noise.run_noise(lambda rshunt: "shunted" if rshunt else "plain", "noise_dev")
+    assert folder == tmp_path / "noise_dev_rshunt" and calls[-1][0] == "shunted" and len(calls) == 2
+    # a first run that works is kept; any other failure, or a failing rerun, stops the bench
+    calls.clear()
+    assert noise.run_noise(lambda rshunt: "good", "noise_dev") == tmp_path / "noise_dev" and len(calls) == 1
+    with pytest.raises(spice.SimError):
+        noise.run_noise(lambda rshunt: "broken", "noise_dev")
+    with pytest.raises(spice.SimError):
+        noise.run_noise(lambda rshunt: "plain", "noise_dev")

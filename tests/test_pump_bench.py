@@ -218,3 +218,81 @@ def test_zero_offset_refuses_a_pump_that_barely_answers():
     with pytest.raises(ValueError):
         pumpchar.zero_offset(x, q, min_slope=5e-6)
     assert pumpchar.zero_offset(x, [-1.6e-16, 0.0, 1.6e-16], min_slope=5e-6) == pytest.approx((0.0, True))
+
+
+# VCO run from a settled start
+
+def nodes_raw(names, values):
+    """An ngspice ASCII raw file of one point."""
+    rows = ["Title: power-up", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names) + 1}",
+            "No. Points: 1", "Variables:", "\t0\ttime\ttime"]
+    rows += [f"\t{k + 1}\tv({n})\tvoltage" for k, n in enumerate(names)]
+    rows += ["Values:", " 0\t1.2e-07"] + [f"\t{v}" for v in values]
+    return "\n".join(rows) + "\n"
+
+
+def test_vco_powerup_parks_the_ring_with_uic_and_holds_nothing():
+    text = pump.vco_include("corner.spice", VDD)
+    params = dict(ln[7:].split("=") for ln in text.splitlines() if ln.startswith(".param"))
+    assert float(params["powerup"]) == 1 and float(params["ring"]) == 0 and float(params["vstart"]) == 0
+    assert float(params["tend"]) >= 100e-9 and float(params["maxstep"]) >= 20e-12
+    assert not any(ln.startswith(".ic") for ln in text.splitlines())
+    deck = pump.VCO_DECK.read_text()
+    tran = [ln.split() for ln in deck.splitlines() if ln.strip().startswith("tran")]
+    assert len(tran) == 2 and tran[0][-1] == "uic" and "uic" not in tran[1]
+    assert ".tran" not in deck.lower()
+
+
+def test_vco_measured_run_holds_the_powerup_nodes_but_the_ring_control():
+    start = {"vdd": 0.7, "vcs": 0.175, "vbn": 0.31, "vmid": 0.3255, "ck": 0.0, "ven": 0.0, "iu_b": 0.2,
+             "iu_vco": 0.2, "xvco.r1": 0.7, "xvco.vg": 0.1, "xsel.q1": 0.0}
+    text = pump.vco_include("corner.spice", VDD, start)
+    params = dict(ln[7:].split("=") for ln in text.splitlines() if ln.startswith(".param"))
+    assert float(params["powerup"]) == 0 and float(params["ring"]) == 1
+    assert float(params["vstart"]) == pytest.approx(VDD)
+    _, windows, t_end = pump.vco_plan(VDD)
+    assert float(params["tend"]) == pytest.approx(t_end, rel=1e-5)
+    assert windows[0][0] == pytest.approx(pump.VCO_START_S + pump.VCO_SETTLE_S)
+    ics = sorted(ln for ln in text.splitlines() if ln.startswith(".ic"))
+    assert ics == [".ic v(ck)=0", ".ic v(vbn)=0.31", ".ic v(vmid)=0.3255", ".ic v(xsel.q1)=0",
+                   ".ic v(xvco.r1)=0.7"]
+
+
+def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=True):
+    """vco_run on written tables: a flat power-up tail and a measured run with I0 = start_i0 at t = 0."""
+    names = []
+
+    def run(text, name, inputs=None):
+        d = tmp_path / name
+        d.mkdir(exist_ok=True)
+        names.append(name)
+        if name.endswith("powerup"):
+            (d / "tail.tsv").write_text(f"time v(vmid) i(Viu)\n9e-08 0.3255 {powerup_i0:.4e}\n"
+                                        f"1.2e-07 0.3255 {powerup_i0:.4e}\n")
+            if raw:
+                (d / "nodes.raw").write_text(nodes_raw(["vbn", "ck"], [0.31, 0.0]))
+        else:
+            assert ".ic v(vbn)=0.31" in inputs["case.inc"].splitlines()
+            (d / "ck.tsv").write_text(f"time v(ck) i(Viu)\n0 0 {start_i0:.4e}\n1e-9 0.7 88e-6\n")
+        return d, ""
+
+    monkeypatch.setattr(spice, "run", run)
+    tab, _ = pump.vco_run("corner.spice", VDD, "")
+    return tab, names
+
+
+def test_vco_run_powers_up_then_runs_from_the_nodes(tmp_path, monkeypatch):
+    tab, names = fake_vco_run(tmp_path, monkeypatch)
+    assert names == ["pump-vco-powerup", "pump-vco"]
+    assert tab["i(Viu)"][0] == pytest.approx(88e-6)
+
+
+@pytest.mark.parametrize("kw", [{"powerup_i0": 1e-9}, {"start_i0": 0.0}, {"start_i0": 400e-6}])
+def test_vco_run_fails_a_bias_out_of_its_working_state(tmp_path, monkeypatch, kw):
+    with pytest.raises(spice.SimError, match="working state"):
+        fake_vco_run(tmp_path, monkeypatch, **kw)
+
+
+def test_vco_run_fails_without_the_powerup_nodes(tmp_path, monkeypatch):
+    with pytest.raises(spice.SimError, match="missing"):
+        fake_vco_run(tmp_path, monkeypatch, raw=False)

@@ -107,13 +107,24 @@ def test_schedule_order_and_windows():
     assert [s[1] for s in steps[:9]] == [0, 1, 2, 2, 1, 0, 0, 1, 2]
     for b, i, t0, m0, m1 in steps:
         assert t0 <= m0 < m1 <= t_end
-        assert m1 - m0 == pytest.approx(vcochar.WINDOW_PERIODS / (vcochar.F_SLOW_GHZ[b] * 1e9))
+        assert m1 - m0 == pytest.approx(vcochar.window_s(b, lv[i]))
     assert all(steps[k][4] <= steps[k + 1][2] + 1e-15 for k in range(len(steps) - 1))
     # a vctrl step up waits SETTLE_S, one down SETTLE_DOWN_S, a band switch BAND_SETTLE_S
     assert steps[1][3] - steps[1][2] == pytest.approx(vcochar.SETTLE_S)
     assert steps[3][3] - steps[3][2] == pytest.approx(vcochar.BAND_SETTLE_S)
     assert steps[4][3] - steps[4][2] == pytest.approx(vcochar.SETTLE_DOWN_S)
     assert steps[5][3] - steps[5][2] == pytest.approx(vcochar.SETTLE_DOWN_S)
+
+
+def test_windows_shrink_with_the_lower_bound():
+    # 0.20 V: WINDOW_PERIODS periods of the band's bound; at 0.45 V the bound is 1 + slope * 0.25 higher
+    assert vcochar.window_s(3) == pytest.approx(vcochar.WINDOW_PERIODS / (vcochar.F_SLOW_GHZ[3] * 1e9))
+    ratio = vcochar.window_s(3) / vcochar.window_s(3, 0.45)
+    assert ratio == pytest.approx(1 + vcochar.TUNE_SLOPE_PER_V * 0.25)
+    assert 1.3 < 1 + vcochar.TUNE_SLOPE_PER_V * 0.25 < 1.6
+    assert vcochar.window_s(3, 0.15) == pytest.approx(vcochar.window_s(3))
+    assert vcochar.window_s(3, 0.45) < vcochar.window_s(3, 0.3255) < vcochar.window_s(3, 0.20)
+    assert vcochar.window_s(7) < vcochar.window_s(0)
 
 
 def test_default_levels_are_the_coarse_table():

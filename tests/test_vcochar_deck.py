@@ -1,0 +1,276 @@
+"""Ring table deck tests"""
+
+import pathlib
+
+import numpy as np
+import pytest
+
+from akerin import spice, vcochar
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SELECTOR = ROOT / "blocks" / "akerin_selector.sp"
+STAGE_NETS = {"ck", "vkb", "vki", "gv", "gvx"}
+RAILS = {"vdd": 1, "vss": 0}
+
+# Selector nets outside the ck stage in bypass (sel_vco = 0, rst_n = 1, ck running): d_vco is low, so
+# both ck flops hold zeros and en_vco is low, and the output NAND drives out low.
+BYPASS = {"vd": 0, "vm1": 0, "vm1f": 0, "vm2": 1, "vs1": 1, "vs1f": 1, "vq1": 0,
+          "vn1": 0, "vn1f": 0, "vn2": 1, "vt1": 1, "vt1f": 1, "en_vco": 0, "out": 0, "ox": 0}
+
+
+def devices(text, subckt):
+    """Instances of one subcircuit: name -> (kind, nodes, parameters)."""
+    out, inside = {}, False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        low = line.lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1] == subckt
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0][0] in "Nn":
+            out[words[0]] = (words[5], tuple(words[1:5]), tuple(sorted(words[6:])))
+        elif words[0][0] in "CcRr":
+            out[words[0]] = (words[0][0].lower(), tuple(words[1:3]), (words[3],))
+    return out
+
+
+@pytest.fixture(scope="module")
+def cells():
+    stand_in = devices(vcochar.SELECTOR_CK_STAGE, "akerin_selector_ck")
+    selector = devices(SELECTOR.read_text(), "akerin_selector")
+    assert len(stand_in) > 30 and len(selector) > 150
+    levels = {name: dev for name, dev in stand_in.items() if dev[0] == "r"}
+    return {name: dev for name, dev in stand_in.items() if dev[0] != "r"}, selector, levels
+
+
+def mismatches(stand_in, selector):
+    """Devices of the stand-in that the selector lacks or holds with another type or size."""
+    out = []
+    for name, (kind, _, params) in stand_in.items():
+        if name not in selector:
+            out.append(f"{name} is not a device of the selector")
+        elif selector[name][0] != kind or selector[name][2] != params:
+            theirs = f"{selector[name][0]} {selector[name][2]}"
+            out.append(f"{name}: {kind} {params} here, {theirs} in the selector")
+    return out
+
+
+def test_stand_in_devices_are_the_selectors(cells):
+    assert mismatches(*cells[:2]) == []
+
+
+def test_a_resized_or_renamed_selector_device_is_caught(cells):
+    stand_in, selector, _ = cells
+    kind, nodes, _ = selector["Ngv_n1b"]
+    resized = dict(selector, Ngv_n1b=(kind, nodes, ("l=20n", "nfin=2")))
+    found = mismatches(stand_in, resized)
+    assert len(found) == 1 and found[0].startswith("Ngv_n1b:")
+    renamed = {k: v for k, v in selector.items() if k != "Nvkb_p"}
+    assert mismatches(stand_in, renamed) == ["Nvkb_p is not a device of the selector"]
+    retyped = dict(selector, Nvki_n=("pmos_lvt",) + selector["Nvki_n"][1:])
+    assert len(mismatches(stand_in, retyped)) == 1
+
+
+def test_stand_in_keeps_the_selectors_nets(cells):
+    stand_in, selector, _ = cells
+    for name, (_, nodes, _) in stand_in.items():
+        assert nodes == selector[name][1], f"{name}: {nodes} here, {selector[name][1]} in the selector"
+
+
+def test_every_net_outside_the_stage_is_held_at_its_bypass_level(cells):
+    stand_in, _, levels = cells
+    outside = {n for _, nodes, _ in stand_in.values() for n in nodes} - STAGE_NETS - set(RAILS)
+    held = {}
+    for name, (_, (net, rail), _) in levels.items():
+        assert net not in held, f"{net} is held twice"
+        held[net] = RAILS[rail]
+    assert held == {net: BYPASS[net] for net in outside}
+
+
+def test_stand_in_holds_every_device_on_the_stage(cells):
+    stand_in, selector, _ = cells
+    on_stage = {name for name, (_, nodes, _) in selector.items() if STAGE_NETS & set(nodes)}
+    assert on_stage - set(stand_in) == set()
+    assert {"Nvkb_n", "Nvkb_p", "Ngv_p1a", "Ngv_n1c", "Nv2d_p", "No_n2c", "Cw46"} <= on_stage
+
+
+def netlist(tmp_path, cells_in=("akerin_prescaler", "akerin_selector")):
+    p = tmp_path / "cells.spice"
+    p.write_text("".join(f".subckt {c} vdd vss\n.ends {c}\n" for c in cells_in))
+    return p
+
+
+def test_deck_starts_from_the_operating_point(tmp_path):
+    levels = vcochar.default_levels(0.7)
+    start = {"vbn": 0.31, "xbias.vk": 0.42, "ck": 0.0, "xvco.g": 0.7, "xvco.r3": 0.2, "xvco.r5": 1e-8,
+             "xvco.ckb": 0.7, "en": 0.0, "iu_vco": 0.02, "iu_b": 0.02, "vdd": 0.7, "vcs": 0.2}
+    text, steps, real = vcochar.deck(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path), start=start)
+    lines = [ln.strip().lower() for ln in text.splitlines()]
+    tran = [ln for ln in lines if ln.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in tran[0].split()
+    assert not any("uic" in ln.split() for ln in lines if not ln.startswith("*"))
+    for source in ("vdd vdd 0", "vddv vddv 0", "vens ens 0"):
+        line = next(ln for ln in lines if ln.startswith(source))
+        assert "pwl" not in line, f"{line}: a ramped supply is a power-up"
+    ics = sorted(ln for ln in lines if ln.startswith(".ic"))
+    # the bias, loads and ring where the power-up left them, the VCO's control path free
+    assert ics == [".ic v(ck)=0", ".ic v(vbn)=0.31", ".ic v(xbias.vk)=0.42", ".ic v(xvco.r3)=0.2",
+                   ".ic v(xvco.r5)=1e-08"]
+    assert "ren ens en 1k" in lines
+    assert steps[0][2] == pytest.approx(vcochar.START_S) and vcochar.START_S <= 2e-9
+    assert real == ["prescaler", "selector ck stage"]
+    assert "xsel vdd 0 ck akerin_selector_ck" in lines
+
+
+def test_powerup_deck_parks_the_ring_at_the_first_step(tmp_path):
+    levels = vcochar.default_levels(0.7)
+    text, _ = vcochar.powerup_deck(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path), bands=[5, 6])
+    lines = [ln.strip().lower() for ln in text.splitlines()]
+    assert "ren 0 en 1k" in lines
+    assert "vvcs vcs 0 0.2" in lines
+    # band 5: bits 2 and 0 high
+    assert {"vb2s b2s 0 0.7", "vb1s b1s 0 0", "vb0s b0s 0 0.7"} <= set(lines)
+    tran = next(ln for ln in lines if ln.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(vcochar.POWERUP_S)
+    assert float(tran[4]) == pytest.approx(vcochar.POWERUP_STEP_S) and tran[5] == "uic"
+    assert not any(ln.startswith(".ic") for ln in lines)
+
+
+def test_deck_without_the_cells_uses_inverters(tmp_path):
+    text, _, real = vcochar.deck(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                 netlist(tmp_path, ()))
+    assert real == []
+    assert "akerin_selector_ck" not in text and "Nls1 ld2 ck 0 0" in text
+
+
+@pytest.mark.parametrize("i0", [88e-6, 60e-6, 130e-6])
+def test_check_start_passes_the_working_state(i0):
+    vcochar.check_start(i0)
+
+
+@pytest.mark.parametrize("i0", [0.0, 2e-9, 40e-6, 200e-6, -88e-6, float("nan")])
+def test_check_start_fails_off_the_working_state(i0):
+    with pytest.raises(spice.SimError, match="working state"):
+        vcochar.check_start(i0)
+
+
+RAW = """Title: power-up
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vbn)\tvoltage
+\t2\tv(xbias.vk)\tvoltage
+\t3\tv(n.xbias.nta#di)\tvoltage
+Values:
+ 0\t1.6e-07
+\t0.25
+\t0.40
+\t0.01
+ 1\t2.0e-07
+\t0.31
+\t0.42
+\t0.02
+"""
+
+
+def test_read_nodes_takes_the_last_point(tmp_path):
+    p = tmp_path / "nodes.raw"
+    p.write_text(RAW)
+    assert vcochar.read_nodes(p) == {"vbn": 0.31, "xbias.vk": 0.42}
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("No. Points: 2", "No. Points: 3"),
+                                  RAW.replace("0.42", "x"), RAW.replace("0.42", "nan")])
+def test_read_nodes_garbled_fails(tmp_path, text):
+    p = tmp_path / "nodes.raw"
+    p.write_text(text)
+    with pytest.raises(spice.SimError):
+        vcochar.read_nodes(p)
+
+
+def test_read_nodes_missing_fails(tmp_path):
+    with pytest.raises(spice.SimError, match="missing"):
+        vcochar.read_nodes(tmp_path / "nodes.raw")
+
+
+def tail(i0=(88e-6, 88e-6), vmid=(0.3255, 0.3255)):
+    return {"time": np.linspace(160e-9, 200e-9, 41), "i(Viu)": np.linspace(*i0, 41),
+            "v(vmid)": np.linspace(*vmid, 41)}
+
+
+def test_check_powerup_passes_a_flat_bias():
+    vcochar.check_powerup(tail(i0=(88e-6, 88.05e-6), vmid=(0.3255, 0.3257)))
+
+
+@pytest.mark.parametrize("kw", [{"i0": (80e-6, 88e-6)}, {"i0": (88e-6, 87.8e-6)},
+                                {"vmid": (0.3245, 0.3255)}, {"vmid": (0.3255, 0.3249)}])
+def test_check_powerup_fails_a_moving_bias(kw):
+    with pytest.raises(spice.SimError, match="still moving"):
+        vcochar.check_powerup(tail(**kw))
+
+
+def test_check_powerup_fails_the_zero_state():
+    with pytest.raises(spice.SimError, match="working state"):
+        vcochar.check_powerup(tail(i0=(1e-9, 1e-9)))
+
+
+def fake_run(tmp_path, monkeypatch, i0_start, f_hz=10e9, with_i0=True, powerup_i0=88e-6):
+    """measure() on written tables: a square ck at f_hz, I0 = i0_start at t = 0 and 88 uA after."""
+    t = np.arange(0.0, 80e-9, 5e-12)
+    ck = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * f_hz * t + 0.3))
+    i0 = np.where(t == 0, i0_start, 88e-6)
+    rows = ["time v(ck) v(vctrl) v(vmid) i(Vddv)" + (" i(Viu)" if with_i0 else "")]
+    for k in range(t.size):
+        rows.append(f"{t[k]:.6e} {ck[k]:.4f} 0.3 0.3255 -1e-3" + (f" {i0[k]:.3e}" if with_i0 else ""))
+    decks = {}
+
+    def run(text, name):
+        d = tmp_path / name
+        d.mkdir(exist_ok=True)
+        decks[name] = text
+        if name.endswith("_powerup"):
+            (d / "tail.tsv").write_text("time v(vmid) i(Viu)\n1.6e-07 0.3255 {0:.4e}\n2e-07 0.3255 {0:.4e}\n"
+                                        .format(powerup_i0))
+            (d / "nodes.raw").write_text(RAW)
+        else:
+            (d / "ck.tsv").write_text("\n".join(rows) + "\n")
+        return d, ""
+
+    monkeypatch.setattr(spice, "corner_files", lambda: (tmp_path / "corner.spice", netlist(tmp_path)))
+    monkeypatch.setattr(spice, "corner_param", lambda name, default=None: "0.7")
+    monkeypatch.setattr(spice, "run", run)
+    return vcochar.measure(), decks
+
+
+def test_measure_known_answer(tmp_path, monkeypatch):
+    tab, decks = fake_run(tmp_path, monkeypatch, 88e-6)
+    assert sorted(decks) == ["vcochar", "vcochar_powerup"]
+    assert ".ic v(vbn)=0.31" in decks["vcochar"].splitlines()
+    assert tab["f_ghz"] == pytest.approx(np.full((8, 3), 10.0), rel=1e-3)
+    assert tab["p_mw"] == pytest.approx(np.full((8, 3), 0.7), rel=1e-6)
+    assert tab["vmid"] == pytest.approx(0.3255)
+    assert vcochar.read_tuning(tab["run"] / "tuning.txt")["f_ghz"] == pytest.approx(tab["f_ghz"], abs=1e-4)
+
+
+def test_measure_fails_when_the_bias_is_off(tmp_path, monkeypatch):
+    with pytest.raises(spice.SimError, match="working state"):
+        fake_run(tmp_path, monkeypatch, 1e-9)
+
+
+def test_measure_fails_when_the_powerup_left_the_bias_off(tmp_path, monkeypatch):
+    with pytest.raises(spice.SimError, match="working state"):
+        fake_run(tmp_path, monkeypatch, 88e-6, powerup_i0=2e-9)
+
+
+def test_measure_fails_on_a_missing_current(tmp_path, monkeypatch):
+    with pytest.raises(spice.SimError, match="no column"):
+        fake_run(tmp_path, monkeypatch, 88e-6, with_i0=False)

@@ -120,7 +120,8 @@ ignored; a loss of lock (the reference stepped to 234.4 MHz), bypass and a new s
 while locked (pump off 25.6 ns after the last edge, vctrl droop 87.9 mV at most over a 1 µs gap) and
 its return (locked again 1.65 µs after it); a loss of
 reference during the search; a band override 2% short that never declares lock; a search from vctrl
-near 0 V against one from vmid; and 102 lock windows with the ref-to-fb offset swept through 0 ± 5 ps.
+near 0 V against one from vmid; and 37 lock windows with the ref-to-fb offset swept from +7.6 to −6.3 ps, 24 of them within 1.5 ps of zero,
+under 1 ps rms reference jitter.
 
 ## What was not run
 

@@ -24,3 +24,6 @@ bench ran all 30 seeds at ss_cold (schematic, 16.6 minutes, about 31 s a seed in
 seed's iu_cp within 0.01 mV over its windows: spe_ps 16.30, 15.42 and 17.18 at 0.20 V, vmid and 0.45 V
 (limit 30). Seed 7101 gave +11.30, +11.03 and +10.90 ps, and seed 7100 the same figures as before
 (+4.76, +5.42, +5.66 ps).
+
+**Later:** the 200 ns start was replaced by a start from each seed's operating point, guessed from one nominal power-up a corner; the iu_cp
+settle check stays.
