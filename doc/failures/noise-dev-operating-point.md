@@ -27,3 +27,10 @@ each point's own time (one run a point) at the first. `.options rshunt=1e12` alo
 failed the ff_cold deck, and it moves the chain's noise (up to 8% at 1 GHz, more below 10 kHz) because
 the chain runs leave iu_vco and pd on 1 TOhm. So the bench reruns the .noise deck with the nodeset and
 rshunt only when an operating point fails, and prints that it did.
+
+**Seen again in CI:** the clean-clone `.ci/run` of 2026-12-22 from 18:56 ran the fault at every corner.
+It missed phase_margin at tt, ss_hot, ff_hot and ff_cold, but at ss_cold (band 6, vctrl 0.3419 V) an
+operating point failed with the nodeset and again with rshunt, so the bench stopped and that corner gave
+no value. The fault stays listed in signoff/pending. The next attempt is a continuation: step the held ring
+nodes from the settled state to each bias point in small steps (a .dc sweep of the holding sources), so
+that every Newton start lies next to its solution.
