@@ -97,7 +97,9 @@ and fault reruns.
 The clean-clone `.ci/run` of 2026-12-22 from 18:56 on 8 cores took 48.9 minutes: 30.6 minutes of
 benches, 17.4 minutes of fault reruns, and the build and tests. The benches took 222.9 core-minutes and
 the fault reruns 42.9, 265.8 core-minutes in all, within the 300 aimed at; the run's wall time is over
-the 45 minutes aimed at, and signoff/pending lists it with the benches over their allowances. Each
+the 45 minutes aimed at. A second clean-clone run of the same code from 20:00 ended SIGNOFF OPEN with
+only the rows of signoff/pending open, and took 56.6 minutes and 299.3 core-minutes, so neither figure
+has margin. signoff/pending lists the cost with the benches over their allowances. Each
 bench's wall time a corner, as `.ci/run` printed it:
 
 | bench | minutes a corner | fault rerun |
