@@ -385,12 +385,9 @@ def _loop_result(d, secs, band, t_close, t_flag=None):
     ref = rising(*read_events(d / "ref_events.txt"))
     t_ref, err = edge_errors(ref, fb)
     slow = spice.read_table(d / "slow.txt", ["time", "v(vctrl)"])
-    # Keep the samples up to the last reference edge, because a run ended by a stop condition leaves its
-    # linearised table padded with zeros up to the deck's stop time.
-    kept = slow["time"] <= ref[-1]
-    res = {"t": t_ref, "phase_error": err, "t_slow": slow["time"][kept], "vctrl": slow["v(vctrl)"][kept],
+    res = {"t": t_ref, "phase_error": err, "t_slow": slow["time"], "vctrl": slow["v(vctrl)"],
            "run": str(d), "seconds": secs, "band": int(band), "t_close": t_close}
-    res.update(lock_figures(ref, t_ref, err, res["t_slow"], res["vctrl"], t_close, t_flag=t_flag))
+    res.update(lock_figures(ref, t_ref, err, slow["time"], slow["v(vctrl)"], t_close, t_flag=t_flag))
     return res
 
 

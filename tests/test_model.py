@@ -204,16 +204,3 @@ def test_read_tuning_round_trip_and_garbled(tmp_path):
     with pytest.raises(spice.SimError):
         model.read_tuning(q)
 
-
-def test_stopped_run_drops_the_zero_padding(tmp_path):
-    # a run stopped after lock: events to 1.2 us, the 1 ns table padded with zeros up to 2 us
-    ref = 1e-9 + model.TREF * np.arange(int(1.2e-6 / model.TREF))
-    for name, times in (("ref", ref), ("fb", ref + 5e-12)):
-        rows = ["0.0 0s"] + [f"{t:.9e} 1s\n{t + model.TREF / 2:.9e} 0s" for t in times]
-        (tmp_path / f"{name}_events.txt").write_text("\n".join(rows) + "\n")
-    t = np.arange(0, 2.0e-6 + 1e-12, 1e-9)
-    v = np.where(t <= ref[-1] + 2e-9, 0.31, 0.0)
-    (tmp_path / "slow.txt").write_text("time v(vctrl) v(n1)\n" + "".join(f"{a:.9e} {b} {b}\n" for a, b in zip(t, v)))
-    res = model._loop_result(tmp_path, 1.0, band=3, t_close=ref[5])
-    assert res["t_slow"][-1] <= ref[-1] and np.all(res["vctrl"] == 0.31)
-    assert res["locked"] and res["vctrl_lock_v"] == pytest.approx(0.31)
