@@ -6,10 +6,9 @@ from akerin import measure as ms
 from akerin import spice
 
 BANDS = tuple(range(8))
-# Settling after each kind of step. At ss_hot, the slowest corner, a window then drifts by 0.26% at
-# most and reads within 0.08% of what 0.1 ns more settling gives.
-SETTLE_S = 1.3e-9       # after a vctrl step of up to 0.13 V upwards
-SETTLE_DOWN_S = 1.7e-9  # downwards: near 0.20 V the V-to-I has less loop gain and settles more slowly
+# Settling after each kind of step. At ss_hot, the slowest corner, the first window after a vctrl step
+# read 0.12% slow after 1.3 ns, against a run settled for 6 ns.
+SETTLE_S = 2.0e-9       # after a vctrl step of up to 0.15 V upwards
 BAND_SETTLE_S = 0.5e-9  # after a band switch at constant vctrl: only the ring moves
 # Lower bounds of each band's frequency at 0.20 V over the five corners (GHz, 5% under the slowest
 # corner, ss_cold for bands 0 to 6 and ss_hot for band 7): the windows hold WINDOW_PERIODS of these
@@ -20,7 +19,9 @@ WINDOW_PERIODS = 3.1
 TUNE_SLOPE_PER_V = 1.7
 SETTLE_LIMIT = 0.005
 START_S = 1.0e-9      # the ring released at t = 0 from its held operating point
-MAX_STEP_S = 2e-12    # >= 50 steps a cycle up to 10 GHz; 3 ps made trap stall at ff_cold
+# Keep the step at 2 ps for accuracy: trap reads the fast bands slow at longer steps (band 7 at 0.45 V,
+# tt: 0.15% at 2.5 ps, 0.43% at 3 ps).
+MAX_STEP_S = 2e-12
 EDGE_S = 20e-12
 # The power-up run parks the ring, so its step can be 25 times longer (70 ps stalled trap in the supply
 # ramp at ss_cold). The supply ramps over 2 ns because at 0.2 ns trap stalls in the bias block's start
@@ -57,18 +58,19 @@ def window_s(band, vctrl=0.20):
 def schedule(levels, bands=BANDS):
     """Start and measurement window of each (band, level) step, in run order.
 
-    Levels run up in even bands and down in odd ones (by position in the run, so any band list
-    works), and a band keeps the last level of the band before it.
+    The levels (ascending) run in turn, outermost, and the bands snake through each level (forward
+    at even positions in the level list, backward at odd ones), so every band switch is to the band
+    next in the list at constant vctrl and vctrl steps up once a level.
     """
     steps = []
     t = START_S
-    order = list(range(len(levels)))
-    for n, b in enumerate(bands):
-        seq = order if n % 2 == 0 else order[::-1]
-        for k, i in enumerate(seq):
-            settle = BAND_SETTLE_S if k == 0 else (SETTLE_S if i > seq[k - 1] else SETTLE_DOWN_S)
-            if n == 0 and k == 0:
-                settle = 0.0
+    for i in range(len(levels)):
+        seq = list(bands) if i % 2 == 0 else list(bands)[::-1]
+        for k, b in enumerate(seq):
+            if k > 0:
+                settle = BAND_SETTLE_S
+            else:
+                settle = SETTLE_S if i > 0 else 0.0
             m1 = t + settle + window_s(b, levels[i])
             steps.append((b, i, t, t + settle, m1))
             t = m1
@@ -338,8 +340,8 @@ def measure(levels=None, name="vcochar", bands=BANDS):
     holds those nodes, and its I0 at t = 0 must be in range too.
 
     The loads are the prescaler and the selector's ck stage when those cells are in the netlist, else
-    two INVx1-sized inverters (said in the table's header). Bands switch inside the run, and vctrl
-    (behind 1 kOhm) steps through the levels, up in even bands and down in odd ones, so a band switch
+    two INVx1-sized inverters (said in the table's header). vctrl (behind 1 kOhm) steps through the
+    levels once each, and at each level the bands are swept to and fro (schedule), so a band switch
     never comes with a vctrl step. Each level's frequency comes from the rising crossings of ck at
     vdd/2 over a window of WINDOW_PERIODS periods of the band's lower bound at that level (window_s),
     and a window whose first and last periods differ by more than SETTLE_LIMIT fails the run.

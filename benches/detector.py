@@ -30,11 +30,14 @@ START_END_S = 150e-9
 START_SAMPLE_S = 5e-9
 SETTLE_V = 2e-3       # iu_cp's window means may differ by this much
 LEAD = 0.4e-9         # a cycle's charge window opens this long before its ref edge
-GAP_S = 30e-9         # unmeasured time between levels: the replica loop settles in up to 20 ns (ss_hot, 0.45 V)
+GAP_S = 30e-9         # clock-free time between levels: vctrl's current settles within 0.15 nA in up to 28 ns
 STEP_IN_GAP = 0.5e-9  # vctrl steps this long into the gap
 OFFSETS_S = (-10e-12, 0.0, 10e-12)
 MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias is not running
-MAX_STEP_S = 100e-12
+# Run the seeds at twice the power-up's maximum step, which halves the steps of the clock-free gaps and
+# quiet half-cycles. A seed's offsets move by up to 0.14 ps (tt), about as far as 100 ps lies from 50 ps.
+MAX_STEP_S = 200e-12
+START_MAX_STEP_S = 100e-12
 # I_u must lie in this range at t = 0 (4 uA at tt): a beta multiplier in its zero-current state gives nA.
 IU_RANGE_A = (2e-6, 8e-6)
 # Newton finds no operating point at -40 C for the nodes that only leakage holds: the detector's latches
@@ -59,7 +62,8 @@ def plan():
     """(level index, offset, ref edge) of every cycle, the two level-step times and the run's end.
 
     The first cycle after pump_en rises (level None) is not measured: its charge differs from the
-    next ones by about 0.08 fC at tt.
+    next ones by up to 0.02 fC at tt and 0.04 fC at ff_cold. The first cycle after a gap needs no such
+    warm-up.
     """
     cycles, steps, t = [(None, 0.0, T_FIRST)], [], T_FIRST + TREF
     for lv in range(3):
@@ -80,7 +84,7 @@ def windows():
 def start_include(header, vdd, code):
     """The power-up's include: header, the nominal cells and parameters."""
     params = {
-        "thold": START_HOLD_S, "tend": START_END_S, "tsample": START_SAMPLE_S, "maxstep": MAX_STEP_S,
+        "thold": START_HOLD_S, "tend": START_END_S, "tsample": START_SAMPLE_S, "maxstep": START_MAX_STEP_S,
         "level1": levels(vdd)[0], "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
     }
     lines = [f".include {header}", ".include cells.sp"]

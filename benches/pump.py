@@ -30,10 +30,13 @@ KVCO_BAND = 7           # the highest band has the highest gain (f is proportion
 KVCO_DV = 0.025
 VCO_DECK = pathlib.Path(__file__).with_name("pump_vco.sp")
 VCO_FREE_NODES = ("ven", "iu_b", "iu_vco")  # solved by the measured run's operating point with the ring on
-VCO_START_S = 7e-9      # the ring released at t = 0 from where the power-up parked it
+# Run the ring 5 ns before the first level's settling, because band 7's capacitor plates float behind off
+# switches and take about 5 ns of oscillation to find their level at the hot corners. A 1 ns start read
+# band 7 0.24% fast at ss_hot.
+VCO_START_S = 5e-9
 VCO_SETTLE_S = 0.7e-9
 VCO_MEASURE_S = 1.0e-9
-VCO_MAX_STEP_S = 5e-12
+VCO_MAX_STEP_S = 1e-12  # the ring table's 2 ps read Kvco up to 0.9% low at tt (against reltol=1e-5)
 
 
 def levels(vdd):

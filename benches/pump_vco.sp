@@ -43,18 +43,18 @@ xsel  vdd 0 refl ck en en selout akerin_selector
 Vref  refl 0 0
 Csel  selout 0 2f
 
-* Set chgtol far under its 1e-14 C default: a node here holds about 1e-16 C, so the default lets trap
-* take long steps through a switching edge, and the run then stops on "timestep too small".
-* Set reltol to 1e-4 as well: at ff_cold the ring's first edges still stopped the run with chgtol alone.
-.options method=trap reltol=1e-4 chgtol=1e-16
+.options method=trap
 
 * Power up with uic and the ring parked (ring = 0), because a plain operating point of this circuit
 * stalls on node en. The measured run starts from the power-up's nodes (.ic, no uic) with ring = 1.
+* Set reltol to 1e-4 and chgtol far under its 1e-14 C default in the power-up only: a node here holds
+* about 1e-16 C, and with the defaults trap stalls on node en in the supply ramp at ss_cold and ff_cold.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 if powerup
+  option reltol=1e-4 chgtol=1e-16
   tran 1n $&tend $&tstart $&maxstep uic
   wrdata tail.tsv v(vmid) i(Viu)
   set filetype=ascii

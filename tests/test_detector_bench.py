@@ -45,6 +45,58 @@ def test_plan_covers_three_levels_three_offsets():
     assert all(b <= t_end for *_, b in w)
 
 
+NS = 1e-9
+
+
+def source_falls(line):
+    """Times at which a clock source line from case_include falls (each one a rising clock edge)."""
+    values = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    t, v = values[0::2], values[1::2]
+    return [t[k - 1] for k in range(1, len(t)) if v[k - 1] > v[k]]
+
+
+def test_plan_known_answer():
+    cycles, steps, t_end = det.plan()
+    assert len(cycles) == 10
+    assert [x[0] for x in cycles] == [None, 0, 0, 0, 1, 1, 1, 2, 2, 2]
+    edges = [e / NS for *_, e in cycles]
+    assert edges == pytest.approx([3.0, 6.2, 9.4, 12.6, 45.8, 49.0, 52.2, 85.4, 88.6, 91.8])
+    assert [s / NS for s in steps] == pytest.approx([15.9, 55.5])
+    assert t_end / NS == pytest.approx(94.65)
+
+
+def test_warm_up_cycle_is_not_measured():
+    cycles, _, _ = det.plan()
+    w = det.windows()
+    assert len(w) == 9 and cycles[0][0] is None
+    # its window would close where the first measured one opens
+    assert w[0][2] == pytest.approx(cycles[0][2] - det.LEAD + det.TREF)
+    # any charge in the warm-up cycle leaves the offsets as they are
+    lock = (2.5 * PS, -4.0 * PS, 7.0 * PS)
+    t, i = waveform(lock)
+    pulse = (t > cycles[0][2] + 49.5 * PS) & (t < cycles[0][2] + 90.5 * PS)
+    assert np.count_nonzero(pulse) == 2
+    i[pulse] += 50e-6
+    for (x, _), want in zip(det.lock_offsets(t, i), lock):
+        assert x == pytest.approx(want, abs=0.01 * PS)
+
+
+def test_gaps_are_clock_free_and_hold_the_level_steps():
+    cycles, steps, _ = det.plan()
+    w = det.windows()
+    text = det.case_include("/x/header.spice", 0.7, 3)
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("V")}
+    ref, fb = source_falls(lines["Vrs"]), source_falls(lines["Vfs"])
+    assert ref == pytest.approx([e for *_, e in cycles], abs=1e-15)
+    assert fb == pytest.approx([e + off for _, off, e in cycles], abs=1e-15)
+    for k, step in enumerate(steps):
+        last = max(b for lv, _, _, b in w if lv == k)
+        first = min(a for lv, _, a, _ in w if lv == k + 1)
+        assert first - last == pytest.approx(det.GAP_S)
+        assert step - last == pytest.approx(det.STEP_IN_GAP)
+        assert not any(last < e < first for e in ref + fb)
+
+
 def test_lock_offsets_known_answer():
     lock = (2.5 * PS, -4.0 * PS, 7.0 * PS)
     t, i = waveform(lock)
@@ -104,6 +156,27 @@ def test_truncated_run_fails():
         det.lock_offsets(t[keep], i[keep])
 
 
+def test_garbled_charge_table_fails(tmp_path):
+    from akerin import spice
+    t, i = waveform((0.0, 0.0, 0.0))
+    names = ["time", "i(Vforce)", "v(iu_cp)", "i(Viu)", "v(vmid)"]
+    rows = [" ".join(f"{x:.10e}" for x in (a, b, 0.38, 4e-6, 0.33)) for a, b in zip(t, i)]
+    good = tmp_path / "charge.tsv"
+    good.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    tab = spice.read_table(good, names)
+    det.lock_offsets(tab["time"], tab["i(Vforce)"])
+    bad = tmp_path / "bad.tsv"
+    bad.write_text(" ".join(names) + "\n" + "\n".join(rows[:40] + ["1.0e-9 nan-ish 0.38"] + rows[40:]) + "\n")
+    with pytest.raises(Exception):
+        spice.read_table(bad, names)
+    with pytest.raises(Exception):
+        spice.read_table(tmp_path / "missing.tsv", names)
+    i_bad = tab["i(Vforce)"].copy()
+    i_bad[len(i_bad) // 2] = np.nan
+    with pytest.raises(ValueError):
+        det.lock_offsets(tab["time"], i_bad)
+
+
 def test_check_filter_needs_c1_node():
     good = ".subckt akerin_lpf vss vctrl vmid hold holdb\nR1 vctrl nz 5k\nC1 nz vss 20p\n.ends\n"
     det.check_filter(good)
@@ -120,6 +193,8 @@ def test_case_include_has_sources_and_parameters():
         assert f".param {name}=" in text
     assert "Vrs rs 0 pwl(" in text and "Vfs fs 0 pwl(" in text
     assert ".param icp2=0" in text and ".param icp1=1" in text and ".param icp0=1" in text
+    assert ".param maxstep=2e-10" in text
+    assert ".param maxstep=1e-10" in det.start_include("/x/header.spice", 0.7, 3)
 
 
 def bias_waveform(start_mv=0.0, kick_mv=10.0):

@@ -243,6 +243,15 @@ def test_vco_powerup_parks_the_ring_with_uic_and_holds_nothing():
     assert ".tran" not in deck.lower()
 
 
+def test_vco_tight_tolerances_in_the_powerup_only():
+    deck = [ln.strip() for ln in pump.VCO_DECK.read_text().splitlines() if not ln.startswith("*")]
+    assert not any("reltol" in ln or "chgtol" in ln for ln in deck if ln.lower().startswith(".option"))
+    branch = deck[deck.index("if powerup"):deck.index("else")]
+    assert "option reltol=1e-4 chgtol=1e-16" in branch
+    assert branch.index("option reltol=1e-4 chgtol=1e-16") < [ln.startswith("tran") for ln in branch].index(True)
+    assert not any("reltol" in ln for ln in deck[deck.index("else"):])
+
+
 def test_vco_measured_run_holds_the_powerup_nodes_but_the_ring_control():
     start = {"vdd": 0.7, "vcs": 0.175, "vbn": 0.31, "vmid": 0.3255, "ck": 0.0, "ven": 0.0, "iu_b": 0.2,
              "iu_vco": 0.2, "xvco.r1": 0.7, "xvco.vg": 0.1, "xsel.q1": 0.0}

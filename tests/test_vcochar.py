@@ -102,18 +102,48 @@ def test_missing_table_raises(tmp_path):
 def test_schedule_order_and_windows():
     lv = vcochar.default_levels(VDD)
     steps, t_end = vcochar.schedule(lv)
-    assert [s[0] for s in steps[:6]] == [0, 0, 0, 1, 1, 1]
-    # up in even bands, down in odd ones: a band switch never steps vctrl
-    assert [s[1] for s in steps[:9]] == [0, 1, 2, 2, 1, 0, 0, 1, 2]
+    assert len(steps) == 24
+    # levels outermost, bands snaking: 0..7 at 0.20 V, 7..0 at vmid, 0..7 at 0.45 V
+    assert [s[1] for s in steps] == [0] * 8 + [1] * 8 + [2] * 8
+    assert [s[0] for s in steps] == list(range(8)) + list(range(7, -1, -1)) + list(range(8))
     for b, i, t0, m0, m1 in steps:
         assert t0 <= m0 < m1 <= t_end
         assert m1 - m0 == pytest.approx(vcochar.window_s(b, lv[i]))
-    assert all(steps[k][4] <= steps[k + 1][2] + 1e-15 for k in range(len(steps) - 1))
-    # a vctrl step up waits SETTLE_S, one down SETTLE_DOWN_S, a band switch BAND_SETTLE_S
-    assert steps[1][3] - steps[1][2] == pytest.approx(vcochar.SETTLE_S)
-    assert steps[3][3] - steps[3][2] == pytest.approx(vcochar.BAND_SETTLE_S)
-    assert steps[4][3] - steps[4][2] == pytest.approx(vcochar.SETTLE_DOWN_S)
-    assert steps[5][3] - steps[5][2] == pytest.approx(vcochar.SETTLE_DOWN_S)
+    assert all(steps[k][4] == pytest.approx(steps[k + 1][2], abs=1e-15) for k in range(len(steps) - 1))
+    assert steps[0][2] == pytest.approx(vcochar.START_S) and steps[0][3] == steps[0][2]
+
+
+def test_schedule_switches_to_neighbours_and_steps_vctrl_twice():
+    lv = vcochar.default_levels(VDD)
+    steps, t_end = vcochar.schedule(lv)
+    vctrl_steps = band_switches = 0
+    for prev, step in zip(steps, steps[1:]):
+        settle = step[3] - step[2]
+        if step[1] != prev[1]:
+            # a vctrl step keeps the band and waits SETTLE_S (both steps are upwards)
+            vctrl_steps += 1
+            assert step[0] == prev[0] and step[1] == prev[1] + 1
+            assert settle == pytest.approx(vcochar.SETTLE_S)
+        else:
+            # a band switch is to a neighbour at constant vctrl and waits BAND_SETTLE_S
+            band_switches += 1
+            assert abs(step[0] - prev[0]) == 1
+            assert settle == pytest.approx(vcochar.BAND_SETTLE_S)
+    assert (vctrl_steps, band_switches) == (2, 21)
+    windows = sum(vcochar.window_s(b, lv[i]) for b in range(8) for i in range(3))
+    want = vcochar.START_S + 2 * vcochar.SETTLE_S + 21 * vcochar.BAND_SETTLE_S + windows
+    assert t_end == pytest.approx(want)
+
+
+def test_schedule_with_a_band_list():
+    # neighbours are by position in the band list
+    steps, t_end = vcochar.schedule([0.20, 0.30, 0.45], bands=[2, 5, 6])
+    assert [(s[0], s[1]) for s in steps] == [(2, 0), (5, 0), (6, 0), (6, 1), (5, 1), (2, 1),
+                                             (2, 2), (5, 2), (6, 2)]
+    settles = [s[3] - s[2] for s in steps]
+    bs, vs = vcochar.BAND_SETTLE_S, vcochar.SETTLE_S
+    assert settles == pytest.approx([0.0, bs, bs, vs, bs, bs, vs, bs, bs])
+    assert t_end == pytest.approx(steps[-1][4])
 
 
 def test_windows_shrink_with_the_lower_bound():

@@ -128,6 +128,26 @@ def test_deck_starts_from_the_operating_point(tmp_path):
     assert "xsel vdd 0 ck akerin_selector_ck" in lines
 
 
+def pwl(text, source):
+    """The (times, values) of a source's pwl() in a deck."""
+    line = next(ln for ln in text.splitlines() if ln.startswith(source + " "))
+    words = [float(w) for w in line[line.index("pwl(") + 4: line.rindex(")")].split()]
+    return np.array(words[0::2]), np.array(words[1::2])
+
+
+def test_deck_steps_vctrl_twice_and_walks_the_bands(tmp_path):
+    levels = vcochar.default_levels(0.7)
+    text, steps, _ = vcochar.deck(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path))
+    t, vc = pwl(text, "Vvcs")
+    assert np.count_nonzero(np.diff(vc)) == 2 and np.all(np.diff(vc) >= 0)
+
+    # read vctrl and the band code back from the sources in the middle of each window
+    mid = np.array([(m0 + m1) / 2 for _, _, _, m0, m1 in steps])
+    code = sum(np.round(np.interp(mid, *pwl(text, f"Vb{k}s")) / 0.7).astype(int) << k for k in range(3))
+    assert list(code) == list(range(8)) + list(range(7, -1, -1)) + list(range(8))
+    assert np.interp(mid, t, vc) == pytest.approx(np.repeat(levels, 8))
+
+
 def test_powerup_deck_parks_the_ring_at_the_first_step(tmp_path):
     levels = vcochar.default_levels(0.7)
     text, _ = vcochar.powerup_deck(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path), bands=[5, 6])
