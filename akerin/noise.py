@@ -1,6 +1,7 @@
 """Akerin phase-noise budget (an estimate)."""
 
 import re
+import shutil
 
 import numpy as np
 
@@ -26,7 +27,7 @@ INJECT_A = 3.0e-6              # current stepped into iu_vco, then into pd, for 
 INJECT_SETTLE_S = 1.5e-9
 INJECT_WINDOW_S = 1.5e-9
 PHASES = 20                    # bias points of the cycle for .noise
-RSHUNT_OHM = 1e12              # fallback for a .noise operating point that fails
+MAX_HALVINGS = 4               # a failed step between bias points is split into at most 16
 
 # assumed values, printed with the budget until a bench measures them
 PUMP_GM_ID = 10.0              # gm/I of the pump's current sources (1/V)
@@ -89,6 +90,11 @@ def devices(lines):
 PROBE_PORTS = ("r1", "r2", "r3", "r4", "r5", "pd")
 TOP_NODES = ("vdd", "vddv", "ens", "en", "ben", "hold", "vcs", "vctrl", "b0s", "b1s", "b2s", "band0", "band1",
              "band2", "vbn", "vbp", "iu_cp", "iu_vco", "vmid", "ck", "ckl", "ckm") + PROBE_PORTS
+
+
+HELD = ("v(r1)", "v(r2)", "v(r3)", "v(r4)", "v(r5)", "v(iu_vco)", "v(pd)")
+DRIVEN_NODES = ("vdd", "vddv", "ens", "vcs", "b0s", "b1s", "b2s", "hiu", "hpd", "sense", "iu_vco", "pd",
+                "r1", "r2", "r3", "r4", "r5")
 
 
 def probe_vco(lines):
@@ -250,43 +256,32 @@ def isf_deck(header, netlist, probe, vdd, vctrl, band, period, state=None):
     return "\n".join(rows) + "\n", kicks, win
 
 
-def noise_deck(header, netlist, probe, vdd, vctrl, band, samples, chain_sample, nodeset=None, rshunt=None):
-    """.noise at the cycle's bias points: ring held (r1..r5, iu_vco, pd) with the current into r1
-    as output, one run a point; then the chain (ring held at one point, iu_vco and pd free above DC)
-    into iu_vco and pd. nodeset: node voltages that guide every operating point; rshunt (ohm): a
-    shunt from every node to ground for the operating points, a fallback only."""
-    rows = ["akerin noise: device noise at the cycle's bias points",
+def point_deck(header, netlist, probe, vdd, vctrl, band, hold, nodeset, analysis):
+    """One bias point with the ring held at hold (v(r1)..v(r5), v(iu_vco), v(pd)): its operating point
+    from the nodeset, written to op.raw, then .noise. analysis "ring": the current into r1 as output;
+    "chain": iu_vco and pd free above DC as outputs; None: the operating point only."""
+    rows = ["akerin noise: device noise at one bias point of the cycle",
             f".include {header}", f".include {netlist}", probe]
     rows += _bench_lines(vdd, vctrl, band, ramp=False)
-    # Guide every operating point with the settled bias and the VCO's steady nodes. From zero, the bias
-    # block's zero-current solution and the held ring stopped the Newton iteration at ff_cold.
     if nodeset:
-        rows += [".nodeset " + " ".join(f"v({n})={v:.9g}" for n, v in nodeset.items())]
+        rows += [".nodeset " + " ".join(f"v({n})={v:.12g}" for n, v in nodeset.items())]
     rows[rows.index(f"Vvcs vcs 0 {vctrl:.6g}")] = f"Vvcs vcs 0 {vctrl:.6g} ac 1"
-    s0 = samples[0]
-    for k in range(1, 6):
-        rows.append(f"Vh{k} r{k} 0 {s0[f'v(r{k})']:.6g}")
-    # Hold iu_vco and pd through 1 mOhm for the ring's points; for the chain's, the resistors open and
-    # 1 MH keeps the same DC point while leaving the nodes free above 1 Hz (6 GOhm at 1 kHz).
-    rows += [f"Vhiu hiu 0 {s0['v(iu_vco)']:.6g}", f"Vhpd hpd 0 {s0['v(pd)']:.6g}",
-             "Rhiu hiu iu_vco 1m", "Rhpd hpd pd 1m", "Lhiu hiu iu_vco 1e6", "Lhpd hpd pd 1e6",
+    rows += [f"Vh{k} r{k} 0 {hold[f'v(r{k})']:.9g}" for k in range(1, 6)]
+    # Hold iu_vco and pd through 1 mOhm for the ring's points. For the chain's, 1 TOhm and 1 MH keep the
+    # same DC point while leaving the nodes free above 1 Hz (6 GOhm at 1 kHz).
+    r_hold = "1e12" if analysis == "chain" else "1m"
+    rows += [f"Vhiu hiu 0 {hold['v(iu_vco)']:.9g}", f"Vhpd hpd 0 {hold['v(pd)']:.9g}",
+             f"Rhiu hiu iu_vco {r_hold}", f"Rhpd hpd pd {r_hold}", "Lhiu hiu iu_vco 1e6", "Lhpd hpd pd 1e6",
              "Hsense sense 0 Vh1 1",
-             ".options sparse" + (f" rshunt={rshunt:g}" if rshunt else ""), ".control", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames"]
-    n = 0
-    for k, s in enumerate(samples):
-        for j in range(1, 6):
-            rows.append(f"alter vh{j} dc={s[f'v(r{j})']:.6g}")
-        rows += [f"alter vhiu dc={s['v(iu_vco)']:.6g}", f"alter vhpd dc={s['v(pd)']:.6g}",
-                 "noise v(sense) vvcs dec 1 1e4 1e9 1", f"setplot noise{2 * n + 1}", f"write ring_{k}.raw"]
-        n += 1
-    c = chain_sample
-    for j in range(1, 6):
-        rows.append(f"alter vh{j} dc={c[f'v(r{j})']:.6g}")
-    rows += [f"alter vhiu dc={c['v(iu_vco)']:.6g}", f"alter vhpd dc={c['v(pd)']:.6g}",
-             "alter rhiu resistance=1e12", "alter rhpd resistance=1e12"]
-    for k, node in enumerate(("iu_vco", "pd")):
-        rows += [f"noise v({node}) vvcs dec 5 1e3 1e9 1", f"setplot noise{2 * n + 1}", f"write chain_{node}.raw"]
-        n += 1
+             ".options sparse", ".control", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames",
+             "op", "write op.raw"]
+    if analysis == "ring":
+        rows += ["noise v(sense) vvcs dec 1 1e4 1e9 1", "setplot noise1", "write ring.raw"]
+    elif analysis == "chain":
+        for k, node in enumerate(("iu_vco", "pd")):
+            rows += [f"noise v({node}) vvcs dec 5 1e3 1e9 1", f"setplot noise{2 * k + 1}", f"write chain_{node}.raw"]
+    elif analysis is not None:
+        raise ValueError(f"unknown analysis {analysis!r}")
     rows += [".endc", ".end"]
     return "\n".join(rows) + "\n"
 
@@ -387,23 +382,82 @@ def window_mean(t, v, t0, t1):
     return float(np.trapezoid(v[w], t[w]) / (t[w][-1] - t[w][0]))
 
 
-def run_noise(make_deck, name):
-    """Run the .noise deck make_deck(None) and return its folder. When an operating point fails, rerun
-    make_deck(RSHUNT_OHM) once and print that it did."""
-    # Allow the singular-matrix notes of gmin and source stepping: the ring is held part-way through its
-    # swing, so most operating points start far off and pass through singular steps on the way. A point
-    # that does not converge aborts its analysis (a fatal line), and every point's table must be there.
-    allow = (r"singular matrix:\s+check node",)
+# Allow the singular-matrix notes of gmin stepping: the first point starts from the settled guess only,
+# and its held ring nodes leave Newton a long way to go. A point that does not converge aborts its
+# analysis (a fatal line), and every table must be there.
+ALLOW = (r"singular matrix:\s+check node",)
+
+
+def op_failed(err):
+    """Whether a run's SimError is an operating point that did not converge."""
+    text = str(err).lower()
+    return any(k in text for k in ("op failed", "operating point", "timestep too small", "aborted"))
+
+
+def read_op(path):
+    """The free nodes of an op.raw, as a nodeset for the next point (the held and driven ones left out)."""
+    out = {}
+    for key, v in read_raw(path).items():
+        node = key[2:-1] if key.startswith("v(") and key.endswith(")") else None
+        if node and "#" not in node and node not in DRIVEN_NODES:
+            out[node] = float(v[0])
+    if not any(n.startswith("xbias.") for n in out) or not any(n.startswith("xvco.") for n in out):
+        raise spice.SimError(f"{path} holds no node of the bias block or the VCO")
+    return out
+
+
+def step(make_deck, hold_from, op_from, hold_to, analysis, name, halvings=0):
+    """Run make_deck(hold_to, op_from, analysis) in folder name, from the operating point op_from of
+    hold_from. When that operating point fails, reach hold_to through the halfway hold first, at most
+    MAX_HALVINGS deep. Returns (folder, operating point at hold_to)."""
     try:
-        return spice.run(make_deck(None), name, allow=allow)[0]
+        folder = spice.run(make_deck(hold_to, op_from, analysis), name, allow=ALLOW)[0]
+        return folder, read_op(folder / "op.raw")
     except spice.SimError as e:
-        if "op failed" not in str(e).lower() and "operating point" not in str(e).lower():
+        if not op_failed(e) or halvings >= MAX_HALVINGS:
             raise
-        # Rerun with a 1 TOhm shunt on every node (an operating point failed at ss_cold with the nodeset).
-        # The shunt moves the chain's noise by up to 8% at 1 GHz, so the budget says it was used.
-        print(f"# noise: an operating point failed ({e}); the .noise runs are repeated with rshunt = "
-              f"{RSHUNT_OHM:g} Ohm, which moves the chain's noise by up to 8%", flush=True)
-        return spice.run(make_deck(RSHUNT_OHM), f"{name}_rshunt", allow=allow)[0]
+    print(f"# noise: {name} found no operating point from its neighbour's; stepping through the halfway "
+          f"hold ({halvings + 1} of at most {MAX_HALVINGS} halvings)", flush=True)
+    mid = {n: (hold_from[n] + hold_to[n]) / 2 for n in HELD}
+    _, op_mid = step(make_deck, hold_from, op_from, mid, None, name + "_half", halvings + 1)
+    return step(make_deck, mid, op_mid, hold_to, analysis, name, halvings + 1)
+
+
+def noise_points(make_deck, samples, guide, name):
+    """.noise at every bias point of samples, then the chain at the first, in sub-folders of name.
+
+    Only the first point that converges starts from guide (the settled bias and VCO nodes). Every
+    other point starts from the operating point of the one before it in the cycle, so the Newton
+    iteration starts next to its solution. Returns (ring folders in sample order, chain folder).
+    """
+    # Run one deck a point, because ngspice starts the operating point of every analysis from zero and
+    # the .nodeset, so a point cannot start from the solution of the one before it in the same run.
+    base = spice.workdir(name)
+    shutil.rmtree(base)
+    base.mkdir(parents=True)
+    start = None
+    for k, s in enumerate(samples):
+        try:
+            folder = spice.run(make_deck(s, guide, "ring"), f"{name}/ring_{k:02d}", allow=ALLOW)[0]
+        except spice.SimError as e:
+            if not op_failed(e):
+                raise
+            print(f"# noise: bias point {k} found no operating point from the settled nodes; "
+                  f"starting the walk at the next", flush=True)
+            continue
+        start, ops, folders = k, {k: read_op(folder / "op.raw")}, {k: folder}
+        break
+    if start is None:
+        raise spice.SimError(f"{name}: no bias point found its operating point from the settled nodes")
+
+    # walk the cycle from the first point that converged
+    for j in range(1, len(samples)):
+        k, prev = (start + j) % len(samples), (start + j - 1) % len(samples)
+        folders[k], ops[k] = step(make_deck, samples[prev], ops[prev], samples[k], "ring", f"{name}/ring_{k:02d}")
+    chain, _ = step(make_deck, samples[0], ops[0], samples[0], "chain", f"{name}/chain")
+    print(f"# noise: {len(samples)} bias points and the chain solved, the walk started at point {start}",
+          flush=True)
+    return [folders[k] for k in range(len(samples))], chain
 
 
 def cycle_mean(t, v, edges, t0, t1):
@@ -477,15 +531,16 @@ def measure(band, vctrl, f_ghz, name="noise"):
     # run the .noise points
     print(f"# noise: .noise at {PHASES} bias points and the chain", flush=True)
     guide = {n: v for n, v in steady.items() if n.startswith(("xbias.", "xvco.")) or n in BIAS_OUTPUTS}
-    nfolder = run_noise(lambda rshunt: noise_deck(header, netlist, probe, vdd, vctrl, band, samples,
-                                                  samples[0], guide, rshunt), f"{name}_dev")
+    def make_deck(hold, nodeset, analysis):
+        return point_deck(header, netlist, probe, vdd, vctrl, band, hold, nodeset, analysis)
+    ring_runs, chain_run = noise_points(make_deck, samples, guide, f"{name}_dev")
     vco_devs, bias_devs = devices(vco_lines), devices(bias_lines)
     ring_s = []
-    for k in range(PHASES):
-        r = read_raw(nfolder / f"ring_{k}.raw")
+    for folder in ring_runs:
+        r = read_raw(folder / "ring.raw")
         ring_s.append({d: noise_of(r, "xvco", d) ** 2 for d in vco_devs})
         f_ring = r["frequency"]
-    chain = {node: read_raw(nfolder / f"chain_{node}.raw") for node in ("iu_vco", "pd")}
+    chain = {node: read_raw(chain_run / f"chain_{node}.raw") for node in ("iu_vco", "pd")}
 
     # ring devices: white and flicker parts of each group, weighted by the ISF
     i_hi, i_lo = int(np.argmax(f_ring)), int(np.argmin(f_ring))
@@ -512,7 +567,7 @@ def measure(band, vctrl, f_ghz, name="noise"):
             groups[gname] = groups[gname] + dfdv ** 2 * noise_of(chain[node], blk, d) ** 2
     return {"f0": f_base, "band": band, "vctrl": vctrl, "temp_c": temp_c, "vdd": vdd,
             "ring": ring, "chain_f": f_ch, "chain": groups, "gain": gain,
-            "isf": {"phase": phase, "h": h, "q": KICK_Q}, "runs": (str(sfolder), str(folder), str(nfolder))}
+            "isf": {"phase": phase, "h": h, "q": KICK_Q}, "runs": (str(sfolder), str(folder), str(chain_run.parent))}
 
 
 # ---------------------------------------------------------------------------------------------

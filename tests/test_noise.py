@@ -239,34 +239,121 @@ def test_restart_and_nodeset_decks():
     assert noise.KICKS >= 20
     cold, cold_kicks, _ = noise.isf_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, 200e-12)
     assert ".ic" not in cold and cold_kicks[0] > noise.START_S
-    samples = [{f"v(r{k})": 0.1 * k for k in range(1, 6)} | {"v(iu_vco)": 0.3, "v(pd)": 0.4}] * 2
-    text = noise.noise_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, samples, samples[0], {"xbias.gf": 0.4123})
-    assert ".nodeset v(xbias.gf)=0.4123" in text and "Rho 0 hold 1k" in text
-    assert ".nodeset" not in noise.noise_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, samples, samples[0])
-    # the fallback deck shunts every node for its operating points
-    assert "rshunt" not in text
-    shunted = noise.noise_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, samples, samples[0], None, 1e12)
-    assert ".options sparse rshunt=1e+12" in shunted
 
 
-def test_run_noise_falls_back_to_rshunt_on_a_failed_operating_point(monkeypatch, tmp_path):
+def test_point_decks():
+    probe = noise.probe_vco(noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco"))
+    hold = {f"v(r{k})": 0.1 * k for k in range(1, 6)} | {"v(iu_vco)": 0.3, "v(pd)": 0.4}
+    ring = noise.point_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, hold, {"xbias.gf": 0.4123}, "ring")
+    assert ".nodeset v(xbias.gf)=0.4123" in ring and "Rho 0 hold 1k" in ring and "Vvcs vcs 0 0.35 ac 1" in ring
+    assert "Vh1 r1 0 0.1\n" in ring and "Vh5 r5 0 0.5\n" in ring and "Vhpd hpd 0 0.4\n" in ring
+    assert "Rhiu hiu iu_vco 1m" in ring and "rshunt" not in ring
+    # the operating point is written before the analysis that recomputes it
+    assert ring.index("\nop\nwrite op.raw\n") < ring.index("noise v(sense) vvcs") < ring.index("write ring.raw")
+    chain = noise.point_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, hold, None, "chain")
+    assert ".nodeset" not in chain and "Rhiu hiu iu_vco 1e12" in chain and "Rhpd hpd pd 1e12" in chain
+    assert "setplot noise1\nwrite chain_iu_vco.raw" in chain and "setplot noise3\nwrite chain_pd.raw" in chain
+    assert "write ring.raw" not in chain
+    bare = noise.point_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, hold, None, None)
+    assert "write op.raw" in bare and "\nnoise " not in bare
+    with pytest.raises(ValueError):
+        noise.point_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, hold, None, "tran")
+
+
+def write_op(path, values):
+    lines = ["Title: case", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(values)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(values)]
+    lines += ["Values:"] + [f" 0\t{v:.12g}" if k == 0 else f"\t{v:.12g}" for k, v in enumerate(values.values())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_op_keeps_the_free_nodes(tmp_path):
+    write_op(tmp_path / "op.raw", {"v(vdd)": 0.7, "v(xbias.gf)": 0.4123, "v(xvco.g)": 0.25, "v(r1)": 0.1,
+                                   "v(iu_vco)": 0.3, "v(hiu)": 0.3, "v(n.xvco.nd#di)": 0.2, "i(vh1)": 1e-4,
+                                   "v(ck)": 0.69})
+    assert noise.read_op(tmp_path / "op.raw") == {"xbias.gf": 0.4123, "xvco.g": 0.25, "ck": 0.69}
+    write_op(tmp_path / "bad.raw", {"v(vdd)": 0.7, "v(xbias.gf)": 0.4123})
+    for bad in ("bad.raw", "missing.raw"):
+        with pytest.raises(spice.SimError):
+            noise.read_op(tmp_path / bad)
+
+
+def fake_points(monkeypatch, tmp_path, fail):
+    """A spice.run that records (hold, nodeset, analysis, name) and writes an op.raw whose nodes carry the
+    hold's v(r1); fail(hold, nodeset, analysis, name) gives the error text of a run that fails."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     calls = []
 
     def fake_run(deck, name, allow=()):
-        calls.append((deck, name))
-        if deck == "plain":
-            raise spice.SimError(f"{name}: Error: Transient op failed, timestep too small")
-        if deck == "broken":
-            raise spice.SimError(f"{name}: unknown subckt")
-        return tmp_path / name, ""
+        calls.append(deck + (name,))
+        err = fail(*deck, name)
+        if err:
+            raise spice.SimError(f"{name}: {err}")
+        d = tmp_path / name
+        d.mkdir(parents=True, exist_ok=True)
+        write_op(d / "op.raw", {"v(xbias.gf)": deck[0]["v(r1)"], "v(xvco.g)": deck[0]["v(pd)"]})
+        return d, ""
 
     monkeypatch.setattr(noise.spice, "run", fake_run)
-    folder = noise.run_noise(lambda rshunt: "shunted" if rshunt else "plain", "noise_dev")
-    assert folder == tmp_path / "noise_dev_rshunt" and calls[-1][0] == "shunted" and len(calls) == 2
-    # a first run that works is kept; any other failure, or a failing rerun, stops the bench
-    calls.clear()
-    assert noise.run_noise(lambda rshunt: "good", "noise_dev") == tmp_path / "noise_dev" and len(calls) == 1
-    with pytest.raises(spice.SimError):
-        noise.run_noise(lambda rshunt: "broken", "noise_dev")
-    with pytest.raises(spice.SimError):
-        noise.run_noise(lambda rshunt: "plain", "noise_dev")
+    return calls
+
+
+def cycle(n=4):
+    return [{f"v(r{k})": 0.1 * j + 0.01 * k for k in range(1, 6)} | {"v(iu_vco)": 0.3, "v(pd)": 0.01 * j}
+            for j in range(n)]
+
+
+def test_noise_points_walk_the_cycle_from_each_neighbour(monkeypatch, tmp_path):
+    calls = fake_points(monkeypatch, tmp_path, lambda *a: None)
+    samples = cycle()
+    (tmp_path / "noise_dev").mkdir()
+    (tmp_path / "noise_dev" / "stale.raw").write_text("old")
+    rings, chain = noise.noise_points(lambda h, n, a: (h, n, a), samples, {"xbias.gf": 9.0}, "noise_dev")
+    assert not (tmp_path / "noise_dev" / "stale.raw").exists()
+    assert rings == [tmp_path / f"noise_dev/ring_{k:02d}" for k in range(4)]
+    assert chain == tmp_path / "noise_dev/chain"
+    assert [c[2] for c in calls] == ["ring"] * 4 + ["chain"]
+    # the first point starts from the settled guess, every later one from its neighbour's operating point
+    assert calls[0][1] == {"xbias.gf": 9.0}
+    for k in range(1, 4):
+        assert calls[k][0] is samples[k] and calls[k][1]["xbias.gf"] == pytest.approx(samples[k - 1]["v(r1)"])
+    assert calls[4][0] is samples[0] and calls[4][1]["xbias.gf"] == pytest.approx(samples[0]["v(r1)"])
+
+
+def test_noise_points_start_later_and_halve_a_failed_step(monkeypatch, tmp_path):
+    samples = cycle()
+
+    def fail(hold, nodeset, analysis, name):
+        if nodeset == {"xbias.gf": 9.0} and hold is samples[0]:
+            return "Error: Transient op failed, timestep too small"
+        # point 3 converges only from a neighbour at most half a step away
+        if hold is samples[3] and nodeset["xbias.gf"] < samples[2]["v(r1)"] + 0.04:
+            return "noise simulation(s) aborted"
+        return None
+
+    calls = fake_points(monkeypatch, tmp_path, fail)
+    rings, _ = noise.noise_points(lambda h, n, a: (h, n, a), samples, {"xbias.gf": 9.0}, "noise_dev")
+    assert rings == [tmp_path / f"noise_dev/ring_{k:02d}" for k in range(4)]
+    # the walk starts at point 1, halves the step 2 -> 3 once, then wraps round to point 0
+    assert [c[3] for c in calls] == ["noise_dev/ring_00", "noise_dev/ring_01", "noise_dev/ring_02",
+                                     "noise_dev/ring_03", "noise_dev/ring_03_half", "noise_dev/ring_03",
+                                     "noise_dev/ring_00", "noise_dev/chain"]
+    half = calls[4]
+    assert half[2] is None and half[0]["v(r1)"] == pytest.approx((samples[2]["v(r1)"] + samples[3]["v(r1)"]) / 2)
+    assert calls[5][1]["xbias.gf"] == pytest.approx(half[0]["v(r1)"])
+
+
+def test_noise_points_stop_on_other_errors_and_endless_halving(monkeypatch, tmp_path):
+    fake_points(monkeypatch, tmp_path, lambda *a: "unknown subckt akerin_vco")
+    with pytest.raises(spice.SimError, match="unknown subckt"):
+        noise.noise_points(lambda h, n, a: (h, n, a), cycle(), {}, "noise_dev")
+    fake_points(monkeypatch, tmp_path, lambda *a: "Error: Transient op failed, timestep too small")
+    with pytest.raises(spice.SimError, match="no bias point"):
+        noise.noise_points(lambda h, n, a: (h, n, a), cycle(), {}, "noise_dev")
+    samples = cycle()
+    calls = fake_points(monkeypatch, tmp_path, lambda h, n, a, name: "op simulation(s) aborted"
+                        if h is not samples[0] else None)
+    with pytest.raises(spice.SimError, match="aborted"):
+        noise.noise_points(lambda h, n, a: (h, n, a), samples, {}, "noise_dev")
+    assert sum(c[3].endswith("_half") for c in calls) == noise.MAX_HALVINGS

@@ -144,7 +144,7 @@ ngspice's transient is noiseless, so jitter is estimated by akerin/noise.py, and
 an estimate from simulated sensitivities and device noise (schematic), with the reference taken as
 ideal. The budget measures, at the corner and at the N = 16 lock point:
 
-- the ring's impulse sensitivity at r1, from 30 charge kicks of 1 fC (alternating in sign) in one
+- the ring's impulse sensitivity at r1, from 20 charge kicks of 1 fC (alternating in sign) in one
   transient of the bias block and the VCO;
 - each ring device's noise current into r1, from .noise at 20 bias points of the cycle (the ring's
   nodes held at their values from the same transient), split into thermal and flicker parts;

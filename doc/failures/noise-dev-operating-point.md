@@ -31,6 +31,38 @@ rshunt only when an operating point fails, and prints that it did.
 **Seen again in CI:** the clean-clone `.ci/run` of 2026-12-22 from 18:56 ran the fault at every corner.
 It missed phase_margin at tt, ss_hot, ff_hot and ff_cold, but at ss_cold (band 6, vctrl 0.3419 V) an
 operating point failed with the nodeset and again with rshunt, so the bench stopped and that corner gave
-no value. The fault stays listed in signoff/pending. The next attempt is a continuation: step the held ring
-nodes from the settled state to each bias point in small steps (a .dc sweep of the holding sources), so
-that every Newton start lies next to its solution.
+no value, and the fault was listed in signoff/pending.
+
+**Cause, found at ss_cold:** the CI run's noise deck, rerun alone, failed at bias points 4 and 8 of the
+fault copy, and point 4 failed the same way in a deck of its own, with nan on every node after the
+direct Newton iteration. ngspice starts the operating point of every analysis from zero and the
+.nodeset, also between analyses of one .control run, so each of the 22 analyses had to reach its
+solution from far away through gmin stepping. Which point failed was decided by rounding. With
+`.options pivrel=0.1` the fault deck passed and the clean ss_cold deck failed at point 18, and with
+`noopiter` the fault deck failed at point 17 instead.
+
+**Fix, a walk round the cycle:** every bias point now runs in its own deck (folders
+`noise_dev/ring_00` to `ring_19` and `noise_dev/chain`), which writes its operating point before its
+.noise. The first point starts from the settled nodes as before. Every later point starts from a
+.nodeset of every free node of the point before it in the cycle, so Newton starts next to its
+solution and most points converge without gmin stepping. If a point still fails, it is reached
+through the halfway hold (at most four halvings), and if the first point fails the walk starts at the
+next. The rshunt fallback is removed, because nothing needs it. The circuit and the held values are
+unchanged.
+
+The ten noise decks of the CI run (five corners, clean and fault) were rerun this way from their own
+settled nodes and samples. Every point converged without a halving, gmin stepping was used in 29 of the
+210 runs, and the output noise matched the old tables within 3e-5 wherever the old deck had passed. At
+ss_cold the fault copy's tables matched a `pivrel=0.1` run of the old deck within 7e-6.
+
+In the model bench the fault copy then ran through at every corner and missed phase_margin, as it
+should. The clean bench gave the CI run's figures at ss_cold and tt (jitter_ps within 1e-5 ps). The
+noise stage (noise_dev) takes 6 to 9 s a corner, down from 26 s at tt.
+
+| Corner | Fault, before | Fault, after: pm_deg | Fault, after: jitter_ps |
+|---|---|---|---|
+| tt | pm_deg 11.32 to 21.93 | 11.32 to 21.93 | 4.98 to 5.08 |
+| ss_hot | pm_deg 10.33 to 21.21 | 10.33 to 21.21 | 5.90 to 6.08 |
+| ss_cold | error, no value | 10.88 to 21.75 | 5.24 to 5.41 |
+| ff_hot | pm_deg 11.21 to 22.09 | 11.21 to 22.09 | 5.28 to 5.54 |
+| ff_cold | pm_deg 11.86 to 22.40 | 11.86 to 22.40 | 4.61 to 4.70 |
