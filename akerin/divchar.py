@@ -73,13 +73,16 @@ def _pwl(levels_times, vdd):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def deck(header, netlist, f_in, ratios, vdd, step=1e-12, duty=0.5, periods=PERIODS):
-    """The deck text for one run; writes table tr.txt. duty: the clock source's high share."""
+def deck(header, netlist, f_in, ratios, vdd, step=1e-12, duty=0.5, periods=PERIODS, max_step=None):
+    """The deck text for one run; writes table tr.txt. duty: the clock source's high share.
+    max_step: the transient's largest step, step when None."""
     t_rst, segs, t_stop = schedule(f_in, ratios, periods)
     per = 1.0 / f_in
     e_ck = min(EDGE, per / 4)                   # the source's edges; the driver sharpens them
     if not 0.2 <= duty <= 0.8:
         raise ValueError(f"duty {duty} is outside 0.2..0.8")
+    if max_step is not None and not max_step > 0:
+        raise ValueError(f"the largest step must be positive, is {max_step}")
     bits = {"m4": [], "s1": [], "s0": []}
     for n, t0, _ in segs:
         m4, s1, s0 = ratio_codes(n)
@@ -122,7 +125,7 @@ Cwl1 fbl1 0 {{cwire}}
 Cwl2 fbl2 0 {{cwire}}
 Cwl3 fbl3 0 {{cwire}}
 .options method=trap
-.tran {step:.3g} {t_stop:.6e} 0 {step:.3g}
+.tran {step:.3g} {t_stop:.6e} 0 {max_step or step:.3g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -224,10 +227,12 @@ def with_mismatch(netlist_text, seed, sigma=SIGMA_VT):
     return "\n".join(out) + "\n"
 
 
-def characterise(f_in_ghz, ratios=RATIOS, files=None, name=None, duty=0.5, seed=None, periods=PERIODS):
+def characterise(f_in_ghz, ratios=RATIOS, files=None, name=None, duty=0.5, seed=None, periods=PERIODS,
+                 max_step=None):
     """Run the divider at f_in_ghz (GHz) through ratios; see analyse() for what it returns.
     seed: a fixed mismatch draw (SIGMA_VT threshold offset on every block transistor); None = none.
-    periods: fb periods at each ratio, the first SETTLE of them not counted."""
+    periods: fb periods at each ratio, the first SETTLE of them not counted. max_step: the
+    transient's largest step (s); None takes the output step, min(1 ps, a hundredth of a ck period)."""
     hdr, net = files or spice.corner_files()
     if seed is not None:
         wd = spice.workdir(f"divchar_mm{seed}")
@@ -238,7 +243,7 @@ def characterise(f_in_ghz, ratios=RATIOS, files=None, name=None, duty=0.5, seed=
     vdd = float(spice.corner_param("vdd"))
     f_in = float(f_in_ghz) * 1e9
     step = min(1e-12, 1.0 / f_in / 100.0)
-    d, _ = spice.run(deck(hdr, net, f_in, tuple(ratios), vdd, step, duty, periods),
+    d, _ = spice.run(deck(hdr, net, f_in, tuple(ratios), vdd, step, duty, periods, max_step),
                      name or f"divchar_{f_in_ghz:.4g}ghz")
     tab = spice.read_table(d / "tr.txt", ["time", "v(ck)", "v(fb)", "v(mc)", "v(xps.q2)",
                                           "i(Vdp)", "i(Vds)", "i(Vdk)"])

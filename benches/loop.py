@@ -45,7 +45,10 @@ NETS = ("v(vbn)", "v(vbp)", "v(iu_cp)", "v(vmid)", "v(up)", "v(upb)", "v(dn)", "
 R_SRC = 1e3
 R_REF = 200.0
 EDGE = 20e-12
-T_MAX = 2e-12        # at 4 ps trap stalls at ff_cold (doc/failures/loop-trap-stall.md)
+# Keep one largest step for the open-loop and step runs, because the ring's frequency moves with it (0.05%
+# slower at 2.5 ps than at 2 ps) and the step run starts from the open-loop frequency. At 3 ps the agreement
+# moves by 1.2 points and at 4 ps trap stalls at ff_cold (doc/failures/loop-trap-stall.md).
+T_MAX = 2.5e-12
 OPEN_LOOP_BOUND = 0.01
 # The step run ends MARGIN_CYCLES + LAST cycles after the model's error stays within 20 ps. Without the
 # margin the last cycles still carry the step's tail (18.6 ps at tt, 24.5 ps at ss_cold).
@@ -54,6 +57,8 @@ MARGIN_CYCLES = 3
 SIZING_STOP = 250e-9
 TAIL = TREF / 4
 DIVIDER_PERIODS = 5
+# fb lands 0.2 ps later than with the 1 ps step; 4 ps loses fb edges at ff_cold
+DIVIDER_STEP = 2e-12
 REPLICA = "xpll.xcp.rx"
 SAVED = ("v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)")
 STATE_LINE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
@@ -375,18 +380,28 @@ def cycles_from_step(t_edges, errors, t_first, n):
     return err[np.searchsorted(idx, want)]
 
 
-def step_times(fb_edges, t_resume, period, step):
+def step_times(fb_edges, t_resume, period, step, period_open=None):
     """(detector enable, first stepped reference edge) of the step run, in its own time from t_resume
-    of the open-loop run whose fb rising edges are given. The free fb edges go on at the period from
-    the last one; the reference edge falls step (s) before one of them, with the enable at least
+    of the open-loop run whose fb rising edges are given. The free fb edges go on from the last one
+    at period_open (the open-loop ring's own fb period; period when None) up to t_resume and at
+    period after it; the reference edge falls step (s) before one of them, with the enable at least
     ENABLE_GAP after the fb edge before it and ENABLE_GAP before the reference edge."""
     fb = np.asarray(fb_edges, float) - t_resume
+    period_open = period if period_open is None else period_open
     if fb.size == 0 or not np.all(np.isfinite(fb)) or fb[-1] > 0:
         raise ValueError("the open-loop run has no fb edge before the step run's start")
     if not 0 < step < period / 2:
         raise ValueError(f"a step of {step * 1e12:g} ps does not fit in half of a {period * 1e9:g} ns period")
+    if not period_open > -fb[-1]:
+        raise ValueError(f"the last fb edge lies {-fb[-1] * 1e9:g} ns before the step run's start, "
+                         f"over the open-loop period")
+
+    # free fb edges: the open-loop cycle finishes at period
+    def free(k):
+        return fb[-1] if k == 0 else (1 + fb[-1] / period_open + k - 1) * period
+
     for k in range(1, 4):
-        before, t_ref = fb[-1] + (k - 1) * period, fb[-1] + k * period - step
+        before, t_ref = free(k - 1), free(k) - step
         t_on = max(ENABLE_FIRST, before + ENABLE_GAP, t_ref - TREF / 2)
         if t_ref - t_on >= ENABLE_GAP:
             return t_on, t_ref
@@ -426,7 +441,7 @@ def main():
     f_div = 1.1 * fmax
     print(f"# divider on transistors at {f_div:.3f} GHz (the table's highest + 10%), N = 12..16, "
           f"{DIVIDER_PERIODS} fb periods each", flush=True)
-    div = divchar.characterise(f_div, periods=DIVIDER_PERIODS)
+    div = divchar.characterise(f_div, periods=DIVIDER_PERIODS, max_step=DIVIDER_STEP)
     div_err = divchar.count_error(div["counts"])
     div_src = f"divider open loop at {corner}, N = 12..16, {f_div:.3f} GHz"
     print(f"# divider: worst count error {div_err} over {sum(map(len, div['counts'].values()))} intervals, "
@@ -467,7 +482,7 @@ def main():
     k_settled = settled_index(sizing["phase_error"])
     n_cycles = k_settled + MARGIN_CYCLES + LAST
     fb_open = measure.crossings(tp, pre["v(fb)"], half, "rise")
-    t_on, t0 = step_times(fb_open, tp[-1], N_LOOP / f_target, STEP_PS * 1e-12)
+    t_on, t0 = step_times(fb_open, tp[-1], N_LOOP / f_target, STEP_PS * 1e-12, N_LOOP / f_meas)
     edges = t0 + TREF * np.arange(n_cycles)
     t_stop = edges[-1] + TAIL
     print(f"# model step settles within {SETTLED_PS:g} ps at cycle {k_settled}: transistor run of "

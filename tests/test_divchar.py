@@ -161,6 +161,20 @@ def test_ratio_codes_and_schedule():
         divchar.schedule(5e9, ())
 
 
+def test_deck_takes_its_largest_step_apart_from_the_output_step():
+    def tran(**kw):
+        text = divchar.deck("h.spice", "n.spice", 9e9, (12, 16), VDD, step=1 * PS, **kw)
+        lines = [ln.split() for ln in text.splitlines() if ln.startswith(".tran")]
+        assert len(lines) == 1
+        return float(lines[0][1]), float(lines[0][4])
+
+    assert tran() == (1 * PS, 1 * PS)
+    assert tran(max_step=2 * PS) == (1 * PS, 2 * PS)
+    for bad in (0.0, -2 * PS):
+        with pytest.raises(ValueError):
+            tran(max_step=bad)
+
+
 def test_fb_delay_from_its_decision_edge():
     per = 200 * PS
     t = np.arange(0.0, 40 * per, per / 40)

@@ -192,6 +192,25 @@ def test_step_times_place_the_step_after_the_enable():
     assert t_on >= 0.3e-9 + loop.ENABLE_GAP and t0 - t_on >= loop.ENABLE_GAP
 
 
+def test_step_times_finish_the_open_loop_cycle_at_its_own_period():
+    period, step = TREF, 100e-12
+    # 2 ns of a 3.21 ns open-loop cycle done at the resume: the rest takes 1.2 ns * 3.2 / 3.21 more
+    t_on, t0 = loop.step_times([-5.21e-9, -2e-9], 0.0, period, step, period_open=3.21e-9)
+    assert t0 == pytest.approx((1 - 2 / 3.21) * period - step, abs=1e-15)
+    assert t0 - 1.1e-9 == pytest.approx(6.23e-12, abs=0.01e-12)
+    # a fast open-loop ring: the next fb edge comes early instead
+    _, t_fast = loop.step_times([-2e-9], 0.0, period, step, period_open=3.19e-9)
+    assert t_fast - 1.1e-9 == pytest.approx(-6.27e-12, abs=0.01e-12)
+    # the step on the next fb edge: the edge before it is the first one after the resume
+    t_on, t0 = loop.step_times([-period + 0.3e-9], 0.0, period, step, period_open=period + 10e-12)
+    first = (0.3e-9 + 10e-12) / (period + 10e-12) * period
+    assert t0 == pytest.approx(first + period - step, abs=1e-15)
+    assert t_on == pytest.approx(t0 - TREF / 2)
+    # the same period before and after the resume gives the plain prediction
+    assert loop.step_times([-2e-9], 0.0, period, step, period_open=period) == \
+        pytest.approx(loop.step_times([-2e-9], 0.0, period, step))
+
+
 def test_step_times_bad_input_fails():
     for fb, t_resume in (([], 0.0), ([1e-9], 0.0), ([float("nan")], 1e-9)):
         with pytest.raises(ValueError):
@@ -199,6 +218,9 @@ def test_step_times_bad_input_fails():
     for step in (0.0, -100e-12, TREF / 2):
         with pytest.raises(ValueError):
             loop.step_times([-1e-9], 0.0, TREF, step)
+    # the last fb edge a whole open-loop period before the resume: an edge is missing
+    with pytest.raises(ValueError):
+        loop.step_times([-3.3e-9], 0.0, TREF, 100e-12, period_open=3.21e-9)
 
 
 def test_check_correction_needs_the_right_sign():
