@@ -34,10 +34,8 @@ GAP_S = 30e-9         # clock-free time between levels: vctrl's current settles 
 STEP_IN_GAP = 0.5e-9  # vctrl steps this long into the gap
 OFFSETS_S = (-10e-12, 0.0, 10e-12)
 MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias is not running
-# Run the seeds at twice the power-up's maximum step, which halves the steps of the clock-free gaps and
-# quiet half-cycles. A seed's offsets move by up to 0.14 ps (tt), about as far as 100 ps lies from 50 ps.
-MAX_STEP_S = 200e-12
-START_MAX_STEP_S = 100e-12
+# Keep the seeds at 100 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold.
+MAX_STEP_S = 100e-12
 # I_u must lie in this range at t = 0 (4 uA at tt): a beta multiplier in its zero-current state gives nA.
 IU_RANGE_A = (2e-6, 8e-6)
 # Newton finds no operating point at -40 C for the nodes that only leakage holds: the detector's latches
@@ -84,7 +82,7 @@ def windows():
 def start_include(header, vdd, code):
     """The power-up's include: header, the nominal cells and parameters."""
     params = {
-        "thold": START_HOLD_S, "tend": START_END_S, "tsample": START_SAMPLE_S, "maxstep": START_MAX_STEP_S,
+        "thold": START_HOLD_S, "tend": START_END_S, "tsample": START_SAMPLE_S, "maxstep": MAX_STEP_S,
         "level1": levels(vdd)[0], "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
     }
     lines = [f".include {header}", ".include cells.sp"]

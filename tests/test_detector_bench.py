@@ -193,7 +193,7 @@ def test_case_include_has_sources_and_parameters():
         assert f".param {name}=" in text
     assert "Vrs rs 0 pwl(" in text and "Vfs fs 0 pwl(" in text
     assert ".param icp2=0" in text and ".param icp1=1" in text and ".param icp0=1" in text
-    assert ".param maxstep=2e-10" in text
+    assert ".param maxstep=1e-10" in text
     assert ".param maxstep=1e-10" in det.start_include("/x/header.spice", 0.7, 3)
 
 

@@ -34,11 +34,11 @@ gap takes 300 steps and 690 iterations at the 100 ps ceiling. No step needed mor
 | 200 ps, 10 | 8.42k | 0.047 ps | 0.395 ps |
 | 50 ps, 4 | 13.5k | | |
 
-**Fix:** the seeds run at a 200 ps ceiling; the power-up keeps 100 ps. Seed 7100 then takes 2.14k
-steps and 9.26k iterations instead of 2.61k and 10.1k. Its wall time on the shared machine varied
-from 16 to 22 s for either deck, so the iteration count is the measure of the gain (8%).
+**Tried:** the seeds at a 200 ps ceiling, the power-up at 100 ps. Seed 7100 then took 2.14k steps
+and 9.26k iterations instead of 2.61k and 10.1k. Its wall time on the shared machine varied from 16 to
+22 s for either deck, so the iteration count is the measure of the gain (8%).
 
-| corner | spe_ps at 0.20 V, vmid, 0.45 V (before) | after | largest change of a seed's offset | steps a seed | bench |
+| corner | spe_ps at 0.20 V, vmid, 0.45 V (100 ps) | 200 ps | largest change of a seed's offset | steps a seed | bench |
 |---|---|---|---|---|---|
 | tt | 12.58, 11.40, 12.44 | 12.64, 11.43, 12.43 | 0.14 ps | 2.59k to 2.14k | 9.2 min |
 | ss_hot | 13.71, 12.85, 16.03 | 13.67, 12.84, 16.05 | 0.15 ps | 2.42k to 1.99k | 8.9 min |
@@ -46,6 +46,13 @@ from 16 to 22 s for either deck, so the iteration count is the measure of the ga
 The bench times are from `signoff sim` with the machine's load average at 4 to 5. Every seed's iu_cp
 stayed within 0.03 mV over its windows (SETTLE_V is 2 mV), and the same three ss_hot seeds have a
 level outside the offsets run as before.
+
+**Seen at the other corners:** the detector bench at ss_cold and ff_cold with the 200 ps ceiling
+(`signoff sim` in a clean clone, 2026-12-22) stopped at seed 7122 on "Timestep too small ... trouble
+with node en" (at 18.1 ns, in the first gap, at ss_cold; at 3.8 ns, the warm-up cycle, at ff_cold).
+
+**Fix:** none for the cost. The seeds run at the 100 ps ceiling again, with which every seed ran at
+every corner in the clean-clone CI runs.
 
 **Still missing:** the 7-minute aim. The edges set the cost, and a looser truncation test there
 moves offsets by tenths of a picosecond.
