@@ -24,6 +24,7 @@ HOLD_STEP = 0.02
 ICP_CODE = 3
 DIVIDER_GHZ = 5.0
 DIVIDER_PERIODS = 5
+DIVIDER_MAX_STEP_S = 2e-12  # as the loop bench's divider run: 4 ps loses fb edges at ff_cold
 
 
 def hold_levels(vdd):
@@ -363,7 +364,7 @@ def divider_delay(counts_run=None):
     """fb delay after its ring edge (s): from a divider run given, else a short one at N = 16, 5 GHz."""
     if counts_run is None:
         counts_run = divchar.characterise(DIVIDER_GHZ, ratios=(16,), periods=DIVIDER_PERIODS,
-                                          name="blockfit_divider")
+                                          name="blockfit_divider", max_step=DIVIDER_MAX_STEP_S)
     return counts_run["fb_delay_ps"] * 1e-12, counts_run
 
 

@@ -6,15 +6,16 @@ import shutil
 import numpy as np
 
 from akerin import measure as ms
-from akerin import spice
+from akerin import spice, vcochar
 
 K_BOLTZMANN = 1.380649e-23
 F_LO, F_HI = 1e4, 1e8          # integration band of the jitter row
 STAGES = 5
 
 # settling run, then the ring transient from its state: kicks, injections
-START_S = 50.0e-9              # the bias block's start-up allowance
-SETTLE_MAX_STEP_S = 5e-12      # at 10 ps trap stalls in the power-up at ff_cold
+START_S = 50.0e-9              # the bias block's start-up allowance from 0 V
+SETTLE_S = 6.0e-9              # the ring's start and the V-to-I from the power-up's bias
+SETTLE_MAX_STEP_S = 5e-12      # at 10 ps trap stalled in a power-up from 0 V at ff_cold
 RESTART_S = 2.0e-9             # the ring's own swing after the restart from the settled state
 STEADY_V = 0.02                # a node moving less over the settling run's last ns is steady
 MAX_STEP_S = 1.5e-12
@@ -191,14 +192,36 @@ def kick_times(t0, period):
     return [t0 + j * KICK_SPACING * period for j in range(KICKS)]
 
 
-def settle_deck(header, netlist, probe, vdd, vctrl, band, nodes):
-    """The bench powered up from 0 V over START_S in coarse steps; writes every node in nodes over
-    the last 2 ns."""
-    rows = ["akerin noise: bias and ring settling from power-up",
+# Nodes the settling run's operating point solves afresh: the power-up left vctrl and the band at the
+# ring table's first step, and pd with the VCO disabled.
+OP_NODES = ("vctrl", "band0", "band1", "band2", "pd")
+
+
+def powerup_ics(start, nodes, body):
+    """.ic lines that hold the nodes of the ring table's power-up run (start, vcochar.read_nodes) which
+    this bench shares, the ring's under the probe's port names; a bias node missing from start fails."""
+    ring = {f"xvco.{p}": p for p in PROBE_PORTS if p != "pd"}
+    shared = {ring.get(n, n): v for n, v in start.items()}
+    shared = {n: v for n, v in shared.items() if n in nodes}
+    missing = [n for n in nodes if (n.startswith("xbias.") or n in BIAS_OUTPUTS or n in ring.values())
+               and n not in shared]
+    if missing:
+        raise spice.SimError(f"the power-up run's nodes lack {', '.join(missing[:5])}")
+    return vcochar.held_ics(shared, body, vcochar.FREE_NODES + OP_NODES)
+
+
+def settle_deck(header, netlist, probe, vdd, vctrl, band, nodes, start):
+    """The bench started from the power-up run's bias and parked ring (start) and run for SETTLE_S;
+    writes every node in nodes over the last 2 ns."""
+    body = _bench_lines(vdd, vctrl, band, ramp=False, hold=True)
+    rows = ["akerin noise: ring and V-to-I settling from the power-up's bias",
             f".include {header}", f".include {netlist}", probe]
-    rows += _bench_lines(vdd, vctrl, band, ramp=True)
+    rows += body
+    # Hold the power-up's nodes in the operating point, which solves the VCO's control path at the lock
+    # point with en = 1; the transient releases them at t = 0.
+    rows += [powerup_ics(start, nodes, "\n".join(body))]
     rows += [".options method=trap",
-             f".tran 10p {START_S:.6e} {START_S - 2e-9:.6e} {SETTLE_MAX_STEP_S:.3e} uic",
+             f".tran 10p {SETTLE_S:.6e} {SETTLE_S - 2e-9:.6e} {SETTLE_MAX_STEP_S:.3e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
              "wrdata state.tsv " + " ".join(f"v({n})" for n in nodes),
              ".endc", ".end"]
@@ -472,10 +495,11 @@ def cycle_mean(t, v, edges, t0, t1):
     return window_mean(t, v, inside[0], inside[-1])
 
 
-def measure(band, vctrl, f_ghz, name="noise"):
+def measure(band, vctrl, f_ghz, start, name="noise"):
     """The noise sources of the ring and its control chain at one band and vctrl of this corner.
 
-    f_ghz: the table's frequency there (places the kicks). Returns a dict for jitter().
+    f_ghz: the table's frequency there (places the kicks). start: every node at the end of the ring
+    table's power-up run (vcochar.read_nodes), where the settling run starts. Returns a dict for jitter().
     """
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
@@ -486,10 +510,12 @@ def measure(band, vctrl, f_ghz, name="noise"):
     probe = probe_vco(vco_lines)
     period = 1e-9 / f_ghz
 
-    # settle the bias and the ring
-    print(f"# noise: settling run, band {band}, vctrl {vctrl:.4f} V, {START_S * 1e9:.0f} ns", flush=True)
+    # settle the ring from the power-up's bias
+    print(f"# noise: settling run from the power-up's bias, band {band}, vctrl {vctrl:.4f} V, "
+          f"{SETTLE_S * 1e9:.0f} ns", flush=True)
     nodes = state_nodes(bias_lines, vco_lines)
-    sfolder, _ = spice.run(settle_deck(header, netlist, probe, vdd, vctrl, band, nodes), f"{name}_settle")
+    deck = settle_deck(header, netlist, probe, vdd, vctrl, band, nodes, start)
+    sfolder, _ = spice.run(deck, f"{name}_settle")
     tab = spice.read_table(sfolder / "state.tsv", ["time"] + [f"v({n})" for n in nodes])
     state, steady = settled(tab, nodes)
 

@@ -43,6 +43,12 @@ def ring_table():
     return vcochar.measure(levels=[0.20, model.VMID_FRAC * vdd, 0.45])
 
 
+def powerup_nodes(table):
+    """Every node at the end of the ring table's power-up run, which vcochar names after the table's run."""
+    run = pathlib.Path(table["run"])
+    return vcochar.read_nodes(run.with_name(run.name + "_powerup") / "nodes.raw")
+
+
 def characterise(divider_run=None, divider_source=None):
     """The ring table and every model parameter, fitted from block runs at this corner."""
     corner = spice.corner_param("corner", "?")
@@ -121,7 +127,7 @@ def main():
     f_ghz = model.ring_f(model.fit_vco(table), top["band"], top["vctrl_lock_v"])
     print(f"# noise runs at {corner}: band {top['band']}, {top['vctrl_lock_v']:.4f} V, {f_ghz:.3f} GHz",
           flush=True)
-    sources = noise.measure(top["band"], top["vctrl_lock_v"], f_ghz)
+    sources = noise.measure(top["band"], top["vctrl_lock_v"], f_ghz, powerup_nodes(table))
     jit = {n: jitter_rows(sources, params, res, n, g, src) for n, (res, g) in runs.items()}
     plot_dir = os.environ.get("AKERIN_PLOT_DIR")
     if plot_dir:

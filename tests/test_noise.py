@@ -241,6 +241,30 @@ def test_restart_and_nodeset_decks():
     assert ".ic" not in cold and cold_kicks[0] > noise.START_S
 
 
+def test_settle_deck_from_powerup():
+    vco = noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco")
+    bias = noise.subckt((ROOT / "blocks" / "akerin_bias.sp").read_text(), "akerin_bias")
+    nodes = noise.state_nodes(bias, vco)
+    start = {n: 0.3 for n in nodes if n.startswith("xbias.")} | {"xbias.gf": 0.4123}
+    start |= {n: 0.35 for n in noise.BIAS_OUTPUTS} | {f"xvco.r{k}": 0.07 * k for k in range(1, 6)}
+    start |= {"vdd": 0.7, "ck": 0.7, "xvco.pd": 0.21, "xvco.g": 0.33, "vctrl": 0.2, "band1": 0.7,
+              "iu_vco": 0.31, "en": 0.0, "xpre.q": 0.5, "mcl": 0.0}
+    deck = noise.settle_deck("h.sp", "n.sp", noise.probe_vco(vco), 0.7, 0.35, 5, nodes, start)
+    ics = " ".join(ln for ln in deck.splitlines() if ln.startswith(".ic"))
+    # the bias, ck and the parked ring (under the probe's ports) held; the VCO's own nodes, the lock
+    # point's controls, nodes the noise bench lacks and driven nodes left to the operating point
+    assert "v(xbias.gf)=0.4123" in ics and "v(vmid)=0.35" in ics and "v(ck)=0.7" in ics
+    assert "v(r1)=0.07" in ics and "v(r5)=0.35" in ics and "xvco." not in ics
+    for node in ("vctrl", "band1", "pd", "iu_vco", "en", "xpre.q", "mcl", "vdd"):
+        assert f"v({node})=" not in ics
+    assert "Vdd vdd 0 0.7" in deck and "Vb2s b2s 0 0.7" in deck and "Rho ens hold 1k" in deck
+    tran = next(ln for ln in deck.splitlines() if ln.startswith(".tran"))
+    assert "uic" not in tran and float(tran.split()[2]) == pytest.approx(noise.SETTLE_S)
+    del start["xbias.gf"]
+    with pytest.raises(spice.SimError):
+        noise.settle_deck("h.sp", "n.sp", noise.probe_vco(vco), 0.7, 0.35, 5, nodes, start)
+
+
 def test_point_decks():
     probe = noise.probe_vco(noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco"))
     hold = {f"v(r{k})": 0.1 * k for k in range(1, 6)} | {"v(iu_vco)": 0.3, "v(pd)": 0.4}
