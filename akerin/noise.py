@@ -515,7 +515,8 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
           f"{SETTLE_S * 1e9:.0f} ns", flush=True)
     nodes = state_nodes(bias_lines, vco_lines)
     deck = settle_deck(header, netlist, probe, vdd, vctrl, band, nodes, start)
-    sfolder, _ = spice.run(deck, f"{name}_settle")
+    sfolder, slog = spice.run(deck, f"{name}_settle", allow=(spice.SINGULAR_AT_OP,))
+    spice.check_op_log(slog)
     tab = spice.read_table(sfolder / "state.tsv", ["time"] + [f"v({n})" for n in nodes])
     state, steady = settled(tab, nodes)
 

@@ -91,6 +91,23 @@ def check_log(log, name, allow=()):
                            f"side {cosim:.16g}")
 
 
+# Newton's first try can meet a singular matrix at a device's internal node (n.<instance>#t) before gmin
+# stepping finds the operating point. A run that allows these lines must pass check_op_log.
+SINGULAR_AT_OP = r"singular matrix:\s+check nodes? n\.\S+#t\b"
+OP_FOUND = re.compile(r"(dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
+
+
+def check_op_log(log):
+    """Fail when the log has a singular matrix after the operating point was found, or with no sign
+    that stepping found it."""
+    singular = [m.start() for m in re.finditer(r"singular matrix", log, re.IGNORECASE)]
+    if not singular:
+        return
+    found = [m.start() for m in OP_FOUND.finditer(log)]
+    if not found or max(singular) > min(found):
+        raise SimError("a singular matrix outside the operating point's search")
+
+
 def run(deck, name, osdi=(), allow=(), inputs=None):
     """Run one deck in its own folder; return (folder, log text). Raise SimError on any failure.
 

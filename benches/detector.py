@@ -1,7 +1,6 @@
 """Akerin detector bench: static phase error over mismatch seeds."""
 
 import pathlib
-import re
 import sys
 import time
 
@@ -44,11 +43,6 @@ IU_RANGE_A = (2e-6, 8e-6)
 # replica and dump loops, vmid and the filter. The held nodes are released at t = 0.
 HELD_BLOCKS = ("xpfd", "xvco")
 HELD_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "ck")
-# Newton's first try can meet a singular matrix at a device's internal node (n.<instance>#t) before gmin
-# stepping finds the operating point. The run passes only if every such line comes before stepping
-# completes; one later, in the transient, voids it.
-SINGULAR_AT_OP = r"singular matrix:\s+check nodes? n\.\S+#t\b"
-OP_FOUND = re.compile(r"(dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
 
 
 def levels(vdd):
@@ -191,17 +185,6 @@ def check_start(t, i_u):
     return check_bias(float(i_u[0]), "at the operating point")
 
 
-def check_op_log(log):
-    """Fail when the log has a singular matrix after the operating point was found, or with no sign
-    that stepping found it."""
-    singular = [m.start() for m in re.finditer(r"singular matrix", log, re.IGNORECASE)]
-    if not singular:
-        return
-    found = [m.start() for m in OP_FOUND.finditer(log)]
-    if not found or max(singular) > min(found):
-        raise spice.SimError("a singular matrix outside the operating point's search")
-
-
 def check_settled(t, v_iu):
     """Fail when the mean of iu_cp over a window differs from another's by more than SETTLE_V.
 
@@ -258,9 +241,9 @@ def main():
         t0 = time.time()
         rng = np.random.default_rng(SEED0 + s)
         cells, n = pumpchar.with_mismatch(net_text, rng)
-        folder, log = spice.run(deck, f"detector-seed{SEED0 + s}", allow=(SINGULAR_AT_OP,),
+        folder, log = spice.run(deck, f"detector-seed{SEED0 + s}", allow=(spice.SINGULAR_AT_OP,),
                                 inputs={"case.inc": include, "cells.sp": cells})
-        check_op_log(log)
+        spice.check_op_log(log)
         tab = spice.read_table(folder / "charge.tsv", ["time", "i(Vforce)", "v(iu_cp)", "i(Viu)", "v(vmid)"])
         i_u = check_start(tab["time"], tab["i(Viu)"])
         span = check_settled(tab["time"], tab["v(iu_cp)"])

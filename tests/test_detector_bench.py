@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from akerin import pumpchar
+from akerin import pumpchar, spice
 
 _PATH = pathlib.Path(__file__).resolve().parents[1] / "benches" / "detector.py"
 _spec = importlib.util.spec_from_file_location("detector_bench", _PATH)
@@ -369,29 +369,3 @@ def test_power_up_deck_writes_the_state_the_guess_needs():
     assert ".ic v(xbias.den)={vdd}" in deck
 
 
-OP_LOG = """Note: Starting dynamic gmin stepping
-Warning: singular matrix:  check nodes n.xcp.nsk62#t and xcp.sk6_1
-Warning: singular matrix:  check node n.xcp.nsk73#t
-Note: Dynamic gmin stepping completed
-"""
-
-
-def test_singular_matrix_while_stepping_to_the_operating_point_passes():
-    det.check_op_log("Initial Transient Solution\n")
-    det.check_op_log(OP_LOG)
-    det.check_op_log(OP_LOG.replace("Dynamic gmin", "Source"))
-
-
-def test_singular_matrix_outside_the_operating_point_search_fails():
-    with pytest.raises(Exception, match="singular"):
-        det.check_op_log(OP_LOG + "Warning: singular matrix:  check node n.xcp.nsk73#t\n")
-    with pytest.raises(Exception, match="singular"):
-        det.check_op_log(OP_LOG.replace("Note: Dynamic gmin stepping completed\n", ""))
-
-
-def test_only_device_internal_nodes_are_allowed_a_singular_matrix():
-    import re
-    assert re.search(det.SINGULAR_AT_OP, "Warning: singular matrix:  check nodes n.xcp.nsk62#t and xcp.sk6_1")
-    assert re.search(det.SINGULAR_AT_OP, "Warning: singular matrix:  check node n.xvco.npi1#t")
-    assert not re.search(det.SINGULAR_AT_OP, "Warning: singular matrix:  check node vctrl")
-    assert not re.search(det.SINGULAR_AT_OP, "Warning: singular matrix:  check nodes xcp.sk6_1 and vdd")

@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -204,3 +205,30 @@ def test_figure_prints_name_equals_number(capsys):
 def test_figure_refuses_non_finite(bad):
     with pytest.raises(SimError):
         spice.figure("x", bad, "test")
+
+
+OP_LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes n.xcp.nsk62#t and xcp.sk6_1
+Warning: singular matrix:  check node n.xcp.nsk73#t
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_matrix_while_stepping_to_the_operating_point_passes():
+    spice.check_op_log("Initial Transient Solution\n")
+    spice.check_op_log(OP_LOG)
+    spice.check_op_log(OP_LOG.replace("Dynamic gmin", "Source"))
+
+
+def test_singular_matrix_outside_the_operating_point_search_fails():
+    with pytest.raises(Exception, match="singular"):
+        spice.check_op_log(OP_LOG + "Warning: singular matrix:  check node n.xcp.nsk73#t\n")
+    with pytest.raises(Exception, match="singular"):
+        spice.check_op_log(OP_LOG.replace("Note: Dynamic gmin stepping completed\n", ""))
+
+
+def test_only_device_internal_nodes_are_allowed_a_singular_matrix():
+    assert re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check nodes n.xcp.nsk62#t and xcp.sk6_1")
+    assert re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check node n.xvco.npi1#t")
+    assert not re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check node vctrl")
+    assert not re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check nodes xcp.sk6_1 and vdd")

@@ -132,7 +132,9 @@ for band 0 (1.56 to 3.17 GHz) and 1.37 for band 7 (5.83 to 8.00 GHz), and the ba
 3.75 GHz and 16.6% above 5.0 GHz. The DR-7 rule r(1 + 7(r/1.1 - 1)) >= 1.333 K holds with the measured
 per-band tuning r = f(0.45)/f(0.20) of 1.55 to 1.62. The power column is the table point nearest 5 GHz,
 which is a different band and level at each corner. The largest period drift inside a measurement
-window was 0.18 to 0.24%, and each run took 5.1 to 6.2 minutes of wall time on the shared machine.
+window was 0.18 to 0.24%. The ring table that these runs used has since been swept band by band at
+each level (doc/failures/vco-table-step-accuracy.md). Rerun at tt and ff_cold, that moved the
+frequencies by under 0.1% and the gains by up to 0.4%; the other corners were not rerun for this table.
 
 The first cut (R_deg = 9.4 kOhm, I0 = 16 uA, 1/5.5 of every width here) met the same rows at the same
 corners, with bands at vmid 0.4% below to 3.3% above these and a least DR-2 margin of +2.34%

@@ -20,3 +20,6 @@ run takes 28k to 34k steps instead of about 16k (248 s at ff_cold against 93 s a
 change). The same tt deck run both ways moved band 7's frequencies up by 0.5 to 0.7% with reltol at
 1e-4, and Kvco from 11.72, 11.73, 12.61 to 11.70, 11.90, 12.68 GHz/V, which changes a spur by at most
 0.12 dB.
+
+**Later:** once the measured run started from the parked power-up's nodes, the tight tolerances
+were kept for the power-up only (doc/failures/pump-vco-default-tolerances.md).
