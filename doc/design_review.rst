@@ -78,8 +78,8 @@ Design review of the plan
      - Every term at (125 °C, fc_min, R ×1.2, peak Kvco/f); the noise budget carries each source.
      - akerin/noise.py prints each source's share at every ratio, called by the `model` bench at every
        corner; ss_hot (125 °C, R ×1.2) is the worst corner of the estimate with the first cut's loop
-       values (4.56 ps at N = 16). Row jitter with the fitted loop, clean-clone CI run of 2026-12-22
-       from 18:56: 4.58 ps at ss_hot at worst (model loop, schematic sources, an estimate).
+       values (4.56 ps at N = 16). Row jitter with the fitted loop, clean-clone CI run of 2026-12-23
+       from 00:38: 4.54 ps at ss_hot at worst (model loop, schematic sources, an estimate).
    * - DR-9
      - The CI budget didn't add up.
      - medium
@@ -163,7 +163,7 @@ Review of the first loop
        before, 10.6 of it from the chain, confirming the case; after, 3.19 (ff_cold) to 4.56 ps (ss_hot).
        The `vco` bench's rows hold at all five corners after the change
        (doc/failures/vco-control-noise.md). Row jitter with the fitted loop (`model` bench, CI run of
-       2026-12-22 from 18:56): 3.02 to 4.58 ps over the corners and ratios, met; the stretch row (4 ps) is missed
+       2026-12-23 from 00:38): 3.01 to 4.54 ps over the corners and ratios, met; the stretch row (4 ps) is missed
        at tt, ss_hot and ss_cold. doc/plots/phase_noise.png (`make phase-noise`, ss_hot).
    * - R-3
      - Static phase error has no room for leakage at ff_hot; up current droops at 0.45 V at ss_hot.
@@ -280,16 +280,18 @@ Read of the revised plan
        0.02% and 0.3 ps of the 1 ps runs and the selector fault still caught. The ring table and the
        pump's VCO run start from a power-up with the ring parked, the detector's seeds from their own
        operating points, and the loop's step run resumes from its open-loop run with the settling shown
-       by the model's run of the same step. Clean-clone CI run of 2026-12-22 from 18:56: 265.8
-       core-minutes (met) in 48.9 minutes (over 45, listed in signoff/pending).
+       by the model's run of the same step. The ring table sweeps the bands at each level in turn, the
+       loop's transistor runs take a 2.5 ps maximum step, and the noise budget settles from the ring
+       table's power-up. Clean-clone CI run of 2026-12-23 from 00:38: 233.8 core-minutes in 42.1
+       minutes, both met; the detector and pump benches stay over their allowances (signoff/pending).
    * - P-2
      - Most of R-2's repairs move another row.
      - high
      - Filtered mirror gates, then more current at unchanged gm/I with the ring scaled up.
      - The `vco` bench's rows (vco_low, vco_high, band_overlap) met at all five corners on the scaled
        VCO, band 0 and 7 at vmid within 3.3% of the first cut, least DR-2 margin +1.08% (ss_hot); the
-       noise budget's shares at every corner (doc/bias-vco.md). Row jitter with the fitted loop: 4.58 ps
-       at worst (ss_hot), met, in the clean-clone CI run of 2026-12-22 from 18:56; bandwidth 6.72 MHz
+       noise budget's shares at every corner (doc/bias-vco.md). Row jitter with the fitted loop: 4.54 ps
+       at worst (ss_hot), met, in the clean-clone CI run of 2026-12-23 from 00:38; bandwidth 6.71 MHz
        at least.
    * - P-3
      - A fast hold network spends R-3's leakage room.

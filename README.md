@@ -30,7 +30,7 @@ through d_cosim. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 2026-12-22 from 18:56 (`signoff run
+The figures come from the clean-clone run of `.ci/run` on 2026-12-23 from 00:38 (`signoff run
 signoff/akerin.toml`, all five corners of the limits file), except where a row names another run.
 "Schematic" means transistors (ASAP7 LVT, 0.15 fF on every net, ideal R and C with the corner's spread).
 "Model" means the behavioural loop, fitted at each corner to block runs of the same bench. The worst value
@@ -39,13 +39,13 @@ over the corners is given, with its corner.
 | row | limit | value | corner | run (bench) | source |
 |---|---|---|---|---|---|
 | vco_low | ≤ 3.75 GHz | 2.41 GHz | ff_hot | `vco`: band 0 at 0.20 V | schematic |
-| vco_high | ≥ 5.0 GHz | 7.16 GHz | ss_hot | `vco`: band 7 at 0.45 V | schematic |
-| band_overlap | ≥ 8% | 22.6% | ss_hot | `vco`: each adjacent pair over 0.20–0.45 V | schematic |
+| vco_high | ≥ 5.0 GHz | 7.17 GHz | ss_hot | `vco`: band 7 at 0.45 V | schematic |
+| band_overlap | ≥ 8% | 23.0% | ss_hot | `vco`: each adjacent pair over 0.20–0.45 V | schematic |
 | lock_time | ≤ 3 µs | 1.77 µs | ss_hot | `model`: cold start from vctrl = 0 with the whole logic and the driver in d_cosim, N = 12..16 | model |
-| bandwidth | 4–16 MHz | 6.72–8.31 MHz | ff_hot (lowest) | `model`: linearised loop at each ratio's lock point, at the corner's R and C and at every R, C ×0.8 and ×1.2 | model |
-| phase_margin | ≥ 50° | 60.4° | ss_hot | `model`: as bandwidth, with the detector's sampling delay and the fitted V-to-I pole | model |
-| jitter | ≤ 5 ps | 4.58 ps | ss_hot | `model`: noise budget, 10 kHz–100 MHz, every ratio (an estimate: ring ISF and .noise of the schematic, the model's loop, reference ideal) | model, estimate |
-| jitter_stretch (stretch) | ≤ 4 ps | 4.58 ps, missed at tt, ss_hot, ss_cold | ss_hot | as jitter | model, estimate |
+| bandwidth | 4–16 MHz | 6.71–8.30 MHz | ff_hot (lowest) | `model`: linearised loop at each ratio's lock point, at the corner's R and C and at every R, C ×0.8 and ×1.2 | model |
+| phase_margin | ≥ 50° | 60.5° | ss_hot | `model`: as bandwidth, with the detector's sampling delay and the fitted V-to-I pole | model |
+| jitter | ≤ 5 ps | 4.54 ps | ss_hot | `model`: noise budget, 10 kHz–100 MHz, every ratio (an estimate: ring ISF and .noise of the schematic, the model's loop, reference ideal) | model, estimate |
+| jitter_stretch (stretch) | ≤ 4 ps | 4.54 ps, missed at tt, ss_hot, ss_cold | ss_hot | as jitter | model, estimate |
 | lock_point | 0.20–0.45 V | 0.272–0.380 V | tt (lowest), ff_hot (highest) | `model`: mean vctrl over the last 10 cycles of each cold start | model |
 | hold_settle | ≤ 10 mV | 2.61 mV | ss_cold | `hold`: \|vctrl − vmid\| 128 ref cycles after hold rises, from 0 V and 0.45 V | schematic |
 | ref_spur | ≤ −35 dBc | −82.8 dBc | ff_hot | `pump`: ripple at fref and band 7's Kvco, 0.20 V, vmid, 0.45 V, codes 3 and 7 | schematic |
@@ -54,11 +54,11 @@ over the corners is given, with its corner.
 | handover_stopped (project row) | ≥ 80 ps | 99.1 ps | tt | `selstop`: the ring stops with the output on the VCO (ck parked high, and low), then sel_vco falls | schematic |
 | handover_stopped_returned (project row) | ≥ 1 | 1 | every corner | `selstop`: the output follows ref at the end | schematic |
 | duty_stretch (stretch) | 48–52% | 48.9–50.3% | ss_cold, ss_hot | `buffer`: 30 mismatch seeds, 3.75 and 5.0 GHz | schematic |
-| lock_tt | ≤ 30 ps | 11.3 ps | tt | `loop`: whole loop on transistors resumed from its open-loop run, 108 ps reference step, largest \|fb − ref\| over the last 10 cycles; the settling to the static error from the model's run of the same step | schematic |
-| lock | ≤ 30 ps | 16.1 ps | ff_hot | `loop`, as lock_tt (tt 11.3, ss_hot 8.0, ss_cold 10.0, ff_cold 15.9 ps) | schematic |
+| lock_tt | ≤ 30 ps | 10.5 ps | tt | `loop`: whole loop on transistors resumed from its open-loop run, 102 ps reference step, largest \|fb − ref\| over the last 10 cycles; the settling to the static error from the model's run of the same step | schematic |
+| lock | ≤ 30 ps | 15.4 ps | ff_hot | `loop`, as lock_tt (tt 10.5, ss_hot 7.7, ss_cold 10.4, ff_cold 14.0 ps) | schematic |
 | divide_ratio | ≤ 0 | 0 | every corner | `loop`: ring cycles a feedback cycle in the closed loop (N = 16), and the divider open loop at N = 12..16 | schematic |
 | power | ≤ 13 mW | 1.54 mW | tt | `loop`: mean supply power over the last 10 cycles at N = 16, 20 fF load (the logic's power not included) | schematic |
-| model_agreement | ≤ 20% | 7.2% | ss_cold | `loop`: the model's and the transistors' responses to the same step, paired cycle by cycle | model and schematic |
+| model_agreement | ≤ 20% | 7.8% | ss_cold | `loop`: the model's and the transistors' responses to the same step, paired cycle by cycle | model and schematic |
 | logic_bench | ≤ 0 | 0 | tt | `logic`: ten scenarios of the C++ driver through the model with the whole logic | model |
 | logic_cases | ≥ 8 | 10 | tt | `logic`, as above | model |
 | logic_reset | ≤ 0 | 0 | tt | `logic`: Icarus reset test of akerin_ctrl | RTL simulation |
@@ -73,11 +73,10 @@ ss_hot), the lock transient doc/plots/lock_transient.png is `make loop-tt`, the 
 doc/plots/vco_tuning.png are `make vco-tt`, and doc/plots/hold_settle.png is the hold bench at ss_cold.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints. Three planted
-faults are in signoff/akerin.toml. The selector's flops on the wrong edge (row handover) and the lock
-windows launched on the ref rising edge (row logic_bench) are caught in the CI run. The filter's C1 at a
-tenth (row phase_margin, a model row) missed the row at tt, ss_hot, ff_hot and ff_cold, but at ss_cold
-the model bench's noise run stopped on an operating point, so it is listed in signoff/pending. The
-logic's layout fault comes with the flow.
+faults are in signoff/akerin.toml, and the CI run above caught each of them: the selector's flops on the
+wrong edge (row handover), the lock windows launched on the ref rising edge (row logic_bench), and the
+filter's C1 at a tenth (row phase_margin, a model row, missed at all five corners). The logic's layout
+fault comes with the flow.
 
 ## Commands
 
@@ -94,30 +93,29 @@ and fault reruns.
 
 ## CI cost
 
-The clean-clone `.ci/run` of 2026-12-22 from 18:56 on 8 cores took 48.9 minutes: 30.6 minutes of
-benches, 17.4 minutes of fault reruns, and the build and tests. The benches took 222.9 core-minutes and
-the fault reruns 42.9, 265.8 core-minutes in all, within the 300 aimed at; the run's wall time is over
-the 45 minutes aimed at. A second clean-clone run of the same code from 20:00 ended SIGNOFF OPEN with
-only the rows of signoff/pending open, and took 56.6 minutes and 299.3 core-minutes, so neither figure
-has margin. signoff/pending lists the cost with the benches over their allowances. Each
-bench's wall time a corner, as `.ci/run` printed it:
+The clean-clone `.ci/run` of 2026-12-23 from 00:38 on 8 cores took 42.1 minutes: 26.8 minutes of
+benches, 14.7 minutes of fault reruns, and the build and tests. The benches took 194.6 core-minutes and
+the fault reruns 39.2, 233.8 core-minutes in all. Both are within the 45 minutes and 300 core-minutes
+aimed at. The detector and pump benches are over their own allowances, which signoff/pending lists.
+Each bench's wall time a corner, as `.ci/run` printed it:
 
 | bench | minutes a corner | fault rerun |
 |---|---|---|
-| loop | 11.8 to 12.3 | |
-| detector | 11.0 to 12.3 | |
-| model | 6.3 to 6.9 | lpf_c1_tenth, 5.4 to 7.5 at each corner |
-| logic | 5.8 (tt only) | logic_window_rising_edge, 5.7 |
-| pump | 4.0 to 6.5 | |
-| buffer | 2.5 to 2.7 | |
-| vco | 2.1 to 2.4 | |
-| selector | 1.5 to 2.1 | selector_rising_edge, 1.2 to 1.8 at each corner |
-| selstop, hold | about 1 and 0.5 | |
+| loop | 11.4 to 11.8 | |
+| detector | 9.7 to 12.2 | |
+| logic | 6.3 (tt only) | logic_window_rising_edge, 6.3 |
+| model | 4.5 to 4.7 | lpf_c1_tenth, 4.8 to 5.2 at each corner |
+| pump | 3.0 to 3.7 | |
+| buffer | 2.3 to 2.6 | |
+| selector | 1.4 to 2.1 | selector_rising_edge, 1.3 to 2.0 at each corner |
+| vco | 1.4 to 1.5 | |
+| selstop, hold | about 1.2 and 0.5 | |
 
 The ring table, which the vco, model, loop and logic benches each run, starts from a power-up run with
-the ring parked (2.0 to 2.4 minutes, from 5.9 to 7.2). The detector's seeds start from their own
-operating points, and the loop's step run resumes from its open-loop run. The fault phase is set by the
-model bench, which the C1 fault reruns at five corners two at a time.
+the ring parked and sweeps the bands at each control level in turn. The detector's seeds start from their
+own operating points, the loop's step run resumes from its open-loop run, and the noise budget settles
+from the ring table's power-up. The fault phase is set by the model bench, which the C1 fault reruns at
+five corners two at a time.
 
 ## Tools the project needs
 
