@@ -24,7 +24,8 @@ HOLD_STEP = 0.02
 ICP_CODE = 3
 DIVIDER_GHZ = 5.0
 DIVIDER_PERIODS = 5
-DIVIDER_MAX_STEP_S = 2e-12  # as the loop bench's divider run: 4 ps loses fb edges at ff_cold
+# fb lands 0.2 ps later than with a 1 ps step; 4 ps loses fb edges at ff_cold
+DIVIDER_MAX_STEP_S = 2e-12
 
 
 def hold_levels(vdd):

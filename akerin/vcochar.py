@@ -347,8 +347,9 @@ def measure(levels=None, name="vcochar", bands=BANDS):
     and a window whose first and last periods differ by more than SETTLE_LIMIT fails the run.
 
     Returns {'vctrl': levels (V), 'f_ghz': bands x levels, 'p_mw': the VCO's own supply power (mW),
-    'bands', 'vdd', 'vmid' (measured over the windows, hold = 1), 'vmid_nominal', 'run' (folder), 'loads',
-    'settle_pct' (largest period drift inside a window)}, and writes tuning.txt in the run folder.
+    'bands', 'vdd', 'vmid' (measured over the windows, hold = 1), 'vmid_nominal', 'run' (folder),
+    'powerup' (the power-up run's folder, with nodes.raw), 'loads', 'settle_pct' (largest period drift
+    inside a window)}, and writes tuning.txt in the run folder.
     """
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
@@ -391,7 +392,7 @@ def measure(levels=None, name="vcochar", bands=BANDS):
         w |= (t >= m0) & (t <= m1)
     vmid = float(np.mean(tab["v(vmid)"][w]))
     out = {"vctrl": levels, "f_ghz": f, "p_mw": p, "bands": bands, "vdd": vdd, "vmid": vmid,
-           "vmid_nominal": VMID_RATIO * vdd, "run": folder, "loads": real, "settle_pct": 100 * drift}
+           "vmid_nominal": VMID_RATIO * vdd, "run": folder, "powerup": up, "loads": real, "settle_pct": 100 * drift}
     write_table(folder / "tuning.txt", out)
     return out
 

@@ -57,8 +57,6 @@ MARGIN_CYCLES = 3
 SIZING_STOP = 250e-9
 TAIL = TREF / 4
 DIVIDER_PERIODS = 5
-# fb lands 0.2 ps later than with the 1 ps step; 4 ps loses fb edges at ff_cold
-DIVIDER_STEP = 2e-12
 REPLICA = "xpll.xcp.rx"
 SAVED = ("v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)")
 STATE_LINE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
@@ -441,7 +439,7 @@ def main():
     f_div = 1.1 * fmax
     print(f"# divider on transistors at {f_div:.3f} GHz (the table's highest + 10%), N = 12..16, "
           f"{DIVIDER_PERIODS} fb periods each", flush=True)
-    div = divchar.characterise(f_div, periods=DIVIDER_PERIODS, max_step=DIVIDER_STEP)
+    div = divchar.characterise(f_div, periods=DIVIDER_PERIODS, max_step=blockfit.DIVIDER_MAX_STEP_S)
     div_err = divchar.count_error(div["counts"])
     div_src = f"divider open loop at {corner}, N = 12..16, {f_div:.3f} GHz"
     print(f"# divider: worst count error {div_err} over {sum(map(len, div['counts'].values()))} intervals, "

@@ -44,9 +44,8 @@ def ring_table():
 
 
 def powerup_nodes(table):
-    """Every node at the end of the ring table's power-up run, which vcochar names after the table's run."""
-    run = pathlib.Path(table["run"])
-    return vcochar.read_nodes(run.with_name(run.name + "_powerup") / "nodes.raw")
+    """Every node at the end of the ring table's power-up run."""
+    return vcochar.read_nodes(pathlib.Path(table["powerup"]) / "nodes.raw")
 
 
 def characterise(divider_run=None, divider_source=None):
