@@ -1,21 +1,15 @@
 Akerin review table
 ===================
 
-Each finding of the plan's design review (DR-1 to DR-9), each case of the second review of the plan
-(cases 1 to 5), each finding of the review of the first loop (R-1 to R-12) and of the read of the revised
-plan (P-1 to P-5) has one row: the case that fails, its severity, the fix (or the reason for none) and
-the test or run that covers it. A part that is not built yet names its key in signoff/pending, under
-which CI prints it.
-
-Severity: *high* means that a locked row fails or a part can't work as the circuits stand, *medium*
-that a row or a test would pass on a faulty design, *low* that text is untrue.
-
-Design review of the plan
--------------------------
+Each finding against the design has one row: the case that fails, its severity, the fix or the reason
+for none, and the test or run that covers it. Severity is *high* when a locked row fails or a part can't
+work as the circuits stand, *medium* when a row or test would pass on a faulty design and *low* when text
+is untrue, and figures are from the clean-clone CI run of 2026-12-23 from 00:38 unless a cell names
+another run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 26 7 30 29
+   :widths: 7 27 7 30 29
 
    * - finding
      - failing case
@@ -23,324 +17,232 @@ Design review of the plan
      - fix
      - test or run
    * - DR-1
-     - Cold start at ss_cold with C1 at 0 V: vmid can't pre-charge the filter before the first count.
+     - At a cold start at ss_cold vmid can't pre-charge the filter before the first count, so the search starts on a slow ring.
      - high
-     - vmid = 0.465·vdd from a resistor ratio, push-pull buffered while hold = 1 (blocks/akerin_bias.sp);
-       hold gate in blocks/akerin_lpf.sp; the search waits FIRST_COUNT_CYC reference cycles with
-       hold = 1 (R-1).
-     - Row hold_settle, `hold` bench from C1 at 0 V and 0.45 V at every corner.
+     - A push-pull buffered vmid at 0.465·vdd drives the filter through the hold gate while hold = 1 (blocks/akerin_bias.sp, blocks/akerin_lpf.sp).
+     - Row hold_settle, `hold` bench from C1 at 0 V and 0.45 V at every corner, reads 2.61 mV at worst (ss_cold).
    * - DR-2
-     - The search keeps the band below the target; the lock point leaves the pump's range.
+     - The search keeps the band below the target, so the lock point can leave the pump's compliance.
      - high
-     - Band b and its neighbour counted over 64 cycles, the nearer kept; vmid a fixed fraction of vdd.
-     - `vco` bench: dr2_margin_pct per band at every corner (schematic); row lock_point, `model` bench:
-       the lock vctrl of every ratio at every corner (model, fitted at the corner); the R-12 rows below.
+     - After the binary steps band b and its neighbour towards the target are counted and the nearer is kept, and vmid is a buffered fixed fraction of vdd.
+     - The `vco` bench prints dr2_margin_pct for every band at every corner, and row lock_point (`model` bench) reads 0.272 to 0.380 V.
    * - DR-3
-     - Loop gain spreads beyond 4–16 MHz and 50° over corners, Icp and R, C.
+     - The loop gain spreads beyond 4 to 16 MHz and 50° over the corners, the pump current and the R and C spread.
      - high
-     - V-to-I forcing vctrl across an ideal R_deg plus I0 from the V/R reference; pump unit current from
-       the same reference.
-     - Rows bandwidth and phase_margin, `model` bench: every ratio at every corner, at the corner's R
-       and C and with all R and all C at ×0.8 and ×1.2 of nominal, the detector's sampling delay and
-       the fitted V-to-I pole in the loop gain (model).
+     - The V-to-I forces vctrl across an ideal R_deg and the pump unit current and I0 come from a V/R reference, so that N, process, temperature and the resistor spread cancel.
+     - Rows bandwidth and phase_margin (`model` bench) at every ratio and corner, also with every R and C at ×0.8 and ×1.2, read 6.71 to 8.30 MHz and a phase margin of 60.5° at least.
    * - DR-4
-     - Loss of reference drags vctrl away, and the ref-clocked logic can't react.
+     - When the reference stops, the pump drags vctrl away before the loss is seen and the ref-clocked logic can't react.
      - high
-     - akerin_refmon in the fb domain drops the pump and locked itself (rtl/akerin_refmon.sv).
-     - Row logic_bench, `logic` bench: loss of reference while locked (pump off 25 ns after the last
-       edge, lor raised, band held, the vctrl droop printed) and its return (the time to re-lock
-       printed), and loss of reference during a search (model with the whole logic in d_cosim);
-       tb_akerin_ctrl (Icarus).
+     - akerin_refmon counts fb edges in the fb domain and itself drops the pump enable and locked (rtl/akerin_refmon.sv).
+     - The `logic` bench's lor_locked case and the case "loss of reference while locked, and its return" of `make rtl-ctrl-bench`.
    * - DR-5
-     - Lock windows sample at the edges the loop aligns; ±1 counts raise loss of lock in steady lock.
+     - Lock windows sample at the edges the loop aligns, so ±1 counts raise loss of lock in steady lock.
      - high
-     - Windows launched on the reference's falling edge; lock on \|Δcount\| ≤ 1 (rtl/akerin_lockdet.sv).
-     - Row logic_bench, `logic` bench: 37 lock windows with the ref-to-fb offset swept from +7.6 to
-       −6.3 ps, 24 of them within 1.5 ps of zero, under 1 ps rms reference jitter, no loss of lock (model); tb_akerin_lockdet (14
-       known-answer cases). The planted fault logic_window_rising_edge (windows on the rising edge)
-       is caught by the same case.
+     - The windows are launched on the reference's falling edge and lock allows \|Δcount\| ≤ 1 (rtl/akerin_lockdet.sv).
+     - The `logic` bench's lock_windows case sweeps the ref-to-fb offset through zero with no loss of lock, and the fault logic_window_rising_edge is caught at row logic_bench.
    * - DR-6
-     - Static phase error with one mismatch draw a device: 64–160 ps at 3σ.
+     - With one mismatch draw a device the static phase error at 3σ is several times the 30 ps limit.
      - high
-     - Pump sources and mirror references as arrays of unit instances (blocks/akerin_cp.sp).
-     - Row static_phase_error, `detector` bench, 30 seeds of 12 mV delvtrand on every transistor of
-       bias, detector, pump, filter and VCO (schematic): σ 3.5–4.3 ps at tt, 3.9–5.0 ps at ss_hot,
-       2.6–2.9 ps at ff_hot; spe_ps 13.9, 16.4 and 10.0 ps.
+     - Every pump current source and its mirror reference is an array of unit instances (blocks/akerin_cp.sp).
+     - Row static_phase_error, `detector` bench over 30 seeds of 12 mV on every transistor, reads 17.3 ps at worst (ss_cold).
    * - DR-7
-     - The band plan tolerates 2.0× of corner spread; the plan fed it 2.6×.
+     - The band plan tolerates less corner spread of the ring than a hold-point current from the beta multiplier gives.
      - high
-     - Hold-point current from the V/R reference; band capacitors sized from the measured spread K.
-     - `vco` bench at five corners (schematic, scaled VCO): K = 2.02 (band 0) and 1.37 (band 7), rows
-       vco_low, vco_high and band_overlap met; doubled wire load not run (``wire-load-report``).
+     - The hold-point current comes from the V/R reference and the band capacitors are sized from the measured corner spread.
+     - The `vco` bench prints f_vmid_b0_ghz and f_vmid_b7_ghz at five corners and rows vco_low, vco_high and band_overlap are met, with doubled wire loads pending (wire-load-report).
    * - DR-8
-     - Jitter budget mis-added and not stated at the worst corner.
+     - The jitter budget was mis-added and not stated at the worst corner.
      - medium
-     - Every term at (125 °C, fc_min, R ×1.2, peak Kvco/f); the noise budget carries each source.
-     - akerin/noise.py prints each source's share at every ratio, called by the `model` bench at every
-       corner; ss_hot (125 °C, R ×1.2) is the worst corner of the estimate with the first cut's loop
-       values (4.56 ps at N = 16). Row jitter with the fitted loop, clean-clone CI run of 2026-12-23
-       from 00:38: 4.54 ps at ss_hot at worst (model loop, schematic sources, an estimate).
+     - Every term is stated at 125 °C, the lowest bandwidth, R ×1.2 and the peak Kvco/f, and the noise budget (akerin/noise.py) carries each source by name.
+     - Row jitter, `model` bench, prints each source's share at every ratio and corner and reads 4.54 ps at worst (ss_hot), where `make phase-noise` makes doc/plots/phase_noise.png.
    * - DR-9
      - The CI budget didn't add up.
      - medium
-     - A cost allowance for each bench (runs × steps × devices × 23 µs) before it is built.
-     - .ci/run prints each bench's wall time a corner and the core-minutes of the benches and the
-       fault reruns (tools/bench_times.py; tests/test_bench_times.py).
-
-Second review of the plan
--------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 26 7 30 29
-
-   * - case
-     - failing case
-     - severity
-     - fix
-     - test or run
-   * - 1
+     - Every bench states its cost allowance (runs × steps × devices × 23 µs) in signoff/akerin.toml before it is built.
+     - .ci/run prints each bench's wall time a corner and the core-minutes of benches and fault reruns (tools/bench_times.py, tests/test_bench_times.py).
+   * - C-1
      - No transistor run makes the prescaler divide by 5.
      - high
-     - The transistor divider runs open loop at N = 12..16 at the ring's highest frequency + 10%.
-     - `loop` bench: second count_error value (row divide_ratio), every corner (schematic).
-   * - 2
+     - The transistor divider runs open loop at N = 12 to 16 at the ring's highest frequency plus 10%.
+     - Row divide_ratio, `loop` bench, reads 0 at every corner.
+   * - C-2
      - A repeated band search counts before vctrl settles.
      - high
-     - Every search, not only the one after reset, waits FIRST_COUNT_CYC reference cycles with
-       hold = 1 (rtl/akerin_pkg.sv).
-     - Row logic_bench, `logic` bench: a search from vctrl near 0 V (26 mV) and one from vmid pick the
-       same band (model); row hold_settle, `hold` bench, from 0 V and 0.45 V at every corner.
-   * - 3
-     - Loss of reference during a band search is never flagged.
+     - Every search, not only the one after reset, waits FIRST_COUNT_CYC reference cycles with hold = 1 (rtl/akerin_pkg.sv).
+     - The `logic` bench's search_zero_vmid case picks the same band from vctrl near 0 V as from vmid.
+   * - C-3
+     - A loss of reference during a band search is never flagged.
      - high
-     - akerin_refmon armed whenever the ring runs, 8 fb edges while the pump is off.
-     - Row logic_bench, `logic` bench: the reference stops during a search, lor rises, and the search
-       runs again after its return (model); tb_akerin_ctrl (Icarus).
-   * - 4
-     - Lock declared on a frequency error that loss of lock rejects.
+     - akerin_refmon is armed whenever the ring runs and trips at 8 fb edges while the pump is off.
+     - The `logic` bench's lor_search case and the case "loss of reference during a search" of `make rtl-ctrl-bench`.
+   * - C-4
+     - Lock is declared on a frequency error that loss of lock rejects.
      - high
-     - The loss-of-lock conditions apply during acquisition too, and restart the window count.
-     - tb_akerin_lockdet and tb_akerin_ctrl (Icarus): a loop slipping a cycle every 50 reference
-       cycles never locks; row logic_bench, `logic` bench: a band override 2% below target never
-       declares lock (model).
-   * - 5
-     - A ring sized by the plan's rule raises cal_fail at the end ratios.
+     - The loss-of-lock conditions apply during acquisition too and restart the window count.
+     - The case "slipping loop never locks" of `make rtl-ctrl-bench` and the `logic` bench's band_override case, 2% short of the target, never lock.
+   * - C-5
+     - With bands that don't cover 3.75 to 5.0 GHz at vmid, the search raises cal_fail at the end ratios.
      - high
-     - The bands at vmid alone cover 3.75–5.0 GHz at every corner.
-     - `vco` bench (schematic): f_vmid_b0_ghz 1.61–3.23 GHz and f_vmid_b7_ghz 5.98–8.01 GHz over the
-       five corners.
-
-Review of the first loop
-------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 26 7 30 29
-
-   * - finding
-     - failing case
-     - severity
-     - fix
-     - test or run
+     - The bands at vmid alone cover 3.75 to 5.0 GHz at every corner.
+     - The `vco` bench prints f_vmid_b0_ghz and f_vmid_b7_ghz at five corners, and rows vco_low and vco_high read 2.41 GHz (ff_hot) and 7.17 GHz (ss_hot) at worst.
    * - R-1
-     - hold_settle at every corner: C1 charges through R, 21 mV at tt and 33 mV at ss_cold from 0 V
-       (limit 10).
+     - C1 charges through R during hold, so vctrl is more than 10 mV from vmid at the first count at every corner.
      - high
-     - A timed wait of FIRST_COUNT_CYC = 128 reference cycles before every search, read from
-       rtl/akerin_pkg.sv by the hold bench and the model (akerin/rtlconst.py); hold gate 16 fins a
-       device (blocks/akerin_lpf.sp).
-     - Row hold_settle, `hold` bench (benches/hold.py) from 0 V and 0.45 V at every corner: at most
-       2.61 mV (ss_cold, from 0 V; schematic); tests/test_hold_bench.py.
+     - Every search waits FIRST_COUNT_CYC = 128 reference cycles before its first count, and the hold bench and the model read that constant from rtl/akerin_pkg.sv (akerin/rtlconst.py).
+     - Row hold_settle, `hold` bench, reads 2.61 mV at worst (ss_cold), and tests/test_hold_bench.py and tests/test_rtlconst.py check the bench and the constant.
    * - R-2
-     - Control-chain noise gives about 9 ps of jitter against 5 ps.
+     - The ring's control-chain noise breaks the 5 ps jitter row, and no noiseless transient can show it.
      - high
-     - Filtered gates on the fixed-current mirrors (Rf = 20 MΩ, Cf = 1 pF, shorted while hold = 1)
-       and a compensated bias divider (blocks/akerin_bias.sp), then the VCO at 5.5 times the current
-       at unchanged gm/I: R_deg 1.709 kΩ, I0 88 µA, V-to-I, diodes, copies, ring and band capacitors
-       ×5.5 (blocks/akerin_vco.sp), about 1.4 mW more at 5 GHz.
-     - Noise budget (akerin/noise.py, schematic sources, first cut's loop values): 10.9 ps at tt
-       before, 10.6 of it from the chain, confirming the case; after, 3.19 (ff_cold) to 4.56 ps (ss_hot).
-       The `vco` bench's rows hold at all five corners after the change
-       (doc/failures/vco-control-noise.md). Row jitter with the fitted loop (`model` bench, CI run of
-       2026-12-23 from 00:38): 3.01 to 4.54 ps over the corners and ratios, met; the stretch row (4 ps) is missed
-       at tt, ss_hot and ss_cold. doc/plots/phase_noise.png (`make phase-noise`, ss_hot).
+     - The fixed-current mirrors have filtered gates (20 MΩ, 1 pF, blocks/akerin_bias.sp) and the VCO runs 5.5 times the current at unchanged gm/I (R_deg 1.709 kΩ, I0 88 µA, blocks/akerin_vco.sp).
+     - Row jitter, `model` bench, reads 4.54 ps at worst (ss_hot), and the stretch row jitter_stretch is missed at tt, ss_hot and ss_cold (signoff/pending).
    * - R-3
-     - Static phase error has no room for leakage at ff_hot; up current droops at 0.45 V at ss_hot.
+     - The static phase error has no room left for hold-gate leakage at ff_hot, and the up current droops at 0.45 V at ss_hot.
      - high
-     - Leakage path and droop repaired. vmid is kept in lock by its buffer and a 4 µA keeper, so
-       neither hold-gate device nears Vgs = 0 (blocks/akerin_bias.sp). A replica loop sets the pump's
-       source to the sink's current at the vctrl in use, and the dump amplifier's pairs and loads are
-       unit instances (blocks/akerin_cp.sp). The detector's flops stay single instances: with the
-       mismatch drawn on them alone they add σ ≈ 1 ps.
-     - Row static_phase_error, `detector` bench with the real vmid node and hold gate (schematic):
-       13.9 ps at tt, 16.4 ps at ss_hot, 10.0 ps at ff_hot. Up/dn mismatch over 0.20–0.45 V, code 3,
-       `pump_iv` in benches/dev/pfd-cp-lpf.toml: within 0.3% at tt, ss_cold and ff_cold, +1.7/−1.4% at
-       ss_hot (was +7.4/−9.5%), +2.6% at 0.20 V at ff_hot. Hold-gate leakage into vctrl in lock at ff_hot,
-       benches/dev/hold_leak.sp (DC, schematic): 0.31 nA with the first cut's floating vmid, 0.24 nA
-       kept.
+     - vmid is kept in lock by its buffer and a 4 µA keeper (blocks/akerin_bias.sp), and a replica loop sets the pump's source to the sink's current at the vctrl in use (blocks/akerin_cp.sp).
+     - Row static_phase_error, `detector` bench with the real vmid node and hold gate, reads 17.3 ps at worst (ss_cold).
    * - R-4
-     - Single-instance bias mirrors: Icp σ ≈ 34%, bandwidth 3.6 MHz at 2σ at ss_hot, N = 13.
+     - Single-instance bias mirrors spread the pump current and vmid so far under mismatch that the bandwidth and the lock point leave their ranges at about 2σ.
      - high
-     - Mirrors, amplifier pairs, the beta multiplier and the vmid sink split into unit instances;
-       80 mV source resistors on the mirror groups; degenerated loads in the vmid buffer
-       (blocks/akerin_bias.sp, 101 transistors).
-     - benches/dev/bias_mismatch.py, 30 seeds at tt (schematic): I_u sigma 28.5% to 7.0%, I0 33.1% to
-       6.8%, vmid 24 to 8.9 mV (doc/bias-vco.md); bandwidth and phase margin at the 3σ Icp as notes of
-       the `model` bench.
+     - The mirrors, amplifier pairs, beta multiplier and vmid sink are split into unit instances with source resistors on the mirror groups (blocks/akerin_bias.sp).
+     - The seeded bias run `signoff sim benches/dev/bias-mismatch.toml spread --corner tt` gives σ = 7.0% on I_u, at ±3σ of which the `model` bench prints bandwidth and phase margin as notes.
    * - R-5
-     - The dump amplifier can't carry pump codes of 4 and above.
+     - The dump amplifier's tails can't carry the pump codes of 4 and above.
      - high
-     - Amplifier sized for the highest code the registers allow (code 7): tails of 56 units of vbn
-       in each half, pairs and loads as unit instances (blocks/akerin_cp.sp).
-     - Row ref_spur, `pump` bench at codes 3 and 7 (schematic): −83.4 dBc at tt, −89.6 dBc at ss_hot,
-       worst over the lock control range.
+     - Each half's tail is 56 units of vbn, sized for code 7, the highest code the registers allow (blocks/akerin_cp.sp).
+     - Row ref_spur, `pump` bench at codes 3 and 7, reads −82.8 dBc at worst (ff_hot).
    * - R-6
-     - The model is fitted only on the ring; icp, delays, hold and V-to-I pole are fixed values.
+     - The model is fitted only on the ring, and its pump current, delays, hold path and V-to-I pole are fixed values.
      - medium
-     - Every parameter fitted from a block run at the corner in the same bench (akerin/blockfit.py):
-       the ring table and, from its steps, the V-to-I pole; the pump's currents against vctrl; the
-       detector's delays, pulse and edges; the hold path's current against vctrl; the filter from an AC
-       run; the divider's delay. No first-cut value reaches a bench (model/README.md).
-     - `model` and `loop` benches print each fitted parameter with its run as a note (tt, schematic:
-       pump 16.1 µA at vmid, t_up 23.9 ps, t_dn 23.2 ps, t_rst 17.1 ps, hold 1.34 kΩ about vmid,
-       τ_vi 204 ps, t_div 49.6 ps); tests/test_blockfit.py (known answers of every fit). The planted
-       fault lpf_c1_tenth (C1 2 pF) is seen through the filter fit: pm_deg 11–22° at tt.
+     - Every parameter is fitted from a block run at the corner in the same bench (akerin/blockfit.py).
+     - The `model` and `loop` benches print each fitted parameter with its run, tests/test_blockfit.py gives every fit a known answer, and the fault lpf_c1_tenth misses row phase_margin at all five corners.
    * - R-7
      - The loop bench trusts a failed calibration.
      - medium
-     - The bench stops on cal_fail, no lock, a start outside 0.20–0.45 V or an open-loop frequency
-       error out of bounds.
-     - tests/test_loop_bench.py: stops on cal_fail, no lock and a lock point outside 0.20–0.45 V
-       (`model` and `loop` benches), the start voltage, and the open-loop frequency bound (1%) both
-       ways. The `model` bench has no open-loop run.
+     - The bench stops on cal_fail, no lock, a start outside 0.20 to 0.45 V or an open-loop frequency error out of bounds.
+     - tests/test_loop_bench.py checks each stop, the open-loop bound both ways.
    * - R-8
-     - Simulator failures pass: "singular matrix" never fatal, unequal d_cosim times, a dead run read
-       from the previous table, a fixed PDK_ROOT fallback.
+     - Some simulator failures pass: a singular matrix, unequal d_cosim times, a dead run in a reused folder and a missing PDK_ROOT.
      - medium
-     - akerin/spice.py: "singular matrix" fatal unless the run lists it in its allow list; d_cosim's
-       time report fails unless its two times are equal; the run folder is emptied before each run;
-       PDK_ROOT and the kit's model must exist.
-     - tests/test_spice.py: singular matrix fatal and allowed per run, equal and unequal d_cosim times
-       (both ways) and a report without times, a reused folder after a dead run, a missing PDK_ROOT
-       and kit, an ngspice abort with exit code 0.
+     - akerin/spice.py fails each of them, and lets a singular matrix pass only where a run allows it during the search for the operating point.
+     - tests/test_spice.py holds a case of each, and of an ngspice abort with exit code 0 (tests/cases/abort_exit0.sp).
    * - R-9
-     - Two cell reasons untrue: akerin_lpf's says the loop stands in, akerin_pfd's cites the divider.
+     - Two cell reasons are untrue: akerin_lpf's says the loop stands in, and akerin_pfd's cites the divider.
      - low
-     - Each cell names the bench that exercises it (signoff/akerin.toml): akerin_lpf and akerin_bias
-       the `hold` bench; akerin_pfd the `detector` bench; akerin_cp the `pump` bench.
-     - Row hold_settle (`hold` bench) for the filter and bias; row static_phase_error (`detector`
-       bench) for the detector; row ref_spur (`pump` bench) for the pump.
+     - Each cell's reason in signoff/akerin.toml names the bench that exercises it.
+     - Rows hold_settle (`hold` bench), static_phase_error (`detector` bench) and ref_spur (`pump` bench) judge the filter and bias, the detector and the pump.
    * - R-10
-     - Tests that can't catch their fault: equal errors in loop.analyse's test; no known answer for the
-       buffer's duty, the VCO power, the model's hold error, the selector's unfinished handover or the
-       agreement's truncation; no ngspice abort with exit 0; tests/test_model.py skips quietly.
+     - Several tests can't catch what they guard, from equal errors in the test of loop.analyse to a model test that skips quietly without ngspice.
      - medium
-     - Known-answer cases with unequal values in both orders; the agreement refuses lists of unequal
-       length and the loop bench pairs cycles by index from the step; a missing simulator fails.
-     - tests/test_buffer_bench.py (duty of the bench's windows), tests/test_selector_bench.py
-       (unfinished handovers print 0), tests/test_measure.py (unequal lengths both ways),
-       tests/test_spice.py (abort with exit 0), tests/test_loop_bench.py, tests/test_model.py
-       (hold error known answer).
+     - The tests use known answers with unequal values in both orders, and a missing simulator fails.
+     - tests/test_loop_bench.py, test_buffer_bench.py, test_selector_bench.py, test_measure.py, test_spice.py and test_model.py hold those cases.
    * - R-11
-     - Untrue text: `make vco-tt` writes no plot, a 4 ps step that is 2 ps, functions and tables in
-       model/README.md that don't exist, a synthesis size no target makes, files citing the plan.
+     - Text was untrue: a plot target, a step size, functions and tables in model/README.md, a synthesis size with no target, and files citing other documents.
      - low
-     - The text made true, or the target that makes it.
-     - A grep of every file for citations of other documents and for runs a clone can't repeat.
+     - The text is made true, or the target that makes it is added.
+     - `make vco-tt` writes doc/plots/vco_tuning.png and `make rtl-synth` prints the logic's size, and the rest is checked by reading.
    * - R-12
-     - With uneven steps the search can keep a band 5.7% off over one 4.9% off, and raise cal_fail on
-       a reachable target.
+     - With uneven band steps the search can keep the farther of two bands, and raise cal_fail on a target that a band reaches.
      - high
-     - A bit is kept when its count is 16 or less, then the nearest of b − 1, b, b + 1 is kept;
-       cal_fail only when the kept band can't reach the target inside the lock control range
-       (rtl/akerin_bandcal.sv).
-     - `make rtl-ctrl-bench`, case "R-12 uneven steps": band 5 kept in 64 of 64 start phases.
-
-Read of the revised plan
-------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 26 7 30 29
-
-   * - finding
-     - failing case
-     - severity
-     - fix
-     - test or run
+     - A bit is kept when its count is 16 or less, the nearest of b − 1, b and b + 1 is kept, and cal_fail needs a target that no band reaches inside the lock control range (rtl/akerin_bandcal.sv).
+     - The case "R-12 uneven steps, nearest band kept" of `make rtl-ctrl-bench` keeps the nearest band from 64 start phases of fb.
+   * - R-13
+     - With rst_n held low from power-up the fb domain is never reset, so lor and STATUS[2] are unknown and the search waits for ever.
+     - high
+     - The fb domain is reset from the ref domain's synchronised reset and en, so that it is asserted while rst_n is low.
+     - A phase of the reset test (tests/rtl/tb_akerin_ctrl_reset.sv, row logic_reset) with rst_n low from time zero.
+   * - R-14
+     - Lock windows can't see a frequency error under about 1/128, so a loop slipping a cycle every 100 to 400 reference cycles declares lock and hands over again after each loss.
+     - high
+     - A longer exact-count run comes before the first handover, and a second loss of lock in the same band raises the unstable flag (STATUS[13], EVENTS[4]) instead of another handover.
+     - Cases slipping every 100 and every 400 reference cycles (tests/rtl/tb_akerin_ctrl.sv) hand over at most once.
+   * - R-15
+     - A second loss of reference 11 to 15 edges after the first returned leaves trip clear for the whole outage, with no lor, no event and the output on the VCO.
+     - high
+     - trip is cleared on the rising edge of the release, not at its level (rtl/akerin_refmon.sv).
+     - Cases of two outages 8, 12 and 16 edges apart (tests/rtl/tb_akerin_ctrl.sv).
+   * - R-16
+     - cal_fail's limits come from a superseded ring table with no count of margin, so a band 12% off target is kept with cal_fail = 0, and acquisition never times out.
+     - high
+     - The limits come from the current ring table with one count of margin, and an acquisition time-out raises a flag (STATUS[14], EVENTS[5]).
+     - Cases at both limits' edges and with every band 12% short of N = 16 (tests/rtl/tb_akerin_ctrl.sv).
+   * - R-17
+     - The driver counts its time-outs in reference cycles and reads lor through the ref domain, so on a part it can neither see a loss of reference nor time out.
+     - high
+     - The driver sees a loss of reference by the lor pin or the host's timer, and its fake device follows the RTL (sw/).
+     - The `logic` bench's loss-of-reference scenario runs through the driver's time-out path.
+   * - R-18
+     - The noise budget takes df/dV(pd) across a step that removes the iu_vco injection while it adds the pd one, so its largest share is too large.
+     - medium
+     - Each gain is taken against the base window in a pure function (akerin/noise.py).
+     - A synthetic f = a·v_iu + b·v_pd with a ≠ b, stepped in both orders (tests/test_noise.py).
+   * - R-19
+     - The phase margin wraps at ±180°, so an unstable loop reads a margin of about 355°.
+     - medium
+     - The margin is summed from the phases of the loop's factors, and a margin that is not positive is an error (akerin/model.py).
+     - A case whose margin must read negative (tests/test_model.py).
+   * - R-20
+     - check_correction in benches/loop.py can't tell correction from drift, so a dead pump with a slowly drifting ring passes.
+     - medium
+     - The first cycles' correction must exceed the open-loop run's own drift.
+     - A synthetic open-loop drift that must fail (tests/test_loop_bench.py).
+   * - R-21
+     - The buffer bench feeds the selector from a 50% source, so the duty figure leaves out the ring, whose single-device mirrors also spend the band margin under mismatch.
+     - high
+     - The ring's starvers, diodes, Mvi, Mvc and restorer are unit instances, and the duty comes from the seeded ring through the selector and buffer (blocks/akerin_vco.sp).
+     - Row duty_stretch, `buffer` bench with every device seeded from the ring to the pin.
+   * - R-22
+     - The static phase error is benched at pump code 3 only, while the off columns' leakage at the lowest codes adds an error that no bench sees.
+     - medium
+     - The registers accept pump codes 2 to 5 only (rtl/akerin_regs.sv).
+     - Row static_phase_error, `detector` bench at codes 2 and 5 at the hot corners.
+   * - R-23
+     - One 12 mV draw takes the dump tails under the code-7 current at ss_cold, and with only up or only down on the dump node runs away.
+     - high
+     - The dump tails are biased for code 7 with 3σ of margin (blocks/akerin_cp.sp).
+     - A seeded code-7 pump run at ss_cold, as a make target.
+   * - R-24
+     - The hold gate's PMOS has its well on holdb, so its junctions forward-bias in hold, which the kit's cards carry no diodes to show.
+     - high
+     - The PMOS's well goes to vdd (blocks/akerin_lpf.sp).
+     - Row hold_settle, `hold` bench from vctrl at 0 V, 0.45 V and vdd.
+   * - R-25
+     - Documents, failure notes and this table held untrue text, files that don't exist, machine paths and people, and this table was six long tables.
+     - low
+     - Each text is made true or removed, and this table has one row a finding and one sentence a cell.
+     - None beyond reading the files.
    * - P-1
-     - Faults rerun whole benches at every corner: about 510 core-minutes against 220.
+     - Faults rerun their row's bench at every corner, so the first cost target can't be met.
      - medium
-     - A cost allowance for each bench, one coarse ring table a bench, the whole-transistor run only as
-       long as its rows need; at most 45 minutes on 8 cores and 300 core-minutes.
-     - .ci/run prints the core-minutes of the benches and the fault reruns (tools/bench_times.py).
-       The `buffer` bench (2 ps maximum step, shorter stretches) and the `selector` bench (3 ps, eight
-       handovers) are cut to allowances of 3.9 and 2.4 minutes a corner, with their figures within
-       0.02% and 0.3 ps of the 1 ps runs and the selector fault still caught. The ring table and the
-       pump's VCO run start from a power-up with the ring parked, the detector's seeds from their own
-       operating points, and the loop's step run resumes from its open-loop run with the settling shown
-       by the model's run of the same step. The ring table sweeps the bands at each level in turn, the
-       loop's transistor runs take a 2.5 ps maximum step, and the noise budget settles from the ring
-       table's power-up. Clean-clone CI run of 2026-12-23 from 00:38: 233.8 core-minutes in 42.1
-       minutes, both met; the detector and pump benches stay over their allowances (signoff/pending).
+     - Each bench has an allowance and one coarse ring table, and the whole-transistor run is only as long as its rows need, against a target of 45 minutes on 8 cores and 300 core-minutes.
+     - .ci/run prints the wall time and the core-minutes (tools/bench_times.py), 42.1 minutes and 233.8 core-minutes.
    * - P-2
-     - Most of R-2's repairs move another row.
+     - Most repairs of the control-chain noise move another row: the bandwidth, the tuning margin or the mirrors' saturation.
      - high
-     - Filtered mirror gates, then more current at unchanged gm/I with the ring scaled up.
-     - The `vco` bench's rows (vco_low, vco_high, band_overlap) met at all five corners on the scaled
-       VCO, band 0 and 7 at vmid within 3.3% of the first cut, least DR-2 margin +1.08% (ss_hot); the
-       noise budget's shares at every corner (doc/bias-vco.md). Row jitter with the fitted loop: 4.54 ps
-       at worst (ss_hot), met, in the clean-clone CI run of 2026-12-23 from 00:38; bandwidth 6.71 MHz
-       at least.
+     - The repair is that of R-2, filtered mirror gates and then more current at unchanged gm/I with the ring scaled up.
+     - Rows vco_low, vco_high, band_overlap, bandwidth (6.71 MHz at least) and jitter (4.54 ps at worst) are met at every corner on the scaled VCO.
    * - P-3
-     - A fast hold network spends R-3's leakage room.
+     - A hold network fast enough to settle C1 before the first count spends the leakage room of R-3.
      - medium
-     - The timed wait of R-1, with the first-count time read from the RTL.
-     - Row hold_settle (`hold` bench, at most 2.61 mV) and row static_phase_error (`detector`
-       bench with the real vmid node and hold gate, 17.3 ps at worst, ss_cold).
+     - The timed wait of R-1 takes its place, with the first-count time read from the RTL.
+     - Rows hold_settle (2.61 mV at worst) and static_phase_error (17.3 ps at worst, with the real vmid node and hold gate) are met.
    * - P-4
-     - A budget without the control chain prints about 3.9 ps while the chain alone gives 9.
+     - A budget that refers all noise through kicks on the ring nodes leaves out the control chain and would pass the jitter row.
      - high
-     - The chain's sources by name, each through ∂f/∂I measured at the corner, each with its share.
-     - tests/test_noise.py: a white-FM case through a first-order loop and through the pump loop
-       against closed forms (within 1% and 20%), the in-band pump and divider terms, the ISF fit with
-       unequal kicks of both signs and a drifting ring, garbled inputs. The budget names 13 chain and
-       ring groups; the first cut's chain gave 10.6 of 10.9 ps at tt. Row jitter, `model` bench:
-       every ratio at every corner with each source's share printed (model loop, schematic sources).
+     - The budget carries the chain's sources by name, each through ∂f/∂I measured at the corner, with its share printed.
+     - tests/test_noise.py reproduces white-FM cases through a first-order loop and through the pump loop, and row jitter prints every source's share.
    * - P-5
-     - The C++ driver could be a toy that no row runs.
+     - No row ran the C++ driver, so the bring-up sequence in the datasheet could be one never run.
      - medium
-     - The logic bench's scenarios are the driver's, built by g++ in CI; logic_cases counts them.
-     - Rows logic_bench and logic_cases, `logic` bench: ten scenarios of the driver (sw/), built by g++
-       and Verilator from sw/sw.mk in `make build`; `make sw-test` runs the driver against a register
-       model.
-
-Found while building the first loop
------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 26 7 30 29
-
-   * - case
-     - failing case
-     - severity
-     - fix
-     - test or run
+     - The logic bench's scenarios are the driver's, built by g++ and Verilator in `make build` (sw/sw.mk).
+     - Rows logic_bench and logic_cases, `logic` bench, run ten scenarios, and `make sw-test` runs the driver against a register model.
    * - F-1
      - m4 = 1 with S > 0 divides by 17, 18 or 20.
      - medium
-     - The ratio is decoded from the RATIO register in one place (rtl/akerin_pkg.sv), which sets m4 = 1
-       only for N = 16 with S = 0; a write outside 12 to 16 is ignored.
-     - tb_akerin_ctrl (Icarus): m4 and s checked at every ratio it locks at, and a monitor that counts
-       any m4 = 1 with S ≠ 0 over the whole bench; row logic_bench, `logic` bench: the ratio-change case
-       writes 11 and sees it ignored (model).
+     - The ratio is decoded from the RATIO register in one place (rtl/akerin_pkg.sv), which sets m4 = 1 only for N = 16, and a write outside 12 to 16 is ignored.
+     - The case "every ratio locks, m4 = 1 only with S = 0" of `make rtl-ctrl-bench` and the `logic` bench's ratio_change case.
    * - F-2
-     - With the ring stopped, only rst_n returns the output to bypass, and rst_n is no glitch-free path.
+     - With the ring stopped, only rst_n returned the output to bypass, and rst_n is no glitch-free path.
      - high
-     - A ref-timed release in the selector (blocks/akerin_selector.sp): when sel_vco is low and the VCO
-       side is still on after two ref falls, the ring has stopped, so the VCO side is cleared from the
-       ref side, cutting no pulse, and the ref side enables through its normal path.
-     - Rows handover_stopped and handover_stopped_returned, `selstop` bench: ck parked high and parked
-       low at every corner (schematic); row handover still met (`selector` bench).
+     - A ref-timed stop release in the selector clears the VCO side once two ref falls find it still on (blocks/akerin_selector.sp).
+     - Rows handover_stopped (99.1 ps at worst) and handover_stopped_returned, `selstop` bench at every corner.
