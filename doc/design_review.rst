@@ -120,7 +120,7 @@ another run.
      - The loop bench trusts a failed calibration.
      - medium
      - The bench stops on cal_fail, no lock, a start outside 0.20 to 0.45 V or an open-loop frequency error out of bounds.
-     - tests/test_loop_bench.py checks each stop, the open-loop bound both ways.
+     - tests/test_loop_bench.py checks each stop, with the open-loop bound both ways.
    * - R-8
      - Some simulator failures pass: a singular matrix, unequal d_cosim times, a dead run in a reused folder and a missing PDK_ROOT.
      - medium

@@ -1,6 +1,6 @@
 # cp: operating point NaN at -40 C from off PMOS stacks
 
-**Run:** `/tmp` development decks of akerin_cp alone (DC, vctrl forced), ss_cold, tt at -40 C and ff_cold,
+**Run:** development decks of akerin_cp alone (DC, vctrl forced), ss_cold, tt at -40 C and ff_cold,
 first cut of blocks/akerin_cp.sp (current code switched by the gate line of all four devices of a column).
 
 **What failed:** at -40 C the operating point never converged (gmin and source stepping failed, every node

@@ -1,4 +1,4 @@
-# cp: up current drooping at 0.45 V and down current at 0.20 V (R-3)
+# cp: up current drooping at 0.45 V and down current at 0.20 V
 
 **Run:** akerin.pumpchar.iv (bias and pump, up and dn held on in turn, vctrl forced), code 3, through
 `signoff sim` at ss_hot and tt, with the bias block of the same tree.

@@ -1,7 +1,7 @@
 # Detector bench: 11 to 12 minutes a corner against a 7-minute aim
 
-**Run:** copies of seed folders from the clean-clone CI run, rerun with ngspice and `rusage` in
-build/dev-det (one run at a time), and `signoff sim signoff/akerin.toml detector` at tt and ss_hot.
+**Run:** copies of seed folders from the clean-clone CI run, rerun alone with ngspice and `rusage`
+(one run at a time), and `signoff sim signoff/akerin.toml detector` at tt and ss_hot.
 Schematic.
 
 **Before:** 30 seeds of 2.6k accepted steps (3.2k with rejections) and 10.1k Newton iterations each,

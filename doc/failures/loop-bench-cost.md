@@ -13,7 +13,8 @@ cycles, 77 ns at tt); the bias, detector and pump start from a settled state (lo
 
 **After:** 21.3 minutes at tt: ring table 4.9 (the VCO bench's deck now waits 50 ns for the bias and
 carries 396 devices), divider at N = 12..16 1.5, block fits 0.8, cold start 0.5, settling 0.7, open loop
-3.1, step run 9.5 (the whole loop grew from 573 to 747 devices with the unit arrays of R-3 and R-4).
+3.1, step run 9.5 (the whole loop grew from 573 to 747 devices with the unit arrays of the pump and the
+bias block).
 
 **Still missing:** about 6 minutes. The step run alone is 9.5 minutes for 77 ns; the lever left is the
 two-run form (the settling with the behavioural ring and divider fitted at the corner, and ten cycles on

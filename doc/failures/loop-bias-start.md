@@ -21,7 +21,7 @@ supply already up, so only the VCO, divider and selector start inside the run. W
 within 6 mV of its start in a 16 ns open-loop run at tt; the ring's own V-to-I start (about 7 ns) still
 needs the 16 ns before the step.
 
-**Second attempt:** the first bench run with the preset state stopped on its open-loop bound (R-7): the
+**Second attempt:** the first bench run with the preset state stopped on its open-loop bound: the
 ring ran at 3.707 GHz, 25.9% under 5 GHz. With uic, ngspice starts a capacitor to vdd as if vdd were at
 0 V, so the gate filter's node (1 pF to vdd) started at 1.02 V instead of 0.32 V and I0 was cut off.
 `.ic v(vdd)` in the deck puts the capacitor's starting voltage right; the filter node then stayed at

@@ -1,7 +1,7 @@
 # model: edge times quantised to the maximum step
 
-Runs: `akerin.model.step` and `closed` on the made-up table, tt, band 4, N = 16 (build/runs/model_step,
-build/runs/model_check), before and after the fix.
+Runs: `akerin.model.step` and `closed` on the made-up table, tt, band 4, N = 16, before and after the
+fix.
 
 What failed: every phase error was a multiple of 4 ps (96, 88, 76, ... −1.9, −5.9 ps) and the locked
 loop dithered by ±1.5 ps; the 4 ps maximum step was the resolution of every edge the detector saw.

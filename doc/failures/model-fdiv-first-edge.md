@@ -1,7 +1,7 @@
 # model: the divider's first edge discharged the filter before the first reference edge
 
 Run: `akerin.model.step` on the made-up table, tt, band 4, N = 16, vctrl0 = 0.3797 V, 100 ps step
-(build/runs/model_step, first version of the deck).
+(first version of the deck).
 
 What failed: the phase error started at +280 ps and grew by about 400 ps a cycle instead of decaying from
 +100 ps; vctrl fell from 0.38 V to 0.33 V within the first 3 ns.

@@ -1,8 +1,8 @@
 # Noise budget: a .noise operating point failed at ff_cold and ss_cold
 
 **Run:** the model bench on a copy of the tree with the planted fault lpf_c1_tenth (C1 2 pF),
-`signoff sim signoff/akerin.toml model --corner ff_cold`, run folder
-build/sig-model-fault/spec/model/ff_cold/noise_dev. The clean tree passed at every corner.
+`signoff sim signoff/akerin.toml model --corner ff_cold`, the stage noise_dev. The clean tree passed at
+every corner.
 
 **What happened:** the sixth of the 20 ring bias points (band 4, vctrl 0.3494 V) found no operating
 point. Dynamic gmin stepping, true gmin stepping and source stepping failed, then "Transient op failed,

@@ -15,4 +15,4 @@ as fatal unless the run allows it, and this run did not.
 **Fix:** the rule the detector bench already used moved into akerin/spice.py (SINGULAR_AT_OP,
 check_op_log): a run may allow a singular matrix at a device's internal node, and then fails unless
 every such line comes before stepping completes. The settling run and the detector's seeds both use it.
-The rerun of the model bench at tt is in the next clean-clone run.
+The model bench then ran through at tt in the clean-clone CI run of 2026-12-23 from 00:38.

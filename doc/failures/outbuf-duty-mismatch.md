@@ -1,9 +1,9 @@
 # outbuf: duty under mismatch came within 0.2% of the limit at ss_cold
 
-**Run:** `signoff sim benches/dev/selector-outbuf.toml buffer --corner ss_cold` with the first cut (buffer stages of
-1, 4, 2 x 8 and 4 x 16 fins; the selector's ck-path NANDs as single 2- and 3-fin devices), run folder
-build/signoff/dev-selector-outbuf.sim.buffer/spec/buffer/ss_cold: 30 seeds, duty at 5 GHz 49.60 +- 0.47% (sigma),
-lowest 48.20% against the stretch limit of 48. Passed, with no margin for a second draw of seeds.
+**Run:** `signoff sim benches/dev/selector-outbuf.toml buffer --corner ss_cold` with the first cut
+(buffer stages of 1, 4, 2 x 8 and 4 x 16 fins; the selector's ck-path NANDs as single 2- and 3-fin
+devices): 30 seeds, duty at 5 GHz 49.60 +- 0.47% (sigma), lowest 48.20% against the stretch limit of 48.
+Passed, with no margin for a second draw of seeds.
 
 **Cause:** the bench draws one 12 mV threshold shift per device instance, whatever its size, so a
 single large device averages nothing. A sensitivity run at ss_cold, 5 GHz (+12 mV on one device at a

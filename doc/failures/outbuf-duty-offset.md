@@ -1,9 +1,8 @@
 # outbuf: the first cut's output duty sat 0.7% low
 
-**Run:** `signoff sim benches/dev/selector-outbuf.toml buffer --corner tt`, first cut (3 seeds), run folder
-build/signoff/dev-selector-outbuf.sim.buffer/spec/buffer/tt/buffer-tt-nominal: duty_nominal_pct 49.49 (3.75 GHz)
-and 49.31 (5.0 GHz); the seeds 48.86..49.43. Inside 50 +- 2%, but 0.7% of the window gone before
-mismatch.
+**Run:** `signoff sim benches/dev/selector-outbuf.toml buffer --corner tt`, first cut (3 seeds):
+duty_nominal_pct 49.49 (3.75 GHz) and 49.31 (5.0 GHz); the seeds 48.86..49.43. Inside 50 +- 2%, but 0.7%
+of the window gone before mismatch.
 
 **Cause:** probed stage by stage on the nominal run at 5 GHz (duty at vdd/2 of each node):
 the bench's clock inverter (4/4 fins) gave ck 49.65%, because the kit's LVT PMOS is about 10%

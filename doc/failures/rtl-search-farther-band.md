@@ -1,7 +1,7 @@
-# rtl: the band search could keep the farther band (R-12)
+# rtl: the band search could keep the farther band
 
-Run: `make rtl-ctrl-bench`, case "R-12 uneven steps": an ss_cold-like bank with band 4 5.7 % below the
-5.0 GHz target and band 5 3.0 % above it, 64 start phases of fb, no jitter.
+Run: `make rtl-ctrl-bench`, case "R-12 uneven steps, nearest band kept": an ss_cold-like bank with band 4
+5.7 % below the 5.0 GHz target and band 5 3.0 % above it, 64 start phases of fb, no jitter.
 
 What failed: the first cut of the search kept a bit only when its 16-cycle count was below 16. Band 4
 counts 15.1 on average and reads 16 in some phases. In those the first cut cleared bit 2, ended its

@@ -1,8 +1,7 @@
 # selector: the handover bench found no operating point at ss_cold
 
-**Run:** `signoff sim benches/dev/selector-outbuf.toml selector --corner ss_cold` (first cut of benches/selector.py),
-run folder build/signoff/dev-selector-outbuf.sim.selector/spec/selector/ss_cold/selector-ss_cold. The same deck
-ran at tt and ff_hot.
+**Run:** `signoff sim benches/dev/selector-outbuf.toml selector --corner ss_cold` (first cut of
+benches/selector.py). The same deck ran at tt and ff_hot.
 
 **What happened:** ngspice stopped before the transient: "Transient op failed, timestep too small",
 "trouble with node ref", after gmin and source stepping; the script exited 1 and no figure was printed.
@@ -15,5 +14,5 @@ powers up, it does not start from an operating point.
 **Fix:** the benches ramp every supply from 0 V in the first 0.1 ns (50 ps in the buffer bench) with
 rst_n held low, which sets the reference side's flops and clears the VCO side's, so the start is a
 power-up under reset. The operating point at 0 V is trivial. With the ramp the same deck ran at ss_cold
-(12 handovers, all finished, shortest pulse 98.9 ps at the selector's output); the bench run is in the
-report. The selector needs nothing: its reset state is defined at power-up by rst_n.
+(12 handovers, all finished, shortest pulse 98.9 ps at the selector's output). The selector needs
+nothing: its reset state is defined at power-up by rst_n.

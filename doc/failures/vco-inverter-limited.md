@@ -1,7 +1,6 @@
 # VCO: first ring was limited by its inverters, not its starvers
 
-Run: `signoff sim benches/dev/bias-vco.toml quick --corner tt` (bench `quick`, bands 0 and 7), first cut of
-blocks/akerin_vco.sp, 2026-12-21 19:52, schematic.
+Run: bands 0 and 7 of the first cut of blocks/akerin_vco.sp at tt, 2026-12-21 19:52, schematic.
 
 Seen: band 0 ran at 1.54..1.63 GHz and band 7 at 18.7..19.6 GHz over vctrl = 0.15..0.50 V: a 6%
 tuning range where f proportional to I_v gives 70%, and a band ratio of 12.

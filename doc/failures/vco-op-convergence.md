@@ -1,6 +1,6 @@
 # VCO bench: the operating point failed at ss_cold and ff_cold
 
-Run: `signoff sim benches/dev/bias-vco.toml quick --corner ss_cold` and `--corner ff_cold`, 2026-12-21 20:00.
+Run: the first tuning deck of akerin/vcochar.py at ss_cold and ff_cold, 2026-12-21 20:00.
 
 Seen: "Transient op failed, timestep too small ... trouble with node en"; the run aborted before the
 transient (ngspice exit 1; the bench raised SimError as it should). tt, ss_hot and ff_hot converged.
