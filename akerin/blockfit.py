@@ -130,7 +130,7 @@ def hold_deck(header, netlist, vdd):
         "Nvd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=8",
         "* ammeter between the vmid buffer and the hold gate",
         "Vm vmid_b vmid 0",
-        "xlpf 0 vh vmid hold holdb akerin_lpf",
+        "xlpf vdd 0 vh vmid hold holdb akerin_lpf",
         f"Vh vh 0 {_stairs(model.VMID_FRAC * vdd, s['hold'], s['hold_levels'], HOLD_DWELL)}",
     ]
     lines += _tail(s["hold_stop"], T_MAX_HOLD, "hold.txt", "i(Vm)")
@@ -256,9 +256,10 @@ def filter_deck(header, netlist, vdd):
         f"Rhold hold_s hold {R_SRC:g}",
         f"Vholdb holdb_s 0 {vdd:.4g}",
         f"Rholdb holdb_s holdb {R_SRC:g}",
+        f"Vdd vdd 0 {vdd:.4g}",
         f"Vmid vmid 0 {vm:.4g}",
         f"Vac vh 0 dc {vm:.4g} ac 1",
-        "xlpf 0 vh vmid hold holdb akerin_lpf",
+        "xlpf vdd 0 vh vmid hold holdb akerin_lpf",
         ".ac dec 10 1k 10g",
         ".control",
         "set wr_singlescale",

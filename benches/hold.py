@@ -15,6 +15,7 @@ from akerin import rtlconst, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "hold.sp"
 STARTS = (0.0, 0.45)
+LIMIT_MV = 10.0
 T_RAMP = 0.2e-9
 T_AFTER = 5e-9
 # 100 ps with chgtol = 1e-16 in the deck: the figures agree with a 20 ps run to 1 uV at ss_cold.
@@ -59,6 +60,31 @@ def error_mv(tab, vdd, wait):
     return abs(vctrl - vmid) * 1e3, t_meas, vctrl, vmid
 
 
+def settle_wait(tab, vdd, limit_mv=LIMIT_MV):
+    """Time after hold rises from which |vctrl - vmid| stays within limit_mv to the run's end (s);
+    None when the run ends outside it."""
+    for name in ("time", "v(hold)", "v(vctrl)", "v(vmid)"):
+        if name not in tab:
+            raise ValueError(f"table has no column {name}")
+    t = np.asarray(tab["time"], float)
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("time column missing or not increasing")
+    t_hold = hold_edge(t, tab["v(hold)"], vdd)
+    err = np.abs(np.asarray(tab["v(vctrl)"], float) - np.asarray(tab["v(vmid)"], float)) * 1e3
+    if not np.all(np.isfinite(err)):
+        raise ValueError("vctrl or vmid garbled")
+    outside = np.nonzero((err > limit_mv) | (t < t_hold))[0]
+    if outside.size and outside[-1] == t.size - 1:
+        return None
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if t[k] < t_hold:
+        return 0.0
+    t_in = t[k] + (err[k] - limit_mv) * (t[k + 1] - t[k]) / (err[k] - err[k + 1])
+    return t_in - t_hold
+
+
 def run_start(hdr, net, vstart, wait):
     name = f"hold_{vstart * 1e3:03.0f}mv"
     d, _ = spice.run(DECK.read_text(), name, inputs={"case.inc": case(hdr, net, vstart, wait)})
@@ -72,17 +98,25 @@ def main():
     print(f"# hold: first count {wait * 1e9:.1f} ns after hold rises "
           f"(FIRST_COUNT_CYC = {rtlconst.read('FIRST_COUNT_CYC')})", flush=True)
     results, tabs = [], []
-    for vstart in STARTS:
+    for vstart in STARTS + (vdd,):
         t0 = time.time()
-        print(f"# hold: start {vstart:.2f} V running", flush=True)
+        print(f"# hold: start {vstart:.3f} V running", flush=True)
         tab, d = run_start(hdr, net, vstart, wait)
         err, t_meas, vctrl, vmid = error_mv(tab, vdd, wait)
-        print(f"# hold: start {vstart:.2f} V, at {t_meas * 1e9:.1f} ns vctrl {vctrl:.4f} V, "
+        print(f"# hold: start {vstart:.3f} V, at {t_meas * 1e9:.1f} ns vctrl {vctrl:.4f} V, "
               f"vmid {vmid:.4f} V ({time.time() - t0:.0f} s)", flush=True)
+        settled = settle_wait(tab, vdd)
+        if settled is None:
+            print(f"# hold: start {vstart:.3f} V, still outside {LIMIT_MV:g} mV at the run's end", flush=True)
+        else:
+            print(f"# hold: start {vstart:.3f} V, within {LIMIT_MV:g} mV from {settled * 1e9:.1f} ns after hold "
+                  f"rises ({settled / rtlconst.TREF:.1f} reference cycles)", flush=True)
         results.append((vstart, err, d))
         tabs.append((vstart, tab))
-    for vstart, err, d in results:
+    for vstart, err, d in results[:-1]:
         spice.figure("error_mv", err, f"schematic, start {vstart:.2f} V, run {d}")
+    vstart, err, d = results[-1]
+    spice.figure("error_vdd_mv", err, f"schematic, start at vdd ({vstart:.3f} V), run {d}")
 
     # write the settling plot when AKERIN_PLOT_DIR is set
     plot_dir = os.environ.get("AKERIN_PLOT_DIR")

@@ -16,7 +16,7 @@ Cwhb holdb 0 20f
 
 * bias block, filter and hold gate
 xb vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
-xf 0 vctrl vmid hold holdb akerin_lpf
+xf vdd 0 vctrl vmid hold holdb akerin_lpf
 
 * pump with up and dn off at code 3, loading vctrl with its switches and dump amplifier
 Vlo lo 0 0

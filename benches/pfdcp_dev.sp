@@ -57,7 +57,7 @@ Rvm   vms vmid 500
 xpfd  vdd 0 ref fb en up upb dn dnb akerin_pfd
 xcp   vdd 0 up upb dn dnb icp2 icp1 icp0 vbn iu_cp vcp akerin_cp
 Vam   vcp vctrl 0
-xlpf  0 vctrl vmid hold holdb akerin_lpf
+xlpf  vdd 0 vctrl vmid hold holdb akerin_lpf
 Cvco  vctrl 0 0.5f
 
 * ---- forcing path for the pump and hold-gate measurements (open: 1e12 Ohm)

@@ -39,7 +39,7 @@ Cfb   fb 0 {cwire}
 xbias vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
 xpfd  vdd 0 ref fb pump_en up upb dn dnb akerin_pfd
 xcp   vdd 0 up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl akerin_cp
-xlpf  0 vctrl vmid hold holdb akerin_lpf
+xlpf  vdd 0 vctrl vmid hold holdb akerin_lpf
 xvco  vdd 0 venc vctrl 0 0 0 vbn iu_vco ck akerin_vco
 Vvenc venc 0 0
 

@@ -98,3 +98,56 @@ def test_case_include_names_the_corner_files_and_the_start():
     assert "vstart=0.4500" in text
     tstop = float(text.split("tstop=")[1].split()[0])
     assert tstop > WAIT
+
+
+# settling time to the limit
+def expected_settle_s(v_start):
+    return TAU * math.log(abs(v_start - VMID) * 1e3 / hold.LIMIT_MV)
+
+
+@pytest.mark.parametrize("starts", [(0.0, VDD), (VDD, 0.0)])
+def test_settle_wait_is_the_last_crossing_of_the_limit(starts):
+    got = [hold.settle_wait(table(v), VDD) for v in starts]
+    assert got == pytest.approx([expected_settle_s(v) for v in starts], rel=0.01)
+
+
+def test_settle_wait_is_zero_for_a_start_inside_the_limit():
+    assert hold.settle_wait(table(VMID + 0.005), VDD) == 0.0
+
+
+def test_settle_wait_is_none_when_the_run_ends_outside_the_limit():
+    assert hold.settle_wait(table(VDD, t_end=300 * NS), VDD) is None
+
+
+def test_settle_wait_fails_on_garbled_input():
+    tab = table(VDD)
+    del tab["v(vctrl)"]
+    with pytest.raises(ValueError):
+        hold.settle_wait(tab, VDD)
+    tab = table(VDD)
+    tab["v(vmid)"] = tab["v(vmid)"].copy()
+    tab["v(vmid)"][-5] = np.nan
+    with pytest.raises(ValueError):
+        hold.settle_wait(tab, VDD)
+
+
+# figures by start: 0 V and 0.45 V as error_mv, the start at vdd as error_vdd_mv
+def test_start_at_vdd_prints_its_own_figure(monkeypatch, capsys, tmp_path):
+    wait = hold.rtlconst.first_count_s()
+    monkeypatch.setattr(hold.spice, "corner_files", lambda: ("header.spice", "cells.spice"))
+    monkeypatch.setattr(hold.spice, "corner_param", lambda name: str(VDD))
+    monkeypatch.delenv("AKERIN_PLOT_DIR", raising=False)
+    starts = []
+
+    def fake_run(hdr, net, vstart, w):
+        starts.append(vstart)
+        return table(vstart, t_end=wait + 100 * NS), tmp_path
+
+    monkeypatch.setattr(hold, "run_start", fake_run)
+    assert hold.main() == 0
+    assert starts == [0.0, 0.45, VDD]
+    figures = [line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
+               and not line.startswith("#")]
+    expected = [abs(v - VMID) * math.exp(-wait / TAU) * 1e3 for v in starts]
+    assert [name for name, _ in figures] == ["error_mv", "error_mv", "error_vdd_mv"]
+    assert [float(value) for _, value in figures] == pytest.approx(expected, rel=0.01)

@@ -5,7 +5,7 @@ Ven en 0 {vdd}
 Vho hold 0 0
 Vhb holdb 0 {vdd}
 xb vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
-xf 0 vctrl vmid hold holdb akerin_lpf
+xf vdd 0 vctrl vmid hold holdb akerin_lpf
 
 * mirror outputs into diodes as the pump and VCO present them
 Ncp iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4

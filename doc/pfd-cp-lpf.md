@@ -12,7 +12,7 @@ cwire on every net, ideal R and C with the corner's spread) and names its run.
 |---|---|---|
 | akerin_pfd | vdd vss ref fb en up upb dn dnb | inputs 0..vdd; en = 0 holds up = dn = 0 and upb = dnb = 1; each output drives one steering switch of akerin_cp (6 PMOS fins on up and upb, 4 NMOS fins on dn and dnb) |
 | akerin_cp | vdd vss up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl | icp static, Icp = (icp + 1)·I_u; iu_cp takes I_u (4 µA at tt) from akerin_bias into an NMOS diode stack; vbn is the bias block's NMOS unit (about 1 µA a fin at l = 40n), 90 units drawn |
-| akerin_lpf | vss vctrl vmid hold holdb | hold and holdb complementary 0..vdd; vmid from akerin_bias |
+| akerin_lpf | vdd vss vctrl vmid hold holdb | hold and holdb complementary 0..vdd; vmid from akerin_bias; vdd only biases the hold gate's PMOS well |
 
 ## How it works
 
@@ -42,8 +42,39 @@ the top of the control range and a PMOS pair for the bottom. Each half's tail is
 (about 56 µA at tt), so that one half alone takes the whole code-7 idle current (32 µA at tt) while only
 up or only dn is on. The pairs and the mirror loads are unit instances.
 
-**Filter.** R = 5 kΩ in series with C1 = 20 pF, and C2 = 0.67 pF on vctrl; the hold gate, a
-transmission gate from vctrl to vmid, is on while hold = 1. The hold bench judges the gate.
+**Filter.** R = 5 kΩ in series with C1 = 20 pF, and C2 = 0.67 pF on vctrl. The zero sits at 1.6 MHz,
+about a fifth of the loop bandwidth, and C1/C2 = 30 puts the pole at 49 MHz.
+
+**Hold gate.** A transmission gate from vctrl to vmid is on while hold = 1, so that vctrl and C1 settle
+to vmid before the band search's first count. Both devices conduct at vmid (0.31 to 0.35 V in hold).
+Their 16 fins each halve the first cut's resistance, so C1 charges mostly through R1 and vctrl lags vmid
+by a small share of C1's error.
+
+The PMOS's well is tied to vdd, not to holdb. In hold, holdb is at 0 V while vmid is at 0.31 to 0.35 V
+and vctrl can start anywhere up to vdd after a loss of lock at the rail, so a well on holdb would
+forward-bias the device's source and drain junctions into a logic output. On vdd they are never
+forward-biased. The kit's cards carry no junction diodes, so no bench can show that current, and
+moving the well leaves the hold bench's figures unchanged (0.689 mV from 0 V at tt with the well on
+either node).
+
+In lock, hold = 0 and holdb = vdd, so the well sits at the same voltage as before. The PMOS has its
+gate at vdd and its source at no more than 0.45 V, and the NMOS has its gate at 0 V and its source at
+no less than 0.20 V, so each device sits at least 0.2 V below threshold and leaks under a nanoampere
+into vctrl. At ff_hot the worst leakage over 0.20 to 0.45 V is 0.24 nA, at 0.20 V
+(`signoff sim benches/dev/hold-leak.toml leak --corner ff_hot`, schematic).
+
+The hold bench starts vctrl and C1 at 0 V, 0.45 V and vdd, and reads |vctrl − vmid| at the first
+count, FIRST_COUNT_CYC = 128 reference cycles (409.6 ns) after hold rises. Each row below is a
+`signoff sim signoff/akerin.toml hold --corner C` run (schematic). The last column is the number of
+reference cycles after which the start from vdd stays within 10 mV.
+
+| corner | from 0 V (mV) | from 0.45 V (mV) | from vdd (mV) | cycles to 10 mV from vdd |
+|---|---|---|---|---|
+| tt | 0.69 | 0.32 | 0.97 | 48 |
+| ss_hot | 2.51 | 1.36 | 3.49 | 75 |
+| ss_cold | 2.61 | 1.57 | 4.04 | 83 |
+| ff_hot | 0.088 | 0.031 | 0.116 | 29 |
+| ff_cold | 0.072 | 0.028 | 0.102 | 29 |
 
 ## Lock control range
 
