@@ -73,14 +73,14 @@ def settle_wait(tab, vdd, limit_mv=LIMIT_MV):
     err = np.abs(np.asarray(tab["v(vctrl)"], float) - np.asarray(tab["v(vmid)"], float)) * 1e3
     if not np.all(np.isfinite(err)):
         raise ValueError("vctrl or vmid garbled")
-    outside = np.nonzero((err > limit_mv) | (t < t_hold))[0]
-    if outside.size and outside[-1] == t.size - 1:
+    before = t < t_hold
+    k = np.nonzero(before | (err > limit_mv))[0][-1]
+    if k == t.size - 1:
         return None
-    if outside.size == 0:
+    if before[k]:
         return 0.0
-    k = outside[-1]
-    if t[k] < t_hold:
-        return 0.0
+
+    # interpolate the last entry into the limit
     t_in = t[k] + (err[k] - limit_mv) * (t[k + 1] - t[k]) / (err[k] - err[k + 1])
     return t_in - t_hold
 
