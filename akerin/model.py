@@ -501,8 +501,8 @@ def loop_gain(vco_table, params, band=0, vctrl=0.325, ratio=16, r_scale=None, c_
     Kvco is the table's slope at vctrl (+-5 mV), Icp the mean of the fitted up and down currents there.
     R, C1, C2 are the fitted values (the corner's spread in them). r_scale / c_scale put every R / C at
     that multiple of nominal instead; the pump follows its V/R reference (I_u = k vdd / R_u), so Icp
-    moves as 1/R with it. icp_scale multiplies Icp (the mismatch cases). Returns bw_mhz, pm_deg,
-    kvco_ghz_per_v, icp.
+    moves as 1/R with it. icp_scale multiplies Icp (the mismatch cases and other pump codes). Returns
+    bw_mhz, pm_deg (negative for a loop that is not stable), stable, kvco_ghz_per_v, icp, r, c1, c2.
     """
     fit = fit_vco(vco_table)
     p = check_params(params)
@@ -514,22 +514,33 @@ def loop_gain(vco_table, params, band=0, vctrl=0.325, ratio=16, r_scale=None, c_
     if kvco <= 0 or icp <= 0:
         raise ValueError(f"no loop gain at vctrl = {vctrl}: Kvco {kvco:g} Hz/V, Icp {icp:g} A")
     R, C1, C2 = p["r"] * rs, p["c1"] * cs, p["c2"] * cs
+    fc = unity_gain(lambda f: abs(loop_factors(f, icp, kvco, ratio, R, C1, C2, p["tau_vi"])[0]))
+    pm = 180.0 + loop_factors(fc, icp, kvco, ratio, R, C1, C2, p["tau_vi"])[1]
+    return {"bw_mhz": float(fc / 1e6), "pm_deg": float(pm), "kvco_ghz_per_v": float(kvco / 1e9),
+            "icp": float(icp), "r": R, "c1": C1, "c2": C2, "stable": bool(pm > 0)}
 
-    def L(f):
-        s = 2j * np.pi * f
-        z = (1 + s * R * C1) / (s * (C1 + C2) * (1 + s * R * C1 * C2 / (C1 + C2)))
-        return icp * kvco * z / (ratio * s) * np.exp(-s * TREF / 2) / (1 + s * p["tau_vi"])
 
-    lo, hi = 1e4, 1e10
-    if not abs(L(lo)) > 1 > abs(L(hi)):
+def loop_factors(f, icp, kvco, ratio, r, c1, c2, tau_vi):
+    """(|L|, phase of L in degrees) at f, the phase summed over L's factors so that it never wraps:
+    -180 for the two integrators, the zero, the pole of C1 in series with C2, the detector's half
+    period of delay and the V-to-I pole."""
+    w = 2 * np.pi * f
+    c_series = c1 * c2 / (c1 + c2)
+    mag = (icp * kvco / (ratio * (c1 + c2) * w ** 2) * np.hypot(1, w * r * c1) / np.hypot(1, w * r * c_series)
+           / np.hypot(1, w * tau_vi))
+    phase = (-180.0 + np.degrees(np.arctan(w * r * c1) - np.arctan(w * r * c_series) - w * TREF / 2
+                                 - np.arctan(w * tau_vi)))
+    return mag, phase
+
+
+def unity_gain(mag, lo=1e4, hi=1e10):
+    """The frequency where mag(f) falls through 1, by bisection in log f."""
+    if not mag(lo) > 1 > mag(hi):
         raise ValueError("the loop gain does not cross unity between 10 kHz and 10 GHz")
     for _ in range(200):
         mid = np.sqrt(lo * hi)
-        lo, hi = (mid, hi) if abs(L(mid)) > 1 else (lo, mid)
-    fc = np.sqrt(lo * hi)
-    pm = 180.0 + np.degrees(np.angle(L(fc)))
-    return {"bw_mhz": float(fc / 1e6), "pm_deg": float(pm), "kvco_ghz_per_v": float(kvco / 1e9),
-            "icp": float(icp), "r": R, "c1": C1, "c2": C2}
+        lo, hi = (mid, hi) if mag(mid) > 1 else (lo, mid)
+    return float(np.sqrt(lo * hi))
 
 
 def _check():

@@ -27,6 +27,8 @@ DRIFT_DEGREE = 6
 INJECT_A = 3.0e-6              # current stepped into iu_vco, then into pd, for df/dV
 INJECT_SETTLE_S = 1.5e-9
 INJECT_WINDOW_S = 1.5e-9
+MIN_STEP_V = 1e-4              # a control step must move its node by more than this
+RETURN_FRACTION = 0.2          # share of the iu step that iu_vco may keep in the pd window
 PHASES = 20                    # bias points of the cycle for .noise
 MAX_HALVINGS = 4               # a failed step between bias points is split into at most 16
 
@@ -495,6 +497,35 @@ def cycle_mean(t, v, edges, t0, t1):
     return window_mean(t, v, inside[0], inside[-1])
 
 
+def control_gains(windows, inject_a=INJECT_A):
+    """The ring's control gains from the step windows, {name: (f, v_iu, v_pd)} for base, iu and pd.
+
+    Each gain is taken against the base window, in whatever order the steps came. The iu step moves pd
+    too (Nmp copies I_v), so df/dV(iu_vco) is the gain along the whole chain, as a source at iu_vco
+    sees it; the pd step leaves iu_vco where it was, so df/dV(pd) is the PMOS side's own.
+    """
+    for k in ("base", "iu", "pd"):
+        if k not in windows:
+            raise spice.SimError(f"no {k} window for the control gains")
+        if len(windows[k]) != 3 or not np.all(np.isfinite(np.asarray(windows[k], float))):
+            raise spice.SimError(f"the {k} window is not a finite (f, v_iu, v_pd)")
+    f0, iu0, pd0 = windows["base"]
+    f_iu, iu1, _ = windows["iu"]
+    f_pd, iu2, pd2 = windows["pd"]
+    d_iu, d_pd = iu1 - iu0, pd2 - pd0
+    if abs(d_iu) < MIN_STEP_V or abs(d_pd) < MIN_STEP_V:
+        raise spice.SimError(f"a control step moved its node by under {MIN_STEP_V * 1e3:.1f} mV "
+                             f"(iu_vco {d_iu * 1e3:+.3f} mV, pd {d_pd * 1e3:+.3f} mV)")
+
+    # Fail when iu_vco has not come back for the pd step, because df/dV(pd) would then carry a share
+    # of the iu gain.
+    if abs(iu2 - iu0) > RETURN_FRACTION * abs(d_iu):
+        raise spice.SimError(f"iu_vco sits {(iu2 - iu0) * 1e3:+.3f} mV from its base in the pd window, "
+                             f"against an iu step of {d_iu * 1e3:+.3f} mV")
+    return {"dfdv_iu": (f_iu - f0) / d_iu, "dfdv_pd": (f_pd - f0) / d_pd,
+            "dfdi_iu": (f_iu - f0) / inject_a, "zi_iu": d_iu / inject_a}
+
+
 def measure(band, vctrl, f_ghz, start, name="noise"):
     """The noise sources of the ring and its control chain at one band and vctrl of this corner.
 
@@ -533,18 +564,17 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
     q = np.array([KICK_Q if j % 2 == 0 else -KICK_Q for j in range(KICKS)])
     h = dphi / q                                  # rad per coulomb into r1
 
-    # control gains from the two steps
+    # control gains, each step against the base window
     f_base = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["base"])
     f_iu = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["iu"])
     f_pd = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["pd"])
-    v_iu = [cycle_mean(t, tab["v(iu_vco)"], edges, *win[k]) for k in ("base", "iu", "pd")]
-    v_pd = [cycle_mean(t, tab["v(pd)"], edges, *win[k]) for k in ("base", "iu", "pd")]
-    if abs(v_iu[1] - v_iu[0]) < 1e-4 or abs(v_pd[2] - v_pd[1]) < 1e-4:
-        raise spice.SimError("a control step moved its node by under 0.1 mV")
-    gain = {"dfdv_iu": (f_iu - f_base) / (v_iu[1] - v_iu[0]),
-            "dfdv_pd": (f_pd - f_iu) / (v_pd[2] - v_pd[1]),
-            "dfdi_iu": (f_iu - f_base) / INJECT_A,
-            "zi_iu": (v_iu[1] - v_iu[0]) / INJECT_A}
+    windows = {}
+    for k, f in (("base", f_base), ("iu", f_iu), ("pd", f_pd)):
+        windows[k] = (f, cycle_mean(t, tab["v(iu_vco)"], edges, *win[k]),
+                      cycle_mean(t, tab["v(pd)"], edges, *win[k]))
+        print(f"# noise: {k} window, f {f / 1e9:.5f} GHz, iu_vco {windows[k][1] * 1e3:.3f} mV, "
+              f"pd {windows[k][2] * 1e3:.3f} mV", flush=True)
+    gain = control_gains(windows)
     print(f"# noise: f {f_base / 1e9:.4f} GHz, df/dV(iu_vco) {gain['dfdv_iu'] / 1e9:.3f} GHz/V, "
           f"df/dV(pd) {gain['dfdv_pd'] / 1e9:.3f} GHz/V, df/dI_v {gain['dfdi_iu'] * 1e-9 * 1e-6:.4f} GHz/uA",
           flush=True)

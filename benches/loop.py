@@ -54,6 +54,8 @@ OPEN_LOOP_BOUND = 0.01
 # margin the last cycles still carry the step's tail (18.6 ps at tt, 24.5 ps at ss_cold).
 SETTLED_PS = 20.0
 MARGIN_CYCLES = 3
+# cycles from the step over which the correction must beat the open-loop drift
+CORRECTION_CYCLES = 3
 SIZING_STOP = 250e-9
 TAIL = TREF / 4
 DIVIDER_PERIODS = 5
@@ -406,15 +408,30 @@ def step_times(fb_edges, t_resume, period, step, period_open=None):
     raise ValueError(f"no fb edge leaves room for the enable at a {period * 1e9:g} ns period")
 
 
-def check_correction(errors, where=""):
+def open_loop_drift(f_open, n=N_LOOP):
+    """How far the open-loop fb edges move ahead of the reference a cycle (s): positive for a ring
+    running fast, which a dead pump would show as a phase error falling by that much each cycle."""
+    if not np.isfinite(f_open) or f_open <= 0:
+        raise ValueError(f"no open-loop frequency to take the drift from: {f_open!r}")
+    return TREF - n / f_open
+
+
+def check_correction(errors, drift, where="", cycles=CORRECTION_CYCLES):
     """Stop unless the step run corrects its step: fb late at the step (positive), earlier on the next
-    cycle, and smaller in size at the run's end."""
+    cycle, smaller in size at the run's end, and brought in over the first cycles by more than the
+    open-loop run's own drift (open_loop_drift) would have moved it with the pump dead."""
     e = np.asarray(errors, float)
-    if e.size < 2 or not np.all(np.isfinite(e)):
-        raise ValueError("fewer than 2 finite phase errors to judge the correction by")
+    if e.size < cycles + 1 or not np.all(np.isfinite(e)):
+        raise ValueError(f"fewer than {cycles + 1} finite phase errors to judge the correction by")
+    if not np.isfinite(drift):
+        raise ValueError(f"the open-loop drift {drift!r} is not a number")
     if not (e[0] > 0 and e[1] < e[0] and abs(e[-1]) < e[0]):
         raise Stop(f"the step is not corrected: {e[0] * 1e12:+.1f} ps at the step, {e[1] * 1e12:+.1f} ps "
                    f"a cycle later, {e[-1] * 1e12:+.1f} ps at the end; {where}")
+    corrected, drifted = e[0] - e[cycles], cycles * drift
+    if not corrected > drifted:
+        raise Stop(f"the step is not told from drift: {corrected * 1e12:.1f} ps corrected over the first "
+                   f"{cycles} cycles, where the open loop drifts {drifted * 1e12:+.1f} ps; {where}")
     return e
 
 
@@ -495,7 +512,12 @@ def main():
     tr = spice.read_table(d / "tr.txt", ["time", "v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)"])
     fig = analyse(tr, vdd)
     err_tr = cycles_from_step(fig["error_edges"], fig["errors"], fig["ref_edges"][0], n_cycles)
-    check_correction(err_tr, f"see {d}")
+    # judge the correction against the open-loop ring's own drift
+    drift = open_loop_drift(f_meas)
+    corrected = err_tr[0] - err_tr[CORRECTION_CYCLES]
+    print(f"# step corrected by {corrected * 1e12:.1f} ps over the first {CORRECTION_CYCLES} cycles; the open "
+          f"loop drifts {drift * 1e12:+.2f} ps a cycle ({CORRECTION_CYCLES * drift * 1e12:+.1f} ps)", flush=True)
+    check_correction(err_tr, drift, f"see {d}")
 
     # run the model from the same state and step until settled
     step_ps = float(err_tr[0]) * 1e12

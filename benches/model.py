@@ -16,6 +16,8 @@ RC_CASES = ((0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2))
 # Seeded sigma of the pump unit current: the bias block's share, 30 seeds of 12 mV at tt
 # (`signoff sim benches/dev/bias-mismatch.toml spread --corner tt`). The pump's own arrays add to it.
 ICP_SIGMA = 0.070
+# the registers accept pump codes 2..5 (default 3)
+PUMP_CODES = (2, 5)
 
 
 class Stop(spice.SimError):
@@ -76,25 +78,50 @@ def cold(table, params, ratio):
     return check_cold(res, ratio)
 
 
+def check_margin(g, case):
+    """Stop on a loop whose phase margin is not positive, after its figure or note has been printed."""
+    if not g["stable"]:
+        raise Stop(f"{case}: the loop is not stable, phase margin {g['pm_deg']:.1f} deg at "
+                   f"{g['bw_mhz']:.2f} MHz")
+    return g
+
+
+def loop_figures(g, case):
+    """bw_mhz and pm_deg of one loop gain, the margin printed as it is even when not positive."""
+    spice.figure("bw_mhz", g["bw_mhz"], case)
+    spice.figure("pm_deg", g["pm_deg"], case)
+    return check_margin(g, case)
+
+
+def loop_note(g, ratio, what):
+    """bw and pm of a case that no row judges, as a comment line."""
+    print(f"# N = {ratio}: {what}: bw {g['bw_mhz']:.2f} MHz, pm {g['pm_deg']:.1f} deg (model)", flush=True)
+    return check_margin(g, f"N = {ratio}, {what}")
+
+
 def loop_rows(table, params, res, ratio, src):
-    """bw_mhz and pm_deg at the corner's R and C and at the four R, C cases; the 3-sigma Icp as notes."""
+    """bw_mhz and pm_deg at the corner's R and C and at the four R, C cases; the 3-sigma Icp and the
+    pump codes at the ends of the registers' range as notes."""
     at = dict(band=res["band"], vctrl=res["vctrl_lock_v"], ratio=ratio)
     g = model.loop_gain(table, params, **at)
     case = f"{src}, N = {ratio}, band {res['band']}, linearised loop gain"
-    spice.figure("bw_mhz", g["bw_mhz"], f"{case}, corner R and C")
-    spice.figure("pm_deg", g["pm_deg"], f"{case}, corner R and C")
+    loop_figures(g, f"{case}, corner R and C")
     for rs, cs in RC_CASES:
         gc = model.loop_gain(table, params, r_scale=rs, c_scale=cs, **at)
-        spice.figure("bw_mhz", gc["bw_mhz"], f"{case}, every R x{rs}, every C x{cs} of nominal")
-        spice.figure("pm_deg", gc["pm_deg"], f"{case}, every R x{rs}, every C x{cs} of nominal")
+        loop_figures(gc, f"{case}, every R x{rs}, every C x{cs} of nominal")
     if ICP_SIGMA is None:
         print(f"# N = {ratio}: bw and pm at the 3-sigma Icp not given: the seeded Icp spread is not "
               f"measured yet", flush=True)
     else:
         for k in (-3, 3):
             gs = model.loop_gain(table, params, icp_scale=1 + k * ICP_SIGMA, **at)
-            print(f"# N = {ratio}: Icp {k:+d} sigma ({100 * k * ICP_SIGMA:+.0f}%): bw {gs['bw_mhz']:.2f} MHz, "
-                  f"pm {gs['pm_deg']:.1f} deg (model)", flush=True)
+            loop_note(gs, ratio, f"Icp {k:+d} sigma ({100 * k * ICP_SIGMA:+.0f}%)")
+
+    # Scale Icp = (code + 1) I_u from the fitted code, because the pump is fitted at one code only.
+    for code in PUMP_CODES:
+        scale = (code + 1) / (blockfit.ICP_CODE + 1)
+        gp = model.loop_gain(table, params, icp_scale=scale, **at)
+        loop_note(gp, ratio, f"pump code {code} (Icp x{scale:.2f} of code {blockfit.ICP_CODE}'s fit)")
     return g
 
 

@@ -124,6 +124,46 @@ def test_model_bench_stops_on_cal_fail_no_lock_or_lock_point():
         mb.check_cold(cold(vctrl_lock_v=edge), 12)
 
 
+def printed_figures(text):
+    """(name, value) of every figure line the bench printed, as signoff reads them."""
+    out = []
+    for line in text.splitlines():
+        if line and not line.startswith("#") and " = " in line:
+            name, value = line.split(" = ")
+            out.append((name, float(value)))
+    return out
+
+
+def test_model_bench_prints_every_margin_and_the_code_notes(capsys):
+    mb = loop.model_bench
+    tab = loop.model.dev_table(0.7)
+    params = loop.model.first_cut({"vdd": 0.7, "rspread": 1.0, "cspread": 1.0})
+    g = mb.loop_rows(tab, params, cold(band=6, vctrl_lock_v=0.318), 16, "made-up")
+    text = capsys.readouterr().out
+    figures = printed_figures(text)
+    assert [n for n, _ in figures] == ["bw_mhz", "pm_deg"] * 5
+    assert figures[1][1] == pytest.approx(g["pm_deg"], rel=1e-5)
+    # codes 2 and 5 as notes only: three and six unit currents against code 3's four
+    notes = [ln for ln in text.splitlines() if "pump code" in ln]
+    assert len(notes) == 2 and all(ln.startswith("# N = 16: pump code") for ln in notes)
+    lo = loop.model.loop_gain(tab, params, band=6, vctrl=0.318, ratio=16, icp_scale=0.75)
+    hi = loop.model.loop_gain(tab, params, band=6, vctrl=0.318, ratio=16, icp_scale=1.5)
+    assert f"bw {lo['bw_mhz']:.2f} MHz" in notes[0] and f"bw {hi['bw_mhz']:.2f} MHz" in notes[1]
+    assert lo["bw_mhz"] < g["bw_mhz"] < hi["bw_mhz"]
+
+
+def test_model_bench_prints_a_negative_margin_then_stops(capsys):
+    mb = loop.model_bench
+    tab = loop.model.dev_table(0.7)
+    params = dict(loop.model.first_cut({"vdd": 0.7, "rspread": 1.0, "cspread": 1.0}), c1=0.5e-12)
+    with pytest.raises(mb.Stop):
+        mb.loop_rows(tab, params, cold(band=6, vctrl_lock_v=0.318), 16, "made-up")
+    figures = printed_figures(capsys.readouterr().out)
+    # the row sees the true margin, a few degrees negative, and nothing after it
+    assert [n for n, _ in figures] == ["bw_mhz", "pm_deg"]
+    assert -10 < figures[1][1] < 0
+
+
 def test_stop_is_a_simulation_failure():
     # bench_main exits non-zero on SimError: a stop must be one
     assert issubclass(loop.Stop, loop.spice.SimError)
@@ -225,20 +265,56 @@ def test_step_times_bad_input_fails():
 
 def test_check_correction_needs_the_right_sign():
     e = np.array([81, 70, 58, 47, 37, 28, 21, 15, 10, 6, 3, 1, -1, -3]) * 1e-12
-    assert np.array_equal(loop.check_correction(e), e)
+    assert np.array_equal(loop.check_correction(e, 0.0), e)
     # a loop with the pump reversed: fb drifts further late
     with pytest.raises(loop.Stop):
-        loop.check_correction(np.array([81, 90, 99, 108]) * 1e-12)
+        loop.check_correction(np.array([81, 90, 99, 108]) * 1e-12, 0.0)
     # fb early at the step: the reference was placed on the wrong side
     with pytest.raises(loop.Stop):
-        loop.check_correction(-e)
+        loop.check_correction(-e, 0.0)
     # corrected at first, then larger than the step at the end
     with pytest.raises(loop.Stop):
-        loop.check_correction(np.array([81, 70, 40, -90]) * 1e-12)
+        loop.check_correction(np.array([81, 70, 40, -90]) * 1e-12, 0.0)
     with pytest.raises(ValueError):
-        loop.check_correction([81e-12])
+        loop.check_correction([81e-12, 70e-12], 0.0)
     with pytest.raises(ValueError):
-        loop.check_correction([81e-12, float("nan")])
+        loop.check_correction([81e-12, 70e-12, 60e-12, float("nan")], 0.0)
+    with pytest.raises(ValueError):
+        loop.check_correction(e, float("nan"))
+
+
+def test_check_correction_fails_a_dead_pump_on_a_fast_ring():
+    # the ring 0.205% fast with the pump dead: fb gains 6.56 ps a cycle, and the last 10 of 21 cycles
+    # stay within 30 ps (29.7), as a locked loop's would
+    drift = loop.open_loop_drift(5e9 * 1.00205)
+    assert drift == pytest.approx(6.56e-12, rel=0.01)
+    dead = 101.8e-12 - drift * np.arange(21)
+    assert np.max(np.abs(dead[-10:])) < 30e-12
+    with pytest.raises(loop.Stop):
+        loop.check_correction(dead, drift)
+    # the same run against a ring measured on target passes the sign checks alone
+    assert loop.check_correction(dead, loop.open_loop_drift(5e9)) is not None
+
+
+@pytest.mark.parametrize("step, drift, passes", [(10e-12, 6e-12, True), (6e-12, 10e-12, False),
+                                                 (10e-12, -6e-12, True), (6e-12, 6e-12, False)])
+def test_check_correction_against_the_drift_both_ways(step, drift, passes):
+    # fb brought in by step a cycle over the first cycles, then held at a small error
+    e = np.r_[100e-12 - step * np.arange(loop.CORRECTION_CYCLES + 1), np.full(10, 5e-12)]
+    if passes:
+        assert np.array_equal(loop.check_correction(e, drift), e)
+    else:
+        with pytest.raises(loop.Stop):
+            loop.check_correction(e, drift)
+
+
+def test_open_loop_drift_sign_and_garbled():
+    assert loop.open_loop_drift(5e9) == pytest.approx(0.0, abs=1e-18)
+    # slow by 0.3%: fb falls behind by about 9.6 ps a cycle
+    assert loop.open_loop_drift(5e9 * 0.997) == pytest.approx(-9.63e-12, rel=0.01)
+    for bad in (0.0, -5e9, float("nan")):
+        with pytest.raises(ValueError):
+            loop.open_loop_drift(bad)
 
 
 def test_static_error_takes_the_last_cycles():

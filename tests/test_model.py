@@ -187,6 +187,67 @@ def test_loop_gain_known_answer_and_corner_free():
     assert g["pm_deg"] - gp["pm_deg"] == pytest.approx(lost, abs=3.0)
 
 
+def complex_loop_gain(f, g, p, ratio=16):
+    """L(f) as one complex product, for the margin tests to unwrap on their own."""
+    s = 2j * np.pi * f
+    r, c1, c2 = g["r"], g["c1"], g["c2"]
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return (g["icp"] * g["kvco_ghz_per_v"] * 1e9 * z / (ratio * s) * np.exp(-s * model.TREF / 2)
+            / (1 + s * p["tau_vi"]))
+
+
+@pytest.mark.parametrize("c1, sign", [(0.5e-12, -1), (20e-12, 1), (2e-12, 1)])
+def test_phase_margin_is_unwrapped_and_signed(c1, sign):
+    tab = model.dev_table(0.7)
+    p = dict(model.first_cut(TT), c1=c1)
+    g = model.loop_gain(tab, p, band=6, vctrl=0.318, ratio=16)
+    fc = g["bw_mhz"] * 1e6
+    assert abs(complex_loop_gain(fc, g, p)) == pytest.approx(1.0, rel=1e-6)
+    # the phase unwrapped along a sweep from 1 kHz, where L is two integrators (-180 deg)
+    f = np.logspace(3, np.log10(fc), 4001)
+    phase = np.degrees(np.unwrap(np.angle(complex_loop_gain(f, g, p))))
+    phase += 360 * np.round((-180 - phase[0]) / 360)
+    assert g["pm_deg"] == pytest.approx(180 + phase[-1], abs=1e-6)
+    assert np.sign(g["pm_deg"]) == sign and g["stable"] == (sign > 0)
+    # C1 = 0.5 pF puts the zero above fc: the margin is a few degrees negative, never about 356
+    if sign < 0:
+        assert -10 < g["pm_deg"] < 0
+
+
+def tt_fit(**over):
+    """The ring table and fitted values of a model bench run at tt (N = 16 locks in band 6 at 0.272 V)."""
+    table = {"vctrl": np.array([0.20, 0.3255, 0.45]), "vdd": 0.7, "vmid": 0.3274,
+             "f_ghz": np.array([[1.6928, 2.2082, 2.7495], [1.8855, 2.4629, 3.0724], [2.1293, 2.7864, 3.4849],
+                                [2.4387, 3.1985, 4.0088], [2.8620, 3.7592, 4.7259], [3.4277, 4.5085, 5.6711],
+                                [4.2503, 5.5565, 6.9346], [5.3800, 6.8704, 8.3637]])}
+    v = np.array([0.20, 0.326, 0.45])
+    params = dict(model.first_cut(TT), r=4.994e3, c1=20e-12, c2=0.6705e-12, tau_vi=211e-12,
+                  pump={"vctrl": v, "i_up": np.array([15.56, 16.14, 16.29]) * 1e-6,
+                        "i_dn": np.array([15.54, 16.14, 16.31]) * 1e-6})
+    params.update(over)
+    return table, params
+
+
+def test_phase_margin_of_the_tt_fit_and_a_tiny_c1():
+    table, params = tt_fit()
+    g = model.loop_gain(table, params, band=6, vctrl=0.272, ratio=16)
+    # the bench printed 8.05 MHz and 64.25 deg from its finer pump table
+    assert g["bw_mhz"] == pytest.approx(8.05, rel=0.01) and g["pm_deg"] == pytest.approx(64.25, abs=0.1)
+    # C1 = 0.5 pF: a wrapped angle would read about 355.7 deg
+    table, params = tt_fit(c1=0.5e-12)
+    g = model.loop_gain(table, params, band=6, vctrl=0.272, ratio=16)
+    assert g["bw_mhz"] == pytest.approx(15.1, abs=0.1)
+    assert g["pm_deg"] == pytest.approx(-4.3, abs=0.15) and not g["stable"]
+
+
+def test_loop_factors_phase_by_hand():
+    # R C1 = 1/w, R C1 C2/(C1 + C2) = 0 and no delays: -180 + 45 deg
+    w = 2 * np.pi * 1e6
+    mag, phase = model.loop_factors(1e6, 1.0, 1.0, 1, 1.0 / (w * 1e-12), 1e-12, 1e-30, 0.0)
+    assert phase == pytest.approx(-135.0 - np.degrees(w * model.TREF / 2), abs=1e-9)
+    assert mag == pytest.approx(np.sqrt(2) / (1e-12 * w ** 2), rel=1e-6)
+
+
 def test_read_tuning_round_trip_and_garbled(tmp_path):
     p = tmp_path / "tuning.txt"
     head = "# akerin_vco f (GHz), schematic; vdd = 0.700 V, vmid = 0.3251 V; ck loaded by x\n"

@@ -180,6 +180,47 @@ def test_incomplete_sources_fail():
         noise.jitter(src, pump_loop())
 
 
+def synthetic_windows(a, b, order, copy=-0.8, f0=5e9, iu0=0.41, pd0=0.29):
+    """Step windows of a ring with f = f0 + a v_iu + b v_pd, where pd follows iu_vco by copy (Nmp).
+
+    order names the stepped windows as they come in time; each step starts from the base levels."""
+    steps = {"iu": (1.1e-3, copy * 1.1e-3), "pd": (0.0, -2.3e-3)}
+    windows = {"base": (f0, iu0, pd0)}
+    for k in order:
+        d_iu, d_pd = steps[k]
+        windows[k] = (f0 + a * d_iu + b * d_pd, iu0 + d_iu, pd0 + d_pd)
+    return windows
+
+
+@pytest.mark.parametrize("order", [("iu", "pd"), ("pd", "iu")])
+@pytest.mark.parametrize("a, b", [(31e9, -25.6e9), (-25.6e9, 31e9)])
+def test_control_gains_each_against_the_base(a, b, order):
+    gain = noise.control_gains(synthetic_windows(a, b, order))
+    # the iu step carries pd with it, so its gain is the chain's: a + b x copy
+    assert gain["dfdv_iu"] == pytest.approx(a - 0.8 * b, rel=1e-6)
+    assert gain["dfdv_pd"] == pytest.approx(b, rel=1e-6)
+    assert gain["zi_iu"] == pytest.approx(1.1e-3 / noise.INJECT_A, rel=1e-9)
+    assert gain["dfdi_iu"] == pytest.approx((a - 0.8 * b) * 1.1e-3 / noise.INJECT_A, rel=1e-6)
+
+
+def test_control_gains_garbled_or_unusable_fail():
+    good = synthetic_windows(31e9, -25.6e9, ("iu", "pd"))
+    for drop in ("base", "iu", "pd"):
+        with pytest.raises(spice.SimError):
+            noise.control_gains({k: v for k, v in good.items() if k != drop})
+    with pytest.raises(spice.SimError):
+        noise.control_gains(dict(good, pd=(float("nan"), 0.41, 0.2877)))
+    with pytest.raises(spice.SimError):
+        noise.control_gains(dict(good, iu=(5.01e9, 0.41)))
+    # a step that moved its node by under 0.1 mV
+    with pytest.raises(spice.SimError):
+        noise.control_gains(dict(good, pd=(5.0e9, 0.41, 0.29005)))
+    # iu_vco still held up by the iu step in the pd window
+    f, iu, pd = good["pd"]
+    with pytest.raises(spice.SimError):
+        noise.control_gains(dict(good, pd=(f, iu + 0.5e-3, pd)))
+
+
 def test_decks_hold_and_kicks():
     lines = noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco")
     probe = noise.probe_vco(lines)
