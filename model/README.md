@@ -47,6 +47,14 @@ Linearised loop (`loop_gain`), at a band's lock point:
 Kvco is the table's slope at the lock point and Icp the mean of the fitted up and down currents there.
 With `r_scale` or `c_scale` every R or C sits at that multiple of nominal in place of the corner's
 spread; the pump follows its V/R reference (Icp ∝ 1/R), and the ring is taken at the same lock point.
+fc is where |L| falls through 1, and the phase margin is the sum of the factors' phases there:
+
+    pm = atan(2π fc R C1) − atan(2π fc R C1 C2/(C1 + C2)) − π fc Tref − atan(2π fc tau_vi)
+
+It is never wrapped, so an unstable loop reads a negative margin. The model bench prints it as it is
+and then stops, because a loop whose margin is not positive voids the rest of its figures. The bench
+also prints, as notes that no row judges, fc and pm at ±3σ of Icp and at pump codes 2 and 5, with Icp
+scaled as (code + 1) I_u from the fit at code 3.
 
 ## Parameters
 
