@@ -19,3 +19,8 @@ positive; the notes (±3σ Icp, pump codes 2 and 5) stop in the same way after t
 tests/test_model.py checks the margin against the phase unwrapped along a sweep from 1 kHz, and reads
 −4.3° for the tt fit with C1 at 0.5 pF; tests/test_loop_bench.py checks that the bench prints the
 negative figure and then stops.
+
+The planted fault with C1 at 2 pF (tests/faults/lpf_c1_tenth.patch), run with `signoff sim
+signoff/akerin.toml model --corner tt` on a patched copy, still locks at every ratio and prints
+pm_deg from 11.3 to 21.9° (positive, so the bench runs to its end), and row phase_margin fails on
+those figures.

@@ -22,6 +22,6 @@ with pd following iu_vco, in both orders and with a and b swapped.
 | tt, N = 13 | −40.4 GHz/V | −25.6 GHz/V | 1.94 ps | 1.23 ps | 4.27 ps | 3.99 ps |
 | ss_hot, N = 16 | −28.3 GHz/V | −18.4 GHz/V | 2.05 ps | 1.34 ps | 4.54 ps | 4.27 ps |
 
-The reruns after the fix went to `build/sig-model-after-tt` and `build/sig-model-after-ss_hot`. Every other share is
-unchanged, and the PMOS side is now the fifth largest source at both corners, after the V-to-I's Mvi
-and Mvc, the diode Nd, the V-to-I amplifier and the filter resistor.
+The reruns after the fix went to `build/sig-model-after-tt` and `build/sig-model-after-ss_hot`.
+Every other share is unchanged, and the PMOS side is now the fifth largest source at both corners,
+after the V-to-I's Mvi and Mvc, the diode Nd, the V-to-I amplifier and the filter resistor.
