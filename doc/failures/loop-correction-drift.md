@@ -13,3 +13,9 @@ within 29.7 ps, so row lock_tt (30 ps) would have passed a loop whose pump did n
 drift over those cycles (`open_loop_drift`, from the frequency that run measured: TREF − N/f). The bench
 prints both. tests/test_loop_bench.py fails the drifting run and passes a correction larger than the
 drift, with the two values in both orders and with a slow ring.
+
+The loop bench at tt (`signoff sim signoff/akerin.toml loop --corner tt --out build/sig-loop-tt`)
+brought the 101.9 ps step in by 36.3 ps over the first 3 cycles, with the open-loop ring 0.337% slow
+(−10.83 ps a cycle), and still reads phase_error_ps 10.49 and agreement_pct 2.59. Note that the check
+would also stop a working loop whose open-loop ring ran more than about 0.37% fast at tt's rate of
+correction; the open-loop rings have run 0.2 to 0.4% slow at the corners measured so far.
