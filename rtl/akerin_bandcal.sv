@@ -15,12 +15,14 @@ module akerin_bandcal
     output logic       fail
 );
 
-  // Tuning of the least-tunable band inside the lock control range (0.20 to 0.45 V), in 64-cycle
-  // counts. A kept band counting below 64 - SLOW_ERR_MAX would need more than 16.7 % of tuning up
-  // (least tune_up_pct, ff_hot), one counting above 64 + FAST_ERR_MAX more than 18.6 % down (least
-  // tune_dn_pct, ss_hot), both from the `vco` bench on the schematic.
-  localparam int unsigned SLOW_ERR_MAX = 9;
-  localparam int unsigned FAST_ERR_MAX = 14;
+  // Least tuning of any band inside the lock control range (0.20 to 0.45 V), from the vco bench at the
+  // five corners (`signoff sim signoff/akerin.toml vco --corner C`, schematic): 17.26 % up from vmid
+  // (tune_up_pct, ff_hot) and 17.76 % down (tune_dn_pct, ss_hot). A count reads within one of the
+  // true value, so a kept band passes only if one count less still reaches the target by 17.26 % up
+  // (64 / 1.1726 = 54.6, so 56 passes and 55 fails) and one count more by 17.76 % down (64 / 0.8224 =
+  // 77.8, so 76 passes and 77 fails). Revise both when the ring's tuning changes.
+  localparam int unsigned SLOW_ERR_MAX = 8;
+  localparam int unsigned FAST_ERR_MAX = 12;
 
   localparam int unsigned WAIT_CYC  = 8;
   localparam int unsigned SHORT_CYC = 16;
@@ -87,9 +89,13 @@ module akerin_bandcal
 
   // A 16-cycle count of at most 16 keeps the bit: the kept band is then at most 1/16 fast and the band
   // above it surely fast, so the nearest band is b - 1, b or b + 1. The sign of b's 64-cycle error
-  // names the one neighbour that can be nearer.
+  // names the one neighbour that can be nearer. The nearer of b and its neighbour is kept unless only
+  // the other passes the limits: a target midway in the widest step (29.9 %, ss_cold) leaves the band
+  // below it at 55.7 counts and the one above at 72.3.
   wire       keep_bit = (meas <= TGT_SHORT);
-  wire       keep_n   = err_of(meas) < err_of(cnt_b);
+  wire       nearer_n = err_of(meas) < err_of(cnt_b);
+  wire       keep_n   = (fails(nearer_n ? meas : cnt_b) && !fails(nearer_n ? cnt_b : meas)) ? !nearer_n
+                                                                                              : nearer_n;
   wire [7:0] kept_cnt = keep_n ? meas : cnt_b;
 
   wire [2:0] next_band = (ph == 3'd0) ? {keep_bit, 2'b10}

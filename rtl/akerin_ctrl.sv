@@ -26,24 +26,26 @@ module akerin_ctrl
 );
 
   // Resets. The fb domain runs only while the ring is enabled: it is held in reset whenever en is 0
-  // and released two fb edges after the ring starts.
+  // and released two fb edges after the ring starts. Its reset comes from the ref domain's, so it is
+  // asserted as soon as rst_n is, with no fb edge and whatever en was before.
   logic rst_ref_n, rst_fb_n;
-  akerin_sync u_rst_ref (.clk(clk_ref), .rst_n(rst_n),       .d(1'b1), .q(rst_ref_n));
-  akerin_sync u_rst_fb  (.clk(clk_fb),  .rst_n(rst_n && en), .d(1'b1), .q(rst_fb_n));
+  akerin_sync u_rst_ref (.clk(clk_ref), .rst_n(rst_n),            .d(1'b1), .q(rst_ref_n));
+  akerin_sync u_rst_fb  (.clk(clk_fb),  .rst_n(rst_ref_n && en), .d(1'b1), .q(rst_fb_n));
 
   // registers
   logic       run, auto_cal, research, ratio_new;
   logic [4:0] ratio;
   logic [2:0] band_set;
-  logic       seq_locked, cal_done, ev_lol, ev_lor, ev_fail, ev_lock;
+  logic       seq_locked, cal_done, unstable, acq_timeout;
+  logic       ev_lol, ev_lor, ev_fail, ev_lock, ev_unstable, ev_acq_timeout;
   seq_state_t state;
   logic       lor_ref;
 
   akerin_regs u_regs (
       .clk_ref, .rst_ref_n, .we, .addr, .wdata, .rdata,
       .run, .auto_cal, .research, .ratio, .ratio_new, .band_set, .band, .icp,
-      .locked(seq_locked), .lol, .lor(lor_ref), .cal_fail, .cal_done, .sel_vco, .state,
-      .ev_lol, .ev_lor, .ev_fail, .ev_lock
+      .locked(seq_locked), .lol, .lor(lor_ref), .cal_fail, .cal_done, .unstable, .acq_timeout, .sel_vco,
+      .state, .ev_lol, .ev_lor, .ev_fail, .ev_lock, .ev_unstable, .ev_acq_timeout
   );
 
   // sequencer
@@ -57,8 +59,8 @@ module akerin_ctrl
       .cal_start, .cal_freeze, .cal_band, .cal_done_in, .cal_fail_in,
       .lock_clear, .lock_ok, .lor(lor_ref), .release_req,
       .en, .hold, .pump_en(seq_pump_en), .sel_vco, .m4, .s, .band,
-      .locked(seq_locked), .lol, .cal_done, .cal_fail, .state,
-      .ev_lol, .ev_lor, .ev_fail, .ev_lock
+      .locked(seq_locked), .lol, .cal_done, .cal_fail, .unstable, .acq_timeout, .state,
+      .ev_lol, .ev_lor, .ev_fail, .ev_lock, .ev_unstable, .ev_acq_timeout
   );
 
   // band search

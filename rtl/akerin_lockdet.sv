@@ -11,8 +11,12 @@ module akerin_lockdet (
 );
 
   localparam int unsigned WIN_CYC     = 32;
-  localparam int unsigned WINDOWS     = 4;
   localparam int unsigned TIMEOUT_CYC = 48;   // a window plus both synchronisers, with room
+
+  // Lock needs this many windows in a row that count exactly 32. A loop slipping one cycle every S ref
+  // cycles moves a count by one every S / 32 windows, so 13 exact windows reject every loop that slips
+  // more often than once in 448 cycles.
+  localparam int unsigned LOCK_WINDOWS = 13;
 
   // Launch the window boundaries on the ref falling edge: in lock the fb rising edges sit on the ref
   // rising edges, half a period away, so every count is exact.
@@ -61,7 +65,7 @@ module akerin_lockdet (
   logic signed [7:0] dev, drift_next;
   logic signed [1:0] prev_dev, drift;
   logic [2:0]        odd;           // the last three windows that counted 31 or 33
-  logic              good, near, same_sign, slip;
+  logic              good, exact, near, same_sign, slip;
 
   always_comb begin
     dev        = $signed({1'b0, held}) - 8'sd32;
@@ -70,10 +74,11 @@ module akerin_lockdet (
     same_sign  = (dev != 8'sd0) && (dev == 8'(prev_dev));
     slip       = ((dev != 8'sd0) && (odd != 3'b000)) || (drift_next < -8'sd1) || (drift_next > 8'sd1);
     good       = !timeout && near && !same_sign && !slip;
+    exact      = !timeout && (dev == 8'sd0);
   end
 
-  logic [$clog2(WINDOWS+1)-1:0] run;
-  logic                         skip;
+  logic [$clog2(LOCK_WINDOWS+1)-1:0] run;
+  logic                              skip;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -97,13 +102,14 @@ module akerin_lockdet (
         locked   <= 1'b0;
       end else if (new_win || timeout) begin
         // The first window after a clear began before it: drop its count.
+        // Acquire on exact windows only, then keep the lock on good ones.
         if (skip) skip <= 1'b0;
-        else if (good) begin
+        else if (locked ? good : exact) begin
           prev_dev <= dev[1:0];
           drift    <= drift_next[1:0];
           odd      <= {odd[1:0], dev != 8'sd0};
-          if (run != $bits(run)'(WINDOWS)) run <= run + 1'b1;
-          if (run >= $bits(run)'(WINDOWS - 1)) locked <= 1'b1;
+          if (run != $bits(run)'(LOCK_WINDOWS)) run <= run + 1'b1;
+          if (run >= $bits(run)'(LOCK_WINDOWS - 1)) locked <= 1'b1;
         end else begin
           // restart the count; a bad window counts as an odd one for the next three
           run      <= '0;

@@ -29,7 +29,7 @@ module akerin_refmon (
 
   // fb: edges since the last reference period seen
   logic [2:0] gray_s, gray_q;
-  logic       pump_s, release_s;
+  logic       pump_s, release_s, release_q;
   logic [3:0] since;
 
   akerin_sync #(.WIDTH(3)) u_gray_sync (.clk(clk_fb), .rst_n(rst_fb_n), .d(gray), .q(gray_s));
@@ -39,15 +39,19 @@ module akerin_refmon (
   wire [3:0] limit      = pump_s ? 4'(EDGES_PUMP) : 4'(EDGES_SEARCH);
   wire [3:0] since_next = (gray_s != gray_q) ? 4'd0 : (since == 4'hf) ? since : since + 4'd1;
 
+  // Drop the trip only on the rising edge of the release. A release held high in a ref domain that
+  // stopped again would otherwise keep the trip clear through the second outage.
   always_ff @(posedge clk_fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
-      gray_q <= 3'd0;
-      since  <= 4'd0;
-      trip   <= 1'b0;
+      gray_q    <= 3'd0;
+      release_q <= 1'b0;
+      since     <= 4'd0;
+      trip      <= 1'b0;
     end else begin
-      gray_q <= gray_s;
-      since  <= since_next;
-      if (release_s)                trip <= 1'b0;
+      gray_q    <= gray_s;
+      release_q <= release_s;
+      since     <= since_next;
+      if (release_s && !release_q) trip <= (since_next >= limit);
       else if (since_next >= limit) trip <= 1'b1;
     end
 

@@ -26,12 +26,16 @@ module akerin_regs
     input  logic        lor,
     input  logic        cal_fail,
     input  logic        cal_done,
+    input  logic        unstable,
+    input  logic        acq_timeout,
     input  logic        sel_vco,
     input  seq_state_t  state,
     input  logic        ev_lol,
     input  logic        ev_lor,
     input  logic        ev_fail,
-    input  logic        ev_lock
+    input  logic        ev_lock,
+    input  logic        ev_unstable,
+    input  logic        ev_acq_timeout
 );
 
   localparam logic [3:0]  ADDR_CTRL   = 4'h0;
@@ -43,10 +47,23 @@ module akerin_regs
   localparam logic [3:0]  ADDR_EVENTS = 4'h6;
   localparam logic [3:0]  ADDR_ID     = 4'h7;
   localparam logic [15:0] CHIP_ID     = 16'hA4E1;
-  localparam logic [15:0] ICP_MASK    = 16'h7777;
+  localparam logic [2:0]  ICP_MIN     = 3'd2;
+  localparam logic [2:0]  ICP_MAX     = 3'd5;
 
   logic [15:0] icp_lo, icp_hi;
-  logic [3:0]  events;
+  logic [5:0]  events;
+
+  // Hold each pump code inside the benched range 2..5: outside it the loop's bandwidth leaves 4 to 16 MHz.
+  function automatic logic [15:0] icp_clamp(input logic [15:0] w);
+    logic [15:0] c;
+    c = 16'd0;
+    for (int k = 0; k < 4; k++) begin
+      logic [2:0] f;
+      f = w[4*k +: 3];
+      c[4*k +: 3] = (f < ICP_MIN) ? ICP_MIN : (f > ICP_MAX) ? ICP_MAX : f;
+    end
+    return c;
+  endfunction
 
   wire write_ctrl  = we && addr == ADDR_CTRL;
   wire write_ratio = we && addr == ADDR_RATIO;
@@ -69,18 +86,18 @@ module akerin_regs
       band_set  <= 3'd0;
       icp_lo    <= 16'h3333;
       icp_hi    <= 16'h3333;
-      events    <= 4'd0;
+      events    <= 6'd0;
     end else begin
       research  <= (write_ctrl && wdata[2]) || new_source;
       ratio_new <= write_ratio && ratio_ok && wdata[4:0] != ratio;
       if (write_ctrl) {auto_cal, run} <= wdata[1:0];
       if (write_ratio && ratio_ok) ratio <= wdata[4:0];
       if (write_band)                band_set <= wdata[2:0];
-      if (we && addr == ADDR_ICP_LO) icp_lo <= wdata & ICP_MASK;
-      if (we && addr == ADDR_ICP_HI) icp_hi <= wdata & ICP_MASK;
+      if (we && addr == ADDR_ICP_LO) icp_lo <= icp_clamp(wdata);
+      if (we && addr == ADDR_ICP_HI) icp_hi <= icp_clamp(wdata);
       // An event in the cycle of a clearing write is kept.
-      events <= (events & ~((we && addr == ADDR_EVENTS) ? wdata[3:0] : 4'd0))
-                | {ev_lock, ev_fail, ev_lor, ev_lol};
+      events <= (events & ~((we && addr == ADDR_EVENTS) ? wdata[5:0] : 6'd0))
+                | {ev_acq_timeout, ev_unstable, ev_lock, ev_fail, ev_lor, ev_lol};
     end
 
   // pump code of the band in use
@@ -95,8 +112,9 @@ module akerin_regs
       ADDR_BAND:   rdata = {13'd0, band_set};
       ADDR_ICP_LO: rdata = icp_lo;
       ADDR_ICP_HI: rdata = icp_hi;
-      ADDR_STATUS: rdata = {3'd0, state, band, sel_vco, cal_done, cal_fail, lor, lol, locked};
-      ADDR_EVENTS: rdata = {12'd0, events};
+      ADDR_STATUS: rdata = {1'b0, acq_timeout, unstable, state, band, sel_vco, cal_done, cal_fail, lor, lol,
+                            locked};
+      ADDR_EVENTS: rdata = {10'd0, events};
       ADDR_ID:     rdata = CHIP_ID;
       default:     rdata = 16'd0;
     endcase

@@ -2,7 +2,8 @@
 // Akerin start-up and mode sequencer
 
 module akerin_seq
-  import akerin_pkg::FIRST_COUNT_CYC, akerin_pkg::seq_state_t, akerin_pkg::ratio_code,
+  import akerin_pkg::FIRST_COUNT_CYC, akerin_pkg::ACQ_TIMEOUT_CYC, akerin_pkg::seq_state_t,
+         akerin_pkg::ratio_code,
          akerin_pkg::SEQ_OFF, akerin_pkg::SEQ_SEARCH, akerin_pkg::SEQ_WAIT, akerin_pkg::SEQ_ACQUIRE,
          akerin_pkg::SEQ_LOCKED, akerin_pkg::SEQ_FAIL, akerin_pkg::SEQ_LOR;
 (
@@ -44,19 +45,26 @@ module akerin_seq
     output logic       lol,
     output logic       cal_done,
     output logic       cal_fail,
+    output logic       unstable,
+    output logic       acq_timeout,
     output seq_state_t state,
     output logic       ev_lol,
     output logic       ev_lor,
     output logic       ev_fail,
-    output logic       ev_lock
+    output logic       ev_lock,
+    output logic       ev_unstable,
+    output logic       ev_acq_timeout
 );
 
   localparam int unsigned RETURN_EDGES = 8;
-  localparam int unsigned TMR_W        = $clog2(FIRST_COUNT_CYC);
+  localparam int unsigned RELEASE_CYC  = 32;   // the monitor's answer to a release, and the retry's low time
+  localparam int unsigned TMR_W        = $clog2(ACQ_TIMEOUT_CYC);
 
   logic [TMR_W-1:0] tmr;
   logic             use_set;
   logic [2:0]       band_fixed;
+  logic             lost_once;
+  logic [2:0]       lost_band;
 
   wire restart = research || ratio_new;
 
@@ -81,16 +89,27 @@ module akerin_seq
       lol         <= 1'b0;
       cal_done    <= 1'b0;
       cal_fail    <= 1'b0;
+      unstable    <= 1'b0;
+      acq_timeout <= 1'b0;
+      lost_once   <= 1'b0;
+      lost_band   <= 3'd0;
       ev_lol      <= 1'b0;
       ev_lor      <= 1'b0;
       ev_fail     <= 1'b0;
       ev_lock     <= 1'b0;
+      ev_unstable <= 1'b0;
+      ev_acq_timeout <= 1'b0;
     end else begin
-      cal_start <= 1'b0;
-      ev_lol    <= 1'b0;
-      ev_lor    <= 1'b0;
-      ev_fail   <= 1'b0;
-      ev_lock   <= 1'b0;
+      cal_start      <= 1'b0;
+      ev_lol         <= 1'b0;
+      ev_lor         <= 1'b0;
+      ev_fail        <= 1'b0;
+      ev_lock        <= 1'b0;
+      ev_unstable    <= 1'b0;
+      ev_acq_timeout <= 1'b0;
+
+      // A new search asked for by the bus forgets an earlier loss of lock.
+      if (restart) lost_once <= 1'b0;
 
       if (!run) begin
         // stop the ring on bypass
@@ -105,11 +124,14 @@ module akerin_seq
         lol         <= 1'b0;
         cal_done    <= 1'b0;
         cal_fail    <= 1'b0;
+        unstable    <= 1'b0;
+        acq_timeout <= 1'b0;
+        lost_once   <= 1'b0;
       end else if (lor && state != SEQ_LOR && state != SEQ_OFF) begin
         // Reference lost: the monitor has already cut the pump and cleared locked in the fb domain.
         // Band, hold and output selection stay where they are.
         state      <= SEQ_LOR;
-        tmr        <= '0;
+        tmr        <= TMR_W'(RETURN_EDGES - 1);
         pump_en    <= 1'b0;
         lock_clear <= 1'b1;
         locked     <= 1'b0;
@@ -146,29 +168,48 @@ module akerin_seq
               locked  <= 1'b1;
               lol     <= 1'b0;
               ev_lock <= 1'b1;
+            end else if (tmr != '0) tmr <= tmr - 1'b1;
+            else begin
+              // no lock within ACQ_TIMEOUT_CYC: park on bypass and say so
+              park();
+              acq_timeout    <= 1'b1;
+              ev_acq_timeout <= 1'b1;
             end
 
+          // A second loss of lock in the same band parks the loop instead of handing over again:
+          // the loop keeps slipping there.
           SEQ_LOCKED:
             if (restart) begin_search();
             else if (!lock_ok) begin
-              lol    <= 1'b1;
-              ev_lol <= 1'b1;
-              begin_search();
+              lol       <= 1'b1;
+              ev_lol    <= 1'b1;
+              lost_once <= 1'b1;
+              lost_band <= band;
+              if (lost_once && lost_band == band) begin
+                park();
+                unstable    <= 1'b1;
+                ev_unstable <= 1'b1;
+              end else begin_search();
             end
 
           SEQ_FAIL:
             if (restart) begin_search();
 
           // Reference back: hold lor for RETURN_EDGES edges, have the monitor drop its trip, then
-          // treat it as a loss of lock.
+          // treat it as a loss of lock. A trip still held RELEASE_CYC cycles after the release means
+          // the reference went again before the monitor saw it: drop the release and raise it again.
           SEQ_LOR:
             if (!lor) begin
               release_req <= 1'b0;
               lol         <= 1'b1;
               ev_lol      <= 1'b1;
               begin_search();
-            end else if (tmr == TMR_W'(RETURN_EDGES - 1)) release_req <= 1'b1;
-            else tmr <= tmr + 1'b1;
+            end else if (tmr != '0) tmr <= tmr - 1'b1;
+            else begin
+              release_req <= !release_req;
+              tmr         <= TMR_W'(RELEASE_CYC - 1);
+              if (release_req) ev_lor <= 1'b1;
+            end
 
           default: state <= SEQ_OFF;
         endcase
@@ -192,6 +233,8 @@ module akerin_seq
     cal_start  <= auto_cal;
     cal_done   <= 1'b0;
     cal_fail   <= 1'b0;
+    unstable   <= 1'b0;
+    acq_timeout <= 1'b0;
     tmr        <= TMR_W'(FIRST_COUNT_CYC - 1);
   endtask
 
@@ -200,6 +243,17 @@ module akerin_seq
     hold       <= 1'b0;
     pump_en    <= 1'b1;
     lock_clear <= 1'b0;
+    tmr        <= TMR_W'(ACQ_TIMEOUT_CYC - 1);
+  endtask
+
+  // Park in FAIL: the filter held at vmid, the pump off, the output on the reference, the band kept.
+  task automatic park();
+    state      <= SEQ_FAIL;
+    hold       <= 1'b1;
+    pump_en    <= 1'b0;
+    sel_vco    <= 1'b0;
+    locked     <= 1'b0;
+    lock_clear <= 1'b1;
   endtask
 
 endmodule

@@ -100,17 +100,19 @@ module tb_akerin_bandcal;
 
   // Check the rule decision by decision against the count the block took: a bit is kept on a count
   // of at most 16; band b counting 64 is kept at once, otherwise the neighbour towards the target is
-  // counted (none at band 0 or 7) and the nearer kept, b on a tie; cal_fail when the kept count is
-  // below 55 or above 78.
+  // counted (none at band 0 or 7) and the nearer kept, b on a tie, unless only the other passes the
+  // limits; cal_fail when the kept count is below 56 or above 76.
   integer exp_band, exp_fail_r, cb, bb, nb;
   integer exp_done;
   bit     check_next;
   function automatic integer absdiff(input integer x, input integer y);
     return (x > y) ? x - y : y - x;
   endfunction
+  localparam integer SLOW_LIMIT = 56, FAST_LIMIT = 76;
   function automatic integer fails(input integer c);
-    return (c < 55 || c > 78) ? 1 : 0;
+    return (c < SLOW_LIMIT || c > FAST_LIMIT) ? 1 : 0;
   endfunction
+  integer nearer;
   always @(posedge clk_ref) begin
     check_next = 1'b0;
     if (rst_n && dut.u_cal.state == 3'd5) begin
@@ -134,7 +136,10 @@ module tb_akerin_bandcal;
           nb = exp_band;
         end
         default: begin
-          exp_band   = (absdiff(dut.u_cal.meas, 64) < absdiff(cb, 64)) ? nb : bb;
+          nearer   = (absdiff(dut.u_cal.meas, 64) < absdiff(cb, 64)) ? nb : bb;
+          exp_band = nearer;
+          if (fails((nearer == nb) ? dut.u_cal.meas : cb) && !fails((nearer == nb) ? cb : dut.u_cal.meas))
+            exp_band = (nearer == nb) ? bb : nb;
           exp_done   = 1;
           exp_fail_r = fails((exp_band == nb) ? dut.u_cal.meas : cb);
         end
@@ -285,21 +290,28 @@ module tb_akerin_bandcal;
     run_case("fast corner, steep", 10.0, 0.28, 12, 0, 0, 8'b0000_0010, 0, 0);
     // fastest fb: every band at 1.2 ns fb period (10 GHz / 12); counts 42.7 and 170.7, no wrap
     run_case("fb at 1.2 ns, flat", 10.0, 0.0, 12, 0, 0, 8'b0000_0001, 1, 0);
-    // the cal_fail limits with exact counts (no jitter): band 7 kept at 55.5 and 53.5 counts, band 0
-    // kept at 77.5 and 79.5
+    // The cal_fail limits with exact counts (no jitter; a half count reads one of its two neighbours):
+    // band 7 kept at 56.5 (passes) and 54.5 (fails), band 0 kept at 75.5 (passes) and 77.5 (fails). The limits are
+    // checked against the block's own so that a bench copy can't drift from them.
+    if (dut.u_cal.SLOW_LIMIT != SLOW_LIMIT || dut.u_cal.FAST_LIMIT != FAST_LIMIT)
+      $display("FAIL limits: block %0d and %0d, bench %0d and %0d", dut.u_cal.SLOW_LIMIT,
+               dut.u_cal.FAST_LIMIT, SLOW_LIMIT, FAST_LIMIT);
     jit_ps = 0.0;
-    run_case("fail limit, band 7 at 55.5", 5.0 * 55.5 / 64.0, 0.16, 16, 0, 0, 8'b1000_0000, 0, 0);
-    run_case("fail limit, band 7 at 53.5", 5.0 * 53.5 / 64.0, 0.16, 16, 0, 0, 8'b1000_0000, 1, 0);
-    run_case("fail limit, band 0 at 77.5", 5.0 * 77.5 / 64.0 * 2.12, 0.16, 16, 0, 0, 8'b0000_0001, 0, 0);
-    run_case("fail limit, band 0 at 79.5", 5.0 * 79.5 / 64.0 * 2.12, 0.16, 16, 0, 0, 8'b0000_0001, 1, 0);
+    run_case("fail limit, band 7 at 56.5", 5.0 * 56.5 / 64.0, 0.16, 16, 0, 0, 8'b1000_0000, 0, 0);
+    run_case("fail limit, band 7 at 54.5", 5.0 * 54.5 / 64.0, 0.16, 16, 0, 0, 8'b1000_0000, 1, 0);
+    run_case("fail limit, band 0 at 75.5", 5.0 * 75.5 / 64.0 * 2.12, 0.16, 16, 0, 0, 8'b0000_0001, 0, 0);
+    run_case("fail limit, band 0 at 77.5", 5.0 * 77.5 / 64.0 * 2.12, 0.16, 16, 0, 0, 8'b0000_0001, 1, 0);
     jit_ps = 15.0;
+    // A wide top step (35 %): band 6 counts 54.8, nearer but under the slow limit, band 7 counts 74.0
+    // and passes, so the search keeps band 7.
+    run_case("wide step, nearer band fails", 5.0 * 54.8 / 64.0 * 1.35, 0.35, 16, 0, 0, 8'b1000_0000, 0, 0);
     // fb beyond its range (0.6 ns, 20 GHz / 12): the 64-cycle count saturates at 255, never wraps
     run_case("fb at 0.6 ns, saturating", 20.0, 0.0, 12, 0, 0, 8'b0000_0001, 1, 0);
     // Ring paused across the first two windows: both read 0 (no stale count), bits 2 and 1 are kept,
     // band 7 (26 counts of 16) clears bit 0 and the check then goes from band 6 (89.6) to band 5
-    // (78.7, on the fail limit, so cal_fail may read either way).
+    // (78.7, above the fast limit like band 6), so band 5 is kept with cal_fail.
     run_case("ring pauses in windows 1-2", 4.375 * 0.99 * 1.64, 0.16, 14, STOP + 5, STOP + 45,
-             8'b0010_0000, 2, 0);
+             8'b0010_0000, 1, 0);
     // ring stopped throughout, and stopping during the binary steps: bounded, cal_fail
     run_case("ring stopped", 0.0, 0.16, 14, 0, 0, 8'b1000_0000, 1, 0);
     run_case("ring stops in the binary steps", 4.375 * 1.64, 0.16, 14, STOP + 30, 0, 8'b1111_1111, 1, 0);

@@ -32,9 +32,12 @@ module tb_akerin_ctrl;
   // The ring runs at f_mid[band] (1 + x), x the offset that vctrl gives it: 0 while hold = 1; with the
   // loop closed it ramps to the target over settle_ps and, when the target lies inside the band's
   // tuning, fb then follows the reference's rising edges (plus offset_ps and jitter). fb = f_ring / N,
-  // N from m4 and s.
+  // N from m4 and s. A followed fb can drift by drift cycles a ref cycle (a loop parked at a rail),
+  // from the moment it follows or only while the output is on the VCO.
   real    f_mid [0:7];
-  real    tune_up = 0.167, tune_dn = 0.186;
+  real    tune_up = 0.1726, tune_dn = 0.1776;
+  real    drift = 0.0;
+  bit     drift_on_vco = 1'b0;
   bit     pull_on = 1'b1;
   bit     broken = 1'b0;
   real    kick = 0.0;
@@ -125,7 +128,7 @@ module tb_akerin_ctrl;
         #(per / 2.0);
         clk_fb = 1'b0;
         if (phase_locked && was_locked) begin
-          t_ideal = t_ideal + TREF;
+          t_ideal = t_ideal + TREF * (1.0 + ((drift_on_vco && sel_vco !== 1'b1) ? 0.0 : drift));
           cycles  = cycles + 1;
           if (slip_every != 0 && cycles % slip_every == 0) t_ideal = t_ideal + TREF;
         end else if (phase_locked) begin
@@ -185,11 +188,18 @@ module tb_akerin_ctrl;
             $sformatf("first window %.2f cycles after hold, %.2f after start", from_hold, from_start));
     end
 
+  // hold falling and the acquisition time-out, for its length
+  real t_hold_fall = 0.0, t_acq_timeout = 0.0;
+  always @(negedge hold) t_hold_fall = $realtime;
+  always @(posedge dut.acq_timeout) t_acq_timeout = $realtime;
+
   // lock windows judged, locked rises, lol rises
   integer windows = 0, lock_rises = 0, lol_rises = 0;
   always @(posedge clk_ref) if (dut.u_lockdet.new_win === 1'b1) windows = windows + 1;
+  integer handovers = 0;
   always @(posedge locked) lock_rises = lock_rises + 1;
   always @(posedge lol) lol_rises = lol_rises + 1;
+  always @(posedge sel_vco) handovers = handovers + 1;
 
   // band search: 16-cycle count of band 4, the first trial
   integer band4_short = -1;
@@ -259,6 +269,7 @@ module tb_akerin_ctrl;
   task automatic reset_pulse();
     lock_rises  = 0;
     lol_rises   = 0;
+    handovers   = 0;
     band4_short = -1;
     @(negedge clk_ref);
     rst_n = 1'b0;
@@ -526,13 +537,30 @@ module tb_akerin_ctrl;
       check(band == 3'(b) && sel_vco === 1'b1, "band or output");
       note = $sformatf(": band %0d from BAND, locked, output on the VCO", band);
     end else begin
-      repeat (150 * 32) begin
+      logic [15:0] d;
+      real         acq_cyc;
+      repeat (FIRST_COUNT_CYC + ACQ_TIMEOUT_CYC + 32) begin
         @(negedge clk_ref);
         check(band == 3'(b) && sel_vco === 1'b0, "band or output");
       end
-      check(lock_rises == 0 && dut.state == SEQ_ACQUIRE, "locked pulsed");
-      note = $sformatf(": band %0d from BAND, %0d lock windows, locked rose %0d times", band, windows - w0,
-                       lock_rises);
+      acq_cyc = (t_acq_timeout - t_hold_fall) / TREF;
+      check(lock_rises == 0 && dut.state == SEQ_FAIL && hold === 1'b1 && pump_en === 1'b0,
+            "not parked after the acquisition time-out");
+      check(acq_cyc > ACQ_TIMEOUT_CYC - 0.5 && acq_cyc < ACQ_TIMEOUT_CYC + 1.5,
+            $sformatf("time-out %.1f ref cycles after the loop closed", acq_cyc));
+      bus_read(4'h5, d);
+      check(d[14] && !d[13] && !d[3] && !d[5] && d[12:9] == 4'(SEQ_FAIL), $sformatf("STATUS 0x%04h", d));
+      bus_read(4'h6, d);
+      check(d[5] && !d[3], $sformatf("EVENTS 0x%04h", d));
+      note = $sformatf(": band %0d from BAND, %0d lock windows, no lock, acq_timeout %.0f cycles after the loop closed",
+                       band, windows - w0, acq_cyc);
+      // back to the search, with the loop pulling
+      pull_on = 1'b1;
+      bus_write(4'h0, 16'h0003);
+      repeat (2) @(negedge clk_ref);
+      check(dut.state == SEQ_SEARCH && dut.acq_timeout === 1'b0, "auto_cal did not clear the time-out");
+      wait_locked(2000, ok);
+      check(ok, "no lock after returning to the search");
     end
     pull_on = 1'b1;
     end_case(name);
@@ -637,11 +665,140 @@ module tb_akerin_ctrl;
     begin_case();
     w0 = windows;
     repeat (6000) @(negedge clk_ref);
-    check(lock_rises == 0 && dut.state == SEQ_ACQUIRE, "lock declared on a slipping loop");
-    note = $sformatf(": one cycle slipped every 50 ref cycles, %0d windows, locked rose %0d times",
+    check(lock_rises == 0, "lock declared on a slipping loop");
+    check(dut.state == SEQ_FAIL && dut.acq_timeout === 1'b1 && sel_vco === 1'b0, "no acquisition time-out");
+    note = $sformatf(": one cycle slipped every 50 ref cycles, %0d windows, locked rose %0d times, acq_timeout",
                      windows - w0, lock_rises);
     slip_every = 0;
     settle_ps  = 900.0e3;
+    end_case(name);
+  endtask
+
+  // A followed fb drifting by d cycles a ref cycle hands over at most once in 40 us and ends parked
+  // with a flag; d = 0 locks once and stays locked.
+  task automatic case_drift(input real d, input string name);
+    string  flag;
+    integer w0;
+    bank_tt();
+    drift = d;
+    begin_case();
+    w0 = windows;
+    repeat (12500) @(negedge clk_ref);
+    if (d == 0.0) begin
+      check(handovers == 1 && locked === 1'b1 && sel_vco === 1'b1 && lol_rises == 0, "not locked once");
+      flag = "locked";
+    end else begin
+      check(handovers <= 1, $sformatf("%0d handovers", handovers));
+      check(dut.state == SEQ_FAIL && sel_vco === 1'b0 && (dut.acq_timeout === 1'b1 || dut.unstable === 1'b1),
+            "not parked with a flag");
+      flag = (dut.acq_timeout === 1'b1) ? "acq_timeout" : (dut.unstable === 1'b1) ? "unstable" : "no flag";
+    end
+    if (d == 0.0) note = ": exact frequency";
+    else note = $sformatf(": one cycle %s every %.0f ref cycles", (d > 0.0) ? "lost" : "gained", 1.0 / $abs(d));
+    note = $sformatf("%s, %0d handovers in 40 us, %0d windows, %s", note, handovers, windows - w0, flag);
+    drift = 0.0;
+    end_case(name);
+  endtask
+
+  // A loop that drifts once its output is on the VCO loses lock, searches again into the same band,
+  // locks, and loses lock again: the second loss parks it with unstable set, after two handovers.
+  task automatic case_unstable();
+    bit ok;
+    logic [2:0] b0;
+    logic [15:0] d;
+    bank_tt();
+    drift        = 1.0 / 100.0;
+    drift_on_vco = 1'b1;
+    begin_case();
+    wait_locked(2000, ok);
+    b0 = band;
+    wait_state(SEQ_FAIL, 6000, ok);
+    check(ok && dut.unstable === 1'b1, "no unstable flag");
+    check(handovers == 2 && lol_rises == 2 && band == b0, $sformatf("%0d handovers, %0d lol, band %0d then %0d",
+          handovers, lol_rises, b0, band));
+    check(hold === 1'b1 && pump_en === 1'b0 && sel_vco === 1'b0 && locked === 1'b0, "not parked on bypass");
+    bus_read(4'h5, d);
+    check(d[13] && !d[14] && d[12:9] == 4'(SEQ_FAIL), $sformatf("STATUS 0x%04h", d));
+    bus_read(4'h6, d);
+    check(d[4] && d[0], $sformatf("EVENTS 0x%04h", d));
+    repeat (2000) @(negedge clk_ref);
+    check(handovers == 2 && dut.state == SEQ_FAIL, "handed over again");
+    // a research write clears it, and a steady loop locks
+    drift = 0.0;
+    bus_write(4'h0, 16'h0007);
+    repeat (2) @(negedge clk_ref);
+    check(dut.unstable === 1'b0 && dut.state == SEQ_SEARCH, "research did not clear unstable");
+    wait_locked(2000, ok);
+    check(ok && band == b0, "no lock after research");
+    note = $sformatf(": band %0d, two handovers, parked with unstable, research locks again", b0);
+    drift_on_vco = 1'b0;
+    end_case("lock lost twice in the same band: unstable, no third handover");
+  endtask
+
+  // A second loss of reference gap ref edges after the first one's return.
+  task automatic case_two_outages(input integer gap);
+    bit ok;
+    integer lor_low, edges;
+    logic [15:0] d;
+    bank_tt();
+    begin_case();
+    wait_locked(2000, ok);
+    check(ok, "no first lock");
+    @(negedge clk_ref);
+    ref_on = 1'b0;
+    #(1.0e6);
+    ref_on = 1'b1;
+    repeat (gap) @(posedge clk_ref);
+    ref_on = 1'b0;
+    #(100.0e3);
+    lor_low = 0;
+    repeat (900) begin
+      #(1.0e3);
+      if (lor !== 1'b1) lor_low = lor_low + 1;
+    end
+    check(lor_low == 0, $sformatf("lor low %0d ns of the second outage", lor_low));
+    check(pump_en === 1'b0 && locked === 1'b0, "pump or locked on in the second outage");
+    ref_on = 1'b1;
+    edges = 0;
+    while (lor === 1'b1 && edges < 300) begin
+      @(posedge clk_ref);
+      edges = edges + 1;
+    end
+    check(lor === 1'b0, "lor never fell after the second return");
+    wait_locked(2000, ok);
+    check(ok, "no lock after the second return");
+    bus_read(4'h6, d);
+    check(d[1], $sformatf("EVENTS 0x%04h", d));
+    note = $sformatf(": lor held through the second outage, fell %0d ref edges after its return, relocked",
+                     edges);
+    end_case($sformatf("two losses of reference %0d edges apart", gap));
+  endtask
+
+  // Every band 12 % short of 5 GHz at vmid: band 7 counts 56.3, passes, and needs 13.6 % of tuning.
+  task automatic case_short_bands(input real tu, input string name);
+    bit ok;
+    logic [15:0] d;
+    bank_tt();
+    scale_bank(7, 5.0 * 0.88);
+    tune_up = tu;
+    begin_case();
+    ok = 1'b0;
+    for (int k = 0; k < 2000 && !ok; k++) begin
+      @(negedge clk_ref);
+      ok = (dut.state == SEQ_LOCKED || dut.state == SEQ_FAIL);
+    end
+    check(ok && band == 3'd7 && cal_fail === 1'b0, $sformatf("state %0d, band %0d, cal_fail %b", dut.state, band,
+          cal_fail));
+    bus_read(4'h6, d);
+    if (tu > 0.136) check(dut.state == SEQ_LOCKED && sel_vco === 1'b1, "no lock");
+    else begin
+      check(dut.state == SEQ_FAIL && dut.acq_timeout === 1'b1 && sel_vco === 1'b0 && lock_rises == 0,
+            "no acquisition time-out");
+      check(d[5], $sformatf("EVENTS 0x%04h", d));
+    end
+    note = $sformatf(": band %0d, cal_fail %b, %s", band, cal_fail,
+                     (dut.state == SEQ_LOCKED) ? "locked" : (dut.acq_timeout === 1'b1) ? "acq_timeout" : "?");
+    tune_up = 0.1726;
     end_case(name);
   endtask
 
@@ -685,21 +842,27 @@ module tb_akerin_ctrl;
   task automatic case_icp();
     bit ok;
     logic [15:0] d;
+    logic [2:0] want [0:7];
     bank_tt();
     begin_case();
-    bus_write(4'h3, 16'hFEDC);   // bands 3..0: 7 6 5 4, with the unused bits set
-    bus_write(4'h4, 16'h0123);   // bands 7..4: 0 1 2 3
-    wait_locked(1500, ok);
-    check(ok, "no lock");
-    check(icp == ((band < 4) ? 3'(band + 4) : 3'(7 - band)), $sformatf("icp %0d in band %0d", icp, band));
     bus_read(4'h3, d);
-    check(d == 16'h7654, $sformatf("ICP_LO reads 0x%04h", d));
-    bus_write(4'h2, 16'd0);
+    check(d == 16'h3333, $sformatf("ICP_LO reads 0x%04h after reset", d));
+    bus_write(4'h3, 16'hF765);   // bands 3..0 written as 7, 7, 6, 5, with the unused bits set
+    bus_write(4'h4, 16'h0321);   // bands 7..4 written as 0, 3, 2, 1
+    want = '{5, 5, 5, 5, 2, 2, 3, 2};
+    bus_read(4'h3, d);
+    check(d == 16'h5555, $sformatf("ICP_LO reads 0x%04h, codes above 5 held at 5", d));
+    bus_read(4'h4, d);
+    check(d == 16'h2322, $sformatf("ICP_HI reads 0x%04h, codes below 2 held at 2", d));
+    wait_locked(2000, ok);
+    check(ok, "no lock");
+    check(icp == want[band], $sformatf("icp %0d in band %0d", icp, band));
+    bus_write(4'h2, 16'd4);
     bus_write(4'h0, 16'h0005);
     repeat (5) @(negedge clk_ref);
-    check(band == 3'd0 && icp == 3'd4, $sformatf("icp %0d in band %0d", icp, band));
-    note = $sformatf(": icp follows the band in use");
-    end_case("pump code by band");
+    check(band == 3'd4 && icp == 3'd2, $sformatf("icp %0d in band %0d", icp, band));
+    note = $sformatf(": icp follows the band in use, writes held to 2..5");
+    end_case("pump code by band, held to 2..5");
   endtask
 
   task automatic case_ratios();
@@ -726,10 +889,12 @@ module tb_akerin_ctrl;
     case_ratios();
     case_unreachable(0.55, "target above band 7: cal_fail");
     case_unreachable(3.00, "target below band 0: cal_fail");
-    case_fail_limit(7, 55.5, 1'b0);
-    case_fail_limit(7, 53.5, 1'b1);
-    case_fail_limit(0, 77.5, 1'b0);
-    case_fail_limit(0, 79.5, 1'b1);
+    case_fail_limit(7, 56.5, 1'b0);
+    case_fail_limit(7, 54.5, 1'b1);
+    case_fail_limit(0, 75.5, 1'b0);
+    case_fail_limit(0, 77.5, 1'b1);
+    case_short_bands(0.1726, "all bands 12 % short of N = 16: band 7 kept, locks");
+    case_short_bands(0.10, "all bands 12 % short, ring tunes 10 % only: acquisition time-out");
     case_ratio_change();
     case_loss_of_lock();
     case_lor_locked();
@@ -741,6 +906,14 @@ module tb_akerin_ctrl;
     case_offset_sweep();
     case_slipping(1.0, "slipping loop never locks");
     case_slipping(900.0e3, "slipping loop after a settling ramp never locks");
+    case_drift(0.0, "exact frequency: one handover, locked for 40 us");
+    case_drift(1.0 / 100.0, "drift of a cycle every 100 ref cycles: at most one handover");
+    case_drift(1.0 / 400.0, "drift of a cycle every 400 ref cycles: at most one handover");
+    case_drift(-1.0 / 400.0, "fast drift of a cycle every 400 ref cycles: at most one handover");
+    case_unstable();
+    case_two_outages(8);
+    case_two_outages(12);
+    case_two_outages(16);
     case_research();
     case_run_stop();
     case_icp();

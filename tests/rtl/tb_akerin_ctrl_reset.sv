@@ -2,17 +2,18 @@
 // Akerin controller reset test
 
 // Every output and every register read must be known (no x or z) from 1 ps after rst_n falls, however
-// the flops powered up, and at every ref cycle afterwards.
+// the flops powered up, and at every ref cycle afterwards. With rst_n low from time zero there is no
+// falling edge, so the outputs must be known from the first ref edge on.
 module tb_akerin_ctrl_reset;
 
-  logic        clk_ref = 1'b0, clk_fb = 1'b0, rst_n = 1'b1, we = 1'b0;
+  logic        clk_ref = 1'b0, clk_fb = 1'b0, rst_n = 1'b0, we = 1'b0;
   logic [3:0]  addr = 4'd0;
   logic [15:0] wdata = 16'd0, rdata;
   logic [2:0]  band, icp;
   logic        m4;
   logic [1:0]  s;
   logic        en, hold, pump_en, sel_vco, locked, lol, lor, cal_fail;
-  bit          ref_on = 1'b0, ring_ok = 1'b1;
+  bit          ref_on = 1'b1, ring_ok = 1'b1;
 
   akerin_ctrl dut (
       .clk_ref, .clk_fb, .rst_n, .we, .addr, .wdata, .rdata,
@@ -80,7 +81,25 @@ module tb_akerin_ctrl_reset;
   endtask
 
   initial begin
+    // rst_n low from time zero with the reference running: the ring never starts, so only the ref
+    // domain's reset can reach the fb flops
+    #1601;
+    reset_values("rst_n low from time zero, first ref edge");
+    watch(2000, "rst_n low from time zero");
+    close_phase("rst_n low from time zero: outputs known from the first ref edge");
+
+    // release: the search must leave its settle wait and end
+    rst_n = 1'b1;
+    watch(900, "start after a reset held from time zero");
+    if (en !== 1'b1 || dut.state == 4'd0 || dut.state == 4'd1) begin
+      phase_unknowns = phase_unknowns + 1;
+      $display("    search not finished 900 ref cycles after a reset held from time zero (state %0d)", dut.state);
+    end
+    close_phase("release after a reset held from time zero: the search ends");
+
     // no clock at all
+    ref_on  = 1'b0;
+    ring_ok = 1'b0;
     #5000;
     rst_n = 1'b0;
     #1;
@@ -89,7 +108,8 @@ module tb_akerin_ctrl_reset;
     close_phase("reset asserted with no clock: outputs known at once");
 
     // release with no reference: the logic stays at reset values
-    rst_n = 1'b1;
+    ring_ok = 1'b1;
+    rst_n   = 1'b1;
     repeat (20) begin
       #3200;
       reset_values("released, no reference");

@@ -16,7 +16,7 @@ module tb_akerin_lockdet;
   always #(TREF / 2.0) clk_ref = !clk_ref;
 
   // fb edges of each window, placed when the DUT's boundary toggles
-  integer counts [0:31];
+  integer counts [0:127];
   integer n_counts = 0, next_window = 0;
 
   task automatic play(input integer c);
@@ -87,23 +87,50 @@ module tb_akerin_lockdet;
     #(40 * TREF);
   endtask
 
+  function automatic string times(input string x, input integer n);
+    string r;
+    r = "";
+    repeat (n) r = {r, x};
+    return r;
+  endfunction
+
+  // 13 exact windows to lock, then one more: the flags before each case's own windows in lock
+  string lock_list, lock_want;
+
   initial begin
-    $display("# akerin_lockdet bench: window counts played exactly, 32 ref cycles a window");
-    run_case("32 only", "32 32 32 32 32 32 32", "0000111");
-    run_case("one 33 in acquisition", "32 33 32 32 32 32", "000011");
-    run_case("one 31 in acquisition", "32 31 32 32 32 32", "000011");
-    run_case("33 then 31 within four", "32 33 32 31 32 32 32 32", "000000001");
-    run_case("31 then 33 within four", "32 31 32 33 32 32 32 32", "000000001");
-    run_case("31 twice in a row", "32 31 31 32 32 32 32", "00000001");
-    run_case("33 twice in a row", "32 33 33 32 32 32 32", "00000001");
-    run_case("34 restarts", "32 32 32 34 32 32 32 32", "000000001");
-    run_case("30 restarts", "32 32 32 30 32 32 32 32", "000000001");
-    run_case("in lock, 33 and 31 four apart", "32 32 32 32 32 33 32 32 32 31 32",
-             "00001111111");
-    run_case("in lock, 31 after 31", "32 32 32 32 32 31 32 32 32 31", "00001111110");
-    run_case("in lock, 33 after 33", "32 32 32 32 32 33 32 32 32 33", "00001111110");
-    run_case("in lock, 33 then 33 at once", "32 32 32 32 32 33 33", "00001110");
-    run_case("in lock, fb stops", "32 32 32 32 32 32 0 0 0", "000011000");
+    $display("# akerin_lockdet bench: window counts played exactly, 32 ref cycles a window, lock on 13 exact");
+    lock_list = times("32 ", 14);
+    lock_want = {"0", times("0", 12), "11"};
+
+    // acquisition: 13 windows of exactly 32, any other count starts again
+    run_case("13 exact windows lock", times("32 ", 15), {"0", times("0", 12), "111"});
+    run_case("12 exact windows do not", {times("32 ", 12), "33 ", times("32 ", 13)},
+             {"0", times("0", 12), "0", times("0", 12), "1"});
+    run_case("one 33 in acquisition restarts", {"32 33 ", times("32 ", 13)}, {"000", times("0", 12), "1"});
+    run_case("one 31 in acquisition restarts", {"32 31 ", times("32 ", 13)}, {"000", times("0", 12), "1"});
+    run_case("34 restarts", {times("32 ", 6), "34 ", times("32 ", 13)}, {"0", times("0", 7), times("0", 12), "1"});
+    run_case("30 restarts", {times("32 ", 6), "30 ", times("32 ", 13)}, {"0", times("0", 7), times("0", 12), "1"});
+    run_case("fb stopped restarts", {times("32 ", 6), "0 ", times("32 ", 14)}, {"0", times("0", 7), times("0", 12), "1"});
+
+    // A loop slipping one cycle every 400 ref cycles (a 31 every 12.5 windows) never locks. One every
+    // 448 (a 31 every 14) locks after the 13th exact window and loses lock at its second slip.
+    run_case("slip every 400 cycles", times({times("32 ", 12), "31 ", times("32 ", 11), "31 "}, 3),
+             {"0", times("0", 75)});
+    run_case("slip every 448 cycles", {times("32 ", 13), "31 ", times("32 ", 13), "31 "},
+             {"0", times("0", 12), "11", times("1", 13), "0"});
+
+    // in lock: the rules of loss of lock on windows within +-1
+    run_case("in lock, 33 and 31 four apart", {lock_list, "33 32 32 32 31 32"}, {lock_want, "111111"});
+    run_case("in lock, 31 after 31", {lock_list, "31 32 32 32 31"}, {lock_want, "11110"});
+    run_case("in lock, 33 after 33", {lock_list, "33 32 32 32 33"}, {lock_want, "11110"});
+    run_case("in lock, 33 then 31 within four", {lock_list, "33 32 31 32"}, {lock_want, "110"});
+    run_case("in lock, 31 then 33 within four", {lock_list, "31 32 33 32"}, {lock_want, "110"});
+    run_case("in lock, 33 then 33 at once", {lock_list, "33 33"}, {lock_want, "10"});
+    run_case("in lock, 31 twice in a row", {lock_list, "31 31"}, {lock_want, "10"});
+    run_case("in lock, 34 loses lock", {lock_list, "34 32"}, {lock_want, "0"});
+    run_case("in lock, 30 loses lock", {lock_list, "30 32"}, {lock_want, "0"});
+    // The window before fb stops never hands its count back: the time-out judges it.
+    run_case("in lock, fb stops", {lock_list, "32 0 0 0"}, {lock_want, "0000"});
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "akerin_lockdet bench failed");
     $finish;
