@@ -10,9 +10,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIB = ROOT / "build" / "sw" / "akerin_ctrl_cosim.so"
 COSIM_DELAY = 10e-12
 T_RELEASE = 3.5e-9
+# the host clock that runs the driver's timer, as sw/akerin_dpi.cpp counts it (10 ns a tick)
+HOST_HZ = 100e6
 
 # d_cosim numbers each vector's bits MSB first, so these lists follow rtl/akerin_ctrl_cosim.sv
-INPUTS = ("ref", "fb", "ck", "rstn")
+INPUTS = ("ref", "fb", "ck", "host", "rstn")
 OUTPUTS = ("fbdiv", "band2", "band1", "band0", "icp2", "icp1", "icp0", "m4", "s1", "s0", "en", "hold",
            "pump_en", "sel_vco", "locked", "lol", "lor", "cal_fail", "sw_done", "sw_pass")
 
@@ -63,6 +65,11 @@ def logic_text(t_div, t_release=T_RELEASE, library=None):
         "*      one d_cosim instance; rst_n released at the time below",
         f"Vrst rst_a 0 PWL(0 0 {t_release:.6g} 0 {t_release + 20e-12:.6g} {{vdd}})",
         "arst_in [rst_a] [rstn_d] ref_bridge",
+        "* ---- the host's own clock: the driver's timer, which runs whether the reference does or not",
+        "vhost_cntl host_cntl 0 0",
+        "ahost host_cntl host_d host_osc",
+        f".model host_osc d_osc cntl_array=[-1 1] freq_array=[{HOST_HZ:.6g} {HOST_HZ:.6g}] duty_cycle=0.5",
+        "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12",
         f"actrl [{ins}]",
         f"+ [{outs}] akerin_ctrl",
         f'.model akerin_ctrl d_cosim simulation="{path}" delay={COSIM_DELAY:.4g}',

@@ -32,10 +32,17 @@ SEED = 6
 LOR_LOCKED_GAP = 1.0e-6
 LOR_SEARCH_GAP = 0.3e-6
 FREQ_STEP = 0.75
-OVERRIDE_SHORT = 0.98
+# every band scaled so that band 7 at the hold voltage is 12% short of 5 GHz: it counts 56.3, passes the
+# slow limit, and needs 13.6% of tuning up
+SHORT = 0.88
+# the override band held flat above 0.45 V one cycle in 400 short of the target: a loop that slips
+# every 400 reference cycles at the rail
+OVERRIDE_SHORT = 1.0 - 1.0 / 400.0
 UNREACHABLE = 0.85
 # the monitor's 4 fb edges, its synchronisers and the last reference period: about 7 fb periods
 PUMP_OFF_LIMIT = 30e-9
+# the driver's poll (50 ns), its access time-out (100 ns) and an access in flight
+NO_REFERENCE_LIMIT = 250e-9
 # The logic raises hold on the first edge out of reset, two edges before the driver's first write can stop
 # it, so the search from 0 V starts from about 26 mV (this bench's search_zero_vmid case at tt, model).
 ZERO_START_LIMIT = 0.05
@@ -54,7 +61,7 @@ def parse_driver_log(text):
     """The driver's log: its checks, results and verdict. Raises ValueError on a log that has none."""
     checks, results, verdict = [], {}, None
     for line in text.splitlines():
-        m = re.match(r"^check (.+): (ok|MISS) \(cycle \d+\)$", line)
+        m = re.match(r"^check (.+): (ok|MISS) \(at \d+ ns\)$", line)
         if m:
             checks.append((m.group(1), m.group(2) == "ok"))
             continue
@@ -245,9 +252,9 @@ def run_model(case, scenario, fit, params, edges, t_stop, vctrl0=0.0, extra="", 
     for what, ok in log["checks"]:
         case.check(f"driver check {what}", ok)
     case.check("driver pass pin", value_at(*ev["sw_pass"], t_end) == int(log["pass"]))
+    res["driver"] = log
     bad = m4_with_s_nonzero(ev)
     case.check("m4 only with S = 0", not bad, f"{len(bad)} events" if bad else "")
-    res["driver"] = log
     return res
 
 
@@ -353,6 +360,22 @@ def cal_fail(b):
     return case
 
 
+def short_bands(b):
+    case = Case("short_bands")
+    f7 = model.ring_f(b.fit, 7, b.params["vmid_hold"])
+    scale = SHORT * 16 * model.FREF / 1e9 / f7
+    short = dict(b.table, f_ghz=np.asarray(b.table["f_ghz"]) * scale)
+    print(f"# short_bands: every band scaled by {scale:.3f} (a stimulus, not the fit)", flush=True)
+    fit = model.fit_vco(short)
+    r = run_model(case, "power_up_16", fit, b.params, b.edges, T_CEILING)
+    ev = r["events"]
+    kept = value_at(*ev["band"], r["t_end"])
+    case.check("band 7 kept, cal_fail 0", kept == 7 and rises(*ev["cal_fail"]).size == 0, f"band {kept}")
+    locked_at_end(case, r, 16)
+    print(f"# short_bands: band {kept} locked at {r['vctrl'][-1]:.3f} V (model, {r['run']})", flush=True)
+    return case
+
+
 def ratio_change(b):
     case = Case("ratio_change")
     r = run_model(case, "ratio_change", b.fit, b.params, b.edges, T_CEILING, ratio=RATIO_LOW)
@@ -406,16 +429,28 @@ def lor_locked(b):
     if case.check("re-locked", relock.size > 0):
         print(f"# lor_locked: re-locked {(relock[0] - back) * 1e6:.3f} us after the reference returned "
               f"(model, {r['run']})", flush=True)
+    driver_saw(case, r, last_ref, back, "bus time-out")
     return case
+
+
+def driver_saw(case, res, last_ref, back, how):
+    """The driver's own sight of the lost reference (its host-timer time, which is the model's), inside
+    the outage and within NO_REFERENCE_LIMIT of its last reference edge."""
+    t_seen = res["driver"]["results"].get("no_reference_ns", -1) * 1e-9
+    case.check(f"driver saw the {how} during the outage",
+               last_ref < t_seen < back and t_seen - last_ref <= NO_REFERENCE_LIMIT,
+               f"{(t_seen - last_ref) * 1e9:.0f} ns after the last reference edge")
 
 
 def lor_search(b):
     case = Case("lor_search")
     t_gap = ctrl.T_RELEASE + rtlconst.first_count_s() + 40 * TREF
     edges = ref_edges(T_CEILING + LOR_SEARCH_GAP, gap=(t_gap, t_gap + LOR_SEARCH_GAP))
-    r = run_model(case, "lor_search", b.fit, b.params, edges, T_CEILING + LOR_SEARCH_GAP)
+    r = run_model(case, "lor_search", b.fit, b.params, edges, T_CEILING + LOR_SEARCH_GAP, lor_pin=1)
     ev = r["events"]
     case.check("lor raised", rises(*ev["lor"], after=t_gap, before=t_gap + LOR_SEARCH_GAP).size > 0)
+    driver_saw(case, r, float(edges[edges < t_gap][-1]), float(edges[edges >= t_gap + LOR_SEARCH_GAP][0]),
+               "lor pin")
     kept = int(value_at(*ev["band"], r["t_end"]))
     # judge at the hold voltage, where the search counts
     near = nearest_bands([model.ring_f(b.fit, k, b.params["vmid_hold"]) for k in range(8)], 16)
@@ -426,7 +461,8 @@ def lor_search(b):
 
 
 def band_override(b):
-    # the band below the searched one, held flat above 0.45 V at 2% short of the target
+    # The band below the searched one, held flat above 0.45 V a cycle in 400 short of the target: the
+    # acquisition time-out parks it, and the release returns to the search, which locks.
     case = Case("band_override")
     band = max(b.band16 - 1, 0)
     flat = model.fit_vco(flat_above(b.table, 0.45))
@@ -437,8 +473,21 @@ def band_override(b):
     r = run_model(case, "band_override", flat, b.params, ref_edges(T_CEILING, period_after=(0.0, period)),
                   T_CEILING, band=band)
     ev = r["events"]
-    case.check("never locked", rises(*ev["locked"]).size == 0 and rises(*ev["sel_vco"]).size == 0)
-    case.check("band in use", value_at(*ev["band"], r["t_end"]) == band)
+    # the last rise of hold is the park at the time-out; the release's search runs on from it
+    parks = rises(*ev["hold"], after=ctrl.T_RELEASE + 8 * TREF)
+    t_park = float(parks[-1]) if parks.size else r["t_end"]
+    case.check("never locked in the override band",
+               rises(*ev["locked"], before=t_park).size == 0 and rises(*ev["sel_vco"], before=t_park).size == 0)
+    held = value_at(*ev["band"], t_park - TREF)
+    case.check("override band in use", held == band, f"band {held}")
+    closed = falls(*ev["hold"], before=t_park)
+    waited = (t_park - float(closed[-1])) / TREF if closed.size else 0.0
+    limit = rtlconst.read("ACQ_TIMEOUT_CYC")
+    case.check("parked at the acquisition time-out", abs(waited - limit) <= 2.0,
+               f"{waited:.1f} reference cycles after the loop closed, ACQ_TIMEOUT_CYC = {limit}")
+    print(f"# band_override: band {band} closed, no lock, parked {waited:.0f} reference cycles later, released "
+          f"to the search (model, {r['run']})", flush=True)
+    locked_at_end(case, r, 16)
     return case
 
 
@@ -494,8 +543,8 @@ def lock_windows(b):
     return case
 
 
-CASES = (power_up_16, power_up_12, cal_fail, ratio_change, loss_of_lock, lor_locked, lor_search, band_override,
-         search_zero_vmid, lock_windows)
+CASES = (power_up_16, power_up_12, cal_fail, short_bands, ratio_change, loss_of_lock, lor_locked, lor_search,
+         band_override, search_zero_vmid, lock_windows)
 
 
 def main():

@@ -2,15 +2,16 @@
 // Akerin logic with its bring-up driver, one d_cosim instance
 
 module akerin_ctrl_cosim (
-    input  logic [3:0]  din,   // {ref, fb, ck, rst_n}
+    input  logic [4:0]  din,   // {ref, fb, ck, host, rst_n}
     output logic [19:0] dout   // {fb_div, band[2:0], icp[2:0], m4, s[1:0], en, hold, pump_en,
                                //  sel_vco, locked, lol, lor, cal_fail, sw_done, sw_pass}
 );
 
-  import "DPI-C" function int akerin_sw_cycle(input int rdata);
+  import "DPI-C" function int akerin_sw_ref(input int rdata);
+  import "DPI-C" function int akerin_sw_host(input int lor);
 
-  logic clk_ref, clk_fb, ck, rst_n;
-  assign {clk_ref, clk_fb, ck, rst_n} = din;
+  logic clk_ref, clk_fb, ck, clk_host, rst_n;
+  assign {clk_ref, clk_fb, ck, clk_host, rst_n} = din;
 
   logic        we;
   logic [3:0]  addr;
@@ -50,25 +51,43 @@ module akerin_ctrl_cosim (
 
   // Take each bus cycle from the driver. The call sees rdata as the closing edge samples it, so a
   // read presented in one cycle returns its data at the next call.
-  logic sw_done, sw_pass;
+  logic done_ref, pass_ref, done_host, pass_host;
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
-      we      <= 1'b0;
-      addr    <= '0;
-      wdata   <= '0;
-      sw_done <= 1'b0;
-      sw_pass <= 1'b0;
+      we       <= 1'b0;
+      addr     <= '0;
+      wdata    <= '0;
+      done_ref <= 1'b0;
+      pass_ref <= 1'b0;
     end else if (bus_rst[1]) begin
       /* verilator lint_off UNUSEDSIGNAL */
       int op;
       /* verilator lint_on UNUSEDSIGNAL */
-      op = akerin_sw_cycle({16'd0, rdata});
-      we      <= op[20];
-      addr    <= op[19:16];
-      wdata   <= op[15:0];
-      sw_done <= op[24];
-      sw_pass <= op[25];
+      op = akerin_sw_ref({16'd0, rdata});
+      we       <= op[20];
+      addr     <= op[19:16];
+      wdata    <= op[15:0];
+      done_ref <= op[24];
+      pass_ref <= op[25];
     end
+
+  // The host's own clock runs the driver's timer and samples the lor pin, with or without the
+  // reference.
+  always_ff @(posedge clk_host or negedge rst_n)
+    if (!rst_n) begin
+      done_host <= 1'b0;
+      pass_host <= 1'b0;
+    end else begin
+      /* verilator lint_off UNUSEDSIGNAL */
+      int flags;
+      /* verilator lint_on UNUSEDSIGNAL */
+      flags = akerin_sw_host({31'd0, lor});
+      done_host <= flags[24];
+      pass_host <= flags[25];
+    end
+
+  wire sw_done = done_ref || done_host;
+  wire sw_pass = done_ref ? pass_ref : pass_host;
 
   // Divide the ring clock by N = 4M + S as the prescaler and swallow counter do: M = 3 or 4 by m4,
   // S = 0..3 (at M = 4 the swallow program gives 16, 17, 18 and 20). A new N is taken at the wrap.

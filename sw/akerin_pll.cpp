@@ -6,12 +6,15 @@ namespace akerin {
 
 Status decode_status(uint16_t raw) {
   Status s;
+  s.answered = true;
   s.locked = raw & STATUS_LOCKED;
   s.lol = raw & STATUS_LOL;
   s.lor = raw & STATUS_LOR;
   s.cal_fail = raw & STATUS_CAL_FAIL;
   s.cal_done = raw & STATUS_CAL_DONE;
   s.sel_vco = raw & STATUS_SEL_VCO;
+  s.unstable = raw & STATUS_UNSTABLE;
+  s.acq_timeout = raw & STATUS_ACQ_TIMEOUT;
   s.band = (raw >> STATUS_BAND_SHIFT) & 0x7;
   s.state = (raw >> STATUS_STATE_SHIFT) & 0xF;
   return s;
@@ -21,6 +24,8 @@ const char* outcome_name(Outcome outcome) {
   switch (outcome) {
     case Outcome::locked: return "locked";
     case Outcome::cal_fail: return "cal_fail";
+    case Outcome::unstable: return "unstable";
+    case Outcome::acq_timeout: return "acq_timeout";
     case Outcome::lost_reference: return "lost_reference";
     case Outcome::timeout: return "timeout";
     case Outcome::refused: return "refused";
@@ -28,25 +33,39 @@ const char* outcome_name(Outcome outcome) {
   return "?";
 }
 
-bool Pll::check_id() { return bus_.read16(REG_ID) == ID_VALUE; }
+bool Pll::check_id() {
+  uint16_t id = 0;
+  return read(REG_ID, id) && id == ID_VALUE;
+}
 
-Status Pll::status() { return decode_status(bus_.read16(REG_STATUS)); }
+Status Pll::status() {
+  uint16_t raw = 0;
+  return read(REG_STATUS, raw) ? decode_status(raw) : Status();
+}
 
 uint16_t Pll::take_events() {
-  uint16_t events = bus_.read16(REG_EVENTS) & EVENT_ALL;
-  if (events) bus_.write16(REG_EVENTS, events);
+  // With the lor pin high the bus is most likely stopped: don't wait for it.
+  if (lor_pin()) return NO_REFERENCE;
+  uint16_t events = 0;
+  if (!read(REG_EVENTS, events)) return NO_REFERENCE;
+  events &= EVENT_ALL;
+  if (events && !write(REG_EVENTS, events)) events |= NO_REFERENCE;
   return events;
 }
 
-Outcome Pll::wait_lock(unsigned max_cycles) {
-  for (unsigned waited = 0; waited <= max_cycles; waited += timing_.poll_interval + 1) {
+Outcome Pll::wait_lock(uint32_t max_ns) {
+  uint64_t start = bus_.now_ns();
+  for (;;) {
+    if (lor_pin()) return Outcome::lost_reference;
     Status s = status();
-    if (s.lor) return Outcome::lost_reference;
+    if (!s.answered || s.lor) return Outcome::lost_reference;
     if (s.cal_done && s.cal_fail) return Outcome::cal_fail;
+    if (s.unstable) return Outcome::unstable;
+    if (s.acq_timeout) return Outcome::acq_timeout;
     if (s.locked && s.sel_vco) return Outcome::locked;
-    bus_.wait_ref_cycles(timing_.poll_interval);
+    if (bus_.now_ns() - start >= max_ns) return Outcome::timeout;
+    bus_.wait_ns(timing_.poll_ns);
   }
-  return Outcome::timeout;
 }
 
 uint16_t Pll::pump_word(const PumpCodes& pump, unsigned first_band) {
@@ -57,59 +76,77 @@ uint16_t Pll::pump_word(const PumpCodes& pump, unsigned first_band) {
 
 Outcome Pll::power_up(unsigned ratio, const PumpCodes& pump) {
   if (ratio < RATIO_MIN || ratio > RATIO_MAX) return Outcome::refused;
+  for (unsigned b = 0; b < BANDS; ++b)
+    if (pump.code[b] < PUMP_MIN || pump.code[b] > PUMP_MAX) return Outcome::refused;
 
   // configure while stopped
-  stop();
-  bus_.write16(REG_RATIO, uint16_t(ratio));
-  bus_.write16(REG_ICP_LO, pump_word(pump, 0));
-  bus_.write16(REG_ICP_HI, pump_word(pump, 4));
-  if ((bus_.read16(REG_RATIO) & 0x1F) != ratio) return Outcome::refused;
+  uint16_t readback = 0;
+  if (!stop() || !write(REG_RATIO, uint16_t(ratio)) || !write(REG_ICP_LO, pump_word(pump, 0)) ||
+      !write(REG_ICP_HI, pump_word(pump, 4)) || !read(REG_RATIO, readback))
+    return Outcome::lost_reference;
+  if ((readback & 0x1F) != ratio) return Outcome::refused;
 
   // run with the search
   take_events();
-  bus_.write16(REG_CTRL, CTRL_RUN | CTRL_AUTO_CAL);
+  if (!write(REG_CTRL, CTRL_RUN | CTRL_AUTO_CAL)) return Outcome::lost_reference;
   return wait_lock();
 }
 
 Outcome Pll::change_ratio(unsigned ratio) {
   if (ratio < RATIO_MIN || ratio > RATIO_MAX) return Outcome::refused;
-  bus_.write16(REG_RATIO, uint16_t(ratio));
+
+  // The logic ignores a write of the current N, so there is no bypass to wait for.
+  uint16_t current = 0;
+  if (!read(REG_RATIO, current)) return Outcome::lost_reference;
+  if ((current & 0x1F) == ratio) return wait_lock();
+  if (!write(REG_RATIO, uint16_t(ratio))) return Outcome::lost_reference;
 
   // The old lock takes a few cycles to drop: wait for the bypass before waiting for the new lock.
-  if (!wait_status(STATUS_SEL_VCO, false, 64)) return Outcome::timeout;
+  if (!wait_status(STATUS_SEL_VCO, false, timing_.bypass_ns)) return Outcome::timeout;
   return wait_lock();
 }
 
 Outcome Pll::research() {
-  uint16_t auto_cal = bus_.read16(REG_CTRL) & CTRL_AUTO_CAL;
-  bus_.write16(REG_CTRL, CTRL_RUN | auto_cal | CTRL_RESEARCH);
-  if (!wait_status(STATUS_CAL_DONE, false, 64)) return Outcome::timeout;
+  uint16_t ctrl = 0;
+  if (!read(REG_CTRL, ctrl) || !write(REG_CTRL, CTRL_RUN | (ctrl & CTRL_AUTO_CAL) | CTRL_RESEARCH))
+    return Outcome::lost_reference;
+  if (!wait_status(STATUS_CAL_DONE, false, timing_.bypass_ns)) return Outcome::timeout;
   return wait_lock();
 }
 
-void Pll::override_band(unsigned band) {
-  bus_.write16(REG_BAND, uint16_t(band & 0x7));
-  bus_.write16(REG_CTRL, CTRL_RUN);
+bool Pll::override_band(unsigned band) {
+  return write(REG_BAND, uint16_t(band & 0x7)) && write(REG_CTRL, CTRL_RUN);
 }
 
-void Pll::release_override() { bus_.write16(REG_CTRL, CTRL_RUN | CTRL_AUTO_CAL); }
+bool Pll::release_override() { return write(REG_CTRL, CTRL_RUN | CTRL_AUTO_CAL); }
 
-void Pll::stop() { bus_.write16(REG_CTRL, CTRL_AUTO_CAL); }
+bool Pll::stop() { return write(REG_CTRL, CTRL_AUTO_CAL); }
 
 Outcome Pll::recover(uint16_t events) {
-  // wait for the reference, then for the new search and lock
-  if (events & EVENT_LOR) {
-    if (!wait_status(STATUS_LOR, false, timing_.lor_timeout)) return Outcome::lost_reference;
+  if (events & (EVENT_LOR | NO_REFERENCE)) {
+    // wait for the bus to answer again
+    uint64_t start = bus_.now_ns();
+    while (lor_pin() || !status().answered) {
+      if (bus_.now_ns() - start >= timing_.reference_ns) return Outcome::lost_reference;
+      bus_.wait_ns(timing_.poll_ns);
+    }
+
+    // The first reads after the return can show the state from before the loss, so wait out lor's
+    // own hold before reading it.
+    bus_.wait_ns(timing_.return_ns);
+    if (!wait_status(STATUS_LOR, false, timing_.reference_ns)) return Outcome::lost_reference;
   }
   return wait_lock();
 }
 
-bool Pll::wait_status(uint16_t mask, bool value, unsigned max_cycles) {
-  for (unsigned waited = 0; waited <= max_cycles; waited += timing_.poll_interval + 1) {
-    if (bool(bus_.read16(REG_STATUS) & mask) == value) return true;
-    bus_.wait_ref_cycles(timing_.poll_interval);
+bool Pll::wait_status(uint16_t mask, bool value, uint32_t max_ns) {
+  uint64_t start = bus_.now_ns();
+  for (;;) {
+    uint16_t raw = 0;
+    if (read(REG_STATUS, raw) && bool(raw & mask) == value) return true;
+    if (bus_.now_ns() - start >= max_ns) return false;
+    bus_.wait_ns(timing_.poll_ns);
   }
-  return false;
 }
 
 }  // namespace akerin

@@ -9,32 +9,38 @@
 namespace akerin {
 
 struct Status {
+  bool answered = false;   // the bus answered: the reference is running
   bool locked = false;
   bool lol = false;
   bool lor = false;
   bool cal_fail = false;
   bool cal_done = false;
   bool sel_vco = false;
+  bool unstable = false;
+  bool acq_timeout = false;
   unsigned band = 0;
   unsigned state = 0;
 };
 
 Status decode_status(uint16_t raw);
 
-enum class Outcome { locked, cal_fail, lost_reference, timeout, refused };
+enum class Outcome { locked, cal_fail, unstable, acq_timeout, lost_reference, timeout, refused };
 
 const char* outcome_name(Outcome outcome);
 
-// Pump code of each band, 0..7.
+// Pump code of each band, PUMP_MIN..PUMP_MAX.
 struct PumpCodes {
   uint8_t code[BANDS] = {3, 3, 3, 3, 3, 3, 3, 3};
 };
 
-// Polling budgets, in reference cycles.
+// Waits and time-outs on the host timer, in ns.
 struct Timing {
-  unsigned poll_interval = 8;
-  unsigned lock_timeout = 2600;     // search, settle and lock from a cold filter: about 1300 cycles
-  unsigned lor_timeout = 4000;      // reference back and re-locked after a loss of reference
+  uint32_t poll_ns = 30;
+  uint32_t bus_ns = 100;          // an access takes two reference cycles (6.4 ns) once presented
+  uint32_t bypass_ns = 200;       // the output leaves the ring within a few cycles of a new N or search
+  uint32_t lock_ns = 6000;        // the logic ends every start by itself within 4.5 us
+  uint32_t return_ns = 100;       // lor's own hold after the reference returns, about 14 cycles
+  uint32_t reference_ns = 20000;  // the longest loss of reference that recover() waits out
 };
 
 class Pll {
@@ -43,11 +49,13 @@ class Pll {
 
   bool check_id();
   Status status();
+
+  // The EVENTS bits that were set, cleared; NO_REFERENCE added when the reference is missing.
   uint16_t take_events();
 
-  // Wait for lock; stops early on cal_fail or a raised lor.
-  Outcome wait_lock(unsigned max_cycles);
-  Outcome wait_lock() { return wait_lock(timing_.lock_timeout); }
+  // Wait for lock; ends early on any flag, or when the reference is missing.
+  Outcome wait_lock(uint32_t max_ns);
+  Outcome wait_lock() { return wait_lock(timing_.lock_ns); }
 
   // Stop, program N and the pump codes, run with the band search, and wait for lock.
   Outcome power_up(unsigned ratio, const PumpCodes& pump = PumpCodes());
@@ -58,19 +66,23 @@ class Pll {
   // A new band search at the current N; runs the PLL if it was stopped.
   Outcome research();
 
-  // Run in a fixed band, without the search.
-  void override_band(unsigned band);
-  void release_override();
+  // Run in a fixed band without the search, and back to the search. False when the bus did not
+  // answer.
+  bool override_band(unsigned band);
+  bool release_override();
 
-  void stop();
+  bool stop();
 
-  // Handle what EVENTS reports: waits out a loss of reference, then for lock.
+  // Handle what take_events() reported: waits out a loss of reference, then for lock.
   Outcome recover(uint16_t events);
 
   static uint16_t pump_word(const PumpCodes& pump, unsigned first_band);
 
  private:
-  bool wait_status(uint16_t mask, bool value, unsigned max_cycles);
+  bool read(uint8_t addr, uint16_t& value) { return bus_.read16(addr, value, timing_.bus_ns); }
+  bool write(uint8_t addr, uint16_t value) { return bus_.write16(addr, value, timing_.bus_ns); }
+  bool lor_pin() { return bus_.lor_pin_wired() && bus_.lor_pin(); }
+  bool wait_status(uint16_t mask, bool value, uint32_t max_ns);
 
   Bus& bus_;
   Timing timing_;

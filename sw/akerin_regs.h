@@ -31,13 +31,29 @@ constexpr uint16_t STATUS_CAL_DONE = 1u << 4;
 constexpr uint16_t STATUS_SEL_VCO = 1u << 5;
 constexpr unsigned STATUS_BAND_SHIFT = 6;
 constexpr unsigned STATUS_STATE_SHIFT = 9;
+constexpr uint16_t STATUS_UNSTABLE = 1u << 13;
+constexpr uint16_t STATUS_ACQ_TIMEOUT = 1u << 14;
+
+// sequencer states, STATUS[12:9]
+constexpr unsigned STATE_OFF = 0;
+constexpr unsigned STATE_SEARCH = 1;
+constexpr unsigned STATE_WAIT = 2;
+constexpr unsigned STATE_ACQUIRE = 3;
+constexpr unsigned STATE_LOCKED = 4;
+constexpr unsigned STATE_FAIL = 5;
+constexpr unsigned STATE_LOR = 6;
 
 // EVENTS fields, sticky, write 1 to clear
 constexpr uint16_t EVENT_LOL = 1u << 0;
 constexpr uint16_t EVENT_LOR = 1u << 1;
 constexpr uint16_t EVENT_CAL_FAIL = 1u << 2;
 constexpr uint16_t EVENT_LOCK = 1u << 3;
-constexpr uint16_t EVENT_ALL = 0xF;
+constexpr uint16_t EVENT_UNSTABLE = 1u << 4;
+constexpr uint16_t EVENT_ACQ_TIMEOUT = 1u << 5;
+constexpr uint16_t EVENT_ALL = 0x3F;
+
+// Not a register bit: take_events() adds it when the bus did not answer or the lor pin is high.
+constexpr uint16_t NO_REFERENCE = 1u << 15;
 
 // reset values and limits
 constexpr uint16_t CTRL_RESET = CTRL_RUN | CTRL_AUTO_CAL;
@@ -47,6 +63,8 @@ constexpr uint16_t ID_VALUE = 0xA4E1;
 constexpr unsigned RATIO_MIN = 12;
 constexpr unsigned RATIO_MAX = 16;
 constexpr unsigned BANDS = 8;
+constexpr unsigned PUMP_MIN = 2;   // the logic holds every pump code to 2..5
+constexpr unsigned PUMP_MAX = 5;
 
 // reference clock
 constexpr double REF_HZ = 312.5e6;

@@ -15,16 +15,9 @@ struct ScenarioArgs {
   unsigned windows = 110;  // lock windows watched by hold_lock
 };
 
-// Bus cycles counted since the driver started, for the log.
-class CycleCounter {
- public:
-  virtual ~CycleCounter() = default;
-  virtual unsigned long cycles() const = 0;
-};
-
-// Runs one scenario to its end; returns true when every check of the driver passed.
-bool run_scenario(const std::string& name, const ScenarioArgs& args, Bus& bus,
-                  const CycleCounter& clock, std::FILE* log);
+// Runs one scenario to its end; returns true when every check of the driver passed. The log's times
+// are the host timer's, in ns.
+bool run_scenario(const std::string& name, const ScenarioArgs& args, Bus& bus, std::FILE* log);
 
 bool scenario_known(const std::string& name);
 

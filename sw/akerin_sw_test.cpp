@@ -1,6 +1,9 @@
 // Akerin driver host test
 
+#include <cmath>
 #include <cstdio>
+#include <limits>
+#include <utility>
 #include <vector>
 
 #include "akerin_pll.h"
@@ -17,80 +20,244 @@ void expect(const char* what, bool ok) {
   ok ? ++passed : ++failed;
 }
 
-// A register model of the logic: locks lock_after cycles after run with auto_cal, or reports
-// cal_fail, or loses the reference for a while.
+constexpr double TREF_NS = 3.2;
+constexpr double NEVER = std::numeric_limits<double>::infinity();
+
+// A register model of the logic, stepped on reference edges as the RTL is: the sequencer's states and
+// counts, the monitor's trip 20 ns after the reference stops, lor brought into the ref domain two edges
+// after its return, 8 edges of hold, then a new search. Accesses complete on the second reference edge
+// after they start and time out on the host timer.
 class Device : public Bus {
  public:
-  unsigned lock_after = 300;
+  unsigned search_cycles = 300;   // hold rising to the end of the search
+  unsigned lock_cycles = 600;     // loop closed to lock
   bool fail_search = false;
-  unsigned lor_from = ~0u, lor_to = ~0u;
-  std::vector<std::pair<uint8_t, uint16_t>> writes;
-  uint16_t ctrl = CTRL_RESET, ratio = RATIO_RESET, band = 0, icp_lo = ICP_RESET, icp_hi = ICP_RESET;
-  uint16_t events = 0;
-  unsigned long now = 0, started = 0;
+  bool never_lock = false;        // the loop can't pull in
+  bool slips = false;             // loses lock slip_cycles after every lock
+  unsigned slip_cycles = 400;
+  bool wired = false;
+  double gap_from = NEVER, gap_to = NEVER;   // reference missing, ns
 
-  uint16_t read16(uint8_t addr) override {
-    tick();
+  std::vector<std::pair<uint8_t, uint16_t>> writes;
+  uint16_t ctrl = CTRL_RESET, ratio = RATIO_RESET, band_set = 0, icp_lo = ICP_RESET, icp_hi = ICP_RESET;
+  uint16_t events = 0;
+  unsigned state = STATE_OFF, band = 4, searches = 0;
+  bool locked = false, lol = false, cal_done = false, cal_fail = false, sel_vco = false;
+  bool unstable = false, acq_timeout = false, trip = false;
+  double now = 0.0;
+  double t_lock = NEVER;          // the last lock
+
+  bool read16(uint8_t addr, uint16_t& value, uint32_t timeout_ns) override {
+    if (!complete(timeout_ns)) return false;
     switch (addr) {
-      case REG_CTRL: return ctrl;
-      case REG_RATIO: return ratio;
-      case REG_BAND: return band;
-      case REG_ICP_LO: return icp_lo;
-      case REG_ICP_HI: return icp_hi;
-      case REG_STATUS: return status();
-      case REG_EVENTS: return events;
-      case REG_ID: return ID_VALUE;
-      default: return 0;
+      case REG_CTRL: value = ctrl; break;
+      case REG_RATIO: value = ratio; break;
+      case REG_BAND: value = band_set; break;
+      case REG_ICP_LO: value = icp_lo; break;
+      case REG_ICP_HI: value = icp_hi; break;
+      case REG_STATUS: value = status(); break;
+      case REG_EVENTS: value = events; break;
+      case REG_ID: value = ID_VALUE; break;
+      default: value = 0; break;
     }
+    return true;
   }
 
-  void write16(uint8_t addr, uint16_t value) override {
-    tick();
+  bool write16(uint8_t addr, uint16_t value, uint32_t timeout_ns) override {
+    if (!complete(timeout_ns)) return false;
     writes.emplace_back(addr, value);
     switch (addr) {
       case REG_CTRL:
-        if ((value & CTRL_RUN) && (!(ctrl & CTRL_RUN) || (value & CTRL_RESEARCH))) started = now;
+        if ((value & CTRL_RESEARCH) || bool(value & CTRL_AUTO_CAL) != bool(ctrl & CTRL_AUTO_CAL)) restart = true;
         ctrl = value & (CTRL_RUN | CTRL_AUTO_CAL);
         break;
       case REG_RATIO:
         if (value >= RATIO_MIN && value <= RATIO_MAX && value != ratio) {
           ratio = value;
-          started = now;
+          restart = true;
         }
         break;
-      case REG_BAND: band = value & 7; break;
-      case REG_ICP_LO: icp_lo = value; break;
-      case REG_ICP_HI: icp_hi = value; break;
+      case REG_BAND:
+        if (!(ctrl & CTRL_AUTO_CAL) && (value & 7) != band_set) restart = true;
+        band_set = value & 7;
+        break;
+      case REG_ICP_LO: icp_lo = clamp(value); break;
+      case REG_ICP_HI: icp_hi = clamp(value); break;
       case REG_EVENTS: events &= ~value; break;
+      default: break;
+    }
+    return true;
+  }
+
+  uint64_t now_ns() override { return uint64_t(now); }
+
+  void wait_ns(uint32_t ns) override {
+    now += ns;
+    advance(now);
+  }
+
+  bool lor_pin_wired() const override { return wired; }
+  bool lor_pin() override { return trip; }
+
+  uint16_t status() const {
+    return uint16_t((locked ? STATUS_LOCKED : 0) | (lol ? STATUS_LOL : 0) | (lor_ref() ? STATUS_LOR : 0) |
+                    (cal_fail ? STATUS_CAL_FAIL : 0) | (cal_done ? STATUS_CAL_DONE : 0) |
+                    (sel_vco ? STATUS_SEL_VCO : 0) | (band << STATUS_BAND_SHIFT) |
+                    (state << STATUS_STATE_SHIFT) | (unstable ? STATUS_UNSTABLE : 0) |
+                    (acq_timeout ? STATUS_ACQ_TIMEOUT : 0));
+  }
+
+ private:
+  static uint16_t clamp(uint16_t word) {
+    uint16_t out = 0;
+    for (unsigned k = 0; k < 4; ++k) {
+      unsigned code = (word >> (4 * k)) & 7;
+      code = code < PUMP_MIN ? PUMP_MIN : code > PUMP_MAX ? PUMP_MAX : code;
+      out |= uint16_t(code << (4 * k));
+    }
+    return out;
+  }
+
+  bool lor_ref() const { return lor_sync[1]; }
+
+  bool ref_at(double t) const { return !(t >= gap_from && t < gap_to); }
+
+  // the first reference edge after t
+  double next_edge(double t) const {
+    double edge = (std::floor(t / TREF_NS + 1e-9) + 1) * TREF_NS;
+    if (!ref_at(edge)) edge = (gap_to == NEVER) ? NEVER : std::ceil(gap_to / TREF_NS - 1e-9) * TREF_NS;
+    return edge;
+  }
+
+  // An access is presented on the next edge and completes on the one after.
+  bool complete(uint32_t timeout_ns) {
+    double done = next_edge(next_edge(now));
+    if (done > now + timeout_ns) {
+      now += timeout_ns;
+      advance(now);
+      return false;
+    }
+    now = done;
+    advance(now);
+    return true;
+  }
+
+  void advance(double t) {
+    while (edge_ <= t) {
+      if (!trip && ctrl & CTRL_RUN && state != STATE_OFF && edge_ > gap_from + 20.0 && edge_ < gap_to) trip = true;
+      if (ref_at(edge_)) step();
+      edge_ += TREF_NS;
+    }
+  }
+
+  void begin_search() {
+    state = (ctrl & CTRL_AUTO_CAL) ? STATE_SEARCH : STATE_WAIT;
+    sel_vco = locked = cal_done = cal_fail = unstable = acq_timeout = false;
+    tmr_ = (ctrl & CTRL_AUTO_CAL) ? search_cycles : 128;
+    ++searches;
+  }
+
+  void close_loop() {
+    state = STATE_ACQUIRE;
+    cal_done = true;
+    tmr_ = 0;
+  }
+
+  void park() {
+    state = STATE_FAIL;
+    sel_vco = locked = false;
+  }
+
+  // one reference edge of the sequencer
+  void step() {
+    lor_sync[1] = lor_sync[0];
+    lor_sync[0] = trip;
+    bool again = restart;
+    restart = false;
+    if (again) lost_once_ = false;
+    if (!(ctrl & CTRL_RUN)) {
+      state = STATE_OFF;
+      sel_vco = locked = lol = cal_done = cal_fail = unstable = acq_timeout = trip = false;
+      lost_once_ = false;
+      return;
+    }
+    if (lor_ref() && state != STATE_LOR && state != STATE_OFF) {
+      state = STATE_LOR;
+      locked = false;
+      tmr_ = 8;
+      events |= EVENT_LOR;
+      return;
+    }
+    if (again && state != STATE_LOR) {
+      begin_search();
+      return;
+    }
+    switch (state) {
+      case STATE_OFF: begin_search(); break;
+      case STATE_SEARCH:
+        if (--tmr_ == 0) {
+          band = 6;
+          if (fail_search) {
+            park();
+            cal_done = cal_fail = true;
+            events |= EVENT_CAL_FAIL;
+          } else close_loop();
+        }
+        break;
+      case STATE_WAIT:
+        if (--tmr_ == 0) {
+          band = band_set;
+          close_loop();
+        }
+        break;
+      case STATE_ACQUIRE:
+        ++tmr_;
+        if (!never_lock && tmr_ >= lock_cycles) {
+          state = STATE_LOCKED;
+          sel_vco = locked = true;
+          lol = false;
+          events |= EVENT_LOCK;
+          tmr_ = 0;
+          t_lock = edge_;
+        } else if (tmr_ >= 1024) {
+          park();
+          acq_timeout = true;
+          events |= EVENT_ACQ_TIMEOUT;
+        }
+        break;
+      case STATE_LOCKED:
+        if (slips && ++tmr_ >= slip_cycles) {
+          lol = true;
+          events |= EVENT_LOL;
+          if (lost_once_ && lost_band_ == band) {
+            park();
+            unstable = true;
+            events |= EVENT_UNSTABLE;
+          } else {
+            lost_once_ = true;
+            lost_band_ = band;
+            begin_search();
+          }
+        }
+        break;
+      case STATE_LOR:
+        if (!lor_ref()) {
+          lol = true;
+          events |= EVENT_LOL;
+          begin_search();
+        } else if (tmr_ > 0) --tmr_;
+        else trip = false;
+        break;
       default: break;
     }
   }
 
-  void wait_ref_cycles(unsigned cycles) override {
-    for (unsigned k = 0; k < cycles; ++k) tick();
-  }
-
- private:
-  bool lor() const { return now >= lor_from && now < lor_to; }
-
-  uint16_t status() {
-    uint16_t s = 0;
-    bool running = ctrl & CTRL_RUN;
-    bool searched = running && now - started >= lock_after / 2;
-    if (lor()) s |= STATUS_LOR;
-    if (searched) s |= STATUS_CAL_DONE;
-    if (searched && fail_search) s |= STATUS_CAL_FAIL;
-    if (running && !fail_search && !lor() && now - started >= lock_after) s |= STATUS_LOCKED | STATUS_SEL_VCO;
-    return s;
-  }
-
-  void tick() {
-    ++now;
-    if (lor()) {
-      events |= EVENT_LOR;
-      started = now;
-    }
-  }
+  double edge_ = TREF_NS;
+  bool lor_sync[2] = {false, false};
+  bool restart = false;
+  unsigned tmr_ = 0;
+  bool lost_once_ = false;
+  unsigned lost_band_ = 0;
 };
 
 }  // namespace
@@ -100,15 +267,18 @@ int main() {
 
   // pack the pump codes
   PumpCodes pump;
-  for (unsigned b = 0; b < BANDS; ++b) pump.code[b] = uint8_t((b + 1) & 7);
-  expect("pump word bands 0..3", Pll::pump_word(pump, 0) == 0x4321);
-  expect("pump word bands 4..7", Pll::pump_word(pump, 4) == 0x0765);
+  for (unsigned b = 0; b < BANDS; ++b) pump.code[b] = uint8_t(2 + b % 4);
+  expect("pump word bands 0..3", Pll::pump_word(pump, 0) == 0x5432);
+  expect("pump word bands 4..7", Pll::pump_word(pump, 4) == 0x5432);
 
   // decode the status fields
   Status s = decode_status(STATUS_LOCKED | STATUS_SEL_VCO | (5u << STATUS_BAND_SHIFT) | (9u << STATUS_STATE_SHIFT));
   expect("status locked, band 5, state 9", s.locked && s.sel_vco && !s.lol && s.band == 5 && s.state == 9);
-  s = decode_status(STATUS_LOR | STATUS_CAL_FAIL);
-  expect("status lor and cal_fail only", s.lor && s.cal_fail && !s.locked && !s.cal_done && s.band == 0);
+  s = decode_status(STATUS_LOR | STATUS_CAL_FAIL | STATUS_ACQ_TIMEOUT);
+  expect("status lor, cal_fail and acq_timeout only",
+         s.lor && s.cal_fail && s.acq_timeout && !s.unstable && !s.locked && !s.cal_done && s.band == 0);
+  s = decode_status(STATUS_UNSTABLE);
+  expect("status unstable only", s.unstable && !s.acq_timeout && s.answered);
 
   // reset values lock with no write
   {
@@ -121,16 +291,24 @@ int main() {
   {
     Device dev;
     Pll pll(dev);
-    Outcome o = pll.power_up(12);
+    Outcome o = pll.power_up(12, pump);
     bool order = dev.writes.size() >= 5 && dev.writes[0].first == REG_CTRL && !(dev.writes[0].second & CTRL_RUN) &&
                  dev.writes[1] == std::make_pair(uint8_t(REG_RATIO), uint16_t(12)) &&
+                 dev.writes[2] == std::make_pair(uint8_t(REG_ICP_LO), uint16_t(0x5432)) &&
                  dev.writes.back() == std::make_pair(uint8_t(REG_CTRL), uint16_t(CTRL_RUN | CTRL_AUTO_CAL));
-    expect("power-up at 12 locks", o == Outcome::locked && dev.ratio == 12);
-    expect("power-up writes stop, ratio, ..., run", order);
+    expect("power-up at 12 locks", o == Outcome::locked && dev.ratio == 12 && dev.icp_hi == 0x5432);
+    expect("power-up writes stop, ratio, pump codes, ..., run", order);
     expect("power-up refuses 11 and 17", pll.power_up(11) == Outcome::refused && pll.power_up(17) == Outcome::refused);
+    std::size_t writes = dev.writes.size();
+    PumpCodes low, high;
+    low.code[2] = 1;
+    high.code[7] = 6;
+    expect("power-up refuses pump codes 1 and 6, writing nothing",
+           pll.power_up(12, low) == Outcome::refused && pll.power_up(12, high) == Outcome::refused &&
+           dev.writes.size() == writes);
   }
 
-  // a search that fails, a lock that never comes
+  // the logic's own flags end the wait
   {
     Device dev;
     dev.fail_search = true;
@@ -139,22 +317,73 @@ int main() {
   }
   {
     Device dev;
-    dev.lock_after = 100000;
-    Pll pll(dev, Timing{8, 500, 500});
-    expect("timeout without lock", pll.wait_lock() == Outcome::timeout && dev.now >= 500 && dev.now < 520);
+    dev.never_lock = true;
+    Pll pll(dev);
+    Outcome o = pll.wait_lock();
+    expect("acq_timeout reported before the driver's own time-out",
+           o == Outcome::acq_timeout && dev.now < 5000 && (pll.take_events() & EVENT_ACQ_TIMEOUT));
   }
-
-  // loss of reference while locked, then recovery
   {
     Device dev;
+    dev.slips = true;
+    Pll pll(dev);
+    Outcome first = pll.wait_lock();
+    uint16_t events = 0;
+    Outcome o = Outcome::timeout;
+    while (dev.now < 20000 && o != Outcome::unstable) {
+      events |= pll.take_events();
+      o = pll.recover(events);
+    }
+    events |= pll.take_events();
+    expect("a loop that keeps losing lock ends unstable, after two locks",
+           first == Outcome::locked && o == Outcome::unstable && (events & EVENT_UNSTABLE) && dev.searches == 2);
+    expect("research clears unstable", (dev.slips = false, pll.research()) == Outcome::locked && !dev.unstable);
+  }
+
+  // the driver's own time-out, on the host timer
+  {
+    Device dev;
+    dev.search_cycles = 100000;
+    Pll pll(dev, Timing{30, 100, 200, 500, 100, 1000});
+    expect("time-out without lock", pll.wait_lock() == Outcome::timeout && dev.now >= 500 && dev.now < 560);
+  }
+
+  // loss of reference while locked, seen by the bus time-out, then with the lor pin wired
+  for (bool wired : {false, true}) {
+    Device dev;
+    dev.wired = wired;
     Pll pll(dev);
     pll.wait_lock();
-    dev.lor_from = dev.now + 20;
-    dev.lor_to = dev.now + 220;
-    dev.wait_ref_cycles(40);
-    uint16_t events = pll.take_events();
-    expect("lor seen in events", events & EVENT_LOR);
-    expect("recovery re-locks", pll.recover(events) == Outcome::locked && dev.now > dev.lor_to);
+    pll.take_events();
+    dev.gap_from = dev.now + 200;
+    dev.gap_to = dev.now + 1200;
+    uint16_t events = 0;
+    while (!(events & NO_REFERENCE) && dev.now < dev.gap_to) {
+      events |= pll.take_events();
+      dev.wait_ns(30);
+    }
+    double seen = dev.now - dev.gap_from;
+    Outcome o = pll.recover(events);
+    uint16_t after = pll.take_events();
+    // an access already on the bus when the reference stops ends by its time-out, pin or not
+    bool quick = seen < 200;
+    expect(wired ? "lor pin seen during the outage" : "bus time-out seen during the outage",
+           (events & NO_REFERENCE) && quick);
+    expect(wired ? "recovery with the pin re-locks after a new search" : "recovery re-locks after a new search",
+           o == Outcome::locked && dev.t_lock > dev.gap_to && (after & EVENT_LOR) && (after & EVENT_LOL));
+  }
+
+  // a reference that never returns
+  {
+    Device dev;
+    Pll pll(dev, Timing{30, 100, 200, 6000, 100, 3000});
+    pll.wait_lock();
+    dev.gap_from = dev.now + 50;
+    double from = dev.now;
+    dev.wait_ns(100);
+    Outcome o = pll.recover(pll.take_events());
+    expect("a lost reference that never returns", o == Outcome::lost_reference && dev.now - from > 3000 &&
+           dev.now - from < 3400);
   }
 
   // ratio change
@@ -162,6 +391,10 @@ int main() {
     Device dev;
     Pll pll(dev);
     pll.wait_lock();
+    std::size_t writes = dev.writes.size();
+    double from = dev.now;
+    expect("ratio change to the current N returns at once",
+           pll.change_ratio(16) == Outcome::locked && dev.writes.size() == writes && dev.now - from < 40);
     expect("ratio change to 13", pll.change_ratio(13) == Outcome::locked && dev.ratio == 13);
     expect("ratio change refuses 20", pll.change_ratio(20) == Outcome::refused && dev.ratio == 13);
   }
@@ -171,10 +404,27 @@ int main() {
     Device dev;
     Pll pll(dev);
     pll.wait_lock();
-    unsigned long before = dev.now;
-    expect("research re-locks", pll.research() == Outcome::locked && dev.started > before);
+    unsigned before = dev.searches;
+    expect("research re-locks", pll.research() == Outcome::locked && dev.searches == before + 1);
     pll.stop();
+    dev.wait_ns(100);
+    expect("stop leaves the output on bypass", dev.state == STATE_OFF && !dev.sel_vco);
     expect("research runs a stopped PLL", pll.research() == Outcome::locked && (dev.ctrl & CTRL_RUN));
+  }
+
+  // band override and its release
+  {
+    Device dev;
+    Pll pll(dev);
+    pll.wait_lock();
+    bool ok = pll.override_band(3);
+    Outcome o = pll.wait_lock();
+    expect("override runs in band 3 and locks", ok && o == Outcome::locked && dev.band == 3 &&
+           !(dev.ctrl & CTRL_AUTO_CAL));
+    ok = pll.release_override();
+    dev.wait_ns(20);
+    expect("release returns to the search", ok && dev.state == STATE_SEARCH && (dev.ctrl & CTRL_AUTO_CAL));
+    expect("and locks", pll.wait_lock() == Outcome::locked && dev.band == 6);
   }
 
   std::printf("%u passed, %u failed\n", passed, failed);

@@ -18,13 +18,18 @@ aring code ck_d ring_osc
 + freq_array=[2.596843e9 2.960401e9 3.374858e9 3.847338e9 4.385965e9 5.0e9 5.7e9 6.498e9]
 + duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12
 
+* the host's own clock, 100 MHz: the driver's timer
+ahost cst host_d host_osc
+.model host_osc d_osc cntl_array=[-1 1] freq_array=[100e6 100e6] duty_cycle=0.5
++ init_phase=0 rise_delay=1e-12 fall_delay=1e-12
+
 * reset low for 10 ns
 vrst rst_a 0 pwl(0 0 10n 0 10.02n {vdd})
 arst [rst_a] [rstn_d] rst_bridge
 .model rst_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
 * the whole logic, its divider and the driver
-actrl [ref_d fb_d ck_d rstn_d]
+actrl [ref_d fb_d ck_d host_d rstn_d]
 + [fbdiv_d band2_d band1_d band0_d icp2_d icp1_d icp0_d m4_d s1_d s0_d en_d hold_d pump_en_d sel_vco_d
 + locked_d lol_d lor_d cal_fail_d sw_done_d sw_pass_d] akerin_ctrl
 .model akerin_ctrl d_cosim simulation="./akerin_ctrl_cosim.so" delay=10e-12
