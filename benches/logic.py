@@ -481,7 +481,7 @@ def band_override(b):
     held = value_at(*ev["band"], t_park - TREF)
     case.check("override band in use", held == band, f"band {held}")
     closed = falls(*ev["hold"], before=t_park)
-    waited = (t_park - float(closed[-1])) / TREF if closed.size else 0.0
+    waited = (t_park - float(closed[-1])) / period if closed.size else 0.0
     limit = rtlconst.read("ACQ_TIMEOUT_CYC")
     case.check("parked at the acquisition time-out", abs(waited - limit) <= 2.0,
                f"{waited:.1f} reference cycles after the loop closed, ACQ_TIMEOUT_CYC = {limit}")

@@ -100,9 +100,7 @@ Outcome Pll::change_ratio(unsigned ratio) {
   if (!read(REG_RATIO, current)) return Outcome::lost_reference;
   if ((current & 0x1F) == ratio) return wait_lock();
   if (!write(REG_RATIO, uint16_t(ratio))) return Outcome::lost_reference;
-
-  // The old lock takes a few cycles to drop: wait for the bypass before waiting for the new lock.
-  if (!wait_status(STATUS_SEL_VCO, false, timing_.bypass_ns)) return Outcome::timeout;
+  if (!wait_new_start()) return Outcome::timeout;
   return wait_lock();
 }
 
@@ -110,15 +108,15 @@ Outcome Pll::research() {
   uint16_t ctrl = 0;
   if (!read(REG_CTRL, ctrl) || !write(REG_CTRL, CTRL_RUN | (ctrl & CTRL_AUTO_CAL) | CTRL_RESEARCH))
     return Outcome::lost_reference;
-  if (!wait_status(STATUS_CAL_DONE, false, timing_.bypass_ns)) return Outcome::timeout;
+  if (!wait_new_start()) return Outcome::timeout;
   return wait_lock();
 }
 
 bool Pll::override_band(unsigned band) {
-  return write(REG_BAND, uint16_t(band & 0x7)) && write(REG_CTRL, CTRL_RUN);
+  return write(REG_BAND, uint16_t(band & 0x7)) && write(REG_CTRL, CTRL_RUN) && wait_new_start();
 }
 
-bool Pll::release_override() { return write(REG_CTRL, CTRL_RUN | CTRL_AUTO_CAL); }
+bool Pll::release_override() { return write(REG_CTRL, CTRL_RUN | CTRL_AUTO_CAL) && wait_new_start(); }
 
 bool Pll::stop() { return write(REG_CTRL, CTRL_AUTO_CAL); }
 
@@ -138,6 +136,10 @@ Outcome Pll::recover(uint16_t events) {
   }
   return wait_lock();
 }
+
+// A new start clears cal_done and every flag on the same edge, a cycle or two after the write, so the
+// old lock or flag is never read as the new one.
+bool Pll::wait_new_start() { return wait_status(STATUS_CAL_DONE, false, timing_.bypass_ns); }
 
 bool Pll::wait_status(uint16_t mask, bool value, uint32_t max_ns) {
   uint64_t start = bus_.now_ns();

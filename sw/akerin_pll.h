@@ -37,7 +37,7 @@ struct PumpCodes {
 struct Timing {
   uint32_t poll_ns = 30;
   uint32_t bus_ns = 100;          // an access takes two reference cycles (6.4 ns) once presented
-  uint32_t bypass_ns = 200;       // the output leaves the ring within a few cycles of a new N or search
+  uint32_t bypass_ns = 200;       // a new N or search starts within a few cycles of its write
   uint32_t lock_ns = 6000;        // the logic ends every start by itself within 4.5 us
   uint32_t return_ns = 100;       // lor's own hold after the reference returns, about 14 cycles
   uint32_t reference_ns = 20000;  // the longest loss of reference that recover() waits out
@@ -83,6 +83,7 @@ class Pll {
   bool write(uint8_t addr, uint16_t value) { return bus_.write16(addr, value, timing_.bus_ns); }
   bool lor_pin() { return bus_.lor_pin_wired() && bus_.lor_pin(); }
   bool wait_status(uint16_t mask, bool value, uint32_t max_ns);
+  bool wait_new_start();
 
   Bus& bus_;
   Timing timing_;

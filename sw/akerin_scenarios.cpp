@@ -238,14 +238,17 @@ void hold_lock(Run& r) {
   Outcome o = r.pll.wait_lock();
   check_lock(r, o, "lock");
   r.pll.take_events();
-  unsigned unlocked_reads = 0;
-  // one status read a lock window (102.4 ns)
-  for (unsigned window = 0; window < r.args.windows; ++window) {
-    r.bus.wait_ns(90);
+  // a status read every 100 ns for the asked number of lock windows (102.4 ns each)
+  unsigned reads = 0, unlocked_reads = 0;
+  uint64_t until = r.bus.now_ns() + uint64_t(r.args.windows) * 1024 / 10;
+  while (r.bus.now_ns() < until) {
+    r.bus.wait_ns(100);
+    ++reads;
     if (!r.pll.status().locked) ++unlocked_reads;
   }
   uint16_t events = r.pll.take_events();
   r.result("windows_watched", r.args.windows);
+  r.result("reads", reads);
   r.result("unlocked_reads", unlocked_reads);
   r.check("stayed locked", unlocked_reads == 0 && !(events & (EVENT_LOL | NO_REFERENCE)));
 }

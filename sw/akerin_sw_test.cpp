@@ -47,8 +47,10 @@ class Device : public Bus {
   double now = 0.0;
   double t_lock = NEVER;          // the last lock
 
+  // A read samples the registers as its closing edge finds them, before that edge's own step.
   bool read16(uint8_t addr, uint16_t& value, uint32_t timeout_ns) override {
     if (!complete(timeout_ns)) return false;
+    close();
     switch (addr) {
       case REG_CTRL: value = ctrl; break;
       case REG_RATIO: value = ratio; break;
@@ -60,11 +62,14 @@ class Device : public Bus {
       case REG_ID: value = ID_VALUE; break;
       default: value = 0; break;
     }
+    advance(now);
     return true;
   }
 
+  // A write takes effect on its closing edge; the sequencer reacts to a new start on the next one.
   bool write16(uint8_t addr, uint16_t value, uint32_t timeout_ns) override {
     if (!complete(timeout_ns)) return false;
+    close();
     writes.emplace_back(addr, value);
     switch (addr) {
       case REG_CTRL:
@@ -86,6 +91,9 @@ class Device : public Bus {
       case REG_EVENTS: events &= ~value; break;
       default: break;
     }
+    if (restart) restart_in_ = 2;
+    restart = false;
+    advance(now);
     return true;
   }
 
@@ -129,18 +137,22 @@ class Device : public Bus {
     return edge;
   }
 
-  // An access is presented on the next edge and completes on the one after.
+  // An access is presented on the next edge, or on the edge that ended the access before it, and
+  // completes on the edge after.
   bool complete(uint32_t timeout_ns) {
-    double done = next_edge(next_edge(now));
+    double present = (now == last_done_) ? now : next_edge(now);
+    double done = next_edge(present);
     if (done > now + timeout_ns) {
       now += timeout_ns;
       advance(now);
       return false;
     }
-    now = done;
-    advance(now);
+    now = last_done_ = done;
     return true;
   }
+
+  // every edge before the closing one
+  void close() { advance(now - 0.1); }
 
   void advance(double t) {
     while (edge_ <= t) {
@@ -172,8 +184,7 @@ class Device : public Bus {
   void step() {
     lor_sync[1] = lor_sync[0];
     lor_sync[0] = trip;
-    bool again = restart;
-    restart = false;
+    bool again = restart_in_ != 0 && --restart_in_ == 0;
     if (again) lost_once_ = false;
     if (!(ctrl & CTRL_RUN)) {
       state = STATE_OFF;
@@ -253,8 +264,10 @@ class Device : public Bus {
   }
 
   double edge_ = TREF_NS;
+  double last_done_ = -1.0;
   bool lor_sync[2] = {false, false};
   bool restart = false;
+  unsigned restart_in_ = 0;
   unsigned tmr_ = 0;
   bool lost_once_ = false;
   unsigned lost_band_ = 0;
@@ -410,6 +423,19 @@ int main() {
     dev.wait_ns(100);
     expect("stop leaves the output on bypass", dev.state == STATE_OFF && !dev.sel_vco);
     expect("research runs a stopped PLL", pll.research() == Outcome::locked && (dev.ctrl & CTRL_RUN));
+  }
+
+  // a release from a parked override never reads the old flag as the new start's
+  {
+    Device dev;
+    dev.never_lock = true;
+    Pll pll(dev);
+    pll.override_band(2);
+    Outcome parked = pll.wait_lock();
+    dev.never_lock = false;
+    bool ok = pll.release_override();
+    expect("release after an acquisition time-out waits for the new search, then locks",
+           parked == Outcome::acq_timeout && ok && pll.wait_lock() == Outcome::locked && !dev.acq_timeout);
   }
 
   // band override and its release

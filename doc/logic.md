@@ -15,7 +15,7 @@ asynchronous, and every signal that crosses between them goes through a two-flop
 | akerin_lockdet | both | lock and loss of lock from 32-cycle fb counts |
 | akerin_refmon | both | loss of reference, judged in the fb domain |
 | akerin_sync | any | two-flop synchroniser, also used as a reset synchroniser |
-| akerin_pkg | | FIRST_COUNT_CYC, the sequencer's state codes and the ratio decode |
+| akerin_pkg | | FIRST_COUNT_CYC, ACQ_TIMEOUT_CYC, the sequencer's state codes and the ratio decode |
 
 ## Ports
 
@@ -50,15 +50,26 @@ listed is ignored, and such an address reads 0.
 | 0x0 | CTRL | rw | 0x0003 | [0] run: 1 runs the PLL, 0 stops the ring on bypass. [1] auto_cal: 1 takes the band from the search, 0 from BAND, and a change starts over. [2] research: writing 1 starts a new search, and the bit reads 0 |
 | 0x1 | RATIO | rw | 16 | [4:0] N, 12 to 16. A write outside 12 to 16 is ignored. A write of a new N starts a ratio change, and rewriting the current N does nothing |
 | 0x2 | BAND | rw | 0 | [2:0] band used while auto_cal = 0. A new value while auto_cal = 0 starts over |
-| 0x3 | ICP_LO | rw | 0x3333 | pump code of bands 0 to 3 in [2:0], [6:4], [10:8], [14:12], other bits read 0 |
+| 0x3 | ICP_LO | rw | 0x3333 | pump code of bands 0 to 3 in [2:0], [6:4], [10:8], [14:12], each held to 2..5, other bits read 0 |
 | 0x4 | ICP_HI | rw | 0x3333 | pump code of bands 4 to 7, same layout |
-| 0x5 | STATUS | ro | | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] sel_vco, [8:6] band in use, [12:9] sequencer state |
-| 0x6 | EVENTS | rw1c | 0 | sticky, write 1 to clear: [0] lol seen, [1] lor seen, [2] cal_fail seen, [3] lock seen |
+| 0x5 | STATUS | ro | | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] sel_vco, [8:6] band in use, [12:9] sequencer state, [13] unstable, [14] acq_timeout |
+| 0x6 | EVENTS | rw1c | 0 | sticky, write 1 to clear: [0] lol seen, [1] lor seen, [2] cal_fail seen, [3] lock seen, [4] unstable seen, [5] acq_timeout seen |
 | 0x7 | ID | ro | 0xA4E1 | constant |
 
 STATUS[2] is the reference monitor's trip brought into the ref domain. cal_done is 1 once the band in
 use is final for the current start, after a search or after the wait of a band override. An event in the
 same cycle as a write that clears it is kept.
+
+Each pump code is held to 2..5 as it is written: a code below 2 is stored as 2 and one above 5 as 5, so
+ICP_LO reads back what the pump gets. The loop's bandwidth stays inside 4 to 16 MHz only near the
+default code 3 (16 µA), and the detector bench covers codes 2 and 5.
+
+STATUS[13] (unstable) is set when lock is lost a second time in the same band, and STATUS[14]
+(acq_timeout) when the loop has not locked ACQ_TIMEOUT_CYC (1024) ref cycles after it closed. Either
+parks the sequencer in FAIL: the filter held at vmid, the pump off, the output on the reference, the band
+kept, and no further hand-over. Both flags, and cal_fail, are cleared by whatever starts a new search: a
+research write (the driver's `research()`), a ratio change, a change of the band's source, and run going
+0 then 1 (the driver's `stop()` then `power_up()`).
 
 | state | code | en | hold | pump_en | sel_vco |
 |---|---|---|---|---|---|
@@ -67,7 +78,7 @@ same cycle as a write that clears it is kept.
 | WAIT (band override) | 2 | 1 | 1 | 0 | 0 |
 | ACQUIRE | 3 | 1 | 0 | 1 | 0 |
 | LOCKED | 4 | 1 | 0 | 1 | 1 |
-| FAIL | 5 | 1 | 1 | 0 | 0 |
+| FAIL (cal_fail, unstable or acq_timeout) | 5 | 1 | 1 | 0 | 0 |
 | LOR | 6 | 1 | held | 0 | held |
 
 ## Bring-up from reset
@@ -81,22 +92,26 @@ With the reset values alone the PLL starts, searches and locks at N = 16, so you
 3. The search waits FIRST_COUNT_CYC (128) ref cycles with hold = 1 so that vctrl settles at vmid, then
    counts fb (below). The fb domain leaves reset two fb edges after the ring starts.
 4. At the end of the search hold falls and pump_en rises on the same edge (state ACQUIRE).
-5. After four good lock windows sel_vco and locked rise on the same edge (state LOCKED), and the output
-   is handed to the VCO.
+5. After 13 lock windows in a row that each count exactly 32, sel_vco and locked rise on the same edge
+   (state LOCKED), and the output is handed to the VCO.
 
 To run at another ratio, write RATIO at any time, for example right after reset. To stop, write CTRL =
-0x0002. Writing 0x0003 starts again as in step 2. The logic sets no time limit on acquisition: if lock
-never comes, it stays in ACQUIRE with the output on bypass, and your driver should time out and write
-the research bit.
+0x0002. Writing 0x0003 starts again as in step 2. If lock has not come ACQ_TIMEOUT_CYC ref cycles after
+the loop closed, the sequencer parks in FAIL with acq_timeout set, so a band that the loop can't pull in
+never leaves the part on bypass without a flag.
 
 | step (ref cycles from the edge where en and hold rise) | cycles |
 |---|---|
 | first count window opens | 129 |
 | search ends, pump on | 283 to 365 (0.91 to 1.17 µs) |
-| lock declared | four 32-cycle windows after the loop has settled, plus up to one window and a few cycles of synchronisers |
+| lock declared | 13 exact 32-cycle windows after the loop has settled, plus up to one window and a few cycles of synchronisers |
+| acquisition time-out | 1024 after the pump comes on (3.28 µs) |
 
 The start fits the lock-time limit as follows: reset to en 3 cycles, search up to 1.17 µs including the
-0.41 µs wait, analog settling about 0.9 µs, lock detection 0.41 to 0.53 µs, 2.6 µs at most against 3 µs.
+0.41 µs wait, analog settling up to about 0.3 µs, lock detection 1.33 to 1.45 µs. The logic bench's
+power-up at N = 16 locks 2.60 µs after reset release at tt (model), against 3 µs. ACQ_TIMEOUT_CYC is
+1.9 times the longest acquisition that the model shows (about 1.7 µs from the pump coming on), and a
+start that times out ends 4.5 µs after reset release at the latest.
 
 ## Band search
 
@@ -108,9 +123,9 @@ at vmid and the target fb count in W ref cycles is W.
    less keeps the bit.
 3. The result b is counted over 64 cycles. A count of exactly 64 keeps b.
 4. Otherwise the neighbour towards the target (b + 1 when b counted below 64) is counted over 64 cycles
-   after an 8-cycle wait, and the nearer of the two is kept (b on a tie). At band 0 or 7 with no
-   neighbour that way, b is kept.
-5. cal_fail is set when the kept band counted below 55 or above 78.
+   after an 8-cycle wait, and the nearer of the two is kept (b on a tie), unless only the other one
+   passes the limits of step 5. At band 0 or 7 with no neighbour that way, b is kept.
+5. cal_fail is set when the kept band counted below 56 or above 76.
 
 Each wait follows a band change. A step that leaves the band unchanged opens its window on the next
 cycle.
@@ -124,12 +139,23 @@ first cut kept the bit only below 16. With uneven steps it could then end one ba
 b + 1, and never count b + 2, the nearest (R-12).
 
 The cal_fail limits come from the least tuning that any band has inside the lock control range (0.20 to
-0.45 V) at any corner: 16.7 % above vmid (tune_up_pct at ff_hot) and 18.6 % below (tune_dn_pct at
-ss_hot), from the `vco` bench on the schematic. A band counting 55 needs 16.4 % up, 54 would need 18.5 %.
-A band counting 78 needs 17.9 % down, 79 would need 19.0 %. A target midway in the widest step (31 % at
-ss_cold) needs 14.5 % up from the band below, which counts 55.9, so every target from 3.75 to 5.0 GHz
-passes. The limits (SLOW_ERR_MAX and FAST_ERR_MAX in akerin_bandcal) must be revised when the ring's
-tuning or band steps change.
+0.45 V) at any corner, from the `vco` bench on the schematic at the five corners (`signoff sim
+signoff/akerin.toml vco --corner C`): 17.26 % above vmid (tune_up_pct, ff_hot) and 17.76 % below
+(tune_dn_pct, ss_hot). A count reads within one of the true value, so each limit keeps one count of
+margin.
+
+| kept count | the true count can be | tuning it needs | verdict |
+|---|---|---|---|
+| 56 | 55.0 | 16.4 % up | passes |
+| 55 | 54.0 | 18.5 % up | cal_fail |
+| 76 | 77.0 | 16.9 % down | passes |
+| 77 | 78.0 | 17.9 % down | cal_fail |
+
+The widest step between bands is 29.9 % (ss_cold). A target midway in it leaves the band below at 55.7
+counts, which may read 55, and the band above at 72.3, so the search keeps the band above when only it
+passes. Both bands of a step fail together only for a step above 35.7 %, so every target from 3.75 to
+5.0 GHz has a band that passes. The limits (SLOW_ERR_MAX and FAST_ERR_MAX in akerin_bandcal) must be
+revised when the ring's tuning or band steps change.
 
 Each count window is a ref-domain request brought into the fb domain by two flops. The fb counter counts
 while the synchronised request is high and saturates at 255. The request comes back to ref through two
@@ -149,23 +175,31 @@ starts again at every boundary it sees and holds the finished count, which retur
 toggle's acknowledge. The windows therefore tile time with no gap, and the sum of (count - 32) over
 windows is the phase drift in cycles within one.
 
-A window is good when its count is 31, 32 or 33 and none of the following holds:
+Lock is declared after 13 windows in a row that count exactly 32 (LOCK_WINDOWS in akerin_lockdet). A
+loop that slips one cycle every S ref cycles moves a count by one every S / 32 windows, so it never
+shows 13 exact windows in a row while S is below 448. That covers a loop parked at a rail 0.25 % off
+target (S = 400), which shorter or looser runs would hand over. The first window after the sequencer
+enables the detector is dropped, because it began before.
+
+Once locked, a window is good when its count is 31, 32 or 33 and none of the following holds:
 
 - the same ±1 as the window before
 - a cycle slip, which is either a second window of 31 or 33 within four windows, or the sum of
   (count - 32) since the last bad window reaching ±2
 - no count within 48 ref cycles (fb stopped)
 
-Lock is declared after four good windows in a row. Any bad window restarts the count, also during
-acquisition, and counts as a window of 31 or 33 for the next three. A loop slipping one cycle every 50
-ref cycles loses 2.6 cycles in any four windows and is never declared locked, and neither is a band 2 %
-off target with the control voltage fixed (0.64 cycles a window). The first window after the sequencer
-enables the detector is dropped, because it began before.
+A bad window clears the lock. The ±1 tolerance in lock rides out a single disturbance of half a cycle
+or more, such as a step of the reference's phase, without a hand-back.
 
 ## Loss of lock
 
 A bad window while locked is a loss of lock. On the next edge lol rises, sel_vco falls (bypass), hold
 rises, the pump stops, and a new search starts. lol falls at the next lock. EVENTS[0] records it.
+
+The sequencer remembers the band of the last loss of lock. If lock is lost again in the same band, the
+loop is taken to be slipping there (at a rail, or with too little tuning): the sequencer parks in FAIL
+with unstable set (STATUS[13], EVENTS[4]) instead of handing the output over a third time. A new search
+asked for over the bus forgets the earlier loss. A loss of reference is not counted.
 
 ## Ratio change
 
@@ -190,11 +224,20 @@ fb runs up to 2.7 times the reference while a search visits band 7.
 
 On a trip, in the fb domain and with no ref edge needed, pump_en and locked fall and lor rises. The band,
 en, hold and sel_vco stay as they were, so the output stays on the VCO. When ref edges come back the
-sequencer enters LOR, freezes the search, and after 8 more ref edges asks the monitor to drop its trip.
-Once lor has fallen it treats the event as a loss of lock: lol rises and a new search starts. lor
-therefore lasts about 14 ref edges after the reference returns. EVENTS[1] records it.
+sequencer enters LOR, freezes the search, and after 8 more ref edges raises its release request. The
+monitor drops its trip on the rising edge of that request, not on its level. Once lor has fallen the
+sequencer treats the event as a loss of lock: lol rises and a new search starts. lor therefore lasts
+about 14 ref edges after the reference returns. EVENTS[1] records it.
 
-The fb domain is held in reset while en = 0, so the trip clears when you stop the PLL.
+A second loss of reference can come while the release is on its way, with the request frozen high in
+the stopped ref domain. The monitor trips again after its edge count, because only an edge of the
+request clears it, so lor rises during the second outage too. If the trip is still held 32 ref cycles
+after the request rose, the sequencer drops the request for 32 cycles, raises it again, and records
+EVENTS[1] once more.
+
+The fb domain is held in reset while en = 0, so the trip clears when you stop the PLL. Its reset comes
+from the ref domain's synchronised reset and en, so it is asserted as soon as rst_n is, also when rst_n
+is low from power-up and the ring has never run.
 
 ## Clocks and timing constraints
 
