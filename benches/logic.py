@@ -50,9 +50,10 @@ T_CEILING = 8e-6
 EVENTS = ("locked", "lol", "lor", "cal_fail", "sel_vco", "sw_done", "sw_pass", "m4", "s1", "s0", "en")
 
 # Cost allowance: the fit's transistor runs (the three-level ring table, then the detector, hold, pump, filter
-# and divider runs in about a minute), then 11 model runs of 30 us of model time in all, at about 0.33M
-# steps a microsecond and 23 us a step: 10M steps x 23 us, 3.8 minutes.
-ALLOWANCE = "ring table and block runs, then 11 model runs (30 us of model time, 10M steps x 23 us) 3.8 min"
+# and divider runs, 2.0 minutes together), then 12 model runs of 47.5 us of model time in all, at about 0.33M
+# steps a microsecond and 23 us a step: 16M steps x 23 us, 6.0 minutes.
+ALLOWANCE = ("ring table and block runs 2.0 min, then 12 model runs (47.5 us of model time, 16M steps x 23 us) "
+             "6.0 min, 8.0 min in all")
 
 
 # ---- measurements (tests/test_logic_bench.py)

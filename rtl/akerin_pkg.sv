@@ -9,8 +9,8 @@ package akerin_pkg;
   localparam int unsigned FIRST_COUNT_CYC = 128;
 
   // Reference cycles from closing the loop to lock before the sequencer gives up and raises
-  // acq_timeout. The model's cold starts lock within 1.9 us of the loop closing with the 13-window lock
-  // rule, so 1024 cycles (3.28 us) leaves a factor of 1.7 and still ends a start within 4.5 us.
+  // acq_timeout. The logic bench's power-ups lock 1.43 us after the loop closes (13 exact windows, model
+  // at tt), so 1024 cycles (3.28 us) leaves a factor of 2.3 and still ends a start within 4.5 us.
   // The band search's own d_cosim top compiles this package without the sequencer.
   /* verilator lint_off UNUSEDPARAM */
   localparam int unsigned ACQ_TIMEOUT_CYC = 1024;

@@ -281,3 +281,22 @@ def test_nearest_bands_refuses_garbled_input():
     for bad in ([1.0] * 7, [1.0] * 7 + [float("nan")], [1.0] * 7 + [-1.0]):
         with pytest.raises(ValueError):
             logic.nearest_bands(bad, 16)
+
+
+# the driver's sight of a lost reference
+
+def _saw(ns):
+    case = logic.Case("saw")
+    res = {"driver": {"results": {} if ns is None else {"no_reference_ns": ns}}}
+    logic.driver_saw(case, res, 3.0e-6, 4.0e-6, "bus time-out")
+    return case.failures
+
+
+def test_driver_saw_inside_the_outage():
+    assert _saw(3176) == 0
+
+
+@pytest.mark.parametrize("ns", [2900, 3000, 3400, 4100, None])
+def test_driver_saw_early_late_or_never_fails(ns):
+    # before the last edge, at it, past the limit, after the return, and no figure at all
+    assert _saw(ns) == 1

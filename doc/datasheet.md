@@ -57,7 +57,7 @@ The analog top (blocks/akerin_pll.sp):
 | hold, holdb | in | 1 and 0 tie vctrl to the buffered vmid (band search) |
 | pump_en | in | 1 enables the detector (0 holds up = dn = 0) |
 | band2..0 | in | ring band, code up is frequency up |
-| icp2..0 | in | pump current (icp + 1) × I_u, I_u = 0.6·vdd/R_u (4 µA at tt), code 3 is 16 µA |
+| icp2..0 | in | pump current (icp + 1) × I_u, I_u = 0.6·vdd/R_u (4 µA at tt), code 3 is 16 µA; the logic drives codes 2 to 5 only |
 | m4, s1, s0 | in | divider ratio (programming table below) |
 | sel_vco | in | 1 hands the output over to the ring, glitch-free |
 | out | out | the clock, into 20 fF |
@@ -65,7 +65,11 @@ The analog top (blocks/akerin_pll.sp):
 
 The logic's top, akerin_ctrl (rtl/), drives every analog input except ref, rst_n and the supplies. Its
 ports are clk_ref (ref), clk_fb (fb), rst_n, the register bus (we, addr[3:0], wdata[15:0],
-rdata[15:0]), the analog controls above, and the status pins locked, lol, lor and cal_fail.
+rdata[15:0]), the analog controls above, and the status pins locked, lol, lor and cal_fail. The bus is
+clocked by the reference and stops with it. lor comes from the fb domain and rises about 20 ns after
+the last reference edge with no reference edge needed, so wire it to a host input if your host must see
+a loss of reference at once; otherwise the driver sees it when a bus access times out on the host's
+own timer.
 
 ## Programming
 
@@ -90,38 +94,57 @@ addr. All registers are 16 bits wide.
 | 0x0 | CTRL | rw | 0x0003 | [0] run: 1 runs the PLL, 0 stops the ring on bypass. [1] auto_cal: 1 takes the band from the search, 0 from BAND. [2] research: writing 1 starts a new search (reads 0) |
 | 0x1 | RATIO | rw | 16 | [4:0] N, 12 to 16. A value outside 12 to 16 is ignored. A new N starts a ratio change |
 | 0x2 | BAND | rw | 0 | [2:0] band used while auto_cal = 0 |
-| 0x3 | ICP_LO | rw | 0x3333 | pump code of bands 0 to 3 in [2:0], [6:4], [10:8], [14:12] |
-| 0x4 | ICP_HI | rw | 0x3333 | pump code of bands 4 to 7, same layout |
-| 0x5 | STATUS | ro | | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] sel_vco, [8:6] band in use, [12:9] sequencer state |
-| 0x6 | EVENTS | rw1c | 0 | sticky, write 1 to clear: [0] lol seen, [1] lor seen, [2] cal_fail seen, [3] lock seen |
+| 0x3 | ICP_LO | rw | 0x3333 | pump code of bands 0 to 3 in [2:0], [6:4], [10:8], [14:12]. Each code is held to 2..5 on write (below 2 holds 2, above 5 holds 5) |
+| 0x4 | ICP_HI | rw | 0x3333 | pump code of bands 4 to 7, same layout and limits |
+| 0x5 | STATUS | ro | | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] sel_vco, [8:6] band in use, [12:9] sequencer state, [13] unstable, [14] acq_timeout |
+| 0x6 | EVENTS | rw1c | 0 | sticky, write 1 to clear: [0] lol seen, [1] lor seen, [2] cal_fail seen, [3] lock seen, [4] unstable seen, [5] acq_timeout seen |
+
+The pump codes are limited to 2..5 because the loop's bandwidth stays inside 4 to 16 MHz only near the
+default code 3, and the detector bench covers codes 2 and 5. unstable is set when lock is lost a second
+time in the same band, and acq_timeout when the loop has not locked 1024 reference cycles (3.28 µs)
+after it closed. Either one parks the logic with the filter held at vmid, the pump off, the output on
+the reference and the band kept, and it hands nothing over until you start a new search: a research
+write, a ratio change, a change of the band's source, or a stop and run. cal_fail parks it the same
+way.
 | 0x7 | ID | ro | 0xA4E1 | constant |
 
 ## Bring-up
 
 The sequence below is the C++ driver's (sw/), and each step has run in the logic bench against the model.
+Every wait and time-out of the driver is counted on your host's own timer, because the register bus
+stops with the reference.
 
 1. Release rst_n. With the reset values alone the PLL searches and locks at N = 16: en and hold rise on
    the third ref edge, the search waits 128 ref cycles for vctrl to settle at vmid, counts, and then
-   releases the loop.
-2. For another ratio, call `power_up(n)`. It stops the PLL, writes RATIO (and the pump codes), clears
-   EVENTS and runs it again, so that the search runs once at the new ratio.
+   releases the loop. Lock is declared after 13 lock windows in a row that count exactly 32.
+2. For another ratio, call `power_up(n)`. It stops the PLL, writes RATIO (and the pump codes, 2 to 5),
+   clears EVENTS and runs it again, so that the search runs once at the new ratio.
 3. Poll STATUS until locked = 1 and sel_vco = 1 (`wait_lock()`). A cal_fail result means that no band
-   reaches the target inside the lock control range, and the part can't run at that ratio.
+   reaches the target inside the lock control range, and the part can't run at that ratio. acq_timeout
+   means that the loop did not lock within 3.28 µs of closing, and unstable that it lost lock twice in
+   the same band. In all three the output stays on the reference until you start a new search
+   (`research()`).
 4. To move between ratios while running, write RATIO (`change_ratio(n)`): the output goes to bypass,
-   the band is searched again, and the output returns to the ring after lock.
+   the band is searched again, and the output returns to the ring after lock. The current N changes
+   nothing and returns at once.
 5. On a loss of lock the logic returns the output to the reference and searches again by itself. On a
    loss of reference it turns the pump off, holds the band and the output, raises lor, and searches again
-   once the reference is back (`recover()`).
+   once the reference is back. The driver sees the loss on the lor pin, or when a bus access times out,
+   and waits it out with `recover()`.
 
-The logic bench (`logic`, model fitted at tt, the whole logic and this driver in d_cosim) runs ten
-scenarios of the driver: power-up and lock at N = 16 (1.66 µs from reset release, band 6) and at N = 12;
-a target no band reaches (cal_fail, never locked); a ratio change from 16 to 12 with a write of 11
-ignored; a loss of lock (the reference stepped to 234.4 MHz), bypass and a new search; a loss of reference
-while locked (pump off 25.6 ns after the last edge, vctrl droop 87.9 mV at most over a 1 µs gap) and
-its return (locked again 1.65 µs after it); a loss of
-reference during the search; a band override 2% short that never declares lock; a search from vctrl
-near 0 V against one from vmid; and 37 lock windows with the ref-to-fb offset swept from +7.6 to −6.3 ps, 24 of them within 1.5 ps of zero,
-under 1 ps rms reference jitter.
+The logic bench (`logic`, model fitted at tt, the whole logic and this driver in d_cosim, with a 100 MHz
+host clock for the driver's timer) runs eleven scenarios of the driver: power-up and lock at N = 16
+(2.58 µs from reset release, band 6) and at N = 12 after refusing pump codes 1 and 6; a target no band
+reaches (cal_fail, never locked); every band 12 % short of 5 GHz (band 7 kept, locked at 0.399 V); a
+ratio change from 16 to 12, with the unchanged N returning at once and a write of 11 ignored; a loss
+of lock (the reference stepped to 234.4 MHz), bypass and a new search; a loss of reference while locked
+(pump off 25.6 ns after the last edge, vctrl droop 87.3 mV at most over a 1 µs gap), seen by the
+driver's bus time-out 176 ns after the last edge, and its return (locked again 2.57 µs after it); a
+loss of reference during the search, seen on the lor pin 111 ns after the last edge; a band override
+held a cycle in 400 short of its target, which never declares lock, parks at the acquisition time-out
+and locks after `release_override()`; a search from vctrl near 0 V against one from vmid; and 37 lock
+windows with the ref-to-fb offset swept from +7.7 to −6.3 ps, 24 of them within 1.5 ps of zero, under
+1 ps rms reference jitter.
 
 ## What was not run
 

@@ -108,10 +108,11 @@ never leaves the part on bypass without a flag.
 | acquisition time-out | 1024 after the pump comes on (3.28 µs) |
 
 The start fits the lock-time limit as follows: reset to en 3 cycles, search up to 1.17 µs including the
-0.41 µs wait, analog settling up to about 0.3 µs, lock detection 1.33 to 1.45 µs. The logic bench's
-power-up at N = 16 locks 2.60 µs after reset release at tt (model), against 3 µs. ACQ_TIMEOUT_CYC is
-1.9 times the longest acquisition that the model shows (about 1.7 µs from the pump coming on), and a
-start that times out ends 4.5 µs after reset release at the latest.
+0.41 µs wait, then the loop settles inside the dropped first window and lock detection takes 13 more.
+In the logic bench (model at tt) the search ends 1.15 µs after reset release at N = 16 and 0.96 µs at
+N = 12, and lock follows 1.43 µs later (2.58 and 2.38 µs from reset release, against 3 µs).
+ACQ_TIMEOUT_CYC is 2.3 times that acquisition, and a start that times out ends 4.5 µs after reset
+release at the latest.
 
 ## Band search
 
@@ -255,21 +256,46 @@ target lies inside the band's tuning fb then follows the ref rising edges with a
 
 | test | what it shows |
 |---|---|
-| tests/rtl/tb_akerin_ctrl.sv | power-up to lock at N = 12 and 16 and at every ratio, targets no band reaches, the cal_fail limits, ratio change, loss of lock, loss of reference while locked and during a search, a band override 2 % off that never locks and one that locks, changes of the band's source, the R-12 case over 64 start phases, the ref-to-fb offset swept through 0 ± 5 ps with jitter over 120 windows, slipping loops that never lock, research, run and pump codes, and the first window of every search no earlier than FIRST_COUNT_CYC cycles after hold rises |
-| tests/rtl/tb_akerin_lockdet.sv | the lock rules on exact window counts: each restart condition with both signs, in acquisition and in lock, and fb stopping |
-| tests/rtl/tb_akerin_bandcal.sv | the search rule decision by decision against the counts taken, the count accuracy and the window timing |
-| tests/rtl/tb_akerin_ctrl_reset.sv, tb_akerin_bandcal_reset.sv | no output or register read is unknown after reset, with and without clocks |
+| tests/rtl/tb_akerin_ctrl.sv | power-up to lock at N = 12 and 16 and at every ratio, targets no band reaches, the cal_fail limits at both edges, every band 12 % short of N = 16 (locking, and timing out with a ring that tunes 10 % only), ratio change, loss of lock, loss of reference while locked and during a search, two losses of reference 8, 12 and 16 edges apart, a band override 2 % off that times out and one that locks, changes of the band's source, the R-12 case over 64 start phases, the ref-to-fb offset swept through 0 ± 5 ps with jitter over 120 windows, slipping loops, loops drifting a cycle every 100 and 400 ref cycles (both signs) and one at the exact frequency over 40 µs, a loop that loses lock twice in one band (unstable), research, run and pump codes held to 2..5, and the first window of every search no earlier than FIRST_COUNT_CYC cycles after hold rises |
+| tests/rtl/tb_akerin_lockdet.sv | the lock rules on exact window counts: 13 exact windows and 12, each restart in acquisition, slips every 400 and 448 cycles, each loss-of-lock rule with both signs in lock, and fb stopping |
+| tests/rtl/tb_akerin_bandcal.sv | the search rule decision by decision against the counts taken, the limits' edges, a nearer band that fails beside one that passes, the count accuracy and the window timing |
+| tests/rtl/tb_akerin_ctrl_reset.sv, tb_akerin_bandcal_reset.sv | no output or register read is unknown after reset, with rst_n low from time zero, with and without clocks |
 | `make rtl-synth` | akerin_ctrl synthesises (Yosys generic cells) and prints its size |
+| `signoff sim signoff/akerin.toml logic --corner tt` | the whole logic and the C++ driver closed around the model fitted at tt, in the driver's bring-up scenarios (below) |
 
 | figure | value | run |
 |---|---|---|
-| tb_akerin_ctrl | 24 passed, 0 failed | `make rtl-ctrl-bench` (RTL, behavioural ring) |
-| reset to lock, N = 16 / 12 | 2.39 / 2.18 µs | `make rtl-ctrl-bench`, behavioural ring with 0.9 µs settling |
+| tb_akerin_ctrl | 34 passed, 0 failed | `make rtl-ctrl-bench` (RTL, behavioural ring) |
+| reset to lock, N = 16 / 12 | 3.31 / 3.10 µs | `make rtl-ctrl-bench`, behavioural ring with 0.9 µs settling |
 | lor after the last ref edge, locked | 20.8 ns (7 fb edges) | `make rtl-ctrl-bench` |
-| first window after hold rises, 97 searches | 129 ref cycles at least | `make rtl-ctrl-bench` |
-| tb_akerin_lockdet | 14 passed, 0 failed | `make rtl-lockdet-bench` |
-| tb_akerin_bandcal | 24 passed, 0 failed | `make rtl-bench` |
-| reset tests | reset_unknowns = 0, 5 passed each | `make rtl-ctrl-reset`, `make rtl-reset` |
-| size | 1104 cells, 202 flip-flops | `make rtl-synth` |
+| hand-overs in 40 µs, drift of a cycle every 100 / 400 ref cycles | 0 / 0, parked with acq_timeout | `make rtl-ctrl-bench` |
+| acquisition time-out after the loop closes | 1024 ref cycles | `make rtl-ctrl-bench` |
+| first window after hold rises, 113 searches | 129 ref cycles at least | `make rtl-ctrl-bench` |
+| tb_akerin_lockdet | 19 passed, 0 failed | `make rtl-lockdet-bench` |
+| tb_akerin_bandcal | 25 passed, 0 failed | `make rtl-bench` |
+| reset tests | reset_unknowns = 0, 7 and 5 passed | `make rtl-ctrl-reset`, `make rtl-reset` |
+| size | 1227 cells, 217 flip-flops | `make rtl-synth` |
 
-The logic has not yet run closed around the model or through the stock flow.
+### Closed around the model
+
+The logic bench (`signoff sim signoff/akerin.toml logic --corner tt --out build/sig-logic`) fits the model
+at tt from its own block runs and runs each case as one scenario of the C++ driver (sw/) against the
+whole logic in d_cosim, with a 100 MHz host clock for the driver's timer. Every figure below is model.
+
+| case | driver scenario | what it shows | figure |
+|---|---|---|---|
+| power_up_16 | power_up_16 | lock from reset values, no bus write | locked 2.58 µs after reset release, band 6, 0.272 V |
+| power_up_12 | power_up_n | pump codes 1 and 6 refused before any write, then lock at N = 12 | locked 2.38 µs after reset release |
+| cal_fail | cal_fail | every band too slow: cal_fail, never locked, stopped | |
+| short_bands | power_up_16 | every band 12 % short of 5 GHz: band 7 kept with cal_fail = 0, and locks | band 7 at 0.399 V |
+| ratio_change | ratio_change | the current N returns at once, then 16 to 12 with bypass and a new search | 10 ns for the unchanged N |
+| loss_of_lock | loss_of_lock | the reference stepped to 234.4 MHz: lol, bypass, new search, lock | lol 142 ns after the step, band 6 to 4 |
+| lor_locked | lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.6 ns after the last edge, droop 87.3 mV, seen 176 ns after the last edge, locked again 2.57 µs after the return |
+| lor_search | lor_search | a 0.3 µs outage in the search, seen on the lor pin | seen 111 ns after the last edge |
+| band_override | band_override | a band held flat a cycle in 400 short (a loop slipping every 400 cycles at the rail): no lock, acquisition time-out, release_override, lock | parked 1024 cycles after the loop closed |
+| search_zero_vmid | search_from_stop | the same band from a search started near 0 V as from vmid | 26 mV as hold rose, band 5 both |
+| lock_windows | hold_lock | 37 lock windows with the ref-to-fb offset swept from +7.7 to −6.3 ps under 1 ps rms jitter | 0 losses of lock |
+
+The bench printed failures = 0, cases = 11 and reset_unknowns = 0 in 7.6 minutes at tt.
+
+The logic has not been through the stock OpenROAD flow yet.

@@ -12,7 +12,7 @@ targets and the band search's d_cosim library.
 | `akerin_lockdet.sv` | lock detector |
 | `akerin_refmon.sv` | loss-of-reference monitor |
 | `akerin_sync.sv` | two-flop synchroniser |
-| `akerin_pkg.sv` | FIRST_COUNT_CYC, the sequencer's state codes, the ratio decode |
+| `akerin_pkg.sv` | FIRST_COUNT_CYC, ACQ_TIMEOUT_CYC, the sequencer's state codes, the ratio decode |
 | `akerin_cal_cosim.sv` | the band search with one input and one output vector, top of its d_cosim library |
 | `rtl.mk` | make fragment, included by the top Makefile |
 
@@ -29,7 +29,7 @@ Compile the package first. The file lists in rtl.mk give the order.
 | `make rtl-ctrl-reset`, `make rtl-reset` | the reset tests, each printing `reset_unknowns = N` |
 | `make rtl-synth` | Yosys generic synthesis of akerin_ctrl (read_slang, synth -flatten), printing the size |
 
-`make rtl-synth` reports 1104 cells, of which 202 are flip-flops. The benches print one line a case and
+`make rtl-synth` reports 1227 cells, of which 217 are flip-flops. The benches print one line a case and
 "N passed, N failed", and exit non-zero on a failure.
 
 ## The band search's d_cosim library
