@@ -296,6 +296,6 @@ whole logic in d_cosim, with a 100 MHz host clock for the driver's timer. Every 
 | search_zero_vmid | search_from_stop | the same band from a search started near 0 V as from vmid | 26 mV as hold rose, band 5 both |
 | lock_windows | hold_lock | 37 lock windows with the ref-to-fb offset swept from +7.7 to −6.3 ps under 1 ps rms jitter | 0 losses of lock |
 
-The bench printed failures = 0, cases = 11 and reset_unknowns = 0 in 7.6 minutes at tt.
+The bench printed failures = 0, cases = 11 and reset_unknowns = 0, in 7.6 and 7.9 minutes at tt in two runs.
 
 The logic has not been through the stock OpenROAD flow yet.
