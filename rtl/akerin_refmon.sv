@@ -39,8 +39,9 @@ module akerin_refmon (
   wire [3:0] limit      = pump_s ? 4'(EDGES_PUMP) : 4'(EDGES_SEARCH);
   wire [3:0] since_next = (gray_s != gray_q) ? 4'd0 : (since == 4'hf) ? since : since + 4'd1;
 
-  // Drop the trip only on the rising edge of the release. A release held high in a ref domain that
-  // stopped again would otherwise keep the trip clear through the second outage.
+  // Drop the trip only on the rising edge of the release, and keep it if the count has already reached
+  // the limit again. A release held high in a ref domain that stopped again would otherwise keep the
+  // trip clear through the second outage.
   always_ff @(posedge clk_fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
       gray_q    <= 3'd0;

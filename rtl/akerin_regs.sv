@@ -54,15 +54,15 @@ module akerin_regs
   logic [5:0]  events;
 
   // Hold each pump code inside the benched range 2..5: outside it the loop's bandwidth leaves 4 to 16 MHz.
-  function automatic logic [15:0] icp_clamp(input logic [15:0] w);
-    logic [15:0] c;
-    c = 16'd0;
+  function automatic logic [15:0] icp_clamp(input logic [15:0] word);
+    logic [15:0] held;
+    held = 16'd0;
     for (int k = 0; k < 4; k++) begin
-      logic [2:0] f;
-      f = w[4*k +: 3];
-      c[4*k +: 3] = (f < ICP_MIN) ? ICP_MIN : (f > ICP_MAX) ? ICP_MAX : f;
+      logic [2:0] code;
+      code = word[4*k +: 3];
+      held[4*k +: 3] = (code < ICP_MIN) ? ICP_MIN : (code > ICP_MAX) ? ICP_MAX : code;
     end
-    return c;
+    return held;
   endfunction
 
   wire write_ctrl  = we && addr == ADDR_CTRL;

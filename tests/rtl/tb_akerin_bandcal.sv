@@ -293,9 +293,14 @@ module tb_akerin_bandcal;
     // The cal_fail limits with exact counts (no jitter; a half count reads one of its two neighbours):
     // band 7 kept at 56.5 (passes) and 54.5 (fails), band 0 kept at 75.5 (passes) and 77.5 (fails). The limits are
     // checked against the block's own so that a bench copy can't drift from them.
-    if (dut.u_cal.SLOW_LIMIT != SLOW_LIMIT || dut.u_cal.FAST_LIMIT != FAST_LIMIT)
+    if (dut.u_cal.SLOW_LIMIT != SLOW_LIMIT || dut.u_cal.FAST_LIMIT != FAST_LIMIT) begin
+      failed = failed + 1;
       $display("FAIL limits: block %0d and %0d, bench %0d and %0d", dut.u_cal.SLOW_LIMIT,
                dut.u_cal.FAST_LIMIT, SLOW_LIMIT, FAST_LIMIT);
+    end else begin
+      passed = passed + 1;
+      $display("PASS limits: block and bench both %0d and %0d", SLOW_LIMIT, FAST_LIMIT);
+    end
     jit_ps = 0.0;
     run_case("fail limit, band 7 at 56.5", 5.0 * 56.5 / 64.0, 0.16, 16, 0, 0, 8'b1000_0000, 0, 0);
     run_case("fail limit, band 7 at 54.5", 5.0 * 54.5 / 64.0, 0.16, 16, 0, 0, 8'b1000_0000, 1, 0);

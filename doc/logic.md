@@ -272,7 +272,7 @@ target lies inside the band's tuning fb then follows the ref rising edges with a
 | acquisition time-out after the loop closes | 1024 ref cycles | `make rtl-ctrl-bench` |
 | first window after hold rises, 113 searches | 129 ref cycles at least | `make rtl-ctrl-bench` |
 | tb_akerin_lockdet | 19 passed, 0 failed | `make rtl-lockdet-bench` |
-| tb_akerin_bandcal | 25 passed, 0 failed | `make rtl-bench` |
+| tb_akerin_bandcal | 26 passed, 0 failed | `make rtl-bench` |
 | reset tests | reset_unknowns = 0, 7 and 5 passed | `make rtl-ctrl-reset`, `make rtl-reset` |
 | size | 1227 cells, 217 flip-flops | `make rtl-synth` |
 
