@@ -8,6 +8,14 @@ package akerin_pkg;
   // The hold bench and the model read this value from here.
   localparam int unsigned FIRST_COUNT_CYC = 128;
 
+  // Reference cycles from closing the loop to lock before the sequencer gives up and raises
+  // acq_timeout. The logic bench's power-ups lock 1.43 us after the loop closes (13 exact windows, model
+  // at tt), so 1024 cycles (3.28 us) leaves a factor of 2.3 and still ends a start within 4.5 us.
+  // The band search's own d_cosim top compiles this package without the sequencer.
+  /* verilator lint_off UNUSEDPARAM */
+  localparam int unsigned ACQ_TIMEOUT_CYC = 1024;
+  /* verilator lint_on UNUSEDPARAM */
+
   // Sequencer states, as read in STATUS[12:9]
   typedef enum logic [3:0] {
     SEQ_OFF     = 4'd0,
