@@ -39,6 +39,12 @@ vco-tt: deps
 phase-noise: deps build
 	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml model --corner ss_hot --out build/sig-phase-noise
 
+# dump node at code 7 over 30 mismatch seeds, up or dn alone
+# The dump amplifier's check at its weakest corner; not part of CI.
+.PHONY: pump-dump
+pump-dump: deps
+	signoff sim benches/dev/pump-dump.toml dump --corner ss_cold --out build/sig-pump-dump
+
 signoff: deps build
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \

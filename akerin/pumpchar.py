@@ -5,6 +5,11 @@ import numpy as np
 from akerin import spice
 
 START_S = 60e-9       # bias start-up, at most 50 ns
+# Power-up for a run's starting state: hold high first, so that the bias's gate filter follows its
+# amplifier, then low as in the run.
+POWERUP_HOLD_S = 100e-9
+POWERUP_S = 150e-9
+STATE_HOLD_S = 30e-9  # a run from a state: its gate filter follows its amplifier within 15 ns
 STEP_S = 10e-9        # the replica loop settles a 50 mV step within 0.3% in about 6 ns
 AVERAGE_S = 1.0e-9
 TURN_S = 5.0e-9
@@ -51,30 +56,46 @@ def schedule(levels, mid):
     return windows, t
 
 
-def deck(levels, code, vdd, header, netlist):
-    """The deck text: bias block and pump, up then dn held on, vctrl forced by an ideal source."""
+def deck(levels, code, vdd, header, netlist, state=None, powerup=False):
+    """The deck text: bias block and pump, up then dn held on, vctrl forced by an ideal source.
+
+    The run powers up from 0 V with uic. With state (node -> V) it starts from those voltages instead:
+    the operating point holds every node there (.ic) and solves the devices' internal nodes, and hold is
+    high for the first STATE_HOLD_S, so that the bias's gate filter follows the cells' own amplifier.
+    powerup ends the run at POWERUP_S and writes every node's voltage there (state.tsv).
+    """
     windows, t_end = schedule(levels, VMID_RATIO * vdd)
+    hold, rise, start = "0", vdd, ""
+    if powerup:
+        t_end = POWERUP_S
+        hold = pwl([(0, 0), (1e-9, vdd), (POWERUP_HOLD_S, vdd), (POWERUP_HOLD_S + EDGE_S, 0)])
+        # Start the bias's enable delay at vdd: its RC (about 200 ns) would still be low at the end.
+        start = ".ic v(xbias.den)={vdd}"
+    elif state is not None:
+        hold, rise = pwl([(0, vdd), (STATE_HOLD_S, vdd), (STATE_HOLD_S + EDGE_S, 0)]), 0.0
+        start = "\n".join(f".ic v({n})={v:.6g}" for n, v in sorted(state.items()))
     vc = [(0.0, levels[windows[0][1]])]
-    for _, i, start, _, _ in windows[1:]:
-        vc += [(start, vc[-1][1]), (start + EDGE_S, levels[i])]
+    for _, i, t0, _, _ in windows[1:]:
+        vc += [(t0, vc[-1][1]), (t0 + EDGE_S, levels[i])]
     turn = next(w[2] for w in windows if w[0] == "dn")
-    up = [(0, 0), (0.2e-9, vdd), (turn, vdd), (turn + EDGE_S, 0)]
+    up = [(0, vdd - rise), (0.2e-9, vdd), (turn, vdd), (turn + EDGE_S, 0)]
     upb = [(0, 0), (turn, 0), (turn + EDGE_S, vdd)]
     dn = [(0, 0), (turn, 0), (turn + EDGE_S, vdd)]
-    dnb = [(0, 0), (0.2e-9, vdd), (turn, vdd), (turn + EDGE_S, 0)]
+    dnb = [(0, vdd - rise), (0.2e-9, vdd), (turn, vdd), (turn + EDGE_S, 0)]
     bits = "".join(
-        f"Vic{k}s ic{k}s 0 pwl(0 0 0.2n {vdd * ((code >> k) & 1):.4g})\nRic{k} ic{k}s icp{k} 1k\nCic{k} icp{k} 0 20f\n"
+        f"Vic{k}s ic{k}s 0 pwl(0 {(vdd - rise) * ((code >> k) & 1):.4g} 0.2n {vdd * ((code >> k) & 1):.4g})\n"
+        f"Ric{k} ic{k}s icp{k} 1k\nCic{k} icp{k} 0 20f\n"
         for k in range(3))
     text = f"""akerin_cp current against vctrl, code {code}: bias and pump, up then dn held on
 .include {header}
 .include {netlist}
 
 * supply and static controls
-Vdd vdd 0 pwl(0 0 1n {vdd})
-Vens ens 0 pwl(0 0 1n {vdd})
+Vdd vdd 0 pwl(0 {vdd - rise:.6g} 1n {vdd})
+Vens ens 0 pwl(0 {vdd - rise:.6g} 1n {vdd})
 Ren ens en 1k
 Cen en 0 20f
-Vhold hold 0 0
+Vhold hold 0 {hold}
 {bits}
 * switch gates, static through 1 kOhm
 Vups ups 0 {pwl(up)}
@@ -100,14 +121,15 @@ Nvcd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=16
 * vctrl forced: the source's current is the pump's output current
 Vvc vctrl 0 {pwl(vc)}
 
-.options method=trap chgtol=1e-16
-.tran 1p {t_end:.6e} 0 {MAX_STEP_S:.3e} uic
+{start}
+.options method=trap chgtol=1e-16{" interp" if powerup else ""}
+.tran {"5n" if powerup else "1p"} {t_end:.6e} 0 {MAX_STEP_S:.3e}{"" if state is not None else " uic"}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata iv.tsv i(Vvc) v(vctrl) v(iu_cp)
+{"wrdata state.tsv all" if powerup else "wrdata iv.tsv i(Vvc) v(vctrl) v(iu_cp) v(xcp.dump)"}
 .endc
 .end
 """
@@ -133,6 +155,33 @@ def currents(tab, windows, levels):
         else:
             i_dn[k] = -m
     return i_up, i_dn
+
+
+def last_state(tab):
+    """Every node's voltage at a run's last row (internal device nodes and branch currents left out)."""
+    state = {}
+    for name, values in tab.items():
+        if name == "time" or "#" in name or name.startswith("i("):
+            continue
+        state[name[2:-1] if name.startswith("v(") else name] = float(values[-1])
+    missing = [n for n in ("vbn", "iu_cp", "xcp.vpb", "xcp.dump") if n not in state]
+    if missing:
+        raise spice.SimError(f"the power-up's state has no node {', '.join(missing)}")
+    return state
+
+
+def dump_errors(tab, windows, levels):
+    """dump - vctrl (V) at each level with up alone on and with dn alone on, window means."""
+    t, e = tab["time"], tab["v(xcp.dump)"] - tab["v(vctrl)"]
+    e_up = np.full(len(levels), np.nan)
+    e_dn = np.full(len(levels), np.nan)
+    for phase, k, _, t0, t1 in windows:
+        m = _window_mean(t, e, t0, t1)
+        if phase == "up":
+            e_up[k] = m
+        else:
+            e_dn[k] = m
+    return e_up, e_dn
 
 
 def iv(code=3, levels=None, name=None):

@@ -16,6 +16,12 @@ START_DECK = pathlib.Path(__file__).with_name("detector_start.sp")
 N_SEEDS = 30
 SEED0 = 7100
 CODE = 3
+# The lowest and highest codes the registers accept, at the hot corners, where the off columns leak
+# most: {level index: codes}. Each level runs code 3 first, then these, each after a clock-free code
+# step. The range's ends bound code 3's error at every corner. Code 5 runs at 0.45 V only, because at
+# 0.20 V its step settles in 14 ns, not 7.5, and the extra blocks already take the bench to its allowance.
+EXTRA_CODES = {0: (2,), 2: (2, 5)}
+HOT_CORNERS = ("ss_hot", "ff_hot")
 TREF = 3.2e-9
 VMID_RATIO = 0.465
 # Every seed's run starts from its own operating point with hold low, as in lock. pump_en rises at T_PUMP
@@ -32,6 +38,10 @@ LEAD = 0.4e-9         # a cycle's charge window opens this long before its ref e
 GAP_S = 30e-9         # clock-free time between levels: vctrl's current settles within 0.15 nA in up to 28 ns
 STEP_IN_GAP = 0.5e-9  # vctrl steps this long into the gap
 OFFSETS_S = (-10e-12, 0.0, 10e-12)
+# One cycle at zero offset for each extra code: its charge over the slope of code 3 at the same level,
+# scaled by the code's current, gives its zero-charge offset.
+EXTRA_OFFSETS_S = (0.0,)
+CODE_GAP_S = 8e-9     # clock-free time after a code step: vctrl's current settles within 0.3 nA
 MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias is not running
 # Keep the seeds at 100 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold.
 MAX_STEP_S = 100e-12
@@ -50,34 +60,60 @@ def levels(vdd):
     return (0.20, VMID_RATIO * vdd, 0.45)
 
 
-def plan():
-    """(level index, offset, ref edge) of every cycle, the two level-step times and the run's end.
+# Run the levels from the top: a step up to 0.45 V, where the replica loop's gain is lowest, settles
+# slowest.
+LEVEL_ORDER = (0, 1, 2)
+
+
+def extra_at(corner):
+    """The extra codes benched at this corner, {level index: codes}."""
+    return dict(EXTRA_CODES) if corner in HOT_CORNERS else {}
+
+
+def plan(extra=None):
+    """(level index, code, offset, ref edge) of every cycle, the level steps, the code steps (time, code)
+    and the run's end.
 
     The first cycle after pump_en rises (level None) is not measured: its charge differs from the
     next ones by up to 0.02 fC at tt and 0.04 fC at ff_cold. The first cycle after a gap needs no such
-    warm-up.
+    warm-up. The code returns to code 3 in each level gap.
     """
-    cycles, steps, t = [(None, 0.0, T_FIRST)], [], T_FIRST + TREF
-    for lv in range(3):
-        for off in OFFSETS_S:
-            cycles.append((lv, off, t))
-            t += TREF
-        if lv < 2:
+    extra = extra or {}
+    cycles, steps, code_steps, t = [(None, CODE, 0.0, T_FIRST)], [], [], T_FIRST + TREF
+    for n, lv in enumerate(LEVEL_ORDER):
+        for k, code in enumerate((CODE, *extra.get(lv, ()))):
+            if k:
+                code_steps.append((t - LEAD + STEP_IN_GAP, code))
+                t += CODE_GAP_S
+            for off in OFFSETS_S if code == CODE else EXTRA_OFFSETS_S:
+                cycles.append((lv, code, off, t))
+                t += TREF
+        if n < 2:
             steps.append(t - LEAD + STEP_IN_GAP)
+            if extra.get(lv):
+                code_steps.append((t - LEAD + STEP_IN_GAP, CODE))
             t += GAP_S
-    return cycles, steps, t - TREF - LEAD + TREF + 50e-12
+    return cycles, steps, code_steps, t - TREF - LEAD + TREF + 50e-12
 
 
-def windows():
-    """(level index, offset, t0, t1) of every cycle: one reference period from LEAD before its edge."""
-    return [(lv, off, t - LEAD, t - LEAD + TREF) for lv, off, t in plan()[0] if lv is not None]
+def windows(extra=None):
+    """(level index, code, offset, t0, t1) of every cycle: one reference period from LEAD before its edge."""
+    return [(lv, code, off, t - LEAD, t - LEAD + TREF) for lv, code, off, t in plan(extra)[0] if lv is not None]
+
+
+def code_source(name, node, bit, first, code_steps, vdd):
+    """A PWL source line for one code bit: the first code's bit, then each step's, with 20 ps edges."""
+    pts = [(0.0, vdd * ((first >> bit) & 1))]
+    for t, code in code_steps:
+        pts += [(t, pts[-1][1]), (t + 20e-12, vdd * ((code >> bit) & 1))]
+    return f"{name} {node} 0 {pumpchar.pwl(pts)}"
 
 
 def start_include(header, vdd, code):
     """The power-up's include: header, the nominal cells and parameters."""
     params = {
         "thold": START_HOLD_S, "tend": START_END_S, "tsample": START_SAMPLE_S, "maxstep": MAX_STEP_S,
-        "level1": levels(vdd)[0], "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
+        "level1": levels(vdd)[LEVEL_ORDER[0]], "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
     }
     lines = [f".include {header}", ".include cells.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
@@ -121,21 +157,22 @@ def guess_lines(guess):
     return lines
 
 
-def case_include(header, vdd, code, guess=None):
-    """The case's include: header, the seed's cells, parameters, the two clock sources and the guess."""
+def case_include(header, vdd, extra=None, guess=None):
+    """The case's include: header, the seed's cells, parameters, the clock and code sources and the guess."""
     lv = levels(vdd)
-    cycles, steps, t_end = plan()
+    cycles, steps, code_steps, t_end = plan(extra)
     params = {
         "tpump": T_PUMP, "tend": t_end, "maxstep": MAX_STEP_S,
-        "tstep2": steps[0], "tstep3": steps[1], "level1": lv[0], "level2": lv[1], "level3": lv[2],
-        "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
+        "tstep2": steps[0], "tstep3": steps[1],
+        "level1": lv[LEVEL_ORDER[0]], "level2": lv[LEVEL_ORDER[1]], "level3": lv[LEVEL_ORDER[2]],
     }
-    ref = [t for _, _, t in cycles]
-    fb = [t + off for _, off, t in cycles]
+    ref = [t for *_, t in cycles]
+    fb = [t + off for _, _, off, t in cycles]
     lines = [f".include {header}", ".include cells.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
     lines.append(pumpchar.clock_source("Vrs", "rs", ref, TREF, vdd))
     lines.append(pumpchar.clock_source("Vfs", "fs", fb, TREF, vdd))
+    lines += [code_source(f"Vc{b}s", f"c{b}s", b, CODE, code_steps, vdd) for b in (2, 1, 0)]
     lines += guess_lines(guess) if guess else []
     return "\n".join(lines) + "\n"
 
@@ -151,14 +188,34 @@ def check_filter(net_text):
         raise spice.SimError("akerin_lpf has no node nz (C1's node), which the deck holds at the level")
 
 
-def lock_offsets(t, i):
-    """Zero-charge offset (s) at each level, and whether each lies between the offsets run."""
-    w = windows()
-    q = pumpchar.cycle_charges(t, i, [(a, b) for _, _, a, b in w])
-    out = []
-    for lv in range(3):
-        sel = [k for k, x in enumerate(w) if x[0] == lv]
-        out.append(pumpchar.zero_offset([w[k][1] for k in sel], q[sel], MIN_SLOPE_A))
+def blocks(extra=None):
+    """(code, level index) of every block the run measures, code 3's first."""
+    extra = extra or {}
+    return [(CODE, lv) for lv in range(3)] + [(c, lv) for lv in range(3) for c in extra.get(lv, ())]
+
+
+def lock_offsets(t, i, extra=None):
+    """{(code, level index): (zero-charge offset in s, whether it lies within the offsets run)}.
+
+    A code with one offset takes the slope of code 3 at the same level, scaled by its current
+    ((code + 1) units against 4); its offset counts as inside when it lies within 10 ps of the cycle's.
+    """
+    w = windows(extra)
+    q = pumpchar.cycle_charges(t, i, [(a, b) for *_, a, b in w])
+    out, slope = {}, {}
+    for code, lv in blocks(extra):
+        sel = [k for k, x in enumerate(w) if x[0] == lv and x[1] == code]
+        offs = [w[k][2] for k in sel]
+        if len(sel) >= 2:
+            out[code, lv] = pumpchar.zero_offset(offs, q[sel], MIN_SLOPE_A)
+            slope[lv] = (q[sel[-1]] - q[sel[0]]) / (offs[-1] - offs[0])
+        elif len(sel) == 1:
+            if lv not in slope:
+                raise ValueError(f"code {code} has one offset and no slope of code {CODE} at level {lv}")
+            x = offs[0] - q[sel[0]] / (slope[lv] * (code + 1) / (CODE + 1))
+            out[code, lv] = (x, abs(x - offs[0]) <= max(OFFSETS_S))
+        else:
+            raise ValueError(f"no cycle of code {code} at level {lv}")
     return out
 
 
@@ -185,7 +242,7 @@ def check_start(t, i_u):
     return check_bias(float(i_u[0]), "at the operating point")
 
 
-def check_settled(t, v_iu):
+def check_settled(t, v_iu, extra=None):
     """Fail when the mean of iu_cp over a window differs from another's by more than SETTLE_V.
 
     A bias still starting gives a pump current that changes under the measurement, so the offsets
@@ -196,7 +253,7 @@ def check_settled(t, v_iu):
     v = np.asarray(v_iu, dtype=float)
     if t.ndim != 1 or t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)):
         raise ValueError("iu_cp must be a finite 1-D array as long as the time axis")
-    w = [(a, b) for _, _, a, b in windows()]
+    w = [(a, b) for *_, a, b in windows(extra)]
     means = pumpchar.cycle_charges(t, v, w) / np.array([b - a for a, b in w])
     span = float(np.max(means) - np.min(means))
     if span > SETTLE_V:
@@ -205,13 +262,13 @@ def check_settled(t, v_iu):
     return span
 
 
-def summary(spe):
-    """(mean, sigma, |mean| + 3 sigma) in ps for each level of an (n_seeds, 3) array of offsets (s)."""
+def summary(spe, n_blocks=3):
+    """(mean, sigma, |mean| + 3 sigma) in ps for each block of an (n_seeds, n_blocks) array of offsets (s)."""
     a = np.asarray(spe, dtype=float) * 1e12
-    if a.ndim != 2 or a.shape[1] != 3 or a.shape[0] < 2:
-        raise ValueError(f"need an (n_seeds >= 2, 3) array, have shape {a.shape}")
+    if a.ndim != 2 or a.shape[1] != n_blocks or a.shape[0] < 2:
+        raise ValueError(f"need an (n_seeds >= 2, {n_blocks}) array, have shape {a.shape}")
     return [(float(np.mean(a[:, j])), float(np.std(a[:, j], ddof=1)), ms.abs_mean_plus_k_sigma(a[:, j], 3.0))
-            for j in range(3)]
+            for j in range(n_blocks)]
 
 
 def main():
@@ -222,7 +279,10 @@ def main():
     check_filter(net_text)
     deck = DECK.read_text()
     lv = levels(vdd)
-    print(f"# detector: {N_SEEDS} seeds, code {CODE}, levels {lv[0]:.3f} {lv[1]:.3f} {lv[2]:.3f} V", flush=True)
+    extra = extra_at(corner)
+    runs = blocks(extra)
+    print(f"# detector: {N_SEEDS} seeds, levels {lv[0]:.3f} {lv[1]:.3f} {lv[2]:.3f} V, "
+          f"{', '.join(f'code {c} at {lv[j]:.3f} V' for c, j in runs)}", flush=True)
 
     # Power up the nominal cells once for the seeds' starting guess
     t0 = time.time()
@@ -233,7 +293,7 @@ def main():
     guess = start_guess(spice.read_table(folder / "state.tsv"))
     print(f"# nominal power-up: I_u {i_nominal * 1e6:.3f} uA, vmid {start['v(vmid)'][-1]:.4f} V, "
           f"{len(guess)} nodes, {time.time() - t0:.0f} s", flush=True)
-    include = case_include(header, vdd, CODE, guess)
+    include = case_include(header, vdd, extra, guess)
 
     # Run every seed from its own operating point
     spe = []
@@ -246,18 +306,18 @@ def main():
         spice.check_op_log(log)
         tab = spice.read_table(folder / "charge.tsv", ["time", "i(Vforce)", "v(iu_cp)", "i(Viu)", "v(vmid)"])
         i_u = check_start(tab["time"], tab["i(Viu)"])
-        span = check_settled(tab["time"], tab["v(iu_cp)"])
-        res = lock_offsets(tab["time"], tab["i(Vforce)"])
-        spe.append([x for x, _ in res])
-        outside = [f"{lv[j]:.3f} V" for j, (_, inside) in enumerate(res) if not inside]
-        note = f"; outside the offsets run at {', '.join(outside)}" if outside else ""
-        print(f"# seed {SEED0 + s}: {' '.join(f'{x * 1e12:+7.2f}' for x, _ in res)} ps "
-              f"(I_u {i_u * 1e6:.3f} uA and vmid {tab['v(vmid)'][0]:.4f} V at the start, iu_cp within "
-              f"{span * 1e3:.2f} mV, {n} instances, {tab['time'].size} points, {time.time() - t0:.0f} s{note})",
-              flush=True)
-    src = f"schematic, {N_SEEDS} seeds {SEED0}..{SEED0 + N_SEEDS - 1} of 12 mV delvtrand, code {CODE}, {corner}"
-    for j, (mean, sigma, worst) in enumerate(summary(spe)):
-        print(f"# vctrl = {lv[j]:.3f} V", flush=True)
+        span = check_settled(tab["time"], tab["v(iu_cp)"], extra)
+        res = lock_offsets(tab["time"], tab["i(Vforce)"], extra)
+        spe.append([res[b][0] for b in runs])
+        outside = [f"code {c} at {lv[j]:.3f} V" for (c, j), (_, inside) in res.items() if not inside]
+        note = f"; outside the offsets run: {', '.join(outside)}" if outside else ""
+        text = " ".join(f"{res[b][0] * 1e12:+7.2f}" for b in runs)
+        print(f"# seed {SEED0 + s}: {text} ps (I_u {i_u * 1e6:.3f} uA and vmid {tab['v(vmid)'][0]:.4f} V "
+              f"at the start, iu_cp within {span * 1e3:.2f} mV, {n} instances, {tab['time'].size} points, "
+              f"{time.time() - t0:.0f} s{note})", flush=True)
+    for (code, j), (mean, sigma, worst) in zip(runs, summary(spe, len(runs))):
+        src = f"schematic, {N_SEEDS} seeds {SEED0}..{SEED0 + N_SEEDS - 1} of 12 mV delvtrand, code {code}, {corner}"
+        print(f"# code {code}, vctrl = {lv[j]:.3f} V", flush=True)
         spice.figure("mean_ps", mean, src)
         spice.figure("sigma_ps", sigma, src)
         spice.figure("spe_ps", worst, src)

@@ -1,11 +1,11 @@
 Akerin detector bench: pump net charge against ref-to-fb offset, vctrl stepped, one mismatch seed
-* case.inc holds the corner header, the seed's cell netlist, the case's parameters, the clock sources and
-* the nominal power-up's node voltages
+* case.inc holds the corner header, the seed's cell netlist, the case's parameters, the clock and code
+* sources and the nominal power-up's node voltages
 .include case.inc
 
 * supply and static controls, each through 1 kOhm
 * Every source sits at its lock level from the operating point on (hold low), except pump_en, which
-* rises at tpump.
+* rises at tpump, and the code sources (Vc2s, Vc1s, Vc0s in case.inc), which step between the codes.
 Vdd   vdd 0 {vdd}
 Vens  ens 0 {vdd}
 Ren   ens en 1k
@@ -19,13 +19,10 @@ Chb   holdb 0 20f
 Vpes  pes 0 pwl(0 0 {tpump} 0 {tpump+20p} {vdd})
 Rpe   pes pump_en 1k
 Cpe   pump_en 0 20f
-Vc2s  c2s 0 {vdd*icp2}
 Rc2   c2s icp2 1k
 Cc2   icp2 0 20f
-Vc1s  c1s 0 {vdd*icp1}
 Rc1   c1s icp1 1k
 Cc1   icp1 0 20f
-Vc0s  c0s 0 {vdd*icp0}
 Rc0   c0s icp0 1k
 Cc0   icp0 0 20f
 

@@ -15,9 +15,13 @@ DECK = pathlib.Path(__file__).with_name("pump.sp")
 CODES = (3, 7)
 TREF = 3.2e-9
 VMID_RATIO = 0.465
+# The power-up of each code ramps the supply, holds the bias's gate filter until T_HOLD and ends at
+# POWERUP_S; the offset and ripple runs start from its nodes, with pump_en rising at T_PUMP.
 T_HOLD = 50e-9
-T_PUMP = 58e-9
-T_FIRST = 60e-9
+POWERUP_S = 56e-9
+POWERUP_SAMPLE_S = 2e-9
+T_PUMP = 1e-9
+T_FIRST = 3e-9
 LEAD = 0.4e-9
 RELEASE_AFTER = 2.4e-9  # the forcing lets go this long after a level's first edge
 GAP_S = 30e-9           # unmeasured time between levels: the replica loop settles in up to 20 ns (ss_hot, 0.45 V)
@@ -84,34 +88,62 @@ def ripple_plan():
 def _params(vdd, code, steps, t_end):
     lv = levels(vdd)
     return {
-        "thold": T_HOLD, "tpump": T_PUMP, "tend": t_end, "maxstep": MAX_STEP_S, "gforce": G_FORCE,
-        "tstep2": steps[0], "tstep3": steps[1], "level1": lv[0], "level2": lv[1], "level3": lv[2],
-        "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
+        "powerup": 0, "vstart": vdd, "thold": 2e-9, "tpump": T_PUMP, "tend": t_end, "maxstep": MAX_STEP_S,
+        "gforce": G_FORCE, "tstep2": steps[0], "tstep3": steps[1], "level1": lv[0], "level2": lv[1],
+        "level3": lv[2], "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
     }
 
 
-def _include(header, params, ref, fb, gate, vdd):
+def _include(header, params, ref, fb, gate, vdd, state):
     lines = [f".include {header}", ".include cells.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
     lines.append(pumpchar.clock_source("Vrs", "rs", ref, TREF, vdd))
     lines.append(pumpchar.clock_source("Vfs", "fs", fb, TREF, vdd))
     lines.append("Vgate gate 0 " + pumpchar.pwl(gate))
+    lines.append(".tran 1p {tend} 0 {maxstep}")
+    lines += [f".ic v({n})={v:.6g}" for n, v in sorted(state.items())]
     return "\n".join(lines) + "\n"
 
 
-def offset_include(header, vdd, code):
+def powerup_include(header, vdd, code):
+    """The power-up of one code: supply and controls from 0 V, vctrl forced at the first level, no clocks."""
+    params = _params(vdd, code, offset_plan()[1], POWERUP_S)
+    params.update(powerup=1, vstart=0.0, thold=T_HOLD, tpump=2 * POWERUP_S, tstep2=2 * POWERUP_S,
+                  tstep3=3 * POWERUP_S)
+    lines = [f".include {header}", ".include cells.sp"]
+    lines += [f".param {k}={v:.6g}" for k, v in params.items()]
+    lines += ["Vrs rs 0 {vdd}", "Vfs fs 0 {vdd}", "Vgate gate 0 1"]
+    # Start the bias's enable delay at vdd, as at the operating point of the runs that follow.
+    lines.append(".ic v(xbias.den)={vdd}")
+    lines.append(f".options interp\n.tran {POWERUP_SAMPLE_S:.6g} {{tend}} 0 {{maxstep}} uic")
+    return "\n".join(lines) + "\n"
+
+
+def offset_include(header, vdd, code, state):
     cycles, steps, t_end = offset_plan()
     ref = [t for _, _, t in cycles]
     fb = [t + off for _, off, t in cycles]
-    return _include(header, _params(vdd, code, steps, t_end), ref, fb, [(0.0, 1.0)], vdd)
+    return _include(header, _params(vdd, code, steps, t_end), ref, fb, [(0.0, 1.0)], vdd, state)
 
 
-def ripple_include(header, vdd, code, lock):
+def ripple_include(header, vdd, code, lock, state):
     """Free run with fb at each level's lock offset (lock: three offsets in seconds)."""
     cycles, steps, gate, t_end = ripple_plan()
     ref = [t for _, t, _ in cycles]
     fb = [t + lock[lv] for lv, t, _ in cycles]
-    return _include(header, _params(vdd, code, steps, t_end), ref, fb, gate, vdd)
+    return _include(header, _params(vdd, code, steps, t_end), ref, fb, gate, vdd, state)
+
+
+def start_state(tab):
+    """Every node's voltage at the power-up's end, the clock and control sources' nodes left out (the
+    runs set them)."""
+    state = pumpchar.last_state(tab)
+    missing = [n for n in ("vmid", "vctrl", "xbias.gf", "xcp.rx") if n not in state]
+    if missing:
+        raise spice.SimError(f"the power-up's state has no node {', '.join(missing)}")
+    ours = {"rs", "fs", "ref", "fb", "gate", "pump_en", "pes", "hs", "hold", "hbs", "holdb", "ens", "en",
+            "vdd", "c2s", "c1s", "c0s", "icp2", "icp1", "icp0", "lev", "fn", "vctrl", "venc", "xlpf.nz"}
+    return {n: v for n, v in state.items() if n not in ours}
 
 
 def lock_offsets(t, i):
@@ -232,14 +264,17 @@ def main():
         spice.figure("kvco_ghz_per_v", g / 1e9, src_vco)
 
     for code in CODES:
+        up, _ = spice.run(deck, f"pump-code{code}-powerup",
+                          inputs={"case.inc": powerup_include(header, vdd, code), "cells.sp": net_text})
+        state = start_state(spice.read_table(up / "state.tsv"))
         folder, _ = spice.run(deck, f"pump-code{code}-offset",
-                              inputs={"case.inc": offset_include(header, vdd, code), "cells.sp": net_text})
+                              inputs={"case.inc": offset_include(header, vdd, code, state), "cells.sp": net_text})
         tab = spice.read_table(folder / "pump.tsv", ["time", "i(Vfam)"])
         lock = lock_offsets(tab["time"], tab["i(Vfam)"])
         print(f"# code {code}: lock offsets {' '.join(f'{x * 1e12:+.2f}' for x, _ in lock)} ps "
               f"({time.time() - start:.0f} s)", flush=True)
         folder2, _ = spice.run(deck, f"pump-code{code}-ripple",
-                               inputs={"case.inc": ripple_include(header, vdd, code, [x for x, _ in lock]),
+                               inputs={"case.inc": ripple_include(header, vdd, code, [x for x, _ in lock], state),
                                        "cells.sp": net_text})
         tab2 = spice.read_table(folder2 / "pump.tsv", ["time", "v(vctrl)"])
         amps = ripples(tab2["time"], tab2["v(vctrl)"])

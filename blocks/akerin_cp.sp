@@ -189,12 +189,10 @@ Ngp2o     gp2     icp2    vdd     vdd  pmos_lvt l=20n nfin=1
 
 * dump amplifier: unity-gain follower, in vctrl, out dump
 * The NMOS half works above about 0.3 V and the PMOS half below about 0.4 V at ss_cold, so at either end
-* of the range one half alone takes the whole idle current while only up or only dn is on. Each tail is
-* 56 units of vbn, sized for the code-7 current with margin because vbn spreads with the beta
-* multiplier and I_u does not. Pairs and loads are unit instances to average the offset, which dump
-* shares into vctrl through sp and sn at every change-over.
-Namnt     tn      vbn     vss     vss  nmos_lvt l=40n nfin=56  $ tail about 56 uA
-Namn1a    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10  $ pair: 0.7 uA a fin
+* of the range one half alone takes the whole idle current while only up or only dn is on. Pairs and
+* loads are unit instances to average the offset, which dump shares into vctrl through sp and sn at
+* every change-over.
+Namn1a    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10  $ pair: about 1 uA a fin
 Namn1b    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
 Namn1c    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
 Namn1d    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
@@ -208,9 +206,6 @@ Naml1c    an1     an1     vdd     vdd  pmos_lvt l=20n nfin=7
 Naml2a    dump    an1     vdd     vdd  pmos_lvt l=20n nfin=7
 Naml2b    dump    an1     vdd     vdd  pmos_lvt l=20n nfin=7
 Naml2c    dump    an1     vdd     vdd  pmos_lvt l=20n nfin=7
-Nambn     vbpl    vbn     vss     vss  nmos_lvt l=40n nfin=14  $ local PMOS bias: 14 units of vbn
-Nambp     vbpl    vbpl    vdd     vdd  pmos_lvt l=20n nfin=7   $ 2 uA a fin
-Nampt     tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=28  $ tail about 56 uA
 Namp1a    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10  $ pair
 Namp1b    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10
 Namp1c    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10
@@ -225,6 +220,25 @@ Naml3c    ap1     ap1     vss     vss  nmos_lvt l=20n nfin=7
 Naml4a    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
 Naml4b    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
 Naml4c    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
+
+* tails from I_u
+* The tails follow I_u, as the code's current does: a tail from vbn spreads with the beta multiplier,
+* and one 12 mV draw took it under code 7 at ss_cold. A 3-fin unit at iu_cp carries 1.4 to 1.6 I_u a
+* fin at 0.1 V and 1.8 to 1.9 I_u at 0.2 V at every corner; units of 12 mV each spread the tails by
+* 5 to 7% (NMOS) and 14% (PMOS, through its mirror), sigma.
+Namta     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3   $ NMOS tail: 4 units, 17 to 23 I_u
+Namtb     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3
+Namtc     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3
+Namtd     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3
+Nambna    vbpl    iu_cp   vss     vss  nmos_lvt l=20n nfin=2   $ 8 I_u into the PMOS diode
+Nambnb    vbpl    iu_cp   vss     vss  nmos_lvt l=20n nfin=2
+Nambpa    vbpl    vbpl    vdd     vdd  pmos_lvt l=20n nfin=8   $ diode: 2 uA a fin
+Nambpb    vbpl    vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
+Nampta    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8   $ PMOS tail: 5 units, 20 I_u
+Namptb    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
+Namptc    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
+Namptd    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
+Nampte    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
 
 * wire load
 Cw1    iu_cp   vss {cwire}

@@ -17,13 +17,15 @@ PS = 1e-12
 ICP = 16e-6
 
 
-def waveform(lock, slope=ICP):
-    """Current into vctrl: one 40 ps pulse a cycle carrying slope * (offset - lock offset of its level);
-    the run ends where the deck's does."""
-    cycles, _, t_end = det.plan()
+def waveform(lock, slope=ICP, extra=None):
+    """Current into vctrl: one 40 ps pulse a cycle carrying slope * (code + 1) / 4 * (offset - lock offset
+    of its level and code); lock holds three offsets (every code) or {code: three offsets}. The run ends
+    where the deck's does."""
+    cycles, _, _, t_end = det.plan(extra)
+    lock = lock if isinstance(lock, dict) else {c: lock for c in (2, 3, 5)}
     t, i = [0.0], [0.0]
-    for lv, off, e in cycles:
-        amp = 0.0 if lv is None else slope * (off - lock[lv]) / 41e-12  # 40 ps flat, 1 ps ramps
+    for lv, code, off, e in cycles:
+        amp = 0.0 if lv is None else slope * (code + 1) / 4 * (off - lock[code][lv]) / 41e-12  # 40 ps flat, 1 ps ramps
         for x, y in ((e + 49e-12, 0.0), (e + 50e-12, amp), (e + 90e-12, amp), (e + 91e-12, 0.0)):
             t.append(x)
             i.append(y)
@@ -35,13 +37,14 @@ def waveform(lock, slope=ICP):
 def test_plan_covers_three_levels_three_offsets():
     w = det.windows()
     assert len(w) == 9
-    assert sorted({x[0] for x in w}) == [0, 1, 2]
+    assert sorted({x[0] for x in w}) == [0, 1, 2] and {x[1] for x in w} == {3}
     for lv in range(3):
-        assert sorted(x[1] for x in w if x[0] == lv) == [-10 * PS, 0.0, 10 * PS]
-    _, steps, t_end = det.plan()
+        assert sorted(x[2] for x in w if x[0] == lv) == [-10 * PS, 0.0, 10 * PS]
+    _, steps, code_steps, t_end = det.plan()
+    assert code_steps == []
     # every level step falls outside every measured window, and every window inside the run
     for s in steps:
-        assert not any(a <= s <= b for _, _, a, b in w)
+        assert not any(a <= s <= b for *_, a, b in w)
     assert all(b <= t_end for *_, b in w)
 
 
@@ -56,7 +59,7 @@ def source_falls(line):
 
 
 def test_plan_known_answer():
-    cycles, steps, t_end = det.plan()
+    cycles, steps, _, t_end = det.plan()
     assert len(cycles) == 10
     assert [x[0] for x in cycles] == [None, 0, 0, 0, 1, 1, 1, 2, 2, 2]
     edges = [e / NS for *_, e in cycles]
@@ -66,32 +69,33 @@ def test_plan_known_answer():
 
 
 def test_warm_up_cycle_is_not_measured():
-    cycles, _, _ = det.plan()
+    cycles, _, _, _ = det.plan()
     w = det.windows()
     assert len(w) == 9 and cycles[0][0] is None
     # its window would close where the first measured one opens
-    assert w[0][2] == pytest.approx(cycles[0][2] - det.LEAD + det.TREF)
+    assert w[0][3] == pytest.approx(cycles[0][3] - det.LEAD + det.TREF)
     # any charge in the warm-up cycle leaves the offsets as they are
     lock = (2.5 * PS, -4.0 * PS, 7.0 * PS)
     t, i = waveform(lock)
-    pulse = (t > cycles[0][2] + 49.5 * PS) & (t < cycles[0][2] + 90.5 * PS)
+    pulse = (t > cycles[0][3] + 49.5 * PS) & (t < cycles[0][3] + 90.5 * PS)
     assert np.count_nonzero(pulse) == 2
     i[pulse] += 50e-6
-    for (x, _), want in zip(det.lock_offsets(t, i), lock):
-        assert x == pytest.approx(want, abs=0.01 * PS)
+    got = det.lock_offsets(t, i)
+    for lv, want in enumerate(lock):
+        assert got[3, lv][0] == pytest.approx(want, abs=0.01 * PS)
 
 
 def test_gaps_are_clock_free_and_hold_the_level_steps():
-    cycles, steps, _ = det.plan()
+    cycles, steps, _, _ = det.plan()
     w = det.windows()
-    text = det.case_include("/x/header.spice", 0.7, 3)
+    text = det.case_include("/x/header.spice", 0.7)
     lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("V")}
     ref, fb = source_falls(lines["Vrs"]), source_falls(lines["Vfs"])
     assert ref == pytest.approx([e for *_, e in cycles], abs=1e-15)
-    assert fb == pytest.approx([e + off for _, off, e in cycles], abs=1e-15)
+    assert fb == pytest.approx([e + off for _, _, off, e in cycles], abs=1e-15)
     for k, step in enumerate(steps):
-        last = max(b for lv, _, _, b in w if lv == k)
-        first = min(a for lv, _, a, _ in w if lv == k + 1)
+        last = max(b for lv, _, _, _, b in w if lv == k)
+        first = min(a for lv, _, _, a, _ in w if lv == k + 1)
         assert first - last == pytest.approx(det.GAP_S)
         assert step - last == pytest.approx(det.STEP_IN_GAP)
         assert not any(last < e < first for e in ref + fb)
@@ -101,7 +105,9 @@ def test_lock_offsets_known_answer():
     lock = (2.5 * PS, -4.0 * PS, 7.0 * PS)
     t, i = waveform(lock)
     got = det.lock_offsets(t, i)
-    for (x, inside), want in zip(got, lock):
+    assert sorted(got) == [(3, 0), (3, 1), (3, 2)]
+    for lv, want in enumerate(lock):
+        x, inside = got[3, lv]
         assert x == pytest.approx(want, abs=0.01 * PS)
         assert inside
 
@@ -109,9 +115,9 @@ def test_lock_offsets_known_answer():
 def test_lock_offsets_outside_the_offsets_run_is_flagged():
     lock = (14.0 * PS, -12.0 * PS, 0.0)
     got = det.lock_offsets(*waveform(lock))
-    assert got[0][0] == pytest.approx(14.0 * PS, abs=0.01 * PS) and not got[0][1]
-    assert got[1][0] == pytest.approx(-12.0 * PS, abs=0.01 * PS) and not got[1][1]
-    assert got[2][1]
+    assert got[3, 0][0] == pytest.approx(14.0 * PS, abs=0.01 * PS) and not got[3, 0][1]
+    assert got[3, 1][0] == pytest.approx(-12.0 * PS, abs=0.01 * PS) and not got[3, 1][1]
+    assert got[3, 2][1]
 
 
 def test_leak_moves_the_lock_offset_by_leak_times_period_over_icp():
@@ -120,7 +126,7 @@ def test_leak_moves_the_lock_offset_by_leak_times_period_over_icp():
     t, i = waveform((0.0, 0.0, 0.0))
     i = i + leak
     got = det.lock_offsets(t, i)
-    for x, _ in got:
+    for x, _ in got.values():
         assert x == pytest.approx(-leak * det.TREF / ICP, abs=0.02 * PS)
 
 
@@ -151,7 +157,7 @@ def test_summary_refuses_garbled():
 
 def test_truncated_run_fails():
     t, i = waveform((0.0, 0.0, 0.0))
-    keep = t < det.windows()[-1][3] - 1e-9
+    keep = t < det.windows()[-1][4] - 1e-9
     with pytest.raises(ValueError):
         det.lock_offsets(t[keep], i[keep])
 
@@ -187,12 +193,15 @@ def test_check_filter_needs_c1_node():
 
 
 def test_case_include_has_sources_and_parameters():
-    text = det.case_include("/x/header.spice", 0.7, 3)
+    text = det.case_include("/x/header.spice", 0.7)
     assert text.startswith(".include /x/header.spice\n.include cells.sp\n")
-    for name in ("tstep2", "tstep3", "level1", "level2", "level3", "icp0", "tpump"):
+    for name in ("tstep2", "tstep3", "level1", "level2", "level3", "tpump"):
         assert f".param {name}=" in text
     assert "Vrs rs 0 pwl(" in text and "Vfs fs 0 pwl(" in text
-    assert ".param icp2=0" in text and ".param icp1=1" in text and ".param icp0=1" in text
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("V")}
+    assert lines["Vc2s"] == "Vc2s c2s 0 pwl(0.000000e+00 0)"
+    assert lines["Vc1s"] == "Vc1s c1s 0 pwl(0.000000e+00 0.7)"
+    assert lines["Vc0s"] == "Vc0s c0s 0 pwl(0.000000e+00 0.7)"
     assert ".param maxstep=1e-10" in text
     assert ".param maxstep=1e-10" in det.start_include("/x/header.spice", 0.7, 3)
 
@@ -200,11 +209,11 @@ def test_case_include_has_sources_and_parameters():
 def bias_waveform(start_mv=0.0, kick_mv=10.0):
     """iu_cp at 0.38 V with a 10 mV, 5 ps kick at every ref edge, plus a linear drift of start_mv over
     the measured windows (positive: still rising at the first window)."""
-    cycles, _, t_end = det.plan()
+    cycles, _, _, t_end = det.plan()
     w = det.windows()
-    t0, t1 = w[0][2], w[-1][3]
+    t0, t1 = w[0][3], w[-1][4]
     t = [0.0]
-    for _, _, e in cycles:
+    for *_, e in cycles:
         t += [e, e + 1e-12, e + 5e-12, e + 6e-12]
     t = np.array(t + [t_end])
     v = 0.38 - start_mv * 1e-3 * np.clip((t1 - t) / (t1 - t0), 0.0, None)
@@ -243,13 +252,13 @@ def test_settled_check_refuses_garbled():
     v2[len(v2) // 2] = np.nan
     with pytest.raises(ValueError):
         det.check_settled(t, v2)
-    keep = t < det.windows()[-1][3] - 1e-9
+    keep = t < det.windows()[-1][4] - 1e-9
     with pytest.raises(ValueError):
         det.check_settled(t[keep], v[keep])
 
 
 def test_clocks_start_after_pump_enable():
-    assert 0.0 < det.T_PUMP < det.T_FIRST < det.windows()[0][2]
+    assert 0.0 < det.T_PUMP < det.T_FIRST < det.windows()[0][3]
 
 
 def start_table(i_u=4e-6, t0=0.0):
@@ -337,7 +346,7 @@ def test_guess_lines_hold_some_nodes_and_guess_the_rest():
     nodeset = [ln for ln in lines if ln.startswith(".nodeset ")]
     assert len(ic) == len(HELD) and len(nodeset) == len(SOLVED) and len(lines) == len(guess)
     assert ".ic v(xcp.sr4_1)=" in "\n".join(ic) and ".nodeset v(vbn)=0.01" in nodeset
-    text = det.case_include("/x/header.spice", 0.7, 3, guess)
+    text = det.case_include("/x/header.spice", 0.7, None, guess)
     assert all(ln in text.splitlines() for ln in lines)
 
 
@@ -369,3 +378,88 @@ def test_power_up_deck_writes_the_state_the_guess_needs():
     assert ".ic v(xbias.den)={vdd}" in deck
 
 
+
+
+HOT = {0: (2,), 2: (2, 5)}
+
+
+def pwl_value(line, t):
+    """A PWL source line's value at time t."""
+    values = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return float(np.interp(t, values[0::2], values[1::2]))
+
+
+def test_extra_codes_follow_the_corner():
+    assert det.extra_at("ss_hot") == HOT and det.extra_at("ff_hot") == HOT
+    for corner in ("tt", "ss_cold", "ff_cold"):
+        assert det.extra_at(corner) == {}
+    assert det.blocks(HOT) == [(3, 0), (3, 1), (3, 2), (2, 0), (2, 2), (5, 2)]
+    # the registers' lowest and highest codes are both there
+    assert min(c for c, _ in det.blocks(HOT)) == 2 and max(c for c, _ in det.blocks(HOT)) == 5
+
+
+def test_plan_with_extra_codes_known_answer():
+    cycles, steps, code_steps, _ = det.plan(HOT)
+    w = det.windows(HOT)
+    assert len(w) == 12
+    assert [x[1] for x in w if x[0] == 0] == [3, 3, 3, 2]
+    assert [x[1] for x in w if x[0] == 1] == [3, 3, 3]
+    assert [x[1] for x in w if x[0] == 2] == [3, 3, 3, 2, 5]
+    for lv in range(3):
+        assert sorted(x[2] for x in w if x[0] == lv and x[1] == 3) == [-10 * PS, 0.0, 10 * PS]
+        assert all(x[2] == 0.0 for x in w if x[0] == lv and x[1] != 3)
+    assert [c for _, c in code_steps] == [2, 3, 2, 5]
+    # code 3 returns with the first level step, in the same gap
+    assert code_steps[1][0] == pytest.approx(steps[0])
+    # no code step inside a window, and each is followed by a clock-free gap
+    edges = [e for *_, e in cycles] + [e + off for _, _, off, e in cycles]
+    for t, _ in code_steps:
+        assert not any(a <= t <= b for *_, a, b in w)
+        nxt = min(e for e in edges if e > t)
+        assert nxt - t >= det.CODE_GAP_S - det.STEP_IN_GAP - 1e-15
+
+
+def test_code_sources_hold_each_windows_code():
+    text = det.case_include("/x/header.spice", 0.7, HOT)
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("V")}
+    for _, code, _, a, b in det.windows(HOT):
+        mid = 0.5 * (a + b)
+        got = sum(int(pwl_value(lines[f"Vc{bit}s"], mid) > 0.35) << bit for bit in (2, 1, 0))
+        assert got == code, (mid, got, code)
+        for bit in (2, 1, 0):
+            assert pwl_value(lines[f"Vc{bit}s"], a) == pwl_value(lines[f"Vc{bit}s"], b)
+    # the run starts at code 3, as its operating point does
+    assert [pwl_value(lines[f"Vc{bit}s"], 0.0) for bit in (2, 1, 0)] == [0.0, 0.7, 0.7]
+
+
+def test_lock_offsets_of_extra_codes_known_answer():
+    # each code's charge scales with its current, (code + 1) units; a slope left unscaled would read
+    # code 2 a third high and code 5 a third low
+    lock = {3: (2.5 * PS, -4.0 * PS, 7.0 * PS), 2: (6.0 * PS, 0.0, 1.0 * PS), 5: (0.0, 0.0, 9.0 * PS)}
+    got = det.lock_offsets(*waveform(lock, extra=HOT), HOT)
+    assert sorted(got) == sorted(det.blocks(HOT))
+    for (code, lv), (x, inside) in got.items():
+        assert x == pytest.approx(lock[code][lv], abs=0.02 * PS), (code, lv)
+        assert inside
+
+
+def test_lock_offsets_of_extra_codes_in_both_orders_and_flagged_far_out():
+    lock = {3: (0.0, 0.0, 0.0), 2: (14.0 * PS, 0.0, -3.0 * PS), 5: (0.0, 0.0, -14.0 * PS)}
+    got = det.lock_offsets(*waveform(lock, extra=HOT), HOT)
+    assert got[2, 0][0] == pytest.approx(14.0 * PS, abs=0.02 * PS) and not got[2, 0][1]
+    assert got[5, 2][0] == pytest.approx(-14.0 * PS, abs=0.02 * PS) and not got[5, 2][1]
+    assert got[2, 2][1]
+    runs = det.blocks(HOT)
+    spe = [[got[b][0] for b in runs], [got[b][0] + 1 * PS for b in runs]]
+    worst = [x[2] for x in det.summary(spe, len(runs))]
+    assert worst[runs.index((2, 0))] == pytest.approx(14.5 + 3 * np.sqrt(0.5))
+    assert worst[runs.index((5, 2))] == pytest.approx(13.5 + 3 * np.sqrt(0.5))
+    assert worst == pytest.approx([x[2] for x in det.summary(spe[::-1], len(runs))])
+
+
+def test_lock_offsets_of_one_offset_needs_code_3(monkeypatch):
+    t, i = waveform((0.0, 0.0, 0.0), extra=HOT)
+    # with one offset of its own, code 3 gives no slope for the extra codes to use
+    monkeypatch.setattr(det, "OFFSETS_S", (0.0,))
+    with pytest.raises(ValueError, match="no slope of code 3"):
+        det.lock_offsets(t, i, HOT)

@@ -305,3 +305,104 @@ def test_vco_run_fails_a_bias_out_of_its_working_state(tmp_path, monkeypatch, kw
 def test_vco_run_fails_without_the_powerup_nodes(tmp_path, monkeypatch):
     with pytest.raises(spice.SimError, match="missing"):
         fake_vco_run(tmp_path, monkeypatch, raw=False)
+
+
+# power-up and the runs from its state
+
+def pump_state():
+    """A power-up state table as ngspice writes it: nodes, a branch current and a device's inner node."""
+    names = ["vmid", "vctrl", "xbias.gf", "xcp.rx", "xcp.vpb", "vbn", "iu_cp", "xcp.dump", "hold", "ref",
+             "xlpf.nz", "vfam#branch", "n.xcp.nsk11#t"]
+    return {"time": np.array([0.0, 56e-9]), **{n: np.array([0.0, 0.3 + 0.001 * k]) for k, n in enumerate(names)}}
+
+
+def test_powerup_ramps_from_zero_with_uic_and_no_clock_edges():
+    text = pump.powerup_include("corner.spice", VDD, 7)
+    params = dict(ln.split()[1].split("=") for ln in text.splitlines() if ln.startswith(".param"))
+    assert params["powerup"] == "1" and params["vstart"] == "0"
+    assert float(params["thold"]) == pytest.approx(pump.T_HOLD) and pump.T_HOLD < pump.POWERUP_S
+    # nothing moves during the power-up but the supply, the controls and hold
+    for name in ("tpump", "tstep2", "tstep3"):
+        assert float(params[name]) > pump.POWERUP_S
+    assert params["icp2"] == "1" and params["icp1"] == "1" and params["icp0"] == "1"
+    assert "Vrs rs 0 {vdd}" in text and "Vfs fs 0 {vdd}" in text
+    tran = [ln for ln in text.splitlines() if ln.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].endswith(" uic")
+    assert ".ic v(xbias.den)={vdd}" in text
+
+
+def test_runs_start_from_the_state_at_their_lock_levels():
+    state = pump.start_state(pump_state())
+    for text in (pump.offset_include("corner.spice", VDD, 3, state),
+                 pump.ripple_include("corner.spice", VDD, 3, [0.0, 0.0, 0.0], state)):
+        params = dict(ln.split()[1].split("=") for ln in text.splitlines() if ln.startswith(".param"))
+        assert params["powerup"] == "0" and float(params["vstart"]) == pytest.approx(VDD)
+        assert float(params["tpump"]) == pytest.approx(pump.T_PUMP) and pump.T_PUMP < pump.T_FIRST
+        tran = [ln for ln in text.splitlines() if ln.startswith(".tran")]
+        assert len(tran) == 1 and "uic" not in tran[0]
+        ic = [ln for ln in text.splitlines() if ln.startswith(".ic ")]
+        assert len(ic) == len(state) and ".ic v(xcp.rx)=0.303" in ic
+
+
+def test_start_state_leaves_the_sources_nodes_to_the_run():
+    state = pump.start_state(pump_state())
+    assert "xbias.gf" in state and "xcp.vpb" in state
+    for node in ("vctrl", "xlpf.nz", "hold", "ref", "vfam#branch", "n.xcp.nsk11#t", "time"):
+        assert node not in state
+    tab = pump_state()
+    del tab["xbias.gf"]
+    with pytest.raises(spice.SimError, match="xbias.gf"):
+        pump.start_state(tab)
+
+
+def test_deck_writes_the_state_in_the_power_up_only():
+    deck = pump.DECK.read_text().lower()
+    assert ".csparam powerup={powerup}" in deck
+    assert not any(ln.startswith(".tran") for ln in deck.splitlines())
+    a = deck.index("if powerup")
+    assert "wrdata state.tsv all" in deck[a:deck.index("else", a)]
+    assert "wrdata pump.tsv i(vfam) v(vctrl)" in deck[deck.index("else", a):]
+
+
+# dump node with one side alone on
+
+def test_dump_errors_known_answer_up_and_dn_not_swapped():
+    levels = np.array([0.2, 0.3, 0.45])
+    windows, t_end = pumpchar.schedule(levels, 0.3255)
+    t = np.linspace(0.0, t_end, 200001)
+    vctrl = np.zeros_like(t)
+    dump = np.zeros_like(t)
+    want = {"up": [-0.030, -0.020, -0.025], "dn": [0.040, 0.015, 0.020]}
+    for phase, k, start, a, b in windows:
+        sel = (t >= start) & (t <= b)
+        vctrl[sel] = levels[k]
+        dump[sel] = levels[k] + want[phase][k]
+    e_up, e_dn = pumpchar.dump_errors({"time": t, "v(vctrl)": vctrl, "v(xcp.dump)": dump}, windows, levels)
+    assert e_up == pytest.approx(want["up"], abs=1e-6)
+    assert e_dn == pytest.approx(want["dn"], abs=1e-6)
+
+
+def test_dump_deck_from_a_state_holds_it_and_starts_with_hold_high():
+    levels = np.array([0.2, 0.3, 0.45])
+    text, _ = pumpchar.deck(levels, 7, VDD, "corner.spice", "cells.sp", state={"vbn": 0.25, "xcp.dump": 0.3})
+    tran = [ln for ln in text.splitlines() if ln.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    assert ".ic v(vbn)=0.25" in text and ".ic v(xcp.dump)=0.3" in text
+    hold = next(ln for ln in text.splitlines() if ln.startswith("Vhold"))
+    assert hold.startswith(f"Vhold hold 0 pwl(0.000000e+00 {VDD:g}")
+    assert "v(xcp.dump)" in next(ln for ln in text.splitlines() if ln.startswith("wrdata"))
+    # every source starts at its run value: no supply ramp
+    assert f"Vdd vdd 0 pwl(0 {VDD} 1n {VDD})" in text
+    up, _ = pumpchar.deck(levels, 7, VDD, "corner.spice", "cells.sp", powerup=True)
+    assert "wrdata state.tsv all" in up and up.count(" uic") == 1 and "Vdd vdd 0 pwl(0 0 1n" in up
+
+
+def test_last_state_keeps_nodes_only_and_needs_the_pumps():
+    tab = {"time": np.array([0.0, 1e-9]), "vbn": np.array([0.1, 0.25]), "iu_cp": np.array([0.0, 0.38]),
+           "xcp.vpb": np.array([0.0, 0.3]), "xcp.dump": np.array([0.0, 0.31]), "vdd#branch": np.array([0.0, 1e-5]),
+           "n.xcp.nsk11#t": np.array([0.0, 0.2])}
+    state = pumpchar.last_state(tab)
+    assert state == {"vbn": 0.25, "iu_cp": 0.38, "xcp.vpb": 0.3, "xcp.dump": 0.31}
+    del tab["xcp.dump"]
+    with pytest.raises(spice.SimError, match="xcp.dump"):
+        pumpchar.last_state(tab)
