@@ -19,7 +19,7 @@ CODE = 3
 # The lowest and highest codes the registers accept, at the hot corners, where the off columns leak
 # most: {level index: codes}. Each level runs code 3 first, then these, each after a clock-free code
 # step. The range's ends bound code 3's error at every corner. Code 5 runs at 0.45 V only, because at
-# 0.20 V its step settles in 14 ns, not 7.5, and the extra blocks already take the bench to its allowance.
+# 0.20 V its step needs 15 ns, not 7.5, and the extra blocks already take the bench to its allowance.
 EXTRA_CODES = {0: (2,), 2: (2, 5)}
 HOT_CORNERS = ("ss_hot", "ff_hot")
 TREF = 3.2e-9
@@ -35,13 +35,16 @@ START_END_S = 150e-9
 START_SAMPLE_S = 5e-9
 SETTLE_V = 2e-3       # iu_cp's window means may differ by this much
 LEAD = 0.4e-9         # a cycle's charge window opens this long before its ref edge
-GAP_S = 30e-9         # clock-free time between levels: vctrl's current settles within 0.15 nA in up to 28 ns
+# Clock-free time between levels. At ss_cold vctrl's current is still up to 2 nA off at the end of the
+# gap after the step up to 0.45 V for some seeds (7120, 7122), which moves their offset there by 0.1 to
+# 0.2 ps against a run that starts at 0.45 V.
+GAP_S = 30e-9
 STEP_IN_GAP = 0.5e-9  # vctrl steps this long into the gap
 OFFSETS_S = (-10e-12, 0.0, 10e-12)
 # One cycle at zero offset for each extra code: its charge over the slope of code 3 at the same level,
 # scaled by the code's current, gives its zero-charge offset.
 EXTRA_OFFSETS_S = (0.0,)
-CODE_GAP_S = 8e-9     # clock-free time after a code step: vctrl's current settles within 0.3 nA
+CODE_GAP_S = 8e-9     # clock-free time after a code step: vctrl's current comes within 0.4 nA
 MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias is not running
 # Keep the seeds at 100 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold.
 MAX_STEP_S = 100e-12
@@ -60,11 +63,6 @@ def levels(vdd):
     return (0.20, VMID_RATIO * vdd, 0.45)
 
 
-# Run the levels from the top: a step up to 0.45 V, where the replica loop's gain is lowest, settles
-# slowest.
-LEVEL_ORDER = (0, 1, 2)
-
-
 def extra_at(corner):
     """The extra codes benched at this corner, {level index: codes}."""
     return dict(EXTRA_CODES) if corner in HOT_CORNERS else {}
@@ -80,7 +78,7 @@ def plan(extra=None):
     """
     extra = extra or {}
     cycles, steps, code_steps, t = [(None, CODE, 0.0, T_FIRST)], [], [], T_FIRST + TREF
-    for n, lv in enumerate(LEVEL_ORDER):
+    for lv in range(3):
         for k, code in enumerate((CODE, *extra.get(lv, ()))):
             if k:
                 code_steps.append((t - LEAD + STEP_IN_GAP, code))
@@ -88,7 +86,7 @@ def plan(extra=None):
             for off in OFFSETS_S if code == CODE else EXTRA_OFFSETS_S:
                 cycles.append((lv, code, off, t))
                 t += TREF
-        if n < 2:
+        if lv < 2:
             steps.append(t - LEAD + STEP_IN_GAP)
             if extra.get(lv):
                 code_steps.append((t - LEAD + STEP_IN_GAP, CODE))
@@ -113,7 +111,7 @@ def start_include(header, vdd, code):
     """The power-up's include: header, the nominal cells and parameters."""
     params = {
         "thold": START_HOLD_S, "tend": START_END_S, "tsample": START_SAMPLE_S, "maxstep": MAX_STEP_S,
-        "level1": levels(vdd)[LEVEL_ORDER[0]], "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
+        "level1": levels(vdd)[0], "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
     }
     lines = [f".include {header}", ".include cells.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
@@ -163,8 +161,7 @@ def case_include(header, vdd, extra=None, guess=None):
     cycles, steps, code_steps, t_end = plan(extra)
     params = {
         "tpump": T_PUMP, "tend": t_end, "maxstep": MAX_STEP_S,
-        "tstep2": steps[0], "tstep3": steps[1],
-        "level1": lv[LEVEL_ORDER[0]], "level2": lv[LEVEL_ORDER[1]], "level3": lv[LEVEL_ORDER[2]],
+        "tstep2": steps[0], "tstep3": steps[1], "level1": lv[0], "level2": lv[1], "level3": lv[2],
     }
     ref = [t for *_, t in cycles]
     fb = [t + off for _, _, off, t in cycles]

@@ -11,7 +11,7 @@ cwire on every net, ideal R and C with the corner's spread) and names its run.
 | block | ports, in order | levels and loads |
 |---|---|---|
 | akerin_pfd | vdd vss ref fb en up upb dn dnb | inputs 0..vdd; en = 0 holds up = dn = 0 and upb = dnb = 1; each output drives one steering switch of akerin_cp (6 PMOS fins on up and upb, 4 NMOS fins on dn and dnb) |
-| akerin_cp | vdd vss up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl | icp static, Icp = (icp + 1)·I_u; iu_cp takes I_u (4 µA at tt) from akerin_bias into an NMOS diode stack; vbn is the bias block's NMOS unit (about 1 µA a fin at l = 40n), 90 units drawn |
+| akerin_cp | vdd vss up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl | icp static, Icp = (icp + 1)·I_u, codes 2 to 5 in use; iu_cp takes I_u (4 µA at tt) from akerin_bias into an NMOS diode stack, which also sets the dump amplifier's tails; vbn is the bias block's NMOS unit (about 1 µA a fin at l = 40n), 20 units drawn by the replica amplifier |
 | akerin_lpf | vss vctrl vmid hold holdb | hold and holdb complementary 0..vdd; vmid from akerin_bias |
 
 ## How it works
@@ -38,9 +38,12 @@ voltage in use, which removes the droop of the source near 0.45 V and of the sin
 6 ns.
 
 The dump node is held at vctrl by a follower made of two halves with tied outputs: an NMOS pair for
-the top of the control range and a PMOS pair for the bottom. Each half's tail is 56 units of vbn
-(about 56 µA at tt), so that one half alone takes the whole code-7 idle current (32 µA at tt) while only
-up or only dn is on. The pairs and the mirror loads are unit instances.
+the top of the control range and a PMOS pair for the bottom. While only up or only dn is on, one half
+alone takes the whole idle current, up to 8·I_u at code 7. The tails come from iu_cp, so that they
+follow I_u as the code's current does: the NMOS tail is four 3-fin units on iu_cp (17 to 23·I_u), the
+PMOS tail five 8-fin units mirrored from a diode that two 2-fin units on iu_cp feed with 8·I_u
+(20·I_u). Each is at least twice the code-7 current at every corner, and the units average their
+threshold draws. The pairs and the mirror loads are unit instances too.
 
 **Filter.** R = 5 kΩ in series with C1 = 20 pF, and C2 = 0.67 pF on vctrl; the hold gate, a
 transmission gate from vctrl to vmid, is on while hold = 1. The hold bench judges the gate.
@@ -72,21 +75,38 @@ Without the replica loop, with the same bias block, the up current was 7.4% over
 
 Bench `detector`: detector, pump, filter with its hold gate, bias with vmid and the VCO's input,
 vctrl held at each level; the zero-charge offset of fb against ref at each level over 30 seeds of
-12 mV delvtrand on every transistor of the five blocks (seeds 7100–7129), code 3.
+12 mV delvtrand on every transistor of the five blocks (seeds 7100–7129). Code 3 runs at every corner
+with three offsets a level. At ss_hot and ff_hot, where the off columns leak most, the same run also
+steps to code 2 and code 5, the lowest and highest codes the registers accept: code 2 at 0.20 V and
+0.45 V, code 5 at 0.45 V. Each takes one cycle at zero offset after 8 ns of clock-free settling, and its
+offset is that cycle's charge over code 3's slope at the same level, scaled by the code's current.
 
-| corner | mean at 0.20 V / vmid / 0.45 V (ps) | σ (ps) | \|mean\| + 3σ, worst (ps) |
-|---|---|---|---|
-| tt | +1.02 / +0.97 / +1.72 | 4.28 / 3.47 / 3.57 | 13.86 |
-| ss_hot | +1.50 / +1.19 / +3.38 | 4.97 / 3.88 / 4.20 | 16.43 |
-| ff_hot | −1.22 / +0.35 / +1.07 | 2.92 / 2.56 / 2.64 | 9.99 |
-| ss_cold | +1.42 / +1.54 / +1.95 | 4.96 / 4.63 / 5.08 | 17.18 |
+| corner | code | vctrl (V) | mean (ps) | σ (ps) | \|mean\| + 3σ (ps) |
+|---|---|---|---|---|---|
+| ff_hot | 3 | 0.20 / 0.342 / 0.45 | −1.42 / +0.28 / +0.93 | 2.87 / 2.51 / 2.63 | 10.04 / 7.81 / 8.80 |
+| ff_hot | 2 | 0.20 / 0.45 | −1.73 / +0.79 | 3.15 / 2.74 | 11.17 / 9.01 |
+| ff_hot | 5 | 0.45 | +1.26 | 2.34 | 8.29 |
+| ss_hot | 3 | 0.20 / 0.309 / 0.45 | −0.18 / +1.08 / +3.08 | 4.34 / 3.82 / 4.31 | 13.21 / 12.54 / 16.01 |
+| ss_hot | 2 | 0.20 / 0.45 | −0.04 / +2.59 | 4.61 / 4.89 | 13.87 / 17.26 |
+| ss_hot | 5 | 0.45 | +5.15 | 3.43 | 15.44 |
 
-Each row is a `signoff sim signoff/akerin.toml detector --corner C` run (schematic). The ss_cold row
-is from the bench as it stands, which releases hold at 200 ns and starts its clocks at 210 ns, because
-one seed's bias was still starting at 60 ns at ss_cold. The other rows were made when the clocks
-started at 60 ns; seed 7100 gives the same figures both ways. The figures at every corner from the
-bench as it stands are in the README's results.
+Each row is a `signoff sim signoff/akerin.toml detector --corner C` run (schematic). The figures at
+every corner from CI are in the README's results.
 
+### Dump node at code 7
+
+`make pump-dump` runs benches/dev/pump_dump.py at ss_cold: bias and pump at code 7, up held on and then
+dn held on, vctrl forced from 0.20 V to 0.45 V in 50 mV steps, 30 seeds 7300–7329 of 12 mV delvtrand,
+each from the nominal cells' power-up. The run fails when |mean| + 3σ of dump − vctrl exceeds 80 mV at
+any level; a follower whose tail falls under the idle current lets dump run 0.15 to 0.37 V away.
+
+| side on | dump − vctrl, mean at 0.20 / 0.30 / 0.45 V (mV) | σ (mV) | \|mean\| + 3σ, worst (mV) | largest seed (mV) |
+|---|---|---|---|---|
+| up alone | −29.0 / −21.4 / −26.9 | 9.7 / 8.8 / 9.8 | 58.0 | 50.2 |
+| dn alone | +33.4 / +19.5 / +18.5 | 11.8 / 7.8 / 8.5 | 68.7 | 57.1 |
+
+With the earlier tails (one 56-fin device on vbn a half) the same run gave 314 mV, and 9 of the 30
+seeds ran 129 to 367 mV away.
 
 ### Reference spur
 
@@ -97,27 +117,27 @@ spur is 20·log10(Kvco·A/(2·fref)), A the ripple's amplitude.
 
 | corner | code | ripple at 0.20 V / vmid / 0.45 V (µV) | Kvco of band 7 (GHz/V) | spur, worst (dBc) |
 |---|---|---|---|---|
-| tt | 3 | 0.27 / 0.91 / 3.35 | 11.7 / 11.7 / 12.6 | −83.4 |
-| tt | 7 | 0.20 / 1.05 / 2.46 | 11.7 / 11.7 / 12.6 | −86.1 |
-| ss_hot | 3 | 0.89 / 1.55 / 2.23 | 8.3 / 9.6 / 9.3 | −89.6 |
-| ss_hot | 7 | 1.47 / 1.13 / 0.90 | 8.3 / 9.6 / 9.3 | −94.2 |
-
-At code 7 the lock offset at 0.45 V is +6.0 ps against +3.2 ps at code 3 (ss_hot): the replica is a
-code-3 copy, and at twice the current the output's switches drop more than the replica's.
+| tt | 3 | 0.44 / 0.91 / 3.42 | 11.7 / 11.9 / 12.7 | −83.1 |
+| tt | 7 | 0.41 / 1.17 / 2.53 | 11.7 / 11.9 / 12.7 | −85.8 |
+| ss_cold | 3 | 0.36 / 0.89 / 3.16 | 10.9 / 10.7 / 11.2 | −85.0 |
+| ss_cold | 7 | 0.33 / 1.07 / 2.31 | 10.9 / 10.7 / 11.2 | −87.7 |
+SSHOT_SPUR
+Each row is a `signoff sim signoff/akerin.toml pump --corner C` run (schematic). Each code's forced and
+free runs start from that code's power-up, with the bias settled.
 
 ## Devices
 
 | block | transistors | R | C, cwire included |
 |---|---|---|---|
 | akerin_pfd | 66 | 0 | 33 |
-| akerin_cp | 186 | 0 | 120 |
+| akerin_cp | 195 | 0 | 120 |
 | akerin_lpf | 2 | 1 | 4 |
 
 ## Power
 
 At tt and code 3 the pump draws, by design, about 4 µA (reference) + 4 µA (leg) + 16 µA (replica)
-+ 16 µA (source to sink) + 126 µA (dump amplifier and its bias) + 40 µA (replica amplifier), about
-0.14 mW. It is not measured on its own.
++ 16 µA (source to sink) + 190 µA (the dump amplifier's two tails of about 20·I_u and its 8·I_u
+bias) + 40 µA (replica amplifier), about 0.19 mW. It is not measured on its own.
 
 ## Not done
 
