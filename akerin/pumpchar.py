@@ -184,6 +184,16 @@ def dump_errors(tab, windows, levels):
     return e_up, e_dn
 
 
+def dump_spread(errors):
+    """(mean, sigma, largest magnitude, |mean| + 3 sigma) of each column of an (n_seeds, n_points)
+    array of dump - vctrl; sigma is the sample deviation. Needs two seeds and finite values."""
+    a = np.asarray(errors, dtype=float)
+    if a.ndim != 2 or a.shape[0] < 2 or a.shape[1] < 1 or not np.all(np.isfinite(a)):
+        raise ValueError(f"need a finite (n_seeds >= 2, n_points) array, have shape {a.shape}")
+    return [(float(np.mean(c)), float(np.std(c, ddof=1)), float(np.max(np.abs(c))),
+             float(abs(np.mean(c)) + 3.0 * np.std(c, ddof=1))) for c in a.T]
+
+
 def iv(code=3, levels=None, name=None):
     """Pump up and dn current (positive magnitudes, A) against a forced vctrl at this corner.
 

@@ -406,3 +406,21 @@ def test_last_state_keeps_nodes_only_and_needs_the_pumps():
     del tab["xcp.dump"]
     with pytest.raises(spice.SimError, match="xcp.dump"):
         pumpchar.last_state(tab)
+
+
+def test_dump_spread_known_answer_and_sign():
+    a = np.array([[-30.0, 20.0], [-40.0, 60.0], [-20.0, 40.0]])
+    (m0, s0, big0, w0), (m1, s1, big1, w1) = pumpchar.dump_spread(a)
+    assert (m0, s0, big0) == pytest.approx((-30.0, 10.0, 40.0))
+    assert w0 == pytest.approx(60.0)  # |mean| of a negative error
+    assert (m1, s1, big1, w1) == pytest.approx((40.0, 20.0, 60.0, 100.0))
+    assert np.array(pumpchar.dump_spread(a[::-1])) == pytest.approx(np.array(pumpchar.dump_spread(a)))
+
+
+def test_dump_spread_refuses_garbled():
+    with pytest.raises(ValueError):
+        pumpchar.dump_spread(np.zeros((1, 4)))
+    with pytest.raises(ValueError):
+        pumpchar.dump_spread(np.array([1.0, 2.0]))
+    with pytest.raises(ValueError):
+        pumpchar.dump_spread(np.array([[1.0, np.nan], [2.0, 3.0]]))

@@ -6,7 +6,6 @@ import time
 import numpy as np
 
 sys.path.insert(0, ".")
-from akerin import measure as ms  # noqa: E402
 from akerin import pumpchar, spice  # noqa: E402
 
 CODE = 7
@@ -66,16 +65,13 @@ def main():
               f"({n} instances, {time.time() - t0:.0f} s)", flush=True)
         if s is not None:
             err.append(np.concatenate([e_up, e_dn]))
-    a = np.array(err) * 1e3
     src = f"schematic, {N_SEEDS} seeds {SEED0}..{SEED0 + N_SEEDS - 1} of 12 mV delvtrand, code {CODE}, {corner}"
     worst = []
-    for j in range(a.shape[1]):
+    for j, (mean, sigma, largest, w) in enumerate(pumpchar.dump_spread(np.array(err) * 1e3)):
         phase = "up alone" if j < levels.size else "dn alone"
-        w = ms.abs_mean_plus_k_sigma(a[:, j], 3.0)
         worst.append(w)
-        print(f"# {phase} at {levels[j % levels.size]:.3f} V: mean {np.mean(a[:, j]):+.1f} mV, sigma "
-              f"{np.std(a[:, j], ddof=1):.1f} mV, largest {np.max(np.abs(a[:, j])):.1f} mV, "
-              f"|mean| + 3 sigma {w:.1f} mV", flush=True)
+        print(f"# {phase} at {levels[j % levels.size]:.3f} V: mean {mean:+.1f} mV, sigma {sigma:.1f} mV, "
+              f"largest {largest:.1f} mV, |mean| + 3 sigma {w:.1f} mV", flush=True)
     spice.figure("dump_error_mv", max(worst), src)
     if max(worst) > MAX_ERROR_V * 1e3:
         raise spice.SimError(f"the dump node runs {max(worst):.1f} mV from vctrl at 3 sigma "

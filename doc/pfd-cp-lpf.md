@@ -95,7 +95,7 @@ every corner from CI are in the README's results.
 
 ### Dump node at code 7
 
-`make pump-dump` runs benches/dev/pump_dump.py at ss_cold: bias and pump at code 7, up held on and then
+`make pump-dump` (schematic, 2.9 minutes) runs benches/dev/pump_dump.py at ss_cold: bias and pump at code 7, up held on and then
 dn held on, vctrl forced from 0.20 V to 0.45 V in 50 mV steps, 30 seeds 7300–7329 of 12 mV delvtrand,
 each from the nominal cells' power-up. The run fails when |mean| + 3σ of dump − vctrl exceeds 80 mV at
 any level; a follower whose tail falls under the idle current lets dump run 0.15 to 0.37 V away.
@@ -121,9 +121,12 @@ spur is 20·log10(Kvco·A/(2·fref)), A the ripple's amplitude.
 | tt | 7 | 0.41 / 1.17 / 2.53 | 11.7 / 11.9 / 12.7 | −85.8 |
 | ss_cold | 3 | 0.36 / 0.89 / 3.16 | 10.9 / 10.7 / 11.2 | −85.0 |
 | ss_cold | 7 | 0.33 / 1.07 / 2.31 | 10.9 / 10.7 / 11.2 | −87.7 |
-SSHOT_SPUR
+| ss_hot | 3 | 0.95 / 1.58 / 2.30 | 8.1 / 9.6 / 9.4 | −89.2 |
+| ss_hot | 7 | 0.62 / 1.22 / 1.10 | 8.1 / 9.6 / 9.4 | −94.5 |
 Each row is a `signoff sim signoff/akerin.toml pump --corner C` run (schematic). Each code's forced and
-free runs start from that code's power-up, with the bias settled.
+free runs start from that code's power-up, with the bias settled. At code 7 the lock offset at 0.45 V
+is +5.9 ps against +3.3 ps at code 3 (ss_hot): the replica is a code-3 copy, and at twice the current
+the output's switches drop more than the replica's.
 
 ## Devices
 
