@@ -225,7 +225,7 @@ Naml4c    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
 * The tails follow I_u, as the code's current does: a tail from vbn spreads with the beta multiplier,
 * and one 12 mV draw took it under code 7 at ss_cold. A 3-fin unit at iu_cp carries 1.4 to 1.6 I_u a
 * fin at 0.1 V and 1.8 to 1.9 I_u at 0.2 V at every corner; units of 12 mV each spread the tails by
-* 5 to 7% (NMOS) and 14% (PMOS, through its mirror), sigma.
+* 5 to 7% (NMOS) and about 14% (PMOS, through its mirror), sigma.
 Namta     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3   $ NMOS tail: 4 units, 17 to 23 I_u
 Namtb     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3
 Namtc     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3

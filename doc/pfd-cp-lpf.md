@@ -83,6 +83,8 @@ offset is that cycle's charge over code 3's slope at the same level, scaled by t
 
 | corner | code | vctrl (V) | mean (ps) | σ (ps) | \|mean\| + 3σ (ps) |
 |---|---|---|---|---|---|
+| tt | 3 | 0.20 / 0.326 / 0.45 | +0.69 / +0.90 / +1.60 | 3.67 / 3.37 / 3.49 | 11.69 / 11.01 / 12.08 |
+| ss_cold | 3 | 0.20 / 0.309 / 0.45 | +1.32 / +1.39 / +1.90 | 4.62 / 4.53 / 4.95 | 15.19 / 14.97 / 16.74 |
 | ff_hot | 3 | 0.20 / 0.342 / 0.45 | −1.42 / +0.28 / +0.93 | 2.87 / 2.51 / 2.63 | 10.04 / 7.81 / 8.80 |
 | ff_hot | 2 | 0.20 / 0.45 | −1.73 / +0.79 | 3.15 / 2.74 | 11.17 / 9.01 |
 | ff_hot | 5 | 0.45 | +1.26 | 2.34 | 8.29 |
@@ -147,4 +149,6 @@ bias) + 40 µA (replica amplifier), about 0.19 mW. It is not measured on its own
 - The tables above are from runs at single corners while designing; CI runs both benches at every
   corner.
 - The detector's flops are single instances; the pump's arrays carry most of the mismatch.
+- The detector bench runs code 5 at 0.45 V only: at 0.20 V its code step needs 15 ns to settle, which
+  the hot corners' allowance does not hold.
 - The pump's noise with the replica amplifier (its current into vpb) is not in the noise budget yet.
