@@ -17,11 +17,18 @@ N_SEEDS = 30
 SEED0 = 7100
 CODE = 3
 # The lowest and highest codes the registers accept, at the hot corners, where the off columns leak
-# most: {level index: codes}. Each level runs code 3 first, then these, each after a clock-free code
-# step. The range's ends bound code 3's error at every corner. Code 5 runs at 0.45 V only, because at
-# 0.20 V its step needs 15 ns, not 7.5, and the extra blocks already take the bench to its allowance.
-EXTRA_CODES = {0: (2,), 2: (2, 5)}
-HOT_CORNERS = ("ss_hot", "ff_hot")
+# most: {corner: {level index: ((code, clock-free time after its code step), ...)}}. Each level runs
+# code 3 first, then these. The range's ends bound code 3's error at every corner. A code step kicks
+# vpb, and the replica loop's recovery reaches vctrl through Crx for 7 ns at ff_hot and up to 21 ns at
+# ss_hot (seed 7102, code 2 to 5). Code 5 runs at 0.45 V only: the extra blocks already take the bench
+# to its allowance.
+EXTRA_CODES = {
+    "ff_hot": {0: ((2, 8e-9),), 2: ((2, 8e-9), (5, 8e-9))},
+    "ss_hot": {0: ((2, 13e-9),), 2: ((2, 13e-9), (5, 22e-9))},
+}
+# A code step is settled when the rest of its decay could move the code's offset by at most this much.
+CODE_SETTLE_S = 0.5e-12
+CODE_SETTLE_FLOOR_A = 0.02e-9
 TREF = 3.2e-9
 VMID_RATIO = 0.465
 # Every seed's run starts from its own operating point with hold low, as in lock. pump_en rises at T_PUMP
@@ -44,7 +51,6 @@ OFFSETS_S = (-10e-12, 0.0, 10e-12)
 # One cycle at zero offset for each extra code: its charge over the slope of code 3 at the same level,
 # scaled by the code's current, gives its zero-charge offset.
 EXTRA_OFFSETS_S = (0.0,)
-CODE_GAP_S = 8e-9     # clock-free time after a code step: vctrl's current comes within 0.4 nA
 MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias is not running
 # Keep the seeds at 100 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold.
 MAX_STEP_S = 100e-12
@@ -64,8 +70,8 @@ def levels(vdd):
 
 
 def extra_at(corner):
-    """The extra codes benched at this corner, {level index: codes}."""
-    return dict(EXTRA_CODES) if corner in HOT_CORNERS else {}
+    """The extra codes benched at this corner, {level index: ((code, settling time), ...)}."""
+    return dict(EXTRA_CODES.get(corner, {}))
 
 
 def plan(extra=None):
@@ -79,10 +85,10 @@ def plan(extra=None):
     extra = extra or {}
     cycles, steps, code_steps, t = [(None, CODE, 0.0, T_FIRST)], [], [], T_FIRST + TREF
     for lv in range(3):
-        for k, code in enumerate((CODE, *extra.get(lv, ()))):
-            if k:
+        for code, gap in ((CODE, 0.0), *extra.get(lv, ())):
+            if gap:
                 code_steps.append((t - LEAD + STEP_IN_GAP, code))
-                t += CODE_GAP_S
+                t += gap
             for off in OFFSETS_S if code == CODE else EXTRA_OFFSETS_S:
                 cycles.append((lv, code, off, t))
                 t += TREF
@@ -188,7 +194,7 @@ def check_filter(net_text):
 def blocks(extra=None):
     """(code, level index) of every block the run measures, code 3's first."""
     extra = extra or {}
-    return [(CODE, lv) for lv in range(3)] + [(c, lv) for lv in range(3) for c in extra.get(lv, ())]
+    return [(CODE, lv) for lv in range(3)] + [(c, lv) for lv in range(3) for c, _ in extra.get(lv, ())]
 
 
 def lock_offsets(t, i, extra=None):
@@ -259,6 +265,47 @@ def check_settled(t, v_iu, extra=None):
     return span
 
 
+def check_code_steps(t, i, extra=None):
+    """Fail when a code step's settling could still move its code's offset by over CODE_SETTLE_S; returns
+    the largest such error (s).
+
+    The current's means over the three nanoseconds before the step's first window give its decay a
+    nanosecond, r = d2 / d1 (d1, d2 the changes between them), and the charge of the decay's rest within
+    the window, -d2 r^2 (1 - r^3.2) / (1 - r)^2 ns; that over the code's current, (code + 1) / 4 of code
+    3's slope at the level, is the error. Where the current does not decay geometrically (r under 0 or
+    at 1 and over) the last change held over the window stands in. Changes under CODE_SETTLE_FLOOR_A
+    count as settled. A level step's gap also returns the code to 3; its own settling is not judged here.
+    """
+    w = windows(extra)
+    q = pumpchar.cycle_charges(t, i, [(a, b) for *_, a, b in w])
+    _, steps, code_steps, _ = plan(extra)
+    worst = 0.0
+    for ts, code in code_steps:
+        if any(abs(ts - x) < 1e-15 for x in steps):
+            continue
+        k0 = min(k for k, x in enumerate(w) if x[3] > ts)
+        lv, a = w[k0][0], w[k0][3]
+        s3 = [k for k, x in enumerate(w) if x[0] == lv and x[1] == CODE]
+        slope = (q[s3[-1]] - q[s3[0]]) / (w[s3[-1]][2] - w[s3[0]][2]) * (code + 1) / (CODE + 1)
+        m = pumpchar.cycle_charges(t, i, [(a - 3e-9, a - 2e-9), (a - 2e-9, a - 1e-9), (a - 1e-9, a)]) / 1e-9
+        d1, d2 = m[1] - m[0], m[2] - m[1]
+        n = TREF / 1e-9
+        if max(abs(d1), abs(d2)) <= CODE_SETTLE_FLOOR_A:
+            charge = 0.0
+        elif d1 != 0.0 and 0.0 <= d2 / d1 < 1.0:
+            r = d2 / d1
+            charge = d2 * r ** 2 * (1.0 - r ** n) / (1.0 - r) ** 2 * 1e-9
+        else:
+            charge = d2 * TREF
+        error = abs(charge / slope)
+        if error > CODE_SETTLE_S:
+            raise ValueError(f"the step to code {code} at {ts * 1e9:.1f} ns had not settled: its current "
+                             f"({d1 * 1e9:+.2f} then {d2 * 1e9:+.2f} nA a ns) could move the offset by "
+                             f"{error * 1e12:.2f} ps (at most {CODE_SETTLE_S * 1e12:.2f} ps)")
+        worst = max(worst, error)
+    return worst
+
+
 def summary(spe, n_blocks=3):
     """(mean, sigma, |mean| + 3 sigma) in ps for each block of an (n_seeds, n_blocks) array of offsets (s)."""
     a = np.asarray(spe, dtype=float) * 1e12
@@ -305,12 +352,14 @@ def main():
         i_u = check_start(tab["time"], tab["i(Viu)"])
         span = check_settled(tab["time"], tab["v(iu_cp)"], extra)
         res = lock_offsets(tab["time"], tab["i(Vforce)"], extra)
+        tail = check_code_steps(tab["time"], tab["i(Vforce)"], extra) if extra else 0.0
         spe.append([res[b][0] for b in runs])
         outside = [f"code {c} at {lv[j]:.3f} V" for (c, j), (_, inside) in res.items() if not inside]
         note = f"; outside the offsets run: {', '.join(outside)}" if outside else ""
         text = " ".join(f"{res[b][0] * 1e12:+7.2f}" for b in runs)
         print(f"# seed {SEED0 + s}: {text} ps (I_u {i_u * 1e6:.3f} uA and vmid {tab['v(vmid)'][0]:.4f} V "
-              f"at the start, iu_cp within {span * 1e3:.2f} mV, {n} instances, {tab['time'].size} points, "
+              f"at the start, iu_cp within {span * 1e3:.2f} mV, code steps within {tail * 1e12:.2f} ps, "
+              f"{n} instances, {tab['time'].size} points, "
               f"{time.time() - t0:.0f} s{note})", flush=True)
     for (code, j), (mean, sigma, worst) in zip(runs, summary(spe, len(runs))):
         src = f"schematic, {N_SEEDS} seeds {SEED0}..{SEED0 + N_SEEDS - 1} of 12 mV delvtrand, code {code}, {corner}"

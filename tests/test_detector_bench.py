@@ -380,7 +380,7 @@ def test_power_up_deck_writes_the_state_the_guess_needs():
 
 
 
-HOT = {0: (2,), 2: (2, 5)}
+HOT = {0: ((2, 8e-9),), 2: ((2, 8e-9), (5, 20e-9))}
 
 
 def pwl_value(line, t):
@@ -390,7 +390,12 @@ def pwl_value(line, t):
 
 
 def test_extra_codes_follow_the_corner():
-    assert det.extra_at("ss_hot") == HOT and det.extra_at("ff_hot") == HOT
+    for corner in ("ss_hot", "ff_hot"):
+        extra = det.extra_at(corner)
+        assert {lv: [c for c, _ in x] for lv, x in extra.items()} == {0: [2], 2: [2, 5]}
+        assert all(gap >= 8e-9 for x in extra.values() for _, gap in x)
+    # the slower corner settles longer
+    assert det.extra_at("ss_hot")[2][1][1] > det.extra_at("ff_hot")[2][1][1]
     for corner in ("tt", "ss_cold", "ff_cold"):
         assert det.extra_at(corner) == {}
     assert det.blocks(HOT) == [(3, 0), (3, 1), (3, 2), (2, 0), (2, 2), (5, 2)]
@@ -411,12 +416,15 @@ def test_plan_with_extra_codes_known_answer():
     assert [c for _, c in code_steps] == [2, 3, 2, 5]
     # code 3 returns with the first level step, in the same gap
     assert code_steps[1][0] == pytest.approx(steps[0])
-    # no code step inside a window, and each is followed by a clock-free gap
-    edges = [e for *_, e in cycles] + [e + off for _, _, off, e in cycles]
-    for t, _ in code_steps:
+    # no code step inside a window, and each is followed by its clock-free time
+    ref = [e for *_, e in cycles]
+    fb = [e + off for _, _, off, e in cycles]
+    gaps = [8e-9, det.GAP_S, 8e-9, 20e-9]
+    for (t, _), gap in zip(code_steps, gaps):
         assert not any(a <= t <= b for *_, a, b in w)
-        nxt = min(e for e in edges if e > t)
-        assert nxt - t >= det.CODE_GAP_S - det.STEP_IN_GAP - 1e-15
+        nxt = min(e for e in ref if e > t)
+        assert nxt - t == pytest.approx(gap - det.STEP_IN_GAP + det.LEAD)
+        assert min(e for e in fb if e > t) >= nxt - 10 * PS - 1e-15
 
 
 def test_code_sources_hold_each_windows_code():
@@ -455,6 +463,41 @@ def test_lock_offsets_of_extra_codes_in_both_orders_and_flagged_far_out():
     assert worst[runs.index((2, 0))] == pytest.approx(14.5 + 3 * np.sqrt(0.5))
     assert worst[runs.index((5, 2))] == pytest.approx(13.5 + 3 * np.sqrt(0.5))
     assert worst == pytest.approx([x[2] for x in det.summary(spe[::-1], len(runs))])
+
+
+def settling_waveform(tail):
+    """The known-answer waveform of HOT plus tail(time since the step) after every code step."""
+    t, i = waveform((0.0, 0.0, 0.0), extra=HOT)
+    _, steps, code_steps, t_end = det.plan(HOT)
+    grid = np.union1d(t, np.linspace(0.0, t_end, 400001))
+    i = np.interp(grid, t, i)
+    for ts, _ in code_steps:
+        if not any(abs(ts - s) < 1e-15 for s in steps):
+            after = (grid > ts) & (grid < ts + 40e-9)
+            i[after] += tail(grid[after] - ts)
+    return grid, i
+
+
+def test_code_step_tail_known_answer():
+    # 20 nA decaying with 1 ns: what is left in code 2's window 7.5 ns after its step, over code 2's
+    # current (3/4 of code 3's 16 uA)
+    tau, amp = 1e-9, 20e-9
+    got = det.check_code_steps(*settling_waveform(lambda x: amp * np.exp(-x / tau)), HOT)
+    want = amp * tau * np.exp(-7.5e-9 / tau) * (1 - np.exp(-det.TREF / tau)) / (0.75 * ICP)
+    assert got == pytest.approx(want, rel=0.05)
+
+
+def test_code_step_still_settling_fails():
+    # 50 nA decaying with 3.5 ns, as at ss_hot, leaves 1.0 ps in code 2's window after an 8 ns gap
+    with pytest.raises(ValueError, match="step to code 2 .* had not settled"):
+        det.check_code_steps(*settling_waveform(lambda x: 50e-9 * np.exp(-x / 3.5e-9)), HOT)
+    with pytest.raises(ValueError, match="had not settled"):
+        det.check_code_steps(*settling_waveform(lambda x: -50e-9 * np.exp(-x / 3.5e-9)), HOT)
+    # a current still ramping is not a decay: 2 nA a ns held over the window is 0.53 ps
+    with pytest.raises(ValueError, match="had not settled"):
+        det.check_code_steps(*settling_waveform(lambda x: 2e-9 * x / 1e-9), HOT)
+    # a ramp under the floor passes
+    assert det.check_code_steps(*settling_waveform(lambda x: 0.01e-9 * x / 1e-9), HOT) == 0.0
 
 
 def test_lock_offsets_of_one_offset_needs_code_3(monkeypatch):
