@@ -78,8 +78,10 @@ vctrl held at each level; the zero-charge offset of fb against ref at each level
 12 mV delvtrand on every transistor of the five blocks (seeds 7100–7129). Code 3 runs at every corner
 with three offsets a level. At ss_hot and ff_hot, where the off columns leak most, the same run also
 steps to code 2 and code 5, the lowest and highest codes the registers accept: code 2 at 0.20 V and
-0.45 V, code 5 at 0.45 V. Each takes one cycle at zero offset after 8 ns of clock-free settling, and its
-offset is that cycle's charge over code 3's slope at the same level, scaled by the code's current.
+0.45 V, code 5 at 0.45 V. Each takes one cycle at zero offset after a clock-free code step (8 ns at
+ff_hot, 13 and 22 ns at ss_hot, where the replica loop recovers slowest), and its offset is that
+cycle's charge over code 3's slope at the same level, scaled by the code's current. Each seed fails if
+what is left of a code step's decay could move its offset by more than 0.5 ps.
 
 | corner | code | vctrl (V) | mean (ps) | σ (ps) | \|mean\| + 3σ (ps) |
 |---|---|---|---|---|---|
@@ -88,11 +90,12 @@ offset is that cycle's charge over code 3's slope at the same level, scaled by t
 | ff_hot | 3 | 0.20 / 0.342 / 0.45 | −1.42 / +0.28 / +0.93 | 2.87 / 2.51 / 2.63 | 10.04 / 7.81 / 8.80 |
 | ff_hot | 2 | 0.20 / 0.45 | −1.73 / +0.79 | 3.15 / 2.74 | 11.17 / 9.01 |
 | ff_hot | 5 | 0.45 | +1.26 | 2.34 | 8.29 |
-| ss_hot | 3 | 0.20 / 0.309 / 0.45 | −0.18 / +1.08 / +3.08 | 4.34 / 3.82 / 4.31 | 13.21 / 12.54 / 16.01 |
-| ss_hot | 2 | 0.20 / 0.45 | −0.04 / +2.59 | 4.61 / 4.89 | 13.87 / 17.26 |
-| ss_hot | 5 | 0.45 | +5.15 | 3.43 | 15.44 |
+| ss_hot | 3 | 0.20 / 0.309 / 0.45 | −0.18 / +1.08 / +3.08 | 4.34 / 3.82 / 4.31 | 13.21 / 12.54 / 16.02 |
+| ss_hot | 2 | 0.20 / 0.45 | −0.57 / +2.79 | 4.62 / 4.88 | 14.44 / 17.42 |
+| ss_hot | 5 | 0.45 | +4.32 | 3.62 | 15.18 |
 
-Each row is a `signoff sim signoff/akerin.toml detector --corner C` run (schematic). The figures at
+Each row is a `signoff sim signoff/akerin.toml detector --corner C` run (schematic). What is left of a
+code step's decay moves an offset by at most 0.10 ps at ff_hot and 0.40 ps at ss_hot. The figures at
 every corner from CI are in the README's results.
 
 ### Dump node at code 7
