@@ -63,10 +63,10 @@ code 3: `signoff sim benches/dev/pfd-cp-lpf.toml pump_iv --corner C` prints the 
 | corner | up / dn at 0.20 V (µA) | up / dn at 0.30 V (µA) | up / dn at 0.45 V (µA) |
 |---|---|---|---|
 | tt | 15.56 / 15.54 | 16.08 / 16.09 | 16.29 / 16.31 |
-| ss_hot | 11.92 / 11.72 | 12.51 / 12.44 | 12.51 / 12.69 |
-| ss_cold | 12.36 / 12.35 | 12.63 / 12.64 | 12.72 / 12.75 |
-| ff_hot | 20.52 / 20.00 | 21.57 / 21.49 | 22.00 / 21.96 |
-| ff_cold | 20.57 / 20.54 | 21.08 / 21.09 | 21.38 / 21.40 |
+| ss_hot | 12.34 / 12.06 | 12.91 / 12.88 | 12.89 / 13.14 |
+| ss_cold | 12.35 / 12.36 | 12.63 / 12.64 | 12.71 / 12.74 |
+| ff_hot | 20.58 / 20.00 | 21.57 / 21.49 | 22.00 / 21.96 |
+| ff_cold | 20.56 / 20.54 | 21.08 / 21.08 | 21.38 / 21.40 |
 
 Without the replica loop, with the same bias block, the up current was 7.4% over the down current at
 0.20 V and 9.5% under it at 0.45 V at ss_hot.

@@ -30,7 +30,7 @@ recovery reaches vctrl through Crx. The loop is slowest at ss_hot.
 - Every seed checks each code step: from the current's means over the last three nanoseconds before the
   window it estimates what is left of the decay within the window, and fails above 0.5 ps. On the runs
   above it gives at most 0.07 ps for 8 ns at ff_hot, 0.6 to 2.4 ps for 8 ns at ss_hot and 0.02 ps for
-  30 ns.
+  30 ns. In the bench's 30 seeds it is at most 0.10 ps at ff_hot and 0.40 ps at ss_hot.
 - Code 5 at 0.20 V would take the hot corners over their 18-minute allowance; code 3 is worst at a range
   end at every corner, so vmid is left to code 3.
 
