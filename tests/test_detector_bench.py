@@ -392,7 +392,7 @@ def pwl_value(line, t):
 def test_extra_codes_follow_the_corner():
     for corner in ("ss_hot", "ff_hot"):
         extra = det.extra_at(corner)
-        assert {lv: [c for c, _ in x] for lv, x in extra.items()} == {0: [2], 2: [2, 5]}
+        assert {lv: [c for c, _ in x] for lv, x in extra.items()} == {0: [2, 5], 1: [2, 5], 2: [2, 5]}
         assert all(gap >= 8e-9 for x in extra.values() for _, gap in x)
     # the slower corner settles longer
     assert det.extra_at("ss_hot")[2][1][1] > det.extra_at("ff_hot")[2][1][1]
