@@ -19,11 +19,11 @@ CODE = 3
 # The lowest and highest codes the registers accept, at the hot corners, where the off columns leak
 # most: {corner: {level index: ((code, clock-free time after its code step), ...)}}. Each level runs
 # code 3 first, then these. The range's ends bound code 3's error at every corner. A code step kicks
-# vpb, and the replica loop's recovery reaches vctrl through Crx for 7 ns at ff_hot and up to 21 ns at
-# ss_hot (seed 7102, code 2 to 5). Both codes run at every level, so that each code is judged over the
-# whole lock control range.
+# vpb, and the replica loop's recovery reaches vctrl through Crx for up to 21 ns (seed 7102 at ss_hot,
+# code 2 to 5; the step to code 5 at 0.20 V at ff_hot needs more than 8 ns too). Both codes run at
+# every level, so that each code is judged over the whole lock control range.
 EXTRA_CODES = {
-    "ff_hot": {lv: ((2, 8e-9), (5, 8e-9)) for lv in range(3)},
+    "ff_hot": {0: ((2, 8e-9), (5, 22e-9)), 1: ((2, 8e-9), (5, 22e-9)), 2: ((2, 8e-9), (5, 8e-9))},
     "ss_hot": {lv: ((2, 13e-9), (5, 22e-9)) for lv in range(3)},
 }
 # A code step is settled when the rest of its decay could move the code's offset by at most this much.
