@@ -17,6 +17,8 @@ from akerin import blockfit, divchar, model  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 model_bench = importlib.util.module_from_spec(_spec)
+# Register it by name, so that its results and errors pickle across the model bench's processes.
+sys.modules["model_bench"] = model_bench
 _spec.loader.exec_module(model_bench)
 Stop = model_bench.Stop
 

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Akerin model bench."""
 
+import multiprocessing
 import os
 import pathlib
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -78,6 +80,15 @@ def cold(table, params, ratio):
     return check_cold(res, ratio)
 
 
+def cold_starts(table, params, ratios=RATIOS, start=cold):
+    """Every ratio's cold start, side by side: each in a process of its own, which sets its own driver
+    scenario and runs one single-threaded ngspice in its own folder. The first failure is raised."""
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(len(ratios), mp_context=context) as pool:
+        futures = {n: pool.submit(start, table, params, n) for n in ratios}
+    return {n: futures[n].result() for n in ratios}
+
+
 def check_margin(g, case):
     """Stop on a loop whose phase margin is not positive, after its figure or note has been printed."""
     if not g["stable"]:
@@ -141,9 +152,11 @@ def main():
     corner = spice.corner_param("corner", "?")
     table, params, _, _ = characterise()
     src = f"model fitted at {corner} to this bench's block runs"
+    # Run the cold starts together, so that the bench's wall time is the longest of them.
+    colds = cold_starts(table, params)
     runs = {}
     for n in RATIOS:
-        res = cold(table, params, n)
+        res = colds[n]
         spice.figure("lock_time_us", res["lock_time_us"], f"{src}, N = {n}, cold start from vctrl = 0, {res['run']}")
         spice.figure("vctrl_lock_v", res["vctrl_lock_v"], f"{src}, N = {n}, mean of the last 10 cycles, {res['run']}")
         print(f"# N = {n}: |vctrl - vmid| at the first count {res['hold_error_mv']:.1f} mV "

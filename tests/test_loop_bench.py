@@ -2,6 +2,7 @@
 bench's stops, the settling that sizes the run, the step run's start from the open-loop state, the
 cycle pairing of the agreement, ratio codes."""
 
+import os
 import pathlib
 import sys
 
@@ -458,3 +459,21 @@ def test_bias_decks_power_up_then_settle_from_its_state():
     # the rest of the 250 ns, with an operating point held at the state, never uic
     assert ".tran 10p 2.4500e-07 0 1e-10\n" in rest
     assert "wrdata state.txt v(vbn) v(xb.cz)" in rest and "wrnodev" not in rest
+
+
+def fake_start(table, params, n):
+    """A cold start that only echoes its ratio, and fails at N = 14 when asked to."""
+    if params.get("fail_at") == n:
+        raise loop.model_bench.Stop(f"N = {n}: made-up failure")
+    return {"ratio": n, "pid": os.getpid(), "table": table["name"]}
+
+
+def test_cold_starts_keep_each_ratio_and_raise_a_failure():
+    mb = loop.model_bench
+    print("cold starts side by side: each result under its own ratio", flush=True)
+    out = mb.cold_starts({"name": "t"}, {}, ratios=(16, 12, 14), start=fake_start)
+    assert list(out) == [16, 12, 14]
+    assert all(out[n]["ratio"] == n and out[n]["table"] == "t" for n in out)
+    assert all(out[n]["pid"] != os.getpid() for n in out)
+    with pytest.raises(mb.Stop, match="N = 14"):
+        mb.cold_starts({"name": "t"}, {"fail_at": 14}, ratios=(12, 14, 16), start=fake_start)
