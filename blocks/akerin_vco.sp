@@ -34,12 +34,33 @@ Nmb   g a2 vss vss nmos_lvt l=40n nfin=22
 Cc    g vdd {220f*cspread}                     $ dominant pole: tau ~0.25 ns, as the first cut (gm and C both x5.5)
 
 * V-to-I: vctrl across R_deg, copied into the diode where I0 joins
-Nmvi  vr g vdd vdd pmos_lvt l=40n nfin=55      $ 70 uA (0.15 V, ff) to 240 uA (0.5 V, ss) keeps g inside 0.2..0.45 V
+* Mvi, Mvc, the diodes, the starvers and the ck restorer are parallel unit instances: a 12 mV threshold
+* draw a device then averages down by sqrt(units) in every current copy and in the ring's duty.
+Nmvia vr g vdd vdd pmos_lvt l=40n nfin=11      $ 70 uA (0.15 V, ff) to 240 uA (0.5 V, ss) keeps g inside 0.2..0.45 V
+Nmvib vr g vdd vdd pmos_lvt l=40n nfin=11
+Nmvic vr g vdd vdd pmos_lvt l=40n nfin=11
+Nmvid vr g vdd vdd pmos_lvt l=40n nfin=11
+Nmvie vr g vdd vdd pmos_lvt l=40n nfin=11
 Rdeg  vr vss {1.709k*rspread}                  $ 9.4k/5.5: V0 = I0*R_deg = 88 uA * 1.709k = 0.15 V
-Nmvc  iu_vco g vdd vdd pmos_lvt l=40n nfin=55  $ 1:1 copy of Mvi
-Nd    iu_vco iu_vco vss vss nmos_lvt l=40n nfin=44  $ I_v = 0.18..0.47 mA, 4..10 uA a fin, Vgs ~0.4 V
-Nmp   pd iu_vco vss vss nmos_lvt l=40n nfin=44 $ 1:1 copy of I_v into the PMOS diode
-Npd   pd pd vdd vdd pmos_lvt l=40n nfin=66     $ PMOS at l = 40n gives ~0.65 of the NMOS a fin
+Nmvca iu_vco g vdd vdd pmos_lvt l=40n nfin=11  $ 1:1 copy of Mvi
+Nmvcb iu_vco g vdd vdd pmos_lvt l=40n nfin=11
+Nmvcc iu_vco g vdd vdd pmos_lvt l=40n nfin=11
+Nmvcd iu_vco g vdd vdd pmos_lvt l=40n nfin=11
+Nmvce iu_vco g vdd vdd pmos_lvt l=40n nfin=11
+Nda   iu_vco iu_vco vss vss nmos_lvt l=40n nfin=11  $ I_v = 0.18..0.47 mA, 4..10 uA a fin, Vgs ~0.4 V
+Ndb   iu_vco iu_vco vss vss nmos_lvt l=40n nfin=11
+Ndc   iu_vco iu_vco vss vss nmos_lvt l=40n nfin=11
+Ndd   iu_vco iu_vco vss vss nmos_lvt l=40n nfin=11
+Nmpa  pd iu_vco vss vss nmos_lvt l=40n nfin=11 $ 1:1 copy of I_v into the PMOS diode
+Nmpb  pd iu_vco vss vss nmos_lvt l=40n nfin=11
+Nmpc  pd iu_vco vss vss nmos_lvt l=40n nfin=11
+Nmpd  pd iu_vco vss vss nmos_lvt l=40n nfin=11
+Npda  pd pd vdd vdd pmos_lvt l=40n nfin=11     $ PMOS at l = 40n gives ~0.65 of the NMOS a fin
+Npdb  pd pd vdd vdd pmos_lvt l=40n nfin=11
+Npdc  pd pd vdd vdd pmos_lvt l=40n nfin=11
+Npdd  pd pd vdd vdd pmos_lvt l=40n nfin=11
+Npde  pd pd vdd vdd pmos_lvt l=40n nfin=11
+Npdf  pd pd vdd vdd pmos_lvt l=40n nfin=11
 
 * enable: en = 0 cuts the starvers and parks the ring
 Npxg  g en vdd vdd pmos_lvt l=20n nfin=4       $ g to vdd: Mvi, Mvc off
@@ -50,26 +71,56 @@ Nxr   r5 enb vss vss nmos_lvt l=20n nfin=8     $ r5 low, so ck sits high
 * ring: five starved inverters, r5 -> r1 -> ... -> r5
 * Starvers are 4x the diodes (l = 40n for flicker and mirror accuracy); inverters are 5x stronger than the
 * starvers at l = 20n, so the starvers set the current, and their own capacitance is the fixed load.
-Nps1  sp1 pd vdd vdd pmos_lvt l=40n nfin=264
+Nps1a sp1 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps1b sp1 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps1c sp1 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps1d sp1 pd vdd vdd pmos_lvt l=40n nfin=66
 Npi1  r1 r5 sp1 vdd pmos_lvt l=20n nfin=242
 Ni1   r1 r5 sn1 vss nmos_lvt l=20n nfin=242
-Ns1   sn1 iu_vco vss vss nmos_lvt l=40n nfin=176
-Nps2  sp2 pd vdd vdd pmos_lvt l=40n nfin=264
+Ns1a  sn1 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns1b  sn1 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns1c  sn1 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns1d  sn1 iu_vco vss vss nmos_lvt l=40n nfin=44
+Nps2a sp2 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps2b sp2 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps2c sp2 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps2d sp2 pd vdd vdd pmos_lvt l=40n nfin=66
 Npi2  r2 r1 sp2 vdd pmos_lvt l=20n nfin=242
 Ni2   r2 r1 sn2 vss nmos_lvt l=20n nfin=242
-Ns2   sn2 iu_vco vss vss nmos_lvt l=40n nfin=176
-Nps3  sp3 pd vdd vdd pmos_lvt l=40n nfin=264
+Ns2a  sn2 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns2b  sn2 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns2c  sn2 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns2d  sn2 iu_vco vss vss nmos_lvt l=40n nfin=44
+Nps3a sp3 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps3b sp3 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps3c sp3 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps3d sp3 pd vdd vdd pmos_lvt l=40n nfin=66
 Npi3  r3 r2 sp3 vdd pmos_lvt l=20n nfin=242
 Ni3   r3 r2 sn3 vss nmos_lvt l=20n nfin=242
-Ns3   sn3 iu_vco vss vss nmos_lvt l=40n nfin=176
-Nps4  sp4 pd vdd vdd pmos_lvt l=40n nfin=264
+Ns3a  sn3 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns3b  sn3 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns3c  sn3 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns3d  sn3 iu_vco vss vss nmos_lvt l=40n nfin=44
+Nps4a sp4 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps4b sp4 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps4c sp4 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps4d sp4 pd vdd vdd pmos_lvt l=40n nfin=66
 Npi4  r4 r3 sp4 vdd pmos_lvt l=20n nfin=242
 Ni4   r4 r3 sn4 vss nmos_lvt l=20n nfin=242
-Ns4   sn4 iu_vco vss vss nmos_lvt l=40n nfin=176
-Nps5  sp5 pd vdd vdd pmos_lvt l=40n nfin=264
+Ns4a  sn4 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns4b  sn4 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns4c  sn4 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns4d  sn4 iu_vco vss vss nmos_lvt l=40n nfin=44
+Nps5a sp5 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps5b sp5 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps5c sp5 pd vdd vdd pmos_lvt l=40n nfin=66
+Nps5d sp5 pd vdd vdd pmos_lvt l=40n nfin=66
 Npi5  r5 r4 sp5 vdd pmos_lvt l=20n nfin=242
 Ni5   r5 r4 sn5 vss nmos_lvt l=20n nfin=242
-Ns5   sn5 iu_vco vss vss nmos_lvt l=40n nfin=176
+Ns5a  sn5 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns5b  sn5 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns5c  sn5 iu_vco vss vss nmos_lvt l=40n nfin=44
+Ns5d  sn5 iu_vco vss vss nmos_lvt l=40n nfin=44
 
 * fixed load a ring node
 * The scaled ring's own wire and restorer load is relatively smaller than the first cut's, which put
@@ -113,10 +164,16 @@ C54   r5 x54 {52.8f*cspread}
 N54   x54 bk2 vss vss nmos_lvt l=20n nfin=44
 
 * output: restorer on r5, then the driver of ck
-Nr1   ckb r5 vss vss nmos_lvt l=20n nfin=2     $ small extra load on r5
-Npr1  ckb r5 vdd vdd pmos_lvt l=20n nfin=2
-Nr2   ck ckb vss vss nmos_lvt l=20n nfin=6     $ ~21 fins of clock gate plus wire: edges ~10 ps
-Npr2  ck ckb vdd vdd pmos_lvt l=20n nfin=6
+Nr1a  ckb r5 vss vss nmos_lvt l=20n nfin=1     $ small extra load on r5
+Nr1b  ckb r5 vss vss nmos_lvt l=20n nfin=1
+Npr1a ckb r5 vdd vdd pmos_lvt l=20n nfin=1
+Npr1b ckb r5 vdd vdd pmos_lvt l=20n nfin=1
+Nr2a  ck ckb vss vss nmos_lvt l=20n nfin=2     $ ~21 fins of clock gate plus wire: edges ~10 ps
+Nr2b  ck ckb vss vss nmos_lvt l=20n nfin=2
+Nr2c  ck ckb vss vss nmos_lvt l=20n nfin=2
+Npr2a ck ckb vdd vdd pmos_lvt l=20n nfin=2
+Npr2b ck ckb vdd vdd pmos_lvt l=20n nfin=2
+Npr2c ck ckb vdd vdd pmos_lvt l=20n nfin=2
 
 * wire load
 Cw1  enb vss {cwire}
