@@ -39,6 +39,12 @@ vco-tt: deps
 phase-noise: deps build
 	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml model --corner ss_hot --out build/sig-phase-noise
 
+# seeded band margin at the tightest corner
+# Band 7 at ss_hot over 30 seeds, two runs at a time; outside CI (about 15 minutes).
+.PHONY: band-margin-seeded
+band-margin-seeded: deps
+	AKERIN_VCO_SEEDS=30 signoff sim signoff/akerin.toml vco --corner ss_hot --out build/sig-band-margin
+
 signoff: deps build
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \

@@ -297,9 +297,9 @@ def held_ics(start, body, free=FREE_NODES):
     return "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(held.items()) if n not in driven)
 
 
-def read_nodes(path):
-    """Node voltages at the last point of an ngspice ASCII raw file: name -> V (internal device nodes
-    left out)."""
+def read_nodes(path, at=None):
+    """Node voltages at the last point of an ngspice ASCII raw file, or at its last point no later than
+    the time at: name -> V (internal device nodes left out)."""
     if not path.is_file():
         raise spice.SimError(f"missing power-up table {path}")
     lines = path.read_text().splitlines()
@@ -313,7 +313,15 @@ def read_nodes(path):
         raise spice.SimError(f"garbled power-up table {path}: {e}") from None
     if npts < 1 or len(values) != nvar * npts:
         raise spice.SimError(f"power-up table {path}: {len(values)} values for {nvar} x {npts}")
-    last = values[-nvar:]
+    k = npts - 1
+    if at is not None:
+        if names[0] != "time":
+            raise spice.SimError(f"power-up table {path} has no time to pick a point by")
+        times = np.array(values[0::nvar])
+        if not times[0] <= at:
+            raise spice.SimError(f"power-up table {path} starts after {at:.6e} s")
+        k = int(np.nonzero(times <= at)[0][-1])
+    last = values[k * nvar:(k + 1) * nvar]
     if not np.all(np.isfinite(last)):
         raise spice.SimError(f"power-up table {path} holds a non-finite value")
     return {n[2:-1]: v for n, v in zip(names, last) if n.startswith("v(") and "#" not in n}
@@ -331,7 +339,7 @@ def check_powerup(tail, folder="the run"):
                              f"{POWERUP_TAIL_S * 1e9:.0f} ns ({folder})")
 
 
-def measure(levels=None, name="vcochar", bands=BANDS):
+def measure(levels=None, name="vcochar", bands=BANDS, netlist=None):
     """f(band, vctrl) at the corner signoff set up, from one transient of bias, VCO and ck's loads.
 
     A power-up run with the ring parked and a long time step settles the bias block first. It must end
@@ -349,9 +357,11 @@ def measure(levels=None, name="vcochar", bands=BANDS):
     Returns {'vctrl': levels (V), 'f_ghz': bands x levels, 'p_mw': the VCO's own supply power (mW),
     'bands', 'vdd', 'vmid' (measured over the windows, hold = 1), 'vmid_nominal', 'run' (folder),
     'powerup' (the power-up run's folder, with nodes.raw), 'loads', 'settle_pct' (largest period drift
-    inside a window)}, and writes tuning.txt in the run folder.
+    inside a window)}, and writes tuning.txt in the run folder. netlist: a cell netlist in place of the
+    corner's (a seeded copy).
     """
-    header, netlist = spice.corner_files()
+    header, corner_netlist = spice.corner_files()
+    netlist = corner_netlist if netlist is None else str(netlist)
     vdd = float(spice.corner_param("vdd"))
     levels = default_levels(vdd) if levels is None else np.asarray(levels, dtype=float)
     bands = list(bands)

@@ -1,150 +1,210 @@
 #!/usr/bin/env python3
-"""Akerin buffer bench: output duty under threshold mismatch"""
+"""Akerin buffer bench: output duty from the ring through the selector and buffer"""
 
 import pathlib
 import re
 import sys
+import time
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from akerin import measure, spice  # noqa: E402
+from akerin import measure, pumpchar, spice, vcochar  # noqa: E402
+
+DECK = ROOT / "benches" / "buffer.sp"
+COLUMNS = ["time", "v(out)", "v(ck)", "v(vmid)", "i(Viu)"]
 
 N_SEEDS = 30          # mismatch seeds
 SEED0 = 4000          # seed s seeds numpy's default generator with SEED0 + s, drawn in netlist order
-SIGMA_VT = 0.012      # threshold mismatch per instance, volts
-EDGE = 20e-12         # edge time of every bench source
-C_LOAD = "20f"        # output pin load
-T_STEP = 2e-12        # maximum time step: within 0.02% of the duty at 1 ps, at half the cost
-T_CK0 = 0.15e-9       # first ck edge
-# (frequency, cycles run, cycles measured at the end of that stretch)
-# The handover ends with out's first rise near 0.74 ns; that first period reads up to 0.05% high, and
-# every later one is within 0.001% of the last, so each window opens a period after a change.
-PLAN = ((3.75e9, 6, 3), (5.0e9, 3, 2))
+SEEDED = ("akerin_vco", "akerin_selector", "akerin_outbuf")
+TARGETS_HZ = (3.75e9, 5.0e9)
+# The band the search keeps at each corner (the nearest at vmid) and the vctrl that gives the target in
+# it, interpolated in the vco bench's table at the corner (schematic, unit-instance ring).
+OPERATING = {
+    "tt": {3.75e9: (4, 0.3243), 5.0e9: (5, 0.3793)},
+    "ss_hot": {3.75e9: (5, 0.3317), 5.0e9: (6, 0.3540)},
+    "ss_cold": {3.75e9: (5, 0.3284), 5.0e9: (6, 0.3423)},
+    "ff_hot": {3.75e9: (2, 0.3367), 5.0e9: (4, 0.3636)},
+    "ff_cold": {3.75e9: (2, 0.3288), 5.0e9: (4, 0.3497)},
+}
+F_TOLERANCE = 0.02    # the nominal ring within 2% of the target
+EDGE = 20e-12
+T_STEP = 2e-12        # maximum time step, as the vco bench's (ring frequency) and the old buffer bench's
+T_RST = 0.1e-9
 REF_PULSES = (0.2e-9, 0.45e-9, 0.7e-9)   # ref rising edges; 125 ps high each
+# The nominal run releases the ring at t = 0 and hands the selector over by about 0.8 ns; its duty is
+# read over the last NOMINAL_PERIODS. Its state at the pin's last rising edge starts every seed's run.
+# A seed's duty reads 0.2% high over the first period (5 GHz, tt) and is settled from the second on; the
+# window then holds a whole period for a seed's ring up to 45% slower than the nominal one.
+T_NOMINAL = 1.8e-9
+NOMINAL_PERIODS = 3.2
+SETTLE_PERIODS = 0.6
+SEED_PERIODS = 2.4
+# A seed's run solves the V-to-I and the diodes' nodes for its own devices and holds every other node
+# at the nominal run's last point.
+CHAIN_NODES = ("iu_b", "iu_vco", "xvco.pbl", "xvco.tn", "xvco.a1", "xvco.g", "xvco.tp", "xvco.a2",
+               "xvco.vr", "xvco.pd")
+CONTROL_NODES = ("en", "vctrl", "band2", "band1", "band0", "iu_b", "iu_vco")
+# The nominal run solves the VCO's nodes with en = 1 but holds the ring where the power-up parked it
+# and the amplifiers' PMOS bias diode, which en does not move: solved, it gave a singular matrix at tt.
+NOMINAL_HELD = vcochar.RING_NODES + ("xvco.pbl",)
 
-_DEVICE = re.compile(r"^(N\S+)(\s.*)$", re.IGNORECASE)
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 
 
-def with_mismatch(net_text, rng):
-    """The cell netlist with a delvtrand on every transistor line (continuation lines are kept whole)."""
-    lines = net_text.splitlines()
-    out = []
-    n = 0
-    for k, ln in enumerate(lines):
-        m = _DEVICE.match(ln)
-        if m and not (k + 1 < len(lines) and lines[k + 1].startswith("+")):
-            ln = f"{ln} delvtrand={rng.normal(0.0, SIGMA_VT):.6e}"
-            n += 1
-        elif m:
-            raise spice.SimError(f"device line continues on the next line, not handled: {ln}")
-        out.append(ln)
-    if n == 0:
-        raise spice.SimError("no transistor found in the cell netlist")
+def with_mismatch(net_text, rng, cells=SEEDED):
+    """The netlist with a delvtrand on every transistor of the named subcircuits, drawn in netlist
+    order, and the count."""
+    out, block, name, n = [], [], None, 0
+    for ln in net_text.splitlines():
+        m = _SUBCKT.match(ln)
+        if m:
+            name, block = m.group(1).lower(), [ln]
+            continue
+        if name is None:
+            out.append(ln)
+            continue
+        block.append(ln)
+        if ln.lower().startswith(".ends"):
+            text = "\n".join(block)
+            if name in cells:
+                text, k = pumpchar.with_mismatch(text, rng)
+                n += k
+                text = text.rstrip("\n")
+            out.append(text)
+            name, block = None, []
+    if name is not None:
+        raise spice.SimError(f"subcircuit {name} has no .ends")
+    missing = [c for c in cells if not re.search(rf"^\.subckt\s+{c}\b", net_text, re.IGNORECASE | re.MULTILINE)]
+    if missing:
+        raise spice.SimError(f"the netlist has no {', '.join(missing)}")
     return "\n".join(out) + "\n", n
 
 
-def ck_pwl(vdd):
-    """ck source: the complement of the clock (the deck's inverter restores it); and each stretch's window."""
-    pts = [(0.0, vdd)]
-    t = T_CK0
-    windows = []
-    for f, n_run, n_meas in PLAN:
-        tp = 1.0 / f
-        start = t
-        for _ in range(n_run):
-            pts += [(t, vdd), (t + EDGE, 0.0), (t + tp / 2, 0.0), (t + tp / 2 + EDGE, vdd)]
-            t += tp
-        # the source's falling edge is out's rising edge (one inversion here, none in the path)
-        windows.append((f, start + (n_run - n_meas) * tp, t))
-    return " ".join(f"{a:.6e} {b:.4f}" for a, b in pts), windows, t
+def driven_nodes(deck_text):
+    """Nodes a voltage source of the deck drives (its first node)."""
+    return {ln.split()[1].lower() for ln in deck_text.splitlines() if ln[:1] in ("V", "v")}
 
 
-def deck(hdr, net, vdd, table):
-    ck, windows, t_stop = ck_pwl(vdd)
-    ref = [(0.0, 0.0)]
-    for r in REF_PULSES:
-        ref += [(r, 0.0), (r + EDGE, vdd), (r + 125e-12, vdd), (r + 125e-12 + EDGE, 0.0)]
-    ref = " ".join(f"{a:.6e} {b:.4f}" for a, b in ref)
-    text = f"""* buffer bench: duty at the output pin
-.include {hdr}
-.include {net}
-.options method=trap
-
-* supplies ramp up from 0 in 50 ps: a power-up that the reset holds, in place of an operating point
-* that the latches' keepers make bistable (it fails at ss_cold)
-Vdrv vdrv 0 pwl(0 0 50p {{vdd}})
-Vdd  vdd  0 pwl(0 0 50p {{vdd}})
-* ck restorer, 5 PMOS fins to 4 NMOS: the kit's PMOS is about 10% weaker, and ck is then 50.0% at tt
-Vcki cki 0 pwl({ck})
-Ncs_n ck cki 0    0    nmos_lvt l=20n nfin=4
-Ncs_p ck cki vdrv vdrv pmos_lvt l=20n nfin=5
-* ref: three pulses walk the selector over to the VCO side, then it stays low
-Vref refs 0 pwl({ref})
-Rref refs ref 1k
-Vrst rsts 0 pwl(0 0 0.1n 0 0.12n {{vdd}})
-Rrst rsts rst_n 1k
-Vsel sels 0 {{vdd}}
-Rsel sels sel_vco 1k
-
-xsel vdd 0 ref ck sel_vco rst_n selout akerin_selector
-xbuf vdd 0 selout out akerin_outbuf
-Cload out 0 {C_LOAD}
-
-.tran 0.5p {t_stop + 50e-12:.4e} 0 {T_STEP:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata {table} v(out)
-.endc
-.end
-"""
-    return text, windows
+def held_ics(start, hold):
+    """.ic lines for the nodes of start that hold(name) keeps and no source of the deck drives."""
+    driven = driven_nodes(DECK.read_text())
+    return "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(start.items()) if hold(n) and n not in driven)
 
 
-def window_duties(t, v, windows, vdd):
-    """[(frequency, duty %)] of out over each stretch's measured window, at vdd/2."""
-    res = []
-    for f, a, b in windows:
-        m = (t >= a - 30e-12) & (t <= b + 30e-12)
-        res.append((f, measure.duty(t[m], v[m], vdd / 2)))
-    return res
+def case(hdr, net, vdd, mode, band=0, vctrl=0.2, t_stop=None, t_save=0.0, start=None, hold=None):
+    """The .param include of one run. mode: powerup (supply ramp, ring parked, selector in reset),
+    nominal (ring released, handover) or seed (from a running state, selector on the ring)."""
+    bits = [vdd * ((band >> k) & 1) for k in range(3)]
+    p = {"vdd": vdd, "edge": EDGE, "vctrl": vctrl, "b2": bits[2], "b1": bits[1], "b0": bits[0],
+         "trst": T_RST, "tref1": REF_PULSES[0], "tref2": REF_PULSES[1], "tref3": REF_PULSES[2]}
+    if mode == "powerup":
+        p.update(vdd0=0.0, tramp=vcochar.POWERUP_RAMP_S, en=0.0, rst0=0.0, refhi=0.0,
+                 tstop=vcochar.POWERUP_S, tsave=vcochar.POWERUP_S - vcochar.POWERUP_TAIL_S,
+                 tmax=vcochar.POWERUP_STEP_S)
+    elif mode == "nominal":
+        p.update(vdd0=vdd, tramp=EDGE, en=vdd, rst0=0.0, refhi=vdd, tstop=t_stop, tsave=t_save, tmax=T_STEP)
+    elif mode == "seed":
+        p.update(vdd0=vdd, tramp=EDGE, en=vdd, rst0=vdd, refhi=0.0, tstop=t_stop, tsave=t_save, tmax=T_STEP)
+    else:
+        raise ValueError(f"unknown mode {mode}")
+    lines = [f".include {hdr}", f".include {net}"]
+    lines += [f".param {k}={v:.6g}" for k, v in p.items()]
+    if start is not None:
+        lines.append(held_ics(start, hold))
+    return "\n".join(lines) + "\n"
 
 
-def duties(d, windows, vdd):
-    w = spice.read_table(d / "buf.txt", ["time", "v(out)"])
-    return window_duties(w["time"], w["v(out)"], windows, vdd)
+def run(text, name, inputs=None):
+    """One run of the deck with its case; the folder and its pin table."""
+    files = {"case.inc": text}
+    files.update(inputs or {})
+    d, log = spice.run(DECK.read_text(), name, allow=(spice.SINGULAR_AT_OP,), inputs=files)
+    spice.check_op_log(log)
+    return d, spice.read_table(d / "pin.tsv", COLUMNS)
+
+
+def duty_in_window(t, v, level, t0, t1):
+    """Duty (%) of the whole periods of v between t0 and t1, at level."""
+    if not t1 > t0:
+        raise ValueError(f"empty window {t0} .. {t1}")
+    m = (t >= t0) & (t <= t1)
+    return measure.duty(t[m], v[m], level)
+
+
+def worst_duty(duties):
+    """The duty farthest from 50%."""
+    d = np.asarray(duties, dtype=float)
+    if d.ndim != 1 or d.size == 0 or not np.all(np.isfinite(d)):
+        raise ValueError(f"no duties to pick from: {duties}")
+    return float(d[np.argmax(np.abs(d - 50.0))])
+
+
+def operating_point(corner):
+    """{target: (band, vctrl)} at the corner."""
+    if corner not in OPERATING:
+        raise spice.SimError(f"no band and vctrl for corner {corner}")
+    op = OPERATING[corner]
+    if sorted(op) != sorted(TARGETS_HZ):
+        raise spice.SimError(f"corner {corner}: targets {sorted(op)} for {TARGETS_HZ}")
+    return op
 
 
 def main():
     hdr, net = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     corner = spice.corner_param("corner", "tt")
+    op = operating_point(corner)
     net_text = pathlib.Path(net).read_text()
+    began = time.time()
 
-    # nominal, no mismatch
-    name = f"buffer-{corner}-nominal"
-    text, windows = deck(hdr, net, vdd, "buf.txt")
-    d, _ = spice.run(text, name)
-    for f, du in duties(d, windows, vdd):
-        spice.figure("duty_nominal_pct", du, f"schematic, no mismatch, {f/1e9:.2f} GHz, run {d}")
+    # power up with the ring parked and the selector in reset
+    print(f"# {corner}: power-up", flush=True)
+    first = op[TARGETS_HZ[0]]
+    d, tab = run(case(hdr, net, vdd, "powerup", *first), f"buffer-{corner}-powerup")
+    vcochar.check_powerup(tab, d)
+    up = vcochar.read_nodes(d / "nodes.raw")
 
-    worst = 0.0
+    # release the ring at each target, hand the selector over, keep the last point
+    snapshots = {}
+    for f in TARGETS_HZ:
+        band, vctrl = op[f]
+        t_save = T_NOMINAL - NOMINAL_PERIODS / f
+        text = case(hdr, net, vdd, "nominal", band, vctrl, T_NOMINAL, t_save, up,
+                    lambda n: n not in CONTROL_NODES and (n in NOMINAL_HELD or not n.startswith("xvco.")))
+        d, tab = run(text, f"buffer-{corner}-nominal-{f / 1e9:.2f}")
+        t, out = tab["time"], tab["v(out)"]
+        f_meas = measure.frequency(t, tab["v(ck)"], vdd / 2)
+        if abs(f_meas / f - 1) > F_TOLERANCE:
+            raise spice.SimError(f"band {band} at {vctrl:.4f} V runs at {f_meas / 1e9:.4f} GHz, "
+                                 f"not {f / 1e9:.2f} GHz within {100 * F_TOLERANCE:.0f}% ({d})")
+        print(f"# {f / 1e9:.2f} GHz: band {band}, vctrl {vctrl:.4f} V, ring at {f_meas / 1e9:.4f} GHz", flush=True)
+        spice.figure("duty_nominal_pct", duty_in_window(t, out, vdd / 2, t_save, T_NOMINAL),
+                     f"schematic, no mismatch, {f / 1e9:.2f} GHz, run {d}")
+        rise = measure.crossings(t, out, vdd / 2, "rise")[-1]
+        snapshots[f] = (vcochar.read_nodes(d / "nodes.raw", at=rise), f_meas)
+
+    # run each seed from the nominal state at each target
+    duties = []
     for s in range(N_SEEDS):
         rng = np.random.default_rng(SEED0 + s)
-        name = f"buffer-{corner}-seed{SEED0 + s}"
         mm, n = with_mismatch(net_text, rng)
-        text, windows = deck(hdr, "cells_mismatch.spice", vdd, "buf.txt")
-        d, _ = spice.run(text, name, inputs={"cells_mismatch.spice": mm})
-        for f, du in duties(d, windows, vdd):
-            worst = max(worst, abs(du - 50.0))
+        for f in TARGETS_HZ:
+            snap, f_meas = snapshots[f]
+            t_save = SETTLE_PERIODS / f_meas
+            t_stop = (SETTLE_PERIODS + SEED_PERIODS) / f_meas
+            text = case(hdr, "cells_mismatch.spice", vdd, "seed", *op[f], t_stop, t_save, snap,
+                        lambda n: n not in CHAIN_NODES and n not in CONTROL_NODES)
+            d, tab = run(text, f"buffer-{corner}-seed{SEED0 + s}-{f / 1e9:.2f}",
+                            {"cells_mismatch.spice": mm})
+            du = duty_in_window(tab["time"], tab["v(out)"], vdd / 2, t_save, t_stop)
+            duties.append(du)
             spice.figure("duty_pct", du, f"schematic, seed {SEED0 + s} ({n} instances, "
-                                        f"{SIGMA_VT*1e3:.0f} mV), {f/1e9:.2f} GHz, run {d}")
-    print(f"# worst |duty - 50| over {N_SEEDS} seeds: {worst:.2f} %", flush=True)
+                                        f"{pumpchar.SIGMA_VT * 1e3:.0f} mV), {f / 1e9:.2f} GHz, run {d}")
+    print(f"# worst duty over {N_SEEDS} seeds: {worst_duty(duties):.2f} %", flush=True)
+    print(f"# bench time: {(time.time() - began) / 60:.2f} min", flush=True)
 
 
 if __name__ == "__main__":

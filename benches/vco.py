@@ -1,5 +1,6 @@
 """Akerin VCO bench."""
 
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -8,10 +9,16 @@ import numpy as np
 
 sys.path.insert(0, ".")
 from akerin import measure as ms  # noqa: E402
-from akerin import spice, vcochar  # noqa: E402
+from akerin import pumpchar, spice, vcochar  # noqa: E402
 
 LOCK_LO, LOCK_HI = 0.20, 0.45
 ONE_COUNT = 100.0 / 64.0
+# Seeded band margin (make band-margin-seeded): AKERIN_VCO_SEEDS seeds of 12 mV delvtrand on every
+# transistor of the bias, the VCO and the prescaler, each with its own power-up and a table of the band and
+# its neighbours, two runs at a time.
+SEED0 = 5000
+MARGIN_BAND = 7
+PARALLEL_RUNS = 2
 
 
 def slope_at(v, f, x):
@@ -60,6 +67,56 @@ def figures(tab):
     return out
 
 
+def dr2_margin(tab, band, n_bands=len(vcochar.BANDS)):
+    """DR-2 margin (%) of one band: the lesser tuning inside the lock range either side of vmid, less
+    half the larger step to an adjacent band, one count and 2%. The table must hold the band and every
+    neighbour of it that exists."""
+    bands = list(tab["bands"])
+    near = [b for b in (band - 1, band + 1) if 0 <= b < n_bands]
+    missing = [b for b in [band] + near if b not in bands]
+    if missing:
+        raise ValueError(f"the table has no band {missing} for band {band}'s margin")
+    vm = tab["vmid"]
+    f = {b: vcochar.at(tab, bands.index(b), vm) for b in [band] + near}
+    up = 100 * (vcochar.at(tab, bands.index(band), LOCK_HI) / f[band] - 1)
+    dn = 100 * (1 - vcochar.at(tab, bands.index(band), LOCK_LO) / f[band])
+    step = max(100 * (f[b] / f[band] - 1) if b > band else 100 * (f[band] / f[b] - 1) for b in near)
+    return min(up, dn) - (step / 2 + ONE_COUNT + 2.0), up, dn, step
+
+
+def seeded_margins(n_seeds, band=MARGIN_BAND):
+    """[(seed, margin, up, down, step, run)] of one band over seeded ring tables."""
+    _, net = spice.corner_files()
+    net_text = pathlib.Path(net).read_text()
+    folder = spice.workdir("vco-seeded-netlists")
+    bands = [b for b in (band - 1, band, band + 1) if b in vcochar.BANDS]
+
+    def one(seed):
+        mm, _ = pumpchar.with_mismatch(net_text, np.random.default_rng(seed))
+        path = folder / f"cells-seed{seed}.spice"
+        path.write_text(mm)
+        tab = vcochar.measure(name=f"vcochar-seed{seed}", bands=bands, netlist=path)
+        return (seed, *dr2_margin(tab, band), tab["run"])
+
+    seeds = [SEED0 + s for s in range(n_seeds)]
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        return list(pool.map(one, seeds))
+
+
+def main_seeded(n_seeds):
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"# band {MARGIN_BAND} DR-2 margin over {n_seeds} seeds of 12 mV at {corner}", flush=True)
+    rows = seeded_margins(n_seeds)
+    for seed, margin, up, dn, step, run in rows:
+        print(f"# seed {seed}: margin {margin:+.2f}% (up {up:.2f}%, down {dn:.2f}%, step {step:.2f}%), "
+              f"run {run}", flush=True)
+    worst = min(rows, key=lambda r: r[1])
+    spice.figure("dr2_margin_seeded_pct", worst[1], f"schematic, worst of {n_seeds} seeds (seed {worst[0]}), "
+                 f"band {MARGIN_BAND}, {corner}")
+    # Fail a negative margin: the band plan then no longer holds on that die.
+    return 0 if worst[1] >= 0 else 1
+
+
 def main():
     tab = vcochar.measure()
     src = f"schematic, run {tab['run']}"
@@ -75,6 +132,11 @@ def main():
         path = pathlib.Path(plot_dir) / "vco_tuning.png"
         vcochar.plot(tab, path, f"akerin_vco tuning, schematic, {corner} (bench vco)")
         print(f"# tuning plot written: {path}", flush=True)
+
+    # check the band margin over seeds when asked (make band-margin-seeded)
+    seeds = os.environ.get("AKERIN_VCO_SEEDS")
+    if seeds:
+        return main_seeded(int(seeds))
     return 0
 
 

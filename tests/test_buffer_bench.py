@@ -1,4 +1,4 @@
-"""Tests of the buffer bench's mismatch draw and duty"""
+"""Tests of the buffer bench's mismatch draw, run set-up and duty"""
 
 import importlib.util
 import pathlib
@@ -15,11 +15,21 @@ buf = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(buf)
 
 NET = """* cells
-.subckt inv vdd vss a y
+.subckt akerin_bias vdd vss a y
+Nb1 y a vss vss nmos_lvt l=40n nfin=1
+.ends akerin_bias
+
+.subckt akerin_vco vdd vss a y
 Nn y a vss vss nmos_lvt l=20n nfin=1
 Np y a vdd vdd pmos_lvt l=20n nfin=1
 Cw y vss {cwire}
-.ends inv
+.ends akerin_vco
+.subckt akerin_selector vdd vss a y
+Ns y a vss vss nmos_lvt l=20n nfin=1
+.ends akerin_selector
+.subckt akerin_outbuf vdd vss a y
+No y a vss vss nmos_lvt l=20n nfin=1
+.ends akerin_outbuf
 """
 
 
@@ -27,10 +37,15 @@ def shifts(text):
     return [float(m) for m in re.findall(r"delvtrand=(\S+)", text)]
 
 
-def test_every_transistor_and_nothing_else():
+# --- mismatch draw ----------------------------------------------------------------------------
+
+def test_every_transistor_of_the_seeded_cells_and_nothing_else():
+    print("seeding the ring, selector and buffer only")
     out, n = buf.with_mismatch(NET, np.random.default_rng(1))
-    assert n == 2 and len(shifts(out)) == 2
-    assert "Cw y vss {cwire}\n" in out and ".subckt inv vdd vss a y\n" in out
+    assert n == 4 and len(shifts(out)) == 4
+    assert "Nb1 y a vss vss nmos_lvt l=40n nfin=1\n" in out
+    assert "Cw y vss {cwire}\n" in out and ".subckt akerin_vco vdd vss a y\n" in out
+    assert out.count(".ends") == 4 and out.startswith("* cells\n")
 
 
 def test_seeded_draw_repeats_and_differs_between_seeds():
@@ -41,76 +56,114 @@ def test_seeded_draw_repeats_and_differs_between_seeds():
 
 
 def test_spread_is_the_stated_sigma():
-    big = ".subckt x vdd vss\n" + "".join(
-        f"Nn{k} d g vss vss nmos_lvt l=20n nfin=1\n" for k in range(4000)) + ".ends x\n"
-    out, n = buf.with_mismatch(big, np.random.default_rng(3))
+    big = ".subckt akerin_vco vdd vss\n" + "".join(
+        f"Nn{k} d g vss vss nmos_lvt l=20n nfin=1\n" for k in range(4000)) + ".ends akerin_vco\n"
+    out, n = buf.with_mismatch(big, np.random.default_rng(3), cells=("akerin_vco",))
     s = np.array(shifts(out))
     assert n == 4000 and s.size == 4000
     assert np.std(s) == pytest.approx(0.012, rel=0.05)
     assert abs(np.mean(s)) < 0.001
 
 
-def test_unhandled_netlists_raise():
+def test_missing_cell_or_unfinished_netlist_raises():
+    print("a netlist without the buffer, and one without .ends, must fail")
     with pytest.raises(SimError):
-        buf.with_mismatch(".subckt x\nCw a b 1f\n.ends x\n", np.random.default_rng(1))
+        buf.with_mismatch(NET.replace("akerin_outbuf", "other"), np.random.default_rng(1))
     with pytest.raises(SimError):
-        buf.with_mismatch(".subckt x\nNn d g s b nmos_lvt\n+ l=20n nfin=1\n.ends x\n",
-                          np.random.default_rng(1))
+        buf.with_mismatch(NET.rsplit(".ends", 1)[0], np.random.default_rng(1))
+    with pytest.raises(SimError):
+        buf.with_mismatch(".subckt akerin_vco\nNn d g s b nmos_lvt\n+ l=20n nfin=1\n.ends akerin_vco\n",
+                          np.random.default_rng(1), cells=("akerin_vco",))
 
 
-# --- duty over the bench's own windows ---------------------------------------------------------
+# --- run set-up -------------------------------------------------------------------------------
+
+def test_held_nodes_leave_out_the_driven_and_the_free_ones():
+    start = {"vdd": 0.7, "vcs": 0.3, "ck": 0.1, "xvco.g": 0.25, "xvco.r1": 0.4, "xsel.gv": 0.7}
+    ics = buf.held_ics(start, lambda n: n not in buf.CHAIN_NODES)
+    assert "v(ck)=0.1" in ics and "v(xvco.r1)=0.4" in ics and "v(xsel.gv)=0.7" in ics
+    assert "vdd" not in ics and "vcs" not in ics and "xvco.g" not in ics
+
+
+def test_case_sets_the_band_bits_and_the_mode():
+    text = buf.case("h.spice", "n.spice", 0.7, "seed", band=5, vctrl=0.38, t_stop=1e-9, t_save=0.2e-9)
+    assert ".include h.spice\n.include n.spice\n" in text
+    for name, value in (("b2", 0.7), ("b1", 0), ("b0", 0.7), ("vctrl", 0.38), ("rst0", 0.7), ("refhi", 0)):
+        assert f".param {name}={value:.6g}\n" in text
+    with pytest.raises(ValueError):
+        buf.case("h.spice", "n.spice", 0.7, "other")
+
+
+def test_every_corner_has_both_targets_and_an_unknown_one_fails():
+    for corner in buf.OPERATING:
+        op = buf.operating_point(corner)
+        for band, vctrl in op.values():
+            assert 0 <= band <= 7 and 0.20 <= vctrl <= 0.45
+    with pytest.raises(SimError):
+        buf.operating_point("ss_warm")
+
+
+# --- duty ----------------------------------------------------------------------------------
 
 VDD = 0.7
 
 
-def out_from_source(vdd, high_trim=None):
-    """The pin as the deck makes it: the complement of the ck source's PWL (one inversion, none in the
-    path). high_trim: {frequency: seconds} taken off every high pulse of the pin at that frequency, by
-    moving the source's rising edge earlier."""
-    pwl, windows, _ = buf.ck_pwl(vdd)
-    v = np.array(pwl.split(), dtype=float)
-    t, src = v[0::2], v[1::2]
-    # after the first point, each cycle is four points: fall, low, rise start, rise end
-    freqs = [f for f, n_run, _ in buf.PLAN for _ in range(n_run)]
-    assert len(t) == 1 + 4 * len(freqs)
-    for k, f in enumerate(freqs):
-        trim = (high_trim or {}).get(f, 0.0)
-        t[1 + 4 * k + 2] -= trim
-        t[1 + 4 * k + 3] -= trim
-    fine = np.arange(0.0, t[-1], 0.1e-12)
-    return fine, vdd - np.interp(fine, t, src), windows
+def clock(f, duties, t0, edge=10e-12, dt=0.1e-12):
+    """A trapezoidal clock from t0, one period a duty, each high for duty x period between its
+    mid-crossings."""
+    tp = 1.0 / f
+    pts = [(0.0, 0.0)]
+    for k, duty in enumerate(duties):
+        r = t0 + k * tp
+        pts += [(r - edge / 2, 0.0), (r + edge / 2, VDD), (r + duty * tp - edge / 2, VDD),
+                (r + duty * tp + edge / 2, 0.0)]
+    t, v = np.array(pts).T
+    fine = np.arange(0.0, t[-1] + tp / 2, dt)
+    return fine, np.interp(fine, t, v)
 
 
-def test_windows_lie_at_the_end_of_each_stretch():
-    _, windows, t_stop = buf.ck_pwl(VDD)
-    assert [w[0] for w in windows] == [f for f, _, _ in buf.PLAN]
-    t = buf.T_CK0
-    for (f, n_run, n_meas), (wf, a, b) in zip(buf.PLAN, windows):
-        t += n_run / f
-        assert b == pytest.approx(t, abs=1e-15)
-        assert b - a == pytest.approx(n_meas / f, rel=1e-9)
-    assert t_stop == pytest.approx(t, abs=1e-15)
+@pytest.mark.parametrize("pair", [(0.45, 0.55), (0.55, 0.45)])
+def test_known_duty_in_both_orders(pair):
+    print(f"duties {pair} at 3.75 and 5.0 GHz")
+    got = []
+    for f, d in zip(buf.TARGETS_HZ, pair):
+        t, v = clock(f, [d] * 4, 50e-12)
+        got.append(buf.duty_in_window(t, v, VDD / 2, 40e-12, 50e-12 + 3.9 / f))
+    assert got == pytest.approx([100 * d for d in pair], abs=0.02)
 
 
-def test_ideal_source_reads_fifty_percent():
-    t, out, windows = out_from_source(VDD)
-    for f, du in buf.window_duties(t, out, windows, VDD):
-        assert du == pytest.approx(50.0, abs=0.05)
+@pytest.mark.parametrize("duties, worst", [([49.0, 52.5, 50.2], 52.5), ([52.5, 49.0, 50.2], 52.5),
+                                           ([47.4, 51.0], 47.4), ([51.0, 47.4], 47.4)])
+def test_worst_is_the_farthest_from_fifty_in_either_order(duties, worst):
+    assert buf.worst_duty(duties) == worst
 
 
-@pytest.mark.parametrize("trims", [{3.75e9: 20e-12, 5.0e9: 10e-12}, {3.75e9: 10e-12, 5.0e9: 20e-12}])
-def test_shortened_high_pulses_give_their_duty_at_each_frequency(trims):
-    # 20 ps off a 133.3 ps high at 3.75 GHz is 42.5%; 10 ps off 100 ps at 5 GHz is 45%; and swapped.
-    t, out, windows = out_from_source(VDD, trims)
-    got = dict(buf.window_duties(t, out, windows, VDD))
-    for f, trim in trims.items():
-        assert got[f] == pytest.approx(100.0 * (0.5 / f - trim) * f, abs=0.05)
+def test_window_keeps_only_its_own_periods():
+    print("two periods at 45% then three at 55%, each window read apart")
+    f = 5.0e9
+    t, v = clock(f, [0.45, 0.45, 0.55, 0.55, 0.55], 50e-12)
+    assert buf.duty_in_window(t, v, VDD / 2, 40e-12, 50e-12 + 2.05 / f) == pytest.approx(45.0, abs=0.02)
+    assert buf.duty_in_window(t, v, VDD / 2, 50e-12 + 1.95 / f, t[-1]) == pytest.approx(55.0, abs=0.02)
 
 
-def test_duty_of_a_flat_or_garbled_output_raises():
-    t, out, windows = out_from_source(VDD)
+def test_flat_garbled_or_empty_input_raises():
+    t, v = clock(5.0e9, [0.5] * 4, 50e-12)
     with pytest.raises(ValueError):
-        buf.window_duties(t, np.zeros_like(out), windows, VDD)
-    out[len(out) // 2] = np.nan
+        buf.duty_in_window(t, np.zeros_like(v), VDD / 2, 0.0, t[-1])
     with pytest.raises(ValueError):
-        buf.window_duties(t, out, windows, VDD)
+        buf.duty_in_window(t, v, VDD / 2, 0.5e-9, 0.5e-9)
+    with pytest.raises(ValueError):
+        buf.worst_duty([])
+    with pytest.raises(ValueError):
+        buf.worst_duty([50.0, np.nan])
+    v[len(v) // 2] = np.nan
+    with pytest.raises(ValueError):
+        buf.duty_in_window(t, v, VDD / 2, 0.0, t[-1])
+
+
+def test_missing_pin_table_raises(tmp_path):
+    with pytest.raises(SimError):
+        buf.spice.read_table(tmp_path / "pin.tsv", buf.COLUMNS)
+    (tmp_path / "pin.tsv").write_text("time v(out) v(ck)\n0 0.1 0.2\n1e-12 0.1 x\n")
+    with pytest.raises(SimError):
+        buf.spice.read_table(tmp_path / "pin.tsv", buf.COLUMNS)

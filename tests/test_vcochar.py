@@ -186,3 +186,32 @@ def test_kvco_from_the_parabola():
     # a falling band gives a negative slope, not its magnitude
     tab["f_ghz"] = np.outer(np.ones(8), 3.0 - 2.0 * lv)
     assert figs(tab)["kvco_ghz_per_v"] == pytest.approx([-2.0] * 8)
+
+
+# --- one band's margin from a partial table (make band-margin-seeded) ---------------------------
+
+def partial(c, bands, vmid=0.3255):
+    tab = table(np.asarray(c, dtype=float), vmid=vmid)
+    tab["bands"] = list(bands)
+    return tab
+
+
+def test_band_margin_matches_the_full_table():
+    print("band 7 from a table of bands 6 and 7 against the full table's figure")
+    full = figs(table())["dr2_margin_pct"]
+    margin, up, dn, step = vco_bench.dr2_margin(partial(C[6:], (6, 7)), 7)
+    assert margin == pytest.approx(full[7])
+    assert up == pytest.approx(100 * (0.60 / 0.4755 - 1)) and dn == pytest.approx(100 * (1 - 0.35 / 0.4755))
+    assert step == pytest.approx(100 * (C[7] / C[6] - 1))
+    # a middle band takes the larger of its two steps, whichever side it is on
+    for c in ([8.0, 9.3, 10.7], [8.6, 9.3, 10.0]):
+        m, _, _, s = vco_bench.dr2_margin(partial(c, (5, 6, 7)), 6)
+        assert s == pytest.approx(100 * max(c[2] / c[1] - 1, c[1] / c[0] - 1))
+        assert m == pytest.approx(min(up, dn) - (s / 2 + 100 / 64 + 2))
+
+
+def test_band_margin_without_a_neighbour_raises():
+    with pytest.raises(ValueError, match="no band"):
+        vco_bench.dr2_margin(partial(C[7:], (7,)), 7)
+    with pytest.raises(ValueError, match="no band"):
+        vco_bench.dr2_margin(partial(C[5:7], (5, 6)), 6)

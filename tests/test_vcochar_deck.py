@@ -294,3 +294,12 @@ def test_measure_fails_when_the_powerup_left_the_bias_off(tmp_path, monkeypatch)
 def test_measure_fails_on_a_missing_current(tmp_path, monkeypatch):
     with pytest.raises(spice.SimError, match="no column"):
         fake_run(tmp_path, monkeypatch, 88e-6, with_i0=False)
+
+
+def test_read_nodes_at_a_time_takes_the_point_before_it(tmp_path):
+    p = tmp_path / "nodes.raw"
+    p.write_text(RAW)
+    assert vcochar.read_nodes(p, at=1.8e-7) == {"vbn": 0.25, "xbias.vk": 0.40}
+    assert vcochar.read_nodes(p, at=2.0e-7) == {"vbn": 0.31, "xbias.vk": 0.42}
+    with pytest.raises(spice.SimError, match="starts after"):
+        vcochar.read_nodes(p, at=1.5e-7)
