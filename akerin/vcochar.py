@@ -49,13 +49,14 @@ def default_levels(vdd):
     return np.array([0.20, VMID_RATIO * vdd, 0.45])
 
 
-def window_s(band, vctrl=0.20):
-    """Measurement window of a band at a vctrl (s): WINDOW_PERIODS periods of its lower bound."""
+def window_s(band, vctrl=0.20, slow=1.0):
+    """Measurement window of a band at a vctrl (s): WINDOW_PERIODS periods of its lower bound, divided
+    by slow (a seeded ring may run slower than every corner's nominal one)."""
     gain = 1.0 + TUNE_SLOPE_PER_V * max(0.0, vctrl - 0.20)
-    return WINDOW_PERIODS / (F_SLOW_GHZ[band] * gain * 1e9)
+    return WINDOW_PERIODS / (F_SLOW_GHZ[band] / slow * gain * 1e9)
 
 
-def schedule(levels, bands=BANDS):
+def schedule(levels, bands=BANDS, slow=1.0):
     """Start and measurement window of each (band, level) step, in run order.
 
     The levels (ascending) run in turn, outermost, and the bands snake through each level (forward
@@ -71,7 +72,7 @@ def schedule(levels, bands=BANDS):
                 settle = BAND_SETTLE_S
             else:
                 settle = SETTLE_S if i > 0 else 0.0
-            m1 = t + settle + window_s(b, levels[i])
+            m1 = t + settle + window_s(b, levels[i], slow)
             steps.append((b, i, t, t + settle, m1))
             t = m1
     return steps, t
@@ -227,16 +228,16 @@ xvco vddv 0 en vctrl band2 band1 band0 vbn iu_vco ck akerin_vco
     return text, real
 
 
-def powerup_deck(levels, vdd, header, netlist, bands=BANDS):
+def powerup_deck(levels, vdd, header, netlist, bands=BANDS, slow=1.0, step=POWERUP_STEP_S, length=POWERUP_S):
     """The power-up deck: the supply ramps with en = 0 (ring parked), hold = 1 and the first step's
     controls, and the run writes every node at its end and I0 and vmid over its last POWERUP_TAIL_S."""
-    b, i = schedule(levels, bands)[0][0][:2]
+    b, i = schedule(levels, bands, slow)[0][0][:2]
     bits = [f"{vdd * ((b >> k) & 1):.6g}" for k in range(3)]
     body, real = _circuit(header, netlist, _pwl([(0.0, 0.0), (POWERUP_RAMP_S, vdd)]), "0",
                           f"{levels[i]:.6g}", bits)
     text = f"""akerin_vco tuning: power-up of the bias with the ring parked
 {body}.options method=trap interp
-.tran 1n {POWERUP_S:.6e} {POWERUP_S - POWERUP_TAIL_S:.6e} {POWERUP_STEP_S:.3e} uic
+.tran 1n {length:.6e} {length - POWERUP_TAIL_S:.6e} {step:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -251,14 +252,14 @@ write nodes.raw
     return text, real
 
 
-def deck(levels, vdd, header, netlist, bands=BANDS, start=None):
+def deck(levels, vdd, header, netlist, bands=BANDS, start=None, slow=1.0):
     """The deck text for one run over all bands and levels, its steps, and the loads' names.
 
     start: node -> voltage at the end of the power-up run. The operating point holds each node at it
     (.ic without uic) except FREE_NODES and the VCO's own but RING_NODES, and the transient releases
     them at t = 0.
     """
-    steps, t_end = schedule(levels, bands)
+    steps, t_end = schedule(levels, bands, slow)
     vc = [(0.0, levels[steps[0][1]])]
     bits = {k: [(0.0, vdd * ((steps[0][0] >> k) & 1))] for k in range(3)}
     for b, i, t0, _, _ in steps:
@@ -339,7 +340,8 @@ def check_powerup(tail, folder="the run"):
                              f"{POWERUP_TAIL_S * 1e9:.0f} ns ({folder})")
 
 
-def measure(levels=None, name="vcochar", bands=BANDS, netlist=None):
+def measure(levels=None, name="vcochar", bands=BANDS, netlist=None, slow=1.0, powerup_step=POWERUP_STEP_S,
+            powerup_s=POWERUP_S):
     """f(band, vctrl) at the corner signoff set up, from one transient of bias, VCO and ck's loads.
 
     A power-up run with the ring parked and a long time step settles the bias block first. It must end
@@ -358,7 +360,8 @@ def measure(levels=None, name="vcochar", bands=BANDS, netlist=None):
     'bands', 'vdd', 'vmid' (measured over the windows, hold = 1), 'vmid_nominal', 'run' (folder),
     'powerup' (the power-up run's folder, with nodes.raw), 'loads', 'settle_pct' (largest period drift
     inside a window)}, and writes tuning.txt in the run folder. netlist: a cell netlist in place of the
-    corner's (a seeded copy).
+    corner's (a seeded copy); slow: the windows' lower bounds are divided by it; powerup_step and
+    powerup_s: the power-up run's maximum time step and length.
     """
     header, corner_netlist = spice.corner_files()
     netlist = corner_netlist if netlist is None else str(netlist)
@@ -369,13 +372,13 @@ def measure(levels=None, name="vcochar", bands=BANDS, netlist=None):
         raise spice.SimError(f"levels must be an ascending list of at least 2 voltages: {levels}")
 
     # power up the bias with the ring parked
-    text, _ = powerup_deck(levels, vdd, header, netlist, bands)
+    text, _ = powerup_deck(levels, vdd, header, netlist, bands, slow, powerup_step, powerup_s)
     up, _ = spice.run(text, name + "_powerup")
     check_powerup(spice.read_table(up / "tail.tsv", ["time", "v(vmid)", "i(Viu)"]), up)
     start = read_nodes(up / "nodes.raw")
 
     # run the table from the held operating point
-    text, steps, real = deck(levels, vdd, header, netlist, bands, start)
+    text, steps, real = deck(levels, vdd, header, netlist, bands, start, slow)
     folder, _ = spice.run(text, name)
     tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)", "v(vmid)", "i(Vddv)", "i(Viu)"])
     check_start(tab["i(Viu)"][0], f"at t = 0 ({folder})")

@@ -43,7 +43,7 @@ NOMINAL_PERIODS = 3.2
 SETTLE_PERIODS = 0.6
 SEED_PERIODS = 2.4
 # A seed's run solves the V-to-I and the diodes' nodes for its own devices and holds every other node
-# at the nominal run's last point.
+# at the nominal run's state.
 CHAIN_NODES = ("iu_b", "iu_vco", "xvco.pbl", "xvco.tn", "xvco.a1", "xvco.g", "xvco.tp", "xvco.a2",
                "xvco.vr", "xvco.pd")
 CONTROL_NODES = ("en", "vctrl", "band2", "band1", "band0", "iu_b", "iu_vco")

@@ -19,6 +19,14 @@ ONE_COUNT = 100.0 / 64.0
 SEED0 = 5000
 MARGIN_BAND = 7
 PARALLEL_RUNS = 2
+# At ss_hot a seeded ring ran below the table's lower bound for band 6 at 0.20 V (30 seeds span about
+# +-25% in frequency), so the seeded tables' windows are 1.5 times longer.
+SEED_SLOW = 1.5
+# Seed 5015's power-up stalled trap at the table's 50 ps step, just after the supply ramp (ss_hot); it
+# passes at 40 and at 25 ps. Seed 5029's bias block was still moving at 120 ns (I0 by 0.31% over the
+# last 30 ns) and is flat to 0.005% at 160 ns.
+SEED_POWERUP_STEP_S = 40e-12
+SEED_POWERUP_S = 160e-9
 
 
 def slope_at(v, f, x):
@@ -95,7 +103,8 @@ def seeded_margins(n_seeds, band=MARGIN_BAND):
         mm, _ = pumpchar.with_mismatch(net_text, np.random.default_rng(seed))
         path = folder / f"cells-seed{seed}.spice"
         path.write_text(mm)
-        tab = vcochar.measure(name=f"vcochar-seed{seed}", bands=bands, netlist=path)
+        tab = vcochar.measure(name=f"vcochar-seed{seed}", bands=bands, netlist=path, slow=SEED_SLOW,
+                              powerup_step=SEED_POWERUP_STEP_S, powerup_s=SEED_POWERUP_S)
         return (seed, *dr2_margin(tab, band), tab["run"])
 
     seeds = [SEED0 + s for s in range(n_seeds)]

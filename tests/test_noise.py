@@ -131,7 +131,7 @@ def test_probe_of_the_real_vco():
     head = text.splitlines()[0].split()
     assert head[1] == "akerin_vco_probe" and head[-6:] == ["r1", "r2", "r3", "r4", "r5", "pd"]
     devs = noise.devices(lines)
-    assert "nd" in devs and "rdeg" in devs and "ns1" in devs
+    assert "nda" in devs and "rdeg" in devs and "ns1a" in devs
     assert noise.group_of("ns3", noise.RING_GROUPS) == "ring starvers"
     assert noise.group_of("ni3", noise.RING_GROUPS) == "ring inverters"
     assert noise.group_of("n24", noise.RING_GROUPS) == "band switches"

@@ -215,3 +215,14 @@ def test_band_margin_without_a_neighbour_raises():
         vco_bench.dr2_margin(partial(C[7:], (7,)), 7)
     with pytest.raises(ValueError, match="no band"):
         vco_bench.dr2_margin(partial(C[5:7], (5, 6)), 6)
+
+
+def test_slow_lengthens_every_window_by_its_factor():
+    print("seeded tables: windows 1.5 times longer")
+    lv = vcochar.default_levels(VDD)
+    steps, _ = vcochar.schedule(lv, bands=[6, 7])
+    longer, _ = vcochar.schedule(lv, bands=[6, 7], slow=1.5)
+    for (b, i, _, m0, m1), (b2, i2, _, n0, n1) in zip(steps, longer):
+        assert (b, i) == (b2, i2)
+        assert n1 - n0 == pytest.approx(1.5 * (m1 - m0))
+        assert n0 - longer[0][2] >= m0 - steps[0][2]

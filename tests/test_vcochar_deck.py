@@ -303,3 +303,18 @@ def test_read_nodes_at_a_time_takes_the_point_before_it(tmp_path):
     assert vcochar.read_nodes(p, at=2.0e-7) == {"vbn": 0.31, "xbias.vk": 0.42}
     with pytest.raises(spice.SimError, match="starts after"):
         vcochar.read_nodes(p, at=1.5e-7)
+
+
+def test_powerup_deck_takes_its_step(tmp_path):
+    text, _ = vcochar.powerup_deck(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                   netlist(tmp_path), bands=[6, 7], step=40e-12)
+    tran = next(ln for ln in text.splitlines() if ln.startswith(".tran")).split()
+    assert float(tran[4]) == pytest.approx(40e-12) and tran[5] == "uic"
+
+
+def test_powerup_deck_takes_its_length(tmp_path):
+    text, _ = vcochar.powerup_deck(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                   netlist(tmp_path), bands=[6, 7], length=160e-9)
+    tran = next(ln for ln in text.splitlines() if ln.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(160e-9)
+    assert float(tran[3]) == pytest.approx(160e-9 - vcochar.POWERUP_TAIL_S)

@@ -43,7 +43,22 @@ diode) and, through a 1:1 copy and a PMOS diode, five 264-fin PMOS starvers, all
 inverters are 242/242 fins at l = 20n, five times the starvers' current, so the starvers set it and the
 inverters' own capacitance is the ring's fixed load, with 3 fF a node added. The band bank puts 13.2,
 26.4 and 52.8 fF at every node through NMOS switches that are on for a 0 bit. ck is taken from r5
-through a 2-fin restorer and a 6-fin driver. 68 transistors.
+through a 2-fin restorer and a 6-fin driver. 123 transistors.
+
+Mvi, Mvc, the three diodes, the ten starvers and the restorer are parallel unit instances, as the bias
+block's mirrors are, because mismatch is drawn as one 12 mV threshold shift a device instance: k units
+of the same total fins divide a device's share by the square root of k and leave the nominal circuit
+as it was.
+
+| devices | units | fins a unit (l) |
+|---|---|---|
+| Mvi, Mvc | 5 each | 11 (40n) |
+| Nd, Nmp | 4 each | 11 (40n) |
+| Npd | 6 | 11 (40n) |
+| NMOS starvers Ns1..Ns5 | 4 each | 44 (40n) |
+| PMOS starvers Nps1..Nps5 | 4 each | 66 (40n) |
+| restorer Nr1, Npr1 | 2 each | 1 (20n) |
+| ck driver Nr2, Npr2 | 3 each | 2 (20n) |
 
 Every current in the V-to-I, the diodes, the copies and the ring is 5.5 times the first cut's at the
 same fins per uA (R_deg divided and the band capacitors multiplied by 5.5). Because f follows I_v, each
@@ -52,6 +67,21 @@ root of the scale. V0, Kvco/f and the V-to-I's pole are unchanged by constructio
 1.4 mW of supply power at 5 GHz.
 
 ## Figures at tt (schematic)
+
+The split into unit instances left the ring table within 0.004% at every point (band 7 at 0.45 V:
+8.3637 before, 8.3634 GHz after; every other point within 0.0001 GHz), against the table's own 0.1%
+repeatability. The figures below are from the run after the split.
+
+| figure at tt | single devices (68 in the VCO) | unit instances (123) |
+|---|---|---|
+| f_low_ghz / f_high_ghz | 1.6928 / 8.3637 | 1.6928 / 8.3634 |
+| band 0 / band 7 at vmid (GHz) | 2.2166 / 6.8936 | 2.2166 / 6.8936 |
+| least overlap, least DR-2 margin (%) | 28.894, +5.969 | 28.890, +5.966 |
+| devices in the vco bench | 241 | 296 |
+| vco bench wall time (shared machine) | 1.33 min | 1.61 min |
+
+Runs: `signoff sim signoff/akerin.toml vco --corner tt`, before and after the split (build/sig-vco-before
+and build/sig-vco-after). Every bench that holds the ring carries the 55 extra devices.
 
 | figure | value | run |
 |---|---|---|
@@ -115,26 +145,26 @@ leakage on gf moves it 0.63 mV from gr at ff_hot.
 
 ## Corners (bench `vco`, schematic)
 
-Each row is one run of `signoff sim signoff/akerin.toml vco --corner C` on the 5.5x VCO with I0 = 88 uA.
+Each row is one run of `signoff sim signoff/akerin.toml vco --corner C` on the 5.5x VCO with I0 = 88 uA
+and the ring's unit instances.
 The ring table has three levels (0.20 V, vmid, 0.45 V) in every band, and ck is loaded by the prescaler
 and the selector.
 
 | corner | vmid V | f_low GHz | f_high GHz | band 0 / 7 at vmid GHz | least overlap % | least tune up / down % | largest step % | least DR-2 margin % | VCO mW near 5 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3274 | 1.693 | 8.368 | 2.217 / 6.892 | 28.9 | 21.4 / 22.0 | 23.6 | +6.07 | 1.697 |
-| ss_hot | 0.3111 | 1.286 | 7.167 | 1.599 / 5.831 | 22.7 | 22.9 / 17.8 | 28.1 | +1.08 | 0.799 |
-| ss_cold | 0.3089 | 1.225 | 7.527 | 1.564 / 6.034 | 25.1 | 24.8 / 19.5 | 29.9 | +1.46 | 0.689 |
-| ff_hot | 0.3490 | 2.410 | 9.024 | 3.157 / 7.699 | 29.8 | 17.2 / 22.4 | 17.6 | +4.86 | 1.591 |
-| ff_cold | 0.3444 | 2.322 | 9.472 | 3.165 / 8.000 | 34.7 | 18.4 / 25.1 | 18.8 | +5.44 | 1.330 |
+| tt | 0.3274 | 1.693 | 8.363 | 2.217 / 6.894 | 28.9 | 21.3 / 22.0 | 23.6 | +5.97 | 1.696 |
+| ss_hot | 0.3112 | 1.287 | 7.169 | 1.599 / 5.826 | 23.0 | 23.1 / 17.8 | 28.2 | +1.14 | 0.799 |
+| ss_cold | 0.3090 | 1.232 | 7.534 | 1.568 / 6.035 | 25.1 | 24.8 / 19.6 | 29.9 | +1.47 | 0.687 |
+| ff_hot | 0.3491 | 2.411 | 9.031 | 3.157 / 7.702 | 29.7 | 17.3 / 22.4 | 17.7 | +4.87 | 1.591 |
+| ff_cold | 0.3444 | 2.322 | 9.474 | 3.165 / 7.997 | 34.8 | 18.5 / 25.1 | 18.8 | +5.53 | 1.330 |
 
 Rows vco_low, vco_high and band_overlap hold at all five corners. The corner spread at vmid is K = 2.02
 for band 0 (1.56 to 3.17 GHz) and 1.37 for band 7 (5.83 to 8.00 GHz), and the band plan keeps 15.6% below
 3.75 GHz and 16.6% above 5.0 GHz. The DR-7 rule r(1 + 7(r/1.1 - 1)) >= 1.333 K holds with the measured
 per-band tuning r = f(0.45)/f(0.20) of 1.55 to 1.62. The power column is the table point nearest 5 GHz,
 which is a different band and level at each corner. The largest period drift inside a measurement
-window was 0.18 to 0.24%. The ring table that these runs used has since been swept band by band at
-each level (doc/failures/vco-table-step-accuracy.md). Rerun at tt and ff_cold, that moved the
-frequencies by under 0.1% and the gains by up to 0.4%; the other corners were not rerun for this table.
+window was 0.20 to 0.29%. The table sweeps the bands at each level in turn
+(doc/failures/vco-table-step-accuracy.md).
 
 The first cut (R_deg = 9.4 kOhm, I0 = 16 uA, 1/5.5 of every width here) met the same rows at the same
 corners, with bands at vmid 0.4% below to 3.3% above these and a least DR-2 margin of +2.34%

@@ -111,24 +111,32 @@ and the low that follows ends at the first whole ref pulse. Release and en_ref c
 they hardly move with the corner. Before the stop release, the same bench at tt gave min_pulse_ps = 0
 and returned = 0 in both cases (doc/failures/selector-stopped-ring.md).
 
-Buffer bench (`benches/buffer.py`, bench `buffer`): the selector on ck drives the buffer and 20 fF,
-ck 3.75 GHz then 5.0 GHz in one run from a 50% source behind a 4/5-fin inverter; 30 fixed seeds
-(numpy default generator, seeds 4000..4029) of a 12 mV sigma delvtrand on every transistor instance
-of both blocks; duty_pct at vdd/2 of the pin, each seed and frequency.
+Buffer bench (`benches/buffer.py` with `benches/buffer.sp`, bench `buffer`): the ring drives the
+selector, the buffer and 20 fF, with the bias and the V-to-I on transistors, vctrl behind 1 kOhm and ck
+loaded by the prescaler and the selector, as in the PLL. At each corner the ring runs in the band that
+the search keeps for 3.75 and for 5.0 GHz (the nearest at vmid), at the vctrl that gives the frequency
+in the vco bench's table at that corner; the nominal run must come within 2% of it. A power-up with the
+ring parked and the selector in reset, then a nominal run at each frequency, which releases the ring and
+hands the selector over. Each of 30 fixed seeds (numpy default generator, seeds 4000..4029) draws a
+12 mV sigma delvtrand for every transistor of the VCO, the selector and the buffer, and runs from the
+nominal run's state at the pin's last rising edge for 3.0 periods; duty_pct is the mean over the whole
+periods from 0.6 periods on, at vdd/2 of the pin, once a seed and frequency. The bias and the prescaler
+are not seeded, because they set the frequency and the load, not the duty.
 
-| corner | f (GHz) | nominal (%) | 30 seeds: mean +- sigma (%) | lowest .. highest (%) | run (start time) |
-|---|---|---|---|---|---|
-| tt | 3.75 | 49.75 | 49.71 +- 0.19 | 49.37 .. 50.01 | `signoff sim benches/dev/selector-outbuf.toml buffer --corner tt`, 20:43 |
-| tt | 5.0 | 49.65 | 49.61 +- 0.25 | 49.15 .. 50.01 | same run |
-| ss_cold | 3.75 | 49.69 | 49.65 +- 0.24 | 49.20 .. 50.02 | same, `--corner ss_cold`, 20:38 |
-| ss_cold | 5.0 | 49.58 | 49.52 +- 0.32 | 48.92 .. 50.02 | same run |
-| ff_hot | 3.75 | 49.87 | 49.84 +- 0.16 | 49.57 .. 50.10 | same, `--corner ff_hot`, 21:00 |
-| ff_hot | 5.0 | 49.82 | 49.78 +- 0.21 | 49.41 .. 50.13 | same run |
+| corner | f (GHz) | band, vctrl | nominal (%) | 30 seeds: mean +- sigma (%) | lowest .. highest (%) | outside 48..52 |
+|---|---|---|---|---|---|---|
+| tt | 3.75 | 4, 0.3243 V | 49.99 | 49.97 +- 1.31 | 46.94 .. 52.96 | 4 of 30 |
+| tt | 5.0 | 5, 0.3793 V | 49.87 | 49.87 +- 1.28 | 47.11 .. 52.76 | 4 of 30 |
 
-Every seed is inside the stretch limit 50 +- 2% at the three corners run; ss_hot and ff_cold were
-not run. These runs predate the stop release, which leaves the ck path as it was. A rerun at tt with it
-(`signoff sim signoff/akerin.toml buffer --corner tt`) gave a nominal duty of 49.64 .. 49.74% and
-49.12 .. 49.99% over the 30 seeds at both frequencies.
+Run: `signoff sim signoff/akerin.toml buffer --corner tt` (schematic), 4.8 minutes on a shared machine
+against an allowance of 5.0. The stretch row misses (doc/failures/buffer-ring-duty-mismatch.md). A
+seed's ring runs at its own frequency, up to 26% from the target at tt, because the bench keeps the
+nominal band and vctrl where the loop would retune; the nominal duty moves by only 0.12% from 3.75 to
+5.0 GHz, so that costs under 0.1%.
+
+The selector and buffer alone, fed from a 50% source behind a 4/5-fin inverter (the bench before the
+ring was added), gave 49.12 .. 49.99% over 30 seeds at tt and 48.92 .. 50.02% at ss_cold, a sigma of
+0.19 to 0.32%. The ring's own mismatch, about 1.3% (sigma), sets the figure.
 
 Power (no row; the budget for selector + buffer is 0.8 mW, the selector's own 0.3 mW, the buffer's
 0.5 mW): from the selector bench's separate supplies, mean over four ck periods on the VCO side and
@@ -163,11 +171,13 @@ handover in signoff/akerin.toml, which signoff reruns at every corner.
   period (76.9 ps), below 80 ps only because the clock itself is.
 - The selector bench took 2.0 minutes at tt with 8 handovers, the selstop bench about 1 minute a
   corner, while other runs shared the machine.
-- The buffer's duty sits 0.3..0.5% below 50 at 5 GHz (the output NAND's pull-up: 2 fins give
-  49.65% at tt, 3 fins 50.8%); a finer trim was not tried.
-- The duty figure takes ck at 50%: the ring restorer's own duty error adds to it one for one.
-- Handovers with sel_vco toggling faster than a handover takes were not run; nor was the buffer
-  bench at ss_hot and ff_cold, nor any of the three benches with cwire doubled.
+- From a 50% source the path from ck to the pin sits 0.3..0.5% below 50 at 5 GHz (the output NAND's
+  pull-up: 2 fins give 49.65% at tt, 3 fins 50.8%); a finer trim was not tried. With the ring the
+  nominal is 49.87% at 5 GHz (tt).
+- The duty figure holds the ring's mismatch but not the bias block's or the prescaler's, and a seed
+  runs at the nominal band and vctrl, not retuned to the target.
+- Handovers with sel_vco toggling faster than a handover takes were not run; nor was any of the
+  three benches with cwire doubled.
 - The stop release can cut a pulse in two cases, neither run. A ring slower than about 0.3 GHz with
   sel_vco low counts as stopped, so release may clear en_vco while ck is high. A ring that restarts
   less than about two of its periods before release fires still has en_vco high and can lose a pulse.
