@@ -379,7 +379,8 @@ def measure(levels=None, name="vcochar", bands=BANDS, netlist=None, slow=1.0, po
 
     # run the table from the held operating point
     text, steps, real = deck(levels, vdd, header, netlist, bands, start, slow)
-    folder, _ = spice.run(text, name)
+    folder, log = spice.run(text, name, allow=(spice.SINGULAR_AT_OP,))
+    spice.check_op_log(log)
     tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)", "v(vmid)", "i(Vddv)", "i(Viu)"])
     check_start(tab["i(Viu)"][0], f"at t = 0 ({folder})")
     t, ck = tab["time"], tab["v(ck)"]

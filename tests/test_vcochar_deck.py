@@ -253,10 +253,12 @@ def fake_run(tmp_path, monkeypatch, i0_start, f_hz=10e9, with_i0=True, powerup_i
         rows.append(f"{t[k]:.6e} {ck[k]:.4f} 0.3 0.3255 -1e-3" + (f" {i0[k]:.3e}" if with_i0 else ""))
     decks = {}
 
-    def run(text, name):
+    def run(text, name, allow=()):
         d = tmp_path / name
         d.mkdir(exist_ok=True)
         decks[name] = text
+        # only the table run may meet a singular matrix at an internal node of the operating point
+        assert allow == (() if name.endswith("_powerup") else (spice.SINGULAR_AT_OP,))
         if name.endswith("_powerup"):
             (d / "tail.tsv").write_text("time v(vmid) i(Viu)\n1.6e-07 0.3255 {0:.4e}\n2e-07 0.3255 {0:.4e}\n"
                                         .format(powerup_i0))

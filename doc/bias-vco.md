@@ -68,9 +68,10 @@ root of the scale. V0, Kvco/f and the V-to-I's pole are unchanged by constructio
 
 ## Figures at tt (schematic)
 
-The split into unit instances left the ring table within 0.004% at every point (band 7 at 0.45 V:
-8.3637 before, 8.3634 GHz after; every other point within 0.0001 GHz), against the table's own 0.1%
-repeatability. The figures below are from the run after the split.
+The split into unit instances left the ring table within 0.004% at every point (the largest change is
+band 7 at 0.45 V, 8.3637 before and 8.3634 GHz after), well inside the 0.20% that a period drifts within
+the table's own windows at tt, so the band plan, the logic's cal limits and the model fits stand. The
+figures below are from the run after the split.
 
 | figure at tt | single devices (68 in the VCO) | unit instances (123) |
 |---|---|---|
@@ -80,8 +81,8 @@ repeatability. The figures below are from the run after the split.
 | devices in the vco bench | 241 | 296 |
 | vco bench wall time (shared machine) | 1.33 min | 1.61 min |
 
-Runs: `signoff sim signoff/akerin.toml vco --corner tt`, before and after the split (build/sig-vco-before
-and build/sig-vco-after). Every bench that holds the ring carries the 55 extra devices.
+Runs: `signoff sim signoff/akerin.toml vco --corner tt` on this design and on the one before the split.
+Every bench that holds the ring carries the 55 extra devices.
 
 | figure | value | run |
 |---|---|---|
@@ -170,6 +171,27 @@ The first cut (R_deg = 9.4 kOhm, I0 = 16 uA, 1/5.5 of every width here) met the 
 corners, with bands at vmid 0.4% below to 3.3% above these and a least DR-2 margin of +2.34%
 (ss_cold). Its VCO drew 0.22 mW near 5 GHz at tt.
 
+## Band margin with mismatch
+
+DR-2 asks that each band tune above and below vmid, inside 0.20..0.45 V, by at least half the larger
+step to its neighbours plus one count (1.56%) plus 2%. The tightest band is 7 at ss_hot (+1.14% on the
+nominal schematic). `make band-margin-seeded` checks it with mismatch: it runs the `vco` bench at ss_hot
+with AKERIN_VCO_SEEDS=30, and after the nominal table it draws, for each of 30 seeds (5000..5029), a
+12 mV delvtrand on every transistor of the bias block, the VCO and the prescaler, powers the seed up on
+its own (160 ns at a 40 ps maximum step) and measures bands 6 and 7 at 0.20 V, the seed's own vmid and
+0.45 V, two runs at a time. It prints each seed's margin and dr2_margin_seeded_pct, the worst, and exits
+1 when that is below 0. It took 9.7 minutes on a shared machine; CI does not run it.
+
+| band 7 at ss_hot (schematic) | nominal | 30 seeds: mean +- sigma | worst |
+|---|---|---|---|
+| DR-2 margin (%) | +1.14 | +1.97 +- 2.63 | -2.15 (seed 5026) |
+| tuning above / below vmid (%) | 23.05 / 17.76 | 23.6 +- 2.8 / 18.9 +- 3.0 | 19.81 / 13.78 |
+| vmid (V) | 0.3112 | 0.3121 +- 0.0083 | |
+
+The worst margin is -2.15% and 6 of the 30 seeds are below 0, so the band plan's margin does not hold
+on every die (doc/failures/vco-band-margin-seeded.md). About half of the spread is the vmid buffer's
+offset and the rest the V-to-I's gain against I0.
+
 ## Phase noise and jitter (estimate)
 
 ngspice's transient is noiseless, so jitter is estimated by akerin/noise.py, and every figure below is
@@ -215,7 +237,8 @@ The same budget gave 10.9 ps at tt for the first cut, 10.6 ps of it from the con
   top), 12.0 GHz/V at band 7 and vmid at tt, 13.9 GHz/V at ff_cold, against the spur budget's 7 GHz/V.
 - The V-to-I's loop gain is ~11: Kvco is ~9% under 1/R_deg and compresses outside 0.20..0.45 V.
 - Band steps are uneven (binary capacitors): 11.5% at the bottom, 23.6..29.9% at the top. The least DR-2
-  margin is +1.08% (band 7, ss_hot), against +2.57% there on the first cut.
+  margin is +1.14% (band 7, ss_hot), against +2.57% there on the first cut, and -2.15% at worst over 30
+  mismatch seeds.
 - vmid carries the buffer's offset: +1.8 mV at tt (`bias` bench), +7.3 mV at ff_hot (`hold` bench).
 - The vmid sink is class A from the V/R reference: at ss_hot (R x1.2) it has 66 uA, so its Rout sinking
   60 uA is 386 Ohm (limit 500).
