@@ -33,6 +33,10 @@ F_TOLERANCE = 0.02    # the nominal ring within 2% of the target
 EDGE = 20e-12
 T_STEP = 2e-12        # maximum time step, as the vco bench's (ring frequency) and the old buffer bench's
 T_RST = 0.1e-9
+# The power-up takes a 40 ps maximum step: at the ring table's 50 ps trap stalled in the supply ramp at
+# ss_cold, where the bias block also needs the ring table's 120 ns (at 100 ns I0 still moved 0.2%).
+POWERUP_S = 120e-9
+POWERUP_STEP_S = 40e-12
 REF_PULSES = (0.2e-9, 0.45e-9, 0.7e-9)   # ref rising edges; 125 ps high each
 # The nominal run releases the ring at t = 0 and hands the selector over by about 0.8 ns; its duty is
 # read over the last NOMINAL_PERIODS. Its state at the pin's last rising edge starts every seed's run.
@@ -41,15 +45,16 @@ REF_PULSES = (0.2e-9, 0.45e-9, 0.7e-9)   # ref rising edges; 125 ps high each
 T_NOMINAL = 1.8e-9
 NOMINAL_PERIODS = 3.2
 SETTLE_PERIODS = 0.6
-SEED_PERIODS = 2.4
+SEED_PERIODS = 2.3
 # A seed's run solves the V-to-I and the diodes' nodes for its own devices and holds every other node
-# at the nominal run's state.
-CHAIN_NODES = ("iu_b", "iu_vco", "xvco.pbl", "xvco.tn", "xvco.a1", "xvco.g", "xvco.tp", "xvco.a2",
-               "xvco.vr", "xvco.pd")
+# at the nominal run's state. The amplifiers' bias diode pbl is held too: solved, it gave a singular
+# matrix for seed 4009 at tt.
+CHAIN_NODES = ("iu_b", "iu_vco", "xvco.tn", "xvco.a1", "xvco.g", "xvco.tp", "xvco.a2", "xvco.vr", "xvco.pd")
 CONTROL_NODES = ("en", "vctrl", "band2", "band1", "band0", "iu_b", "iu_vco")
-# The nominal run solves the VCO's nodes with en = 1 but holds the ring where the power-up parked it
-# and the amplifiers' PMOS bias diode, which en does not move: solved, it gave a singular matrix at tt.
-NOMINAL_HELD = vcochar.RING_NODES + ("xvco.pbl",)
+# The nominal run solves the nodes that en and the band move, and holds every other node where the
+# power-up left it: solved, the amplifiers' bias diode pbl (tt) and the restorer's ckb (ss_cold) gave a
+# singular matrix.
+NOMINAL_FREE = re.compile(r"xvco\.(enb|bk\d|x\d\d|tn|a1|g|tp|a2|vr|pd)")
 
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 
@@ -102,8 +107,7 @@ def case(hdr, net, vdd, mode, band=0, vctrl=0.2, t_stop=None, t_save=0.0, start=
          "trst": T_RST, "tref1": REF_PULSES[0], "tref2": REF_PULSES[1], "tref3": REF_PULSES[2]}
     if mode == "powerup":
         p.update(vdd0=0.0, tramp=vcochar.POWERUP_RAMP_S, en=0.0, rst0=0.0, refhi=0.0,
-                 tstop=vcochar.POWERUP_S, tsave=vcochar.POWERUP_S - vcochar.POWERUP_TAIL_S,
-                 tmax=vcochar.POWERUP_STEP_S)
+                 tstop=POWERUP_S, tsave=POWERUP_S - vcochar.POWERUP_TAIL_S, tmax=POWERUP_STEP_S)
     elif mode == "nominal":
         p.update(vdd0=vdd, tramp=EDGE, en=vdd, rst0=0.0, refhi=vdd, tstop=t_stop, tsave=t_save, tmax=T_STEP)
     elif mode == "seed":
@@ -173,7 +177,7 @@ def main():
         band, vctrl = op[f]
         t_save = T_NOMINAL - NOMINAL_PERIODS / f
         text = case(hdr, net, vdd, "nominal", band, vctrl, T_NOMINAL, t_save, up,
-                    lambda n: n not in CONTROL_NODES and (n in NOMINAL_HELD or not n.startswith("xvco.")))
+                    lambda n: n not in CONTROL_NODES and not NOMINAL_FREE.fullmatch(n))
         d, tab = run(text, f"buffer-{corner}-nominal-{f / 1e9:.2f}")
         t, out = tab["time"], tab["v(out)"]
         f_meas = measure.frequency(t, tab["v(ck)"], vdd / 2)

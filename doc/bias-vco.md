@@ -87,14 +87,14 @@ Every bench that holds the ring carries the 55 extra devices.
 | figure | value | run |
 |---|---|---|
 | f_low_ghz (band 0, 0.20 V; row vco_low, at most 3.75) | 1.693 | `vco` tt |
-| f_high_ghz (band 7, 0.45 V; row vco_high, at least 5.0) | 8.368 | `vco` tt |
+| f_high_ghz (band 7, 0.45 V; row vco_high, at least 5.0) | 8.363 | `vco` tt |
 | overlap_pct (row band_overlap, at least 8) | 28.9 .. 45.8 | `vco` tt |
-| band 0 / band 7 at vmid | 2.217 / 6.892 GHz | `vco` tt |
-| kvco at vmid, band 0 .. 7 | 4.23 .. 11.96 GHz/V | `vco` tt |
-| tuning above / below vmid inside 0.20..0.45 V (least over bands) | 21.4% / 22.0% | `vco` tt |
+| band 0 / band 7 at vmid | 2.217 / 6.894 GHz | `vco` tt |
+| kvco at vmid, band 0 .. 7 | 4.23 .. 11.94 GHz/V | `vco` tt |
+| tuning above / below vmid inside 0.20..0.45 V (least over bands) | 21.3% / 22.0% | `vco` tt |
 | largest band step at vmid | 23.6% (band 6 to 7) | `vco` tt |
-| DR-2 margin (least over bands) | +6.07% (band 7) | `vco` tt |
-| VCO power at the table point nearest 5 GHz (band 4, 0.45 V) | 1.697 mW | `vco` tt |
+| DR-2 margin (least over bands) | +5.97% (band 7) | `vco` tt |
+| VCO power at the table point nearest 5 GHz (band 4, 0.45 V) | 1.696 mW | `vco` tt |
 | vmid (hold = 1, loaded by the VCO bench only) | 0.3274 V | `vco` tt |
 | I_u at iu_cp, I0 at iu_vco | 4.094 uA, 89.76 uA | `bias` tt (benches/bias.sp) |
 | vbn unit | 1.14 uA a fin (l = 40n) | `bias` tt |

@@ -119,7 +119,7 @@ in the vco bench's table at that corner; the nominal run must come within 2% of 
 ring parked and the selector in reset, then a nominal run at each frequency, which releases the ring and
 hands the selector over. Each of 30 fixed seeds (numpy default generator, seeds 4000..4029) draws a
 12 mV sigma delvtrand for every transistor of the VCO, the selector and the buffer, and runs from the
-nominal run's state at the pin's last rising edge for 3.0 periods; duty_pct is the mean over the whole
+nominal run's state at the pin's last rising edge for 2.9 periods; duty_pct is the mean over the whole
 periods from 0.6 periods on, at vdd/2 of the pin, once a seed and frequency. The bias and the prescaler
 are not seeded, because they set the frequency and the load, not the duty.
 
