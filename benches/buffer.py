@@ -33,10 +33,12 @@ F_TOLERANCE = 0.02    # the nominal ring within 2% of the target
 EDGE = 20e-12
 T_STEP = 2e-12        # maximum time step, as the vco bench's (ring frequency) and the old buffer bench's
 T_RST = 0.1e-9
-# The power-up takes a 40 ps maximum step: at the ring table's 50 ps trap stalled in the supply ramp at
-# ss_cold, where the bias block also needs the ring table's 120 ns (at 100 ns I0 still moved 0.2%).
+# The power-up ramps the supply over 4 ns at a 40 ps maximum step: over the ring table's 2 ns, trap
+# stalled in the ramp at ss_cold (50 ps) and at ff_cold (40 ps). The bias block needs the ring table's
+# 120 ns at ss_cold (at 100 ns I0 still moved 0.2%).
 POWERUP_S = 120e-9
 POWERUP_STEP_S = 40e-12
+POWERUP_RAMP_S = 4e-9
 REF_PULSES = (0.2e-9, 0.45e-9, 0.7e-9)   # ref rising edges; 125 ps high each
 # The nominal run releases the ring at t = 0 and hands the selector over by about 0.8 ns; its duty is
 # read over the last NOMINAL_PERIODS. Its state at the pin's last rising edge starts every seed's run.
@@ -106,7 +108,7 @@ def case(hdr, net, vdd, mode, band=0, vctrl=0.2, t_stop=None, t_save=0.0, start=
     p = {"vdd": vdd, "edge": EDGE, "vctrl": vctrl, "b2": bits[2], "b1": bits[1], "b0": bits[0],
          "trst": T_RST, "tref1": REF_PULSES[0], "tref2": REF_PULSES[1], "tref3": REF_PULSES[2]}
     if mode == "powerup":
-        p.update(vdd0=0.0, tramp=vcochar.POWERUP_RAMP_S, en=0.0, rst0=0.0, refhi=0.0,
+        p.update(vdd0=0.0, tramp=POWERUP_RAMP_S, en=0.0, rst0=0.0, refhi=0.0,
                  tstop=POWERUP_S, tsave=POWERUP_S - vcochar.POWERUP_TAIL_S, tmax=POWERUP_STEP_S)
     elif mode == "nominal":
         p.update(vdd0=vdd, tramp=EDGE, en=vdd, rst0=0.0, refhi=vdd, tstop=t_stop, tsave=t_save, tmax=T_STEP)

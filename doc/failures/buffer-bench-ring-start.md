@@ -1,4 +1,4 @@
-# buffer: the bench with the ring failed six ways before its first full runs
+# buffer: the bench with the ring failed seven ways before its first full runs
 
 **Run:** `signoff sim signoff/akerin.toml buffer --corner tt`, schematic, while the bench was built on
 the ring (bias, VCO, prescaler, selector and buffer on transistors).
@@ -12,6 +12,7 @@ the ring (bias, VCO, prescaler, selector and buffer on transistors).
 | seed 4011 at 3.75 GHz: one rising crossing in the window | at the nominal band and vctrl the seeded rings ran at periods of 211 to 283 ps against 266.7 ps, and a window of two nominal periods from a point of arbitrary phase can hold one rise | a seed's run starts from the nominal run's state at the pin's last rising edge and reads 0.6 to 2.9 nominal periods, which holds a whole period for a ring up to 45% slow |
 
 | power-up at ss_cold: `Timestep too small; time = 1.1446e-09 ... trouble with node "en"` | trap stalled in the 2 ns supply ramp at the ring table's 50 ps maximum step | the power-up takes a 40 ps step; it keeps 120 ns, because at 100 ns I0 still moved 0.20% over the last 30 ns at ss_cold |
+| power-up at ff_cold, at 40 ps: `Timestep too small; time = 9.346e-10 ... trouble with node "en"` | the same stall in the 2 ns ramp | the supply ramps over 4 ns; the power-up then passes at all five corners at 40 ps (a 25 ps step with the 2 ns ramp also passed at ff_cold) |
 
 The seeds' frequency spread is the V-to-I copy and the diode-to-starver mirrors: the bench keeps each
 seed at the nominal band and vctrl, where the loop would retune it. The nominal duty moves by 0.12%
