@@ -18,15 +18,22 @@ misses, worst at ff_cold (46.31..53.37%) and ss_cold (46.35..53.33%).
 ss_hot (47.74..52.63%) and ff_hot (47.61..52.66%) miss too; doc/selector-outbuf.md has every corner.
 
 **Cause:** the ring's own threshold mismatch. The same selector and buffer fed from a 50% source gave
-0.19 to 0.32% (sigma) over the same kind of seeds, so the ring adds about 1.3% at tt and 1.5% at
-the cold corners. The duty of r5 is three falling and two rising stage delays over the five of each, so a draw
-on one stage's starver moves its share of the period directly. A seed's duty at the two frequencies is
-correlated 0.998 (tt), so each die carries one fixed offset. The unit instances (four a starver, two and
-three a restorer device) already halve each starver's share; more units would divide it further, at a
-cost in every bench that holds the ring.
+0.19 to 0.32% (sigma) over the same kind of seeds, so the ring adds about 1.3% at tt and 1.5% at the
+cold corners. The duty of r5 is three falling and two rising stage delays over the five of each, so a
+draw on one stage's devices moves its share of the period directly. A seed's duty at the two
+frequencies is correlated 0.998 (tt), so each die carries one fixed offset. A sensitivity run at tt
+that seeded one group of the VCO at a time (12 seeds, scripts kept out of the project) splits it:
+
+| seeded group | instances | duty sigma, 3.75 / 5.0 GHz (%) |
+|---|---|---|
+| starvers (4 units each) | 40 | 0.68 / 0.65 |
+| ring inverters (single 242-fin devices) | 10 | 0.54 / 0.53 |
+| restorer and ck driver (2 and 3 units) | 10 | 0.41 / 0.43 |
+| the rest (V-to-I, diodes, band switches, controls), by difference | 63 | about 0.8 |
+
+More units would divide each share further, at a cost in every bench that holds the ring.
 
 **Fix:** not fixed; this is the stretch row's next attempt. A duty corrector between the restorer and
-the selector (an integrator of the pin's duty trimming the restorer's threshold, or a
-self-biased inverter stage with its own trip point held at the clock's mean) is the usual repair. It
-was not built: the bench already takes 4.7 of its 4.9 minutes a corner, and a corrector's settling
+the selector (an integrator of the clock's duty that trims the restorer's threshold) is the usual
+repair. It was not built: the bench already takes 4.7 of its 4.9 minutes a corner, and a corrector's settling
 would lengthen every seed's run.
