@@ -173,7 +173,7 @@ def main():
     vcochar.check_powerup(tab, d)
     up = vcochar.read_nodes(d / "nodes.raw")
 
-    # release the ring at each target, hand the selector over, keep the last point
+    # release the ring at each target, hand the selector over, keep the state at the last pin rise
     snapshots = {}
     for f in TARGETS_HZ:
         band, vctrl = op[f]

@@ -131,15 +131,14 @@ are not seeded, because they set the frequency and the load, not the duty.
 | ss_cold | 5.0 | 6, 0.3423 V | 49.80 | 49.77 +- 1.53 | 46.35 .. 53.33 | 5 of 30 |
 | ss_hot | 3.75 | 5, 0.3317 V | 50.00 | 49.94 +- 1.18 | 47.74 .. 52.63 | 4 of 30 |
 | ss_hot | 5.0 | 6, 0.3540 V | 49.78 | 49.93 +- 1.17 | 47.88 .. 52.57 | 3 of 30 |
-| ff_hot | 3.75 | 2, 0.3367 V | 50.17 | 50.11 +- 1.11 | 47.61 .. 52.66 | 4 of 30 |
+| ff_hot | 3.75 | 2, 0.3367 V | 50.17 | 50.11 +- 1.11 | 47.62 .. 52.66 | 4 of 30 |
 | ff_hot | 5.0 | 4, 0.3636 V | 49.97 | 50.08 +- 1.10 | 47.67 .. 52.58 | 3 of 30 |
 | ff_cold | 3.75 | 2, 0.3288 V | 50.11 | 50.04 +- 1.49 | 46.31 .. 53.36 | 4 of 30 |
 | ff_cold | 5.0 | 4, 0.3497 V | 50.07 | 49.99 +- 1.50 | 46.31 .. 53.37 | 4 of 30 |
 
 Runs: `signoff sim signoff/akerin.toml buffer --corner C` (schematic), two corners at a time on a
-shared machine: 4.8 minutes at tt and 4.4 to 5.4 at the other corners, against an allowance of 4.9.
-The ss_hot and ff_hot runs had a 2 ns supply ramp in the power-up (now 4 ns), which moved the tt
-figures by under 0.01%. The stretch row misses at every corner, worst at ff_cold (46.31%) and ss_cold
+shared machine: 4.8 minutes at tt and 4.2 to 5.4 at the other corners, against an allowance of 4.9.
+The stretch row misses at every corner, worst at ff_cold (46.31%) and ss_cold
 (53.33%) (doc/failures/buffer-ring-duty-mismatch.md). A
 seed's ring runs at its own frequency, up to 26% from the target at tt, because the bench keeps the
 nominal band and vctrl where the loop would retune; the nominal duty moves by only 0.12% from 3.75 to

@@ -15,7 +15,7 @@ misses, worst at ff_cold (46.31..53.37%) and ss_cold (46.35..53.33%).
 | ff_cold | 3.75 | 50.11 | 50.04 +- 1.49 | 46.31 .. 53.36 | 4 |
 | ff_cold | 5.0 | 50.07 | 49.99 +- 1.50 | 46.31 .. 53.37 | 4 |
 
-ss_hot (47.74..52.63%) and ff_hot (47.61..52.66%) miss too; doc/selector-outbuf.md has every corner.
+ss_hot (47.74..52.63%) and ff_hot (47.62..52.66%) miss too; doc/selector-outbuf.md has every corner.
 
 **Cause:** the ring's own threshold mismatch. The same selector and buffer fed from a 50% source gave
 0.19 to 0.32% (sigma) over the same kind of seeds, so the ring adds about 1.3% at tt and 1.5% at the
@@ -35,5 +35,5 @@ More units would divide each share further, at a cost in every bench that holds 
 
 **Fix:** not fixed; this is the stretch row's next attempt. A duty corrector between the restorer and
 the selector (an integrator of the clock's duty that trims the restorer's threshold) is the usual
-repair. It was not built: the bench already takes 4.7 of its 4.9 minutes a corner, and a corrector's settling
+repair. It was not built: the bench already takes 4.8 of its 4.9 minutes a corner at tt, and a corrector's settling
 would lengthen every seed's run.
