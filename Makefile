@@ -45,6 +45,12 @@ phase-noise: deps build
 pump-dump: deps
 	signoff sim benches/dev/pump-dump.toml dump --corner ss_cold --out build/sig-pump-dump
 
+# seeded band margin at the tightest corner
+# Band 7 at ss_hot over 30 seeds, two runs at a time; outside CI (about 15 minutes).
+.PHONY: band-margin-seeded
+band-margin-seeded: deps
+	AKERIN_VCO_SEEDS=30 signoff sim signoff/akerin.toml vco --corner ss_hot --out build/sig-band-margin
+
 signoff: deps build
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \

@@ -253,10 +253,12 @@ def fake_run(tmp_path, monkeypatch, i0_start, f_hz=10e9, with_i0=True, powerup_i
         rows.append(f"{t[k]:.6e} {ck[k]:.4f} 0.3 0.3255 -1e-3" + (f" {i0[k]:.3e}" if with_i0 else ""))
     decks = {}
 
-    def run(text, name):
+    def run(text, name, allow=()):
         d = tmp_path / name
         d.mkdir(exist_ok=True)
         decks[name] = text
+        # only the table run may meet a singular matrix at an internal node of the operating point
+        assert allow == (() if name.endswith("_powerup") else (spice.SINGULAR_AT_OP,))
         if name.endswith("_powerup"):
             (d / "tail.tsv").write_text("time v(vmid) i(Viu)\n1.6e-07 0.3255 {0:.4e}\n2e-07 0.3255 {0:.4e}\n"
                                         .format(powerup_i0))
@@ -294,3 +296,27 @@ def test_measure_fails_when_the_powerup_left_the_bias_off(tmp_path, monkeypatch)
 def test_measure_fails_on_a_missing_current(tmp_path, monkeypatch):
     with pytest.raises(spice.SimError, match="no column"):
         fake_run(tmp_path, monkeypatch, 88e-6, with_i0=False)
+
+
+def test_read_nodes_at_a_time_takes_the_point_before_it(tmp_path):
+    p = tmp_path / "nodes.raw"
+    p.write_text(RAW)
+    assert vcochar.read_nodes(p, at=1.8e-7) == {"vbn": 0.25, "xbias.vk": 0.40}
+    assert vcochar.read_nodes(p, at=2.0e-7) == {"vbn": 0.31, "xbias.vk": 0.42}
+    with pytest.raises(spice.SimError, match="starts after"):
+        vcochar.read_nodes(p, at=1.5e-7)
+
+
+def test_powerup_deck_takes_its_step(tmp_path):
+    text, _ = vcochar.powerup_deck(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                   netlist(tmp_path), bands=[6, 7], step=40e-12)
+    tran = next(ln for ln in text.splitlines() if ln.startswith(".tran")).split()
+    assert float(tran[4]) == pytest.approx(40e-12) and tran[5] == "uic"
+
+
+def test_powerup_deck_takes_its_length(tmp_path):
+    text, _ = vcochar.powerup_deck(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                   netlist(tmp_path), bands=[6, 7], length=160e-9)
+    tran = next(ln for ln in text.splitlines() if ln.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(160e-9)
+    assert float(tran[3]) == pytest.approx(160e-9 - vcochar.POWERUP_TAIL_S)
