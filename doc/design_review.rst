@@ -149,63 +149,63 @@ another run.
    * - R-13
      - With rst_n held low from power-up the fb domain is never reset, so lor and STATUS[2] are unknown and the search waits for ever.
      - high
-     - The fb domain is reset from the ref domain's synchronised reset and en, so that it is asserted while rst_n is low.
-     - A phase of the reset test (tests/rtl/tb_akerin_ctrl_reset.sv, row logic_reset) with rst_n low from time zero.
+     - The fb domain is reset from the ref domain's synchronised reset and en, so that it is asserted while rst_n is low whatever en does (rtl/akerin_ctrl.sv).
+     - The phase "rst_n low from time zero" of `make rtl-ctrl-reset` (tests/rtl/tb_akerin_ctrl_reset.sv, row logic_reset), which fails on the old logic.
    * - R-14
      - Lock windows can't see a frequency error under about 1/128, so a loop slipping a cycle every 100 to 400 reference cycles declares lock and hands over again after each loss.
      - high
-     - A longer exact-count run comes before the first handover, and a second loss of lock in the same band raises the unstable flag (STATUS[13], EVENTS[4]) instead of another handover.
-     - Cases slipping every 100 and every 400 reference cycles (tests/rtl/tb_akerin_ctrl.sv) hand over at most once.
+     - Lock needs 13 windows in a row that each count exactly 32 (LOCK_WINDOWS in rtl/akerin_lockdet.sv), and a second loss of lock in the same band parks the part on the reference with unstable (STATUS[13], EVENTS[4]).
+     - Cases of `make rtl-ctrl-bench` slipping one cycle in 100 and one in 400 of both signs hand over at most once, an exact loop locks once, and the `logic` bench's band_override and lock_windows cases run through the model.
    * - R-15
      - A second loss of reference 11 to 15 edges after the first returned leaves trip clear for the whole outage, with no lor, no event and the output on the VCO.
      - high
-     - trip is cleared on the rising edge of the release, not at its level (rtl/akerin_refmon.sv).
-     - Cases of two outages 8, 12 and 16 edges apart (tests/rtl/tb_akerin_ctrl.sv).
+     - The monitor clears trip on the rising edge of the release, and the sequencer raises the release again if trip is still held 32 cycles later (rtl/akerin_refmon.sv, rtl/akerin_seq.sv).
+     - Cases of `make rtl-ctrl-bench` with two outages 8, 12 and 16 edges apart keep lor high throughout, and the 12-edge case fails on the old logic.
    * - R-16
      - cal_fail's limits come from a superseded ring table with no count of margin, so a band 12% off target is kept with cal_fail = 0, and acquisition never times out.
      - high
-     - The limits come from the current ring table with one count of margin, and an acquisition time-out raises a flag (STATUS[14], EVENTS[5]).
-     - Cases at both limits' edges and with every band 12% short of N = 16 (tests/rtl/tb_akerin_ctrl.sv).
+     - The limits (56 and 76 counts of 64) come from the vco bench at the five corners with one count of margin, the search keeps the nearer band unless only the other passes, and ACQ_TIMEOUT_CYC = 1024 parks the part with acq_timeout (STATUS[14], EVENTS[5]).
+     - Cases of `make rtl-bench` and `make rtl-ctrl-bench` at both limits' edges and with every band 12% short of N = 16, and the `logic` bench's short_bands case.
    * - R-17
      - The driver counts its time-outs in reference cycles and reads lor through the ref domain, so on a part it can neither see a loss of reference nor time out.
      - high
-     - The driver sees a loss of reference by the lor pin or the host's timer, and its fake device follows the RTL (sw/).
-     - The `logic` bench's loss-of-reference scenario runs through the driver's time-out path.
+     - The driver waits on the host's own timer, gives up a bus access that times out, reads the lor pin, returns at once from change_ratio to the current N, and its host test's fake device is stepped as the RTL is (sw/).
+     - `make sw-test`, and the `logic` bench's lor_locked (seen by the bus time-out), lor_search (seen on the lor pin), ratio_change and band_override scenarios, which run every routine of sw/README.md.
    * - R-18
      - The noise budget takes df/dV(pd) across a step that removes the iu_vco injection while it adds the pd one, so its largest share is too large.
      - medium
-     - Each gain is taken against the base window in a pure function (akerin/noise.py).
-     - A synthetic f = a·v_iu + b·v_pd with a ≠ b, stepped in both orders (tests/test_noise.py).
+     - Each gain is taken against the base window by the pure function control_gains (akerin/noise.py).
+     - A synthetic f = a·v_iu + b·v_pd with a ≠ b stepped in both orders (tests/test_noise.py), and row jitter with every source's share printed by the `model` bench.
    * - R-19
      - The phase margin wraps at ±180°, so an unstable loop reads a margin of about 355°.
      - medium
-     - The margin is summed from the phases of the loop's factors, and a margin that is not positive is an error (akerin/model.py).
-     - A case whose margin must read negative (tests/test_model.py).
+     - The margin is the sum of the phases of the loop's factors, and the `model` bench stops after printing a margin that is not positive (akerin/model.py, benches/model.py).
+     - The tt fit with C1 = 0.5 pF must read −4.24° (tests/test_model.py), a negative margin stops the bench (tests/test_loop_bench.py), and the fault lpf_c1_tenth is caught by row phase_margin.
    * - R-20
      - check_correction in benches/loop.py can't tell correction from drift, so a dead pump with a slowly drifting ring passes.
      - medium
-     - The first cycles' correction must exceed the open-loop run's own drift.
-     - A synthetic open-loop drift that must fail (tests/test_loop_bench.py).
+     - The correction over the first 3 cycles after the step must exceed the drift that the open-loop run's own frequency gives over them.
+     - The dead pump on a ring 0.205% fast must fail, and a real correction must pass in both orders (tests/test_loop_bench.py).
    * - R-21
      - The buffer bench feeds the selector from a 50% source, so the duty figure leaves out the ring, whose single-device mirrors also spend the band margin under mismatch.
      - high
-     - The ring's starvers, diodes, Mvi, Mvc and restorer are unit instances, and the duty comes from the seeded ring through the selector and buffer (blocks/akerin_vco.sp).
-     - Row duty_stretch, `buffer` bench with every device seeded from the ring to the pin.
+     - The ring's starvers, diodes, Mvi, Mvc, restorer and ck driver are parallel unit instances of the same total fins (blocks/akerin_vco.sp), and the buffer bench runs from the ring with the ring, selector and buffer seeded.
+     - Row duty_stretch (`buffer` bench) misses at every corner and `make band-margin-seeded` gives −2.15% at ss_hot, both listed in signoff/pending (stretch-duty, band-margin-seeded) with their failure notes.
    * - R-22
      - The static phase error is benched at pump code 3 only, while the off columns' leakage at the lowest codes adds an error that no bench sees.
      - medium
-     - The registers accept pump codes 2 to 5 only (rtl/akerin_regs.sv).
-     - Row static_phase_error, `detector` bench at codes 2 and 5 at the hot corners.
+     - The registers hold each pump code to 2..5 (rtl/akerin_regs.sv), and the detector bench steps codes 2 and 5 at every control level in each seed's run at ss_hot and ff_hot.
+     - Row static_phase_error, `detector` bench, with codes 2 and 5 at the hot corners and a per-seed check that each code step has settled.
    * - R-23
      - One 12 mV draw takes the dump tails under the code-7 current at ss_cold, and with only up or only down on the dump node runs away.
      - high
-     - The dump tails are biased for code 7 with 3σ of margin (blocks/akerin_cp.sp).
-     - A seeded code-7 pump run at ss_cold, as a make target.
+     - The dump tails come from I_u units on iu_cp, at least twice the code-7 current at every corner (blocks/akerin_cp.sp).
+     - `make pump-dump` (code 7, ss_cold, 30 seeds) gives 68.7 mV of dump error at 3σ against 80 mV, where the old tails gave 314 mV.
    * - R-24
      - The hold gate's PMOS has its well on holdb, so its junctions forward-bias in hold, which the kit's cards carry no diodes to show.
      - high
-     - The PMOS's well goes to vdd (blocks/akerin_lpf.sp).
-     - Row hold_settle, `hold` bench from vctrl at 0 V, 0.45 V and vdd.
+     - The PMOS's well goes to vdd through a new first port of akerin_lpf (blocks/akerin_lpf.sp).
+     - Rows hold_settle and hold_settle_vdd, `hold` bench from vctrl at 0 V, 0.45 V and vdd at every corner.
    * - R-25
      - Documents, failure notes and this table held untrue text, files that don't exist, machine paths and people, and this table was six long tables.
      - low
@@ -235,7 +235,7 @@ another run.
      - No row ran the C++ driver, so the bring-up sequence in the datasheet could be one never run.
      - medium
      - The logic bench's scenarios are the driver's, built by g++ and Verilator in `make build` (sw/sw.mk).
-     - Rows logic_bench and logic_cases, `logic` bench, run ten scenarios, and `make sw-test` runs the driver against a register model.
+     - Rows logic_bench and logic_cases, `logic` bench, run eleven scenarios, and `make sw-test` runs the driver against a register model.
    * - F-1
      - m4 = 1 with S > 0 divides by 17, 18 or 20.
      - medium
