@@ -143,18 +143,19 @@ def _window_mean(t, y, t0, t1):
     return float(np.trapezoid(y[w], t[w]) / (t[w][-1] - t[w][0]))
 
 
+def _phase_means(t, y, windows, levels):
+    """Window means of y at each level, (with up alone on, with dn alone on)."""
+    up = np.full(len(levels), np.nan)
+    dn = np.full(len(levels), np.nan)
+    for phase, k, _, t0, t1 in windows:
+        (up if phase == "up" else dn)[k] = _window_mean(t, y, t0, t1)
+    return up, dn
+
+
 def currents(tab, windows, levels):
     """Up and dn current magnitudes (A) at each level from the run's table."""
-    t, i = tab["time"], tab["i(Vvc)"]
-    i_up = np.full(len(levels), np.nan)
-    i_dn = np.full(len(levels), np.nan)
-    for phase, k, _, t0, t1 in windows:
-        m = _window_mean(t, i, t0, t1)
-        if phase == "up":
-            i_up[k] = m
-        else:
-            i_dn[k] = -m
-    return i_up, i_dn
+    i_up, i_dn = _phase_means(tab["time"], tab["i(Vvc)"], windows, levels)
+    return i_up, -i_dn
 
 
 def last_state(tab):
@@ -172,16 +173,7 @@ def last_state(tab):
 
 def dump_errors(tab, windows, levels):
     """dump - vctrl (V) at each level with up alone on and with dn alone on, window means."""
-    t, e = tab["time"], tab["v(xcp.dump)"] - tab["v(vctrl)"]
-    e_up = np.full(len(levels), np.nan)
-    e_dn = np.full(len(levels), np.nan)
-    for phase, k, _, t0, t1 in windows:
-        m = _window_mean(t, e, t0, t1)
-        if phase == "up":
-            e_up[k] = m
-        else:
-            e_dn[k] = m
-    return e_up, e_dn
+    return _phase_means(tab["time"], tab["v(xcp.dump)"] - tab["v(vctrl)"], windows, levels)
 
 
 def dump_spread(errors):

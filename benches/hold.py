@@ -42,14 +42,20 @@ def hold_edge(t, hold, vdd):
     return t[k] + (mid - hold[k]) * (t[k + 1] - t[k]) / (hold[k + 1] - hold[k])
 
 
-def error_mv(tab, vdd, wait):
-    """|vctrl - vmid| in mV, `wait` seconds after hold rises; (error, t_meas, vctrl, vmid)."""
+def checked_time(tab):
+    """The run's time column, after checking that every column the bench reads is there."""
     for name in ("time", "v(hold)", "v(vctrl)", "v(vmid)"):
         if name not in tab:
             raise ValueError(f"table has no column {name}")
     t = np.asarray(tab["time"], float)
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise ValueError("time column missing or not increasing")
+    return t
+
+
+def error_mv(tab, vdd, wait):
+    """|vctrl - vmid| in mV, `wait` seconds after hold rises; (error, t_meas, vctrl, vmid)."""
+    t = checked_time(tab)
     t_meas = hold_edge(t, tab["v(hold)"], vdd) + wait
     if t_meas > t[-1]:
         raise ValueError(f"run ends at {t[-1] * 1e9:.1f} ns, before the first count at {t_meas * 1e9:.1f} ns")
@@ -63,12 +69,7 @@ def error_mv(tab, vdd, wait):
 def settle_wait(tab, vdd, limit_mv=LIMIT_MV):
     """Time after hold rises from which |vctrl - vmid| stays within limit_mv to the run's end (s);
     None when the run ends outside it."""
-    for name in ("time", "v(hold)", "v(vctrl)", "v(vmid)"):
-        if name not in tab:
-            raise ValueError(f"table has no column {name}")
-    t = np.asarray(tab["time"], float)
-    if t.size < 2 or np.any(np.diff(t) <= 0):
-        raise ValueError("time column missing or not increasing")
+    t = checked_time(tab)
     t_hold = hold_edge(t, tab["v(hold)"], vdd)
     err = np.abs(np.asarray(tab["v(vctrl)"], float) - np.asarray(tab["v(vmid)"], float)) * 1e3
     if not np.all(np.isfinite(err)):
