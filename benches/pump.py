@@ -221,8 +221,11 @@ def vco_run(header, vdd, net_text):
     vcochar.check_powerup(tail, up)
     print(f"# bias powered up: I0 {tail['i(Viu)'][-1] * 1e6:.1f} uA, vmid {tail['v(vmid)'][-1]:.4f} V", flush=True)
     start = vcochar.read_nodes(up / "nodes.raw")
-    folder, _ = spice.run(deck, "pump-vco",
-                          inputs={"case.inc": vco_include(header, vdd, start), "cells.sp": net_text})
+    # The ring's internal device nodes can print a singular matrix while gmin stepping finds the
+    # operating point from the held start, as in the ring table's run.
+    folder, log = spice.run(deck, "pump-vco", allow=(spice.SINGULAR_AT_OP,),
+                            inputs={"case.inc": vco_include(header, vdd, start), "cells.sp": net_text})
+    spice.check_op_log(log)
     tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)", "i(Viu)"])
     vcochar.check_start(tab["i(Viu)"][0], f"at t = 0 ({folder})")
     return tab, folder

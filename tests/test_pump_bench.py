@@ -271,7 +271,7 @@ def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=Tr
     """vco_run on written tables: a flat power-up tail and a measured run with I0 = start_i0 at t = 0."""
     names = []
 
-    def run(text, name, inputs=None):
+    def run(text, name, inputs=None, allow=()):
         d = tmp_path / name
         d.mkdir(exist_ok=True)
         names.append(name)
