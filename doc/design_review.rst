@@ -4,7 +4,7 @@ Akerin review table
 Each finding against the design has one row: the case that fails, its severity, the fix or the reason
 for none, and the test or run that covers it. Severity is *high* when a locked row fails or a part can't
 work as the circuits stand, *medium* when a row or test would pass on a faulty design and *low* when text
-is untrue, and figures are from the clean-clone CI run of 2026-12-23 from 00:38 unless a cell names
+is untrue, and figures are from the clean-clone CI run of 2026-12-23 from 06:45 unless a cell names
 another run.
 
 .. list-table::
@@ -39,13 +39,13 @@ another run.
    * - DR-5
      - Lock windows sample at the edges the loop aligns, so ±1 counts raise loss of lock in steady lock.
      - high
-     - The windows are launched on the reference's falling edge and lock allows \|Δcount\| ≤ 1 (rtl/akerin_lockdet.sv).
+     - The windows are launched on the reference's falling edge, and once locked a window may count \|Δcount\| ≤ 1 (rtl/akerin_lockdet.sv).
      - The `logic` bench's lock_windows case sweeps the ref-to-fb offset through zero with no loss of lock, and the fault logic_window_rising_edge is caught at row logic_bench.
    * - DR-6
      - With one mismatch draw a device the static phase error at 3σ is several times the 30 ps limit.
      - high
      - Every pump current source and its mirror reference is an array of unit instances (blocks/akerin_cp.sp).
-     - Row static_phase_error, `detector` bench over 30 seeds of 12 mV on every transistor, reads 17.3 ps at worst (ss_cold).
+     - Row static_phase_error, `detector` bench over 30 seeds of 12 mV on every transistor, reads 17.4 ps at worst (ss_hot).
    * - DR-7
      - The band plan tolerates less corner spread of the ring than a hold-point current from the beta multiplier gives.
      - high
@@ -55,7 +55,7 @@ another run.
      - The jitter budget was mis-added and not stated at the worst corner.
      - medium
      - Every term is stated at 125 °C, the lowest bandwidth, R ×1.2 and the peak Kvco/f, and the noise budget (akerin/noise.py) carries each source by name.
-     - Row jitter, `model` bench, prints each source's share at every ratio and corner and reads 4.54 ps at worst (ss_hot), where `make phase-noise` makes doc/plots/phase_noise.png.
+     - Row jitter, `model` bench, prints each source's share at every ratio and corner and reads 4.26 ps at worst (ss_hot), where `make phase-noise` makes doc/plots/phase_noise.png.
    * - DR-9
      - The CI budget didn't add up.
      - medium
@@ -95,12 +95,12 @@ another run.
      - The ring's control-chain noise breaks the 5 ps jitter row, and no noiseless transient can show it.
      - high
      - The fixed-current mirrors have filtered gates (20 MΩ, 1 pF, blocks/akerin_bias.sp) and the VCO runs 5.5 times the current at unchanged gm/I (R_deg 1.709 kΩ, I0 88 µA, blocks/akerin_vco.sp).
-     - Row jitter, `model` bench, reads 4.54 ps at worst (ss_hot), and the stretch row jitter_stretch is missed at tt, ss_hot and ss_cold (signoff/pending).
+     - Row jitter, `model` bench, reads 4.26 ps at worst (ss_hot), and the stretch row jitter_stretch is missed at tt and ss_hot (signoff/pending).
    * - R-3
      - The static phase error has no room left for hold-gate leakage at ff_hot, and the up current droops at 0.45 V at ss_hot.
      - high
      - vmid is kept in lock by its buffer and a 4 µA keeper (blocks/akerin_bias.sp), and a replica loop sets the pump's source to the sink's current at the vctrl in use (blocks/akerin_cp.sp).
-     - Row static_phase_error, `detector` bench with the real vmid node and hold gate, reads 17.3 ps at worst (ss_cold).
+     - Row static_phase_error, `detector` bench with the real vmid node and hold gate, reads 17.4 ps at worst (ss_hot).
    * - R-4
      - Single-instance bias mirrors spread the pump current and vmid so far under mismatch that the bandwidth and the lock point leave their ranges at about 2σ.
      - high
@@ -110,7 +110,7 @@ another run.
      - The dump amplifier's tails can't carry the pump codes of 4 and above.
      - high
      - Each half's tail is 56 units of vbn, sized for code 7, the highest code the registers allow (blocks/akerin_cp.sp).
-     - Row ref_spur, `pump` bench at codes 3 and 7, reads −82.8 dBc at worst (ff_hot).
+     - Row ref_spur, `pump` bench at codes 3 and 7, reads −82.6 dBc at worst (ff_hot).
    * - R-6
      - The model is fitted only on the ring, and its pump current, delays, hold path and V-to-I pole are fixed values.
      - medium
@@ -215,17 +215,17 @@ another run.
      - Faults rerun their row's bench at every corner, so the first cost target can't be met.
      - medium
      - Each bench has an allowance and one coarse ring table, and the whole-transistor run is only as long as its rows need, against a target of 45 minutes on 8 cores and 300 core-minutes.
-     - .ci/run prints the wall time and the core-minutes (tools/bench_times.py), 42.1 minutes and 233.8 core-minutes.
+     - .ci/run prints the wall time and the core-minutes (tools/bench_times.py), 43.0 minutes and 257.6 core-minutes.
    * - P-2
      - Most repairs of the control-chain noise move another row: the bandwidth, the tuning margin or the mirrors' saturation.
      - high
      - The repair is that of R-2, filtered mirror gates and then more current at unchanged gm/I with the ring scaled up.
-     - Rows vco_low, vco_high, band_overlap, bandwidth (6.71 MHz at least) and jitter (4.54 ps at worst) are met at every corner on the scaled VCO.
+     - Rows vco_low, vco_high, band_overlap, bandwidth (6.71 MHz at least) and jitter (4.26 ps at worst) are met at every corner on the scaled VCO.
    * - P-3
      - A hold network fast enough to settle C1 before the first count spends the leakage room of R-3.
      - medium
      - The timed wait of R-1 takes its place, with the first-count time read from the RTL.
-     - Rows hold_settle (2.61 mV at worst) and static_phase_error (17.3 ps at worst, with the real vmid node and hold gate) are met.
+     - Rows hold_settle (2.61 mV at worst) and static_phase_error (17.4 ps at worst, with the real vmid node and hold gate) are met.
    * - P-4
      - A budget that refers all noise through kicks on the ring nodes leaves out the control chain and would pass the jitter row.
      - high

@@ -30,7 +30,7 @@ through d_cosim. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 2026-12-23 from 00:38 (`signoff run
+The figures come from the clean-clone run of `.ci/run` on 2026-12-23 from 06:45 (`signoff run
 signoff/akerin.toml`, all five corners of the limits file), except where a row names another run.
 "Schematic" means transistors (ASAP7 LVT, 0.15 fF on every net, ideal R and C with the corner's spread).
 "Model" means the behavioural loop, fitted at each corner to block runs of the same bench. The worst value
@@ -41,35 +41,39 @@ over the corners is given, with its corner.
 | vco_low | ≤ 3.75 GHz | 2.41 GHz | ff_hot | `vco`: band 0 at 0.20 V | schematic |
 | vco_high | ≥ 5.0 GHz | 7.17 GHz | ss_hot | `vco`: band 7 at 0.45 V | schematic |
 | band_overlap | ≥ 8% | 23.0% | ss_hot | `vco`: each adjacent pair over 0.20–0.45 V | schematic |
-| lock_time | ≤ 3 µs | 1.77 µs | ss_hot | `model`: cold start from vctrl = 0 with the whole logic and the driver in d_cosim, N = 12..16 | model |
+| lock_time | ≤ 3 µs | 2.69 µs | ss_hot, ss_cold | `model`: cold start from vctrl = 0 with the whole logic and the driver in d_cosim, N = 12..16; lock needs 13 exact count windows | model |
 | bandwidth | 4–16 MHz | 6.71–8.30 MHz | ff_hot (lowest) | `model`: linearised loop at each ratio's lock point, at the corner's R and C and at every R, C ×0.8 and ×1.2 | model |
-| phase_margin | ≥ 50° | 60.5° | ss_hot | `model`: as bandwidth, with the detector's sampling delay and the fitted V-to-I pole | model |
-| jitter | ≤ 5 ps | 4.54 ps | ss_hot | `model`: noise budget, 10 kHz–100 MHz, every ratio (an estimate: ring ISF and .noise of the schematic, the model's loop, reference ideal) | model, estimate |
-| jitter_stretch (stretch) | ≤ 4 ps | 4.54 ps, missed at tt, ss_hot, ss_cold | ss_hot | as jitter | model, estimate |
+| phase_margin | ≥ 50° | 60.5° | ss_hot | `model`: as bandwidth, the sum of the factors' phases with the detector's sampling delay and the fitted V-to-I pole | model |
+| jitter | ≤ 5 ps | 4.26 ps | ss_hot | `model`: noise budget, 10 kHz–100 MHz, every ratio (an estimate: ring ISF and .noise of the schematic, the model's loop, reference ideal) | model, estimate |
+| jitter_stretch (stretch) | ≤ 4 ps | 4.26 ps, missed at tt (4.003) and ss_hot | ss_hot | as jitter | model, estimate |
 | lock_point | 0.20–0.45 V | 0.272–0.380 V | tt (lowest), ff_hot (highest) | `model`: mean vctrl over the last 10 cycles of each cold start | model |
 | hold_settle | ≤ 10 mV | 2.61 mV | ss_cold | `hold`: \|vctrl − vmid\| 128 ref cycles after hold rises, from 0 V and 0.45 V | schematic |
-| ref_spur | ≤ −35 dBc | −82.8 dBc | ff_hot | `pump`: ripple at fref and band 7's Kvco, 0.20 V, vmid, 0.45 V, codes 3 and 7 | schematic |
-| static_phase_error | ≤ 30 ps | 17.3 ps | ss_cold | `detector`: \|mean\| + 3σ over 30 seeds of 12 mV, at 0.20 V, vmid, 0.45 V, each seed from its own operating point (tt 12.6, ss_hot 16.0, ff_hot 10.1, ff_cold 10.6 ps) | schematic |
+| hold_settle_vdd (project row) | ≤ 10 mV | 4.04 mV | ss_cold | `hold`: as hold_settle, from vctrl and C1 at vdd | schematic |
+| ref_spur | ≤ −35 dBc | −82.6 dBc | ff_hot | `pump`: ripple at fref and band 7's Kvco, 0.20 V, vmid, 0.45 V, codes 3 and 7 | schematic |
+| static_phase_error | ≤ 30 ps | 17.4 ps | ss_hot (code 2, 0.45 V) | `detector`: \|mean\| + 3σ over 30 seeds of 12 mV, at 0.20 V, vmid, 0.45 V, code 3, and codes 2 and 5 at the hot corners (tt 12.1, ss_cold 16.7, ff_hot 11.2, ff_cold 9.9 ps) | schematic |
 | handover | ≥ 80 ps | 98.9 ps | tt | `selector`: 8 handovers both ways at swept select times | schematic |
 | handover_stopped (project row) | ≥ 80 ps | 99.1 ps | tt | `selstop`: the ring stops with the output on the VCO (ck parked high, and low), then sel_vco falls | schematic |
 | handover_stopped_returned (project row) | ≥ 1 | 1 | every corner | `selstop`: the output follows ref at the end | schematic |
-| duty_stretch (stretch) | 48–52% | 48.9–50.3% | ss_cold, ss_hot | `buffer`: 30 mismatch seeds, 3.75 and 5.0 GHz | schematic |
-| lock_tt | ≤ 30 ps | 10.5 ps | tt | `loop`: whole loop on transistors resumed from its open-loop run, 102 ps reference step, largest \|fb − ref\| over the last 10 cycles; the settling to the static error from the model's run of the same step | schematic |
-| lock | ≤ 30 ps | 15.4 ps | ff_hot | `loop`, as lock_tt (tt 10.5, ss_hot 7.7, ss_cold 10.4, ff_cold 14.0 ps) | schematic |
+| duty_stretch (stretch) | 48–52% | 46.3–53.4%, missed at every corner | ff_cold | `buffer`: the ring at 3.75 and 5.0 GHz through the selector and buffer, 30 seeds on every device of the ring, selector and buffer | schematic |
+| lock_tt | ≤ 30 ps | 10.3 ps | tt | `loop`: whole loop on transistors resumed from its open-loop run, 102 ps reference step, largest \|fb − ref\| over the last 10 cycles; the settling to the static error from the model's run of the same step | schematic |
+| lock | ≤ 30 ps | 15.2 ps | ff_hot | `loop`, as lock_tt (tt 10.3, ss_hot 7.5, ss_cold 10.4, ff_cold 14.4 ps) | schematic |
 | divide_ratio | ≤ 0 | 0 | every corner | `loop`: ring cycles a feedback cycle in the closed loop (N = 16), and the divider open loop at N = 12..16 | schematic |
-| power | ≤ 13 mW | 1.54 mW | tt | `loop`: mean supply power over the last 10 cycles at N = 16, 20 fF load (the logic's power not included) | schematic |
-| model_agreement | ≤ 20% | 7.8% | ss_cold | `loop`: the model's and the transistors' responses to the same step, paired cycle by cycle | model and schematic |
-| logic_bench | ≤ 0 | 0 | tt | `logic`: ten scenarios of the C++ driver through the model with the whole logic | model |
-| logic_cases | ≥ 8 | 10 | tt | `logic`, as above | model |
-| logic_reset | ≤ 0 | 0 | tt | `logic`: Icarus reset test of akerin_ctrl | RTL simulation |
+| power | ≤ 13 mW | 1.57 mW | tt | `loop`: mean supply power over the last 10 cycles at N = 16, 20 fF load (the logic's power not included) | schematic |
+| model_agreement | ≤ 20% | 6.9% | ss_cold | `loop`: the model's and the transistors' responses to the same step, paired cycle by cycle | model and schematic |
+| logic_bench | ≤ 0 | 0 | tt | `logic`: eleven scenarios of the C++ driver through the model with the whole logic | model |
+| logic_cases | ≥ 8 | 11 | tt | `logic`, as above | model |
+| logic_reset | ≤ 0 | 0 | tt | `logic`: Icarus reset test of akerin_ctrl, with rst_n low from time zero | RTL simulation |
 | flow_routed, flow_slack | | not measured | | the stock flow is not built yet | |
 
 The `model` bench also prints, as notes, bandwidth and phase margin at ±3σ of the pump unit current
 (σ = 7.0% from the bias block's seeded run, `signoff sim benches/dev/bias-mismatch.toml spread --corner
-tt`). The noise budget's largest shares at ss_hot, N = 16, are the ring's PMOS copy and diode (about
-2.0 ps), the V-to-I pass and copy devices, the diode Nd and the V-to-I amplifier (model bench notes,
-same run). The phase-noise plot doc/plots/phase_noise.png is `make phase-noise` (the model bench at
-ss_hot), the lock transient doc/plots/lock_transient.png is `make loop-tt`, the tuning curves
+tt`) and at pump codes 2 and 5, the ends of the range the registers accept. The noise budget's largest
+shares at ss_hot are the V-to-I pass and copy devices, the diode Nd and the V-to-I amplifier (model
+bench notes, same run). Two make targets run outside CI and are recorded on the block pages:
+`make pump-dump` (the dump node at code 7, ss_cold, 30 seeds: 68.7 mV at 3σ against 80 mV) and
+`make band-margin-seeded` (band 7's tuning margin at ss_hot over 30 seeds: −2.15% at worst, a miss listed
+in signoff/pending). The phase-noise plot doc/plots/phase_noise.png is `make phase-noise` (the model
+bench at ss_hot), the lock transient doc/plots/lock_transient.png is `make loop-tt`, the tuning curves
 doc/plots/vco_tuning.png are `make vco-tt`, and doc/plots/hold_settle.png is the hold bench at ss_cold.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints. Three planted
@@ -93,29 +97,29 @@ and fault reruns.
 
 ## CI cost
 
-The clean-clone `.ci/run` of 2026-12-23 from 00:38 on 8 cores took 42.1 minutes: 26.8 minutes of
-benches, 14.7 minutes of fault reruns, and the build and tests. The benches took 194.6 core-minutes and
-the fault reruns 39.2, 233.8 core-minutes in all. Both are within the 45 minutes and 300 core-minutes
-aimed at. The detector and pump benches are over their own allowances, which signoff/pending lists.
+The clean-clone `.ci/run` of 2026-12-23 from 06:45 on 8 cores took 43.0 minutes: 29.6 minutes of
+benches, 12.7 minutes of fault reruns, and the build and tests. The benches took 218.6 core-minutes and
+the fault reruns 39.0, 257.6 core-minutes in all, within the 45 minutes and 300 core-minutes aimed at. The buffer bench is over its own allowance at three
+corners, which signoff/pending lists.
 Each bench's wall time a corner, as `.ci/run` printed it:
 
 | bench | minutes a corner | fault rerun |
 |---|---|---|
-| loop | 11.4 to 11.8 | |
-| detector | 9.7 to 12.2 | |
-| logic | 6.3 (tt only) | logic_window_rising_edge, 6.3 |
-| model | 4.5 to 4.7 | lpf_c1_tenth, 4.8 to 5.2 at each corner |
-| pump | 3.0 to 3.7 | |
-| buffer | 2.3 to 2.6 | |
-| selector | 1.4 to 2.1 | selector_rising_edge, 1.3 to 2.0 at each corner |
-| vco | 1.4 to 1.5 | |
-| selstop, hold | about 1.2 and 0.5 | |
+| detector | 10.2 to 10.8, 16.8 and 17.5 at ss_hot and ff_hot (codes 2 and 5 too) | |
+| loop | 10.1 to 10.6 | |
+| logic | 8.3 (tt only) | logic_window_rising_edge, 10.7 |
+| buffer | 4.6 to 5.7 | |
+| model | 4.3 to 5.1 | lpf_c1_tenth, 4.0 to 4.5 at each corner |
+| pump | 3.6 to 4.2 | |
+| selector | 1.1 to 1.8 | selector_rising_edge, 1.1 to 1.9 at each corner |
+| vco | 1.6 to 1.7 | |
+| hold, selstop | 0.7 to 1.4, 0.8 to 1.0 | |
 
 The ring table, which the vco, model, loop and logic benches each run, starts from a power-up run with
 the ring parked and sweeps the bands at each control level in turn. The detector's seeds start from their
-own operating points, the loop's step run resumes from its open-loop run, and the noise budget settles
-from the ring table's power-up. The fault phase is set by the model bench, which the C1 fault reruns at
-five corners two at a time.
+own operating points, the loop's step run resumes from its open-loop run, the model bench runs its five
+cold starts side by side, and the noise budget settles from the ring table's power-up. The fault phase is
+set by the logic bench's rerun, which has its fault's two cores to itself.
 
 ## Tools the project needs
 

@@ -210,26 +210,23 @@ the divider, and integrated from 10 kHz to 100 MHz for each ratio. The pump's gm
 divider's added jitter (0.1 ps a fb edge) are assumed until their benches give them, and the ring's
 and chain's frequency noise is scaled as f^2 from 5 GHz to each ratio's frequency.
 
-The model bench prints jitter_ps and the shares with its fitted loop. With the first cut's loop values
-instead (Icp 16 uA scaled by vdd/R, R 5 kOhm, C1 20 pF, C2 0.67 pF with the corner's spread, V-to-I pole
-0.25 ns, pump on-time 70 ps, Kvco from the VCO bench's table at each lock point), the budget gives:
+The model bench prints jitter_ps and the shares with its fitted loop. In the clean-clone CI run of
+2026-12-23 from 06:45 (model, with the schematic's noise sources) the budget gave:
 
 | corner | jitter, worst ratio (ps) | N = 12 .. 16 (ps) |
 |---|---|---|
-| tt | 3.66 (N = 16) | 3.56 .. 3.66 |
-| ss_hot | 4.56 (N = 16) | 4.45 .. 4.56 |
-| ss_cold | 4.12 (N = 13) | 3.97 .. 4.12 |
-| ff_hot | 3.63 (N = 14) | 3.61 .. 3.63 |
-| ff_cold | 3.19 (N = 13) | 3.10 .. 3.19 |
+| tt | 4.00 (N = 13) | 3.92 .. 4.00 |
+| ss_hot | 4.26 (N = 16) | 4.17 .. 4.26 |
+| ss_cold | 3.83 (N = 13) | 3.74 .. 3.83 |
+| ff_hot | 3.35 (N = 12) | 3.21 .. 3.35 |
+| ff_cold | 2.86 (N = 13) | 2.81 .. 2.86 |
 
-Each corner's sources come from one `noise.measure` run at that corner's N = 16 lock point, which took
-125 to 138 s of wall time on the shared machine. The jitter row (5 ps) holds at every corner in
-this estimate, and the stretch row (4 ps) misses at ss_hot and ss_cold.
+Each corner's sources come from one `noise.measure` run at that corner's N = 16 lock point. The jitter
+row (5 ps) holds at every corner in this estimate, and the stretch row (4 ps) misses at tt and ss_hot.
 
-At ss_hot, N = 16, the largest shares are the PMOS copy and diode Nmp, Npd (2.08 ps), the V-to-I's
-Mvi and Mvc (1.92), the diode Nd (1.85), the V-to-I amplifier (1.80), the filter resistor (1.65) and
-the ring's starvers (1.19). The mirror-gate filter's resistor gives 0.18 ps and the V/R reference 0.01.
-The same budget gave 10.9 ps at tt for the first cut, 10.6 ps of it from the control chain.
+At ss_hot, N = 16, the largest shares are the V-to-I's Mvi and Mvc (1.92 ps), the diode Nd (1.85), the
+V-to-I amplifier (1.80), the filter resistor (1.66), the PMOS copy and diode Nmp, Npd (1.34) and the
+ring's starvers (1.12). The mirror-gate filter's resistor gives 0.17 ps and the V/R reference 0.01.
 
 ## Known weaknesses
 

@@ -13,7 +13,7 @@ model is described in [model/README.md](../model/README.md) and the bring-up dri
 
 ## Specification
 
-Figures are from the clean-clone `.ci/run` of 2026-12-23 from 00:38 unless a row names another run.
+Figures are from the clean-clone `.ci/run` of 2026-12-23 from 06:45 unless a row names another run.
 "Schematic" is transistors, "model" the behavioural loop fitted at each corner to its bench's own block
 runs. Minimum and maximum are over the five corners (tt; ss at 0.665 V, −40 and 125 °C; ff at 0.735 V,
 −40 and 125 °C; R and C at ×1.2 with ss and ×0.8 with ff).
@@ -24,20 +24,24 @@ runs. Minimum and maximum are over the five corners (tt; ss at 0.665 V, −40 an
 | lowest ring frequency (band 0, 0.20 V) | 1.23 | 1.69 | 2.41 | GHz | ≤ 3.75 | `vco`, schematic |
 | highest ring frequency (band 7, 0.45 V) | 7.17 | 8.36 | 9.47 | GHz | ≥ 5.0 | `vco`, schematic |
 | overlap of adjacent bands | 23.0 | | | % | ≥ 8 | `vco`, schematic |
-| lock time from reset release, search included | 1.35 | 1.66 | 1.77 | µs | ≤ 3 | `model`, model |
+| lock time from reset release, search included | 2.27 | 2.58 | 2.69 | µs | ≤ 3 | `model`, model |
 | loop bandwidth, every ratio, R and C ×0.8 and ×1.2 | 6.71 | 7.36–8.30 | 8.30 | MHz | 4 to 16 | `model`, model |
 | phase margin, same points | 60.5 | 61.4 | | ° | ≥ 50 | `model`, model |
-| random jitter, 10 kHz to 100 MHz (estimate) | 3.01 | 4.27 | 4.54 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate |
+| random jitter, 10 kHz to 100 MHz (estimate) | 2.81 | 4.00 | 4.26 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate |
 | control voltage at lock | 0.272 | | 0.380 | V | 0.20 to 0.45 | `model`, model |
 | vctrl − vmid at the search's first count | | 0.69 | 2.61 | mV | ≤ 10 | `hold`, schematic |
-| reference spur | | −83.4 | −82.8 | dBc | ≤ −35 | `pump`, schematic |
-| static phase error, \|mean\| + 3σ, 30 seeds | | 12.6 | 17.3 | ps | ≤ 30 | `detector`, schematic |
+| the same, from vctrl at vdd | | 0.97 | 4.04 | mV | ≤ 10 | `hold`, schematic |
+| reference spur | | −83.1 | −82.6 | dBc | ≤ −35 | `pump`, schematic |
+| static phase error, \|mean\| + 3σ, 30 seeds, pump codes 2 to 5 | | 12.1 | 17.4 | ps | ≤ 30 | `detector`, schematic |
 | shortest output pulse at a handover | 98.9 | | | ps | ≥ 80 | `selector`, schematic |
 | shortest output pulse, ring stopped | 99.1 | | | ps | ≥ 80 | `selstop`, schematic |
-| output duty, 30 seeds, 3.75 and 5.0 GHz | 48.9 | | 50.3 | % | 48 to 52 (stretch) | `buffer`, schematic |
-| phase error after a 102 ps step, last 10 cycles | | 10.5 | 15.4 | ps | ≤ 30 | `loop`, schematic |
-| supply power at 5 GHz into 20 fF (logic not included) | | 1.54 | | mW | ≤ 13 | `loop`, schematic |
-| model against transistors, phase-step response | | 2.6 | 7.8 | % | ≤ 20 | `loop`, model and schematic |
+| output duty from the ring, 30 seeds, 3.75 and 5.0 GHz | 46.3 | | 53.4 | % | 48 to 52 (stretch) | `buffer`, schematic |
+| phase error after a 102 ps step, last 10 cycles | | 10.3 | 15.2 | ps | ≤ 30 | `loop`, schematic |
+| supply power at 5 GHz into 20 fF (logic not included) | | 1.57 | | mW | ≤ 13 | `loop`, schematic |
+| model against transistors, phase-step response | | 2.2 | 6.9 | % | ≤ 20 | `loop`, model and schematic |
+
+The duty row misses its stretch limit at every corner, because the ring's own mismatch gives about 1.3%
+σ of duty (doc/failures/buffer-ring-duty-mismatch.md); no duty corrector is built yet.
 
 The seeded spread of the bias block (30 seeds of 12 mV on every transistor, tt,
 `signoff sim benches/dev/bias-mismatch.toml spread --corner tt`, schematic) is σ = 7.0% for the pump unit
