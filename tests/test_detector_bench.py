@@ -184,7 +184,7 @@ def test_garbled_charge_table_fails(tmp_path):
 
 
 def test_check_filter_needs_c1_node():
-    good = ".subckt akerin_lpf vss vctrl vmid hold holdb\nR1 vctrl nz 5k\nC1 nz vss 20p\n.ends\n"
+    good = ".subckt akerin_lpf vdd vss vctrl vmid hold holdb\nR1 vctrl nz 5k\nC1 nz vss 20p\n.ends\n"
     det.check_filter(good)
     with pytest.raises(Exception):
         det.check_filter(good.replace("nz", "n1"))

@@ -20,7 +20,9 @@ gap takes 300 steps and 690 iterations at the 100 ps ceiling. No step needed mor
   0.023 ps, so the first cycle after a gap is like any other. The first cycle after pump_en is
   not: over the CI seeds its charge differs from the next 0 ps cycle's by up to 36 aC (1.9 ps).
 - Shorter gaps: vctrl's current comes within 0.15 nA of its final value 27 to 28 ns after either
-  step for the slowest seeds at ss_hot, ss_cold and ff_cold (13 to 24 ns at tt and ff_hot).
+  step for most of the slowest seeds at ss_hot, ss_cold and ff_cold (13 to 24 ns at tt and ff_hot).
+  At ss_cold seeds 7120 and 7122 are still 1 to 2 nA off 30 ns after the step to 0.45 V, which moves
+  their offsets there by 0.1 to 0.2 ps.
 - Clock sources as B sources with tanh edges (no breakpoints) stopped at 2.95 ns on "timestep too
   small" at the first edge.
 - trtol = 10 saves 8% of the iterations but moved seed 7124's offset at 0.20 V by 0.31 ps.
