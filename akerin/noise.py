@@ -752,5 +752,5 @@ def plot(res, path, title, shown=8):
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=6.5, loc="center left", bbox_to_anchor=(1.01, 0.5))
     fig.tight_layout()
-    fig.savefig(path)
+    fig.savefig(path, bbox_inches="tight")
     plt.close(fig)
