@@ -123,9 +123,11 @@ The pump's current Icp is (code + 1) I_u, so the bias contributes 7.0% (sigma) t
 pump's own arrays add to it.
 
 The `hold` bench powers up the bias block, the filter with its hold gate, the pump (up and dn off,
-code 3) and the VCO's input (ring parked), with vctrl and C1 starting at 0 V and at 0.45 V. It prints
-error_mv = |vctrl - vmid| at the first count, FIRST_COUNT_CYC reference cycles after hold rises, read
-from rtl/akerin_pkg.sv (128 cycles, 409.6 ns). Row hold_settle allows 10 mV.
+code 3) and the VCO's input (ring parked), with vctrl and C1 starting at 0 V, at 0.45 V and at vdd. It
+prints error_mv = |vctrl - vmid| at the first count, FIRST_COUNT_CYC reference cycles after hold rises,
+read from rtl/akerin_pkg.sv (128 cycles, 409.6 ns), for the first two starts, and error_vdd_mv for the
+start from vdd. Rows hold_settle and hold_settle_vdd allow 10 mV. The start from vdd is in
+doc/pfd-cp-lpf.md's table (4.04 mV at worst, ss_cold).
 
 | corner | error_mv from 0 V | error_mv from 0.45 V | under 10 mV after | under 5 mV after |
 |---|---|---|---|---|
@@ -136,7 +138,7 @@ from rtl/akerin_pkg.sv (128 cycles, 409.6 ns). Row hold_settle allows 10 mV.
 | ff_cold | 0.07 | 0.03 | 21 cycles | 36 cycles |
 
 The last two columns are the later of the two starts, read from the bench's waveforms.
-doc/plots/hold_settle.png shows both starts at ss_cold (written by the bench with AKERIN_PLOT_DIR set:
+doc/plots/hold_settle.png shows the three starts at ss_cold (written by the bench with AKERIN_PLOT_DIR set:
 `AKERIN_PLOT_DIR=$PWD/doc/plots signoff sim signoff/akerin.toml hold --corner ss_cold`).
 
 In lock the hold gate's leakage into vctrl is at most 0.24 nA at ff_hot over vctrl = 0.20 to 0.45 V,
