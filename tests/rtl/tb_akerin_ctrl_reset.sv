@@ -66,6 +66,14 @@ module tb_akerin_ctrl_reset;
     end
   endtask
 
+  // count a search still running 900 ref cycles after a release as a failure of the phase
+  task automatic check_search_done(input string where);
+    if (en !== 1'b1 || dut.state == 4'd0 || dut.state == 4'd1) begin
+      phase_unknowns = phase_unknowns + 1;
+      $display("    search not finished 900 ref cycles %s (state %0d)", where, dut.state);
+    end
+  endtask
+
   task automatic watch(input integer cycles, input string where);
     repeat (cycles) begin
       #3200;
@@ -91,10 +99,7 @@ module tb_akerin_ctrl_reset;
     // release: the search must leave its settle wait and end
     rst_n = 1'b1;
     watch(900, "start after a reset held from time zero");
-    if (en !== 1'b1 || dut.state == 4'd0 || dut.state == 4'd1) begin
-      phase_unknowns = phase_unknowns + 1;
-      $display("    search not finished 900 ref cycles after a reset held from time zero (state %0d)", dut.state);
-    end
+    check_search_done("after a reset held from time zero");
     close_phase("release after a reset held from time zero: the search ends");
 
     // no clock at all
@@ -123,10 +128,7 @@ module tb_akerin_ctrl_reset;
     #777;
     rst_n = 1'b1;
     watch(900, "start after release");
-    if (en !== 1'b1 || dut.state == 4'd0 || dut.state == 4'd1) begin
-      phase_unknowns = phase_unknowns + 1;
-      $display("    search not finished after 900 ref cycles (state %0d)", dut.state);
-    end
+    check_search_done("after release");
     close_phase("release with the reference: known through a whole start");
 
     // reset in the middle of a search
