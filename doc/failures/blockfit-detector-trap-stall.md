@@ -9,7 +9,7 @@ and a 1 Ω source on en, did not help. A copy with the pump and filter removed s
 pump_en), so the detector's own edges were the cause, not the node ngspice named.
 
 **Cause:** the detector's latches switch in a few ps; with a 10 ps ceiling trap's step control could
-not recover at the edge (the same stall as the loop deck's at ff_cold with 4 ps, loop-trap-stall.md).
+not recover at the edge (the same stall as the loop deck's at ff_cold with 4 ps, in the note on the loop bench's trap stall).
 5 ps and 2 ps ran through.
 
 **Fix:** two decks. The detector run (bias, detector, the pump as its load) takes a 5 ps ceiling and

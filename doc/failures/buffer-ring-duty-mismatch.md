@@ -15,7 +15,7 @@ misses, worst at ff_cold (46.31..53.37%) and ss_cold (46.35..53.33%).
 | ff_cold | 3.75 | 50.11 | 50.04 +- 1.49 | 46.31 .. 53.36 | 4 |
 | ff_cold | 5.0 | 50.07 | 49.99 +- 1.50 | 46.31 .. 53.37 | 4 |
 
-ss_hot (47.74..52.63%) and ff_hot (47.62..52.66%) miss too; doc/selector-outbuf.md has every corner.
+ss_hot (47.74..52.63%) and ff_hot (47.62..52.66%) miss too; the selector and buffer page has every corner.
 
 **Cause:** the ring's own threshold mismatch. The same selector and buffer fed from a 50% source gave
 0.19 to 0.32% (sigma) over the same kind of seeds, so the ring adds about 1.3% at tt and 1.5% at the

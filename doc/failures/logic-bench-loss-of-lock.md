@@ -1,7 +1,7 @@
 # Logic bench: a 12% reference step did not lose lock
 
-**Runs:** the logic bench's loss_of_lock case at tt (model with the whole logic in d_cosim, first-cut
-parameters and the model's development ring table), run by its functions from a scratch script.
+**Runs:** the logic bench's loss_of_lock case at tt (model with the whole logic in d_cosim), run on its own
+through the bench's functions with the first cut's parameters and ring table.
 
 **First cut:** the reference stepped from 312.5 MHz to 275 MHz (a 12% longer period) 0.3 us after lock.
 The driver waited 4000 reference cycles for the lol event and never saw it, so the case failed four

@@ -9,7 +9,7 @@ other benches under development (schematic).
 **What changed:** one coarse ring table (0.20 V, vmid, 0.45 V) shared with the model's fit; one open-loop
 run; the step run only as long as its rows need (the model's own step run finds the cycle after which
 the error stays within 20 ps; the transistor run takes that, 3 cycles of margin and the last 10: 22
-cycles, 77 ns at tt); the bias, detector and pump start from a settled state (loop-bias-start.md).
+cycles, 77 ns at tt); the bias, detector and pump start from a settled state (see the note on the loop bench's bias start).
 
 **After:** 21.3 minutes at tt: ring table 4.9 (the VCO bench's deck now waits 50 ns for the bias and
 carries 396 devices), divider at N = 12..16 1.5, block fits 0.8, cold start 0.5, settling 0.7, open loop

@@ -7,8 +7,8 @@ controls as constant sources.
 **What happened:** "Transient solution failed" before the first time step, every node nan.
 
 **Cause:** the TSPC divider's dynamic nodes and the selector's and detector's static latches have no
-single DC operating point with the clocks held at a rail (doc/failures/prescaler-dc-operating-point.md,
-selector-op-ss-cold.md); together they left the Newton iteration nothing to settle on.
+single DC operating point with the clocks held at a rail (see the notes on the
+prescaler's DC operating point and on the selector's operating point at ss_cold); together they left the Newton iteration nothing to settle on.
 
 **Fix:** the loop deck starts as a power-up: the supply and every static control ramp from 0 V in
 200 ps, the divider and selector are held in reset for 1 ns, and only the two filter capacitors carry

@@ -24,6 +24,6 @@ same bench read agreement_pct 35.8% at ss_hot: the transistor error decayed with
 (9.7 ps after 250 ns) where the model undershot. The runs then computed an operating point before the
 power-up, and the start-up kicked vctrl up by 1 to 2 mV; that charge drained into C1 for tens of ns, so
 the ring's frequency drifted after the window in which the open-loop run had measured it. **Fix:** with
-`uic` (loop-operating-point.md) there is no kick (vctrl stays at its start to 0.1 mV), and the step
+`uic` (see the note on the loop's operating point) there is no kick (vctrl stays at its start to 0.1 mV), and the step
 starts at the fifth feedback edge (about 16 ns), after the bias has settled. The `.ci/run` of
 2026-12-21 22:57 read agreement_pct 4.6% at tt and 5.4% at ss_hot.

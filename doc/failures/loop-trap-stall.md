@@ -6,7 +6,7 @@
 **What happened:** "Timestep too small; time = 2.486e-09, timestep = 5e-24: trouble with node en",
 ngspice exit 1; the bench printed no figure at ff_cold. The same deck ran at tt, ss_hot and ff_hot.
 
-**Cause:** the same stall as the VCO bench's (vco-trap-stall.md): at ff_cold, trap integration with a
+**Cause:** the same stall as the VCO bench's (see the note on the VCO bench's trap stall): at ff_cold, trap integration with a
 4 ps maximum step stalls while the bias and ring start, reported at en, a gate-only node behind the
 1 kOhm source. Tried on copies of the failing deck, each still stalling: Gear integration, reltol =
 1e-4, trtol = 1, xmu = 0.4 (trap damping), gmin = 1e-13, 1 fF and 0.15 fF on every control net, and

@@ -9,7 +9,7 @@ on the same code before, with the lock point at another vctrl in the fifth digit
 
 **Cause:** the warning came from Newton's first try at the operating point, before dynamic gmin
 stepping, which then found it, and the run went on to write its table. The parked ring's r5 sits under
-the off Nxr, as in the ring table's own start (vco-table-start.md). The runner takes any singular matrix
+the off Nxr, as in the ring table's own start (see the note on the ring table's power-up start). The runner takes any singular matrix
 as fatal unless the run allows it, and this run did not.
 
 **Fix:** the rule the detector bench already used moved into akerin/spice.py (SINGULAR_AT_OP,

@@ -16,5 +16,5 @@ the pin. Trying the selector's output NAND at 3 PMOS fins overshot (50.77% at 5 
 the path from ck to the pin now costs -0.26% at 5 GHz (nominal 49.74%) and -0.19% at 3.75 GHz. Over
 30 seeds at tt the duty is 49.68 +- 0.36% (sigma) at 5 GHz, extremes 48.60..50.41.
 
-Later, the split of the duty path into unit instances (outbuf-duty-mismatch.md) moved the nominal to
+Later, the split of the duty path into unit instances (see the note on the buffer's duty under mismatch) moved the nominal to
 49.65% at 5 GHz and 49.75% at 3.75 GHz (tt); the 30 seeds are now 49.61 +- 0.25% at 5 GHz.

@@ -5,7 +5,7 @@ transient from an operating point. The same deck ran at tt.
 
 **What happened:** "Transient op failed, timestep too small" after gmin and source stepping; every node
 NaN (ref, fb, en, hold ...). The pump alone (DC deck) converged at ss_cold once its off columns had no
-floating stack (doc/failures/cp-cold-off-stack.md), so the rest came from the detector's latches and
+floating stack (see the note on the pump's off PMOS stacks at -40 C), so the rest came from the detector's latches and
 the stand-in sources: the kit's compiled BSIM-CMG has no voltage limiting, the static latches have
 several DC solutions, and at -40 C the off-currents no longer pin the inner nodes of off stacks (the
 detector's PMOS pull-up pairs ua2/uq3/da2/dq3). A 1-fin NMOS diode fed by an ideal 2 uA source alone

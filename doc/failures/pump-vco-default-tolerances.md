@@ -13,7 +13,7 @@ run's folders with `.options method=trap` and no reltol or chgtol, then the whol
    at 0.20 V 1.9% low.
 
 **Cause:** the power-up meets the same charge-tolerance stall as the measured run did before
-(pump-vco-ff-cold-stall.md). Trap at 2 ps leaves a frequency error that grows with frequency, so the
+(see the note on the oscillator-gain run's stall at ff_cold). Trap at 2 ps leaves a frequency error that grows with frequency, so the
 differences between levels carry it. Band 7's capacitors hang from the ring behind off switches, and their
 bottom plates find their level through those switches once the ring runs. At the hot corners that takes
 about 5 ns (ss_hot's period rose from 212 ps to 218.2 ps over the first 2.5 ns and by 0.4 ps more by 8 ns);

@@ -22,4 +22,4 @@ change). The same tt deck run both ways moved band 7's frequencies up by 0.5 to 
 0.12 dB.
 
 **Later:** once the measured run started from the parked power-up's nodes, the tight tolerances
-were kept for the power-up only (doc/failures/pump-vco-default-tolerances.md).
+were kept for the power-up only (see the note on the VCO run on default tolerances).

@@ -1,6 +1,6 @@
 # rtl: the Verilator d_cosim build (vlnggen) fails quietly
 
-Runs: `ngspice vlnggen` run directly in a scratch folder, then `make -f rtl/rtl.mk rtl`.
+Runs: `ngspice vlnggen` run directly in an empty folder, then `make -f rtl/rtl.mk rtl`.
 
 What failed, twice:
 1. `ngspice vlnggen rtl/... --top-module akerin_cal_cosim` printed "unrecognized option" and Verilator

@@ -7,7 +7,7 @@ maximum step and at ff_cold with 5 ps.
 and printed no figure: at tt with 6 ps (5.49 ns into the run) and at ff_cold with 5 ps (2.76 ns). The
 same deck had run at tt, ss_cold, ff_hot and ss_hot with 5 ps.
 
-**Cause:** the stall the VCO and loop benches met at ff_cold (vco-trap-stall.md, loop-trap-stall.md),
+**Cause:** the stall the VCO and loop benches met at ff_cold (see their notes on trap stalls),
 here reported at ref, the bench's node of gate capacitance behind the 3-fin source inverter. On copies of
 the failing ff_cold deck, 4 ps stalled at 21.1 ns, and 5 ps with 1 fF added on ref and ck stalled at
 5.2 ns. 3 ps, the selector bench's step, ran the deck through.
