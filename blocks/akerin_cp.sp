@@ -1,9 +1,8 @@
 * Akerin charge pump
 .subckt akerin_cp vdd vss up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl
 
-* NMOS reference, 8 series x 2 parallel
-* Each half of the reference has the W/L of one sink column, so a sink column carries I_u.
-Nra1      iu_cp   iu_cp   nra1    vss  nmos_lvt l=20n nfin=2   $ I_u/2
+* NMOS reference, 8 series x 2
+Nra1      iu_cp   iu_cp   nra1    vss  nmos_lvt l=20n nfin=2
 Nra2      nra1    iu_cp   nra2    vss  nmos_lvt l=20n nfin=2
 Nra3      nra2    iu_cp   nra3    vss  nmos_lvt l=20n nfin=2
 Nra4      nra3    iu_cp   nra4    vss  nmos_lvt l=20n nfin=2
@@ -11,7 +10,7 @@ Nra5      nra4    iu_cp   nra5    vss  nmos_lvt l=20n nfin=2
 Nra6      nra5    iu_cp   nra6    vss  nmos_lvt l=20n nfin=2
 Nra7      nra6    iu_cp   nra7    vss  nmos_lvt l=20n nfin=2
 Nra8      nra7    iu_cp   vss     vss  nmos_lvt l=20n nfin=2
-Nrb1      iu_cp   iu_cp   nrb1    vss  nmos_lvt l=20n nfin=2   $ I_u/2
+Nrb1      iu_cp   iu_cp   nrb1    vss  nmos_lvt l=20n nfin=2
 Nrb2      nrb1    iu_cp   nrb2    vss  nmos_lvt l=20n nfin=2
 Nrb3      nrb2    iu_cp   nrb3    vss  nmos_lvt l=20n nfin=2
 Nrb4      nrb3    iu_cp   nrb4    vss  nmos_lvt l=20n nfin=2
@@ -20,25 +19,20 @@ Nrb6      nrb5    iu_cp   nrb6    vss  nmos_lvt l=20n nfin=2
 Nrb7      nrb6    iu_cp   nrb7    vss  nmos_lvt l=20n nfin=2
 Nrb8      nrb7    iu_cp   vss     vss  nmos_lvt l=20n nfin=2
 
-* leg: I_u into the PMOS diode
-* One column each: the replica loop corrects their mismatch, and a small diode current lets the
-* amplifier's current move vpb with a high gain.
+* leg, one sink column
 Nl01      vpb     iu_cp   l0_1    vss  nmos_lvt l=20n nfin=2
 Nl02      l0_1    iu_cp   l0_2    vss  nmos_lvt l=20n nfin=2
 Nl03      l0_2    iu_cp   l0_3    vss  nmos_lvt l=20n nfin=2
 Nl04      l0_3    iu_cp   vss     vss  nmos_lvt l=20n nfin=2
 
-* PMOS diode
-Npd01     pd0_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3   $ 3 fins a unit as the source columns
+* PMOS diode, one source column
+Npd01     pd0_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3
 Npd02     pd0_2   vpb     pd0_1   vdd  pmos_lvt l=20n nfin=3
 Npd03     pd0_3   vpb     pd0_2   vdd  pmos_lvt l=20n nfin=3
 Npd04     vpb     vpb     pd0_3   vdd  pmos_lvt l=20n nfin=3
 
-* replica: a code-3 source and sink, both switches on, into rx
-* The amplifier below moves vpb until rx sits at vctrl, so the source gives exactly the sink's current
-* at the control voltage in use. This takes out the source's droop near 0.45 V and the sink's near
-* 0.20 V. Both halves are full 4 x 4 arrays: a smaller replica would add its own mismatch to the pump's.
-Nrp01     rp0_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3   $ replica source column
+* replica source, code 3
+Nrp01     rp0_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3
 Nrp02     rp0_2   vpb     rp0_1   vdd  pmos_lvt l=20n nfin=3
 Nrp03     rp0_3   vpb     rp0_2   vdd  pmos_lvt l=20n nfin=3
 Nrp04     rsp     vpb     rp0_3   vdd  pmos_lvt l=20n nfin=3
@@ -54,9 +48,13 @@ Nrp31     rp3_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3
 Nrp32     rp3_2   vpb     rp3_1   vdd  pmos_lvt l=20n nfin=3
 Nrp33     rp3_3   vpb     rp3_2   vdd  pmos_lvt l=20n nfin=3
 Nrp34     rsp     vpb     rp3_3   vdd  pmos_lvt l=20n nfin=3
-Nrswp     rx      vss     rsp     vdd  pmos_lvt l=20n nfin=6   $ on: as the up switch
-Nrswn     rx      vdd     rsn     vss  nmos_lvt l=20n nfin=4   $ on: as the dn switch
-Nrn01     rsn     iu_cp   rn0_1   vss  nmos_lvt l=20n nfin=2   $ replica sink column
+
+* replica switches, always on
+Nrswp     rx      vss     rsp     vdd  pmos_lvt l=20n nfin=6
+Nrswn     rx      vdd     rsn     vss  nmos_lvt l=20n nfin=4
+
+* replica sink, code 3
+Nrn01     rsn     iu_cp   rn0_1   vss  nmos_lvt l=20n nfin=2
 Nrn02     rn0_1   iu_cp   rn0_2   vss  nmos_lvt l=20n nfin=2
 Nrn03     rn0_2   iu_cp   rn0_3   vss  nmos_lvt l=20n nfin=2
 Nrn04     rn0_3   iu_cp   vss     vss  nmos_lvt l=20n nfin=2
@@ -72,36 +70,41 @@ Nrn31     rsn     iu_cp   rn3_1   vss  nmos_lvt l=20n nfin=2
 Nrn32     rn3_1   iu_cp   rn3_2   vss  nmos_lvt l=20n nfin=2
 Nrn33     rn3_2   iu_cp   rn3_3   vss  nmos_lvt l=20n nfin=2
 Nrn34     rn3_3   iu_cp   vss     vss  nmos_lvt l=20n nfin=2
-Crx       rx      vctrl   {1p*cspread}     $ dominant pole of the loop; to vctrl, so rx follows a step of vctrl at once
 
-* replica amplifier: rx against vctrl, output current into vpb
-* Two halves with tied outputs cover 0.20..0.45 V as the dump amplifier does. rx above vctrl means the
-* source is too strong: the output then sources into vpb, the diode's current falls and vpb rises.
-* Each half's gm is about five times the diode's, so the loop keeps a gain of about 20 where the source
-* nears triode at 0.45 V (the replica's own gain there is only about 4).
-Nqnt      qtn     vbn     vss     vss  nmos_lvt l=40n nfin=20  $ tail about 20 uA from vbn
+* replica loop pole
+Crx       rx      vctrl   {1p*cspread}     $ to vctrl, not vss: rx follows a vctrl step at once
+
+* replica amplifier, NMOS half
+Nqnt      qtn     vbn     vss     vss  nmos_lvt l=40n nfin=20  $ 40n as the bias unit: 20 uA from vbn
 Nqn1      qa1     rx      qtn     vss  nmos_lvt l=20n nfin=8
 Nqn2      vpb     vctrl   qtn     vss  nmos_lvt l=20n nfin=8
 Nql1      qa1     qa1     vdd     vdd  pmos_lvt l=20n nfin=4
 Nql2      vpb     qa1     vdd     vdd  pmos_lvt l=20n nfin=4
-Nqpt      qtp     vbpl    vdd     vdd  pmos_lvt l=20n nfin=10  $ tail about 20 uA from the dump amplifier's bias
+
+* replica amplifier, PMOS half
+Nqpt      qtp     vbpl    vdd     vdd  pmos_lvt l=20n nfin=10  $ 20 uA from the dump amplifier's vbpl
 Nqp1      qa2     rx      qtp     vdd  pmos_lvt l=20n nfin=8
 Nqp2      vpb     vctrl   qtp     vdd  pmos_lvt l=20n nfin=8
 Nql3      qa2     qa2     vss     vss  nmos_lvt l=20n nfin=4
 Nql4      vpb     qa2     vss     vss  nmos_lvt l=20n nfin=4
 
-* NMOS sink: columns 0..7 into sn
-* Column 0 is always on; icp0 adds column 1, icp1 columns 2 and 3, icp2 columns 4 to 7. Only the device
-* at the rail takes the code's gate line: an off stack whose inner nodes float solves to kilovolts at
-* -40 C in the kit's model, which has no voltage limiting.
+* NMOS sink, columns 0..7 into sn
+* Switch a column only at its rail device. An off stack with floating inner nodes solves to kilovolts
+* at -40 C, because the kit's model has no voltage limiting.
+
+* column 0, always on
 Nsk01     sn      iu_cp   sk0_1   vss  nmos_lvt l=20n nfin=2
 Nsk02     sk0_1   iu_cp   sk0_2   vss  nmos_lvt l=20n nfin=2
 Nsk03     sk0_2   iu_cp   sk0_3   vss  nmos_lvt l=20n nfin=2
 Nsk04     sk0_3   iu_cp   vss     vss  nmos_lvt l=20n nfin=2
+
+* column 1, icp0
 Nsk11     sn      iu_cp   sk1_1   vss  nmos_lvt l=20n nfin=2
 Nsk12     sk1_1   iu_cp   sk1_2   vss  nmos_lvt l=20n nfin=2
 Nsk13     sk1_2   iu_cp   sk1_3   vss  nmos_lvt l=20n nfin=2
 Nsk14     sk1_3   gn0     vss     vss  nmos_lvt l=20n nfin=2
+
+* columns 2 and 3, icp1
 Nsk21     sn      iu_cp   sk2_1   vss  nmos_lvt l=20n nfin=2
 Nsk22     sk2_1   iu_cp   sk2_2   vss  nmos_lvt l=20n nfin=2
 Nsk23     sk2_2   iu_cp   sk2_3   vss  nmos_lvt l=20n nfin=2
@@ -110,6 +113,8 @@ Nsk31     sn      iu_cp   sk3_1   vss  nmos_lvt l=20n nfin=2
 Nsk32     sk3_1   iu_cp   sk3_2   vss  nmos_lvt l=20n nfin=2
 Nsk33     sk3_2   iu_cp   sk3_3   vss  nmos_lvt l=20n nfin=2
 Nsk34     sk3_3   gn1     vss     vss  nmos_lvt l=20n nfin=2
+
+* columns 4 to 7, icp2
 Nsk41     sn      iu_cp   sk4_1   vss  nmos_lvt l=20n nfin=2
 Nsk42     sk4_1   iu_cp   sk4_2   vss  nmos_lvt l=20n nfin=2
 Nsk43     sk4_2   iu_cp   sk4_3   vss  nmos_lvt l=20n nfin=2
@@ -127,7 +132,7 @@ Nsk72     sk7_1   iu_cp   sk7_2   vss  nmos_lvt l=20n nfin=2
 Nsk73     sk7_2   iu_cp   sk7_3   vss  nmos_lvt l=20n nfin=2
 Nsk74     sk7_3   gn2     vss     vss  nmos_lvt l=20n nfin=2
 
-* PMOS source: columns 0..7 out of sp, switched as the sink
+* PMOS source, switched as the sink
 Nsr01     sr0_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3
 Nsr02     sr0_2   vpb     sr0_1   vdd  pmos_lvt l=20n nfin=3
 Nsr03     sr0_3   vpb     sr0_2   vdd  pmos_lvt l=20n nfin=3
@@ -162,37 +167,37 @@ Nsr73     sr7_3   vpb     sr7_2   vdd  pmos_lvt l=20n nfin=3
 Nsr74     sp      vpb     sr7_3   vdd  pmos_lvt l=20n nfin=3
 
 * steering switches
-Nswpu     vctrl   upb     sp      vdd  pmos_lvt l=20n nfin=6   $ Vsg is only v(sp), about 0.5 V at 0.45 V
+Nswpu     vctrl   upb     sp      vdd  pmos_lvt l=20n nfin=6   $ 6 fins: Vsg is only v(sp), 0.5 V at 0.45 V
 Nswpd     dump    up      sp      vdd  pmos_lvt l=20n nfin=6
 Nswnu     vctrl   dn      sn      vss  nmos_lvt l=20n nfin=4
 Nswnd     dump    dnb     sn      vss  nmos_lvt l=20n nfin=4
 
-* code gate lines
+* code inverters
 Nic0_n    icb0    icp0    vss     vss  nmos_lvt l=20n nfin=1
 Nic0_p    icb0    icp0    vdd     vdd  pmos_lvt l=20n nfin=1
 Nic1_n    icb1    icp1    vss     vss  nmos_lvt l=20n nfin=1
 Nic1_p    icb1    icp1    vdd     vdd  pmos_lvt l=20n nfin=1
 Nic2_n    icb2    icp2    vss     vss  nmos_lvt l=20n nfin=1
 Nic2_p    icb2    icp2    vdd     vdd  pmos_lvt l=20n nfin=1
-Ngn0      iu_cp   icp0    gn0     vss  nmos_lvt l=20n nfin=1   $ passes the bias, DC only
+
+* sink gate lines
+Ngn0      iu_cp   icp0    gn0     vss  nmos_lvt l=20n nfin=1
 Ngn0o     gn0     icb0    vss     vss  nmos_lvt l=20n nfin=1
 Ngn1      iu_cp   icp1    gn1     vss  nmos_lvt l=20n nfin=1
 Ngn1o     gn1     icb1    vss     vss  nmos_lvt l=20n nfin=1
 Ngn2      iu_cp   icp2    gn2     vss  nmos_lvt l=20n nfin=1
 Ngn2o     gn2     icb2    vss     vss  nmos_lvt l=20n nfin=1
-Ngp0      vpb     icp0    gp0     vss  nmos_lvt l=20n nfin=1   $ an NMOS passes vpb (about 0.3 V) well
+
+* source gate lines
+Ngp0      vpb     icp0    gp0     vss  nmos_lvt l=20n nfin=1   $ NMOS: vpb sits near 0.3 V
 Ngp0o     gp0     icp0    vdd     vdd  pmos_lvt l=20n nfin=1
 Ngp1      vpb     icp1    gp1     vss  nmos_lvt l=20n nfin=1
 Ngp1o     gp1     icp1    vdd     vdd  pmos_lvt l=20n nfin=1
 Ngp2      vpb     icp2    gp2     vss  nmos_lvt l=20n nfin=1
 Ngp2o     gp2     icp2    vdd     vdd  pmos_lvt l=20n nfin=1
 
-* dump amplifier: unity-gain follower, in vctrl, out dump
-* The NMOS half works above about 0.3 V and the PMOS half below about 0.4 V at ss_cold, so at either end
-* of the range one half alone takes the whole idle current while only up or only dn is on. Pairs and
-* loads are unit instances to average the offset, which dump shares into vctrl through sp and sn at
-* every change-over.
-Namn1a    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10  $ pair: about 1 uA a fin
+* dump follower, NMOS pair
+Namn1a    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
 Namn1b    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
 Namn1c    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
 Namn1d    an1     vctrl   tn      vss  nmos_lvt l=20n nfin=10
@@ -200,13 +205,17 @@ Namn2a    dump    dump    tn      vss  nmos_lvt l=20n nfin=10
 Namn2b    dump    dump    tn      vss  nmos_lvt l=20n nfin=10
 Namn2c    dump    dump    tn      vss  nmos_lvt l=20n nfin=10
 Namn2d    dump    dump    tn      vss  nmos_lvt l=20n nfin=10
-Naml1a    an1     an1     vdd     vdd  pmos_lvt l=20n nfin=7   $ mirror load
+
+* PMOS mirror load
+Naml1a    an1     an1     vdd     vdd  pmos_lvt l=20n nfin=7
 Naml1b    an1     an1     vdd     vdd  pmos_lvt l=20n nfin=7
 Naml1c    an1     an1     vdd     vdd  pmos_lvt l=20n nfin=7
 Naml2a    dump    an1     vdd     vdd  pmos_lvt l=20n nfin=7
 Naml2b    dump    an1     vdd     vdd  pmos_lvt l=20n nfin=7
 Naml2c    dump    an1     vdd     vdd  pmos_lvt l=20n nfin=7
-Namp1a    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10  $ pair
+
+* dump follower, PMOS pair
+Namp1a    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10
 Namp1b    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10
 Namp1c    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10
 Namp1d    ap1     vctrl   tp      vdd  pmos_lvt l=20n nfin=10
@@ -214,27 +223,29 @@ Namp2a    dump    dump    tp      vdd  pmos_lvt l=20n nfin=10
 Namp2b    dump    dump    tp      vdd  pmos_lvt l=20n nfin=10
 Namp2c    dump    dump    tp      vdd  pmos_lvt l=20n nfin=10
 Namp2d    dump    dump    tp      vdd  pmos_lvt l=20n nfin=10
-Naml3a    ap1     ap1     vss     vss  nmos_lvt l=20n nfin=7   $ mirror load
+
+* NMOS mirror load
+Naml3a    ap1     ap1     vss     vss  nmos_lvt l=20n nfin=7
 Naml3b    ap1     ap1     vss     vss  nmos_lvt l=20n nfin=7
 Naml3c    ap1     ap1     vss     vss  nmos_lvt l=20n nfin=7
 Naml4a    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
 Naml4b    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
 Naml4c    dump    ap1     vss     vss  nmos_lvt l=20n nfin=7
 
-* tails from I_u
-* The tails follow I_u, as the code's current does: a tail from vbn spreads with the beta multiplier,
-* and one 12 mV draw took it under code 7 at ss_cold. A 3-fin unit at iu_cp carries 1.4 to 1.6 I_u a
-* fin at 0.1 V and 1.8 to 1.9 I_u at 0.2 V at every corner; units of 12 mV each spread the tails by
-* 5 to 7% (NMOS) and about 14% (PMOS, through its mirror), sigma.
-Namta     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3   $ NMOS tail: 4 units, 17 to 23 I_u
+* dump NMOS tail, 4 units
+Namta     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3
 Namtb     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3
 Namtc     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3
 Namtd     tn      iu_cp   vss     vss  nmos_lvt l=20n nfin=3
-Nambna    vbpl    iu_cp   vss     vss  nmos_lvt l=20n nfin=2   $ 8 I_u into the PMOS diode
+
+* dump PMOS tail bias, 8 I_u
+Nambna    vbpl    iu_cp   vss     vss  nmos_lvt l=20n nfin=2
 Nambnb    vbpl    iu_cp   vss     vss  nmos_lvt l=20n nfin=2
-Nambpa    vbpl    vbpl    vdd     vdd  pmos_lvt l=20n nfin=8   $ diode: 2 uA a fin
+Nambpa    vbpl    vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
 Nambpb    vbpl    vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
-Nampta    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8   $ PMOS tail: 5 units, 20 I_u
+
+* dump PMOS tail, 5 units
+Nampta    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
 Namptb    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
 Namptc    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8
 Namptd    tp      vbpl    vdd     vdd  pmos_lvt l=20n nfin=8

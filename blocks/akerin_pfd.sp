@@ -1,40 +1,42 @@
 * Akerin phase detector
-* Static latches only: no node floats for the 1.6 ns half period, so hot leakage cannot decay a state.
 .subckt akerin_pfd vdd vss ref fb en up upb dn dnb
 
 * up flop, clocked by ref
-* arm latch: au = NOT(rst OR (ref AND aub))
+* arm latch
 Nua_n1 au   rst  vss  vss nmos_lvt l=20n nfin=1
 Nua_n2 au   ref  ua1  vss nmos_lvt l=20n nfin=1
 Nua_n3 ua1  aub  vss  vss nmos_lvt l=20n nfin=1
-Nua_p1 ua2  rst  vdd  vdd pmos_lvt l=20n nfin=2   $ series with the pair below: 2 fins to re-arm fast
+Nua_p1 ua2  rst  vdd  vdd pmos_lvt l=20n nfin=2
 Nua_p2 au   ref  ua2  vdd pmos_lvt l=20n nfin=2
 Nua_p3 au   aub  ua2  vdd pmos_lvt l=20n nfin=2
 Nuai_n aub  au   vss  vss nmos_lvt l=20n nfin=1
 Nuai_p aub  au   vdd  vdd pmos_lvt l=20n nfin=1
-* output latch: qub = NOT(rstb AND ((ref AND au) OR qu))
+
+* output latch
 Nuq_n1 qub  rstb uq1  vss nmos_lvt l=20n nfin=2
-Nuq_n2 uq1  ref  uq2  vss nmos_lvt l=20n nfin=2   $ set: the clock edge
+Nuq_n2 uq1  ref  uq2  vss nmos_lvt l=20n nfin=2
 Nuq_n3 uq2  au   vss  vss nmos_lvt l=20n nfin=2
 Nuq_n4 uq1  qu   vss  vss nmos_lvt l=20n nfin=1
-Nuq_p1 qub  rstb vdd  vdd pmos_lvt l=20n nfin=2   $ reset: the pulse's end
+Nuq_p1 qub  rstb vdd  vdd pmos_lvt l=20n nfin=2
 Nuq_p2 uq3  qu   vdd  vdd pmos_lvt l=20n nfin=1
 Nuq_p3 qub  ref  uq3  vdd pmos_lvt l=20n nfin=1
 Nuq_p4 qub  au   uq3  vdd pmos_lvt l=20n nfin=1
 Nuqi_n qu   qub  vss  vss nmos_lvt l=20n nfin=2
 Nuqi_p qu   qub  vdd  vdd pmos_lvt l=20n nfin=2
-* true output: two inverters
-Nuo1_n uo1  qu   vss  vss nmos_lvt l=20n nfin=2   $ 2 fins: the true path matches the complement's within 1 ps
+
+* true output, two inverters
+Nuo1_n uo1  qu   vss  vss nmos_lvt l=20n nfin=2   $ 2 fins: matches the complement path within 1 ps
 Nuo1_p uo1  qu   vdd  vdd pmos_lvt l=20n nfin=2
-Nuo2_n up   uo1  vss  vss nmos_lvt l=20n nfin=3   $ drives one pump switch and wire
+Nuo2_n up   uo1  vss  vss nmos_lvt l=20n nfin=3
 Nuo2_p up   uo1  vdd  vdd pmos_lvt l=20n nfin=3
-* complement output: always-on gate and one inverter
-Nutg_n qu   vdd  ut1  vss nmos_lvt l=20n nfin=1   $ always on: stands in for the first inverter's delay
+
+* complement output, gate and inverter
+Nutg_n qu   vdd  ut1  vss nmos_lvt l=20n nfin=1   $ always on: matches the true path's first inverter
 Nutg_p qu   vss  ut1  vdd pmos_lvt l=20n nfin=1
 Nuob_n upb  ut1  vss  vss nmos_lvt l=20n nfin=3
 Nuob_p upb  ut1  vdd  vdd pmos_lvt l=20n nfin=3
 
-* dn flop, clocked by fb: a copy of the up flop
+* dn flop, a copy of the up flop
 Nda_n1 ad   rst  vss  vss nmos_lvt l=20n nfin=1
 Nda_n2 ad   fb   da1  vss nmos_lvt l=20n nfin=1
 Nda_n3 da1  adb  vss  vss nmos_lvt l=20n nfin=1
@@ -62,16 +64,20 @@ Ndtg_p qd   vss  dt1  vdd pmos_lvt l=20n nfin=1
 Ndob_n dnb  dt1  vss  vss nmos_lvt l=20n nfin=3
 Ndob_p dnb  dt1  vdd  vdd pmos_lvt l=20n nfin=3
 
-* reset: rst = NAND(en, delayed NAND(qu, qd)), rstb = NOT rst
+* reset NAND of both outputs
 Nrn_n1 nq   qu   rn1  vss nmos_lvt l=20n nfin=2
 Nrn_n2 rn1  qd   vss  vss nmos_lvt l=20n nfin=2
 Nrn_p1 nq   qu   vdd  vdd pmos_lvt l=20n nfin=1
 Nrn_p2 nq   qd   vdd  vdd pmos_lvt l=20n nfin=1
-Nrd1_n rd1  nq   vss  vss nmos_lvt l=20n nfin=1   $ delay inverters set the dead-zone margin
+
+* reset delay, two inverters
+Nrd1_n rd1  nq   vss  vss nmos_lvt l=20n nfin=1
 Nrd1_p rd1  nq   vdd  vdd pmos_lvt l=20n nfin=1
 Nrd2_n rd2  rd1  vss  vss nmos_lvt l=20n nfin=1
 Nrd2_p rd2  rd1  vdd  vdd pmos_lvt l=20n nfin=1
-Nre_n1 rst  en   re1  vss nmos_lvt l=20n nfin=2   $ en = 0 holds rst high
+
+* enable NAND and rstb
+Nre_n1 rst  en   re1  vss nmos_lvt l=20n nfin=2
 Nre_n2 re1  rd2  vss  vss nmos_lvt l=20n nfin=2
 Nre_p1 rst  en   vdd  vdd pmos_lvt l=20n nfin=2
 Nre_p2 rst  rd2  vdd  vdd pmos_lvt l=20n nfin=2
