@@ -1,73 +1,139 @@
 # Detector, pump and filter
 
-These three blocks turn the phase difference between ref and fb into charge on the loop filter:
-a tri-state phase-frequency detector (`blocks/akerin_pfd.sp`), a current-steering charge pump with a
-dump node and a replica loop (`blocks/akerin_cp.sp`), and the passive second-order filter with its
-hold gate (`blocks/akerin_lpf.sp`). Every figure below is from the transistor schematic (ASAP7 LVT,
-cwire on every net, ideal R and C with the corner's spread) and names its run.
+The detector, the pump and the filter turn the phase error between ref and fb into the control voltage
+vctrl of the ring. The detector (akerin_pfd) is a tri-state phase-frequency detector built from static
+latches. The pump (akerin_cp) steers an always-on source and sink between vctrl and a dump node, and a
+replica loop keeps its up and down currents equal over the control range. The filter (akerin_lpf) is a
+passive second-order network with a hold gate, which parks vctrl at vmid while the band search counts.
+You set the pump current for each band through the logic's pump-code registers, and the logic
+drives icp, hold and pump_en for you.
+
+Every figure on this page is from the transistor schematic (ASAP7 LVT, cwire on every net, ideal R and
+C with the corner's spread) and names its run.
 
 ## Ports
 
-| block | ports, in order | levels and loads |
+| block | port | direction | range | driven by or drives |
+|---|---|---|---|---|
+| akerin_pfd | vdd, vss | supply | 0.7 V ± 5% | |
+| | ref | in | 0..vdd | the 312.5 MHz reference |
+| | fb | in | 0..vdd | the swallow counter's fb driver |
+| | en | in | 0..vdd | pump_en from the logic (0 holds up = dn = 0 and upb = dnb = 1) |
+| | up, upb | out | 0..vdd | the pump's PMOS steering switches, 6 fins each |
+| | dn, dnb | out | 0..vdd | the pump's NMOS steering switches, 4 fins each |
+| akerin_cp | vdd, vss | supply | 0.7 V ± 5% | |
+| | up, upb, dn, dnb | in | 0..vdd | akerin_pfd |
+| | icp2, icp1, icp0 | in | static, 0..vdd | the logic, codes 2 to 5 |
+| | vbn | in | bias voltage | the bias block's NMOS unit (about 1 µA a fin at l = 40n), 20 units into the replica amplifier |
+| | iu_cp | in | current I_u, 4 µA at tt | the bias block's V/R reference, into the pump's NMOS reference |
+| | vctrl | out | 0.20 to 0.45 V in lock | the filter and the VCO's input |
+| akerin_lpf | vdd | supply | 0.7 V ± 5% | the hold PMOS's well only |
+| | vss | supply | | |
+| | vctrl | in and out | 0..vdd | the pump, the VCO's input |
+| | vmid | in | 0.31 to 0.35 V in hold | the bias block's buffered vmid |
+| | hold, holdb | in | complementary, 0..vdd | the logic |
+
+The pump current is Icp = (icp + 1)·I_u, so code 3 gives 16 µA at tt.
+
+## Detector
+
+Each side of the detector is a resettable edge flop with D = 1, built from two static latches. The arm
+latch is set while its clock is low and cleared by reset. The output latch is set by the clock's rising
+edge while the arm latch is set. No node is dynamic, so hot leakage cannot decay a state over the 1.6 ns
+half period of ref. The dn flop, clocked by fb, is a copy of the up flop, clocked by ref.
+
+| node | function |
+|---|---|
+| au (arm latch) | NOT(rst OR (ref AND aub)) |
+| qub (output latch) | NOT(rstb AND ((ref AND au) OR qu)) |
+| up, upb | qu through two inverters, and qu through an always-on gate and one inverter |
+| rst | NAND(en, NAND(qu, qd) through two inverters) |
+| rstb | NOT rst |
+
+The reset delay is the shortest that still gives the pump's switches full pulses at zero phase error.
+While en = 0, rst stays high and both flops are held clear.
+
+| devices | size | reason |
 |---|---|---|
-| akerin_pfd | vdd vss ref fb en up upb dn dnb | inputs 0..vdd; en = 0 holds up = dn = 0 and upb = dnb = 1; each output drives one steering switch of akerin_cp (6 PMOS fins on up and upb, 4 NMOS fins on dn and dnb) |
-| akerin_cp | vdd vss up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl | icp static, Icp = (icp + 1)·I_u, codes 2 to 5 in use; iu_cp takes I_u (4 µA at tt) from akerin_bias into an NMOS diode stack, which also sets the dump amplifier's tails; vbn is the bias block's NMOS unit (about 1 µA a fin at l = 40n), 20 units drawn by the replica amplifier |
-| akerin_lpf | vdd vss vctrl vmid hold holdb | hold and holdb complementary 0..vdd; vmid from akerin_bias; vdd only biases the hold gate's PMOS well |
+| arm latch pull-up | 2 fins | in series with the reset PMOS, and the latch must re-arm fast |
+| true output, first inverter | 2 fins | the true path then matches the complement path within 1 ps |
+| always-on gate | 1 fin each, gates at the rails | stands in for the true path's first inverter, so up and upb switch together |
+| output inverters | 3 fins | each drives one steering switch and its wire |
+| reset delay | two 1-fin inverters | sets the dead-zone margin |
 
-## How it works
+## Pump
 
-**Detector.** Two static resettable edge flops with D = 1. Each has an arm latch, set while its clock
-is low and cleared by reset, and an output latch set by the clock's rising edge while armed. Reset is
-NAND(en, two inverters after NAND(qu, qd)), the shortest delay that gives the pump's switches full
-pulses at zero phase error. No node is dynamic, so hot leakage cannot decay a state over the 1.6 ns
-half period. The complement outputs pass an always-on transmission gate in place of the true
-outputs' first inverter, so both leave together.
+The source and the sink are always on. Each is steered either into vctrl or into the dump node, and
+the dump node is held at vctrl by a follower, so that the idle side's node stays near vctrl. Every
+current source and its reference is an array of unit instances, so that the threshold draws of the
+instances average. A unit column is 4 devices in series (2 fins NMOS, 3 fins PMOS), and the sink and
+the source have 8 columns each. A code bit switches a column by the gate of its device at the rail.
 
-**Pump.** A PMOS source and an NMOS sink are always on, each steered between vctrl and a dump node.
-Every current source and its reference is an array of unit instances, so that the per-instance
-threshold draw averages: a unit column is 4 devices in series (2 fins NMOS, 3 fins PMOS), the NMOS
-reference is 8 in series by 2 in parallel, and the sink and the source have 8 columns each. Column 0
-is always on; icp0 adds column 1, icp1 columns 2 and 3, icp2 columns 4 to 7, by the gate of the
-column's device at the rail.
+| code bit | sink and source columns added |
+|---|---|
+| always on | 0 |
+| icp0 | 1 |
+| icp1 | 2 and 3 |
+| icp2 | 4 to 7 |
 
-The source's gate line vpb is set by a replica loop. A code-3 copy of the source and the sink, both
-switches on, meets at a node rx; an amplifier compares rx with vctrl and adds its current to the PMOS
-diode of vpb until rx equals vctrl. The source then gives exactly the sink's current at the control
-voltage in use, which removes the droop of the source near 0.45 V and of the sink near 0.20 V. Crx
-(1 pF) ties rx to vctrl, so a step of vctrl moves rx with it; the loop settles a 50 mV step in about
-6 ns.
+The source's gate line vpb is set by a replica loop. A code-3 copy of the source and the sink, with both
+switches on, meets at the node rx. An amplifier compares rx with vctrl and adds its current to the PMOS
+diode on vpb until rx equals vctrl. Like the dump follower, it has an NMOS and a PMOS half with tied
+outputs, so that it works over 0.20 to 0.45 V. The source then gives exactly the sink's current at the
+control voltage in use, which removes the droop of the source near 0.45 V and of the sink near 0.20 V.
+When rx is above vctrl the source is too strong, so the amplifier sources current into vpb, the diode's
+current falls and vpb rises. Crx ties rx to vctrl, so a step of vctrl moves rx with it, and the loop
+settles a 50 mV step in about 6 ns (the pump droop failure note).
 
-The dump node is held at vctrl by a follower made of two halves with tied outputs: an NMOS pair for
-the top of the control range and a PMOS pair for the bottom. While only up or only dn is on, one half
-alone takes the whole idle current, up to 8·I_u at code 7. The tails come from iu_cp, so that they
-follow I_u as the code's current does: the NMOS tail is four 3-fin units on iu_cp (17 to 23·I_u), the
-PMOS tail five 8-fin units mirrored from a diode that two 2-fin units on iu_cp feed with 8·I_u
-(20·I_u). Each is at least twice the code-7 current at every corner, and the units average their
-threshold draws. The pairs and the mirror loads are unit instances too.
+The dump follower has two halves with tied outputs. At ss_cold the NMOS half works above about 0.3 V
+and the PMOS half below about 0.4 V, so at either end of the range one half alone takes the whole idle
+current while only up or only dn is on. That current reaches 8·I_u at code 7. The follower's offset
+is shared into vctrl through sp and sn at every change-over, so its pairs and loads are unit instances.
 
-**Filter.** R = 5 kΩ in series with C1 = 20 pF, and C2 = 0.67 pF on vctrl. The zero sits at 1.6 MHz,
-about a fifth of the loop bandwidth, and C1/C2 = 30 puts the pole at 49 MHz.
+The follower's tails come from iu_cp, so that they follow I_u as the code's current does. A tail on
+vbn spreads with the beta multiplier, and one 12 mV draw took such a tail under code 7 at ss_cold (the
+dump tail failure note). A 3-fin unit on iu_cp carries 1.4 to 1.6·I_u a fin at 0.1 V and 1.8 to
+1.9·I_u at 0.2 V at every corner. With 12 mV on each unit the tails spread by 5 to 7% (NMOS) and about
+14% (PMOS, through its mirror), sigma. Each tail is at least twice the code-7 current at every corner.
 
-**Hold gate.** A transmission gate from vctrl to vmid is on while hold = 1, so that vctrl and C1 settle
-to vmid before the band search's first count. Both devices conduct at vmid (0.31 to 0.35 V in hold).
-Their 16 fins each halve the first cut's resistance, so C1 charges mostly through R1 and vctrl lags vmid
-by a small share of C1's error.
+| devices | size | reason |
+|---|---|---|
+| NMOS reference | two stacks of 8 in series, 2 fins | together the W/L of one sink column, so a column carries I_u and each stack I_u/2 |
+| leg into vpb, PMOS diode | one sink column, one source column | the replica loop corrects their mismatch, and the small diode current lets the amplifier move vpb with a high gain |
+| replica source and sink | code 3, full 4 × 4 arrays | a smaller replica would add its own mismatch to the pump's |
+| replica switches | 6 fins PMOS, 4 fins NMOS, both on | sized as the up and dn switches |
+| Crx | 1 pF from rx to vctrl | the replica loop's dominant pole, tied to vctrl so that rx follows a step of vctrl at once |
+| replica amplifier | two halves, pairs of 8 fins, loads of 4 fins | each half's gm is about five times the diode's, so the loop gain stays about 20 where the source nears triode at 0.45 V (the replica's own gain there is about 4) |
+| replica NMOS tail | 20 fins at l = 40n on vbn | 20 bias units, about 20 µA |
+| replica PMOS tail | 10 fins on vbpl | about 20 µA from the dump follower's bias |
+| PMOS steering switches | 6 fins | Vsg is only v(sp), about 0.5 V at vctrl = 0.45 V |
+| NMOS steering switches | 4 fins | |
+| column switch | the column's device at the rail only | an off stack with floating inner nodes solves to kilovolts at −40 °C, because the kit's model has no voltage limiting |
+| sink gate line | 1-fin NMOS pass, 1-fin NMOS to vss | passes the iu_cp bias, DC only |
+| source gate line | 1-fin NMOS pass, 1-fin PMOS to vdd | an NMOS passes vpb (about 0.3 V) well |
+| dump pairs | 4 units of 10 fins a side | about 1 µA a fin, as units to average the offset |
+| dump mirror loads | 3 units of 7 fins a side | as units to average the offset |
+| dump NMOS tail | 4 units of 3 fins on iu_cp | 17 to 23·I_u |
+| dump PMOS tail | 5 units of 8 fins, mirrored from a diode of 2 units of 8 fins | 20·I_u, from 8·I_u that two 2-fin units on iu_cp feed into the diode (2 µA a fin) |
 
-The PMOS's well is tied to vdd, not to holdb. In hold, holdb is at 0 V while vmid is at 0.31 to 0.35 V
-and vctrl can start anywhere up to vdd after a loss of lock at the rail, so a well on holdb would
-forward-bias the device's source and drain junctions into a logic output. On vdd they are never
-forward-biased. The kit's cards carry no junction diodes, so no bench can show that current, and
-moving the well leaves the hold bench's figures unchanged (0.689 mV from 0 V at tt with the well on
-either node).
+## Filter
 
-In lock, hold = 0 and holdb = vdd, so the well sits at the same voltage as before. The PMOS has its
-gate at vdd and its source at no more than 0.45 V, and the NMOS has its gate at 0 V and its source at
-no less than 0.20 V, so each device sits at least 0.2 V below threshold and leaks under a nanoampere
-into vctrl. At ff_hot the worst leakage over 0.20 to 0.45 V is 0.24 nA, at 0.20 V
-(`signoff sim benches/dev/hold-leak.toml leak --corner ff_hot`, schematic).
+R1 in series with C1 sets the zero, and C2 on vctrl sets the pole above the loop bandwidth.
 
-The hold bench starts vctrl and C1 at 0 V, 0.45 V and vdd, and reads |vctrl − vmid| at the first
-count, FIRST_COUNT_CYC = 128 reference cycles (409.6 ns) after hold rises. Each row below is a
+| element | value | sets |
+|---|---|---|
+| R1 | 5 kΩ × rspread | with C1, the zero at 1.6 MHz, about a fifth of the loop bandwidth |
+| C1 | 20 pF × cspread | the integrator |
+| C2 | 0.67 pF × cspread | C1/C2 = 30, the pole at 49 MHz |
+| hold gate | 16-fin NMOS and 16-fin PMOS | a low resistance beside R1, so C1 charges mostly through R1 and vctrl lags vmid by a small share of C1's error |
+
+### Hold
+
+While hold = 1, the hold gate ties vctrl to vmid, so that vctrl and C1 settle to vmid before the band
+search's first count. Both devices conduct at vmid, 0.31 to 0.35 V in hold.
+
+The hold bench starts vctrl and C1 at 0 V, 0.45 V and vdd, and reads |vctrl − vmid| at the first count,
+FIRST_COUNT_CYC = 128 reference cycles (409.6 ns) after hold rises. Each row is a
 `signoff sim signoff/akerin.toml hold --corner C` run (schematic). The last column is the number of
 reference cycles after which the start from vdd stays within 10 mV.
 
@@ -79,17 +145,28 @@ reference cycles after which the start from vdd stays within 10 mV.
 | ff_hot | 0.088 | 0.031 | 0.116 | 29 |
 | ff_cold | 0.072 | 0.028 | 0.102 | 29 |
 
-## Lock control range
+In lock, hold = 0 and holdb = vdd. The PMOS has its gate at vdd and its source at no more than 0.45 V,
+and the NMOS has its gate at 0 V and its source at no less than 0.20 V, so each device sits at least
+0.2 V below threshold and leaks under a nanoampere into vctrl. At ff_hot the worst leakage over 0.20 to
+0.45 V is 0.24 nA, at 0.20 V (`signoff sim benches/dev/hold-leak.toml leak --corner ff_hot`,
+schematic).
 
-The loop is held to 0.20–0.45 V of vctrl. Inside it the pump's up and down currents match within
-3% at every corner, and the static phase error and the spur below are stated over it.
+The PMOS's well is tied to vdd, which is why akerin_lpf has a vdd port. In hold, holdb is at 0 V while
+vmid is at 0.31 to 0.35 V and vctrl can start anywhere up to vdd after a loss of lock at the rail. A
+well on holdb would then forward-bias the device's source and drain junctions into a logic output, and
+on vdd they are never forward-biased. The kit's cards carry no junction diodes, so no bench can show
+that current (the hold gate well failure note).
 
-## Figures
+## Results
+
+The loop is held to 0.20 to 0.45 V of vctrl, the lock control range. Inside it the pump's up and down
+currents match within 3% at every corner (the first table below), and the static phase error and the
+spur are stated over it.
 
 ### Pump current against vctrl
 
-`akerin.pumpchar.iv` (bias and pump, up held on and then dn held on, vctrl forced, 10 ns a level),
-code 3: `signoff sim benches/dev/pfd-cp-lpf.toml pump_iv --corner C` prints the same table.
+Bias and pump at code 3, up held on and then dn held on, vctrl forced, 10 ns a level. Each row is a
+`signoff sim benches/dev/pfd-cp-lpf.toml pump_iv --corner C` run (schematic).
 
 | corner | up / dn at 0.20 V (µA) | up / dn at 0.30 V (µA) | up / dn at 0.45 V (µA) |
 |---|---|---|---|
@@ -99,20 +176,21 @@ code 3: `signoff sim benches/dev/pfd-cp-lpf.toml pump_iv --corner C` prints the 
 | ff_hot | 20.58 / 20.00 | 21.57 / 21.49 | 22.00 / 21.96 |
 | ff_cold | 20.56 / 20.54 | 21.08 / 21.08 | 21.38 / 21.40 |
 
-Without the replica loop, with the same bias block, the up current was 7.4% over the down current at
-0.20 V and 9.5% under it at 0.45 V at ss_hot.
-
 ### Static phase error
 
-Bench `detector`: detector, pump, filter with its hold gate, bias with vmid and the VCO's input,
-vctrl held at each level; the zero-charge offset of fb against ref at each level over 30 seeds of
-12 mV delvtrand on every transistor of the five blocks (seeds 7100–7129). Code 3 runs at every corner
-with three offsets a level. At ss_hot and ff_hot, where the off columns leak most, the same run also
-steps to code 2 and code 5, the lowest and highest codes the registers accept: code 2 at 0.20 V and
-0.45 V, code 5 at 0.45 V. Each takes one cycle at zero offset after a clock-free code step (8 ns at
-ff_hot, 13 and 22 ns at ss_hot, where the replica loop recovers slowest), and its offset is that
-cycle's charge over code 3's slope at the same level, scaled by the code's current. Each seed fails if
-what is left of a code step's decay could move its offset by more than 0.5 ps.
+The detector bench runs the detector, the pump, the filter with its hold gate, the bias with vmid and
+the VCO's input, with vctrl held at each level. It reads the zero-charge offset of fb against ref at
+each level over 30 seeds of 12 mV delvtrand on every transistor of the five blocks (seeds 7100 to
+7129). Code 3 runs at every corner with three offsets a level.
+
+At ss_hot and ff_hot, where the off columns leak most, the same run also steps to code 2 and code 5,
+the lowest and highest codes the registers accept: code 2 at 0.20 V and 0.45 V, code 5 at 0.45 V. Each
+takes one cycle at zero offset after a clock-free code step (8 ns at ff_hot, 13 and 22 ns at ss_hot,
+where the replica loop recovers slowest). Its offset is that cycle's charge over code 3's slope at the
+same level, scaled by the code's current. A seed fails if what is left of a code step's decay could
+move its offset by more than 0.5 ps.
+
+Each row is a `signoff sim signoff/akerin.toml detector --corner C` run (schematic).
 
 | corner | code | vctrl (V) | mean (ps) | σ (ps) | \|mean\| + 3σ (ps) |
 |---|---|---|---|---|---|
@@ -125,31 +203,31 @@ what is left of a code step's decay could move its offset by more than 0.5 ps.
 | ss_hot | 2 | 0.20 / 0.45 | −0.57 / +2.79 | 4.62 / 4.88 | 14.44 / 17.42 |
 | ss_hot | 5 | 0.45 | +4.32 | 3.62 | 15.18 |
 
-Each row is a `signoff sim signoff/akerin.toml detector --corner C` run (schematic). What is left of a
-code step's decay moves an offset by at most 0.10 ps at ff_hot and 0.40 ps at ss_hot. The figures at
-every corner from CI are in the README's results.
+What is left of a code step's decay moves an offset by at most 0.10 ps at ff_hot and 0.40 ps at
+ss_hot. The README's results give the worst figure of every corner from CI.
 
 ### Dump node at code 7
 
-`make pump-dump` (schematic, 2.9 minutes) runs benches/dev/pump_dump.py at ss_cold: bias and pump at code 7, up held on and then
-dn held on, vctrl forced from 0.20 V to 0.45 V in 50 mV steps, 30 seeds 7300–7329 of 12 mV delvtrand,
-each from the nominal cells' power-up. The run fails when |mean| + 3σ of dump − vctrl exceeds 80 mV at
-any level; a follower whose tail falls under the idle current lets dump run 0.15 to 0.37 V away.
+`make pump-dump` runs the pump's dump bench at ss_cold (schematic, 2.9 minutes). It holds bias and
+pump at code 7, up on and then dn on, with vctrl forced from 0.20 V to 0.45 V in 50 mV steps, over 30
+seeds 7300 to 7329 of 12 mV delvtrand, each from the nominal cells' power-up. The run fails when
+|mean| + 3σ of dump − vctrl exceeds 80 mV at any level. A follower whose tail falls under the idle
+current lets dump run 0.15 to 0.37 V away.
 
 | side on | dump − vctrl, mean at 0.20 / 0.30 / 0.45 V (mV) | σ (mV) | \|mean\| + 3σ, worst (mV) | largest seed (mV) |
 |---|---|---|---|---|
 | up alone | −29.0 / −21.4 / −26.9 | 9.7 / 8.8 / 9.8 | 58.0 | 50.2 |
 | dn alone | +33.4 / +19.5 / +18.5 | 11.8 / 7.8 / 8.5 | 68.7 | 57.1 |
 
-With the earlier tails (one 56-fin device on vbn a half) the same run gave 314 mV, and 9 of the 30
-seeds ran 129 to 367 mV away.
-
 ### Reference spur
 
-Bench `pump`: the same path, codes 3 and 7. A forced run finds each level's lock offset, a free run at
-that offset gives the ripple of vctrl at fref (C1's node held at the level, as in lock), and a short
-run of band 7, the band of the highest gain, loaded by the prescaler and the selector, gives Kvco. The
-spur is 20·log10(Kvco·A/(2·fref)), A the ripple's amplitude.
+The pump bench runs the same path at codes 3 and 7. A forced run finds each level's lock offset. A free
+run at that offset gives the ripple of vctrl at fref, with C1's node held at the level as in lock. A
+short run of band 7, the band of the highest gain, loaded by the prescaler and the selector, gives
+Kvco. The spur is 20·log10(Kvco·A/(2·fref)), where A is the ripple's amplitude. Each code's forced and
+free runs start from that code's power-up, with the bias settled.
+
+Each row is a `signoff sim signoff/akerin.toml pump --corner C` run (schematic).
 
 | corner | code | ripple at 0.20 V / vmid / 0.45 V (µV) | Kvco of band 7 (GHz/V) | spur, worst (dBc) |
 |---|---|---|---|---|
@@ -159,12 +237,11 @@ spur is 20·log10(Kvco·A/(2·fref)), A the ripple's amplitude.
 | ss_cold | 7 | 0.33 / 1.07 / 2.31 | 10.9 / 10.7 / 11.2 | −87.7 |
 | ss_hot | 3 | 0.95 / 1.58 / 2.30 | 8.1 / 9.6 / 9.4 | −89.2 |
 | ss_hot | 7 | 0.62 / 1.22 / 1.10 | 8.1 / 9.6 / 9.4 | −94.5 |
-Each row is a `signoff sim signoff/akerin.toml pump --corner C` run (schematic). Each code's forced and
-free runs start from that code's power-up, with the bias settled. At code 7 the lock offset at 0.45 V
-is +5.9 ps against +3.3 ps at code 3 (ss_hot): the replica is a code-3 copy, and at twice the current
-the output's switches drop more than the replica's.
 
-## Devices
+At code 7 the lock offset at 0.45 V is +5.9 ps against +3.3 ps at code 3 (ss_hot). The replica is a
+code-3 copy, and at twice the current the output's switches drop more than the replica's.
+
+## Devices and power
 
 | block | transistors | R | C, cwire included |
 |---|---|---|---|
@@ -172,17 +249,22 @@ the output's switches drop more than the replica's.
 | akerin_cp | 195 | 0 | 120 |
 | akerin_lpf | 2 | 1 | 4 |
 
-## Power
+At tt and code 3 the pump draws, by design, about 0.19 mW. It is not measured on its own.
 
-At tt and code 3 the pump draws, by design, about 4 µA (reference) + 4 µA (leg) + 16 µA (replica)
-+ 16 µA (source to sink) + 190 µA (the dump amplifier's two tails of about 20·I_u and its 8·I_u
-bias) + 40 µA (replica amplifier), about 0.19 mW. It is not measured on its own.
+| branch | current at tt, code 3 |
+|---|---|
+| NMOS reference | 4 µA |
+| leg | 4 µA |
+| replica, source to sink | 16 µA |
+| pump, source to sink | 16 µA |
+| dump follower, two tails of about 20·I_u and the 8·I_u tail bias | 190 µA |
+| replica amplifier | 40 µA |
 
-## Not done
+## Limitations
 
-- The tables above are from runs at single corners while designing; CI runs both benches at every
-  corner.
-- The detector's flops are single instances; the pump's arrays carry most of the mismatch.
-- The detector bench runs code 5 at 0.45 V only: at 0.20 V its code step needs 15 ns to settle, which
+- The tables above are from runs at single corners while designing. CI runs the hold, detector and
+  pump benches at every corner.
+- The detector's flops are single instances, and the pump's arrays carry most of the mismatch.
+- The detector bench runs code 5 at 0.45 V only. At 0.20 V its code step needs 15 ns to settle, which
   the hot corners' allowance does not hold.
 - The pump's noise with the replica amplifier (its current into vpb) is not in the noise budget yet.
