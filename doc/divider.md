@@ -1,17 +1,14 @@
-# Divider datasheet: akerin_prescaler and akerin_swallow
+# Divider
 
-The feedback divider of the loop, N = 4M + S on transistors: a TSPC dual-modulus 4/5 prescaler
-(`blocks/akerin_prescaler.sp`) clocked by the ring, and a pulse-swallow program and swallow
-counter (`blocks/akerin_swallow.sp`) clocked by the prescaler's output. Every figure here is from
-the schematic (transistors, ASAP7 LVT, every net loaded with cwire), run open loop by
-`akerin/divchar.py`; none is from the model.
+The divider gives the detector its feedback clock fb, one rising edge every N cycles of the ring's
+clock ck, with N = 4M + S from 12 to 16. A TSPC dual-modulus 4/5 prescaler (akerin_prescaler) is
+clocked by the ring, and a pulse-swallow counter (akerin_swallow) is clocked by the prescaler's output
+p. You select N with m4, s1 and s0, which the logic decodes from the ratio register.
 
-## Ports
+Every figure on this page is from the schematic (transistors, ASAP7 LVT, every net loaded with cwire),
+run open loop. None is from the model.
 
-| block | ports (in order) | notes |
-|---|---|---|
-| akerin_prescaler | vdd vss ck mc p | ck from the ring's restorer; mc = 1 divides by 5; p to the counter |
-| akerin_swallow | vdd vss p m4 s1 s0 rst_n mc fb | m4, s1, s0 and rst_n static logic levels 0..vdd; mc to the prescaler; fb to the detector |
+## Programming
 
 | ratio N | m4 | s1 s0 | M | S |
 |---|---|---|---|---|
@@ -21,98 +18,171 @@ the schematic (transistors, ASAP7 LVT, every net loaded with cwire), run open lo
 | 15 | 0 | 1 1 | 3 | 3 |
 | 16 | 1 | 0 0 | 4 | 0 |
 
-m4 = 1 with S > 0 is no product ratio; it gives 17, 18 and 20 (S = 1, 2, 3).
+m4 = 1 with S > 0 is no product ratio. It gives 17, 18 and 20 (S = 1, 2, 3), and the logic never sets
+it.
 
-## How it works
+## Ports
 
-Prescaler: three TSPC flip-flops on ck's rising edge, state (q1 q2 q3) with q1+ = nor(q2, q3),
-q2+ = q1, q3+ = q2·mc. mc = 0 cycles 000 100 110 010 (4 states); mc = 1 appends 001 (5 states).
-Each flop samples its inverting stage-1 gate, so the logic is folded into the flops (a nand in
-FF1 and FF3); one static inverter (q2 to q2b) closes the FF2-to-FF1 loop. p = not q2 through two
-inverters: it rises once per prescaler cycle, on the ck edge on which q2 falls.
+| block | port | direction | level and load | driven by or drives |
+|---|---|---|---|---|
+| akerin_prescaler | vdd, vss | supply | 0.7 V ± 5% | |
+| | ck | in | full swing 0..vdd, into 27 fins of gate (9 a flop) and cwire | the ring's restorer |
+| | mc | in | 0..vdd, 1 divides by 5 and 0 by 4 | the swallow counter |
+| | p | out | 0..vdd, ck/4 or ck/5 | the swallow counter's clock |
+| akerin_swallow | vdd, vss | supply | 0.7 V ± 5% | |
+| | p | in | 27 fins of gate (9 a flop) and cwire | the prescaler |
+| | m4, s1, s0 | in | static 0..vdd, into gates of 2 to 4 devices of 2 to 3 fins each | the logic |
+| | rst_n | in | static 0..vdd, 0 resets the counter | the logic |
+| | mc | out | 0..vdd | the prescaler's FF3 |
+| | fb | out | 0..vdd, one rising edge per N ck cycles, from a 4-fin inverter | the detector and the logic |
 
-Only the mc sample taken on the edge that ends the second q2 = 1 state decides whether state
-001 follows; that is the edge on which p rises (the decision edge). The counter moves mc on p's
-rising edge, so mc changes a fixed delay after one decision edge (28 to 53 ps in the runs below,
-always after q2 has fallen, which masks mc at FF3) and must be settled before the next, at least
-4 ck periods later. Required: settled at least 1 ck period before it. Measured: 3.68 to 3.79 periods at the stated
-frequencies at every corner, 2.9 at 30 GHz (tt).
+## Prescaler
 
-Counter: a mod-M state counter (a, b) on p's rising edge, a+ = not b · (not a + m4) · rst_n,
-b+ = a (M = 3: 00 10 01; M = 4: 00 10 11 01), and a registered mc+ = s1·s0 + s1·not b +
-s0·not a·not b, high in S of the M cycles. A cycle that follows an mc = 1 cycle is 5 ck periods
-long, so any M adjacent cycles hold 4M + S periods. fb is b through two inverters (4-fin driver):
-one rising edge per N ck cycles, high for 4 or 5 of 12..15 periods (M = 3) or 8 of 16 (M = 4).
+Three TSPC flip-flops sample on the rising edge of ck. Each flop has three stages:
 
-Reset is synchronous: rst_n = 0 clears a on the next p edge and b on the one after, and holds fb
-low (no fb edges) while it lasts; it needs the ring to run. From any power-up state the prescaler
-and the counter enter their cycles within two edges.
+| stage | node | function |
+|---|---|---|
+| 1 | x | the inverting gate G of the inputs while ck is low (a static gate with a clocked PMOS in its pull-up) |
+| 2 | y | NOT x, precharged high while ck is low and evaluated on the rising edge |
+| 3 | q | NOT y while ck is high, held dynamically while ck is low |
 
-After a change of m4 or s1 s0 the first one or two fb intervals may have any length between the
-old and the new ratio; the run below ignores two fb periods after each change.
+A flop's output is therefore the sampled value of its stage-1 gate, and the next-state logic is folded
+into the flops.
 
-## Loads and levels (for the blocks around it)
+| flop | next state | gate G | output |
+|---|---|---|---|
+| FF1 | q1+ = NOR(q2, q3) | NAND(q2b, q3b) | q1b |
+| FF2 | q2+ = q1 | NOT q1b | q2 |
+| FF3 | q3+ = q2 AND mc | NAND(q2, mc) | q3b |
 
-| pin | load or drive |
-|---|---|
-| ck | 27 fins of gate (9 per flop) and cwire; full-swing 0..vdd clock; counts right at ck duty 35.8% and 65.8% (ss_cold, 7.5 GHz) |
-| fb | driven by a 4-fin inverter; loaded in the runs by three 3-fin inverters |
-| m4 s1 s0 rst_n | gates of 2 to 4 devices of 2 to 3 fins each; run through 1 kOhm with 20 ps edges |
-| fb delay | fb rises a fixed delay after the decision ck edge (see the table): a static offset the loop absorbs |
+With mc = 0 the state (q1 q2 q3) cycles 000 100 110 010 (divide by 4). With mc = 1 it appends 001
+(divide by 5). Every start state falls into the cycle within two edges. The loop from FF2 to FF1
+passes two inverting flops but needs one inversion, so a static inverter from q2 to q2b closes it. That
+inverter is the only static gate in a one-period path. p is NOT q2 through two more inverters, so
+that the counter's clock load stays off the loop. p is high for 2 of the 4 or 5 ck periods and rises
+once per prescaler cycle, on the ck edge on which q2 falls.
 
-Device count: prescaler 37 transistors, counter 49 (86 together).
+Only the mc sample taken on the edge that ends the second q2 = 1 state decides whether state 001
+follows. That is the edge on which p rises (the decision edge). The counter moves mc on p's rising
+edge, so mc changes a fixed delay after one decision edge, always after q2 has fallen, which masks mc
+at FF3. It must be settled at least 1 ck period before the next decision edge, which comes at least
+4 ck periods later. The figures below give the measured margin.
 
-## Figures (schematic, open loop, every ratio 12..16 in one run)
+Devices are 2 fins unless the table below gives another size.
 
-Each run: `signoff sim benches/dev/divider.toml BENCH --corner C` (the development configuration in benches/dev/),
-which runs `python3 -m akerin.divchar F` at the corner; the clock is a pulse source behind a
-two-inverter driver in the deck, controls through 1 kOhm with 20 ps edges, 7 fb periods at each
-ratio of which the last 4 are counted. count_error = max |counted ck cycles between adjacent fb
-rising edges - N|. Power is the mean supply power of each block over the counted run; the power of
-ck's driver (its last inverter with the prescaler's clock pin) is printed apart.
+| devices | size | reason |
+|---|---|---|
+| stage-2 evaluate stacks | 3 fins | y must fall in a fraction of the 67 ps half period at 7.5 GHz, so that the dip on a held-high output is short |
+| stage-3 pull-downs | 2 fins | smaller than the 3-fin stage-2 discharge, which keeps the dip small |
+| FF2's output pull-up | 3 fins | q2 drives FF3, the loop inverter and p's inverters |
+| FF3's pull-down stack | q2 next to x3 | q2 moves last, mc is slow |
+| p's first inverter | 1 fin | a light load on the loop node q2b |
+| p's second inverter | 3 fins | fan-out 9 into the counter's 27 clock fins, and a slow edge is fine at ck/4 |
 
-| corner | f_in (GHz) | count_error | prescaler (mW) | counter (mW) | mc settled before the decision (ck periods) | mc after the decision (ps) | run |
+## Swallow counter
+
+A mod-M state counter (a, b) counts prescaler cycles on the rising edge of p, with M = 3 when m4 = 0
+and M = 4 when m4 = 1. A third flop registers mc on the same edge, high in S of the M cycles. The
+prescaler adds one ck period to each cycle that follows an mc = 1 cycle, so any M adjacent cycles hold
+4M + S ck periods. fb is b through two inverters. It rises once per M prescaler cycles, and it is high
+for 4 or 5 of 12 to 15 periods (M = 3) or 8 of 16 (M = 4).
+
+| flop | next state | gate G, sampled | output |
+|---|---|---|---|
+| FA | a+ = NOT b AND (NOT a OR m4) AND rst_n | NOT(bb AND (ab OR m4) AND rst_n) | ab |
+| FB | b+ = a | NOT ab | b |
+| FM | mc+ = s1·s0 + s1·NOT b + s0·NOT a·NOT b | NOT(s1·(s0 + bb) + s0·ab·bb) | mcb |
+
+The state (a b) cycles 00 10 01 at M = 3 and 00 10 11 01 at M = 4. The static inverter from b to bb
+closes the a/b loop and feeds fb's driver, and mc is mcb through an inverter into the prescaler's FF3.
+From any power-up state the counter enters its cycle within two p edges.
+
+The flops are TSPC, as in the prescaler. p is at most 7.5 GHz / 4 = 1.9 GHz, so most devices are
+2 fins. Stacks of three take 3 fins, and so do the stage-2 evaluate stacks, to keep the output's dip
+short.
+
+| devices | size | reason |
+|---|---|---|
+| rst_n in FA's pull-down | at the foot of the stack | a static input |
+| mc driver | 2 fins | mc has at least 3 ck periods to settle |
+| fb driver | 4 fins | a clean edge into a few inverter gates |
+| loop inverter | 2 fins | drives FA, FM and fb's driver, about 10 fins |
+
+## Reset and ratio changes
+
+Reset is synchronous on p. rst_n = 0 clears a on the next p edge and b on the one after, and holds fb
+low (no fb edges) while it lasts. It takes effect only while the ring runs, because p runs whenever
+the ring does. In reset, mc is s1 OR s0, which is harmless.
+
+After a change of m4 or s1 s0, the first one or two fb intervals can have any length between the old
+and the new ratio. The runs below ignore two fb periods after each change.
+
+## Results
+
+Each run is `signoff sim benches/dev/divider.toml BENCH --corner C`, and the table names its bench
+and corner. Each bench runs every ratio 12 to 16 in one transient. The clock is a pulse source behind
+a two-inverter driver in the deck, and the controls come through 1 kΩ with 20 ps edges. fb is loaded
+by three 3-fin inverters. Each ratio runs 7 fb periods, of which the last 4 are counted, and
+count_error is the largest |counted ck cycles between adjacent fb rising edges − N|. Power is the mean
+supply power of each block over the counted run, and the power of ck's driver (its last inverter with
+the prescaler's clock pin) is printed apart.
+
+| corner | f_in (GHz) | count_error | prescaler (mW) | counter (mW) | mc settled before the decision (ck periods) | mc after the decision (ps) | bench |
 |---|---|---|---|---|---|---|---|
-| tt | 7.5 | 0 | 0.0096 | 0.0027 | 3.73 | 36 | `divider`, tt |
-| ff_hot | 7.5 | 0 | 0.0129 | 0.0044 | 3.76 | 32 | `divider`, ff_hot |
-| ff_cold | 7.5 | 0 | 0.0113 | 0.0032 | 3.79 | 28 | `divider`, ff_cold |
-| ss_cold | 6 | 0 | 0.0062 | 0.0017 | 3.75 | 42 | `divider`, ss_cold |
-| ss_hot | 6 | 0 | 0.0070 | 0.0023 | 3.71 | 47 | `divider`, ss_hot |
-| ss_cold, ck duty 35.8% | 7.5 | 0 | 0.0078 | 0.0021 | 3.69 | 42 | `divduty`, ss_cold |
-| ss_cold, ck duty 65.8% | 7.5 | 0 | 0.0077 | 0.0021 | 3.69 | 42 | `divduty65`, ss_cold |
-| ss_cold, cwire 0.3 fF | 6 | 0 | 0.0089 | 0.0024 | 3.68 | 53 | `divider --at cwire=0.3f`, ss_cold |
+| tt | 7.5 | 0 | 0.0096 | 0.0027 | 3.73 | 36 | `divider` |
+| ff_hot | 7.5 | 0 | 0.0129 | 0.0044 | 3.76 | 32 | `divider` |
+| ff_cold | 7.5 | 0 | 0.0113 | 0.0032 | 3.79 | 28 | `divider` |
+| ss_cold | 6 | 0 | 0.0062 | 0.0017 | 3.75 | 42 | `divider` |
+| ss_hot | 6 | 0 | 0.0070 | 0.0023 | 3.71 | 47 | `divider` |
+| ss_cold, ck duty 35.8% | 7.5 | 0 | 0.0078 | 0.0021 | 3.69 | 42 | `divduty` |
+| ss_cold, ck duty 65.8% | 7.5 | 0 | 0.0077 | 0.0021 | 3.69 | 42 | `divduty65` |
+| ss_cold, cwire 0.3 fF | 6 | 0 | 0.0089 | 0.0024 | 3.68 | 53 | `divider --at cwire=0.3f` |
 
-fb rises 49.6 ps (tt), 45.0 ps (ff_hot) and 56.7 ps (ss_cold) after its decision ck edge, with a
-spread under 1 ps over the run (the same runs). Power of ck's driver with the clock pin: 6.5 uW at
-tt, 7.5 GHz.
+In these runs mc is settled 3.68 to 3.79 ck periods before the decision edge.
 
-Budgets: prescaler <= 0.6 mW, counter <= 0.4 mW. Measured: below 0.013 and 0.0045 mW at the stated
-frequencies at every corner; 0.037 and 0.010 mW at 30 GHz at tt.
+fb rises a fixed delay after its decision ck edge, a static offset that the loop absorbs. The delay is
+49.6 ps at tt, 45.0 ps at ff_hot and 56.7 ps at ss_cold, with a spread under 1 ps over the run (the
+same runs). The power of ck's driver with the clock pin is 6.5 µW at tt and 7.5 GHz.
 
-Highest input frequency: at tt every ratio counts right at every frequency tried, up to 30 GHz
-(bench `divfmax` at tt, three runs: 7.5, 9, 10.5, 12, 13.5 GHz; 13.5, 15, 16.5, 18, 20 GHz; 20, 23,
-26, 30 GHz; ck swings rail to rail at 30 GHz behind the deck's driver). The failing frequency was
-not searched for: 30 GHz is a lower bound, four times the fast corners' 7.5 GHz. At 30 GHz mc is
-still settled 2.9 ck periods before the decision. At ss_cold every ratio counts right
-at 7.5, 9, 10.5 and 12 GHz (bench `divfmax`, ss_cold), twice the planned 6 GHz. At ff_hot (the
-leakiest corner for the dynamic nodes) the ratios 12, 15 and 16 count right at 1 and 2 GHz (bench `divlow`, ff_hot).
+The prescaler draws under 0.013 mW and the counter under 0.0045 mW at every corner at the frequencies
+in the table, and 0.037 and 0.010 mW at 30 GHz at tt. Their budgets are 0.6 and 0.4 mW.
 
-Doubled wire load (cwire = 0.3 fF) at ss_cold, 6 GHz: count_error 0, mc settled 3.68 periods
-before the decision (bench `divider --at cwire=0.3f`).
+### Frequency range
 
-## Not done, and known weaknesses
+At tt every ratio counts right at every frequency tried, up to 30 GHz. The bench `divfmax` runs 20,
+23, 26 and 30 GHz, and the same bench with its frequency list set to 7.5, 9, 10.5, 12 and 13.5 GHz and
+then to 13.5, 15, 16.5, 18 and 20 GHz covers the rest (tt). ck swings rail to rail at 30 GHz behind the
+deck's driver, and mc is still settled 2.9 ck periods before the decision. The failing frequency was
+not searched for, so 30 GHz is a lower bound, four times the fast corners' 7.5 GHz.
 
-- Mismatch: three fixed seeds only (12 mV threshold sigma on each of the 86 transistors, drawn by
-  `divchar.with_mismatch`), at ss_cold, 6 GHz: every ratio counts right, mc settled 3.75 periods
-  before the decision, fb delay within 0.5 ps of the nominal run (bench `divmm`, seeds 1 2 3).
-  The same three seeds at ff_hot, 7.5 GHz: every ratio counts right, mc settled 3.76 periods before
-  the decision (bench `divmm`, ff_hot). No statistical run of more seeds.
-- Stage-3 dip: a TSPC output that stays high across an edge dips while its stage-2 node discharges;
-  q2 dips to 0.45 V at ss_cold (0.665 V supply) and 0.48 V at tt. The two inverters to p filter it
-  (p stays within 10 mV of its rail); fb and mc stay within 35 mV of theirs (read from the
-  tables of the tt, ss_cold and ff_hot runs at the stated frequencies).
-- No DC operating point with ck or p held at a rail (dynamic nodes; doc/failures/prescaler-dc-operating-point.md).
-  A deck with these blocks must ramp its supplies, start with uic, or drive ck from the ring.
-- The dynamic nodes hold state for half a ck period; counted right at 1 GHz at ff_hot. Below that,
-  and with the ring stopped, the state is lost (it recovers within two edges when ck returns).
-- Reset is synchronous on p: it takes effect only while the ring runs.
+At ss_cold every ratio counts right at 7.5, 9, 10.5 and 12 GHz (bench `divfmax` with that frequency
+list, ss_cold), twice the 6 GHz used above. At ff_hot, the leakiest corner for the dynamic nodes, the
+ratios 12, 15 and 16 count right at 1 and 2 GHz (bench `divlow`, ff_hot).
+
+### Mismatch
+
+Three fixed seeds (12 mV threshold sigma on each of the 86 transistors) were run at ss_cold and 6 GHz.
+Every ratio counts right, mc is settled 3.75 periods before the decision, and the fb delay stays within
+0.5 ps of the nominal run (bench `divmm`, ss_cold, seeds 1 2 3). The same three seeds at ff_hot and
+7.5 GHz count right with mc settled 3.76 periods before the decision (bench `divmm`, ff_hot).
+
+## Devices
+
+| block | transistors | C, cwire included |
+|---|---|---|
+| akerin_prescaler | 37 | 25 |
+| akerin_swallow | 49 | 34 |
+
+## Limitations
+
+- Mismatch was run on three fixed seeds only, with no statistical run of more seeds.
+- A TSPC output that stays high across an edge dips while its stage-2 node discharges. q2 dips to
+  0.45 V at ss_cold (0.665 V supply) and 0.48 V at tt. The two inverters to p filter the dip, and p
+  stays within 10 mV of its rail. fb and mc stay within 35 mV of theirs (read from the tt, ss_cold and
+  ff_hot runs in the table).
+- The divider has no DC operating point with ck or p held at a rail, because its dynamic nodes float
+  (the prescaler's operating-point failure note). A deck with these blocks must ramp its supplies,
+  start with uic, or drive ck from the ring.
+- The dynamic nodes hold their state for half a ck period, and the divider counts right at 1 GHz at
+  ff_hot. Below that, and with the ring stopped, the state is lost. It recovers within two edges when
+  ck returns.
