@@ -132,7 +132,7 @@ Nsk72     sk7_1   iu_cp   sk7_2   vss  nmos_lvt l=20n nfin=2
 Nsk73     sk7_2   iu_cp   sk7_3   vss  nmos_lvt l=20n nfin=2
 Nsk74     sk7_3   gn2     vss     vss  nmos_lvt l=20n nfin=2
 
-* PMOS source, switched as the sink
+* PMOS source, columns as the sink
 Nsr01     sr0_1   vpb     vdd     vdd  pmos_lvt l=20n nfin=3
 Nsr02     sr0_2   vpb     sr0_1   vdd  pmos_lvt l=20n nfin=3
 Nsr03     sr0_3   vpb     sr0_2   vdd  pmos_lvt l=20n nfin=3

@@ -1,7 +1,7 @@
 * Akerin 4/5 prescaler
 .subckt akerin_prescaler vdd vss ck mc p
 
-* FF1, nand of q2b and q3b
+* FF1, nand of q2b, q3b
 Np11a m11 q2b vdd vdd pmos_lvt l=20n nfin=2
 Np11b m11 q3b vdd vdd pmos_lvt l=20n nfin=2
 Np11c x1 ck m11 vdd pmos_lvt l=20n nfin=2
@@ -25,7 +25,7 @@ Np23 q2 y2 vdd vdd pmos_lvt l=20n nfin=3  $ 3 fins: drives FF3, q2b and p's chai
 Nn23a q2 y2 n23 vss nmos_lvt l=20n nfin=2
 Nn23b n23 ck vss vss nmos_lvt l=20n nfin=2
 
-* FF3, nand of q2 and mc
+* FF3, nand of q2, mc
 Np31a m31 q2 vdd vdd pmos_lvt l=20n nfin=2
 Np31b m31 mc vdd vdd pmos_lvt l=20n nfin=2
 Np31c x3 ck m31 vdd pmos_lvt l=20n nfin=2
