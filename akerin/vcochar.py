@@ -1,5 +1,7 @@
 """Akerin VCO tuning table on transistors."""
 
+import pathlib
+
 import numpy as np
 
 from akerin import measure as ms
@@ -78,182 +80,82 @@ def schedule(levels, bands=BANDS, slow=1.0):
     return steps, t
 
 
+TABLE_DECK = spice.ROOT / "benches" / "vco_table.sp"
+POWERUP_DECK = spice.ROOT / "benches" / "vco_powerup.sp"
+# the selector's ck stage in bypass, with its devices' names, sizes and nets
+SELECTOR_CK = spice.ROOT / "benches" / "selector_ck.sp"
+
+PRESCALER_STAND_IN = """\
+* stand-in for the prescaler's clock input: a kit INVx1-sized inverter (3/3 fins)
+.subckt akerin_prescaler vdd vss ck mc p
+Nlp1 p ck vss vss nmos_lvt l=20n nfin=3
+Nlp2 p ck vdd vdd pmos_lvt l=20n nfin=3
+.ends akerin_prescaler"""
+SELECTOR_STAND_IN = """\
+* stand-in for the selector's ck input: a kit INVx1-sized inverter (3/3 fins)
+.subckt akerin_selector_ck vdd vss ck
+Nls1 ld2 ck vss vss nmos_lvt l=20n nfin=3
+Nls2 ld2 ck vdd vdd pmos_lvt l=20n nfin=3
+.ends akerin_selector_ck"""
+
+
 def _pwl(points):
     """ngspice pwl() text from (time, value) pairs."""
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-# The selector loads ck only through its ck input stage. In bypass (sel_vco = 0, rst_n = 1) the ck
-# flops hold zeros, so every transmission gate's channel sits at a static level and gv is held high by
-# Ngv_p2. The stand-in keeps each device of the stage and of its fan-out with the selector's names, sizes
-# and nets, and holds each net outside the stage at its bypass level through 10 kOhm, about a min-size
-# gate's output. A terminal tied straight to a rail, so that drain and source are one node, gave the
-# kit's model a singular matrix in the operating point.
-SELECTOR_CK_STAGE = """\
-.subckt akerin_selector_ck vdd vss ck
-* ck input stage
-Nvkb_n  vkb ck  vss vss nmos_lvt l=20n nfin=2
-Nvkb_p  vkb ck  vdd vdd pmos_lvt l=20n nfin=2
-Ngv_p1a gv  ck  vdd vdd pmos_lvt l=20n nfin=1
-Ngv_p1b gv  ck  vdd vdd pmos_lvt l=20n nfin=1
-Ngv_n1a gv  ck  gvx vss nmos_lvt l=20n nfin=1
-Ngv_n1b gv  ck  gvx vss nmos_lvt l=20n nfin=1
-Ngv_n1c gv  ck  gvx vss nmos_lvt l=20n nfin=1
-
-* local clock inverter
-Nvki_n  vki vkb vss vss nmos_lvt l=20n nfin=2
-Nvki_p  vki vkb vdd vdd pmos_lvt l=20n nfin=2
-
-* ck flop 1 gates
-Nv1a_n  vm1 vki vd   vss nmos_lvt l=20n nfin=1
-Nv1a_p  vm1 vkb vd   vdd pmos_lvt l=20n nfin=1
-Nv1b_n  vm1 vkb vm1f vss nmos_lvt l=20n nfin=1
-Nv1b_p  vm1 vki vm1f vdd pmos_lvt l=20n nfin=1
-Nv1c_n  vs1 vkb vm2  vss nmos_lvt l=20n nfin=1
-Nv1c_p  vs1 vki vm2  vdd pmos_lvt l=20n nfin=1
-Nv1d_n  vs1 vki vs1f vss nmos_lvt l=20n nfin=1
-Nv1d_p  vs1 vkb vs1f vdd pmos_lvt l=20n nfin=1
-
-* ck flop 2 gates
-Nv2a_n  vn1 vki vq1  vss nmos_lvt l=20n nfin=1
-Nv2a_p  vn1 vkb vq1  vdd pmos_lvt l=20n nfin=1
-Nv2b_n  vn1 vkb vn1f vss nmos_lvt l=20n nfin=1
-Nv2b_p  vn1 vki vn1f vdd pmos_lvt l=20n nfin=1
-Nv2c_n  vt1 vkb vn2  vss nmos_lvt l=20n nfin=1
-Nv2c_p  vt1 vki vn2  vdd pmos_lvt l=20n nfin=1
-Nv2d_n  vt1 vki vt1f vss nmos_lvt l=20n nfin=1
-Nv2d_p  vt1 vkb vt1f vdd pmos_lvt l=20n nfin=1
-
-* gv NAND's en_vco side
-Ngv_p2  gv  en_vco vdd vdd pmos_lvt l=20n nfin=2
-Ngv_n2a gvx en_vco vss vss nmos_lvt l=20n nfin=1
-Ngv_n2b gvx en_vco vss vss nmos_lvt l=20n nfin=1
-Ngv_n2c gvx en_vco vss vss nmos_lvt l=20n nfin=1
-
-* output NAND's gv side
-No_p2a  out gv  vdd vdd pmos_lvt l=20n nfin=1
-No_p2b  out gv  vdd vdd pmos_lvt l=20n nfin=1
-No_n2a  ox  gv  vss vss nmos_lvt l=20n nfin=1
-No_n2b  ox  gv  vss vss nmos_lvt l=20n nfin=1
-No_n2c  ox  gv  vss vss nmos_lvt l=20n nfin=1
-
-* bypass levels: d_vco low, both flops clear, en_vco low, out low
-Rlvd    vd     vss 10k
-Rlvm1   vm1    vss 10k
-Rlvm1f  vm1f   vss 10k
-Rlvm2   vm2    vdd 10k
-Rlvs1   vs1    vdd 10k
-Rlvs1f  vs1f   vdd 10k
-Rlvq1   vq1    vss 10k
-Rlvn1   vn1    vss 10k
-Rlvn1f  vn1f   vss 10k
-Rlvn2   vn2    vdd 10k
-Rlvt1   vt1    vdd 10k
-Rlvt1f  vt1f   vdd 10k
-Rlen    en_vco vss 10k
-Rlout   out    vss 10k
-Rlox    ox     vss 10k
-
-* wire load
-Cw07 vkb vss {cwire}
-Cw08 vki vss {cwire}
-Cw45 gv  vss {cwire}
-Cw46 gvx vss {cwire}
-.ends akerin_selector_ck
-"""
-
-
-def _loads(netlist_text):
-    """Instances that load ck: the real prescaler and the selector's ck stage when those cells are in
-    the netlist, else inverters."""
-    low = netlist_text.lower()
-    lines, real = [], []
+def _loads(netlist):
+    """The include lines of the loads on ck, the files they read from the run folder, and the loads'
+    names: the real prescaler and the selector's ck stage when those cells are in the netlist, else
+    inverter stand-ins."""
+    if not pathlib.Path(netlist).is_file():
+        raise spice.SimError(f"missing cell netlist {netlist}")
+    low = pathlib.Path(netlist).read_text().lower()
+    lines, files, real = [], {}, []
     if ".subckt akerin_prescaler" in low:
-        lines.append("xpre vdd 0 ck mcl p akerin_prescaler")
-        lines.append("Vmc mcl 0 0")
         real.append("prescaler")
     else:
-        lines.append("* stand-in for the prescaler's clock input: a kit INVx1-sized inverter (3/3 fins)")
-        lines.append("Nlp1 ld1 ck 0 0 nmos_lvt l=20n nfin=3")
-        lines.append("Nlp2 ld1 ck vdd vdd pmos_lvt l=20n nfin=3")
+        lines.append(PRESCALER_STAND_IN)
     if ".subckt akerin_selector" in low:
-        lines.append(SELECTOR_CK_STAGE.rstrip())
-        lines.append("xsel vdd 0 ck akerin_selector_ck")
+        lines.append(f".include {SELECTOR_CK.name}")
+        files[SELECTOR_CK.name] = read_deck(SELECTOR_CK)
         real.append("selector ck stage")
     else:
-        lines.append("* stand-in for the selector's ck input: a kit INVx1-sized inverter (3/3 fins)")
-        lines.append("Nls1 ld2 ck 0 0 nmos_lvt l=20n nfin=3")
-        lines.append("Nls2 ld2 ck vdd vdd pmos_lvt l=20n nfin=3")
-    return "\n".join(lines), real
+        lines.append(SELECTOR_STAND_IN)
+    return lines, files, real
 
 
-def _circuit(header, netlist, supply, en, vctrl, bits):
-    """The bias, VCO and ck loads behind their sources, and the loads' names."""
-    with open(netlist) as f:
-        loads, real = _loads(f.read())
-    text = f""".include {header}
-.include {netlist}
-Vdd vdd 0 {supply}
-* the VCO has its own supply source so that its power is measured apart from the bias and the loads
-Vddv vddv 0 {supply}
-Vens ens 0 {supply}
-Ren {en} en 1k
-Rbe ens ben 1k
-Rho ens hold 1k
-Vvcs vcs 0 {vctrl}
-Rvc vcs vctrl 1k
-Vb2s b2s 0 {bits[2]}
-Rb2 b2s band2 1k
-Vb1s b1s 0 {bits[1]}
-Rb1 b1s band1 1k
-Vb0s b0s 0 {bits[0]}
-Rb0 b0s band0 1k
-* 20 fF of wire on each control node the deck drives: a node of gate capacitance alone behind 1 kOhm
-* (tau ~ 0.1..1 ps, far under the time step) made trap ring and stalled the time step at ff_cold
-Cwen en 0 20f
-Cwbe ben 0 20f
-Cwho hold 0 20f
-Cwvc vctrl 0 20f
-Cwb2 band2 0 20f
-Cwb1 band1 0 20f
-Cwb0 band0 0 20f
-xbias vdd 0 ben hold vbn vbp iu_cp iu_b vmid akerin_bias
-* the pump's unit current goes into a diode as the pump's input presents it
-Ncpd iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4
-* ammeter of I0, the bias block's current into the VCO
-Viu iu_b iu_vco 0
-xvco vddv 0 en vctrl band2 band1 band0 vbn iu_vco ck akerin_vco
-{loads}
-"""
-    return text, real
+def read_deck(path):
+    """A committed deck's text; SimError when the file is missing."""
+    if not path.is_file():
+        raise spice.SimError(f"missing deck {path}")
+    return path.read_text()
 
 
-def powerup_deck(levels, vdd, header, netlist, bands=BANDS, slow=1.0, step=POWERUP_STEP_S, length=POWERUP_S):
-    """The power-up deck: the supply ramps with en = 0 (ring parked), hold = 1 and the first step's
-    controls, and the run writes every node at its end and I0 and vmid over its last POWERUP_TAIL_S."""
+def _params(values):
+    """One .param line from (name, text) pairs."""
+    return ".param " + " ".join(f"{k}={v}" for k, v in values)
+
+
+def powerup_case(levels, vdd, header, netlist, bands=BANDS, slow=1.0, step=POWERUP_STEP_S,
+                 length=POWERUP_S):
+    """The power-up's case.inc, the files it reads and the loads' names. The run ramps the supply with
+    en = 0 (ring parked), hold = 1 and the first step's controls, and writes every node at its end and
+    I0 and vmid over its last POWERUP_TAIL_S."""
     b, i = schedule(levels, bands, slow)[0][0][:2]
-    bits = [f"{vdd * ((b >> k) & 1):.6g}" for k in range(3)]
-    body, real = _circuit(header, netlist, _pwl([(0.0, 0.0), (POWERUP_RAMP_S, vdd)]), "0",
-                          f"{levels[i]:.6g}", bits)
-    text = f"""akerin_vco tuning: power-up of the bias with the ring parked
-{body}.options method=trap interp
-.tran 1n {length:.6e} {length - POWERUP_TAIL_S:.6e} {step:.3e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-run
-wrdata tail.tsv v(vmid) i(Viu)
-set filetype=ascii
-write nodes.raw
-.endc
-.end
-"""
-    return text, real
+    loads, files, real = _loads(netlist)
+    lines = ["* Akerin VCO power-up case, written by akerin.vcochar", f".include {header}",
+             f".include {netlist}", *loads,
+             _params([("tramp", f"{POWERUP_RAMP_S:.6e}"), ("tstop", f"{length:.6e}"),
+                      ("tstart", f"{length - POWERUP_TAIL_S:.6e}"), ("tmax", f"{step:.3e}")]),
+             _params([("vctrl0", f"{levels[i]:.6g}")]
+                     + [(f"bit{k}", f"{vdd * ((b >> k) & 1):.6g}") for k in (2, 1, 0)])]
+    return "\n".join(lines) + "\n", files, real
 
 
-def deck(levels, vdd, header, netlist, bands=BANDS, start=None, slow=1.0):
-    """The deck text for one run over all bands and levels, its steps, and the loads' names.
+def table_case(levels, vdd, header, netlist, bands=BANDS, start=None, slow=1.0):
+    """The ring table's case.inc for one run over all bands and levels, the files it reads, its steps
+    and the loads' names.
 
     start: node -> voltage at the end of the power-up run. The operating point holds each node at it
     (.ic without uic) except FREE_NODES and the VCO's own but RING_NODES, and the transient releases
@@ -270,24 +172,16 @@ def deck(levels, vdd, header, netlist, bands=BANDS, start=None, slow=1.0):
             new = vdd * ((b >> k) & 1)
             if new != old:
                 bits[k] += [(t0, old), (t0 + EDGE_S, new)]
-    body, real = _circuit(header, netlist, f"{vdd:.6g}", "ens", _pwl(vc), [_pwl(bits[k]) for k in range(3)])
-    ics = held_ics(start or {}, body)
-    text = f"""akerin_vco tuning: bias + vco + ck loads, bands and vctrl stepped in one run
-* The operating point holds the bias, the loads and the ring where the power-up run left them, and
-* solves the VCO's control path with en = 1; the transient releases the ring at t = 0.
-{body}{ics}
-.options method=trap
-.tran 1p {t_end:.6e} 0 {MAX_STEP_S:.3e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-run
-wrdata ck.tsv v(ck) v(vctrl) v(vmid) i(Vddv) i(Viu)
-.endc
-.end
-"""
-    return text, steps, real
+    loads, files, real = _loads(netlist)
+    sources = [f"Vvcs vcs 0 {_pwl(vc)}"] + [f"Vb{k}s b{k}s 0 {_pwl(bits[k])}" for k in (2, 1, 0)]
+    ics = held_ics(start or {}, read_deck(TABLE_DECK) + "\n".join(sources + loads))
+    lines = ["* Akerin VCO ring table case, written by akerin.vcochar", f".include {header}",
+             f".include {netlist}", *loads,
+             _params([("tstop", f"{t_end:.6e}"), ("tmax", f"{MAX_STEP_S:.3e}")]),
+             "* vctrl and band schedule, generated from the steps", *sources]
+    if ics:
+        lines += ["* the power-up's node voltages, generated", ics]
+    return "\n".join(lines) + "\n", files, steps, real
 
 
 def held_ics(start, body, free=FREE_NODES):
@@ -372,14 +266,17 @@ def measure(levels=None, name="vcochar", bands=BANDS, netlist=None, slow=1.0, po
         raise spice.SimError(f"levels must be an ascending list of at least 2 voltages: {levels}")
 
     # power up the bias with the ring parked
-    text, _ = powerup_deck(levels, vdd, header, netlist, bands, slow, powerup_step, powerup_s)
-    up, _ = spice.run(text, name + "_powerup")
+    print(f"# vcochar: {name} power-up, {powerup_s * 1e9:.0f} ns", flush=True)
+    case, files, _ = powerup_case(levels, vdd, header, netlist, bands, slow, powerup_step, powerup_s)
+    up, _ = spice.run(read_deck(POWERUP_DECK), name + "_powerup", inputs={"case.inc": case, **files})
     check_powerup(spice.read_table(up / "tail.tsv", ["time", "v(vmid)", "i(Viu)"]), up)
     start = read_nodes(up / "nodes.raw")
 
     # run the table from the held operating point
-    text, steps, real = deck(levels, vdd, header, netlist, bands, start, slow)
-    folder, log = spice.run(text, name, allow=(spice.SINGULAR_AT_OP,))
+    case, files, steps, real = table_case(levels, vdd, header, netlist, bands, start, slow)
+    print(f"# vcochar: {name} table, {len(steps)} steps", flush=True)
+    folder, log = spice.run(read_deck(TABLE_DECK), name, allow=(spice.SINGULAR_AT_OP,),
+                            inputs={"case.inc": case, **files})
     spice.check_op_log(log)
     tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)", "v(vmid)", "i(Vddv)", "i(Viu)"])
     check_start(tab["i(Viu)"][0], f"at t = 0 ({folder})")

@@ -1,6 +1,7 @@
 """Ring table deck tests"""
 
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -42,7 +43,7 @@ def devices(text, subckt):
 
 @pytest.fixture(scope="module")
 def cells():
-    stand_in = devices(vcochar.SELECTOR_CK_STAGE, "akerin_selector_ck")
+    stand_in = devices(vcochar.SELECTOR_CK.read_text(), "akerin_selector_ck")
     selector = devices(SELECTOR.read_text(), "akerin_selector")
     assert len(stand_in) > 30 and len(selector) > 150
     levels = {name: dev for name, dev in stand_in.items() if dev[0] == "r"}
@@ -106,38 +107,94 @@ def netlist(tmp_path, cells_in=("akerin_prescaler", "akerin_selector")):
     return p
 
 
-def test_deck_starts_from_the_operating_point(tmp_path):
+def card_lines(text):
+    """The deck's lines in lower case, comments and blank lines left out."""
+    return [ln.strip().lower() for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
+
+
+def params_used(text):
+    """Names of the parameters a deck reads in braces."""
+    return {name for expr in re.findall(r"\{([^}]*)\}", text) for name in re.findall(r"[a-z_]\w*", expr)}
+
+
+def params_given(include):
+    """Names that the include's .param lines define."""
+    return {kv.split("=")[0] for ln in include.splitlines() if ln.startswith(".param") for kv in ln.split()[1:]}
+
+
+HEADER_PARAMS = {"vdd", "cwire"}
+START = {"vbn": 0.31, "xbias.vk": 0.42, "ck": 0.0, "xvco.g": 0.7, "xvco.r3": 0.2, "xvco.r5": 1e-8,
+         "xvco.ckb": 0.7, "en": 0.0, "iu_vco": 0.02, "iu_b": 0.02, "vdd": 0.7, "vcs": 0.2, "mcl": 0.0}
+
+
+@pytest.mark.parametrize("deck", [vcochar.POWERUP_DECK, vcochar.TABLE_DECK])
+def test_committed_deck_reads_its_case_include(deck):
+    text = deck.read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("Akerin VCO") and lines[-1] == ".end"
+    assert [ln for ln in lines if ln.lower().startswith(".include")] == [".include case.inc"]
+    # the circuit and the analysis are the deck's own
+    cards = card_lines(text)
+    for card in ("xbias vdd 0 ben hold vbn vbp iu_cp iu_b vmid akerin_bias",
+                 "xvco vddv 0 en vctrl band2 band1 band0 vbn iu_vco ck akerin_vco",
+                 "xpre vdd 0 ck mcl p akerin_prescaler", "xsel vdd 0 ck akerin_selector_ck",
+                 "viu iu_b iu_vco 0", "ncpd iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4"):
+        assert card in cards
+    assert sum(ln.startswith(".tran") for ln in cards) == 1 and ".control" in cards
+
+
+def test_powerup_case_gives_every_parameter_of_its_deck(tmp_path):
+    case, files, real = vcochar.powerup_case(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                             netlist(tmp_path))
+    used = params_used(vcochar.POWERUP_DECK.read_text())
+    assert used - HEADER_PARAMS == params_given(case)
+    assert case.splitlines()[0].startswith("* ") and "akerin.vcochar" in case.splitlines()[0]
+    assert f".include {tmp_path / 'corner.spice'}" in case.splitlines()
+    assert files == {"selector_ck.sp": vcochar.SELECTOR_CK.read_text()}
+    assert ".include selector_ck.sp" in case.splitlines()
+    assert real == ["prescaler", "selector ck stage"]
+
+
+def test_table_case_gives_every_parameter_of_its_deck(tmp_path):
+    case, _, _, _ = vcochar.table_case(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                       netlist(tmp_path), start=START)
+    assert params_used(vcochar.TABLE_DECK.read_text()) - HEADER_PARAMS == params_given(case) == {"tstop", "tmax"}
+
+
+def test_table_starts_from_the_operating_point(tmp_path):
     levels = vcochar.default_levels(0.7)
-    start = {"vbn": 0.31, "xbias.vk": 0.42, "ck": 0.0, "xvco.g": 0.7, "xvco.r3": 0.2, "xvco.r5": 1e-8,
-             "xvco.ckb": 0.7, "en": 0.0, "iu_vco": 0.02, "iu_b": 0.02, "vdd": 0.7, "vcs": 0.2}
-    text, steps, real = vcochar.deck(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path), start=start)
-    lines = [ln.strip().lower() for ln in text.splitlines()]
-    tran = [ln for ln in lines if ln.startswith(".tran")]
-    assert len(tran) == 1 and "uic" not in tran[0].split()
-    assert not any("uic" in ln.split() for ln in lines if not ln.startswith("*"))
+    case, _, steps, real = vcochar.table_case(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path),
+                                              start=START)
+    deck = card_lines(vcochar.TABLE_DECK.read_text())
+    tran = [ln for ln in deck if ln.startswith(".tran")]
+    assert tran == [".tran 1p {tstop} 0 {tmax}"]
+    assert not any("uic" in ln.split() for ln in deck + card_lines(case))
     for source in ("vdd vdd 0", "vddv vddv 0", "vens ens 0"):
-        line = next(ln for ln in lines if ln.startswith(source))
+        line = next(ln for ln in deck if ln.startswith(source))
         assert "pwl" not in line, f"{line}: a ramped supply is a power-up"
-    ics = sorted(ln for ln in lines if ln.startswith(".ic"))
-    # the bias, loads and ring where the power-up left them, the VCO's control path free
+    ics = sorted(ln for ln in card_lines(case) if ln.startswith(".ic"))
+    # the bias, loads and ring where the power-up left them, the VCO's control path and every node a
+    # source drives (vdd, vcs, mcl) free
     assert ics == [".ic v(ck)=0", ".ic v(vbn)=0.31", ".ic v(xbias.vk)=0.42", ".ic v(xvco.r3)=0.2",
                    ".ic v(xvco.r5)=1e-08"]
-    assert "ren ens en 1k" in lines
+    assert "ren ens en 1k" in deck
+    params = dict(kv.split("=") for ln in case.splitlines() if ln.startswith(".param") for kv in ln.split()[1:])
+    assert float(params["tstop"]) == pytest.approx(steps[-1][4], rel=1e-6)
+    assert float(params["tmax"]) == pytest.approx(vcochar.MAX_STEP_S)
     assert steps[0][2] == pytest.approx(vcochar.START_S) and vcochar.START_S <= 2e-9
     assert real == ["prescaler", "selector ck stage"]
-    assert "xsel vdd 0 ck akerin_selector_ck" in lines
 
 
 def pwl(text, source):
-    """The (times, values) of a source's pwl() in a deck."""
+    """The (times, values) of a source's pwl() in an include."""
     line = next(ln for ln in text.splitlines() if ln.startswith(source + " "))
     words = [float(w) for w in line[line.index("pwl(") + 4: line.rindex(")")].split()]
     return np.array(words[0::2]), np.array(words[1::2])
 
 
-def test_deck_steps_vctrl_twice_and_walks_the_bands(tmp_path):
+def test_table_case_steps_vctrl_twice_and_walks_the_bands(tmp_path):
     levels = vcochar.default_levels(0.7)
-    text, steps, _ = vcochar.deck(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path))
+    text, _, steps, _ = vcochar.table_case(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path))
     t, vc = pwl(text, "Vvcs")
     assert np.count_nonzero(np.diff(vc)) == 2 and np.all(np.diff(vc) >= 0)
 
@@ -147,26 +204,51 @@ def test_deck_steps_vctrl_twice_and_walks_the_bands(tmp_path):
     assert list(code) == list(range(8)) + list(range(7, -1, -1)) + list(range(8))
     assert np.interp(mid, t, vc) == pytest.approx(np.repeat(levels, 8))
 
+    # the sources the deck's resistors hang on
+    deck = card_lines(vcochar.TABLE_DECK.read_text())
+    for k in range(3):
+        assert f"rb{k} b{k}s band{k} 1k" in deck
+    assert "rvc vcs vctrl 1k" in deck
 
-def test_powerup_deck_parks_the_ring_at_the_first_step(tmp_path):
+
+def test_powerup_parks_the_ring_at_the_first_step(tmp_path):
     levels = vcochar.default_levels(0.7)
-    text, _ = vcochar.powerup_deck(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path), bands=[5, 6])
-    lines = [ln.strip().lower() for ln in text.splitlines()]
-    assert "ren 0 en 1k" in lines
-    assert "vvcs vcs 0 0.2" in lines
+    case, _, _ = vcochar.powerup_case(levels, 0.7, tmp_path / "corner.spice", netlist(tmp_path), bands=[5, 6])
+    deck = card_lines(vcochar.POWERUP_DECK.read_text())
+    assert "ren 0 en 1k" in deck
+    assert {"vvcs vcs 0 {vctrl0}", "vb2s b2s 0 {bit2}", "vb1s b1s 0 {bit1}", "vb0s b0s 0 {bit0}"} <= set(deck)
     # band 5: bits 2 and 0 high
-    assert {"vb2s b2s 0 0.7", "vb1s b1s 0 0", "vb0s b0s 0 0.7"} <= set(lines)
-    tran = next(ln for ln in lines if ln.startswith(".tran")).split()
-    assert float(tran[2]) == pytest.approx(vcochar.POWERUP_S)
-    assert float(tran[4]) == pytest.approx(vcochar.POWERUP_STEP_S) and tran[5] == "uic"
-    assert not any(ln.startswith(".ic") for ln in lines)
+    assert ".param vctrl0=0.2 bit2=0.7 bit1=0 bit0=0.7" in case.splitlines()
+    assert ".tran 1n {tstop} {tstart} {tmax} uic" in deck
+    params = dict(kv.split("=") for ln in case.splitlines() if ln.startswith(".param") for kv in ln.split()[1:])
+    assert float(params["tstop"]) == pytest.approx(vcochar.POWERUP_S)
+    assert float(params["tstart"]) == pytest.approx(vcochar.POWERUP_S - vcochar.POWERUP_TAIL_S)
+    assert float(params["tmax"]) == pytest.approx(vcochar.POWERUP_STEP_S)
+    assert float(params["tramp"]) == pytest.approx(vcochar.POWERUP_RAMP_S)
+    assert not any(ln.startswith(".ic") for ln in deck + card_lines(case))
 
 
-def test_deck_without_the_cells_uses_inverters(tmp_path):
-    text, _, real = vcochar.deck(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
-                                 netlist(tmp_path, ()))
-    assert real == []
-    assert "akerin_selector_ck" not in text and "Nls1 ld2 ck 0 0" in text
+def test_case_without_the_cells_defines_inverter_stand_ins(tmp_path):
+    case, files, _, real = vcochar.table_case(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                              netlist(tmp_path, ()))
+    assert real == [] and files == {}
+    lines = case.splitlines()
+    assert ".include selector_ck.sp" not in lines
+    assert {".subckt akerin_prescaler vdd vss ck mc p", ".subckt akerin_selector_ck vdd vss ck",
+            "Nls1 ld2 ck vss vss nmos_lvt l=20n nfin=3", "Nlp1 p ck vss vss nmos_lvt l=20n nfin=3"} <= set(lines)
+
+
+def test_case_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(spice.SimError, match="missing"):
+        vcochar.table_case(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice", tmp_path / "none.spice")
+    with pytest.raises(spice.SimError, match="missing"):
+        vcochar.powerup_case(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice", tmp_path / "none.spice")
+
+
+def test_table_case_refuses_a_garbled_start(tmp_path):
+    with pytest.raises((ValueError, TypeError)):
+        vcochar.table_case(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice", netlist(tmp_path),
+                           start={"vbn": "x"})
 
 
 @pytest.mark.parametrize("i0", [88e-6, 60e-6, 130e-6])
@@ -253,10 +335,13 @@ def fake_run(tmp_path, monkeypatch, i0_start, f_hz=10e9, with_i0=True, powerup_i
         rows.append(f"{t[k]:.6e} {ck[k]:.4f} 0.3 0.3255 -1e-3" + (f" {i0[k]:.3e}" if with_i0 else ""))
     decks = {}
 
-    def run(text, name, allow=()):
+    def run(text, name, allow=(), inputs=None):
         d = tmp_path / name
         d.mkdir(exist_ok=True)
-        decks[name] = text
+        deck = vcochar.POWERUP_DECK if name.endswith("_powerup") else vcochar.TABLE_DECK
+        assert text == deck.read_text()
+        assert set(inputs) == {"case.inc", "selector_ck.sp"}
+        decks[name] = inputs["case.inc"]
         # only the table run may meet a singular matrix at an internal node of the operating point
         assert allow == (() if name.endswith("_powerup") else (spice.SINGULAR_AT_OP,))
         if name.endswith("_powerup"):
@@ -307,16 +392,25 @@ def test_read_nodes_at_a_time_takes_the_point_before_it(tmp_path):
         vcochar.read_nodes(p, at=1.5e-7)
 
 
-def test_powerup_deck_takes_its_step(tmp_path):
-    text, _ = vcochar.powerup_deck(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
-                                   netlist(tmp_path), bands=[6, 7], step=40e-12)
-    tran = next(ln for ln in text.splitlines() if ln.startswith(".tran")).split()
-    assert float(tran[4]) == pytest.approx(40e-12) and tran[5] == "uic"
+def powerup_param(case, name):
+    line = next(ln for ln in case.splitlines() if ln.startswith(".param") and f" {name}=" in ln)
+    return float(line.split(f" {name}=")[1].split()[0])
 
 
-def test_powerup_deck_takes_its_length(tmp_path):
-    text, _ = vcochar.powerup_deck(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
-                                   netlist(tmp_path), bands=[6, 7], length=160e-9)
-    tran = next(ln for ln in text.splitlines() if ln.startswith(".tran")).split()
-    assert float(tran[2]) == pytest.approx(160e-9)
-    assert float(tran[3]) == pytest.approx(160e-9 - vcochar.POWERUP_TAIL_S)
+def test_powerup_case_takes_its_step(tmp_path):
+    case, _, _ = vcochar.powerup_case(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                      netlist(tmp_path), bands=[6, 7], step=40e-12)
+    assert powerup_param(case, "tmax") == pytest.approx(40e-12)
+
+
+def test_powerup_case_takes_its_length(tmp_path):
+    case, _, _ = vcochar.powerup_case(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
+                                      netlist(tmp_path), bands=[6, 7], length=160e-9)
+    assert powerup_param(case, "tstop") == pytest.approx(160e-9)
+    assert powerup_param(case, "tstart") == pytest.approx(160e-9 - vcochar.POWERUP_TAIL_S)
+
+
+def test_measure_fails_without_its_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(vcochar, "POWERUP_DECK", tmp_path / "none.sp")
+    with pytest.raises(spice.SimError, match="missing deck"):
+        fake_run(tmp_path, monkeypatch, 88e-6)
