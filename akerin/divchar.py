@@ -1,23 +1,4 @@
-"""Open-loop run of the transistor divider: the 4/5 prescaler and the pulse-swallow counter.
-
-One ngspice transient at one input frequency walks through the asked ratios in order, switching
-m4, s1, s0 through real sources (20 ps edges behind 1 kOhm) at the end of each ratio's stretch. The
-clock is a pulse source behind a two-inverter driver written in the deck; fb is loaded by three
-inverters of 3 fins (the detector's input), mc only by the prescaler. For each ratio N it returns
-the input (ck) cycles counted between adjacent fb rising edges, once the counter has run SETTLE fb
-periods at that ratio, so count_error = max |count - N|. The same run gives the mean supply power of
-each block (separate supplies), and the mc timing margin: the time from mc's mid-swing crossing to
-the prescaler's next decision edge (the ck edge on which q2 falls), in ck periods (nan when every
-ratio run has S = 0, so that mc never moves).
-
-    from akerin import divchar
-    counts = divchar.measure(7.5)                     # {12: [12, 12, ...], ..., 16: [...]}
-    res = divchar.characterise(7.5)                   # counts, power and mc margin
-
-Run as a script (a command bench through signoff: python3 -m akerin.divchar 7.5 --ss 6) it prints
-count_error, the block powers and the mc margin at each frequency given (and each fixed mismatch
-seed, --seeds), and exits non-zero when a run fails or a ratio counts wrong.
-"""
+"""Akerin divider open-loop run on transistors."""
 
 import argparse
 import sys
@@ -30,9 +11,9 @@ RATIOS = (12, 13, 14, 15, 16)
 PERIODS = 7        # fb periods spent at each ratio
 SETTLE = 2         # fb periods after a ratio change that are not counted
 EDGE = 20e-12      # edge time of every bench source
-R_SRC = 1e3        # source impedance of the static controls and the reset
 T_RAMP = 200e-12   # supply ramp at power-up
 SIGMA_VT = 0.012   # threshold mismatch sigma of one transistor instance (V)
+DECK = spice.ROOT / "benches" / "divider.sp"
 
 
 def ratio_codes(n):
@@ -73,9 +54,10 @@ def _pwl(levels_times, vdd):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def deck(header, netlist, f_in, ratios, vdd, step=1e-12, duty=0.5, periods=PERIODS, max_step=None):
-    """The deck text for one run; writes table tr.txt. duty: the clock source's high share.
-    max_step: the transient's largest step, step when None."""
+def case(header, netlist, f_in, ratios, vdd, step=1e-12, duty=0.5, periods=PERIODS, max_step=None):
+    """The case.inc of one run of the divider deck: corner files, the clock's and the transient's
+    parameters, and the ratio and reset sources. duty: the clock source's high share. max_step: the
+    transient's largest step, step when None."""
     t_rst, segs, t_stop = schedule(f_in, ratios, periods)
     per = 1.0 / f_in
     e_ck = min(EDGE, per / 4)                   # the source's edges; the driver sharpens them
@@ -88,53 +70,14 @@ def deck(header, netlist, f_in, ratios, vdd, step=1e-12, duty=0.5, periods=PERIO
         m4, s1, s0 = ratio_codes(n)
         for k, v in (("m4", m4), ("s1", s1), ("s0", s0)):
             bits[k].append((t0 if bits[k] else 0.0, v))
-    src = "\n".join(
-        f"Vc{k} {k}_s 0 {_pwl(v, vdd)}\nRc{k} {k}_s {k} {R_SRC:g}" for k, v in bits.items())
-    rst = _pwl([(0.0, 0), (t_rst, 1)], vdd)
-    return f"""* akerin divider open loop at {f_in / 1e9:.4g} GHz
-.include {header}
-.include {netlist}
-* supplies: one a block, and one for the bench's driver and loads; they ramp up from 0 in
-* {T_RAMP * 1e12:g} ps (a power-up: the dynamic nodes then start from a defined state)
-Vdp vddp 0 pwl(0 0 {T_RAMP:g} {{vdd}})
-Vds vdds 0 pwl(0 0 {T_RAMP:g} {{vdd}})
-Vdb vddb 0 pwl(0 0 {T_RAMP:g} {{vdd}})
-Vdk vddk 0 pwl(0 0 {T_RAMP:g} {{vdd}})
-* clock: pulse source behind a two-inverter driver (3 then 6 fins)
-Vck cks 0 pulse({{vdd}} 0 {T_RAMP:g} {e_ck:g} {e_ck:g} {(1 - duty) * per - e_ck:.6e} {per:.6e})
-Nd1p ckb cks vddb vddb pmos_lvt l=20n nfin=3
-Nd1n ckb cks 0 0 nmos_lvt l=20n nfin=3
-Nd2p ck ckb vddk vddk pmos_lvt l=20n nfin=6
-Nd2n ck ckb 0 0 nmos_lvt l=20n nfin=6
-Cwck ckb 0 {{cwire}}
-* static controls and reset: real sources, {EDGE * 1e12:g} ps edges behind {R_SRC:g} Ohm
-{src}
-Vrst rst_s 0 {rst}
-Rrst rst_s rst_n {R_SRC:g}
-* the divider
-Xps vddp 0 ck mc p akerin_prescaler
-Xsw vdds 0 p m4 s1 s0 rst_n mc fb akerin_swallow
-* fb load: three 3-fin inverters (the detector's input)
-Nl1p fbl1 fb vddb vddb pmos_lvt l=20n nfin=3
-Nl1n fbl1 fb 0 0 nmos_lvt l=20n nfin=3
-Nl2p fbl2 fb vddb vddb pmos_lvt l=20n nfin=3
-Nl2n fbl2 fb 0 0 nmos_lvt l=20n nfin=3
-Nl3p fbl3 fb vddb vddb pmos_lvt l=20n nfin=3
-Nl3n fbl3 fb 0 0 nmos_lvt l=20n nfin=3
-Cwl1 fbl1 0 {{cwire}}
-Cwl2 fbl2 0 {{cwire}}
-Cwl3 fbl3 0 {{cwire}}
-.options method=trap
-.tran {step:.3g} {t_stop:.6e} 0 {max_step or step:.3g}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata tr.txt v(ck) v(fb) v(mc) v(p) v(xps.q2) i(Vdp) i(Vds) i(Vdk)
-.endc
-.end
-"""
+    lines = [f"* Akerin divider case at {f_in / 1e9:.4g} GHz, written by akerin.divchar",
+             f".include {header}", f".include {netlist}",
+             f".param tramp={T_RAMP:g} tedge={e_ck:g} tlow={(1 - duty) * per - e_ck:.6e} tck={per:.6e}",
+             f".param tstep={step:.3g} tstop={t_stop:.6e} tmax={max_step or step:.3g}",
+             f"* ratios {' '.join(str(n) for n in ratios)} in turn, generated from the schedule"]
+    lines += [f"Vc{k} {k}_s 0 {_pwl(v, vdd)}" for k, v in bits.items()]
+    lines.append(f"Vrst rst_s 0 {_pwl([(0.0, 0), (t_rst, 1)], vdd)}")
+    return "\n".join(lines) + "\n"
 
 
 def analyse(tab, f_in, ratios, vdd, periods=PERIODS):
@@ -230,21 +173,31 @@ def with_mismatch(netlist_text, seed, sigma=SIGMA_VT):
 def characterise(f_in_ghz, ratios=RATIOS, files=None, name=None, duty=0.5, seed=None, periods=PERIODS,
                  max_step=None):
     """Run the divider at f_in_ghz (GHz) through ratios; see analyse() for what it returns.
+
+    One transient walks through the ratios in order, switching m4, s1 and s0 at the end of each
+    ratio's stretch. For each ratio N it counts the ck cycles between adjacent fb rising edges once the
+    counter has run SETTLE fb periods at that ratio. The same run gives the mean supply power of each
+    block and the mc timing margin, from mc's mid-swing crossing to the prescaler's next decision edge
+    (the ck edge on which q2 falls) in ck periods, nan when every ratio has S = 0.
     seed: a fixed mismatch draw (SIGMA_VT threshold offset on every block transistor); None = none.
     periods: fb periods at each ratio, the first SETTLE of them not counted. max_step: the
     transient's largest step (s); None takes the output step, min(1 ps, a hundredth of a ck period)."""
     hdr, net = files or spice.corner_files()
+    inputs = {}
     if seed is not None:
-        wd = spice.workdir(f"divchar_mm{seed}")
-        mm = wd / "cells_mismatch.spice"
-        mm.write_text(with_mismatch(open(net).read(), seed))
-        net = str(mm)
+        # write the seed's netlist into the run folder, one delvtrand a transistor
+        inputs["cells_mismatch.spice"] = with_mismatch(open(net).read(), seed)
+        net = "cells_mismatch.spice"
         name = name or f"divchar_{f_in_ghz:.4g}ghz_seed{seed}"
     vdd = float(spice.corner_param("vdd"))
     f_in = float(f_in_ghz) * 1e9
     step = min(1e-12, 1.0 / f_in / 100.0)
-    d, _ = spice.run(deck(hdr, net, f_in, tuple(ratios), vdd, step, duty, periods, max_step),
-                     name or f"divchar_{f_in_ghz:.4g}ghz")
+    name = name or f"divchar_{f_in_ghz:.4g}ghz"
+    inputs["case.inc"] = case(hdr, net, f_in, tuple(ratios), vdd, step, duty, periods, max_step)
+    print(f"# divchar: {name} at {f_in_ghz:g} GHz, ratios {list(ratios)}", flush=True)
+    if not DECK.is_file():
+        raise spice.SimError(f"missing deck {DECK}")
+    d, _ = spice.run(DECK.read_text(), name, inputs=inputs)
     tab = spice.read_table(d / "tr.txt", ["time", "v(ck)", "v(fb)", "v(mc)", "v(xps.q2)",
                                           "i(Vdp)", "i(Vds)", "i(Vdk)"])
     return analyse(tab, f_in, tuple(ratios), vdd, periods)
@@ -263,6 +216,8 @@ def count_error(counts):
 
 
 def main(argv=None):
+    """Print count_error, the block powers and the mc margin at each frequency and seed; 1 when a run
+    counts wrong (unless --fmax)."""
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("f_ghz", type=float, nargs="+", help="input frequencies (GHz)")
     ap.add_argument("--fmax", action="store_true",

@@ -2,6 +2,8 @@
 tight enough to catch a count off by one or by a factor of 2, a swapped edge or a swapped sign; the
 worst pickers see unequal values in both orders; missing or garbled input must raise."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -161,18 +163,82 @@ def test_ratio_codes_and_schedule():
         divchar.schedule(5e9, ())
 
 
-def test_deck_takes_its_largest_step_apart_from_the_output_step():
+def case_params(text):
+    """name -> value of the .param lines of a case include."""
+    return {k: float(v) for ln in text.splitlines() if ln.startswith(".param")
+            for k, v in (kv.split("=") for kv in ln.split()[1:])}
+
+
+def test_case_takes_its_largest_step_apart_from_the_output_step():
     def tran(**kw):
-        text = divchar.deck("h.spice", "n.spice", 9e9, (12, 16), VDD, step=1 * PS, **kw)
-        lines = [ln.split() for ln in text.splitlines() if ln.startswith(".tran")]
-        assert len(lines) == 1
-        return float(lines[0][1]), float(lines[0][4])
+        p = case_params(divchar.case("h.spice", "n.spice", 9e9, (12, 16), VDD, step=1 * PS, **kw))
+        return p["tstep"], p["tmax"]
 
     assert tran() == (1 * PS, 1 * PS)
     assert tran(max_step=2 * PS) == (1 * PS, 2 * PS)
     for bad in (0.0, -2 * PS):
         with pytest.raises(ValueError):
             tran(max_step=bad)
+
+
+def test_committed_deck_reads_its_case_include():
+    lines = divchar.DECK.read_text().splitlines()
+    assert lines[0].startswith("Akerin divider") and lines[-1] == ".end"
+    assert [ln for ln in lines if ln.lower().startswith(".include")] == [".include case.inc"]
+    assert [ln for ln in lines if ln.startswith(".tran")] == [".tran {tstep} {tstop} 0 {tmax}"]
+    assert "Xsw vdds 0 p m4 s1 s0 rst_n mc fb akerin_swallow" in lines
+    # the ratio and reset sources come from the include, each behind its resistor here
+    for k, node in (("m4", "m4"), ("s1", "s1"), ("s0", "s0"), ("rst", "rst_n")):
+        assert f"R{'c' if k != 'rst' else ''}{k} {k}_s {node} 1000" in lines
+        assert not any(ln.startswith(f"V{'c' if k != 'rst' else ''}{k} ") for ln in lines)
+
+
+def test_case_gives_every_parameter_of_the_deck():
+    text = divchar.DECK.read_text()
+    used = {n for e in re.findall(r"\{([^}]*)\}", text) for n in re.findall(r"[a-z_]\w*", e)}
+    given = case_params(divchar.case("h.spice", "n.spice", 7.5e9, divchar.RATIOS, VDD))
+    assert used - {"vdd", "cwire"} == set(given)
+
+
+def test_case_clock_and_stop_known_answer():
+    f = 7.5e9
+    text = divchar.case("h.spice", "n.spice", f, (12, 16), VDD, step=1 * PS, duty=0.4)
+    lines = text.splitlines()
+    assert lines[1:3] == [".include h.spice", ".include n.spice"]
+    p = case_params(text)
+    # 133.3 ps period, 20 ps edges, 60% of it low at the source less one edge
+    assert p["tck"] == pytest.approx(1 / f, rel=1e-6)
+    assert p["tedge"] == pytest.approx(20 * PS)
+    assert p["tlow"] == pytest.approx(0.6 / f - 20 * PS, rel=1e-6)
+    assert p["tramp"] == pytest.approx(divchar.T_RAMP)
+    assert p["tstop"] == pytest.approx(divchar.schedule(f, (12, 16))[2], rel=1e-6)
+
+
+def pwl_level(text, source, t):
+    """A source's pwl() level at time t, from the include."""
+    line = next(ln for ln in text.splitlines() if ln.startswith(source + " "))
+    w = [float(x) for x in line[line.index("pwl(") + 4: line.rindex(")")].split()]
+    return float(np.interp(t, w[0::2], w[1::2]))
+
+
+@pytest.mark.parametrize("ratios", [(12, 13, 14, 15, 16), (16, 15, 13, 12)])
+def test_case_schedule_sets_each_ratios_code_and_releases_reset(ratios):
+    f = 5e9
+    text = divchar.case("h.spice", "n.spice", f, ratios, VDD)
+    t_rst, segs, _ = divchar.schedule(f, ratios)
+    for n, t0, t1 in segs:
+        mid = (t0 + t1) / 2
+        got = tuple(round(pwl_level(text, f"Vc{k}", mid) / VDD) for k in ("m4", "s1", "s0"))
+        assert got == divchar.ratio_codes(n), f"N = {n}"
+    assert pwl_level(text, "Vrst", t_rst / 2) == 0.0
+    assert pwl_level(text, "Vrst", t_rst + 1e-9) == pytest.approx(VDD)
+
+
+def test_characterise_fails_without_its_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(divchar, "DECK", tmp_path / "none.sp")
+    monkeypatch.setattr(divchar.spice, "corner_param", lambda name, default=None: "0.7")
+    with pytest.raises(SimError, match="missing deck"):
+        divchar.characterise(7.5, files=("h.spice", "n.spice"))
 
 
 def test_fb_delay_from_its_decision_edge():
