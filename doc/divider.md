@@ -150,13 +150,12 @@ in the table, and 0.037 and 0.010 mW at 30 GHz at tt. Their budgets are 0.6 and 
 ### Frequency range
 
 At tt every ratio counts right at every frequency tried, up to 30 GHz. The bench `divfmax` runs 20,
-23, 26 and 30 GHz, and the same bench with its frequency list set to 7.5, 9, 10.5, 12 and 13.5 GHz and
-then to 13.5, 15, 16.5, 18 and 20 GHz covers the rest (tt). ck swings rail to rail at 30 GHz behind the
+23, 26 and 30 GHz, and the bench `divfmaxlow` runs 7.5 to 20 GHz in 1.5 GHz steps (both at tt). ck swings rail to rail at 30 GHz behind the
 deck's driver, and mc is still settled 2.9 ck periods before the decision. The failing frequency was
 not searched for, so 30 GHz is a lower bound, four times the fast corners' 7.5 GHz.
 
-At ss_cold every ratio counts right at 7.5, 9, 10.5 and 12 GHz (bench `divfmax` with that frequency
-list, ss_cold), twice the 6 GHz used above. At ff_hot, the leakiest corner for the dynamic nodes, the
+At ss_cold every ratio counts right at 7.5, 9, 10.5 and 12 GHz, twice the 6 GHz used above (bench
+`divfmaxlow` at ss_cold, whose recorded run ended its frequency list at 12 GHz). At ff_hot, the leakiest corner for the dynamic nodes, the
 ratios 12, 15 and 16 count right at 1 and 2 GHz (bench `divlow`, ff_hot).
 
 ### Mismatch
