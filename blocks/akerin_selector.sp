@@ -1,66 +1,60 @@
 * Akerin output clock selector
 .subckt akerin_selector vdd vss ref ck sel_vco rst_n out
 
-* out = (ref & en_ref) | (ck & en_vco) as NAND-NAND. Each enable comes from two falling-edge flops on
-* its own clock, so it moves only while that clock is low, and a side turns on only after the other
-* side's second flop is off. rst_n is asynchronous and is not a glitch-free path.
-* Every device is L = 20 nm. The kit's LVT PMOS and NMOS are close in drive (FO4 at tt: tphl 5.9 ps,
-* tplh 6.5 ps at equal fins), so gates use equal fins except where a stack doubles them.
-
-* ---- control inputs
-Nsb_n  selb  sel_vco vss vss nmos_lvt l=20n nfin=1   $ local copy of a static input driven from afar
+* select and reset inputs
+Nsb_n  selb  sel_vco vss vss nmos_lvt l=20n nfin=1   $ local copy of a static input
 Nsb_p  selb  sel_vco vdd vdd pmos_lvt l=20n nfin=1
-Nsi_n  seli  selb    vss vss nmos_lvt l=20n nfin=1   $ drives the ref-side NOR and the release clear
+Nsi_n  seli  selb    vss vss nmos_lvt l=20n nfin=1
 Nsi_p  seli  selb    vdd vdd pmos_lvt l=20n nfin=1
 Nrb_n  rstb  rst_n   vss vss nmos_lvt l=20n nfin=1
 Nrb_p  rstb  rst_n   vdd vdd pmos_lvt l=20n nfin=1
-Nri_n  rst_ref rstb  vss vss nmos_lvt l=20n nfin=2   $ ref flops' reset: 2 NANDs
+Nri_n  rst_ref rstb  vss vss nmos_lvt l=20n nfin=2
 Nri_p  rst_ref rstb  vdd vdd pmos_lvt l=20n nfin=2
 
-* ---- ck side's reset, rsti = NOR(rstb, release): it also clears the ck flops when the stop release fires
-Nvr_p1 rsix  rstb    vdd  vdd pmos_lvt l=20n nfin=2  $ 2 in series: doubled; drives 4 NANDs (12 fins)
+* ck flops' reset, rsti = NOR(rstb, release)
+Nvr_p1 rsix  rstb    vdd  vdd pmos_lvt l=20n nfin=2  $ drives 4 NANDs, 12 fins
 Nvr_p2 rsti  release rsix vdd pmos_lvt l=20n nfin=2
 Nvr_n1 rsti  rstb    vss  vss nmos_lvt l=20n nfin=1
 Nvr_n2 rsti  release vss  vss nmos_lvt l=20n nfin=1
 
-* ---- local clocks
-Nrkb_n rkb ref vss vss nmos_lvt l=20n nfin=2         $ 5 flops x 4 TG gates and rki (24 fins, ~1.5 fF); slow edges are harmless at 312.5 MHz
+* local clocks
+Nrkb_n rkb ref vss vss nmos_lvt l=20n nfin=2         $ 5 flops and rki, about 1.5 fF
 Nrkb_p rkb ref vdd vdd pmos_lvt l=20n nfin=2
 Nrki_n rki rkb vss vss nmos_lvt l=20n nfin=2
 Nrki_p rki rkb vdd vdd pmos_lvt l=20n nfin=2
-Nvkb_n vkb ck  vss vss nmos_lvt l=20n nfin=2         $ 2 flops x 4 TG gates and vki; edges << 77 ps at 6.5 GHz
+Nvkb_n vkb ck  vss vss nmos_lvt l=20n nfin=2         $ 2 flops and vki
 Nvkb_p vkb ck  vdd vdd pmos_lvt l=20n nfin=2
 Nvki_n vki vkb vss vss nmos_lvt l=20n nfin=2
 Nvki_p vki vkb vdd vdd pmos_lvt l=20n nfin=2
 
-* ---- d_ref = NOR(seli, en_vco)
-Nrd_p1 rdx  seli   vdd vdd pmos_lvt l=20n nfin=2     $ 2 in series: doubled to match one NMOS
-Nrd_p2 rd   en_vco rdx vdd pmos_lvt l=20n nfin=2     $ same
-Nrd_n1 rd   seli   vss vss nmos_lvt l=20n nfin=1     $ min size
-Nrd_n2 rd   en_vco vss vss nmos_lvt l=20n nfin=1     $ min size
+* d_ref = NOR(seli, en_vco)
+Nrd_p1 rdx  seli   vdd vdd pmos_lvt l=20n nfin=2
+Nrd_p2 rd   en_vco rdx vdd pmos_lvt l=20n nfin=2
+Nrd_n1 rd   seli   vss vss nmos_lvt l=20n nfin=1
+Nrd_n2 rd   en_vco vss vss nmos_lvt l=20n nfin=1
 
-* ---- ref flop 1 (set by reset): d = rd, q = rq1
-Nr1a_n rm1  rki rd   vss  nmos_lvt l=20n nfin=1      $ TG in, on while ref high; min size
-Nr1a_p rm1  rkb rd   vdd  pmos_lvt l=20n nfin=1      $ same
-Nr1m_n rm2  rm1 vss  vss  nmos_lvt l=20n nfin=1      $ master inverter, min size
-Nr1m_p rm2  rm1 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
-Nr1f_n rm1f rm2 vss  vss  nmos_lvt l=20n nfin=1      $ master keeper inverter, min size
-Nr1f_p rm1f rm2 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
-Nr1b_n rm1  rkb rm1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ref low
-Nr1b_p rm1  rki rm1f vdd  pmos_lvt l=20n nfin=1      $ same
-Nr1c_n rs1  rkb rm2  vss  nmos_lvt l=20n nfin=1      $ slave TG, on while ref low
-Nr1c_p rs1  rki rm2  vdd  pmos_lvt l=20n nfin=1      $ same
-Nr1q_p rq1  rs1 vdd  vdd  pmos_lvt l=20n nfin=1      $ q = NAND(rs1, rst_ref): reset forces q = 1
-Nr1r_p rq1  rst_ref vdd vdd pmos_lvt l=20n nfin=1    $ same
-Nr1q_n rq1  rs1 rq1x vss  nmos_lvt l=20n nfin=2      $ 2-stack: doubled
-Nr1r_n rq1x rst_ref vss vss nmos_lvt l=20n nfin=2    $ same
-Nr1k_n rs1f rq1 vss  vss  nmos_lvt l=20n nfin=1      $ slave keeper inverter, min size
-Nr1k_p rs1f rq1 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
-Nr1d_n rs1  rki rs1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ref high
-Nr1d_p rs1  rkb rs1f vdd  pmos_lvt l=20n nfin=1      $ same
+* ref flop 1, set by reset
+Nr1a_n rm1  rki rd   vss  nmos_lvt l=20n nfin=1
+Nr1a_p rm1  rkb rd   vdd  pmos_lvt l=20n nfin=1
+Nr1m_n rm2  rm1 vss  vss  nmos_lvt l=20n nfin=1
+Nr1m_p rm2  rm1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nr1f_n rm1f rm2 vss  vss  nmos_lvt l=20n nfin=1
+Nr1f_p rm1f rm2 vdd  vdd  pmos_lvt l=20n nfin=1
+Nr1b_n rm1  rkb rm1f vss  nmos_lvt l=20n nfin=1
+Nr1b_p rm1  rki rm1f vdd  pmos_lvt l=20n nfin=1
+Nr1c_n rs1  rkb rm2  vss  nmos_lvt l=20n nfin=1
+Nr1c_p rs1  rki rm2  vdd  pmos_lvt l=20n nfin=1
+Nr1q_p rq1  rs1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nr1r_p rq1  rst_ref vdd vdd pmos_lvt l=20n nfin=1
+Nr1q_n rq1  rs1 rq1x vss  nmos_lvt l=20n nfin=2
+Nr1r_n rq1x rst_ref vss vss nmos_lvt l=20n nfin=2
+Nr1k_n rs1f rq1 vss  vss  nmos_lvt l=20n nfin=1
+Nr1k_p rs1f rq1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nr1d_n rs1  rki rs1f vss  nmos_lvt l=20n nfin=1
+Nr1d_p rs1  rkb rs1f vdd  pmos_lvt l=20n nfin=1
 
-* ---- ref flop 2 (set by reset): d = rq1, q = en_ref
-Nr2a_n rn1  rki rq1  vss  nmos_lvt l=20n nfin=1      $ as flop 1
+* ref flop 2, set by reset, q = en_ref
+Nr2a_n rn1  rki rq1  vss  nmos_lvt l=20n nfin=1
 Nr2a_p rn1  rkb rq1  vdd  pmos_lvt l=20n nfin=1
 Nr2m_n rn2  rn1 vss  vss  nmos_lvt l=20n nfin=1
 Nr2m_p rn2  rn1 vdd  vdd  pmos_lvt l=20n nfin=1
@@ -70,48 +64,47 @@ Nr2b_n rn1  rkb rn1f vss  nmos_lvt l=20n nfin=1
 Nr2b_p rn1  rki rn1f vdd  pmos_lvt l=20n nfin=1
 Nr2c_n rt1  rkb rn2  vss  nmos_lvt l=20n nfin=1
 Nr2c_p rt1  rki rn2  vdd  pmos_lvt l=20n nfin=1
-Nr2q_p en_ref rt1  vdd vdd pmos_lvt l=20n nfin=2     $ 2 fins: drives the gate NAND and the ck-side NOR
-Nr2r_p en_ref rst_ref vdd vdd pmos_lvt l=20n nfin=2     $ same
-Nr2q_n en_ref rt1  rq2x vss nmos_lvt l=20n nfin=3    $ 2-stack, ~1.5x the PMOS
-Nr2r_n rq2x   rst_ref vss  vss nmos_lvt l=20n nfin=3    $ same
+Nr2q_p en_ref rt1  vdd vdd pmos_lvt l=20n nfin=2     $ drives the gate NAND and the ck-side NOR
+Nr2r_p en_ref rst_ref vdd vdd pmos_lvt l=20n nfin=2
+Nr2q_n en_ref rt1  rq2x vss nmos_lvt l=20n nfin=3
+Nr2r_n rq2x   rst_ref vss  vss nmos_lvt l=20n nfin=3
 Nr2k_n rt1f en_ref vss vss nmos_lvt l=20n nfin=1
 Nr2k_p rt1f en_ref vdd vdd pmos_lvt l=20n nfin=1
 Nr2d_n rt1  rki rt1f vss  nmos_lvt l=20n nfin=1
 Nr2d_p rt1  rkb rt1f vdd  pmos_lvt l=20n nfin=1
 
-* The ck flops' clock-to-en (clock inverter, inverter, TG, gate: about 22 ps at ff_hot, 26 ps at
-* ss_cold, estimated) must end inside ck's low phase (77 ps at 6.5 GHz).
+* d_vco = NOR(selb, en_ref)
+Nvd_p1 vdx  selb   vdd vdd pmos_lvt l=20n nfin=2
+Nvd_p2 vd   en_ref vdx vdd pmos_lvt l=20n nfin=2
+Nvd_n1 vd   selb   vss vss nmos_lvt l=20n nfin=1
+Nvd_n2 vd   en_ref vss vss nmos_lvt l=20n nfin=1
 
-* ---- d_vco = NOR(selb, en_ref) = sel & !en_ref
-Nvd_p1 vdx  selb   vdd vdd pmos_lvt l=20n nfin=2     $ 2 in series: doubled
-Nvd_p2 vd   en_ref vdx vdd pmos_lvt l=20n nfin=2     $ same
-Nvd_n1 vd   selb   vss vss nmos_lvt l=20n nfin=1     $ min size
-Nvd_n2 vd   en_ref vss vss nmos_lvt l=20n nfin=1     $ min size
+* ck flop 1, cleared by reset
+* Clock to en_vco, about 26 ps at ss_cold (estimated), must end inside ck's low phase, which
+* is 77 ps at 6.5 GHz.
+Nv1a_n vm1  vki vd   vss  nmos_lvt l=20n nfin=1      $ min size keeps the ck load low
+Nv1a_p vm1  vkb vd   vdd  pmos_lvt l=20n nfin=1
+Nv1m_p vm2  vm1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nv1r_p vm2  rsti vdd vdd  pmos_lvt l=20n nfin=1
+Nv1m_n vm2  vm1 vm2x vss  nmos_lvt l=20n nfin=2
+Nv1r_n vm2x rsti vss vss  nmos_lvt l=20n nfin=2
+Nv1f_n vm1f vm2 vss  vss  nmos_lvt l=20n nfin=1
+Nv1f_p vm1f vm2 vdd  vdd  pmos_lvt l=20n nfin=1
+Nv1b_n vm1  vkb vm1f vss  nmos_lvt l=20n nfin=1
+Nv1b_p vm1  vki vm1f vdd  pmos_lvt l=20n nfin=1
+Nv1c_n vs1  vkb vm2  vss  nmos_lvt l=20n nfin=1
+Nv1c_p vs1  vki vm2  vdd  pmos_lvt l=20n nfin=1
+Nv1q_n vq1  vs1 vss  vss  nmos_lvt l=20n nfin=1
+Nv1q_p vq1  vs1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nv1k_p vs1f vq1 vdd  vdd  pmos_lvt l=20n nfin=1
+Nv1r2_p vs1f rsti vdd vdd pmos_lvt l=20n nfin=1
+Nv1k_n vs1f vq1 vs1x vss  nmos_lvt l=20n nfin=2
+Nv1r2_n vs1x rsti vss vss nmos_lvt l=20n nfin=2
+Nv1d_n vs1  vki vs1f vss  nmos_lvt l=20n nfin=1
+Nv1d_p vs1  vkb vs1f vdd  pmos_lvt l=20n nfin=1
 
-* ---- ck flop 1 (cleared by reset): d = vd, q = vq1
-Nv1a_n vm1  vki vd   vss  nmos_lvt l=20n nfin=1      $ TG in, on while ck high; min size keeps ck load low
-Nv1a_p vm1  vkb vd   vdd  pmos_lvt l=20n nfin=1      $ same
-Nv1m_p vm2  vm1 vdd  vdd  pmos_lvt l=20n nfin=1      $ master NAND(vm1, rsti): rsti low forces vm2 = 1
-Nv1r_p vm2  rsti vdd vdd  pmos_lvt l=20n nfin=1      $ same
-Nv1m_n vm2  vm1 vm2x vss  nmos_lvt l=20n nfin=2      $ 2-stack: doubled
-Nv1r_n vm2x rsti vss vss  nmos_lvt l=20n nfin=2      $ same
-Nv1f_n vm1f vm2 vss  vss  nmos_lvt l=20n nfin=1      $ master keeper inverter
-Nv1f_p vm1f vm2 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
-Nv1b_n vm1  vkb vm1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ck low
-Nv1b_p vm1  vki vm1f vdd  pmos_lvt l=20n nfin=1      $ same
-Nv1c_n vs1  vkb vm2  vss  nmos_lvt l=20n nfin=1      $ slave TG, on while ck low
-Nv1c_p vs1  vki vm2  vdd  pmos_lvt l=20n nfin=1      $ same
-Nv1q_n vq1  vs1 vss  vss  nmos_lvt l=20n nfin=1      $ q = !vs1, min size
-Nv1q_p vq1  vs1 vdd  vdd  pmos_lvt l=20n nfin=1      $ same
-Nv1k_p vs1f vq1 vdd  vdd  pmos_lvt l=20n nfin=1      $ slave keeper NAND(vq1, rsti): reset holds vs1 = 1
-Nv1r2_p vs1f rsti vdd vdd pmos_lvt l=20n nfin=1      $ same
-Nv1k_n vs1f vq1 vs1x vss  nmos_lvt l=20n nfin=2      $ 2-stack: doubled
-Nv1r2_n vs1x rsti vss vss nmos_lvt l=20n nfin=2      $ same
-Nv1d_n vs1  vki vs1f vss  nmos_lvt l=20n nfin=1      $ keeper TG, on while ck high
-Nv1d_p vs1  vkb vs1f vdd  pmos_lvt l=20n nfin=1      $ same
-
-* ---- ck flop 2 (cleared by reset): d = vq1, q = en_vco
-Nv2a_n vn1  vki vq1  vss  nmos_lvt l=20n nfin=1      $ as ck flop 1
+* ck flop 2, a copy of ck flop 1, q = en_vco
+Nv2a_n vn1  vki vq1  vss  nmos_lvt l=20n nfin=1
 Nv2a_p vn1  vkb vq1  vdd  pmos_lvt l=20n nfin=1
 Nv2m_p vn2  vn1 vdd  vdd  pmos_lvt l=20n nfin=1
 Nv2r_p vn2  rsti vdd vdd  pmos_lvt l=20n nfin=1
@@ -123,8 +116,8 @@ Nv2b_n vn1  vkb vn1f vss  nmos_lvt l=20n nfin=1
 Nv2b_p vn1  vki vn1f vdd  pmos_lvt l=20n nfin=1
 Nv2c_n vt1  vkb vn2  vss  nmos_lvt l=20n nfin=1
 Nv2c_p vt1  vki vn2  vdd  pmos_lvt l=20n nfin=1
-Nv2q_n en_vco vt1 vss vss nmos_lvt l=20n nfin=2      $ 2 fins: drives the gate NAND and the ref-side NOR
-Nv2q_p en_vco vt1 vdd vdd pmos_lvt l=20n nfin=2      $ same
+Nv2q_n en_vco vt1 vss vss nmos_lvt l=20n nfin=2      $ drives the gate NAND and the ref-side NOR
+Nv2q_p en_vco vt1 vdd vdd pmos_lvt l=20n nfin=2
 Nv2k_p vt1f en_vco vdd vdd pmos_lvt l=20n nfin=1
 Nv2r2_p vt1f rsti vdd vdd pmos_lvt l=20n nfin=1
 Nv2k_n vt1f en_vco vt1x vss nmos_lvt l=20n nfin=2
@@ -132,113 +125,107 @@ Nv2r2_n vt1x rsti vss vss nmos_lvt l=20n nfin=2
 Nv2d_n vt1  vki vt1f vss  nmos_lvt l=20n nfin=1
 Nv2d_p vt1  vkb vt1f vdd  pmos_lvt l=20n nfin=1
 
-* ---- output: out = NAND(NAND(ref, en_ref), NAND(ck, en_vco))
-Ngr_p1 gr  ref    vdd vdd pmos_lvt l=20n nfin=2      $ gate NANDs: 2 fins drive the output NAND (~0.3 fF)
-Ngr_p2 gr  en_ref vdd vdd pmos_lvt l=20n nfin=2      $ same
-Ngr_n1 gr  ref    grx vss nmos_lvt l=20n nfin=3      $ clock input at the output end of the stack (faster)
-Ngr_n2 grx en_ref vss vss nmos_lvt l=20n nfin=3      $ 2-stack, ~1.5x the PMOS
-* The ck path (gv NAND, then the output NAND through gv) is the clock's duty path: each of its
-* devices is split into 1-fin instances, because mismatch is drawn per instance and the duty moves
-* ~0.1% per 12 mV on one device here (a sensitivity run at ss_cold, 5 GHz); n instances average it
-* down by sqrt(n). The ref path (gr) carries 312.5 MHz, where 0.1 ps is nothing: it is not split.
-Ngv_p1a gv ck     vdd vdd pmos_lvt l=20n nfin=1      $ 2 x 1 fin: rise of gv
-Ngv_p1b gv ck     vdd vdd pmos_lvt l=20n nfin=1      $ same
-Ngv_p2 gv  en_vco vdd vdd pmos_lvt l=20n nfin=2      $ off while the VCO side is on: not in the duty path
-Ngv_n1a gv ck     gvx vss nmos_lvt l=20n nfin=1      $ 3 x 1 fin: 2-stack, ~1.5x the PMOS
-Ngv_n1b gv ck     gvx vss nmos_lvt l=20n nfin=1      $ same
-Ngv_n1c gv ck     gvx vss nmos_lvt l=20n nfin=1      $ same
-Ngv_n2a gvx en_vco vss vss nmos_lvt l=20n nfin=1     $ 3 x 1 fin, on while the VCO side is on
-Ngv_n2b gvx en_vco vss vss nmos_lvt l=20n nfin=1     $ same
-Ngv_n2c gvx en_vco vss vss nmos_lvt l=20n nfin=1     $ same
-No_p1  out gr     vdd vdd pmos_lvt l=20n nfin=2      $ output NAND, ref side: off while the VCO side is on
-No_p2a out gv     vdd vdd pmos_lvt l=20n nfin=1      $ 2 x 1 fin: rise of out; pin duty 49.65% at 5 GHz (3 fins: 50.8%)
-No_p2b out gv     vdd vdd pmos_lvt l=20n nfin=1      $ same
-No_n1a out gr     ox  vss nmos_lvt l=20n nfin=1      $ 3 x 1 fin: 2-stack, ~1.5x the PMOS; gr high on the VCO side
-No_n1b out gr     ox  vss nmos_lvt l=20n nfin=1      $ same
-No_n1c out gr     ox  vss nmos_lvt l=20n nfin=1      $ same
-No_n2a ox  gv     vss vss nmos_lvt l=20n nfin=1      $ 3 x 1 fin: fall of out
-No_n2b ox  gv     vss vss nmos_lvt l=20n nfin=1      $ same
-No_n2c ox  gv     vss vss nmos_lvt l=20n nfin=1      $ same
+* ref gate NAND
+Ngr_p1 gr  ref    vdd vdd pmos_lvt l=20n nfin=2
+Ngr_p2 gr  en_ref vdd vdd pmos_lvt l=20n nfin=2
+Ngr_n1 gr  ref    grx vss nmos_lvt l=20n nfin=3      $ clock at the output end of the stack
+Ngr_n2 grx en_ref vss vss nmos_lvt l=20n nfin=3
 
-* ---- stop release
-* A stopped ring can't clock en_vco off. A chain of three ref flops samples en_vco at every ref fall,
-* and two falls after a sample that found it high, release clears the ck flops through rsti. The chain is
-* held clear while sel_vco is high and in reset, so release fires only after sel_vco has been low for two
-* whole ref periods (6.4 ns). By then a running ring has cleared en_vco itself with two ck falls (down to
-* about 0.3 GHz), and release only re-clears flops that are already clear. With ck parked high or low the
-* clear cuts no pulse. release stays high for three ref periods, so it is not a self-timed pulse.
-Nwc_p1 wcx  seli  vdd  vdd pmos_lvt l=20n nfin=2     $ clr = NOR(seli, rstb), low clears the chain; 2-stack doubled
+* ck gate NAND
+* Every device on the ck-to-pin path is split into 1-fin units, because mismatch is drawn
+* per instance and n units average it down by sqrt(n).
+Ngv_p1a gv ck     vdd vdd pmos_lvt l=20n nfin=1
+Ngv_p1b gv ck     vdd vdd pmos_lvt l=20n nfin=1
+Ngv_p2 gv  en_vco vdd vdd pmos_lvt l=20n nfin=2      $ off on the VCO side, not in the duty path
+Ngv_n1a gv ck     gvx vss nmos_lvt l=20n nfin=1
+Ngv_n1b gv ck     gvx vss nmos_lvt l=20n nfin=1
+Ngv_n1c gv ck     gvx vss nmos_lvt l=20n nfin=1
+Ngv_n2a gvx en_vco vss vss nmos_lvt l=20n nfin=1
+Ngv_n2b gvx en_vco vss vss nmos_lvt l=20n nfin=1
+Ngv_n2c gvx en_vco vss vss nmos_lvt l=20n nfin=1
+
+* output NAND
+No_p1  out gr     vdd vdd pmos_lvt l=20n nfin=2      $ off on the VCO side
+No_p2a out gv     vdd vdd pmos_lvt l=20n nfin=1      $ 2 fins give 49.65% at 5 GHz, 3 give 50.8%
+No_p2b out gv     vdd vdd pmos_lvt l=20n nfin=1
+No_n1a out gr     ox  vss nmos_lvt l=20n nfin=1
+No_n1b out gr     ox  vss nmos_lvt l=20n nfin=1
+No_n1c out gr     ox  vss nmos_lvt l=20n nfin=1
+No_n2a ox  gv     vss vss nmos_lvt l=20n nfin=1
+No_n2b ox  gv     vss vss nmos_lvt l=20n nfin=1
+No_n2c ox  gv     vss vss nmos_lvt l=20n nfin=1
+
+* stop release, chain clear
+Nwc_p1 wcx  seli  vdd  vdd pmos_lvt l=20n nfin=2     $ clr = NOR(seli, rstb)
 Nwc_p2 clr  rstb  wcx  vdd pmos_lvt l=20n nfin=2
 Nwc_n1 clr  seli  vss  vss nmos_lvt l=20n nfin=1
 Nwc_n2 clr  rstb  vss  vss nmos_lvt l=20n nfin=1
 
-* ---- chain flop 1: d = en_vco, q = w1q
-Nw1a_n w1m1  rki en_vco vss  nmos_lvt l=20n nfin=1  $ TG in, on while ref high; min size
+* chain flop 1, d = en_vco
+Nw1a_n w1m1  rki en_vco vss  nmos_lvt l=20n nfin=1
 Nw1a_p w1m1  rkb en_vco vdd  pmos_lvt l=20n nfin=1
-Nw1m_p w1m2  w1m1 vdd  vdd  pmos_lvt l=20n nfin=1  $ master NAND(m1, clr)
+Nw1m_p w1m2  w1m1 vdd  vdd  pmos_lvt l=20n nfin=1
 Nw1r_p w1m2  clr  vdd  vdd  pmos_lvt l=20n nfin=1
-Nw1m_n w1m2  w1m1 w1m2x vss  nmos_lvt l=20n nfin=2  $ 2-stack: doubled
+Nw1m_n w1m2  w1m1 w1m2x vss  nmos_lvt l=20n nfin=2
 Nw1r_n w1m2x clr  vss  vss  nmos_lvt l=20n nfin=2
-Nw1f_n w1m1f w1m2 vss  vss  nmos_lvt l=20n nfin=1  $ master keeper
+Nw1f_n w1m1f w1m2 vss  vss  nmos_lvt l=20n nfin=1
 Nw1f_p w1m1f w1m2 vdd  vdd  pmos_lvt l=20n nfin=1
 Nw1b_n w1m1  rkb w1m1f vss  nmos_lvt l=20n nfin=1
 Nw1b_p w1m1  rki w1m1f vdd  pmos_lvt l=20n nfin=1
-Nw1c_n w1s1  rkb w1m2  vss  nmos_lvt l=20n nfin=1  $ slave TG, on while ref low
+Nw1c_n w1s1  rkb w1m2  vss  nmos_lvt l=20n nfin=1
 Nw1c_p w1s1  rki w1m2  vdd  pmos_lvt l=20n nfin=1
 Nw1q_n w1q w1s1 vss  vss  nmos_lvt l=20n nfin=1
 Nw1q_p w1q w1s1 vdd  vdd  pmos_lvt l=20n nfin=1
-Nw1k_p w1s1f w1q vdd  vdd  pmos_lvt l=20n nfin=1  $ slave keeper NAND(q, clr)
+Nw1k_p w1s1f w1q vdd  vdd  pmos_lvt l=20n nfin=1
 Nw1r2_p w1s1f clr vdd  vdd  pmos_lvt l=20n nfin=1
 Nw1k_n w1s1f w1q w1s1x vss  nmos_lvt l=20n nfin=2
 Nw1r2_n w1s1x clr vss  vss  nmos_lvt l=20n nfin=2
 Nw1d_n w1s1  rki w1s1f vss  nmos_lvt l=20n nfin=1
 Nw1d_p w1s1  rkb w1s1f vdd  pmos_lvt l=20n nfin=1
 
-* ---- chain flop 2: d = w1q, q = w2q
-Nw2a_n w2m1  rki w1q vss  nmos_lvt l=20n nfin=1  $ TG in, on while ref high; min size
+* chain flops 2 and 3, as flop 1
+Nw2a_n w2m1  rki w1q vss  nmos_lvt l=20n nfin=1
 Nw2a_p w2m1  rkb w1q vdd  pmos_lvt l=20n nfin=1
-Nw2m_p w2m2  w2m1 vdd  vdd  pmos_lvt l=20n nfin=1  $ master NAND(m1, clr)
+Nw2m_p w2m2  w2m1 vdd  vdd  pmos_lvt l=20n nfin=1
 Nw2r_p w2m2  clr  vdd  vdd  pmos_lvt l=20n nfin=1
-Nw2m_n w2m2  w2m1 w2m2x vss  nmos_lvt l=20n nfin=2  $ 2-stack: doubled
+Nw2m_n w2m2  w2m1 w2m2x vss  nmos_lvt l=20n nfin=2
 Nw2r_n w2m2x clr  vss  vss  nmos_lvt l=20n nfin=2
-Nw2f_n w2m1f w2m2 vss  vss  nmos_lvt l=20n nfin=1  $ master keeper
+Nw2f_n w2m1f w2m2 vss  vss  nmos_lvt l=20n nfin=1
 Nw2f_p w2m1f w2m2 vdd  vdd  pmos_lvt l=20n nfin=1
 Nw2b_n w2m1  rkb w2m1f vss  nmos_lvt l=20n nfin=1
 Nw2b_p w2m1  rki w2m1f vdd  pmos_lvt l=20n nfin=1
-Nw2c_n w2s1  rkb w2m2  vss  nmos_lvt l=20n nfin=1  $ slave TG, on while ref low
+Nw2c_n w2s1  rkb w2m2  vss  nmos_lvt l=20n nfin=1
 Nw2c_p w2s1  rki w2m2  vdd  pmos_lvt l=20n nfin=1
 Nw2q_n w2q w2s1 vss  vss  nmos_lvt l=20n nfin=1
 Nw2q_p w2q w2s1 vdd  vdd  pmos_lvt l=20n nfin=1
-Nw2k_p w2s1f w2q vdd  vdd  pmos_lvt l=20n nfin=1  $ slave keeper NAND(q, clr)
+Nw2k_p w2s1f w2q vdd  vdd  pmos_lvt l=20n nfin=1
 Nw2r2_p w2s1f clr vdd  vdd  pmos_lvt l=20n nfin=1
 Nw2k_n w2s1f w2q w2s1x vss  nmos_lvt l=20n nfin=2
 Nw2r2_n w2s1x clr vss  vss  nmos_lvt l=20n nfin=2
 Nw2d_n w2s1  rki w2s1f vss  nmos_lvt l=20n nfin=1
 Nw2d_p w2s1  rkb w2s1f vdd  pmos_lvt l=20n nfin=1
-
-* ---- chain flop 3: d = w2q, q = release
-Nw3a_n w3m1  rki w2q vss  nmos_lvt l=20n nfin=1  $ TG in, on while ref high; min size
+Nw3a_n w3m1  rki w2q vss  nmos_lvt l=20n nfin=1
 Nw3a_p w3m1  rkb w2q vdd  pmos_lvt l=20n nfin=1
-Nw3m_p w3m2  w3m1 vdd  vdd  pmos_lvt l=20n nfin=1  $ master NAND(m1, clr)
+Nw3m_p w3m2  w3m1 vdd  vdd  pmos_lvt l=20n nfin=1
 Nw3r_p w3m2  clr  vdd  vdd  pmos_lvt l=20n nfin=1
-Nw3m_n w3m2  w3m1 w3m2x vss  nmos_lvt l=20n nfin=2  $ 2-stack: doubled
+Nw3m_n w3m2  w3m1 w3m2x vss  nmos_lvt l=20n nfin=2
 Nw3r_n w3m2x clr  vss  vss  nmos_lvt l=20n nfin=2
-Nw3f_n w3m1f w3m2 vss  vss  nmos_lvt l=20n nfin=1  $ master keeper
+Nw3f_n w3m1f w3m2 vss  vss  nmos_lvt l=20n nfin=1
 Nw3f_p w3m1f w3m2 vdd  vdd  pmos_lvt l=20n nfin=1
 Nw3b_n w3m1  rkb w3m1f vss  nmos_lvt l=20n nfin=1
 Nw3b_p w3m1  rki w3m1f vdd  pmos_lvt l=20n nfin=1
-Nw3c_n w3s1  rkb w3m2  vss  nmos_lvt l=20n nfin=1  $ slave TG, on while ref low
+Nw3c_n w3s1  rkb w3m2  vss  nmos_lvt l=20n nfin=1
 Nw3c_p w3s1  rki w3m2  vdd  pmos_lvt l=20n nfin=1
 Nw3q_n release w3s1 vss  vss  nmos_lvt l=20n nfin=1
 Nw3q_p release w3s1 vdd  vdd  pmos_lvt l=20n nfin=1
-Nw3k_p w3s1f release vdd  vdd  pmos_lvt l=20n nfin=1  $ slave keeper NAND(q, clr)
+Nw3k_p w3s1f release vdd  vdd  pmos_lvt l=20n nfin=1
 Nw3r2_p w3s1f clr vdd  vdd  pmos_lvt l=20n nfin=1
 Nw3k_n w3s1f release w3s1x vss  nmos_lvt l=20n nfin=2
 Nw3r2_n w3s1x clr vss  vss  nmos_lvt l=20n nfin=2
 Nw3d_n w3s1  rki w3s1f vss  nmos_lvt l=20n nfin=1
 Nw3d_p w3s1  rkb w3s1f vdd  pmos_lvt l=20n nfin=1
 
-* ---- estimated wire load on every net
+* wire load
 Cw01 selb    vss {cwire}
 Cw02 seli    vss {cwire}
 Cw03 rstb    vss {cwire}
