@@ -3,6 +3,7 @@
 
 import pathlib
 import sys
+import time
 
 import numpy as np
 
@@ -11,69 +12,29 @@ sys.path.insert(0, str(ROOT))
 
 from akerin import measure, spice  # noqa: E402
 
+DECK = ROOT / "benches" / "selector.sp"
+COLUMNS = ["time", "v(selout)", "v(out)", "v(xsel.en_ref)", "v(xsel.en_vco)", "i(vsel)", "i(vbuf)"]
+
 T_REF = 3.207e-9      # reference period: 312.5 MHz, 0.2% long to walk its phase against ck
 T_CK = 200e-12        # VCO at 5.0 GHz
 EDGE = 20e-12         # edge time of every bench source
+T_REF0 = 0.3e-9       # first ref rise
+T_CK0 = 0.35e-9       # first ck rise
 T_RST = 1.0e-9        # rst_n released
 T_SEL0 = 2.0e-9       # first select edge
 T_SLOT = 7.725e-9     # one handover: 2.41 ref and 38.625 ck periods, so each select edge meets new phases
 # handovers, alternately bypass->VCO and VCO->bypass
 # Eight meet all eight 25 ps phases of ck, four each way; more would repeat them.
 N_HAND = 8
-C_LOAD = "20f"        # output pin load
 T_STEP = 3e-12        # maximum time step: pulses within 0.3 ps of a 1 ps run, at a third of its points
 
 
-def deck(hdr, net, vdd, table):
-    t_stop = T_SEL0 + N_HAND * T_SLOT
-    # sel_vco: high on even handovers (bypass->VCO), low on odd ones (VCO->bypass)
-    pts = [(0.0, 0.0)]
-    level = 0.0
-    for k in range(N_HAND):
-        t = T_SEL0 + k * T_SLOT
-        new = vdd if k % 2 == 0 else 0.0
-        pts += [(t, level), (t + EDGE, new)]
-        level = new
-    sel = " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
-    return f"""* selector bench: handovers at swept select times
-.include {hdr}
-.include {net}
-.options method=trap
-
-* supplies ramp up from 0 in 0.1 ns: a power-up that the reset holds, in place of an operating point
-* that the latches' keepers make bistable (it fails at ss_cold)
-Vdrv vdrv 0 pwl(0 0 0.1n {{vdd}})
-Vsel vdds 0 pwl(0 0 0.1n {{vdd}})
-Vbuf vddb 0 pwl(0 0 0.1n {{vdd}})
-
-* clock sources: pulse with 20 ps edges, inverted by a real inverter (the input is the complement)
-Vrefi refi 0 pulse({{vdd}} 0 0.3n {EDGE:.3e} {EDGE:.3e} {T_REF/2 - EDGE:.4e} {T_REF:.4e})
-Nrs_n ref refi 0    0    nmos_lvt l=20n nfin=3
-Nrs_p ref refi vdrv vdrv pmos_lvt l=20n nfin=3
-Vcki cki 0 pulse({{vdd}} 0 0.35n {EDGE:.3e} {EDGE:.3e} {T_CK/2 - EDGE:.4e} {T_CK:.4e})
-Ncs_n ck cki 0    0    nmos_lvt l=20n nfin=4
-Ncs_p ck cki vdrv vdrv pmos_lvt l=20n nfin=5
-
-* static controls behind 1 kOhm with 20 ps edges
-Vrst rsts 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + EDGE:.4e} {{vdd}})
-Rrst rsts rst_n 1k
-Vselv sels 0 pwl({sel})
-Rsel sels sel_vco 1k
-
-xsel vdds 0 ref ck sel_vco rst_n selout akerin_selector
-xbuf vddb 0 selout out akerin_outbuf
-Cload out 0 {C_LOAD}
-
-.tran 0.5p {t_stop:.4e} 0 {T_STEP:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata {table} v(selout) v(out) v(xsel.en_ref) v(xsel.en_vco) i(vsel) i(vbuf)
-.endc
-.end
-"""
+def case(hdr, net):
+    """The .param include of the run: corner files and the bench's timing."""
+    return (f".include {hdr}\n.include {net}\n"
+            f".param edge={EDGE:.4e} tref={T_REF:.4e} tref0={T_REF0:.4e} tck={T_CK:.4e} tck0={T_CK0:.4e}\n"
+            f".param trst={T_RST:.4e} tsel0={T_SEL0:.4e} tslot={T_SLOT:.4e} nhand={N_HAND}\n"
+            f".param tmax={T_STEP:.1e}\n")
 
 
 def pulses(t, v, level):
@@ -143,11 +104,12 @@ def main():
     hdr, net = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     corner = spice.corner_param("corner", "tt")
-    name = f"selector-{corner}"
-    table = "sel.txt"
-    d, _ = spice.run(deck(hdr, net, vdd, table), name)
-    w = spice.read_table(d / table, ["time", "v(selout)", "v(out)", "v(xsel.en_ref)",
-                                     "v(xsel.en_vco)", "i(vsel)", "i(vbuf)"])
+    began = time.time()
+    print(f"# {corner}: {N_HAND} handovers over {(T_SEL0 + N_HAND * T_SLOT) * 1e9:.1f} ns, ck at "
+          f"{1e-9 / T_CK:.1f} GHz: running", flush=True)
+    d, _ = spice.run(DECK.read_text(), f"selector-{corner}", inputs={"case.inc": case(hdr, net)})
+    print(f"# {corner}: run done ({time.time() - began:.0f} s)", flush=True)
+    w = spice.read_table(d / "sel.txt", COLUMNS)
     t = w["time"]
     src = f"schematic, run {d}"
     worst = np.inf
@@ -156,8 +118,8 @@ def main():
         p, p_sel, p_out, done, runt = handover(t, w, vdd, k)
         worst = min(worst, p)
         way = "bypass->VCO" if k % 2 == 0 else "VCO->bypass"
-        ph_ref = ((a - 0.3e-9) % T_REF) / T_REF
-        ph_ck = ((a - 0.35e-9) % T_CK) / T_CK
+        ph_ref = ((a - T_REF0) % T_REF) / T_REF
+        ph_ck = ((a - T_CK0) % T_CK) / T_CK
         print(f"# handover {k} {way} at {a*1e9:.3f} ns (ref phase {ph_ref:.2f}, ck phase {ph_ck:.3f}): "
               f"selector out {p_sel*1e12:.1f} ps, pin {p_out*1e12:.1f} ps{' (runt)' if runt else ''}"
               f"{'' if done else ', NOT FINISHED in its slot'}", flush=True)
