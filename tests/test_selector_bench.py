@@ -2,6 +2,7 @@
 
 import importlib.util
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -162,3 +163,24 @@ def test_run_that_ends_inside_the_slot_raises():
     cut = TH < SLOT1 - 1 * NS
     with pytest.raises(SimError, match="before handover 0"):
         sel.handover(TH[cut], {k: v[cut] for k, v in w.items()}, VDD, 0)
+
+
+# --- the deck and its case ----------------------------------------------------------------------
+
+def test_case_defines_every_parameter_of_the_deck():
+    deck = sel.DECK.read_text()
+    assert deck.splitlines()[1] == ".include case.inc"
+    text = sel.case("h.spice", "n.spice")
+    assert text.startswith(".include h.spice\n.include n.spice\n")
+    defined = set(re.findall(r"(\w+)=", text)) | {"vdd"}          # vdd comes from the corner's header
+    used = set(re.findall(r"[a-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck)))) - {"vdd"}
+    assert used and used <= defined, used - defined
+
+
+def test_case_carries_the_bench_timing():
+    values = dict(re.findall(r"(\w+)=(\S+)", sel.case("h.spice", "n.spice")))
+    assert float(values["tref"]) == pytest.approx(3.207e-9)
+    assert float(values["tck"]) == pytest.approx(200e-12)
+    assert float(values["tslot"]) == pytest.approx(7.725e-9)
+    assert int(values["nhand"]) == 8 and int(values["nhand"]) % 2 == 0    # the pulse source gives nhand/2
+    assert float(values["tmax"]) == pytest.approx(3e-12)
