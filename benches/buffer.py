@@ -50,7 +50,8 @@ SETTLE_PERIODS = 0.6
 SEED_PERIODS = 2.3
 # A seed's run solves the V-to-I and the diodes' nodes for its own devices and holds every other node
 # at the nominal run's state. The amplifiers' bias diode pbl is held too: solved, it gave a singular
-# matrix for seed 4009 at tt.
+# matrix for seed 4009 at tt. The solved nodes start from their nominal values as a .nodeset, because
+# from zero Newton fails and gmin stepping took half of each seed's run.
 CHAIN_NODES = ("iu_b", "iu_vco", "xvco.tn", "xvco.a1", "xvco.g", "xvco.tp", "xvco.a2", "xvco.vr", "xvco.pd")
 CONTROL_NODES = ("en", "vctrl", "band2", "band1", "band0", "iu_b", "iu_vco")
 # The nominal run solves the nodes that en and the band move, and holds every other node where the
@@ -101,9 +102,19 @@ def held_ics(start, hold):
     return "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(start.items()) if hold(n) and n not in driven)
 
 
-def case(hdr, net, vdd, mode, band=0, vctrl=0.2, t_stop=None, t_save=0.0, start=None, hold=None):
+def first_guesses(start, names):
+    """.nodeset lines for the named nodes of start that no source of the deck drives."""
+    driven = driven_nodes(DECK.read_text())
+    missing = [n for n in names if n not in start]
+    if missing:
+        raise spice.SimError(f"the start state has no {', '.join(missing)}")
+    return "\n".join(f".nodeset v({n})={start[n]:.9g}" for n in names if n not in driven)
+
+
+def case(hdr, net, vdd, mode, band=0, vctrl=0.2, t_stop=None, t_save=0.0, start=None, hold=None, guess=()):
     """The .param include of one run. mode: powerup (supply ramp, ring parked, selector in reset),
-    nominal (ring released, handover) or seed (from a running state, selector on the ring)."""
+    nominal (ring released, handover) or seed (from a running state, selector on the ring). guess: the
+    solved nodes that start from their value in start."""
     bits = [vdd * ((band >> k) & 1) for k in range(3)]
     p = {"vdd": vdd, "edge": EDGE, "vctrl": vctrl, "b2": bits[2], "b1": bits[1], "b0": bits[0],
          "trst": T_RST, "tref1": REF_PULSES[0], "tref2": REF_PULSES[1], "tref3": REF_PULSES[2]}
@@ -120,6 +131,8 @@ def case(hdr, net, vdd, mode, band=0, vctrl=0.2, t_stop=None, t_save=0.0, start=
     lines += [f".param {k}={v:.6g}" for k, v in p.items()]
     if start is not None:
         lines.append(held_ics(start, hold))
+        if guess:
+            lines.append(first_guesses(start, guess))
     return "\n".join(lines) + "\n"
 
 
@@ -172,11 +185,13 @@ def main():
     d, tab = run(case(hdr, net, vdd, "powerup", *first), f"buffer-{corner}-powerup")
     vcochar.check_powerup(tab, d)
     up = vcochar.read_nodes(d / "nodes.raw")
+    print(f"# {corner}: power-up done ({time.time() - began:.1f} s)", flush=True)
 
     # release the ring at each target, hand the selector over, keep the state at the last pin rise
     snapshots = {}
     for f in TARGETS_HZ:
         band, vctrl = op[f]
+        t0 = time.time()
         t_save = T_NOMINAL - NOMINAL_PERIODS / f
         text = case(hdr, net, vdd, "nominal", band, vctrl, T_NOMINAL, t_save, up,
                     lambda n: n not in CONTROL_NODES and not NOMINAL_FREE.fullmatch(n))
@@ -186,7 +201,8 @@ def main():
         if abs(f_meas / f - 1) > F_TOLERANCE:
             raise spice.SimError(f"band {band} at {vctrl:.4f} V runs at {f_meas / 1e9:.4f} GHz, "
                                  f"not {f / 1e9:.2f} GHz within {100 * F_TOLERANCE:.0f}% ({d})")
-        print(f"# {f / 1e9:.2f} GHz: band {band}, vctrl {vctrl:.4f} V, ring at {f_meas / 1e9:.4f} GHz", flush=True)
+        print(f"# {f / 1e9:.2f} GHz: band {band}, vctrl {vctrl:.4f} V, ring at {f_meas / 1e9:.4f} GHz "
+              f"({time.time() - t0:.1f} s)", flush=True)
         spice.figure("duty_nominal_pct", duty_in_window(t, out, vdd / 2, t_save, T_NOMINAL),
                      f"schematic, no mismatch, {f / 1e9:.2f} GHz, run {d}")
         rise = measure.crossings(t, out, vdd / 2, "rise")[-1]
@@ -194,7 +210,9 @@ def main():
 
     # run each seed from the nominal state at each target
     duties = []
+    seeds_began = time.time()
     for s in range(N_SEEDS):
+        t0 = time.time()
         rng = np.random.default_rng(SEED0 + s)
         mm, n = with_mismatch(net_text, rng)
         for f in TARGETS_HZ:
@@ -202,14 +220,16 @@ def main():
             t_save = SETTLE_PERIODS / f_meas
             t_stop = (SETTLE_PERIODS + SEED_PERIODS) / f_meas
             text = case(hdr, "cells_mismatch.spice", vdd, "seed", *op[f], t_stop, t_save, snap,
-                        lambda n: n not in CHAIN_NODES and n not in CONTROL_NODES)
+                        lambda n: n not in CHAIN_NODES and n not in CONTROL_NODES, CHAIN_NODES)
             d, tab = run(text, f"buffer-{corner}-seed{SEED0 + s}-{f / 1e9:.2f}",
                             {"cells_mismatch.spice": mm})
             du = duty_in_window(tab["time"], tab["v(out)"], vdd / 2, t_save, t_stop)
             duties.append(du)
             spice.figure("duty_pct", du, f"schematic, seed {SEED0 + s} ({n} instances, "
                                         f"{pumpchar.SIGMA_VT * 1e3:.0f} mV), {f / 1e9:.2f} GHz, run {d}")
+        print(f"# seed {SEED0 + s}: {s + 1} of {N_SEEDS} done ({time.time() - t0:.1f} s)", flush=True)
     print(f"# worst duty over {N_SEEDS} seeds: {worst_duty(duties):.2f} %", flush=True)
+    print(f"# seed runs: {(time.time() - seeds_began) / 60:.2f} min", flush=True)
     print(f"# bench time: {(time.time() - began) / 60:.2f} min", flush=True)
 
 

@@ -85,6 +85,28 @@ def test_held_nodes_leave_out_the_driven_and_the_free_ones():
     assert "vdd" not in ics and "vcs" not in ics and "xvco.g" not in ics
 
 
+def test_first_guesses_name_the_solved_nodes_with_their_start_values():
+    start = {"vcs": 0.3, "xvco.g": 0.25, "xvco.vr": 0.377795711, "ck": 0.1}
+    lines = buf.first_guesses(start, ("xvco.g", "xvco.vr", "vcs")).splitlines()
+    assert lines == [".nodeset v(xvco.g)=0.25", ".nodeset v(xvco.vr)=0.377795711"]
+
+
+def test_first_guess_of_a_node_the_start_lacks_raises():
+    with pytest.raises(SimError, match="xvco.pd"):
+        buf.first_guesses({"xvco.g": 0.25}, ("xvco.g", "xvco.pd"))
+
+
+def test_seed_case_carries_its_guesses_after_the_held_nodes():
+    start = {node: 0.1 * k for k, node in enumerate(buf.CHAIN_NODES + ("xsel.gv", "ck"))}
+    hold = lambda n: n not in buf.CHAIN_NODES and n not in buf.CONTROL_NODES
+    text = buf.case("h.spice", "n.spice", 0.7, "seed", 5, 0.38, 1e-9, 0.2e-9, start, hold, buf.CHAIN_NODES)
+    assert ".ic v(xsel.gv)=" in text and ".ic v(xvco.g)" not in text
+    assert f".nodeset v(xvco.g)={start['xvco.g']:.9g}\n" in text
+    # iu_b is the first node of the deck's ammeter Viu, so it gets none
+    assert ".nodeset v(iu_b)" not in text and text.count(".nodeset") == len(buf.CHAIN_NODES) - 1
+    assert ".nodeset" not in buf.case("h.spice", "n.spice", 0.7, "seed", 5, 0.38, 1e-9, 0.2e-9, start, hold)
+
+
 def test_case_sets_the_band_bits_and_the_mode():
     text = buf.case("h.spice", "n.spice", 0.7, "seed", band=5, vctrl=0.38, t_stop=1e-9, t_save=0.2e-9)
     assert ".include h.spice\n.include n.spice\n" in text
