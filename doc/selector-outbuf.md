@@ -189,12 +189,16 @@ they set the frequency and the load, not the duty.
 | ff_cold | 3.75 | 2, 0.3288 V | 50.11 | 50.04, 1.49 | 46.31 .. 53.36 | 4 of 30 |
 | ff_cold | 5.0 | 4, 0.3497 V | 50.07 | 49.99, 1.50 | 46.31 .. 53.37 | 4 of 30 |
 
-Runs: `signoff sim signoff/akerin.toml buffer --corner C` (schematic). The stretch row misses at every
-corner, worst at ff_cold (46.31%) and ss_cold (53.33%). The cause is the ring's own mismatch, about
-1.3% sigma. The selector and buffer alone, fed from a 50% source behind a 4/5-fin inverter, gave 49.12
-.. 49.99% over 30 seeds at tt and 48.92 .. 50.02% at ss_cold, a sigma of 0.19 to 0.32%. A continuous
-duty corrector at the pin was sized and not built, because its settling takes 350 to 1800 cycles,
-against the 2.9 periods of a seed's run.
+Runs: `signoff sim signoff/akerin.toml buffer --corner C` (schematic), about 4.2 minutes at tt and 4.8
+at ss_cold on a shared machine. The tt and ss_cold rows were rerun once the seeds' runs took their
+first guess from the nominal run, and every value agrees within 0.003%.
+
+The stretch row misses at every corner, worst at ff_cold (46.31%) and ss_cold (53.33%). The cause is
+the ring's own mismatch, about 1.3% sigma. The selector and buffer alone, fed from a 50% source behind
+a 4/5-fin inverter (the buffer bench before the ring was added to it), gave 49.12 .. 49.99% over 30
+seeds at tt and 48.92 .. 50.02% at ss_cold, a sigma of 0.19 to 0.32%. A continuous duty corrector at
+the pin was sized and not built, because its settling takes 350 to 1800 cycles against the 2.9 periods
+of a seed's run.
 
 A seed's ring runs at its own frequency, up to 26% from the target at tt, because the bench keeps the
 nominal band and vctrl where the loop would retune. The nominal duty moves by only 0.12% from 3.75 to

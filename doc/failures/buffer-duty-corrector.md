@@ -36,8 +36,9 @@ output trims the threshold of the buffer's first stage.
 A seed's run now takes about 0.35k time steps for its 2.9 periods, 120 a period at the 2 ps step. With
 the fastest filter, each of the 60 seed runs needs about 42k steps on about 730 devices:
 60 x 42k x 730 x 23 us = 11.7 hours a corner, against an allowance of 4.9 minutes (140 times over).
-The 47 ns filter costs five times more. Starting each seed from the trim it would settle at needs that
-trim, which is the quantity under test, so a short run can't stand in for the settling.
+The 47 ns filter costs five times more, and even a corrector that settled in 100 cycles would take
+3.4 hours a corner. Starting each seed from the trim it would settle at needs that trim, which is the
+quantity under test, so a short run can't stand in for the settling.
 
 ## Outcome
 
