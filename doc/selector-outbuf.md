@@ -134,9 +134,10 @@ printed once a handover, and a handover that does not finish in its slot prints 
 | ff_cold | 99.10 .. 99.21 | 8 of 8 | same, `--corner ff_cold` |
 
 In every handover the shortest pulse is a whole half period of ck, 100 ps less the path's duty error.
-No handover made a shorter pulse or a runt. The tt row was run on the bench's plain deck and agrees to
-every printed digit with the run before the deck was moved out of the script. The other corners are
-from that earlier run, with the same circuit, sources and step.
+No handover made a shorter pulse or a runt. The tt and ss_cold rows, and their power figures below,
+were run on the bench's plain deck. At tt every printed digit agrees with the run before the deck was
+moved out of the script, and at ss_cold every figure agrees to the digits shown. The other corners are
+from the earlier deck, with the same circuit, sources and step.
 
 ### Return from a stopped ring
 
