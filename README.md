@@ -1,14 +1,26 @@
 # Akerin
 
-Akerin is the transmit-clock PLL of a 5 GHz serial-link PHY on ASAP7 low-threshold FinFETs, designed at
-transistor level: an integer-N charge-pump loop that multiplies a 312.5 MHz reference by 12 to 16 to give
-3.75 to 5.0 GHz, at 0.7 V ± 5% from −40 to 125 °C. The oscillator is a five-stage current-starved ring with
-eight switched-capacitor bands. Before the analog loop closes, a calibrated band search in the logic
-counts divided ring cycles against the reference and places the ring, so that the loop locks at every
-corner with no hand bring-up. It is a pre-layout design on predictive models: every analog block is a
-hand-written SPICE subcircuit in blocks/, the logic is SystemVerilog in rtl/, the bring-up driver is C++
-in sw/, and the behavioural model (model/) is an ngspice loop with an OpenVAF ring and the whole logic
-through d_cosim. The datasheet is doc/datasheet.md.
+Akerin gives you the transmit clock of a 5 GHz serial-link PHY on ASAP7 low-threshold FinFETs: 3.75 to
+5.0 GHz from a 312.5 MHz reference, N = 12 to 16, at 0.7 V ± 5% from −40 to 125 °C. It is an integer-N
+charge-pump PLL designed at transistor level, with a five-stage current-starved ring of eight
+switched-capacitor bands. Before the analog loop closes, the logic places the ring's band by a
+calibrated search, so the loop locks at every corner with no hand bring-up.
+
+## How it works
+
+After you release rst_n, the logic enables the bias and the ring and holds the loop filter at vmid, the
+middle of the control range. It then searches the bands one bit at a time, counting divided ring cycles
+against the reference, and keeps the band whose count lies nearest the target. It releases the filter,
+enables the detector and the pump, and declares lock after 13 count windows in a row that count exactly
+32. Once locked, the output selector hands the pin over from the reference to the ring without a glitch.
+With the reset values the PLL locks at N = 16 (5.0 GHz) with no register write.
+
+If lock is lost, the output returns to the reference and the search runs again by itself. If the
+reference stops, the pump is turned off, the band and the output are held, lor is raised, and the
+search runs again once the reference is back. A search that finds no band (cal_fail), a loop that does
+not lock within 1024 reference cycles (acq_timeout), or a second loss of lock in the same band
+(unstable) parks the PLL on the reference until you start a new search. The datasheet gives the pins,
+the programming table, the registers and the bring-up sequence of the C++ driver.
 
 ```
  ref ──┬──────────────────────────────────────────────────────────────┐ bypass
@@ -139,5 +151,5 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list, an
 | rtl/ | the logic, one module a file, and its d_cosim tops |
 | sw/ | the C++ bring-up driver, its DPI glue and its build rules |
 | tests/ | unit tests (pytest), RTL tests (tests/rtl), cases/ (inputs written here), faults/ (planted bugs) |
-| doc/ | datasheet.md, design_review.rst (the review table), the block pages, logic.md, failures/, plots/ |
+| doc/ | the datasheet, the review table, the block pages, the logic page, the wire-load and crossing reports, failure notes (failures/), plots (plots/) |
 | signoff/ | akerin.toml, the locked limits copy akerin.limits.toml, and pending |
