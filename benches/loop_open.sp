@@ -6,7 +6,7 @@ Akerin loop bench: the whole loop on transistors, open, from the settled blocks 
 * supply
 Vdd vdd 0 {vdd}
 
-* the logic's outputs and the reset, each through a real source impedance (own supply, not in power)
+* the logic's outputs and the reset, each through 1 kOhm (own supply, not in power)
 Ven en_s 0 {vdd}
 Ren en_s en 1k
 Vhold hold_s 0 0

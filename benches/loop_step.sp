@@ -7,7 +7,7 @@ Akerin loop bench: the whole loop on transistors, resumed from the open run, ref
 * supply
 Vdd vdd 0 {vdd}
 
-* the logic's outputs and the released reset, each through a real source impedance (own supply, not in power)
+* the logic's outputs and the released reset, each through 1 kOhm (own supply, not in power)
 Ven en_s 0 {vdd}
 Ren en_s en 1k
 Vhold hold_s 0 0
@@ -47,7 +47,7 @@ xpll vdd 0 ref rst_n en hold holdb pump_en band2 band1 band0 icp2 icp1 icp0 m4 s
 + sel_vco out vctrl ck fb akerin_pll
 Cload out 0 20f
 
-* the supply's node too: with uic a capacitor to vdd otherwise starts as if vdd were 0 V
+* the supply's node, held with the others at the operating point
 .ic v(vdd)={vdd}
 .save v(ref) v(fb) v(ck) v(vctrl) i(Vdd)
 * The operating point holds every node at its .ic value and solves the transistors' internal nodes:

@@ -1,4 +1,5 @@
-"""Known-answer tests of the model's block fits (akerin.blockfit) on synthetic tables."""
+"""Known-answer tests of the model's block fits (akerin.blockfit) on synthetic tables, and of the block
+runs' case includes and committed decks."""
 
 import re
 

@@ -1,6 +1,6 @@
 """Tests of the loop and model benches' own code (benches/loop.py, benches/model.py): analyse, the
 bench's stops, the settling that sizes the run, the step run's start from the open-loop state, the
-cycle pairing of the agreement, ratio codes."""
+cycle pairing of the agreement, ratio codes, the case includes and the committed decks."""
 
 import os
 import pathlib
