@@ -129,7 +129,9 @@ def main_seeded(n_seeds):
 def main():
     tab = vcochar.measure()
     src = f"schematic, run {tab['run']}"
-    print((tab["run"] / "tuning.txt").read_text(), end="", flush=True)
+    # print the table as comment lines, so that every other line of the log is a figure
+    for line in (tab["run"] / "tuning.txt").read_text().splitlines():
+        print(line if line.startswith("#") else f"# {line}", flush=True)
     print(f"# largest period drift inside a window: {tab['settle_pct']:.3f}%", flush=True)
     for name, value in figures(tab):
         spice.figure(name, value, src)
