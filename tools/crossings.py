@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""Akerin corner crossings report."""
+
+import argparse
+import datetime
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import runsets as rs  # noqa: E402
+
+OUT = "doc/crossings.md"
+BUILD = pathlib.Path("build/crossings")
+
+# crossing: (name, what it is, corner, --at values)
+CROSSINGS = [
+    ("ss_cold_vdd_high", "slow and cold at the high supply", "ss_cold", {"vdd": "0.735"}),
+    ("ff_hot_vdd_low", "fast and hot at the low supply", "ff_hot", {"vdd": "0.665"}),
+    ("ss_hot_rc_low", "ss devices, hot, every R and C x0.8", "ss_hot", {"rspread": "0.8", "cspread": "0.8"}),
+    ("ss_cold_rc_low", "ss devices, cold, every R and C x0.8", "ss_cold", {"rspread": "0.8", "cspread": "0.8"}),
+    ("ff_hot_rc_high", "ff devices, hot, every R and C x1.2", "ff_hot", {"rspread": "1.2", "cspread": "1.2"}),
+    ("ff_cold_rc_high", "ff devices, cold, every R and C x1.2", "ff_cold", {"rspread": "1.2", "cspread": "1.2"}),
+]
+
+# Each block's shortest bench among those that simulate it on transistors, by the measured bench times;
+# loop is the only bench that counts the transistor divider at the ring's highest frequency + 10%.
+BLOCK_BENCH = {
+    "akerin_bias": "hold", "akerin_lpf": "hold",
+    "akerin_pfd": "pump", "akerin_cp": "pump",
+    "akerin_vco": "vco",
+    "akerin_prescaler": "loop", "akerin_swallow": "loop",
+    "akerin_selector": "selstop", "akerin_outbuf": "selstop",
+}
+LONGEST_FIRST = ["loop", "pump", "vco", "selstop", "hold"]
+
+
+def blocks_of(bench):
+    return ", ".join(b.removeprefix("akerin_") for b, x in BLOCK_BENCH.items() if x == bench)
+
+
+def run_rows(config, run, crossing):
+    """Table rows of one run: each row its bench judges at the crossing's corner."""
+    name, _, corner, _ = crossing
+    exit_text = "ran" if run.failure is None else f"stopped: {run.failure}"
+    rows, missed = [], []
+    for row in config.rows:
+        if rs.row_bench(row) != run.bench or corner not in row.get("corners", config.corners):
+            continue
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        limit = f"{rs.limit_text(row)} {row.get('unit', '')}".strip()
+        if run.failure is not None:
+            rows.append([name, run.bench, blocks_of(run.bench), label, "not measured", limit, "missed", exit_text])
+            missed.append((run.bench, row["name"], "not measured"))
+            continue
+        values = run.figures.get(rs.row_figure(row))
+        if not values:
+            raise rs.ReportError(f"{run.folder / 'command.log'} holds no {row['figure']} for row {row['name']}")
+        _, value, m = rs.worst(row, [(corner, v) for v, _ in values])
+        result = "met" if m >= 0 else "missed"
+        if m < 0:
+            missed.append((run.bench, row["name"], f"{rs.number(value)} {row.get('unit', '')}".strip()))
+        rows.append([name, run.bench, blocks_of(run.bench), label, rs.number(value), limit, result, exit_text])
+    if not rows:
+        raise rs.ReportError(f"no row of bench {run.bench} applies at {corner}")
+    return rows, missed
+
+
+def report(config, benches, crossings, allow_dirty):
+    """The report's text, the missed rows, and the problems (a missing or unparsed run)."""
+    rows, missed, problems, runs = [], [], [], []
+    for crossing in crossings:
+        name, _, corner, at = crossing
+        for bench in benches:
+            try:
+                run = rs.read_run(rs.ROOT / BUILD / name, bench, corner, [], at)
+                got, lost = run_rows(config, run, crossing)
+            except rs.ReportError as e:
+                problems.append(str(e))
+                rows.append([name, bench, blocks_of(bench), "", "missing or unparsed", "", "", ""])
+                continue
+            runs.append(run)
+            rows += got
+            missed += [(name, *x) for x in lost]
+            if run.failure is not None:
+                missed.append((name, bench, "the bench", f"stopped: {run.failure}"))
+
+    # stamp the report with the one commit of every run
+    commit, dirty, dates = "unknown", False, []
+    if runs:
+        try:
+            commit, dirty = rs.check_sets([rs.set_state(r.folder, [r])[:2] for r in runs], allow_dirty)
+            dates = sorted(r.stamp["started"] for r in runs)
+        except rs.ReportError as e:
+            return None, [], problems + [str(e)]
+    partial = benches != LONGEST_FIRST or len(crossings) != len(CROSSINGS)
+    what = rs.table(["Crossing", "Corner", "Set", "What it is"],
+                    [[n, c, ", ".join(f"{k} = {v}" for k, v in at.items()), text] for n, text, c, at in crossings])
+    lines = [
+        "# Corner crossings",
+        "",
+        "Each block's shortest bench is run once at the crossings of the corners' ranges that no corner "
+        "holds on its own. A row missed here is mended in its block, or kept as a row of its own.",
+        "",
+        f"Generated by tools/crossings.py (make crossings) from commit {commit}{' (dirty)' if dirty else ''}, "
+        f"runs started {dates[0] if dates else 'never'} to {dates[-1] if dates else 'never'}, written "
+        f"{rs.utc(datetime.datetime.now().timestamp())}."
+        + (f" Partial: benches {', '.join(benches)}, crossings {', '.join(c[0] for c in crossings)}."
+           if partial else ""),
+        "",
+        "## Crossings",
+        "",
+        what,
+        "The logic has no analog corner, so no crossing applies to it.",
+        "",
+        "## Results",
+        "",
+        rs.table(["Crossing", "Bench", "Blocks", "Row", "Worst", "Limit", "Result", "Bench exit"], rows),
+        "## Summary",
+        "",
+    ]
+    if missed:
+        lines += ["These benches stop or miss a row at a crossing:", ""]
+        lines += [f"- {bench} at {name}: {row}, {value}" for name, bench, row, value in missed] + [""]
+    elif not problems:
+        lines += ["Every bench ran and met every row it judges at every crossing.", ""]
+    if problems:
+        lines += ["These runs are missing or could not be read, so the report is incomplete:", ""]
+        lines += [f"- {p}" for p in problems] + [""]
+    return "\n".join(lines), missed, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Akerin corner crossings report")
+    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--benches", default="")
+    parser.add_argument("--crossings", default="")
+    parser.add_argument("--allow-dirty", action="store_true")
+    parser.add_argument("--no-run", action="store_true", help="write the report from the runs there are")
+    args = parser.parse_args(argv)
+    config = rs.load_config()
+
+    # check the block table against the configuration's cells
+    cells = {c["name"] for c in rs.tomllib.loads((rs.ROOT / rs.CONFIG).read_text()).get("cell", [])}
+    if cells != set(BLOCK_BENCH) or not set(LONGEST_FIRST) <= set(config.benches):
+        print(f"crossings: the configuration's cells {sorted(cells)} are not the block table's", file=sys.stderr)
+        return 2
+    chosen_benches = rs.pick(args.benches) or LONGEST_FIRST
+    chosen_crossings = rs.pick(args.crossings) or [c[0] for c in CROSSINGS]
+    unknown = (set(chosen_benches) - set(LONGEST_FIRST)) | (set(chosen_crossings) - {c[0] for c in CROSSINGS})
+    if unknown:
+        print(f"crossings: unknown filter {sorted(unknown)}", file=sys.stderr)
+        return 2
+    benches = [b for b in LONGEST_FIRST if b in chosen_benches]
+    crossings = [c for c in CROSSINGS if c[0] in chosen_crossings]
+
+    # run every bench at every crossing, longest bench first
+    if not args.no_run:
+        jobs = [(f"{bench} at {name}", bench, corner, [f"{k}={v}" for k, v in at.items()],
+                 rs.ROOT / BUILD / name / f"{bench}-{corner}")
+                for bench in benches for name, _, corner, at in crossings]
+        print(f"crossings: {len(jobs)} runs, {args.jobs} at once", flush=True)
+        rs.run_sims(jobs, args.jobs)
+
+    # write the report
+    print("crossings: reading the runs", flush=True)
+    text, missed, problems = report(config, benches, crossings, args.allow_dirty)
+    if text is None:
+        for p in problems:
+            print(f"crossings: {p}", file=sys.stderr)
+        print("crossings: no report written", file=sys.stderr)
+        return 1
+    partial = benches != LONGEST_FIRST or crossings != CROSSINGS
+    out = rs.ROOT / (BUILD / "crossings-partial.md" if partial else OUT)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"crossings: wrote {out}", flush=True)
+    for name, bench, row, value in missed:
+        print(f"crossings: {bench} at {name}: {row}, {value}", flush=True)
+    for p in problems:
+        print(f"crossings: {p}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
