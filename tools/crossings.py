@@ -65,14 +65,14 @@ def run_rows(config, run, crossing):
     return rows, missed
 
 
-def report(config, benches, crossings, allow_dirty):
+def report(config, benches, crossings, allow_dirty, root=None):
     """The report's text, the missed rows, and the problems (a missing or unparsed run)."""
     rows, missed, problems, runs = [], [], [], []
     for crossing in crossings:
         name, _, corner, at = crossing
         for bench in benches:
             try:
-                run = rs.read_run(rs.ROOT / BUILD / name, bench, corner, [], at)
+                run = rs.read_run((root or rs.ROOT / BUILD) / name, bench, corner, [], at)
                 got, lost = run_rows(config, run, crossing)
             except rs.ReportError as e:
                 problems.append(str(e))

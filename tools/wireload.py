@@ -111,7 +111,7 @@ def main_table(config, sets, benches, corners, problems):
         bench = rs.row_bench(row)
         if bench in NO_CORNERS:
             rows.append([name, row["figure"], rs.limit_text(row), row.get("unit", ""),
-                         "no corners: not applicable", "", "", "", "", "", ""])
+                         "no corners: not applicable", *["n/a"] * 6])
             continue
         if bench not in BENCHES:
             problems.append(f"row {row['name']}: bench {bench} is not one this report runs")
@@ -134,7 +134,7 @@ def main_table(config, sets, benches, corners, problems):
     return rs.table(header, rows), summary
 
 
-def quantity_table(sets, benches, corners, problems):
+def quantity_table(sets, benches, corners, problems, every_corner=True):
     rows, spreads = [], {}
     for label, unit, bench, figure, how, spread in QUANTITIES:
         if bench not in benches:
@@ -164,10 +164,11 @@ def quantity_table(sets, benches, corners, problems):
                 numbers.append(x)
             if len(numbers) < len(corners):
                 last = ""
+            elif spread == "K" and not every_corner:
+                last = "needs every corner"
             elif spread == "K":
-                last = "needs five corners" if len(numbers) < 5 else f"K = {max(numbers) / min(numbers):.3f}"
-                if len(numbers) >= 5:
-                    spreads[label, load] = max(numbers) / min(numbers)
+                spreads[label, load] = max(numbers) / min(numbers)
+                last = f"K = {spreads[label, load]:.3f}"
             else:
                 last = rs.number(min(numbers) if spread == "least" else max(numbers))
             rows.append([label, unit, f"{load} fF", *cells, last])
@@ -184,7 +185,9 @@ def paragraph(summary, spreads):
     text = []
     if losing:
         parts = [f"{row['name']} by {m[0] - m[1]:.3g}{unit(row)} (to {rs.signed(m[1])})" for row, m in losing]
-        text.append(f"At 0.3 fF, {len(losing)} of {len(known)} rows lose margin: " + "; ".join(parts) + ".")
+        verb = "loses" if len(losing) == 1 else "lose"
+        text.append(f"Of the {len(known)} rows measured, {len(losing)} {verb} margin at 0.3 fF: "
+                    + "; ".join(parts) + ".")
     elif known:
         text.append(f"No row loses margin at 0.3 fF over the {len(known)} rows measured.")
     if failing:
@@ -201,11 +204,17 @@ def paragraph(summary, spreads):
     return " ".join(text) + "\n" if text else ""
 
 
-def report(config, benches, corners, base, allow_dirty):
+def set_roots(base):
+    """{load: folder} of the two sets: BASE or the runner's own at 0.15 fF, the runner's at 0.3 fF."""
+    return {load: pathlib.Path(base).resolve() if base and load == LOADS[0] else rs.ROOT / BUILD / load
+            for load in LOADS}
+
+
+def report(config, benches, corners, roots, allow_dirty):
     """The report's text, whether a run failed, and the problems that forbid it."""
     sets, problems, states = {}, [], []
     for load in LOADS:
-        root = pathlib.Path(base).resolve() if base and load == LOADS[0] else rs.ROOT / BUILD / load
+        root = roots[load]
         runs, missing = read_set(root, benches, corners, load)
         sets[load] = runs
         problems += missing
@@ -222,7 +231,7 @@ def report(config, benches, corners, base, allow_dirty):
         return None, False, [str(e)]
 
     first, summary = main_table(config, sets, benches, corners, problems)
-    second, spreads = quantity_table(sets, benches, corners, problems)
+    second, spreads = quantity_table(sets, benches, corners, problems, corners == config.corners)
     if problems:
         return None, False, problems
     failed = sorted(f"{b} at {c} ({load} fF): {r.failure}" for load in LOADS for (b, c), r in sets[load].items()
@@ -292,7 +301,7 @@ def main(argv=None):
 
     # write the report
     print("wireload: reading the runs", flush=True)
-    text, failed, problems = report(config, benches, corners, args.base, args.allow_dirty)
+    text, failed, problems = report(config, benches, corners, set_roots(args.base), args.allow_dirty)
     if text is None:
         for p in problems:
             print(f"wireload: {p}", file=sys.stderr)
