@@ -215,7 +215,7 @@ def test_crossing_rows_known_answers():
                                               "at most 10 mV", "missed", "ran"]
     assert "hold_settle_vdd | 3.25 | at most 10 mV | met | ran" in text
     assert "hold_tt" not in text
-    assert missed == [("ss_cold_vdd_high", "hold", "hold_settle", "12.5 mV")]
+    assert missed == [("ss_cold_vdd_high", "hold", "hold_settle missed at 12.5 mV")]
 
 
 def test_crossing_stopped_and_wrong_supply(tmp_path):
@@ -223,10 +223,11 @@ def test_crossing_stopped_and_wrong_supply(tmp_path):
     config = rs.Config(["tt", "ss_cold"], HOLD_ROWS, {})
     crossing = [c for c in cx.CROSSINGS if c[0] == "ss_cold_vdd_high"]
     log = next((tmp_path / "crossings").rglob("command.log"))
-    log.write_text(log.read_text() + "hold bench failed: hold never rises\n")
+    log.write_text(log.read_text() + "hold bench failed: hold never rises; see build/x/run.log\n")
     text, missed, problems = cx.report(config, ["hold"], crossing, False, tmp_path / "crossings")
-    assert problems == [] and "stopped: hold bench failed: hold never rises" in text
-    assert ("ss_cold_vdd_high", "hold", "the bench", "stopped: hold bench failed: hold never rises") in missed
+    assert problems == [] and "| stopped: hold bench failed: hold never rises |" in text
+    assert missed == [("ss_cold_vdd_high", "hold", "stopped (hold_settle, hold_settle_vdd not measured): "
+                                                   "hold bench failed: hold never rises; see build/x/run.log")]
 
     # a run at the corner's own supply is not the crossing
     header = log.with_name("header.spice")

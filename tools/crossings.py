@@ -4,6 +4,7 @@
 import argparse
 import datetime
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -41,7 +42,7 @@ def blocks_of(bench):
 def run_rows(config, run, crossing):
     """Table rows of one run: each row its bench judges at the crossing's corner."""
     name, _, corner, _ = crossing
-    exit_text = "ran" if run.failure is None else f"stopped: {run.failure}"
+    exit_text = "ran" if run.failure is None else "stopped: " + re.sub(r"; see \S+", "", run.failure)
     rows, missed = [], []
     for row in config.rows:
         if rs.row_bench(row) != run.bench or corner not in row.get("corners", config.corners):
@@ -50,7 +51,7 @@ def run_rows(config, run, crossing):
         limit = f"{rs.limit_text(row)} {row.get('unit', '')}".strip()
         if run.failure is not None:
             rows.append([name, run.bench, blocks_of(run.bench), label, "not measured", limit, "missed", exit_text])
-            missed.append((run.bench, row["name"], "not measured"))
+            missed.append(row["name"])
             continue
         values = run.figures.get(rs.row_figure(row))
         if not values:
@@ -58,7 +59,7 @@ def run_rows(config, run, crossing):
         _, value, m = rs.worst(row, [(corner, v) for v, _ in values])
         result = "met" if m >= 0 else "missed"
         if m < 0:
-            missed.append((run.bench, row["name"], f"{rs.number(value)} {row.get('unit', '')}".strip()))
+            missed.append(f"{row['name']} missed at {rs.number(value)} {row.get('unit', '')}".strip())
         rows.append([name, run.bench, blocks_of(run.bench), label, rs.number(value), limit, result, exit_text])
     if not rows:
         raise rs.ReportError(f"no row of bench {run.bench} applies at {corner}")
@@ -80,9 +81,10 @@ def report(config, benches, crossings, allow_dirty, root=None):
                 continue
             runs.append(run)
             rows += got
-            missed += [(name, *x) for x in lost]
             if run.failure is not None:
-                missed.append((name, bench, "the bench", f"stopped: {run.failure}"))
+                missed.append((name, bench, f"stopped ({', '.join(lost)} not measured): {run.failure}"))
+            elif lost:
+                missed.append((name, bench, "; ".join(lost)))
 
     # stamp the report with the one commit of every run
     commit, dirty, dates = "unknown", False, []
@@ -120,7 +122,7 @@ def report(config, benches, crossings, allow_dirty, root=None):
     ]
     if missed:
         lines += ["These benches stop or miss a row at a crossing:", ""]
-        lines += [f"- {bench} at {name}: {row}, {value}" for name, bench, row, value in missed] + [""]
+        lines += [f"- {bench} at {name}: {what}" for name, bench, what in missed] + [""]
     elif not problems:
         lines += ["Every bench ran and met every row it judges at every crossing.", ""]
     if problems:
@@ -174,8 +176,8 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"crossings: wrote {out}", flush=True)
-    for name, bench, row, value in missed:
-        print(f"crossings: {bench} at {name}: {row}, {value}", flush=True)
+    for name, bench, what in missed:
+        print(f"crossings: {bench} at {name}: {what}", flush=True)
     for p in problems:
         print(f"crossings: {p}", file=sys.stderr)
     return 1 if problems else 0

@@ -239,7 +239,12 @@ def read_run(set_root, bench, corner, wheres, expect):
         if stopped is None:
             raise
         figures, failure = {}, stopped
-    return Run(bench, corner, folder, figures, failure or stopped, params, stamp)
+    return Run(bench, corner, folder, figures, relative(failure or stopped), params, stamp)
+
+
+def relative(text):
+    """A message with the project's own paths written from its root, as a clone would see them."""
+    return None if text is None else text.replace(f"{ROOT}/", "")
 
 
 def git_state(path):

@@ -191,7 +191,8 @@ def paragraph(summary, spreads):
     elif known:
         text.append(f"No row loses margin at 0.3 fF over the {len(known)} rows measured.")
     if failing:
-        text.append("The rows that fail at 0.3 fF are " + ", ".join(r["name"] for r, _ in failing)
+        names = [r["name"] + (" (missed at 0.15 fF too)" if m[0] < 0 else "") for r, m in failing]
+        text.append("The rows that fail at 0.3 fF are " + ", ".join(names)
                     + ", and each needs a note among the design failures.")
     elif known:
         text.append("No binding row fails at 0.3 fF.")

@@ -23,3 +23,11 @@ must fail. `abort_exit0.sp` is a deck whose transient aborts part way while ngsp
 last line were written) and `bench_times_report.json` is its report; tests/test_bench_times.py builds
 the folder and checks the wall times and core-minutes. The other `bench_times_report_*.json` are cut
 short, lack the spec check or a check's wall time, or list a fault with no rerun, and must fail.
+
+`wireload/` holds two hand-written run sets of the VCO bench in the runner's layout (BENCH-CORNER/ with
+the runner's stamp run.txt, signoff's output sim.out, and spec/BENCH/WHERE/ with command.log and
+header.spice), `s015` at 0.15 fF and `s03` at 0.3 fF, at tt and ss_hot. The worst corner of vco_low and
+vco_high is ss_hot at one load and tt at the other, so a worst taken from one end of the list fails, and
+vco_low misses at 0.3 fF. tests/test_reports.py checks their rows and margins, then garbles, removes or restamps a copy
+and expects the report to be refused. `crossings/` holds one hold run at ss_cold with vdd = 0.735 V
+whose hold_settle misses.
