@@ -240,3 +240,18 @@ def test_block_table_covers_the_cells():
     cells = {c["name"] for c in rs.tomllib.loads((ROOT / rs.CONFIG).read_text())["cell"]}
     assert set(cx.BLOCK_BENCH) == cells
     assert set(wl.BENCHES) == set(rs.load_config().benches) - wl.NO_CORNERS
+
+
+def test_divider_count_and_frequency():
+    print("wireload: the divider's count picked by its source")
+    values = [(0.0, "N = 16, last 10 reference cycles (schematic)"),
+              (1.0, "transistor divider open loop at ss_hot, N = 12..16, 9.736 GHz (schematic)")]
+    assert wl.reduce(values, "divider", "log") == 1.0
+    assert wl.reduce(values[::-1], "divider frequency", "log") == pytest.approx(9.736)
+    with pytest.raises(rs.ReportError, match="not one"):
+        wl.reduce(values[:1], "divider", "log")
+    with pytest.raises(rs.ReportError, match="not one"):
+        wl.reduce(values + values[1:], "divider", "log")
+    with pytest.raises(rs.ReportError, match="not one a band"):
+        wl.reduce([(4.0, "s")] * 7, 3, "log")
+    assert wl.reduce([(float(b), "s") for b in range(8)], 5, "log") == 5.0
