@@ -23,8 +23,7 @@ CROSSINGS = [
     ("ff_cold_rc_high", "ff devices, cold, every R and C x1.2", "ff_cold", {"rspread": "1.2", "cspread": "1.2"}),
 ]
 
-# Each block's shortest bench among those that simulate it on transistors, by the measured bench times;
-# loop is the only bench that counts the transistor divider at the ring's highest frequency + 10%.
+# each block's shortest bench by measured time; loop alone counts the divider at the ring's highest + 10%
 BLOCK_BENCH = {
     "akerin_bias": "hold", "akerin_lpf": "hold",
     "akerin_pfd": "pump", "akerin_cp": "pump",

@@ -201,7 +201,8 @@ def find_run(set_root, bench, corner, wheres):
     spec/BENCH/WHERE, WHERE being one of wheres."""
     own = set_root / f"{bench}-{corner}"
     if own.is_dir():
-        found = [p for p in (own / "spec" / bench).glob("*") if p.is_dir()] if (own / "spec" / bench).is_dir() else []
+        spec = own / "spec" / bench
+        found = [p for p in spec.glob("*") if p.is_dir()] if spec.is_dir() else []
         if len(found) != 1:
             raise ReportError(f"{own} holds {len(found)} runs of {bench}, not one")
         return own, found[0]

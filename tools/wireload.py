@@ -284,7 +284,8 @@ def main(argv=None):
         return 2
     benches = [b for b in BENCHES if b in (rs.pick(args.benches) or BENCHES)]
     corners = [c for c in config.corners if c in (rs.pick(args.corners) or config.corners)]
-    unknown = set(rs.pick(args.benches) or []) - set(BENCHES) | set(rs.pick(args.corners) or []) - set(config.corners)
+    unknown = ((set(rs.pick(args.benches) or []) - set(BENCHES))
+               | (set(rs.pick(args.corners) or []) - set(config.corners)))
     if unknown or not benches or not corners:
         print(f"wireload: unknown or empty filter {sorted(unknown)}", file=sys.stderr)
         return 2
