@@ -277,8 +277,8 @@ def set_state(set_root, runs):
     """(commit, dirty, date) of one set of runs; ReportError when its runs come from several commits.
 
     Runs the runner started carry a stamp. A base folder from signoff run or signoff sim carries
-    none, so its commit is the HEAD of the tree holding it, and it is refused when any of its logs is
-    older than that commit."""
+    none, so its commit is the HEAD of the tree holding it and its dirty state is the tree's now; it is
+    refused when any of its logs is older than that commit."""
     stamps = [r.stamp for r in runs if r.stamp is not None]
     if stamps and len(stamps) != len(runs):
         raise ReportError(f"{set_root} mixes runs the runner started with others")
