@@ -101,7 +101,16 @@ fault comes with the flow.
 - Tests (unit tests, the logic's and the driver's tests, then `signoff run` whole on each configuration
   in signoff/): `make check`
 
-Both install the pinned Python packages (ci/requirements.txt) themselves. `make build` compiles the
+Two reports are make targets outside CI, each a generated page in doc/ that names its run and commit:
+
+- `make wireload`: every bench with corners at every corner, at 0.15 fF and at 0.3 fF of wire on every
+  local net, and the margin of each row at both loads (`WIRELOAD_JOBS` runs at once;
+  `WIRELOAD_BASE=DIR` takes the 0.15 fF runs from a `signoff run` folder of the same commit).
+- `make crossings`: each block's shortest bench at the corners' crossings (ss at −40 °C and 0.735 V, ff
+  at 125 °C and 0.665 V, ss with every R and C at ×0.8 and ff with them at ×1.2, each at both
+  temperatures).
+
+Both commands install the pinned Python packages (ci/requirements.txt) themselves. `make build` compiles the
 OpenVAF ring model, the band search's d_cosim libraries, the C++ driver, and the whole logic's d_cosim
 library with the driver linked in. `.ci/run` installs the packages, runs `make build` and `make check`,
 prints signoff/pending, and prints each bench's wall time a corner with the core-minutes of the benches
