@@ -110,11 +110,6 @@ Two reports are make targets outside CI, each a generated page in doc/ that name
   at 125 °C and 0.665 V, ss with every R and C at ×0.8 and ff with them at ×1.2, each at both
   temperatures).
 
-Both commands install the pinned Python packages (ci/requirements.txt) themselves. `make build` compiles the
-OpenVAF ring model, the band search's d_cosim libraries, the C++ driver, and the whole logic's d_cosim
-library with the driver linked in. `.ci/run` installs the packages, runs `make build` and `make check`,
-prints signoff/pending, and prints each bench's wall time a corner with the core-minutes of the benches
-and fault reruns.
 
 ## CI cost
 
