@@ -110,7 +110,6 @@ Two reports are make targets outside CI, each a generated page in doc/ that name
   at 125 °C and 0.665 V, ss with every R and C at ×0.8 and ff with them at ×1.2, each at both
   temperatures).
 
-
 ## CI cost
 
 The clean-clone `.ci/run` of 2026-12-23 from 06:45 on 8 cores took 43.0 minutes: 29.6 minutes of
