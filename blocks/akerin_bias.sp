@@ -2,17 +2,16 @@
 .subckt akerin_bias vdd vss en hold vbn vbp iu_cp iu_vco vmid
 
 * control inverters
-Nen_n  enb en vss vss nmos_lvt l=20n nfin=1      $ static control
+Nen_n  enb en vss vss nmos_lvt l=20n nfin=1
 Nen_p  enb en vdd vdd pmos_lvt l=20n nfin=1
 Nho_n  holdb hold vss vss nmos_lvt l=20n nfin=1
 Nho_p  holdb hold vdd vdd pmos_lvt l=20n nfin=1
 
-* beta multiplier, about 2 uA a branch
-* One-fin unit instances (2 and 8 NMOS, 2 and 2 PMOS): 12 mV on a single device is a third of the 47 mV
-* that sets the branch current, and a low vbn starves every tail in the PLL.
-Nbp1a  vbp vbp vdd vdd pmos_lvt l=40n nfin=1     $ vbp: 1 uA a fin at l = 40n
+* beta multiplier, 2 uA a branch
+* Every device is a one-fin unit, because a 12 mV draw on one device is a third of the 47 mV across Rb.
+Nbp1a  vbp vbp vdd vdd pmos_lvt l=40n nfin=1
 Nbp1b  vbp vbp vdd vdd pmos_lvt l=40n nfin=1
-Nbn2a  vbp vbn sb vss nmos_lvt l=40n nfin=1      $ 4x device: dVgs = n*Vt*ln4 across R_b
+Nbn2a  vbp vbn sb vss nmos_lvt l=40n nfin=1        $ 8 units against 2: n Vt ln4 across Rb
 Nbn2b  vbp vbn sb vss nmos_lvt l=40n nfin=1
 Nbn2c  vbp vbn sb vss nmos_lvt l=40n nfin=1
 Nbn2d  vbp vbn sb vss nmos_lvt l=40n nfin=1
@@ -20,41 +19,40 @@ Nbn2e  vbp vbn sb vss nmos_lvt l=40n nfin=1
 Nbn2f  vbp vbn sb vss nmos_lvt l=40n nfin=1
 Nbn2g  vbp vbn sb vss nmos_lvt l=40n nfin=1
 Nbn2h  vbp vbn sb vss nmos_lvt l=40n nfin=1
-Rb     sb vss {25k*rspread}                      $ about 50 mV / 25 kOhm
+Rb     sb vss {25k*rspread}
 Nbp2a  vbn vbp vdd vdd pmos_lvt l=40n nfin=1
 Nbp2b  vbn vbp vdd vdd pmos_lvt l=40n nfin=1
-Nbn1a  vbn vbn vss vss nmos_lvt l=40n nfin=1     $ vbn: 1 uA a fin at l = 40n
+Nbn1a  vbn vbn vss vss nmos_lvt l=40n nfin=1
 Nbn1b  vbn vbn vss vss nmos_lvt l=40n nfin=1
 
-* start-up, off once the multiplier runs
-Nsm    su vbp vdd vdd pmos_lvt l=40n nfin=1      $ lifts su to vdd through R_su when running
+* start-up, off once running
+Nsm    su vbp vdd vdd pmos_lvt l=40n nfin=1
 Rsu    su enb {1Meg*rspread}
-Nst    vbn su vdd vdd pmos_lvt l=20n nfin=1      $ about 40 uA into vbn while su is low
+Nst    vbn su vdd vdd pmos_lvt l=20n nfin=1        $ about 40 uA into vbn while su is low
 Nxbn   vbn enb vss vss nmos_lvt l=20n nfin=2
 Nxbp   vbp en vdd vdd pmos_lvt l=20n nfin=2
 
-* divider: vk = 0.6 vdd, vm = 0.465 vdd
-* Cdt and Cdb make it a compensated divider (Cdt*Rd1 = Cdb*(Rd2 + Rd3) = 0.4 us): vk is right the instant
-* Nxdv closes, and the resistors' noise at vk rolls off above 400 kHz, a decade under the slowest loop.
+* compensated supply divider
 Rd1    vdd vk {400k*rspread}
 Rd2    vk vm {135k*rspread}
 Rd3    vm dvb {465k*rspread}
-Cdt    vdd vk {1p*cspread}
+Cdt    vdd vk {1p*cspread}                         $ Cdt Rd1 = Cdb (Rd2 + Rd3) = 0.4 us
 Cdb    vk dvb {0.667p*cspread}
-Nxdv   dvb en vss vss nmos_lvt l=20n nfin=4      $ about 1 kOhm, 0.1% of Rd3
+Nxdv   dvb en vss vss nmos_lvt l=20n nfin=4        $ about 1 kOhm, 0.1% of Rd3
 
-* V/R reference: A1 forces vk across R_u
-* Pair and loads are four unit instances a side, so that 12 mV a device averages down in the offset.
-Nta    ta vbn vss vss nmos_lvt l=40n nfin=36     $ tail about 40 uA, so that A1 slews Cf within the start
-Nia1a  da vu ta vss nmos_lvt l=20n nfin=1        $ input at vu (non-inverting side)
+* V/R reference, A1 forces vk on Ru
+Nta    ta vbn vss vss nmos_lvt l=40n nfin=36       $ 36 uA, so A1 slews Cf within the start
+
+* A1 pair and mirror load, four units a side
+Nia1a  da vu ta vss nmos_lvt l=20n nfin=1
 Nia1b  da vu ta vss nmos_lvt l=20n nfin=1
 Nia1c  da vu ta vss nmos_lvt l=20n nfin=1
 Nia1d  da vu ta vss nmos_lvt l=20n nfin=1
-Nia2a  gr vk ta vss nmos_lvt l=20n nfin=1        $ input at vk; common mode 0.40..0.44 V
+Nia2a  gr vk ta vss nmos_lvt l=20n nfin=1
 Nia2b  gr vk ta vss nmos_lvt l=20n nfin=1
 Nia2c  gr vk ta vss nmos_lvt l=20n nfin=1
 Nia2d  gr vk ta vss nmos_lvt l=20n nfin=1
-Npa1a  da da vdd vdd pmos_lvt l=40n nfin=1       $ mirror load, l = 40n for gain
+Npa1a  da da vdd vdd pmos_lvt l=40n nfin=1
 Npa1b  da da vdd vdd pmos_lvt l=40n nfin=1
 Npa1c  da da vdd vdd pmos_lvt l=40n nfin=1
 Npa1d  da da vdd vdd pmos_lvt l=40n nfin=1
@@ -62,25 +60,23 @@ Npa2a  gr da vdd vdd pmos_lvt l=40n nfin=1
 Npa2b  gr da vdd vdd pmos_lvt l=40n nfin=1
 Npa2c  gr da vdd vdd pmos_lvt l=40n nfin=1
 Npa2d  gr da vdd vdd pmos_lvt l=40n nfin=1
-Ccr    gr vdd {0.5p*cspread}                     $ dominant pole of A1's loop: no overshoot at the start
-* Every mirror group has a source resistor of 80 mV at 4 uA (tt): with gm*Rs = 1.5 it divides the units'
-* threshold mismatch in the current by 2.5, and the mirrors' own noise with it. The drop scales with vdd,
-* so 0.14 V of Vsd is left for Npvc with the VCO's diode at 0.45 V and vdd at 0.665 V.
+Ccr    gr vdd {0.5p*cspread}                       $ A1's dominant pole: no overshoot at the start
+
+* reference device and Ru
+* Each mirror group drops 80 mV on its source resistor at tt, to divide the units' threshold mismatch in
+* the current by 2.5. The drop scales with vdd, so Npvc keeps 0.14 V of Vsd at 0.665 V.
 Rspr   vdd spr {20k*rspread}
-Npra   vu gr spr vdd pmos_lvt l=40n nfin=1       $ reference device, 1 uA a unit
+Npra   vu gr spr vdd pmos_lvt l=40n nfin=1
 Nprb   vu gr spr vdd pmos_lvt l=40n nfin=1
 Nprc   vu gr spr vdd pmos_lvt l=40n nfin=1
 Nprd   vu gr spr vdd pmos_lvt l=40n nfin=1
-Ru     vu vss {105k*rspread}                     $ 0.42 V / 105 kOhm = 4.0 uA
-Nxgr   gr en vdd vdd pmos_lvt l=20n nfin=2       $ en = 0: mirrors off
+Ru     vu vss {105k*rspread}
+Nxgr   gr en vdd vdd pmos_lvt l=20n nfin=2
 
 * gate filter of the fixed-current mirrors
-* Rf and Cf put an 8 kHz pole on gf, far under the slowest loop, so the noise of Npr, A1 and the divider
-* reaches the pump and I0 filtered. Rf's own noise counts as 1/(Rf*Cf^2) through the loop; leakage on gf
-* moves it 0.6 mV at ff_hot. Rf is shorted while hold = 1 and for 140 ns after en rises (den lags en and
-* is squared by two inverters), so that a start with hold low settles too: the slowest of 30 mismatch
-* seeds needs 62 ns at tt. Each bypass is a transmission gate, so its release puts almost no charge on gf.
-Rf     gr gf {20Meg*rspread}
+* Rf is shorted while hold = 1 and for about 140 ns after en rises, so that a start with hold low settles
+* too. Each bypass is a transmission gate, because a single device's release steps I0.
+Rf     gr gf {20Meg*rspread}                       $ 8 kHz pole with Cf
 Cf     gf vdd {1p*cspread}
 Rdl    en den {4Meg*rspread}
 Cdl    den vss {50f*cspread}
@@ -88,40 +84,40 @@ Ndl1n  denb den vss vss nmos_lvt l=20n nfin=1
 Ndl1p  denb den vdd vdd pmos_lvt l=20n nfin=1
 Ndl2n  dens denb vss vss nmos_lvt l=20n nfin=1
 Ndl2p  dens denb vdd vdd pmos_lvt l=20n nfin=1
-Nbyp   gr dens gf vdd pmos_lvt l=20n nfin=4      $ with Nbypn about 5 kOhm: Cf follows gr within 15 ns
+Nbyp   gr dens gf vdd pmos_lvt l=20n nfin=4
 Nbypn  gr denb gf vss nmos_lvt l=20n nfin=4
 Nbyh   gr holdb gf vdd pmos_lvt l=20n nfin=4
 Nbyhn  gr hold gf vss nmos_lvt l=20n nfin=4
 
-* mirrors of the reference, 1 uA a fin as Npr
+* pump unit mirror, I_u
 Rscp   vdd scp {20k*rspread}
-Npcpa  iu_cp gf scp vdd pmos_lvt l=40n nfin=1    $ I_u = 4 uA to the pump
+Npcpa  iu_cp gf scp vdd pmos_lvt l=40n nfin=1
 Npcpb  iu_cp gf scp vdd pmos_lvt l=40n nfin=1
 Npcpc  iu_cp gf scp vdd pmos_lvt l=40n nfin=1
 Npcpd  iu_cp gf scp vdd pmos_lvt l=40n nfin=1
-Rsvc   vdd svc {909*rspread}                     $ 80 mV at 88 uA, as the other groups
-Npvca  iu_vco gf svc vdd pmos_lvt l=40n nfin=22  $ I0 = 88 uA to the VCO: V0 = I0*R_deg = 0.15 V
+
+* I0 mirror, 22 I_u
+Rsvc   vdd svc {909*rspread}
+Npvca  iu_vco gf svc vdd pmos_lvt l=40n nfin=22
 Npvcb  iu_vco gf svc vdd pmos_lvt l=40n nfin=22
 Npvcc  iu_vco gf svc vdd pmos_lvt l=40n nfin=22
 Npvcd  iu_vco gf svc vdd pmos_lvt l=40n nfin=22
 
-* vmid sink mirror, from gr (its noise does not reach the loop)
+* vmid sink mirror, from gr
 Rsbf   vdd sbf {20k*rspread}
-Npbfa  nbd gr sbf vdd pmos_lvt l=40n nfin=1      $ 4 uA unit
+Npbfa  nbd gr sbf vdd pmos_lvt l=40n nfin=1
 Npbfb  nbd gr sbf vdd pmos_lvt l=40n nfin=1
 Npbfc  nbd gr sbf vdd pmos_lvt l=40n nfin=1
 Npbfd  nbd gr sbf vdd pmos_lvt l=40n nfin=1
 Nbda   nbd nbd vss vss nmos_lvt l=40n nfin=1
 Nbdb   nbd nbd vss vss nmos_lvt l=40n nfin=1
-Nxbd   nbd holdb vss vss nmos_lvt l=20n nfin=1   $ hold = 0: sink off
+Nxbd   nbd holdb vss vss nmos_lvt l=20n nfin=1
 
-* vmid buffer: A2 with a PMOS pair (input range down to 0.31 V at 0.665 V), NMOS mirror load
-* Eight pair units a side and degenerated loads hold vmid's offset to 8.9 mV (sigma, 30 seeds at tt).
-* The buffer stays on while en = 1. In lock a 4 uA keeper replaces the 80 uA sink, so vmid never floats
-* and both hold-gate devices see at least 0.2 V of reverse gate drive.
-Nsw2   tb2 enb vdd vdd pmos_lvt l=20n nfin=4     $ tail switch, on while en = 1
-Ntb    tb vbp tb2 vdd pmos_lvt l=40n nfin=4      $ tail about 4 uA
-Nib1a  db vmid tb vdd pmos_lvt l=20n nfin=1      $ input at vmid (non-inverting side)
+* vmid buffer A2
+* The PMOS pair takes inputs down to 0.31 V at 0.665 V.
+Nsw2   tb2 enb vdd vdd pmos_lvt l=20n nfin=4
+Ntb    tb vbp tb2 vdd pmos_lvt l=40n nfin=4
+Nib1a  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1b  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1c  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1d  db vmid tb vdd pmos_lvt l=20n nfin=1
@@ -129,7 +125,7 @@ Nib1e  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1f  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1g  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1h  db vmid tb vdd pmos_lvt l=20n nfin=1
-Nib2a  gb vm tb vdd pmos_lvt l=20n nfin=1        $ input at the divider tap vm
+Nib2a  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2b  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2c  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2d  gb vm tb vdd pmos_lvt l=20n nfin=1
@@ -137,25 +133,30 @@ Nib2e  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2f  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2g  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2h  gb vm tb vdd pmos_lvt l=20n nfin=1
-Rsm1   sm1 vss {25k*rspread}                     $ 50 mV at 2 uA: the loads' mismatch counts 2.2x less
-Nbm1a  db db sm1 vss nmos_lvt l=40n nfin=1       $ mirror load
+
+* A2 degenerated mirror load
+Rsm1   sm1 vss {25k*rspread}                       $ 50 mV at 2 uA: load mismatch counts 2.2x less
+Nbm1a  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1b  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1c  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1d  db db sm1 vss nmos_lvt l=40n nfin=1
 Rsm2   sm2 vss {25k*rspread}
-Nbm2a  gb db sm2 vss nmos_lvt l=40n nfin=1       $ gb drives Npo
+Nbm2a  gb db sm2 vss nmos_lvt l=40n nfin=1
 Nbm2b  gb db sm2 vss nmos_lvt l=40n nfin=1
 Nbm2c  gb db sm2 vss nmos_lvt l=40n nfin=1
 Nbm2d  gb db sm2 vss nmos_lvt l=40n nfin=1
-Npo    vmid gb vdd vdd pmos_lvt l=20n nfin=16    $ source: at least 0.3 mA at full gate drive
-Nska   vmid nbd vss vss nmos_lvt l=40n nfin=10   $ sink: 20x the 4 uA unit, 80 uA in hold
+
+* vmid output stage
+* In lock a 4 uA keeper replaces the 80 uA sink, so that vmid never floats under the filter's hold gate.
+Npo    vmid gb vdd vdd pmos_lvt l=20n nfin=16      $ at least 0.3 mA at full drive
+Nska   vmid nbd vss vss nmos_lvt l=40n nfin=10     $ 20x the sink mirror: 80 uA in hold
 Nskb   vmid nbd vss vss nmos_lvt l=40n nfin=10
 Nskc   vmid nbd vss vss nmos_lvt l=40n nfin=10
 Nskd   vmid nbd vss vss nmos_lvt l=40n nfin=10
-Nkp    vmid vbn vss vss nmos_lvt l=40n nfin=4    $ keeper: 4 uA from vbn, sets Npo's current in lock
-Cm     gb cz {100f*cspread}                      $ Miller capacitor
+Nkp    vmid vbn vss vss nmos_lvt l=40n nfin=4
+Cm     gb cz {100f*cspread}
 Rz     cz vmid {2k*rspread}
-Nxgc   gb en vdd vdd pmos_lvt l=20n nfin=2       $ en = 0: Npo off
+Nxgc   gb en vdd vdd pmos_lvt l=20n nfin=2
 
 * wire load
 Cw1  enb vss {cwire}

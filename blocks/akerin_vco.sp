@@ -1,76 +1,75 @@
 * Akerin VCO
 .subckt akerin_vco vdd vss en vctrl band2 band1 band0 vbn iu_vco ck
 
-* control inverters: bkN is on for a 0 band bit
-Nen   enb en vss vss nmos_lvt l=20n nfin=1     $ static control
+* control inverters, bkN high for a 0 bit
+Nen   enb en vss vss nmos_lvt l=20n nfin=1
 Npen  enb en vdd vdd pmos_lvt l=20n nfin=1
-Nb2   bk2 band2 vss vss nmos_lvt l=20n nfin=1  $ static: drives 5 switch gates
+Nb2   bk2 band2 vss vss nmos_lvt l=20n nfin=1
 Npb2  bk2 band2 vdd vdd pmos_lvt l=20n nfin=1
 Nb1   bk1 band1 vss vss nmos_lvt l=20n nfin=1
 Npb1  bk1 band1 vdd vdd pmos_lvt l=20n nfin=1
 Nb0   bk0 band0 vss vss nmos_lvt l=20n nfin=1
 Npb0  bk0 band0 vdd vdd pmos_lvt l=20n nfin=1
 
-* amplifier tails: 1 uA a fin of vbn at l = 40n
-* Every current of the V-to-I, the diodes and the ring is 5.5 times the first cut's at the same fins per
-* uA, so gm/I, V0 and Kvco/f are unchanged while each device's noise relative to its current falls by
-* sqrt(5.5): the control chain's noise is the ring's frequency noise.
-Nlb   pbl vbn vss vss nmos_lvt l=40n nfin=22   $ 22 uA into the local PMOS bias diode
+* amplifier tails, 1 uA a fin of vbn
+Nlb   pbl vbn vss vss nmos_lvt l=40n nfin=22
 Nplb  pbl pbl vdd vdd pmos_lvt l=40n nfin=22
-Ntn   tn vbn vss vss nmos_lvt l=40n nfin=44    $ 44 uA, 22 uA a side
+Ntn   tn vbn vss vss nmos_lvt l=40n nfin=44        $ 44 uA, 22 uA a side
 
-* NMOS-input pair: vr on the mirror diode's side
-Nna   a1 vr tn vss nmos_lvt l=40n nfin=11      $ 2 uA a fin: a high Vgs keeps tn low, so g reaches ~0.2 V at 0.5 V in
+* NMOS-input pair
+Nna   a1 vr tn vss nmos_lvt l=40n nfin=11          $ 2 uA a fin keeps tn low at 0.5 V in
 Nnb   g vctrl tn vss nmos_lvt l=40n nfin=11
-Npma  a1 a1 vdd vdd pmos_lvt l=40n nfin=22     $ l = 40n for output resistance
+Npma  a1 a1 vdd vdd pmos_lvt l=40n nfin=22
 Npmb  g a1 vdd vdd pmos_lvt l=40n nfin=22
 
-* PMOS-input pair: same input order, outputs summed on g
-Nptp  tp pbl vdd vdd pmos_lvt l=40n nfin=44    $ 44 uA
-Nppa  a2 vr tp vdd pmos_lvt l=40n nfin=11      $ a high Vsg keeps tp high, so g reaches ~0.45 V at 0.15 V in
+* PMOS-input pair, summed on g
+Nptp  tp pbl vdd vdd pmos_lvt l=40n nfin=44
+Nppa  a2 vr tp vdd pmos_lvt l=40n nfin=11          $ 2 uA a fin keeps tp high at 0.15 V in
 Nppb  g vctrl tp vdd pmos_lvt l=40n nfin=11
 Nma   a2 a2 vss vss nmos_lvt l=40n nfin=22
 Nmb   g a2 vss vss nmos_lvt l=40n nfin=22
-Cc    g vdd {220f*cspread}                     $ dominant pole: tau ~0.25 ns, as the first cut (gm and C both x5.5)
+Cc    g vdd {220f*cspread}                         $ dominant pole, tau about 0.25 ns
 
-* V-to-I: vctrl across R_deg, copied into the diode where I0 joins
-* Mvi, Mvc, the diodes, the starvers and the ck restorer are parallel unit instances: a 12 mV threshold
-* draw a device then averages down by sqrt(units) in every current copy and in the ring's duty.
-Nmvia vr g vdd vdd pmos_lvt l=40n nfin=11      $ 70 uA (0.15 V, ff) to 240 uA (0.5 V, ss) keeps g inside 0.2..0.45 V
+* V-to-I pass device and Rdeg
+Nmvia vr g vdd vdd pmos_lvt l=40n nfin=11          $ g stays in 0.2..0.45 V at 14..48 uA a unit
 Nmvib vr g vdd vdd pmos_lvt l=40n nfin=11
 Nmvic vr g vdd vdd pmos_lvt l=40n nfin=11
 Nmvid vr g vdd vdd pmos_lvt l=40n nfin=11
 Nmvie vr g vdd vdd pmos_lvt l=40n nfin=11
-Rdeg  vr vss {1.709k*rspread}                  $ 9.4k/5.5: V0 = I0*R_deg = 88 uA * 1.709k = 0.15 V
-Nmvca iu_vco g vdd vdd pmos_lvt l=40n nfin=11  $ 1:1 copy of Mvi
+Rdeg  vr vss {1.709k*rspread}                      $ V0 = 88 uA * 1.709k = 0.15 V
+
+* V-to-I copy into the NMOS diode
+Nmvca iu_vco g vdd vdd pmos_lvt l=40n nfin=11
 Nmvcb iu_vco g vdd vdd pmos_lvt l=40n nfin=11
 Nmvcc iu_vco g vdd vdd pmos_lvt l=40n nfin=11
 Nmvcd iu_vco g vdd vdd pmos_lvt l=40n nfin=11
 Nmvce iu_vco g vdd vdd pmos_lvt l=40n nfin=11
-Nda   iu_vco iu_vco vss vss nmos_lvt l=40n nfin=11  $ I_v = 0.18..0.47 mA, 4..10 uA a fin, Vgs ~0.4 V
+Nda   iu_vco iu_vco vss vss nmos_lvt l=40n nfin=11
 Ndb   iu_vco iu_vco vss vss nmos_lvt l=40n nfin=11
 Ndc   iu_vco iu_vco vss vss nmos_lvt l=40n nfin=11
 Ndd   iu_vco iu_vco vss vss nmos_lvt l=40n nfin=11
-Nmpa  pd iu_vco vss vss nmos_lvt l=40n nfin=11 $ 1:1 copy of I_v into the PMOS diode
+
+* NMOS copy into the PMOS diode
+Nmpa  pd iu_vco vss vss nmos_lvt l=40n nfin=11
 Nmpb  pd iu_vco vss vss nmos_lvt l=40n nfin=11
 Nmpc  pd iu_vco vss vss nmos_lvt l=40n nfin=11
 Nmpd  pd iu_vco vss vss nmos_lvt l=40n nfin=11
-Npda  pd pd vdd vdd pmos_lvt l=40n nfin=11     $ PMOS at l = 40n gives ~0.65 of the NMOS a fin
+Npda  pd pd vdd vdd pmos_lvt l=40n nfin=11         $ 6 units: a PMOS fin gives 0.65 of an NMOS fin
 Npdb  pd pd vdd vdd pmos_lvt l=40n nfin=11
 Npdc  pd pd vdd vdd pmos_lvt l=40n nfin=11
 Npdd  pd pd vdd vdd pmos_lvt l=40n nfin=11
 Npde  pd pd vdd vdd pmos_lvt l=40n nfin=11
 Npdf  pd pd vdd vdd pmos_lvt l=40n nfin=11
 
-* enable: en = 0 cuts the starvers and parks the ring
-Npxg  g en vdd vdd pmos_lvt l=20n nfin=4       $ g to vdd: Mvi, Mvc off
-Nxd   iu_vco enb vss vss nmos_lvt l=20n nfin=22  $ sinks I0 (88 uA) while disabled
+* disable
+Npxg  g en vdd vdd pmos_lvt l=20n nfin=4
+Nxd   iu_vco enb vss vss nmos_lvt l=20n nfin=22    $ sinks I0 while en = 0
 Npxp  pd en vdd vdd pmos_lvt l=20n nfin=8
-Nxr   r5 enb vss vss nmos_lvt l=20n nfin=8     $ r5 low, so ck sits high
+Nxr   r5 enb vss vss nmos_lvt l=20n nfin=8         $ parks r5 low, so ck sits high
 
-* ring: five starved inverters, r5 -> r1 -> ... -> r5
-* Starvers are 4x the diodes (l = 40n for flicker and mirror accuracy); inverters are 5x stronger than the
-* starvers at l = 20n, so the starvers set the current, and their own capacitance is the fixed load.
+* ring, r5 -> r1 -> ... -> r5
+* The starvers are 4x the diodes at l = 40n, and the inverters are 5x stronger at l = 20n, so that the
+* starvers set the current and the inverters' own capacitance is the fixed load.
 Nps1a sp1 pd vdd vdd pmos_lvt l=40n nfin=66
 Nps1b sp1 pd vdd vdd pmos_lvt l=40n nfin=66
 Nps1c sp1 pd vdd vdd pmos_lvt l=40n nfin=66
@@ -81,6 +80,8 @@ Ns1a  sn1 iu_vco vss vss nmos_lvt l=40n nfin=44
 Ns1b  sn1 iu_vco vss vss nmos_lvt l=40n nfin=44
 Ns1c  sn1 iu_vco vss vss nmos_lvt l=40n nfin=44
 Ns1d  sn1 iu_vco vss vss nmos_lvt l=40n nfin=44
+
+* stages 2 to 5, as stage 1
 Nps2a sp2 pd vdd vdd pmos_lvt l=40n nfin=66
 Nps2b sp2 pd vdd vdd pmos_lvt l=40n nfin=66
 Nps2c sp2 pd vdd vdd pmos_lvt l=40n nfin=66
@@ -123,21 +124,22 @@ Ns5c  sn5 iu_vco vss vss nmos_lvt l=40n nfin=44
 Ns5d  sn5 iu_vco vss vss nmos_lvt l=40n nfin=44
 
 * fixed load a ring node
-* The scaled ring's own wire and restorer load is relatively smaller than the first cut's, which put
-* band 7 7% higher; 3 fF a node brings every band to within 2.2% of the first cut.
-Cfx1  r1 vss {3f*cspread}
+Cfx1  r1 vss {3f*cspread}                          $ holds band 7 where the unscaled ring had it
 Cfx2  r2 vss {3f*cspread}
 Cfx3  r3 vss {3f*cspread}
 Cfx4  r4 vss {3f*cspread}
 Cfx5  r5 vss {3f*cspread}
 
-* band capacitors: 1, 2, 4 Cu a node, Cu = 13.2 fF; switch fins in proportion, so every R*C is ~4 ps
+* band capacitors, 1, 2, 4 Cu a node
+* Switch fins follow the capacitor, so that every switch's R C is about 4 ps.
 C11   r1 x11 {13.2f*cspread}
 N11   x11 bk0 vss vss nmos_lvt l=20n nfin=11
 C12   r1 x12 {26.4f*cspread}
 N12   x12 bk1 vss vss nmos_lvt l=20n nfin=22
 C14   r1 x14 {52.8f*cspread}
 N14   x14 bk2 vss vss nmos_lvt l=20n nfin=44
+
+* nodes 2 to 5, as node 1
 C21   r2 x21 {13.2f*cspread}
 N21   x21 bk0 vss vss nmos_lvt l=20n nfin=11
 C22   r2 x22 {26.4f*cspread}
@@ -163,12 +165,14 @@ N52   x52 bk1 vss vss nmos_lvt l=20n nfin=22
 C54   r5 x54 {52.8f*cspread}
 N54   x54 bk2 vss vss nmos_lvt l=20n nfin=44
 
-* output: restorer on r5, then the driver of ck
-Nr1a  ckb r5 vss vss nmos_lvt l=20n nfin=1     $ small extra load on r5
+* restorer on r5
+Nr1a  ckb r5 vss vss nmos_lvt l=20n nfin=1
 Nr1b  ckb r5 vss vss nmos_lvt l=20n nfin=1
 Npr1a ckb r5 vdd vdd pmos_lvt l=20n nfin=1
 Npr1b ckb r5 vdd vdd pmos_lvt l=20n nfin=1
-Nr2a  ck ckb vss vss nmos_lvt l=20n nfin=2     $ ~21 fins of clock gate plus wire: edges ~10 ps
+
+* ck driver
+Nr2a  ck ckb vss vss nmos_lvt l=20n nfin=2
 Nr2b  ck ckb vss vss nmos_lvt l=20n nfin=2
 Nr2c  ck ckb vss vss nmos_lvt l=20n nfin=2
 Npr2a ck ckb vdd vdd pmos_lvt l=20n nfin=2
