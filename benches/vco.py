@@ -93,7 +93,8 @@ def dr2_margin(tab, band, n_bands=len(vcochar.BANDS)):
 
 
 def seeded_margins(n_seeds, band=MARGIN_BAND):
-    """[(seed, margin, up, down, step, run)] of one band over seeded ring tables."""
+    """[(seed, margin, up, down, step, run)] of one band over seeded ring tables, and
+    [(seed, error)] of the seeds whose table failed."""
     _, net = spice.corner_files()
     net_text = pathlib.Path(net).read_text()
     folder = spice.workdir("vco-seeded-netlists")
@@ -103,22 +104,33 @@ def seeded_margins(n_seeds, band=MARGIN_BAND):
         mm, _ = pumpchar.with_mismatch(net_text, np.random.default_rng(seed))
         path = folder / f"cells-seed{seed}.spice"
         path.write_text(mm)
-        tab = vcochar.measure(name=f"vcochar-seed{seed}", bands=bands, netlist=path, slow=SEED_SLOW,
-                              powerup_step=SEED_POWERUP_STEP_S, powerup_s=SEED_POWERUP_S)
+        try:
+            tab = vcochar.measure(name=f"vcochar-seed{seed}", bands=bands, netlist=path, slow=SEED_SLOW,
+                                  powerup_step=SEED_POWERUP_STEP_S, powerup_s=SEED_POWERUP_S)
+        except spice.SimError as e:
+            return seed, str(e)
         return (seed, *dr2_margin(tab, band), tab["run"])
 
     seeds = [SEED0 + s for s in range(n_seeds)]
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        return list(pool.map(one, seeds))
+        done = list(pool.map(one, seeds))
+    return [r for r in done if len(r) > 2], [r for r in done if len(r) == 2]
 
 
 def main_seeded(n_seeds):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"# band {MARGIN_BAND} DR-2 margin over {n_seeds} seeds of 12 mV at {corner}", flush=True)
-    rows = seeded_margins(n_seeds)
+    rows, failed = seeded_margins(n_seeds)
     for seed, margin, up, dn, step, run in rows:
         print(f"# seed {seed}: margin {margin:+.2f}% (up {up:.2f}%, down {dn:.2f}%, step {step:.2f}%), "
               f"run {run}", flush=True)
+
+    # Fail a seed whose table failed, after the others are printed: its margin is unknown.
+    for seed, error in failed:
+        print(f"# seed {seed}: table failed: {error}", flush=True)
+    if failed or not rows:
+        print(f"# no dr2_margin_seeded_pct: {len(failed)} of {n_seeds} seeds have no table", flush=True)
+        return 1
     worst = min(rows, key=lambda r: r[1])
     spice.figure("dr2_margin_seeded_pct", worst[1], f"schematic, worst of {n_seeds} seeds (seed {worst[0]}), "
                  f"band {MARGIN_BAND}, {corner}")

@@ -226,3 +226,44 @@ def test_slow_lengthens_every_window_by_its_factor():
         assert (b, i) == (b2, i2)
         assert n1 - n0 == pytest.approx(1.5 * (m1 - m0))
         assert n0 - longer[0][2] >= m0 - steps[0][2]
+
+
+# --- the seeded run with a failed seed (make band-margin-seeded) ---------------------------------
+
+def test_seeded_run_fails_a_seed_without_a_table(monkeypatch, capsys, tmp_path):
+    print("one seed's table fails: the others are printed, no figure, exit 1")
+    tabs = {5000: partial([9.3, 11.9], (6, 7)), 5002: partial([8.0, 10.7], (6, 7))}
+
+    def measure(name, netlist, **kw):
+        seed = int(name[len("vcochar-seed"):])
+        if seed == 5001:
+            raise vco_bench.spice.SimError("the ring was still moving inside a window")
+        return dict(tabs[seed], run=f"run{seed}")
+
+    monkeypatch.setattr(vco_bench.spice, "corner_files", lambda: ("hdr", __file__))
+    monkeypatch.setattr(vco_bench.spice, "workdir", lambda name: tmp_path)
+    monkeypatch.setattr(vco_bench.vcochar, "measure", measure)
+    monkeypatch.setattr(vco_bench.pumpchar, "with_mismatch", lambda text, rng: ("N1 d g s b nmos\n", 1))
+    assert vco_bench.main_seeded(3) == 1
+    out = capsys.readouterr().out
+    assert "# seed 5000: margin" in out and "# seed 5002: margin" in out
+    assert "# seed 5001: table failed: the ring was still moving" in out
+    assert "dr2_margin_seeded_pct =" not in out
+
+
+def test_seeded_run_prints_the_worst_of_unequal_seeds(monkeypatch, capsys, tmp_path):
+    print("every seed measured: the worst margin is printed, whichever seed holds it")
+    for order in ((8.0, 10.7, 9.3, 10.0), (9.3, 10.0, 8.0, 10.7)):
+        tabs = {5000: partial(order[:2], (6, 7)), 5001: partial(order[2:], (6, 7))}
+        want = min(vco_bench.dr2_margin(tabs[s], 7)[0] for s in tabs)
+        monkeypatch.setattr(vco_bench.spice, "corner_files", lambda: ("hdr", __file__))
+        monkeypatch.setattr(vco_bench.spice, "workdir", lambda name: tmp_path)
+        monkeypatch.setattr(vco_bench.vcochar, "measure",
+                            lambda name, netlist, **kw: dict(tabs[int(name[12:])], run="r"))
+        monkeypatch.setattr(vco_bench.pumpchar, "with_mismatch", lambda text, rng: ("N1 d g s b nmos\n", 1))
+        rc = vco_bench.main_seeded(2)
+        out = capsys.readouterr().out
+        line = [x for x in out.splitlines() if x.startswith("dr2_margin_seeded_pct =")]
+        assert len(line) == 1 and float(line[0].split("=")[1]) == pytest.approx(want, abs=1e-4)
+        assert rc == (0 if want >= 0 else 1)
+
