@@ -113,7 +113,7 @@ Nbda   nbd nbd vss vss nmos_lvt l=40n nfin=1
 Nbdb   nbd nbd vss vss nmos_lvt l=40n nfin=1
 Nxbd   nbd holdb vss vss nmos_lvt l=20n nfin=1
 
-* vmid buffer A2
+* vmid buffer A2, sixteen pair units a side
 * The PMOS pair takes inputs down to 0.31 V at 0.665 V.
 Nsw2   tb2 enb vdd vdd pmos_lvt l=20n nfin=4
 Ntb    tb vbp tb2 vdd pmos_lvt l=40n nfin=4
@@ -125,6 +125,14 @@ Nib1e  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1f  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1g  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1h  db vmid tb vdd pmos_lvt l=20n nfin=1
+Nib1i  db vmid tb vdd pmos_lvt l=20n nfin=1
+Nib1j  db vmid tb vdd pmos_lvt l=20n nfin=1
+Nib1k  db vmid tb vdd pmos_lvt l=20n nfin=1
+Nib1l  db vmid tb vdd pmos_lvt l=20n nfin=1
+Nib1m  db vmid tb vdd pmos_lvt l=20n nfin=1
+Nib1n  db vmid tb vdd pmos_lvt l=20n nfin=1
+Nib1o  db vmid tb vdd pmos_lvt l=20n nfin=1
+Nib1p  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib2a  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2b  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2c  gb vm tb vdd pmos_lvt l=20n nfin=1
@@ -133,18 +141,34 @@ Nib2e  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2f  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2g  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2h  gb vm tb vdd pmos_lvt l=20n nfin=1
+Nib2i  gb vm tb vdd pmos_lvt l=20n nfin=1
+Nib2j  gb vm tb vdd pmos_lvt l=20n nfin=1
+Nib2k  gb vm tb vdd pmos_lvt l=20n nfin=1
+Nib2l  gb vm tb vdd pmos_lvt l=20n nfin=1
+Nib2m  gb vm tb vdd pmos_lvt l=20n nfin=1
+Nib2n  gb vm tb vdd pmos_lvt l=20n nfin=1
+Nib2o  gb vm tb vdd pmos_lvt l=20n nfin=1
+Nib2p  gb vm tb vdd pmos_lvt l=20n nfin=1
 
-* A2 degenerated mirror load
+* A2 degenerated mirror load, eight units a side
 Rsm1   sm1 vss {25k*rspread}                       $ 50 mV at 2 uA: load mismatch counts 2.2x less
 Nbm1a  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1b  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1c  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1d  db db sm1 vss nmos_lvt l=40n nfin=1
+Nbm1e  db db sm1 vss nmos_lvt l=40n nfin=1
+Nbm1f  db db sm1 vss nmos_lvt l=40n nfin=1
+Nbm1g  db db sm1 vss nmos_lvt l=40n nfin=1
+Nbm1h  db db sm1 vss nmos_lvt l=40n nfin=1
 Rsm2   sm2 vss {25k*rspread}
 Nbm2a  gb db sm2 vss nmos_lvt l=40n nfin=1
 Nbm2b  gb db sm2 vss nmos_lvt l=40n nfin=1
 Nbm2c  gb db sm2 vss nmos_lvt l=40n nfin=1
 Nbm2d  gb db sm2 vss nmos_lvt l=40n nfin=1
+Nbm2e  gb db sm2 vss nmos_lvt l=40n nfin=1
+Nbm2f  gb db sm2 vss nmos_lvt l=40n nfin=1
+Nbm2g  gb db sm2 vss nmos_lvt l=40n nfin=1
+Nbm2h  gb db sm2 vss nmos_lvt l=40n nfin=1
 
 * vmid output stage
 * In lock a 4 uA keeper replaces the 80 uA sink, so that vmid never floats under the filter's hold gate.

@@ -16,18 +16,23 @@ Nlb   pbl vbn vss vss nmos_lvt l=40n nfin=22
 Nplb  pbl pbl vdd vdd pmos_lvt l=40n nfin=22
 Ntn   tn vbn vss vss nmos_lvt l=40n nfin=44        $ 44 uA, 22 uA a side
 
-* NMOS-input pair
+* NMOS-input pair, degenerated load
+* The loads' source resistors divide their share of the offset and of the noise at g by about 2.
 Nna   a1 vr tn vss nmos_lvt l=40n nfin=11          $ 2 uA a fin keeps tn low at 0.5 V in
 Nnb   g vctrl tn vss nmos_lvt l=40n nfin=11
-Npma  a1 a1 vdd vdd pmos_lvt l=40n nfin=22
-Npmb  g a1 vdd vdd pmos_lvt l=40n nfin=22
+Npma  a1 a1 sla vdd pmos_lvt l=40n nfin=22
+Npmb  g a1 slb vdd pmos_lvt l=40n nfin=22
+Rsla  vdd sla {2.7k*rspread}                     $ 60 mV at 22 uA, as Rslb
+Rslb  vdd slb {2.7k*rspread}
 
-* PMOS-input pair, summed on g
+* PMOS-input pair, summed on g, degenerated load
 Nptp  tp pbl vdd vdd pmos_lvt l=40n nfin=44
 Nppa  a2 vr tp vdd pmos_lvt l=40n nfin=11          $ 2 uA a fin keeps tp high at 0.15 V in
 Nppb  g vctrl tp vdd pmos_lvt l=40n nfin=11
-Nma   a2 a2 vss vss nmos_lvt l=40n nfin=22
-Nmb   g a2 vss vss nmos_lvt l=40n nfin=22
+Nma   a2 a2 sna vss nmos_lvt l=40n nfin=22
+Nmb   g a2 snb vss nmos_lvt l=40n nfin=22
+Rsna  sna vss {2.7k*rspread}
+Rsnb  snb vss {2.7k*rspread}
 Cc    g vdd {220f*cspread}                         $ dominant pole, tau about 0.25 ns
 
 * V-to-I pass device and Rdeg
@@ -225,4 +230,8 @@ Cw42 x52 vss {cwire}
 Cw43 x54 vss {cwire}
 Cw44 ckb vss {cwire}
 Cw45 ck vss {cwire}
+Cw46 sla vss {cwire}
+Cw47 slb vss {cwire}
+Cw48 sna vss {cwire}
+Cw49 snb vss {cwire}
 .ends akerin_vco
