@@ -16,23 +16,89 @@ Nlb   pbl vbn vss vss nmos_lvt l=40n nfin=22
 Nplb  pbl pbl vdd vdd pmos_lvt l=40n nfin=22
 Ntn   tn vbn vss vss nmos_lvt l=40n nfin=44        $ 44 uA, 22 uA a side
 
-* NMOS-input pair, degenerated load
+* NMOS-input pair, eleven units a side
+Nnaa  a1 vr tn vss nmos_lvt l=40n nfin=1           $ 2 uA a fin keeps tn low at 0.5 V in
+Nnab  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnac  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnad  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnae  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnaf  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnag  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnah  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnai  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnaj  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnak  a1 vr tn vss nmos_lvt l=40n nfin=1
+Nnba  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbb  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbc  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbd  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbe  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbf  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbg  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbh  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbi  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbj  g vctrl tn vss nmos_lvt l=40n nfin=1
+Nnbk  g vctrl tn vss nmos_lvt l=40n nfin=1
+
+* NMOS-pair load over source resistors
 * The loads' source resistors divide their share of the offset and of the noise at g by about 2.
-Nna   a1 vr tn vss nmos_lvt l=40n nfin=11          $ 2 uA a fin keeps tn low at 0.5 V in
-Nnb   g vctrl tn vss nmos_lvt l=40n nfin=11
 Npma  a1 a1 sla vdd pmos_lvt l=40n nfin=22
 Npmb  g a1 slb vdd pmos_lvt l=40n nfin=22
 Rsla  vdd sla {2.7k*rspread}                     $ 60 mV at 22 uA, as Rslb
 Rslb  vdd slb {2.7k*rspread}
 
-* PMOS-input pair, summed on g, degenerated load
-Nptp  tp pbl vdd vdd pmos_lvt l=40n nfin=44
-Nppa  a2 vr tp vdd pmos_lvt l=40n nfin=11          $ 2 uA a fin keeps tp high at 0.15 V in
-Nppb  g vctrl tp vdd pmos_lvt l=40n nfin=11
-Nma   a2 a2 sna vss nmos_lvt l=40n nfin=22
-Nmb   g a2 snb vss nmos_lvt l=40n nfin=22
+* PMOS-input pair, summed on g
+Nptp  tp pbl vdd vdd pmos_lvt l=40n nfin=44        $ 44 uA
+Nppaa a2 vr tp vdd pmos_lvt l=40n nfin=1           $ 2 uA a fin keeps tp high at 0.15 V in
+Nppab a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppac a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppad a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppae a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppaf a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppag a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppah a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppai a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppaj a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppak a2 vr tp vdd pmos_lvt l=40n nfin=1
+Nppba g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbb g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbc g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbd g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbe g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbf g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbg g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbh g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbi g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbj g vctrl tp vdd pmos_lvt l=40n nfin=1
+Nppbk g vctrl tp vdd pmos_lvt l=40n nfin=1
+
+* PMOS-pair load, eleven units a side
+Nmaa  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmab  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmac  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmad  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmae  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmaf  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmag  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmah  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmai  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmaj  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmak  a2 a2 sna vss nmos_lvt l=40n nfin=2
+Nmba  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbb  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbc  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbd  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbe  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbf  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbg  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbh  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbi  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbj  g a2 snb vss nmos_lvt l=40n nfin=2
+Nmbk  g a2 snb vss nmos_lvt l=40n nfin=2
 Rsna  sna vss {2.7k*rspread}
 Rsnb  snb vss {2.7k*rspread}
+
+* dominant pole on g
 Cc    g vdd {220f*cspread}                         $ dominant pole, tau about 0.25 ns
 
 * V-to-I pass device and Rdeg
