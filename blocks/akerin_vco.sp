@@ -41,7 +41,7 @@ Nnbj  g vctrl tn vss nmos_lvt l=40n nfin=1
 Nnbk  g vctrl tn vss nmos_lvt l=40n nfin=1
 
 * NMOS-pair load over source resistors
-* The loads' source resistors divide their share of the offset and of the noise at g by about 2.
+* Source resistors under the loads lower their share of the offset and noise at g.
 Npma  a1 a1 sla vdd pmos_lvt l=40n nfin=22
 Npmb  g a1 slb vdd pmos_lvt l=40n nfin=22
 Rsla  vdd sla {2.7k*rspread}                     $ 60 mV at 22 uA, as Rslb
