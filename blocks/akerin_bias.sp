@@ -116,7 +116,7 @@ Nxbd   nbd holdb vss vss nmos_lvt l=20n nfin=1
 * vmid buffer A2, sixteen pair units a side
 * The PMOS pair takes inputs down to 0.31 V at 0.665 V.
 Nsw2   tb2 enb vdd vdd pmos_lvt l=20n nfin=4
-Ntb    tb vbp tb2 vdd pmos_lvt l=40n nfin=8
+Ntb    tb vbp tb2 vdd pmos_lvt l=40n nfin=4
 Nib1a  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1b  db vmid tb vdd pmos_lvt l=20n nfin=1
 Nib1c  db vmid tb vdd pmos_lvt l=20n nfin=1
@@ -151,7 +151,7 @@ Nib2o  gb vm tb vdd pmos_lvt l=20n nfin=1
 Nib2p  gb vm tb vdd pmos_lvt l=20n nfin=1
 
 * A2 degenerated mirror load, eight units a side
-Rsm1   sm1 vss {12.5k*rspread}                       $ 50 mV at 2 uA: load mismatch counts 2.2x less
+Rsm1   sm1 vss {25k*rspread}                       $ 50 mV at 2 uA: load mismatch counts 2.2x less
 Nbm1a  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1b  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1c  db db sm1 vss nmos_lvt l=40n nfin=1
@@ -160,7 +160,7 @@ Nbm1e  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1f  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1g  db db sm1 vss nmos_lvt l=40n nfin=1
 Nbm1h  db db sm1 vss nmos_lvt l=40n nfin=1
-Rsm2   sm2 vss {12.5k*rspread}
+Rsm2   sm2 vss {25k*rspread}
 Nbm2a  gb db sm2 vss nmos_lvt l=40n nfin=1
 Nbm2b  gb db sm2 vss nmos_lvt l=40n nfin=1
 Nbm2c  gb db sm2 vss nmos_lvt l=40n nfin=1
@@ -178,7 +178,7 @@ Nskb   vmid nbd vss vss nmos_lvt l=40n nfin=10
 Nskc   vmid nbd vss vss nmos_lvt l=40n nfin=10
 Nskd   vmid nbd vss vss nmos_lvt l=40n nfin=10
 Nkp    vmid vbn vss vss nmos_lvt l=40n nfin=4
-Cm     gb cz {200f*cspread}
+Cm     gb cz {100f*cspread}
 Rz     cz vmid {2k*rspread}
 Nxgc   gb en vdd vdd pmos_lvt l=20n nfin=2
 
