@@ -286,8 +286,8 @@ degenerated.
 - The vmid sink is class A from the V/R reference. At ss_hot (R x1.2) it has 66 uA, so its Rout sinking
   60 uA is 454 Ohm against the 500 Ohm it must meet (bias bench, ss_hot), and the same run gave 346 Ohm
   with the 8 + 8 pair. The 16 + 16 pair runs at half the current a fin, which lowers tb and with it the
-  highest level of gb. Doubling A2's tail with Rsm halved and Cm doubled should restore the old levels
-  (not run).
+  highest level of gb. Doubling A2's tail with Rsm halved and Cm doubled gave 366 Ohm on the same run,
+  but it has not had the vco, seeded, hold and loop runs that a change to the buffer needs.
 - The highest frequency the search can meet is band 7 at vmid, up to 8.0 GHz (ff_cold). The table stops
   at 0.45 V (9.49 GHz at ff_cold).
 - The VCO draws about 1.7 mW at 5 GHz (tt), 1.4 mW more than the first cut, to lower its control
