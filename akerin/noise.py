@@ -1,5 +1,6 @@
 """Akerin phase-noise budget (an estimate)."""
 
+import pathlib
 import re
 import shutil
 
@@ -8,12 +9,16 @@ import numpy as np
 from akerin import measure as ms
 from akerin import spice, vcochar
 
+BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
+SETTLE_DECK = BENCHES / "noise_settle.sp"
+RING_DECK = BENCHES / "noise_ring.sp"
+POINT_DECK = BENCHES / "noise_point.sp"
+
 K_BOLTZMANN = 1.380649e-23
 F_LO, F_HI = 1e4, 1e8          # integration band of the jitter row
 STAGES = 5
 
 # settling run, then the ring transient from its state: kicks, injections
-START_S = 50.0e-9              # the bias block's start-up allowance from 0 V
 SETTLE_S = 6.0e-9              # the ring's start and the V-to-I from the power-up's bias
 SETTLE_MAX_STEP_S = 5e-12      # at 10 ps trap stalled in a power-up from 0 V at ff_cold
 RESTART_S = 2.0e-9             # the ring's own swing after the restart from the settled state
@@ -160,34 +165,10 @@ def group_of(dev, groups):
 # Decks
 # ---------------------------------------------------------------------------------------------
 
-def _bench_lines(vdd, vctrl, band, ramp, hold=None):
-    """Supplies, static controls and vctrl, each through 1 kOhm.
-
-    The transients hold hold = 1 (the default with ramp), which shorts the bias block's mirror-gate
-    filter so that I0 settles within the start; the .noise runs take hold = 0, as in lock. Both have
-    the same DC point.
-    """
-    hold = ramp if hold is None else hold
-
-    def src(v):
-        return f"pwl(0 0 0.2n {v:.6g})" if ramp else f"{v:.6g}"
-    rows = [f"Vdd vdd 0 {src(vdd)}", f"Vddv vddv 0 {src(vdd)}",
-            f"Vens ens 0 {src(vdd)}", "Ren ens en 1k", "Rbe ens ben 1k",
-            "Rho ens hold 1k" if hold else "Rho 0 hold 1k",
-            f"Vvcs vcs 0 {src(vctrl)}", "Rvc vcs vctrl 1k"]
-    for k in range(3):
-        rows += [f"Vb{k}s b{k}s 0 {src(vdd * ((band >> k) & 1))}", f"Rb{k} b{k}s band{k} 1k"]
-    for n in ("en", "ben", "hold", "vctrl", "band2", "band1", "band0"):
-        rows.append(f"Cw{n} {n} 0 20f")
-    rows += ["xbias vdd 0 ben hold vbn vbp iu_cp iu_vco vmid akerin_bias",
-             "Ncpd iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4",
-             "xvco vddv 0 en vctrl band2 band1 band0 vbn iu_vco ck r1 r2 r3 r4 r5 pd akerin_vco_probe",
-             # ck's load: the prescaler's and selector's clock gates (about 21 fins); the ring does
-             # not see past the restorer, so inverters of the same gate area stand in
-             "Nlc1 ckl ck 0 0 nmos_lvt l=20n nfin=5", "Nlc2 ckl ck vdd vdd pmos_lvt l=20n nfin=5",
-             "Nlc3 ckm ck 0 0 nmos_lvt l=20n nfin=5", "Nlc4 ckm ck vdd vdd pmos_lvt l=20n nfin=6",
-             "Cckl ckl 0 1f", "Cckm ckm 0 1f"]
-    return rows
+def lock_params(vctrl, band):
+    """The .param line of the lock point: vctrl and the band's bits."""
+    bits = " ".join(f"bit{k}={(band >> k) & 1}" for k in range(3))
+    return f".param vlock={vctrl:.6g} {bits}"
 
 
 def kick_times(t0, period):
@@ -212,22 +193,22 @@ def powerup_ics(start, nodes, body):
     return vcochar.held_ics(shared, body, vcochar.FREE_NODES + OP_NODES)
 
 
-def settle_deck(header, netlist, probe, vdd, vctrl, band, nodes, start):
-    """The bench started from the power-up run's bias and parked ring (start) and run for SETTLE_S;
-    writes every node in nodes over the last 2 ns."""
-    body = _bench_lines(vdd, vctrl, band, ramp=False, hold=True)
-    rows = ["akerin noise: ring and V-to-I settling from the power-up's bias",
-            f".include {header}", f".include {netlist}", probe]
-    rows += body
-    # Hold the power-up's nodes in the operating point, which solves the VCO's control path at the lock
-    # point with en = 1; the transient releases them at t = 0.
-    rows += [powerup_ics(start, nodes, "\n".join(body))]
-    rows += [".options method=trap",
-             f".tran 10p {SETTLE_S:.6e} {SETTLE_S - 2e-9:.6e} {SETTLE_MAX_STEP_S:.3e}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
-             "wrdata state.tsv " + " ".join(f"v({n})" for n in nodes),
-             ".endc", ".end"]
+def settle_case(header, netlist, probe, vctrl, band, nodes, start):
+    """case.inc of the settling bench (SETTLE_DECK): the bench started from the power-up run's bias and
+    parked ring (start) and run for SETTLE_S, saving every node in nodes over its last 2 ns."""
+    rows = [f".include {header}", f".include {netlist}", probe, lock_params(vctrl, band),
+            f".param tstop={SETTLE_S:.6e} tstart={SETTLE_S - 2e-9:.6e} tmax={SETTLE_MAX_STEP_S:.3e}",
+            "* generated: the power-up's nodes held in the operating point",
+            powerup_ics(start, nodes, SETTLE_DECK.read_text()),
+            "* generated: the nodes the ring bench restarts from",
+            ".save " + " ".join(f"v({n})" for n in nodes)]
     return "\n".join(rows) + "\n"
+
+
+def read_state(path, nodes):
+    """The settling run's table (wrdata of the saved nodes, named bare) as time and v(node) columns."""
+    tab = spice.read_table(path, ["time"] + list(nodes))
+    return {"time": tab["time"]} | {f"v({n})": tab[n] for n in nodes}
 
 
 def settled(tab, nodes):
@@ -244,11 +225,12 @@ def settled(tab, nodes):
     return state, steady
 
 
-def isf_deck(header, netlist, probe, vdd, vctrl, band, period, state=None):
-    """One transient from the settled state (settle_deck): KICKS charge kicks into r1, then steps into
-    iu_vco and pd. Without a state it starts at power-up and waits START_S."""
-    t_start = RESTART_S if state else START_S
-    kicks = kick_times(t_start + 2 * period, period)
+def ring_case(header, netlist, probe, vctrl, band, period, state):
+    """case.inc of the ring bench (RING_DECK): one transient from the settled state, KICKS charge kicks
+    into r1, then current steps into iu_vco and pd. Returns (text, kick times, step windows)."""
+    if not state:
+        raise spice.SimError("the ring bench restarts from a settled state, and none was given")
+    kicks = kick_times(RESTART_S + 2 * period, period)
     pts = [(0.0, 0.0)]
     for j, tk in enumerate(kicks):
         amp = (1 if j % 2 == 0 else -1) * KICK_Q / KICK_WIDTH_S
@@ -265,49 +247,34 @@ def isf_deck(header, netlist, probe, vdd, vctrl, band, period, state=None):
 
     def pwl(p):
         return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in p) + ")"
-    rows = ["akerin noise: ring impulse sensitivity and control gain, one transient",
-            f".include {header}", f".include {netlist}", probe]
-    rows += _bench_lines(vdd, vctrl, band, ramp=not state, hold=True)
-    # Restart every node where the settling run left it, because uic starts a node without .ic at 0 V.
-    if state:
-        rows += [".ic " + " ".join(f"v({n})={v:.9g}" for n, v in state.items())]
-    # charge kicks into r1 and the control-node steps: measurement stimuli, not part of the design
-    rows += [f"Ik 0 r1 {pwl(pts)}", f"Iiu 0 iu_vco {pwl(iu)}", f"Ipd 0 pd {pwl(pd)}",
-             ".options method=trap",
-             f".tran 1p {t_end:.6e} 0 {MAX_STEP_S:.3e} uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
-             "wrdata isf.tsv v(ck) v(r1) v(r2) v(r3) v(r4) v(r5) v(iu_vco) v(pd)",
-             ".endc", ".end"]
+    rows = [f".include {header}", f".include {netlist}", probe, lock_params(vctrl, band),
+            f".param tstop={t_end:.6e} tmax={MAX_STEP_S:.3e}",
+            "* generated: every node restarted where the settling run left it",
+            ".ic " + " ".join(f"v({n})={v:.9g}" for n, v in state.items()),
+            "* generated: charge kicks into r1 and the control-node steps, measurement stimuli",
+            f"Ik 0 r1 {pwl(pts)}", f"Iiu 0 iu_vco {pwl(iu)}", f"Ipd 0 pd {pwl(pd)}"]
     return "\n".join(rows) + "\n", kicks, win
 
 
-def point_deck(header, netlist, probe, vdd, vctrl, band, hold, nodeset, analysis):
-    """One bias point with the ring held at hold (v(r1)..v(r5), v(iu_vco), v(pd)): its operating point
-    from the nodeset, written to op.raw, then .noise. analysis "ring": the current into r1 as output;
-    "chain": iu_vco and pd free above DC as outputs; None: the operating point only."""
-    rows = ["akerin noise: device noise at one bias point of the cycle",
-            f".include {header}", f".include {netlist}", probe]
-    rows += _bench_lines(vdd, vctrl, band, ramp=False)
-    if nodeset:
-        rows += [".nodeset " + " ".join(f"v({n})={v:.12g}" for n, v in nodeset.items())]
-    rows[rows.index(f"Vvcs vcs 0 {vctrl:.6g}")] = f"Vvcs vcs 0 {vctrl:.6g} ac 1"
-    rows += [f"Vh{k} r{k} 0 {hold[f'v(r{k})']:.9g}" for k in range(1, 6)]
-    # Hold iu_vco and pd through 1 mOhm for the ring's points. For the chain's, 1 TOhm and 1 MH keep the
-    # same DC point while leaving the nodes free above 1 Hz (6 GOhm at 1 kHz).
-    r_hold = "1e12" if analysis == "chain" else "1m"
-    rows += [f"Vhiu hiu 0 {hold['v(iu_vco)']:.9g}", f"Vhpd hpd 0 {hold['v(pd)']:.9g}",
-             f"Rhiu hiu iu_vco {r_hold}", f"Rhpd hpd pd {r_hold}", "Lhiu hiu iu_vco 1e6", "Lhpd hpd pd 1e6",
-             "Hsense sense 0 Vh1 1",
-             ".options sparse", ".control", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames",
-             "op", "write op.raw"]
-    if analysis == "ring":
-        rows += ["noise v(sense) vvcs dec 1 1e4 1e9 1", "setplot noise1", "write ring.raw"]
-    elif analysis == "chain":
-        for k, node in enumerate(("iu_vco", "pd")):
-            rows += [f"noise v({node}) vvcs dec 5 1e3 1e9 1", f"setplot noise{2 * k + 1}", f"write chain_{node}.raw"]
-    elif analysis is not None:
+ANALYSES = {None: 0, "ring": 1, "chain": 2}
+
+
+def point_case(header, netlist, probe, vctrl, band, hold, nodeset, analysis):
+    """case.inc of the point bench (POINT_DECK): one bias point with the ring held at hold (v(r1)..v(r5),
+    v(iu_vco), v(pd)), its operating point from the nodeset, written to op.raw, then .noise. analysis
+    "ring": the current into r1 as output; "chain": iu_vco and pd free above DC as outputs; None: the
+    operating point only."""
+    if analysis not in ANALYSES:
         raise ValueError(f"unknown analysis {analysis!r}")
-    rows += [".endc", ".end"]
+    # The ring's points hold iu_vco and pd through 1 mOhm, the chain's through 1 TOhm.
+    r_hold = "1e12" if analysis == "chain" else "1m"
+    held = " ".join(f"hold{k}={hold[f'v(r{k})']:.9g}" for k in range(1, 6))
+    rows = [f".include {header}", f".include {netlist}", probe, lock_params(vctrl, band),
+            f".param {held}", f".param holdiu={hold['v(iu_vco)']:.9g} holdpd={hold['v(pd)']:.9g}",
+            f".param rhold={r_hold} analysis={ANALYSES[analysis]}"]
+    if nodeset:
+        rows += ["* generated: the starting guess of every free node",
+                 ".nodeset " + " ".join(f"v({n})={v:.12g}" for n, v in nodeset.items())]
     return "\n".join(rows) + "\n"
 
 
@@ -431,12 +398,17 @@ def read_op(path):
     return out
 
 
+def run_point(case, name):
+    """Run the point bench with one case.inc in folder name; return the folder."""
+    return spice.run(POINT_DECK.read_text(), name, allow=ALLOW, inputs={"case.inc": case})[0]
+
+
 def step(make_deck, hold_from, op_from, hold_to, analysis, name, halvings=0):
     """Run make_deck(hold_to, op_from, analysis) in folder name, from the operating point op_from of
     hold_from. When that operating point fails, reach hold_to through the halfway hold first, at most
     MAX_HALVINGS deep. Returns (folder, operating point at hold_to)."""
     try:
-        folder = spice.run(make_deck(hold_to, op_from, analysis), name, allow=ALLOW)[0]
+        folder = run_point(make_deck(hold_to, op_from, analysis), name)
         return folder, read_op(folder / "op.raw")
     except spice.SimError as e:
         if not op_failed(e) or halvings >= MAX_HALVINGS:
@@ -463,7 +435,7 @@ def noise_points(make_deck, samples, guide, name):
     start = None
     for k, s in enumerate(samples):
         try:
-            folder = spice.run(make_deck(s, guide, "ring"), f"{name}/ring_{k:02d}", allow=ALLOW)[0]
+            folder = run_point(make_deck(s, guide, "ring"), f"{name}/ring_{k:02d}")
         except spice.SimError as e:
             if not op_failed(e):
                 raise
@@ -545,16 +517,17 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
     print(f"# noise: settling run from the power-up's bias, band {band}, vctrl {vctrl:.4f} V, "
           f"{SETTLE_S * 1e9:.0f} ns", flush=True)
     nodes = state_nodes(bias_lines, vco_lines)
-    deck = settle_deck(header, netlist, probe, vdd, vctrl, band, nodes, start)
-    sfolder, slog = spice.run(deck, f"{name}_settle", allow=(spice.SINGULAR_AT_OP,))
+    case = settle_case(header, netlist, probe, vctrl, band, nodes, start)
+    sfolder, slog = spice.run(SETTLE_DECK.read_text(), f"{name}_settle", allow=(spice.SINGULAR_AT_OP,),
+                              inputs={"case.inc": case})
     spice.check_op_log(slog)
-    tab = spice.read_table(sfolder / "state.tsv", ["time"] + [f"v({n})" for n in nodes])
+    tab = read_state(sfolder / "state.tsv", nodes)
     state, steady = settled(tab, nodes)
 
     # run the ring transient
     print(f"# noise: ring transient from the settled state, {KICKS} kicks", flush=True)
-    deck, kicks, win = isf_deck(header, netlist, probe, vdd, vctrl, band, period, state)
-    folder, _ = spice.run(deck, f"{name}_isf")
+    case, kicks, win = ring_case(header, netlist, probe, vctrl, band, period, state)
+    folder, _ = spice.run(RING_DECK.read_text(), f"{name}_isf", inputs={"case.inc": case})
     cols = ["time", "v(ck)", "v(r1)", "v(r2)", "v(r3)", "v(r4)", "v(r5)", "v(iu_vco)", "v(pd)"]
     tab = spice.read_table(folder / "isf.tsv", cols)
     t = tab["time"]
@@ -589,7 +562,7 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
     print(f"# noise: .noise at {PHASES} bias points and the chain", flush=True)
     guide = {n: v for n, v in steady.items() if n.startswith(("xbias.", "xvco.")) or n in BIAS_OUTPUTS}
     def make_deck(hold, nodeset, analysis):
-        return point_deck(header, netlist, probe, vdd, vctrl, band, hold, nodeset, analysis)
+        return point_case(header, netlist, probe, vctrl, band, hold, nodeset, analysis)
     ring_runs, chain_run = noise_points(make_deck, samples, guide, f"{name}_dev")
     vco_devs, bias_devs = devices(vco_lines), devices(bias_lines)
     ring_s = []

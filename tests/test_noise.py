@@ -1,6 +1,7 @@
 """Known-answer and bad-input tests of the noise budget (akerin.noise)."""
 
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -221,17 +222,35 @@ def test_control_gains_garbled_or_unusable_fail():
         noise.control_gains(dict(good, pd=(f, iu + 0.5e-3, pd)))
 
 
-def test_decks_hold_and_kicks():
-    lines = noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco")
-    probe = noise.probe_vco(lines)
-    deck, kicks, win = noise.isf_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, 200e-12)
-    # the transient starts with hold = 1 (the mirror-gate filter bypassed), the .noise runs hold = 0
-    assert "Rho ens hold 1k" in deck
-    assert "Rho 0 hold 1k" in "\n".join(noise._bench_lines(0.7, 0.35, 5, ramp=False))
+def deck_params(deck, case):
+    """Names the deck takes in braces that neither the case's .param lines nor the corner header (vdd)
+    define."""
+    defined = {"vdd"} | set(re.findall(r"(\w+)=", " ".join(ln for ln in case.splitlines()
+                                                         if ln.startswith(".param"))))
+    used = set(re.findall(r"[a-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck))))
+    return used - defined
+
+
+@pytest.mark.parametrize("deck", [noise.SETTLE_DECK, noise.RING_DECK, noise.POINT_DECK])
+def test_bench_decks_read_their_case(deck):
+    lines = deck.read_text().splitlines()
+    assert lines[0].startswith("Akerin noise") and ".include case.inc" in lines[:6]
+    assert lines[-1] == ".end" and "akerin_vco_probe" in deck.read_text()
+
+
+def test_ring_case_hold_and_kicks():
+    probe = noise.probe_vco(noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco"))
+    state = {"vdd": 0.7, "xbias.gf": 0.4123, "r1": 0.1}
+    case, kicks, win = noise.ring_case("h.sp", "n.sp", probe, 0.35, 5, 200e-12, state)
+    assert deck_params(noise.RING_DECK.read_text(), case) == set()
+    # the transient holds hold = 1 (the mirror-gate filter bypassed), the .noise points hold = 0
+    assert "Rho   ens hold 1k" in noise.RING_DECK.read_text()
+    assert "Rho   0 hold 1k" in noise.POINT_DECK.read_text()
     # band 5 = 101: bits 2 and 0 at vdd
-    assert "Vb2s b2s 0 pwl(0 0 0.2n 0.7)" in deck and "Vb1s b1s 0 pwl(0 0 0.2n 0)" in deck
+    assert ".param vlock=0.35 bit0=1 bit1=0 bit2=1" in case
+    assert case.index(".include h.sp") < case.index(".include n.sp") < case.index(".subckt akerin_vco_probe")
     # kicks: KICKS pulses of KICK_Q each, alternating in sign, all before the control steps
-    pwl = next(ln for ln in deck.splitlines() if ln.startswith("Ik "))
+    pwl = next(ln for ln in case.splitlines() if ln.startswith("Ik "))
     vals = [float(x) for x in pwl[pwl.index("(") + 1:pwl.index(")")].split()]
     t, i = np.array(vals[0::2]), np.array(vals[1::2])
     peaks = i[np.abs(i) > 0]
@@ -239,6 +258,9 @@ def test_decks_hold_and_kicks():
     assert np.all(np.sign(peaks[::2]) > 0) and np.all(np.sign(peaks[1::2]) < 0)
     assert abs(np.trapezoid(np.clip(i, 0, None), t)) == pytest.approx(noise.KICKS / 2 * noise.KICK_Q, rel=1e-6)
     assert max(kicks) < win["base"][0] < win["iu"][0] < win["pd"][0]
+    assert "Iiu 0 iu_vco pwl(" in case and "Ipd 0 pd pwl(" in case
+    tstop = float(re.search(r"tstop=(\S+)", case).group(1))
+    assert tstop == pytest.approx(win["pd"][1] + 10e-12, rel=1e-6)
 
 
 def test_inner_nodes_and_state_nodes():
@@ -268,21 +290,20 @@ def test_settled_last_values_and_steady_nodes():
         noise.settled(tab, ["a", "missing"])
 
 
-def test_restart_and_nodeset_decks():
-    lines = noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco")
-    probe = noise.probe_vco(lines)
+def test_ring_case_restarts_from_the_settled_state():
+    probe = noise.probe_vco(noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco"))
     state = {"vdd": 0.7, "xbias.gf": 0.4123, "r1": 0.1}
-    deck, kicks, win = noise.isf_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, 200e-12, state)
-    # full supplies and hold = 1 from t = 0, every node restarted where the settling run left it
-    assert "Vdd vdd 0 0.7" in deck and "Rho ens hold 1k" in deck
-    assert ".ic v(vdd)=0.7 v(xbias.gf)=0.4123 v(r1)=0.1" in deck
+    case, kicks, win = noise.ring_case("h.sp", "n.sp", probe, 0.35, 5, 200e-12, state)
+    # every node restarted where the settling run left it, with uic
+    assert ".ic v(vdd)=0.7 v(xbias.gf)=0.4123 v(r1)=0.1" in case
+    assert " uic" in next(ln for ln in noise.RING_DECK.read_text().splitlines() if ln.startswith(".tran"))
     assert noise.RESTART_S < kicks[0] < noise.RESTART_S + 3 * 200e-12 and len(kicks) == noise.KICKS
     assert noise.KICKS >= 20
-    cold, cold_kicks, _ = noise.isf_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, 200e-12)
-    assert ".ic" not in cold and cold_kicks[0] > noise.START_S
+    with pytest.raises(spice.SimError):
+        noise.ring_case("h.sp", "n.sp", probe, 0.35, 5, 200e-12, {})
 
 
-def test_settle_deck_from_powerup():
+def test_settle_case_from_powerup():
     vco = noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco")
     bias = noise.subckt((ROOT / "blocks" / "akerin_bias.sp").read_text(), "akerin_bias")
     nodes = noise.state_nodes(bias, vco)
@@ -290,39 +311,55 @@ def test_settle_deck_from_powerup():
     start |= {n: 0.35 for n in noise.BIAS_OUTPUTS} | {f"xvco.r{k}": 0.07 * k for k in range(1, 6)}
     start |= {"vdd": 0.7, "ck": 0.7, "xvco.pd": 0.21, "xvco.g": 0.33, "vctrl": 0.2, "band1": 0.7,
               "iu_vco": 0.31, "en": 0.0, "xpre.q": 0.5, "mcl": 0.0}
-    deck = noise.settle_deck("h.sp", "n.sp", noise.probe_vco(vco), 0.7, 0.35, 5, nodes, start)
-    ics = " ".join(ln for ln in deck.splitlines() if ln.startswith(".ic"))
+    case = noise.settle_case("h.sp", "n.sp", noise.probe_vco(vco), 0.35, 5, nodes, start)
+    assert deck_params(noise.SETTLE_DECK.read_text(), case) == set()
+    ics = " ".join(ln for ln in case.splitlines() if ln.startswith(".ic"))
     # the bias, ck and the parked ring (under the probe's ports) held; the VCO's own nodes, the lock
     # point's controls, nodes the noise bench lacks and driven nodes left to the operating point
     assert "v(xbias.gf)=0.4123" in ics and "v(vmid)=0.35" in ics and "v(ck)=0.7" in ics
     assert "v(r1)=0.07" in ics and "v(r5)=0.35" in ics and "xvco." not in ics
     for node in ("vctrl", "band1", "pd", "iu_vco", "en", "xpre.q", "mcl", "vdd"):
         assert f"v({node})=" not in ics
-    assert "Vdd vdd 0 0.7" in deck and "Vb2s b2s 0 0.7" in deck and "Rho ens hold 1k" in deck
-    tran = next(ln for ln in deck.splitlines() if ln.startswith(".tran"))
-    assert "uic" not in tran and float(tran.split()[2]) == pytest.approx(noise.SETTLE_S)
+    # every node the ring bench restarts from is saved
+    saved = next(ln for ln in case.splitlines() if ln.startswith(".save")).split()[1:]
+    assert saved == [f"v({n})" for n in nodes]
+    tran = next(ln for ln in noise.SETTLE_DECK.read_text().splitlines() if ln.startswith(".tran"))
+    assert "uic" not in tran and "{tstop}" in tran
+    assert float(re.search(r"tstop=(\S+)", case).group(1)) == pytest.approx(noise.SETTLE_S)
     del start["xbias.gf"]
     with pytest.raises(spice.SimError):
-        noise.settle_deck("h.sp", "n.sp", noise.probe_vco(vco), 0.7, 0.35, 5, nodes, start)
+        noise.settle_case("h.sp", "n.sp", noise.probe_vco(vco), 0.35, 5, nodes, start)
 
 
-def test_point_decks():
+def test_read_state_bare_names(tmp_path):
+    rows = [" time  a  xbias.gf  time", " 0 0.1 0.2 0", " 1e-9 0.3 0.4 1e-9"]
+    (tmp_path / "state.tsv").write_text("\n".join(rows) + "\n")
+    tab = noise.read_state(tmp_path / "state.tsv", ["a", "xbias.gf"])
+    assert list(tab["v(xbias.gf)"]) == [0.2, 0.4] and list(tab["time"]) == [0, 1e-9]
+    with pytest.raises(spice.SimError):
+        noise.read_state(tmp_path / "state.tsv", ["a", "b"])
+    with pytest.raises(spice.SimError):
+        noise.read_state(tmp_path / "missing.tsv", ["a"])
+
+
+def test_point_cases():
     probe = noise.probe_vco(noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco"))
     hold = {f"v(r{k})": 0.1 * k for k in range(1, 6)} | {"v(iu_vco)": 0.3, "v(pd)": 0.4}
-    ring = noise.point_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, hold, {"xbias.gf": 0.4123}, "ring")
-    assert ".nodeset v(xbias.gf)=0.4123" in ring and "Rho 0 hold 1k" in ring and "Vvcs vcs 0 0.35 ac 1" in ring
-    assert "Vh1 r1 0 0.1\n" in ring and "Vh5 r5 0 0.5\n" in ring and "Vhpd hpd 0 0.4\n" in ring
-    assert "Rhiu hiu iu_vco 1m" in ring and "rshunt" not in ring
+    deck = noise.POINT_DECK.read_text()
+    ring = noise.point_case("h.sp", "n.sp", probe, 0.35, 5, hold, {"xbias.gf": 0.4123}, "ring")
+    assert deck_params(deck, ring) == set()
+    assert ".nodeset v(xbias.gf)=0.4123" in ring and "Vvcs  vcs 0 {vlock} ac 1" in deck
+    assert "hold1=0.1 " in ring and "hold5=0.5" in ring and "holdpd=0.4" in ring
+    assert "rhold=1m analysis=1" in ring and "rshunt" not in ring + deck
     # the operating point is written before the analysis that recomputes it
-    assert ring.index("\nop\nwrite op.raw\n") < ring.index("noise v(sense) vvcs") < ring.index("write ring.raw")
-    chain = noise.point_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, hold, None, "chain")
-    assert ".nodeset" not in chain and "Rhiu hiu iu_vco 1e12" in chain and "Rhpd hpd pd 1e12" in chain
-    assert "setplot noise1\nwrite chain_iu_vco.raw" in chain and "setplot noise3\nwrite chain_pd.raw" in chain
-    assert "write ring.raw" not in chain
-    bare = noise.point_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, hold, None, None)
-    assert "write op.raw" in bare and "\nnoise " not in bare
+    assert deck.index("\nop\nwrite op.raw\n") < deck.index("noise v(sense) vvcs") < deck.index("write ring.raw")
+    chain = noise.point_case("h.sp", "n.sp", probe, 0.35, 5, hold, None, "chain")
+    assert ".nodeset" not in chain and "rhold=1e12 analysis=2" in chain
+    assert "setplot noise1\n  write chain_iu_vco.raw" in deck and "setplot noise3\n  write chain_pd.raw" in deck
+    bare = noise.point_case("h.sp", "n.sp", probe, 0.35, 5, hold, None, None)
+    assert "analysis=0" in bare
     with pytest.raises(ValueError):
-        noise.point_deck("h.sp", "n.sp", probe, 0.7, 0.35, 5, hold, None, "tran")
+        noise.point_case("h.sp", "n.sp", probe, 0.35, 5, hold, None, "tran")
 
 
 def write_op(path, values):
@@ -350,14 +387,15 @@ def fake_points(monkeypatch, tmp_path, fail):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     calls = []
 
-    def fake_run(deck, name, allow=()):
-        calls.append(deck + (name,))
-        err = fail(*deck, name)
+    def fake_run(deck, name, allow=(), inputs=None):
+        case = inputs["case.inc"]
+        calls.append(case + (name,))
+        err = fail(*case, name)
         if err:
             raise spice.SimError(f"{name}: {err}")
         d = tmp_path / name
         d.mkdir(parents=True, exist_ok=True)
-        write_op(d / "op.raw", {"v(xbias.gf)": deck[0]["v(r1)"], "v(xvco.g)": deck[0]["v(pd)"]})
+        write_op(d / "op.raw", {"v(xbias.gf)": case[0]["v(r1)"], "v(xvco.g)": case[0]["v(pd)"]})
         return d, ""
 
     monkeypatch.setattr(noise.spice, "run", fake_run)
