@@ -44,7 +44,9 @@ Vmc mcl 0 0
 xsel vdd 0 ck akerin_selector_ck
 
 * Ramp from 0 V with uic and park the ring, so that the step can be 25 times the table's.
-.options method=trap interp
+* Set reltol to 1e-4 and chgtol far under its 1e-14 C default: a node here holds about 1e-16 C, and with
+* the defaults trap stalls on node en in the supply ramp when R and C are at x0.8 or x1.2.
+.options method=trap interp reltol=1e-4 chgtol=1e-16
 .tran 1n {tstop} {tstart} {tmax} uic
 .control
 set wr_singlescale
