@@ -141,7 +141,10 @@ def start_state(tab):
     missing = [n for n in ("vmid", "vctrl", "xbias.gf", "xcp.rx") if n not in state]
     if missing:
         raise spice.SimError(f"the power-up's state has no node {', '.join(missing)}")
-    ours = {"rs", "fs", "ref", "fb", "gate", "pump_en", "pes", "hs", "hold", "hbs", "holdb", "ens", "en",
+    # Hold ref and fb, because rs and fs sit at vdd at the power-up's end and at each run's start. Left
+    # free, the operating point at ss_cold and 0.735 V converged falsely (ref at 0.785 V, 6e6 A in the
+    # supply), and at ff_hot and 0.665 V it met a singular matrix.
+    ours = {"rs", "fs", "gate", "pump_en", "pes", "hs", "hold", "hbs", "holdb", "ens", "en",
             "vdd", "c2s", "c1s", "c0s", "icp2", "icp1", "icp0", "lev", "fn", "vctrl", "venc", "xlpf.nz"}
     return {n: v for n, v in state.items() if n not in ours}
 

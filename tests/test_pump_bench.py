@@ -312,7 +312,7 @@ def test_vco_run_fails_without_the_powerup_nodes(tmp_path, monkeypatch):
 def pump_state():
     """A power-up state table as ngspice writes it: nodes, a branch current and a device's inner node."""
     names = ["vmid", "vctrl", "xbias.gf", "xcp.rx", "xcp.vpb", "vbn", "iu_cp", "xcp.dump", "hold", "ref",
-             "xlpf.nz", "vfam#branch", "n.xcp.nsk11#t"]
+             "fb", "rs", "fs", "xlpf.nz", "vfam#branch", "n.xcp.nsk11#t"]
     return {"time": np.array([0.0, 56e-9]), **{n: np.array([0.0, 0.3 + 0.001 * k]) for k, n in enumerate(names)}}
 
 
@@ -347,8 +347,10 @@ def test_runs_start_from_the_state_at_their_lock_levels():
 def test_start_state_leaves_the_sources_nodes_to_the_run():
     state = pump.start_state(pump_state())
     assert "xbias.gf" in state and "xcp.vpb" in state
-    for node in ("vctrl", "xlpf.nz", "hold", "ref", "vfam#branch", "n.xcp.nsk11#t", "time"):
+    for node in ("vctrl", "xlpf.nz", "hold", "rs", "fs", "vfam#branch", "n.xcp.nsk11#t", "time"):
         assert node not in state
+    # the clock inverters' outputs are held where the power-up left them
+    assert state["ref"] == pytest.approx(0.309) and state["fb"] == pytest.approx(0.31)
     tab = pump_state()
     del tab["xbias.gf"]
     with pytest.raises(spice.SimError, match="xbias.gf"):
