@@ -211,7 +211,17 @@ def vco_include(header, vdd, start=None):
     text = "\n".join(lines) + "\n"
     if start is not None:
         text += vcochar.held_ics(start, VCO_DECK.read_text() + text, VCO_FREE_NODES) + "\n"
+        # Start the VCO's solved nodes from their power-up values. From zero, Newton's first try met a
+        # singular matrix at xvco.ckb at ss_cold with R and C at x0.8, a node outside every device.
+        text += vco_guesses(start) + "\n"
     return text
+
+
+def vco_guesses(start):
+    """.nodeset lines for the VCO's own nodes but the ring's (the nodes that the measured run's operating
+    point solves with the ring on), at their values in start."""
+    return "\n".join(f".nodeset v({n})={v:.9g}" for n, v in sorted(start.items())
+                     if n.startswith("xvco.") and n not in vcochar.RING_NODES)
 
 
 def vco_run(header, vdd, net_text):

@@ -236,7 +236,7 @@ def test_vco_powerup_parks_the_ring_with_uic_and_holds_nothing():
     params = dict(ln[7:].split("=") for ln in text.splitlines() if ln.startswith(".param"))
     assert float(params["powerup"]) == 1 and float(params["ring"]) == 0 and float(params["vstart"]) == 0
     assert float(params["tend"]) >= 100e-9 and float(params["maxstep"]) >= 20e-12
-    assert not any(ln.startswith(".ic") for ln in text.splitlines())
+    assert not any(ln.startswith((".ic", ".nodeset")) for ln in text.splitlines())
     deck = pump.VCO_DECK.read_text()
     tran = [ln.split() for ln in deck.splitlines() if ln.strip().startswith("tran")]
     assert len(tran) == 2 and tran[0][-1] == "uic" and "uic" not in tran[1]
@@ -265,6 +265,9 @@ def test_vco_measured_run_holds_the_powerup_nodes_but_the_ring_control():
     ics = sorted(ln for ln in text.splitlines() if ln.startswith(".ic"))
     assert ics == [".ic v(ck)=0", ".ic v(vbn)=0.31", ".ic v(vmid)=0.3255", ".ic v(xsel.q1)=0",
                    ".ic v(xvco.r1)=0.7"]
+    # the VCO's solved nodes start from the power-up, the ring's and the control's do not
+    guesses = [ln for ln in text.splitlines() if ln.startswith(".nodeset")]
+    assert guesses == [".nodeset v(xvco.vg)=0.1"]
 
 
 def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=True):
