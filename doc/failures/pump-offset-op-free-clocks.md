@@ -29,14 +29,13 @@ ref and fb ran both with no warning. Leaving vmid free also cured ss_cold, and `
 | tt, code 3 spur_dbc | -99.45, -95.23, -83.14 | -102.95, -95.23, -83.14 |
 | tt, code 7 spur_dbc | -105.47, -93.03, -85.76 | -117.59, -91.21, -85.76 |
 
-At tt the operating point moved by 7 nV at ref and fb and by nothing visible elsewhere. The worst spur
-at each code (0.45 V) moved by 0.003 dB, but the ripples under 1.5 µV moved by up to 0.27 µV, which
-is 12 dB at 0.20 V with code 7 (0.29 to 0.07 µV). These follow the lock offsets, which moved by up to
-0.03 ps (code 7 at 0.20 V, -0.168 to -0.139 ps): 0.03 ps of code 7's 32 µA onto C2 is about 1.4 µV. The
-offsets carry a numerical floor of that order. The code 7 offset deck at tt from before this change, run
-again with ref and fb held at its own solved values, which leaves every printed node voltage of the
-operating point as it was, moved
-the offset at 0.45 V by 0.013 ps (1.714 to 1.728 ps). A change to this run's start therefore cannot keep
-the ripples under about 1.5 µV within 0.1 dB, and those ripples lie 8 to 34 dB under the worst spur. The
-pump page's tt rows, from an earlier commit, give 0.44 and 0.41 µV at 0.20 V (codes 3 and 7), against
-0.57 and 0.29 µV before this change and 0.38 and 0.07 µV after it.
+At tt the operating point moved by 7 nV at ref and fb and by nothing visible elsewhere. The worst spur at
+each code (0.45 V) moved by 0.003 dB, but the ripples under 1.5 µV moved by up to 0.27 µV, which is 12 dB
+at 0.20 V with code 7 (0.29 to 0.07 µV). These follow the lock offsets, which moved by up to 0.03 ps
+(code 7 at 0.20 V, -0.168 to -0.139 ps): 0.03 ps of code 7's 32 µA onto C2 is about 1.4 µV. The offsets
+carry a numerical floor of that order. The code 7 offset deck at tt from before this change, run again
+with ref and fb held at its own solved values, which leaves every printed node voltage of the operating
+point as it was, moved the offset at 0.45 V by 0.013 ps (1.714 to 1.728 ps). A change to this run's start
+therefore cannot keep the ripples under about 1.5 µV within 0.1 dB, and those ripples lie 8 to 34 dB
+under the worst spur. The pump page's tt rows, from an earlier commit, give 0.44 and 0.41 µV at 0.20 V
+(codes 3 and 7), against 0.57 and 0.29 µV before this change and 0.38 and 0.07 µV after it.
