@@ -141,7 +141,10 @@ def start_state(tab):
     missing = [n for n in ("vmid", "vctrl", "xbias.gf", "xcp.rx") if n not in state]
     if missing:
         raise spice.SimError(f"the power-up's state has no node {', '.join(missing)}")
-    ours = {"rs", "fs", "ref", "fb", "gate", "pump_en", "pes", "hs", "hold", "hbs", "holdb", "ens", "en",
+    # Hold ref and fb, because rs and fs sit at vdd at the power-up's end and at each run's start. Left
+    # free, the operating point at ss_cold and 0.735 V converged falsely (ref at 0.785 V, 6e6 A in the
+    # supply), and at ff_hot and 0.665 V it met a singular matrix.
+    ours = {"rs", "fs", "gate", "pump_en", "pes", "hs", "hold", "hbs", "holdb", "ens", "en",
             "vdd", "c2s", "c1s", "c0s", "icp2", "icp1", "icp0", "lev", "fn", "vctrl", "venc", "xlpf.nz"}
     return {n: v for n, v in state.items() if n not in ours}
 
@@ -208,7 +211,17 @@ def vco_include(header, vdd, start=None):
     text = "\n".join(lines) + "\n"
     if start is not None:
         text += vcochar.held_ics(start, VCO_DECK.read_text() + text, VCO_FREE_NODES) + "\n"
+        # Start the VCO's solved nodes from their power-up values. From zero, Newton's first try met a
+        # singular matrix at xvco.ckb at ss_cold with R and C at x0.8, a node outside every device.
+        text += vco_guesses(start) + "\n"
     return text
+
+
+def vco_guesses(start):
+    """.nodeset lines for the VCO's own nodes but the ring's (the nodes that the measured run's operating
+    point solves with the ring on), at their values in start."""
+    return "\n".join(f".nodeset v({n})={v:.9g}" for n, v in sorted(start.items())
+                     if n.startswith("xvco.") and n not in vcochar.RING_NODES)
 
 
 def vco_run(header, vdd, net_text):

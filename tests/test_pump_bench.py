@@ -237,7 +237,7 @@ def test_vco_powerup_parks_the_ring_with_uic_and_holds_nothing():
     params = dict(ln[7:].split("=") for ln in text.splitlines() if ln.startswith(".param"))
     assert float(params["powerup"]) == 1 and float(params["ring"]) == 0 and float(params["vstart"]) == 0
     assert float(params["tend"]) >= 100e-9 and float(params["maxstep"]) >= 20e-12
-    assert not any(ln.startswith(".ic") for ln in text.splitlines())
+    assert not any(ln.startswith((".ic", ".nodeset")) for ln in text.splitlines())
     deck = pump.VCO_DECK.read_text()
     tran = [ln.split() for ln in deck.splitlines() if ln.strip().startswith("tran")]
     assert len(tran) == 2 and tran[0][-1] == "uic" and "uic" not in tran[1]
@@ -266,6 +266,9 @@ def test_vco_measured_run_holds_the_powerup_nodes_but_the_ring_control():
     ics = sorted(ln for ln in text.splitlines() if ln.startswith(".ic"))
     assert ics == [".ic v(ck)=0", ".ic v(vbn)=0.31", ".ic v(vmid)=0.3255", ".ic v(xsel.q1)=0",
                    ".ic v(xvco.r1)=0.7"]
+    # the VCO's solved nodes start from the power-up, the ring's and the control's do not
+    guesses = [ln for ln in text.splitlines() if ln.startswith(".nodeset")]
+    assert guesses == [".nodeset v(xvco.vg)=0.1"]
 
 
 def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=True):
@@ -313,7 +316,7 @@ def test_vco_run_fails_without_the_powerup_nodes(tmp_path, monkeypatch):
 def pump_state():
     """A power-up state table as ngspice writes it: nodes, a branch current and a device's inner node."""
     names = ["vmid", "vctrl", "xbias.gf", "xcp.rx", "xcp.vpb", "vbn", "iu_cp", "xcp.dump", "hold", "ref",
-             "xlpf.nz", "vfam#branch", "n.xcp.nsk11#t"]
+             "fb", "rs", "fs", "xlpf.nz", "vfam#branch", "n.xcp.nsk11#t"]
     return {"time": np.array([0.0, 56e-9]), **{n: np.array([0.0, 0.3 + 0.001 * k]) for k, n in enumerate(names)}}
 
 
@@ -348,8 +351,10 @@ def test_runs_start_from_the_state_at_their_lock_levels():
 def test_start_state_leaves_the_sources_nodes_to_the_run():
     state = pump.start_state(pump_state())
     assert "xbias.gf" in state and "xcp.vpb" in state
-    for node in ("vctrl", "xlpf.nz", "hold", "ref", "vfam#branch", "n.xcp.nsk11#t", "time"):
+    for node in ("vctrl", "xlpf.nz", "hold", "rs", "fs", "vfam#branch", "n.xcp.nsk11#t", "time"):
         assert node not in state
+    # the clock inverters' outputs are held where the power-up left them
+    assert state["ref"] == pytest.approx(0.309) and state["fb"] == pytest.approx(0.31)
     tab = pump_state()
     del tab["xbias.gf"]
     with pytest.raises(spice.SimError, match="xbias.gf"):
