@@ -1,0 +1,63 @@
+# Noise budget: the divider's added jitter was an assumed 0.1 ps an fb edge
+
+**Runs:** `signoff sim signoff/akerin.toml model --corner ss_hot` (schematic noise sources, model loop)
+before the change (`--out build/sig-phase-noise-before`) and after it (`make phase-noise`, folder
+build/sig-phase-noise).
+
+**What was assumed:** every fb edge carried 0.1 ps rms of white jitter from the transistor divider.
+The budget refers it to the output as N² times its phase noise at fref, low-passed by the loop. Its
+share was 0.031 ps at ss_hot.
+
+**Measurement:** the fb edge follows its ck edge by t_div = 66.0 ps at ss_hot, through eight nodes
+that switch in turn: q2 falls on the ck edge, then q2b, pb and p, and in the counter yb, b, bb and fb.
+The divider bench (`benches/noise_divider.sp`) runs the prescaler and the counter at N = 16 from a
+5 GHz clock and saves every node over the last two fb periods. For each of the eight nodes at its
+mid-swing crossing, the point bench (`benches/noise_divider_point.sp`) holds every node that drives a
+gate where the transient was, leaves the nodes inside series stacks free, and reads the noise current
+into the node's holding source by .noise at 1 GHz. The source's current at the operating point is the
+node's own charging current I there. The node adds
+
+σ_t² = S_i · t_half / 2 / I²,  t_half = (vdd / 2) / slope,
+
+the noise charge of its devices over its half swing divided by its current. The eight nodes add in
+power, and the larger of the two saved fb edges is taken. tests/test_noise.py checks the formula with
+a known answer, the path's crossings on a synthetic run, and the larger edge in both orders.
+
+| ss_hot, node | σ_t |
+|---|---|
+| xps.pb (1-fin inverter) | 126 fs |
+| xps.q2 | 110 fs |
+| xsw.bb | 96 fs |
+| p | 92 fs |
+| xps.q2b | 92 fs |
+| xsw.yb | 84 fs |
+| xsw.b | 75 fs |
+| fb | 75 fs |
+| fb edge, in power | 0.269 ps |
+
+At ss_cold the same bench gave 0.176 ps an edge. The bench takes about 22 s a corner at ss_hot (the
+transient 20 s, the 16 points 2 s).
+
+**Attempt on the way:** holding every node, the stacks' inner nodes too, put each stack's lower
+devices' noise into the inner node's source instead of the node they drive, and counting every node
+that crossed mid-swing between the ck edge and fb, not only the path's, gave 0.84 ps. Most of it came
+from stack nodes and flops of the next cycle (xps.m21 405 fs, xsw.nm5 299 fs), which do not move
+this fb edge.
+
+**Effect:** at ss_hot the divider's share is now 0.081 to 0.085 ps over the five ratios, against 0.030
+to 0.031 ps with the assumption. jitter_ps at N = 12 moves from 4.69458 to 4.69524 ps, against the run
+with the measured pump and the assumed divider (commit b7c55f0 under the tag attempt-noise-measured,
+`signoff sim signoff/akerin.toml model --corner ss_hot --out build/sig-phase-noise-b`).
+
+**Left as it is:** the formula takes each node's crossing to move the fb edge one for one. An impulse
+sensitivity of each node to the fb edge (a kick at each node, as the ring's) would replace that, at
+about 40 kicks and 3 min a corner. The divider bench's clock comes from an ideal source behind two
+inverters, so the ring's restorer is not in it, and the ring's own noise before the ck edge is in the
+ring's share.
+
+
+**Outcome in the product:** not landed in this issue. The commits of this attempt are kept under the tag
+attempt-noise-measured, so a clone can check them out and repeat its runs. Only the budget's decks
+landed. The measured pump noise run finds no operating point at ff_cold (see the note on the pump noise
+bench at ff_cold), and this estimate was built on top of that run. The budget in CI still uses the
+assumed 0.1 ps an edge, against 0.16 to 0.27 ps estimated here, a change of under 0.001 ps of jitter.

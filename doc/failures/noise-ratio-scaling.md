@@ -1,0 +1,56 @@
+# Noise budget: the ring's noise was scaled as f² from the N = 16 lock point
+
+**Runs:** `signoff sim signoff/akerin.toml model --corner ss_hot` (schematic noise sources, model loop)
+before the change (commit 4e02e07, `--out build/sig-phase-noise-before`), after it (commit b7c55f0 under the tag attempt-noise-measured,
+`--out build/sig-phase-noise-b`, with the pump's change), and with the divider's measured jitter too
+(`make phase-noise`, folder build/sig-phase-noise).
+
+**What was assumed:** the ring's impulse sensitivity, its devices' noise and the control chain's noise
+were measured only at the N = 16 lock point (band 6, 0.3527 V, 4.984 GHz at ss_hot), and every other
+ratio took those sources scaled as f². The lower ratios lock in other bands at other control levels,
+where the V-to-I's current and the ring's gains are not those of N = 16 scaled.
+
+**Attempt:** the model bench now runs the same noise measurement at the N = 12 lock point too (band 5,
+0.3305 V, 3.740 GHz at ss_hot, folders noise_n12_settle, noise_n12_isf and noise_n12_dev). At N = 12
+the bench prints the budget with the N = 16 sources scaled as f² beside the budget from N = 12's own.
+The control gains there are 32.2 GHz/V (iu_vco) and -14.7 GHz/V (pd), against 29.7 and -13.9 GHz/V
+from the N = 16 gains (39.5 and -18.5 GHz/V) scaled as f.
+
+| ss_hot, N = 12 | sources of N = 16 scaled as f² | N = 12's own |
+|---|---|---|
+| V-to-I pass and copy (Mvi, Mvc) | 1.855 ps | 2.008 ps |
+| NMOS diode Nd | 1.776 ps | 1.943 ps |
+| V-to-I amplifier | 1.740 ps | 1.890 ps |
+| PMOS copy and diode (Nmp, Npd) | 1.291 ps | 1.382 ps |
+| ring starvers | 1.078 ps | 1.148 ps |
+| ring inverters | 0.544 ps | 0.561 ps |
+| jitter_ps, with the measured pump | 4.417 | 4.695 |
+| jitter_ps, with the measured pump and divider | 4.418 | 4.695 |
+
+The shares in the first column are from the run before the change. They depend on neither the pump
+nor the divider, so they are also those of the scaled sources after it. The jitter rows are from the
+run after the change and from `make phase-noise`. The f² scaling read the N = 12 jitter 5.9% low.
+
+**What changed:** the extra measurement costs about 1.1 min a corner (62 to 66 s at ss_hot with the
+machine shared), well under the 2.5 min the bench could take, so it stays in the model bench. The budget at
+each ratio takes S_f / f² of every source interpolated linearly in frequency between the two measured
+points (`akerin.noise.between`), so N = 12 and N = 16 use their own sources and N = 13 to 15 lie
+between them. A ratio outside the two points would take the nearer one scaled as f².
+
+| ss_hot | N = 12 | N = 13 | N = 14 | N = 15 | N = 16 |
+|---|---|---|---|---|---|
+| jitter_ps before (assumed pump, f² scaling) | 4.165 | 4.239 | 4.226 | 4.197 | 4.255 |
+| jitter_ps after (measured pump, interpolated) | 4.695 | 4.675 | 4.602 | 4.505 | 4.466 |
+| jitter_ps with the divider measured too | 4.695 | 4.675 | 4.603 | 4.506 | 4.467 |
+
+**Left as it is:** N = 13 to 15 lock in bands 5 and 6 at 0.28 to 0.37 V, so the interpolation in
+frequency is not their own operating point. Its error there is not measured. At N = 12 and N = 16 it
+is zero by construction.
+
+
+**Outcome in the product:** not landed in this issue. The commits of this attempt are kept under the tag
+attempt-noise-measured, so a clone can check them out and repeat its runs. Only the budget's decks
+landed. The measured pump noise run finds no operating point at ff_cold (see the note on the pump noise
+bench at ff_cold), and this measurement was built with it; it also adds about 1.1 min a corner to the
+model bench. The budget in CI still scales as f^2 from N = 16, which is off by -5.9% (ss_hot) to +7.9%
+(tt) at N = 12 in this attempt.
