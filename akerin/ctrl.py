@@ -1,4 +1,4 @@
-"""The whole logic (akerin_ctrl, its bus master and the C++ bring-up driver) as XSPICE text for the model deck."""
+"""Akerin logic and driver in the model deck"""
 
 import os
 import pathlib
@@ -10,10 +10,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIB = ROOT / "build" / "sw" / "akerin_ctrl_cosim.so"
 COSIM_DELAY = 10e-12
 T_RELEASE = 3.5e-9
-# the host clock that runs the driver's timer, as sw/akerin_dpi.cpp counts it (10 ns a tick)
+# host clock of the driver's timer, 10 ns a tick as the DPI glue counts it
 HOST_HZ = 100e6
 
-# d_cosim numbers each vector's bits MSB first, so these lists follow rtl/akerin_ctrl_cosim.sv
+# d_cosim numbers each vector's bits MSB first, so these lists follow the cosim top's vectors
 INPUTS = ("ref", "fb", "ck", "host", "rstn")
 OUTPUTS = ("fbdiv", "band2", "band1", "band0", "icp2", "icp1", "icp0", "m4", "s1", "s0", "en", "hold",
            "pump_en", "sel_vco", "locked", "lol", "lor", "cal_fail", "sw_done", "sw_pass")

@@ -1,19 +1,4 @@
-"""Measurements on waveforms and edge lists from Akerin's benches (numpy only).
-
-Units are SI throughout: seconds, hertz, volts, amperes, watts. A waveform is a pair (t, v) of 1-D
-arrays of equal length, at least two samples, all finite, with time non-decreasing (ngspice may
-repeat a time point at a breakpoint; time going backwards is garbled input). An edge list is a 1-D
-array of finite times in ascending order.
-
-Every function raises ValueError on missing, empty, mismatched, non-finite, unsorted or otherwise
-garbled input, and when there is not enough signal to give the figure (too few edges, cycles or
-pulses): it never returns zero or an empty answer in place of a measurement.
-
-Level convention: a sample is high when v >= level and low when v < level. A rising crossing lies
-between a low sample and the next high one, a falling crossing between a high sample and the next
-low one, so rising and falling crossings alternate. A crossing's time is interpolated linearly
-between the two samples.
-"""
+"""Akerin waveform measurements, in SI units"""
 
 import numpy as np
 
@@ -25,9 +10,9 @@ __all__ = [
 ]
 
 
-# ---------------------------------------------------------------------------------------------
-# Input checks
-# ---------------------------------------------------------------------------------------------
+# input checks
+# Every measurement raises ValueError on garbled input or too little signal, and never returns a zero
+# or an empty answer in its place.
 
 def _vector(x, name, min_len=1):
     """x as a finite 1-D float array of at least min_len entries, or ValueError."""
@@ -60,7 +45,10 @@ def _scalar(x, name):
 
 
 def _waveform(t, v):
-    """(t, v) checked: equal lengths, at least 2 samples, finite, time non-decreasing."""
+    """(t, v) checked: equal lengths, at least 2 samples, finite, time non-decreasing.
+
+    ngspice can repeat a time point at a breakpoint; time going backwards is garbled input.
+    """
     t = _vector(t, "t", 2)
     v = _vector(v, "v", 2)
     if t.size != v.size:
@@ -80,15 +68,14 @@ def _edges(e, name, min_len=1):
     return e
 
 
-# ---------------------------------------------------------------------------------------------
-# Edges, frequency, duty, pulses
-# ---------------------------------------------------------------------------------------------
+# edges, frequency, duty, pulses
 
 def crossings(t, v, level, edge="rise"):
     """Times (s) at which v crosses level, rising ("rise") or falling ("fall").
 
-    Linear interpolation between the two samples that straddle the level (see the module's level
-    convention). Returns an ascending array, empty when the waveform never crosses that way.
+    A sample is high when v >= level. A rising crossing lies between a low sample and the next high
+    one, so rising and falling crossings alternate, and its time is interpolated linearly between the
+    two. Returns an ascending array, empty when the waveform never crosses that way.
     """
     t, v = _waveform(t, v)
     level = _scalar(level, "level")
@@ -157,9 +144,7 @@ def min_pulse(t, v, level):
     return float(np.min(np.diff(e)))
 
 
-# ---------------------------------------------------------------------------------------------
-# Loop figures
-# ---------------------------------------------------------------------------------------------
+# loop figures
 
 def phase_errors(ref_edges, fb_edges, with_times=False):
     """Phase error (s) of each reference edge: nearest feedback edge minus the reference edge.
@@ -251,9 +236,7 @@ def agreement_pct(err_model, err_ref):
     return 100.0 * float(np.max(np.abs(m - r))) / peak
 
 
-# ---------------------------------------------------------------------------------------------
-# Worst cases and statistics
-# ---------------------------------------------------------------------------------------------
+# worst cases and statistics
 
 def worst(values, kind="max"):
     """The worst of values: the largest ("max"), the smallest ("min") or the largest |value| ("absmax")."""
@@ -274,9 +257,7 @@ def abs_mean_plus_k_sigma(values, k=3.0):
     return abs(float(np.mean(a))) + k * float(np.std(a, ddof=1))
 
 
-# ---------------------------------------------------------------------------------------------
-# Oscillator and pump helpers
-# ---------------------------------------------------------------------------------------------
+# oscillator and pump
 
 def overlap_pct(f_high_lower, f_low_upper):
     """Overlap of two adjacent bands in percent, relative to the upper band's lowest frequency.

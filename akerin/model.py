@@ -23,7 +23,7 @@ VMID_FRAC = 0.465
 LOCK_PS = 30.0
 LOCK_RANGE = (0.20, 0.45)
 
-# Every parameter the deck takes; blockfit.fit() measures each at the corner.
+# deck parameters, each fitted at the corner
 PARAMS = ("vdd", "rspread", "cspread", "r", "c1", "c2", "pump", "hold", "vmid_hold", "t_div", "t_up",
           "t_dn", "t_rst", "t_edge", "tau_vi")
 
@@ -164,7 +164,7 @@ def pump_at(pump, v):
     return 0.5 * float(np.interp(v, pump["vctrl"], pump["i_up"]) + np.interp(v, pump["vctrl"], pump["i_dn"]))
 
 
-# Deck
+# deck
 
 def osdi_path():
     """The compiled ring; built (make -f model/model.mk model) when missing or older than its source."""
@@ -252,7 +252,7 @@ def build_deck(fit, params, ratio, ref_edges, t_stop, vctrl0, logic, logic_kind,
     return string.Template(TEMPLATE.read_text()).substitute(sub)
 
 
-# Results
+# results
 
 def read_events(path):
     """XSPICE eprint output of one node: (times, values) with values 0, 1 or -1 (unknown)."""
@@ -330,7 +330,7 @@ def hold_error_mv(t_slow, vctrl, t_count, vmid):
     return abs(float(np.interp(t_count, t_slow, vctrl)) - vmid) * 1e3
 
 
-# Runs
+# runs
 
 def step(vco_table, params, band=0, vctrl0=0.325, ratio=16, step_ps=100.0, t_stop=250e-9,
          name="model_step", cycles=None):

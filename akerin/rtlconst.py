@@ -1,4 +1,4 @@
-"""Constants of the logic that benches and the model take from the RTL itself."""
+"""Akerin logic constants, read from the RTL"""
 
 import pathlib
 import re

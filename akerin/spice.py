@@ -1,4 +1,4 @@
-"""ngspice runner and table reader"""
+"""Akerin ngspice runner and table reader"""
 
 import os
 import pathlib

@@ -1,20 +1,4 @@
-// akerin_vco: behavioural model of the Akerin banded ring oscillator, for the loop model.
-//
-// Equations (the VCO bench's tuning table, f at 8 control levels per band, passed as parameters by
-// akerin/model.py; a table of fewer levels is extended along its end slope):
-//   band code    b = 4*d2 + 2*d1 + d0,   dk = 1/2*(1 + tanh((V(bandk) - vdd/2)/vlogic))
-//   control      vc = clamp(V(vctrl), v0, v7)
-//   per band     f_b(vc) = sum_k f_b_k * h_k(vc)                      [GHz], piecewise linear:
-//                h_k = the hat on level k: 1 at v_k, falling linearly to 0 at v_(k-1) and v_(k+1)
-//   beyond the table the curve continues on its end slope:
-//                f = f_b(vc) + s_b*(V(vctrl) - vc),  s_b = the slope of the end segment,  f >= fmin
-//   en           f is multiplied by d_en (en = 0 stops the ring)
-//   phase        d(phi)/dt = f        [cycles], phi(0) = 0 (run with uic)
-//                an internal node carries phi: cphi*d(phi)/dt = cphi*1e9*f, f in GHz
-//   output       V(ck) = vdd/2*(1 + tanh(kshape*sin(2*pi*(phi + phi0))))
-//                rising edge (crossing vdd/2 upwards) where phi + phi0 is an integer.
-// The band weights w_b are products of the three decoded bits, so a band change blends the two
-// curves for the few ps the bridged band inputs take to move.
+// Akerin ring, behavioural
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -29,12 +13,11 @@ module akerin_vco(vctrl, band2, band1, band0, en, ck);
   parameter real kshape = 4.0 from (0:inf);         // output squareness: 4 gives edges of ~10% of a period
   parameter real fmin   = 0.05 from (0:inf);        // floor: the ring never runs backwards [GHz]
   parameter real cphi   = 1e-9 from (0:inf);        // phase capacitor [F]
-  parameter real phi0   = 0.25;                     // output phase at t = 0 [cycles]: 0.25 starts high,
-                                                    // first rising edge at phi = 0.75
+  parameter real phi0   = 0.25;                     // output phase at t = 0 [cycles], starts high
 
   // control levels of the table [V], ascending
   parameter real v0 = 0.15, v1 = 0.20, v2 = 0.25, v3 = 0.30, v4 = 0.35, v5 = 0.40, v6 = 0.45, v7 = 0.50;
-  // f_b_k: band b at level k [GHz] (defaults: a flat 1 GHz placeholder; the model always passes the table)
+  // band b at level k [GHz]; the flat 1 GHz defaults are placeholders, always overridden
   parameter real f0_0 = 1.0, f0_1 = 1.0, f0_2 = 1.0, f0_3 = 1.0,
                  f0_4 = 1.0, f0_5 = 1.0, f0_6 = 1.0, f0_7 = 1.0;
   parameter real f1_0 = 1.0, f1_1 = 1.0, f1_2 = 1.0, f1_3 = 1.0,
@@ -56,7 +39,7 @@ module akerin_vco(vctrl, band2, band1, band0, en, ck);
   real v, vc, h0, h1, h2, h3, h4, h5, h6, h7, f, fb, sb;
 
   analog begin
-    // decoded logic inputs, 0..1
+    // decode band and en
     d2  = 0.5*(1 + tanh((V(band2) - vdd/2)/vlogic));
     d1  = 0.5*(1 + tanh((V(band1) - vdd/2)/vlogic));
     d0  = 0.5*(1 + tanh((V(band0) - vdd/2)/vlogic));
@@ -66,7 +49,7 @@ module akerin_vco(vctrl, band2, band1, band0, en, ck);
     w4 = d2*(1-d1)*(1-d0);      w5 = d2*(1-d1)*d0;
     w6 = d2*d1*(1-d0);          w7 = d2*d1*d0;
 
-    // control voltage, clamped to the table; hats of the piecewise-linear interpolation
+    // clamp to the table, interpolation hats
     v  = V(vctrl);
     vc = min(max(v, v0), v7);
     h0 = max(0, min(1, (v1 - vc)/(v1 - v0)));
@@ -78,7 +61,7 @@ module akerin_vco(vctrl, band2, band1, band0, en, ck);
     h6 = max(0, min((vc - v5)/(v6 - v5), (v7 - vc)/(v7 - v6)));
     h7 = max(0, min(1, (vc - v6)/(v7 - v6)));
 
-    // f_b(vc), blended over the bands by their weights
+    // blend the bands' curves
     fb = w0*(f0_0*h0 + f0_1*h1 + f0_2*h2 + f0_3*h3 + f0_4*h4 + f0_5*h5 + f0_6*h6 + f0_7*h7)
        + w1*(f1_0*h0 + f1_1*h1 + f1_2*h2 + f1_3*h3 + f1_4*h4 + f1_5*h5 + f1_6*h6 + f1_7*h7)
        + w2*(f2_0*h0 + f2_1*h1 + f2_2*h2 + f2_3*h3 + f2_4*h4 + f2_5*h5 + f2_6*h6 + f2_7*h7)
@@ -88,14 +71,14 @@ module akerin_vco(vctrl, band2, band1, band0, en, ck);
        + w6*(f6_0*h0 + f6_1*h1 + f6_2*h2 + f6_3*h3 + f6_4*h4 + f6_5*h5 + f6_6*h6 + f6_7*h7)
        + w7*(f7_0*h0 + f7_1*h1 + f7_2*h2 + f7_3*h3 + f7_4*h4 + f7_5*h5 + f7_6*h6 + f7_7*h7);
 
-    // end slope, used only outside the table
+    // end slope beyond the table
     sb = (v < v0) ? (w0*(f0_1 - f0_0) + w1*(f1_1 - f1_0) + w2*(f2_1 - f2_0) + w3*(f3_1 - f3_0)
                    + w4*(f4_1 - f4_0) + w5*(f5_1 - f5_0) + w6*(f6_1 - f6_0) + w7*(f7_1 - f7_0))/(v1 - v0)
                   : (w0*(f0_7 - f0_6) + w1*(f1_7 - f1_6) + w2*(f2_7 - f2_6) + w3*(f3_7 - f3_6)
                    + w4*(f4_7 - f4_6) + w5*(f5_7 - f5_6) + w6*(f6_7 - f6_6) + w7*(f7_7 - f7_6))/(v7 - v6);
     f = max(fb + sb*(v - vc), fmin) * den;           // GHz
 
-    // phase: cphi*d(phi)/dt = cphi*1e9*f, i.e. d(phi)/dt = f in cycles per second
+    // integrate phase, in cycles
     I(phi) <+ cphi*ddt(V(phi)) - cphi*1e9*f;
 
     V(ck) <+ vdd/2*(1 + tanh(kshape*sin(`M_TWO_PI*(V(phi) + phi0))));

@@ -1,9 +1,4 @@
-# Akerin behavioural loop model: compile the Verilog-A ring with OpenVAF.
-# Include from the top Makefile (include model/model.mk) or run alone: make -f model/model.mk model
-# Targets:
-#   model         build/model/akerin_vco.osdi
-#   model-check   a short closed-loop run at tt with a fixed band (python3 -m akerin.model --check)
-#   model-clean   remove build/model/
+# Akerin loop model build
 
 OPENVAF     ?= openvaf
 MODEL_BUILD ?= build/model

@@ -15,12 +15,9 @@ module akerin_bandcal
     output logic       fail
 );
 
-  // Least tuning of any band inside the lock control range (0.20 to 0.45 V), from the vco bench at the
-  // five corners (`signoff sim signoff/akerin.toml vco --corner C`, schematic): 17.26 % up from vmid
-  // (tune_up_pct, ff_hot) and 17.76 % down (tune_dn_pct, ss_hot). A count reads within one of the
-  // true value, so a kept band passes only if one count less still reaches the target by 17.26 % up
-  // (64 / 1.1726 = 54.6, so 56 passes and 55 fails) and one count more by 17.76 % down (64 / 0.8224 =
-  // 77.8, so 76 passes and 77 fails). Revise both when the ring's tuning changes.
+  // cal_fail limits, with one count of margin on the least tuning inside 0.20 to 0.45 V over the five
+  // corners of the vco bench: 17.26 % up (ff_hot) and 17.76 % down (ss_hot). Revise both when the
+  // ring's tuning changes.
   localparam int unsigned SLOW_ERR_MAX = 8;
   localparam int unsigned FAST_ERR_MAX = 12;
 
@@ -87,11 +84,9 @@ module akerin_bandcal
     return (c < SLOW_LIMIT) || (c > FAST_LIMIT);
   endfunction
 
-  // A 16-cycle count of at most 16 keeps the bit: the kept band is then at most 1/16 fast and the band
-  // above it surely fast, so the nearest band is b - 1, b or b + 1. The sign of b's 64-cycle error
-  // names the one neighbour that can be nearer. The nearer of b and its neighbour is kept unless only
-  // the other passes the limits: a target midway in the widest step (29.9 %, ss_cold) leaves the band
-  // below it at 55.7 counts and the one above at 72.3.
+  // Keep the bit on a count of 16 too, so the nearest band is b - 1, b or b + 1 and the sign of b's
+  // 64-cycle error names the one neighbour to count. The nearer of the two is kept unless only the
+  // other passes the limits, which happens midway in the widest step (29.9 %, ss_cold).
   wire       keep_bit = (meas <= TGT_SHORT);
   wire       nearer_n = err_of(meas) < err_of(cnt_b);
   wire       keep_n   = (fails(nearer_n ? meas : cnt_b) && !fails(nearer_n ? cnt_b : meas)) ? !nearer_n

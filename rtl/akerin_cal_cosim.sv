@@ -1,12 +1,11 @@
 `timescale 1ps / 1ps
 // Akerin band search, d_cosim top
 
-// One input and one output vector, because Verilator reorders a module's ports and d_cosim numbers the
-// bits of a vector MSB first: din = {ref, fb, rst_n, start}, dout = {band[2:0], hold, pump_en, cal_done,
-// cal_fail}.
+// One input and one output vector, because Verilator reorders a module's ports. d_cosim numbers
+// each vector's bits MSB first.
 module akerin_cal_cosim (
-    input  logic [3:0] din,
-    output logic [6:0] dout
+    input  logic [3:0] din,   // {ref, fb, rst_n, start}
+    output logic [6:0] dout   // {band[2:0], hold, pump_en, cal_done, cal_fail}
 );
 
   logic clk_ref, clk_fb, rst_n, start;

@@ -89,8 +89,8 @@ module akerin_ctrl_cosim (
   wire sw_done = done_ref || done_host;
   wire sw_pass = done_ref ? pass_ref : pass_host;
 
-  // Divide the ring clock by N = 4M + S as the prescaler and swallow counter do: M = 3 or 4 by m4,
-  // S = 0..3 (at M = 4 the swallow program gives 16, 17, 18 and 20). A new N is taken at the wrap.
+  // Divide the ring clock as the prescaler and swallow counter do. At M = 4 the swallow program gives
+  // 16, 17, 18 and 20, and a new N is taken at the wrap.
   logic [4:0] ratio, count;
   logic       fb_div;
   always_comb

@@ -3,15 +3,14 @@
 
 package akerin_pkg;
 
-  // Reference cycles from hold rising to the opening of a search's first count window. The filter's
-  // C1 charges through R from 0 V, so vctrl needs about 400 ns at ss_cold to come within 10 mV of vmid.
-  // The hold bench and the model read this value from here.
+  // Reference cycles from hold rising to a search's first count window. C1 charges through R, so
+  // vctrl needs about 400 ns at ss_cold to come within 10 mV of vmid. The hold bench and the model
+  // read this value from here: keep the line's form.
   localparam int unsigned FIRST_COUNT_CYC = 128;
 
-  // Reference cycles from closing the loop to lock before the sequencer gives up and raises
-  // acq_timeout. The logic bench's power-ups lock 1.43 us after the loop closes (13 exact windows, model
-  // at tt), so 1024 cycles (3.28 us) leaves a factor of 2.3 and still ends a start within 4.5 us.
-  // The band search's own d_cosim top compiles this package without the sequencer.
+  // Reference cycles from closing the loop to acq_timeout. Acquisition takes 1.43 us in the logic
+  // bench (model at tt), so 3.28 us leaves a factor of 2.3. The band search's own d_cosim top
+  // compiles this package without the sequencer, hence the lint waiver.
   /* verilator lint_off UNUSEDPARAM */
   localparam int unsigned ACQ_TIMEOUT_CYC = 1024;
   /* verilator lint_on UNUSEDPARAM */
@@ -27,8 +26,8 @@ package akerin_pkg;
     SEQ_LOR     = 4'd6
   } seq_state_t;
 
-  // Decode N = 4 M + S into {m4, s1, s0}. M = 3 for 12..15 and M = 4 only for 16, so m4 = 1 only with
-  // S = 0; every ratio output of the logic comes from here.
+  // Decode N = 4 M + S into {m4, s1, s0}. Every ratio output of the logic comes from here, so m4 = 1
+  // never meets S > 0.
   function automatic logic [2:0] ratio_code(input logic [4:0] n);
     return (n == 5'd16) ? 3'b100 : {1'b0, n[1:0]};
   endfunction

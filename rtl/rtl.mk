@@ -1,9 +1,4 @@
-# Akerin logic: build and tests (included by the top Makefile; `make -f rtl/rtl.mk TARGET` works too)
-#   make rtl             the band search's d_cosim libraries in build/rtl/
-#   make rtl-test        lint, the controller, lock detector and band search benches, both reset tests,
-#                        the d_cosim decks
-#   make rtl-lint        Verilator lint, all warnings
-#   make rtl-synth       Yosys generic synthesis of akerin_ctrl, printing its cell count
+# Akerin logic build and tests
 SHELL := /bin/bash
 
 RTL_MK    := $(lastword $(MAKEFILE_LIST))
@@ -18,7 +13,7 @@ VVP       ?= vvp
 VERILATOR ?= verilator
 YOSYS     ?= yosys
 
-# Sources in compile order: the package first.
+# sources, package first
 RTL_CAL_SV  := $(addprefix $(RTL_SRC)/,akerin_pkg.sv akerin_sync.sv akerin_bandcal.sv akerin_cal_cosim.sv)
 RTL_CTRL_SV := $(addprefix $(RTL_SRC)/,akerin_pkg.sv akerin_sync.sv akerin_regs.sv akerin_seq.sv \
                  akerin_bandcal.sv akerin_lockdet.sv akerin_refmon.sv akerin_ctrl.sv)
@@ -85,15 +80,14 @@ rtl-reset: $(RTL_TEST)/tb_akerin_bandcal_reset.sv $(RTL_CAL_SV)
 	@grep -Eq '^reset_unknowns = 0$$' $(RTL_BUILD)/tb_akerin_bandcal_reset.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_bandcal_reset.log
 
-# The libraries loaded by ngspice's d_cosim in a small deck (run from build/rtl: relative library paths).
+# Run the d_cosim decks from build/rtl, because their library paths are relative.
 rtl-cosim-test: rtl
 	cd $(RTL_BUILD) && set -o pipefail && \
 	  $(NGSPICE) -b $(RTL_TEST)/cosim_bandcal.cir 2>&1 | tee cosim_bandcal.log | grep -E '^(cosim|band_code|t_done_ns)'
 	cd $(RTL_BUILD) && set -o pipefail && \
 	  $(NGSPICE) -b $(RTL_TEST)/cosim_bandcal_icarus.cir 2>&1 | tee cosim_bandcal_icarus.log | grep -E '^(cosim|band_code|t_done_ns)'
 
-# Generic cells, flattened: the size that rtl/README.md quotes. Yosys's slang front end needs a
-# writable TMPDIR.
+# Yosys's slang front end needs a writable TMPDIR.
 rtl-synth: $(RTL_CTRL_SV)
 	@mkdir -p $(RTL_BUILD)
 	@echo "# synthesis: akerin_ctrl, Yosys generic cells"

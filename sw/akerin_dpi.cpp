@@ -21,7 +21,7 @@ constexpr uint32_t OP_WE = 1u << 20;
 constexpr uint32_t OP_DONE = 1u << 24;
 constexpr uint32_t OP_PASS = 1u << 25;
 
-// The host timer ticks on the cosim's host clock, 100 MHz (akerin/ctrl.py and the cosim deck).
+// host clock of the cosim decks, 100 MHz
 constexpr uint64_t HOST_TICK_NS = 10;
 
 unsigned env_unsigned(const char* name, unsigned fallback) {
@@ -29,11 +29,9 @@ unsigned env_unsigned(const char* name, unsigned fallback) {
   return text && *text ? unsigned(std::strtoul(text, nullptr, 0)) : fallback;
 }
 
-// The driver runs on its own thread but never alongside the simulator: the simulator hands it control
-// only when what it waits for has come (a bus access ending on a reference edge, a host-timer deadline
-// on a host tick) and waits for it to wait again, so the run is as deterministic as a coroutine. The
-// reference edges carry the bus; the host ticks carry the timer and the lor pin, and keep running when
-// the reference stops.
+// The driver runs on its own thread but never alongside the simulator, which hands it control only
+// when what it waits for has come and then waits for it to wait again. A run therefore repeats
+// exactly. Host ticks keep the timer and the lor pin going while the reference is stopped.
 class SteppedBus : public akerin::Bus {
  public:
   // A reference rising edge: rdata as the edge samples it; returns the next cycle's op.

@@ -1,4 +1,4 @@
-# Akerin bring-up driver and the whole logic's d_cosim library
+# Akerin driver and whole-logic d_cosim library
 SHELL := /bin/bash
 
 SW_MK    := $(lastword $(MAKEFILE_LIST))
@@ -43,9 +43,8 @@ $(SW_BUILD)/akerin_sw_test: $(SW_OBJ)/akerin_sw_test.o $(SW_BUILD)/libakerin_sw.
 sw-test: $(SW_BUILD)/akerin_sw_test
 	$<
 
-# What ngspice's vlnggen does, plus the driver: Verilate with the Vlng prefix, write the port tables
-# the shim includes, compile the shim and the driver with the model, and link a shared library.
-# vlnggen itself links only Verilator's and the shim's objects, so a DPI driver would be left out.
+# Do what ngspice's vlnggen does, and link the driver in as well: vlnggen links only Verilator's and
+# the shim's objects, so it would leave the DPI driver out.
 SW_VL := $(SW_BUILD)/vlng
 $(SW_BUILD)/akerin_ctrl_cosim.so: $(SW_COSIM_SV) $(SW_DRIVER_CPP) $(SW_DPI_CPP) $(SW_DRIVER_H) $(SW_MK)
 	rm -rf $(SW_VL) && mkdir -p $(SW_VL)
@@ -69,8 +68,8 @@ $(SW_BUILD)/akerin_ctrl_cosim.so: $(SW_COSIM_SV) $(SW_DRIVER_CPP) $(SW_DPI_CPP) 
 # akerin_ctrl, its bus master and the driver as one d_cosim library
 sw-cosim: $(SW_BUILD)/akerin_ctrl_cosim.so
 
-# The library in a small digital deck: a banded digital ring, the power-up scenario, lock. ngspice can exit
-# 0 on a failed deck, so the deck's verdict line and the driver's log are both required.
+# ngspice can exit 0 on a failed deck, so both the deck's verdict line and the driver's log are
+# required.
 sw-cosim-test: $(SW_BUILD)/akerin_ctrl_cosim.so
 	cd $(SW_BUILD) && AKERIN_SW_SCENARIO=power_up_16 AKERIN_SW_LOG=cosim_ctrl_sw.log \
 	  $(NGSPICE) -b $(SW_ROOT)/tests/rtl/akerin_ctrl_cosim.cir > cosim_ctrl.log 2>&1 || { cat cosim_ctrl.log; exit 1; }

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench wall times and core-minutes of a signoff run."""
+"""Akerin bench wall times"""
 
 import json
 import pathlib

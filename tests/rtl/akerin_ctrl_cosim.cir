@@ -1,11 +1,10 @@
 Akerin logic with its bring-up driver against a banded digital ring
-* Run from build/sw with the driver's scenario in AKERIN_SW_SCENARIO (make sw-cosim-test).
-* The ring is a digital oscillator whose band 5 runs at exactly 16 x 312.5 MHz, 14% a band, so the search
-* must end in band 5 and the lock detector must count 32 in every window.
+* Run from build/sw (relative library path) with AKERIN_SW_SCENARIO set.
 
 .param vdd=0.7
 
 * reference and ring as digital oscillators with 1 ps edges
+* Band 5 runs at exactly 16 x 312.5 MHz, so the search must end there and every lock window counts 32.
 vconst cst 0 0
 aref cst ref_d ref_osc
 .model ref_osc d_osc cntl_array=[-1 1] freq_array=[312.5e6 312.5e6] duty_cycle=0.5

@@ -1,11 +1,4 @@
-* Body of the d_cosim decks cosim_bandcal.cir (Verilator library) and cosim_bandcal_icarus.cir (Icarus):
-* the band search's library against a banded digital oscillator. The calling deck gives the model line
-* of akerin_cal. Run from build/rtl (the library paths are relative to it): see rtl/rtl.mk.
-*
-* Reference: 312.5 MHz. VCO and divider as one digital oscillator whose frequency is fb(band) =
-* f(band) / N, f(b) = f7 / (1 + 0.16 (7 - b)), f7 = 5.833 GHz, N = 14 (target 4.375 GHz): band 5 sits
-* 1 % above the target, band 4 10 % below, so the search must end in band 5 with cal_fail = 0.
-* 64-cycle counts by band: 40.3 43.5 47.4 52.0 57.7 64.6 73.6 85.3.
+* Band search d_cosim bench body; the calling deck gives the model line of akerin_cal.
 
 .param vdd=0.7
 
@@ -15,7 +8,8 @@ aref cst ref_d akerin_ref
 .model akerin_ref d_osc cntl_array=[-1 1] freq_array=[312.5e6 312.5e6] duty_cycle=0.5
 + init_phase=0 rise_delay=1e-12 fall_delay=1e-12
 
-* band code -> control voltage 0..7 V -> fb frequency by band
+* fb by band: f(b) = 5.833 GHz / (1 + 0.16 (7 - b)) / 14, so band 5 sits 1 % above the 4.375 GHz
+* target and band 4 10 % below (64-cycle counts 40.3 43.5 47.4 52.0 57.7 64.6 73.6 85.3)
 aband_a [band2_d band1_d band0_d] [b2 b1 b0] akerin_code_dac
 .model akerin_code_dac dac_bridge out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12
 bcode code 0 v = 4*v(b2) + 2*v(b1) + v(b0)

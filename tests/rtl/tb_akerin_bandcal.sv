@@ -17,7 +17,7 @@ module tb_akerin_bandcal;
 
   initial forever #(TREF / 2.0) clk_ref = ~clk_ref;
 
-  // ---------------------------------------------------------------- ring and divider
+  // ring and divider
   // During the search the filter is held at vmid, so the ring runs at its band's frequency there:
   // f(b) = f7 / (1 + a (7 - b)), a capacitor bank whose relative step grows towards the top, and
   // fb = f(band) / N on an ideal grid with seeded uniform jitter that does not accumulate.
@@ -54,7 +54,7 @@ module tb_akerin_bandcal;
     end
   end
 
-  // ---------------------------------------------------------------- monitors
+  // monitors
   integer errors;
   integer win_len[0:7];
   integer n_win, run_len;
@@ -180,7 +180,7 @@ module tb_akerin_bandcal;
     win_prev  = dut.u_cal.win_ref;
   end
 
-  // ---------------------------------------------------------------- one case
+  // one case
   integer passed = 0, failed = 0;
 
   // exp_mask: bit b set when band b is an accepted result; exp_fail 2 accepts either
@@ -258,7 +258,7 @@ module tb_akerin_bandcal;
              (errors == 0) ? "PASS" : "FAIL", name, band, cal_fail, done_cyc, counts);
   endtask
 
-  // ---------------------------------------------------------------- cases
+  // cases
   // Targets: N x 312.5 MHz = 3.75 (N = 12), 4.375 (14), 5.0 GHz (16). With a = 0.16 the band steps run
   // from 8.2 % (band 0 to 1) to 16 % (6 to 7); denominators 1 + a (7 - b) = 2.12 1.96 1.80 1.64 1.48
   // 1.32 1.16 1.00.
@@ -279,7 +279,7 @@ module tb_akerin_bandcal;
     g = (1.32 / 1.48);
     run_case("between 4-5, 35 %", 4.375 * 1.48 / $pow(1.0 / g, 0.35), 0.16, 14, 0, 0, 8'b0001_0000, 0, 0);
     run_case("between 4-5, 65 %", 4.375 * 1.48 / $pow(1.0 / g, 0.65), 0.16, 14, 0, 0, 8'b0010_0000, 0, 0);
-    // exactly on band 4: the first step counts 16 and keeps the bit, band 4 is kept (DR-2)
+    // exactly on band 4: the first step counts 16 and keeps the bit, band 4 is kept
     run_case("on band 4 (DR-2)", 4.375 * 1.48, 0.16, 14, 0, 0, 8'b0001_0000, 0, 0);
     // just above band 4 (2 %): its 16-cycle count may read 16 or 17, either way band 4 is kept
     run_case("2 % above band 4", 4.375 * 1.48 / 1.02, 0.16, 14, 0, 0, 8'b0001_0000, 0, 0);

@@ -1,8 +1,6 @@
 `timescale 1ps / 1ps
 // Akerin band search reset test
 
-// Every output must be known (no x or z) from 1 ps after rst_n falls, however the flops powered up,
-// and at every ref cycle afterwards.
 module tb_akerin_bandcal_reset;
 
   logic       clk_ref = 1'b0, clk_fb = 1'b0, rst_n = 1'b1, start = 1'b1;
@@ -27,7 +25,7 @@ module tb_akerin_bandcal_reset;
   integer unknowns = 0, phase_unknowns = 0, passed = 0, failed = 0;
 
   task automatic sample(input string where);
-    // (reduction XOR: x when any bit is x or z; Icarus 13's $isunknown is wrong on a concatenation)
+    // Use a reduction XOR, because Icarus 13's $isunknown is wrong on a concatenation.
     if ((^{band, hold, pump_en, cal_done, cal_fail}) === 1'bx) begin
       unknowns = unknowns + 1;
       phase_unknowns = phase_unknowns + 1;

@@ -28,7 +28,7 @@ module tb_akerin_ctrl;
   end
   always @(posedge clk_ref) t_ref_rise = $realtime;
 
-  // ---------------------------------------------------------------- ring and divider
+  // ring and divider
   // The ring runs at f_mid[band] (1 + x), x the offset that vctrl gives it: 0 while hold = 1; with the
   // loop closed it ramps to the target over settle_ps and, when the target lies inside the band's
   // tuning, fb then follows the reference's rising edges (plus offset_ps and jitter). fb = f_ring / N,
@@ -142,7 +142,7 @@ module tb_akerin_ctrl;
     end
   end
 
-  // ---------------------------------------------------------------- checks
+  // checks
   integer errors = 0, passed = 0, failed = 0;
 
   function automatic void check(input bit ok, input string what);
@@ -206,7 +206,7 @@ module tb_akerin_ctrl;
   always @(posedge clk_ref)
     if (dut.u_cal.state == 3'd5 && dut.u_cal.ph == 3'd0) band4_short = dut.u_cal.meas;
 
-  // ---------------------------------------------------------------- bus
+  // bus
   task automatic bus_write(input logic [3:0] a, input logic [15:0] d);
     @(negedge clk_ref);
     we    = 1'b1;
@@ -223,7 +223,7 @@ module tb_akerin_ctrl;
     d = rdata;
   endtask
 
-  // ---------------------------------------------------------------- case frame
+  // case frame
   string  note;
   real    t_release;
 
@@ -312,7 +312,7 @@ module tb_akerin_ctrl;
     end
   endtask
 
-  // ---------------------------------------------------------------- cases
+  // cases
   task automatic case_power_up(input integer n);
     bit          ok;
     logic [15:0] d;

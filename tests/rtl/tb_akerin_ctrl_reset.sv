@@ -1,9 +1,6 @@
 `timescale 1ps / 1ps
 // Akerin controller reset test
 
-// Every output and every register read must be known (no x or z) from 1 ps after rst_n falls, however
-// the flops powered up, and at every ref cycle afterwards. With rst_n low from time zero there is no
-// falling edge, so the outputs must be known from the first ref edge on.
 module tb_akerin_ctrl_reset;
 
   logic        clk_ref = 1'b0, clk_fb = 1'b0, rst_n = 1'b0, we = 1'b0;
@@ -36,7 +33,7 @@ module tb_akerin_ctrl_reset;
 
   wire [31:0] outs = {band, icp, m4, s, en, hold, pump_en, sel_vco, locked, lol, lor, cal_fail};
 
-  // Reduction XOR is x when any bit is x or z.
+  // Use a reduction XOR, because Icarus 13's $isunknown is wrong on a concatenation.
   task automatic sample(input string where);
     logic [15:0] reads [0:15];
     bit          bad;

@@ -1,9 +1,6 @@
 `timescale 1ps / 10fs
 // Akerin lock detector testbench
 
-// Each case plays fb as a list of window counts: after every window boundary the DUT launches, the
-// bench places that window's fb edges evenly inside it, so each count is known exactly. A count of 0
-// stops fb. The case's expected locked flag after each judged window is a string of 0 and 1.
 module tb_akerin_lockdet;
 
   localparam real TREF = 3200.0;
@@ -15,7 +12,8 @@ module tb_akerin_lockdet;
 
   always #(TREF / 2.0) clk_ref = !clk_ref;
 
-  // fb edges of each window, placed when the DUT's boundary toggles
+  // Place each window's fb edges evenly inside it once the DUT's boundary toggles, so every count is
+  // known exactly. A count of 0 stops fb.
   integer counts [0:127];
   integer n_counts = 0, next_window = 0;
 
