@@ -1,162 +1,258 @@
 # Akerin datasheet
 
-Akerin gives you a 3.75 to 5.0 GHz transmit clock from a 312.5 MHz reference, for a 5 GHz serial-link PHY
-on ASAP7 low-threshold FinFETs. It is an integer-N charge-pump PLL with N = 12 to 16, at 0.7 V ± 5% from
-−40 to 125 °C. After reset it places its ring oscillator's band by a calibrated search, closes the loop,
-and hands its output over from the reference to the ring once it has locked, with no register write
-needed at N = 16. It is a pre-layout design on predictive models: every analog block is a hand-written
-transistor schematic simulated with an estimated 0.15 fF on every net and ideal R and C with ±20%
-spread. The block pages are [bias and VCO](bias-vco.md), [detector, pump and filter](pfd-cp-lpf.md),
-[divider](divider.md), [selector and output buffer](selector-outbuf.md) and [logic](logic.md). The
-model is described in [model/README.md](../model/README.md) and the bring-up driver in
-[sw/README.md](../sw/README.md).
+Akerin gives you the 3.75 to 5.0 GHz transmit clock of a 5 GHz serial link from a 312.5 MHz reference,
+and it brings itself up at every corner: after reset it places its ring oscillator's band by a counted
+search, closes the loop, and hands the output over from the reference to the ring once it has locked.
+At N = 16 no register write is needed.
+
+Akerin is an integer-N charge-pump PLL on ASAP7 low-threshold FinFETs. The oscillator is a five-stage
+current-starved ring with eight switched-capacitor bands. It is a pre-layout design on predictive
+models. Every analog block is a hand-written transistor schematic, simulated with an estimated 0.15 fF
+on every net and with ideal R and C at ±20% spread. The logic is synthesisable SystemVerilog, and a C++
+driver brings the part up through the register bus. The block pages, the logic page, the model page and
+the driver page give the design of each part.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 0.665 | 0.7 | 0.735 | V |
+| temperature | −40 | 25 | 125 | °C |
+| reference frequency | | 312.5 | | MHz |
+| output frequency (N × 312.5 MHz, N = 12 to 16) | 3.75 | | 5.0 | GHz |
+| output load | | 20 | | fF |
 
 ## Specification
 
-Figures are from the clean-clone `.ci/run` of 2026-12-23 from 06:45 unless a row names another run.
-"Schematic" is transistors, "model" the behavioural loop fitted at each corner to its bench's own block
-runs. Minimum and maximum are over the five corners (tt; ss at 0.665 V, −40 and 125 °C; ff at 0.735 V,
-−40 and 125 °C; R and C at ×1.2 with ss and ×0.8 with ff).
+The figures come from the clean-clone CI run of 2026-12-23 from 06:45, which ran `signoff run
+signoff/akerin.toml` at the five corners below, unless a row names another run. "Schematic" means
+transistors, and "model" means the behavioural loop fitted at each corner to block runs of its own bench.
+Minimum and maximum are taken over the five corners, and the last column names the corner of the worst
+value.
 
-| parameter | min | typ (tt) | max | unit | limit | bench, source |
-|---|---|---|---|---|---|---|
-| output frequency, N = 12..16 | 3.75 | | 5.0 | GHz | | |
-| lowest ring frequency (band 0, 0.20 V) | 1.23 | 1.69 | 2.41 | GHz | ≤ 3.75 | `vco`, schematic |
-| highest ring frequency (band 7, 0.45 V) | 7.17 | 8.36 | 9.47 | GHz | ≥ 5.0 | `vco`, schematic |
-| overlap of adjacent bands | 23.0 | | | % | ≥ 8 | `vco`, schematic |
-| lock time from reset release, search included | 2.27 | 2.58 | 2.69 | µs | ≤ 3 | `model`, model |
-| loop bandwidth, every ratio, R and C ×0.8 and ×1.2 | 6.71 | 7.36–8.30 | 8.30 | MHz | 4 to 16 | `model`, model |
-| phase margin, same points | 60.5 | 61.4 | | ° | ≥ 50 | `model`, model |
-| random jitter, 10 kHz to 100 MHz (estimate) | 2.81 | 4.00 | 4.26 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate |
-| control voltage at lock | 0.272 | | 0.380 | V | 0.20 to 0.45 | `model`, model |
-| vctrl − vmid at the search's first count | | 0.69 | 2.61 | mV | ≤ 10 | `hold`, schematic |
-| the same, from vctrl at vdd | | 0.97 | 4.04 | mV | ≤ 10 | `hold`, schematic |
-| reference spur | | −83.1 | −82.6 | dBc | ≤ −35 | `pump`, schematic |
-| static phase error, \|mean\| + 3σ, 30 seeds, pump codes 2 to 5 | | 12.1 | 17.4 | ps | ≤ 30 | `detector`, schematic |
-| shortest output pulse at a handover | 98.9 | | | ps | ≥ 80 | `selector`, schematic |
-| shortest output pulse, ring stopped | 99.1 | | | ps | ≥ 80 | `selstop`, schematic |
-| output duty from the ring, 30 seeds, 3.75 and 5.0 GHz | 46.3 | | 53.4 | % | 48 to 52 (stretch) | `buffer`, schematic |
-| phase error after a 102 ps step, last 10 cycles | | 10.3 | 15.2 | ps | ≤ 30 | `loop`, schematic |
-| supply power at 5 GHz into 20 fF (logic not included) | | 1.57 | | mW | ≤ 13 | `loop`, schematic |
-| model against transistors, phase-step response | | 2.2 | 6.9 | % | ≤ 20 | `loop`, model and schematic |
+| corner | process | vdd | temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 0.7 V | 25 °C | ×1.0 |
+| ss_hot, ss_cold | ss | 0.665 V | 125 °C, −40 °C | ×1.2 |
+| ff_hot, ff_cold | ff | 0.735 V | 125 °C, −40 °C | ×0.8 |
+
+| parameter | min | typ (tt) | max | unit | limit | bench, source | worst |
+|---|---|---|---|---|---|---|---|
+| lowest ring frequency (band 0, 0.20 V) | 1.23 | 1.69 | 2.41 | GHz | ≤ 3.75 | `vco`, schematic | ff_hot |
+| highest ring frequency (band 7, 0.45 V) | 7.17 | 8.36 | 9.47 | GHz | ≥ 5.0 | `vco`, schematic | ss_hot |
+| overlap of adjacent bands | 23.0 | | | % | ≥ 8 | `vco`, schematic | ss_hot |
+| lock time from reset release, search included | 2.27 | 2.58 | 2.69 | µs | ≤ 3 | `model`, model | ss_hot, ss_cold |
+| loop bandwidth, every ratio, R and C at ×0.8 and ×1.2 | 6.71 | 7.36 to 8.30 | 8.30 | MHz | 4 to 16 | `model`, model | ff_hot |
+| phase margin, same points | 60.5 | 61.4 | | ° | ≥ 50 | `model`, model | ss_hot |
+| random jitter, 10 kHz to 100 MHz (estimate) | 2.81 | 4.00 | 4.26 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate | ss_hot |
+| control voltage at lock | 0.272 | | 0.380 | V | 0.20 to 0.45 | `model`, model | tt, ff_hot |
+| vctrl − vmid at the search's first count | | 0.69 | 2.61 | mV | ≤ 10 | `hold`, schematic | ss_cold |
+| the same, from vctrl at vdd | | 0.97 | 4.04 | mV | ≤ 10 | `hold`, schematic | ss_cold |
+| reference spur | | −83.1 | −82.6 | dBc | ≤ −35 | `pump`, schematic | ff_hot |
+| static phase error, \|mean\| + 3σ, 30 seeds, pump codes 2 to 5 | | 12.1 | 17.4 | ps | ≤ 30 | `detector`, schematic | ss_hot |
+| shortest output pulse at a handover | 98.9 | | | ps | ≥ 80 | `selector`, schematic | tt |
+| shortest output pulse, ring stopped | 99.1 | | | ps | ≥ 80 | `selstop`, schematic | tt |
+| output duty from the ring, 30 seeds, 3.75 and 5.0 GHz | 46.3 | | 53.4 | % | 48 to 52 (stretch) | `buffer`, schematic | ff_cold |
+| phase error after a 102 ps step, last 10 cycles | | 10.3 | 15.2 | ps | ≤ 30 | `loop`, schematic | ff_hot |
+| divider count error, closed loop and N = 12 to 16 | | 0 | 0 | cycles | 0 | `loop`, schematic | |
+| supply power at 5 GHz into 20 fF, logic not included | | 1.57 | | mW | ≤ 13 | `loop`, schematic | tt only |
+| model against transistors, phase-step response | | 2.2 | 6.9 | % | ≤ 20 | `loop`, model and schematic | ss_cold |
+| logic bench, driver scenarios failed | | 0 of 11 | | | 0 | `logic`, model at tt | tt only |
+| unknown outputs after reset | | 0 | | | 0 | `logic`, Icarus RTL simulation | tt only |
 
 The duty row misses its stretch limit at every corner, because the ring's own mismatch gives about 1.3%
-σ of duty (doc/failures/buffer-ring-duty-mismatch.md); no duty corrector is built yet.
+σ of duty. No duty corrector is built yet. The jitter row misses its stretch limit at tt (4.003 ps) and
+at ss_hot, and the noise budget's largest share there is the ring's control chain.
 
 The seeded spread of the bias block (30 seeds of 12 mV on every transistor, tt,
 `signoff sim benches/dev/bias-mismatch.toml spread --corner tt`, schematic) is σ = 7.0% for the pump unit
 current I_u, 6.8% for the ring's I0 and 8.9 mV for vmid. The `model` bench prints the bandwidth and phase
 margin at ±3σ of I_u as notes.
 
+Two runs outside CI are recorded on the block pages. `make pump-dump` (dump node at code 7, ss_cold, 30
+seeds, schematic) gives 68.7 mV at 3σ against 80 mV. `make band-margin-seeded` (band 7 at ss_hot, 30
+seeds, schematic) gives a tuning margin of −2.15% at worst, which misses, mostly through the vmid
+buffer's offset.
+
+![tuning curves](plots/vco_tuning.png)
+
+Tuning curves of the eight bands at tt, made by `make vco-tt` (`vco` bench, schematic).
+
+![model cold start](plots/model_cold_start.png)
+
+A cold start at ss_hot and N = 16, from vctrl = 0 through the band search to lock, made by
+`make phase-noise` (`model` bench at ss_hot, model).
+
+![lock transient](plots/lock_transient.png)
+
+The response to a reference phase step at tt, N = 16, band 6, on transistors and in the model, made by
+`make loop-tt` (`loop` bench at tt).
+
+![phase noise by source](plots/phase_noise.png)
+
+Phase noise by source at ss_hot, the noise budget's worst corner, made by `make phase-noise` (`model`
+bench at ss_hot, estimate).
+
 ## Pins
 
-The analog top (blocks/akerin_pll.sp):
+The IP is the analog top akerin_pll and the logic akerin_ctrl, wired together as in the second table.
+Every logic level is 0 to vdd.
 
-| pin | dir | meaning |
-|---|---|---|
-| vdd, vss | supply | 0.7 V ± 5% |
-| ref | in | 312.5 MHz reference, also the bypass clock |
-| rst_n | in | 0 resets the divider and the selector (output on bypass) |
-| en | in | 1 enables the bias and the ring |
-| hold, holdb | in | 1 and 0 tie vctrl to the buffered vmid (band search) |
-| pump_en | in | 1 enables the detector (0 holds up = dn = 0) |
-| band2..0 | in | ring band, code up is frequency up |
-| icp2..0 | in | pump current (icp + 1) × I_u, I_u = 0.6·vdd/R_u (4 µA at tt), code 3 is 16 µA; the logic drives codes 2 to 5 only |
-| m4, s1, s0 | in | divider ratio (programming table below) |
-| sel_vco | in | 1 hands the output over to the ring, glitch-free |
-| out | out | the clock, into 20 fF |
-| vctrl, ck, fb | observe | control voltage, ring output, divided clock |
+| pin | dir | level | driven by | meaning |
+|---|---|---|---|---|
+| vdd, vss | supply | 0.7 V ± 5% | your supply | one supply for the analog blocks and the logic |
+| ref | in | clock, 0 to vdd | your reference | 312.5 MHz reference. It clocks the detector, the logic (clk_ref) and the bypass side of the selector |
+| rst_n | in | 0 to vdd | your host | 0 resets the logic (at once) and the divider and the selector. The output is on bypass while it is 0 |
+| we, addr[3:0], wdata[15:0] | in | 0 to vdd | your host | register bus, written on the ref rising edge with we = 1 |
+| rdata[15:0] | out | 0 to vdd | akerin_ctrl | register read, combinational from addr |
+| locked | out | 0 to vdd | akerin_ctrl | lock declared and the output on the ring. It falls at once on a loss of reference |
+| lol | out | 0 to vdd | akerin_ctrl | lock lost, recovery running |
+| lor | out | 0 to vdd | akerin_ctrl | reference lost. It comes from the fb domain and needs no ref edge |
+| cal_fail | out | 0 to vdd | akerin_ctrl | no band reaches the target inside the lock control range |
+| out | out | clock into 20 fF | akerin_outbuf | the clock, from the reference (bypass) or the ring |
+| vctrl, ck, fb | out | analog, clock, clock | akerin_pll | control voltage, ring output and divided clock, for observation only |
 
-The logic's top, akerin_ctrl (rtl/), drives every analog input except ref, rst_n and the supplies. Its
-ports are clk_ref (ref), clk_fb (fb), rst_n, the register bus (we, addr[3:0], wdata[15:0],
-rdata[15:0]), the analog controls above, and the status pins locked, lol, lor and cal_fail. The bus is
-clocked by the reference and stops with it. lor comes from the fb domain and rises about 20 ns after
-the last reference edge with no reference edge needed, so wire it to a host input if your host must see
-a loss of reference at once; otherwise the driver sees it when a bus access times out on the host's
-own timer.
+| net | from | to | meaning |
+|---|---|---|---|
+| fb | akerin_pll fb | akerin_ctrl clk_fb | divided ring clock |
+| en | akerin_ctrl | akerin_pll en | 1 enables the bias and the ring |
+| hold | akerin_ctrl | akerin_pll hold | 1 ties vctrl to the buffered vmid during a search |
+| holdb | an inverter on hold | akerin_pll holdb | the complement of hold. Neither top makes it, so you place the inverter |
+| pump_en | akerin_ctrl | akerin_pll pump_en | 1 enables the detector, 0 holds up = dn = 0 |
+| band[2:0] | akerin_ctrl | akerin_pll band2..band0 | ring band, code up is frequency up |
+| icp[2:0] | akerin_ctrl | akerin_pll icp2..icp0 | pump current (icp + 1) × I_u, I_u = 4 µA at tt. The logic drives codes 2 to 5 only |
+| m4, s[1:0] | akerin_ctrl | akerin_pll m4, s1, s0 | divider ratio (programming table below) |
+| sel_vco | akerin_ctrl | akerin_pll sel_vco | 1 hands the output over to the ring, glitch-free |
+
+The register bus is clocked by the reference and stops with it. lor rises about 20 ns after the last
+reference edge. Wire it to a host input if your host must see a loss of reference at once. Otherwise
+the driver sees it when a bus access times out on the host's own timer.
 
 ## Programming
 
-The divider divides by N = 4M + S. The logic decodes the RATIO register into m4, s1 and s0, and never
-sets m4 = 1 with S > 0.
+The divider divides by N = 4M + S, with a 4/5 prescaler and a pulse-swallow counter. Write N to RATIO
+and the logic decodes it into m4, s1 and s0. It never sets m4 = 1 with S > 0.
 
-| N | output at 312.5 MHz | m4 | s1 | s0 |
-|---|---|---|---|---|
-| 12 | 3.750 GHz | 0 | 0 | 0 |
-| 13 | 4.0625 GHz | 0 | 0 | 1 |
-| 14 | 4.375 GHz | 0 | 1 | 0 |
-| 15 | 4.6875 GHz | 0 | 1 | 1 |
-| 16 | 5.000 GHz | 1 | 0 | 0 |
+| N | output at 312.5 MHz | M | S | m4 | s1 | s0 |
+|---|---|---|---|---|---|---|
+| 12 | 3.750 GHz | 3 | 0 | 0 | 0 | 0 |
+| 13 | 4.0625 GHz | 3 | 1 | 0 | 0 | 1 |
+| 14 | 4.375 GHz | 3 | 2 | 0 | 1 | 0 |
+| 15 | 4.6875 GHz | 3 | 3 | 0 | 1 | 1 |
+| 16 | 5.000 GHz | 4 | 0 | 1 | 0 | 0 |
 
 ## Registers
 
-The bus is synchronous to ref: a write takes effect on the ref rising edge with we = 1, and rdata follows
-addr. All registers are 16 bits wide.
+All registers are 16 bits wide. A write takes effect on the ref rising edge with we = 1, and rdata
+follows addr. Bits not listed read 0. Addresses 0x8 to 0xF read 0 and ignore writes.
 
-| addr | name | access | reset | fields |
-|---|---|---|---|---|
-| 0x0 | CTRL | rw | 0x0003 | [0] run: 1 runs the PLL, 0 stops the ring on bypass. [1] auto_cal: 1 takes the band from the search, 0 from BAND. [2] research: writing 1 starts a new search (reads 0) |
-| 0x1 | RATIO | rw | 16 | [4:0] N, 12 to 16. A value outside 12 to 16 is ignored. A new N starts a ratio change |
-| 0x2 | BAND | rw | 0 | [2:0] band used while auto_cal = 0 |
-| 0x3 | ICP_LO | rw | 0x3333 | pump code of bands 0 to 3 in [2:0], [6:4], [10:8], [14:12]. Each code is held to 2..5 on write (below 2 holds 2, above 5 holds 5) |
-| 0x4 | ICP_HI | rw | 0x3333 | pump code of bands 4 to 7, same layout and limits |
-| 0x5 | STATUS | ro | | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] sel_vco, [8:6] band in use, [12:9] sequencer state, [13] unstable, [14] acq_timeout |
-| 0x6 | EVENTS | rw1c | 0 | sticky, write 1 to clear: [0] lol seen, [1] lor seen, [2] cal_fail seen, [3] lock seen, [4] unstable seen, [5] acq_timeout seen |
+| addr | register | bits | field | access | reset | meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | [0] | run | rw | 1 | 1 runs the PLL, 0 stops the ring with the output on bypass |
+| | | [1] | auto_cal | rw | 1 | 1 takes the band from the search, 0 from BAND. A change starts a new search |
+| | | [2] | research | w | 0 | writing 1 starts a new search. It reads 0 |
+| 0x1 | RATIO | [4:0] | ratio | rw | 16 | N, 12 to 16. A write of any other 16-bit value is ignored, and a write of a new N starts a ratio change |
+| 0x2 | BAND | [2:0] | band | rw | 0 | band used while auto_cal = 0. A new value while auto_cal = 0 starts over |
+| 0x3 | ICP_LO | [2:0], [6:4], [10:8], [14:12] | icp of bands 0, 1, 2, 3 | rw | 3 each (0x3333) | pump code of each band, held to 2..5 on write |
+| 0x4 | ICP_HI | [2:0], [6:4], [10:8], [14:12] | icp of bands 4, 5, 6, 7 | rw | 3 each (0x3333) | the same for bands 4 to 7 |
+| 0x5 | STATUS | [0] | locked | ro | 0 | lock declared and the output on the ring |
+| | | [1] | lol | ro | 0 | lock lost, recovery running |
+| | | [2] | lor | ro | 0 | reference lost, brought into the ref domain |
+| | | [3] | cal_fail | ro | 0 | no band reaches the target inside the lock control range |
+| | | [4] | cal_done | ro | 0 | the band in use is final for the current start |
+| | | [5] | sel_vco | ro | 0 | the output is on the ring |
+| | | [8:6] | band | ro | 4 | band in use |
+| | | [12:9] | state | ro | 0 | sequencer state (table below) |
+| | | [13] | unstable | ro | 0 | lock lost a second time in the same band |
+| | | [14] | acq_timeout | ro | 0 | no lock 1024 ref cycles (3.28 µs) after the loop closed |
+| 0x6 | EVENTS | [0] | lol seen | rw1c | 0 | sticky, write 1 to clear |
+| | | [1] | lor seen | rw1c | 0 | |
+| | | [2] | cal_fail seen | rw1c | 0 | |
+| | | [3] | lock seen | rw1c | 0 | |
+| | | [4] | unstable seen | rw1c | 0 | |
+| | | [5] | acq_timeout seen | rw1c | 0 | |
+| 0x7 | ID | [15:0] | id | ro | 0xA4E1 | constant |
 
-The pump codes are limited to 2..5 because the loop's bandwidth stays inside 4 to 16 MHz only near the
-default code 3, and the detector bench covers codes 2 and 5. unstable is set when lock is lost a second
-time in the same band, and acq_timeout when the loop has not locked 1024 reference cycles (3.28 µs)
-after it closed. Either one parks the logic with the filter held at vmid, the pump off, the output on
-the reference and the band kept, and it hands nothing over until you start a new search: a research
-write, a ratio change, a change of the band's source, or a stop and run. cal_fail parks it the same
-way.
-| 0x7 | ID | ro | 0xA4E1 | constant |
+STATUS reads 0x0100 in reset. An event in the same cycle as a write that clears it is kept. A pump code
+written below 2 is stored as 2 and one above 5 as 5, so ICP_LO and ICP_HI read back what the pump gets.
+The codes are limited to 2..5 because the loop's bandwidth stays inside 4 to 16 MHz only near the
+default code 3, and the detector bench covers codes 2 and 5.
+
+cal_fail, unstable and acq_timeout each park the logic in FAIL. The filter is held at vmid, the pump is
+off, the output stays on the reference and the band is kept. Nothing is handed over until you start a
+new search with a research write, a ratio change, a change of the band's source, or a stop and run.
+
+| state | STATUS[12:9] | en | hold | pump_en | sel_vco |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 0 | 0 |
+| SEARCH | 1 | 1 | 1 | 0 | 0 |
+| WAIT (band override) | 2 | 1 | 1 | 0 | 0 |
+| ACQUIRE | 3 | 1 | 0 | 1 | 0 |
+| LOCKED | 4 | 1 | 0 | 1 | 1 |
+| FAIL | 5 | 1 | 1 | 0 | 0 |
+| LOR | 6 | 1 | held | 0 | held |
 
 ## Bring-up
 
-The sequence below is the C++ driver's (sw/), and each step has run in the logic bench against the model.
-Every wait and time-out of the driver is counted on your host's own timer, because the register bus
-stops with the reference.
+The C++ driver in sw/ brings the part up as below. You supply its bus calls and your host's timer, and
+every wait and time-out is counted on that timer, because the register bus stops with the reference.
 
-1. Release rst_n. With the reset values alone the PLL searches and locks at N = 16: en and hold rise on
-   the third ref edge, the search waits 128 ref cycles for vctrl to settle at vmid, counts, and then
-   releases the loop. Lock is declared after 13 lock windows in a row that count exactly 32.
-2. For another ratio, call `power_up(n)`. It stops the PLL, writes RATIO (and the pump codes, 2 to 5),
-   clears EVENTS and runs it again, so that the search runs once at the new ratio.
-3. Poll STATUS until locked = 1 and sel_vco = 1 (`wait_lock()`). A cal_fail result means that no band
-   reaches the target inside the lock control range, and the part can't run at that ratio. acq_timeout
-   means that the loop did not lock within 3.28 µs of closing, and unstable that it lost lock twice in
-   the same band. In all three the output stays on the reference until you start a new search
-   (`research()`).
-4. To move between ratios while running, write RATIO (`change_ratio(n)`): the output goes to bypass,
-   the band is searched again, and the output returns to the ring after lock. The current N changes
-   nothing and returns at once.
-5. On a loss of lock the logic returns the output to the reference and searches again by itself. On a
-   loss of reference it turns the pump off, holds the band and the output, raises lor, and searches again
-   once the reference is back. The driver sees the loss on the lor pin, or when a bus access times out,
-   and waits it out with `recover()`.
+1. Release rst_n. With the reset values alone the PLL starts at N = 16. en and hold rise on the third
+   ref edge, the search waits 128 ref cycles for vctrl to settle at vmid, counts, and closes the loop.
+   Lock is declared after 13 lock windows in a row that each count exactly 32.
+2. Call `check_id()`, which reads ID and expects 0xA4E1.
+3. At N = 16, call `wait_lock()`. It polls STATUS every 30 ns until locked = 1 and sel_vco = 1, for up
+   to 6 µs. It returns early with `cal_fail`, `unstable`, `acq_timeout` or `lost_reference` when the
+   logic raises that flag or the bus stops answering.
+4. For another ratio or other pump codes, call `power_up(n, pump)`. It refuses N outside 12 to 16 and
+   codes outside 2 to 5 before any write. It writes CTRL = 0x0002 (stop), RATIO, ICP_LO and ICP_HI, reads
+   RATIO back, clears EVENTS, writes CTRL = 0x0003 (run with the search) and waits for lock as in step 3.
+5. Act on the result. `cal_fail` means that no band reaches the target inside the lock control range, so
+   the part can't run at that ratio. Call `stop()` and report it. `acq_timeout` means that the loop did
+   not lock within 3.28 µs of closing, and `unstable` that it lost lock twice in the same band. You can
+   try `research()` once and stop the part if the result repeats.
+6. Poll `take_events()` as often as your link tolerates a late reaction. It reads EVENTS, clears the bits
+   it read, and adds `NO_REFERENCE` when the lor pin is high or the bus does not answer.
+7. On any event, call `recover(events)`. After a loss of reference it waits for the bus to answer and
+   for lor to clear, for up to 20 µs each, and then for lock. After a loss of lock it waits for lock. The
+   logic itself returns the output to the reference, searches again and hands back on lock.
 
-The logic bench (`logic`, model fitted at tt, the whole logic and this driver in d_cosim, with a 100 MHz
-host clock for the driver's timer) runs eleven scenarios of the driver: power-up and lock at N = 16
-(2.58 µs from reset release, band 6) and at N = 12 after refusing pump codes 1 and 6; a target no band
-reaches (cal_fail, never locked); every band 12 % short of 5 GHz (band 7 kept, locked at 0.399 V); a
-ratio change from 16 to 12, with the unchanged N returning at once and a write of 11 ignored; a loss
-of lock (the reference stepped to 234.4 MHz), bypass and a new search; a loss of reference while locked
-(pump off 25.6 ns after the last edge, vctrl droop 87.3 mV at most over a 1 µs gap), seen by the
-driver's bus time-out 176 ns after the last edge, and its return (locked again 2.57 µs after it); a
-loss of reference during the search, seen on the lor pin 111 ns after the last edge; a band override
-held a cycle in 400 short of its target, which never declares lock, parks at the acquisition time-out
-and locks after `release_override()`; a search from vctrl near 0 V against one from vmid; and 37 lock
-windows with the ref-to-fb offset swept from +7.7 to −6.3 ps, 24 of them within 1.5 ps of zero, under
-1 ps rms reference jitter.
+| routine | bus accesses | returns |
+|---|---|---|
+| `change_ratio(n)` | reads RATIO. A new N is written, then STATUS is polled until cal_done = 0 (up to 200 ns) and until lock | as `wait_lock()`, at once for the current N on a locked part, `refused` outside 12 to 16 |
+| `research()` | reads CTRL, writes it back with run = 1 and research = 1, then waits as `change_ratio` | as `wait_lock()` |
+| `override_band(b)` | writes BAND = b and CTRL = 0x0001, then waits for cal_done = 0 | false when the bus did not answer |
+| `release_override()` | writes CTRL = 0x0003, then waits for cal_done = 0 | false when the bus did not answer |
+| `stop()` | writes CTRL = 0x0002 | false when the bus did not answer |
+
+The logic bench (`signoff sim signoff/akerin.toml logic --corner tt`, model fitted at tt, the whole logic
+and this driver in d_cosim, with a 100 MHz host clock for the driver's timer) runs eleven scenarios of
+the driver. In the CI run above they gave the following.
+
+| case | what it shows | figure |
+|---|---|---|
+| power_up_16 | lock from reset values with no bus write | locked 2.58 µs after reset release, band 6 |
+| power_up_12 | pump codes 1 and 6 refused before any write, then `power_up(12)` | locked 2.38 µs after reset release |
+| cal_fail | every band too slow | cal_fail, never locked, stopped |
+| short_bands | every band 12% short of 5 GHz | band 7 kept with cal_fail = 0, locked at 0.399 V |
+| ratio_change | 16 to 12, the unchanged N and a write of 11 | unchanged N returns at once, 11 ignored |
+| loss_of_lock | the reference stepped to 234.4 MHz | lol, bypass, a new search and lock |
+| lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.6 ns after the last edge, vctrl droop 87.3 mV, seen after 176 ns, locked again 2.57 µs after the return |
+| lor_search | an outage during the search, seen on the lor pin | seen 111 ns after the last edge |
+| band_override | a band held a cycle in 400 short of its target | no lock, acquisition time-out, lock after `release_override()` |
+| search_zero_vmid | a search started near 0 V against one from vmid | the same band |
+| lock_windows | 37 lock windows, ref-to-fb offset swept from +7.7 to −6.3 ps, 1 ps rms reference jitter | no loss of lock |
 
 ## What was not run
 
-- Nothing analog is drawn on this kit, so no figure comes from an extracted layout. The report of every
-  margin with wire loads doubled, and the runs at the corners' crossings, are not made yet.
+- Nothing analog is drawn on this kit, so no figure comes from an extracted layout, and every wire load
+  is the estimated 0.15 fF a net. The report of every margin with wire loads doubled, and the runs at the
+  corners' crossings, are not made yet.
+- The logic has not been through the stock OpenROAD flow yet, so its layout, area, power and timing are
+  not given, and its layout fault is not written.
 - Random jitter and phase noise are estimates from the ring's impulse sensitivity and .noise, with the
-  reference taken as ideal: ngspice has no periodic noise analysis and its devices are silent in a
-  transient. The pump's noise uses an assumed gm/I of 10 /V, the divider an assumed 0.1 ps an edge.
-- The logic has not been through the stock OpenROAD flow yet, so its area, power and timing are not
-  given.
+  reference taken as ideal, because ngspice has no periodic noise analysis and its devices are silent in
+  a transient. The pump's noise uses an assumed gm/I of 10 /V, the divider an assumed 0.1 ps an fb edge,
+  and the ring's noise is measured at the N = 16 lock point and scaled as f² to the other ratios.
 - Mismatch is drawn only where a bench says so (detector, buffer, and the bias block's spread run).
+- The logic bench runs at tt only. The power figure is at tt only and leaves out the logic.
