@@ -44,7 +44,7 @@ phase-noise: deps build
 # The dump amplifier's check at its weakest corner; not part of CI.
 .PHONY: pump-dump
 pump-dump: deps
-	signoff sim benches/dev/pump-dump.toml dump --corner ss_cold --out build/sig-pump-dump
+	signoff sim dev/pump-dump.toml dump --corner ss_cold --out build/sig-pump-dump
 
 # seeded band margin at the tightest corner
 # Band 7 at ss_hot over 30 seeds, two runs at a time; outside CI (about 15 minutes).

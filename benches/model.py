@@ -16,7 +16,7 @@ RATIOS = (12, 13, 14, 15, 16)
 T_COLD = 3.5e-6
 RC_CASES = ((0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2))
 # Seeded sigma of the pump unit current: the bias block's share, 30 seeds of 12 mV at tt
-# (`signoff sim benches/dev/bias-mismatch.toml spread --corner tt`). The pump's own arrays add to it.
+# (`signoff sim dev/bias-mismatch.toml spread --corner tt`). The pump's own arrays add to it.
 ICP_SIGMA = 0.070
 # the registers accept pump codes 2..5 (default 3)
 PUMP_CODES = (2, 5)

@@ -105,7 +105,7 @@ another run.
      - Single-instance bias mirrors spread the pump current and vmid so far under mismatch that the bandwidth and the lock point leave their ranges at about 2σ.
      - high
      - The mirrors, amplifier pairs, beta multiplier and vmid sink are split into unit instances with source resistors on the mirror groups (blocks/akerin_bias.sp).
-     - The seeded bias run `signoff sim benches/dev/bias-mismatch.toml spread --corner tt` gives σ = 7.0% on I_u, at ±3σ of which the `model` bench prints bandwidth and phase margin as notes.
+     - The seeded bias run `signoff sim dev/bias-mismatch.toml spread --corner tt` gives σ = 7.0% on I_u, at ±3σ of which the `model` bench prints bandwidth and phase margin as notes.
    * - R-5
      - The dump amplifier's tails can't carry the pump codes of 4 and above.
      - high

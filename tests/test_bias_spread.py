@@ -1,4 +1,4 @@
-"""Tests of the bias spread script's seeding and statistics (benches/dev/bias_mismatch.py)."""
+"""Tests of the bias spread script's seeding and statistics (dev/bias_mismatch.py)."""
 
 import importlib.util
 import pathlib
@@ -8,7 +8,7 @@ import pytest
 
 from akerin.spice import SimError
 
-_PATH = pathlib.Path(__file__).resolve().parents[1] / "benches" / "dev" / "bias_mismatch.py"
+_PATH = pathlib.Path(__file__).resolve().parents[1] / "dev" / "bias_mismatch.py"
 _spec = importlib.util.spec_from_file_location("bias_mismatch", _PATH)
 bm = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bm)

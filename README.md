@@ -78,7 +78,7 @@ over the corners is given, with its corner.
 | flow_routed, flow_slack | | not measured | | the stock flow is not built yet | |
 
 The `model` bench also prints, as notes, bandwidth and phase margin at ±3σ of the pump unit current
-(σ = 7.0% from the bias block's seeded run, `signoff sim benches/dev/bias-mismatch.toml spread --corner
+(σ = 7.0% from the bias block's seeded run, `signoff sim dev/bias-mismatch.toml spread --corner
 tt`) and at pump codes 2 and 5, the ends of the range the registers accept. The noise budget's largest
 shares at ss_hot are the V-to-I pass and copy devices, the diode Nd and the V-to-I amplifier (model
 bench notes, same run). Two make targets run outside CI and are recorded on the block pages:
@@ -148,7 +148,8 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list, an
 | folder | what |
 |---|---|
 | blocks/ | the nine analog leaf blocks, one .subckt a file, and akerin_pll.sp wiring them |
-| benches/ | the signoff benches (decks and the Python that runs and measures them); dev/ holds development configurations |
+| benches/ | the signoff benches: decks and the Python that writes their cases and measures them |
+| dev/ | development configurations and decks, run by hand or by the make targets outside CI |
 | akerin/ | Python: ngspice runner, measurements, VCO, pump and divider characterisation, block fits, the model's driver, the noise budget |
 | model/ | the behavioural loop: OpenVAF ring, XSPICE detector and divider, pump, filter, hold path |
 | rtl/ | the logic, one module a file, and its d_cosim tops |

@@ -151,7 +151,7 @@ divide a device's share by the square root of k and leave the nominal circuit as
 | start-up, supply ramp to I0 at 95% | 23.4 ns | bias, tt |
 
 The vco bench is `signoff sim signoff/akerin.toml vco --corner C` and the bias bench is
-`signoff sim benches/dev/bias-vco.toml bias --corner C`, both on the schematic. The tuning curves at tt
+`signoff sim dev/bias-vco.toml bias --corner C`, both on the schematic. The tuning curves at tt
 are below (`make vco-tt`, schematic).
 
 ![akerin_vco tuning at tt](plots/vco_tuning.png)
@@ -201,7 +201,7 @@ and the figures at ss_cold moved by 0.01 mV since.
 ![hold settling at ss_cold](plots/hold_settle.png)
 
 In lock the hold gate's leakage into vctrl is at most 0.27 nA at ff_hot over vctrl = 0.20 to 0.45 V,
-with the keeper holding vmid at 0.463 V (`signoff sim benches/dev/hold-leak.toml leak --corner ff_hot`,
+with the keeper holding vmid at 0.463 V (`signoff sim dev/hold-leak.toml leak --corner ff_hot`,
 a DC sweep, schematic). Note that vmid is not regulated in lock at ff_hot, because Npo's subthreshold
 current at the highest gb that A2 gives exceeds the 4 uA keeper. Through Rf, the leakage on gf moves
 it 0.62 mV from gr at ff_hot.
@@ -209,7 +209,7 @@ it 0.62 mV from gr at ff_hot.
 ## Mismatch
 
 Mismatch is drawn as a threshold shift of 12 mV (sigma) on every transistor instance, with fixed
-seeds. The bias block's spread comes from `signoff sim benches/dev/bias-mismatch.toml spread --corner C`
+seeds. The bias block's spread comes from `signoff sim dev/bias-mismatch.toml spread --corner C`
 (30 seeds from 7000, the bias block alone with hold = 1 and its outputs into NMOS diodes, read 100 to
 119 ns after the supply ramp, schematic).
 

@@ -65,7 +65,7 @@ The duty row misses its stretch limit at every corner, because the ring's own mi
 at ss_hot, and the noise budget's largest share there is the ring's control chain.
 
 The seeded spread of the bias block (30 seeds of 12 mV on every transistor, tt,
-`signoff sim benches/dev/bias-mismatch.toml spread --corner tt`, schematic) is σ = 7.0% for the pump unit
+`signoff sim dev/bias-mismatch.toml spread --corner tt`, schematic) is σ = 7.0% for the pump unit
 current I_u, 6.8% for the ring's I0 and 8.9 mV for vmid. The `model` bench prints the bandwidth and phase
 margin at ±3σ of I_u as notes.
 

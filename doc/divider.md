@@ -119,7 +119,7 @@ and the new ratio. The runs below ignore two fb periods after each change.
 
 ## Results
 
-Each run is `signoff sim benches/dev/divider.toml BENCH --corner C`, and the table names its bench
+Each run is `signoff sim dev/divider.toml BENCH --corner C`, and the table names its bench
 and corner. Each bench runs every ratio 12 to 16 in one transient. The clock is a pulse source behind
 a two-inverter driver in the deck, and the controls come through 1 kΩ with 20 ps edges. fb is loaded
 by three 3-fin inverters. Each ratio runs 7 fb periods, of which the last 4 are counted, and

@@ -148,7 +148,7 @@ reference cycles after which the start from vdd stays within 10 mV.
 In lock, hold = 0 and holdb = vdd. The PMOS has its gate at vdd and its source at no more than 0.45 V,
 and the NMOS has its gate at 0 V and its source at no less than 0.20 V, so each device sits at least
 0.2 V below threshold and leaks under a nanoampere into vctrl. At ff_hot the worst leakage over 0.20 to
-0.45 V is 0.24 nA, at 0.20 V (`signoff sim benches/dev/hold-leak.toml leak --corner ff_hot`,
+0.45 V is 0.24 nA, at 0.20 V (`signoff sim dev/hold-leak.toml leak --corner ff_hot`,
 schematic).
 
 The PMOS's well is tied to vdd, which is why akerin_lpf has a vdd port. In hold, holdb is at 0 V while
@@ -166,7 +166,7 @@ spur are stated over it.
 ### Pump current against vctrl
 
 Bias and pump at code 3, up held on and then dn held on, vctrl forced, 10 ns a level. Each row is a
-`signoff sim benches/dev/pfd-cp-lpf.toml pump_iv --corner C` run (schematic).
+`signoff sim dev/pfd-cp-lpf.toml pump_iv --corner C` run (schematic).
 
 | corner | up / dn at 0.20 V (µA) | up / dn at 0.30 V (µA) | up / dn at 0.45 V (µA) |
 |---|---|---|---|

@@ -1,7 +1,7 @@
 # Bias: in lock the kept vmid sits above 0.465 vdd at ff_hot
 
 **Run:** DC sweep of vctrl from 0.20 to 0.45 V, lock mode (en = 1, hold = 0), ff_hot, bias block and
-filter alone, the mirror outputs into NMOS diodes (`signoff sim benches/dev/hold-leak.toml leak
+filter alone, the mirror outputs into NMOS diodes (`signoff sim dev/hold-leak.toml leak
 --corner ff_hot`).
 
 **What happened:** with the vmid buffer left on in lock and a 4 uA keeper in place of the 80 uA sink,

@@ -1,6 +1,6 @@
 # Bias: the doubled vmid buffer pair raised vmid's sinking Rout at ss_hot
 
-**Run:** `signoff sim benches/dev/bias-vco.toml bias --corner ss_hot` (schematic) on the blocks of
+**Run:** `signoff sim dev/bias-vco.toml bias --corner ss_hot` (schematic) on the blocks of
 commit 5e453f8 and of commit 2ddb178, whose vmid buffer pair and loads were doubled in units to cut the
 vmid offset for band 7's seeded margin.
 
@@ -28,7 +28,7 @@ where it was.
 | bias power in hold, ss_hot | 0.149 mW | 0.149 mW | 0.150 mW |
 | Rout sinking / sourcing, tt | | 55 / 32 Ohm | 54 / 33 Ohm |
 
-With `signoff sim benches/dev/bias-mismatch.toml spread --corner ss_hot` (30 seeds) the attempt keeps
+With `signoff sim dev/bias-mismatch.toml spread --corner ss_hot` (30 seeds) the attempt keeps
 the doubled pair's vmid sigma (5.71 mV against 5.78 mV, and 8.95 mV with the 8 + 8 pair) and lowers the
 mean offset from +5.8 to +4.8 mV.
 

@@ -1,6 +1,6 @@
 # cp: large phase errors gave 20% less charge than Icp * dt
 
-**Run:** `signoff sim benches/dev/pfd-cp-lpf.toml pfdcp_dev --corner tt`, the dump amplifier with 4 uA
+**Run:** `signoff sim dev/pfd-cp-lpf.toml pfdcp_dev --corner tt`, the dump amplifier with 4 uA
 tails.
 
 **What failed:** the net charge for fb lagging by 200 ps was +2.43 fC and for fb leading by 200 ps

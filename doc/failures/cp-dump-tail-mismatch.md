@@ -1,6 +1,6 @@
 # cp: one threshold draw took the dump amplifier's tail under code 7
 
-**Run:** `make pump-dump` (benches/dev/pump_dump.py: bias and pump at code 7, up held on and then dn
+**Run:** `make pump-dump` (dev/pump_dump.py: bias and pump at code 7, up held on and then dn
 held on, vctrl forced to 0.20 to 0.45 V in 50 mV steps, 30 seeds 7300..7329 of 12 mV delvtrand on every
 transistor, each seed from the nominal power-up's state), ss_cold, schematic. The same bench ran on the
 previous akerin_cp for the figures before.

@@ -1,7 +1,7 @@
 # cp: up current falls at the top of the control range
 
 **Run:** DC decks of akerin_cp (vctrl forced, code 3) at ss_hot and tt, and
-`signoff sim benches/dev/pfd-cp-lpf.toml pfdcp_dev --corner tt`.
+`signoff sim dev/pfd-cp-lpf.toml pfdcp_dev --corner tt`.
 
 **What failed:** with 2-fin PMOS units and 2-fin steering switches, Iup at vctrl = 0.45 V was 14.3 uA at
 tt (-7% from its value at 0.325 V) and 12.7 uA at ss_hot (-20%). The PMOS steering switch has only

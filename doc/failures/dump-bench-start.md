@@ -1,6 +1,6 @@
 # Dump bench: seeded runs that start from 0 V or from a guessed operating point
 
-**Run:** the first cuts of benches/dev/pump_dump.py at ss_cold, 30 seeds of 12 mV delvtrand, schematic.
+**Run:** the first cuts of dev/pump_dump.py at ss_cold, 30 seeds of 12 mV delvtrand, schematic.
 
 **What failed:** from 0 V with uic, as akerin.pumpchar's current table starts, the bias of seeds 7310
 and 7315 had not started after 60 ns (iu_cp at 0.06 V at 40 ns, the pump's up current 0.06 uA), and seed

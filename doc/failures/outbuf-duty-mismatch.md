@@ -1,6 +1,6 @@
 # outbuf: duty under mismatch came within 0.2% of the limit at ss_cold
 
-**Run:** `signoff sim benches/dev/selector-outbuf.toml buffer --corner ss_cold` with the first cut
+**Run:** `signoff sim dev/selector-outbuf.toml buffer --corner ss_cold` with the first cut
 (buffer stages of 1, 4, 2 x 8 and 4 x 16 fins; the selector's ck-path NANDs as single 2- and 3-fin
 devices): 30 seeds, duty at 5 GHz 49.60 +- 0.47% (sigma), lowest 48.20% against the stretch limit of 48.
 Passed, with no margin for a second draw of seeds.

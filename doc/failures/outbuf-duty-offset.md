@@ -1,6 +1,6 @@
 # outbuf: the first cut's output duty sat 0.7% low
 
-**Run:** `signoff sim benches/dev/selector-outbuf.toml buffer --corner tt`, first cut (3 seeds):
+**Run:** `signoff sim dev/selector-outbuf.toml buffer --corner tt`, first cut (3 seeds):
 duty_nominal_pct 49.49 (3.75 GHz) and 49.31 (5.0 GHz); the seeds 48.86..49.43. Inside 50 +- 2%, but 0.7%
 of the window gone before mismatch.
 

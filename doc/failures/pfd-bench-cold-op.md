@@ -1,6 +1,6 @@
 # pfdcp_dev bench: no operating point at -40 C
 
-**Run:** `signoff sim benches/dev/pfd-cp-lpf.toml pfdcp_dev --corner ss_cold`, the deck that started each
+**Run:** `signoff sim dev/pfd-cp-lpf.toml pfdcp_dev --corner ss_cold`, the deck that started each
 transient from an operating point. The same deck ran at tt.
 
 **What happened:** "Transient op failed, timestep too small" after gmin and source stepping; every node

@@ -1,6 +1,6 @@
 # Prescaler and swallow counter: no DC operating point with the clock at a rail
 
-**Run:** the first `divider` run at tt (`signoff sim benches/dev/divider.toml divider --corner tt`), and
+**Run:** the first `divider` run at tt (`signoff sim dev/divider.toml divider --corner tt`), and
 two hand decks of the divider alone (constant supplies, ck held at 0 V, at vdd and at vdd/2).
 
 **What happened:** ngspice could not find the transient's initial operating point: dynamic gmin

@@ -1,6 +1,6 @@
 # selector: the handover bench found no operating point at ss_cold
 
-**Run:** `signoff sim benches/dev/selector-outbuf.toml selector --corner ss_cold` (first cut of
+**Run:** `signoff sim dev/selector-outbuf.toml selector --corner ss_cold` (first cut of
 benches/selector.py). The same deck ran at tt and ff_hot.
 
 **What happened:** ngspice stopped before the transient: "Transient op failed, timestep too small",

@@ -2,7 +2,7 @@
 
 **Run:** `make band-margin-seeded` (the vco bench at ss_hot with AKERIN_VCO_SEEDS=30, seeds 5000 to
 5029, schematic), with `signoff sim signoff/akerin.toml vco --corner C` at the five corners and
-`signoff sim benches/dev/bias-mismatch.toml spread --corner ss_hot` for each change.
+`signoff sim dev/bias-mismatch.toml spread --corner ss_hot` for each change.
 
 **Before** (the blocks of commit 5e453f8): dr2_margin_seeded_pct = -2.15% (seed 5026) with 6 of 30 seeds
 below 0. Band 7's tuning below vmid was 18.9 +- 3.0% over the seeds against 17.76% nominal, and its

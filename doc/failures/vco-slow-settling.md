@@ -1,6 +1,6 @@
 # VCO bench: the V-to-I slewed on the band-to-band vctrl step
 
-Run: `signoff sim benches/dev/bias-vco.toml vco --corner tt`, 2026-12-21 20:14 (6 min 50 s run), schematic.
+Run: `signoff sim dev/bias-vco.toml vco --corner tt`, 2026-12-21 20:14 (6 min 50 s run), schematic.
 
 Seen: at the first level of each band (vctrl stepping from 0.50 V back to 0.15 V) the ring's period was
 still moving 1% two nanoseconds after the step (band 7: 114 -> 193 ps over 12 periods), while the 60 mV

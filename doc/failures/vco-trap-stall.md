@@ -1,6 +1,6 @@
 # VCO bench: trap stalled at ff_cold with a 3 ps maximum step
 
-Run: `signoff sim benches/dev/bias-vco.toml vco --corner ff_cold`, 2026-12-21 20:37..20:41 (three attempts).
+Run: `signoff sim dev/bias-vco.toml vco --corner ff_cold`, 2026-12-21 20:37..20:41 (three attempts).
 
 Seen: "Timestep too small; time = 51.8 ns (then 38.3 ns, 24.1 ns), timestep = 3.75e-24: trouble with node
 en"; ngspice exit 1, the bench exited 1 and printed no figure. tt, ss_hot and ff_hot had run with the

@@ -1,6 +1,6 @@
 # VCO: the widened V-to-I settled too slowly for the tuning sweep
 
-Run: `signoff sim benches/dev/bias-vco.toml vco --corner tt` with the V-to-I of the note on its lost gain at the range's ends (input pairs
+Run: `signoff sim dev/bias-vco.toml vco --corner tt` with the V-to-I of the note on its lost gain at the range's ends (input pairs
 1 fin, Cc = 80 fF), 2026-12-21 20:53..21:07 (two runs: levels alternately up and down, then always up);
 periods read from the run's ck.tsv, schematic.
 

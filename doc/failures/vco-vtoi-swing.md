@@ -1,6 +1,6 @@
 # VCO: the V-to-I lost its gain at the ends of the control range
 
-Runs: `signoff sim benches/dev/bias-vco.toml vco` at tt, ss_hot, ff_hot (2026-12-21 20:14..20:36), then a DC probe
+Runs: `signoff sim dev/bias-vco.toml vco` at tt, ss_hot, ff_hot (2026-12-21 20:14..20:36), then a DC probe
 of the V-to-I (vctrl swept 0.10..0.55 V, error = v(vr) - vctrl) at ss_cold, ss_hot
 and ff_hot, 20:49..20:52; schematic.
 
