@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from akerin import blockfit, pumpchar, spice
+from deckparams import brace_names, include_params as params_of  # noqa: E402
 
 PS = 1e-12
 VDD = 0.7
@@ -164,23 +165,6 @@ def test_window_mean_is_time_weighted():
 # case includes and the committed decks
 
 HEADER_PARAMS = {"vdd", "cwire", "rspread", "cspread"}
-
-
-def params_of(text):
-    """name -> value text of every .param in an include."""
-    out = {}
-    for ln in text.splitlines():
-        if ln.lower().startswith(".param"):
-            out.update(item.split("=", 1) for item in ln.split()[1:])
-    return out
-
-
-def brace_names(deck):
-    """Every parameter a deck takes in its {} expressions."""
-    names = set()
-    for expr in re.findall(r"\{([^}]*)\}", deck):
-        names |= set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expr))
-    return names
 
 
 def pwl_points(line):

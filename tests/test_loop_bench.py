@@ -12,6 +12,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
+from deckparams import brace_names, include_params  # noqa: E402
 
 VDD = 0.7
 TREF = loop.TREF
@@ -376,22 +377,6 @@ def deck_env(tmp_path, monkeypatch):
     for name in ("header", "netlist"):
         (tmp_path / name).write_text("* corner file\n")
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / name))
-
-
-def include_params(text):
-    """name -> value text of every .param line."""
-    out = {}
-    for ln in text.splitlines():
-        if ln.lower().startswith(".param"):
-            out.update(item.split("=", 1) for item in ln.split()[1:])
-    return out
-
-
-def brace_names(deck):
-    names = set()
-    for expr in re.findall(r"\{([^}]*)\}", deck):
-        names |= set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expr))
-    return names
 
 
 def test_open_deck_writes_its_state_and_resets_the_divider(tmp_path, monkeypatch):

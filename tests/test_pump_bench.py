@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from akerin import pumpchar, spice
+from deckparams import brace_names, include_params  # noqa: E402
 
 _PATH = pathlib.Path(__file__).resolve().parents[1] / "benches" / "pump.py"
 _spec = importlib.util.spec_from_file_location("pump_bench", _PATH)
@@ -405,22 +406,6 @@ def test_dump_deck_from_a_state_holds_it_and_starts_with_hold_high():
     assert "wrdata state.tsv all" in up and up.count(" uic") == 1 and "Vdd vdd 0 pwl(0 0 1n" in up
     assert float(include_params(up)["tstop"]) == pytest.approx(pumpchar.POWERUP_S)
     assert float(include_params(up)["thold"]) == pytest.approx(pumpchar.POWERUP_HOLD_S)
-
-
-def include_params(text):
-    """name -> value text of every .param line."""
-    out = {}
-    for ln in text.splitlines():
-        if ln.lower().startswith(".param"):
-            out.update(item.split("=", 1) for item in ln.split()[1:])
-    return out
-
-
-def brace_names(deck):
-    names = set()
-    for expr in re.findall(r"\{([^}]*)\}", deck):
-        names |= set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", expr))
-    return names
 
 
 @pytest.mark.parametrize("kw", [{}, {"powerup": True}, {"state": {"vbn": 0.25}}])
