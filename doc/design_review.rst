@@ -50,7 +50,7 @@ another run.
      - The band plan tolerates less corner spread of the ring than a hold-point current from the beta multiplier gives.
      - high
      - The hold-point current comes from the V/R reference and the band capacitors are sized from the measured corner spread.
-     - The `vco` bench prints f_vmid_b0_ghz and f_vmid_b7_ghz at five corners and rows vco_low, vco_high and band_overlap are met, with doubled wire loads pending (wire-load-report).
+     - The `vco` bench prints f_vmid_b0_ghz and f_vmid_b7_ghz at five corners, rows vco_low, vco_high and band_overlap are met, and `make wireload` gives the spread K at 0.15 and 0.3 fF.
    * - DR-8
      - The jitter budget was mis-added and not stated at the worst corner.
      - medium
@@ -189,8 +189,8 @@ another run.
    * - R-21
      - The buffer bench feeds the selector from a 50% source, so the duty figure leaves out the ring, whose single-device mirrors also spend the band margin under mismatch.
      - high
-     - The ring's starvers, diodes, Mvi, Mvc, restorer and ck driver are parallel unit instances of the same total fins (blocks/akerin_vco.sp), and the buffer bench runs from the ring with the ring, selector and buffer seeded.
-     - Row duty_stretch (`buffer` bench) misses at every corner and `make band-margin-seeded` gives −2.15% at ss_hot, both listed in signoff/pending (stretch-duty, band-margin-seeded) with their failure notes.
+     - The ring's starvers, diodes, Mvi, Mvc, restorer and ck driver, and the V-to-I amplifier's pairs and loads and the vmid buffer's pair, are parallel unit instances of the same total fins, and the buffer bench runs from the ring with the ring, selector and buffer seeded.
+     - `make band-margin-seeded` gives +0.96% at worst at ss_hot (seed 5017, no seed of 30 below 0); row duty_stretch (`buffer` bench) misses at every corner and is listed in signoff/pending (stretch-duty) with its failure notes.
    * - R-22
      - The static phase error is benched at pump code 3 only, while the off columns' leakage at the lowest codes adds an error that no bench sees.
      - medium

@@ -83,8 +83,8 @@ tt`) and at pump codes 2 and 5, the ends of the range the registers accept. The 
 shares at ss_hot are the V-to-I pass and copy devices, the diode Nd and the V-to-I amplifier (model
 bench notes, same run). Two make targets run outside CI and are recorded on the block pages:
 `make pump-dump` (the dump node at code 7, ss_cold, 30 seeds: 68.7 mV at 3σ against 80 mV) and
-`make band-margin-seeded` (band 7's tuning margin at ss_hot over 30 seeds: −2.15% at worst, a miss listed
-in signoff/pending). The phase-noise plot doc/plots/phase_noise.png is `make phase-noise` (the model
+`make band-margin-seeded` (band 7's tuning margin at ss_hot over 30 seeds: +0.96% at worst, seed 5017,
+with the V-to-I amplifier and the vmid buffer in unit instances). The phase-noise plot doc/plots/phase_noise.png is `make phase-noise` (the model
 bench at ss_hot), the lock transient doc/plots/lock_transient.png is `make loop-tt`, the tuning curves
 doc/plots/vco_tuning.png are `make vco-tt`, and doc/plots/hold_settle.png is the hold bench at ss_cold.
 
