@@ -61,7 +61,8 @@ value.
 | unknown outputs after reset | | 0 | | | 0 | `logic`, Icarus RTL simulation | tt only |
 
 The duty row misses its stretch limit at every corner, because the ring's own mismatch gives about 1.3%
-σ of duty. No duty corrector is built yet. The jitter row misses its stretch limit at tt (4.003 ps) and
+σ of duty. A continuous duty corrector at the pin was sized and not built, because its settling does not
+fit the buffer bench. The jitter row misses its stretch limit at tt (4.003 ps) and
 at ss_hot, and the noise budget's largest share there is the ring's control chain.
 
 The seeded spread of the bias block (30 seeds of 12 mV on every transistor, tt,
@@ -71,8 +72,8 @@ margin at ±3σ of I_u as notes.
 
 Two runs outside CI are recorded on the block pages. `make pump-dump` (dump node at code 7, ss_cold, 30
 seeds, schematic) gives 68.7 mV at 3σ against 80 mV. `make band-margin-seeded` (band 7 at ss_hot, 30
-seeds, schematic) gives a tuning margin of −2.15% at worst, which misses, mostly through the vmid
-buffer's offset.
+seeds, schematic) gives a tuning margin of +0.96% at worst (seed 5017), with no seed below 0, since the
+V-to-I amplifier's pairs and loads and the vmid buffer's pair are built of unit instances.
 
 ![tuning curves](plots/vco_tuning.png)
 
@@ -246,13 +247,17 @@ the driver. In the CI run above they gave the following.
 ## What was not run
 
 - Nothing analog is drawn on this kit, so no figure comes from an extracted layout, and every wire load
-  is the estimated 0.15 fF a net. The report of every margin with wire loads doubled, and the runs at the
-  corners' crossings, are not made yet.
+  is the estimated 0.15 fF a net. The wire-load report (`make wireload`) gives every margin with that load
+  doubled, and the crossings report (`make crossings`) each block's shortest bench at the corners'
+  crossings; both are generated pages beside this one.
 - The logic has not been through the stock OpenROAD flow yet, so its layout, area, power and timing are
   not given, and its layout fault is not written.
 - Random jitter and phase noise are estimates from the ring's impulse sensitivity and .noise, with the
   reference taken as ideal, because ngspice has no periodic noise analysis and its devices are silent in
   a transient. The pump's noise uses an assumed gm/I of 10 /V, the divider an assumed 0.1 ps an fb edge,
-  and the ring's noise is measured at the N = 16 lock point and scaled as f² to the other ratios.
+  and the ring's noise is measured at the N = 16 lock point and scaled as f² to the other ratios. An
+  attempt that measures all three (kept under the tag attempt-noise-measured, not part of the product)
+  gives jitter 4.70 ps at ss_hot with the pump measured, inside the 5 ps row, but its pump run finds no
+  operating point at ff_cold.
 - Mismatch is drawn only where a bench says so (detector, buffer, and the bias block's spread run).
 - The logic bench runs at tt only. The power figure is at tt only and leaves out the logic.
