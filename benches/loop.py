@@ -51,7 +51,7 @@ NETS = ("v(vbn)", "v(vbp)", "v(iu_cp)", "v(vmid)", "v(up)", "v(upb)", "v(dn)", "
 EDGE = 20e-12
 # Keep one largest step for the open-loop and step runs, because the ring's frequency moves with it (0.05%
 # slower at 2.5 ps than at 2 ps) and the step run starts from the open-loop frequency. At 3 ps the agreement
-# moves by 1.2 points and at 4 ps trap stalls at ff_cold (doc/failures/loop-trap-stall.md).
+# moves by 1.2 points and at 4 ps trap stalls at ff_cold (see the loop bench's trap-stall failure note).
 T_MAX = 2.5e-12
 OPEN_LOOP_BOUND = 0.01
 # The step run ends MARGIN_CYCLES + LAST cycles after the model's error stays within 20 ps. Without the
@@ -206,7 +206,7 @@ def start_nodes(vctrl0, bias=None):
     """Initial conditions of the open-loop run: both filter capacitors at vctrl0, and the bias,
     detector and pump in their settled state (settled_state). The run skips the operating point
     (uic); every other node starts at 0 V under the full supply (dynamic and latching nodes have no DC
-    operating point of their own: doc/failures/loop-operating-point.md)."""
+    operating point of their own; see the loop's operating-point failure note)."""
     nodes = {"vctrl": vctrl0, "xpll.xlpf.nz": vctrl0}
     nodes.update(bias or {})
     return nodes

@@ -17,7 +17,7 @@ akerin pfd + cp + lpf development bench (transistors)
 * Every run is a power-up (uic): the supply ramps from 0 V in 0.1 ns with en low (the detector's
 * reset holds), the filter's two nodes start at their .ic level (vic), and the first reference edge
 * comes at 1.5 ns. An operating point of the whole deck does not converge at -40 C (the kit's compiled
-* BSIM-CMG has no voltage limiting; doc/failures/pfd-bench-cold-op.md).
+* BSIM-CMG has no voltage limiting; see the detector bench's cold operating-point note).
 
 .param dlyps=20 refon=1 fbon=1 vforce=0.325 rforce=1e12 enon=1 hoff=1.2n vic=0.325
 

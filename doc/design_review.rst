@@ -137,7 +137,7 @@ another run.
      - The tests use known answers with unequal values in both orders, and a missing simulator fails.
      - tests/test_loop_bench.py, test_buffer_bench.py, test_selector_bench.py, test_measure.py, test_spice.py and test_model.py hold those cases.
    * - R-11
-     - Text was untrue: a plot target, a step size, functions and tables in model/README.md, a synthesis size with no target, and files citing other documents.
+     - Text was untrue: a plot target, a step size, functions and tables on the model page, a synthesis size with no target, and files citing other documents.
      - low
      - The text is made true, or the target that makes it is added.
      - `make vco-tt` writes doc/plots/vco_tuning.png and `make rtl-synth` prints the logic's size, and the rest is checked by reading.
@@ -170,7 +170,7 @@ another run.
      - The driver counts its time-outs in reference cycles and reads lor through the ref domain, so on a part it can neither see a loss of reference nor time out.
      - high
      - The driver waits on the host's own timer, gives up a bus access that times out, reads the lor pin, returns at once from change_ratio to the current N, and its host test's fake device is stepped as the RTL is (sw/).
-     - `make sw-test`, and the `logic` bench's lor_locked (seen by the bus time-out), lor_search (seen on the lor pin), ratio_change and band_override scenarios, which run every routine of sw/README.md.
+     - `make sw-test`, and the `logic` bench's lor_locked (seen by the bus time-out), lor_search (seen on the lor pin), ratio_change and band_override scenarios, which run every routine of the driver.
    * - R-18
      - The noise budget takes df/dV(pd) across a step that removes the iu_vco injection while it adds the pd one, so its largest share is too large.
      - medium

@@ -21,15 +21,10 @@ ss_hot (47.74..52.63%) and ff_hot (47.62..52.66%) miss too; the selector and buf
 0.19 to 0.32% (sigma) over the same kind of seeds, so the ring adds about 1.3% at tt and 1.5% at the
 cold corners. The duty of r5 is three falling and two rising stage delays over the five of each, so a
 draw on one stage's devices moves its share of the period directly. A seed's duty at the two
-frequencies is correlated 0.998 (tt), so each die carries one fixed offset. A sensitivity run at tt
-that seeded one group of the VCO at a time (12 seeds, scripts kept out of the project) splits it:
-
-| seeded group | instances | duty sigma, 3.75 / 5.0 GHz (%) |
-|---|---|---|
-| starvers (4 units each) | 40 | 0.68 / 0.65 |
-| ring inverters (single 242-fin devices) | 10 | 0.54 / 0.53 |
-| restorer and ck driver (2 and 3 units) | 10 | 0.41 / 0.43 |
-| the rest (V-to-I, diodes, band switches, controls), by difference | 63 | about 0.8 |
+frequencies is correlated 0.998 (tt), so each die carries one fixed offset. The ring's starvers (4 units each),
+its inverters (single 242-fin devices), the restorer and ck driver, and the V-to-I, diodes and band
+switches all carry part of it; a split of that share by group was made outside the tree and is not
+repeated here.
 
 More units would divide each share further, at a cost in every bench that holds the ring.
 

@@ -6,11 +6,8 @@ devices): 30 seeds, duty at 5 GHz 49.60 +- 0.47% (sigma), lowest 48.20% against 
 Passed, with no margin for a second draw of seeds.
 
 **Cause:** the bench draws one 12 mV threshold shift per device instance, whatever its size, so a
-single large device averages nothing. A sensitivity run at ss_cold, 5 GHz (+12 mV on one device at a
-time, scripts kept out of the project) showed the duty moving 0.17..0.22% per device for the buffer's
-1-fin and 4-fin first two stages, 0.14% for the output NAND's pull-up and ~0.1% for each of the gate
-NAND's devices; the last two stages, already split, gave 0.04..0.10% per instance. The root sum of
-squares, 0.51%, matched the measured sigma.
+single large device averages nothing. The buffer's 1-fin and 4-fin first two stages and the output NAND's
+pull-up, each a single instance, carried most of the measured sigma.
 
 **Fix:** every device on the ck-to-pin path is split into parallel unit instances: the buffer is now
 2 x 1, 8 x 1, 6 x 4 and 8 x 8 fins (stages of 2, 8, 24, 64 fins: the first stage doubled so it could be
