@@ -23,8 +23,7 @@ cold corners. The duty of r5 is three falling and two rising stage delays over t
 draw on one stage's devices moves its share of the period directly. A seed's duty at the two
 frequencies is correlated 0.998 (tt), so each die carries one fixed offset. The ring's starvers (4 units each),
 its inverters (single 242-fin devices), the restorer and ck driver, and the V-to-I, diodes and band
-switches all carry part of it; a split of that share by group was made outside the tree and is not
-repeated here.
+switches all carry part of it.
 
 More units would divide each share further, at a cost in every bench that holds the ring.
 
