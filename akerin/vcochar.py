@@ -275,7 +275,7 @@ def measure(levels=None, name="vcochar", bands=BANDS, netlist=None, slow=1.0, po
     # run the table from the held operating point
     case, files, steps, real = table_case(levels, vdd, header, netlist, bands, start, slow)
     print(f"# vcochar: {name} table, {len(steps)} steps", flush=True)
-    folder, log = spice.run(read_deck(TABLE_DECK), name, allow=(spice.SINGULAR_AT_OP,),
+    folder, log = spice.run(read_deck(TABLE_DECK), name, allow=(spice.SINGULAR_AT_OP, spice.SINGULAR_RING_AT_OP),
                             inputs={"case.inc": case, **files})
     spice.check_op_log(log)
     tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)", "v(vmid)", "i(Vddv)", "i(Viu)"])

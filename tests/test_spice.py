@@ -232,3 +232,13 @@ def test_only_device_internal_nodes_are_allowed_a_singular_matrix():
     assert re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check node n.xvco.npi1#t")
     assert not re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check node vctrl")
     assert not re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check nodes xcp.sk6_1 and vdd")
+    assert re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check node n.xcp.nsk53#di")
+    assert not re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check node n.xcp.nsk53#dix")
+
+
+def test_singular_ring_at_op_takes_only_vco_nodes_against_a_branch():
+    ring = "Warning: singular matrix:  check nodes xvco.pbl and vddv#branch"
+    assert re.search(spice.SINGULAR_RING_AT_OP, ring)
+    assert not re.search(spice.SINGULAR_AT_OP, ring)
+    assert not re.search(spice.SINGULAR_RING_AT_OP, "Warning: singular matrix:  check nodes xbias.vk and vddv#branch")
+    assert not re.search(spice.SINGULAR_RING_AT_OP, "Warning: singular matrix:  check node xvco.pbl")

@@ -343,7 +343,7 @@ def fake_run(tmp_path, monkeypatch, i0_start, f_hz=10e9, with_i0=True, powerup_i
         assert set(inputs) == {"case.inc", "selector_ck.sp"}
         decks[name] = inputs["case.inc"]
         # only the table run may meet a singular matrix at an internal node of the operating point
-        assert allow == (() if name.endswith("_powerup") else (spice.SINGULAR_AT_OP,))
+        assert allow == (() if name.endswith("_powerup") else (spice.SINGULAR_AT_OP, spice.SINGULAR_RING_AT_OP))
         if name.endswith("_powerup"):
             (d / "tail.tsv").write_text("time v(vmid) i(Viu)\n1.6e-07 0.3255 {0:.4e}\n2e-07 0.3255 {0:.4e}\n"
                                         .format(powerup_i0))
