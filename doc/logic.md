@@ -1,17 +1,22 @@
 # Akerin logic
 
-The logic starts the PLL, places the ring's band, watches the lock and the reference, and holds the
-registers. It is synthesisable SystemVerilog in rtl/, one module a file, with akerin_ctrl at the top. It
-runs on two clocks: the reference (ref, 312.5 MHz) and the divided VCO clock (fb). The two are
+The logic brings the PLL up by itself and keeps it running. After you release rst_n it enables the bias
+and the ring, places the ring's band by a counted search, closes the loop, and hands the output over
+from the reference to the ring once it has declared lock. It then watches the lock and the reference,
+searches again by itself after either is lost, and holds the registers through which you set the ratio,
+the band and the pump codes.
+
+The logic is synthesisable SystemVerilog in rtl/, one module a file, with akerin_ctrl at the top. It
+runs on two clocks, the reference (clk_ref, 312.5 MHz) and the divided VCO clock (clk_fb). The two are
 asynchronous, and every signal that crosses between them goes through a two-flop synchroniser
 (akerin_sync) or a handshake built on one.
 
-| module | clock | what it does |
+| module | clock | function |
 |---|---|---|
-| akerin_ctrl | both | top: resets, the gates after the sequencer, the pins |
-| akerin_regs | ref | bus, registers, the pump code of the band in use |
+| akerin_ctrl | both | top level with the resets, the gates after the sequencer and the pins |
+| akerin_regs | ref | bus, registers and the pump code of the band in use |
 | akerin_seq | ref | start-up and mode sequencer |
-| akerin_bandcal | both | band search with fb counts |
+| akerin_bandcal | both | band search by fb counts |
 | akerin_lockdet | both | lock and loss of lock from 32-cycle fb counts |
 | akerin_refmon | both | loss of reference, judged in the fb domain |
 | akerin_sync | any | two-flop synchroniser, also used as a reset synchroniser |
@@ -25,51 +30,56 @@ Every output is a flop, or a gate of flops where noted.
 |---|---|---|
 | clk_ref | in | reference |
 | clk_fb | in | divided VCO clock, period 1.2 ns or longer |
-| rst_n | in | reset, asserted asynchronously, released through two flops in each domain |
+| rst_n | in | reset, asserted asynchronously and released through two flops in each domain |
 | we, addr[3:0], wdata[15:0] | in | register write on the ref rising edge with we = 1 |
 | rdata[15:0] | out | register read, combinational from addr |
 | band[2:0] | out | ring band, code up is frequency up |
 | icp[2:0] | out | pump code of the band in use (a multiplexer of register flops) |
-| m4, s[1:0] | out | divider ratio N = 4M + S, M = 4 when m4 = 1, else 3 |
+| m4, s[1:0] | out | divider ratio N = 4M + S, with M = 4 when m4 = 1 and 3 otherwise |
 | en | out | ring and bias enable |
 | hold | out | loop filter held at vmid |
 | pump_en | out | charge pump enable (the sequencer's enable, gated off by the reference monitor) |
-| sel_vco | out | output selector: 1 VCO, 0 bypass to the reference |
+| sel_vco | out | output selector, 1 for the VCO and 0 for the bypass to the reference |
 | locked | out | lock declared (gated off by the reference monitor) |
-| lol | out | lock lost, recovering |
+| lol | out | lock lost, recovery running |
 | lor | out | reference lost (the monitor's fb-domain flop) |
 | cal_fail | out | no band reaches the target inside the lock control range |
 
-## Registers
+## Bring-up from reset
 
-All registers are 16 bits wide. Writes take effect on the ref rising edge. A write to an address not
-listed is ignored, and such an address reads 0.
+With the reset values alone the PLL starts, searches and locks at N = 16, so you need no bus write.
 
-| addr | name | access | reset | fields |
-|---|---|---|---|---|
-| 0x0 | CTRL | rw | 0x0003 | [0] run: 1 runs the PLL, 0 stops the ring on bypass. [1] auto_cal: 1 takes the band from the search, 0 from BAND, and a change starts over. [2] research: writing 1 starts a new search, and the bit reads 0 |
-| 0x1 | RATIO | rw | 16 | [4:0] N, 12 to 16. A write outside 12 to 16 is ignored. A write of a new N starts a ratio change, and rewriting the current N does nothing |
-| 0x2 | BAND | rw | 0 | [2:0] band used while auto_cal = 0. A new value while auto_cal = 0 starts over |
-| 0x3 | ICP_LO | rw | 0x3333 | pump code of bands 0 to 3 in [2:0], [6:4], [10:8], [14:12], each held to 2..5, other bits read 0 |
-| 0x4 | ICP_HI | rw | 0x3333 | pump code of bands 4 to 7, same layout |
-| 0x5 | STATUS | ro | | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] sel_vco, [8:6] band in use, [12:9] sequencer state, [13] unstable, [14] acq_timeout |
-| 0x6 | EVENTS | rw1c | 0 | sticky, write 1 to clear: [0] lol seen, [1] lor seen, [2] cal_fail seen, [3] lock seen, [4] unstable seen, [5] acq_timeout seen |
-| 0x7 | ID | ro | 0xA4E1 | constant |
+1. Hold rst_n low for at least one ref period. Every output takes its reset value at once. The ring is
+   off, the output is on bypass, the band is 100, N is 16 (m4 = 1, s = 00) and icp is 3.
+2. Release rst_n. The ref domain leaves reset on the second ref rising edge. On the next edge en and
+   hold rise together and the search begins. The bus takes writes from that edge on.
+3. The search waits FIRST_COUNT_CYC (128) ref cycles with hold = 1 so that vctrl settles at vmid, and
+   then counts fb as described under the band search below. The fb domain leaves reset two fb edges
+   after the ring starts.
+4. At the end of the search hold falls and pump_en rises on the same edge (state ACQUIRE).
+5. After 13 lock windows in a row that each count exactly 32, sel_vco and locked rise on the same edge
+   (state LOCKED), and the output is handed over to the VCO.
 
-STATUS[2] is the reference monitor's trip brought into the ref domain. cal_done is 1 once the band in
-use is final for the current start, after a search or after the wait of a band override. An event in the
-same cycle as a write that clears it is kept.
+To run at another ratio, write RATIO at any time, for example right after reset. To stop the PLL,
+write CTRL = 0x0002, and write 0x0003 to start it again from step 2.
 
-Each pump code is held to 2..5 as it is written: a code below 2 is stored as 2 and one above 5 as 5, so
-ICP_LO reads back what the pump gets. The loop's bandwidth stays inside 4 to 16 MHz only near the
-default code 3 (16 µA), and the detector bench covers codes 2 and 5.
+| step, in ref cycles from the edge where en and hold rise | cycles |
+|---|---|
+| first count window opens | 129 |
+| search ends, pump on | 283 to 365 (0.91 to 1.17 µs) |
+| lock declared | 13 exact 32-cycle windows after the loop has settled, plus up to one window and a few cycles of synchronisers |
+| acquisition time-out | 1024 after the pump comes on (3.28 µs) |
 
-STATUS[13] (unstable) is set when lock is lost a second time in the same band, and STATUS[14]
-(acq_timeout) when the loop has not locked ACQ_TIMEOUT_CYC (1024) ref cycles after it closed. Either
-parks the sequencer in FAIL: the filter held at vmid, the pump off, the output on the reference, the band
-kept, and no further hand-over. Both flags, and cal_fail, are cleared by whatever starts a new search: a
-research write (the driver's `research()`), a ratio change, a change of the band's source, and run going
-0 then 1 (the driver's `stop()` then `power_up()`).
+The start fits the lock-time limit as follows. Reset to en takes 3 cycles and the search up to 1.17 µs,
+including the 0.41 µs wait. The loop then settles inside the first lock window, which is dropped, and
+lock detection takes 13 more. In the logic bench (model at tt) the search ends 1.15 µs after reset
+release at N = 16 and 0.96 µs at N = 12, and lock follows 1.43 µs later (2.58 and 2.38 µs from reset
+release, against 3 µs). ACQ_TIMEOUT_CYC is 2.3 times that acquisition, and a start that times out ends
+4.5 µs after reset release at the latest.
+
+## Sequencer states
+
+The sequencer's state is read in STATUS[12:9]. Each state sets the analog controls as below.
 
 | state | code | en | hold | pump_en | sel_vco |
 |---|---|---|---|---|---|
@@ -81,38 +91,29 @@ research write (the driver's `research()`), a ratio change, a change of the band
 | FAIL (cal_fail, unstable or acq_timeout) | 5 | 1 | 1 | 0 | 0 |
 | LOR | 6 | 1 | held | 0 | held |
 
-## Bring-up from reset
+## Registers
 
-With the reset values alone the PLL starts, searches and locks at N = 16, so you need no bus write.
+All registers are 16 bits wide. Writes take effect on the ref rising edge. A write to an address not
+listed is ignored, and such an address reads 0.
 
-1. Hold rst_n low for at least one ref period. Every output takes its reset value at once: ring off,
-   bypass, band 100, N = 16 (m4 = 1, s = 00), icp 3.
-2. Release rst_n. The ref domain leaves reset on the second ref rising edge. On the next edge en and
-   hold rise together, and the search begins. The bus takes writes from that edge on.
-3. The search waits FIRST_COUNT_CYC (128) ref cycles with hold = 1 so that vctrl settles at vmid, then
-   counts fb (below). The fb domain leaves reset two fb edges after the ring starts.
-4. At the end of the search hold falls and pump_en rises on the same edge (state ACQUIRE).
-5. After 13 lock windows in a row that each count exactly 32, sel_vco and locked rise on the same edge
-   (state LOCKED), and the output is handed to the VCO.
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | 0x0003 | [0] run, 1 runs the PLL and 0 stops the ring on bypass. [1] auto_cal, 1 takes the band from the search and 0 from BAND, and a change starts over. [2] research, writing 1 starts a new search, and the bit reads 0 |
+| 0x1 | RATIO | rw | 16 | [4:0] N, 12 to 16. A write outside 12 to 16 is ignored. A write of a new N starts a ratio change, and rewriting the current N does nothing |
+| 0x2 | BAND | rw | 0 | [2:0] band used while auto_cal = 0. A new value while auto_cal = 0 starts over |
+| 0x3 | ICP_LO | rw | 0x3333 | pump code of bands 0 to 3 in [2:0], [6:4], [10:8] and [14:12], each held to 2..5, other bits read 0 |
+| 0x4 | ICP_HI | rw | 0x3333 | pump code of bands 4 to 7, in the same layout |
+| 0x5 | STATUS | ro | | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] sel_vco, [8:6] band in use, [12:9] sequencer state, [13] unstable, [14] acq_timeout |
+| 0x6 | EVENTS | rw1c | 0 | sticky, write 1 to clear. [0] lol seen, [1] lor seen, [2] cal_fail seen, [3] lock seen, [4] unstable seen, [5] acq_timeout seen |
+| 0x7 | ID | ro | 0xA4E1 | constant |
 
-To run at another ratio, write RATIO at any time, for example right after reset. To stop, write CTRL =
-0x0002. Writing 0x0003 starts again as in step 2. If lock has not come ACQ_TIMEOUT_CYC ref cycles after
-the loop closed, the sequencer parks in FAIL with acq_timeout set, so a band that the loop can't pull in
-never leaves the part on bypass without a flag.
+STATUS[2] is the reference monitor's trip brought into the ref domain. cal_done is 1 once the band in
+use is final for the current start, after a search or after the wait of a band override. An event in the
+same cycle as a write that clears it is kept.
 
-| step (ref cycles from the edge where en and hold rise) | cycles |
-|---|---|
-| first count window opens | 129 |
-| search ends, pump on | 283 to 365 (0.91 to 1.17 µs) |
-| lock declared | 13 exact 32-cycle windows after the loop has settled, plus up to one window and a few cycles of synchronisers |
-| acquisition time-out | 1024 after the pump comes on (3.28 µs) |
-
-The start fits the lock-time limit as follows: reset to en 3 cycles, search up to 1.17 µs including the
-0.41 µs wait, then the loop settles inside the dropped first window and lock detection takes 13 more.
-In the logic bench (model at tt) the search ends 1.15 µs after reset release at N = 16 and 0.96 µs at
-N = 12, and lock follows 1.43 µs later (2.58 and 2.38 µs from reset release, against 3 µs).
-ACQ_TIMEOUT_CYC is 2.3 times that acquisition, and a start that times out ends 4.5 µs after reset
-release at the latest.
+Each pump code is held to 2..5 as it is written. A code below 2 is stored as 2 and one above 5 as 5, so
+ICP_LO and ICP_HI read back what the pump gets. The loop's bandwidth stays inside 4 to 16 MHz only near
+the default code 3 (16 µA), and the detector bench covers codes 2 and 5.
 
 ## Band search
 
@@ -120,28 +121,28 @@ The search runs with hold = 1 and the divider at the wanted N, so the ring sits 
 at vmid and the target fb count in W ref cycles is W.
 
 1. Band 100 is set and held through the wait of FIRST_COUNT_CYC cycles.
-2. Three binary steps set the trial bit, wait 8 cycles and count fb over 16 cycles. A count of 16 or
-   less keeps the bit.
+2. Three binary steps each set the trial bit, wait 8 cycles and count fb over 16 cycles. A count of 16
+   or less keeps the bit.
 3. The result b is counted over 64 cycles. A count of exactly 64 keeps b.
 4. Otherwise the neighbour towards the target (b + 1 when b counted below 64) is counted over 64 cycles
-   after an 8-cycle wait, and the nearer of the two is kept (b on a tie), unless only the other one
-   passes the limits of step 5. At band 0 or 7 with no neighbour that way, b is kept.
+   after an 8-cycle wait. The nearer of the two is kept (b on a tie), unless only the other one passes
+   the limits of step 5. At band 0 or 7, with no neighbour that way, b is kept.
 5. cal_fail is set when the kept band counted below 56 or above 76.
 
 Each wait follows a band change. A step that leaves the band unchanged opens its window on the next
 cycle.
 
-Keeping the bit on a count of 16 is what makes the three candidates enough. A 16-cycle count reads
-within one of 16·f/f_target, so a kept band is at most 1/16 fast and the band above it is surely fast.
-The nearest band is then b - 1, b or b + 1, and the sign of b's 64-cycle error shows which neighbour can
-be nearer, because the bands are monotonic. This holds while every band step exceeds 1/16 (6.25 %), and
-the ring's steps are 9 % or more. The kept band is the nearest at vmid within one count (1.6 %). The
-first cut kept the bit only below 16. With uneven steps it could then end one band low, count b and
-b + 1, and never count b + 2, the nearest (R-12).
+Keeping the bit on a count of 16 is what makes three candidates enough. A 16-cycle count reads within
+one of 16·f/f_target, so a kept band is at most 1/16 fast and the band above it is surely fast. The
+nearest band is then b − 1, b or b + 1, and because the bands are monotonic the sign of b's 64-cycle
+error shows which neighbour can be nearer. This holds while every band step exceeds 1/16 (6.25 %), and
+the ring's steps are 9 % or more. The kept band is the nearest at vmid within one count (1.6 %). A rule
+that kept the bit only on a count below 16 could end one band low when the steps are uneven. It would
+then count b and b + 1 and never b + 2, the nearest.
 
 The cal_fail limits come from the least tuning that any band has inside the lock control range (0.20 to
-0.45 V) at any corner, from the `vco` bench on the schematic at the five corners (`signoff sim
-signoff/akerin.toml vco --corner C`): 17.26 % above vmid (tune_up_pct, ff_hot) and 17.76 % below
+0.45 V) at any corner. The `vco` bench on the schematic at the five corners (`signoff sim
+signoff/akerin.toml vco --corner C`) gives 17.26 % above vmid (tune_up_pct, ff_hot) and 17.76 % below
 (tune_dn_pct, ss_hot). A count reads within one of the true value, so each limit keeps one count of
 margin.
 
@@ -164,71 +165,70 @@ flops, and the count is read only after that acknowledge has been seen and has f
 counter has stopped. A window with no clean handshake within 16 cycles reads 0, which happens when fb is
 stopped or slower than about ref/7.
 
-On a failed search the sequencer parks in FAIL with hold = 1, the pump off and the output on bypass,
-keeping the band it found. It leaves FAIL on a research write, a ratio change or run going 0 then 1.
-
 ## Lock detection
 
 The lock detector cuts time into windows of 32 ref cycles, with boundaries on the ref falling edge. In
 lock the fb rising edges sit on the ref rising edges, half a period from every boundary, so every count
-is exactly 32. Each boundary is a toggle brought into the fb domain by two flops. The fb counter
-starts again at every boundary it sees and holds the finished count, which returns to ref with the
-toggle's acknowledge. The windows therefore tile time with no gap, and the sum of (count - 32) over
-windows is the phase drift in cycles within one.
+is exactly 32. Each boundary is a toggle brought into the fb domain by two flops. The fb counter starts
+again at every boundary it sees and holds the finished count, which returns to ref with the toggle's
+acknowledge. The windows therefore tile time with no gap, and the sum of (count − 32) over windows is
+the phase drift in cycles, within one.
 
 Lock is declared after 13 windows in a row that count exactly 32 (LOCK_WINDOWS in akerin_lockdet). A
-loop that slips one cycle every S ref cycles moves a count by one every S / 32 windows, so it never
-shows 13 exact windows in a row while S is below 448. That covers a loop parked at a rail 0.25 % off
-target (S = 400), which shorter or looser runs would hand over. The first window after the sequencer
-enables the detector is dropped, because it began before.
+loop that slips one cycle every S ref cycles moves a count by one every S/32 windows, so it never shows
+13 exact windows in a row while S is below 448. That covers a loop parked at a rail 0.25 % off target
+(S = 400), which shorter or looser runs would hand over. The first window after the sequencer enables
+the detector is dropped, because it began before.
 
 Once locked, a window is good when its count is 31, 32 or 33 and none of the following holds:
 
 - the same ±1 as the window before
 - a cycle slip, which is either a second window of 31 or 33 within four windows, or the sum of
-  (count - 32) since the last bad window reaching ±2
+  (count − 32) since the last bad window reaching ±2
 - no count within 48 ref cycles (fb stopped)
 
-A bad window clears the lock. The ±1 tolerance in lock rides out a single disturbance of half a cycle
-or more, such as a step of the reference's phase, without a hand-back.
+A bad window clears the lock. The ±1 tolerance in lock rides out a single disturbance of half a cycle or
+more, such as a step of the reference's phase, without a hand-back.
 
 ## Loss of lock
 
 A bad window while locked is a loss of lock. On the next edge lol rises, sel_vco falls (bypass), hold
-rises, the pump stops, and a new search starts. lol falls at the next lock. EVENTS[0] records it.
+rises, the pump stops and a new search starts. lol falls at the next lock, and EVENTS[0] records the
+loss.
 
 The sequencer remembers the band of the last loss of lock. If lock is lost again in the same band, the
-loop is taken to be slipping there (at a rail, or with too little tuning): the sequencer parks in FAIL
-with unstable set (STATUS[13], EVENTS[4]) instead of handing the output over a third time. A new search
-asked for over the bus forgets the earlier loss. A loss of reference is not counted.
+loop is taken to be slipping there (at a rail, or with too little tuning). The sequencer then parks in
+FAIL with unstable set (STATUS[13], EVENTS[4]) instead of handing the output over a third time. A new
+search that you ask for over the bus forgets the earlier loss. A loss of reference is not counted.
 
 ## Ratio change
 
-A write of a new N to RATIO makes a ratio change. On one edge the output goes to bypass, hold rises, the
-pump stops and m4 and s take the new ratio. The search, lock and hand-over then follow as at start-up.
-m4 and s come only from akerin_pkg's ratio_code, which sets m4 = 1 only for N = 16 (S = 0).
+A write of a new N to RATIO makes a ratio change. On one edge the output goes to bypass, hold rises,
+the pump stops, and m4 and s take the new ratio. The search, lock and hand-over then follow as at
+start-up. m4 and s come only from the ratio_code function of akerin_pkg, which sets m4 = 1 only for
+N = 16 (S = 0).
 
 ## Band override and new searches
 
 With auto_cal = 0 the band comes from BAND. To override the search, write BAND and then CTRL = 0x0001.
-Every change of the band's source starts over as a research write does: clearing or setting auto_cal,
-and a new BAND value while auto_cal = 0. A BAND write while the search is the source is only stored. The
-override still waits FIRST_COUNT_CYC cycles with hold = 1, then closes the loop and needs lock before
-the output is handed over. Writing CTRL = 0x0003 returns to the search.
+Every change of the band's source starts over as a research write does. That includes clearing or
+setting auto_cal, and a new BAND value while auto_cal = 0. A BAND write while the search is the source
+is only stored. The override still waits FIRST_COUNT_CYC cycles with hold = 1, then closes the loop and
+needs lock before the output is handed over. Write CTRL = 0x0003 to return to the search.
 
 ## Loss of reference
 
 The reference monitor runs in the fb domain whenever the ring is enabled. Every ref falling edge
 advances a three-bit Gray count, which the fb domain samples through two flops. The monitor counts fb
-edges with no change of that count and trips at 4 while the pump is on, or at 8 while it is off, because
-fb runs up to 2.7 times the reference while a search visits band 7.
+edges with no change of that count and trips at 4 while the pump is on, or at 8 while it is off,
+because fb runs up to 2.7 times the reference while a search visits band 7.
 
-On a trip, in the fb domain and with no ref edge needed, pump_en and locked fall and lor rises. The band,
-en, hold and sel_vco stay as they were, so the output stays on the VCO. When ref edges come back the
-sequencer enters LOR, freezes the search, and after 8 more ref edges raises its release request. The
+On a trip, in the fb domain and with no ref edge needed, pump_en and locked fall and lor rises. The
+band, en, hold and sel_vco stay as they were, so the output stays on the VCO. When ref edges come back
+the sequencer enters LOR, freezes the search, and after 8 more ref edges raises its release request. The
 monitor drops its trip on the rising edge of that request, not on its level. Once lor has fallen the
-sequencer treats the event as a loss of lock: lol rises and a new search starts. lor therefore lasts
-about 14 ref edges after the reference returns. EVENTS[1] records it.
+sequencer treats the event as a loss of lock, so lol rises and a new search starts. lor therefore lasts
+about 14 ref edges after the reference returns. EVENTS[1] records the loss.
 
 A second loss of reference can come while the release is on its way, with the request frozen high in
 the stopped ref domain. The monitor trips again after its edge count, because only an edge of the
@@ -237,65 +237,89 @@ after the request rose, the sequencer drops the request for 32 cycles, raises it
 EVENTS[1] once more.
 
 The fb domain is held in reset while en = 0, so the trip clears when you stop the PLL. Its reset comes
-from the ref domain's synchronised reset and en, so it is asserted as soon as rst_n is, also when rst_n
-is low from power-up and the ring has never run.
+from the ref domain's synchronised reset and en. It is therefore asserted as soon as rst_n is, also
+when rst_n is low from power-up and the ring has never run.
+
+## When the logic parks in FAIL
+
+Three results park the sequencer in FAIL. cal_fail is set when the search finds no band that passes its
+limits. acq_timeout (STATUS[14]) is set when the loop has not locked ACQ_TIMEOUT_CYC (1024) ref cycles
+after it closed. unstable (STATUS[13]) is set when lock is lost a second time in the same band. In FAIL
+the filter is held at vmid, the pump is off, the output stays on the reference and the band is kept, so
+a band that the loop can't pull in never leaves the part on bypass without a flag.
+
+Nothing is handed over until a new search starts. All three flags are cleared by whatever starts one:
+
+- a research write (the driver's `research()`)
+- a ratio change
+- a change of the band's source
+- run going 0 and then 1 (the driver's `stop()` and then `power_up()`)
 
 ## Clocks and timing constraints
 
 clk_ref and clk_fb are asynchronous clock groups. The paths that cross are the first flops of each
-akerin_sync, and the held counts of the band search (cnt) and the lock detector (held), which the
-handshakes keep stable while they are read. Both edges of clk_ref are used: the lock windows' boundaries
-and the monitor's Gray count are launched on the falling edge. clk_fb's fastest period is 1.2 ns.
+akerin_sync, and the held counts of the band search (cnt) and of the lock detector (held), which the
+handshakes keep stable while they are read. Both edges of clk_ref are used, because the lock windows'
+boundaries and the monitor's Gray count are launched on the falling edge. clk_fb's fastest period is
+1.2 ns.
 
 ## Verification
 
-`make rtl-test` runs the Verilator lint, the three Icarus benches, the two reset tests and the band
-search's d_cosim decks. The benches drive a behavioural ring and divider in SystemVerilog: the ring runs
-at its band's frequency at vmid, moves towards the target over 0.9 µs once the loop closes, and when the
-target lies inside the band's tuning fb then follows the ref rising edges with an offset and jitter.
+`make rtl-test` runs the lint, the three Icarus testbenches, the two reset tests and the band search's
+d_cosim decks. Each testbench prints one line a case and "N passed, N failed", and the
+make target fails on any failed case. The testbench of akerin_ctrl drives a behavioural ring and
+divider in SystemVerilog. Its ring runs at its band's frequency at vmid, moves towards the target over
+0.9 µs once the loop closes, and, when the target lies inside the band's tuning, makes fb follow the
+ref rising edges with an offset and jitter.
 
-| test | what it shows |
+| command | what it checks |
 |---|---|
-| tests/rtl/tb_akerin_ctrl.sv | power-up to lock at N = 12 and 16 and at every ratio, targets no band reaches, the cal_fail limits at both edges, every band 12 % short of N = 16 (locking, and timing out with a ring that tunes 10 % only), ratio change, loss of lock, loss of reference while locked and during a search, two losses of reference 8, 12 and 16 edges apart, a band override 2 % off that times out and one that locks, changes of the band's source, the R-12 case over 64 start phases, the ref-to-fb offset swept through 0 ± 5 ps with jitter over 120 windows, slipping loops, loops drifting a cycle every 100 and 400 ref cycles (both signs) and one at the exact frequency over 40 µs, a loop that loses lock twice in one band (unstable), research, run and pump codes held to 2..5, and the first window of every search no earlier than FIRST_COUNT_CYC cycles after hold rises |
-| tests/rtl/tb_akerin_lockdet.sv | the lock rules on exact window counts: 13 exact windows and 12, each restart in acquisition, slips every 400 and 448 cycles, each loss-of-lock rule with both signs in lock, and fb stopping |
-| tests/rtl/tb_akerin_bandcal.sv | the search rule decision by decision against the counts taken, the limits' edges, a nearer band that fails beside one that passes, the count accuracy and the window timing |
-| tests/rtl/tb_akerin_ctrl_reset.sv, tb_akerin_bandcal_reset.sv | no output or register read is unknown after reset, with rst_n low from time zero, with and without clocks |
-| `make rtl-synth` | akerin_ctrl synthesises (Yosys generic cells) and prints its size |
+| `make rtl-lint` | Verilator lint with all warnings, of akerin_ctrl and of the band search's d_cosim top |
+| `make rtl-ctrl-bench` | akerin_ctrl against the behavioural ring. Power-up to lock at N = 12 and 16 and at every ratio. Targets no band reaches, and the cal_fail limits at both edges. Every band 12 % short of N = 16, locking, and timing out with a ring that tunes only 10 %. Ratio change and loss of lock. Loss of reference while locked and during a search, and two losses of reference 8, 12 and 16 edges apart. A band override 2 % off that times out and one that locks, and changes of the band's source. Uneven band steps (band 4 5.7 % below the target, band 5 3.0 % above) over 64 start phases, where a rule that kept the bit only below 16 would end in band 4. The ref-to-fb offset swept through 0 ± 5 ps with jitter over 120 windows. Slipping loops, loops drifting a cycle every 100 and 400 ref cycles (both signs) and one at the exact frequency over 40 µs. A loop that loses lock twice in one band (unstable). Research, run, and pump codes held to 2..5. The first window of every search no earlier than FIRST_COUNT_CYC cycles after hold rises |
+| `make rtl-lockdet-bench` | the lock rules on exact window counts. Each case plays fb as a list of window counts. After every boundary the detector launches, the testbench places that window's fb edges evenly inside it, so each count is known exactly, and a count of 0 stops fb. The case gives the locked flag expected after each judged window. The cases are 13 exact windows and 12, each restart in acquisition, slips every 400 and 448 cycles, each loss-of-lock rule with both signs in lock, and fb stopping |
+| `make rtl-bench` | the band search through its d_cosim top, against a ring whose bands follow f(b) = f7/(1 + a(7 − b)) and an ideal divider with seeded jitter that does not accumulate. The rule is checked decision by decision against the counts taken, with the limits' edges, a nearer band that fails beside one that passes, the count accuracy, saturation, a stopped or pausing ring and the window timing |
+| `make rtl-ctrl-reset` | every output of akerin_ctrl and every register read must be known (no x or z) from 1 ps after rst_n falls, however the flops powered up, and at every ref cycle afterwards. With rst_n low from time zero there is no falling edge, so the outputs must be known from the first ref edge on. The seven phases add a reset with no clock, a release with no reference, a reset during a search and a release with a dead ring, which must end in cal_fail |
+| `make rtl-reset` | the same rule for the band search's d_cosim top, in five phases, with fb stopped and with start low among them |
+| `make rtl-cosim-test` | both d_cosim libraries of the band search in ngspice, against a banded digital oscillator whose band 5 sits 1 % above the 4.375 GHz target and band 4 10 % below, so the search must end in band 5 with cal_fail = 0 |
+| `make rtl-synth` | akerin_ctrl synthesises (Yosys generic cells), and its size is printed |
 | `signoff sim signoff/akerin.toml logic --corner tt` | the whole logic and the C++ driver closed around the model fitted at tt, in the driver's bring-up scenarios (below) |
+
+The reset tests print `reset_unknowns = N` as well, and fail unless it is 0.
 
 | figure | value | run |
 |---|---|---|
-| tb_akerin_ctrl | 34 passed, 0 failed | `make rtl-ctrl-bench` (RTL, behavioural ring) |
+| akerin_ctrl testbench | 34 passed, 0 failed | `make rtl-ctrl-bench` (RTL simulation, behavioural ring) |
 | reset to lock, N = 16 / 12 | 3.31 / 3.10 µs | `make rtl-ctrl-bench`, behavioural ring with 0.9 µs settling |
 | lor after the last ref edge, locked | 20.8 ns (7 fb edges) | `make rtl-ctrl-bench` |
 | hand-overs in 40 µs, drift of a cycle every 100 / 400 ref cycles | 0 / 0, parked with acq_timeout | `make rtl-ctrl-bench` |
 | acquisition time-out after the loop closes | 1024 ref cycles | `make rtl-ctrl-bench` |
 | first window after hold rises, 113 searches | 129 ref cycles at least | `make rtl-ctrl-bench` |
-| tb_akerin_lockdet | 19 passed, 0 failed | `make rtl-lockdet-bench` |
-| tb_akerin_bandcal | 26 passed, 0 failed | `make rtl-bench` |
+| lock detector testbench | 19 passed, 0 failed | `make rtl-lockdet-bench` |
+| band search testbench | 26 passed, 0 failed | `make rtl-bench` |
 | reset tests | reset_unknowns = 0, 7 and 5 passed | `make rtl-ctrl-reset`, `make rtl-reset` |
 | size | 1227 cells, 217 flip-flops | `make rtl-synth` |
 
 ### Closed around the model
 
-The logic bench (`signoff sim signoff/akerin.toml logic --corner tt --out build/sig-logic`) fits the model
-at tt from its own block runs and runs each case as one scenario of the C++ driver (sw/) against the
+The logic bench (`signoff sim signoff/akerin.toml logic --corner tt --out build/sig-logic`) fits the
+model at tt from its own block runs. It runs each case as one scenario of the C++ driver against the
 whole logic in d_cosim, with a 100 MHz host clock for the driver's timer. Every figure below is model.
 
 | case | driver scenario | what it shows | figure |
 |---|---|---|---|
 | power_up_16 | power_up_16 | lock from reset values, no bus write | locked 2.58 µs after reset release, band 6, 0.272 V |
 | power_up_12 | power_up_n | pump codes 1 and 6 refused before any write, then lock at N = 12 | locked 2.38 µs after reset release |
-| cal_fail | cal_fail | every band too slow: cal_fail, never locked, stopped | |
-| short_bands | power_up_16 | every band 12 % short of 5 GHz: band 7 kept with cal_fail = 0, and locks | band 7 at 0.399 V |
+| cal_fail | cal_fail | every band too slow gives cal_fail, no lock and a stop | |
+| short_bands | power_up_16 | every band 12 % short of 5 GHz, band 7 kept with cal_fail = 0, and lock | band 7 at 0.399 V |
 | ratio_change | ratio_change | the current N returns at once, then 16 to 12 with bypass and a new search | 10 ns for the unchanged N |
-| loss_of_lock | loss_of_lock | the reference stepped to 234.4 MHz: lol, bypass, new search, lock | lol 142 ns after the step, band 6 to 4 |
+| loss_of_lock | loss_of_lock | the reference stepped to 234.4 MHz gives lol, bypass, a new search and lock | lol 142 ns after the step, band 6 to 4 |
 | lor_locked | lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.6 ns after the last edge, droop 87.3 mV, seen 176 ns after the last edge, locked again 2.57 µs after the return |
 | lor_search | lor_search | a 0.3 µs outage in the search, seen on the lor pin | seen 111 ns after the last edge |
-| band_override | band_override | a band held flat a cycle in 400 short (a loop slipping every 400 cycles at the rail): no lock, acquisition time-out, release_override, lock | parked 1024 cycles after the loop closed |
+| band_override | band_override | a band held flat a cycle in 400 short (a loop slipping every 400 cycles at the rail) gives no lock and an acquisition time-out, then `release_override()` locks | parked 1024 cycles after the loop closed |
 | search_zero_vmid | search_from_stop | the same band from a search started near 0 V as from vmid | 26 mV as hold rose, band 5 both |
 | lock_windows | hold_lock | 37 lock windows with the ref-to-fb offset swept from +7.7 to −6.3 ps under 1 ps rms jitter | 0 losses of lock |
 
-The bench printed failures = 0, cases = 11 and reset_unknowns = 0, in 7.6 and 7.9 minutes at tt in two runs.
+The bench printed failures = 0, cases = 11 and reset_unknowns = 0, in 7.6 and 7.9 minutes at tt in two
+runs.
 
 The logic has not been through the stock OpenROAD flow yet.
