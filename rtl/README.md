@@ -1,7 +1,7 @@
 # rtl: the logic
 
-The logic's design, ports, registers and rules are in doc/logic.md. This page lists the files, the make
-targets and the band search's d_cosim library.
+The logic's design, ports, registers and rules are on the logic page. This page lists the files, the
+make targets and the band search's d_cosim library.
 
 | file | what |
 |---|---|
@@ -14,6 +14,7 @@ targets and the band search's d_cosim library.
 | `akerin_sync.sv` | two-flop synchroniser |
 | `akerin_pkg.sv` | FIRST_COUNT_CYC, ACQ_TIMEOUT_CYC, the sequencer's state codes, the ratio decode |
 | `akerin_cal_cosim.sv` | the band search with one input and one output vector, top of its d_cosim library |
+| `akerin_ctrl_cosim.sv` | akerin_ctrl with a reference-clocked bus master driven by the C++ driver, top of the whole logic's d_cosim library (built by `make sw-cosim`) |
 | `rtl.mk` | make fragment, included by the top Makefile |
 
 Compile the package first. The file lists in rtl.mk give the order.
@@ -27,10 +28,13 @@ Compile the package first. The file lists in rtl.mk give the order.
 | `make rtl-lint` | Verilator lint with all warnings, of akerin_ctrl and of akerin_cal_cosim |
 | `make rtl-ctrl-bench`, `make rtl-lockdet-bench`, `make rtl-bench` | the self-checking benches of akerin_ctrl, the lock detector and the band search |
 | `make rtl-ctrl-reset`, `make rtl-reset` | the reset tests, each printing `reset_unknowns = N` |
+| `make rtl-cosim-test` | both d_cosim libraries in a small ngspice deck each, against a banded digital oscillator |
 | `make rtl-synth` | Yosys generic synthesis of akerin_ctrl (read_slang, synth -flatten), printing the size |
+| `make rtl-clean` | removes build/rtl/ |
 
-`make rtl-synth` reports 1227 cells, of which 217 are flip-flops. The benches print one line a case and
-"N passed, N failed", and exit non-zero on a failure.
+The fragment also runs alone, for example `make -f rtl/rtl.mk rtl-test`. `make rtl-synth` reports 1227
+cells, of which 217 are flip-flops. The testbenches print one line a case and "N passed, N failed", and
+the target fails on a failed case.
 
 ## The band search's d_cosim library
 
