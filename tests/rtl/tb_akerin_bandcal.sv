@@ -280,7 +280,7 @@ module tb_akerin_bandcal;
     run_case("between 4-5, 35 %", 4.375 * 1.48 / $pow(1.0 / g, 0.35), 0.16, 14, 0, 0, 8'b0001_0000, 0, 0);
     run_case("between 4-5, 65 %", 4.375 * 1.48 / $pow(1.0 / g, 0.65), 0.16, 14, 0, 0, 8'b0010_0000, 0, 0);
     // exactly on band 4: the first step counts 16 and keeps the bit, band 4 is kept
-    run_case("on band 4 (DR-2)", 4.375 * 1.48, 0.16, 14, 0, 0, 8'b0001_0000, 0, 0);
+    run_case("on band 4", 4.375 * 1.48, 0.16, 14, 0, 0, 8'b0001_0000, 0, 0);
     // just above band 4 (2 %): its 16-cycle count may read 16 or 17, either way band 4 is kept
     run_case("2 % above band 4", 4.375 * 1.48 / 1.02, 0.16, 14, 0, 0, 8'b0001_0000, 0, 0);
     // unreachable: target 30 % above band 7, 25 % below band 0

@@ -629,7 +629,7 @@ module tb_akerin_ctrl;
     check(sixteen > 0, "band 4 never counted 16: the case does not reach the old rule's miss");
     note = $sformatf({": band 4 -5.7 %%, band 5 +3.0 %%, band 5 kept in %0d of %0d start phases;",
                       " band 4 read 16 (the old rule's miss) in %0d"}, runs - wrong, runs, sixteen);
-    end_case("R-12 uneven steps, nearest band kept");
+    end_case("uneven steps, nearest band kept");
   endtask
 
   task automatic case_offset_sweep();
