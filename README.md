@@ -42,7 +42,7 @@ the programming table, the registers and the bring-up sequence of the C++ driver
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 2026-12-23 from 06:45 (`signoff run
+The figures come from the clean-clone run of `.ci/run` on 2026-12-23 from 12:35 (`signoff run
 signoff/akerin.toml`, all five corners of the limits file), except where a row names another run.
 "Schematic" means transistors (ASAP7 LVT, 0.15 fF on every net, ideal R and C with the corner's spread).
 "Model" means the behavioural loop, fitted at each corner to block runs of the same bench. The worst value
@@ -50,28 +50,28 @@ over the corners is given, with its corner.
 
 | row | limit | value | corner | run (bench) | source |
 |---|---|---|---|---|---|
-| vco_low | ≤ 3.75 GHz | 2.41 GHz | ff_hot | `vco`: band 0 at 0.20 V | schematic |
-| vco_high | ≥ 5.0 GHz | 7.17 GHz | ss_hot | `vco`: band 7 at 0.45 V | schematic |
-| band_overlap | ≥ 8% | 23.0% | ss_hot | `vco`: each adjacent pair over 0.20–0.45 V | schematic |
-| lock_time | ≤ 3 µs | 2.69 µs | ss_hot, ss_cold | `model`: cold start from vctrl = 0 with the whole logic and the driver in d_cosim, N = 12..16; lock needs 13 exact count windows | model |
-| bandwidth | 4–16 MHz | 6.71–8.30 MHz | ff_hot (lowest) | `model`: linearised loop at each ratio's lock point, at the corner's R and C and at every R, C ×0.8 and ×1.2 | model |
-| phase_margin | ≥ 50° | 60.5° | ss_hot | `model`: as bandwidth, the sum of the factors' phases with the detector's sampling delay and the fitted V-to-I pole | model |
-| jitter | ≤ 5 ps | 4.26 ps | ss_hot | `model`: noise budget, 10 kHz–100 MHz, every ratio (an estimate: ring ISF and .noise of the schematic, the model's loop, reference ideal) | model, estimate |
-| jitter_stretch (stretch) | ≤ 4 ps | 4.26 ps, missed at tt (4.003) and ss_hot | ss_hot | as jitter | model, estimate |
-| lock_point | 0.20–0.45 V | 0.272–0.380 V | tt (lowest), ff_hot (highest) | `model`: mean vctrl over the last 10 cycles of each cold start | model |
-| hold_settle | ≤ 10 mV | 2.61 mV | ss_cold | `hold`: \|vctrl − vmid\| 128 ref cycles after hold rises, from 0 V and 0.45 V | schematic |
+| vco_low | ≤ 3.75 GHz | 2.37 GHz | ff_hot | `vco`: band 0 at 0.20 V | schematic |
+| vco_high | ≥ 5.0 GHz | 7.22 GHz | ss_hot | `vco`: band 7 at 0.45 V | schematic |
+| band_overlap | ≥ 8% | 25.9% | ss_cold | `vco`: each adjacent pair over 0.20–0.45 V | schematic |
+| lock_time | ≤ 3 µs | 2.69 µs | tt, ss_hot, ss_cold | `model`: cold start from vctrl = 0 with the whole logic and the driver in d_cosim, N = 12..16; lock needs 13 exact count windows | model |
+| bandwidth | 4–16 MHz | 7.10–8.29 MHz | ff_hot (both ends) | `model`: linearised loop at each ratio's lock point, at the corner's R and C and at every R, C ×0.8 and ×1.2 | model |
+| phase_margin | ≥ 50° | 60.7° | ss_hot | `model`: as bandwidth, the sum of the factors' phases with the detector's sampling delay and the fitted V-to-I pole | model |
+| jitter | ≤ 5 ps | 4.18 ps | ss_hot | `model`: noise budget, 10 kHz–100 MHz, every ratio (an estimate: ring ISF and .noise of the schematic, the model's loop, reference ideal) | model, estimate |
+| jitter_stretch (stretch) | ≤ 4 ps | 4.18 ps, missed at ss_hot only (tt 3.38) | ss_hot | as jitter | model, estimate |
+| lock_point | 0.20–0.45 V | 0.278–0.386 V | ss_cold (lowest), ff_cold (highest) | `model`: mean vctrl over the last 10 cycles of each cold start | model |
+| hold_settle | ≤ 10 mV | 2.62 mV | ss_cold | `hold`: \|vctrl − vmid\| 128 ref cycles after hold rises, from 0 V and 0.45 V | schematic |
 | hold_settle_vdd (project row) | ≤ 10 mV | 4.04 mV | ss_cold | `hold`: as hold_settle, from vctrl and C1 at vdd | schematic |
-| ref_spur | ≤ −35 dBc | −82.6 dBc | ff_hot | `pump`: ripple at fref and band 7's Kvco, 0.20 V, vmid, 0.45 V, codes 3 and 7 | schematic |
-| static_phase_error | ≤ 30 ps | 17.4 ps | ss_hot (code 2, 0.45 V) | `detector`: \|mean\| + 3σ over 30 seeds of 12 mV, at 0.20 V, vmid, 0.45 V, code 3, and codes 2 and 5 at the hot corners (tt 12.1, ss_cold 16.7, ff_hot 11.2, ff_cold 9.9 ps) | schematic |
+| ref_spur | ≤ −35 dBc | −82.2 dBc | ff_hot | `pump`: ripple at fref and band 7's Kvco, 0.20 V, vmid, 0.45 V, codes 3 and 7 | schematic |
+| static_phase_error | ≤ 30 ps | 15.8 ps | ss_cold | `detector`: \|mean\| + 3σ over 30 seeds of 12 mV, at 0.20 V, vmid, 0.45 V, code 3, and codes 2 and 5 at the hot corners (tt 11.9, ss_hot 15.0, ff_hot 10.0, ff_cold 9.9 ps) | schematic |
 | handover | ≥ 80 ps | 98.9 ps | tt | `selector`: 8 handovers both ways at swept select times | schematic |
 | handover_stopped (project row) | ≥ 80 ps | 99.1 ps | tt | `selstop`: the ring stops with the output on the VCO (ck parked high, and low), then sel_vco falls | schematic |
 | handover_stopped_returned (project row) | ≥ 1 | 1 | every corner | `selstop`: the output follows ref at the end | schematic |
-| duty_stretch (stretch) | 48–52% | 46.3–53.4%, missed at every corner | ff_cold | `buffer`: the ring at 3.75 and 5.0 GHz through the selector and buffer, 30 seeds on every device of the ring, selector and buffer | schematic |
-| lock_tt | ≤ 30 ps | 10.3 ps | tt | `loop`: whole loop on transistors resumed from its open-loop run, 102 ps reference step, largest \|fb − ref\| over the last 10 cycles; the settling to the static error from the model's run of the same step | schematic |
-| lock | ≤ 30 ps | 15.2 ps | ff_hot | `loop`, as lock_tt (tt 10.3, ss_hot 7.5, ss_cold 10.4, ff_cold 14.4 ps) | schematic |
+| duty_stretch (stretch) | 48–52% | 47.4–52.6%, missed at every corner | ss_cold (low), ff_cold (high) | `buffer`: the ring at 3.75 and 5.0 GHz through the selector and buffer, 30 seeds on every device of the ring, selector and buffer | schematic |
+| lock_tt | ≤ 30 ps | 11.1 ps | tt | `loop`: whole loop on transistors resumed from its open-loop run, 102 ps reference step, largest \|fb − ref\| over the last 10 cycles; the settling to the static error from the model's run of the same step | schematic |
+| lock | ≤ 30 ps | 14.4 ps | ff_hot | `loop`, as lock_tt (tt 11.1, ss_hot 10.3, ss_cold 9.2, ff_cold 13.3 ps) | schematic |
 | divide_ratio | ≤ 0 | 0 | every corner | `loop`: ring cycles a feedback cycle in the closed loop (N = 16), and the divider open loop at N = 12..16 | schematic |
-| power | ≤ 13 mW | 1.57 mW | tt | `loop`: mean supply power over the last 10 cycles at N = 16, 20 fF load (the logic's power not included) | schematic |
-| model_agreement | ≤ 20% | 6.9% | ss_cold | `loop`: the model's and the transistors' responses to the same step, paired cycle by cycle | model and schematic |
+| power | ≤ 13 mW | 1.89 mW | tt | `loop`: mean supply power over the last 10 cycles at N = 16, 20 fF load (the logic's power not included) | schematic |
+| model_agreement | ≤ 20% | 7.7% | ss_hot | `loop`: the model's and the transistors' responses to the same step, paired cycle by cycle | model and schematic |
 | logic_bench | ≤ 0 | 0 | tt | `logic`: eleven scenarios of the C++ driver through the model with the whole logic | model |
 | logic_cases | ≥ 8 | 11 | tt | `logic`, as above | model |
 | logic_reset | ≤ 0 | 0 | tt | `logic`: Icarus reset test of akerin_ctrl, with rst_n low from time zero | RTL simulation |

@@ -24,7 +24,7 @@ the driver page give the design of each part.
 
 ## Specification
 
-The figures come from the clean-clone CI run of 2026-12-23 from 06:45, which ran `signoff run
+The figures come from the clean-clone CI run of 2026-12-23 from 12:35, which ran `signoff run
 signoff/akerin.toml` at the five corners below, unless a row names another run. "Schematic" means
 transistors, and "model" means the behavioural loop fitted at each corner to block runs of its own bench.
 Minimum and maximum are taken over the five corners, and the last column names the corner of the worst
@@ -38,32 +38,32 @@ value.
 
 | parameter | min | typ (tt) | max | unit | limit | bench, source | worst |
 |---|---|---|---|---|---|---|---|
-| lowest ring frequency (band 0, 0.20 V) | 1.23 | 1.69 | 2.41 | GHz | ≤ 3.75 | `vco`, schematic | ff_hot |
-| highest ring frequency (band 7, 0.45 V) | 7.17 | 8.36 | 9.47 | GHz | ≥ 5.0 | `vco`, schematic | ss_hot |
-| overlap of adjacent bands | 23.0 | | | % | ≥ 8 | `vco`, schematic | ss_hot |
-| lock time from reset release, search included | 2.27 | 2.58 | 2.69 | µs | ≤ 3 | `model`, model | ss_hot, ss_cold |
-| loop bandwidth, every ratio, R and C at ×0.8 and ×1.2 | 6.71 | 7.36 to 8.30 | 8.30 | MHz | 4 to 16 | `model`, model | ff_hot |
-| phase margin, same points | 60.5 | 61.4 | | ° | ≥ 50 | `model`, model | ss_hot |
-| random jitter, 10 kHz to 100 MHz (estimate) | 2.81 | 4.00 | 4.26 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate | ss_hot |
-| control voltage at lock | 0.272 | | 0.380 | V | 0.20 to 0.45 | `model`, model | tt, ff_hot |
-| vctrl − vmid at the search's first count | | 0.69 | 2.61 | mV | ≤ 10 | `hold`, schematic | ss_cold |
+| lowest ring frequency (band 0, 0.20 V) | 1.23 | 1.68 | 2.37 | GHz | ≤ 3.75 | `vco`, schematic | ff_hot |
+| highest ring frequency (band 7, 0.45 V) | 7.22 | 8.39 | 9.49 | GHz | ≥ 5.0 | `vco`, schematic | ss_hot |
+| overlap of adjacent bands | 25.9 | 30.5 | | % | ≥ 8 | `vco`, schematic | ss_cold |
+| lock time from reset release, search included | 2.38 | 2.38 to 2.69 | 2.69 | µs | ≤ 3 | `model`, model | tt, ss_hot, ss_cold |
+| loop bandwidth, every ratio, R and C at ×0.8 and ×1.2 | 7.10 | 7.34 to 8.20 | 8.29 | MHz | 4 to 16 | `model`, model | ff_hot |
+| phase margin, same points | 60.7 | 61.4 | | ° | ≥ 50 | `model`, model | ss_hot |
+| random jitter, 10 kHz to 100 MHz (estimate) | 2.79 | 3.38 | 4.18 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate | ss_hot |
+| control voltage at lock | 0.278 | 0.311 to 0.377 | 0.386 | V | 0.20 to 0.45 | `model`, model | ss_cold, ff_cold |
+| vctrl − vmid at the search's first count | | 0.69 | 2.62 | mV | ≤ 10 | `hold`, schematic | ss_cold |
 | the same, from vctrl at vdd | | 0.97 | 4.04 | mV | ≤ 10 | `hold`, schematic | ss_cold |
-| reference spur | | −83.1 | −82.6 | dBc | ≤ −35 | `pump`, schematic | ff_hot |
-| static phase error, \|mean\| + 3σ, 30 seeds, pump codes 2 to 5 | | 12.1 | 17.4 | ps | ≤ 30 | `detector`, schematic | ss_hot |
+| reference spur | | −83.0 | −82.2 | dBc | ≤ −35 | `pump`, schematic | ff_hot |
+| static phase error, \|mean\| + 3σ, 30 seeds, pump codes 2 to 5 | | 11.9 | 15.8 | ps | ≤ 30 | `detector`, schematic | ss_cold |
 | shortest output pulse at a handover | 98.9 | | | ps | ≥ 80 | `selector`, schematic | tt |
 | shortest output pulse, ring stopped | 99.1 | | | ps | ≥ 80 | `selstop`, schematic | tt |
-| output duty from the ring, 30 seeds, 3.75 and 5.0 GHz | 46.3 | | 53.4 | % | 48 to 52 (stretch) | `buffer`, schematic | ff_cold |
-| phase error after a 102 ps step, last 10 cycles | | 10.3 | 15.2 | ps | ≤ 30 | `loop`, schematic | ff_hot |
+| output duty from the ring, 30 seeds, 3.75 and 5.0 GHz | 47.4 | | 52.6 | % | 48 to 52 (stretch) | `buffer`, schematic | ss_cold, ff_cold |
+| phase error after a 102 ps step, last 10 cycles | | 11.1 | 14.4 | ps | ≤ 30 | `loop`, schematic | ff_hot |
 | divider count error, closed loop and N = 12 to 16 | | 0 | 0 | cycles | 0 | `loop`, schematic | |
-| supply power at 5 GHz into 20 fF, logic not included | | 1.57 | | mW | ≤ 13 | `loop`, schematic | tt only |
-| model against transistors, phase-step response | | 2.2 | 6.9 | % | ≤ 20 | `loop`, model and schematic | ss_cold |
+| supply power at 5 GHz into 20 fF, logic not included | | 1.89 | | mW | ≤ 13 | `loop`, schematic | tt only |
+| model against transistors, phase-step response | | 6.2 | 7.7 | % | ≤ 20 | `loop`, model and schematic | ss_hot |
 | logic bench, driver scenarios failed | | 0 of 11 | | | 0 | `logic`, model at tt | tt only |
 | unknown outputs after reset | | 0 | | | 0 | `logic`, Icarus RTL simulation | tt only |
 
 The duty row misses its stretch limit at every corner, because the ring's own mismatch gives about 1.3%
 σ of duty. A continuous duty corrector at the pin was sized and not built, because its settling does not
-fit the buffer bench. The jitter row misses its stretch limit at tt (4.003 ps) and
-at ss_hot, and the noise budget's largest share there is the ring's control chain.
+fit the buffer bench. The jitter row misses its stretch limit at ss_hot (4.18 ps), and the noise
+budget's largest share there is the ring's control chain.
 
 The seeded spread of the bias block (30 seeds of 12 mV on every transistor, tt,
 `signoff sim dev/bias-mismatch.toml spread --corner tt`, schematic) is σ = 7.0% for the pump unit
@@ -228,21 +228,21 @@ every wait and time-out is counted on that timer, because the register bus stops
 
 The logic bench (`signoff sim signoff/akerin.toml logic --corner tt`, model fitted at tt, the whole logic
 and this driver in d_cosim, with a 100 MHz host clock for the driver's timer) runs eleven scenarios of
-the driver. In the CI run above they gave the following.
+the driver. In the CI run above (2026-12-23 from 12:35) they gave the following.
 
 | case | what it shows | figure |
 |---|---|---|
-| power_up_16 | lock from reset values with no bus write | locked 2.58 µs after reset release, band 6 |
-| power_up_12 | pump codes 1 and 6 refused before any write, then `power_up(12)` | locked 2.38 µs after reset release |
+| power_up_16 | lock from reset values with no bus write | locked 2.69 µs after reset release, band 5 |
+| power_up_12 | pump codes 1 and 6 refused before any write, then `power_up(12)` | locked at the end of its 2.40 µs run |
 | cal_fail | every band too slow | cal_fail, never locked, stopped |
-| short_bands | every band 12% short of 5 GHz | band 7 kept with cal_fail = 0, locked at 0.399 V |
+| short_bands | every band 12% short of 5 GHz | band 7 kept with cal_fail = 0, locked at 0.401 V |
 | ratio_change | 16 to 12, the unchanged N and a write of 11 | unchanged N returns at once, 11 ignored |
 | loss_of_lock | the reference stepped to 234.4 MHz | lol, bypass, a new search and lock |
-| lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.6 ns after the last edge, vctrl droop 87.3 mV, seen after 176 ns, locked again 2.57 µs after the return |
+| lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.4 ns after the last edge, vctrl droop 92.2 mV, seen after 183 ns, locked again after the return |
 | lor_search | an outage during the search, seen on the lor pin | seen 111 ns after the last edge |
 | band_override | a band held a cycle in 400 short of its target | no lock, acquisition time-out, lock after `release_override()` |
 | search_zero_vmid | a search started near 0 V against one from vmid | the same band |
-| lock_windows | 37 lock windows, ref-to-fb offset swept from +7.7 to −6.3 ps, 1 ps rms reference jitter | no loss of lock |
+| lock_windows | 37 lock windows, ref-to-fb offset swept from +7.7 to −6.1 ps, 1 ps rms reference jitter | no loss of lock |
 
 ## What was not run
 
