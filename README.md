@@ -112,23 +112,26 @@ Two reports are make targets outside CI, each a generated page in doc/ that name
 
 ## CI cost
 
-The clean-clone `.ci/run` of 2026-12-23 from 06:45 on 8 cores took 43.0 minutes: 29.6 minutes of
-benches, 12.7 minutes of fault reruns, and the build and tests. The benches took 218.6 core-minutes and
-the fault reruns 39.0, 257.6 core-minutes in all, within the 45 minutes and 300 core-minutes aimed at. The buffer bench is over its own allowance at three
-corners, which signoff/pending lists.
-Each bench's wall time a corner, as `.ci/run` printed it:
+The clean-clone `.ci/run` of 2026-12-23 from 12:35 on 8 cores took 51.5 minutes: 36.8 minutes of
+benches, 13.9 minutes of fault reruns, and the build and tests. The benches took 286.4 core-minutes and
+the fault reruns 39.2, 325.6 core-minutes in all. That is over the 45 minutes and 300 core-minutes
+aimed at, and signoff/pending lists it. The run shared the machine with the report runs of `make
+crossings` and `make wireload` (at the lowest priority), which slowed every bench by 20 to 50% against
+the uncontended run from 11:54 on the same design. That run's times put a run with the machine to
+itself at about 44 minutes and 260 core-minutes, an estimate that a clean run has yet to show. Each
+bench's wall time a corner, as `.ci/run` printed them (12:35 run, shared machine):
 
 | bench | minutes a corner | fault rerun |
 |---|---|---|
-| detector | 10.2 to 10.8, 16.8 and 17.5 at ss_hot and ff_hot (codes 2 and 5 too) | |
-| loop | 10.1 to 10.6 | |
-| logic | 8.3 (tt only) | logic_window_rising_edge, 10.7 |
-| buffer | 4.6 to 5.7 | |
-| model | 4.3 to 5.1 | lpf_c1_tenth, 4.0 to 4.5 at each corner |
-| pump | 3.6 to 4.2 | |
-| selector | 1.1 to 1.8 | selector_rising_edge, 1.1 to 1.9 at each corner |
-| vco | 1.6 to 1.7 | |
-| hold, selstop | 0.7 to 1.4, 0.8 to 1.0 | |
+| detector | 15.7 to 16.9, 25.2 and 25.7 at ss_hot and ff_hot (codes 2 and 5 too) | |
+| loop | 12.6 to 14.5 | |
+| logic | 9.8 (tt only) | logic_window_rising_edge, 9.8 |
+| buffer | 4.3 to 5.9 | |
+| model | 4.9 to 6.4 | lpf_c1_tenth, 4.5 to 4.7 at each corner |
+| pump | 5.1 to 6.1 | |
+| selector | 1.4 to 1.9 | selector_rising_edge, 1.1 to 1.6 at each corner |
+| vco | 1.9 to 2.1 | |
+| hold, selstop | 1.1 to 1.3, 0.8 to 1.0 | |
 
 The ring table, which the vco, model, loop and logic benches each run, starts from a power-up run with
 the ring parked and sweeps the bands at each control level in turn. The detector's seeds start from their
