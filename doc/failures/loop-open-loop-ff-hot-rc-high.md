@@ -16,3 +16,6 @@ ring 1% low. The bound guards the whole-loop step run, which must start close to
 **Not fixed:** the bound is not eased. The next attempt is to correct the open-loop start by the ring
 table's own slope at the model's lock point before the run, as the model's lock point already is at the
 five corners. The case is listed in the pending list with its figure.
+
+**Later:** in `make crossings` on commit 057453e, after the singular-matrix allowance changed, the loop
+bench ran at this crossing with exit 0.
