@@ -12,12 +12,15 @@ BANDS = tuple(range(8))
 # read 0.12% slow after 1.3 ns, against a run settled for 6 ns.
 SETTLE_S = 2.0e-9       # after a vctrl step of up to 0.15 V upwards
 BAND_SETTLE_S = 0.5e-9  # after a band switch at constant vctrl: only the ring moves
-# Lower bounds of each band's frequency at 0.20 V over the five corners (GHz, 5% under the slowest
-# corner, ss_cold for bands 0 to 6 and ss_hot for band 7): the windows hold WINDOW_PERIODS of these
-# periods, so at least three rising crossings at any corner.
-F_SLOW_GHZ = (1.17, 1.31, 1.51, 1.76, 2.13, 2.65, 3.46, 4.55)
+# Lower bounds of each band's frequency at 0.20 V over the five corners and their crossings (GHz, 5%
+# under the slowest case, ff_cold with every R and C at x1.2 in every band): the windows hold
+# WINDOW_PERIODS of these periods, so at least three rising crossings in every case. The ff devices at
+# x1.2 run 9 to 17% under ss_cold in bands 4 to 7, so bounds taken from the five corners alone left
+# windows too short there.
+F_SLOW_GHZ = (1.13, 1.26, 1.43, 1.64, 1.93, 2.32, 2.91, 3.82)
 WINDOW_PERIODS = 3.1
-# Above 0.20 V each band's lower bound rises by this much a volt (at least 1.93 at every corner).
+# Above 0.20 V each band's lower bound rises by this much a volt. Every table of the corners and the
+# crossings stays at least 5% over the bound at each of its levels.
 TUNE_SLOPE_PER_V = 1.7
 SETTLE_LIMIT = 0.005
 START_S = 1.0e-9      # the ring released at t = 0 from its held operating point

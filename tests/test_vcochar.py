@@ -267,3 +267,87 @@ def test_seeded_run_prints_the_worst_of_unequal_seeds(monkeypatch, capsys, tmp_p
         assert len(line) == 1 and float(line[0].split("=")[1]) == pytest.approx(want, abs=1e-4)
         assert rc == (0 if want >= 0 else 1)
 
+
+
+# --- the windows against the slowest cases' tables -------------------------------------------------
+
+SLOWEST = ROOT / "tests" / "cases" / "vco_tuning_slowest.txt"
+# the bounds taken from the five corners alone, whose windows stopped the table at ff_cold with R and C x1.2
+CORNER_F_SLOW_GHZ = (1.17, 1.31, 1.51, 1.76, 2.13, 2.65, 3.46, 4.55)
+
+
+def case_tables(path, tmp_path):
+    """name -> tuning table of each case in a file of cases."""
+    blocks, name = {}, None
+    for line in path.read_text().splitlines():
+        if line.startswith("case "):
+            name = line[5:].split(":")[0]
+            blocks[name] = []
+        elif name is not None:
+            blocks[name].append(line)
+    if not blocks:
+        raise ValueError(f"{path} holds no case")
+    out = {}
+    for name, lines in blocks.items():
+        p = tmp_path / f"{name}.txt"
+        p.write_text("\n".join(lines) + "\n")
+        out[name] = vcochar.read_tuning(p)
+    return out
+
+
+def short_windows(tab, phases=64):
+    """(band, level index) of the windows in which settle_drift refuses a ring at the table's frequency
+    at some phase of its edges."""
+    short = set()
+    for b, i, _, m0, m1 in vcochar.schedule(tab["vctrl"], tab["bands"])[0]:
+        period = 1e-9 / tab["f_ghz"][tab["bands"].index(b), i]
+        for k in range(phases):
+            edges = m0 + period * (k / phases + np.arange(-1, (m1 - m0) / period + 2))
+            try:
+                vcochar.settle_drift(edges, m0, m1)
+            except vcochar.spice.SimError:
+                short.add((b, i))
+                break
+    return short
+
+
+def test_windows_hold_the_slowest_cases(tmp_path):
+    print("every window holds three ring edges at any phase in the slowest cases")
+    tabs = case_tables(SLOWEST, tmp_path)
+    assert "ff_cold_rc_high" in tabs
+    for name, tab in tabs.items():
+        assert short_windows(tab) == set(), name
+
+    # the least margin: band 4 at 0.20 V at ff_cold with R and C x1.2, 2.0330 GHz over its 1.93 GHz bound
+    tab = tabs["ff_cold_rc_high"]
+    ratio = np.array([[tab["f_ghz"][b, i] * 1e9 * vcochar.window_s(b, v) / vcochar.WINDOW_PERIODS
+                       for i, v in enumerate(tab["vctrl"])] for b in tab["bands"]])
+    assert np.unravel_index(np.argmin(ratio), ratio.shape) == (4, 0)
+    assert ratio.min() == pytest.approx(2.0330 / 1.93, rel=1e-6)
+
+
+def test_corner_bounds_leave_short_windows_at_the_crossing(tmp_path, monkeypatch):
+    print("the five corners' bounds: bands 4 to 7 at 0.20 V too short at ff_cold with R and C x1.2")
+    tab = case_tables(SLOWEST, tmp_path)["ff_cold_rc_high"]
+    monkeypatch.setattr(vcochar, "F_SLOW_GHZ", CORNER_F_SLOW_GHZ)
+    assert short_windows(tab) == {(4, 0), (5, 0), (6, 0), (7, 0)}
+    # half the bound is twice the window, which holds every band
+    monkeypatch.setattr(vcochar, "F_SLOW_GHZ", tuple(f / 2 for f in CORNER_F_SLOW_GHZ))
+    assert short_windows(tab) == set()
+
+
+@pytest.mark.parametrize("text, error", [
+    ("# no case here\n", ValueError),
+    ("case x: cmd\n# vdd = 0.735 V, vmid = 0.3464 V\nband 0.2 0.45\n0 1.2\n", ValueError),
+    ("case x: cmd\n# vdd = 0.735 V, vmid = 0.3464 V\nband 0.2 0.45\n0 1.2 two\n", ValueError),
+])
+def test_garbled_case_file_raises(tmp_path, text, error):
+    p = tmp_path / "cases.txt"
+    p.write_text(text)
+    with pytest.raises(error):
+        case_tables(p, tmp_path)
+
+
+def test_missing_case_file_raises(tmp_path):
+    with pytest.raises(OSError):
+        case_tables(tmp_path / "none.txt", tmp_path)
