@@ -314,7 +314,7 @@ def short_windows(tab, phases=64):
 def test_windows_hold_the_slowest_cases(tmp_path):
     print("every window holds three ring edges at any phase in the slowest cases")
     tabs = case_tables(SLOWEST, tmp_path)
-    assert "ff_cold_rc_high" in tabs
+    assert sorted(tabs) == ["ff_cold_rc_high", "ff_hot_rc_high"]
     for name, tab in tabs.items():
         assert short_windows(tab) == set(), name
 
@@ -327,13 +327,14 @@ def test_windows_hold_the_slowest_cases(tmp_path):
 
 
 def test_corner_bounds_leave_short_windows_at_the_crossing(tmp_path, monkeypatch):
-    print("the five corners' bounds: bands 4 to 7 at 0.20 V too short at ff_cold with R and C x1.2")
-    tab = case_tables(SLOWEST, tmp_path)["ff_cold_rc_high"]
+    print("the five corners' bounds: windows too short in the upper bands with ff devices and R and C x1.2")
+    tabs = case_tables(SLOWEST, tmp_path)
     monkeypatch.setattr(vcochar, "F_SLOW_GHZ", CORNER_F_SLOW_GHZ)
-    assert short_windows(tab) == {(4, 0), (5, 0), (6, 0), (7, 0)}
+    assert short_windows(tabs["ff_cold_rc_high"]) == {(4, 0), (5, 0), (6, 0), (7, 0)}
+    assert short_windows(tabs["ff_hot_rc_high"]) == {(5, 0), (6, 0), (7, 0), (6, 1), (7, 1)}
     # half the bound is twice the window, which holds every band
     monkeypatch.setattr(vcochar, "F_SLOW_GHZ", tuple(f / 2 for f in CORNER_F_SLOW_GHZ))
-    assert short_windows(tab) == set()
+    assert all(short_windows(tab) == set() for tab in tabs.values())
 
 
 @pytest.mark.parametrize("text, error", [
