@@ -14,9 +14,9 @@ SETTLE_S = 2.0e-9       # after a vctrl step of up to 0.15 V upwards
 BAND_SETTLE_S = 0.5e-9  # after a band switch at constant vctrl: only the ring moves
 # Lower bounds of each band's frequency at 0.20 V over the five corners and their crossings (GHz, 5%
 # under the slowest case, ff_cold with every R and C at x1.2 in every band): the windows hold
-# WINDOW_PERIODS of these periods, so at least three rising crossings in every case. The ff devices at
-# x1.2 run 9 to 17% under ss_cold in bands 4 to 7, so bounds taken from the five corners alone left
-# windows too short there.
+# WINDOW_PERIODS of these periods, so at least three rising crossings in every case. That crossing runs
+# 9 to 17% under ss_cold in bands 4 to 7, so bounds taken from the five corners alone left windows too
+# short there.
 F_SLOW_GHZ = (1.13, 1.26, 1.43, 1.64, 1.93, 2.32, 2.91, 3.82)
 WINDOW_PERIODS = 3.1
 # Above 0.20 V each band's lower bound rises by this much a volt. Every table of the corners and the
