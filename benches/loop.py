@@ -58,8 +58,10 @@ OPEN_LOOP_BOUND = 0.01
 # margin the last cycles still carry the step's tail (18.6 ps at tt, 24.5 ps at ss_cold).
 SETTLED_PS = 20.0
 MARGIN_CYCLES = 3
-# cycles from the step over which the correction must beat the open-loop drift
+# cycles from the step over which the correction must beat the pump-off drift
 CORRECTION_CYCLES = 3
+# The pump-off run is the step run's case with the detector's enable after the run's end.
+PUMP_OFF_ENABLE = 2.0
 SIZING_STOP = 250e-9
 TAIL = TREF / 4
 DIVIDER_PERIODS = 5
@@ -378,10 +380,34 @@ def open_loop_drift(f_open, n=N_LOOP):
     return TREF - n / f_open
 
 
+def pump_off_case(band, start, edges, cycles=CORRECTION_CYCLES):
+    """(include, stop time) of the step run held open: the same start and reference edges over the
+    first cycles from the step, with the detector's enable after the run's end (STEP_DECK)."""
+    edges = np.asarray(edges, float)
+    if edges.size < cycles + 1 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{edges.size} reference edges, fewer than the {cycles + 1} the pump-off run needs")
+    t_stop = float(edges[cycles]) + TAIL
+    case = loop_case(band, start, t_stop, edges[:cycles + 1], pump_on_at=PUMP_OFF_ENABLE * t_stop)
+    return case, t_stop
+
+
+def pump_off_drift(tab, t_first, vdd, cycles=CORRECTION_CYCLES):
+    """(drift a cycle in s, ring frequency in Hz) of the pump-off run, from the ring's mean frequency
+    over the cycles from the stepped reference edge at t_first (open_loop_drift). A run that ends
+    before those cycles do is an error."""
+    t = np.asarray(tab["time"], float)
+    t_last = t_first + cycles * TREF
+    if t.size == 0 or not t[-1] >= t_last:
+        raise ValueError(f"the pump-off run ends before {t_last * 1e9:.3f} ns, the end of its "
+                         f"{cycles} cycles from the step")
+    f = measure.frequency(t, tab["v(ck)"], vdd / 2, t_first, t_last)
+    return open_loop_drift(f), f
+
+
 def check_correction(errors, drift, where="", cycles=CORRECTION_CYCLES):
     """Stop unless the step run corrects its step: fb late at the step (positive), earlier on the next
     cycle, smaller in size at the run's end, and brought in over the first cycles by more than the
-    open-loop run's own drift (open_loop_drift) would have moved it with the pump dead."""
+    ring's own drift from the same start with the pump off (pump_off_drift) would have moved it."""
     e = np.asarray(errors, float)
     if e.size < cycles + 1 or not np.all(np.isfinite(e)):
         raise ValueError(f"fewer than {cycles + 1} finite phase errors to judge the correction by")
@@ -393,7 +419,7 @@ def check_correction(errors, drift, where="", cycles=CORRECTION_CYCLES):
     corrected, drifted = e[0] - e[cycles], cycles * drift
     if not corrected > drifted:
         raise Stop(f"the step is not told from drift: {corrected * 1e12:.1f} ps corrected over the first "
-                   f"{cycles} cycles, where the open loop drifts {drifted * 1e12:+.1f} ps; {where}")
+                   f"{cycles} cycles, where the ring drifts {drifted * 1e12:+.1f} ps with the pump off; {where}")
     return e
 
 
@@ -467,19 +493,31 @@ def main():
           f"{n_cycles} reference cycles, {t_stop * 1e9:.1f} ns, detector enabled at {t_on * 1e9:.2f} ns",
           flush=True)
 
+    # Hold the pump off from the step run's own start over its first cycles. The open-loop run above
+    # sits at the model's lock point, which the ring table's chord between its levels can put 0.6% off
+    # the ring, so only a run from the moved start gives the drift a dead pump would show.
+    start_tr = resume_nodes(state, v_start)
+    case_off, t_off = pump_off_case(band, start_tr, edges)
+    d_off, _ = spice.run(pumpchar.read_deck(STEP_DECK), "loop_pump_off", inputs={"case.inc": case_off})
+    off = spice.read_table(d_off / "tr.txt", ["time", "v(ck)"])
+    drift, f_off = pump_off_drift(off, t0, vdd)
+    print(f"# pump held off from the step run's start at {corner}: f {f_off / 1e9:.4f} GHz "
+          f"({100 * (f_off / f_target - 1):+.3f}%) over the first {CORRECTION_CYCLES} cycles from the step, "
+          f"{t_off * 1e9:.1f} ns; {d_off}", flush=True)
+
     # Step the reference on transistors, resumed from the open-loop state. The settling to the
     # static error would take about 250 ns, over 30 minutes, so the model's run of the same step
     # shows it and this run holds the rows' last 10 cycles.
-    case = loop_case(band, resume_nodes(state, v_start), t_stop, edges, pump_on_at=t_on)
+    case = loop_case(band, start_tr, t_stop, edges, pump_on_at=t_on)
     d, _ = spice.run(pumpchar.read_deck(STEP_DECK), "loop_tr", inputs={"case.inc": case})
     tr = spice.read_table(d / "tr.txt", ["time", "v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)"])
     fig = analyse(tr, vdd)
     err_tr = cycles_from_step(fig["error_edges"], fig["errors"], fig["ref_edges"][0], n_cycles)
-    # judge the correction against the open-loop ring's own drift
-    drift = open_loop_drift(f_meas)
+    # judge the correction against the pump-off drift
     corrected = err_tr[0] - err_tr[CORRECTION_CYCLES]
-    print(f"# step corrected by {corrected * 1e12:.1f} ps over the first {CORRECTION_CYCLES} cycles; the open "
-          f"loop drifts {drift * 1e12:+.2f} ps a cycle ({CORRECTION_CYCLES * drift * 1e12:+.1f} ps)", flush=True)
+    print(f"# step corrected by {corrected * 1e12:.1f} ps over the first {CORRECTION_CYCLES} cycles; with the "
+          f"pump off the ring drifts {drift * 1e12:+.2f} ps a cycle ({CORRECTION_CYCLES * drift * 1e12:+.1f} ps)",
+          flush=True)
     check_correction(err_tr, drift, f"see {d}")
 
     # run the model from the same state and step until settled

@@ -320,6 +320,76 @@ def test_open_loop_drift_sign_and_garbled():
             loop.open_loop_drift(bad)
 
 
+def ck_table(t_first, f_before, f_after, t_stop, dt=0.1e-12):
+    """A ring's ck table at f_before up to t_first and at f_after from it, in phase at the change."""
+    t = np.arange(0.0, t_stop, dt)
+    phase = np.where(t < t_first, f_before * t, f_before * t_first + f_after * (t - t_first))
+    return {"time": t, "v(ck)": np.where(np.mod(phase, 1.0) < 0.5, VDD, 0.0)}
+
+
+def test_pump_off_drift_known_answer_from_the_step_on():
+    t_first = 1.5e-9
+    t_stop = t_first + loop.CORRECTION_CYCLES * TREF + loop.TAIL
+    # 0.205% fast from the step on, 0.6% fast before it: only the cycles from the step count
+    drift, f = loop.pump_off_drift(ck_table(t_first, 5e9 * 1.006, 5e9 * 1.00205, t_stop), t_first, VDD)
+    assert f == pytest.approx(5e9 * 1.00205, rel=2e-4)
+    assert drift == pytest.approx(6.56e-12, rel=0.03)
+    # the same rings swapped: 0.6% fast from the step, 19.1 ps a cycle
+    drift, f = loop.pump_off_drift(ck_table(t_first, 5e9 * 1.00205, 5e9 * 1.006, t_stop), t_first, VDD)
+    assert drift == pytest.approx(19.1e-12, rel=0.03)
+    # slow by 0.3%: fb falls behind, a negative drift
+    drift, _ = loop.pump_off_drift(ck_table(t_first, 5e9, 5e9 * 0.997, t_stop), t_first, VDD)
+    assert drift == pytest.approx(-9.63e-12, rel=0.03)
+
+
+def test_pump_off_drift_short_garbled_or_missing_run_fails():
+    t_first = 1.5e-9
+    t_end = t_first + loop.CORRECTION_CYCLES * TREF
+    with pytest.raises(ValueError, match="ends before"):
+        loop.pump_off_drift(ck_table(t_first, 5e9, 5e9, t_end - TREF), t_first, VDD)
+    tab = ck_table(t_first, 5e9, 5e9, t_end + loop.TAIL)
+    tab["v(ck)"][100] = np.nan
+    with pytest.raises(ValueError):
+        loop.pump_off_drift(tab, t_first, VDD)
+    # a ck stuck high has no edge to take a frequency from
+    tab["v(ck)"] = np.full(tab["time"].size, VDD)
+    with pytest.raises(ValueError):
+        loop.pump_off_drift(tab, t_first, VDD)
+    with pytest.raises(KeyError):
+        loop.pump_off_drift({"time": tab["time"]}, t_first, VDD)
+    with pytest.raises(ValueError):
+        loop.pump_off_drift({"time": np.array([]), "v(ck)": np.array([])}, t_first, VDD)
+
+
+def test_pump_off_case_is_the_step_case_with_the_pump_held_off(tmp_path, monkeypatch):
+    deck_env(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    start = {"vdd": VDD, "vctrl": 0.3736, "xpll.xlpf.nz": 0.3736, "xpll.xsw.q1": 0.69}
+    edges = 1.1e-9 + TREF * np.arange(20)
+    step = loop.loop_case(4, start, edges[-1] + loop.TAIL, edges, pump_on_at=0.1e-9)
+    off, t_stop = loop.pump_off_case(4, start, edges)
+    assert t_stop == pytest.approx(edges[loop.CORRECTION_CYCLES] + loop.TAIL)
+    p = include_params(off)
+    assert float(p["tstop"]) == pytest.approx(t_stop, rel=1e-4)
+    # the enable comes after the run's end
+    assert float(p["ton"]) > float(p["tstop"])
+    # the same start, bits and first reference edges as the step run
+    ic = [ln for ln in step.splitlines() if ln.startswith(".ic ")]
+    assert ic and ic == [ln for ln in off.splitlines() if ln.startswith(".ic ")]
+    assert {k: v for k, v in include_params(step).items() if k not in ("tstop", "ton")} == \
+        {k: v for k, v in p.items() if k not in ("tstop", "ton")}
+    ref = next(ln for ln in off.splitlines() if ln.startswith("Vref ref_s 0 PWL("))
+    values = [float(x) for x in ref[ref.index("(") + 1:ref.rindex(")")].split()]
+    t, v = np.array(values[0::2]), np.array(values[1::2])
+    up = np.nonzero((v[:-1] < VDD / 2) & (v[1:] >= VDD / 2))[0]
+    assert t[up] + (t[up + 1] - t[up]) / 2 == pytest.approx(edges[:loop.CORRECTION_CYCLES + 1], abs=1e-15)
+    deck = loop.pumpchar.read_deck(loop.STEP_DECK)
+    assert brace_names(deck) == set(p) | {"vdd"}
+    for bad in (edges[:loop.CORRECTION_CYCLES], np.r_[edges[:3], np.nan, edges[4:]]):
+        with pytest.raises(ValueError):
+            loop.pump_off_case(4, start, bad)
+
+
 def test_static_error_takes_the_last_cycles():
     e = np.array([80, 40, 10] + [-9, -11] * 5) * 1e-12
     mean, worst = loop.static_error(e)
