@@ -19,3 +19,8 @@ brought the 101.9 ps step in by 36.3 ps over the first 3 cycles, with the open-l
 (−10.83 ps a cycle), and still reads phase_error_ps 10.49 and agreement_pct 2.59. Note that the check
 would also stop a working loop whose open-loop ring ran more than about 0.37% fast at tt's rate of
 correction; the open-loop rings have run 0.2 to 0.4% slow at the corners measured so far.
+
+**Later:** the drift now comes from a run of the step run's own case with the pump held off
+(`pump_off_drift`), because the open-loop run sits at the model's lock point and not at the step run's
+start. At ss_hot with R and C at x0.8 the two were 0.65% apart (see the note on the step not told from
+drift at that crossing).
