@@ -50,9 +50,15 @@ missing run, and the pump-off case against the step case.
 | ss_hot, R and C x0.8, after | 4.9986 GHz, −0.027% | −2.6 ps | 20.7 ps | every row met |
 | tt, before | (open-loop run) 4.9761 GHz, −0.477% | −46.0 ps | 31.2 ps | every row met |
 | tt, after | 4.9989 GHz, −0.023% | −2.2 ps | 31.2 ps | every row met |
+| ss_hot, old drift from the same run | (open-loop run) 4.9809 GHz, −0.382% | −36.8 ps | 25.7 ps | would pass |
+| ss_hot, after | 4.9992 GHz, −0.017% | −1.6 ps | 25.7 ps | every row met |
 
 After the fix the crossing reads phase_error_ps 13.24 (at most 30), count_error 0, power_mw 1.902 and
 agreement_pct 10.00 (at most 20), from `signoff sim signoff/akerin.toml loop --corner ss_hot --at
 rspread=0.8 --at cspread=0.8` on commit 88a1d4a, 27 minutes. At tt (`signoff sim signoff/akerin.toml
 loop --corner tt`) phase_error_ps 11.085, count_error 0, power_mw 1.8873 and agreement_pct 6.1543 read the
 same before and after, and the step run's table is the same file.
+
+At ss_hot (`signoff sim signoff/akerin.toml loop --corner ss_hot`, 16 minutes, after the fix only) the
+bench reads phase_error_ps 10.34, count_error 0, power_mw 1.460 and agreement_pct 7.69. Its first row
+in the table is computed from the open-loop run's frequency in that same run.
