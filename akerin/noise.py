@@ -7,12 +7,13 @@ import shutil
 import numpy as np
 
 from akerin import measure as ms
-from akerin import spice, vcochar
+from akerin import pumpchar, spice, vcochar
 
 BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 SETTLE_DECK = BENCHES / "noise_settle.sp"
 RING_DECK = BENCHES / "noise_ring.sp"
 POINT_DECK = BENCHES / "noise_point.sp"
+PUMP_DECK = BENCHES / "noise_pump.sp"
 
 K_BOLTZMANN = 1.380649e-23
 F_LO, F_HI = 1e4, 1e8          # integration band of the jitter row
@@ -37,9 +38,12 @@ RETURN_FRACTION = 0.2          # share of the iu step that iu_vco may keep in th
 PHASES = 20                    # bias points of the cycle for .noise
 MAX_HALVINGS = 4               # a failed step between bias points is split into at most 16
 
-# assumed values, printed with the budget until a bench measures them
-PUMP_GM_ID = 10.0              # gm/I of the pump's current sources (1/V)
-PUMP_GAMMA = 1.0
+# pump noise run: code 3 at the lock level, up and dn both on, then both off
+PUMP_CODE = 3
+IU_RANGE_A = (2e-6, 8e-6)      # a beta multiplier in its zero-current state gives nA
+PUMP_DRIVEN = ("vdd", "en", "hold", "icp2", "icp1", "icp0", "up", "upb", "dn", "dnb", "vctrl", "sense")
+
+# assumed value, printed with the budget until a bench measures it
 DIVIDER_JITTER_S = 0.1e-12     # white jitter the divider adds to each fb edge
 
 # chain groups: (name, block, device-name pattern)
@@ -595,16 +599,151 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
             node, dfdv = ("pd", gain["dfdv_pd"]) if gname == PD_GROUP else ("iu_vco", gain["dfdv_iu"])
             groups.setdefault(gname, np.zeros_like(f_ch))
             groups[gname] = groups[gname] + dfdv ** 2 * noise_of(chain[node], blk, d) ** 2
-    return {"f0": f_base, "band": band, "vctrl": vctrl, "temp_c": temp_c, "vdd": vdd,
+    bias_nodes = {n: v for n, v in guide.items() if n.startswith("xbias.") or n in BIAS_OUTPUTS}
+    return {"f0": f_base, "band": band, "vctrl": vctrl, "temp_c": temp_c, "vdd": vdd, "bias_nodes": bias_nodes,
             "ring": ring, "chain_f": f_ch, "chain": groups, "gain": gain,
             "isf": {"phase": phase, "h": h, "q": KICK_Q}, "runs": (str(sfolder), str(folder), str(chain_run.parent))}
+
+
+# ---------------------------------------------------------------------------------------------
+# Pump noise
+# ---------------------------------------------------------------------------------------------
+
+def pump_case(header, netlist, vctrl, on, start, powerup, code=PUMP_CODE):
+    """case.inc of the pump bench (PUMP_DECK): vctrl held at vctrl, up and dn both on (on = 1) or both
+    off (on = 0). powerup: the short transient, with start (the settled bias block's nodes) as .ic but
+    the enable delay's, which the deck starts at vdd. Otherwise op and .noise, with start (the
+    power-up's end state) as .nodeset of every node that no source drives."""
+    if not start:
+        raise spice.SimError("the pump bench starts from a given state, and none was given")
+    bits = " ".join(f"code{k}={(code >> k) & 1}" for k in range(3))
+    rows = [f".include {header}", f".include {netlist}",
+            f".param vlock={vctrl:.6g} {bits} on={int(on)} powerup={int(powerup)}"]
+    if powerup:
+        rows += ["* generated: the settled bias block's nodes but its enable delay's, the power-up's start",
+                 ".ic " + " ".join(f"v({n})={v:.9g}" for n, v in start.items() if not n.startswith("xbias.den"))]
+    else:
+        rows += ["* generated: the power-up's end state, the operating point's starting guess",
+                 ".nodeset " + " ".join(f"v({n})={v:.9g}" for n, v in start.items() if n not in PUMP_DRIVEN)]
+    return "\n".join(rows) + "\n"
+
+
+_SEARCH = re.compile(r"starting (dynamic gmin|true gmin|source) stepping|stepping completed|singular matrix",
+                     re.IGNORECASE)
+
+
+def check_searches(log):
+    """Fail when a singular-matrix note of a log is not followed by a completed search of its own. The
+    pump run solves its operating point twice, for op and again for .noise, so spice.check_op_log,
+    which takes the first completed search for the whole log, would pass a second failed one."""
+    pending = False
+    for m in _SEARCH.finditer(log):
+        word = m.group(0).lower()
+        if word.startswith("singular"):
+            pending = True
+        elif word.endswith("completed"):
+            pending = False
+        elif pending and word.startswith("starting dynamic"):
+            raise spice.SimError("a singular matrix with no completed operating-point search after it")
+    if pending:
+        raise spice.SimError("a singular matrix with no completed operating-point search after it")
+
+
+def pump_psd(folder):
+    """(frequency, PSD in A^2/Hz) of the current into vctrl from one pump run, after checking I_u at its
+    operating point. The run reads the current through a 1 V/A sense source, so the output noise
+    density in V/sqrt(Hz) is the current's in A/sqrt(Hz)."""
+    op = read_raw(folder / "op.raw")
+    if "i(viu)" not in op:
+        raise spice.SimError(f"{folder / 'op.raw'} has no I_u (i(viu))")
+    iu = abs(float(op["i(viu)"][0]))
+    lo, hi = IU_RANGE_A
+    if not lo <= iu <= hi:
+        raise spice.SimError(f"I_u is {iu * 1e6:.3f} uA at the pump run's operating point, outside "
+                             f"{lo * 1e6:.0f}..{hi * 1e6:.0f} uA: the bias block is not in its working state")
+    raw = read_raw(folder / "pump.raw")
+    for key in ("frequency", "onoise_spectrum"):
+        if key not in raw:
+            raise spice.SimError(f"{folder / 'pump.raw'} has no {key}")
+    f = raw["frequency"]
+    if f.size < 3 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise spice.SimError(f"{folder / 'pump.raw'}: the frequencies are not a rising positive sweep")
+    return f, raw["onoise_spectrum"] ** 2
+
+
+def measure_pump(vctrl, bias_nodes, name="noise_pump"):
+    """The pump's noise current into vctrl held at vctrl, with up and dn both on and both off, at this
+    corner: {"f", "s_on", "s_off" (A^2/Hz), "vctrl", "runs"}. Each state's .noise run starts from the
+    end of its own power-up, which starts from the settled bias block (bias_nodes)."""
+    header, netlist = spice.corner_files()
+    deck = PUMP_DECK.read_text()
+    out, runs = {"vctrl": vctrl}, []
+    for on, key in ((1, "s_on"), (0, "s_off")):
+        state = key[2:]
+
+        # power up the pump beside the settled bias
+        folder, log = spice.run(deck, f"{name}_{state}_powerup", allow=(spice.SINGULAR_AT_OP,),
+                                inputs={"case.inc": pump_case(header, netlist, vctrl, on, bias_nodes, True)})
+        spice.check_op_log(log)
+        start = pumpchar.last_state(spice.read_table(folder / "state.tsv"))
+
+        # run op and .noise from the power-up's end
+        folder, log = spice.run(deck, f"{name}_{state}", allow=(spice.SINGULAR_AT_OP,),
+                                inputs={"case.inc": pump_case(header, netlist, vctrl, on, start, False)})
+        check_searches(log)
+        f, s = pump_psd(folder)
+        if "f" in out and not np.array_equal(out["f"], f):
+            raise spice.SimError("the pump's on and off runs have different frequencies")
+        out["f"], out[key] = f, s
+        runs.append(str(folder))
+    out["runs"] = tuple(runs)
+    return out
+
+
+def pump_current(pump, t_on, fref):
+    """The pump's noise current into vctrl as the loop sees it, a callable f -> A^2/Hz.
+
+    In lock the switched part of the current (the on-state PSD less the off-state's) flows only for
+    t_on a cycle, so it is the on-state noise times a pulse train of duty d = t_on fref. Below fref its
+    PSD is d^2 S_sw(f) plus every harmonic's band folded down, sum over k != 0 of d^2 sinc^2(k d)
+    S_sw(k fref); the harmonics past the run's last frequency take its value, so that the weights add
+    up to d. White noise gives d S_sw; a slow (flicker) part keeps only d^2. The off-state current
+    (the replica loop through Crx) flows all the time and adds as it is.
+    """
+    f_n = np.asarray(pump.get("f"), float)
+    s_on, s_off = np.asarray(pump.get("s_on"), float), np.asarray(pump.get("s_off"), float)
+    if f_n.ndim != 1 or f_n.size < 3 or s_on.shape != f_n.shape or s_off.shape != f_n.shape:
+        raise ValueError("the pump's noise needs f, s_on and s_off of one length")
+    if not (np.all(np.isfinite(s_on)) and np.all(np.isfinite(s_off)) and np.all(s_on >= 0)
+            and np.all(s_off >= 0) and np.all(np.diff(f_n) > 0) and f_n[0] > 0):
+        raise ValueError("the pump's noise holds a non-finite or negative value, or unsorted frequencies")
+    duty = t_on * fref
+    if not (np.isfinite(duty) and 0 < duty < 0.5):
+        raise ValueError(f"the pump's duty t_on x fref = {duty} is not a reset pulse's")
+    if f_n[-1] < 10 * fref:
+        raise ValueError(f"the pump run ends at {f_n[-1]:g} Hz, under 10 harmonics of fref")
+    s_sw = np.maximum(s_on - s_off, 0.0)
+
+    def log_interp(y):
+        return lambda v: np.exp(np.interp(np.log(v), np.log(f_n), np.log(np.maximum(y, 1e-300))))
+    switched, steady = log_interp(s_sw), log_interp(s_off)
+    k = np.arange(1, int(f_n[-1] / fref) + 1)
+    weight = duty ** 2 * np.sinc(k * duty) ** 2
+    rest = duty - duty ** 2 - 2 * weight.sum()
+    folded = 2 * np.sum(weight * switched(k * fref)) + rest * s_sw[-1]
+
+    def s_icp(f):
+        return duty ** 2 * switched(np.asarray(f, float)) + folded + steady(np.asarray(f, float))
+    s_icp.parts = {"duty": duty, "folded": folded, "d_times_white": duty * float(switched(1e6)),
+                   "off_at_1mhz": float(steady(1e6))}
+    return s_icp
 
 
 # ---------------------------------------------------------------------------------------------
 # Budget
 # ---------------------------------------------------------------------------------------------
 
-LOOP_KEYS = ("ratio", "fref", "icp", "kvco", "r", "c1", "c2", "tau_vi", "t_on")
+LOOP_KEYS = ("ratio", "fref", "icp", "kvco", "r", "c1", "c2", "tau_vi", "t_on", "s_icp")
 
 
 def check_loop(loop):
@@ -613,8 +752,8 @@ def check_loop(loop):
     for k in need:
         if k not in loop:
             raise ValueError(f"loop parameter {k} is missing")
-    for k in LOOP_KEYS + ("f0", "s_icp", "temp_c"):
-        if k not in loop or loop[k] is None:
+    for k in LOOP_KEYS + ("f0", "temp_c"):
+        if k not in loop or loop[k] is None or (k == "s_icp" and callable(loop[k])):
             continue
         try:
             v = float(loop[k])
@@ -640,8 +779,9 @@ def jitter(sources, loop, f=None):
     """Output phase noise by source and the integrated jitter at one ratio.
 
     sources: measure()'s dict (or one of the same form). loop: ratio, fref, icp (A), kvco (Hz/V at the
-    lock point), r (ohm), c1, c2 (F), tau_vi and t_on (s); optional f0 (Hz, default ratio x fref),
-    s_icp (A^2/Hz), temp_c, open_loop (a callable f -> loop gain, replacing the pump loop's).
+    lock point), r (ohm), c1, c2 (F), tau_vi and t_on (s), s_icp (the pump's noise current into vctrl,
+    A^2/Hz, a number or a callable of f, pump_current); optional f0 (Hz, default ratio x fref), temp_c,
+    open_loop (a callable f -> loop gain, replacing the pump loop's).
     """
     check_loop(loop)
     for k in ("f0", "ring", "chain", "chain_f"):
@@ -669,10 +809,10 @@ def jitter(sources, loop, f=None):
         z = np.abs((1 + s * loop["r"] * loop["c1"]) /
                    (s * (loop["c1"] + loop["c2"]) * (1 + s * loop["r"] * loop["c1"] * loop["c2"] /
                                                     (loop["c1"] + loop["c2"]))))
-        s_icp = loop.get("s_icp")
-        if s_icp is None:
-            duty = loop["t_on"] * loop["fref"]
-            s_icp = 2 * 4 * K_BOLTZMANN * temp * PUMP_GAMMA * PUMP_GM_ID * loop["icp"] * duty
+        s_icp = loop["s_icp"](f) if callable(loop["s_icp"]) else float(loop["s_icp"])
+        s_icp = np.broadcast_to(np.asarray(s_icp, float), f.shape)
+        if not (np.all(np.isfinite(s_icp)) and np.all(s_icp >= 0)):
+            raise ValueError("the pump's noise current is not finite and non-negative")
         s_phi["pump"] = s_icp * z ** 2 * np.abs(vco) ** 2 * hp
         t_r = loop["c1"] / (loop["c1"] + loop["c2"] + s * loop["r"] * loop["c1"] * loop["c2"])
         s_phi["filter R"] = 4 * K_BOLTZMANN * temp * loop["r"] * np.abs(t_r * vco) ** 2 * hp
@@ -695,9 +835,9 @@ def report(res, label):
     for k, v in sorted(res["shares_ps"].items(), key=lambda kv: -kv[1]):
         print(f"#   {k:34s} {v:7.3f} ps", flush=True)
     print(f"#   {'total (rss)':34s} {res['jitter_ps']:7.3f} ps, 10 kHz..100 MHz", flush=True)
-    print(f"#   assumed: pump gm/I {PUMP_GM_ID} /V with gamma {PUMP_GAMMA} (unless the loop gives s_icp), "
-          f"divider {DIVIDER_JITTER_S * 1e12:.2f} ps white a fb edge; ring and chain S_f scaled as f^2 "
-          f"from the measured point", flush=True)
+    print(f"#   pump from its own .noise runs at the N = 16 lock point; assumed: divider "
+          f"{DIVIDER_JITTER_S * 1e12:.2f} ps white a fb edge, ring and chain S_f scaled as f^2 from the "
+          f"measured point", flush=True)
 
 
 def plot(res, path, title, shown=8):

@@ -136,11 +136,11 @@ def loop_rows(table, params, res, ratio, src):
     return g
 
 
-def jitter_rows(sources, params, res, ratio, g, src):
+def jitter_rows(sources, s_icp, params, res, ratio, g, src):
     """jitter_ps from the noise budget, with each source's share as notes."""
     loop = {"ratio": ratio, "fref": model.FREF, "icp": g["icp"], "kvco": g["kvco_ghz_per_v"] * 1e9,
             "r": params["r"], "c1": params["c1"], "c2": params["c2"], "tau_vi": params["tau_vi"],
-            "t_on": params["t_on"]}
+            "t_on": params["t_on"], "s_icp": s_icp}
     j = noise.jitter(sources, loop)
     noise.report(j, f"N = {ratio}")
     spice.figure("jitter_ps", j["jitter_ps"], f"{src}, N = {ratio}, band {res['band']}, noise budget "
@@ -167,7 +167,17 @@ def main():
     print(f"# noise runs at {corner}: band {top['band']}, {top['vctrl_lock_v']:.4f} V, {f_ghz:.3f} GHz",
           flush=True)
     sources = noise.measure(top["band"], top["vctrl_lock_v"], f_ghz, powerup_nodes(table))
-    jit = {n: jitter_rows(sources, params, res, n, g, src) for n, (res, g) in runs.items()}
+
+    # measure the pump's noise current at the same lock point
+    print(f"# noise: pump at {top['vctrl_lock_v']:.4f} V, code {noise.PUMP_CODE}, up and dn both on, then off, "
+          f"each from its own power-up", flush=True)
+    pump = noise.measure_pump(top["vctrl_lock_v"], sources["bias_nodes"])
+    s_icp = noise.pump_current(pump, params["t_on"], model.FREF)
+    parts = s_icp.parts
+    print(f"# noise: pump current noise {s_icp(1e6):.3e} A^2/Hz at 1 MHz (switched part folded "
+          f"{parts['folded']:.3e}, duty {parts['duty']:.4f} x white {parts['d_times_white']:.3e}, off state "
+          f"{parts['off_at_1mhz']:.3e}), runs {', '.join(pump['runs'])}", flush=True)
+    jit = {n: jitter_rows(sources, s_icp, params, res, n, g, src) for n, (res, g) in runs.items()}
     plot_dir = os.environ.get("AKERIN_PLOT_DIR")
     if plot_dir:
         last, _ = runs[16]

@@ -19,7 +19,7 @@ def white_sources(s0, f0=5e9):
 
 def pump_loop(**over):
     loop = dict(ratio=16, fref=312.5e6, icp=16e-6, kvco=8e9, r=5e3, c1=20e-12, c2=0.67e-12,
-                tau_vi=0.0, t_on=70e-12, temp_c=27.0)
+                tau_vi=0.0, t_on=70e-12, temp_c=27.0, s_icp=1e-25)
     loop.update(over)
     return loop
 
@@ -460,3 +460,218 @@ def test_noise_points_stop_on_other_errors_and_endless_halving(monkeypatch, tmp_
     with pytest.raises(spice.SimError, match="aborted"):
         noise.noise_points(lambda h, n, a: (h, n, a), samples, {}, "noise_dev")
     assert sum(c[3].endswith("_half") for c in calls) == noise.MAX_HALVINGS
+
+
+def pump_noise(s_on, s_off, f=None):
+    f = np.logspace(3, 11, 41) if f is None else f
+    return {"f": f, "s_on": np.broadcast_to(s_on, f.shape).astype(float),
+            "s_off": np.broadcast_to(s_off, f.shape).astype(float)}
+
+
+def test_pump_current_white_is_the_duty_times_the_on_state():
+    fref, t_on, s0 = 312.5e6, 56e-12, 8e-24
+    f = np.array([1e4, 1e6, 5e7])
+    s_icp = noise.pump_current(pump_noise(s0, 0.0), t_on, fref)
+    assert s_icp(f) == pytest.approx(np.full(3, t_on * fref * s0), rel=1e-9)
+    # twice the pulse, twice the noise
+    assert noise.pump_current(pump_noise(s0, 0.0), 2 * t_on, fref)(f) == pytest.approx(2 * s_icp(f), rel=1e-9)
+
+
+def test_pump_current_off_state_adds_at_full_duty():
+    fref, t_on, s0, s1 = 312.5e6, 56e-12, 8e-24, 3e-25
+    s_icp = noise.pump_current(pump_noise(s0 + s1, s1), t_on, fref)
+    assert s_icp(np.array([1e5, 1e7])) == pytest.approx(np.full(2, t_on * fref * s0 + s1), rel=1e-9)
+    # the on and off runs swapped: the switched part is clipped at zero, and only the off state is left
+    swapped = noise.pump_current(pump_noise(s1, s0 + s1), t_on, fref)
+    assert swapped(np.array([1e5, 1e7])) == pytest.approx(np.full(2, s0 + s1), rel=1e-9)
+
+
+def test_pump_current_flicker_keeps_the_duty_squared():
+    # a slow on-state current is gated by the pulse's mean, so it drops by d^2, not d
+    fref, t_on, a = 312.5e6, 56e-12, 1e-18
+    f = np.logspace(3, 11, 81)
+    duty = t_on * fref
+    s_icp = noise.pump_current(pump_noise(a / f, 0.0, f), t_on, fref)
+    assert s_icp(np.array([1e4]))[0] == pytest.approx(duty ** 2 * a / 1e4, rel=1e-3)
+    assert s_icp(np.array([1e4]))[0] < 0.05 * duty * a / 1e4
+
+
+def test_pump_current_folds_a_band_at_the_reference_harmonics():
+    # the same white level, raised 100 times only round 2 fref: the harmonic k = 2 folds it down
+    fref, t_on, s0 = 312.5e6, 56e-12, 1e-24
+    f = np.sort(np.r_[np.logspace(3, 11, 41), 2 * fref * np.array([0.999, 1.0, 1.001])])
+    bump = np.where(np.abs(f / (2 * fref) - 1) < 0.0015, 100 * s0, s0)
+    duty = t_on * fref
+    plain = noise.pump_current(pump_noise(s0, 0.0, f), t_on, fref)(np.array([1e5]))[0]
+    raised = noise.pump_current(pump_noise(bump, 0.0, f), t_on, fref)(np.array([1e5]))[0]
+    want = 2 * duty ** 2 * np.sinc(2 * duty) ** 2 * 99 * s0
+    assert raised - plain == pytest.approx(want, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", ["nan", "negative", "length", "duty", "short", "missing"])
+def test_pump_current_bad_input_fails(bad):
+    pump, t_on, fref = pump_noise(8e-24, 0.0), 56e-12, 312.5e6
+    if bad == "nan":
+        pump["s_on"] = pump["s_on"].copy()
+        pump["s_on"][3] = np.nan
+    elif bad == "negative":
+        pump["s_off"] = np.full(pump["f"].shape, -1e-30)
+    elif bad == "length":
+        pump["s_off"] = pump["s_off"][:-1]
+    elif bad == "duty":
+        t_on = 2e-9
+    elif bad == "short":
+        pump = pump_noise(8e-24, 0.0, np.logspace(3, 9, 31))
+    elif bad == "missing":
+        del pump["s_off"]
+    with pytest.raises(ValueError):
+        noise.pump_current(pump, t_on, fref)
+
+
+def write_raw(path, vectors):
+    """An ngspice ASCII raw file of one real plot from name -> array."""
+    names = list(vectors)
+    n = len(vectors[names[0]])
+    lines = ["Title: case", "Plotname: case", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {n}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for j in range(n):
+        for k, name in enumerate(names):
+            lines.append(f" {j}\t{vectors[name][j]:.12g}" if k == 0 else f"\t{vectors[name][j]:.12g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_pump_psd_from_the_sense_source(tmp_path):
+    write_op(tmp_path / "op.raw", {"v(vctrl)": 0.35, "i(viu)": -3.2e-6})
+    write_raw(tmp_path / "pump.raw", {"frequency": [1e3, 1e6, 1e9], "onoise_spectrum": [3e-11, 2e-12, 1e-11]})
+    f, s = noise.pump_psd(tmp_path)
+    assert list(f) == [1e3, 1e6, 1e9]
+    assert s == pytest.approx([9e-22, 4e-24, 1e-22])
+
+
+@pytest.mark.parametrize("bad", ["zero_current", "no_iu", "no_table", "no_spectrum", "falling", "garbled"])
+def test_pump_psd_bad_run_fails(tmp_path, bad):
+    op = {"v(vctrl)": 0.35, "i(viu)": 3.2e-6}
+    table = {"frequency": [1e3, 1e6, 1e9], "onoise_spectrum": [3e-11, 2e-12, 1e-11]}
+    if bad == "zero_current":
+        op["i(viu)"] = 2e-9
+    elif bad == "no_iu":
+        del op["i(viu)"]
+    elif bad == "no_spectrum":
+        table = {"frequency": table["frequency"], "onoise_n.xcp.nqn1": table["onoise_spectrum"]}
+    elif bad == "falling":
+        table["frequency"] = [1e3, 1e9, 1e6]
+    write_op(tmp_path / "op.raw", op)
+    if bad != "no_table":
+        write_raw(tmp_path / "pump.raw", table)
+    if bad == "garbled":
+        text = (tmp_path / "pump.raw").read_text()
+        (tmp_path / "pump.raw").write_text(text.replace("2e-12", "2e-1x"))
+    with pytest.raises(spice.SimError):
+        noise.pump_psd(tmp_path)
+
+
+def test_pump_cases_power_up_then_noise():
+    up = noise.pump_case("h.sp", "n.sp", 0.3527, 1, {"xbias.gf": 0.41, "xbias.den": 0.32, "xbias.dens": 0.0,
+                                                      "vbn": 0.28}, True)
+    assert deck_params(noise.PUMP_DECK.read_text(), up) == set()
+    assert ".param vlock=0.3527 code0=1 code1=1 code2=0 on=1 powerup=1" in up
+    assert ".ic v(xbias.gf)=0.41 v(vbn)=0.28" in up and ".nodeset" not in up
+    # the noise run's guess leaves out every node a source drives
+    run = noise.pump_case("h.sp", "n.sp", 0.3527, 0, {"xcp.vpb": 0.3, "vctrl": 0.35, "up": 0.0, "vbn": 0.28}, False)
+    assert "on=0 powerup=0" in run and ".nodeset v(xcp.vpb)=0.3 v(vbn)=0.28" in run and ".ic" not in run
+    with pytest.raises(spice.SimError):
+        noise.pump_case("h.sp", "n.sp", 0.3527, 1, {}, True)
+    deck = noise.PUMP_DECK.read_text()
+    lines = deck.splitlines()
+    assert lines[0].startswith("Akerin noise pump") and ".include case.inc" in lines[:6] and lines[-1] == ".end"
+    assert "Vup   up 0 {vdd*on}" in deck and "Vupb  upb 0 {vdd*(1-on)}" in deck
+    assert ".ic v(xbias.den)={vdd}" in deck
+    assert "Hsense sense 0 Vfix 1" in deck and "noise v(sense) vfix" in deck and "tran 5p 3n 0 10p" in deck and "uic" not in deck
+    assert ".csparam powerup={powerup}" in deck and ".options sparse" in deck
+
+
+def test_jitter_takes_the_pump_noise_as_a_function():
+    loop = pump_loop(s_icp=1e-24)
+    flat = noise.jitter(white_sources(1e5), loop)["shares_ps"]["pump"]
+    assert noise.jitter(white_sources(1e5), pump_loop(s_icp=lambda f: np.full(f.shape, 1e-24)))[
+        "shares_ps"]["pump"] == pytest.approx(flat, rel=1e-12)
+    assert noise.jitter(white_sources(1e5), pump_loop(s_icp=4e-24))["shares_ps"]["pump"] == pytest.approx(2 * flat)
+    with pytest.raises(ValueError):
+        noise.jitter(white_sources(1e5), pump_loop(s_icp=lambda f: np.full(f.shape, np.nan)))
+    with pytest.raises(ValueError):
+        noise.jitter(white_sources(1e5), pump_loop(s_icp=lambda f: np.full(f.shape, -1e-24)))
+
+
+def test_check_searches_each_singular_needs_its_own_completed_search():
+    found = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes n.xcp.npd02#di and "
+             "vdd#branch\nNote: Dynamic gmin stepping completed\n")
+    noise.check_searches(found + found)
+    noise.check_searches("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    # the second operating point's note has no completed search of its own
+    lost = found + "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes n.xcp.x#di\n"
+    with pytest.raises(spice.SimError):
+        noise.check_searches(lost)
+    with pytest.raises(spice.SimError):
+        noise.check_searches(lost + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check nodes n.xcp.npd02#di and vdd#branch")
+    assert not re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check node vctrl")
+
+
+def fake_pump_runs(monkeypatch, tmp_path, fails=lambda case: None):
+    """A spice.run for the pump bench: a power-up writes a state table whose pump nodes say which state
+    it ran, a noise run writes its op.raw and pump.raw; a run fails as fails(case) says (None passes)."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.sp"))
+    for f in ("h.sp", "n.sp"):
+        (tmp_path / f).write_text("* case\n")
+    cases = []
+
+    def fake_run(deck, name, allow=(), inputs=None):
+        case = inputs["case.inc"]
+        cases.append(case)
+        d = spice.workdir(name)
+        err = fails(case)
+        if err:
+            (d / "run.log").write_text(err)
+            raise spice.SimError(f"{name}: ngspice exit 1; see {d / 'run.log'}")
+        on = "on=1" in case
+        if "powerup=1" in case:
+            vpb = 0.31 if on else 0.29
+            (d / "state.tsv").write_text("time v(vbn) v(iu_cp) v(xcp.vpb) v(xcp.dump) v(vctrl) i(vfix) "
+                                         "n.xcp.nqn1#di\n0 0 0 0 0 0.35 0 0\n"
+                                         f"6e-9 0.28 0.27 {vpb} 0.35 0.35 1e-6 0.1\n")
+            return d, ""
+        write_op(d / "op.raw", {"v(vctrl)": 0.35, "i(viu)": 3.2e-6})
+        level = 2e-12 if on else 1e-13
+        write_raw(d / "pump.raw", {"frequency": [1e3, 1e6, 1e9], "onoise_spectrum": [level] * 3})
+        return d, ""
+
+    monkeypatch.setattr(noise.spice, "run", fake_run)
+    return cases
+
+
+def test_measure_pump_starts_each_state_from_its_own_power_up(monkeypatch, tmp_path):
+    cases = fake_pump_runs(monkeypatch, tmp_path)
+    pump = noise.measure_pump(0.35, {"vbn": 0.28, "xbias.gf": 0.41})
+    assert pump["s_on"] == pytest.approx([4e-24] * 3) and pump["s_off"] == pytest.approx([1e-26] * 3)
+    assert [("powerup=1" in c, "on=1" in c) for c in cases] == [(True, True), (False, True), (True, False),
+                                                                 (False, False)]
+    assert ".ic v(vbn)=0.28 v(xbias.gf)=0.41" in cases[0] and ".ic v(vbn)=0.28 v(xbias.gf)=0.41" in cases[2]
+    # each noise run's guess is its own power-up's end, vctrl and the internal nodes left out
+    assert "v(xcp.vpb)=0.31" in cases[1] and "v(xcp.vpb)=0.29" in cases[3]
+    assert "v(vctrl)" not in cases[1] and "#" not in cases[1] and "i(" not in cases[1]
+
+
+def test_measure_pump_fails_on_a_failed_run(monkeypatch, tmp_path):
+    fake_pump_runs(monkeypatch, tmp_path, lambda case: "Error: Transient op failed, timestep too small"
+                   if "on=0" in case and "powerup=0" in case else None)
+    with pytest.raises(spice.SimError, match="exit 1"):
+        noise.measure_pump(0.35, {"vbn": 0.28})
+    fake_pump_runs(monkeypatch, tmp_path, lambda case: "unknown subckt akerin_cp" if "powerup=1" in case else None)
+    with pytest.raises(spice.SimError, match="exit 1"):
+        noise.measure_pump(0.35, {"vbn": 0.28})
+    with pytest.raises(spice.SimError):
+        noise.measure_pump(0.35, {})
