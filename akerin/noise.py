@@ -42,6 +42,10 @@ MAX_HALVINGS = 4               # a failed step between bias points is split into
 PUMP_CODE = 3
 IU_RANGE_A = (2e-6, 8e-6)      # a beta multiplier in its zero-current state gives nA
 PUMP_DRIVEN = ("vdd", "en", "hold", "icp2", "icp1", "icp0", "up", "upb", "dn", "dnb", "vctrl", "sense")
+OFF_STACK_V = 0.05             # the off columns' inner nodes sit near sn and sp, about this far from vctrl
+# bias nodes that the settled ring bench leaves elsewhere: its enable delay still rising, hold high (holdb,
+# the vmid sink's gate nbd and the buffer's output gb), and iu_cp on a diode in place of the pump
+BIAS_UNSETTLED = ("xbias.den", "xbias.denb", "xbias.dens", "xbias.holdb", "xbias.nbd", "xbias.gb", "iu_cp")
 
 # assumed value, printed with the budget until a bench measures it
 DIVIDER_JITTER_S = 0.1e-12     # white jitter the divider adds to each fb edge
@@ -609,19 +613,46 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
 # Pump noise
 # ---------------------------------------------------------------------------------------------
 
+def off_columns(code):
+    """The pump's columns that a code leaves off: column 0 is always on, icp0 adds 1, icp1 2 and 3,
+    icp2 4 to 7."""
+    on = {0} | ({1} if code & 1 else set()) | ({2, 3} if code & 2 else set()) | (set(range(4, 8)) if code & 4 else set())
+    return [k for k in range(8) if k not in on]
+
+
+def off_stacks_at_rails(state, code=PUMP_CODE):
+    """The power-up's end state with the off columns' inner nodes moved to their column's common node
+    (sk to sn, sr to sp), where the operating point puts them. In 3 ns leakage moves them only a little
+    from where the power-up held them, and the .noise run found no operating point from there (ss_cold)."""
+    missing = [n for n in ("xcp.sn", "xcp.sp") if n not in state]
+    if missing:
+        raise spice.SimError(f"the pump's power-up has no node {', '.join(missing)}")
+    out = dict(state)
+    for k in off_columns(code):
+        for j in (1, 2, 3):
+            out[f"xcp.sk{k}_{j}"], out[f"xcp.sr{k}_{j}"] = state["xcp.sn"], state["xcp.sp"]
+    return out
+
+
 def pump_case(header, netlist, vctrl, on, start, powerup, code=PUMP_CODE):
     """case.inc of the pump bench (PUMP_DECK): vctrl held at vctrl, up and dn both on (on = 1) or both
     off (on = 0). powerup: the short transient, with start (the settled bias block's nodes) as .ic but
-    the enable delay's, which the deck starts at vdd. Otherwise op and .noise, with start (the
-    power-up's end state) as .nodeset of every node that no source drives."""
+    BIAS_UNSETTLED (the deck starts the enable delay at vdd), and the off columns' inner nodes held
+    OFF_STACK_V below and above vctrl. Otherwise op and .noise, with start (the power-up's end state)
+    as .nodeset of every node that no source drives."""
     if not start:
         raise spice.SimError("the pump bench starts from a given state, and none was given")
     bits = " ".join(f"code{k}={(code >> k) & 1}" for k in range(3))
     rows = [f".include {header}", f".include {netlist}",
             f".param vlock={vctrl:.6g} {bits} on={int(on)} powerup={int(powerup)}"]
     if powerup:
-        rows += ["* generated: the settled bias block's nodes but its enable delay's, the power-up's start",
-                 ".ic " + " ".join(f"v({n})={v:.9g}" for n, v in start.items() if not n.startswith("xbias.den"))]
+        rows += ["* generated: the settled bias block's nodes, the power-up's start",
+                 ".ic " + " ".join(f"v({n})={v:.9g}" for n, v in start.items() if n not in BIAS_UNSETTLED)]
+        held = [f"v(xcp.sk{k}_{j})={vctrl - OFF_STACK_V:.6g} v(xcp.sr{k}_{j})={vctrl + OFF_STACK_V:.6g}"
+                for k in off_columns(code) for j in (1, 2, 3)]
+        if held:
+            rows += ["* generated: the off columns' inner nodes, which only leakage holds",
+                     ".ic " + " ".join(held)]
     else:
         rows += ["* generated: the power-up's end state, the operating point's starting guess",
                  ".nodeset " + " ".join(f"v({n})={v:.9g}" for n, v in start.items() if n not in PUMP_DRIVEN)]
@@ -686,6 +717,7 @@ def measure_pump(vctrl, bias_nodes, name="noise_pump"):
                                 inputs={"case.inc": pump_case(header, netlist, vctrl, on, bias_nodes, True)})
         spice.check_op_log(log)
         start = pumpchar.last_state(spice.read_table(folder / "state.tsv"))
+        start = off_stacks_at_rails(start)
 
         # run op and .noise from the power-up's end
         folder, log = spice.run(deck, f"{name}_{state}", allow=(spice.SINGULAR_AT_OP,),

@@ -1,7 +1,8 @@
 Akerin noise pump bench: the pump's noise current into a held vctrl, up and dn both on or both off
 * case.inc holds the corner header, the cell netlist, the lock level (vlock), the code's bits, the
 * switch state (on), the run (powerup = 1 for the power-up, 0 for .noise) and generated lines: the
-* settled bias block's nodes as .ic for the power-up, or the power-up's end state as .nodeset
+* settled bias block's and the off columns' nodes as .ic for the power-up, or the power-up's end state
+* as .nodeset
 .include case.inc
 .csparam powerup={powerup}
 
@@ -34,9 +35,10 @@ Hsense sense 0 Vfix 1
 * Start the bias's enable delay at vdd: its RC (about 200 ns) is still rising in the settled ring bench.
 .ic v(xbias.den)={vdd}
 
-* The power-up's operating point solves the pump with the .ic lines holding the settled bias block,
-* then its transient releases them for 3 ns. Its end state is the .noise run's starting guess, because
-* at -40 C an operating point from zero found nothing: only leakage holds the off columns' inner nodes.
+* The power-up's operating point solves the pump while .ic lines hold the settled bias block and the off
+* columns' inner nodes, then its transient releases them for 3 ns. Its end state is the .noise run's
+* starting guess, because at -40 C an operating point from zero found nothing: only leakage holds the
+* off columns' inner nodes.
 * Set chgtol far under its 1e-14 C default: a node here holds about 1e-16 C.
 * KLU breaks .noise, so the deck names Sparse.
 .options sparse chgtol=1e-16

@@ -574,7 +574,7 @@ def test_pump_psd_bad_run_fails(tmp_path, bad):
 
 def test_pump_cases_power_up_then_noise():
     up = noise.pump_case("h.sp", "n.sp", 0.3527, 1, {"xbias.gf": 0.41, "xbias.den": 0.32, "xbias.dens": 0.0,
-                                                      "vbn": 0.28}, True)
+                                                      "xbias.holdb": 0.0, "xbias.nbd": 0.3, "vbn": 0.28}, True)
     assert deck_params(noise.PUMP_DECK.read_text(), up) == set()
     assert ".param vlock=0.3527 code0=1 code1=1 code2=0 on=1 powerup=1" in up
     assert ".ic v(xbias.gf)=0.41 v(vbn)=0.28" in up and ".nodeset" not in up
@@ -640,9 +640,10 @@ def fake_pump_runs(monkeypatch, tmp_path, fails=lambda case: None):
         on = "on=1" in case
         if "powerup=1" in case:
             vpb = 0.31 if on else 0.29
-            (d / "state.tsv").write_text("time v(vbn) v(iu_cp) v(xcp.vpb) v(xcp.dump) v(vctrl) i(vfix) "
-                                         "n.xcp.nqn1#di\n0 0 0 0 0 0.35 0 0\n"
-                                         f"6e-9 0.28 0.27 {vpb} 0.35 0.35 1e-6 0.1\n")
+            (d / "state.tsv").write_text("time v(vbn) v(iu_cp) v(xcp.vpb) v(xcp.dump) v(vctrl) v(xcp.sn) "
+                                         "v(xcp.sp) v(xcp.sk4_1) v(xcp.sr4_1) i(vfix) n.xcp.nqn1#di\n"
+                                         "0 0 0 0 0 0.35 0 0 0.30 0.40 0 0\n"
+                                         f"3e-9 0.28 0.27 {vpb} 0.35 0.35 0.29 0.41 0.31 0.39 1e-6 0.1\n")
             return d, ""
         write_op(d / "op.raw", {"v(vctrl)": 0.35, "i(viu)": 3.2e-6})
         level = 2e-12 if on else 1e-13
@@ -663,6 +664,18 @@ def test_measure_pump_starts_each_state_from_its_own_power_up(monkeypatch, tmp_p
     # each noise run's guess is its own power-up's end, vctrl and the internal nodes left out
     assert "v(xcp.vpb)=0.31" in cases[1] and "v(xcp.vpb)=0.29" in cases[3]
     assert "v(vctrl)" not in cases[1] and "#" not in cases[1] and "i(" not in cases[1]
+    # the off columns 4 to 7 are held in the power-up, then guessed at their column's sn and sp
+    assert "v(xcp.sk7_3)=0.3 v(xcp.sr7_3)=0.4" in cases[0] and "v(xcp.sk3_1)" not in cases[0]
+    assert "v(xcp.sk4_1)=0.29" in cases[1] and "v(xcp.sr6_2)=0.41" in cases[1] and "v(xcp.sk0_1)" not in cases[1]
+
+
+def test_off_columns_of_each_code():
+    assert noise.off_columns(3) == [4, 5, 6, 7]
+    assert noise.off_columns(4) == [1, 2, 3]
+    assert noise.off_columns(7) == []
+    assert noise.off_columns(0) == [1, 2, 3, 4, 5, 6, 7]
+    with pytest.raises(spice.SimError):
+        noise.off_stacks_at_rails({"xcp.sn": 0.29})
 
 
 def test_measure_pump_fails_on_a_failed_run(monkeypatch, tmp_path):
