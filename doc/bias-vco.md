@@ -247,31 +247,33 @@ lock point, the budget measures the ring's impulse sensitivity at r1 from 20 cha
 transient, each ring device's noise current from .noise at 20 bias points of the cycle, and each
 control-chain device's noise at the starvers' gates (iu_vco and pd) turned into frequency noise by
 df/dV of those nodes. These pass through the loop's transfer functions and are integrated from 10 kHz
-to 100 MHz for each ratio. The pump's gm/I (10 /V) and the divider's added jitter (0.1 ps a fb edge) are
-assumed.
+to 100 MHz for each ratio. The pump's noise current into vctrl comes from its own .noise runs at the
+same lock point, with up and dn both on and both off, and the on part is taken through the reset
+pulse's duty and its harmonics. The divider's added jitter (0.1 ps a fb edge) is assumed, and the ring's
+and chain's sources are scaled as f² from N = 16 to the other ratios.
 
 The model bench prints jitter_ps and the shares with its fitted loop (`make phase-noise` at ss_hot,
 model with the schematic's noise sources).
 
-| corner | jitter, worst ratio (ps) | N = 12 to 16 (ps) | design |
+| corner | jitter, worst ratio (ps) | N = 12 to 16 (ps) | pump share, worst ratio (ps) |
 |---|---|---|---|
-| ss_hot | 4.19 (N = 16) | 4.11 to 4.19 | as on this page |
-| ss_hot | 4.26 (N = 16) | 4.17 to 4.26 | before the amplifier's loads were degenerated |
-| tt | 4.00 (N = 13) | 3.92 to 4.00 | before the amplifier's loads were degenerated |
-| ss_cold | 3.83 (N = 13) | 3.74 to 3.83 | before the amplifier's loads were degenerated |
-| ff_hot | 3.35 (N = 12) | 3.21 to 3.35 | before the amplifier's loads were degenerated |
-| ff_cold | 2.86 (N = 13) | 2.81 to 2.86 | before the amplifier's loads were degenerated |
+| tt | 3.52 (N = 16) | 3.49 to 3.52 | 1.02 |
+| ss_hot | 4.41 (N = 16) | 4.38 to 4.41 | 1.44 |
+| ss_cold | 3.98 (N = 13) | 3.93 to 3.98 | 1.22 |
+| ff_hot | 3.35 (N = 12) | 3.27 to 3.35 | 0.82 |
+| ff_cold | 2.93 (N = 15) | 2.88 to 2.93 | 0.72 |
 
-Each corner's figure is one model bench run at that corner
+Each corner's figure is one model bench run at that corner on commit eee2505
 (`signoff sim signoff/akerin.toml model --corner C`). The jitter row (5 ps) holds at every corner in
-this estimate. The stretch row (4 ps) misses at ss_hot, and at tt it read 4.00 ps before the change.
+this estimate. The stretch row (4 ps) misses at ss_hot and meets at ss_cold by 0.02 ps. With the
+pump's noise from an assumed gm/I of 10 /V the same design read 4.18 ps at ss_hot and 3.38 ps at tt.
 At ss_hot, N = 16, the largest shares are the V-to-I's Mvi and Mvc (1.90 ps), the diode Nd (1.82),
-the filter resistor (1.70), the V-to-I amplifier (1.44) with its source resistors (0.88), the PMOS
-copy and diode Nmp, Npd (1.31) and the ring's starvers (1.11). The mirror-gate filter's resistor gives
-0.17 ps and the V/R reference 0.01.
+the filter resistor (1.70), the pump (1.44), the V-to-I amplifier (1.43) with its source resistors
+(0.87), the PMOS copy and diode Nmp, Npd (1.31) and the ring's starvers (1.11). The mirror-gate
+filter's resistor gives 0.17 ps and the V/R reference 0.01.
 
-The plot of the shares was made by `make phase-noise` (model, ss_hot) before the amplifier's loads were
-degenerated.
+The plot of the shares was made by `make phase-noise` (model bench at ss_hot on commit eee2505, the
+schematic's noise sources with the model's loop).
 
 ![phase noise by source at ss_hot](plots/phase_noise.png)
 

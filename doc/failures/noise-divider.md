@@ -61,3 +61,22 @@ attempt-noise-measured, so a clone can check them out and repeat its runs. Only 
 landed. The measured pump noise run finds no operating point at ff_cold (see the note on the pump noise
 bench at ff_cold), and this estimate was built on top of that run. The budget in CI still uses the
 assumed 0.1 ps an edge, against 0.16 to 0.27 ps estimated here, a change of under 0.001 ps of jitter.
+
+## Second attempt: left out of the model bench for its cost
+
+**Run:** the first attempt's divider benches only, for their cost. The pump's measurement landed on
+its own (see the note on the pump's assumed gm/I), and this estimate was weighed against the model
+bench's cost.
+
+**Seen:** the divider bench took about 22 s a corner at ss_hot in the first attempt (the transient
+20 s, the 16 points 2 s). Its two decks, run again on this design with the corner files of the model
+bench at ss_hot (`make phase-noise` on commit eee2505), took 24 s and gave the same 0.269 ps an edge.
+The model bench runs at five corners in CI and again five times as a fault rerun, while CI is near its
+core-minute budget, so the budget's measured sources may add at most 0.3 min a corner, of which the
+pump's runs take about 0.1 to 0.2 min. A divider bench of 0.4 min a corner does not fit, so it was not
+ported.
+
+**Outcome:** the budget keeps the assumed 0.1 ps an fb edge. The first attempt estimated 0.16 to
+0.27 ps, which moved jitter_ps at ss_hot by under 0.001 ps (4.69458 to 4.69524 ps at N = 12), so the
+assumption costs under 0.1% of the jitter row. A transient cut to the first fb edges after the reset
+would be the way to bring the estimate in.

@@ -68,3 +68,33 @@ landed. The measured pump noise run finds no operating point at ff_cold (see the
 bench at ff_cold), and the model bench must run at every corner. The budget in CI still uses the assumed
 gm/I, which this attempt shows to be optimistic: jitter at ss_hot 4.70 ps with the measured pump against
 4.26 ps with the assumed one.
+
+## Second attempt: landed, with the pump bench started from its own power-up
+
+**Runs:** `signoff sim signoff/akerin.toml model --corner C --out build/sig-after-C` on commit eee2505 at
+tt, ss_cold, ff_hot and ff_cold, and `make phase-noise` (the model bench at ss_hot, folder
+build/sig-phase-noise) on the same commit. The figures before are the model bench on commit 86d9163
+at tt and ss_hot (`--out build/sig-before-C`) and CI's model bench on commit 3a4b444 at the other three
+corners, which gave the same figures at ss_hot.
+
+**Change:** the pump bench and `akerin.noise.pump_current` came over from the first attempt as they
+were, and the budget now takes s_icp from them at every corner, with no assumed gm/I left. The bench
+starts each state from a 3 ns power-up of its own deck, which the note on the pump noise bench at
+ff_cold describes. The ratio scaling and the divider's measurement stay out (see their notes).
+
+**Result:** the pump's share of the jitter grows 3.9 to 5.8 times at the five corners. It is now the
+fourth largest share at ss_hot, N = 16 (1.44 ps), after the V-to-I's Mvi and Mvc (1.90 ps), the diode
+Nd (1.82 ps) and the filter resistor (1.70 ps). No other printed figure of the model bench moved by
+more than 1e-3 of its value.
+
+| Corner | s_icp at 1 MHz | Pump share before | after | jitter_ps before | after | Worst ratio |
+|---|---|---|---|---|---|---|
+| tt | 8.54e-25 A²/Hz | 0.210 ps | 1.017 ps | 3.381 | 3.524 | N = 16 |
+| ss_hot | 8.08e-25 A²/Hz | 0.300 ps | 1.438 ps | 4.181 | 4.411 | N = 16 |
+| ss_cold | 7.13e-25 A²/Hz | 0.216 ps | 1.218 ps | 3.797 | 3.982 | N = 13 |
+| ff_hot | 1.09e-24 A²/Hz | 0.208 ps | 0.817 ps | 3.254 | 3.349 | N = 12 |
+| ff_cold | 9.26e-25 A²/Hz | 0.153 ps | 0.718 ps | 2.848 | 2.933 | N = 15 |
+
+The jitter row (5 ps) holds at every corner with 0.59 ps to spare at ss_hot. The stretch row (4 ps)
+was already missed at ss_hot and now misses by 0.41 ps there, and ss_cold meets it by 0.02 ps. The pump
+runs add 4 to 13 s to each corner's model bench.

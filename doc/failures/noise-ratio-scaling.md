@@ -54,3 +54,17 @@ landed. The measured pump noise run finds no operating point at ff_cold (see the
 bench at ff_cold), and this measurement was built with it; it also adds about 1.1 min a corner to the
 model bench. The budget in CI still scales as f^2 from N = 16, which is off by -5.9% (ss_hot) to +7.9%
 (tt) at N = 12 in this attempt.
+
+## Second attempt: left out of the model bench for its cost
+
+**Run:** none of its own. The pump's measurement landed on its own (see the note on the pump's assumed
+gm/I), and the N = 12 measurement was weighed against the model bench's cost.
+
+**Seen:** the N = 12 lock point needs a settling run, a second ring transient with its 20 kicks and
+the .noise points of its own, about 1.1 min a corner in the first attempt (62 to 66 s at ss_hot). The
+model bench runs at five corners in CI and again five times as a fault rerun, while CI is near its
+core-minute budget, so the budget's measured sources may add at most 0.3 min a corner.
+
+**Outcome:** the ring's and the chain's sources are still measured at the N = 16 lock point only and
+scaled as f² to the other ratios. In the first attempt that scaling read the N = 12 jitter 5.9% low at
+ss_hot (4.417 against 4.695 ps from N = 12's own sources) and 7.9% high at tt.
