@@ -61,4 +61,4 @@ held bias nodes, .ic and .nodeset), and the model bench passed at every corner.
 | ff_hot | passed | 1.087e-24 A²/Hz | 297 s |
 | ff_cold | no operating point | 9.261e-25 A²/Hz | 375 s |
 
-Both states of the pump together take 4 to 13 s a corner (two power-ups and two .noise runs).
+Both states of the pump together take 3 to 13 s a corner (two power-ups and two .noise runs).

@@ -97,4 +97,4 @@ more than 1e-3 of its value.
 
 The jitter row (5 ps) holds at every corner with 0.59 ps to spare at ss_hot. The stretch row (4 ps)
 was already missed at ss_hot and now misses by 0.41 ps there, and ss_cold meets it by 0.02 ps. The pump
-runs add 4 to 13 s to each corner's model bench.
+runs add 3 to 13 s to each corner's model bench.
