@@ -42,7 +42,7 @@ the programming table, the registers and the bring-up sequence of the C++ driver
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 2026-12-23 from 12:35 (`signoff run
+The figures come from the clean-clone run of `.ci/run` on 2026-12-23 from 16:48 (commit 56efabc, `signoff run
 signoff/akerin.toml`, all five corners of the limits file), except where a row names another run.
 "Schematic" means transistors (ASAP7 LVT, 0.15 fF on every net, ideal R and C with the corner's spread).
 "Model" means the behavioural loop, fitted at each corner to block runs of the same bench. The worst value
@@ -52,12 +52,12 @@ over the corners is given, with its corner.
 |---|---|---|---|---|---|
 | vco_low | ≤ 3.75 GHz | 2.37 GHz | ff_hot | `vco`: band 0 at 0.20 V | schematic |
 | vco_high | ≥ 5.0 GHz | 7.22 GHz | ss_hot | `vco`: band 7 at 0.45 V | schematic |
-| band_overlap | ≥ 8% | 25.9% | ss_cold | `vco`: each adjacent pair over 0.20–0.45 V | schematic |
+| band_overlap | ≥ 8% | 25.8% | ss_cold | `vco`: each adjacent pair over 0.20–0.45 V | schematic |
 | lock_time | ≤ 3 µs | 2.69 µs | tt, ss_hot, ss_cold | `model`: cold start from vctrl = 0 with the whole logic and the driver in d_cosim, N = 12..16; lock needs 13 exact count windows | model |
-| bandwidth | 4–16 MHz | 7.10–8.29 MHz | ff_hot (both ends) | `model`: linearised loop at each ratio's lock point, at the corner's R and C and at every R, C ×0.8 and ×1.2 | model |
+| bandwidth | 4–16 MHz | 7.10–8.30 MHz | ff_hot (both ends) | `model`: linearised loop at each ratio's lock point, at the corner's R and C and at every R, C ×0.8 and ×1.2 | model |
 | phase_margin | ≥ 50° | 60.7° | ss_hot | `model`: as bandwidth, the sum of the factors' phases with the detector's sampling delay and the fitted V-to-I pole | model |
-| jitter | ≤ 5 ps | 4.18 ps | ss_hot | `model`: noise budget, 10 kHz–100 MHz, every ratio (an estimate: ring ISF and .noise of the schematic, the model's loop, reference ideal) | model, estimate |
-| jitter_stretch (stretch) | ≤ 4 ps | 4.18 ps, missed at ss_hot only (tt 3.38) | ss_hot | as jitter | model, estimate |
+| jitter | ≤ 5 ps | 4.42 ps | ss_hot | `model`: noise budget, 10 kHz–100 MHz, every ratio (an estimate: ring ISF and .noise of the schematic, the pump's own .noise runs, the model's loop, reference ideal) | model, estimate |
+| jitter_stretch (stretch) | ≤ 4 ps | 4.42 ps, missed at ss_hot only (tt 3.53) | ss_hot | as jitter | model, estimate |
 | lock_point | 0.20–0.45 V | 0.278–0.386 V | ss_cold (lowest), ff_cold (highest) | `model`: mean vctrl over the last 10 cycles of each cold start | model |
 | hold_settle | ≤ 10 mV | 2.62 mV | ss_cold | `hold`: \|vctrl − vmid\| 128 ref cycles after hold rises, from 0 V and 0.45 V | schematic |
 | hold_settle_vdd (project row) | ≤ 10 mV | 4.04 mV | ss_cold | `hold`: as hold_settle, from vctrl and C1 at vdd | schematic |
@@ -67,11 +67,11 @@ over the corners is given, with its corner.
 | handover_stopped (project row) | ≥ 80 ps | 99.1 ps | tt | `selstop`: the ring stops with the output on the VCO (ck parked high, and low), then sel_vco falls | schematic |
 | handover_stopped_returned (project row) | ≥ 1 | 1 | every corner | `selstop`: the output follows ref at the end | schematic |
 | duty_stretch (stretch) | 48–52% | 47.4–52.6%, missed at every corner | ss_cold (low), ff_cold (high) | `buffer`: the ring at 3.75 and 5.0 GHz through the selector and buffer, 30 seeds on every device of the ring, selector and buffer | schematic |
-| lock_tt | ≤ 30 ps | 11.1 ps | tt | `loop`: whole loop on transistors resumed from its open-loop run, 102 ps reference step, largest \|fb − ref\| over the last 10 cycles; the settling to the static error from the model's run of the same step | schematic |
-| lock | ≤ 30 ps | 14.4 ps | ff_hot | `loop`, as lock_tt (tt 11.1, ss_hot 10.3, ss_cold 9.2, ff_cold 13.3 ps) | schematic |
+| lock_tt | ≤ 30 ps | 7.6 ps | tt | `loop`: whole loop on transistors resumed from its open-loop run, 102 ps reference step, largest \|fb − ref\| over the last 10 cycles; the settling to the static error from the model's run of the same step | schematic |
+| lock | ≤ 30 ps | 14.3 ps | ff_hot | `loop`, as lock_tt (tt 7.6, ss_hot 9.9, ss_cold 9.3, ff_cold 13.4 ps) | schematic |
 | divide_ratio | ≤ 0 | 0 | every corner | `loop`: ring cycles a feedback cycle in the closed loop (N = 16), and the divider open loop at N = 12..16 | schematic |
 | power | ≤ 13 mW | 1.89 mW | tt | `loop`: mean supply power over the last 10 cycles at N = 16, 20 fF load (the logic's power not included) | schematic |
-| model_agreement | ≤ 20% | 7.7% | ss_hot | `loop`: the model's and the transistors' responses to the same step, paired cycle by cycle | model and schematic |
+| model_agreement | ≤ 20% | 7.2% | ss_hot | `loop`: the model's and the transistors' responses to the same step, paired cycle by cycle | model and schematic |
 | logic_bench | ≤ 0 | 0 | tt | `logic`: eleven scenarios of the C++ driver through the model with the whole logic | model |
 | logic_cases | ≥ 8 | 11 | tt | `logic`, as above | model |
 | logic_reset | ≤ 0 | 0 | tt | `logic`: Icarus reset test of akerin_ctrl, with rst_n low from time zero | RTL simulation |
@@ -112,32 +112,31 @@ Two reports are make targets outside CI, each a generated page in doc/ that name
 
 ## CI cost
 
-The clean-clone `.ci/run` of 2026-12-23 from 12:35 on 8 cores took 51.5 minutes: 36.8 minutes of
-benches, 13.9 minutes of fault reruns, and the build and tests. The benches took 286.4 core-minutes and
-the fault reruns 39.2, 325.6 core-minutes in all. That is over the 45 minutes and 300 core-minutes
-aimed at, and signoff/pending lists it. The run shared the machine with the report runs of `make
-crossings` and `make wireload` (at the lowest priority), which slowed every bench by 20 to 50% against
-the uncontended run from 11:54 on the same design. That run's times put a run with the machine to
-itself at about 44 minutes and 260 core-minutes, an estimate that a clean run has yet to show. Each
-bench's wall time a corner, as `.ci/run` printed them (12:35 run, shared machine):
+The clean-clone `.ci/run` of 2026-12-23 from 16:48 (commit 56efabc) on 8 cores, with the machine to
+itself, took 60.0 minutes: 40.1 minutes of benches, 19.1 minutes of fault reruns, and the build and
+tests. The benches took 303.2 core-minutes and the fault reruns 52.3, 355.5 core-minutes in all. That is
+over the 45 minutes and 300 core-minutes aimed at, and signoff/pending lists it. Each bench's wall time
+a corner, as `.ci/run` printed them:
 
 | bench | minutes a corner | fault rerun |
 |---|---|---|
-| detector | 15.7 to 16.9, 25.2 and 25.7 at ss_hot and ff_hot (codes 2 and 5 too) | |
-| loop | 12.6 to 14.5 | |
-| logic | 9.8 (tt only) | logic_window_rising_edge, 9.8 |
-| buffer | 4.3 to 5.9 | |
-| model | 4.9 to 6.4 | lpf_c1_tenth, 4.5 to 4.7 at each corner |
-| pump | 5.1 to 6.1 | |
-| selector | 1.4 to 1.9 | selector_rising_edge, 1.1 to 1.6 at each corner |
-| vco | 1.9 to 2.1 | |
-| hold, selstop | 1.1 to 1.3, 0.8 to 1.0 | |
+| detector | 15.4 to 16.0, 25.1 and 26.2 at ss_hot and ff_hot (codes 2 and 5 too) | |
+| loop | 15.2 to 16.1 | |
+| logic | 10.2 (tt only) | logic_window_rising_edge, 12.4 |
+| model | 6.1 to 6.8 | lpf_c1_tenth, 6.1 to 6.6 at each corner |
+| pump | 5.0 to 6.4 | |
+| buffer | 4.2 to 4.9 | |
+| vco | 2.4 to 2.7 | |
+| selector | 1.3 to 2.1 | selector_rising_edge, 1.4 to 2.0 at each corner |
+| hold, selstop | 1.3 to 1.9, 0.8 to 1.0 | |
 
-The ring table, which the vco, model, loop and logic benches each run, starts from a power-up run with
-the ring parked and sweeps the bands at each control level in turn. The detector's seeds start from their
-own operating points, the loop's step run resumes from its open-loop run, the model bench runs its five
-cold starts side by side, and the noise budget settles from the ring table's power-up. The fault phase is
-set by the logic bench's rerun, which has its fault's two cores to itself.
+signoff starts the benches in the order of the rows in the limits file, so the loop bench starts about
+20 minutes in and ends the bench phase. A fault's reruns run two at a time, so the model bench's five
+reruns for lpf_c1_tenth take three rounds and set the fault phase. The ring table, which the vco,
+model, loop and logic benches each run, starts from a power-up run with the ring parked and sweeps the
+bands at each control level in turn. The detector's seeds start from their own operating points, the
+loop's step run resumes from its open-loop run, and the model bench runs its five cold starts side by
+side.
 
 ## Tools the project needs
 

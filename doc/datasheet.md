@@ -24,7 +24,7 @@ the driver page give the design of each part.
 
 ## Specification
 
-The figures come from the clean-clone CI run of 2026-12-23 from 12:35, which ran `signoff run
+The figures come from the clean-clone CI run of 2026-12-23 from 16:48 (commit 56efabc), which ran `signoff run
 signoff/akerin.toml` at the five corners below, unless a row names another run. "Schematic" means
 transistors, and "model" means the behavioural loop fitted at each corner to block runs of its own bench.
 Minimum and maximum are taken over the five corners, and the last column names the corner of the worst
@@ -40,11 +40,11 @@ value.
 |---|---|---|---|---|---|---|---|
 | lowest ring frequency (band 0, 0.20 V) | 1.23 | 1.68 | 2.37 | GHz | ≤ 3.75 | `vco`, schematic | ff_hot |
 | highest ring frequency (band 7, 0.45 V) | 7.22 | 8.39 | 9.49 | GHz | ≥ 5.0 | `vco`, schematic | ss_hot |
-| overlap of adjacent bands | 25.9 | 30.5 | | % | ≥ 8 | `vco`, schematic | ss_cold |
+| overlap of adjacent bands | 25.8 | 30.5 | | % | ≥ 8 | `vco`, schematic | ss_cold |
 | lock time from reset release, search included | 2.38 | 2.38 to 2.69 | 2.69 | µs | ≤ 3 | `model`, model | tt, ss_hot, ss_cold |
-| loop bandwidth, every ratio, R and C at ×0.8 and ×1.2 | 7.10 | 7.34 to 8.20 | 8.29 | MHz | 4 to 16 | `model`, model | ff_hot |
+| loop bandwidth, every ratio, R and C at ×0.8 and ×1.2 | 7.10 | 7.34 to 8.20 | 8.30 | MHz | 4 to 16 | `model`, model | ff_hot |
 | phase margin, same points | 60.7 | 61.4 | | ° | ≥ 50 | `model`, model | ss_hot |
-| random jitter, 10 kHz to 100 MHz (estimate) | 2.79 | 3.38 | 4.18 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate | ss_hot |
+| random jitter, 10 kHz to 100 MHz (estimate) | 2.88 | 3.53 | 4.42 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate | ss_hot |
 | control voltage at lock | 0.278 | 0.311 to 0.377 | 0.386 | V | 0.20 to 0.45 | `model`, model | ss_cold, ff_cold |
 | vctrl − vmid at the search's first count | | 0.69 | 2.62 | mV | ≤ 10 | `hold`, schematic | ss_cold |
 | the same, from vctrl at vdd | | 0.97 | 4.04 | mV | ≤ 10 | `hold`, schematic | ss_cold |
@@ -53,17 +53,17 @@ value.
 | shortest output pulse at a handover | 98.9 | | | ps | ≥ 80 | `selector`, schematic | tt |
 | shortest output pulse, ring stopped | 99.1 | | | ps | ≥ 80 | `selstop`, schematic | tt |
 | output duty from the ring, 30 seeds, 3.75 and 5.0 GHz | 47.4 | | 52.6 | % | 48 to 52 (stretch) | `buffer`, schematic | ss_cold, ff_cold |
-| phase error after a 102 ps step, last 10 cycles | | 11.1 | 14.4 | ps | ≤ 30 | `loop`, schematic | ff_hot |
+| phase error after a 102 ps step, last 10 cycles | | 7.6 | 14.3 | ps | ≤ 30 | `loop`, schematic | ff_hot |
 | divider count error, closed loop and N = 12 to 16 | | 0 | 0 | cycles | 0 | `loop`, schematic | |
 | supply power at 5 GHz into 20 fF, logic not included | | 1.89 | | mW | ≤ 13 | `loop`, schematic | tt only |
-| model against transistors, phase-step response | | 6.2 | 7.7 | % | ≤ 20 | `loop`, model and schematic | ss_hot |
+| model against transistors, phase-step response | | 5.7 | 7.2 | % | ≤ 20 | `loop`, model and schematic | ss_hot |
 | logic bench, driver scenarios failed | | 0 of 11 | | | 0 | `logic`, model at tt | tt only |
 | unknown outputs after reset | | 0 | | | 0 | `logic`, Icarus RTL simulation | tt only |
 
 The duty row misses its stretch limit at every corner, because the ring's own mismatch gives about 1.3%
 σ of duty. A continuous duty corrector at the pin was sized and not built, because its settling does not
-fit the buffer bench. The jitter row misses its stretch limit at ss_hot (4.18 ps), and the noise
-budget's largest share there is the ring's control chain.
+fit the buffer bench. The jitter row misses its stretch limit at ss_hot (4.42 ps), and the noise
+budget's largest shares there are the ring's control chain, the filter resistor and the pump.
 
 The seeded spread of the bias block (30 seeds of 12 mV on every transistor, tt,
 `signoff sim dev/bias-mismatch.toml spread --corner tt`, schematic) is σ = 7.0% for the pump unit
@@ -228,17 +228,17 @@ every wait and time-out is counted on that timer, because the register bus stops
 
 The logic bench (`signoff sim signoff/akerin.toml logic --corner tt`, model fitted at tt, the whole logic
 and this driver in d_cosim, with a 100 MHz host clock for the driver's timer) runs eleven scenarios of
-the driver. In the CI run above (2026-12-23 from 12:35) they gave the following.
+the driver. In the CI run above (2026-12-23 from 16:48) they gave the following.
 
 | case | what it shows | figure |
 |---|---|---|
-| power_up_16 | lock from reset values with no bus write | locked 2.69 µs after reset release, band 5 |
+| power_up_16 | lock from reset values with no bus write | locked 2.58 µs after reset release, band 5 |
 | power_up_12 | pump codes 1 and 6 refused before any write, then `power_up(12)` | locked at the end of its 2.40 µs run |
 | cal_fail | every band too slow | cal_fail, never locked, stopped |
 | short_bands | every band 12% short of 5 GHz | band 7 kept with cal_fail = 0, locked at 0.401 V |
 | ratio_change | 16 to 12, the unchanged N and a write of 11 | unchanged N returns at once, 11 ignored |
 | loss_of_lock | the reference stepped to 234.4 MHz | lol, bypass, a new search and lock |
-| lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.4 ns after the last edge, vctrl droop 92.2 mV, seen after 183 ns, locked again after the return |
+| lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.4 ns after the last edge, vctrl droop 91.7 mV, seen after 176 ns, locked again after the return |
 | lor_search | an outage during the search, seen on the lor pin | seen 111 ns after the last edge |
 | band_override | a band held a cycle in 400 short of its target | no lock, acquisition time-out, lock after `release_override()` |
 | search_zero_vmid | a search started near 0 V against one from vmid | the same band |
@@ -254,10 +254,10 @@ the driver. In the CI run above (2026-12-23 from 12:35) they gave the following.
   not given, and its layout fault is not written.
 - Random jitter and phase noise are estimates from the ring's impulse sensitivity and .noise, with the
   reference taken as ideal, because ngspice has no periodic noise analysis and its devices are silent in
-  a transient. The pump's noise uses an assumed gm/I of 10 /V, the divider an assumed 0.1 ps an fb edge,
-  and the ring's noise is measured at the N = 16 lock point and scaled as f² to the other ratios. An
-  attempt that measures all three (kept under the tag attempt-noise-measured, not part of the product)
-  gives jitter 4.70 ps at ss_hot with the pump measured, inside the 5 ps row, but its pump run finds no
-  operating point at ff_cold.
+  a transient. The pump's noise is measured by its own .noise runs at the N = 16 lock point. The divider
+  uses an assumed 0.1 ps an fb edge, and the ring's noise is measured at the N = 16 lock point and
+  scaled as f² to the other ratios. An earlier attempt (kept under the tag attempt-noise-measured, not
+  part of the product) measured both and found the divider under 0.001 ps of jitter and the f² scaling
+  5.9% low to 7.9% high at N = 12.
 - Mismatch is drawn only where a bench says so (detector, buffer, and the bias block's spread run).
 - The logic bench runs at tt only. The power figure is at tt only and leaves out the logic.
