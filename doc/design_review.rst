@@ -55,7 +55,7 @@ another run.
      - The jitter budget was mis-added and not stated at the worst corner.
      - medium
      - Every term is stated at 125 °C, the lowest bandwidth, R ×1.2 and the peak Kvco/f, and the noise budget (akerin/noise.py) carries each source by name.
-     - Row jitter, `model` bench, prints each source's share at every ratio and corner and reads 4.26 ps at worst (ss_hot), where `make phase-noise` makes doc/plots/phase_noise.png.
+     - Row jitter, `model` bench, prints each source's share at every ratio and corner, the pump's from its own .noise runs, and reads 4.42 ps at worst (ss_hot) in the clean-clone CI run of 2026-12-23 from 16:48, where `make phase-noise` makes doc/plots/phase_noise.png.
    * - DR-9
      - The CI budget didn't add up.
      - medium
@@ -95,7 +95,7 @@ another run.
      - The ring's control-chain noise breaks the 5 ps jitter row, and no noiseless transient can show it.
      - high
      - The fixed-current mirrors have filtered gates (20 MΩ, 1 pF, blocks/akerin_bias.sp) and the VCO runs 5.5 times the current at unchanged gm/I (R_deg 1.709 kΩ, I0 88 µA, blocks/akerin_vco.sp).
-     - Row jitter, `model` bench, reads 4.26 ps at worst (ss_hot), and the stretch row jitter_stretch is missed at tt and ss_hot (signoff/pending).
+     - Row jitter, `model` bench, reads 4.42 ps at worst (ss_hot) in the CI run of 2026-12-23 from 16:48, and the stretch row jitter_stretch is missed at ss_hot only (signoff/pending).
    * - R-3
      - The static phase error has no room left for hold-gate leakage at ff_hot, and the up current droops at 0.45 V at ss_hot.
      - high
@@ -215,12 +215,12 @@ another run.
      - Faults rerun their row's bench at every corner, so the first cost target can't be met.
      - medium
      - Each bench has an allowance and one coarse ring table, and the whole-transistor run is only as long as its rows need, against a target of 45 minutes on 8 cores and 300 core-minutes.
-     - .ci/run prints the wall time and the core-minutes (tools/bench_times.py), 43.0 minutes and 257.6 core-minutes.
+     - .ci/run prints the wall time and the core-minutes (tools/bench_times.py); the clean-clone run of 2026-12-23 from 16:48 took 60.0 minutes and 355.5 core-minutes, over the target, and signoff/pending lists it (cost-ci).
    * - P-2
      - Most repairs of the control-chain noise move another row: the bandwidth, the tuning margin or the mirrors' saturation.
      - high
      - The repair is that of R-2, filtered mirror gates and then more current at unchanged gm/I with the ring scaled up.
-     - Rows vco_low, vco_high, band_overlap, bandwidth (6.71 MHz at least) and jitter (4.26 ps at worst) are met at every corner on the scaled VCO.
+     - Rows vco_low, vco_high, band_overlap, bandwidth (7.10 MHz at least) and jitter (4.42 ps at worst) are met at every corner on the scaled VCO in the CI run of 2026-12-23 from 16:48.
    * - P-3
      - A hold network fast enough to settle C1 before the first count spends the leakage room of R-3.
      - medium
