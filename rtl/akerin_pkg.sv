@@ -13,6 +13,11 @@ package akerin_pkg;
   // compiles this package without the sequencer, hence the lint waiver.
   /* verilator lint_off UNUSEDPARAM */
   localparam int unsigned ACQ_TIMEOUT_CYC = 1024;
+
+  // Reference cycles from sel_vco falling to en falling when the part is stopped. The selector leaves
+  // the ring within two ck falls and hands the pin to the reference within about 17.6 ns, so the ring
+  // is stopped only after the pin is on the reference. The selstop bench reads this value from here.
+  localparam int unsigned STOP_WAIT_CYC = 8;
   /* verilator lint_on UNUSEDPARAM */
 
   // Sequencer states, as read in STATUS[12:9]
