@@ -27,18 +27,22 @@ test: deps build rtl-test sw-test sw-cosim-test
 
 # typical-corner closed loop
 # Writes doc/plots/lock_transient.png.
+# Shows the bench's progress lines as they are written (about 15 minutes).
 loop-tt: deps build
-	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml loop --corner tt
+	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots tools/follow_bench.sh build/sig-loop-tt loop tt \
+	  signoff sim signoff/akerin.toml loop --corner tt
 
 # typical-corner VCO bench
 # Writes doc/plots/vco_tuning.png.
 vco-tt: deps
-	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml vco --corner tt
+	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots tools/follow_bench.sh build/sig-vco-tt vco tt \
+	  signoff sim signoff/akerin.toml vco --corner tt
 
 # model bench at the noise budget's worst corner
 # Writes doc/plots/phase_noise.png and doc/plots/model_cold_start.png.
 phase-noise: deps build
-	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots signoff sim signoff/akerin.toml model --corner ss_hot --out build/sig-phase-noise
+	AKERIN_PLOT_DIR=$(CURDIR)/doc/plots tools/follow_bench.sh build/sig-phase-noise model ss_hot \
+	  signoff sim signoff/akerin.toml model --corner ss_hot
 
 # dump node at code 7 over 30 mismatch seeds, up or dn alone
 # The dump amplifier's check at its weakest corner; not part of CI.

@@ -186,12 +186,26 @@ def figure(name, value, source):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for (simulations, workers)."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def bench_main(main, bench):
-    """Run a bench script's main(): a failed simulation or measurement is printed and exits 1."""
+    """Run a bench script's main(): a failed simulation or measurement is printed and exits 1.
+
+    The last line gives the CPU time of the bench and its simulations, which the CI cost report reads:
+    a bench that runs simulations side by side uses more cores than its wall time shows.
+    """
     import sys
+    rc = 1
     try:
-        rc = main()
+        rc = main() or 0
     except (SimError, ValueError) as e:
         print(f"{bench} bench failed: {e}", file=sys.stderr)
-        sys.exit(1)
-    sys.exit(rc or 0)
+    finally:
+        print(f"# cpu: {cpu_seconds():.1f} s in the bench and its simulations", flush=True)
+    sys.exit(rc)

@@ -49,7 +49,7 @@ def test_printed_core_minutes(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "benches: 77.8 core-minutes" in out                 # 4668 s
     assert "fault reruns: 6.5 core-minutes" in out             # 390 s
-    assert "benches and fault reruns: 84.3 core-minutes (budget 300)" in out
+    assert "benches and fault reruns: 84.3 core-minutes (budget 200)" in out
     assert "over the budget" not in out
     rows = [line.split() for line in out.splitlines()]
     assert ["fault", "selector_rising_edge", "selector", "ss_cold", "240"] in rows
@@ -107,3 +107,31 @@ def test_a_run_starts_when_its_log_was_created(tmp_path):
         pytest.xfail("this file system keeps no creation time, so the wait for a core is counted")
     os.utime(log, (born + 100.0, born + 100.0))
     assert bt.corner_seconds(folder / "spec/vco/tt") == pytest.approx(100.0, abs=0.01)
+
+
+def logged(tmp_path, text):
+    """The vco run's log rewritten with text, its wall time (422 s) kept."""
+    folder = build(tmp_path)
+    log = folder / "spec/vco/tt/command.log"
+    mtime = log.stat().st_mtime
+    log.write_text(text)
+    os.utime(log, (mtime, mtime))
+    return folder / "spec/vco/tt"
+
+
+def test_side_by_side_runs_count_their_cpu_time(tmp_path):
+    corner = logged(tmp_path, "# model: five cold starts side by side\nbw_mhz = 7.1\n"
+                              "# cpu: 1300.5 s in the bench and its simulations\n")
+    assert bt.corner_seconds(corner) == pytest.approx(1300.5)
+
+
+def test_cpu_time_under_the_wall_time_counts_the_wall_time(tmp_path):
+    corner = logged(tmp_path, "# cpu: 400.0 s in the bench and its simulations\n")
+    assert bt.corner_seconds(corner) == pytest.approx(422.0, abs=0.01)
+
+
+@pytest.mark.parametrize("text", ["# cpu: many s in the bench\n", "# cpu: -3 s in the bench\n",
+                                  "# cpu: 10 s\n# cpu: 20 s\n", "# cpu: nan s\n"])
+def test_garbled_cpu_line_fails(tmp_path, text):
+    with pytest.raises(bt.TimesError):
+        bt.corner_seconds(logged(tmp_path, text))

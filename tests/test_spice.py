@@ -242,3 +242,28 @@ def test_singular_ring_at_op_takes_only_vco_nodes_against_a_branch():
     assert not re.search(spice.SINGULAR_AT_OP, ring)
     assert not re.search(spice.SINGULAR_RING_AT_OP, "Warning: singular matrix:  check nodes xbias.vk and vddv#branch")
     assert not re.search(spice.SINGULAR_RING_AT_OP, "Warning: singular matrix:  check node xvco.pbl")
+
+
+def test_bench_main_states_its_cpu_time_and_exit(capsys):
+    def work():
+        sum(k * k for k in range(200000))
+        return 0
+
+    with pytest.raises(SystemExit) as done:
+        spice.bench_main(work, "probe")
+    assert done.value.code == 0
+    line = capsys.readouterr().out.strip().splitlines()[-1]
+    assert line.startswith("# cpu: ") and line.endswith(" s in the bench and its simulations")
+    assert float(line.split()[2]) > 0
+
+
+def test_bench_main_failure_exits_1_and_still_states_its_cpu_time(capsys):
+    def fails():
+        raise spice.SimError("no operating point")
+
+    with pytest.raises(SystemExit) as done:
+        spice.bench_main(fails, "probe")
+    assert done.value.code == 1
+    out = capsys.readouterr()
+    assert "probe bench failed: no operating point" in out.err
+    assert out.out.strip().splitlines()[-1].startswith("# cpu: ")

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Akerin bench wall times"""
+"""Akerin bench times: wall and core seconds of each bench and fault rerun"""
 
 import json
 import pathlib
+import re
 import subprocess
 import sys
 
-CORE_MINUTES_BUDGET = 300
+CORE_MINUTES_BUDGET = 200
+CPU_LINE = re.compile(r"^# cpu: (\S+) s\b", re.MULTILINE)
 
 
 class TimesError(RuntimeError):
@@ -43,12 +45,29 @@ def birth_time(path):
     return t if done.returncode == 0 and t > 0 else None
 
 
+def cpu_seconds(log):
+    """The CPU seconds a bench's log states on its '# cpu: N s' line, or None when it has none."""
+    hits = CPU_LINE.findall(log.read_text(errors="replace"))
+    if not hits:
+        return None
+    if len(hits) > 1:
+        raise TimesError(f"{log} states its CPU time {len(hits)} times")
+    try:
+        value = float(hits[0])
+    except ValueError:
+        raise TimesError(f"{log}: unreadable CPU time {hits[0]!r}") from None
+    if not value >= 0:
+        raise TimesError(f"{log}: CPU time {hits[0]} is not a time")
+    return value
+
+
 def corner_seconds(corner_folder):
-    """Wall seconds of one bench at one corner, summed over its tool runs.
+    """Core seconds of one bench at one corner, summed over its tool runs.
 
     A run ends when its log was last written. It starts when signoff created the log, which it does once
     a core is free; the command line beside it is written before the wait, so its time is used only
-    where the file system keeps no creation time.
+    where the file system keeps no creation time. A run whose log states more CPU time than its wall
+    time (simulations side by side) counts its CPU time.
     """
     total, runs = 0.0, 0
     for cmd in sorted(corner_folder.rglob("*.log.cmd")):
@@ -59,7 +78,8 @@ def corner_seconds(corner_folder):
         seconds = log.stat().st_mtime - start
         if seconds < 0:
             raise TimesError(f"{log} is older than its command line {cmd}")
-        total += seconds
+        cpu = cpu_seconds(log)
+        total += seconds if cpu is None else max(seconds, cpu)
         runs += 1
     if runs == 0:
         raise TimesError(f"{corner_folder} holds no run")
@@ -67,7 +87,7 @@ def corner_seconds(corner_folder):
 
 
 def bench_rows(spec_folder):
-    """[(bench, corner, wall seconds)] of one signoff run's spec folder."""
+    """[(bench, corner, core seconds)] of one signoff run's spec folder."""
     if not spec_folder.is_dir():
         raise TimesError(f"no folder {spec_folder}")
     rows = []
@@ -113,7 +133,7 @@ def main(folder):
     except TimesError as e:
         print(f"bench_times: {e}", file=sys.stderr)
         return 1
-    print(f"{'run':<28}{'bench':<12}{'corner':<10}{'wall s':>8}")
+    print(f"{'run':<28}{'bench':<12}{'corner':<10}{'core s':>8}")
     for bench, corner, s in benches:
         print(f"{'benches':<28}{bench:<12}{corner:<10}{s:8.0f}")
     for name, rows in faults.items():
