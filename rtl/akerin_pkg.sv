@@ -18,6 +18,11 @@ package akerin_pkg;
   // the ring within two ck falls and hands the pin to the reference within about 17.6 ns, so the ring
   // is stopped only after the pin is on the reference. The selstop bench reads this value from here.
   localparam int unsigned STOP_WAIT_CYC = 8;
+
+  // Reference cycles of unbroken lock (64 lock windows, 6.55 us) after which an earlier loss of lock is
+  // forgotten, so that a loss in the same band searches and relocks again instead of parking with
+  // unstable.
+  localparam int unsigned LOCK_HELD_CYC = 2048;
   /* verilator lint_on UNUSEDPARAM */
 
   // Sequencer states, as read in STATUS[12:9]
@@ -28,7 +33,8 @@ package akerin_pkg;
     SEQ_ACQUIRE = 4'd3,
     SEQ_LOCKED  = 4'd4,
     SEQ_FAIL    = 4'd5,
-    SEQ_LOR     = 4'd6
+    SEQ_LOR     = 4'd6,
+    SEQ_STOP    = 4'd7
   } seq_state_t;
 
   // Decode N = 4 M + S into {m4, s1, s0}. Every ratio output of the logic comes from here, so m4 = 1

@@ -2,10 +2,10 @@
 // Akerin start-up and mode sequencer
 
 module akerin_seq
-  import akerin_pkg::FIRST_COUNT_CYC, akerin_pkg::ACQ_TIMEOUT_CYC, akerin_pkg::seq_state_t,
-         akerin_pkg::ratio_code,
+  import akerin_pkg::FIRST_COUNT_CYC, akerin_pkg::ACQ_TIMEOUT_CYC, akerin_pkg::STOP_WAIT_CYC,
+         akerin_pkg::LOCK_HELD_CYC, akerin_pkg::seq_state_t, akerin_pkg::ratio_code,
          akerin_pkg::SEQ_OFF, akerin_pkg::SEQ_SEARCH, akerin_pkg::SEQ_WAIT, akerin_pkg::SEQ_ACQUIRE,
-         akerin_pkg::SEQ_LOCKED, akerin_pkg::SEQ_FAIL, akerin_pkg::SEQ_LOR;
+         akerin_pkg::SEQ_LOCKED, akerin_pkg::SEQ_FAIL, akerin_pkg::SEQ_LOR, akerin_pkg::SEQ_STOP;
 (
     input  logic       clk_ref,
     input  logic       rst_ref_n,
@@ -58,13 +58,16 @@ module akerin_seq
 
   localparam int unsigned RETURN_EDGES = 8;
   localparam int unsigned RELEASE_CYC  = 32;   // the monitor's answer to a release, and the retry's low time
-  localparam int unsigned TMR_W        = $clog2(ACQ_TIMEOUT_CYC);
+  localparam int unsigned TMR_MAX      = (ACQ_TIMEOUT_CYC > LOCK_HELD_CYC) ? ACQ_TIMEOUT_CYC : LOCK_HELD_CYC;
+  localparam int unsigned TMR_W        = $clog2(TMR_MAX);
 
   logic [TMR_W-1:0] tmr;
   logic             use_set;
   logic [2:0]       band_fixed;
   logic             lost_once;
   logic [2:0]       lost_band;
+  logic             lor_parked;    // the reference went while parked in FAIL
+  logic             lor_restart;   // a new search was asked for while lor was held
 
   wire restart = research || ratio_new;
 
@@ -93,6 +96,8 @@ module akerin_seq
       acq_timeout    <= 1'b0;
       lost_once      <= 1'b0;
       lost_band      <= 3'd0;
+      lor_parked     <= 1'b0;
+      lor_restart    <= 1'b0;
       ev_lol         <= 1'b0;
       ev_lor         <= 1'b0;
       ev_fail        <= 1'b0;
@@ -111,10 +116,12 @@ module akerin_seq
       // A new search asked for by the bus forgets an earlier loss of lock.
       if (restart) lost_once <= 1'b0;
 
-      if (!run) begin
-        // stop the ring on bypass
-        state       <= SEQ_OFF;
-        en          <= 1'b0;
+      if (!run && state != SEQ_OFF && state != SEQ_STOP) begin
+        // Stop in two steps: output to the reference and pump off now, the ring only after
+        // STOP_WAIT_CYC cycles. The selector needs running ck edges to leave the ring, and a ring stopped
+        // under it can cut its last pulse to a runt on the pin.
+        state       <= SEQ_STOP;
+        tmr         <= TMR_W'(STOP_WAIT_CYC - 1);
         hold        <= 1'b0;
         pump_en     <= 1'b0;
         sel_vco     <= 1'b0;
@@ -127,18 +134,31 @@ module akerin_seq
         unstable    <= 1'b0;
         acq_timeout <= 1'b0;
         lost_once   <= 1'b0;
-      end else if (lor && state != SEQ_LOR && state != SEQ_OFF) begin
+      end else if (lor && state != SEQ_LOR && state != SEQ_OFF && state != SEQ_STOP) begin
         // Reference lost: the monitor has already cut the pump and cleared locked in the fb domain.
-        // Band, hold and output selection stay where they are.
-        state      <= SEQ_LOR;
-        tmr        <= TMR_W'(RETURN_EDGES - 1);
-        pump_en    <= 1'b0;
-        lock_clear <= 1'b1;
-        locked     <= 1'b0;
-        ev_lor     <= 1'b1;
+        // Band, hold, output selection and the flags stay where they are.
+        state       <= SEQ_LOR;
+        tmr         <= TMR_W'(RETURN_EDGES - 1);
+        pump_en     <= 1'b0;
+        lock_clear  <= 1'b1;
+        locked      <= 1'b0;
+        lor_parked  <= (state == SEQ_FAIL);
+        lor_restart <= 1'b0;
+        ev_lor      <= 1'b1;
       end else begin
         case (state)
-          SEQ_OFF: begin_search();
+          // Start only once a trip cleared by the stop has left the ref domain.
+          SEQ_OFF:
+            if (run && !lor) begin_search();
+
+          // A run = 1 written during the wait does not shorten it: the ring stops, and the start
+          // follows from OFF on the next edge.
+          SEQ_STOP:
+            if (tmr != '0) tmr <= tmr - 1'b1;
+            else begin
+              state <= SEQ_OFF;
+              en    <= 1'b0;
+            end
 
           // The search's done flag is stale while its start is on the way.
           SEQ_SEARCH:
@@ -164,6 +184,7 @@ module akerin_seq
             if (restart) begin_search();
             else if (lock_ok) begin
               state   <= SEQ_LOCKED;
+              tmr     <= TMR_W'(LOCK_HELD_CYC - 1);
               sel_vco <= 1'b1;
               locked  <= 1'b1;
               lol     <= 1'b0;
@@ -177,7 +198,7 @@ module akerin_seq
             end
 
           // A second loss of lock in the same band parks the loop instead of handing over again:
-          // the loop keeps slipping there.
+          // the loop keeps slipping there. A lock held for LOCK_HELD_CYC forgets the first loss.
           SEQ_LOCKED:
             if (restart) begin_search();
             else if (!lock_ok) begin
@@ -190,26 +211,35 @@ module akerin_seq
                 unstable    <= 1'b1;
                 ev_unstable <= 1'b1;
               end else begin_search();
-            end
+            end else if (tmr != '0) tmr <= tmr - 1'b1;
+            else lost_once <= 1'b0;
 
           SEQ_FAIL:
             if (restart) begin_search();
 
           // Reference back: hold lor for RETURN_EDGES edges, have the monitor drop its trip, then
-          // treat it as a loss of lock. A trip still held RELEASE_CYC cycles after the release means
-          // the reference went again before the monitor saw it: drop the release and raise it again.
-          SEQ_LOR:
+          // treat it as a loss of lock. A part parked in FAIL goes back there with its flags, unless a
+          // new search was asked for meanwhile. A trip still held RELEASE_CYC cycles after the release
+          // means the reference went again before the monitor saw it: drop the release and raise it
+          // again.
+          SEQ_LOR: begin
+            if (restart) lor_restart <= 1'b1;
             if (!lor) begin
               release_req <= 1'b0;
-              lol         <= 1'b1;
-              ev_lol      <= 1'b1;
-              begin_search();
+              if (lor_parked && !lor_restart && !restart) state <= SEQ_FAIL;
+              else if (lor_parked) begin_search();
+              else begin
+                lol    <= 1'b1;
+                ev_lol <= 1'b1;
+                begin_search();
+              end
             end else if (tmr != '0) tmr <= tmr - 1'b1;
             else begin
               release_req <= !release_req;
               tmr         <= TMR_W'(RELEASE_CYC - 1);
               if (release_req) ev_lor <= 1'b1;
             end
+          end
 
           default: state <= SEQ_OFF;
         endcase

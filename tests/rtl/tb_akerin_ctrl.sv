@@ -201,6 +201,28 @@ module tb_akerin_ctrl;
   always @(posedge lol) lol_rises = lol_rises + 1;
   always @(posedge sel_vco) handovers = handovers + 1;
 
+  // searches started, and fb edges, for the cases that count them
+  integer cal_starts = 0, fb_count = 0;
+  always @(posedge clk_ref) if (dut.u_cal.start === 1'b1) cal_starts = cal_starts + 1;
+  always @(posedge clk_fb) fb_count = fb_count + 1;
+
+  // Every stop outside reset: en falls only after sel_vco and pump_en have been low for STOP_WAIT_CYC
+  // ref cycles, so the selector has left the ring while it still runs.
+  real t_sel_fall = -1.0e12, t_pump_fall = -1.0e12;
+  always @(negedge sel_vco) t_sel_fall = $realtime;
+  always @(negedge pump_en) t_pump_fall = $realtime;
+  // Judge 1 ps after the edge, so that a sel_vco falling on the same edge has been timed.
+  always @(negedge en)
+    if (rst_n === 1'b1) begin
+      real t_en;
+      t_en = $realtime;
+      #1;
+      check(sel_vco === 1'b0 && pump_en === 1'b0 && t_en - t_sel_fall > STOP_WAIT_CYC * TREF - 1.0 &&
+            t_en - t_pump_fall > STOP_WAIT_CYC * TREF - 1.0,
+            $sformatf("en fell %.1f ref cycles after sel_vco, %.1f after pump_en", (t_en - t_sel_fall) / TREF,
+                      (t_en - t_pump_fall) / TREF));
+    end
+
   // band search: 16-cycle count of band 4, the first trial
   integer band4_short = -1;
   always @(posedge clk_ref)
@@ -802,6 +824,129 @@ module tb_akerin_ctrl;
     end_case(name);
   endtask
 
+  // Lose lock by a 5 % ring kick, and wait for lol.
+  task automatic kick_ring(output integer cycles);
+    kick   = goal(band) + 0.05;
+    broken = 1'b1;
+    cycles = 0;
+    while (lol !== 1'b1 && cycles < 200) begin
+      @(negedge clk_ref);
+      cycles = cycles + 1;
+    end
+    check(lol === 1'b1, "no lol within 200 ref cycles of a kick");
+    broken = 1'b0;
+  endtask
+
+  // Two losses of lock in one band, the second gap ref cycles after the relock: a lock that held for
+  // LOCK_HELD_CYC forgets the first loss, so the second relocks; a shorter one parks with unstable.
+  task automatic case_relock(input integer gap, input string name);
+    bit ok, want_park;
+    integer cycles;
+    logic [2:0] b0;
+    bank_tt();
+    want_park = gap < LOCK_HELD_CYC;
+    begin_case();
+    wait_locked(1500, ok);
+    check(ok, "no first lock");
+    b0 = band;
+    kick_ring(cycles);
+    wait_locked(2000, ok);
+    check(ok && band == b0, "no relock in the same band after the first loss");
+    repeat (gap) begin
+      @(negedge clk_ref);
+      check(locked === 1'b1, "lock lost before the second kick");
+    end
+    kick_ring(cycles);
+    if (want_park) begin
+      wait_state(SEQ_FAIL, 20, ok);
+      check(ok && dut.unstable === 1'b1 && sel_vco === 1'b0 && hold === 1'b1, "not parked with unstable");
+      repeat (2000) @(negedge clk_ref);
+      check(handovers == 2 && dut.state == SEQ_FAIL, $sformatf("%0d handovers", handovers));
+    end else begin
+      wait_locked(2000, ok);
+      check(ok && band == b0 && dut.unstable === 1'b0, "no relock after the second loss");
+      check(handovers == 3 && lol_rises == 2, $sformatf("%0d handovers, %0d lol", handovers, lol_rises));
+    end
+    note = $sformatf(": band %0d, second kick %0d ref cycles (%.1f us) after the relock, LOCK_HELD_CYC = %0d, %s",
+                     b0, gap, gap * TREF / 1.0e6, LOCK_HELD_CYC, want_park ? "parked with unstable" : "relocked");
+    end_case(name);
+  endtask
+
+  // Park in FAIL with one flag, then a 1 us loss of reference: lor rises while parked, and on the
+  // return the sequencer is back in FAIL with the same flag, with no search and no handover. With
+  // research = 1, a research write while lor is still held starts a search at the return instead.
+  task automatic case_outage_parked(input string flag, input bit research, input string name);
+    bit ok, flag_on;
+    integer h0, s0, l0, edges, lost;
+    logic [15:0] d;
+    bank_tt();
+    if (flag == "unstable") begin
+      drift        = 1.0 / 100.0;
+      drift_on_vco = 1'b1;
+    end else if (flag == "cal_fail") begin
+      for (int b = 0; b < 8; b++) f_mid[b] = f_mid[b] * 0.55;
+    end else begin
+      scale_bank(7, 5.0 * 0.88);
+      tune_up = 0.10;
+    end
+    begin_case();
+    wait_state(SEQ_FAIL, 8000, ok);
+    flag_on = (flag == "unstable") ? dut.unstable : (flag == "cal_fail") ? dut.cal_fail : dut.acq_timeout;
+    check(ok && flag_on === 1'b1, $sformatf("not parked with %s", flag));
+    bus_write(4'h6, 16'h003f);
+    h0 = handovers;
+    s0 = cal_starts;
+    l0 = lol_rises;
+    @(negedge clk_ref);
+    ref_on = 1'b0;
+    #(1.0e6);
+    check(lor === 1'b1 && sel_vco === 1'b0 && pump_en === 1'b0, "no lor while parked, or the output or pump on");
+    ref_on = 1'b1;
+    edges = 0;
+    if (research) begin
+      repeat (4) @(posedge clk_ref);
+      @(negedge clk_ref);
+      check(dut.state == SEQ_LOR, "lor not held after the return");
+      bus_write(4'h0, 16'h0007);
+      edges = 6;
+    end
+    while (lor === 1'b1 && edges < 100) begin
+      @(posedge clk_ref);
+      edges = edges + 1;
+    end
+    check(lor === 1'b0, "lor never fell after the return");
+    lost = 0;
+    if (!research) begin
+      repeat (3000) begin
+        @(negedge clk_ref);
+        flag_on = (flag == "unstable") ? dut.unstable : (flag == "cal_fail") ? dut.cal_fail : dut.acq_timeout;
+        if (!(dut.state == SEQ_FAIL || dut.state == SEQ_LOR) || flag_on !== 1'b1 || hold !== 1'b1 ||
+            pump_en !== 1'b0 || sel_vco !== 1'b0)
+          lost = lost + 1;
+      end
+      check(lost == 0, $sformatf("left FAIL or lost the %s flag in %0d of 3000 cycles after the return", flag, lost));
+      check(handovers == h0 && cal_starts == s0 && lol_rises == l0,
+            $sformatf("%0d handovers, %0d searches, %0d lol after the return", handovers - h0, cal_starts - s0,
+                      lol_rises - l0));
+      bus_read(4'h6, d);
+      check(d[1] && !d[3], $sformatf("EVENTS 0x%04h", d));
+    end else begin
+      wait_state(SEQ_SEARCH, 20, ok);
+      check(ok && dut.cal_fail === 1'b0, "the research written during lor did not search");
+      wait_state(SEQ_FAIL, 2000, ok);
+      check(ok && dut.cal_fail === 1'b1 && handovers == h0 && cal_starts == s0 + 1,
+            $sformatf("not parked with cal_fail again after one search: %0d searches", cal_starts - s0));
+    end
+    drift        = 0.0;
+    drift_on_vco = 1'b0;
+    tune_up      = 0.1726;
+    if (research) note = $sformatf(": lor fell %0d ref edges after the return, searched once, parked with cal_fail again",
+                                   edges);
+    else note = $sformatf(": lor fell %0d ref edges after the return, FAIL with %s for 3000 cycles, no search, no handover",
+                          edges, flag);
+    end_case(name);
+  endtask
+
   task automatic case_research();
     bit ok;
     logic [2:0] b0;
@@ -822,21 +967,110 @@ module tb_akerin_ctrl;
     end_case("research bit");
   endtask
 
-  task automatic case_run_stop();
+  // Sample each ref cycle after a stop's write: the cycles at which sel_vco and en were first seen low
+  // and en seen high again, and the fb edges in between. The output, the pump and the hold must stay
+  // off through the wait, and en must rise with hold.
+  task automatic watch_stop(input integer cycles, output integer k_sel, output integer k_en,
+                            output integer k_on, output integer fb_edges);
+    integer n0;
+    k_sel    = -1;
+    k_en     = -1;
+    k_on     = -1;
+    fb_edges = 0;
+    n0       = fb_count;
+    for (int k = 0; k < cycles; k++) begin
+      @(negedge clk_ref);
+      if (k_sel < 0 && sel_vco === 1'b0) begin
+        k_sel = k;
+        n0    = fb_count;
+      end
+      if (k_en >= 0 && k_on < 0 && en === 1'b1) begin
+        k_on = k;
+        check(hold === 1'b1 && sel_vco === 1'b0 && dut.state == SEQ_SEARCH,
+              $sformatf("en rose with hold %b sel_vco %b state %0d", hold, sel_vco, dut.state));
+      end
+      if (k_sel >= 0 && k_en < 0) begin
+        if (en !== 1'b1) begin
+          k_en     = k;
+          fb_edges = fb_count - n0;
+        end else
+          check(sel_vco === 1'b0 && pump_en === 1'b0 && hold === 1'b0 && locked === 1'b0 &&
+                dut.state == SEQ_STOP, $sformatf("in the stop's wait: sel_vco %b pump_en %b hold %b state %0d",
+                                                 sel_vco, pump_en, hold, dut.state));
+      end
+    end
+  endtask
+
+  // Stop from lock: the output and the pump leave the ring on one edge, and the ring stops
+  // STOP_WAIT_CYC cycles later. With again = 1, run = 1 is written during the wait: the stop still ends,
+  // en stays low for a cycle or more, and the start that follows locks.
+  task automatic case_stop(input bit again, input string name);
     bit ok;
+    integer k_sel, k_en, k_on, fb_edges;
+    logic [15:0] d;
     bank_tt();
     begin_case();
     wait_locked(1500, ok);
-    bus_write(4'h0, 16'h0002);
+    check(ok && sel_vco === 1'b1, "no lock");
+    d = 16'hffff;
+    fork
+      begin
+        bus_write(4'h0, 16'h0002);
+        if (again) bus_write(4'h0, 16'h0003);
+        else bus_read(4'h5, d);
+      end
+      watch_stop(STOP_WAIT_CYC + 8, k_sel, k_en, k_on, fb_edges);
+    join
+    check(k_sel >= 0 && k_en - k_sel == STOP_WAIT_CYC,
+          $sformatf("sel_vco low at cycle %0d, en at %0d: %0d cycles, not STOP_WAIT_CYC = %0d", k_sel, k_en,
+                    k_en - k_sel, STOP_WAIT_CYC));
+    check(fb_edges >= 2, $sformatf("%0d fb edges in the wait", fb_edges));
+    if (!again) begin
+      check(d[12:9] == 4'(SEQ_STOP) && !d[5] && !d[0], $sformatf("STATUS 0x%04h in the wait", d));
+      check(k_on < 0, "the ring started again with run = 0");
+      repeat (100) @(negedge clk_ref);
+      check(dut.state == SEQ_OFF && en === 1'b0 && hold === 1'b0 && lor === 1'b0, "not stopped");
+      bus_write(4'h0, 16'h0003);
+    end else
+      check(k_on > k_en, $sformatf("en low at cycle %0d, high again at %0d", k_en, k_on));
+    wait_locked(1500, ok);
+    check(ok, "no lock after run = 1");
+    note = $sformatf(": sel_vco and pump_en low %0d ref cycles before en, %0d fb edges meanwhile", k_en - k_sel,
+                     fb_edges);
+    if (again) note = {note, $sformatf(", en low %0d cycle(s)", k_on - k_en)};
+    note = {note, ", locked again"};
+    end_case(name);
+  endtask
+
+  // Stop written while the sequencer holds lor after an outage, with the output still on the VCO.
+  task automatic case_stop_lor();
+    bit ok;
+    integer k_sel, k_en, k_on, fb_edges;
+    bank_tt();
+    begin_case();
+    wait_locked(1500, ok);
+    check(ok, "no lock");
     @(negedge clk_ref);
-    check(en === 1'b0 && hold === 1'b0 && pump_en === 1'b0 && sel_vco === 1'b0 && locked === 1'b0,
-          "run = 0 left the ring or output on");
-    repeat (100) @(negedge clk_ref);
-    check(dut.state == SEQ_OFF && lor === 1'b0, "not stopped");
+    ref_on = 1'b0;
+    #(1.0e6);
+    check(lor === 1'b1 && sel_vco === 1'b1, "no lor, or the output left the VCO during the outage");
+    ref_on = 1'b1;
+    repeat (4) @(posedge clk_ref);
+    @(negedge clk_ref);
+    check(dut.state == SEQ_LOR && sel_vco === 1'b1, "not holding lor with the output on the VCO");
+    fork
+      bus_write(4'h0, 16'h0002);
+      watch_stop(STOP_WAIT_CYC + 8, k_sel, k_en, k_on, fb_edges);
+    join
+    check(k_sel >= 0 && k_en - k_sel == STOP_WAIT_CYC && k_on < 0,
+          $sformatf("sel_vco low at cycle %0d, en low at %0d, high again at %0d", k_sel, k_en, k_on));
+    repeat (20) @(negedge clk_ref);
+    check(dut.state == SEQ_OFF && lor === 1'b0 && dut.lor_ref === 1'b0, "lor or the sequencer not stopped");
     bus_write(4'h0, 16'h0003);
     wait_locked(1500, ok);
     check(ok, "no lock after run = 1");
-    end_case("run = 0 stops the ring on bypass, run = 1 starts again");
+    note = $sformatf(": sel_vco low %0d ref cycles before en, lor cleared by the stop, locked again", k_en - k_sel);
+    end_case("stop while lor is held with the output on the VCO: sel_vco first, then en");
   endtask
 
   task automatic case_icp();
@@ -911,11 +1145,20 @@ module tb_akerin_ctrl;
     case_drift(1.0 / 400.0, "drift of a cycle every 400 ref cycles: at most one handover");
     case_drift(-1.0 / 400.0, "fast drift of a cycle every 400 ref cycles: at most one handover");
     case_unstable();
+    case_relock(9375, "two losses of lock 30 us apart in one band: both relock");
+    case_relock(LOCK_HELD_CYC * 5 / 4, "two losses of lock 1.25 LOCK_HELD_CYC apart: both relock");
+    case_relock(LOCK_HELD_CYC * 3 / 4, "two losses of lock 0.75 LOCK_HELD_CYC apart: unstable");
+    case_outage_parked("unstable", 1'b0, "loss of reference parked with unstable: back to FAIL, no handover");
+    case_outage_parked("cal_fail", 1'b0, "loss of reference parked with cal_fail: back to FAIL, no search");
+    case_outage_parked("acq_timeout", 1'b0, "loss of reference parked with acq_timeout: back to FAIL, no search");
+    case_outage_parked("cal_fail", 1'b1, "research written while lor is held, parked: one search at the return");
     case_two_outages(8);
     case_two_outages(12);
     case_two_outages(16);
     case_research();
-    case_run_stop();
+    case_stop(1'b0, "run = 0 from lock: sel_vco and pump_en first, en STOP_WAIT_CYC cycles later");
+    case_stop(1'b1, "run = 1 written during the stop's wait: the stop ends, then a new start");
+    case_stop_lor();
     case_icp();
 
     errors = 0;
