@@ -79,9 +79,10 @@ Outcome Pll::power_up(unsigned ratio, const PumpCodes& pump) {
   for (unsigned b = 0; b < BANDS; ++b)
     if (pump.code[b] < PUMP_MIN || pump.code[b] > PUMP_MAX) return Outcome::refused;
 
-  // configure while stopped
+  // configure with the ring stopped
+  if (!stop()) return status().answered ? Outcome::timeout : Outcome::lost_reference;
   uint16_t readback = 0;
-  if (!stop() || !write(REG_RATIO, uint16_t(ratio)) || !write(REG_ICP_LO, pump_word(pump, 0)) ||
+  if (!write(REG_RATIO, uint16_t(ratio)) || !write(REG_ICP_LO, pump_word(pump, 0)) ||
       !write(REG_ICP_HI, pump_word(pump, 4)) || !read(REG_RATIO, readback))
     return Outcome::lost_reference;
   if ((readback & 0x1F) != ratio) return Outcome::refused;
@@ -118,7 +119,12 @@ bool Pll::override_band(unsigned band) {
 
 bool Pll::release_override() { return write(REG_CTRL, CTRL_RUN | CTRL_AUTO_CAL) && wait_new_start(); }
 
-bool Pll::stop() { return write(REG_CTRL, CTRL_AUTO_CAL); }
+// The logic moves the output to the reference at once and stops the ring only after its wait, so a
+// stop is over when the state reads OFF.
+bool Pll::stop() {
+  return write(REG_CTRL, CTRL_AUTO_CAL) &&
+         wait_status(STATUS_STATE_MASK, uint16_t(STATE_OFF << STATUS_STATE_SHIFT), timing_.stop_ns);
+}
 
 Outcome Pll::recover(uint16_t events) {
   if (events & (EVENT_LOR | NO_REFERENCE)) {
@@ -132,20 +138,21 @@ Outcome Pll::recover(uint16_t events) {
     // The first reads after the return can show the state from before the loss, so wait out lor's
     // own hold before reading it.
     bus_.wait_ns(timing_.return_ns);
-    if (!wait_status(STATUS_LOR, false, timing_.reference_ns)) return Outcome::lost_reference;
+    if (!wait_status(STATUS_LOR, 0, timing_.reference_ns)) return Outcome::lost_reference;
   }
   return wait_lock();
 }
 
 // A new start clears cal_done and every flag on the same edge, a cycle or two after the write, so the
 // old lock or flag is never read as the new one.
-bool Pll::wait_new_start() { return wait_status(STATUS_CAL_DONE, false, timing_.bypass_ns); }
+bool Pll::wait_new_start() { return wait_status(STATUS_CAL_DONE, 0, timing_.bypass_ns); }
 
-bool Pll::wait_status(uint16_t mask, bool value, uint32_t max_ns) {
+// Polls STATUS until the bits under mask read value.
+bool Pll::wait_status(uint16_t mask, uint16_t value, uint32_t max_ns) {
   uint64_t start = bus_.now_ns();
   for (;;) {
     uint16_t raw = 0;
-    if (read(REG_STATUS, raw) && bool(raw & mask) == value) return true;
+    if (read(REG_STATUS, raw) && (raw & mask) == value) return true;
     if (bus_.now_ns() - start >= max_ns) return false;
     bus_.wait_ns(timing_.poll_ns);
   }

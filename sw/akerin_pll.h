@@ -41,6 +41,7 @@ struct Timing {
   uint32_t lock_ns = 6000;        // the logic ends every start by itself within 4.5 us
   uint32_t return_ns = 100;       // lor's own hold after the reference returns, about 14 cycles
   uint32_t reference_ns = 20000;  // the longest loss of reference that recover() waits out
+  uint32_t stop_ns = 200;         // the ring stops 8 reference cycles (26 ns) after the output leaves it
 };
 
 class Pll {
@@ -71,6 +72,8 @@ class Pll {
   bool override_band(unsigned band);
   bool release_override();
 
+  // Write run = 0 and wait until the ring has stopped (state OFF). False when the bus did not answer
+  // or the stop did not end within Timing::stop_ns.
   bool stop();
 
   // Handle what take_events() reported: waits out a loss of reference, then for lock.
@@ -82,7 +85,7 @@ class Pll {
   bool read(uint8_t addr, uint16_t& value) { return bus_.read16(addr, value, timing_.bus_ns); }
   bool write(uint8_t addr, uint16_t value) { return bus_.write16(addr, value, timing_.bus_ns); }
   bool lor_pin() { return bus_.lor_pin_wired() && bus_.lor_pin(); }
-  bool wait_status(uint16_t mask, bool value, uint32_t max_ns);
+  bool wait_status(uint16_t mask, uint16_t value, uint32_t max_ns);
   bool wait_new_start();
 
   Bus& bus_;

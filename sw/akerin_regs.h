@@ -31,6 +31,7 @@ constexpr uint16_t STATUS_CAL_DONE = 1u << 4;
 constexpr uint16_t STATUS_SEL_VCO = 1u << 5;
 constexpr unsigned STATUS_BAND_SHIFT = 6;
 constexpr unsigned STATUS_STATE_SHIFT = 9;
+constexpr uint16_t STATUS_STATE_MASK = 0xFu << STATUS_STATE_SHIFT;
 constexpr uint16_t STATUS_UNSTABLE = 1u << 13;
 constexpr uint16_t STATUS_ACQ_TIMEOUT = 1u << 14;
 
@@ -42,6 +43,7 @@ constexpr unsigned STATE_ACQUIRE = 3;
 constexpr unsigned STATE_LOCKED = 4;
 constexpr unsigned STATE_FAIL = 5;
 constexpr unsigned STATE_LOR = 6;
+constexpr unsigned STATE_STOP = 7;   // output on the reference, ring still running until it stops
 
 // EVENTS fields, sticky, write 1 to clear
 constexpr uint16_t EVENT_LOL = 1u << 0;

@@ -21,12 +21,15 @@ void expect(const char* what, bool ok) {
 }
 
 constexpr double TREF_NS = 3.2;
+constexpr unsigned STOP_WAIT_CYC = 8;    // as rtl/akerin_pkg.sv
+constexpr unsigned LOCK_HELD_CYC = 2048;
 constexpr double NEVER = std::numeric_limits<double>::infinity();
 
 // A register model of the logic, stepped on reference edges as the RTL is: the sequencer's states and
-// counts, the monitor's trip 20 ns after the reference stops, lor brought into the ref domain two edges
-// after its return, 8 edges of hold, then a new search. Accesses complete on the second reference edge
-// after they start and time out on the host timer.
+// counts, the stop's wait with the ring running, the monitor's trip 20 ns after the reference stops, lor
+// brought into the ref domain two edges after its return, 8 edges of hold, then a new search, or FAIL
+// again for a part that was parked there. Accesses complete on the second reference edge after they
+// start and time out on the host timer.
 class Device : public Bus {
  public:
   unsigned search_cycles = 300;   // hold rising to the end of the search
@@ -39,6 +42,7 @@ class Device : public Bus {
   double gap_from = NEVER, gap_to = NEVER;   // reference missing, ns
 
   std::vector<std::pair<uint8_t, uint16_t>> writes;
+  std::vector<unsigned> write_states;   // the sequencer's state as each write took effect
   uint16_t ctrl = CTRL_RESET, ratio = RATIO_RESET, band_set = 0, icp_lo = ICP_RESET, icp_hi = ICP_RESET;
   uint16_t events = 0;
   unsigned state = STATE_OFF, band = 4, searches = 0;
@@ -71,6 +75,7 @@ class Device : public Bus {
     if (!complete(timeout_ns)) return false;
     close();
     writes.emplace_back(addr, value);
+    write_states.push_back(state);
     switch (addr) {
       case REG_CTRL:
         if ((value & CTRL_RESEARCH) || bool(value & CTRL_AUTO_CAL) != bool(ctrl & CTRL_AUTO_CAL)) restart = true;
@@ -156,7 +161,7 @@ class Device : public Bus {
 
   void advance(double t) {
     while (edge_ <= t) {
-      if (!trip && ctrl & CTRL_RUN && state != STATE_OFF && edge_ > gap_from + 20.0 && edge_ < gap_to) trip = true;
+      if (!trip && state != STATE_OFF && edge_ > gap_from + 20.0 && edge_ < gap_to) trip = true;
       if (ref_at(edge_)) step();
       edge_ += TREF_NS;
     }
@@ -186,25 +191,39 @@ class Device : public Bus {
     lor_sync[0] = trip;
     bool again = restart_in_ != 0 && --restart_in_ == 0;
     if (again) lost_once_ = false;
-    if (!(ctrl & CTRL_RUN)) {
-      state = STATE_OFF;
-      sel_vco = locked = lol = cal_done = cal_fail = unstable = acq_timeout = trip = false;
+    if (!(ctrl & CTRL_RUN) && state != STATE_OFF && state != STATE_STOP) {
+      state = STATE_STOP;
+      sel_vco = locked = lol = cal_done = cal_fail = unstable = acq_timeout = false;
       lost_once_ = false;
+      tmr_ = STOP_WAIT_CYC - 1;
       return;
     }
-    if (lor_ref() && state != STATE_LOR && state != STATE_OFF) {
+    if (lor_ref() && state != STATE_LOR && state != STATE_OFF && state != STATE_STOP) {
+      lor_parked_ = state == STATE_FAIL;
+      lor_restart_ = false;
       state = STATE_LOR;
       locked = false;
       tmr_ = 8;
       events |= EVENT_LOR;
       return;
     }
-    if (again && state != STATE_LOR) {
+    if (again && state == STATE_LOR) lor_restart_ = true;
+    if (again && state != STATE_LOR && state != STATE_STOP && state != STATE_OFF) {
       begin_search();
       return;
     }
     switch (state) {
-      case STATE_OFF: begin_search(); break;
+      case STATE_OFF:
+        if ((ctrl & CTRL_RUN) && !lor_ref()) begin_search();
+        break;
+      // the ring stops at the end of the wait, and the fb domain's reset clears the trip
+      case STATE_STOP:
+        if (tmr_ > 0) --tmr_;
+        else {
+          state = STATE_OFF;
+          trip = false;
+        }
+        break;
       case STATE_SEARCH:
         if (--tmr_ == 0) {
           band = 6;
@@ -229,6 +248,7 @@ class Device : public Bus {
           lol = false;
           events |= EVENT_LOCK;
           tmr_ = 0;
+          held_ = 0;
           t_lock = edge_;
         } else if (tmr_ >= 1024) {
           park();
@@ -237,6 +257,7 @@ class Device : public Bus {
         }
         break;
       case STATE_LOCKED:
+        ++held_;
         if (slips && ++tmr_ >= slip_cycles) {
           lol = true;
           events |= EVENT_LOL;
@@ -249,13 +270,17 @@ class Device : public Bus {
             lost_band_ = band;
             begin_search();
           }
-        }
+        } else if (held_ >= LOCK_HELD_CYC) lost_once_ = false;
         break;
       case STATE_LOR:
         if (!lor_ref()) {
-          lol = true;
-          events |= EVENT_LOL;
-          begin_search();
+          if (lor_parked_ && !lor_restart_) state = STATE_FAIL;
+          else if (lor_parked_) begin_search();
+          else {
+            lol = true;
+            events |= EVENT_LOL;
+            begin_search();
+          }
         } else if (tmr_ > 0) --tmr_;
         else trip = false;
         break;
@@ -269,8 +294,11 @@ class Device : public Bus {
   bool restart = false;
   unsigned restart_in_ = 0;
   unsigned tmr_ = 0;
+  unsigned held_ = 0;
   bool lost_once_ = false;
   unsigned lost_band_ = 0;
+  bool lor_parked_ = false;
+  bool lor_restart_ = false;
 };
 
 }  // namespace
@@ -351,6 +379,78 @@ int main() {
     expect("a loop that keeps losing lock ends unstable, after two locks",
            first == Outcome::locked && o == Outcome::unstable && (events & EVENT_UNSTABLE) && dev.searches == 2);
     expect("research clears unstable", (dev.slips = false, pll.research()) == Outcome::locked && !dev.unstable);
+  }
+
+  // A stop ends only when the ring has stopped, STOP_WAIT_CYC cycles after the output left it, and
+  // power_up() configures nothing before that.
+  {
+    Device dev;
+    Pll pll(dev);
+    pll.wait_lock();
+    double from = dev.now;
+    bool stopped = pll.stop();
+    expect("stop returns once the ring has stopped", stopped && dev.state == STATE_OFF && !dev.sel_vco &&
+           dev.now - from >= STOP_WAIT_CYC * TREF_NS);
+  }
+  {
+    Device dev;
+    Pll pll(dev);
+    pll.wait_lock();
+    Outcome o = pll.power_up(13);
+    bool ordered = dev.writes.size() == 6 && dev.write_states[0] == STATE_LOCKED;
+    for (std::size_t k = 1; k < dev.writes.size(); ++k) ordered = ordered && dev.write_states[k] == STATE_OFF;
+    expect("power-up writes RATIO, the pump codes, EVENTS and run only once the stop has ended",
+           o == Outcome::locked && ordered);
+  }
+  {
+    Device dev;
+    Pll pll(dev);
+    pll.wait_lock();
+    dev.gap_from = dev.now + 10;
+    dev.gap_to = NEVER;
+    expect("stop with the reference gone in the wait returns false", !pll.stop() && dev.state == STATE_STOP);
+  }
+
+  // losses of lock further apart than LOCK_HELD_CYC relock each time
+  {
+    Device dev;
+    dev.slips = true;
+    dev.slip_cycles = LOCK_HELD_CYC + 400;
+    Pll pll(dev);
+    Outcome o = pll.wait_lock();
+    unsigned relocks = 0;
+    while (o == Outcome::locked && relocks < 3) {
+      uint16_t events = 0;
+      while (!(events & EVENT_LOL) && dev.now < 100000) {
+        events |= pll.take_events();
+        dev.wait_ns(50);
+      }
+      o = pll.recover(events);
+      if (o == Outcome::locked) ++relocks;
+    }
+    expect("losses of lock LOCK_HELD_CYC + 400 cycles apart relock each time", relocks == 3 && !dev.unstable);
+  }
+
+  // an outage while parked leaves the part parked with its flag, and recover() reports it
+  {
+    Device dev;
+    dev.fail_search = true;
+    Pll pll(dev);
+    Outcome first = pll.wait_lock();
+    pll.take_events();
+    unsigned searches = dev.searches;
+    dev.gap_from = dev.now + 100;
+    dev.gap_to = dev.now + 1100;
+    uint16_t events = 0;
+    while (!(events & NO_REFERENCE) && dev.now < dev.gap_to) {
+      events |= pll.take_events();
+      dev.wait_ns(30);
+    }
+    Outcome o = pll.recover(events);
+    uint16_t after = pll.take_events();
+    expect("an outage while parked with cal_fail: recover() reports cal_fail, with no new search",
+           first == Outcome::cal_fail && (events & NO_REFERENCE) && o == Outcome::cal_fail &&
+           dev.state == STATE_FAIL && dev.searches == searches && (after & EVENT_LOR) && !(after & EVENT_LOL));
   }
 
   // the driver's own time-out, on the host timer
