@@ -18,7 +18,7 @@ RTL_CAL_SV  := $(addprefix $(RTL_SRC)/,akerin_pkg.sv akerin_sync.sv akerin_bandc
 RTL_CTRL_SV := $(addprefix $(RTL_SRC)/,akerin_pkg.sv akerin_sync.sv akerin_regs.sv akerin_seq.sv \
                  akerin_bandcal.sv akerin_lockdet.sv akerin_refmon.sv akerin_ctrl.sv)
 
-.PHONY: rtl rtl-test rtl-lint rtl-bench rtl-ctrl-bench rtl-lockdet-bench rtl-reset rtl-ctrl-reset \
+.PHONY: rtl rtl-test rtl-lint rtl-tb rtl-bench rtl-ctrl-bench rtl-lockdet-bench rtl-reset rtl-ctrl-reset \
         rtl-cosim-test rtl-synth rtl-clean
 
 rtl: $(RTL_BUILD)/akerin_cal_cosim.so $(RTL_BUILD)/akerin_cal_cosim.vvp
@@ -45,40 +45,36 @@ rtl-lint:
 
 rtl-test: rtl-lint rtl-ctrl-bench rtl-lockdet-bench rtl-bench rtl-ctrl-reset rtl-reset rtl-cosim-test
 
+# Icarus testbenches, compiled into RTL_BUILD (the rtl bench sets its own)
+RTL_TB := tb_akerin_ctrl tb_akerin_lockdet tb_akerin_bandcal tb_akerin_ctrl_reset tb_akerin_bandcal_reset
+RTL_LOCKDET_SV := $(RTL_SRC)/akerin_sync.sv $(RTL_SRC)/akerin_lockdet.sv
+
+rtl-tb: $(addprefix $(RTL_BUILD)/,$(addsuffix .vvp,$(RTL_TB)))
+
+$(RTL_BUILD)/tb_akerin_ctrl.vvp $(RTL_BUILD)/tb_akerin_ctrl_reset.vvp: $(RTL_BUILD)/%.vvp: $(RTL_TEST)/%.sv $(RTL_CTRL_SV)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s $* -o $@ $(RTL_CTRL_SV) $<
+
+$(RTL_BUILD)/tb_akerin_bandcal.vvp $(RTL_BUILD)/tb_akerin_bandcal_reset.vvp: $(RTL_BUILD)/%.vvp: $(RTL_TEST)/%.sv $(RTL_CAL_SV)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s $* -o $@ $(RTL_CAL_SV) $<
+
+$(RTL_BUILD)/tb_akerin_lockdet.vvp: $(RTL_TEST)/tb_akerin_lockdet.sv $(RTL_LOCKDET_SV)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s tb_akerin_lockdet -o $@ $(RTL_LOCKDET_SV) $<
+
 # Self-checking benches: one line a case, then "N passed, N failed"; vvp exits non-zero on a failure.
-rtl-ctrl-bench: $(RTL_TEST)/tb_akerin_ctrl.sv $(RTL_CTRL_SV)
-	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_akerin_ctrl -o $(RTL_BUILD)/tb_akerin_ctrl.vvp $(RTL_CTRL_SV) $<
-	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_ctrl.vvp | tee $(RTL_BUILD)/tb_akerin_ctrl.log
-	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_ctrl.log
+# The reset tests also print reset_unknowns, the outputs unknown (x or z) after reset.
+rtl-ctrl-bench:    $(RTL_BUILD)/tb_akerin_ctrl.vvp
+rtl-lockdet-bench: $(RTL_BUILD)/tb_akerin_lockdet.vvp
+rtl-bench:         $(RTL_BUILD)/tb_akerin_bandcal.vvp
+rtl-ctrl-reset:    $(RTL_BUILD)/tb_akerin_ctrl_reset.vvp
+rtl-reset:         $(RTL_BUILD)/tb_akerin_bandcal_reset.vvp
 
-rtl-lockdet-bench: $(RTL_TEST)/tb_akerin_lockdet.sv $(RTL_SRC)/akerin_sync.sv $(RTL_SRC)/akerin_lockdet.sv
-	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_akerin_lockdet -o $(RTL_BUILD)/tb_akerin_lockdet.vvp \
-	  $(RTL_SRC)/akerin_sync.sv $(RTL_SRC)/akerin_lockdet.sv $<
-	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_lockdet.vvp | tee $(RTL_BUILD)/tb_akerin_lockdet.log
-	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_lockdet.log
-
-rtl-bench: $(RTL_TEST)/tb_akerin_bandcal.sv $(RTL_CAL_SV)
-	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_akerin_bandcal -o $(RTL_BUILD)/tb_akerin_bandcal.vvp $(RTL_CAL_SV) $<
-	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_bandcal.vvp | tee $(RTL_BUILD)/tb_akerin_bandcal.log
-	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_bandcal.log
-
-# Reset tests: fail on any unknown (x or z) output after reset.
-rtl-ctrl-reset: $(RTL_TEST)/tb_akerin_ctrl_reset.sv $(RTL_CTRL_SV)
-	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_akerin_ctrl_reset -o $(RTL_BUILD)/tb_akerin_ctrl_reset.vvp $(RTL_CTRL_SV) $<
-	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_ctrl_reset.vvp | tee $(RTL_BUILD)/tb_akerin_ctrl_reset.log
-	@grep -Eq '^reset_unknowns = 0$$' $(RTL_BUILD)/tb_akerin_ctrl_reset.log
-	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_ctrl_reset.log
-
-rtl-reset: $(RTL_TEST)/tb_akerin_bandcal_reset.sv $(RTL_CAL_SV)
-	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s tb_akerin_bandcal_reset -o $(RTL_BUILD)/tb_akerin_bandcal_reset.vvp $(RTL_CAL_SV) $<
-	set -o pipefail; $(VVP) -n $(RTL_BUILD)/tb_akerin_bandcal_reset.vvp | tee $(RTL_BUILD)/tb_akerin_bandcal_reset.log
-	@grep -Eq '^reset_unknowns = 0$$' $(RTL_BUILD)/tb_akerin_bandcal_reset.log
-	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_akerin_bandcal_reset.log
+rtl-ctrl-bench rtl-lockdet-bench rtl-bench rtl-ctrl-reset rtl-reset:
+	set -o pipefail; $(VVP) -n $< | tee $(basename $<).log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(basename $<).log
+	@case $< in *_reset.vvp) grep -Eq '^reset_unknowns = 0$$' $(basename $<).log;; esac
 
 # Run the d_cosim decks from build/rtl, because their library paths are relative.
 rtl-cosim-test: rtl

@@ -136,7 +136,9 @@ module tb_akerin_lockdet;
 
   initial begin
     #(1.0e9);
-    $display("0 passed, 1 failed");
+    // count the case that hung as failed, beside those that finished
+    $display("FAIL the case after the last one listed did not finish");
+    $display("%0d passed, %0d failed", passed, failed + 1);
     $fatal(1, "bench timed out");
   end
 
