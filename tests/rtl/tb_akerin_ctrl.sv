@@ -872,6 +872,25 @@ module tb_akerin_ctrl;
     end_case(name);
   endtask
 
+  // A loop slipping a cycle every S ref cycles once it follows: below about 1600 its lock ends within
+  // LOCK_HELD_CYC and the second loss parks it; above, each loss is forgotten and it relocks.
+  task automatic case_slow_drift(input integer slip, input bit want_park);
+    bank_tt();
+    drift = 1.0 / slip;
+    begin_case();
+    repeat (18750) @(negedge clk_ref);
+    if (want_park)
+      check(handovers == 2 && dut.state == SEQ_FAIL && dut.unstable === 1'b1,
+            $sformatf("%0d handovers, state %0d, unstable %b", handovers, dut.state, dut.unstable));
+    else
+      check(handovers >= 3 && dut.unstable === 1'b0, $sformatf("%0d handovers, unstable %b", handovers, dut.unstable));
+    note = $sformatf(": %0d handovers, %0d lol in 60 us, %s", handovers, lol_rises,
+                     (dut.unstable === 1'b1) ? "parked with unstable" : "never parked");
+    drift = 0.0;
+    end_case($sformatf("drift of a cycle every %0d ref cycles: %s", slip,
+                       want_park ? "unstable after two handovers" : "relocks after each loss"));
+  endtask
+
   // Park in FAIL with one flag, then a 1 us loss of reference: lor rises while parked, and on the
   // return the sequencer is back in FAIL with the same flag, with no search and no handover. With
   // research = 1, a research write while lor is still held starts a search at the return instead.
@@ -1148,6 +1167,8 @@ module tb_akerin_ctrl;
     case_relock(9375, "two losses of lock 30 us apart in one band: both relock");
     case_relock(LOCK_HELD_CYC * 5 / 4, "two losses of lock 1.25 LOCK_HELD_CYC apart: both relock");
     case_relock(LOCK_HELD_CYC * 3 / 4, "two losses of lock 0.75 LOCK_HELD_CYC apart: unstable");
+    case_slow_drift(1500, 1'b1);
+    case_slow_drift(1700, 1'b0);
     case_outage_parked("unstable", 1'b0, "loss of reference parked with unstable: back to FAIL, no handover");
     case_outage_parked("cal_fail", 1'b0, "loss of reference parked with cal_fail: back to FAIL, no search");
     case_outage_parked("acq_timeout", 1'b0, "loss of reference parked with acq_timeout: back to FAIL, no search");

@@ -20,7 +20,7 @@ asynchronous, and every signal that crosses between them goes through a two-flop
 | akerin_lockdet | both | lock and loss of lock from 32-cycle fb counts |
 | akerin_refmon | both | loss of reference, judged in the fb domain |
 | akerin_sync | any | two-flop synchroniser, also used as a reset synchroniser |
-| akerin_pkg | | FIRST_COUNT_CYC, ACQ_TIMEOUT_CYC, the sequencer's state codes and the ratio decode |
+| akerin_pkg | | FIRST_COUNT_CYC, ACQ_TIMEOUT_CYC, STOP_WAIT_CYC, LOCK_HELD_CYC, the sequencer's state codes and the ratio decode |
 
 ## Ports
 
@@ -61,7 +61,7 @@ With the reset values alone the PLL starts, searches and locks at N = 16, so you
    (state LOCKED), and the output is handed over to the VCO.
 
 To run at another ratio, write RATIO at any time, for example right after reset. To stop the PLL,
-write CTRL = 0x0002, and write 0x0003 to start it again from step 2.
+write CTRL = 0x0002, and write 0x0003 to start it again from step 2 (see Stopping below).
 
 | step, in ref cycles from the edge where en and hold rise | cycles |
 |---|---|
@@ -90,6 +90,22 @@ The sequencer's state is read in STATUS[12:9]. Each state sets the analog contro
 | LOCKED | 4 | 1 | 0 | 1 | 1 |
 | FAIL (cal_fail, unstable or acq_timeout) | 5 | 1 | 1 | 0 | 0 |
 | LOR | 6 | 1 | held | 0 | held |
+| STOP (the stop's wait) | 7 | 1 | 0 | 0 | 0 |
+
+## Stopping
+
+A write of run = 0 stops the PLL in two steps. On the next ref edge the sequencer enters STOP: sel_vco,
+pump_en and hold fall, locked and every flag clear, and the output goes to the reference while the
+ring still runs. STOP_WAIT_CYC (8) ref cycles later en falls and the state reads OFF. The selector needs
+running ck edges to leave the ring, and a ring stopped under it could cut its last pulse to a runt on
+the pin. The stop is the same from every state, including LOR, where the output can still be on the
+VCO.
+
+A stop always runs to its end. A run = 1 written during the wait does not shorten it: en falls at the
+end of the wait, and on the next edge en and hold rise together and a new search begins, as after a
+stop that had ended. Wait for STATUS[12:9] to read OFF (the driver's `stop()` does) before anything that
+needs the ring stopped. Asserting rst_n drops every output at once, including en and sel_vco, so stop
+with run = 0 first where the pin must stay clean.
 
 ## Registers
 
@@ -198,8 +214,15 @@ loss.
 
 The sequencer remembers the band of the last loss of lock. If lock is lost again in the same band, the
 loop is taken to be slipping there (at a rail, or with too little tuning). The sequencer then parks in
-FAIL with unstable set (STATUS[13], EVENTS[4]) instead of handing the output over a third time. A new
-search that you ask for over the bus forgets the earlier loss. A loss of reference is not counted.
+FAIL with unstable set (STATUS[13], EVENTS[4]) instead of handing the output over a third time.
+
+The earlier loss is forgotten once the lock has held for LOCK_HELD_CYC (2048) ref cycles, 64 lock
+windows or 6.55 µs from the hand-over, so two disturbances further apart than that each relock. A new
+search that you ask for over the bus, or a stop, forgets it too. A loss of reference is not counted.
+Note that a loop slipping at a rail less often than about once in 1600 ref cycles (0.06 % off target)
+holds lock for longer than LOCK_HELD_CYC between its losses, so it is handed over again after each one
+rather than parked. In the behavioural testbench (`make rtl-ctrl-bench`) a slip every 1500 cycles parks
+with unstable after 2 hand-overs, and a slip every 1700 cycles hands over 6 times in 60 µs.
 
 ## Ratio change
 
@@ -236,6 +259,11 @@ request clears it, so lor rises during the second outage too. If the trip is sti
 after the request rose, the sequencer drops the request for 32 cycles, raises it again, and records
 EVENTS[1] once more.
 
+A loss of reference while parked in FAIL raises lor as in any other state, because the monitor runs
+whenever the ring does. On the return the sequencer goes back to FAIL with the same flags, hold = 1
+and the output on the reference. It raises no lol and starts no search. A research, ratio or
+band-source write that arrives while lor is still held is kept, and its search starts on the return.
+
 The fb domain is held in reset while en = 0, so the trip clears when you stop the PLL. Its reset comes
 from the ref domain's synchronised reset and en. It is therefore asserted as soon as rst_n is, also
 when rst_n is low from power-up and the ring has never run.
@@ -248,12 +276,13 @@ after it closed. unstable (STATUS[13]) is set when lock is lost a second time in
 the filter is held at vmid, the pump is off, the output stays on the reference and the band is kept, so
 a band that the loop can't pull in never leaves the part on bypass without a flag.
 
-Nothing is handed over until a new search starts. All three flags are cleared by whatever starts one:
+Nothing is handed over until a new search starts, and a loss of reference while parked keeps the
+flags (see Loss of reference). All three flags are cleared by whatever starts a search:
 
 - a research write (the driver's `research()`)
 - a ratio change
 - a change of the band's source
-- run going 0 and then 1 (the driver's `stop()` and then `power_up()`)
+- a stop (run = 0, the driver's `stop()`), and then run = 1 (`power_up()`)
 
 ## Clocks and timing constraints
 
@@ -275,29 +304,34 @@ ref rising edges with an offset and jitter.
 | command | what it checks |
 |---|---|
 | `make rtl-lint` | Verilator lint with all warnings, of akerin_ctrl and of the band search's d_cosim top |
-| `make rtl-ctrl-bench` | akerin_ctrl against the behavioural ring. Power-up to lock at N = 12 and 16 and at every ratio. Targets no band reaches, and the cal_fail limits at both edges. Every band 12 % short of N = 16, locking, and timing out with a ring that tunes only 10 %. Ratio change and loss of lock. Loss of reference while locked and during a search, and two losses of reference 8, 12 and 16 edges apart. A band override 2 % off that times out and one that locks, and changes of the band's source. Uneven band steps (band 4 5.7 % below the target, band 5 3.0 % above) over 64 start phases, where a rule that kept the bit only below 16 would end in band 4. The ref-to-fb offset swept through 0 ± 5 ps with jitter over 120 windows. Slipping loops, loops drifting a cycle every 100 and 400 ref cycles (both signs) and one at the exact frequency over 40 µs. A loop that loses lock twice in one band (unstable). Research, run, and pump codes held to 2..5. The first window of every search no earlier than FIRST_COUNT_CYC cycles after hold rises |
+| `make rtl-ctrl-bench` | akerin_ctrl against the behavioural ring. Power-up to lock at N = 12 and 16 and at every ratio. Targets no band reaches, and the cal_fail limits at both edges. Every band 12 % short of N = 16, locking, and timing out with a ring that tunes only 10 %. Ratio change and loss of lock. Loss of reference while locked and during a search, and two losses of reference 8, 12 and 16 edges apart. A band override 2 % off that times out and one that locks, and changes of the band's source. Uneven band steps (band 4 5.7 % below the target, band 5 3.0 % above) over 64 start phases, where a rule that kept the bit only below 16 would end in band 4. The ref-to-fb offset swept through 0 ± 5 ps with jitter over 120 windows. Slipping loops, loops drifting a cycle every 100 and 400 ref cycles (both signs) and one at the exact frequency over 40 µs. A loop that loses lock twice in one band (unstable), and two losses 30 µs, 1.25 and 0.75 LOCK_HELD_CYC apart. Loops slipping a cycle every 1500 ref cycles (parked) and every 1700 (relocked after each loss). A 1 µs loss of reference while parked with each of unstable, cal_fail and acq_timeout, and a research written while lor is held. Research, pump codes held to 2..5, and stops from lock, with run = 1 written during the wait, and from LOR with the output on the VCO. On every fall of en outside reset, sel_vco and pump_en low for STOP_WAIT_CYC cycles before it. The first window of every search no earlier than FIRST_COUNT_CYC cycles after hold rises |
 | `make rtl-lockdet-bench` | the lock rules on exact window counts. Each case plays fb as a list of window counts. After every boundary the detector launches, the testbench places that window's fb edges evenly inside it, so each count is known exactly, and a count of 0 stops fb. The case gives the locked flag expected after each judged window. The cases are 13 exact windows and 12, each restart in acquisition, slips every 400 and 448 cycles, each loss-of-lock rule with both signs in lock, and fb stopping |
 | `make rtl-bench` | the band search through its d_cosim top, against a ring whose bands follow f(b) = f7/(1 + a(7 − b)) and an ideal divider with seeded jitter that does not accumulate. The rule is checked decision by decision against the counts taken, with the limits' edges, a nearer band that fails beside one that passes, the count accuracy, saturation, a stopped or pausing ring and the window timing |
 | `make rtl-ctrl-reset` | every output of akerin_ctrl and every register read must be known (no x or z) from 1 ps after rst_n falls, however the flops powered up, and at every ref cycle afterwards. With rst_n low from time zero there is no falling edge, so the outputs must be known from the first ref edge on. The seven phases add a reset with no clock, a release with no reference, a reset during a search and a release with a dead ring, which must end in cal_fail |
 | `make rtl-reset` | the same rule for the band search's d_cosim top, in five phases, with fb stopped and with start low among them |
 | `make rtl-cosim-test` | both d_cosim libraries of the band search in ngspice, against a banded digital oscillator whose band 5 sits 1 % above the 4.375 GHz target and band 4 10 % below, so the search must end in band 5 with cal_fail = 0 |
 | `make rtl-synth` | akerin_ctrl synthesises (Yosys generic cells), and its size is printed |
+| `signoff sim signoff/akerin.toml rtl --corner tt` | the five Icarus testbenches above, compiled by rtl/rtl.mk, printing `failures` and `cases` summed over them (rows rtl_failures and rtl_cases). A case that does not finish within its testbench's time bound counts as failed, and a testbench that fails to compile, crashes, exceeds 300 s or prints no summary stops the bench with an error |
 | `signoff sim signoff/akerin.toml logic --corner tt` | the whole logic and the C++ driver closed around the model fitted at tt, in the driver's bring-up scenarios (below) |
 
 The reset tests print `reset_unknowns = N` as well, and fail unless it is 0.
 
 | figure | value | run |
 |---|---|---|
-| akerin_ctrl testbench | 34 passed, 0 failed | `make rtl-ctrl-bench` (RTL simulation, behavioural ring) |
+| akerin_ctrl testbench | 45 passed, 0 failed | `make rtl-ctrl-bench` (RTL simulation, behavioural ring) |
 | reset to lock, N = 16 / 12 | 3.31 / 3.10 µs | `make rtl-ctrl-bench`, behavioural ring with 0.9 µs settling |
 | lor after the last ref edge, locked | 20.8 ns (7 fb edges) | `make rtl-ctrl-bench` |
 | hand-overs in 40 µs, drift of a cycle every 100 / 400 ref cycles | 0 / 0, parked with acq_timeout | `make rtl-ctrl-bench` |
 | acquisition time-out after the loop closes | 1024 ref cycles | `make rtl-ctrl-bench` |
-| first window after hold rises, 113 searches | 129 ref cycles at least | `make rtl-ctrl-bench` |
+| first window after hold rises, 139 searches | 129 ref cycles at least | `make rtl-ctrl-bench` |
+| en after sel_vco at a stop | 8 ref cycles (STOP_WAIT_CYC), 7 to 8 fb edges meanwhile | `make rtl-ctrl-bench` |
+| second loss of lock 30 µs / 8.2 µs / 4.9 µs after the relock | relocked / relocked / unstable | `make rtl-ctrl-bench` |
+| 3000 cycles after an outage while parked | FAIL with the flag kept, no search, no hand-over | `make rtl-ctrl-bench` |
+| RTL bench | failures = 0, cases = 102 | `signoff sim signoff/akerin.toml rtl --corner tt` |
 | lock detector testbench | 19 passed, 0 failed | `make rtl-lockdet-bench` |
 | band search testbench | 26 passed, 0 failed | `make rtl-bench` |
 | reset tests | reset_unknowns = 0, 7 and 5 passed | `make rtl-ctrl-reset`, `make rtl-reset` |
-| size | 1227 cells, 217 flip-flops | `make rtl-synth` |
+| size | 1266 cells, 220 flip-flops | `make rtl-synth` |
 
 ### Closed around the model
 
