@@ -12,7 +12,7 @@ make targets and the band search's d_cosim library.
 | `akerin_lockdet.sv` | lock detector |
 | `akerin_refmon.sv` | loss-of-reference monitor |
 | `akerin_sync.sv` | two-flop synchroniser |
-| `akerin_pkg.sv` | FIRST_COUNT_CYC, ACQ_TIMEOUT_CYC, the sequencer's state codes, the ratio decode |
+| `akerin_pkg.sv` | FIRST_COUNT_CYC, ACQ_TIMEOUT_CYC, STOP_WAIT_CYC, LOCK_HELD_CYC, the sequencer's state codes, the ratio decode |
 | `akerin_cal_cosim.sv` | the band search with one input and one output vector, top of its d_cosim library |
 | `akerin_ctrl_cosim.sv` | akerin_ctrl with a reference-clocked bus master driven by the C++ driver, top of the whole logic's d_cosim library (built by `make sw-cosim`) |
 | `rtl.mk` | make fragment, included by the top Makefile |
@@ -25,6 +25,7 @@ Compile the package first. The file lists in rtl.mk give the order.
 |---|---|
 | `make rtl` | builds the band search's d_cosim libraries in build/rtl/ |
 | `make rtl-test` | lint, the three Icarus benches, both reset tests and the d_cosim decks |
+| `make rtl-tb` | compiles the five Icarus testbenches into build/rtl/ (the `rtl` bench of signoff sets RTL_BUILD to its own run folder and runs them) |
 | `make rtl-lint` | Verilator lint with all warnings, of akerin_ctrl and of akerin_cal_cosim |
 | `make rtl-ctrl-bench`, `make rtl-lockdet-bench`, `make rtl-bench` | the self-checking benches of akerin_ctrl, the lock detector and the band search |
 | `make rtl-ctrl-reset`, `make rtl-reset` | the reset tests, each printing `reset_unknowns = N` |
@@ -32,8 +33,8 @@ Compile the package first. The file lists in rtl.mk give the order.
 | `make rtl-synth` | Yosys generic synthesis of akerin_ctrl (read_slang, synth -flatten), printing the size |
 | `make rtl-clean` | removes build/rtl/ |
 
-The fragment also runs alone, for example `make -f rtl/rtl.mk rtl-test`. `make rtl-synth` reports 1227
-cells, of which 217 are flip-flops. The testbenches print one line a case and "N passed, N failed", and
+The fragment also runs alone, for example `make -f rtl/rtl.mk rtl-test`. `make rtl-synth` reports 1266
+cells, of which 220 are flip-flops. The testbenches print one line a case and "N passed, N failed", and
 the target fails on a failed case.
 
 ## The band search's d_cosim library

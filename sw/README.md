@@ -16,7 +16,8 @@ Then poll `take_events()` as often as your link tolerates a late reaction, and p
 `recover(events)`. The logic reacts to a loss of lock or of reference on its own. After a loss of lock
 it returns the output to the reference and searches again. After a loss of reference it holds the band
 and the output while the reference is away, then searches again once it returns and locks. The driver
-only has to wait for it, which `recover()` does.
+only has to wait for it, which `recover()` does. A part parked with cal_fail, acq_timeout or unstable
+stays parked through a loss of reference, and `recover()` then returns that flag.
 
 ## Routines
 
@@ -26,12 +27,12 @@ only has to wait for it, which `recover()` does.
 | `status()` | reads STATUS and decodes every field | `Status`, with `answered` false when the bus did not answer |
 | `take_events()` | reads EVENTS and clears the bits it read | the bits that were set, plus `NO_REFERENCE` when the bus did not answer or the lor pin is high |
 | `wait_lock()` | polls STATUS until locked with the output on the VCO | `locked`, `cal_fail`, `unstable`, `acq_timeout`, `lost_reference` or `timeout` |
-| `power_up(n, pump)` | stops, writes RATIO, ICP_LO and ICP_HI, clears EVENTS, runs with the search and waits for lock | as `wait_lock()`, or `refused` before any write for N outside 12..16 or a pump code outside 2..5 |
+| `power_up(n, pump)` | stops, and once the ring has stopped writes RATIO, ICP_LO and ICP_HI, clears EVENTS, runs with the search and waits for lock | as `wait_lock()`, or `refused` before any write for N outside 12..16 or a pump code outside 2..5, or `timeout` when the stop did not end |
 | `change_ratio(n)` | writes RATIO while running, waits for the bypass and then for lock. The current N writes nothing and returns as `wait_lock()` does, at once on a locked part | as `wait_lock()`, or `refused` for N outside 12..16 |
 | `research()` | starts a new band search at the current N, running the PLL if it was stopped, and waits for lock | as `wait_lock()` |
 | `override_band(b)` | runs in band b without the search (auto_cal = 0) | false when the bus did not answer |
 | `release_override()` | runs with the search again | false when the bus did not answer |
-| `stop()` | stops the PLL, and the output goes to bypass | false when the bus did not answer |
+| `stop()` | writes run = 0 and waits for STATUS to read OFF. The output goes to bypass at once and the ring stops 8 reference cycles later | false when the bus did not answer or the stop did not end within `Timing::stop_ns` |
 | `recover(events)` | after a loss of reference, waits for the bus to answer and for lor to clear, then for lock. Otherwise it waits for lock | as `wait_lock()` |
 
 A `cal_fail` result means that no band reaches the target inside the lock control range, so the part
@@ -74,13 +75,14 @@ about 20 ns after the last reference edge instead of at the end of an access's t
 | `lock_ns` | 6 µs | `wait_lock()`, because the logic ends every start by itself within 4.5 µs |
 | `return_ns` | 100 ns | lor's own hold after the reference returns (about 14 cycles) |
 | `reference_ns` | 20 µs | the longest loss of reference that `recover()` waits out |
+| `stop_ns` | 200 ns | the end of a stop, 8 reference cycles after the output leaves the ring |
 
 ## Building and testing
 
 | target | what it does |
 |---|---|
 | `make sw` | builds the driver as `build/sw/libakerin_sw.a`, and its host test |
-| `make sw-test` | runs the host test against a register model of the logic, stepped on reference edges as the RTL is, with accesses that time out while the reference is missing |
+| `make sw-test` | runs the host test against a register model of the logic, stepped on reference edges as the RTL is (the stop's wait, the reset of a loss of lock after a held lock, the return to FAIL after an outage while parked), with accesses that time out while the reference is missing |
 | `make sw-cosim` | builds `build/sw/akerin_ctrl_cosim.so`, akerin_ctrl with a reference-clocked bus master whose cycles come from this driver (rtl/akerin_ctrl_cosim.sv) |
 | `make sw-cosim-test` | loads that library in a small ngspice deck against a banded digital ring whose band 5 runs at exactly 16 × 312.5 MHz, and runs the power_up_16 scenario. The search must end in band 5 and every lock window must count 32. Both the deck's verdict line and the driver's log must report a pass, because ngspice can exit 0 on a failed deck |
 
