@@ -301,6 +301,18 @@ class Device : public Bus {
   bool lor_restart_ = false;
 };
 
+// Stop the reference from `from` to `to` ns after now, and poll take_events() until the driver sees it.
+uint16_t outage(Device& dev, Pll& pll, double from, double to) {
+  dev.gap_from = dev.now + from;
+  dev.gap_to = dev.now + to;
+  uint16_t events = 0;
+  while (!(events & NO_REFERENCE) && dev.now < dev.gap_to) {
+    events |= pll.take_events();
+    dev.wait_ns(30);
+  }
+  return events;
+}
+
 }  // namespace
 
 int main() {
@@ -439,13 +451,7 @@ int main() {
     Outcome first = pll.wait_lock();
     pll.take_events();
     unsigned searches = dev.searches;
-    dev.gap_from = dev.now + 100;
-    dev.gap_to = dev.now + 1100;
-    uint16_t events = 0;
-    while (!(events & NO_REFERENCE) && dev.now < dev.gap_to) {
-      events |= pll.take_events();
-      dev.wait_ns(30);
-    }
+    uint16_t events = outage(dev, pll, 100, 1100);
     Outcome o = pll.recover(events);
     uint16_t after = pll.take_events();
     expect("an outage while parked with cal_fail: recover() reports cal_fail, with no new search",
@@ -468,13 +474,7 @@ int main() {
     Pll pll(dev);
     pll.wait_lock();
     pll.take_events();
-    dev.gap_from = dev.now + 200;
-    dev.gap_to = dev.now + 1200;
-    uint16_t events = 0;
-    while (!(events & NO_REFERENCE) && dev.now < dev.gap_to) {
-      events |= pll.take_events();
-      dev.wait_ns(30);
-    }
+    uint16_t events = outage(dev, pll, 200, 1200);
     double seen = dev.now - dev.gap_from;
     Outcome o = pll.recover(events);
     uint16_t after = pll.take_events();

@@ -429,24 +429,14 @@ module tb_akerin_ctrl;
 
   task automatic case_loss_of_lock();
     bit ok;
-    real t_break;
     integer cycles;
     logic [15:0] d;
     bank_tt();
     begin_case();
     wait_locked(1500, ok);
     check(ok, "no first lock");
-    t_break = $realtime;
-    kick   = goal(band) + 0.05;
-    broken = 1'b1;
-    cycles = 0;
-    while (lol !== 1'b1 && cycles < 200) begin
-      @(negedge clk_ref);
-      cycles = cycles + 1;
-    end
-    check(lol === 1'b1, "no lol within 200 ref cycles");
+    kick_ring(cycles);
     check(sel_vco === 1'b0 && hold === 1'b1 && locked === 1'b0, "no bypass and re-search on lol");
-    broken = 1'b0;
     wait_locked(1500, ok);
     check(ok, "no lock after the re-search");
     check(lol === 1'b0 && sel_vco === 1'b1, "lol not cleared by the new lock");
