@@ -12,9 +12,9 @@ import runsets as rs  # noqa: E402
 
 # longest first, so that the last runs to finish are short ones
 BENCHES = ["loop", "detector", "model", "buffer", "pump", "vco", "selector", "hold", "selstop"]
-# The logic bench runs its rows at typical only and holds no analog net, and the flow is not a bench
-# of this configuration, so their rows have no corners to load.
-NO_CORNERS = {"logic", "flow"}
+# The logic and rtl benches run their rows at typical only and hold no analog net, and the flow is not
+# a bench of this configuration, so their rows have no corners to load.
+NO_CORNERS = {"logic", "rtl", "flow"}
 LOADS = ("0.15", "0.3")
 OUT = "doc/wireload.md"
 BUILD = pathlib.Path("build/wireload")
