@@ -211,6 +211,21 @@ another run.
      - low
      - Each text is made true or removed, and this table has one row a finding and one sentence a cell.
      - None beyond reading the files.
+   * - R-26
+     - Stopping the part while the output is on the ring dropped en and sel_vco on one ref edge, so the ring's last pulse could reach the pin as a runt.
+     - high
+     - run = 0 enters STOP: sel_vco, pump_en and hold fall at once and en falls STOP_WAIT_CYC (8) ref cycles later (rtl/akerin_seq.sv), and the driver's `stop()` waits for OFF.
+     - The cases "run = 0 from lock: sel_vco and pump_en first, en STOP_WAIT_CYC cycles later", "run = 1 written during the stop's wait" and "stop while lor is held with the output on the VCO" of `make rtl-ctrl-bench` (rows rtl_failures and rtl_cases, `rtl` bench), `make sw-test`, and the `selstop` bench's stop of the real ring by en at swept phases (row handover_stopped).
+   * - R-27
+     - Any second loss of lock in the same band parked the part, however long the lock between them had held.
+     - medium
+     - A lock held for LOCK_HELD_CYC (2048 ref cycles, 64 windows, 6.55 µs) forgets the earlier loss.
+     - The cases "two losses of lock 30 us apart in one band: both relock", the same 1.25 and 0.75 LOCK_HELD_CYC apart (relock, then unstable) and the slow drifts of a cycle every 1500 and 1700 ref cycles of `make rtl-ctrl-bench` (`rtl` bench), and `make sw-test`.
+   * - R-28
+     - A loss of reference while parked in FAIL cleared cal_fail, acq_timeout or unstable on the return, searched and handed over with no host write.
+     - medium
+     - lor is raised while parked, and on the reference's return the sequencer goes back to FAIL with the same flag, with no lol and no search.
+     - The cases "loss of reference parked with unstable / cal_fail / acq_timeout" and "research written while lor is held, parked" of `make rtl-ctrl-bench` (`rtl` bench), and `make sw-test`'s outage while parked with cal_fail.
    * - P-1
      - Faults rerun their row's bench at every corner, so the first cost target can't be met.
      - medium

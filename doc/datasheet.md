@@ -149,7 +149,7 @@ follows addr. Bits not listed read 0. Addresses 0x8 to 0xF read 0 and ignore wri
 
 | addr | register | bits | field | access | reset | meaning |
 |---|---|---|---|---|---|---|
-| 0x0 | CTRL | [0] | run | rw | 1 | 1 runs the PLL, 0 stops the ring with the output on bypass |
+| 0x0 | CTRL | [0] | run | rw | 1 | 1 runs the PLL. 0 moves the output to bypass and stops the pump at once, and stops the ring 8 ref cycles later |
 | | | [1] | auto_cal | rw | 1 | 1 takes the band from the search, 0 from BAND. A change starts a new search |
 | | | [2] | research | w | 0 | writing 1 starts a new search. It reads 0 |
 | 0x1 | RATIO | [4:0] | ratio | rw | 16 | N, 12 to 16. A write of any other 16-bit value is ignored, and a write of a new N starts a ratio change |
@@ -164,7 +164,7 @@ follows addr. Bits not listed read 0. Addresses 0x8 to 0xF read 0 and ignore wri
 | | | [5] | sel_vco | ro | 0 | the output is on the ring |
 | | | [8:6] | band | ro | 4 | band in use |
 | | | [12:9] | state | ro | 0 | sequencer state (table below) |
-| | | [13] | unstable | ro | 0 | lock lost a second time in the same band |
+| | | [13] | unstable | ro | 0 | lock lost a second time in the same band within 64 lock windows (6.55 µs) of the hand-over |
 | | | [14] | acq_timeout | ro | 0 | no lock 1024 ref cycles (3.28 µs) after the loop closed |
 | 0x6 | EVENTS | [0] | lol seen | rw1c | 0 | sticky, write 1 to clear |
 | | | [1] | lor seen | rw1c | 0 | |
@@ -182,6 +182,19 @@ default code 3, and the detector bench covers codes 2 and 5.
 cal_fail, unstable and acq_timeout each park the logic in FAIL. The filter is held at vmid, the pump is
 off, the output stays on the reference and the band is kept. Nothing is handed over until you start a
 new search with a research write, a ratio change, a change of the band's source, or a stop and run.
+If the reference is lost while the part is parked, lor is raised, and when the reference returns the
+part stays parked with the same flag. A search that you write while lor is still high starts when it
+falls.
+
+After a loss of lock the PLL searches and locks again by itself. If lock is lost again in the same band
+within 64 lock windows (6.55 µs) of the hand-over, the part parks with unstable. A lock that holds
+longer than that forgets the earlier loss, so two disturbances further apart each relock.
+
+Writing run = 0 stops the PLL in two steps. The output goes to the reference and the pump stops on the
+next ref edge, and the ring stops 8 reference cycles (25.6 ns) later, once the selector has left it.
+STATUS then reads OFF. A run = 1 written during those cycles takes effect once the ring has stopped.
+rst_n drops every output at once, so stop with run = 0 before you assert rst_n if the output pin must
+stay clean.
 
 | state | STATUS[12:9] | en | hold | pump_en | sel_vco |
 |---|---|---|---|---|---|
@@ -192,6 +205,7 @@ new search with a research write, a ratio change, a change of the band's source,
 | LOCKED | 4 | 1 | 0 | 1 | 1 |
 | FAIL | 5 | 1 | 1 | 0 | 0 |
 | LOR | 6 | 1 | held | 0 | held |
+| STOP (the stop's wait) | 7 | 1 | 0 | 0 | 0 |
 
 ## Bring-up
 
@@ -206,8 +220,8 @@ every wait and time-out is counted on that timer, because the register bus stops
    to 6 µs. It returns early with `cal_fail`, `unstable`, `acq_timeout` or `lost_reference` when the
    logic raises that flag or the bus stops answering.
 4. For another ratio or other pump codes, call `power_up(n, pump)`. It refuses N outside 12 to 16 and
-   codes outside 2 to 5 before any write. It writes CTRL = 0x0002 (stop), RATIO, ICP_LO and ICP_HI, reads
-   RATIO back, clears EVENTS, writes CTRL = 0x0003 (run with the search) and waits for lock as in step 3.
+   codes outside 2 to 5 before any write. It writes CTRL = 0x0002 (stop), waits for the state to read OFF,
+   writes RATIO, ICP_LO and ICP_HI, reads RATIO back, clears EVENTS, writes CTRL = 0x0003 (run with the search) and waits for lock as in step 3.
 5. Act on the result. `cal_fail` means that no band reaches the target inside the lock control range, so
    the part can't run at that ratio. Call `stop()` and report it. `acq_timeout` means that the loop did
    not lock within 3.28 µs of closing, and `unstable` that it lost lock twice in the same band. You can
@@ -224,7 +238,7 @@ every wait and time-out is counted on that timer, because the register bus stops
 | `research()` | reads CTRL, writes it back with run = 1 and research = 1, then waits as `change_ratio` | as `wait_lock()` |
 | `override_band(b)` | writes BAND = b and CTRL = 0x0001, then waits for cal_done = 0 | false when the bus did not answer |
 | `release_override()` | writes CTRL = 0x0003, then waits for cal_done = 0 | false when the bus did not answer |
-| `stop()` | writes CTRL = 0x0002 | false when the bus did not answer |
+| `stop()` | writes CTRL = 0x0002, then polls STATUS until the state reads OFF (up to 200 ns) | false when the bus did not answer or the stop did not end |
 
 The logic bench (`signoff sim signoff/akerin.toml logic --corner tt`, model fitted at tt, the whole logic
 and this driver in d_cosim, with a 100 MHz host clock for the driver's timer) runs eleven scenarios of
