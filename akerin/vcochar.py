@@ -28,11 +28,13 @@ START_S = 1.0e-9      # the ring released at t = 0 from its held operating point
 # tt: 0.15% at 2.5 ps, 0.43% at 3 ps).
 MAX_STEP_S = 2e-12
 EDGE_S = 20e-12
-# The power-up run parks the ring, so its step can be 25 times longer (70 ps stalled trap in the supply
-# ramp at ss_cold). The supply ramps over 2 ns because at 0.2 ns trap stalls in the bias block's start
-# at ss_cold.
+# The power-up run parks the ring, so its step can be 150 times the table's. At 300 ps it runs at the
+# five corners and the six crossings under the power-up deck's tolerances, and ends with I0 within 1e-5
+# and vmid within 0.2 uV of the 50 ps run. POWERUP_STEP_S is the pump bench's VCO power-up, which keeps
+# 50 ps. The supply ramps over 2 ns because at 0.2 ns trap stalls in the bias block's start at ss_cold.
 POWERUP_S = 120e-9
 POWERUP_STEP_S = 50e-12
+TABLE_POWERUP_STEP_S = 300e-12
 POWERUP_RAMP_S = 2e-9
 POWERUP_TAIL_S = 30e-9  # the bias must be flat over this last stretch of the power-up
 BIAS_DRIFT_I0 = 1e-3    # relative change of I0 over the tail (under 1e-4 at every corner)
@@ -87,6 +89,8 @@ TABLE_DECK = spice.ROOT / "benches" / "vco_table.sp"
 POWERUP_DECK = spice.ROOT / "benches" / "vco_powerup.sp"
 # the selector's ck stage in bypass, with its devices' names, sizes and nets
 SELECTOR_CK = spice.ROOT / "benches" / "selector_ck.sp"
+# the cell netlist's copy in each run folder, units merged
+CELLS = "cells.spice"
 
 PRESCALER_STAND_IN = """\
 * stand-in for the prescaler's clock input: a kit INVx1-sized inverter (3/3 fins)
@@ -107,21 +111,62 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def _loads(netlist):
-    """The include lines of the loads on ck, the files they read from the run folder, and the loads'
-    names: the real prescaler and the selector's ck stage when those cells are in the netlist, else
-    inverter stand-ins."""
+def merge_units(text):
+    """Netlist text with each group of identical transistors in parallel (one subcircuit, the same nodes,
+    model and parameters) as one instance with m = the group's count. m scales every current and charge
+    of the instance, so the run is the same while each step evaluates one device a group. Units that
+    differ in any parameter (a seeded delvtrand) stay apart."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    out, groups = [], {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            groups = {}
+        if not words or words[0][0] not in "Nn":
+            out.append(line)
+            continue
+
+        # split the terminals and model from the parameters
+        k = next((j for j, w in enumerate(words) if "=" in w), len(words))
+        m = [w[2:] for w in words[k:] if w.lower().startswith("m=")]
+        params = [w for w in words[k:] if not w.lower().startswith("m=")]
+        try:
+            if k < 6 or len(m) > 1 or not all(len(w.split("=")) == 2 and all(w.split("=")) for w in params):
+                raise ValueError
+            m = float(m[0]) if m else 1.0
+        except ValueError:
+            raise spice.SimError(f"unparsed transistor line: {line.strip()}") from None
+        key = (tuple(w.lower() for w in words[1:k]), tuple(sorted(w.lower() for w in params)))
+
+        # count a repeated unit on its group's first line
+        if key not in groups:
+            groups[key] = [words[:k] + params, 0.0]
+            out.append(groups[key])
+        groups[key][1] += m
+    return "\n".join(ln if isinstance(ln, str) else " ".join(ln[0] + [f"m={ln[1]:g}"] * (ln[1] != 1))
+                     for ln in out) + "\n"
+
+
+def _cells(netlist):
+    """The include lines of the cells and of the loads on ck, the files they read from the run folder,
+    and the loads' names: the real prescaler and the selector's ck stage when those cells are in the
+    netlist, else inverter stand-ins. The cells and the ck stage are read with their units merged."""
     if not pathlib.Path(netlist).is_file():
         raise spice.SimError(f"missing cell netlist {netlist}")
-    low = pathlib.Path(netlist).read_text().lower()
-    lines, files, real = [], {}, []
-    if ".subckt akerin_prescaler" in low:
+    text = pathlib.Path(netlist).read_text()
+    lines, files, real = [f".include {CELLS}"], {CELLS: merge_units(text)}, []
+    if ".subckt akerin_prescaler" in text.lower():
         real.append("prescaler")
     else:
         lines.append(PRESCALER_STAND_IN)
-    if ".subckt akerin_selector" in low:
+    if ".subckt akerin_selector" in text.lower():
         lines.append(f".include {SELECTOR_CK.name}")
-        files[SELECTOR_CK.name] = read_deck(SELECTOR_CK)
+        files[SELECTOR_CK.name] = merge_units(read_deck(SELECTOR_CK))
         real.append("selector ck stage")
     else:
         lines.append(SELECTOR_STAND_IN)
@@ -140,15 +185,14 @@ def _params(values):
     return ".param " + " ".join(f"{k}={v}" for k, v in values)
 
 
-def powerup_case(levels, vdd, header, netlist, bands=BANDS, slow=1.0, step=POWERUP_STEP_S,
+def powerup_case(levels, vdd, header, netlist, bands=BANDS, slow=1.0, step=TABLE_POWERUP_STEP_S,
                  length=POWERUP_S):
     """The power-up's case.inc, the files it reads and the loads' names. The run ramps the supply with
     en = 0 (ring parked), hold = 1 and the first step's controls, and writes every node at its end and
     I0 and vmid over its last POWERUP_TAIL_S."""
     b, i = schedule(levels, bands, slow)[0][0][:2]
-    loads, files, real = _loads(netlist)
-    lines = ["* Akerin VCO power-up case, written by akerin.vcochar", f".include {header}",
-             f".include {netlist}", *loads,
+    cells, files, real = _cells(netlist)
+    lines = ["* Akerin VCO power-up case, written by akerin.vcochar", f".include {header}", *cells,
              _params([("tramp", f"{POWERUP_RAMP_S:.6e}"), ("tstop", f"{length:.6e}"),
                       ("tstart", f"{length - POWERUP_TAIL_S:.6e}"), ("tmax", f"{step:.3e}")]),
              _params([("vctrl0", f"{levels[i]:.6g}")]
@@ -175,11 +219,10 @@ def table_case(levels, vdd, header, netlist, bands=BANDS, start=None, slow=1.0):
             new = vdd * ((b >> k) & 1)
             if new != old:
                 bits[k] += [(t0, old), (t0 + EDGE_S, new)]
-    loads, files, real = _loads(netlist)
+    cells, files, real = _cells(netlist)
     sources = [f"Vvcs vcs 0 {_pwl(vc)}"] + [f"Vb{k}s b{k}s 0 {_pwl(bits[k])}" for k in (2, 1, 0)]
-    ics = held_ics(start or {}, read_deck(TABLE_DECK) + "\n".join(sources + loads))
-    lines = ["* Akerin VCO ring table case, written by akerin.vcochar", f".include {header}",
-             f".include {netlist}", *loads,
+    ics = held_ics(start or {}, read_deck(TABLE_DECK) + "\n".join(sources + cells))
+    lines = ["* Akerin VCO ring table case, written by akerin.vcochar", f".include {header}", *cells,
              _params([("tstop", f"{t_end:.6e}"), ("tmax", f"{MAX_STEP_S:.3e}")]),
              "* vctrl and band schedule, generated from the steps", *sources]
     if ics:
@@ -237,14 +280,15 @@ def check_powerup(tail, folder="the run"):
                              f"{POWERUP_TAIL_S * 1e9:.0f} ns ({folder})")
 
 
-def measure(levels=None, name="vcochar", bands=BANDS, netlist=None, slow=1.0, powerup_step=POWERUP_STEP_S,
+def measure(levels=None, name="vcochar", bands=BANDS, netlist=None, slow=1.0, powerup_step=TABLE_POWERUP_STEP_S,
             powerup_s=POWERUP_S):
     """f(band, vctrl) at the corner signoff set up, from one transient of bias, VCO and ck's loads.
 
     A power-up run with the ring parked and a long time step settles the bias block first. It must end
     with I0 and vmid flat (BIAS_DRIFT_I0, BIAS_DRIFT_VMID) and I0 in I0_MIN_A..I0_MAX_A, because the
     beta multiplier also has a zero-current state. The table's run starts from an operating point that
-    holds those nodes, and its I0 at t = 0 must be in range too.
+    holds those nodes, and its I0 at t = 0 must be in range too. Both runs read the cells with their
+    identical parallel units merged (merge_units).
 
     The loads are the prescaler and the selector's ck stage when those cells are in the netlist, else
     two INVx1-sized inverters (said in the table's header). vctrl (behind 1 kOhm) steps through the

@@ -45,6 +45,8 @@ xsel vdd 0 ck akerin_selector_ck
 * the power-up left them, en = 1 solves the VCO's control path, and the transient releases the ring.
 .options method=trap
 .tran 1p {tstop} 0 {tmax}
+* Keep only the vectors written below, so that no step stores the whole circuit.
+.save v(ck) v(vctrl) v(vmid) i(Vddv) i(Viu)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -150,8 +150,9 @@ def test_powerup_case_gives_every_parameter_of_its_deck(tmp_path):
     assert used - HEADER_PARAMS == params_given(case)
     assert case.splitlines()[0].startswith("* ") and "akerin.vcochar" in case.splitlines()[0]
     assert f".include {tmp_path / 'corner.spice'}" in case.splitlines()
-    assert files == {"selector_ck.sp": vcochar.SELECTOR_CK.read_text()}
-    assert ".include selector_ck.sp" in case.splitlines()
+    assert files == {"cells.spice": vcochar.merge_units(netlist(tmp_path).read_text()),
+                     "selector_ck.sp": vcochar.merge_units(vcochar.SELECTOR_CK.read_text())}
+    assert {".include cells.spice", ".include selector_ck.sp"} <= set(case.splitlines())
     assert real == ["prescaler", "selector ck stage"]
 
 
@@ -223,7 +224,7 @@ def test_powerup_parks_the_ring_at_the_first_step(tmp_path):
     params = dict(kv.split("=") for ln in case.splitlines() if ln.startswith(".param") for kv in ln.split()[1:])
     assert float(params["tstop"]) == pytest.approx(vcochar.POWERUP_S)
     assert float(params["tstart"]) == pytest.approx(vcochar.POWERUP_S - vcochar.POWERUP_TAIL_S)
-    assert float(params["tmax"]) == pytest.approx(vcochar.POWERUP_STEP_S)
+    assert float(params["tmax"]) == pytest.approx(vcochar.TABLE_POWERUP_STEP_S)
     assert float(params["tramp"]) == pytest.approx(vcochar.POWERUP_RAMP_S)
     assert not any(ln.startswith(".ic") for ln in deck + card_lines(case))
 
@@ -231,7 +232,7 @@ def test_powerup_parks_the_ring_at_the_first_step(tmp_path):
 def test_case_without_the_cells_defines_inverter_stand_ins(tmp_path):
     case, files, _, real = vcochar.table_case(vcochar.default_levels(0.7), 0.7, tmp_path / "corner.spice",
                                               netlist(tmp_path, ()))
-    assert real == [] and files == {}
+    assert real == [] and list(files) == ["cells.spice"]
     lines = case.splitlines()
     assert ".include selector_ck.sp" not in lines
     assert {".subckt akerin_prescaler vdd vss ck mc p", ".subckt akerin_selector_ck vdd vss ck",
@@ -340,7 +341,7 @@ def fake_run(tmp_path, monkeypatch, i0_start, f_hz=10e9, with_i0=True, powerup_i
         d.mkdir(exist_ok=True)
         deck = vcochar.POWERUP_DECK if name.endswith("_powerup") else vcochar.TABLE_DECK
         assert text == deck.read_text()
-        assert set(inputs) == {"case.inc", "selector_ck.sp"}
+        assert set(inputs) == {"case.inc", "cells.spice", "selector_ck.sp"}
         decks[name] = inputs["case.inc"]
         # only the table run may meet a singular matrix at an internal node of the operating point
         assert allow == (() if name.endswith("_powerup") else (spice.SINGULAR_AT_OP, spice.SINGULAR_RING_AT_OP))
@@ -421,3 +422,84 @@ def test_tight_tolerances_in_the_powerup_only():
     assert up == [".options method=trap interp reltol=1e-4 chgtol=1e-16"]
     table = card_lines(vcochar.TABLE_DECK.read_text())
     assert not any("reltol" in ln or "chgtol" in ln for ln in table)
+
+
+def test_table_deck_saves_what_it_writes():
+    cards = card_lines(vcochar.TABLE_DECK.read_text())
+    saved = next(ln for ln in cards if ln.startswith(".save")).split()[1:]
+    written = next(ln for ln in cards if ln.startswith("wrdata")).split()[2:]
+    assert saved == written
+
+
+# --- identical parallel units merged into one instance a group -------------------------------------
+
+UNITS = """* units
+.subckt one vdd vss
+Na1 d g s vss nmos_lvt l=40n nfin=1 $ first unit
+Na2 d g s vss nmos_lvt l=40n nfin=1
+Na3 D G S VSS NMOS_LVT nfin=1 l=40n m=3
+Nb1 d g s2 vss nmos_lvt l=40n nfin=1
+Nc1 d g s vss nmos_lvt l=40n nfin=2
+Nd1 d g s vss nmos_lvt l=40n
++ nfin=4
+Nd2 d g s vss nmos_lvt l=40n nfin=4
+R1 s vss 1k
+.ends one
+.subckt two vdd vss
+Na1 d g s vss nmos_lvt l=40n nfin=1
+.ends two
+"""
+
+
+def test_merge_units_counts_each_group_on_its_first_line():
+    print("identical units, a continued line and an m already given merge; another node, size or cell stays")
+    assert vcochar.merge_units(UNITS).splitlines() == [
+        "* units", ".subckt one vdd vss",
+        "Na1 d g s vss nmos_lvt l=40n nfin=1 m=5",
+        "Nb1 d g s2 vss nmos_lvt l=40n nfin=1",
+        "Nc1 d g s vss nmos_lvt l=40n nfin=2",
+        "Nd1 d g s vss nmos_lvt l=40n nfin=4 m=2",
+        "R1 s vss 1k", ".ends one", ".subckt two vdd vss",
+        "Na1 d g s vss nmos_lvt l=40n nfin=1", ".ends two"]
+
+
+def units(text):
+    """(cell, terminals and model, parameters) -> number of units, m counted."""
+    out, cell = {}, None
+    for line in vcochar.merge_units(text).splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            cell = words[1]
+        elif words and words[0][0] in "Nn":
+            m = [float(w[2:]) for w in words[6:] if w.startswith("m=")]
+            key = (cell, tuple(words[1:6]), tuple(sorted(w for w in words[6:] if not w.startswith("m="))))
+            out[key] = out.get(key, 0) + (m[0] if m else 1)
+    return out
+
+
+@pytest.mark.parametrize("path", [ROOT / "blocks" / "akerin_vco.sp", ROOT / "blocks" / "akerin_bias.sp",
+                                  vcochar.SELECTOR_CK])
+def test_merged_blocks_keep_every_unit(path):
+    print(f"{path.name}: the merged copy holds every unit, on fewer instances")
+    text = path.read_text()
+    every = [ln for ln in text.splitlines() if ln.startswith(("N", "n"))]
+    assert every and not any(" m=" in ln.split("$")[0] for ln in every)
+    merged = units(text)
+    assert sum(merged.values()) == len(every)
+    assert len(merged) < len(every)
+
+
+def test_seeded_units_stay_apart():
+    print("a delvtrand drawn for each unit leaves nothing to merge")
+    rng = np.random.default_rng(1)
+    plain = ["Na1 d g s vss nmos_lvt l=40n nfin=1"] * 4 + ["R1 s vss 1k"]
+    seeded = [f"{ln} delvtrand={rng.normal(0, 0.012):.6e}" if ln.startswith("N") else ln for ln in plain]
+    text = "\n".join([".subckt one", *seeded, ".ends one"]) + "\n"
+    assert vcochar.merge_units(text) == text
+
+
+@pytest.mark.parametrize("line", ["Na1 d g s vss", "Na1 d g s vss nmos_lvt l = 40n", "Na1 d g s vss nmos_lvt m=x",
+                                  "Na1 d g s vss nmos_lvt m=2 m=3", "Na1 d g s vss nmos_lvt nfin="])
+def test_merge_units_refuses_a_garbled_transistor(line):
+    with pytest.raises(spice.SimError, match="unparsed transistor"):
+        vcochar.merge_units(f".subckt one\n{line}\n.ends one\n")
