@@ -133,14 +133,14 @@ divide a device's share by the square root of k and leave the nominal circuit as
 | figure | value | run |
 |---|---|---|
 | f_low_ghz (band 0 at 0.20 V, row vco_low at most 3.75) | 1.678 GHz | vco, tt |
-| f_high_ghz (band 7 at 0.45 V, row vco_high at least 5.0) | 8.391 GHz | vco, tt |
+| f_high_ghz (band 7 at 0.45 V, row vco_high at least 5.0) | 8.394 GHz | vco, tt |
 | overlap_pct (row band_overlap at least 8) | 30.5 to 47.7% | vco, tt |
-| band 0 / band 7 at vmid | 2.220 / 6.902 GHz | vco, tt |
-| kvco at vmid, band 0 to 7 | 4.33 to 12.23 GHz/V | vco, tt |
+| band 0 / band 7 at vmid | 2.220 / 6.903 GHz | vco, tt |
+| kvco at vmid, band 0 to 7 | 4.33 to 12.24 GHz/V | vco, tt |
 | least tuning above / below vmid inside 0.20 to 0.45 V | 21.6% / 22.7% | vco, tt |
 | largest band step at vmid | 23.6% (band 6 to 7) | vco, tt |
-| least DR-2 margin | +6.20% (band 7) | vco, tt |
-| VCO power at the table point nearest 5 GHz (band 4, 0.45 V) | 1.704 mW | vco, tt |
+| least DR-2 margin | +6.24% (band 7) | vco, tt |
+| VCO power at the table point nearest 5 GHz (band 4, 0.45 V) | 1.702 mW | vco, tt |
 | vmid with hold = 1, loaded by the VCO bench | 0.3282 V | vco, tt |
 | I_u at iu_cp, I0 at iu_vco | 4.094 uA, 89.76 uA | bias, tt |
 | V0 = I0·R_deg | 0.153 V | bias, tt |
@@ -151,23 +151,24 @@ divide a device's share by the square root of k and leave the nominal circuit as
 | start-up, supply ramp to I0 at 95% | 23.4 ns | bias, tt |
 
 The vco bench is `signoff sim signoff/akerin.toml vco --corner C` and the bias bench is
-`signoff sim dev/bias-vco.toml bias --corner C`, both on the schematic. The tuning curves at tt
+`signoff sim dev/bias-vco.toml bias --corner C`, both on the schematic. The vco rows are from the
+bench's run at tt on commit 3052d66. The tuning curves at tt
 are below (`make vco-tt`, schematic).
 
 ![akerin_vco tuning at tt](plots/vco_tuning.png)
 
 ## Corners
 
-Each row is one run of the vco bench at its corner (schematic). The ring table has three levels
-(0.20 V, vmid, 0.45 V) in every band, and ck is loaded by the prescaler and the selector.
+Each row is one run of the vco bench at its corner on commit 3052d66 (schematic). The ring table has
+three levels (0.20 V, vmid, 0.45 V) in every band, and ck is loaded by the prescaler and the selector.
 
 | corner | vmid V | f_low GHz | f_high GHz | band 0 / 7 at vmid GHz | least overlap % | least tune up / down % | largest step % | least DR-2 margin % | VCO mW near 5 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3282 | 1.678 | 8.391 | 2.220 / 6.902 | 30.5 | 21.6 / 22.7 | 23.6 | +6.20 | 1.704 |
-| ss_hot | 0.3127 | 1.264 | 7.218 | 1.603 / 5.843 | 26.1 | 23.5 / 19.4 | 28.0 | +2.67 | 0.784 |
-| ss_cold | 0.3095 | 1.227 | 7.553 | 1.569 / 6.042 | 25.9 | 25.0 / 19.9 | 29.8 | +1.78 | 0.687 |
-| ff_hot | 0.3514 | 2.367 | 9.070 | 3.169 / 7.726 | 32.6 | 17.4 / 24.0 | 17.6 | +5.02 | 1.562 |
-| ff_cold | 0.3451 | 2.309 | 9.488 | 3.169 / 8.005 | 35.8 | 18.5 / 25.6 | 18.8 | +5.56 | 1.322 |
+| tt | 0.3282 | 1.678 | 8.394 | 2.220 / 6.903 | 30.5 | 21.6 / 22.7 | 23.6 | +6.24 | 1.702 |
+| ss_hot | 0.3127 | 1.265 | 7.216 | 1.602 / 5.845 | 26.1 | 23.5 / 19.4 | 28.0 | +2.66 | 0.784 |
+| ss_cold | 0.3095 | 1.227 | 7.548 | 1.569 / 6.042 | 25.8 | 24.9 / 19.8 | 29.8 | +1.69 | 0.685 |
+| ff_hot | 0.3514 | 2.367 | 9.066 | 3.169 / 7.729 | 32.7 | 17.3 / 24.0 | 17.6 | +4.93 | 1.560 |
+| ff_cold | 0.3451 | 2.309 | 9.489 | 3.169 / 8.007 | 35.7 | 18.5 / 25.6 | 18.8 | +5.54 | 1.322 |
 
 Rows vco_low, vco_high and band_overlap hold at all five corners, and every band's DR-2 margin is
 positive. DR-2 asks that each band tune above and below vmid, inside 0.20 to 0.45 V, by at least half
@@ -175,7 +176,45 @@ the larger step to its neighbours plus one count (1.56%) plus 2%. The corner spr
 for band 0 (1.57 to 3.17 GHz) and 1.37 for band 7 (5.84 to 8.01 GHz), and the measured per-band tuning
 r = f(0.45)/f(0.20) of 1.53 to 1.70 holds the band plan's rule r(1 + 7(r/1.1 - 1)) >= 1.333 K. The
 power column is the table point nearest 5 GHz, which is a different band and level at each corner.
-The largest period drift inside a measurement window was 0.22 to 0.29%.
+The largest period drift inside a measurement window was 0.20 to 0.25%.
+
+## Ring table
+
+The vco bench measures the ring through akerin.vcochar, and the model, loop and logic benches run the
+same table for their fits, so its cost counts four times at every corner. It takes two runs:
+
+1. A power-up ramps the supply over 2 ns with the ring parked (en = 0) and hold = 1, runs to 120 ns at a
+   300 ps maximum step, and must end with I0 between 44 and 176 uA and with I0 and vmid flat over its
+   last 30 ns.
+2. The table run starts from an operating point that holds the power-up's nodes, releases the ring at
+   t = 0 and, at a 2 ps maximum step, steps vctrl through 0.20 V, vmid and 0.45 V with the bands swept
+   to and fro at each level. After each band switch it waits 0.5 ns and after each vctrl step 2 ns.
+   Each window holds 3.1 periods of the band's lower bound, which is 5% under the slowest case (ff_cold
+   with R and C at x1.2), and a window whose first and last periods differ by more than 0.5% fails it.
+
+Both runs read the cells with each group of identical transistors in parallel (one cell, the same
+nodes, model and parameters) merged into one instance with m = the group's count. m scales every
+current and charge of the instance, so the table is the same, while each step evaluates 175 instances
+in place of 380 (bias 43, VCO 68, prescaler 37, selector ck stage 26, pump diode 1). A seeded netlist
+keeps every unit apart, because each unit's delvtrand differs.
+
+| run at tt (schematic) | steps before / after | instances before / after | time before | time after |
+|---|---|---|---|---|
+| power-up | 2462 / 510 | 380 / 175 | 8.0 s | 0.9 s |
+| table | 25688 / 25688 | 380 / 175 | 114.2 s | 62.0 s |
+
+| vco bench, one run at a time | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| before, commit f69151b (load 3 to 8) | 123.4 s | 135.1 s | 127.6 s | 123.0 s | 124.5 s |
+| after, commit 3052d66 (load 6 to 7) | 63.9 s | 56.2 s | 58.2 s | 56.1 s | 59.1 s |
+
+Every table entry of the runs after the change is within 1.1e-6 of the run before at the same corner
+(the largest at ff_cold), and every figure of the bench is within 1.4e-5, its last printed digit. The
+power-up's step went from 50 to 300 ps. Run alone at the five corners and the six crossings, the
+power-up at 300 ps ended with I0 within 1e-5, vmid within 0.1 uV and every node outside the parked
+prescaler within 32 uV of the 50 ps run, and every figure of the bench moved by less than 0.001 of a
+tenth of its margin at every corner, ss_cold's least DR-2 margin (+1.69%) being the tightest. The vco bench at ff_cold with R and C at x1.2 reproduces the slowest table of the window test
+to its last digit, in 54 s.
 
 ## Hold settling and leakage
 
