@@ -1,6 +1,7 @@
 """Akerin pump bench: reference spur from the locked pump's control ripple."""
 
 import pathlib
+import re
 import sys
 import time
 
@@ -23,10 +24,13 @@ POWERUP_SAMPLE_S = 2e-9
 T_PUMP = 1e-9
 T_FIRST = 3e-9
 LEAD = 0.4e-9
-RELEASE_AFTER = 2.4e-9  # the forcing lets go this long after a level's first edge
-GAP_S = 30e-9           # unmeasured time between levels: the replica loop settles in up to 20 ns (ss_hot, 0.45 V)
+RELEASE_BEFORE = 0.8e-9  # the forcing lets go this long before each measured edge
+GAP_S = 30e-9            # unmeasured time between levels: the replica loop settles in up to 20 ns (ss_hot, 0.45 V)
 STEP_IN_GAP = 0.5e-9
-OFFSETS_S = (-10e-12, 0.0, 10e-12)
+# Take the 0 ps cycle second, so that at the first level it is the third cycle after pump_en, as the free
+# run's measured one: the pump's charge still moves by up to 0.8 aC a cycle there (ff_hot). The lock
+# offsets lie within -2.4 to +5.9 ps over the corners.
+OFFSETS_S = (10e-12, 0.0)
 MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias is not running
 G_FORCE = 0.1
 MAX_STEP_S = 100e-12
@@ -34,13 +38,15 @@ KVCO_BAND = 7           # the highest band has the highest gain (f is proportion
 KVCO_DV = 0.025
 VCO_DECK = pathlib.Path(__file__).with_name("pump_vco.sp")
 VCO_FREE_NODES = ("ven", "iu_b", "iu_vco")  # solved by the measured run's operating point with the ring on
-# Run the ring 5 ns before the first level's settling, because band 7's capacitor plates float behind off
-# switches and take about 5 ns of oscillation to find their level at the hot corners. A 1 ns start read
-# band 7 0.24% fast at ss_hot.
-VCO_START_S = 5e-9
+# Start band 7's capacitor plates 80 mV under their ring node, where the ring's swing leaves them, so that
+# the ring runs only 1 ns before the first level's settling. The plates float behind off switches, and from
+# the parked ring's levels they took about 5 ns of oscillation to get there at the hot corners.
+PLATE = re.compile(r"xvco\.x([1-5])[124]")
+PLATE_DROP_V = 0.08
+VCO_START_S = 1e-9
 VCO_SETTLE_S = 0.7e-9
 VCO_MEASURE_S = 1.0e-9
-VCO_MAX_STEP_S = 1e-12  # the ring table's 2 ps read Kvco up to 0.9% low at tt (against reltol=1e-5)
+VCO_MAX_STEP_S = 2e-12  # the ring table's step
 
 
 def levels(vdd):
@@ -51,7 +57,7 @@ def levels(vdd):
 def offset_plan():
     """Forced run: (level, offset, ref edge) of every cycle, the level steps and the run's end.
 
-    As in the detector bench: a warm-up cycle, then three offsets a level with a gap between levels.
+    As in the detector bench: a warm-up cycle, then the offsets of each level with a gap between levels.
     """
     cycles, steps, t = [(None, OFFSETS_S[0], T_FIRST)], [], T_FIRST + TREF
     for lv in range(3):
@@ -67,21 +73,21 @@ def offset_plan():
 def ripple_plan():
     """Free run: (level, ref edge, measured) of every cycle, the level steps, gate points and end.
 
-    A level takes four cycles: the first forced (the forcing lets go just before the second edge), one
-    free cycle to settle, two free cycles measured. Between levels the clocks pause for GAP_S while
-    the forcing holds vctrl through the step, so that the pump's replica loop settles.
+    Two forced warm-up cycles after pump_en, then one free cycle a level, measured, so that the first
+    level's cycle is the third after pump_en, as the forced run's 0 ps cycle. The forcing lets go
+    RELEASE_BEFORE ahead of each measured edge and holds vctrl again through each step and gap, so that
+    the pump's replica loop settles.
     """
-    cycles, steps, gate, t = [], [], [(0.0, 1.0)], T_FIRST
+    cycles = [(None, T_FIRST + k * TREF, False) for k in range(2)]
+    steps, gate, t = [], [(0.0, 1.0)], T_FIRST + 2 * TREF
     for lv in range(3):
         if lv:
             gate += [(t - LEAD + 0.1e-9, 0.0), (t - LEAD + 0.12e-9, 1.0)]
             steps.append(t - LEAD + STEP_IN_GAP)
             t += GAP_S
-        release = t + RELEASE_AFTER
-        gate += [(release, 1.0), (release + 20e-12, 0.0)]
-        for k in range(4):
-            cycles.append((lv, t, k >= 2))
-            t += TREF
+        gate += [(t - RELEASE_BEFORE, 1.0), (t - RELEASE_BEFORE + 20e-12, 0.0)]
+        cycles.append((lv, t, True))
+        t += TREF
     return cycles, steps, gate, t - LEAD + 50e-12
 
 
@@ -127,10 +133,11 @@ def offset_include(header, vdd, code, state):
 
 
 def ripple_include(header, vdd, code, lock, state):
-    """Free run with fb at each level's lock offset (lock: three offsets in seconds)."""
+    """Free run with fb at each level's lock offset (lock: three offsets in seconds), the warm-up at the
+    first level's."""
     cycles, steps, gate, t_end = ripple_plan()
     ref = [t for _, t, _ in cycles]
-    fb = [t + lock[lv] for lv, t, _ in cycles]
+    fb = [t + lock[0 if lv is None else lv] for lv, t, _ in cycles]
     return _include(header, _params(vdd, code, steps, t_end), ref, fb, gate, vdd, state)
 
 
@@ -175,7 +182,7 @@ def ripples(t, v):
     out = []
     for lv in range(3):
         first = min(e for c_lv, e, m in cycles if c_lv == lv and m)
-        out.append(ripple(t, v, first - LEAD, 2, 1.0 / TREF))
+        out.append(ripple(t, v, first - LEAD, 1, 1.0 / TREF))
     return out
 
 
@@ -213,7 +220,7 @@ def vco_include(header, vdd, start=None):
         text += vcochar.held_ics(start, VCO_DECK.read_text() + text, VCO_FREE_NODES) + "\n"
         # Start the VCO's solved nodes from their power-up values. From zero, Newton's first try met a
         # singular matrix at xvco.ckb at ss_cold with R and C at x0.8, a node outside every device.
-        text += vco_guesses(start) + "\n"
+        text += vco_guesses(start) + "\n" + plate_ics(start) + "\n"
     return text
 
 
@@ -221,15 +228,23 @@ def vco_guesses(start):
     """.nodeset lines for the VCO's own nodes but the ring's (the nodes that the measured run's operating
     point solves with the ring on), at their values in start."""
     return "\n".join(f".nodeset v({n})={v:.9g}" for n, v in sorted(start.items())
-                     if n.startswith("xvco.") and n not in vcochar.RING_NODES)
+                     if n.startswith("xvco.") and n not in vcochar.RING_NODES and not PLATE.fullmatch(n))
+
+
+def plate_ics(start):
+    """.ic lines that start each band capacitor's plate PLATE_DROP_V under its ring node's power-up value."""
+    plates = {n: int(PLATE.fullmatch(n).group(1)) for n in start if PLATE.fullmatch(n)}
+    if len(plates) != 15:
+        raise spice.SimError(f"the power-up's nodes hold {len(plates)} band capacitor plates, not 15")
+    return "\n".join(f".ic v({n})={start[f'xvco.r{k}'] - PLATE_DROP_V:.9g}" for n, k in sorted(plates.items()))
 
 
 def vco_run(header, vdd, net_text):
     """Power up the bias with the ring parked, check it, and run the VCO from the saved nodes; the
     measured run's table (time, v(ck), i(Viu)) and its folder."""
     deck = VCO_DECK.read_text()
-    up, _ = spice.run(deck, "pump-vco-powerup",
-                      inputs={"case.inc": vco_include(header, vdd), "cells.sp": net_text})
+    loads = {"cells.sp": net_text, vcochar.SELECTOR_CK.name: vcochar.read_deck(vcochar.SELECTOR_CK)}
+    up, _ = spice.run(deck, "pump-vco-powerup", inputs={"case.inc": vco_include(header, vdd), **loads})
     tail = spice.read_table(up / "tail.tsv", ["time", "v(vmid)", "i(Viu)"])
     vcochar.check_powerup(tail, up)
     print(f"# bias powered up: I0 {tail['i(Viu)'][-1] * 1e6:.1f} uA, vmid {tail['v(vmid)'][-1]:.4f} V", flush=True)
@@ -237,7 +252,7 @@ def vco_run(header, vdd, net_text):
     # The ring's internal device nodes can print a singular matrix while gmin stepping finds the
     # operating point from the held start, as in the ring table's run.
     folder, log = spice.run(deck, "pump-vco", allow=(spice.SINGULAR_AT_OP,),
-                            inputs={"case.inc": vco_include(header, vdd, start), "cells.sp": net_text})
+                            inputs={"case.inc": vco_include(header, vdd, start), **loads})
     spice.check_op_log(log)
     tab = spice.read_table(folder / "ck.tsv", ["time", "v(ck)", "i(Viu)"])
     vcochar.check_start(tab["i(Viu)"][0], f"at t = 0 ({folder})")

@@ -32,16 +32,17 @@ Cb0   band0 0 20f
 Rvc   vcs vctrl 1k
 Cvc   vctrl 0 20f
 
-* bias and VCO; ck loaded by the prescaler (mc = 0) and the selector (VCO side selected)
+* bias and VCO; ck loaded by the prescaler (mc = 0) and the selector's ck stage
+* The ring table's ck stage in bypass stands in for the whole selector: ck reaches the ring through two
+* inverters, and band 7 read the same within 1e-5 with the selector's VCO side selected (tt).
 xbias vdd 0 en hold vbn vbp iu_cp iu_b vmid akerin_bias
 Ncpd  iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4
 Viu   iu_b iu_vco 0
 xvco  vdd 0 ven vctrl band2 band1 band0 vbn iu_vco ck akerin_vco
 xpre  vdd 0 ck mcl p akerin_prescaler
 Vmc   mcl 0 0
-xsel  vdd 0 refl ck en en selout akerin_selector
-Vref  refl 0 0
-Csel  selout 0 2f
+.include selector_ck.sp
+xsel  vdd 0 ck akerin_selector_ck
 
 .options method=trap
 

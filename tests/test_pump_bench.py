@@ -170,14 +170,68 @@ def test_ripples_use_measured_cycles_of_each_level():
     amp = (1e-6, 3e-6, 7e-6)
     for lv in range(3):
         edges = [e for c, e, _ in cycles if c == lv]
-        sel = (t >= edges[0] - pump.LEAD) & (t < edges[-1] + pump.TREF)
+        sel = (t >= edges[0] - pump.LEAD - pump.TREF) & (t < edges[-1] + pump.TREF)
         v[sel] += amp[lv] * np.sin(2 * np.pi * t[sel] / pump.TREF)
     assert pump.ripples(t, v) == pytest.approx(amp, rel=0.01)
-    # the forcing lets go inside each level's first cycle and is back on before the next level
+    # the forcing holds the warm-up cycle and each step, and lets go before each level's first edge
     gt = np.array([p[0] for p in gate])
+    gv = [p[1] for p in gate]
     assert np.all(np.diff(gt) >= 0)
     for s in steps:
-        assert np.interp(s, gt, [p[1] for p in gate]) == 1.0
+        assert np.interp(s, gt, gv) == 1.0
+    assert np.interp(pump.T_FIRST, gt, gv) == 1.0
+    for lv, e, measured in cycles:
+        if lv is not None:
+            assert np.interp(e - pump.LEAD, gt, gv) == 0.0
+            assert np.interp(e - pump.LEAD + pump.TREF, gt, gv) == 0.0
+
+
+def test_ripples_known_answer_per_level_and_only_the_measured_cycle():
+    cycles, _, _, t_end = pump.ripple_plan()
+    t = np.linspace(0.0, t_end, 400001)
+    v = np.full_like(t, 0.3)
+    amp = (2e-6, 1e-6, 4e-6)
+    for lv, e, measured in cycles:
+        if lv is None:
+            continue
+        t0 = e - pump.LEAD
+        sel = (t >= t0) & (t < t0 + pump.TREF)
+        # the settling cycle carries ten times the ripple, which must not be read
+        a = amp[lv] if measured else 10 * amp[lv]
+        v[sel] += a * (1.0 - np.cos(2 * np.pi * (t[sel] - t0) / pump.TREF))
+    got = pump.ripples(t, v)
+    assert got == pytest.approx(amp, rel=0.01)
+    assert got != pytest.approx(amp[::-1], rel=0.01)
+
+
+def test_free_run_measures_each_level_where_the_forced_run_takes_its_zero_offset():
+    offset_cycles, offset_steps, _ = pump.offset_plan()
+    ripple_cycles, ripple_steps, _, _ = pump.ripple_plan()
+    # the first level: the third cycle after pump_en in both runs
+    assert offset_cycles[2][:2] == (0, 0.0) and ripple_cycles[2][0] == 0 and ripple_cycles[2][2]
+    assert offset_cycles[2][2] == pytest.approx(ripple_cycles[2][1])
+    # the later levels: the same settling after the step in both runs
+    for lv, (a, b) in enumerate(zip(offset_steps, ripple_steps), start=1):
+        first_forced = min(e for c, _, e in offset_cycles if c == lv)
+        first_free = min(e for c, e, _ in ripple_cycles if c == lv)
+        assert first_forced - a == pytest.approx(first_free - b) == pytest.approx(pump.GAP_S, abs=1e-9)
+    assert [lv for lv, _, m in ripple_cycles if m] == [0, 1, 2]
+
+
+def test_ripple_run_puts_fb_at_each_levels_lock_offset():
+    state = pump.start_state(pump_state())
+    lock = (-2 * PS, 1 * PS, 4 * PS)
+    text = pump.ripple_include("corner.spice", VDD, 3, lock, state)
+
+    def falls(name):
+        line = next(ln for ln in text.splitlines() if ln.startswith(name + " "))
+        nums = [float(x) for x in line[line.index("(") + 1:line.rindex(")")].split()]
+        t, v = np.array(nums[0::2]), np.array(nums[1::2])
+        return t[:-1][np.isclose(v[:-1], VDD) & (v[1:] == 0.0)]
+
+    cycles = pump.ripple_plan()[0]
+    want = [lock[0 if lv is None else lv] for lv, _, _ in cycles]
+    assert falls("Vfs") - falls("Vrs") == pytest.approx(want, abs=1e-3 * PS)
 
 
 def test_gains_known_slope():
@@ -233,6 +287,26 @@ def nodes_raw(names, values):
     return "\n".join(rows) + "\n"
 
 
+def ring_nodes():
+    """The ring's parked nodes and band 7's plates as a power-up leaves them: r1 high, the rest low."""
+    ring = {f"xvco.r{k}": (0.6 if k == 1 else 0.25) for k in range(1, 6)}
+    plates = {f"xvco.x{k}{b}": 0.01 for k in range(1, 6) for b in (1, 2, 4)}
+    return {**ring, **plates}
+
+
+def test_plates_start_under_their_own_ring_node():
+    start = {**ring_nodes(), "xvco.r1": 0.6, "xvco.r3": 0.3, "xvco.vg": 0.1}
+    ics = dict(ln[6:].split(")=") for ln in pump.plate_ics(start).splitlines())
+    assert len(ics) == 15
+    assert float(ics["xvco.x14"]) == pytest.approx(0.6 - pump.PLATE_DROP_V)
+    assert float(ics["xvco.x32"]) == pytest.approx(0.3 - pump.PLATE_DROP_V)
+    assert float(ics["xvco.x51"]) == pytest.approx(0.25 - pump.PLATE_DROP_V)
+    assert 0.05 <= pump.PLATE_DROP_V <= 0.15
+    del start["xvco.x24"]
+    with pytest.raises(spice.SimError, match="14 band capacitor plates"):
+        pump.plate_ics(start)
+
+
 def test_vco_powerup_parks_the_ring_with_uic_and_holds_nothing():
     text = pump.vco_include("corner.spice", VDD)
     params = dict(ln[7:].split("=") for ln in text.splitlines() if ln.startswith(".param"))
@@ -256,7 +330,7 @@ def test_vco_tight_tolerances_in_the_powerup_only():
 
 def test_vco_measured_run_holds_the_powerup_nodes_but_the_ring_control():
     start = {"vdd": 0.7, "vcs": 0.175, "vbn": 0.31, "vmid": 0.3255, "ck": 0.0, "ven": 0.0, "iu_b": 0.2,
-             "iu_vco": 0.2, "xvco.r1": 0.7, "xvco.vg": 0.1, "xsel.q1": 0.0}
+             "iu_vco": 0.2, **ring_nodes(), "xvco.r1": 0.7, "xvco.vg": 0.1, "xsel.q1": 0.0}
     text = pump.vco_include("corner.spice", VDD, start)
     params = dict(ln[7:].split("=") for ln in text.splitlines() if ln.startswith(".param"))
     assert float(params["powerup"]) == 0 and float(params["ring"]) == 1
@@ -264,10 +338,12 @@ def test_vco_measured_run_holds_the_powerup_nodes_but_the_ring_control():
     _, windows, t_end = pump.vco_plan(VDD)
     assert float(params["tend"]) == pytest.approx(t_end, rel=1e-5)
     assert windows[0][0] == pytest.approx(pump.VCO_START_S + pump.VCO_SETTLE_S)
-    ics = sorted(ln for ln in text.splitlines() if ln.startswith(".ic"))
+    ics = sorted(ln for ln in text.splitlines() if ln.startswith(".ic") and not pump.PLATE.search(ln))
     assert ics == [".ic v(ck)=0", ".ic v(vbn)=0.31", ".ic v(vmid)=0.3255", ".ic v(xsel.q1)=0",
-                   ".ic v(xvco.r1)=0.7"]
-    # the VCO's solved nodes start from the power-up, the ring's and the control's do not
+                   ".ic v(xvco.r1)=0.7"] + [f".ic v(xvco.r{k})=0.25" for k in range(2, 6)]
+    plates = [ln for ln in text.splitlines() if ln.startswith(".ic") and pump.PLATE.search(ln)]
+    assert len(plates) == 15 and f".ic v(xvco.x14)={0.7 - pump.PLATE_DROP_V:.9g}" in plates
+    # the VCO's solved nodes start from the power-up, the ring's, the plates' and the control's do not
     guesses = [ln for ln in text.splitlines() if ln.startswith(".nodeset")]
     assert guesses == [".nodeset v(xvco.vg)=0.1"]
 
@@ -284,7 +360,8 @@ def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=Tr
             (d / "tail.tsv").write_text(f"time v(vmid) i(Viu)\n9e-08 0.3255 {powerup_i0:.4e}\n"
                                         f"1.2e-07 0.3255 {powerup_i0:.4e}\n")
             if raw:
-                (d / "nodes.raw").write_text(nodes_raw(["vbn", "ck"], [0.31, 0.0]))
+                ring = ring_nodes()
+                (d / "nodes.raw").write_text(nodes_raw(["vbn", "ck", *ring], [0.31, 0.0, *ring.values()]))
         else:
             assert ".ic v(vbn)=0.31" in inputs["case.inc"].splitlines()
             (d / "ck.tsv").write_text(f"time v(ck) i(Viu)\n0 0 {start_i0:.4e}\n1e-9 0.7 88e-6\n")
