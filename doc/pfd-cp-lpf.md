@@ -221,22 +221,35 @@ current lets dump run 0.15 to 0.37 V away.
 
 ### Reference spur
 
-The pump bench runs the same path at codes 3 and 7. A forced run finds each level's lock offset. A free
-run at that offset gives the ripple of vctrl at fref, with C1's node held at the level as in lock. A
-short run of band 7, the band of the highest gain, loaded by the prescaler and the selector, gives
-Kvco. The spur is 20·log10(Kvco·A/(2·fref)), where A is the ripple's amplitude. Each code's forced and
-free runs start from that code's power-up, with the bias settled.
+The pump bench runs the same path at codes 3 and 7, each code's runs from that code's power-up with
+the bias settled. A forced run finds each level's lock offset from a cycle at +10 ps and one at 0 ps.
+A free run at that offset gives the ripple of vctrl at fref over one cycle a level, with C1's node held
+at the level as in lock. In both runs each level follows 30 ns of clock-free settling after its step,
+and the first level's cycle is the third after pump_en. A short run of band 7, the band of the highest
+gain, loaded by the prescaler and the selector's ck stage, gives Kvco. The spur is
+20·log10(Kvco·A/(2·fref)), where A is the ripple's amplitude.
 
-Each row is a `signoff sim signoff/akerin.toml pump --corner C` run (schematic).
+The VCO run takes a 2 ps maximum step, as the ring table does. Against 1 ps, Kvco read 0.2 to 0.7%
+lower at tt and 0.1 to 0.5% lower at ss_hot, which moves a spur by at most 0.06 dB. Band 7's capacitor
+plates start 80 mV under their ring node, where the ring's swing leaves them, so the ring runs only
+1 ns before the first level. At ss_hot Kvco at 0.20 V then reads within 0.1% of a run with a 5 ns start.
+Over the whole bench at tt and at ff_hot, the worst corner, every spur moved by less than a tenth of
+its margin to −35 dBc with these settings (the pump bench cost failure note). Ripples under about
+1.5 µV follow the lock offsets, whose floor is about 1 aC of charge a cycle, and they move by up to
+4 dB between two correct schedules.
+
+Each row is a `signoff sim signoff/akerin.toml pump --corner C` run of commit f13687f (schematic).
 
 | corner | code | ripple at 0.20 V / vmid / 0.45 V (µV) | Kvco of band 7 (GHz/V) | spur, worst (dBc) |
 |---|---|---|---|---|
-| tt | 3 | 0.44 / 0.91 / 3.42 | 11.7 / 11.9 / 12.7 | −83.1 |
-| tt | 7 | 0.41 / 1.17 / 2.53 | 11.7 / 11.9 / 12.7 | −85.8 |
-| ss_cold | 3 | 0.36 / 0.89 / 3.16 | 10.9 / 10.7 / 11.2 | −85.0 |
-| ss_cold | 7 | 0.33 / 1.07 / 2.31 | 10.9 / 10.7 / 11.2 | −87.7 |
-| ss_hot | 3 | 0.95 / 1.58 / 2.30 | 8.1 / 9.6 / 9.4 | −89.2 |
-| ss_hot | 7 | 0.62 / 1.22 / 1.10 | 8.1 / 9.6 / 9.4 | −94.5 |
+| tt | 3 | 0.56 / 0.95 / 3.46 | 12.2 / 12.0 / 12.9 | −82.9 |
+| tt | 7 | 0.26 / 1.41 / 2.53 | 12.2 / 12.0 / 12.9 | −85.7 |
+| ss_cold | 3 | 0.38 / 0.93 / 3.21 | 11.1 / 10.7 / 11.5 | −84.6 |
+| ss_cold | 7 | 0.40 / 1.07 / 2.37 | 11.1 / 10.7 / 11.5 | −87.3 |
+| ss_hot | 3 | 0.86 / 1.59 / 2.36 | 9.1 / 10.1 / 9.8 | −88.7 |
+| ss_hot | 7 | 0.65 / 1.21 / 1.03 | 9.1 / 10.1 / 9.8 | −94.2 |
+| ff_hot | 3 | 2.11 / 1.20 / 3.35 | 9.6 / 13.1 / 14.3 | −82.3 |
+| ff_hot | 7 | 1.14 / 1.21 / 2.90 | 9.6 / 13.1 / 14.3 | −83.5 |
 
 At code 7 the lock offset at 0.45 V is +5.9 ps against +3.3 ps at code 3 (ss_hot). The replica is a
 code-3 copy, and at twice the current the output's switches drop more than the replica's.
