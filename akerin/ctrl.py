@@ -49,14 +49,15 @@ def lib():
     return LIB
 
 
-def logic_text(t_div, t_release=T_RELEASE, library=None):
+def logic_text(t_div, t_release=T_RELEASE, library=None, delay=COSIM_DELAY):
     """XSPICE text of the whole logic: reset, the d_cosim instance, and the fb delay.
 
     The deck must leave out its own divider: the logic's divider takes m4 and s, so fb_d comes from
-    here. fb reaches the detector t_div after the ring edge, as the divider's fit gives it.
+    here. fb reaches the detector t_div after the ring edge, as the divider's fit gives it. delay is
+    the d_cosim output delay; a deck whose maximum step exceeds it lets d_cosim cut steps.
     """
-    if not t_div > COSIM_DELAY:
-        raise ValueError(f"t_div = {t_div:g} s must exceed the d_cosim delay {COSIM_DELAY:g} s")
+    if not t_div > delay:
+        raise ValueError(f"t_div = {t_div:g} s must exceed the d_cosim delay {delay:g} s")
     path = pathlib.Path(library) if library else lib()
     ins = " ".join(f"{n}_d" for n in INPUTS)
     outs = " ".join(f"{n}_d" for n in OUTPUTS)
@@ -72,10 +73,10 @@ def logic_text(t_div, t_release=T_RELEASE, library=None):
         "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12",
         f"actrl [{ins}]",
         f"+ [{outs}] akerin_ctrl",
-        f'.model akerin_ctrl d_cosim simulation="{path}" delay={COSIM_DELAY:.4g}',
+        f'.model akerin_ctrl d_cosim simulation="{path}" delay={delay:.4g}',
         "* ---- fb: the divider's delay less the d_cosim delay",
         "afb fbdiv_d fb_d fb_delay",
-        f".model fb_delay d_buffer rise_delay={t_div - COSIM_DELAY:.4g} fall_delay={t_div - COSIM_DELAY:.4g}",
+        f".model fb_delay d_buffer rise_delay={t_div - delay:.4g} fall_delay={t_div - delay:.4g}",
     ])
 
 

@@ -176,6 +176,16 @@ def osdi_path():
     return OSDI
 
 
+def ref_source(edges, t_stop):
+    """The reference as a d_source file: rising at each time in edges, falling half a period later."""
+    lines = ["* reference edges (s, state)", f"{0.0:.12e} 0s"]
+    for t in edges:
+        for ta, state in ((t, "1s"), (t + TREF / 2, "0s")):
+            if 0.0 < ta < t_stop:
+                lines.append(f"{ta:.12e} {state}")
+    return "\n".join(lines) + "\n"
+
+
 def ref_pwl(edges, t_stop, vdd, ramp=0.2e-12):
     """Ideal reference: rising at each time in edges, falling half a period later, 0.2 ps ramps."""
     pts = [(0.0, 0.0)]
@@ -212,9 +222,31 @@ def divider_text(ratio, t_div):
     ])
 
 
+# ring output: smooth, or square with every step landing on an edge
+SMOOTH_RING = """* The 1 ps RC on the ring output makes the step control place a time point on every edge, so the
+* bridge fires within about 0.5 ps of the crossing with no 1 ps step everywhere.
+Rck cki ck 1
+Cck ck 0 1p"""
+SQUARE_RING = """* The square output's steps land 0.1 ps past each edge, so the bridge fires there with no RC.
+Rck cki ck 1"""
+# The first step after a ramp of up or dn starts is backward Euler. A 1 ps RC after the bridge makes the
+# step control shorten it; a long one would add charge to whichever pulse starts first.
+SQUARE_PUMP = """aupdn [up_d dn_d] [up_r dn_r] pump_bridge
+Rup up_r up_a 1
+Cup up_a 0 1p
+Rdn dn_r dn_a 1
+Cdn dn_a 0 1p"""
+REF_FILE = "ref.txt"
+
+
 def build_deck(fit, params, ratio, ref_edges, t_stop, vctrl0, logic, logic_kind, title,
-               t_max=4e-12, t_print=1e-9, pump_on=True, events=(), divider=True):
-    """The loop deck. divider=False leaves the divider to the logic text, which then drives fb_d from ck_d."""
+               t_max=4e-12, t_print=1e-9, pump_on=True, events=(), divider=True, square=False):
+    """The loop deck. divider=False leaves the divider to the logic text, which then drives fb_d from ck_d.
+
+    square=True gives the event deck: the ring's square output, whose steps land on its edges, and the
+    reference as digital edges from REF_FILE, which the run must be given (ref_source). Neither needs a
+    short maximum step.
+    """
     p = check_params(params)
     if not 12 <= int(ratio) <= 16:
         raise ValueError(f"ratio {ratio} outside 12..16")
@@ -235,8 +267,12 @@ def build_deck(fit, params, ratio, ref_edges, t_stop, vctrl0, logic, logic_kind,
     sub = dict(
         title=title, logic_kind=logic_kind,
         vdd=f"{p['vdd']:.6g}", vmid=f"{fit['vfit']:.6g}",
-        ref_pwl=ref_pwl(ref_edges, t_stop, p["vdd"]),
-        phi0="0.25",
+        ref_note=f", digital edges from {REF_FILE}" if square else ", 0.2 ps ramps at the listed edges",
+        reference=(f'aref [ref_d] ref_source\n.model ref_source d_source input_file="{REF_FILE}"' if square else
+                   f"Vref ref_a 0 PWL({ref_pwl(ref_edges, t_stop, p['vdd'])})\naref [ref_a] [ref_d] ref_bridge"),
+        phi0="0.25", ring_mode=f" square=1 tstep={0.95 * t_max:.4g}" if square else "",
+        ring_out=SQUARE_RING if square else SMOOTH_RING,
+        pump_bridge=SQUARE_PUMP if square else "aupdn [up_d dn_d] [up_a dn_a] pump_bridge",
         vco_table=_vco_params(fit),
         divider=divider_text(ratio, max(p["t_div"], 1e-12)) if divider else
         "* ---- divider: in the logic text (it drives fb_d from ck_d)",

@@ -25,8 +25,9 @@ SWEEP_PS = 7.0
 DWELL_PS = 1.5
 PLATEAU_WINDOWS = 4
 RAMP_WINDOWS = 2
-DWELL_WINDOWS = 24
+DWELL_WINDOWS = 89
 LOCK_WINDOWS = 2 * PLATEAU_WINDOWS + 2 * RAMP_WINDOWS + DWELL_WINDOWS + 1
+LEAST_WINDOWS = 100
 JITTER_PS = 1.0
 SEED = 6
 LOR_LOCKED_GAP = 1.0e-6
@@ -48,6 +49,11 @@ NO_REFERENCE_LIMIT = 250e-9
 ZERO_START_LIMIT = 0.05
 T_CEILING = 8e-6
 EVENTS = ("locked", "lol", "lor", "cal_fail", "sel_vco", "sw_done", "sw_pass", "m4", "s1", "s0", "en")
+# The event deck's steps land on every ring edge, so the maximum step only bounds the filter's steps
+# between edges. The d_cosim delay is kept above it: d_cosim cuts any step longer than its delay to
+# show an output, and a cut step that ngspice then rejects leaves the logic ahead of the analog side.
+T_MAX = 36e-12
+LOGIC_DELAY = 40e-12
 
 # Cost allowance: the fit's transistor runs (the three-level ring table, then the detector, hold, pump, filter
 # and divider runs, 2.0 minutes together), then 12 model runs of 47.5 us of model time in all, at about 0.33M
@@ -223,13 +229,14 @@ class Case:
 
 def run_model(case, scenario, fit, params, edges, t_stop, vctrl0=0.0, extra="", tag="", **args):
     """One model run with the whole logic and the driver's scenario; the run stops when the driver is done."""
-    logic = ctrl.logic_text(params["t_div"]) + "\n" + ctrl.stop_when_done() + extra
+    logic = ctrl.logic_text(params["t_div"], delay=LOGIC_DELAY) + "\n" + ctrl.stop_when_done() + extra
     deck = model.build_deck(fit, params, 16, edges, t_stop, vctrl0, logic, "the whole logic (d_cosim)",
                             f"logic bench, case {case.name}, driver scenario {scenario}",
-                            events=EVENTS, divider=False)
+                            t_max=T_MAX, events=EVENTS, divider=False, square=True)
     ctrl.set_scenario(scenario, **args)
     t0 = time.time()
-    d, _ = spice.run(deck, f"logic_{case.name}{tag}", osdi=[model.osdi_path()])
+    d, _ = spice.run(deck, f"logic_{case.name}{tag}", osdi=[model.osdi_path()],
+                     inputs={model.REF_FILE: model.ref_source(edges, t_stop)})
     secs = time.time() - t0
     ev = {n: model.read_events(d / f"{n}_events.txt") for n in EVENTS + ("hold", "pump_en", "ref", "fb")}
     tb, bits = model.read_bus_events(d / "band_events.txt", 3)
@@ -240,7 +247,7 @@ def run_model(case, scenario, fit, params, edges, t_stop, vctrl0=0.0, extra="", 
     keep = slow["time"] <= t_end
     res = {"run": d, "seconds": secs, "events": ev, "t_end": t_end, "t": slow["time"][keep],
            "vctrl": slow["v(vctrl)"][keep]}
-    print(f"# {case.name}: driver scenario {scenario}, model to {t_end * 1e6:.2f} us in {secs:.0f} s, {d}",
+    print(f"# {case.name}: driver scenario {scenario}, model to {t_end * 1e6:.2f} us in {secs:.1f} s, {d}",
           flush=True)
 
     # judge the driver's own checks
@@ -539,7 +546,7 @@ def lock_windows(b):
           f"of zero (model, {r['run']})", flush=True)
     case.check(f"offset swept through 0 +- {OFFSET_PS:g} ps", ends[0] >= OFFSET_PS and ends[1] <= -OFFSET_PS,
                f"{ends[0]:+.1f} to {ends[1]:+.1f} ps")
-    case.check("windows run", runs >= LOCK_WINDOWS - 2, f"{runs}")
+    case.check(f"at least {LEAST_WINDOWS} windows run", runs >= LEAST_WINDOWS, f"{runs}")
     case.check("no loss of lock", losses == 0)
     return case
 

@@ -14,6 +14,9 @@ module akerin_vco(vctrl, band2, band1, band0, en, ck);
   parameter real fmin   = 0.05 from (0:inf);        // floor: the ring never runs backwards [GHz]
   parameter real cphi   = 1e-9 from (0:inf);        // phase capacitor [F]
   parameter real phi0   = 0.25;                     // output phase at t = 0 [cycles], starts high
+  parameter integer square = 0 from [0:1];          // 1: square output, each time step lands on an edge
+  parameter real tland  = 0.1e-12 from (0:inf);     // landing point past an edge [s]
+  parameter real tstep  = 1.0 from (0:inf);         // longest step between edges of the square output [s]
 
   // control levels of the table [V], ascending
   parameter real v0 = 0.15, v1 = 0.20, v2 = 0.25, v3 = 0.30, v4 = 0.35, v5 = 0.40, v6 = 0.45, v7 = 0.50;
@@ -36,7 +39,7 @@ module akerin_vco(vctrl, band2, band1, band0, en, ck);
                  f7_4 = 1.0, f7_5 = 1.0, f7_6 = 1.0, f7_7 = 1.0;
 
   real d2, d1, d0, den, w0, w1, w2, w3, w4, w5, w6, w7;
-  real v, vc, h0, h1, h2, h3, h4, h5, h6, h7, f, fb, sb;
+  real v, vc, h0, h1, h2, h3, h4, h5, h6, h7, f, fb, sb, x, frac, rest;
 
   analog begin
     // decode band and en
@@ -81,6 +84,19 @@ module akerin_vco(vctrl, band2, band1, band0, en, ck);
     // integrate phase, in cycles
     I(phi) <+ cphi*ddt(V(phi)) - cphi*1e9*f;
 
-    V(ck) <+ vdd/2*(1 + tanh(kshape*sin(`M_TWO_PI*(V(phi) + phi0))));
+    // The square output has no edge of its own for the step control to find, so the step is bound to
+    // end tland past the next edge, which puts a bridge's edge within tland of its time. The time to
+    // the edge is cut into equal steps of at most tstep: a bound that shrank from one point to the
+    // next would make ngspice reject the point.
+    if (square) begin
+      x = V(phi) + phi0;
+      frac = x - floor(x);
+      V(ck) <+ (frac < 0.5) ? vdd : 0.0;
+      if (f > 1e-3) begin
+        rest = ((frac < 0.5) ? 0.5 - frac : 1.0 - frac)/(1e9*f);
+        $bound_step(rest/max(1.0, -floor(0.01 - rest/tstep)) + tland);
+      end
+    end else
+      V(ck) <+ vdd/2*(1 + tanh(kshape*sin(`M_TWO_PI*(V(phi) + phi0))));
   end
 endmodule

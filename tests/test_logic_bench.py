@@ -300,3 +300,18 @@ def test_driver_saw_inside_the_outage():
 def test_driver_saw_early_late_or_never_fails(ns):
     # before the last edge, at it, past the limit, after the return, and no figure at all
     assert _saw(ns) == 1
+
+
+# the event deck's logic
+
+def test_logic_delay_exceeds_the_maximum_step():
+    # d_cosim cuts a step longer than its delay, and a cut step that is then rejected leaves it ahead
+    assert logic.T_MAX < logic.LOGIC_DELAY
+
+
+def test_logic_text_delay_and_fb_delay():
+    text = logic.ctrl.logic_text(50e-12, library="/nokit/akerin_ctrl_cosim.so", delay=40e-12)
+    assert 'd_cosim simulation="/nokit/akerin_ctrl_cosim.so" delay=4e-11' in text
+    assert "fb_delay d_buffer rise_delay=1e-11 fall_delay=1e-11" in text
+    with pytest.raises(ValueError):
+        logic.ctrl.logic_text(40e-12, library="/nokit/akerin_ctrl_cosim.so", delay=40e-12)

@@ -265,3 +265,75 @@ def test_read_tuning_round_trip_and_garbled(tmp_path):
     with pytest.raises(spice.SimError):
         model.read_tuning(q)
 
+
+
+# event deck: the square ring and the reference from a d_source file
+
+def _source_lines(text):
+    rows = [ln.split() for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
+    return [(float(t), state) for t, state in rows]
+
+
+def test_ref_source_known_answer():
+    T = model.TREF
+    rows = _source_lines(model.ref_source([1e-9, 1e-9 + T], 1e-9 + 1.4 * T))
+    assert [state for _, state in rows] == ["0s", "1s", "0s", "1s"]
+    assert [t for t, _ in rows] == pytest.approx([0.0, 1e-9, 1e-9 + T / 2, 1e-9 + T])
+    # the second fall lies past t_stop, so it is left out
+    assert len(_source_lines(model.ref_source([1e-9, 1e-9 + T], 1e-9 + 2 * T))) == 5
+
+
+def test_ref_source_keeps_a_gap_and_a_new_period():
+    T = model.TREF
+    edges = np.concatenate([1e-9 + T * np.arange(5), 1e-9 + T * 9 + 1.25 * T * np.arange(4)])
+    rows = _source_lines(model.ref_source(edges, 1e-6))
+    rises = [t for t, state in rows if state == "1s"]
+    assert rises == pytest.approx(list(edges))
+    assert np.all(np.diff([t for t, _ in rows]) > 0)
+
+
+def _decks():
+    tab = model.dev_table(0.7)
+    p = model.first_cut(TT)
+    edges = 1e-9 + model.TREF * np.arange(20)
+    return [model.build_deck(model.fit_vco(tab), p, 16, edges, 60e-9, 0.3, model.fixed_logic(6), "fixed levels",
+                             "deck kind", square=square) for square in (False, True)]
+
+
+def test_deck_kinds():
+    smooth, square = _decks()
+    assert "Cck ck 0 1p" in smooth and "Vref ref_a 0 PWL(" in smooth and "d_source" not in smooth
+    assert "square=1" not in smooth
+    assert "Cck" not in square and "Vref" not in square and "square=1 tstep=3.8e-12" in square
+    assert "Cup up_a 0 1p" in square and "Cup" not in smooth
+    assert f'd_source input_file="{model.REF_FILE}"' in square
+    # the reset bridge of the logic text uses the reference's bridge model in both
+    assert all(".model ref_bridge adc_bridge" in d for d in (smooth, square))
+
+
+def test_square_ring_follows_the_smooth_ring(tmp_path, monkeypatch):
+    # a closed loop pulled in from 5 mV off its lock point, once in each deck
+    for tool in ("ngspice", "openvaf"):
+        assert shutil.which(tool), f"{tool} is not installed: the model's run can't be tested"
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tab = model.dev_table(0.7)
+    fit = model.fit_vco(tab)
+    p = model.first_cut(TT)
+    vlock = 5.0 / (5.4 * (5.4 / 3.5) ** (-1 / 7)) * 0.475 - 0.15
+    t_stop = 0.6e-6
+    edges = 1e-9 + model.TREF * np.arange(int(t_stop / model.TREF))
+    errors = []
+    for square, t_max in ((False, 4e-12), (True, 50e-12)):
+        deck = model.build_deck(fit, p, 16, edges, t_stop, vlock + 0.005, model.fixed_logic(6), "fixed levels",
+                                f"square {square}", t_max=t_max, square=square)
+        d, _ = spice.run(deck, f"t_ring_{int(square)}", osdi=[model.osdi_path()],
+                         inputs={model.REF_FILE: model.ref_source(edges, t_stop)})
+        fb = model.rising(*model.read_events(d / "fb_events.txt"))
+        ref = model.rising(*model.read_events(d / "ref_events.txt"))
+        errors.append(model.edge_errors(ref, fb)[1] * 1e12)
+    smooth, square = errors
+    assert smooth.size == square.size > 100
+    assert np.max(np.abs(smooth)) > 100.0                # a real pull-in, not a run in lock
+    # within 2.4 ps when written, over a pull-in of 367 ps
+    assert np.max(np.abs(square - smooth)) < 5.0
+    assert np.max(np.abs(square[-20:] - smooth[-20:])) < 1.5
