@@ -56,10 +56,10 @@ T_MAX = 36e-12
 LOGIC_DELAY = 40e-12
 
 # Cost allowance: the fit's transistor runs (the three-level ring table, then the detector, hold, pump, filter
-# and divider runs, 2.0 minutes together), then 12 model runs of 47.5 us of model time in all, at about 0.33M
-# steps a microsecond and 23 us a step: 16M steps x 23 us, 6.0 minutes.
-ALLOWANCE = ("ring table and block runs 2.0 min, then 12 model runs (47.5 us of model time, 16M steps x 23 us) "
-             "6.0 min, 8.0 min in all")
+# and divider runs, 2.7 minutes together), then 12 model runs in the event deck, 55.1 us of model time in
+# all at about 46k time points a microsecond and 23 us a point: 2.55M points x 23 us, 1.0 minute.
+ALLOWANCE = ("ring table and block runs 2.7 min, then 12 model runs (55.1 us of model time, 2.55M points x 23 us) "
+             "1.0 min, 3.7 min in all")
 
 
 # ---- measurements (tests/test_logic_bench.py)

@@ -303,23 +303,69 @@ The reset tests print `reset_unknowns = N` as well, and fail unless it is 0.
 
 The logic bench (`signoff sim signoff/akerin.toml logic --corner tt --out build/sig-logic`) fits the
 model at tt from its own block runs. It runs each case as one scenario of the C++ driver against the
-whole logic in d_cosim, with a 100 MHz host clock for the driver's timer. Every figure below is model.
+whole logic in d_cosim, with a 100 MHz host clock for the driver's timer. Every figure below is model,
+from the bench at tt on 8f46ec9.
 
 | case | driver scenario | what it shows | figure |
 |---|---|---|---|
-| power_up_16 | power_up_16 | lock from reset values, no bus write | locked 2.58 µs after reset release, band 6, 0.272 V |
+| power_up_16 | power_up_16 | lock from reset values, no bus write | locked 2.58 µs after reset release, band 5, 0.377 V |
 | power_up_12 | power_up_n | pump codes 1 and 6 refused before any write, then lock at N = 12 | locked 2.38 µs after reset release |
 | cal_fail | cal_fail | every band too slow gives cal_fail, no lock and a stop | |
-| short_bands | power_up_16 | every band 12 % short of 5 GHz, band 7 kept with cal_fail = 0, and lock | band 7 at 0.399 V |
+| short_bands | power_up_16 | every band 12 % short of 5 GHz, band 7 kept with cal_fail = 0, and lock | band 7 at 0.401 V |
 | ratio_change | ratio_change | the current N returns at once, then 16 to 12 with bypass and a new search | 10 ns for the unchanged N |
-| loss_of_lock | loss_of_lock | the reference stepped to 234.4 MHz gives lol, bypass, a new search and lock | lol 142 ns after the step, band 6 to 4 |
-| lor_locked | lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.6 ns after the last edge, droop 87.3 mV, seen 176 ns after the last edge, locked again 2.57 µs after the return |
+| loss_of_lock | loss_of_lock | the reference stepped to 234.4 MHz gives lol, bypass, a new search and lock | lol 146 ns after the step, band 5 to 4 |
+| lor_locked | lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.4 ns after the last edge, droop 91.7 mV, seen 176 ns after the last edge, locked again 2.57 µs after the return |
 | lor_search | lor_search | a 0.3 µs outage in the search, seen on the lor pin | seen 111 ns after the last edge |
 | band_override | band_override | a band held flat a cycle in 400 short (a loop slipping every 400 cycles at the rail) gives no lock and an acquisition time-out, then `release_override()` locks | parked 1024 cycles after the loop closed |
 | search_zero_vmid | search_from_stop | the same band from a search started near 0 V as from vmid | 26 mV as hold rose, band 5 both |
-| lock_windows | hold_lock | 37 lock windows with the ref-to-fb offset swept from +7.7 to −6.3 ps under 1 ps rms jitter | 0 losses of lock |
+| lock_windows | hold_lock | 102 lock windows with the ref-to-fb offset swept from +7.7 to −6.2 ps under 1 ps rms jitter | 0 losses of lock |
 
-The bench printed failures = 0, cases = 11 and reset_unknowns = 0, in 7.6 and 7.9 minutes at tt in two
-runs.
+The bench printed failures = 0, cases = 11 and reset_unknowns = 0 in 3.45 minutes at tt on the shared
+machine (load 4.4 to 6.1). The ring table and the block runs took 2.7 minutes of it and the 12 model
+runs, 55.1 µs of model time, 42 s.
+
+#### The event deck
+
+The bench runs the model in its event deck (`akerin.model.build_deck(..., square=True)`). It has the
+model's equations and fitted values, and differs from the deck of the model and loop benches only in
+where ngspice places its time points.
+
+| item | event deck (logic bench) | model and loop benches |
+|---|---|---|
+| ring output | square, each step bound to end 0.1 ps past the next edge | tanh of the phase, through a 1 Ω, 1 pF node |
+| steps between ring edges | equal, at most 0.95 of the maximum step | set by the 1 pF node's truncation error |
+| reference | digital edges from a `d_source` file | PWL with 0.2 ps ramps through `adc_bridge` |
+| up and dn to the pump | through a 1 Ω, 1 pF node | direct |
+| maximum step | 36 ps | 4 ps |
+| d_cosim output delay | 40 ps | 10 ps |
+
+Keep the d_cosim delay above the maximum step. d_cosim cuts any longer step to show an output, and a cut
+step that ngspice then rejects leaves the logic ahead of the analog side, which the runner fails. fb
+still reaches the detector t_div after the ring edge, because its own delay is shortened by as much.
+The node on up and dn makes the step control shorten the backward Euler step that ngspice takes where
+each pump ramp starts. Without it the pulse that starts first gains charge, and a static offset reads
+0.5 ps nearer zero.
+
+A closed loop pulled in from 5 mV off its lock point (made-up table and first-cut values, band 6,
+N = 16) follows the deck of the model bench within 2.5 ps over a pull-in of 367 ps, and a run of that
+deck at a 1 ps maximum step within 0.9 ps (`tests/test_model.py`, test_square_ring_follows_the_smooth_ring,
+holds the first within 5 ps). The lock_windows deck at tt, run to 3.2 µs, read a static offset of
++7.71 ps in the event deck at a 36 ps maximum step and in the other deck at 1 ps.
+
+The maximum step moved no figure of the bench. The bench runs at tt only, so tt is its worst corner,
+and failures = 0, cases = 11 and reset_unknowns = 0 before and after. The values its checks judge are
+below, from the bench at tt before (f69151b, the model bench's deck at 4 ps) and after (8f46ec9).
+
+| value | limit | before | after |
+|---|---|---|---|
+| phase error of the last 10 cycles, largest of six cases | 30 ps | 3.8 ps | 0.8 ps |
+| power_up_16 lock after reset release | | 2.583 µs | 2.583 µs |
+| lol after the reference step | | 146 ns | 146 ns |
+| pump off after the last reference edge | 30 ns | 25.4 ns | 25.4 ns |
+| vctrl droop over the 1 µs outage | | 91.7 mV | 91.7 mV |
+| lock again after the reference returned | | 2.566 µs | 2.566 µs |
+| driver saw the outage, locked and searching | 250 ns | 176 and 111 ns | 176 and 111 ns |
+| vctrl as hold rose, search from 0 V | 50 mV | 25.7 mV | 25.7 mV |
+| lock_windows offset at the sweep's ends | ±5 ps | +7.7 and −6.1 ps (37 windows) | +7.7 and −6.2 ps (102 windows) |
 
 The logic has not been through the stock OpenROAD flow yet.
