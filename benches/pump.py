@@ -47,6 +47,7 @@ VCO_START_S = 1e-9
 VCO_SETTLE_S = 0.7e-9
 VCO_MEASURE_S = 1.0e-9
 VCO_MAX_STEP_S = 2e-12  # the ring table's step
+CELLS = ("akerin_bias", "akerin_pfd", "akerin_cp", "akerin_lpf", "akerin_vco", "akerin_prescaler", "akerin_selector")
 
 
 def levels(vdd):
@@ -206,7 +207,7 @@ def vco_include(header, vdd, start=None):
     src = [(0.0, pts[0])]
     if start is None:
         params.update(powerup=1, ring=0, vstart=0.0, tend=vcochar.POWERUP_S,
-                      tstart=vcochar.POWERUP_S - vcochar.POWERUP_TAIL_S, maxstep=vcochar.POWERUP_STEP_S)
+                      tstart=vcochar.POWERUP_S - vcochar.POWERUP_TAIL_S, maxstep=vcochar.TABLE_POWERUP_STEP_S)
     else:
         params.update(powerup=0, ring=1, vstart=vdd, tend=t_end, tstart=0.0, maxstep=VCO_MAX_STEP_S)
         for v, (w0, _) in zip(pts[1:], windows[1:]):
@@ -241,9 +242,11 @@ def plate_ics(start):
 
 def vco_run(header, vdd, net_text):
     """Power up the bias with the ring parked, check it, and run the VCO from the saved nodes; the
-    measured run's table (time, v(ck), i(Viu)) and its folder."""
+    measured run's table (time, v(ck), i(Viu)) and its folder. net_text is the cell netlist as cell_text
+    gives it, and the ck stage is read with its units merged too."""
     deck = VCO_DECK.read_text()
-    loads = {"cells.sp": net_text, vcochar.SELECTOR_CK.name: vcochar.read_deck(vcochar.SELECTOR_CK)}
+    ck_stage = vcochar.merge_units(vcochar.read_deck(vcochar.SELECTOR_CK))
+    loads = {"cells.sp": net_text, vcochar.SELECTOR_CK.name: ck_stage}
     up, _ = spice.run(deck, "pump-vco-powerup", inputs={"case.inc": vco_include(header, vdd), **loads})
     tail = spice.read_table(up / "tail.tsv", ["time", "v(vmid)", "i(Viu)"])
     vcochar.check_powerup(tail, up)
@@ -271,15 +274,23 @@ def gains(vdd, t, ck):
     return [(f[2 * k + 1] - f[2 * k]) / (2 * KVCO_DV) for k in range(3)], f
 
 
+def cell_text(netlist):
+    """The cell netlist's text with its identical parallel units merged, as every run of the bench reads it.
+    The bench draws no mismatch, so the merge is exact."""
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise spice.SimError(f"missing cell netlist {netlist}")
+    text = path.read_text()
+    for cell in CELLS:
+        if f".subckt {cell}" not in text.lower():
+            raise spice.SimError(f"the cell netlist has no {cell}")
+    return vcochar.merge_units(text)
+
+
 def main():
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
-    net_text = open(netlist).read()
-    low = net_text.lower()
-    for cell in ("akerin_bias", "akerin_pfd", "akerin_cp", "akerin_lpf", "akerin_vco", "akerin_prescaler",
-                 "akerin_selector"):
-        if f".subckt {cell}" not in low:
-            raise spice.SimError(f"the cell netlist has no {cell}")
+    net_text = cell_text(netlist)
     lv = levels(vdd)
     deck = DECK.read_text()
     start = time.time()

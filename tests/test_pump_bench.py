@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from akerin import pumpchar, spice
+from akerin import pumpchar, spice, vcochar
 from deckparams import brace_names, include_params  # noqa: E402
 
 _PATH = pathlib.Path(__file__).resolve().parents[1] / "benches" / "pump.py"
@@ -311,7 +311,8 @@ def test_vco_powerup_parks_the_ring_with_uic_and_holds_nothing():
     text = pump.vco_include("corner.spice", VDD)
     params = dict(ln[7:].split("=") for ln in text.splitlines() if ln.startswith(".param"))
     assert float(params["powerup"]) == 1 and float(params["ring"]) == 0 and float(params["vstart"]) == 0
-    assert float(params["tend"]) >= 100e-9 and float(params["maxstep"]) >= 20e-12
+    assert float(params["tend"]) >= 100e-9
+    assert float(params["maxstep"]) == pytest.approx(vcochar.TABLE_POWERUP_STEP_S)
     assert not any(ln.startswith((".ic", ".nodeset")) for ln in text.splitlines())
     deck = pump.VCO_DECK.read_text()
     tran = [ln.split() for ln in deck.splitlines() if ln.strip().startswith("tran")]
@@ -350,12 +351,13 @@ def test_vco_measured_run_holds_the_powerup_nodes_but_the_ring_control():
 
 def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=True):
     """vco_run on written tables: a flat power-up tail and a measured run with I0 = start_i0 at t = 0."""
-    names = []
+    names, loads = [], []
 
     def run(text, name, inputs=None, allow=()):
         d = tmp_path / name
         d.mkdir(exist_ok=True)
         names.append(name)
+        loads.append({k: v for k, v in inputs.items() if k != "case.inc"})
         if name.endswith("powerup"):
             (d / "tail.tsv").write_text(f"time v(vmid) i(Viu)\n9e-08 0.3255 {powerup_i0:.4e}\n"
                                         f"1.2e-07 0.3255 {powerup_i0:.4e}\n")
@@ -368,14 +370,23 @@ def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=Tr
         return d, ""
 
     monkeypatch.setattr(spice, "run", run)
-    tab, _ = pump.vco_run("corner.spice", VDD, "")
-    return tab, names
+    tab, _ = pump.vco_run("corner.spice", VDD, "* cells\n")
+    return tab, names, loads
 
 
 def test_vco_run_powers_up_then_runs_from_the_nodes(tmp_path, monkeypatch):
-    tab, names = fake_vco_run(tmp_path, monkeypatch)
+    tab, names, _ = fake_vco_run(tmp_path, monkeypatch)
     assert names == ["pump-vco-powerup", "pump-vco"]
     assert tab["i(Viu)"][0] == pytest.approx(88e-6)
+
+
+def test_vco_runs_read_the_cells_given_and_the_ck_stage_merged(tmp_path, monkeypatch):
+    print("both VCO runs: the cell text as handed over, the ck stage with its parallel units merged")
+    _, _, loads = fake_vco_run(tmp_path, monkeypatch)
+    raw = vcochar.SELECTOR_CK.read_text()
+    merged = vcochar.merge_units(raw)
+    assert count_devices(merged) < count_devices(raw)
+    assert loads == [{"cells.sp": "* cells\n", "selector_ck.sp": merged}] * 2
 
 
 @pytest.mark.parametrize("kw", [{"powerup_i0": 1e-9}, {"start_i0": 0.0}, {"start_i0": 400e-6}])
@@ -387,6 +398,43 @@ def test_vco_run_fails_a_bias_out_of_its_working_state(tmp_path, monkeypatch, kw
 def test_vco_run_fails_without_the_powerup_nodes(tmp_path, monkeypatch):
     with pytest.raises(spice.SimError, match="missing"):
         fake_vco_run(tmp_path, monkeypatch, raw=False)
+
+
+# cell netlist, units merged
+
+def count_devices(text):
+    """Transistor instances of a netlist text, each counted once whatever its m."""
+    return sum(1 for ln in text.splitlines() if ln[:1] in "Nn")
+
+
+def cell_netlist(tmp_path, body, drop=None):
+    """A cell netlist of the bench's cells, each a stub holding body but the one named drop."""
+    text = "".join(f".subckt {c} vdd vss x\n{body}.ends {c}\n" for c in pump.CELLS if c != drop)
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_cell_text_merges_identical_parallel_units_only(tmp_path):
+    print("two identical units become one with m = 2; another size or a seeded draw stays apart")
+    body = ("N1 x x vss vss nmos_lvt l=20n nfin=2\nN2 x x vss vss nmos_lvt l=20n nfin=2\n"
+            "N3 x x vss vss nmos_lvt l=20n nfin=3\nN4 x x vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01\n")
+    text = pump.cell_text(cell_netlist(tmp_path, body))
+    cell = text.split(".ends")[0].splitlines()[1:]
+    assert cell == ["N1 x x vss vss nmos_lvt l=20n nfin=2 m=2", "N3 x x vss vss nmos_lvt l=20n nfin=3",
+                    "N4 x x vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01"]
+    assert count_devices(text) == 3 * len(pump.CELLS)
+
+
+def test_cell_text_refuses_a_missing_cell_or_file(tmp_path):
+    print("a netlist without the pump cell, or no netlist at all, fails")
+    body = "N1 x x vss vss nmos_lvt l=20n nfin=2\n"
+    with pytest.raises(spice.SimError, match="akerin_cp"):
+        pump.cell_text(cell_netlist(tmp_path, body, drop="akerin_cp"))
+    with pytest.raises(spice.SimError, match="missing cell netlist"):
+        pump.cell_text(tmp_path / "nokit.spice")
+    with pytest.raises(spice.SimError, match="unparsed"):
+        pump.cell_text(cell_netlist(tmp_path, "N1 x x vss vss nmos_lvt l=20n nfin\n"))
 
 
 # power-up and the runs from its state
