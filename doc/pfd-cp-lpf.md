@@ -238,18 +238,31 @@ its margin to −35 dBc with these settings (the pump bench cost failure note). 
 1.5 µV follow the lock offsets, whose floor is about 1 aC of charge a cycle, and they move by up to
 4 dB between two correct schedules.
 
-Each row is a `signoff sim signoff/akerin.toml pump --corner C` run of commit f13687f (schematic).
+Every run reads the cells and the selector's ck stage with their identical parallel units merged into
+one instance with m = the units' count, as the ring table does. The bench draws no mismatch, so the
+merge is exact, and the pump runs evaluate 349 devices instead of 575 and the VCO run 175 instead of
+380. Kvco read the same within 1e-6 at tt and ff_hot. The merge changes the time steps that ngspice
+takes, so the ripples move within their floor. At tt and ff_hot the ripples over 2 µV moved by at
+most 0.3%, those under 1.5 µV by up to 13% (a spur by up to 1.3 dB), and the worst spur by at most
+0.02 dB. At reltol = 1e-5 the merged and the full cells read every ripple over 0.9 µV within 0.06%
+(the pump merge failure note). The VCO's power-up takes the ring table's 300 ps step, with the ring
+parked. In the bench's VCO run alone (f85a8da, every corner), Kvco then read within 2e-5 and I0
+within 1e-5 of a 50 ps power-up.
+
+Each row is a `signoff sim signoff/akerin.toml pump --corner C` run of commit f85a8da (schematic).
 
 | corner | code | ripple at 0.20 V / vmid / 0.45 V (µV) | Kvco of band 7 (GHz/V) | spur, worst (dBc) |
 |---|---|---|---|---|
-| tt | 3 | 0.56 / 0.95 / 3.46 | 12.2 / 12.0 / 12.9 | −82.9 |
-| tt | 7 | 0.26 / 1.41 / 2.53 | 12.2 / 12.0 / 12.9 | −85.7 |
-| ss_cold | 3 | 0.38 / 0.93 / 3.21 | 11.1 / 10.7 / 11.5 | −84.6 |
-| ss_cold | 7 | 0.40 / 1.07 / 2.37 | 11.1 / 10.7 / 11.5 | −87.3 |
-| ss_hot | 3 | 0.86 / 1.59 / 2.36 | 9.1 / 10.1 / 9.8 | −88.7 |
-| ss_hot | 7 | 0.65 / 1.21 / 1.03 | 9.1 / 10.1 / 9.8 | −94.2 |
+| tt | 3 | 0.56 / 0.95 / 3.45 | 12.2 / 12.0 / 12.9 | −83.0 |
+| tt | 7 | 0.25 / 1.22 / 2.53 | 12.2 / 12.0 / 12.9 | −85.7 |
+| ss_cold | 3 | 0.38 / 0.93 / 3.21 | 11.0 / 10.7 / 11.5 | −84.6 |
+| ss_cold | 7 | 0.40 / 1.07 / 2.37 | 11.0 / 10.7 / 11.5 | −87.2 |
+| ss_hot | 3 | 0.87 / 1.59 / 2.36 | 9.1 / 10.1 / 9.8 | −88.7 |
+| ss_hot | 7 | 0.65 / 1.22 / 1.03 | 9.1 / 10.1 / 9.8 | −94.1 |
 | ff_hot | 3 | 2.11 / 1.20 / 3.35 | 9.6 / 13.1 / 14.3 | −82.3 |
-| ff_hot | 7 | 1.14 / 1.21 / 2.90 | 9.6 / 13.1 / 14.3 | −83.5 |
+| ff_hot | 7 | 0.99 / 1.21 / 2.90 | 9.6 / 13.1 / 14.3 | −83.5 |
+| ff_cold | 3 | 0.87 / 0.86 / 2.56 | 14.3 / 14.0 / 14.6 | −84.5 |
+| ff_cold | 7 | 1.10 / 0.95 / 2.62 | 14.3 / 14.0 / 14.6 | −84.3 |
 
 At code 7 the lock offset at 0.45 V is +5.9 ps against +3.3 ps at code 3 (ss_hot). The replica is a
 code-3 copy, and at twice the current the output's switches drop more than the replica's.
