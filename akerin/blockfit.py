@@ -13,9 +13,15 @@ FILTER_DECK = BENCHES / "fit_filter.sp"
 TREF = model.TREF
 EDGE = 20e-12
 T_START = 20e-9
-T_CLOCK = 6e-9
-# A 10 ps maximum step stalls trap at the detector's edges; the hold run has no fast edge. Both runs
-# ramp the supply over 2 ns: at 0.2 ns trap stalls during the bias's start at ss_cold.
+# The detector's power-up settles the bias with the clocks low at a long step (40 ps stalled trap on
+# node en in the supply ramp at tt), and the clocked run starts from its end, clocked at 1 GHz to keep
+# it short. Clocked 6 ns after the ramp, up's delay still fell by 1.2 ps over the first 10 ns (tt).
+DETECTOR_POWERUP_S = 30e-9
+T_MAX_POWERUP = 25e-12
+T_CLOCK = 1e-9
+DETECTOR_PERIOD = 1e-9
+# A 10 ps maximum step stalls trap at the detector's edges; the hold run has no fast edge. Both
+# power-ups ramp the supply over 2 ns: at 0.2 ns trap stalls during the bias's start at ss_cold.
 T_MAX_DETECTOR = 5e-12
 T_MAX_HOLD = 20e-12
 T_RAMP = 2e-9
@@ -25,7 +31,7 @@ HOLD_AVERAGE = 1e-9
 HOLD_STEP = 0.02
 ICP_CODE = 3
 DIVIDER_GHZ = 5.0
-DIVIDER_PERIODS = 5
+DIVIDER_PERIODS = 4
 # fb lands 0.2 ps later than with a 1 ps step; 4 ps loses fb edges at ff_cold
 DIVIDER_MAX_STEP_S = 2e-12
 
@@ -45,11 +51,11 @@ def schedule(vdd):
     hold sweep's levels."""
     ref, fb = [], []
     for k, d in enumerate(OFFSETS):
-        t = T_CLOCK + k * TREF
+        t = T_CLOCK + k * DETECTOR_PERIOD
         ref.append(t + max(0.0, -d))
         fb.append(t + max(0.0, d))
     hold = T_START + np.arange(hold_levels(vdd).size) * HOLD_DWELL
-    return {"ref": np.array(ref), "fb": np.array(fb), "detector_stop": T_CLOCK + len(OFFSETS) * TREF,
+    return {"ref": np.array(ref), "fb": np.array(fb), "detector_stop": T_CLOCK + len(OFFSETS) * DETECTOR_PERIOD,
             "hold": hold, "hold_levels": hold_levels(vdd), "hold_stop": hold[-1] + HOLD_DWELL + 0.1e-9,
             "vdd": vdd}
 
@@ -60,9 +66,10 @@ def _pwl(points):
 
 def _clock(edges, t_stop, vdd):
     pts = [(0.0, 0.0)]
+    high = DETECTOR_PERIOD / 2
     for t in edges:
         for ta, va in ((t - EDGE / 2, 0.0), (t + EDGE / 2, vdd),
-                       (t + TREF / 2 - EDGE / 2, vdd), (t + TREF / 2 + EDGE / 2, 0.0)):
+                       (t + high - EDGE / 2, vdd), (t + high + EDGE / 2, 0.0)):
             if pts[-1][0] < ta < t_stop:
                 pts.append((ta, va))
     return _pwl(pts)
@@ -93,17 +100,30 @@ def _code():
     return {"icp2": (ICP_CODE >> 2) & 1, "icp1": (ICP_CODE >> 1) & 1, "icp0": ICP_CODE & 1}
 
 
-def detector_case(header, netlist, vdd):
-    """The detector deck's include: corner files, ramp, stop and step, vmid, the code and the clocks."""
+def detector_case(header, netlist, vdd, state=None):
+    """The detector deck's include: corner files, the run's kind, ramp, stop and steps, vmid, the code and
+    the clocks. With no state it is the power-up's, with the clocks low; with state (node -> V, the
+    power-up's end) it is the clocked run's, which holds every node that no source drives at it."""
     s = schedule(vdd)
-    params = {"tramp": f"{T_RAMP:g}", "tstop": f"{s['detector_stop']:.6e}", "tmax": f"{T_MAX_DETECTOR:g}",
-              "vmid": f"{model.VMID_FRAC * vdd:.4g}", **{k: str(v) for k, v in _code().items()}}
+    if state is None:
+        run = {"powerup": "1", "tstop": f"{DETECTOR_POWERUP_S:.6e}",
+               "tstart": f"{DETECTOR_POWERUP_S - 1e-9:.6e}", "tmax": f"{T_MAX_POWERUP:g}"}
+    else:
+        run = {"powerup": "0", "tstop": f"{s['detector_stop']:.6e}", "tstart": "0",
+               "tmax": f"{T_MAX_DETECTOR:g}"}
+    params = {**run, "tramp": f"{T_RAMP:g}", "vmid": f"{model.VMID_FRAC * vdd:.4g}",
+              **{k: str(v) for k, v in _code().items()}}
     lines = _case("detector_case", header, netlist, vdd, params)
+    if state is None:
+        return "\n".join(lines + ["* clocks low", "Vref ref_s 0 0", "Vfb fb_s 0 0"]) + "\n"
     lines += [
         "* reference and feedback edges from the schedule (fb at 0, +60 and -60 ps from ref)",
         f"Vref ref_s 0 {_clock(s['ref'], s['detector_stop'], vdd)}",
         f"Vfb fb_s 0 {_clock(s['fb'], s['detector_stop'], vdd)}",
+        "* the power-up's end state",
     ]
+    driven = {ln.split()[1] for ln in pumpchar.read_deck(DETECTOR_DECK).splitlines() + lines if ln[:1] == "V"}
+    lines += pumpchar.ic_lines({n: v for n, v in sorted(state.items()) if n not in driven})
     return "\n".join(lines) + "\n"
 
 
@@ -214,12 +234,14 @@ def fit_detector(det):
 
 
 def run_blocks():
-    """Run the detector and the hold decks at this corner; return (detector table, hold table,
-    schedule, folders)."""
+    """Run the detector's power-up, its clocked run from the power-up's end, and the hold deck at this
+    corner; return (detector table, hold table, schedule, folders)."""
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
-    d_det, _ = spice.run(pumpchar.read_deck(DETECTOR_DECK), "blockfit_detector",
-                         inputs={"case.inc": detector_case(header, netlist, vdd)})
+    deck = pumpchar.read_deck(DETECTOR_DECK)
+    d_up, _ = spice.run(deck, "blockfit_detector_powerup", inputs={"case.inc": detector_case(header, netlist, vdd)})
+    state = pumpchar.last_state(spice.read_table(d_up / "state.tsv"))
+    d_det, _ = spice.run(deck, "blockfit_detector", inputs={"case.inc": detector_case(header, netlist, vdd, state)})
     det = spice.read_table(d_det / "detector.txt", ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
     d_hold, _ = spice.run(pumpchar.read_deck(HOLD_DECK), "blockfit_hold",
                           inputs={"case.inc": hold_case(header, netlist, vdd)})

@@ -20,10 +20,13 @@ F_LO, F_HI = 1e4, 1e8          # integration band of the jitter row
 STAGES = 5
 
 # settling run, then the ring transient from its state: kicks, injections
-SETTLE_S = 6.0e-9              # the ring's start and the V-to-I from the power-up's bias
+SETTLE_S = 4.0e-9              # the ring's start and the V-to-I from the power-up's bias
 SETTLE_MAX_STEP_S = 5e-12      # at 10 ps trap stalled in a power-up from 0 V at ff_cold
-RESTART_S = 2.0e-9             # the ring's own swing after the restart from the settled state
+RESTART_S = 1.0e-9             # the ring's own swing after the restart from the settled state
 STEADY_V = 0.02                # a node moving less over the settling run's last ns is steady
+# Keep the ring transient's step and the kicks' spacing: at 2 ps and at 2.5 ps the ring starvers' share
+# read 5% low (tt), and kicks 2.618 periods apart read it 18% high, the ring not yet recovered from the
+# kick before.
 MAX_STEP_S = 1.5e-12
 KICKS = 20
 KICK_SPACING = 3.618           # periods between kicks: the fraction walks the kicks through the cycle
@@ -31,8 +34,8 @@ KICK_Q = 1.0e-15               # charge of one kick (C), alternating in sign
 KICK_WIDTH_S = 2e-12
 DRIFT_DEGREE = 6
 INJECT_A = 3.0e-6              # current stepped into iu_vco, then into pd, for df/dV
-INJECT_SETTLE_S = 1.5e-9
-INJECT_WINDOW_S = 1.5e-9
+INJECT_SETTLE_S = 1.0e-9
+INJECT_WINDOW_S = 1.0e-9
 MIN_STEP_V = 1e-4              # a control step must move its node by more than this
 RETURN_FRACTION = 0.2          # share of the iu step that iu_vco may keep in the pd window
 PHASES = 20                    # bias points of the cycle for .noise

@@ -13,7 +13,9 @@ sys.path.insert(0, str(ROOT))
 from akerin import blockfit, ctrl, model, noise, spice, vcochar  # noqa: E402
 
 RATIOS = (12, 13, 14, 15, 16)
-T_COLD = 3.5e-6
+# Run each cold start 0.1 us past the lock time's limit (3 us), so that a lock up to the limit is still
+# followed by the 10 good cycles that make it a lock.
+T_COLD = 3.1e-6
 RC_CASES = ((0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2))
 # Seeded sigma of the pump unit current: the bias block's share, 30 seeds of 12 mV at tt
 # (`signoff sim dev/bias-mismatch.toml spread --corner tt`). The pump's own arrays add to it.
