@@ -235,16 +235,20 @@ def fit_detector(det):
 
 def run_blocks():
     """Run the detector's power-up, its clocked run from the power-up's end, and the hold deck at this
-    corner; return (detector table, hold table, schedule, folders)."""
+    corner, on the cells with their parallel units merged; return (detector table, hold table,
+    schedule, folders)."""
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
+    cells = {vcochar.CELLS: vcochar.merge_units(pathlib.Path(netlist).read_text())}
     deck = pumpchar.read_deck(DETECTOR_DECK)
-    d_up, _ = spice.run(deck, "blockfit_detector_powerup", inputs={"case.inc": detector_case(header, netlist, vdd)})
+    d_up, _ = spice.run(deck, "blockfit_detector_powerup",
+                        inputs={"case.inc": detector_case(header, vcochar.CELLS, vdd), **cells})
     state = pumpchar.last_state(spice.read_table(d_up / "state.tsv"))
-    d_det, _ = spice.run(deck, "blockfit_detector", inputs={"case.inc": detector_case(header, netlist, vdd, state)})
+    d_det, _ = spice.run(deck, "blockfit_detector",
+                         inputs={"case.inc": detector_case(header, vcochar.CELLS, vdd, state), **cells})
     det = spice.read_table(d_det / "detector.txt", ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)"])
     d_hold, _ = spice.run(pumpchar.read_deck(HOLD_DECK), "blockfit_hold",
-                          inputs={"case.inc": hold_case(header, netlist, vdd)})
+                          inputs={"case.inc": hold_case(header, vcochar.CELLS, vdd), **cells})
     hld = spice.read_table(d_hold / "hold.txt", ["time", "i(Vm)"])
     return det, hld, schedule(vdd), (d_det, d_hold)
 

@@ -524,21 +524,27 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
     probe = probe_vco(vco_lines)
     period = 1e-9 / f_ghz
 
+    # Run both transients on the cells with their parallel units merged, which is exact. The .noise
+    # points keep every device apart, because the budget reads each device's noise by its name.
+    merged = vcochar.merge_units(text)
+    cells = {vcochar.CELLS: merged}
+    merged_probe = probe_vco(subckt(merged, "akerin_vco"))
+
     # settle the ring from the power-up's bias
     print(f"# noise: settling run from the power-up's bias, band {band}, vctrl {vctrl:.4f} V, "
           f"{SETTLE_S * 1e9:.0f} ns", flush=True)
     nodes = state_nodes(bias_lines, vco_lines)
-    case = settle_case(header, netlist, probe, vctrl, band, nodes, start)
+    case = settle_case(header, vcochar.CELLS, merged_probe, vctrl, band, nodes, start)
     sfolder, slog = spice.run(SETTLE_DECK.read_text(), f"{name}_settle", allow=(spice.SINGULAR_AT_OP,),
-                              inputs={"case.inc": case})
+                              inputs={"case.inc": case, **cells})
     spice.check_op_log(slog)
     tab = read_state(sfolder / "state.tsv", nodes)
     state, steady = settled(tab, nodes)
 
     # run the ring transient
     print(f"# noise: ring transient from the settled state, {KICKS} kicks", flush=True)
-    case, kicks, win = ring_case(header, netlist, probe, vctrl, band, period, state)
-    folder, _ = spice.run(RING_DECK.read_text(), f"{name}_isf", inputs={"case.inc": case})
+    case, kicks, win = ring_case(header, vcochar.CELLS, merged_probe, vctrl, band, period, state)
+    folder, _ = spice.run(RING_DECK.read_text(), f"{name}_isf", inputs={"case.inc": case, **cells})
     cols = ["time", "v(ck)", "v(r1)", "v(r2)", "v(r3)", "v(r4)", "v(r5)", "v(iu_vco)", "v(pd)"]
     tab = spice.read_table(folder / "isf.tsv", cols)
     t = tab["time"]

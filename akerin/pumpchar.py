@@ -4,7 +4,7 @@ import pathlib
 
 import numpy as np
 
-from akerin import spice
+from akerin import spice, vcochar
 
 IV_DECK = spice.ROOT / "benches" / "pump_iv.sp"
 POWERUP_DECK = spice.ROOT / "benches" / "pump_iv_powerup.sp"
@@ -172,16 +172,17 @@ def dump_spread(errors):
 
 
 def iv(code=3, levels=None, name=None):
-    """Pump up and dn current (positive magnitudes, A) against a forced vctrl at this corner.
+    """Pump up and dn current (positive magnitudes, A) against a forced vctrl at this corner, from the
+    cells with their parallel units merged (akerin.vcochar.merge_units).
 
     Returns {"vctrl": V, "i_up": A, "i_dn": A, "code": code, "run": folder}.
     """
     if not isinstance(code, (int, np.integer)) or not 0 <= code <= 7:
         raise ValueError(f"code must be an integer 0..7, is {code!r}")
     header, netlist = spice.corner_files()
-    text = open(netlist).read().lower()
+    text = open(netlist).read()
     for cell in ("akerin_bias", "akerin_cp"):
-        if f".subckt {cell}" not in text:
+        if f".subckt {cell}" not in text.lower():
             raise spice.SimError(f"the cell netlist has no {cell}: the pump characterisation needs it")
     vdd = float(spice.corner_param("vdd"))
     levels = default_levels(vdd) if levels is None else np.asarray(levels, dtype=float)
@@ -189,8 +190,9 @@ def iv(code=3, levels=None, name=None):
         raise ValueError(f"levels must be a list of voltages: {levels}")
     if np.any(levels < 0) or np.any(levels > vdd):
         raise ValueError(f"levels must lie in 0..vdd ({vdd} V): {levels}")
-    include, windows, path = case_include(levels, int(code), vdd, header, netlist)
-    folder, _ = spice.run(read_deck(path), name or f"pumpchar_code{code}", inputs={"case.inc": include})
+    include, windows, path = case_include(levels, int(code), vdd, header, vcochar.CELLS)
+    folder, _ = spice.run(read_deck(path), name or f"pumpchar_code{code}",
+                          inputs={"case.inc": include, vcochar.CELLS: vcochar.merge_units(text)})
     tab = spice.read_table(folder / "iv.tsv", ["time", "i(Vvc)"])
     i_up, i_dn = currents(tab, windows, levels)
     return {"vctrl": levels, "i_up": i_up, "i_dn": i_dn, "code": int(code), "run": folder}

@@ -41,6 +41,8 @@ Cwl3 fbl3 0 {cwire}
 
 .options method=trap
 .tran {tstep} {tstop} 0 {tmax}
+* Keep only the vectors written below, so that no step stores the whole circuit.
+.save v(ck) v(fb) v(mc) v(p) v(xps.q2) i(Vdp) i(Vds) i(Vdk)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -57,6 +57,7 @@ if powerup eq 1
   tran 10p $&tstop $&tstart $&tmax uic
   wrdata state.tsv all
 else
+  save v(ref) v(fb) v(up) v(dn)
   tran 1p $&tstop $&tstart $&tmax
   wrdata detector.txt v(ref) v(fb) v(up) v(dn)
 end

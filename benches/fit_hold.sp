@@ -26,6 +26,8 @@ xlpf vdd 0 vh vmid hold holdb akerin_lpf
 
 .options method=trap
 .tran 1p {tstop} 0 {tmax} uic
+* Keep only the vector written below, so that no step stores the whole circuit.
+.save i(Vm)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -46,6 +46,8 @@ Cckm  ckm 0 1f
 * Restart with uic from the .ic of every node, because uic starts a node without one at 0 V.
 .options method=trap
 .tran 1p {tstop} 0 {tmax} uic
+* Keep only the vectors written below, so that no step stores the whole circuit.
+.save v(ck) v(r1) v(r2) v(r3) v(r4) v(r5) v(iu_vco) v(pd)
 .control
 set wr_singlescale
 set wr_vecnames

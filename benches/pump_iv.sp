@@ -45,6 +45,8 @@ Nvcd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=16
 * Set chgtol far under its 1e-14 C default: a node here holds about 1e-16 C.
 .options method=trap chgtol=1e-16
 .tran 1p {tstop} 0 {tmax} uic
+* Keep only the vectors written below, so that no step stores the whole circuit.
+.save i(Vvc) v(vctrl) v(iu_cp) v(xcp.dump)
 .control
 set wr_singlescale
 set wr_vecnames
