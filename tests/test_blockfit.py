@@ -1,6 +1,7 @@
 """Known-answer tests of the model's block fits (akerin.blockfit) on synthetic tables, and of the block
 runs' case includes and committed decks."""
 
+import pathlib
 import re
 
 import numpy as np
@@ -265,3 +266,47 @@ def test_a_garbled_deck_fails(tmp_path, text):
 def test_a_missing_deck_fails(tmp_path):
     with pytest.raises(spice.SimError, match="missing deck"):
         pumpchar.read_deck(tmp_path / "none.sp")
+
+
+NETLIST = """.subckt akerin_bias vdd vss en
+N1 a en vss vss nmos_lvt l=20n nfin=2
+N2 a en vss vss nmos_lvt l=20n nfin=2
+.ends akerin_bias
+.subckt akerin_cp vdd vss up
+N3 b up vdd vdd pmos_lvt l=20n nfin=3
+.ends akerin_cp
+"""
+
+
+def corner(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "net.spice").write_text(NETLIST)
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "net.spice"),
+                        ("VDD", VDD), ("RSPREAD", 1.0), ("CSPREAD", 1.0)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+
+def test_block_runs_read_the_cells_with_their_units_merged(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path)
+    runs = {}
+
+    def run(deck, name, inputs=None, **kw):
+        runs[name] = inputs
+        return tmp_path, ""
+    tab, s = detector_table(30 * PS, 25 * PS, 40 * PS)
+    tables = {"state.tsv": {"time": np.array([0.0, 1.0]), **{f"v({n})": np.array([0.1, 0.2]) for n in
+                                                                ("vbn", "iu_cp", "xcp.vpb", "xcp.dump")}},
+              "detector.txt": tab, "hold.txt": {"time": np.array([0.0]), "i(Vm)": np.array([0.0])},
+              "iv.tsv": {"time": np.array([0.0]), "i(Vvc)": np.array([0.0])}}
+    monkeypatch.setattr(blockfit.spice, "run", run)
+    monkeypatch.setattr(blockfit.spice, "read_table", lambda path, names=None: tables[pathlib.Path(path).name])
+    monkeypatch.setattr(pumpchar, "currents", lambda tab, w, levels: (levels, levels))
+    blockfit.run_blocks()
+    pumpchar.iv(code=3)
+    assert sorted(runs) == ["blockfit_detector", "blockfit_detector_powerup", "blockfit_hold", "pumpchar_code3"]
+    for name, inputs in runs.items():
+        cells = inputs["cells.spice"]
+        assert "N1 a en vss vss nmos_lvt l=20n nfin=2 m=2" in cells and "N2 " not in cells, name
+        assert ".include cells.spice" in inputs["case.inc"].splitlines(), name
+    # the clocked run starts from the power-up's last row
+    assert ".ic v(vbn)=0.2" in runs["blockfit_detector"]["case.inc"].splitlines()

@@ -95,22 +95,44 @@ it is and then stops, because a loop whose margin is not positive voids the rest
 bench also prints fc and pm at ±3σ of Icp and at pump codes 2 and 5, as notes that no row judges, with
 Icp scaled as (code + 1) I_u from the fit at code 3.
 
+The `loopgain` bench (`benches/loopgain.py`) takes the same equations at N = 16 with no model run and
+no cold start, so that a change in a block that moves the loop's gain shows at every corner in under a
+minute. It runs bands 4 to 7 at vmid and 0.45 V after a power-up with the ring parked, and takes the
+band the search would keep from their frequencies at vmid: of the two bands around N × fref, the one
+whose 64-cycle count lies nearer 64, unless only the other passes the search's limits (read from
+`rtl/akerin_bandcal.sv`). The lock point and Kvco come from that band's straight line between vmid and
+0.45 V (or 0.20 V and vmid, in a second run, when the target lies under vmid), Icp from the pump's run
+over 0.20 to 0.45 V at code 3, R, C1 and C2 from the filter's AC run, and tau_vi from the ring run's
+one step of vctrl inside a band. Its figures lie within 1.1% (bandwidth) and 0.2° of the model bench's
+at N = 16 and the corner's R and C:
+
+| corner | loopgain bw_mhz, pm_deg | model bench bw_mhz, pm_deg (N = 16) |
+|---|---|---|
+| tt | 7.488, 64.47 | 7.499, 64.45 |
+| ss_hot | 7.041, 64.39 | 7.115, 64.26 |
+
+The figures are from `signoff sim signoff/akerin.toml loopgain` and `signoff sim signoff/akerin.toml
+model` at each corner on commit f0b7ebc (schematic blocks, linearised loop).
+
 ## Parameters
 
 Each parameter comes from a block run at the bench's own corner, all on the schematics, and the bench
-prints each with its run.
+prints each with its run. The block runs and the noise budget's two transients read the cells with each
+group of identical parallel transistors as one instance with m = its count (`akerin.vcochar.merge_units`),
+which is exact. The .noise points keep every device apart, because the budget reads each device's noise
+by its name.
 
 | name | what | block run |
 |---|---|---|
 | ring table | f at 0.20 V, vmid and 0.45 V in every band, and vmid | `akerin.vcochar.measure` with the bias, VCO, prescaler and selector loads |
 | `tau_vi` | V-to-I pole | the same run, fitted on the ring's periods (median of 16) after each step of vctrl inside a band |
 | `pump` | Iup and Idn against vctrl, code 3, 0.05 V to vdd − 0.05 V | `akerin.pumpchar.iv` with the bias and pump, up and then dn held on |
-| `t_up`, `t_dn` | ref to up and fb to dn, less half the edge | detector run of the bias, detector and pump as its load, seven reference cycles with fb at 0 and ±60 ps |
+| `t_up`, `t_dn` | ref to up and fb to dn, less half the edge | detector run of the bias, detector and pump as its load: a 30 ns power-up with the clocks low, then seven 1 GHz cycles with fb at 0 and ±60 ps from the power-up's end |
 | `t_rst` | reset delay that gives the measured up and dn pulse with coincident edges | the same run |
 | `t_edge` | 20–80 % rise time of up and dn, divided by 0.6 | the same run |
 | `hold`, `vmid_hold` | hold path current against vctrl, and where it crosses zero | hold run of the bias and filter, vctrl forced at eleven levels, ammeter at vmid |
 | `r`, `c1`, `c2` | filter | AC run of the filter with its hold gate off |
-| `t_div` | ring edge to fb edge | `akerin.divchar` with the prescaler and swallow counter, N = 16 at 5 GHz (the loop bench takes its N = 12..16 run instead) |
+| `t_div` | ring edge to fb edge | `akerin.divchar` with the prescaler and swallow counter, N = 16 at 5 GHz over four fb periods (the loop bench takes its N = 12..16 run instead) |
 
 ## Measurement conventions
 
