@@ -24,7 +24,8 @@ BANDCAL = ROOT / "rtl" / "akerin_bandcal.sv"
 def search_limits(path=BANDCAL):
     """(window length, lowest and highest count that pass) of the band search's long count."""
     long_cyc = rtlconst.read("LONG_CYC", path)
-    return long_cyc, long_cyc - rtlconst.read("SLOW_ERR_MAX", path), long_cyc + rtlconst.read("FAST_ERR_MAX", path)
+    slow, fast = rtlconst.read("SLOW_ERR_MAX", path), rtlconst.read("FAST_ERR_MAX", path)
+    return long_cyc, long_cyc - slow, long_cyc + fast
 
 
 def select_band(f_vmid, f_target, limits=None):
