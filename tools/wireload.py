@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import runsets as rs  # noqa: E402
 
 # longest first, so that the last runs to finish are short ones
-BENCHES = ["loop", "detector", "model", "buffer", "pump", "vco", "selector", "hold", "selstop"]
+BENCHES = ["loop", "detector", "model", "buffer", "pump", "vco", "loopgain", "selector", "hold", "selstop"]
 # The logic and rtl benches run their rows at typical only and hold no analog net, and the flow is not
 # a bench of this configuration, so their rows have no corners to load.
 NO_CORNERS = {"logic", "rtl", "flow"}
