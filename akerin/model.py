@@ -352,9 +352,9 @@ def edge_errors(ref_edges, fb_edges):
     return measure.phase_errors(ref_edges, fb_edges, with_times=True)
 
 
-def _run(deck, name):
+def _run(deck, name, inputs=None):
     t0 = time.time()
-    d, log = spice.run(deck, name, osdi=[osdi_path()])
+    d, log = spice.run(deck, name, osdi=[osdi_path()], inputs=inputs)
     return d, log, time.time() - t0
 
 
@@ -485,22 +485,27 @@ def cal_logic(sim="verilator", t_release=T_RELEASE):
 
 def cold_start(vco_table, params, ratio=16, t_stop=3.5e-6, name="model_cold", logic=None,
                logic_kind="the RTL band search", events=("cal_done", "cal_fail"), divider=True,
-               t_release=T_RELEASE):
+               t_release=T_RELEASE, square=False, t_max=4e-12):
     """Cold start: filter at 0 V, reset released at t_release, the logic's band search with the loop
     open (hold = 1, pump off), then the loop closes and locks.
 
     logic: XSPICE text of the logic (default the band search through d_cosim, Verilator). When events
-    holds "locked", the lock flag's last rise counts in the lock time. Returns band, cal_fail,
+    holds "locked", the lock flag's last rise counts in the lock time. square=True runs the event deck
+    at the maximum step t_max, which the logic's d_cosim delay must exceed. Returns band, cal_fail,
     vctrl_lock_v, lock_time_us (from the reset release), locked, t and phase_error, t_close (hold
     falls), t_hold (hold first high), t_count (the first count: t_hold + the RTL's FIRST_COUNT_CYC),
     hold_error_mv, band_events, t_slow and vctrl, run, seconds.
     """
+    # The default band search has a 10 ps d_cosim delay, which the event deck's steps would exceed.
+    if square and logic is None:
+        raise ValueError("the event deck needs the caller's logic text, with a d_cosim delay above t_max")
     fit = fit_vco(vco_table)
     edges = 1e-9 + TREF * np.arange(int((t_stop - 1e-9) / TREF) + 1)
     text = cal_logic("verilator", t_release) if logic is None else logic
     deck = build_deck(fit, params, ratio, edges, t_stop, 0.0, text, logic_kind,
-                      f"cold start, N = {ratio}, {logic_kind}", events=events, divider=divider)
-    d, _, secs = _run(deck, name)
+                      f"cold start, N = {ratio}, {logic_kind}", events=events, divider=divider,
+                      t_max=t_max, square=square)
+    d, _, secs = _run(deck, name, inputs={REF_FILE: ref_source(edges, t_stop)} if square else None)
     tb, bits = read_bus_events(d / "band_events.txt", 3)
     codes = bits[:, 0] * 4 + bits[:, 1] * 2 + bits[:, 2]
     th, vh = read_events(d / "hold_events.txt")

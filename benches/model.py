@@ -16,6 +16,10 @@ RATIOS = (12, 13, 14, 15, 16)
 # Run each cold start 0.1 us past the lock time's limit (3 us), so that a lock up to the limit is still
 # followed by the 10 good cycles that make it a lock.
 T_COLD = 3.1e-6
+# The cold starts run the event deck with the logic's own 10 ps d_cosim delay: a longer one delays every
+# band, en and hold change and moves the phase at which the loop closes. d_cosim cuts any step longer
+# than its delay, so the maximum step stays under it.
+T_MAX = 9e-12
 RC_CASES = ((0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2))
 # Seeded sigma of the pump unit current: the bias block's share, 30 seeds of 12 mV at tt
 # (`signoff sim dev/bias-mismatch.toml spread --corner tt`). The pump's own arrays add to it.
@@ -74,7 +78,8 @@ def cold(table, params, ratio):
         ctrl.set_scenario("power_up_n", ratio=ratio)
     res = model.cold_start(table, params, ratio=ratio, t_stop=T_COLD, name=f"model_cold_n{ratio}",
                            logic=ctrl.logic_text(params["t_div"]), logic_kind="the whole logic (d_cosim)",
-                           events=("locked", "cal_fail"), divider=False, t_release=ctrl.T_RELEASE)
+                           events=("locked", "cal_fail"), divider=False, t_release=ctrl.T_RELEASE,
+                           square=True, t_max=T_MAX)
     print(f"# N = {ratio}: band {res['band']} (cal_fail {res['cal_fail']}), hold falls at "
           f"{(res['t_close'] - res['t_release']) * 1e6:.3f} us, locked {res['locked']}, "
           f"lock point {res['vctrl_lock_v']:.4f} V, run to {res['t_slow'][-1] * 1e6:.3f} us in "
@@ -82,9 +87,12 @@ def cold(table, params, ratio):
     return check_cold(res, ratio)
 
 
-def cold_starts(table, params, ratios=RATIOS, start=cold):
-    """Every ratio's cold start, side by side: each in a process of its own, which sets its own driver
-    scenario and runs one single-threaded ngspice in its own folder. The first failure is raised."""
+def cold_starts(table, params, ratios=RATIOS, start=cold, side_by_side=True):
+    """Every ratio's cold start, the first failure raised. Side by side, each runs in a process of its
+    own, which sets its own driver scenario and runs one single-threaded ngspice in its own folder;
+    otherwise they run one after another in this process."""
+    if not side_by_side:
+        return {n: start(table, params, n) for n in ratios}
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(len(ratios), mp_context=context) as pool:
         futures = {n: pool.submit(start, table, params, n) for n in ratios}
@@ -154,8 +162,9 @@ def main():
     corner = spice.corner_param("corner", "?")
     table, params, _, _ = characterise()
     src = f"model fitted at {corner} to this bench's block runs"
-    # Run the cold starts together, so that the bench's wall time is the longest of them.
-    colds = cold_starts(table, params)
+    # Run the cold starts in turn: each takes seconds in the event deck, so five processes side by
+    # side would save little wall time and load the machine that the other benches share.
+    colds = cold_starts(table, params, side_by_side=False)
     runs = {}
     for n in RATIOS:
         res = colds[n]

@@ -1,6 +1,10 @@
 """Tests of akerin/model.py: the tuning fit, the event readers, the lock figures, the hold error, the
-loop gain, and one short ngspice run of the model (a phase step must read +step first, and decay)."""
+loop gain, and one short ngspice run of the model (a phase step must read +step first, and decay); the
+event deck's cold start and the model bench's cold starts."""
 
+import importlib.util
+import os
+import pathlib
 import shutil
 
 import numpy as np
@@ -337,3 +341,79 @@ def test_square_ring_follows_the_smooth_ring(tmp_path, monkeypatch):
     # within 2.4 ps when written, over a pull-in of 367 ps
     assert np.max(np.abs(square - smooth)) < 5.0
     assert np.max(np.abs(square[-20:] - smooth[-20:])) < 1.5
+
+
+# cold starts in the event deck
+
+class Captured(Exception):
+    """Stops a run at its deck, before ngspice."""
+
+
+def test_cold_start_event_deck_gets_its_step_and_reference_file(monkeypatch):
+    seen = {}
+
+    def capture(deck, name, inputs=None):
+        seen.update(deck=deck, inputs=inputs)
+        raise Captured
+
+    monkeypatch.setattr(model, "_run", capture)
+    tab, p = model.dev_table(0.7), model.first_cut(TT)
+    with pytest.raises(Captured):
+        model.cold_start(tab, p, t_stop=0.5e-6, logic="* logic", square=True, t_max=9e-12)
+    assert "square=1 tstep=8.55e-12" in seen["deck"] and ".tran 1e-09 5e-07 0 9e-12 uic" in seen["deck"]
+    rises = [t for t, state in _source_lines(seen["inputs"][model.REF_FILE]) if state == "1s"]
+    assert rises[0] == pytest.approx(1e-9) and len(rises) == 156
+    assert np.diff(rises) == pytest.approx(np.full(155, model.TREF))
+    # the smooth deck reads no file
+    with pytest.raises(Captured):
+        model.cold_start(tab, p, t_stop=0.5e-6, logic="* logic")
+    assert seen["inputs"] is None and "Cck ck 0 1p" in seen["deck"] and " 0 4e-12 uic" in seen["deck"]
+
+
+def test_cold_start_event_deck_refuses_the_default_band_search():
+    with pytest.raises(ValueError, match="d_cosim delay"):
+        model.cold_start(model.dev_table(0.7), model.first_cut(TT), square=True)
+
+
+def _model_bench():
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench_under_test", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_model_bench_cold_start_step_stays_under_the_cosim_delay(monkeypatch):
+    mb = _model_bench()
+    seen = {}
+
+    def capture(table, params, **args):
+        seen.update(args)
+        raise Captured
+
+    monkeypatch.setattr(mb.model, "cold_start", capture)
+    monkeypatch.setattr(mb.ctrl, "lib", lambda: pathlib.Path("/nonexistent/akerin_ctrl_cosim.so"))
+    monkeypatch.setattr(mb.ctrl, "set_scenario", lambda name, **args: None)
+    with pytest.raises(Captured):
+        mb.cold({}, {"t_div": 50e-12}, 14)
+    assert seen["square"] and seen["t_max"] == mb.T_MAX < mb.ctrl.COSIM_DELAY
+    assert f"delay={mb.ctrl.COSIM_DELAY:.4g}" in seen["logic"]
+
+
+def test_model_bench_cold_starts_in_turn_keep_order_and_stop_at_a_failure():
+    mb = _model_bench()
+    ran = []
+
+    def start(table, params, n):
+        ran.append(n)
+        if params.get("fail_at") == n:
+            raise mb.Stop(f"N = {n}: made-up failure")
+        return {"ratio": n, "pid": os.getpid()}
+
+    out = mb.cold_starts({}, {}, ratios=(16, 12, 14), start=start, side_by_side=False)
+    assert list(out) == [16, 12, 14]
+    assert all(out[n]["ratio"] == n and out[n]["pid"] == os.getpid() for n in out)
+    ran.clear()
+    with pytest.raises(mb.Stop, match="N = 14"):
+        mb.cold_starts({}, {"fail_at": 14}, ratios=(12, 14, 16), start=start, side_by_side=False)
+    assert ran == [12, 14]
