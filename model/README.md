@@ -40,7 +40,7 @@ stp = model.step(table, params, band=cold["band"], vctrl0=cold["vctrl_lock_v"], 
 
 | function | what it runs | what it returns |
 |---|---|---|
-| `cold_start` | the filter at 0 V, rst_n released at 3.5 ns, then the logic. The default logic is the band search alone. The benches pass the whole logic from `akerin.ctrl.logic_text` with `divider=False` | `band`, `cal_fail`, `locked`, `vctrl_lock_v`, `lock_time_us`, `hold_error_mv`, the phase error of every cycle and the vctrl waveform |
+| `cold_start` | the filter at 0 V, rst_n released at 3.5 ns, then the logic. The default logic is the band search alone. The benches pass the whole logic from `akerin.ctrl.logic_text` with `divider=False`, and the model bench runs it in the event deck (`square=True`, below) | `band`, `cal_fail`, `locked`, `vctrl_lock_v`, `lock_time_us`, `hold_error_mv`, the phase error of every cycle and the vctrl waveform |
 | `step` | a fixed band from lock, with every reference edge `step_ps` early of the free fb edge for `cycles` reference cycles. The free edges come from a pre-run with the pump off | the phase error of every cycle, the first of which reads +step_ps, and the vctrl waveform |
 | `closed` | a fixed band closed from t = 0 at any starting vctrl | as `cold_start`, with the lock time from t = 0 |
 | `loop_gain` | the linearised loop at a band's lock point (below), with no simulation | `bw_mhz` (fc), `pm_deg`, `kvco_ghz_per_v`, `icp` and `stable` |
@@ -77,6 +77,42 @@ The detector is two XSPICE `d_dff` with data high. up is clocked by ref after `t
 (t_up + t_dn)/2. up and dn reach the pump through `dac_bridge` with `t_edge` ramps. The divider is
 `d_fdiv` with N = ratio and `t_div`, unless the logic text brings its own divider
 (`build_deck(..., divider=False)`).
+
+### The event deck
+
+`build_deck(..., square=True)` gives the event deck, which has the same equations and fitted values
+and differs in where ngspice places its time points. The ring's output is square, and every step is
+bound to end just past the ring's next edge.
+
+    x       = phi + phi0
+    ck      = vdd when frac(x) < 1/2, else 0
+    rest    = (1/2 − frac(x)) / f  or  (1 − frac(x)) / f      time to the next edge
+    h      <= rest / max(1, ceil(rest/tstep − 0.01)) + tland  tstep = 0.95 t_max, tland = 0.1 ps
+
+The time to the edge is cut into equal steps, so the bound never shrinks from one point to the next,
+which would make ngspice reject the point. The reference is a `d_source` reading digital edges from
+`ref.txt` (`ref_source`: rising at each listed edge, falling half a period later), which the run is
+given as an input file. `cold_start(..., square=True)` takes the caller's logic text only, not the
+default band search. up and dn reach the pump through a 1 Ω, 1 pF node after their `dac_bridge`,
+because ngspice takes a backward Euler step where each pump ramp starts. The node makes the step
+control shorten that step, which would otherwise add charge to whichever pulse starts first.
+
+d_cosim cuts any step that ends more than its delay after a logic output, and a cut step that ngspice
+then rejects leaves the logic ahead of the analog side, which fails the run. The maximum step t_max
+must therefore stay under the logic's d_cosim delay, and that delay under `t_div` (fb's own buffer
+takes the rest).
+
+| run | deck | maximum step | d_cosim delay |
+|---|---|---|---|
+| model bench cold starts (also the loop bench's N = 16 cold start) | event | 9 ps | 10 ps |
+| logic bench | event | 36 ps | 40 ps |
+| `step`, `closed` and `make model-check` (fixed logic levels) | smooth | 4 ps | none |
+
+The model bench keeps the 10 ps delay of the smooth deck. A longer delay moves every band, en and
+hold change of the logic, so the loop closes at another phase and its lock time can move by a whole
+lock window. A 40 ps delay would also exceed `t_div` at ff_cold (39.6 ps).
+
+### Loop gain
 
 `loop_gain` takes the linearised loop at a band's lock point.
 
@@ -161,8 +197,24 @@ never returns a zero or an empty answer in place of a measurement.
 
 ## Limits of the model
 
-- Edges reach XSPICE at the first time point after the crossing. A 1 Ω, 1 pF node on the ring's output
-  makes the step control place a time point on every edge, which keeps that error near ±0.5 ps.
+- Edges reach XSPICE at the first time point after the crossing. In the smooth deck a 1 Ω, 1 pF node
+  on the ring's output makes the step control place a time point on every edge, which keeps that error
+  near ±0.5 ps, and the phase error in lock scatters by 1 to 3 ps about its mean. In the event deck
+  each edge reaches XSPICE 0.1 ps late and the error in lock is steady. The closed loop of
+  `tests/test_model.py` (made-up table and first-cut values, band 6, N = 16, pulled in over 367 ps)
+  follows a run of the smooth deck at a 1 ps maximum step within 0.69 ps in the event deck at 9 ps or
+  36 ps, and within 2.46 ps in the smooth deck at 4 ps (model, run through `build_deck` on 6b6295b).
+- The lock detector samples a toggle of the fb domain on the ref edge, and in lock the two edges lie
+  within a picosecond or two. The smooth deck's scatter can put fb ahead of ref at that sample, and the
+  flag then rises one reference cycle (3.2 ns) earlier than in the event deck (tt at N = 13, ff_cold
+  at N = 14 and 15). A change of the logic's output timing
+  moves the phase at which the loop closes, and the flag can then rise a whole 32-cycle window
+  (102.4 ns) earlier or later. A 30 ps d_cosim delay in place of 10 ps did so at ss_hot, N = 14 and 16.
+- `lock_time_us` is set by the lock flag. In the model bench's runs at tt, ss_hot and ff_cold on
+  6b6295b the last cycle with a phase error over 30 ps came 0.86 to 1.27 µs before the flag's last
+  rise. The error falls through 30 ps at 0.8 to 4.6 ps a cycle, so the event deck's sub-picosecond
+  error can move that cycle by a cycle or two (it moved by 0 to 2 against the smooth deck) and leaves
+  the figure where the flag puts it.
 - The ring follows vctrl through one pole. The band bits blend two curves for the 20 ps they take to
   move.
 - The pump is its DC current against vctrl, with no charge sharing or switching transient beyond the
