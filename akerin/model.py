@@ -496,7 +496,8 @@ def cold_start(vco_table, params, ratio=16, t_stop=3.5e-6, name="model_cold", lo
     falls), t_hold (hold first high), t_count (the first count: t_hold + the RTL's FIRST_COUNT_CYC),
     hold_error_mv, band_events, t_slow and vctrl, run, seconds.
     """
-    # The default band search has a 10 ps d_cosim delay, which the event deck's steps would exceed.
+    # Keep the default band search to the smooth deck: its template fixes its own d_cosim delay, which
+    # can't be checked against t_max here.
     if square and logic is None:
         raise ValueError("the event deck needs the caller's logic text, with a d_cosim delay above t_max")
     fit = fit_vco(vco_table)
