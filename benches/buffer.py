@@ -96,9 +96,9 @@ def driven_nodes(deck_text):
     return {ln.split()[1].lower() for ln in deck_text.splitlines() if ln[:1] in ("V", "v")}
 
 
-def held_ics(start, hold):
+def held_ics(start, hold, deck=DECK):
     """.ic lines for the nodes of start that hold(name) keeps and no source of the deck drives."""
-    driven = driven_nodes(DECK.read_text())
+    driven = driven_nodes(deck.read_text())
     return "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(start.items()) if hold(n) and n not in driven)
 
 

@@ -158,3 +158,159 @@ def test_end_time_counts_from_the_first_ref_fall_after_sel_vco():
     tail = 7.25 * stop.T_REF + stop.LAG_MAX
     assert stop.end_time(fall - 50 * PS) == pytest.approx(fall + tail)
     assert stop.end_time(fall + 50 * PS) == pytest.approx(fall + stop.T_REF + tail)
+
+
+def test_ref_start_level_and_next_edge():
+    high, delay = stop.ref_start(0.5 * NS, 0.0)
+    assert high and delay == pytest.approx(1.1 * NS)
+    high, delay = stop.ref_start(2.0 * NS, 0.0)
+    assert not high and delay == pytest.approx(1.2 * NS)
+    high, delay = stop.ref_start(-0.7 * NS, 0.0)
+    assert not high and delay == pytest.approx(0.7 * NS)
+    assert stop.ref_source(0.5 * NS, 0.0)[:2] == ("{vdd}", "0")
+    assert stop.ref_source(2.0 * NS, 0.0)[:2] == ("0", "{vdd}")
+
+
+def test_ref_start_inside_an_edge_fails():
+    for t in (5 * PS, 1.61 * NS, 3.21 * NS):
+        with pytest.raises(ValueError):
+            stop.ref_start(t, 0.0)
+
+
+def test_quiet_start_skips_edges():
+    assert stop.quiet_start(1.0 * NS, 0.0) == pytest.approx(1.0 * NS)
+    assert stop.quiet_start(1.65 * NS, 0.0) == pytest.approx(1.75 * NS)
+    assert stop.quiet_start(1.59 * NS, 0.0) == pytest.approx(1.75 * NS)
+    assert stop.quiet_start(3.25 * NS, 0.0) == pytest.approx(3.35 * NS)
+
+
+def test_tail_starts_at_rest_away_from_ref_edges():
+    for _, _, delay in stop.CASES:
+        t_sel0 = stop.stop_time() + delay
+        t_tail = stop.tail_start(t_sel0)
+        assert t_tail >= max(stop.stop_time(), t_sel0) + stop.T_PARKED
+        stop.ref_start(t_tail, stop.T_REF0 - stop.T_REF / 2)
+        assert t_tail < stop.end_time(t_sel0) - 3 * stop.T_REF
+
+
+def test_tail_case_holds_every_free_node():
+    start = {"ref": 0.7, "rsts": 0.7, "xsel.en_ref": 0.69, "out": 0.01, "cki": 0.0}
+    text = stop.case("h.spice", "c.spice", "high", 0.5 * NS, start)
+    ics = [ln for ln in text.splitlines() if ln.startswith(".ic")]
+    assert ics == [".ic v(out)=0.01", ".ic v(ref)=0.7", ".ic v(xsel.en_ref)=0.69"]
+    assert stop.TAIL_OPTIONS in text
+    t_sel0 = stop.stop_time() + 0.5 * NS
+    t_stop = float(text.split("tstop=")[1].split()[0])
+    assert t_stop == pytest.approx(stop.end_time(t_sel0) - stop.tail_start(t_sel0), rel=1e-5)
+    assert f"tmax={stop.T_TAIL_MAX:.1e}" in text
+    first = stop.case("h.spice", "c.spice", "high", 0.5 * NS)
+    assert ".ic" not in first and stop.TAIL_OPTIONS not in first
+    assert float(first.split("tstop=")[1].split()[0]) == pytest.approx(stop.tail_start(t_sel0), rel=1e-6)
+
+
+def _piece(t0, t1, n, level):
+    t = np.linspace(t0, t1, n)
+    tab = {"time": t}
+    for name in stop.COLUMNS[1:]:
+        tab[name] = np.full(n, level)
+    return tab
+
+
+def test_stitch_shifts_the_tail_and_drops_its_first_point():
+    first = _piece(0.0, 2 * NS, 5, 0.1)
+    tail = _piece(0.0, 1 * NS, 3, 0.6)
+    tab = stop.stitch(first, tail, 2 * NS)
+    assert np.allclose(tab["time"], [0, 0.5 * NS, 1 * NS, 1.5 * NS, 2 * NS, 2.5 * NS, 3 * NS])
+    assert np.allclose(tab["v(out)"], [0.1] * 5 + [0.6] * 2)
+
+
+def test_stitch_fails_on_a_gap_or_garbled_part():
+    first = _piece(0.0, 2 * NS, 5, 0.1)
+    with pytest.raises(ValueError):
+        stop.stitch(first, _piece(0.0, 1 * NS, 3, 0.6), 2.5 * NS)
+    with pytest.raises(ValueError):
+        stop.stitch(first, _piece(0.1 * NS, 1 * NS, 3, 0.6), 2 * NS)
+    tail = _piece(0.0, 1 * NS, 3, 0.6)
+    del tail["v(xsel.release)"]
+    with pytest.raises(ValueError):
+        stop.stitch(first, tail, 2 * NS)
+
+
+def test_ring_timing_and_end():
+    t_sel, r_en, t_shared = stop.ring_timing()
+    assert stop.EN_WAIT_CYC >= 2
+    assert t_sel == pytest.approx(stop.T_REF1 + stop.LAUNCH)
+    assert r_en - (t_sel - stop.LAUNCH) == pytest.approx(stop.EN_WAIT_CYC * stop.T_REF)
+    assert t_shared == pytest.approx(r_en - stop.T_LEAD)
+    assert stop.ring_end() == pytest.approx(r_en + 2.25 * stop.T_REF + stop.LAG_MAX)
+    t_sel, r_en0, _ = stop.ring_timing(0)
+    assert r_en0 == pytest.approx(r_en) and t_sel == pytest.approx(r_en + stop.LAUNCH)
+    assert stop.ring_end(0) == pytest.approx(r_en + 8.25 * stop.T_REF + stop.LAG_MAX)
+    assert stop.first_part_length(0.1 * NS) == pytest.approx(stop.T_LEAD + stop.LAUNCH + 0.1 * NS + stop.T_STOPPED)
+
+
+def test_ring_tail_starts_with_ref_steady():
+    _, _, t_shared = stop.ring_timing()
+    for phase in np.linspace(0.0, 0.2 * NS, 9):
+        stop.ref_start(t_shared + stop.first_part_length(phase), stop.T_REF1)
+    stop.ref_start(t_shared, stop.T_REF1)
+
+
+def test_wait_is_checked_against_the_logic(tmp_path):
+    assert stop.check_wait() >= stop.EN_WAIT_CYC
+    pkg = tmp_path / "pkg.sv"
+    pkg.write_text("localparam int unsigned STOP_WAIT_CYC = 3;\n")
+    assert stop.check_wait(pkg, 2) == 3
+    assert stop.check_wait(pkg, 3) == 3
+    with pytest.raises(stop.spice.SimError):
+        stop.check_wait(pkg, 4)
+    with pytest.raises(stop.spice.SimError):
+        stop.check_wait(pkg, 1)
+    pkg.write_text("localparam int unsigned STOP_WAIT_CYC = ;\n")
+    with pytest.raises(ValueError):
+        stop.check_wait(pkg, 2)
+    with pytest.raises(ValueError):
+        stop.check_wait(tmp_path / "none.sv", 2)
+
+
+def _ck(pulses, t_end=2 * NS):
+    """0/VDD ck with the given (start, width) high pulses."""
+    v = np.zeros_like(T)
+    for a, w in pulses:
+        v[(T >= a) & (T < a + w)] = VDD
+    return T[T <= t_end], v[T <= t_end]
+
+
+def test_ck_stop_counts_rises_and_finds_the_cut_pulse():
+    t, ck = _ck([(0.1 * NS, 100 * PS), (0.3 * NS, 100 * PS), (0.5 * NS, 30 * PS)])
+    rises, last, shortest = stop.ck_stop(t, ck, VDD, 0.45 * NS)
+    assert rises == 3
+    assert last == pytest.approx(30 * PS, abs=2 * PS)
+    assert shortest == pytest.approx(30 * PS, abs=2 * PS)
+    t, ck = _ck([(0.1 * NS, 100 * PS), (0.3 * NS, 170 * PS)])
+    rises, last, shortest = stop.ck_stop(t, ck, VDD, 0.25 * NS)
+    assert rises == 2 and last == pytest.approx(170 * PS, abs=2 * PS)
+    assert shortest == pytest.approx(170 * PS, abs=2 * PS)
+
+
+def test_ck_stop_shortest_in_either_order():
+    for first, second in ((40, 90), (90, 40)):
+        t, ck = _ck([(0.3 * NS, first * PS), (0.6 * NS, second * PS)])
+        assert stop.ck_stop(t, ck, VDD, 0.25 * NS)[2] == pytest.approx(40 * PS, abs=2 * PS)
+
+
+def test_ck_stop_garbled_fails():
+    t, ck = _ck([(0.1 * NS, 100 * PS)])
+    ck[10] = np.nan
+    with pytest.raises(ValueError):
+        stop.ck_stop(t, ck, VDD, 0.0)
+
+
+def test_bisect_bounds_finds_the_rise_of_the_count():
+    ph = [0.0, 50 * PS, 100 * PS, 150 * PS]
+    assert stop.bisect_bounds(ph, [1, 1, 1, 2], 200 * PS) == (100 * PS, 150 * PS)
+    assert stop.bisect_bounds(ph, [1, 2, 2, 2], 200 * PS) == (0.0, 50 * PS)
+    assert stop.bisect_bounds(ph, [1, 1, 1, 1], 200 * PS) == (150 * PS, 200 * PS)
+    assert stop.bisect_bounds([150 * PS, 0.0, 100 * PS, 50 * PS], [2, 1, 1, 1], 200 * PS) == (100 * PS, 150 * PS)
+    with pytest.raises(ValueError):
+        stop.bisect_bounds([0.0], [1], 200 * PS)
