@@ -22,7 +22,7 @@ T_REF0 = 0.3e-9       # first ref rise
 T_CK0 = 0.35e-9       # first ck rise
 T_RST = 1.0e-9        # rst_n released
 T_SEL0 = 2.0e-9       # first select edge
-T_SLOT = 7.725e-9     # one handover: 2.41 ref and 38.625 ck periods, so each select edge meets new phases
+T_SLOT = 7.325e-9     # one handover: 2.28 ref and 36.625 ck periods, so each select edge meets new phases
 # handovers, alternately bypass->VCO and VCO->bypass
 # Eight meet all eight 25 ps phases of ck, four each way; more would repeat them.
 N_HAND = 8
@@ -100,6 +100,28 @@ def handover(t, w, vdd, k):
     return p, p_sel, p_out, done, r_sel or r_out
 
 
+def power_window(t, w, vdd, side):
+    """[a, b] of a settled state: the four ck periods before handover 3's select edge (VCO side), or
+    the first whole ref period after en_ref rises in handover 1 (bypass). Fails unless only that
+    side's enable is high throughout."""
+    if side == "vco":
+        b = T_SEL0 + 3 * T_SLOT
+        a = b - 4 * T_CK
+    else:
+        on = measure.crossings(t, w["v(xsel.en_ref)"], vdd / 2, "rise")
+        on = on[on > T_SEL0 + T_SLOT]
+        if not on.size:
+            raise spice.SimError("en_ref never rises after handover 1's select edge")
+        a = T_REF0 + np.ceil((on[0] - T_REF0) / T_REF) * T_REF
+        b = a + T_REF
+    m = (t >= a) & (t <= b)
+    high = {"vco": "v(xsel.en_vco)", "bypass": "v(xsel.en_ref)"}[side]
+    low = {"vco": "v(xsel.en_ref)", "bypass": "v(xsel.en_vco)"}[side]
+    if not np.any(m) or np.min(w[high][m]) < vdd / 2 or np.max(w[low][m]) > vdd / 2:
+        raise spice.SimError(f"the {side} side is not settled over [{a:.4e}, {b:.4e}] s")
+    return a, b
+
+
 def main():
     hdr, net = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
@@ -125,10 +147,9 @@ def main():
               f"{'' if done else ', NOT FINISHED in its slot'}", flush=True)
         spice.figure("min_pulse_ps", p, src)
 
-    # power on each side: the last ref period before a select edge that ends a settled state
-    for label, k in (("vco", 1), ("bypass", 2)):
-        b = T_SEL0 + k * T_SLOT
-        a = b - 4 * T_CK if label == "vco" else b - T_REF
+    # power on each side, over a settled stretch
+    for label in ("vco", "bypass"):
+        a, b = power_window(t, w, vdd, label)
         ps = measure.mean_power(t, w["i(vsel)"], vdd, a, b)
         pb = measure.mean_power(t, w["i(vbuf)"], vdd, a, b)
         spice.figure(f"selector_power_{label}_uw", ps * 1e6, src)

@@ -8,13 +8,17 @@ Vdrv vdrv 0 pwl(0 0 0.1n {vdd})
 Vsel vdds 0 pwl(0 0 0.1n {vdd})
 Vbuf vddb 0 pwl(0 0 0.1n {vdd})
 
+* clock sources: smooth waves with a 16 ps 10-90% edge, as a 20 ps ramp, crossing vdd/2 mid-ramp
+* A pulse source's corners are breakpoints, and the step restarts short after each: a sixth of the
+* run's time points.
+Brefi refi 0 V = {vdd} * (0.5 + 0.5 * tanh(4.4 * tref / tck * sin(2 * pi * (time - tref0 - edge/2) / tref + pi)))
+Bcki cki 0 V = {vdd} * (0.5 + 0.5 * tanh(4.4 * sin(2 * pi * (time - tck0 - edge/2) / tck + pi)))
+
 * ref behind a 3-fin inverter
-Vrefi refi 0 pulse({vdd} 0 {tref0} {edge} {edge} {tref/2 - edge} {tref})
 Nrs_n ref refi 0    0    nmos_lvt l=20n nfin=3
 Nrs_p ref refi vdrv vdrv pmos_lvt l=20n nfin=3
 
 * ck behind a 4/5-fin inverter
-Vcki cki 0 pulse({vdd} 0 {tck0} {edge} {edge} {tck/2 - edge} {tck})
 Ncs_n ck cki 0    0    nmos_lvt l=20n nfin=4
 Ncs_p ck cki vdrv vdrv pmos_lvt l=20n nfin=5
 

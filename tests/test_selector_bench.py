@@ -181,6 +181,47 @@ def test_case_carries_the_bench_timing():
     values = dict(re.findall(r"(\w+)=(\S+)", sel.case("h.spice", "n.spice")))
     assert float(values["tref"]) == pytest.approx(3.207e-9)
     assert float(values["tck"]) == pytest.approx(200e-12)
-    assert float(values["tslot"]) == pytest.approx(7.725e-9)
+    assert float(values["tslot"]) == pytest.approx(7.325e-9)
     assert int(values["nhand"]) == 8 and int(values["nhand"]) % 2 == 0    # the pulse source gives nhand/2
     assert float(values["tmax"]) == pytest.approx(3e-12)
+
+
+def test_slots_meet_every_ck_phase_and_hold_a_handover():
+    phases = sorted(round((k * sel.T_SLOT / sel.T_CK) % 1.0, 6) for k in range(sel.N_HAND))
+    assert phases == pytest.approx([k / sel.N_HAND for k in range(sel.N_HAND)])
+    assert sel.T_SLOT > 2 * sel.T_REF + 2 * sel.T_CK + 0.3e-9
+
+
+def _enables(t_vco_on, t_ref_on, ref_off=3.5 * NS):
+    """en_vco high from t_vco_on to just after handover 1's select edge, en_ref high from t_ref_on to
+    ref_off after handover 2's."""
+    t = np.linspace(0.0, sel.T_SEL0 + 4 * sel.T_SLOT, 40001)
+    b1 = sel.T_SEL0 + sel.T_SLOT
+    en_vco = np.where((t >= t_vco_on) & (t < b1 + 0.3 * NS), VDD, 0.0)
+    en_vco = np.where(t >= sel.T_SEL0 + 2 * sel.T_SLOT + 4 * NS, VDD, en_vco)
+    en_ref = np.where((t < sel.T_SEL0 + 6 * NS) | ((t >= t_ref_on) & (t < sel.T_SEL0 + 2 * sel.T_SLOT + ref_off)),
+                      VDD, 0.0)
+    return t, {"v(xsel.en_vco)": en_vco, "v(xsel.en_ref)": en_ref}
+
+
+def test_power_windows_sit_in_settled_states():
+    t_on = sel.T_SEL0 + sel.T_SLOT + 5.0 * NS
+    t, w = _enables(sel.T_SEL0 + 6.5 * NS, t_on)
+    a, b = sel.power_window(t, w, VDD, "vco")
+    assert b == pytest.approx(sel.T_SEL0 + 3 * sel.T_SLOT) and b - a == pytest.approx(4 * sel.T_CK)
+    a, b = sel.power_window(t, w, VDD, "bypass")
+    assert a > t_on and a - t_on < sel.T_REF and b - a == pytest.approx(sel.T_REF)
+    assert (a - sel.T_REF0) / sel.T_REF == pytest.approx(round((a - sel.T_REF0) / sel.T_REF))
+
+
+def test_power_window_outside_a_settled_state_fails():
+    t, w = _enables(sel.T_SEL0 + 6.5 * NS, sel.T_SEL0 + sel.T_SLOT + 5.0 * NS)
+    w["v(xsel.en_vco)"][(t > sel.T_SEL0 + 3 * sel.T_SLOT - 0.5 * NS) & (t < sel.T_SEL0 + 3 * sel.T_SLOT - 0.4 * NS)] = 0.0
+    with pytest.raises(SimError):
+        sel.power_window(t, w, VDD, "vco")
+    t, w = _enables(sel.T_SEL0 + 6.5 * NS, sel.T_SEL0 + sel.T_SLOT + 5.0 * NS, ref_off=2.5 * NS)
+    with pytest.raises(SimError):
+        sel.power_window(t, w, VDD, "bypass")
+    t, w = _enables(sel.T_SEL0 + 6.5 * NS, 1.0)
+    with pytest.raises(SimError):
+        sel.power_window(t, w, VDD, "bypass")
