@@ -18,8 +18,9 @@ STARTS = (0.0, 0.45)
 LIMIT_MV = 10.0
 T_RAMP = 0.2e-9
 T_AFTER = 5e-9
-# 100 ps with chgtol = 1e-16 in the deck: the figures agree with a 20 ps run to 1 uV at ss_cold.
-T_MAX = 100e-12
+# 250 ps with chgtol = 1e-16 in the deck: every figure within 0.1 uV of the 100 ps run at the five
+# corners. 500 ps stalled trap at ff_cold (node en).
+T_MAX = 250e-12
 
 
 def case(hdr, net, vstart, wait):
