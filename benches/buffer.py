@@ -33,17 +33,20 @@ F_TOLERANCE = 0.02    # the nominal ring within 2% of the target
 EDGE = 20e-12
 T_STEP = 2e-12        # maximum time step, as the vco bench's (ring frequency) and the old buffer bench's
 T_RST = 0.1e-9
-# The power-up ramps the supply over 4 ns at a 40 ps maximum step: over the ring table's 2 ns, trap
-# stalled in the ramp at ss_cold (50 ps) and at ff_cold (40 ps). The bias block needs the ring table's
-# 120 ns at ss_cold (at 100 ns I0 still moved 0.2%).
+# The power-up ramps the supply over 4 ns: over the ring table's 2 ns, trap stalled in the ramp at
+# ss_cold and ff_cold. It takes the ring table's power-up options, with which a 200 ps maximum step
+# runs at the five corners, their crossings and doubled wire load (500 ps stalled at one of them). The
+# bias block needs the ring table's 120 ns at ss_cold (at 100 ns I0 still moved 0.2%).
 POWERUP_S = 120e-9
-POWERUP_STEP_S = 40e-12
+POWERUP_STEP_S = 200e-12
 POWERUP_RAMP_S = 4e-9
+POWERUP_OPTIONS = ".options reltol=1e-4 chgtol=1e-16"
 REF_PULSES = (0.2e-9, 0.45e-9, 0.7e-9)   # ref rising edges; 125 ps high each
 # The nominal run releases the ring at t = 0 and hands the selector over by about 0.8 ns; its duty is
 # read over the last NOMINAL_PERIODS. Its state at the pin's last rising edge starts every seed's run.
-# A seed's duty reads 0.2% high over the first period (5 GHz, tt) and is settled from the second on; the
-# window then holds a whole period for a seed's ring up to 45% slower than the nominal one.
+# A seed's duty reads up to 2% off over the first period and is settled from the second on (5 GHz, tt).
+# Its run stops one whole pin period after SETTLE_PERIODS, at the latest after SEED_PERIODS more, which
+# hold a whole period for a ring up to 45% slower than the nominal one.
 T_NOMINAL = 1.8e-9
 NOMINAL_PERIODS = 3.2
 SETTLE_PERIODS = 0.6
@@ -118,6 +121,7 @@ def case(hdr, net, vdd, mode, band=0, vctrl=0.2, t_stop=None, t_save=0.0, start=
     bits = [vdd * ((band >> k) & 1) for k in range(3)]
     p = {"vdd": vdd, "edge": EDGE, "vctrl": vctrl, "b2": bits[2], "b1": bits[1], "b0": bits[0],
          "trst": T_RST, "tref1": REF_PULSES[0], "tref2": REF_PULSES[1], "tref3": REF_PULSES[2]}
+    first = 0.0
     if mode == "powerup":
         p.update(vdd0=0.0, tramp=POWERUP_RAMP_S, en=0.0, rst0=0.0, refhi=0.0,
                  tstop=POWERUP_S, tsave=POWERUP_S - vcochar.POWERUP_TAIL_S, tmax=POWERUP_STEP_S)
@@ -125,10 +129,14 @@ def case(hdr, net, vdd, mode, band=0, vctrl=0.2, t_stop=None, t_save=0.0, start=
         p.update(vdd0=vdd, tramp=EDGE, en=vdd, rst0=0.0, refhi=vdd, tstop=t_stop, tsave=t_save, tmax=T_STEP)
     elif mode == "seed":
         p.update(vdd0=vdd, tramp=EDGE, en=vdd, rst0=vdd, refhi=0.0, tstop=t_stop, tsave=t_save, tmax=T_STEP)
+        first = t_save
     else:
         raise ValueError(f"unknown mode {mode}")
     lines = [f".include {hdr}", f".include {net}"]
     lines += [f".param {k}={v:.6g}" for k, v in p.items()]
+    if mode == "powerup":
+        lines.append(POWERUP_OPTIONS)
+    lines += [".control", f"let tfirst = {first:.6g}", f"let vhalf = {vdd / 2:.6g}", ".endc"]
     if start is not None:
         lines.append(held_ics(start, hold))
         if guess:

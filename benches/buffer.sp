@@ -53,9 +53,26 @@ Cload out 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-run
-wrdata pin.tsv v(out) v(ck) v(vmid) i(Viu)
-set filetype=ascii
-write nodes.raw
+
+* a seed's run stops at the pin's second rise after tfirst (from case.inc), one whole period
+if tfirst > 0
+  stop when time > $&tfirst when v(out) < $&vhalf
+  run
+  delete all
+  stop when v(out) > $&vhalf
+  resume
+  delete all
+  stop when v(out) < $&vhalf
+  resume
+  delete all
+  stop when v(out) > $&vhalf
+  resume
+  wrdata pin.tsv v(out) v(ck) v(vmid) i(Viu)
+else
+  run
+  wrdata pin.tsv v(out) v(ck) v(vmid) i(Viu)
+  set filetype=ascii
+  write nodes.raw
+end
 .endc
 .end

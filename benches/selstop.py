@@ -57,10 +57,6 @@ T_STOPPED = 0.5e-9    # a phase's first part runs this long past en's fall; the 
 N_COARSE = 4          # phases of en's fall across one ck period
 N_BISECT = 4          # halvings of the interval in which a ck pulse is cut
 RING_T_MAX = 3e-12
-# The power-up parks the ring, so it takes long steps with chgtol far under its default (trap stalled
-# in the supply ramp at 40 to 50 ps with the default).
-POWERUP_STEP_S = 0.5e-9
-POWERUP_OPTIONS = ".options chgtol=1e-16"
 
 
 def stop_time():
@@ -331,8 +327,8 @@ def ring_shared(hdr, net, vdd, corner, band, vctrl, wait=EN_WAIT_CYC):
     params = ring_params(vdd, band, vctrl, vdd0=0.0, tramp=buffer.POWERUP_RAMP_S, en0=0.0, ten=NEVER,
                          sel0=vdd, tsel=NEVER, rst0=0.0, trst=NEVER, refq=0.0, refa=0.0, refb=vdd,
                          tref0=NEVER, tstop=buffer.POWERUP_S, tsave=buffer.POWERUP_S - vcochar.POWERUP_TAIL_S,
-                         tmax=POWERUP_STEP_S)
-    d, tab = ring_run(hdr, net, f"selstop-ring-powerup-{corner}", params, options=POWERUP_OPTIONS)
+                         tmax=buffer.POWERUP_STEP_S)
+    d, tab = ring_run(hdr, net, f"selstop-ring-powerup-{corner}", params, options=buffer.POWERUP_OPTIONS)
     vcochar.check_powerup(tab, d)
     up = vcochar.read_nodes(d / "nodes.raw")
 

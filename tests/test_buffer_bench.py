@@ -189,3 +189,33 @@ def test_missing_pin_table_raises(tmp_path):
     (tmp_path / "pin.tsv").write_text("time v(out) v(ck)\n0 0.1 0.2\n1e-12 0.1 x\n")
     with pytest.raises(SimError):
         buf.spice.read_table(tmp_path / "pin.tsv", buf.COLUMNS)
+
+
+def _control(text):
+    """The let lines of the case's .control block."""
+    block = text.split(".control\n")[1].split(".endc")[0]
+    return dict(ln.removeprefix("let ").split(" = ") for ln in block.splitlines())
+
+
+def test_only_a_seed_run_stops_after_one_period():
+    seed = buf.case("h.spice", "n.spice", 0.7, "seed", band=5, vctrl=0.38, t_stop=1e-9, t_save=0.2e-9)
+    assert _control(seed) == {"tfirst": "2e-10", "vhalf": "0.35"}
+    nominal = buf.case("h.spice", "n.spice", 0.66, "nominal", band=5, vctrl=0.38, t_stop=1.8e-9, t_save=1e-9)
+    assert _control(nominal) == {"tfirst": "0", "vhalf": "0.33"}
+    assert buf.POWERUP_OPTIONS not in seed and buf.POWERUP_OPTIONS not in nominal
+
+
+def test_powerup_takes_the_long_step_options():
+    text = buf.case("h.spice", "n.spice", 0.7, "powerup", band=4, vctrl=0.32)
+    assert buf.POWERUP_OPTIONS in text
+    assert _control(text)["tfirst"] == "0"
+    assert float(re.search(r"\.param tmax=(\S+)", text).group(1)) == pytest.approx(buf.POWERUP_STEP_S)
+
+
+def test_deck_stops_a_seed_at_the_second_rise_and_keeps_nodes_otherwise():
+    deck = buf.DECK.read_text()
+    seed, other = deck.split("if tfirst > 0")[1].split("\nelse\n")
+    stops = [ln.strip() for ln in seed.splitlines() if ln.strip().startswith("stop")]
+    assert stops == ["stop when time > $&tfirst when v(out) < $&vhalf", "stop when v(out) > $&vhalf",
+                     "stop when v(out) < $&vhalf", "stop when v(out) > $&vhalf"]
+    assert "write nodes.raw" not in seed and "write nodes.raw" in other
