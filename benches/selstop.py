@@ -33,11 +33,12 @@ T_MAX = 3e-12         # 4 and 5 ps stalled trap at ff_cold (trouble with node re
 NEVER = 1.0           # a source time past the end of every run
 
 # Each run goes on from its first part's nodes once ck rests, with a long step: nothing but ref moves.
-# chgtol far under its 1e-14 C default lets trap shorten the step at each ref edge.
+# It takes the power-up's options, with which trap shortens the step at each ref edge. With chgtol
+# alone, one ring tail of 49 stalled at ff_cold (node en); with both, all 49 ran at 50 and at 100 ps.
 T_PARKED = 0.3e-9     # the first part's run past the later of the stop and sel_vco's fall
 T_QUIET = 0.15e-9     # a ref edge and the pin's answer to it, which a start must not cut
 T_TAIL_MAX = 50e-12
-TAIL_OPTIONS = ".options chgtol=1e-16"
+TAIL_OPTIONS = buffer.POWERUP_OPTIONS
 
 # park: the level ck rests at; delay: sel_vco's fall after the ring's last edge. A negative delay is
 # a ring that dies one ck fall after sel_vco falls.
@@ -402,8 +403,9 @@ def ring_case(hdr, net, vdd, corner, wait=EN_WAIT_CYC):
         whole = joined(shared, tab, t_shared)
         p, back = judge(whole, vdd, t_sel if wait else t_shared + t_en)
         results[phase] = (rises, p, back)
+        short = f"{shortest * 1e12:.1f} ps" if np.isfinite(shortest) else "none"
         print(f"# selstop: ring, en {phase * 1e12:5.1f} ps after its ref edge: {rises} ck rises, last ck pulse "
-              f"{last * 1e12:.1f} ps, shortest ck pulse {shortest * 1e12:.1f} ps, ck ends at "
+              f"{last * 1e12:.1f} ps, shortest ck pulse after en falls {short}, ck ends at "
               f"{tab['v(ck)'][-1]:.3f} V; pin {p:.1f} ps, returned {back} ({time.time() - t_clock:.0f} s)",
               flush=True)
         src = f"schematic, ring case, en {phase * 1e12:.1f} ps after its ref edge, runs {d0} {folders[0]} {folders[1]}"

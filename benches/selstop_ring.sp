@@ -1,6 +1,6 @@
 Akerin selstop bench, ring case: sel_vco falls, then en stops the ring
 * case.inc holds the corner files, the run's parameters and the start's node voltages; the runs with the
-* ring parked also lower chgtol there, so that trap can take long steps
+* ring parked also set reltol and chgtol there, so that trap can take long steps
 .include case.inc
 .options method=trap
 

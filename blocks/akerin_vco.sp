@@ -136,7 +136,7 @@ Npdf  pd pd vdd vdd pmos_lvt l=40n nfin=11
 Npxg  g en vdd vdd pmos_lvt l=20n nfin=4
 Nxd   iu_vco enb vss vss nmos_lvt l=20n nfin=22    $ sinks I0 while en = 0
 Npxp  pd en vdd vdd pmos_lvt l=20n nfin=8
-Nxr   r5 enb vss vss nmos_lvt l=20n nfin=8         $ parks r5 low, so ck sits high
+Nxr   r5 enb vss vss nmos_lvt l=20n nfin=8         $ parks r5 low, so ck sits low
 
 * ring, r5 -> r1 -> ... -> r5
 * The starvers are 4x the diodes at l = 40n, and the inverters are 5x stronger at l = 20n, so that the
