@@ -185,12 +185,14 @@ def main():
     corner = spice.corner_param("corner", "tt")
     op = operating_point(corner)
     net_text = pathlib.Path(net).read_text()
+    # read the cells with their identical parallel units merged (a seed's drawn units stay apart)
+    cells = {vcochar.CELLS: vcochar.merge_units(net_text)}
     began = time.time()
 
     # power up with the ring parked and the selector in reset
     print(f"# {corner}: power-up", flush=True)
     first = op[TARGETS_HZ[0]]
-    d, tab = run(case(hdr, net, vdd, "powerup", *first), f"buffer-{corner}-powerup")
+    d, tab = run(case(hdr, vcochar.CELLS, vdd, "powerup", *first), f"buffer-{corner}-powerup", cells)
     vcochar.check_powerup(tab, d)
     up = vcochar.read_nodes(d / "nodes.raw")
     print(f"# {corner}: power-up done ({time.time() - began:.1f} s)", flush=True)
@@ -201,9 +203,9 @@ def main():
         band, vctrl = op[f]
         t0 = time.time()
         t_save = T_NOMINAL - NOMINAL_PERIODS / f
-        text = case(hdr, net, vdd, "nominal", band, vctrl, T_NOMINAL, t_save, up,
+        text = case(hdr, vcochar.CELLS, vdd, "nominal", band, vctrl, T_NOMINAL, t_save, up,
                     lambda n: n not in CONTROL_NODES and not NOMINAL_FREE.fullmatch(n))
-        d, tab = run(text, f"buffer-{corner}-nominal-{f / 1e9:.2f}")
+        d, tab = run(text, f"buffer-{corner}-nominal-{f / 1e9:.2f}", cells)
         t, out = tab["time"], tab["v(out)"]
         f_meas = measure.frequency(t, tab["v(ck)"], vdd / 2)
         if abs(f_meas / f - 1) > F_TOLERANCE:
@@ -230,7 +232,7 @@ def main():
             text = case(hdr, "cells_mismatch.spice", vdd, "seed", *op[f], t_stop, t_save, snap,
                         lambda n: n not in CHAIN_NODES and n not in CONTROL_NODES, CHAIN_NODES)
             d, tab = run(text, f"buffer-{corner}-seed{SEED0 + s}-{f / 1e9:.2f}",
-                            {"cells_mismatch.spice": mm})
+                            {"cells_mismatch.spice": vcochar.merge_units(mm)})
             du = duty_in_window(tab["time"], tab["v(out)"], vdd / 2, t_save, t_stop)
             duties.append(du)
             spice.figure("duty_pct", du, f"schematic, seed {SEED0 + s} ({n} instances, "

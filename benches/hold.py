@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from akerin import rtlconst, spice  # noqa: E402
+from akerin import rtlconst, spice, vcochar  # noqa: E402
 
 DECK = ROOT / "benches" / "hold.sp"
 STARTS = (0.0, 0.45)
@@ -87,9 +87,9 @@ def settle_wait(tab, vdd, limit_mv=LIMIT_MV):
     return t_in - t_hold
 
 
-def run_start(hdr, net, vstart, wait):
+def run_start(hdr, cells, vstart, wait):
     name = f"hold_{vstart * 1e3:03.0f}mv"
-    d, _ = spice.run(DECK.read_text(), name, inputs={"case.inc": case(hdr, net, vstart, wait)})
+    d, _ = spice.run(DECK.read_text(), name, inputs={"case.inc": case(hdr, vcochar.CELLS, vstart, wait), **cells})
     return spice.read_table(d / "hold.txt", ["time", "v(hold)", "v(vctrl)", "v(vmid)"]), d
 
 
@@ -97,13 +97,14 @@ def main():
     hdr, net = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     wait = rtlconst.first_count_s()
+    cells = {vcochar.CELLS: vcochar.merge_units(pathlib.Path(net).read_text())}
     print(f"# hold: first count {wait * 1e9:.1f} ns after hold rises "
           f"(FIRST_COUNT_CYC = {rtlconst.read('FIRST_COUNT_CYC')})", flush=True)
     results, tabs = [], []
     for vstart in STARTS + (vdd,):
         t0 = time.time()
         print(f"# hold: start {vstart:.3f} V running", flush=True)
-        tab, d = run_start(hdr, net, vstart, wait)
+        tab, d = run_start(hdr, cells, vstart, wait)
         err, t_meas, vctrl, vmid = error_mv(tab, vdd, wait)
         print(f"# hold: start {vstart:.3f} V, at {t_meas * 1e9:.1f} ns vctrl {vctrl:.4f} V, "
               f"vmid {vmid:.4f} V ({time.time() - t0:.0f} s)", flush=True)

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from akerin import measure, spice  # noqa: E402
+from akerin import measure, spice, vcochar  # noqa: E402
 
 DECK = ROOT / "benches" / "selector.sp"
 COLUMNS = ["time", "v(selout)", "v(out)", "v(xsel.en_ref)", "v(xsel.en_vco)", "i(vsel)", "i(vbuf)"]
@@ -129,7 +129,10 @@ def main():
     began = time.time()
     print(f"# {corner}: {N_HAND} handovers over {(T_SEL0 + N_HAND * T_SLOT) * 1e9:.1f} ns, ck at "
           f"{1e-9 / T_CK:.1f} GHz: running", flush=True)
-    d, _ = spice.run(DECK.read_text(), f"selector-{corner}", inputs={"case.inc": case(hdr, net)})
+    # read the cells with their identical parallel units merged
+    cells = {vcochar.CELLS: vcochar.merge_units(pathlib.Path(net).read_text())}
+    d, _ = spice.run(DECK.read_text(), f"selector-{corner}",
+                     inputs={"case.inc": case(hdr, vcochar.CELLS), **cells})
     print(f"# {corner}: run done ({time.time() - began:.0f} s)", flush=True)
     w = spice.read_table(d / "sel.txt", COLUMNS)
     t = w["time"]

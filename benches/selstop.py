@@ -293,33 +293,38 @@ def ring_params(vdd, band, vctrl, **p):
     return [f".param {k}={v}" if isinstance(v, str) else f".param {k}={v:.9g}" for k, v in base.items()]
 
 
-def ring_run(hdr, net, name, params, start=None, hold=lambda n: True, options=""):
-    """One run of the ring deck; its folder and table."""
-    lines = [f".include {hdr}", f".include {net}", *params]
+def merged_cells(net):
+    """The run folder's cell netlist, with identical parallel units merged."""
+    return {vcochar.CELLS: vcochar.merge_units(pathlib.Path(net).read_text())}
+
+
+def ring_run(hdr, cells, name, params, start=None, hold=lambda n: True, options=""):
+    """One run of the ring deck on the cells (file name -> text); its folder and table."""
+    lines = [f".include {hdr}", f".include {vcochar.CELLS}", *params]
     if options:
         lines.append(options)
     if start is not None:
         lines.append(buffer.held_ics(start, hold, RING_DECK))
     d, log = spice.run(RING_DECK.read_text(), name, allow=(spice.SINGULAR_AT_OP,),
-                       inputs={"case.inc": "\n".join(lines) + "\n"})
+                       inputs={"case.inc": "\n".join(lines) + "\n", **cells})
     spice.check_op_log(log)
     return d, spice.read_table(d / "ring.tsv", RING_COLUMNS)
 
 
-def ideal_case(hdr, net, vdd, corner, label, park, delay):
+def ideal_case(hdr, cells, corner, label, park, delay):
     """Run one ideal-ck case, its first part and its tail; the stitched table and the folders."""
     t_tail = tail_start(stop_time() + delay)
     d1, _ = spice.run(DECK.read_text(), f"selstop-{label}-{corner}",
-                      inputs={"case.inc": case(hdr, net, park, delay)})
+                      inputs={"case.inc": case(hdr, vcochar.CELLS, park, delay), **cells})
     first = spice.read_table(d1 / "selstop.txt", COLUMNS)
     start = vcochar.read_nodes(d1 / "nodes.raw")
     d2, _ = spice.run(DECK.read_text(), f"selstop-{label}-tail-{corner}",
-                      inputs={"case.inc": case(hdr, net, park, delay, start)})
+                      inputs={"case.inc": case(hdr, vcochar.CELLS, park, delay, start), **cells})
     tail = spice.read_table(d2 / "selstop.txt", COLUMNS)
     return stitch(first, tail, t_tail), (d1, d2)
 
 
-def ring_shared(hdr, net, vdd, corner, band, vctrl, wait=EN_WAIT_CYC):
+def ring_shared(hdr, cells, vdd, corner, band, vctrl, wait=EN_WAIT_CYC):
     """The power-up and the shared run of the ring case: the ring released, the pin handed to it, then
     sel_vco falling (when the wait is not 0). Its table, its end state and its folder."""
     t_sel, _, t_shared = ring_timing(wait)
@@ -329,7 +334,7 @@ def ring_shared(hdr, net, vdd, corner, band, vctrl, wait=EN_WAIT_CYC):
                          sel0=vdd, tsel=NEVER, rst0=0.0, trst=NEVER, refq=0.0, refa=0.0, refb=vdd,
                          tref0=NEVER, tstop=buffer.POWERUP_S, tsave=buffer.POWERUP_S - vcochar.POWERUP_TAIL_S,
                          tmax=buffer.POWERUP_STEP_S)
-    d, tab = ring_run(hdr, net, f"selstop-ring-powerup-{corner}", params, options=buffer.POWERUP_OPTIONS)
+    d, tab = ring_run(hdr, cells, f"selstop-ring-powerup-{corner}", params, options=buffer.POWERUP_OPTIONS)
     vcochar.check_powerup(tab, d)
     up = vcochar.read_nodes(d / "nodes.raw")
 
@@ -339,7 +344,7 @@ def ring_shared(hdr, net, vdd, corner, band, vctrl, wait=EN_WAIT_CYC):
                          tsel=t_sel if wait else NEVER, rst0=0.0, trst=buffer.T_RST, refq=vdd,
                          refa=refa, refb=refb, tref0=tref0, tstop=t_shared, tsave=0.0, tmax=RING_T_MAX)
     hold = lambda n: n not in buffer.CONTROL_NODES and not buffer.NOMINAL_FREE.fullmatch(n)  # noqa: E731
-    d, tab = ring_run(hdr, net, f"selstop-ring-shared-{corner}", params, up, hold)
+    d, tab = ring_run(hdr, cells, f"selstop-ring-shared-{corner}", params, up, hold)
     f = measure.frequency(tab["time"], tab["v(ck)"], vdd / 2, T_REF1, t_shared)
     if abs(f / RING_F - 1) > buffer.F_TOLERANCE:
         raise spice.SimError(f"band {band} at {vctrl:.4f} V runs at {f / 1e9:.4f} GHz, not "
@@ -347,7 +352,7 @@ def ring_shared(hdr, net, vdd, corner, band, vctrl, wait=EN_WAIT_CYC):
     return tab, vcochar.read_nodes(d / "nodes.raw"), d, f
 
 
-def ring_phase(hdr, net, vdd, corner, band, vctrl, start, phase, wait=EN_WAIT_CYC):
+def ring_phase(hdr, cells, vdd, corner, band, vctrl, start, phase, wait=EN_WAIT_CYC):
     """Stop the ring by en at a phase after the ref rise that launches it, from the shared run's end
     state; the stitched table of the first part and its tail (time from 0 at the shared run's end),
     en's source edge in that time, and the folders."""
@@ -362,14 +367,14 @@ def ring_phase(hdr, net, vdd, corner, band, vctrl, start, phase, wait=EN_WAIT_CY
     params = ring_params(vdd, band, vctrl, vdd0=vdd, tramp=EDGE, en0=vdd, ten=t_en, **sel, rst0=vdd,
                          trst=NEVER, refq=0.0, refa=refa, refb=refb, tref0=tref0, tstop=length, tsave=0.0,
                          tmax=RING_T_MAX)
-    d1, first = ring_run(hdr, net, f"selstop-ring-{tag}-{corner}", params, start)
+    d1, first = ring_run(hdr, cells, f"selstop-ring-{tag}-{corner}", params, start)
 
     # follow ref to the end with the ring parked
     refa, refb, tref0 = ref_source(t_shared + length, T_REF1)
     params = ring_params(vdd, band, vctrl, vdd0=vdd, tramp=EDGE, en0=0.0, ten=NEVER, sel0=0.0, tsel=NEVER,
                          rst0=vdd, trst=NEVER, refq=0.0, refa=refa, refb=refb, tref0=tref0,
                          tstop=ring_end(wait) - t_shared - length, tsave=0.0, tmax=T_TAIL_MAX)
-    d2, tail = ring_run(hdr, net, f"selstop-ring-{tag}-tail-{corner}", params,
+    d2, tail = ring_run(hdr, cells, f"selstop-ring-{tag}-tail-{corner}", params,
                         vcochar.read_nodes(d1 / "nodes.raw"), options=TAIL_OPTIONS)
     if measure.crossings(tail["time"], tail["v(ck)"], vdd / 2, "rise").size:
         raise spice.SimError(f"ck still ran {T_STOPPED * 1e9:.1f} ns after en fell ({d2})")
@@ -381,7 +386,7 @@ def joined(shared, tab, t_shared):
     return stitch(shared, tab, t_shared, RING_COLUMNS)
 
 
-def ring_case(hdr, net, vdd, corner, wait=EN_WAIT_CYC):
+def ring_case(hdr, cells, vdd, corner, wait=EN_WAIT_CYC):
     """Stop the real ring at swept phases; print each phase's figures, return the worst."""
     logic = check_wait(wait=wait) if wait else None
     band, vctrl = buffer.operating_point(corner)[RING_F]
@@ -389,7 +394,7 @@ def ring_case(hdr, net, vdd, corner, wait=EN_WAIT_CYC):
     began = time.time()
     print(f"# selstop: ring: band {band}, vctrl {vctrl:.4f} V, en falls {wait} ref periods after sel_vco "
           f"(the logic: {logic}); power-up and shared run", flush=True)
-    shared, start, d0, f = ring_shared(hdr, net, vdd, corner, band, vctrl, wait)
+    shared, start, d0, f = ring_shared(hdr, cells, vdd, corner, band, vctrl, wait)
     period = 1.0 / f
     print(f"# selstop: ring at {f / 1e9:.4f} GHz; shared run done ({time.time() - began:.0f} s)", flush=True)
 
@@ -398,7 +403,7 @@ def ring_case(hdr, net, vdd, corner, wait=EN_WAIT_CYC):
 
     def stop_at(phase):
         t_clock = time.time()
-        tab, t_en, folders = ring_phase(hdr, net, vdd, corner, band, vctrl, start, phase, wait)
+        tab, t_en, folders = ring_phase(hdr, cells, vdd, corner, band, vctrl, start, phase, wait)
         rises, last, shortest = ck_stop(tab["time"], tab["v(ck)"], vdd, t_en)
         whole = joined(shared, tab, t_shared)
         p, back = judge(whole, vdd, t_sel if wait else t_shared + t_en)
@@ -431,12 +436,13 @@ def main():
     hdr, net = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     corner = spice.corner_param("corner", "tt")
+    cells = merged_cells(net)
     worst_p, worst_back = np.inf, 1
     for label, park, delay in CASES:
         t_clock = time.time()
         print(f"# selstop: {label}: ck parks {park}, sel_vco falls {delay * 1e9:+.2f} ns from the stop, running",
               flush=True)
-        tab, (d1, d2) = ideal_case(hdr, net, vdd, corner, label, park, delay)
+        tab, (d1, d2) = ideal_case(hdr, cells, corner, label, park, delay)
         t = tab["time"]
         t_sel0 = stop_time() + delay
         # open the window at sel_vco's fall, or half a ck period after the stop when that comes first
@@ -455,7 +461,7 @@ def main():
         src = f"schematic, case {label}, runs {d1} {d2}"
         spice.figure("min_pulse_ps", p, src)
         spice.figure("returned", back, src)
-    p, back = ring_case(hdr, net, vdd, corner)
+    p, back = ring_case(hdr, cells, vdd, corner)
     worst_p, worst_back = min(worst_p, p), min(worst_back, back)
     print(f"# selstop: shortest pulse over the cases {worst_p:.1f} ps, returned {worst_back}", flush=True)
     return 0

@@ -134,12 +134,15 @@ def test_settle_wait_fails_on_garbled_input():
 # figures by start: 0 V and 0.45 V as error_mv, the start at vdd as error_vdd_mv
 def test_start_at_vdd_prints_its_own_figure(monkeypatch, capsys, tmp_path):
     wait = hold.rtlconst.first_count_s()
-    monkeypatch.setattr(hold.spice, "corner_files", lambda: ("header.spice", "cells.spice"))
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt akerin_lpf vdd vss\nNa a b vss vss nmos_lvt l=20n nfin=1\n.ends akerin_lpf\n")
+    monkeypatch.setattr(hold.spice, "corner_files", lambda: ("header.spice", str(net)))
     monkeypatch.setattr(hold.spice, "corner_param", lambda name: str(VDD))
     monkeypatch.delenv("AKERIN_PLOT_DIR", raising=False)
     starts = []
 
-    def fake_run(hdr, net, vstart, w):
+    def fake_run(hdr, cells, vstart, w):
+        assert list(cells) == [hold.vcochar.CELLS]
         starts.append(vstart)
         return table(vstart, t_end=wait + 100 * NS), tmp_path
 

@@ -146,8 +146,15 @@ printed once a handover, and a handover that does not finish in its slot prints 
 | ff_cold | 98.88 .. 99.39 | 8 of 8 | same, `--corner ff_cold` |
 
 In every handover the shortest pulse is a whole half period of ck, 100 ps less the path's duty error.
-No handover made a shorter pulse or a runt. The bench takes 50 to 57 s a corner on a shared machine
-(load 4 to 6). With pulse sources and 7.725 ns slots it read 98.91 .. 98.99 ps at tt.
+No handover made a shorter pulse or a runt. With pulse sources and 7.725 ns slots it read 98.91 ..
+98.99 ps at tt.
+
+The three benches read the cells with their identical parallel units merged into one instance each
+(m = the count), which leaves the circuit as it is and cuts the devices a step evaluates. The tables
+on this page are from the runs before that change. Rerun with merged units, every figure agrees within
+0.08 ps and 0.1 uW (selector, tt and ff_cold), 0.03 ps (selstop, tt and ff_cold) and 0.0004% (buffer, tt and
+ss_cold). With merged units the selector bench takes 42 s a corner at tt and ff_cold on a shared
+machine (load 2.4 to 4.1).
 
 ### Return from a stopped ring
 
@@ -209,8 +216,8 @@ case's functions called with a wait of 0, schematic). At 131.4 ps the ring's las
 wide and reached the pin as 23.4 ps, and at 137.7 ps as 69.5 ps. Both miss the 80 ps limit, so the case
 catches that order. Every phase still returned to ref, through the stop release.
 
-Runs: `signoff sim signoff/akerin.toml selstop --corner C` (schematic), 96 to 103 s a corner on a shared
-machine (load 3 to 5).
+Runs: `signoff sim signoff/akerin.toml selstop --corner C` (schematic), 65 s at tt and 71 s at ff_cold
+with merged units on a shared machine (load 2.4 to 4.1).
 
 ### Duty at the pin
 
@@ -240,8 +247,9 @@ they set the frequency and the load, not the duty.
 | ff_cold | 3.75 | 2, 0.3288 V | 50.10 | 50.38, 1.41 | 47.72 .. 52.61 | 8 of 30 |
 | ff_cold | 5.0 | 4, 0.3497 V | 50.07 | 50.31, 1.41 | 47.63 .. 52.57 | 7 of 30 |
 
-Runs: `signoff sim signoff/akerin.toml buffer --corner C` (schematic), 2.6 to 3.2 minutes a corner on a
-shared machine (load 3 to 7). Before the seeds' runs stopped after one period, 8 of the 60 seed runs at
+Runs: `signoff sim signoff/akerin.toml buffer --corner C` (schematic), 2.4 minutes at tt and at ss_cold
+with merged units on a shared machine (load 3.0 to 3.6). In a seed's run only the bias block and the
+prescaler merge, because every seeded unit has its own draw. Before the seeds' runs stopped after one period, 8 of the 60 seed runs at
 tt and at ss_cold averaged two whole periods; their figures moved by up to 0.067%, and the others by
 up to 0.007%.
 

@@ -20,3 +20,6 @@ crossings and ff_cold with cwire doubled, with 1.7k steps a run.
 | error_mv, ss_cold (0 V, 0.45 V) | 2.61723, 1.57663 mV | 2.61725, 1.57663 mV |
 | error_vdd_mv, ss_cold | 4.03957 mV | 4.03957 mV |
 | bench time, tt and ss_cold (load 6 to 7) | 49.4 s and 60.5 s | 24.3 s and 23.6 s |
+
+With the cells' parallel units merged as well (m = the count), the bench took 13.2 s at tt and 13.6 s
+at ss_cold (load 2.5 to 3.6), and every figure stayed within 0.00004 mV.
