@@ -23,15 +23,16 @@ CROSSINGS = [
     ("ff_cold_rc_high", "ff devices, cold, every R and C x1.2", "ff_cold", {"rspread": "1.2", "cspread": "1.2"}),
 ]
 
-# each block's shortest bench by measured time; loop alone counts the divider at the ring's highest + 10%
+# each block's shortest bench by measured time; loop alone counts the divider at the ring's highest + 10%.
+# The loopgain bench, shorter still, judges the linearised loop and no row of a block, so it is left out.
 BLOCK_BENCH = {
     "akerin_bias": "hold", "akerin_lpf": "hold",
     "akerin_pfd": "pump", "akerin_cp": "pump",
     "akerin_vco": "vco",
     "akerin_prescaler": "loop", "akerin_swallow": "loop",
-    "akerin_selector": "selstop", "akerin_outbuf": "selstop",
+    "akerin_selector": "selector", "akerin_outbuf": "selector",
 }
-LONGEST_FIRST = ["loop", "pump", "vco", "selstop", "hold"]
+LONGEST_FIRST = ["loop", "pump", "vco", "selector", "hold"]
 
 
 def blocks_of(bench):

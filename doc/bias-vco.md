@@ -26,7 +26,7 @@ cwire = 0.15 fF, ideal R and C with the corner's spread) unless it says model. E
 | | iu_vco | out | I0 = 22 I_u, 89.8 uA at tt | the VCO's NMOS diode |
 | | vmid | out | 0.465 vdd | the filter's hold gate; push-pull while hold = 1, a 4 uA keeper in lock |
 | akerin_vco | vdd, vss | supply | 0.665 to 0.735 V | |
-| | en | in | static logic | en = 0 stops the ring with ck high and cuts its current |
+| | en | in | static logic | en = 0 stops the ring with ck low (the selstop bench, every corner) and cuts its current |
 | | vctrl | in | 0.20 to 0.45 V in lock | the filter; gate load only, 22 fins at l = 40n (about 2 fF) |
 | | band2, band1, band0 | in | static logic | the logic; code 0 is the lowest band |
 | | vbn | in | | from akerin_bias |
