@@ -54,16 +54,17 @@ EDGE = 20e-12
 # moves by 1.2 points and at 4 ps trap stalls at ff_cold (see the loop bench's trap-stall failure note).
 T_MAX = 2.5e-12
 OPEN_LOOP_BOUND = 0.01
-# The step run ends MARGIN_CYCLES + LAST cycles after the model's error stays within 20 ps. Without the
-# margin the last cycles still carry the step's tail (18.6 ps at tt, 24.5 ps at ss_cold).
 SETTLED_PS = 20.0
-MARGIN_CYCLES = 3
 # cycles from the step over which the correction must beat the pump-off drift
 CORRECTION_CYCLES = 3
-# The pump-off run is the step run's case with the detector's enable after the run's end.
-PUMP_OFF_ENABLE = 2.0
-SIZING_STOP = 250e-9
-TAIL = TREF / 4
+# The step run holds the pump off until its enable and takes the drift from the ring over that stretch,
+# from 1 ns after its start: before it the ring still answers the moved vctrl (0.03% slower at tt).
+DRIFT_FROM = 1e-9
+DRIFT_WINDOW = TREF / 2
+# the model's settling run of the transistors' step
+SETTLING_STOP = 250e-9
+# the last fb edge lands within 30 ps of its reference edge
+TAIL = 0.25e-9
 DIVIDER_PERIODS = 5
 REPLICA = "xpll.xcp.rx"
 STATE_LINE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
@@ -276,10 +277,10 @@ def loop_case(band, start, t_stop, ref_edges=(), pump_on_at=None):
 
 
 def analyse(tr, vdd):
-    """Lock figures of the transistor run from its table (time, v(ref), v(fb), v(ck), i(Vdd)): per-cycle
+    """Figures of the transistor run from its table (time, v(ref), v(fb), v(ck), i(Vdd)): per-cycle
     phase errors (fb edge minus ref edge, positive = fb late) with their reference edges, the largest
-    |error| over the last LAST reference cycles, the largest |ck cycles between adjacent fb edges - N|
-    over the last LAST fb intervals, and the mean supply power over the last LAST reference cycles."""
+    |ck cycles between adjacent fb edges - N| over the last LAST fb intervals, and the mean supply
+    power over the last LAST reference cycles."""
     t, half = tr["time"], vdd / 2
     ref_e = measure.crossings(t, tr["v(ref)"], half, "rise")
     fb_e = measure.crossings(t, tr["v(fb)"], half, "rise")
@@ -292,7 +293,6 @@ def analyse(tr, vdd):
         "errors": err,
         "error_edges": t_err,
         "ref_edges": ref_e,
-        "phase_error_ps": measure.last_cycles_max_abs(err, LAST) * 1e12,
         "count_error": measure.count_error(ck_e, fb_e[-(LAST + 1):], N_LOOP, skip=0),
         "power_mw": measure.mean_power(t, tr["i(Vdd)"], vdd, ref_e[-LAST - 1], ref_e[-1]) * 1e3,
     }
@@ -344,12 +344,13 @@ def cycles_from_step(t_edges, errors, t_first, n):
     return err[np.searchsorted(idx, want)]
 
 
-def step_times(fb_edges, t_resume, period, step, period_open=None):
+def step_times(fb_edges, t_resume, period, step, period_open=None, earliest=ENABLE_FIRST):
     """(detector enable, first stepped reference edge) of the step run, in its own time from t_resume
     of the open-loop run whose fb rising edges are given. The free fb edges go on from the last one
     at period_open (the open-loop ring's own fb period; period when None) up to t_resume and at
-    period after it; the reference edge falls step (s) before one of them, with the enable at least
-    ENABLE_GAP after the fb edge before it and ENABLE_GAP before the reference edge."""
+    period after it; the reference edge falls step (s) before one of them, with the enable no sooner
+    than earliest, at least ENABLE_GAP after the fb edge before it and ENABLE_GAP before the
+    reference edge."""
     fb = np.asarray(fb_edges, float) - t_resume
     period_open = period if period_open is None else period_open
     if fb.size == 0 or not np.all(np.isfinite(fb)) or fb[-1] > 0:
@@ -366,7 +367,7 @@ def step_times(fb_edges, t_resume, period, step, period_open=None):
 
     for k in range(1, 4):
         before, t_ref = free(k - 1), free(k) - step
-        t_on = max(ENABLE_FIRST, before + ENABLE_GAP, t_ref - TREF / 2)
+        t_on = max(earliest, before + ENABLE_GAP, t_ref - TREF / 2)
         if t_ref - t_on >= ENABLE_GAP:
             return t_on, t_ref
     raise ValueError(f"no fb edge leaves room for the enable at a {period * 1e9:g} ns period")
@@ -380,27 +381,17 @@ def open_loop_drift(f_open, n=N_LOOP):
     return TREF - n / f_open
 
 
-def pump_off_case(band, start, edges, cycles=CORRECTION_CYCLES):
-    """(include, stop time) of the step run held open: the same start and reference edges over the
-    first cycles from the step, with the detector's enable after the run's end (STEP_DECK)."""
-    edges = np.asarray(edges, float)
-    if edges.size < cycles + 1 or not np.all(np.isfinite(edges)):
-        raise ValueError(f"{edges.size} reference edges, fewer than the {cycles + 1} the pump-off run needs")
-    t_stop = float(edges[cycles]) + TAIL
-    case = loop_case(band, start, t_stop, edges[:cycles + 1], pump_on_at=PUMP_OFF_ENABLE * t_stop)
-    return case, t_stop
-
-
-def pump_off_drift(tab, t_first, vdd, cycles=CORRECTION_CYCLES):
-    """(drift a cycle in s, ring frequency in Hz) of the pump-off run, from the ring's mean frequency
-    over the cycles from the stepped reference edge at t_first (open_loop_drift). A run that ends
-    before those cycles do is an error."""
+def pump_off_drift(tab, t_from, t_on, vdd, window=DRIFT_WINDOW):
+    """(drift a cycle in s, ring frequency in Hz) of the step run with the pump still off, from the
+    ring's mean frequency between t_from and the detector's enable at t_on (open_loop_drift). A
+    stretch shorter than window, or a run that ends before t_on, is an error."""
     t = np.asarray(tab["time"], float)
-    t_last = t_first + cycles * TREF
-    if t.size == 0 or not t[-1] >= t_last:
-        raise ValueError(f"the pump-off run ends before {t_last * 1e9:.3f} ns, the end of its "
-                         f"{cycles} cycles from the step")
-    f = measure.frequency(t, tab["v(ck)"], vdd / 2, t_first, t_last)
+    if not t_on - t_from >= window:
+        raise ValueError(f"the pump is off for {(t_on - t_from) * 1e9:.3f} ns from {t_from * 1e9:.3f} ns, "
+                         f"under the {window * 1e9:.3f} ns the drift needs")
+    if t.size == 0 or not t[-1] >= t_on:
+        raise ValueError(f"the run ends before the detector's enable at {t_on * 1e9:.3f} ns")
+    f = measure.frequency(t, tab["v(ck)"], vdd / 2, t_from, t_on)
     return open_loop_drift(f), f
 
 
@@ -480,68 +471,61 @@ def main():
           f"({100 * f_err:+.3f}%), start moved to {v_start:.4f} V; {len(state)} nodes at "
           f"{tp[-1] * 1e9:.1f} ns; {d_open}", flush=True)
 
-    # size the step run by the model's settling within SETTLED_PS, a margin, then LAST cycles
-    sizing = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=STEP_PS,
-                        t_stop=SIZING_STOP, name="model_step_sizing")
-    k_settled = settled_index(sizing["phase_error"])
-    n_cycles = k_settled + MARGIN_CYCLES + LAST
+    # Size the step run: the pump held off up to the enable, then the step and LAST cycles after it.
     fb_open = measure.crossings(tp, pre["v(fb)"], half, "rise")
-    t_on, t0 = step_times(fb_open, tp[-1], N_LOOP / f_target, STEP_PS * 1e-12, N_LOOP / f_meas)
+    t_on, t0 = step_times(fb_open, tp[-1], N_LOOP / f_target, STEP_PS * 1e-12, N_LOOP / f_meas,
+                          earliest=DRIFT_FROM + DRIFT_WINDOW)
+    n_cycles = LAST + 1
     edges = t0 + TREF * np.arange(n_cycles)
     t_stop = edges[-1] + TAIL
-    print(f"# model step settles within {SETTLED_PS:g} ps at cycle {k_settled}: transistor run of "
-          f"{n_cycles} reference cycles, {t_stop * 1e9:.1f} ns, detector enabled at {t_on * 1e9:.2f} ns",
-          flush=True)
-
-    # Hold the pump off from the step run's own start over its first cycles. The open-loop run above
-    # sits at the model's lock point, which the ring table's chord between its levels can put 0.6% off
-    # the ring, so only a run from the moved start gives the drift a dead pump would show.
-    start_tr = resume_nodes(state, v_start)
-    case_off, t_off = pump_off_case(band, start_tr, edges)
-    d_off, _ = spice.run(pumpchar.read_deck(STEP_DECK), "loop_pump_off", inputs={"case.inc": case_off})
-    off = spice.read_table(d_off / "tr.txt", ["time", "v(ck)"])
-    drift, f_off = pump_off_drift(off, t0, vdd)
-    print(f"# pump held off from the step run's start at {corner}: f {f_off / 1e9:.4f} GHz "
-          f"({100 * (f_off / f_target - 1):+.3f}%) over the first {CORRECTION_CYCLES} cycles from the step, "
-          f"{t_off * 1e9:.1f} ns; {d_off}", flush=True)
+    print(f"# transistor run: pump off to {t_on * 1e9:.2f} ns, step at {t0 * 1e9:.2f} ns, "
+          f"{n_cycles} reference edges, {t_stop * 1e9:.1f} ns", flush=True)
 
     # Step the reference on transistors, resumed from the open-loop state. The settling to the
     # static error would take about 250 ns, over 30 minutes, so the model's run of the same step
-    # shows it and this run holds the rows' last 10 cycles.
+    # shows it and this run gives the count, the power and the correction over the LAST cycles.
+    start_tr = resume_nodes(state, v_start)
     case = loop_case(band, start_tr, t_stop, edges, pump_on_at=t_on)
     d, _ = spice.run(pumpchar.read_deck(STEP_DECK), "loop_tr", inputs={"case.inc": case})
     tr = spice.read_table(d / "tr.txt", ["time", "v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)"])
     fig = analyse(tr, vdd)
     err_tr = cycles_from_step(fig["error_edges"], fig["errors"], fig["ref_edges"][0], n_cycles)
-    # judge the correction against the pump-off drift
+
+    # Judge the correction against the drift with the pump off. The open-loop run sits at the model's
+    # lock point, which the ring table's chord between its levels can put 0.6% off the ring, so only
+    # the step run's own start gives the drift a dead pump would show.
+    drift, f_off = pump_off_drift(tr, DRIFT_FROM, t_on, vdd)
     corrected = err_tr[0] - err_tr[CORRECTION_CYCLES]
-    print(f"# step corrected by {corrected * 1e12:.1f} ps over the first {CORRECTION_CYCLES} cycles; with the "
-          f"pump off the ring drifts {drift * 1e12:+.2f} ps a cycle ({CORRECTION_CYCLES * drift * 1e12:+.1f} ps)",
-          flush=True)
+    print(f"# pump off from {DRIFT_FROM * 1e9:g} to {t_on * 1e9:.2f} ns: f {f_off / 1e9:.4f} GHz "
+          f"({100 * (f_off / f_target - 1):+.3f}%), the ring drifts {drift * 1e12:+.2f} ps a cycle "
+          f"({CORRECTION_CYCLES * drift * 1e12:+.1f} ps over {CORRECTION_CYCLES}); the step corrected by "
+          f"{corrected * 1e12:.1f} ps over the first {CORRECTION_CYCLES} cycles", flush=True)
     check_correction(err_tr, drift, f"see {d}")
 
     # run the model from the same state and step until settled
     step_ps = float(err_tr[0]) * 1e12
     stepped = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=step_ps,
-                         t_stop=SIZING_STOP, name="model_step")
+                         t_stop=SETTLING_STOP, name="model_step")
     err_md = cycles_from_step(stepped["t"], stepped["phase_error"], stepped["t_step"], n_cycles)
     agree = measure.agreement_pct(err_md, err_tr)
     k_md = settled_index(stepped["phase_error"])
     mean_md, worst_md = static_error(stepped["phase_error"])
     print(f"# settling (model step run {stepped['run']}, {step_ps:.1f} ps, "
           f"{len(stepped['phase_error'])} cycles): within {SETTLED_PS:g} ps from cycle {k_md}, static "
-          f"error {mean_md * 1e12:+.1f} ps (largest {worst_md * 1e12:.1f} ps over the last {LAST} cycles)",
-          flush=True)
+          f"error {mean_md * 1e12:+.1f} ps; cycle {LAST} reads {err_tr[-1] * 1e12:+.1f} ps on transistors "
+          f"and {err_md[-1] * 1e12:+.1f} ps in the model", flush=True)
 
-    src = (f"transistor loop run at {corner} resumed in lock, N = {N_LOOP}, band {band}, {step_ps:.1f} ps "
-           f"step, {n_cycles} cycles, {d}")
-    spice.figure("phase_error_ps", fig["phase_error_ps"], src + ", last 10 reference cycles (schematic)")
-    spice.figure("count_error", float(fig["count_error"]), src + ", last 10 reference cycles (schematic)")
+    settling = (f"model settling run {stepped['run']} at {corner} of the transistor run's {step_ps:.1f} ps "
+                f"step, N = {N_LOOP}, band {band}, {len(stepped['phase_error'])} cycles")
+    src = (f"transistor loop run at {corner} started in lock, N = {N_LOOP}, band {band}, {step_ps:.1f} ps "
+           f"step, the {LAST} reference cycles from it, {d}")
+    spice.figure("phase_error_ps", worst_md * 1e12, settling + ", last 10 reference cycles (model)")
+    spice.figure("count_error", float(fig["count_error"]), src + " (schematic)")
     spice.figure("count_error", float(div_err), f"transistor {div_src} (schematic)")
-    spice.figure("power_mw", fig["power_mw"], src + ", mean supply power over the last 10 cycles, 20 fF load (schematic)")
+    spice.figure("power_mw", fig["power_mw"], src + ", mean supply power, 20 fF load (schematic)")
     spice.figure("agreement_pct", agree,
-                 f"model step run {stepped['run']} against the transistor loop run at {corner}, "
-                 f"{n_cycles} reference cycles from the step (model and schematic)")
+                 f"model step run {stepped['run']} against the transistor loop run at {corner}, the step "
+                 f"and the {LAST} reference cycles after it (model and schematic)")
 
     plot_dir = os.environ.get("AKERIN_PLOT_DIR")
     if plot_dir:

@@ -184,8 +184,8 @@ another run.
    * - R-20
      - check_correction in benches/loop.py can't tell correction from drift, so a dead pump with a slowly drifting ring passes.
      - medium
-     - The correction over the first 3 cycles after the step must exceed the drift that the ring shows over them in a run of the step run's own case with the pump held off, because the open-loop run sits at the model's lock point, which can be 0.6% off the ring.
-     - The dead pump on a ring 0.205% fast must fail, a real correction must pass in both orders, and the pump-off drift is measured from the stepped edge on, with the ring at another frequency before it, in both orders (tests/test_loop_bench.py).
+     - The correction over the first 3 cycles after the step must exceed the drift that the ring shows with the pump held off at the start of the step run itself, because the open-loop run sits at the model's lock point, which can be 0.6% off the ring.
+     - The dead pump on a ring 0.205% fast must fail, a real correction must pass in both orders, and the pump-off drift is measured from 1 ns after the start to the enable, with the ring at other frequencies before and after that stretch, in both orders (tests/test_loop_bench.py).
    * - R-21
      - The buffer bench feeds the selector from a 50% source, so the duty figure leaves out the ring, whose single-device mirrors also spend the band margin under mismatch.
      - high

@@ -1,6 +1,4 @@
-"""Tests of the loop and model benches' own code (benches/loop.py, benches/model.py): analyse, the
-bench's stops, the settling that sizes the run, the step run's start from the open-loop state, the
-cycle pairing of the agreement, ratio codes, the case includes and the committed decks."""
+"""Loop and model bench tests."""
 
 import os
 import pathlib
@@ -46,32 +44,33 @@ def run_table(fb_delay, n_cycles=14, n=16, i_supply=-1e-3):
 
 def test_analyse_known_lag():
     fig = loop.analyse(run_table(13e-12), VDD)
-    assert fig["phase_error_ps"] == pytest.approx(13.0, abs=0.3)
-    assert np.all(fig["errors"] > 0)           # fb late reads positive
+    assert fig["errors"] == pytest.approx(np.full(14, 13e-12), abs=0.3e-12)   # fb late reads positive
     assert fig["count_error"] == 0
     assert fig["power_mw"] == pytest.approx(0.7, rel=1e-3)
 
 
 def test_analyse_known_lead_has_negative_errors():
     fig = loop.analyse(run_table(-21e-12), VDD)
-    assert fig["phase_error_ps"] == pytest.approx(21.0, abs=0.3)
-    assert np.all(fig["errors"] < 0)
+    assert fig["errors"] == pytest.approx(np.full(14, -21e-12), abs=0.3e-12)
 
 
-def test_analyse_judges_only_the_last_ten_cycles_and_their_power():
-    # 24 cycles: large early errors and a high early current, then settled; the worst of the last
-    # ten (-9 ps) sits among smaller ones of both signs
+def test_analyse_keeps_every_cycle_and_the_last_ten_cycles_power():
+    # 24 cycles: large early errors and a high early current, then settled
     late = [4e-12, -3e-12, 6e-12, -9e-12, 2e-12, 5e-12, -1e-12, 3e-12, -2e-12, 1e-12]
     delays = [80e-12, -60e-12, 40e-12, 25e-12] + [10e-12] * 10 + late
     # cycles 13..22 lie between the last 11 reference edges; 4 mA outside them on both sides
     current = [-4e-3] * 13 + [-1e-3, -2e-3] * 5 + [-4e-3]
     fig = loop.analyse(run_table(delays, n_cycles=24, i_supply=current), VDD)
-    assert fig["phase_error_ps"] == pytest.approx(9.0, abs=0.3)
+    assert fig["errors"] == pytest.approx(delays, abs=0.3e-12)
+    assert np.diff(fig["error_edges"]) == pytest.approx(np.full(23, TREF), abs=0.5e-12)
     # ten cycles of 1 and 2 mA at 0.7 V: 1.05 mW, not the run's mean
     assert fig["power_mw"] == pytest.approx(1.05, rel=0.03)
-    # the same values in the other order give the same worst
-    fig2 = loop.analyse(run_table(delays[:14] + late[::-1], n_cycles=24, i_supply=current), VDD)
-    assert fig2["phase_error_ps"] == pytest.approx(9.0, abs=0.3)
+    # 8 mA in the cycle after the ten leaves the figure; in the first of them it counts (2.1 mA, 1.47 mW)
+    after = [-1e-3, -2e-3] * 5 + [-8e-3]
+    first = [-8e-3] + [-1e-3, -2e-3] * 4 + [-1e-3, -4e-3]
+    for tail, want in ((after, 1.05), (first, 1.47)):
+        got = loop.analyse(run_table(delays, n_cycles=24, i_supply=[-4e-3] * 13 + tail), VDD)["power_mw"]
+        assert got == pytest.approx(want, rel=0.03)
 
 
 def test_analyse_counts_a_wrong_ratio():
@@ -320,74 +319,77 @@ def test_open_loop_drift_sign_and_garbled():
             loop.open_loop_drift(bad)
 
 
-def ck_table(t_first, f_before, f_after, t_stop, dt=0.1e-12):
-    """A ring's ck table at f_before up to t_first and at f_after from it, in phase at the change."""
+def ck_table(t_from, t_on, f_before, f_off, f_after, t_stop, dt=0.1e-12):
+    """A ring's ck table at f_before up to t_from, f_off from t_from to t_on and f_after from t_on on,
+    in phase at each change."""
     t = np.arange(0.0, t_stop, dt)
-    phase = np.where(t < t_first, f_before * t, f_before * t_first + f_after * (t - t_first))
+    at_from = f_before * t_from
+    at_on = at_from + f_off * (t_on - t_from)
+    phase = np.where(t < t_from, f_before * t,
+                     np.where(t < t_on, at_from + f_off * (t - t_from), at_on + f_after * (t - t_on)))
     return {"time": t, "v(ck)": np.where(np.mod(phase, 1.0) < 0.5, VDD, 0.0)}
 
 
-def test_pump_off_drift_known_answer_from_the_step_on():
-    t_first = 1.5e-9
-    t_stop = t_first + loop.CORRECTION_CYCLES * TREF + loop.TAIL
-    # 0.205% fast from the step on, 0.6% fast before it: only the cycles from the step count
-    drift, f = loop.pump_off_drift(ck_table(t_first, 5e9 * 1.006, 5e9 * 1.00205, t_stop), t_first, VDD)
-    assert f == pytest.approx(5e9 * 1.00205, rel=2e-4)
-    assert drift == pytest.approx(6.56e-12, rel=0.03)
-    # the same rings swapped: 0.6% fast from the step, 19.1 ps a cycle
-    drift, f = loop.pump_off_drift(ck_table(t_first, 5e9 * 1.00205, 5e9 * 1.006, t_stop), t_first, VDD)
+def test_pump_off_drift_known_answer_before_the_enable():
+    t_from, t_on = loop.DRIFT_FROM, loop.DRIFT_FROM + loop.DRIFT_WINDOW + 0.3e-9
+    t_stop = t_on + 2e-9
+    # 0.205% fast with the pump off, 0.6% fast before it and on target after the enable: only the
+    # stretch between them counts
+    drift, f = loop.pump_off_drift(ck_table(t_from, t_on, 5e9 * 1.006, 5e9 * 1.00205, 5e9, t_stop),
+                                   t_from, t_on, VDD)
+    assert f == pytest.approx(5e9 * 1.00205, rel=3e-4)
+    assert drift == pytest.approx(6.56e-12, rel=0.05)
+    # the same rings swapped: 0.6% fast with the pump off, 19.1 ps a cycle
+    drift, f = loop.pump_off_drift(ck_table(t_from, t_on, 5e9 * 1.00205, 5e9 * 1.006, 5e9, t_stop),
+                                   t_from, t_on, VDD)
     assert drift == pytest.approx(19.1e-12, rel=0.03)
-    # slow by 0.3%: fb falls behind, a negative drift
-    drift, _ = loop.pump_off_drift(ck_table(t_first, 5e9, 5e9 * 0.997, t_stop), t_first, VDD)
-    assert drift == pytest.approx(-9.63e-12, rel=0.03)
+    # slow by 0.3% with the pump off: fb falls behind, a negative drift
+    drift, _ = loop.pump_off_drift(ck_table(t_from, t_on, 5e9, 5e9 * 0.997, 5e9 * 1.01, t_stop),
+                                   t_from, t_on, VDD)
+    assert drift == pytest.approx(-9.63e-12, rel=0.05)
 
 
 def test_pump_off_drift_short_garbled_or_missing_run_fails():
-    t_first = 1.5e-9
-    t_end = t_first + loop.CORRECTION_CYCLES * TREF
+    t_from, t_on = loop.DRIFT_FROM, loop.DRIFT_FROM + loop.DRIFT_WINDOW
     with pytest.raises(ValueError, match="ends before"):
-        loop.pump_off_drift(ck_table(t_first, 5e9, 5e9, t_end - TREF), t_first, VDD)
-    tab = ck_table(t_first, 5e9, 5e9, t_end + loop.TAIL)
-    tab["v(ck)"][100] = np.nan
+        loop.pump_off_drift(ck_table(t_from, t_on, 5e9, 5e9, 5e9, t_on - 0.2e-9), t_from, t_on, VDD)
+    # an enable sooner than the window after t_from leaves too few periods to trust
+    tab = ck_table(t_from, t_on, 5e9, 5e9, 5e9, t_on + 1e-9)
+    with pytest.raises(ValueError, match="under the"):
+        loop.pump_off_drift(tab, t_from, t_on - 0.1e-9, VDD)
+    tab["v(ck)"][15000] = np.nan
     with pytest.raises(ValueError):
-        loop.pump_off_drift(tab, t_first, VDD)
+        loop.pump_off_drift(tab, t_from, t_on, VDD)
     # a ck stuck high has no edge to take a frequency from
     tab["v(ck)"] = np.full(tab["time"].size, VDD)
     with pytest.raises(ValueError):
-        loop.pump_off_drift(tab, t_first, VDD)
+        loop.pump_off_drift(tab, t_from, t_on, VDD)
     with pytest.raises(KeyError):
-        loop.pump_off_drift({"time": tab["time"]}, t_first, VDD)
+        loop.pump_off_drift({"time": tab["time"]}, t_from, t_on, VDD)
     with pytest.raises(ValueError):
-        loop.pump_off_drift({"time": np.array([]), "v(ck)": np.array([])}, t_first, VDD)
+        loop.pump_off_drift({"time": np.array([]), "v(ck)": np.array([])}, t_from, t_on, VDD)
 
 
-def test_pump_off_case_is_the_step_case_with_the_pump_held_off(tmp_path, monkeypatch):
-    deck_env(tmp_path, monkeypatch)
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    start = {"vdd": VDD, "vctrl": 0.3736, "xpll.xlpf.nz": 0.3736, "xpll.xsw.q1": 0.69}
-    edges = 1.1e-9 + TREF * np.arange(20)
-    step = loop.loop_case(4, start, edges[-1] + loop.TAIL, edges, pump_on_at=0.1e-9)
-    off, t_stop = loop.pump_off_case(4, start, edges)
-    assert t_stop == pytest.approx(edges[loop.CORRECTION_CYCLES] + loop.TAIL)
-    p = include_params(off)
-    assert float(p["tstop"]) == pytest.approx(t_stop, rel=1e-4)
-    # the enable comes after the run's end
-    assert float(p["ton"]) > float(p["tstop"])
-    # the same start, bits and first reference edges as the step run
-    ic = [ln for ln in step.splitlines() if ln.startswith(".ic ")]
-    assert ic and ic == [ln for ln in off.splitlines() if ln.startswith(".ic ")]
-    assert {k: v for k, v in include_params(step).items() if k not in ("tstop", "ton")} == \
-        {k: v for k, v in p.items() if k not in ("tstop", "ton")}
-    ref = next(ln for ln in off.splitlines() if ln.startswith("Vref ref_s 0 PWL("))
-    values = [float(x) for x in ref[ref.index("(") + 1:ref.rindex(")")].split()]
-    t, v = np.array(values[0::2]), np.array(values[1::2])
-    up = np.nonzero((v[:-1] < VDD / 2) & (v[1:] >= VDD / 2))[0]
-    assert t[up] + (t[up + 1] - t[up]) / 2 == pytest.approx(edges[:loop.CORRECTION_CYCLES + 1], abs=1e-15)
-    deck = loop.pumpchar.read_deck(loop.STEP_DECK)
-    assert brace_names(deck) == set(p) | {"vdd"}
-    for bad in (edges[:loop.CORRECTION_CYCLES], np.r_[edges[:3], np.nan, edges[4:]]):
-        with pytest.raises(ValueError):
-            loop.pump_off_case(4, start, bad)
+def test_step_times_leave_the_drift_its_window():
+    period, step = TREF, 100e-12
+    earliest = loop.DRIFT_FROM + loop.DRIFT_WINDOW
+    # the next free fb edge at 1.2 ns comes too soon: the step goes on the one at 4.4 ns, with the
+    # enable half a period before it
+    t_on, t0 = loop.step_times([-5.2e-9, -2e-9], 0.0, period, step, earliest=earliest)
+    assert t0 == pytest.approx(4.3e-9)
+    assert t_on == pytest.approx(t0 - TREF / 2)
+    assert t_on - loop.DRIFT_FROM >= loop.DRIFT_WINDOW
+    # a later earliest enable holds the enable back to it
+    assert loop.step_times([-2e-9], 0.0, period, step, earliest=3e-9) == pytest.approx((3e-9, 4.3e-9))
+    # an earliest enable under ENABLE_GAP before that edge moves the step to the next one
+    t_on, t0 = loop.step_times([-2e-9], 0.0, period, step, earliest=4e-9)
+    assert t0 == pytest.approx(7.5e-9)
+    assert t_on == pytest.approx(t0 - TREF / 2)
+    # an fb edge just before the resume: the first free edge leaves under ENABLE_GAP after the
+    # window, so the step goes on the second, half a period after the enable
+    t_on, t0 = loop.step_times([-0.05e-9], 0.0, period, step, earliest=earliest)
+    assert t0 == pytest.approx(2 * period - 0.05e-9 - step)
+    assert t_on == pytest.approx(t0 - TREF / 2)
 
 
 def test_static_error_takes_the_last_cycles():
@@ -395,6 +397,11 @@ def test_static_error_takes_the_last_cycles():
     mean, worst = loop.static_error(e)
     assert mean == pytest.approx(-10e-12)
     assert worst == pytest.approx(11e-12)
+    # the settling run's lock figure: the worst of the last ten (-9 ps) among smaller ones of both
+    # signs, after larger ones just before them, in both orders
+    late = np.array([4, -3, 6, -9, 2, 5, -1, 3, -2, 1]) * 1e-12
+    for tail in (late, late[::-1]):
+        assert loop.static_error(np.r_[100e-12, -40e-12, 25e-12, tail])[1] == pytest.approx(9e-12)
     mean, worst = loop.static_error((-e[::-1][:10]).tolist() + [12e-12] * 3, n=3)
     assert mean == pytest.approx(12e-12)
     with pytest.raises(ValueError):
