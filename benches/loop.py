@@ -50,20 +50,22 @@ LOGIC_LEVEL = 0.15
 NETS = ("v(vbn)", "v(vbp)", "v(iu_cp)", "v(vmid)", "v(up)", "v(upb)", "v(dn)", "v(dnb)")
 EDGE = 20e-12
 # Keep one largest step for the open-loop and step runs, because the ring's frequency moves with it (0.05%
-# slower at 2.5 ps than at 2 ps) and the step run starts from the open-loop frequency. At 3 ps the agreement
-# moves by 1.2 points and at 4 ps trap stalls at ff_cold (see the loop bench's trap-stall failure note).
-T_MAX = 2.5e-12
+# slower at 3 ps than at 2.5 ps) and the step run starts from the open-loop frequency. From 2.5 to 3 ps
+# every figure moved by under a tenth of its margin at tt and ss_hot; at 4 ps trap stalls at ff_cold (see
+# the loop bench's notes on its trap stall and on its cost).
+T_MAX = 3e-12
 OPEN_LOOP_BOUND = 0.01
 SETTLED_PS = 20.0
 # cycles from the step over which the correction must beat the pump-off drift
 CORRECTION_CYCLES = 3
 # The step run holds the pump off until its enable and takes the drift from the ring over that stretch,
-# from 1 ns after its start: before it the ring still answers the moved vctrl (0.03% slower at tt).
+# from 1 ns after its start: before it the ring still answers the moved vctrl (0.02% slower at tt and
+# 0.05% at ss_hot than over the stretch).
 DRIFT_FROM = 1e-9
 DRIFT_WINDOW = TREF / 2
 # the model's settling run of the transistors' step
 SETTLING_STOP = 250e-9
-# the last fb edge lands within 30 ps of its reference edge
+# room for the last fb edge after its reference edge (6 to 20 ps late at the five corners)
 TAIL = 0.25e-9
 DIVIDER_PERIODS = 5
 REPLICA = "xpll.xcp.rx"
