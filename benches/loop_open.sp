@@ -1,5 +1,5 @@
 Akerin loop bench: the whole loop on transistors, open, from the settled blocks at the start vctrl
-* case.inc holds the corner header, the cell netlist, the loop's wiring, the stop and step, the band,
+* case.inc holds the corner header, the merged cells, the loop's wiring, the stop and step, the band,
 * code and ratio bits, and the start's node voltages as .ic lines
 .include case.inc
 

@@ -1,5 +1,5 @@
 Akerin loop bench: the bias, detector and pump alone, settling from the power-up's state
-* case.inc holds the corner header, the cell netlist, the stop and step, the code, vstart, the saved
+* case.inc holds the corner header, the merged cells, the stop and step, the code, vstart, the saved
 * probes and the power-up's state as .ic lines
 .include case.inc
 

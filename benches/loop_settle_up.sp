@@ -1,5 +1,5 @@
 Akerin loop bench: the bias, detector and pump alone, powered up from 0 V at the start vctrl
-* case.inc holds the corner header, the cell netlist, the ramp, the stop time, the code and vstart
+* case.inc holds the corner header, the merged cells, the ramp, the stop time, the code and vstart
 .include case.inc
 
 * supply and the lock's static controls, ramped over tramp, each through 1 kOhm with 20 fF of wire

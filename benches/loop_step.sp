@@ -1,5 +1,5 @@
 Akerin loop bench: the whole loop on transistors, resumed from the open run, reference phase step
-* case.inc holds the corner header, the cell netlist, the loop's wiring, the stop and step, the band,
+* case.inc holds the corner header, the merged cells, the loop's wiring, the stop and step, the band,
 * code and ratio bits, the detector's enable time, the stepped reference (Vref) and the open run's
 * last node voltages as .ic lines
 .include case.inc

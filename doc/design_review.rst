@@ -184,8 +184,8 @@ another run.
    * - R-20
      - check_correction in benches/loop.py can't tell correction from drift, so a dead pump with a slowly drifting ring passes.
      - medium
-     - The correction over the first 3 cycles after the step must exceed the drift that the ring shows with the pump held off at the start of the step run itself, because the open-loop run sits at the model's lock point, which can be 0.6% off the ring.
-     - The dead pump on a ring 0.205% fast must fail, a real correction must pass in both orders, and the pump-off drift is measured from 1 ns after the start to the enable, with the ring at other frequencies before and after that stretch, in both orders (tests/test_loop_bench.py).
+     - The correction over the first 3 cycles after the step must exceed the drift that the ring shows with the pump held off over the start of the settled step run itself, from 1 ns to the detector's enable, because the open-loop run sits at the model's lock point, which can be 0.6% off the ring.
+     - The dead pump on a ring 0.205% fast must fail, a real correction must pass in both orders, and the pump-off drift is measured from 1 ns after the start to the enable, with the ring at other frequencies before and after that stretch, in both orders (tests/test_loop_bench.py). The `loop` bench (commit 16671d2, schematic) brings the step in by 31.2 ps over 3 cycles against a drift of −3.2 ps at tt, 25.8 against −3.3 ps at ss_hot and 38.5 against −2.9 ps at ff_hot.
    * - R-21
      - The buffer bench feeds the selector from a 50% source, so the duty figure leaves out the ring, whose single-device mirrors also spend the band margin under mismatch.
      - high
