@@ -83,4 +83,5 @@ at the transistors' step would take about 2 s a corner.
 
 Of the 7.6 minutes at tt, the ring table takes 0.9, the divider 0.5, the block fits 0.3, the model's cold
 start 0.3, the bias settling 0.15, the open-loop run 0.5 and the step run 4.9 (24.2k steps, 71.7 ns).
-The step run ran through at 3 ps at ff_cold too. ss_cold and ff_cold were not run before the change.
+`make loop-tt` at the end took 6.2 minutes at tt (load 1.3 to 1.9) with the same figures. The step run
+ran through at 3 ps at ff_cold too. ss_cold and ff_cold were not run before the change.
