@@ -66,7 +66,7 @@ CORRECTION_CYCLES = 3
 # 0.05% at ss_hot than over the stretch).
 DRIFT_FROM = 1e-9
 DRIFT_WINDOW = TREF / 2
-# the model's run of the step, which sizes the transistor run
+# the model's runs of the nominal step, which sizes the transistor run, and of the transistors' own step
 SETTLING_STOP = 250e-9
 # room for the last fb edge after its reference edge (6 to 20 ps late at the five corners)
 TAIL = 0.25e-9
@@ -366,6 +366,26 @@ def cycles_from_step(t_edges, errors, t_first, n):
     return err[np.searchsorted(idx, want)]
 
 
+def transistor_step(fig, t_placed, tol=EDGE):
+    """(time, size) in s of the step the transistor run took (analyse), for the model's run of the same
+    step: the run's first reference edge, which must lie within tol of the stepped edge placed at
+    t_placed, and the phase error read at that edge, which must be positive (fb late) and under half
+    a reference period."""
+    ref = np.asarray(fig["ref_edges"], float)
+    if ref.size == 0 or not np.isfinite(ref[0]) or not abs(ref[0] - t_placed) <= tol:
+        first = f"{ref[0] * 1e9:.4f} ns" if ref.size else "none"
+        raise ValueError(f"the run's first reference edge ({first}) is not the step placed at "
+                         f"{t_placed * 1e9:.4f} ns")
+    t_err, err = np.asarray(fig["error_edges"], float), np.asarray(fig["errors"], float)
+    at = np.nonzero(np.abs(t_err - ref[0]) <= tol)[0]
+    if at.size != 1 or t_err.size != err.size:
+        raise ValueError(f"no single phase error at the stepped reference edge ({at.size} found)")
+    step = float(err[at[0]])
+    if not 0 < step < TREF / 2:
+        raise ValueError(f"the transistors read {step * 1e12:g} ps at the step, outside 0 to half a period")
+    return float(ref[0]), step
+
+
 def step_times(fb_edges, t_resume, period, step, period_open=None, earliest=ENABLE_FIRST):
     """(detector enable, first stepped reference edge) of the step run, in its own time from t_resume
     of the open-loop run whose fb rising edges are given. The free fb edges go on from the last one
@@ -497,16 +517,14 @@ def main():
           f"({100 * f_err:+.3f}%), start moved to {v_start:.4f} V; {len(state)} nodes at "
           f"{tp[-1] * 1e9:.1f} ns; {d_open}", flush=True)
 
-    # Run the model through the same step to its static error. The cycle from which its error stays
+    # Run the model through the nominal step to its static error. The cycle from which its error stays
     # within SETTLED_PS, a margin and LAST cycles size the transistor run.
-    stepped = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=STEP_PS,
-                         t_stop=SETTLING_STOP, name="model_step")
-    n_cycles = run_cycles(stepped["phase_error"])
-    k_md = settled_index(stepped["phase_error"])
-    mean_md, worst_md = static_error(stepped["phase_error"])
-    print(f"# model step run {stepped['run']} ({STEP_PS:g} ps, {len(stepped['phase_error'])} cycles): within "
-          f"{SETTLED_PS:g} ps from cycle {k_md}, static error {mean_md * 1e12:+.1f} ps (largest "
-          f"{worst_md * 1e12:.1f} ps over the last {LAST} cycles)", flush=True)
+    sizing = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=STEP_PS,
+                        t_stop=SETTLING_STOP, name="model_step_sizing")
+    n_cycles = run_cycles(sizing["phase_error"])
+    k_md = settled_index(sizing["phase_error"])
+    print(f"# model sizing run {sizing['run']} ({STEP_PS:g} ps, {len(sizing['phase_error'])} cycles): within "
+          f"{SETTLED_PS:g} ps from cycle {k_md}", flush=True)
 
     # Place the step: the pump held off up to the enable, then the step and n_cycles from it.
     fb_open = measure.crossings(tp, pre["v(fb)"], half, "rise")
@@ -523,7 +541,8 @@ def main():
     d, _ = spice.run(pumpchar.read_deck(STEP_DECK), "loop_tr", inputs={"case.inc": case, **cells})
     tr = spice.read_table(d / "tr.txt", ["time", "v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)"])
     fig = analyse(tr, vdd)
-    err_tr = cycles_from_step(fig["error_edges"], fig["errors"], fig["ref_edges"][0], n_cycles)
+    t_step, step = transistor_step(fig, t0)
+    err_tr = cycles_from_step(fig["error_edges"], fig["errors"], t_step, n_cycles)
 
     # Judge the correction against the drift with the pump off. The open-loop run sits at the model's
     # lock point, which the ring table's chord between its levels can put 0.6% off the ring, so only
@@ -536,13 +555,22 @@ def main():
           f"{corrected * 1e12:.1f} ps over the first {CORRECTION_CYCLES} cycles", flush=True)
     check_correction(err_tr, drift, f"see {d}")
 
-    # compare the model with the transistors cycle by cycle from the step
+    # Rerun the model at the step the transistors took, and compare the two cycle by cycle. The ring
+    # drifts while the pump is off, so the transistors' step lands a few ps off the nominal one.
+    step_ps = step * 1e12
+    stepped = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=step_ps,
+                         t_stop=SETTLING_STOP, name="model_step")
     err_md = cycles_from_step(stepped["t"], stepped["phase_error"], stepped["t_step"], n_cycles)
+    nominal = cycles_from_step(sizing["t"], sizing["phase_error"], sizing["t_step"], 1)
     agree = measure.agreement_pct(err_md, err_tr)
-    step_ps = float(err_tr[0]) * 1e12
-    print(f"# step read {step_ps:.1f} ps on transistors and {err_md[0] * 1e12:.1f} ps in the model; the last "
-          f"{LAST} cycles within {fig['phase_error_ps']:.1f} ps on transistors and "
-          f"{np.max(np.abs(err_md[-LAST:])) * 1e12:.1f} ps in the model", flush=True)
+    mean_md, worst_md = static_error(stepped["phase_error"])
+    print(f"# model step run {stepped['run']} ({step_ps:.1f} ps, {len(stepped['phase_error'])} cycles): static "
+          f"error {mean_md * 1e12:+.1f} ps (largest {worst_md * 1e12:.1f} ps over the last {LAST} cycles)",
+          flush=True)
+    print(f"# step read {step_ps:.1f} ps on transistors and {err_md[0] * 1e12:.1f} ps in the model "
+          f"({nominal[0] * 1e12:.1f} ps at the nominal {STEP_PS:g} ps); the last {LAST} cycles "
+          f"within {fig['phase_error_ps']:.1f} ps on transistors and {np.max(np.abs(err_md[-LAST:])) * 1e12:.1f} "
+          f"ps in the model", flush=True)
 
     src = (f"transistor loop run at {corner} resumed in lock, N = {N_LOOP}, band {band}, {step_ps:.1f} ps "
            f"step, {n_cycles} cycles, {d}")
@@ -552,8 +580,9 @@ def main():
     spice.figure("power_mw", fig["power_mw"], src + ", mean supply power over the last 10 cycles, 20 fF load "
                  "(schematic)")
     spice.figure("agreement_pct", agree,
-                 f"model step run {stepped['run']} of the same {STEP_PS:g} ps step against the transistor loop "
-                 f"run at {corner}, {n_cycles} reference cycles from the step (model and schematic)")
+                 f"model step run {stepped['run']} of the transistors' {step_ps:.1f} ps step against the "
+                 f"transistor loop run at {corner}, {n_cycles} reference cycles from the step (model and "
+                 f"schematic)")
 
     plot_dir = os.environ.get("AKERIN_PLOT_DIR")
     if plot_dir:

@@ -231,6 +231,43 @@ def test_cycles_from_step_pairs_by_index_or_fails():
         loop.cycles_from_step(t + 0.4 * TREF, e, t0, 6)
 
 
+def test_transistor_step_known_answer_at_the_placed_edge():
+    # the ring drifted before the step: 103.3 ps read where 100 ps was placed
+    delays = [103.3e-12, 74e-12, 45e-12, 21e-12] + [6e-12] * 10
+    t_step, step = loop.transistor_step(loop.analyse(run_table(delays), VDD), 0.3e-9)
+    assert t_step == pytest.approx(0.3e-9, abs=0.3e-12)
+    assert step == pytest.approx(103.3e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("first, second", [(90e-12, 120e-12), (120e-12, 90e-12)])
+def test_transistor_step_takes_the_stepped_edge_not_the_largest(first, second):
+    fig = loop.analyse(run_table([first, second] + [10e-12] * 12), VDD)
+    assert loop.transistor_step(fig, 0.3e-9)[1] == pytest.approx(first, abs=0.3e-12)
+
+
+def test_transistor_step_refuses_a_lead_a_wrong_edge_or_a_garbled_run():
+    fig = loop.analyse(run_table([103.3e-12] + [10e-12] * 13), VDD)
+    # fb early at the step
+    with pytest.raises(ValueError):
+        loop.transistor_step(loop.analyse(run_table(-21e-12), VDD), 0.3e-9)
+    # the run's first edge is not the placed step: a cycle or 30 ps away
+    for t_placed in (0.3e-9 + TREF, 0.3e-9 - TREF, 0.33e-9):
+        with pytest.raises(ValueError):
+            loop.transistor_step(fig, t_placed)
+    # no reference edge, no error at the stepped edge, a step that is not a number or over half a period
+    bad = [dict(fig, ref_edges=np.array([])),
+           dict(fig, error_edges=fig["error_edges"][1:], errors=fig["errors"][1:]),
+           dict(fig, errors=fig["errors"][1:]),
+           dict(fig, errors=np.r_[np.nan, fig["errors"][1:]]),
+           dict(fig, errors=np.r_[0.6 * TREF, fig["errors"][1:]]),
+           dict(fig, errors=np.r_[0.0, fig["errors"][1:]])]
+    for case in bad:
+        with pytest.raises(ValueError):
+            loop.transistor_step(case, 0.3e-9)
+    with pytest.raises(KeyError):
+        loop.transistor_step({"ref_edges": fig["ref_edges"]}, 0.3e-9)
+
+
 def test_step_times_place_the_step_after_the_enable():
     period, step = TREF, 100e-12
     # last free fb edge 2 ns before the resume: the next falls at 1.2 ns, room for the enable
