@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from akerin import measure, spice  # noqa: E402
-from akerin import blockfit, divchar, model, pumpchar  # noqa: E402
+from akerin import blockfit, divchar, model, pumpchar, vcochar  # noqa: E402
 
 SETTLE_UP_DECK = pathlib.Path(__file__).with_name("loop_settle_up.sp")
 SETTLE_DECK = pathlib.Path(__file__).with_name("loop_settle.sp")
@@ -50,20 +50,26 @@ LOGIC_LEVEL = 0.15
 NETS = ("v(vbn)", "v(vbp)", "v(iu_cp)", "v(vmid)", "v(up)", "v(upb)", "v(dn)", "v(dnb)")
 EDGE = 20e-12
 # Keep one largest step for the open-loop and step runs, because the ring's frequency moves with it (0.05%
-# slower at 2.5 ps than at 2 ps) and the step run starts from the open-loop frequency. At 3 ps the agreement
-# moves by 1.2 points and at 4 ps trap stalls at ff_cold (see the loop bench's trap-stall failure note).
-T_MAX = 2.5e-12
+# slower at 3 ps than at 2.5 ps) and the step run starts from the open-loop frequency. From 2.5 to 3 ps
+# every figure moved by under a tenth of its margin at tt and ss_hot; at 4 ps trap stalls at ff_cold (see
+# the loop bench's notes on its trap stall and on its cost).
+T_MAX = 3e-12
 OPEN_LOOP_BOUND = 0.01
+SETTLED_PS = 20.0
 # The step run ends MARGIN_CYCLES + LAST cycles after the model's error stays within 20 ps. Without the
 # margin the last cycles still carry the step's tail (18.6 ps at tt, 24.5 ps at ss_cold).
-SETTLED_PS = 20.0
 MARGIN_CYCLES = 3
 # cycles from the step over which the correction must beat the pump-off drift
 CORRECTION_CYCLES = 3
-# The pump-off run is the step run's case with the detector's enable after the run's end.
-PUMP_OFF_ENABLE = 2.0
-SIZING_STOP = 250e-9
-TAIL = TREF / 4
+# The step run holds the pump off until its enable and takes the drift from the ring over that stretch,
+# from 1 ns after its start: before it the ring still answers the moved vctrl (0.02% slower at tt and
+# 0.05% at ss_hot than over the stretch).
+DRIFT_FROM = 1e-9
+DRIFT_WINDOW = TREF / 2
+# the model's runs of the nominal step, which sizes the transistor run, and of the transistors' own step
+SETTLING_STOP = 250e-9
+# room for the last fb edge after its reference edge (6 to 20 ps late at the five corners)
+TAIL = 0.25e-9
 DIVIDER_PERIODS = 5
 REPLICA = "xpll.xcp.rx"
 STATE_LINE = re.compile(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
@@ -130,14 +136,23 @@ def subckt_nodes(text, name):
     return ports, inner
 
 
-def settled_state(vdd, vctrl):
+def merged_cells(netlist):
+    """{the run folder's cell file: the cell netlist with identical parallel units merged}, as every
+    transistor run of the bench reads it. The bench draws no mismatch, so the merge is exact."""
+    if not pathlib.Path(netlist).is_file():
+        raise spice.SimError(f"missing cell netlist {netlist}")
+    return {vcochar.CELLS: vcochar.merge_units(pathlib.Path(netlist).read_text())}
+
+
+def settled_state(vdd, vctrl, cells):
     """The settled node voltages of the bias, detector and pump at this corner with vctrl held at the
-    start voltage, from runs of those blocks alone: a power-up over SETTLE_UP with 20 ps steps, then
-    the rest of BIAS_STOP with up to SETTLE_STEP, resumed from the power-up's state. The clocks are
-    low and the VCO's input diode loads iu_vco. Returns {node inside akerin_pll: volts} for the loop
-    deck to start from; fails when a net between the blocks has not settled (settled())."""
-    hdr, net = spice.corner_files()
-    text = open(net).read()
+    start voltage, from runs of those blocks alone on the merged cells (merged_cells): a power-up over
+    SETTLE_UP with 20 ps steps, then the rest of BIAS_STOP with up to SETTLE_STEP, resumed from the
+    power-up's state. The clocks are low and the VCO's input diode loads iu_vco. Returns {node inside
+    akerin_pll: volts} for the loop deck to start from; fails when a net between the blocks has not
+    settled (settled())."""
+    hdr, _ = spice.corner_files()
+    text = cells[vcochar.CELLS]
     blocks = {"xb": ("akerin_bias", "xbias"), "xp": ("akerin_pfd", "xpfd"), "xc": ("akerin_cp", "xcp")}
     probes = {}
     for inst, (cell, name) in blocks.items():
@@ -146,9 +161,10 @@ def settled_state(vdd, vctrl):
     for probe in NETS:
         probes[probe] = f"xpll.{probe[2:-1]}"
     d_up, _ = spice.run(pumpchar.read_deck(SETTLE_UP_DECK), "loop_settle_up",
-                        inputs={"case.inc": bias_case(hdr, net, vctrl, probes, None)})
+                        inputs={"case.inc": bias_case(hdr, vcochar.CELLS, vctrl, probes, None), **cells})
     d, _ = spice.run(pumpchar.read_deck(SETTLE_DECK), "loop_settle",
-                     inputs={"case.inc": bias_case(hdr, net, vctrl, probes, read_state(d_up / "state.ic"))})
+                     inputs={"case.inc": bias_case(hdr, vcochar.CELLS, vctrl, probes,
+                                                   read_state(d_up / "state.ic")), **cells})
     return settled(probe_table(d / "state.txt", probes), probes, NETS, vdd, f"see {d}"), d
 
 
@@ -256,13 +272,13 @@ def read_state(path):
 
 
 def loop_case(band, start, t_stop, ref_edges=(), pump_on_at=None):
-    """The include of the whole loop on transistors: corner files, the loop's wiring, the stop and
-    step, the lock's bits (code_params) and the node voltages in start. With pump_on_at (when the
-    detector's enable rises, as the logic raises pump_en once the band is placed) it goes with
-    STEP_DECK and holds the reference's edges; else with OPEN_DECK, whose run ends by writing its
-    own state (state.ic)."""
-    hdr, net = spice.corner_files()
-    lines = ["* Generated by benches/loop.py (loop_case)", f".include {hdr}", f".include {net}",
+    """The include of the whole loop on transistors: the corner header, the merged cells from the run
+    folder (merged_cells), the loop's wiring, the stop and step, the lock's bits (code_params) and the
+    node voltages in start. With pump_on_at (when the detector's enable rises, as the logic raises
+    pump_en once the band is placed) it goes with STEP_DECK and holds the reference's edges; else with
+    OPEN_DECK, whose run ends by writing its own state (state.ic)."""
+    hdr, _ = spice.corner_files()
+    lines = ["* Generated by benches/loop.py (loop_case)", f".include {hdr}", f".include {vcochar.CELLS}",
              f".include {ROOT}/blocks/akerin_pll.sp", f".param tstop={t_stop:.4e} tmax={T_MAX:g}",
              code_params(band)]
     if pump_on_at is not None:
@@ -315,6 +331,12 @@ def check_start(v):
     return v
 
 
+def run_cycles(errors):
+    """Reference cycles of the transistor run from the step: the model's settled cycle (settled_index),
+    MARGIN_CYCLES and the LAST cycles the lock figures take."""
+    return settled_index(errors) + MARGIN_CYCLES + LAST
+
+
 def settled_index(errors, limit_ps=SETTLED_PS):
     """The first cycle from which every |error| stays within limit_ps; errors in s from the step on."""
     e = np.abs(np.asarray(errors, float)) * 1e12
@@ -344,12 +366,33 @@ def cycles_from_step(t_edges, errors, t_first, n):
     return err[np.searchsorted(idx, want)]
 
 
-def step_times(fb_edges, t_resume, period, step, period_open=None):
+def transistor_step(fig, t_placed, tol=EDGE):
+    """(time, size) in s of the step the transistor run took (analyse), for the model's run of the same
+    step: the run's first reference edge, which must lie within tol of the stepped edge placed at
+    t_placed, and the phase error read at that edge, which must be positive (fb late) and under half
+    a reference period."""
+    ref = np.asarray(fig["ref_edges"], float)
+    if ref.size == 0 or not np.isfinite(ref[0]) or not abs(ref[0] - t_placed) <= tol:
+        first = f"{ref[0] * 1e9:.4f} ns" if ref.size else "none"
+        raise ValueError(f"the run's first reference edge ({first}) is not the step placed at "
+                         f"{t_placed * 1e9:.4f} ns")
+    t_err, err = np.asarray(fig["error_edges"], float), np.asarray(fig["errors"], float)
+    at = np.nonzero(np.abs(t_err - ref[0]) <= tol)[0]
+    if at.size != 1 or t_err.size != err.size:
+        raise ValueError(f"no single phase error at the stepped reference edge ({at.size} found)")
+    step = float(err[at[0]])
+    if not 0 < step < TREF / 2:
+        raise ValueError(f"the transistors read {step * 1e12:g} ps at the step, outside 0 to half a period")
+    return float(ref[0]), step
+
+
+def step_times(fb_edges, t_resume, period, step, period_open=None, earliest=ENABLE_FIRST):
     """(detector enable, first stepped reference edge) of the step run, in its own time from t_resume
     of the open-loop run whose fb rising edges are given. The free fb edges go on from the last one
     at period_open (the open-loop ring's own fb period; period when None) up to t_resume and at
-    period after it; the reference edge falls step (s) before one of them, with the enable at least
-    ENABLE_GAP after the fb edge before it and ENABLE_GAP before the reference edge."""
+    period after it; the reference edge falls step (s) before one of them, with the enable no sooner
+    than earliest, at least ENABLE_GAP after the fb edge before it and ENABLE_GAP before the
+    reference edge."""
     fb = np.asarray(fb_edges, float) - t_resume
     period_open = period if period_open is None else period_open
     if fb.size == 0 or not np.all(np.isfinite(fb)) or fb[-1] > 0:
@@ -366,7 +409,7 @@ def step_times(fb_edges, t_resume, period, step, period_open=None):
 
     for k in range(1, 4):
         before, t_ref = free(k - 1), free(k) - step
-        t_on = max(ENABLE_FIRST, before + ENABLE_GAP, t_ref - TREF / 2)
+        t_on = max(earliest, before + ENABLE_GAP, t_ref - TREF / 2)
         if t_ref - t_on >= ENABLE_GAP:
             return t_on, t_ref
     raise ValueError(f"no fb edge leaves room for the enable at a {period * 1e9:g} ns period")
@@ -380,27 +423,17 @@ def open_loop_drift(f_open, n=N_LOOP):
     return TREF - n / f_open
 
 
-def pump_off_case(band, start, edges, cycles=CORRECTION_CYCLES):
-    """(include, stop time) of the step run held open: the same start and reference edges over the
-    first cycles from the step, with the detector's enable after the run's end (STEP_DECK)."""
-    edges = np.asarray(edges, float)
-    if edges.size < cycles + 1 or not np.all(np.isfinite(edges)):
-        raise ValueError(f"{edges.size} reference edges, fewer than the {cycles + 1} the pump-off run needs")
-    t_stop = float(edges[cycles]) + TAIL
-    case = loop_case(band, start, t_stop, edges[:cycles + 1], pump_on_at=PUMP_OFF_ENABLE * t_stop)
-    return case, t_stop
-
-
-def pump_off_drift(tab, t_first, vdd, cycles=CORRECTION_CYCLES):
-    """(drift a cycle in s, ring frequency in Hz) of the pump-off run, from the ring's mean frequency
-    over the cycles from the stepped reference edge at t_first (open_loop_drift). A run that ends
-    before those cycles do is an error."""
+def pump_off_drift(tab, t_from, t_on, vdd, window=DRIFT_WINDOW):
+    """(drift a cycle in s, ring frequency in Hz) of the step run with the pump still off, from the
+    ring's mean frequency between t_from and the detector's enable at t_on (open_loop_drift). A
+    stretch shorter than window, or a run that ends before t_on, is an error."""
     t = np.asarray(tab["time"], float)
-    t_last = t_first + cycles * TREF
-    if t.size == 0 or not t[-1] >= t_last:
-        raise ValueError(f"the pump-off run ends before {t_last * 1e9:.3f} ns, the end of its "
-                         f"{cycles} cycles from the step")
-    f = measure.frequency(t, tab["v(ck)"], vdd / 2, t_first, t_last)
+    if not t_on - t_from >= window:
+        raise ValueError(f"the pump is off for {(t_on - t_from) * 1e9:.3f} ns from {t_from * 1e9:.3f} ns, "
+                         f"under the {window * 1e9:.3f} ns the drift needs")
+    if t.size == 0 or not t[-1] >= t_on:
+        raise ValueError(f"the run ends before the detector's enable at {t_on * 1e9:.3f} ns")
+    f = measure.frequency(t, tab["v(ck)"], vdd / 2, t_from, t_on)
     return open_loop_drift(f), f
 
 
@@ -458,8 +491,12 @@ def main():
     print(f"# model cold start at {corner}: band {band}, lock vctrl {vctrl0:.4f} V, "
           f"lock time {cold['lock_time_us']:.3f} us", flush=True)
 
+    # Read the cells with their identical parallel units merged in every transistor run below.
+    _, net = spice.corner_files()
+    cells = merged_cells(net)
+
     # settle the bias, detector and pump alone: the bias's own start takes 30 to 40 ns
-    bias, d_bias = settled_state(vdd, vctrl0)
+    bias, d_bias = settled_state(vdd, vctrl0, cells)
     print(f"# bias, detector and pump settled alone at {corner}: {len(bias)} nodes; {d_bias}", flush=True)
 
     # Run the loop open at the model's lock point: the frequency error moves the start voltage over
@@ -468,7 +505,7 @@ def main():
     # starts from the window's own mean vctrl.
     start = start_nodes(check_start(vctrl0), bias)
     d_open, _ = spice.run(pumpchar.read_deck(OPEN_DECK), "loop_open",
-                          inputs={"case.inc": loop_case(band, start, PRE_STOP)})
+                          inputs={"case.inc": loop_case(band, start, PRE_STOP), **cells})
     pre = spice.read_table(d_open / "tr.txt", ["time", "v(fb)", "v(ck)", "v(vctrl)"])
     tp = pre["time"]
     f_meas = measure.frequency(tp, pre["v(ck)"], half, PRE_STOP - PRE_WINDOW, PRE_STOP)
@@ -480,68 +517,72 @@ def main():
           f"({100 * f_err:+.3f}%), start moved to {v_start:.4f} V; {len(state)} nodes at "
           f"{tp[-1] * 1e9:.1f} ns; {d_open}", flush=True)
 
-    # size the step run by the model's settling within SETTLED_PS, a margin, then LAST cycles
+    # Run the model through the nominal step to its static error. The cycle from which its error stays
+    # within SETTLED_PS, a margin and LAST cycles size the transistor run.
     sizing = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=STEP_PS,
-                        t_stop=SIZING_STOP, name="model_step_sizing")
-    k_settled = settled_index(sizing["phase_error"])
-    n_cycles = k_settled + MARGIN_CYCLES + LAST
+                        t_stop=SETTLING_STOP, name="model_step_sizing")
+    n_cycles = run_cycles(sizing["phase_error"])
+    k_md = settled_index(sizing["phase_error"])
+    print(f"# model sizing run {sizing['run']} ({STEP_PS:g} ps, {len(sizing['phase_error'])} cycles): within "
+          f"{SETTLED_PS:g} ps from cycle {k_md}", flush=True)
+
+    # Place the step: the pump held off up to the enable, then the step and n_cycles from it.
     fb_open = measure.crossings(tp, pre["v(fb)"], half, "rise")
-    t_on, t0 = step_times(fb_open, tp[-1], N_LOOP / f_target, STEP_PS * 1e-12, N_LOOP / f_meas)
+    t_on, t0 = step_times(fb_open, tp[-1], N_LOOP / f_target, STEP_PS * 1e-12, N_LOOP / f_meas,
+                          earliest=DRIFT_FROM + DRIFT_WINDOW)
     edges = t0 + TREF * np.arange(n_cycles)
     t_stop = edges[-1] + TAIL
-    print(f"# model step settles within {SETTLED_PS:g} ps at cycle {k_settled}: transistor run of "
-          f"{n_cycles} reference cycles, {t_stop * 1e9:.1f} ns, detector enabled at {t_on * 1e9:.2f} ns",
-          flush=True)
+    print(f"# transistor run: pump off to {t_on * 1e9:.2f} ns, step at {t0 * 1e9:.2f} ns, "
+          f"{n_cycles} reference cycles ({k_md} + {MARGIN_CYCLES} + {LAST}), {t_stop * 1e9:.1f} ns", flush=True)
 
-    # Hold the pump off from the step run's own start over its first cycles. The open-loop run above
-    # sits at the model's lock point, which the ring table's chord between its levels can put 0.6% off
-    # the ring, so only a run from the moved start gives the drift a dead pump would show.
+    # step the reference on transistors, resumed from the open-loop state, until settled
     start_tr = resume_nodes(state, v_start)
-    case_off, t_off = pump_off_case(band, start_tr, edges)
-    d_off, _ = spice.run(pumpchar.read_deck(STEP_DECK), "loop_pump_off", inputs={"case.inc": case_off})
-    off = spice.read_table(d_off / "tr.txt", ["time", "v(ck)"])
-    drift, f_off = pump_off_drift(off, t0, vdd)
-    print(f"# pump held off from the step run's start at {corner}: f {f_off / 1e9:.4f} GHz "
-          f"({100 * (f_off / f_target - 1):+.3f}%) over the first {CORRECTION_CYCLES} cycles from the step, "
-          f"{t_off * 1e9:.1f} ns; {d_off}", flush=True)
-
-    # Step the reference on transistors, resumed from the open-loop state. The settling to the
-    # static error would take about 250 ns, over 30 minutes, so the model's run of the same step
-    # shows it and this run holds the rows' last 10 cycles.
     case = loop_case(band, start_tr, t_stop, edges, pump_on_at=t_on)
-    d, _ = spice.run(pumpchar.read_deck(STEP_DECK), "loop_tr", inputs={"case.inc": case})
+    d, _ = spice.run(pumpchar.read_deck(STEP_DECK), "loop_tr", inputs={"case.inc": case, **cells})
     tr = spice.read_table(d / "tr.txt", ["time", "v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)"])
     fig = analyse(tr, vdd)
-    err_tr = cycles_from_step(fig["error_edges"], fig["errors"], fig["ref_edges"][0], n_cycles)
-    # judge the correction against the pump-off drift
+    t_step, step = transistor_step(fig, t0)
+    err_tr = cycles_from_step(fig["error_edges"], fig["errors"], t_step, n_cycles)
+
+    # Judge the correction against the drift with the pump off. The open-loop run sits at the model's
+    # lock point, which the ring table's chord between its levels can put 0.6% off the ring, so only
+    # the step run's own start gives the drift a dead pump would show.
+    drift, f_off = pump_off_drift(tr, DRIFT_FROM, t_on, vdd)
     corrected = err_tr[0] - err_tr[CORRECTION_CYCLES]
-    print(f"# step corrected by {corrected * 1e12:.1f} ps over the first {CORRECTION_CYCLES} cycles; with the "
-          f"pump off the ring drifts {drift * 1e12:+.2f} ps a cycle ({CORRECTION_CYCLES * drift * 1e12:+.1f} ps)",
-          flush=True)
+    print(f"# pump off from {DRIFT_FROM * 1e9:g} to {t_on * 1e9:.2f} ns: f {f_off / 1e9:.4f} GHz "
+          f"({100 * (f_off / f_target - 1):+.3f}%), the ring drifts {drift * 1e12:+.2f} ps a cycle "
+          f"({CORRECTION_CYCLES * drift * 1e12:+.1f} ps over {CORRECTION_CYCLES}); the step corrected by "
+          f"{corrected * 1e12:.1f} ps over the first {CORRECTION_CYCLES} cycles", flush=True)
     check_correction(err_tr, drift, f"see {d}")
 
-    # run the model from the same state and step until settled
-    step_ps = float(err_tr[0]) * 1e12
+    # Rerun the model at the step the transistors took, and compare the two cycle by cycle. The ring
+    # drifts while the pump is off, so the transistors' step lands a few ps off the nominal one.
+    step_ps = step * 1e12
     stepped = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=step_ps,
-                         t_stop=SIZING_STOP, name="model_step")
+                         t_stop=SETTLING_STOP, name="model_step")
     err_md = cycles_from_step(stepped["t"], stepped["phase_error"], stepped["t_step"], n_cycles)
+    nominal = cycles_from_step(sizing["t"], sizing["phase_error"], sizing["t_step"], 1)
     agree = measure.agreement_pct(err_md, err_tr)
-    k_md = settled_index(stepped["phase_error"])
     mean_md, worst_md = static_error(stepped["phase_error"])
-    print(f"# settling (model step run {stepped['run']}, {step_ps:.1f} ps, "
-          f"{len(stepped['phase_error'])} cycles): within {SETTLED_PS:g} ps from cycle {k_md}, static "
+    print(f"# model step run {stepped['run']} ({step_ps:.1f} ps, {len(stepped['phase_error'])} cycles): static "
           f"error {mean_md * 1e12:+.1f} ps (largest {worst_md * 1e12:.1f} ps over the last {LAST} cycles)",
           flush=True)
+    print(f"# step read {step_ps:.1f} ps on transistors and {err_md[0] * 1e12:.1f} ps in the model "
+          f"({nominal[0] * 1e12:.1f} ps at the nominal {STEP_PS:g} ps); the last {LAST} cycles "
+          f"within {fig['phase_error_ps']:.1f} ps on transistors and {np.max(np.abs(err_md[-LAST:])) * 1e12:.1f} "
+          f"ps in the model", flush=True)
 
     src = (f"transistor loop run at {corner} resumed in lock, N = {N_LOOP}, band {band}, {step_ps:.1f} ps "
            f"step, {n_cycles} cycles, {d}")
     spice.figure("phase_error_ps", fig["phase_error_ps"], src + ", last 10 reference cycles (schematic)")
     spice.figure("count_error", float(fig["count_error"]), src + ", last 10 reference cycles (schematic)")
     spice.figure("count_error", float(div_err), f"transistor {div_src} (schematic)")
-    spice.figure("power_mw", fig["power_mw"], src + ", mean supply power over the last 10 cycles, 20 fF load (schematic)")
+    spice.figure("power_mw", fig["power_mw"], src + ", mean supply power over the last 10 cycles, 20 fF load "
+                 "(schematic)")
     spice.figure("agreement_pct", agree,
-                 f"model step run {stepped['run']} against the transistor loop run at {corner}, "
-                 f"{n_cycles} reference cycles from the step (model and schematic)")
+                 f"model step run {stepped['run']} of the transistors' {step_ps:.1f} ps step against the "
+                 f"transistor loop run at {corner}, {n_cycles} reference cycles from the step (model and "
+                 f"schematic)")
 
     plot_dir = os.environ.get("AKERIN_PLOT_DIR")
     if plot_dir:

@@ -1,6 +1,4 @@
-"""Tests of the loop and model benches' own code (benches/loop.py, benches/model.py): analyse, the
-bench's stops, the settling that sizes the run, the step run's start from the open-loop state, the
-cycle pairing of the agreement, ratio codes, the case includes and the committed decks."""
+"""Loop and model bench tests."""
 
 import os
 import pathlib
@@ -46,32 +44,39 @@ def run_table(fb_delay, n_cycles=14, n=16, i_supply=-1e-3):
 
 def test_analyse_known_lag():
     fig = loop.analyse(run_table(13e-12), VDD)
-    assert fig["phase_error_ps"] == pytest.approx(13.0, abs=0.3)
-    assert np.all(fig["errors"] > 0)           # fb late reads positive
+    assert fig["errors"] == pytest.approx(np.full(14, 13e-12), abs=0.3e-12)   # fb late reads positive
     assert fig["count_error"] == 0
     assert fig["power_mw"] == pytest.approx(0.7, rel=1e-3)
 
 
 def test_analyse_known_lead_has_negative_errors():
     fig = loop.analyse(run_table(-21e-12), VDD)
-    assert fig["phase_error_ps"] == pytest.approx(21.0, abs=0.3)
-    assert np.all(fig["errors"] < 0)
+    assert fig["errors"] == pytest.approx(np.full(14, -21e-12), abs=0.3e-12)
 
 
-def test_analyse_judges_only_the_last_ten_cycles_and_their_power():
-    # 24 cycles: large early errors and a high early current, then settled; the worst of the last
-    # ten (-9 ps) sits among smaller ones of both signs
+def test_analyse_keeps_every_cycle_and_the_last_ten_cycles_power():
+    # 24 cycles: large early errors and a high early current, then settled
     late = [4e-12, -3e-12, 6e-12, -9e-12, 2e-12, 5e-12, -1e-12, 3e-12, -2e-12, 1e-12]
     delays = [80e-12, -60e-12, 40e-12, 25e-12] + [10e-12] * 10 + late
     # cycles 13..22 lie between the last 11 reference edges; 4 mA outside them on both sides
     current = [-4e-3] * 13 + [-1e-3, -2e-3] * 5 + [-4e-3]
     fig = loop.analyse(run_table(delays, n_cycles=24, i_supply=current), VDD)
+    assert fig["errors"] == pytest.approx(delays, abs=0.3e-12)
+    # the lock figure: -9 ps among smaller errors of both signs, after larger ones, in both orders
     assert fig["phase_error_ps"] == pytest.approx(9.0, abs=0.3)
+    swapped = loop.analyse(run_table(delays[:14] + late[::-1], n_cycles=24), VDD)
+    assert swapped["phase_error_ps"] == pytest.approx(9.0, abs=0.3)
+    lag = loop.analyse(run_table(delays[:13] + [-31e-12] + late[1:] + [12e-12], n_cycles=24), VDD)
+    assert lag["phase_error_ps"] == pytest.approx(12.0, abs=0.3)
+    assert np.diff(fig["error_edges"]) == pytest.approx(np.full(23, TREF), abs=0.5e-12)
     # ten cycles of 1 and 2 mA at 0.7 V: 1.05 mW, not the run's mean
     assert fig["power_mw"] == pytest.approx(1.05, rel=0.03)
-    # the same values in the other order give the same worst
-    fig2 = loop.analyse(run_table(delays[:14] + late[::-1], n_cycles=24, i_supply=current), VDD)
-    assert fig2["phase_error_ps"] == pytest.approx(9.0, abs=0.3)
+    # 8 mA in the cycle after the ten leaves the figure; in the first of them it counts (2.1 mA, 1.47 mW)
+    after = [-1e-3, -2e-3] * 5 + [-8e-3]
+    first = [-8e-3] + [-1e-3, -2e-3] * 4 + [-1e-3, -4e-3]
+    for tail, want in ((after, 1.05), (first, 1.47)):
+        got = loop.analyse(run_table(delays, n_cycles=24, i_supply=[-4e-3] * 13 + tail), VDD)["power_mw"]
+        assert got == pytest.approx(want, rel=0.03)
 
 
 def test_analyse_counts_a_wrong_ratio():
@@ -198,6 +203,16 @@ def test_settled_index_is_after_the_last_excursion():
         loop.settled_index([])
 
 
+def test_run_cycles_take_the_model_settling_a_margin_and_the_last_ten():
+    e = np.array([100, 60, 25, 15, -12, -22, -14, -8, -3, 1, 0.5]) * 1e-12
+    assert loop.run_cycles(e) == 6 + loop.MARGIN_CYCLES + loop.LAST == 19
+    assert loop.run_cycles(np.r_[e[:5], -e[5:]]) == 19
+    # the error within 20 ps from cycle 3 on: a run of 16 cycles
+    assert loop.run_cycles(np.r_[e[:3], [19e-12, -19e-12], e[5:] * 0.5]) == 3 + 3 + 10
+    with pytest.raises(ValueError):
+        loop.run_cycles(np.array([100, 50, 40]) * 1e-12)
+
+
 def test_cycles_from_step_pairs_by_index_or_fails():
     t0 = 16e-9
     t = t0 + TREF * np.arange(6)
@@ -214,6 +229,43 @@ def test_cycles_from_step_pairs_by_index_or_fails():
         loop.cycles_from_step(t, e, t0, 7)
     with pytest.raises(ValueError):
         loop.cycles_from_step(t + 0.4 * TREF, e, t0, 6)
+
+
+def test_transistor_step_known_answer_at_the_placed_edge():
+    # the ring drifted before the step: 103.3 ps read where 100 ps was placed
+    delays = [103.3e-12, 74e-12, 45e-12, 21e-12] + [6e-12] * 10
+    t_step, step = loop.transistor_step(loop.analyse(run_table(delays), VDD), 0.3e-9)
+    assert t_step == pytest.approx(0.3e-9, abs=0.3e-12)
+    assert step == pytest.approx(103.3e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("first, second", [(90e-12, 120e-12), (120e-12, 90e-12)])
+def test_transistor_step_takes_the_stepped_edge_not_the_largest(first, second):
+    fig = loop.analyse(run_table([first, second] + [10e-12] * 12), VDD)
+    assert loop.transistor_step(fig, 0.3e-9)[1] == pytest.approx(first, abs=0.3e-12)
+
+
+def test_transistor_step_refuses_a_lead_a_wrong_edge_or_a_garbled_run():
+    fig = loop.analyse(run_table([103.3e-12] + [10e-12] * 13), VDD)
+    # fb early at the step
+    with pytest.raises(ValueError):
+        loop.transistor_step(loop.analyse(run_table(-21e-12), VDD), 0.3e-9)
+    # the run's first edge is not the placed step: a cycle or 30 ps away
+    for t_placed in (0.3e-9 + TREF, 0.3e-9 - TREF, 0.33e-9):
+        with pytest.raises(ValueError):
+            loop.transistor_step(fig, t_placed)
+    # no reference edge, no error at the stepped edge, a step that is not a number or over half a period
+    bad = [dict(fig, ref_edges=np.array([])),
+           dict(fig, error_edges=fig["error_edges"][1:], errors=fig["errors"][1:]),
+           dict(fig, errors=fig["errors"][1:]),
+           dict(fig, errors=np.r_[np.nan, fig["errors"][1:]]),
+           dict(fig, errors=np.r_[0.6 * TREF, fig["errors"][1:]]),
+           dict(fig, errors=np.r_[0.0, fig["errors"][1:]])]
+    for case in bad:
+        with pytest.raises(ValueError):
+            loop.transistor_step(case, 0.3e-9)
+    with pytest.raises(KeyError):
+        loop.transistor_step({"ref_edges": fig["ref_edges"]}, 0.3e-9)
 
 
 def test_step_times_place_the_step_after_the_enable():
@@ -320,74 +372,77 @@ def test_open_loop_drift_sign_and_garbled():
             loop.open_loop_drift(bad)
 
 
-def ck_table(t_first, f_before, f_after, t_stop, dt=0.1e-12):
-    """A ring's ck table at f_before up to t_first and at f_after from it, in phase at the change."""
+def ck_table(t_from, t_on, f_before, f_off, f_after, t_stop, dt=0.1e-12):
+    """A ring's ck table at f_before up to t_from, f_off from t_from to t_on and f_after from t_on on,
+    in phase at each change."""
     t = np.arange(0.0, t_stop, dt)
-    phase = np.where(t < t_first, f_before * t, f_before * t_first + f_after * (t - t_first))
+    at_from = f_before * t_from
+    at_on = at_from + f_off * (t_on - t_from)
+    phase = np.where(t < t_from, f_before * t,
+                     np.where(t < t_on, at_from + f_off * (t - t_from), at_on + f_after * (t - t_on)))
     return {"time": t, "v(ck)": np.where(np.mod(phase, 1.0) < 0.5, VDD, 0.0)}
 
 
-def test_pump_off_drift_known_answer_from_the_step_on():
-    t_first = 1.5e-9
-    t_stop = t_first + loop.CORRECTION_CYCLES * TREF + loop.TAIL
-    # 0.205% fast from the step on, 0.6% fast before it: only the cycles from the step count
-    drift, f = loop.pump_off_drift(ck_table(t_first, 5e9 * 1.006, 5e9 * 1.00205, t_stop), t_first, VDD)
-    assert f == pytest.approx(5e9 * 1.00205, rel=2e-4)
-    assert drift == pytest.approx(6.56e-12, rel=0.03)
-    # the same rings swapped: 0.6% fast from the step, 19.1 ps a cycle
-    drift, f = loop.pump_off_drift(ck_table(t_first, 5e9 * 1.00205, 5e9 * 1.006, t_stop), t_first, VDD)
+def test_pump_off_drift_known_answer_before_the_enable():
+    t_from, t_on = loop.DRIFT_FROM, loop.DRIFT_FROM + loop.DRIFT_WINDOW + 0.3e-9
+    t_stop = t_on + 2e-9
+    # 0.205% fast with the pump off, 0.6% fast before it and on target after the enable: only the
+    # stretch between them counts
+    drift, f = loop.pump_off_drift(ck_table(t_from, t_on, 5e9 * 1.006, 5e9 * 1.00205, 5e9, t_stop),
+                                   t_from, t_on, VDD)
+    assert f == pytest.approx(5e9 * 1.00205, rel=3e-4)
+    assert drift == pytest.approx(6.56e-12, rel=0.05)
+    # the same rings swapped: 0.6% fast with the pump off, 19.1 ps a cycle
+    drift, f = loop.pump_off_drift(ck_table(t_from, t_on, 5e9 * 1.00205, 5e9 * 1.006, 5e9, t_stop),
+                                   t_from, t_on, VDD)
     assert drift == pytest.approx(19.1e-12, rel=0.03)
-    # slow by 0.3%: fb falls behind, a negative drift
-    drift, _ = loop.pump_off_drift(ck_table(t_first, 5e9, 5e9 * 0.997, t_stop), t_first, VDD)
-    assert drift == pytest.approx(-9.63e-12, rel=0.03)
+    # slow by 0.3% with the pump off: fb falls behind, a negative drift
+    drift, _ = loop.pump_off_drift(ck_table(t_from, t_on, 5e9, 5e9 * 0.997, 5e9 * 1.01, t_stop),
+                                   t_from, t_on, VDD)
+    assert drift == pytest.approx(-9.63e-12, rel=0.05)
 
 
 def test_pump_off_drift_short_garbled_or_missing_run_fails():
-    t_first = 1.5e-9
-    t_end = t_first + loop.CORRECTION_CYCLES * TREF
+    t_from, t_on = loop.DRIFT_FROM, loop.DRIFT_FROM + loop.DRIFT_WINDOW
     with pytest.raises(ValueError, match="ends before"):
-        loop.pump_off_drift(ck_table(t_first, 5e9, 5e9, t_end - TREF), t_first, VDD)
-    tab = ck_table(t_first, 5e9, 5e9, t_end + loop.TAIL)
-    tab["v(ck)"][100] = np.nan
+        loop.pump_off_drift(ck_table(t_from, t_on, 5e9, 5e9, 5e9, t_on - 0.2e-9), t_from, t_on, VDD)
+    # an enable sooner than the window after t_from leaves too few periods to trust
+    tab = ck_table(t_from, t_on, 5e9, 5e9, 5e9, t_on + 1e-9)
+    with pytest.raises(ValueError, match="under the"):
+        loop.pump_off_drift(tab, t_from, t_on - 0.1e-9, VDD)
+    tab["v(ck)"][15000] = np.nan
     with pytest.raises(ValueError):
-        loop.pump_off_drift(tab, t_first, VDD)
+        loop.pump_off_drift(tab, t_from, t_on, VDD)
     # a ck stuck high has no edge to take a frequency from
     tab["v(ck)"] = np.full(tab["time"].size, VDD)
     with pytest.raises(ValueError):
-        loop.pump_off_drift(tab, t_first, VDD)
+        loop.pump_off_drift(tab, t_from, t_on, VDD)
     with pytest.raises(KeyError):
-        loop.pump_off_drift({"time": tab["time"]}, t_first, VDD)
+        loop.pump_off_drift({"time": tab["time"]}, t_from, t_on, VDD)
     with pytest.raises(ValueError):
-        loop.pump_off_drift({"time": np.array([]), "v(ck)": np.array([])}, t_first, VDD)
+        loop.pump_off_drift({"time": np.array([]), "v(ck)": np.array([])}, t_from, t_on, VDD)
 
 
-def test_pump_off_case_is_the_step_case_with_the_pump_held_off(tmp_path, monkeypatch):
-    deck_env(tmp_path, monkeypatch)
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    start = {"vdd": VDD, "vctrl": 0.3736, "xpll.xlpf.nz": 0.3736, "xpll.xsw.q1": 0.69}
-    edges = 1.1e-9 + TREF * np.arange(20)
-    step = loop.loop_case(4, start, edges[-1] + loop.TAIL, edges, pump_on_at=0.1e-9)
-    off, t_stop = loop.pump_off_case(4, start, edges)
-    assert t_stop == pytest.approx(edges[loop.CORRECTION_CYCLES] + loop.TAIL)
-    p = include_params(off)
-    assert float(p["tstop"]) == pytest.approx(t_stop, rel=1e-4)
-    # the enable comes after the run's end
-    assert float(p["ton"]) > float(p["tstop"])
-    # the same start, bits and first reference edges as the step run
-    ic = [ln for ln in step.splitlines() if ln.startswith(".ic ")]
-    assert ic and ic == [ln for ln in off.splitlines() if ln.startswith(".ic ")]
-    assert {k: v for k, v in include_params(step).items() if k not in ("tstop", "ton")} == \
-        {k: v for k, v in p.items() if k not in ("tstop", "ton")}
-    ref = next(ln for ln in off.splitlines() if ln.startswith("Vref ref_s 0 PWL("))
-    values = [float(x) for x in ref[ref.index("(") + 1:ref.rindex(")")].split()]
-    t, v = np.array(values[0::2]), np.array(values[1::2])
-    up = np.nonzero((v[:-1] < VDD / 2) & (v[1:] >= VDD / 2))[0]
-    assert t[up] + (t[up + 1] - t[up]) / 2 == pytest.approx(edges[:loop.CORRECTION_CYCLES + 1], abs=1e-15)
-    deck = loop.pumpchar.read_deck(loop.STEP_DECK)
-    assert brace_names(deck) == set(p) | {"vdd"}
-    for bad in (edges[:loop.CORRECTION_CYCLES], np.r_[edges[:3], np.nan, edges[4:]]):
-        with pytest.raises(ValueError):
-            loop.pump_off_case(4, start, bad)
+def test_step_times_leave_the_drift_its_window():
+    period, step = TREF, 100e-12
+    earliest = loop.DRIFT_FROM + loop.DRIFT_WINDOW
+    # the next free fb edge at 1.2 ns comes too soon: the step goes on the one at 4.4 ns, with the
+    # enable half a period before it
+    t_on, t0 = loop.step_times([-5.2e-9, -2e-9], 0.0, period, step, earliest=earliest)
+    assert t0 == pytest.approx(4.3e-9)
+    assert t_on == pytest.approx(t0 - TREF / 2)
+    assert t_on - loop.DRIFT_FROM >= loop.DRIFT_WINDOW
+    # a later earliest enable holds the enable back to it
+    assert loop.step_times([-2e-9], 0.0, period, step, earliest=3e-9) == pytest.approx((3e-9, 4.3e-9))
+    # an earliest enable under ENABLE_GAP before that edge moves the step to the next one
+    t_on, t0 = loop.step_times([-2e-9], 0.0, period, step, earliest=4e-9)
+    assert t0 == pytest.approx(7.5e-9)
+    assert t_on == pytest.approx(t0 - TREF / 2)
+    # an fb edge just before the resume: the first free edge leaves under ENABLE_GAP after the
+    # window, so the step goes on the second, half a period after the enable
+    t_on, t0 = loop.step_times([-0.05e-9], 0.0, period, step, earliest=earliest)
+    assert t0 == pytest.approx(2 * period - 0.05e-9 - step)
+    assert t_on == pytest.approx(t0 - TREF / 2)
 
 
 def test_static_error_takes_the_last_cycles():
@@ -395,6 +450,11 @@ def test_static_error_takes_the_last_cycles():
     mean, worst = loop.static_error(e)
     assert mean == pytest.approx(-10e-12)
     assert worst == pytest.approx(11e-12)
+    # the settling run's lock figure: the worst of the last ten (-9 ps) among smaller ones of both
+    # signs, after larger ones just before them, in both orders
+    late = np.array([4, -3, 6, -9, 2, 5, -1, 3, -2, 1]) * 1e-12
+    for tail in (late, late[::-1]):
+        assert loop.static_error(np.r_[100e-12, -40e-12, 25e-12, tail])[1] == pytest.approx(9e-12)
     mean, worst = loop.static_error((-e[::-1][:10]).tolist() + [12e-12] * 3, n=3)
     assert mean == pytest.approx(12e-12)
     with pytest.raises(ValueError):
@@ -454,7 +514,9 @@ def test_open_deck_writes_its_state_and_resets_the_divider(tmp_path, monkeypatch
     inc = loop.loop_case(5, {"vctrl": 0.3, "xpll.xlpf.nz": 0.3}, 12e-9)
     deck = loop.pumpchar.read_deck(loop.OPEN_DECK)
     assert inc.startswith("* Generated by benches/loop.py (loop_case)\n")
-    assert f".include {tmp_path / 'header'}\n.include {tmp_path / 'netlist'}\n" in inc
+    # the merged cells from the run folder, never the corner's own netlist
+    assert f".include {tmp_path / 'header'}\n.include cells.spice\n" in inc
+    assert str(tmp_path / "netlist") not in inc
     assert f".include {loop.ROOT}/blocks/akerin_pll.sp" in inc
     assert brace_names(deck) == set(include_params(inc)) | {"vdd"}
     assert "wrnodev state.ic" in deck
@@ -516,6 +578,33 @@ def test_a_garbled_or_missing_loop_deck_fails(tmp_path, monkeypatch, deck):
         loop.pumpchar.read_deck(path)
     with pytest.raises(loop.spice.SimError, match="missing deck"):
         loop.pumpchar.read_deck(tmp_path / "none.sp")
+
+
+def test_merged_cells_merge_identical_parallel_units_only(tmp_path):
+    print("the loop's runs read the cells with identical parallel units as one instance")
+    net = tmp_path / "cells.sp"
+    net.write_text(".subckt akerin_cp vdd vss x\n"
+                   "N1 x x vss vss nmos_lvt l=20n nfin=2\nN2 x x vss vss nmos_lvt l=20n nfin=2\n"
+                   "N3 x x y vss nmos_lvt l=20n nfin=2\n"
+                   "N4 x x vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01\nC1 x vss {1f*cspread}\n"
+                   ".ends akerin_cp\n")
+    files = loop.merged_cells(net)
+    assert list(files) == ["cells.spice"]
+    cell = files["cells.spice"].splitlines()
+    assert cell == [".subckt akerin_cp vdd vss x", "N1 x x vss vss nmos_lvt l=20n nfin=2 m=2",
+                    "N3 x x y vss nmos_lvt l=20n nfin=2", "N4 x x vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01",
+                    "C1 x vss {1f*cspread}", ".ends akerin_cp"]
+    # the merged text keeps every node the settling run probes
+    assert loop.subckt_nodes(files["cells.spice"], "akerin_cp") == loop.subckt_nodes(net.read_text(), "akerin_cp")
+
+
+def test_merged_cells_refuse_a_missing_or_garbled_netlist(tmp_path):
+    with pytest.raises(loop.spice.SimError, match="missing cell netlist"):
+        loop.merged_cells(tmp_path / "nokit.spice")
+    net = tmp_path / "cells.sp"
+    net.write_text(".subckt akerin_cp vdd vss x\nN1 x x vss vss nmos_lvt l=20n nfin\n.ends akerin_cp\n")
+    with pytest.raises(loop.spice.SimError, match="unparsed"):
+        loop.merged_cells(net)
 
 
 def test_subckt_nodes_lists_inner_nodes_once():
