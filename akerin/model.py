@@ -369,12 +369,13 @@ def hold_error_mv(t_slow, vctrl, t_count, vmid):
 # runs
 
 def step(vco_table, params, band=0, vctrl0=0.325, ratio=16, step_ps=100.0, t_stop=250e-9,
-         name="model_step", cycles=None):
+         name="model_step", cycles=None, t_max=4e-12):
     """Phase-step response from lock at a fixed band.
 
     Every reference edge sits step_ps early of where the free fb edge falls (a short pre-run with the
     pump off finds it), so the first phase errors read about +step_ps and decay. cycles: the number of
     reference edges from the step (then the run ends half a period after the last; else at t_stop).
+    t_max: the largest step of both runs; at 4 ps the cycle errors scatter by about 1 ps rms.
     Returns t (ref edges), phase_error (s), t_slow and vctrl, run, seconds, band, t_step (the first
     stepped reference edge).
     """
@@ -382,7 +383,7 @@ def step(vco_table, params, band=0, vctrl0=0.325, ratio=16, step_ps=100.0, t_sto
     logic = fixed_logic(band)
     t_pre = 12 * TREF
     deck = build_deck(fit, params, ratio, [], t_pre, vctrl0, logic, "fixed levels",
-                      f"step pre-run, band {band}, N = {ratio}, pump off", pump_on=False)
+                      f"step pre-run, band {band}, N = {ratio}, pump off", pump_on=False, t_max=t_max)
     d, _, _ = _run(deck, name + "_pre")
     fb = rising(*read_events(d / "fb_events.txt"))
     if fb.size < 2:
@@ -395,7 +396,7 @@ def step(vco_table, params, band=0, vctrl0=0.325, ratio=16, step_ps=100.0, t_sto
     if cycles is not None:
         t_stop = edges[-1] + TREF / 2
     deck = build_deck(fit, params, ratio, edges, t_stop, vctrl0, logic, "fixed levels",
-                      f"phase step {step_ps:g} ps, band {band}, N = {ratio}")
+                      f"phase step {step_ps:g} ps, band {band}, N = {ratio}", t_max=t_max)
     d, _, secs = _run(deck, name)
     fb = rising(*read_events(d / "fb_events.txt"))
     ref = rising(*read_events(d / "ref_events.txt"))

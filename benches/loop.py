@@ -68,6 +68,7 @@ DRIFT_FROM = 1e-9
 DRIFT_WINDOW = TREF / 2
 # the model's runs of the nominal step, which sizes the transistor run, and of the transistors' own step
 SETTLING_STOP = 250e-9
+AGREEMENT_T_MAX = 1e-12   # the model's largest step in its run of the transistors' step
 # room for the last fb edge after its reference edge (6 to 20 ps late at the five corners)
 TAIL = 0.25e-9
 DIVIDER_PERIODS = 5
@@ -556,10 +557,12 @@ def main():
     check_correction(err_tr, drift, f"see {d}")
 
     # Rerun the model at the step the transistors took, and compare the two cycle by cycle. The ring
-    # drifts while the pump is off, so the transistors' step lands a few ps off the nominal one.
+    # drifts while the pump is off, so the transistors' step lands a few ps off the nominal one. A 1 ps
+    # largest step keeps the model's cycle errors within about 0.3 ps rms of a smooth fit, as the
+    # transistors' are; at the default 4 ps they scatter by about 1 ps.
     step_ps = step * 1e12
     stepped = model.step(table, params, band=band, vctrl0=vctrl0, ratio=N_LOOP, step_ps=step_ps,
-                         t_stop=SETTLING_STOP, name="model_step")
+                         t_stop=SETTLING_STOP, name="model_step", t_max=AGREEMENT_T_MAX)
     err_md = cycles_from_step(stepped["t"], stepped["phase_error"], stepped["t_step"], n_cycles)
     nominal = cycles_from_step(sizing["t"], sizing["phase_error"], sizing["t_step"], 1)
     agree = measure.agreement_pct(err_md, err_tr)

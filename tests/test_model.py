@@ -417,3 +417,17 @@ def test_model_bench_cold_starts_in_turn_keep_order_and_stop_at_a_failure():
     with pytest.raises(mb.Stop, match="N = 14"):
         mb.cold_starts({}, {"fail_at": 14}, ratios=(12, 14, 16), start=start, side_by_side=False)
     assert ran == [12, 14]
+
+
+def test_step_passes_its_largest_step_to_both_runs(monkeypatch):
+    decks = []
+
+    def fake_build(*args, **kwargs):
+        decks.append(kwargs.get("t_max"))
+        raise spice.SimError("stop after the deck")
+
+    monkeypatch.setattr(model, "build_deck", fake_build)
+    monkeypatch.setattr(model, "fit_vco", lambda table: {})
+    with pytest.raises(spice.SimError):
+        model.step({}, {}, band=5, t_max=1e-12)
+    assert decks == [1e-12]

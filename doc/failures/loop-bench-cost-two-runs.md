@@ -113,3 +113,10 @@ step run ran through at 3 ps at ff_cold too. ss_cold and ff_cold were not run on
 matched step (46f22b9) the bench took 6.1 minutes at tt and at ss_cold, every figure but agreement_pct
 unchanged to the printed digit, and `make loop-tt` took 6.2 minutes (load 0.6 to 1.9) with the same
 figures.
+
+**The model's largest step in the agreement run:** at the model's default 4 ps the cycle errors of its
+run scatter by 0.9 to 1.0 ps rms at ss_cold (0.2 to 0.3 ps on transistors), so where that scatter fell
+moved agreement_pct. The run of the transistors' own step now takes a 1 ps largest step (about 2 s more a
+corner). `signoff sim signoff/akerin.toml loop` then gave agreement_pct 7.66 at ss_cold (was 9.29) and
+6.87 at tt (was 6.79), with phase_error_ps 10.50 and 7.71 ps, power 1.282 and 1.888 mW and count_error 0,
+in 6.0 and 6.6 minutes with a load of 1 to 2.
