@@ -7,13 +7,15 @@ import shutil
 import numpy as np
 
 from akerin import measure as ms
-from akerin import pumpchar, spice, vcochar
+from akerin import blockfit, divchar, pumpchar, spice, vcochar
 
 BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
 SETTLE_DECK = BENCHES / "noise_settle.sp"
 RING_DECK = BENCHES / "noise_ring.sp"
 POINT_DECK = BENCHES / "noise_point.sp"
 PUMP_DECK = BENCHES / "noise_pump.sp"
+DIVIDER_DECK = BENCHES / "noise_divider.sp"
+DIVIDER_POINT_DECK = BENCHES / "noise_divider_point.sp"
 
 K_BOLTZMANN = 1.380649e-23
 F_LO, F_HI = 1e4, 1e8          # integration band of the jitter row
@@ -50,8 +52,13 @@ OFF_STACK_V = 0.05             # the off columns' inner nodes sit near sn and sp
 # the vmid sink's gate nbd and the buffer's output gb), and iu_cp on a diode in place of the pump
 BIAS_UNSETTLED = ("xbias.den", "xbias.denb", "xbias.dens", "xbias.holdb", "xbias.nbd", "xbias.gb", "iu_cp")
 
-# assumed value, printed with the budget until a bench measures it
-DIVIDER_JITTER_S = 0.1e-12     # white jitter the divider adds to each fb edge
+# divider runs: the fb edge's path from the ck edge, read at the run's last fb edges
+DIVIDER_PATH = (("xps.q2", "fall"), ("xps.q2b", "rise"), ("xps.pb", "fall"), ("p", "rise"),
+                ("xsw.yb", "fall"), ("xsw.b", "rise"), ("xsw.bb", "fall"), ("fb", "rise"))
+DIVIDER_BLOCKS = (("xps", "akerin_prescaler"), ("xsw", "akerin_swallow"))
+DIVIDER_SUPPLIES = ("vdd", "vss")
+DIVIDER_EDGES = 2
+DIVIDER_NOISE_HZ = 1e9         # the point bench's one frequency
 
 # chain groups: (name, block, device-name pattern)
 CHAIN_GROUPS = (
@@ -781,10 +788,168 @@ def pump_current(pump, t_on, fref):
 
 
 # ---------------------------------------------------------------------------------------------
+# Divider noise
+# ---------------------------------------------------------------------------------------------
+
+def divider_held(text):
+    """The nodes the divider's point runs hold: every gate of the prescaler and the swallow counter
+    (ports under their own names, inner nodes as xps.NAME and xsw.NAME) and the path's nodes."""
+    held = []
+    for inst, name in DIVIDER_BLOCKS:
+        lines = subckt(text, name)
+        ports = [n.lower() for n in lines[0].split()[2:]]
+        for ln in lines[1:-1]:
+            if not ln or ln[0].lower() != "n":
+                continue
+            words = ln.split()
+            if len(words) < 6:
+                raise spice.SimError(f"unparsed transistor line in {name}: {ln}")
+            gate = words[2].lower()
+            if gate in DIVIDER_SUPPLIES:
+                continue
+            node = gate if gate in ports else f"{inst}.{gate}"
+            if node not in held:
+                held.append(node)
+    for node, _ in DIVIDER_PATH:
+        if node not in held:
+            held.append(node)
+    return held
+
+
+def divider_run(name="noise_divider"):
+    """The divider fit's run (N = 16 at blockfit.DIVIDER_GHZ over its fb periods) with every held node
+    saved. Returns {"counts_run": divchar.analyse's result, for the fit's t_div, "nodes": the saved
+    table, "held": the held nodes, "run": the folder}."""
+    header, netlist = spice.corner_files()
+    vdd = float(spice.corner_param("vdd"))
+    held = divider_held(open(netlist).read())
+    f_in = blockfit.DIVIDER_GHZ * 1e9
+    step = min(1e-12, 1.0 / f_in / 100.0)
+    case = divchar.case(header, netlist, f_in, (16,), vdd, step, periods=blockfit.DIVIDER_PERIODS,
+                        max_step=blockfit.DIVIDER_MAX_STEP_S)
+    case += "* generated: every gate node of the divider, which the point runs hold\n"
+    case += ".save " + " ".join(f"v({n})" for n in held) + "\n"
+    folder, _ = spice.run(DIVIDER_DECK.read_text(), name, inputs={"case.inc": case})
+    tab = spice.read_table(folder / "tr.txt", ["time", "v(ck)", "v(fb)", "v(mc)", "v(xps.q2)",
+                                               "i(Vdp)", "i(Vds)", "i(Vdk)"])
+    counts = divchar.analyse(tab, f_in, (16,), vdd, blockfit.DIVIDER_PERIODS)
+    nodes = spice.read_table(folder / "nodes.tsv", ["time"] + held)
+    return {"counts_run": counts, "nodes": nodes, "held": held, "run": str(folder)}
+
+
+def crossing_slopes(t, v, level, direction):
+    """Times and slopes (V/s) of the crossings of v through level in one direction, each interpolated
+    between the two samples around it."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    times = ms.crossings(t, v, level, direction)
+    i = np.clip(np.searchsorted(t, times, side="left"), 1, t.size - 1)
+    return times, (v[i] - v[i - 1]) / (t[i] - t[i - 1])
+
+
+def path_crossings(nodes, t_fb, vdd, span):
+    """[(node, time, slope)] of the DIVIDER_PATH crossings that make the fb edge at t_fb, walked back
+    from fb: each node's last crossing of its direction at or before the next one's. The path must
+    lie within span (s)."""
+    out, t_next = [], t_fb
+    for node, direction in reversed(DIVIDER_PATH):
+        if node not in nodes:
+            raise spice.SimError(f"the divider run's table has no {node}")
+        times, slopes = crossing_slopes(nodes["time"], nodes[node], vdd / 2, direction)
+        k = np.flatnonzero(times <= t_next + 1e-15)
+        if k.size == 0:
+            raise spice.SimError(f"{node} has no {direction} crossing before {t_next:g} s")
+        k = k[-1]
+        out.append((node, float(times[k]), float(slopes[k])))
+        t_next = times[k]
+    if t_fb - t_next > span:
+        raise spice.SimError(f"the fb edge at {t_fb:g} s starts {(t_fb - t_next) * 1e12:.1f} ps earlier at "
+                             f"{DIVIDER_PATH[0][0]}, beyond {span * 1e12:.0f} ps: not one path")
+    return out[::-1]
+
+
+def node_jitter(s_i, current, slope, vdd):
+    """Timing jitter (s rms) a node adds to its crossing: its noise charge over its half swing,
+    s_i t_half / 2 with t_half = (vdd / 2) / slope, over its charging current at the crossing."""
+    if not (s_i >= 0 and np.isfinite(s_i)) or not (abs(current) > 0 and np.isfinite(current)) or \
+            not (abs(slope) > 0 and np.isfinite(slope)) or not vdd > 0:
+        raise ValueError(f"node jitter of S = {s_i}, I = {current}, slope = {slope}, vdd = {vdd}")
+    t_half = vdd / 2 / abs(slope)
+    return float(np.sqrt(s_i * t_half / 2) / abs(current))
+
+
+def divider_point_case(header, netlist, held, values, target):
+    """case.inc of the divider point bench: every held node at its value, and the target's current
+    into the sense source (1 V/A)."""
+    missing = [n for n in held if n not in values]
+    if target not in held or missing:
+        raise spice.SimError(f"the divider point lacks {target if target not in held else ', '.join(missing)}")
+    rows = [f".include {header}", f".include {netlist}",
+            "* generated: every gate node held at the crossing"]
+    rows += [f"Vh{k:02d} {n} 0 {values[n]:.9g}" for k, n in enumerate(held)]
+    rows.append(f"Hsense sense 0 Vh{held.index(target):02d} 1")
+    return "\n".join(rows) + "\n"
+
+
+def divider_point(folder, source):
+    """(S_i in A^2/Hz at DIVIDER_NOISE_HZ, the held source's current in A) from one point run."""
+    op = read_raw(folder / "op.raw")
+    key = f"i({source})"
+    if key not in op:
+        raise spice.SimError(f"{folder / 'op.raw'} has no {key}")
+    raw = read_raw(folder / "point.raw")
+    for k in ("frequency", "onoise_spectrum"):
+        if k not in raw:
+            raise spice.SimError(f"{folder / 'point.raw'} has no {k}")
+    if raw["frequency"].size != 1 or not np.isclose(raw["frequency"][0], DIVIDER_NOISE_HZ):
+        raise spice.SimError(f"{folder / 'point.raw'} is not one point at {DIVIDER_NOISE_HZ:g} Hz")
+    return float(raw["onoise_spectrum"][0] ** 2), float(op[key][0])
+
+
+def worst_edge(edges):
+    """The edge whose nodes add up to the largest jitter in power: (its index, its jitter in s)."""
+    if not edges or any(not e for e in edges):
+        raise ValueError("no divider edge, or an edge with no node")
+    total = [float(np.sqrt(sum(s ** 2 for s in e.values()))) for e in edges]
+    k = int(np.argmax(total))
+    return k, total[k]
+
+
+def divider_jitter(run, name="noise_divider_dev"):
+    """The divider's added jitter (s rms) on an fb edge, the larger of the run's last DIVIDER_EDGES,
+    each from its path's nodes added in power. Each node's point holds every gate node where the
+    transient was at the node's crossing, the node itself at vdd / 2. Returns (jitter, [{node: s}]
+    an edge, the index of the larger edge)."""
+    header, netlist = spice.corner_files()
+    vdd = float(spice.corner_param("vdd"))
+    nodes, held = run["nodes"], run["held"]
+    t = nodes["time"]
+    fb = ms.crossings(t, nodes["fb"], vdd / 2, "rise")
+    if fb.size < DIVIDER_EDGES + 1:
+        raise spice.SimError(f"the divider run holds {fb.size} fb edges, under {DIVIDER_EDGES + 1}")
+    span = 1 / (blockfit.DIVIDER_GHZ * 1e9)
+    base = spice.workdir(name)
+    shutil.rmtree(base)
+    edges = []
+    for j, t_fb in enumerate(fb[-DIVIDER_EDGES:]):
+        edge = {}
+        for node, tc, slope in path_crossings(nodes, t_fb, vdd, span):
+            values = {n: float(np.interp(tc, t, nodes[n])) for n in held}
+            values[node] = vdd / 2
+            case = divider_point_case(header, netlist, held, values, node)
+            folder, _ = spice.run(DIVIDER_POINT_DECK.read_text(), f"{name}/edge{j}_{node.replace('.', '_')}",
+                                  inputs={"case.inc": case})
+            s_i, current = divider_point(folder, f"vh{held.index(node):02d}")
+            edge[node] = node_jitter(s_i, current, slope, vdd)
+        edges.append(edge)
+    k, jit = worst_edge(edges)
+    return jit, edges, k
+
+
+# ---------------------------------------------------------------------------------------------
 # Budget
 # ---------------------------------------------------------------------------------------------
 
-LOOP_KEYS = ("ratio", "fref", "icp", "kvco", "r", "c1", "c2", "tau_vi", "t_on", "s_icp")
+LOOP_KEYS = ("ratio", "fref", "icp", "kvco", "r", "c1", "c2", "tau_vi", "t_on", "s_icp", "divider_jitter")
 
 
 def check_loop(loop):
@@ -816,13 +981,49 @@ def open_loop(loop, f):
     return loop["icp"] * loop["kvco"] * z / (loop["ratio"] * s) * np.exp(-s * tref / 2) / (1 + s * loop["tau_vi"])
 
 
+def between(low, high, f0):
+    """Ring and chain sources at f0 from two measured lock points (measure()'s dicts), low below high.
+
+    Between the two, S_f / f^2 of every group (the ring's white and flicker terms, the chain's spectrum
+    at each frequency) is interpolated linearly in frequency, and the result is given at f0, so that
+    jitter() scales it by 1. Outside, the nearer point is returned as it is, and jitter() scales it as
+    f^2. Both must hold the same groups over the same chain frequencies.
+    """
+    for k in ("f0", "ring", "chain", "chain_f"):
+        if k not in low or k not in high:
+            raise ValueError(f"noise sources lack {k}")
+    f_lo, f_hi = float(low["f0"]), float(high["f0"])
+    if not (np.isfinite(f_lo) and np.isfinite(f_hi) and 0 < f_lo < f_hi):
+        raise ValueError(f"the measured points {f_lo:g} and {f_hi:g} Hz are not two rising frequencies")
+    if set(low["ring"]) != set(high["ring"]) or set(low["chain"]) != set(high["chain"]):
+        raise ValueError("the two measured points hold different groups")
+    cf = np.asarray(low["chain_f"], float)
+    if cf.shape != np.shape(high["chain_f"]) or not np.allclose(cf, high["chain_f"], rtol=1e-9):
+        raise ValueError("the two measured points' chain runs have different frequencies")
+    if not f_lo <= f0 <= f_hi:
+        near = low if f0 < f_lo else high
+        return dict(near, basis=f"measured at {near['f0'] / 1e9:.4f} GHz, S_f scaled as f^2")
+    w = (f0 - f_lo) / (f_hi - f_lo)
+
+    def mix(a, b):
+        return f0 ** 2 * ((1 - w) * np.asarray(a, float) / f_lo ** 2 + w * np.asarray(b, float) / f_hi ** 2)
+    ring = {g: {k: float(mix(low["ring"][g][k], high["ring"][g][k])) for k in ("white", "flicker")}
+            for g in low["ring"]}
+    chain = {g: mix(low["chain"][g], high["chain"][g]) for g in low["chain"]}
+    return dict(high, f0=f0, ring=ring, chain=chain, chain_f=cf,
+                basis=f"S_f / f^2 interpolated between the lock points at {f_lo / 1e9:.4f} and "
+                      f"{f_hi / 1e9:.4f} GHz")
+
+
 def jitter(sources, loop, f=None):
     """Output phase noise by source and the integrated jitter at one ratio.
 
     sources: measure()'s dict (or one of the same form). loop: ratio, fref, icp (A), kvco (Hz/V at the
     lock point), r (ohm), c1, c2 (F), tau_vi and t_on (s), s_icp (the pump's noise current into vctrl,
-    A^2/Hz, a number or a callable of f, pump_current); optional f0 (Hz, default ratio x fref), temp_c,
-    open_loop (a callable f -> loop gain, replacing the pump loop's).
+    A^2/Hz, a number or a callable of f, pump_current), divider_jitter (s rms an fb edge, white);
+    optional f0 (Hz, default ratio x fref), temp_c, open_loop (a callable f -> loop gain, replacing the
+    pump loop's). The ring's and the chain's S_f are taken as ~ f^2 from sources["f0"] to f0; between()
+    gives sources at f0 itself.
     """
     check_loop(loop)
     for k in ("f0", "ring", "chain", "chain_f"):
@@ -857,28 +1058,29 @@ def jitter(sources, loop, f=None):
         s_phi["pump"] = s_icp * z ** 2 * np.abs(vco) ** 2 * hp
         t_r = loop["c1"] / (loop["c1"] + loop["c2"] + s * loop["r"] * loop["c1"] * loop["c2"])
         s_phi["filter R"] = 4 * K_BOLTZMANN * temp * loop["r"] * np.abs(t_r * vco) ** 2 * hp
-        s_div = (2 * np.pi * loop["fref"] * DIVIDER_JITTER_S) ** 2 / (loop["fref"] / 2)
+        s_div = (2 * np.pi * loop["fref"] * loop["divider_jitter"]) ** 2 / (loop["fref"] / 2)
         s_phi["divider"] = loop["ratio"] ** 2 * s_div * lp
     shares = {k: float(np.sqrt(np.trapezoid(v, f)) / (2 * np.pi * f0) * 1e12) for k, v in s_phi.items()}
     total = sum(s_phi.values())
     jit = float(np.sqrt(np.trapezoid(total, f)) / (2 * np.pi * f0) * 1e12)
     if not np.isfinite(jit):
         raise ValueError("the integrated jitter is not finite")
-    return {"jitter_ps": jit, "shares_ps": shares, "f": f,
+    basis = sources.get("basis", f"measured at {sources['f0'] / 1e9:.4f} GHz, S_f scaled as f^2")
+    return {"jitter_ps": jit, "shares_ps": shares, "f": f, "basis": basis,
+            "divider_jitter": loop.get("divider_jitter"),
             "L_dbc": {k: 10 * np.log10(v / 2) for k, v in s_phi.items()},
             "L_total": 10 * np.log10(total / 2), "f0": f0}
 
 
 def report(res, label):
-    """Print each source's share, the largest first, and what the budget takes as given."""
+    """Print each source's share, the largest first, and where the ring's and the divider's come from."""
     print(f"# noise budget {label}: estimate, from the ring's impulse sensitivity and .noise "
           f"(schematic); reference taken as ideal", flush=True)
     for k, v in sorted(res["shares_ps"].items(), key=lambda kv: -kv[1]):
         print(f"#   {k:34s} {v:7.3f} ps", flush=True)
     print(f"#   {'total (rss)':34s} {res['jitter_ps']:7.3f} ps, 10 kHz..100 MHz", flush=True)
-    print(f"#   pump from its own .noise runs at the N = 16 lock point; assumed: divider "
-          f"{DIVIDER_JITTER_S * 1e12:.2f} ps white a fb edge, ring and chain S_f scaled as f^2 from the "
-          f"measured point", flush=True)
+    print(f"#   ring and chain {res['basis']}; pump from its own .noise runs at the N = 16 lock point; "
+          f"divider {res['divider_jitter'] * 1e12:.3f} ps white an fb edge from its own runs", flush=True)
 
 
 def plot(res, path, title, shown=8):

@@ -146,12 +146,13 @@ def loop_rows(table, params, res, ratio, src):
     return g
 
 
-def jitter_rows(sources, s_icp, params, res, ratio, g, src):
-    """jitter_ps from the noise budget, with each source's share as notes."""
+def jitter_rows(ends, s_icp, t_jit_div, params, res, ratio, g, src):
+    """jitter_ps from the noise budget, the ring's sources taken between the two measured ends, with
+    each source's share as notes."""
     loop = {"ratio": ratio, "fref": model.FREF, "icp": g["icp"], "kvco": g["kvco_ghz_per_v"] * 1e9,
             "r": params["r"], "c1": params["c1"], "c2": params["c2"], "tau_vi": params["tau_vi"],
-            "t_on": params["t_on"], "s_icp": s_icp}
-    j = noise.jitter(sources, loop)
+            "t_on": params["t_on"], "s_icp": s_icp, "divider_jitter": t_jit_div}
+    j = noise.jitter(noise.between(*ends, ratio * model.FREF), loop)
     noise.report(j, f"N = {ratio}")
     spice.figure("jitter_ps", j["jitter_ps"], f"{src}, N = {ratio}, band {res['band']}, noise budget "
                  f"(an estimate from the ring's impulse sensitivity and .noise; reference ideal)")
@@ -160,7 +161,12 @@ def jitter_rows(sources, s_icp, params, res, ratio, g, src):
 
 def main():
     corner = spice.corner_param("corner", "?")
-    table, params, _, _ = characterise()
+
+    # run the divider fit with its gate nodes saved for the noise budget
+    print(f"# divider run at {corner}, N = 16, {blockfit.DIVIDER_GHZ:g} GHz, gate nodes saved", flush=True)
+    div = noise.divider_run()
+    table, params, _, _ = characterise(div["counts_run"], f"divider run {div['run']} at N = 16, "
+                                                          f"{blockfit.DIVIDER_GHZ:g} GHz (schematic)")
     src = f"model fitted at {corner} to this bench's block runs"
     # Run the cold starts in turn: each takes seconds in the event deck, so five processes side by
     # side would save little wall time and load the machine that the other benches share.
@@ -173,11 +179,25 @@ def main():
         print(f"# N = {n}: |vctrl - vmid| at the first count {res['hold_error_mv']:.1f} mV "
               f"({(res['t_count'] - res['t_hold']) * 1e9:.0f} ns after hold rises; model)", flush=True)
         runs[n] = (res, loop_rows(table, params, res, n, src))
+
+    # measure the ring's and the chain's noise at the lowest and the highest ratio's lock points
+    ends = []
+    for n, name in ((min(RATIOS), f"noise_n{min(RATIOS)}"), (max(RATIOS), "noise")):
+        res, _ = runs[n]
+        f_ghz = model.ring_f(model.fit_vco(table), res["band"], res["vctrl_lock_v"])
+        print(f"# noise runs at {corner}, N = {n}: band {res['band']}, {res['vctrl_lock_v']:.4f} V, "
+              f"{f_ghz:.3f} GHz", flush=True)
+        ends.append(noise.measure(res["band"], res["vctrl_lock_v"], f_ghz, powerup_nodes(table), name=name))
     top, _ = runs[max(RATIOS)]
-    f_ghz = model.ring_f(model.fit_vco(table), top["band"], top["vctrl_lock_v"])
-    print(f"# noise runs at {corner}: band {top['band']}, {top['vctrl_lock_v']:.4f} V, {f_ghz:.3f} GHz",
-          flush=True)
-    sources = noise.measure(top["band"], top["vctrl_lock_v"], f_ghz, powerup_nodes(table))
+    sources = ends[-1]
+
+    # measure the divider's added jitter at the divider run's last fb edges
+    t_jit_div, edges, worst = noise.divider_jitter(div)
+    for k, edge in enumerate(edges):
+        print(f"# noise: divider fb edge {k}: " + ", ".join(f"{n} {s * 1e15:.0f} fs" for n, s in edge.items()),
+              flush=True)
+    print(f"# noise: divider {t_jit_div * 1e12:.3f} ps an fb edge (edge {worst}, the larger), "
+          f"from {div['run']}", flush=True)
 
     # measure the pump's noise current at the same lock point
     print(f"# noise: pump at {top['vctrl_lock_v']:.4f} V, code {noise.PUMP_CODE}, up and dn both on, then off, "
@@ -188,7 +208,7 @@ def main():
     print(f"# noise: pump current noise {s_icp(1e6):.3e} A^2/Hz at 1 MHz (switched part folded "
           f"{parts['folded']:.3e}, duty {parts['duty']:.4f} x white {parts['d_times_white']:.3e}, off state "
           f"{parts['off_at_1mhz']:.3e}), runs {', '.join(pump['runs'])}", flush=True)
-    jit = {n: jitter_rows(sources, s_icp, params, res, n, g, src) for n, (res, g) in runs.items()}
+    jit = {n: jitter_rows(ends, s_icp, t_jit_div, params, res, n, g, src) for n, (res, g) in runs.items()}
     plot_dir = os.environ.get("AKERIN_PLOT_DIR")
     if plot_dir:
         last, _ = runs[16]

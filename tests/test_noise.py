@@ -19,7 +19,7 @@ def white_sources(s0, f0=5e9):
 
 def pump_loop(**over):
     loop = dict(ratio=16, fref=312.5e6, icp=16e-6, kvco=8e9, r=5e3, c1=20e-12, c2=0.67e-12,
-                tau_vi=0.0, t_on=70e-12, temp_c=27.0, s_icp=1e-25)
+                tau_vi=0.0, t_on=70e-12, temp_c=27.0, s_icp=1e-25, divider_jitter=0.1e-12)
     loop.update(over)
     return loop
 
@@ -67,7 +67,7 @@ def test_in_band_pump_and_divider():
     k = 0                                       # 10 kHz
     want_pump = loop["s_icp"] * (2 * np.pi / loop["icp"]) ** 2 * loop["ratio"] ** 2
     assert res["L_dbc"]["pump"][k] == pytest.approx(10 * np.log10(want_pump / 2), abs=0.3)
-    s_div = (2 * np.pi * loop["fref"] * noise.DIVIDER_JITTER_S) ** 2 / (loop["fref"] / 2)
+    s_div = (2 * np.pi * loop["fref"] * loop["divider_jitter"]) ** 2 / (loop["fref"] / 2)
     want_div = s_div * loop["ratio"] ** 2
     assert res["L_dbc"]["divider"][k] == pytest.approx(10 * np.log10(want_div / 2), abs=0.3)
 
@@ -160,7 +160,7 @@ def test_read_raw_known_and_garbled():
             noise.read_raw(CASES / bad)
 
 
-@pytest.mark.parametrize("drop", ["icp", "kvco", "r", "ratio"])
+@pytest.mark.parametrize("drop", ["icp", "kvco", "r", "ratio", "divider_jitter"])
 def test_missing_loop_parameter_fails(drop):
     loop = pump_loop()
     del loop[drop]
@@ -688,3 +688,193 @@ def test_measure_pump_fails_on_a_failed_run(monkeypatch, tmp_path):
         noise.measure_pump(0.35, {"vbn": 0.28})
     with pytest.raises(spice.SimError):
         noise.measure_pump(0.35, {})
+
+
+# divider noise
+
+def test_node_jitter_known_answer():
+    # 1e-24 A^2/Hz over a 10 ps half swing, 10 uA: sqrt(1e-24 x 10 ps / 2) / 10 uA = 0.2236 ps
+    want = np.sqrt(1e-24 * 10e-12 / 2) / 10e-6
+    assert noise.node_jitter(1e-24, 10e-6, 0.35 / 10e-12, 0.7) == pytest.approx(want, rel=1e-12)
+    assert noise.node_jitter(4e-24, -10e-6, -0.35 / 10e-12, 0.7) == pytest.approx(2 * want, rel=1e-12)
+    assert noise.node_jitter(1e-24, 20e-6, 0.35 / 10e-12, 0.7) == pytest.approx(want / 2, rel=1e-12)
+    assert noise.node_jitter(1e-24, 10e-6, 0.35 / 40e-12, 0.7) == pytest.approx(2 * want, rel=1e-12)
+
+
+@pytest.mark.parametrize("s, i, slope", [(float("nan"), 1e-5, 1e10), (-1e-24, 1e-5, 1e10), (1e-24, 0.0, 1e10),
+                                         (1e-24, 1e-5, 0.0), (1e-24, float("inf"), 1e10)])
+def test_node_jitter_bad_input_fails(s, i, slope):
+    with pytest.raises(ValueError):
+        noise.node_jitter(s, i, slope, 0.7)
+
+
+def synthetic_path(t_fb=400e-12, step=1e-12, spacing=8e-12, swing=0.7, edge=10e-12):
+    """A divider run whose path nodes cross in turn before one fb edge at t_fb, each with a ramp of
+    edge, and every node's earlier opposite crossing 200 ps before, so that the walk must pick the last
+    crossing of the right direction."""
+    t = np.arange(0, 600e-12, step)
+    nodes, want = {"time": t}, {}
+    for k, (node, direction) in enumerate(noise.DIVIDER_PATH):
+        tc = t_fb - (len(noise.DIVIDER_PATH) - 1 - k) * spacing
+        up = direction == "rise"
+
+        def ramp(x, t_mid, rising):
+            v = np.clip((x - t_mid) / edge + 0.5, 0, 1) * swing
+            return v if rising else swing - v
+        nodes[node] = np.where(t < tc - 100e-12, ramp(t, tc - 200e-12, not up), ramp(t, tc, up))
+        want[node] = (tc, (1 if up else -1) * swing / edge)
+    return nodes, want
+
+
+def test_path_crossings_walk_back_from_fb():
+    nodes, want = synthetic_path()
+    got = noise.path_crossings(nodes, want["fb"][0], 0.7, 200e-12)
+    assert [n for n, _, _ in got] == [n for n, _ in noise.DIVIDER_PATH]
+    for node, tc, slope in got:
+        assert tc == pytest.approx(want[node][0], abs=1e-15)
+        assert slope == pytest.approx(want[node][1], rel=1e-9)
+
+
+def test_path_crossings_swapped_edge_or_missing_node_fails():
+    nodes, want = synthetic_path()
+    swapped = dict(nodes, **{"xsw.b": 0.7 - nodes["xsw.b"]})
+    with pytest.raises(spice.SimError):
+        noise.path_crossings(swapped, want["fb"][0], 0.7, 100e-12)
+    with pytest.raises(spice.SimError):
+        noise.path_crossings({k: v for k, v in nodes.items() if k != "xps.pb"}, want["fb"][0], 0.7, 200e-12)
+    with pytest.raises(spice.SimError):
+        noise.path_crossings(nodes, want["fb"][0] - 300e-12, 0.7, 200e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_edge_takes_the_larger_in_either_order(order):
+    small, large = {"fb": 30e-15, "p": 40e-15}, {"fb": 30e-15, "p": 60e-15, "xps.q2": 10e-15}
+    edges = [small, large] if order == 0 else [large, small]
+    k, jit = noise.worst_edge(edges)
+    assert edges[k] is large
+    assert jit == pytest.approx(np.sqrt(30e-15 ** 2 + 60e-15 ** 2 + 10e-15 ** 2), rel=1e-12)
+
+
+def test_worst_edge_empty_fails():
+    with pytest.raises(ValueError):
+        noise.worst_edge([])
+    with pytest.raises(ValueError):
+        noise.worst_edge([{"fb": 1e-14}, {}])
+
+
+def test_divider_held_nodes_of_the_real_blocks():
+    text = "\n".join((ROOT / "blocks" / f).read_text() for f in ("akerin_prescaler.sp", "akerin_swallow.sp"))
+    held = noise.divider_held(text)
+    assert all(n in held for n, _ in noise.DIVIDER_PATH)
+    assert {"ck", "mc", "m4", "s1", "s0", "rst_n", "xps.y2", "xsw.xb", "xsw.ab"} <= set(held)
+    assert not {"vdd", "vss", "xps.n23", "xps.m21", "xsw.nb2", "xsw.na1", "xsw.mm1"} & set(held)
+    assert len(held) == len(set(held))
+    with pytest.raises(spice.SimError):
+        noise.divider_held((ROOT / "blocks" / "akerin_prescaler.sp").read_text())
+
+
+def test_divider_point_case_holds_every_node_and_senses_the_target():
+    held = ["ck", "xps.q2", "fb"]
+    case = noise.divider_point_case("h.sp", "n.sp", held, {"ck": 0.7, "xps.q2": 0.35, "fb": 0.0}, "xps.q2")
+    assert "Vh00 ck 0 0.7" in case and "Vh01 xps.q2 0 0.35" in case and "Vh02 fb 0 0" in case
+    assert "Hsense sense 0 Vh01 1" in case
+    with pytest.raises(spice.SimError):
+        noise.divider_point_case("h.sp", "n.sp", held, {"ck": 0.7, "fb": 0.0}, "xps.q2")
+    with pytest.raises(spice.SimError):
+        noise.divider_point_case("h.sp", "n.sp", held, {"ck": 0.7, "xps.q2": 0.35, "fb": 0.0}, "p")
+
+
+def test_divider_point_reads_noise_and_current(tmp_path):
+    write_op(tmp_path / "op.raw", {"v(fb)": 0.35, "i(vh03)": -12e-6})
+    write_raw(tmp_path / "point.raw", {"frequency": [1e9], "onoise_spectrum": [2e-12]})
+    s, i = noise.divider_point(tmp_path, "vh03")
+    assert s == pytest.approx(4e-24) and i == pytest.approx(-12e-6)
+
+
+@pytest.mark.parametrize("bad", ["no_current", "no_point", "other_frequency", "no_spectrum"])
+def test_divider_point_bad_run_fails(tmp_path, bad):
+    write_op(tmp_path / "op.raw", {"v(fb)": 0.35, ("i(vh02)" if bad == "no_current" else "i(vh03)"): -12e-6})
+    if bad != "no_point":
+        vectors = {"frequency": [1e8 if bad == "other_frequency" else 1e9]}
+        if bad != "no_spectrum":
+            vectors["onoise_spectrum"] = [2e-12]
+        write_raw(tmp_path / "point.raw", vectors)
+    with pytest.raises(spice.SimError):
+        noise.divider_point(tmp_path, "vh03")
+
+
+@pytest.mark.parametrize("deck", [noise.DIVIDER_DECK, noise.DIVIDER_POINT_DECK])
+def test_divider_decks_read_their_case(deck):
+    text = deck.read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("Akerin noise divider") and ".include case.inc" in lines[:6]
+    assert lines[-1] == ".end"
+    assert "Xps vddp 0 ck mc p akerin_prescaler" in text and "Xsw vdds 0 p m4 s1 s0 rst_n mc fb akerin_swallow" in text
+
+
+def test_divider_deck_is_the_fit_deck_with_more_saved():
+    # t_div comes from this run, so the circuit and transient must be the divider fit's own
+    def body(path):
+        keep = []
+        for ln in path.read_text().splitlines()[1:]:
+            if ln.strip() and not ln.startswith("*") and not ln.startswith(("wrdata", "set ", "option")):
+                keep.append(ln)
+        return keep
+    assert body(noise.DIVIDER_DECK) == body(ROOT / "benches" / "divider.sp")
+
+
+# ring and chain between the two measured lock points
+
+def two_ends():
+    cf = np.array([1e3, 1e6, 1e9])
+    low = {"f0": 3.75e9, "ring": {"g": {"white": 1.0e5, "flicker": 2.0e10}},
+           "chain_f": cf, "chain": {"c": np.array([4.0, 2.0, 1.0])}}
+    high = {"f0": 5.0e9, "ring": {"g": {"white": 4.0e5, "flicker": 1.0e10}},
+            "chain_f": cf, "chain": {"c": np.array([1.0, 1.0, 1.0])}}
+    return low, high
+
+
+def test_between_is_each_end_at_its_own_frequency():
+    low, high = two_ends()
+    for end in (low, high):
+        got = noise.between(low, high, end["f0"])
+        assert got["f0"] == end["f0"]
+        assert got["ring"]["g"]["white"] == pytest.approx(end["ring"]["g"]["white"], rel=1e-12)
+        assert got["ring"]["g"]["flicker"] == pytest.approx(end["ring"]["g"]["flicker"], rel=1e-12)
+        assert got["chain"]["c"] == pytest.approx(end["chain"]["c"], rel=1e-12)
+
+
+def test_between_interpolates_s_over_f_squared():
+    low, high = two_ends()
+    f0 = 4.0625e9                               # a quarter of the way up
+    got = noise.between(low, high, f0)
+    want = f0 ** 2 * (0.75 * 1.0e5 / 3.75e9 ** 2 + 0.25 * 4.0e5 / 5.0e9 ** 2)
+    assert got["ring"]["g"]["white"] == pytest.approx(want, rel=1e-12)
+    assert got["chain"]["c"][0] == pytest.approx(f0 ** 2 * (0.75 * 4.0 / 3.75e9 ** 2 + 0.25 / 5e9 ** 2), rel=1e-12)
+    assert "interpolated" in got["basis"]
+
+
+def test_between_outside_takes_the_nearer_end_scaled():
+    low, high = two_ends()
+    loop = {"f0": 5.2e9, "open_loop": lambda f: 1e6 / (1j * f)}
+    out = noise.jitter(noise.between(low, high, 5.2e9), loop)["shares_ps"]["g"]
+    assert out == pytest.approx(noise.jitter(high, loop)["shares_ps"]["g"], rel=1e-12)
+    below = noise.between(low, high, 3.6e9)
+    assert below["f0"] == 3.75e9 and "scaled" in below["basis"]
+
+
+@pytest.mark.parametrize("bad", ["swapped", "groups", "chain_f", "missing", "nan"])
+def test_between_bad_ends_fail(bad):
+    low, high = two_ends()
+    if bad == "swapped":
+        low, high = high, low
+    elif bad == "groups":
+        high = dict(high, ring={"other": high["ring"]["g"]})
+    elif bad == "chain_f":
+        high = dict(high, chain_f=np.array([1e3, 1e6, 1e10]))
+    elif bad == "missing":
+        del low["chain"]
+    else:
+        low = dict(low, f0=float("nan"))
+    with pytest.raises(ValueError):
+        noise.between(low, high, 4.2e9)
