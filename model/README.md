@@ -150,10 +150,41 @@ at N = 16 and the corner's R and C:
 The figures are from `signoff sim signoff/akerin.toml loopgain` and `signoff sim signoff/akerin.toml
 model` at each corner on commit f0b7ebc (schematic blocks, linearised loop).
 
+### Noise budget
+
+`akerin.noise.jitter` takes the loop gain above and adds each source's phase noise at the output,
+the ring's and the control chain's high-passed by the loop, the divider's low-passed, and integrates
+from 10 kHz to 100 MHz. The ring's and the chain's frequency noise S_f is measured at two lock points,
+those of the lowest and the highest ratio (N = 12 and N = 16), and a ratio between them takes S_f / f²
+interpolated linearly in frequency (`akerin.noise.between`):
+
+    S_f(f0) = f0² ((1 − w) S_f,12 / f12² + w S_f,16 / f16²),  w = (f0 − f12) / (f16 − f12)
+
+A ratio outside the two points takes the nearer one scaled as f². A ring of fixed shape at a fixed
+control gain would have S_f / f² constant, so the interpolation is exact for it and leaves only what
+changes between the two lock points (the V-to-I's current and the ring's gains).
+
+The divider adds white jitter σ_div to every fb edge, which reaches the output as N² times its phase
+noise at fref:
+
+    S_φ,div = N² (2π fref σ_div)² / (fref / 2)
+
+σ_div comes from the path that makes the fb edge: q2 falls on the ck edge, then q2b, pb and p switch in
+the prescaler and yb, b, bb and fb in the counter. At each node's mid-swing crossing in the divider
+run, a point run holds every gate node where the run was, leaves the series stacks' inner nodes free,
+and reads by .noise at 1 GHz the noise current S_i into the node's holding source and by its operating
+point the node's charging current I. The node adds
+
+    σ² = S_i t_half / 2 / I²,  t_half = (vdd / 2) / slope
+
+the noise charge of its devices over its half swing divided by its current. The path's nodes add in
+power, and the larger of the run's last two fb edges is taken. The formula takes each node's crossing
+to move the fb edge one for one.
+
 ## Parameters
 
 Each parameter comes from a block run at the bench's own corner, all on the schematics, and the bench
-prints each with its run. The block runs and the noise budget's two transients read the cells with each
+prints each with its run. The block runs and the noise budget's ring transients read the cells with each
 group of identical parallel transistors as one instance with m = its count (`akerin.vcochar.merge_units`),
 which is exact. The .noise points keep every device apart, because the budget reads each device's noise
 by its name.
@@ -168,7 +199,7 @@ by its name.
 | `t_edge` | 20–80 % rise time of up and dn, divided by 0.6 | the same run |
 | `hold`, `vmid_hold` | hold path current against vctrl, and where it crosses zero | hold run of the bias and filter, vctrl forced at eleven levels, ammeter at vmid |
 | `r`, `c1`, `c2` | filter | AC run of the filter with its hold gate off |
-| `t_div` | ring edge to fb edge | `akerin.divchar` with the prescaler and swallow counter, N = 16 at 5 GHz over four fb periods (the loop bench takes its N = 12..16 run instead) |
+| `t_div` | ring edge to fb edge | `akerin.divchar` with the prescaler and swallow counter, N = 16 at 5 GHz over four fb periods. The model bench runs the same circuit and transient in `benches/noise_divider.sp`, which also saves the gate nodes for the noise budget, and the loop bench takes its N = 12..16 run |
 
 ## Measurement conventions
 

@@ -80,3 +80,42 @@ ported.
 0.27 ps, which moved jitter_ps at ss_hot by under 0.001 ps (4.69458 to 4.69524 ps at N = 12), so the
 assumption costs under 0.1% of the jitter row. A transient cut to the first fb edges after the reset
 would be the way to bring the estimate in.
+
+## Third attempt: measured in the model bench
+
+**Runs:** `signoff sim signoff/akerin.toml model --corner tt` and `--corner ss_hot`, on b9607a1
+(before) and on this change (after), one run at a time on a shared machine. Schematic noise sources,
+model loop.
+
+**What was changed:** the divider fit's own run gives the transient. `benches/noise_divider.sp` is the
+divider fit's circuit and transient (N = 16 at 5 GHz over four fb periods, 2 ps maximum step) with every
+gate node of the prescaler and the counter saved, and the model bench fits t_div from it in place of
+the fit's run, so t_div is unchanged (50.3 ps at tt, 66.0 ps at ss_hot). The point bench
+(`benches/noise_divider_point.sp`) and the formula are the first attempt's, on the run's last two fb
+edges. The divider has no parallel units to merge. The transient costs nothing over the fit's, and the
+16 point runs took about 2 s of CPU at either corner.
+
+| node | tt | ss_hot |
+|---|---|---|
+| xps.pb (1-fin inverter) | 77 fs | 126 fs |
+| xps.q2 | 68 fs | 110 fs |
+| p | 53 fs | 96 fs |
+| xsw.bb | 60 fs | 94 fs |
+| xps.q2b | 55 fs | 92 fs |
+| xsw.yb | 50 fs | 88 fs |
+| xsw.b | 47 fs | 79 fs |
+| fb | 42 fs | 69 fs |
+| fb edge, in power | 0.162 ps | 0.271 ps |
+
+The two edges read the same to the femtosecond, as the run is periodic by then. tests/test_noise.py
+checks the formula with a known answer, the path's crossings on a synthetic run with a decoy crossing
+of the other direction before each, a swapped edge and a missing node, the larger edge in both orders,
+the point bench's reading of its tables and their garbled forms, and that the noise deck's circuit and
+transient are the divider fit's.
+
+**Effect:** the divider's share is 0.052 to 0.054 ps at tt and 0.083 to 0.087 ps at ss_hot, against
+0.031 to 0.033 ps with the assumed 0.1 ps. The jitter rows move with the ring's change at N = 12 as
+well (see the note on the ring's noise scaled as f²); the divider alone adds under 0.001 ps.
+
+**Outcome:** the budget no longer assumes the divider's jitter. The formula still takes each node's
+crossing to move the fb edge one for one.
