@@ -189,8 +189,8 @@ def lock_params(vctrl, band):
     return f".param vlock={vctrl:.6g} {bits}"
 
 
-def kick_times(t0, period):
-    return [t0 + j * KICK_SPACING * period for j in range(KICKS)]
+def kick_times(t0, period, count=KICKS):
+    return [t0 + j * KICK_SPACING * period for j in range(count)]
 
 
 # Nodes the settling run's operating point solves afresh: the power-up left vctrl and the band at the
@@ -243,17 +243,22 @@ def settled(tab, nodes):
     return state, steady
 
 
-def ring_case(header, netlist, probe, vctrl, band, period, state):
-    """case.inc of the ring bench (RING_DECK): one transient from the settled state, KICKS charge kicks
-    into r1, then current steps into iu_vco and pd. Returns (text, kick times, step windows)."""
+def ring_case(header, netlist, probe, vctrl, band, period, state, kicks=KICKS):
+    """case.inc of the ring bench (RING_DECK): one transient from the settled state, kicks charge kicks
+    into r1, then current steps into iu_vco and pd. With no kicks the base window follows the restart
+    after INJECT_SETTLE_S. Returns (text, kick times, step windows)."""
     if not state:
         raise spice.SimError("the ring bench restarts from a settled state, and none was given")
-    kicks = kick_times(RESTART_S + 2 * period, period)
+    count = kicks
+    kicks = kick_times(RESTART_S + 2 * period, period, count)
     pts = [(0.0, 0.0)]
     for j, tk in enumerate(kicks):
         amp = (1 if j % 2 == 0 else -1) * KICK_Q / KICK_WIDTH_S
         pts += [(tk, 0.0), (tk + KICK_WIDTH_S, amp), (tk + 2 * KICK_WIDTH_S, 0.0)]
-    t_i = kicks[-1] + 2 * period + INJECT_WINDOW_S
+    if count:
+        t_i = kicks[-1] + 2 * period + INJECT_WINDOW_S
+    else:
+        t_i = RESTART_S + 2 * period + INJECT_SETTLE_S + INJECT_WINDOW_S
     win = {"base": (t_i - INJECT_WINDOW_S, t_i)}
     t_iu = t_i + 50e-12
     win["iu"] = (t_iu + INJECT_SETTLE_S, t_iu + INJECT_SETTLE_S + INJECT_WINDOW_S)
@@ -516,11 +521,13 @@ def control_gains(windows, inject_a=INJECT_A):
             "dfdi_iu": (f_iu - f0) / inject_a, "zi_iu": d_iu / inject_a}
 
 
-def measure(band, vctrl, f_ghz, start, name="noise"):
+def measure(band, vctrl, f_ghz, start, name="noise", ring=True):
     """The noise sources of the ring and its control chain at one band and vctrl of this corner.
 
     f_ghz: the table's frequency there (places the kicks). start: every node at the end of the ring
-    table's power-up run (vcochar.read_nodes), where the settling run starts. Returns a dict for jitter().
+    table's power-up run (vcochar.read_nodes), where the settling run starts. ring: False runs the
+    control chain alone, with no kicks and no ring points, and leaves "ring" empty for with_ring().
+    Returns a dict for jitter().
     """
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
@@ -549,17 +556,14 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
     state, steady = settled(tab, nodes)
 
     # run the ring transient
-    print(f"# noise: ring transient from the settled state, {KICKS} kicks", flush=True)
-    case, kicks, win = ring_case(header, vcochar.CELLS, merged_probe, vctrl, band, period, state)
+    count = KICKS if ring else 0
+    print(f"# noise: ring transient from the settled state, {count} kicks", flush=True)
+    case, kicks, win = ring_case(header, vcochar.CELLS, merged_probe, vctrl, band, period, state, count)
     folder, _ = spice.run(RING_DECK.read_text(), f"{name}_isf", inputs={"case.inc": case, **cells})
     cols = ["time", "v(ck)", "v(r1)", "v(r2)", "v(r3)", "v(r4)", "v(r5)", "v(iu_vco)", "v(pd)"]
     tab = spice.read_table(folder / "isf.tsv", cols)
     t = tab["time"]
     edges = ms.crossings(t, tab["v(ck)"], vdd / 2, "rise")
-    seg = edges[(edges > kicks[0] - 4 * period) & (edges < win["base"][1])]
-    a, t_ring, phase, dphi = isf_from_edges(seg, kicks, period)
-    q = np.array([KICK_Q if j % 2 == 0 else -KICK_Q for j in range(KICKS)])
-    h = dphi / q                                  # rad per coulomb into r1
 
     # control gains, each step against the base window
     f_base = ms.frequency(t, tab["v(ck)"], vdd / 2, *win["base"])
@@ -576,25 +580,39 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
           f"df/dV(pd) {gain['dfdv_pd'] / 1e9:.3f} GHz/V, df/dI_v {gain['dfdi_iu'] * 1e-9 * 1e-6:.4f} GHz/uA",
           flush=True)
 
-    # sample the bias points over one clean cycle before the kicks
-    n0 = np.floor((kicks[0] - a) / t_ring) - 1
+    guide = {n: v for n, v in steady.items() if n.startswith(("xbias.", "xvco.")) or n in BIAS_OUTPUTS}
+    vco_devs, bias_devs = devices(vco_lines), devices(bias_lines)
+
+    def make_deck(hold, nodeset, analysis):
+        return point_case(header, netlist, probe, vctrl, band, hold, nodeset, analysis)
+    if ring:
+        seg = edges[(edges > kicks[0] - 4 * period) & (edges < win["base"][1])]
+        a, t_ring, phase, dphi = isf_from_edges(seg, kicks, period)
+        q = np.array([KICK_Q if j % 2 == 0 else -KICK_Q for j in range(KICKS)])
+        h = dphi / q                              # rad per coulomb into r1
+        n0 = np.floor((kicks[0] - a) / t_ring) - 1
+    else:
+        a, t_ring, n0 = edges[edges >= win["base"][0]][0], 1 / f_base, 0
+
+    # sample the bias points over one clean cycle before the kicks, or the base window's first
     ts = a + (n0 + np.arange(PHASES) / PHASES) * t_ring
     samples = [{c: float(np.interp(x, t, tab[c])) for c in cols[2:]} for x in ts]
     psi = np.arange(PHASES) / PHASES
+    if not ring:
+        print("# noise: .noise of the chain", flush=True)
+        chain_run = chain_point(make_deck, samples, guide, f"{name}_dev")
+        groups, f_ch = chain_groups(chain_run, gain, bias_devs, vco_devs)
+        return {"f0": f_base, "band": band, "vctrl": vctrl, "temp_c": temp_c, "vdd": vdd, "ring": {},
+                "chain_f": f_ch, "chain": groups, "gain": gain, "runs": (str(sfolder), str(folder), str(chain_run))}
 
     # run the .noise points
     print(f"# noise: .noise at {PHASES} bias points and the chain", flush=True)
-    guide = {n: v for n, v in steady.items() if n.startswith(("xbias.", "xvco.")) or n in BIAS_OUTPUTS}
-    def make_deck(hold, nodeset, analysis):
-        return point_case(header, netlist, probe, vctrl, band, hold, nodeset, analysis)
     ring_runs, chain_run = noise_points(make_deck, samples, guide, f"{name}_dev")
-    vco_devs, bias_devs = devices(vco_lines), devices(bias_lines)
     ring_s = []
     for folder in ring_runs:
         r = read_raw(folder / "ring.raw")
         ring_s.append({d: noise_of(r, "xvco", d) ** 2 for d in vco_devs})
         f_ring = r["frequency"]
-    chain = {node: read_raw(chain_run / f"chain_{node}.raw") for node in ("iu_vco", "pd")}
 
     # ring devices: white and flicker parts of each group, weighted by the ISF
     i_hi, i_lo = int(np.argmax(f_ring)), int(np.argmin(f_ring))
@@ -608,7 +626,17 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
         ring[g]["white"] += w
         ring[g]["flicker"] += fl
 
-    # control chain: each group through the measured control gain
+    groups, f_ch = chain_groups(chain_run, gain, bias_devs, vco_devs)
+    bias_nodes = {n: v for n, v in guide.items() if n.startswith("xbias.") or n in BIAS_OUTPUTS}
+    return {"f0": f_base, "band": band, "vctrl": vctrl, "temp_c": temp_c, "vdd": vdd, "bias_nodes": bias_nodes,
+            "ring": ring, "chain_f": f_ch, "chain": groups, "gain": gain,
+            "isf": {"phase": phase, "h": h, "q": KICK_Q}, "runs": (str(sfolder), str(folder), str(chain_run.parent))}
+
+
+def chain_groups(chain_run, gain, bias_devs, vco_devs):
+    """The control chain's frequency noise by group from a chain point run, each device's noise at
+    iu_vco or pd through the measured control gain: ({group: S_f in Hz^2/Hz}, frequencies)."""
+    chain = {node: read_raw(chain_run / f"chain_{node}.raw") for node in ("iu_vco", "pd")}
     f_ch = chain["iu_vco"]["frequency"]
     groups = {}
     for blk, devs in (("xbias", bias_devs), ("xvco", vco_devs)):
@@ -619,10 +647,40 @@ def measure(band, vctrl, f_ghz, start, name="noise"):
             node, dfdv = ("pd", gain["dfdv_pd"]) if gname == PD_GROUP else ("iu_vco", gain["dfdv_iu"])
             groups.setdefault(gname, np.zeros_like(f_ch))
             groups[gname] = groups[gname] + dfdv ** 2 * noise_of(chain[node], blk, d) ** 2
-    bias_nodes = {n: v for n, v in guide.items() if n.startswith("xbias.") or n in BIAS_OUTPUTS}
-    return {"f0": f_base, "band": band, "vctrl": vctrl, "temp_c": temp_c, "vdd": vdd, "bias_nodes": bias_nodes,
-            "ring": ring, "chain_f": f_ch, "chain": groups, "gain": gain,
-            "isf": {"phase": phase, "h": h, "q": KICK_Q}, "runs": (str(sfolder), str(folder), str(chain_run.parent))}
+    return groups, f_ch
+
+
+def chain_point(make_deck, samples, guide, name):
+    """The chain's .noise at the first bias point of samples whose operating point converges from the
+    guide (the settled nodes). Returns its folder."""
+    for k, s in enumerate(samples):
+        try:
+            return run_point(make_deck(s, guide, "chain"), f"{name}/chain")
+        except spice.SimError as e:
+            if not op_failed(e):
+                raise
+        print(f"# noise: bias point {k} found no operating point from the settled nodes; trying the next",
+              flush=True)
+    raise spice.SimError(f"{name}: no bias point found its operating point from the settled nodes")
+
+
+def with_ring(chain, full):
+    """Sources at a lock point where only the chain was measured (chain, measure(..., ring=False)): the
+    ring's own devices from the full measurement (full) scaled as f^2 to the chain's frequency."""
+    for k in ("f0", "chain", "chain_f"):
+        if k not in chain:
+            raise ValueError(f"the chain's sources lack {k}")
+    if chain.get("ring"):
+        raise ValueError("the chain's sources already hold ring terms")
+    if not full.get("ring") or "f0" not in full:
+        raise ValueError("the full sources hold no ring terms")
+    f_c, f_full = float(chain["f0"]), float(full["f0"])
+    if not (np.isfinite(f_c) and f_c > 0 and np.isfinite(f_full) and f_full > 0):
+        raise ValueError(f"unusable frequencies {f_c:g} and {f_full:g} Hz")
+    scale = (f_c / f_full) ** 2
+    ring = {g: {k: scale * v[k] for k in ("white", "flicker")} for g, v in full["ring"].items()}
+    return dict(chain, ring=ring, basis=f"chain measured at {f_c / 1e9:.4f} GHz, ring devices from "
+                                        f"{f_full / 1e9:.4f} GHz scaled as f^2")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -981,40 +1039,6 @@ def open_loop(loop, f):
     return loop["icp"] * loop["kvco"] * z / (loop["ratio"] * s) * np.exp(-s * tref / 2) / (1 + s * loop["tau_vi"])
 
 
-def between(low, high, f0):
-    """Ring and chain sources at f0 from two measured lock points (measure()'s dicts), low below high.
-
-    Between the two, S_f / f^2 of every group (the ring's white and flicker terms, the chain's spectrum
-    at each frequency) is interpolated linearly in frequency, and the result is given at f0, so that
-    jitter() scales it by 1. Outside, the nearer point is returned as it is, and jitter() scales it as
-    f^2. Both must hold the same groups over the same chain frequencies.
-    """
-    for k in ("f0", "ring", "chain", "chain_f"):
-        if k not in low or k not in high:
-            raise ValueError(f"noise sources lack {k}")
-    f_lo, f_hi = float(low["f0"]), float(high["f0"])
-    if not (np.isfinite(f_lo) and np.isfinite(f_hi) and 0 < f_lo < f_hi):
-        raise ValueError(f"the measured points {f_lo:g} and {f_hi:g} Hz are not two rising frequencies")
-    if set(low["ring"]) != set(high["ring"]) or set(low["chain"]) != set(high["chain"]):
-        raise ValueError("the two measured points hold different groups")
-    cf = np.asarray(low["chain_f"], float)
-    if cf.shape != np.shape(high["chain_f"]) or not np.allclose(cf, high["chain_f"], rtol=1e-9):
-        raise ValueError("the two measured points' chain runs have different frequencies")
-    if not f_lo <= f0 <= f_hi:
-        near = low if f0 < f_lo else high
-        return dict(near, basis=f"measured at {near['f0'] / 1e9:.4f} GHz, S_f scaled as f^2")
-    w = (f0 - f_lo) / (f_hi - f_lo)
-
-    def mix(a, b):
-        return f0 ** 2 * ((1 - w) * np.asarray(a, float) / f_lo ** 2 + w * np.asarray(b, float) / f_hi ** 2)
-    ring = {g: {k: float(mix(low["ring"][g][k], high["ring"][g][k])) for k in ("white", "flicker")}
-            for g in low["ring"]}
-    chain = {g: mix(low["chain"][g], high["chain"][g]) for g in low["chain"]}
-    return dict(high, f0=f0, ring=ring, chain=chain, chain_f=cf,
-                basis=f"S_f / f^2 interpolated between the lock points at {f_lo / 1e9:.4f} and "
-                      f"{f_hi / 1e9:.4f} GHz")
-
-
 def jitter(sources, loop, f=None):
     """Output phase noise by source and the integrated jitter at one ratio.
 
@@ -1022,8 +1046,7 @@ def jitter(sources, loop, f=None):
     lock point), r (ohm), c1, c2 (F), tau_vi and t_on (s), s_icp (the pump's noise current into vctrl,
     A^2/Hz, a number or a callable of f, pump_current), divider_jitter (s rms an fb edge, white);
     optional f0 (Hz, default ratio x fref), temp_c, open_loop (a callable f -> loop gain, replacing the
-    pump loop's). The ring's and the chain's S_f are taken as ~ f^2 from sources["f0"] to f0; between()
-    gives sources at f0 itself.
+    pump loop's). The ring's and the chain's S_f are taken as ~ f^2 from sources["f0"] to f0.
     """
     check_loop(loop)
     for k in ("f0", "ring", "chain", "chain_f"):

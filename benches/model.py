@@ -146,13 +146,12 @@ def loop_rows(table, params, res, ratio, src):
     return g
 
 
-def jitter_rows(ends, s_icp, t_jit_div, params, res, ratio, g, src):
-    """jitter_ps from the noise budget, the ring's sources taken between the two measured ends, with
-    each source's share as notes."""
+def jitter_rows(sources, s_icp, t_jit_div, params, res, ratio, g, src):
+    """jitter_ps from the noise budget, with each source's share as notes."""
     loop = {"ratio": ratio, "fref": model.FREF, "icp": g["icp"], "kvco": g["kvco_ghz_per_v"] * 1e9,
             "r": params["r"], "c1": params["c1"], "c2": params["c2"], "tau_vi": params["tau_vi"],
             "t_on": params["t_on"], "s_icp": s_icp, "divider_jitter": t_jit_div}
-    j = noise.jitter(noise.between(*ends, ratio * model.FREF), loop)
+    j = noise.jitter(sources, loop)
     noise.report(j, f"N = {ratio}")
     spice.figure("jitter_ps", j["jitter_ps"], f"{src}, N = {ratio}, band {res['band']}, noise budget "
                  f"(an estimate from the ring's impulse sensitivity and .noise; reference ideal)")
@@ -180,16 +179,19 @@ def main():
               f"({(res['t_count'] - res['t_hold']) * 1e9:.0f} ns after hold rises; model)", flush=True)
         runs[n] = (res, loop_rows(table, params, res, n, src))
 
-    # measure the ring's and the chain's noise at the lowest and the highest ratio's lock points
-    ends = []
-    for n, name in ((min(RATIOS), f"noise_n{min(RATIOS)}"), (max(RATIOS), "noise")):
+    # Measure the ring and the chain at the N = 16 lock point, and the chain alone at every other
+    # ratio's: the chain's gains follow the band and the control level, not the frequency.
+    top, _ = runs[max(RATIOS)]
+    measured = {}
+    for n in sorted(RATIOS, reverse=True):
         res, _ = runs[n]
         f_ghz = model.ring_f(model.fit_vco(table), res["band"], res["vctrl_lock_v"])
         print(f"# noise runs at {corner}, N = {n}: band {res['band']}, {res['vctrl_lock_v']:.4f} V, "
-              f"{f_ghz:.3f} GHz", flush=True)
-        ends.append(noise.measure(res["band"], res["vctrl_lock_v"], f_ghz, powerup_nodes(table), name=name))
-    top, _ = runs[max(RATIOS)]
-    sources = ends[-1]
+              f"{f_ghz:.3f} GHz{'' if res is top else ', the chain alone'}", flush=True)
+        measured[n] = noise.measure(res["band"], res["vctrl_lock_v"], f_ghz, powerup_nodes(table),
+                                    name="noise" if res is top else f"noise_n{n}", ring=res is top)
+    sources = measured[max(RATIOS)]
+    at_ratio = {n: s if s is sources else noise.with_ring(s, sources) for n, s in measured.items()}
 
     # measure the divider's added jitter at the divider run's last fb edges
     t_jit_div, edges, worst = noise.divider_jitter(div)
@@ -208,7 +210,7 @@ def main():
     print(f"# noise: pump current noise {s_icp(1e6):.3e} A^2/Hz at 1 MHz (switched part folded "
           f"{parts['folded']:.3e}, duty {parts['duty']:.4f} x white {parts['d_times_white']:.3e}, off state "
           f"{parts['off_at_1mhz']:.3e}), runs {', '.join(pump['runs'])}", flush=True)
-    jit = {n: jitter_rows(ends, s_icp, t_jit_div, params, res, n, g, src) for n, (res, g) in runs.items()}
+    jit = {n: jitter_rows(at_ratio[n], s_icp, t_jit_div, params, res, n, g, src) for n, (res, g) in runs.items()}
     plot_dir = os.environ.get("AKERIN_PLOT_DIR")
     if plot_dir:
         last, _ = runs[16]

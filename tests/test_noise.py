@@ -447,13 +447,17 @@ def test_noise_points_start_later_and_halve_a_failed_step(monkeypatch, tmp_path)
     assert calls[5][1]["xbias.gf"] == pytest.approx(half[0]["v(r1)"])
 
 
-def test_noise_points_stop_on_other_errors_and_endless_halving(monkeypatch, tmp_path):
+@pytest.mark.parametrize("walk", [noise.noise_points, noise.chain_point])
+def test_points_stop_on_other_errors_or_no_point(monkeypatch, tmp_path, walk):
     fake_points(monkeypatch, tmp_path, lambda *a: "unknown subckt akerin_vco")
     with pytest.raises(spice.SimError, match="unknown subckt"):
-        noise.noise_points(lambda h, n, a: (h, n, a), cycle(), {}, "noise_dev")
+        walk(lambda h, n, a: (h, n, a), cycle(), {}, "noise_dev")
     fake_points(monkeypatch, tmp_path, lambda *a: "Error: Transient op failed, timestep too small")
     with pytest.raises(spice.SimError, match="no bias point"):
-        noise.noise_points(lambda h, n, a: (h, n, a), cycle(), {}, "noise_dev")
+        walk(lambda h, n, a: (h, n, a), cycle(), {}, "noise_dev")
+
+
+def test_noise_points_stop_on_endless_halving(monkeypatch, tmp_path):
     samples = cycle()
     calls = fake_points(monkeypatch, tmp_path, lambda h, n, a, name: "op simulation(s) aborted"
                         if h is not samples[0] else None)
@@ -823,58 +827,68 @@ def test_divider_deck_is_the_fit_deck_with_more_saved():
     assert body(noise.DIVIDER_DECK) == body(ROOT / "benches" / "divider.sp")
 
 
-# ring and chain between the two measured lock points
+# the chain alone at the other ratios' lock points
 
-def two_ends():
+def test_ring_case_without_kicks_steps_after_the_restart():
+    probe = noise.probe_vco(noise.subckt((ROOT / "blocks" / "akerin_vco.sp").read_text(), "akerin_vco"))
+    state = {"vdd": 0.7, "xbias.gf": 0.4123, "r1": 0.1}
+    period = 200e-12
+    full, _, win_full = noise.ring_case("h.sp", "n.sp", probe, 0.35, 5, period, state)
+    case, kicks, win = noise.ring_case("h.sp", "n.sp", probe, 0.35, 5, period, state, kicks=0)
+    assert kicks == []
+    pwl = next(ln for ln in case.splitlines() if ln.startswith("Ik "))
+    vals = [float(x) for x in pwl[pwl.index("(") + 1:pwl.index(")")].split()]
+    assert not any(vals[1::2])
+    assert win["base"][0] == pytest.approx(noise.RESTART_S + 2 * period + noise.INJECT_SETTLE_S, rel=1e-9)
+    assert win["base"][1] - win["base"][0] == pytest.approx(noise.INJECT_WINDOW_S, rel=1e-9)
+    # the steps keep their spacing, the whole run shorter by the kicks
+    for k in ("iu", "pd"):
+        assert win[k][0] - win["base"][1] == pytest.approx(win_full[k][0] - win_full["base"][1], rel=1e-9)
+    assert win["pd"][1] < win_full["pd"][1] - noise.KICKS * noise.KICK_SPACING * period * 0.9
+
+
+def full_and_chain():
     cf = np.array([1e3, 1e6, 1e9])
-    low = {"f0": 3.75e9, "ring": {"g": {"white": 1.0e5, "flicker": 2.0e10}},
-           "chain_f": cf, "chain": {"c": np.array([4.0, 2.0, 1.0])}}
-    high = {"f0": 5.0e9, "ring": {"g": {"white": 4.0e5, "flicker": 1.0e10}},
+    full = {"f0": 5.0e9, "ring": {"ring starvers": {"white": 4.0e5, "flicker": 1.0e10}},
             "chain_f": cf, "chain": {"c": np.array([1.0, 1.0, 1.0])}}
-    return low, high
+    chain = {"f0": 4.0e9, "ring": {}, "chain_f": cf, "chain": {"c": np.array([4.0, 2.0, 1.0])}}
+    return full, chain
 
 
-def test_between_is_each_end_at_its_own_frequency():
-    low, high = two_ends()
-    for end in (low, high):
-        got = noise.between(low, high, end["f0"])
-        assert got["f0"] == end["f0"]
-        assert got["ring"]["g"]["white"] == pytest.approx(end["ring"]["g"]["white"], rel=1e-12)
-        assert got["ring"]["g"]["flicker"] == pytest.approx(end["ring"]["g"]["flicker"], rel=1e-12)
-        assert got["chain"]["c"] == pytest.approx(end["chain"]["c"], rel=1e-12)
+def test_with_ring_keeps_the_chain_and_scales_the_ring():
+    full, chain = full_and_chain()
+    got = noise.with_ring(chain, full)
+    assert got["f0"] == 4.0e9 and got["chain"]["c"] is chain["chain"]["c"]
+    assert got["ring"]["ring starvers"]["white"] == pytest.approx(4.0e5 * 0.64, rel=1e-12)
+    assert got["ring"]["ring starvers"]["flicker"] == pytest.approx(1.0e10 * 0.64, rel=1e-12)
+    assert chain["ring"] == {} and full["ring"]["ring starvers"]["white"] == 4.0e5
+    # the ring's share in seconds is the full point's at any f0
+    loop = {"f0": 4.0e9, "open_loop": lambda f: 1e6 / (1j * f)}
+    a = noise.jitter(got, loop)["shares_ps"]["ring starvers"]
+    b = noise.jitter(full, dict(loop, f0=5.0e9))["shares_ps"]["ring starvers"]
+    assert a == pytest.approx(b, rel=1e-9)
 
 
-def test_between_interpolates_s_over_f_squared():
-    low, high = two_ends()
-    f0 = 4.0625e9                               # a quarter of the way up
-    got = noise.between(low, high, f0)
-    want = f0 ** 2 * (0.75 * 1.0e5 / 3.75e9 ** 2 + 0.25 * 4.0e5 / 5.0e9 ** 2)
-    assert got["ring"]["g"]["white"] == pytest.approx(want, rel=1e-12)
-    assert got["chain"]["c"][0] == pytest.approx(f0 ** 2 * (0.75 * 4.0 / 3.75e9 ** 2 + 0.25 / 5e9 ** 2), rel=1e-12)
-    assert "interpolated" in got["basis"]
-
-
-def test_between_outside_takes_the_nearer_end_scaled():
-    low, high = two_ends()
-    loop = {"f0": 5.2e9, "open_loop": lambda f: 1e6 / (1j * f)}
-    out = noise.jitter(noise.between(low, high, 5.2e9), loop)["shares_ps"]["g"]
-    assert out == pytest.approx(noise.jitter(high, loop)["shares_ps"]["g"], rel=1e-12)
-    below = noise.between(low, high, 3.6e9)
-    assert below["f0"] == 3.75e9 and "scaled" in below["basis"]
-
-
-@pytest.mark.parametrize("bad", ["swapped", "groups", "chain_f", "missing", "nan"])
-def test_between_bad_ends_fail(bad):
-    low, high = two_ends()
+@pytest.mark.parametrize("bad", ["swapped", "no_ring", "missing", "nan"])
+def test_with_ring_bad_sources_fail(bad):
+    full, chain = full_and_chain()
     if bad == "swapped":
-        low, high = high, low
-    elif bad == "groups":
-        high = dict(high, ring={"other": high["ring"]["g"]})
-    elif bad == "chain_f":
-        high = dict(high, chain_f=np.array([1e3, 1e6, 1e10]))
+        chain, full = full, chain
+    elif bad == "no_ring":
+        full = dict(full, ring={})
     elif bad == "missing":
-        del low["chain"]
+        del chain["chain"]
     else:
-        low = dict(low, f0=float("nan"))
+        chain = dict(chain, f0=float("nan"))
     with pytest.raises(ValueError):
-        noise.between(low, high, 4.2e9)
+        noise.with_ring(chain, full)
+
+
+def test_chain_point_tries_each_bias_point_from_the_settled_nodes(monkeypatch, tmp_path):
+    samples = cycle()
+    calls = fake_points(monkeypatch, tmp_path, lambda h, n, a, name: "Error: op failed"
+                        if h is samples[0] else None)
+    folder = noise.chain_point(lambda h, n, a: (h, n, a), samples, {"xbias.gf": 9.0}, "noise_n12_dev")
+    assert folder == tmp_path / "noise_n12_dev/chain"
+    assert [c[0] for c in calls] == samples[:2] and all(c[2] == "chain" for c in calls)
+    assert all(c[1] == {"xbias.gf": 9.0} for c in calls)

@@ -154,15 +154,20 @@ model` at each corner on commit f0b7ebc (schematic blocks, linearised loop).
 
 `akerin.noise.jitter` takes the loop gain above and adds each source's phase noise at the output,
 the ring's and the control chain's high-passed by the loop, the divider's low-passed, and integrates
-from 10 kHz to 100 MHz. The ring's and the chain's frequency noise S_f is measured at two lock points,
-those of the lowest and the highest ratio (N = 12 and N = 16), and a ratio between them takes S_f / f²
-interpolated linearly in frequency (`akerin.noise.between`):
+from 10 kHz to 100 MHz. The control chain's frequency noise is measured at every ratio's own lock
+point: its gains df/dV at iu_vco and pd from current steps in a short ring transient, and its devices'
+noise from .noise at one bias point of the cycle. The ring's own devices, weighted by the impulse
+sensitivity from 20 kicks, are measured at the N = 16 lock point only, and the other ratios take them
+scaled as f² (`akerin.noise.with_ring`).
 
-    S_f(f0) = f0² ((1 − w) S_f,12 / f12² + w S_f,16 / f16²),  w = (f0 − f12) / (f16 − f12)
-
-A ratio outside the two points takes the nearer one scaled as f². A ring of fixed shape at a fixed
-control gain would have S_f / f² constant, so the interpolation is exact for it and leaves only what
-changes between the two lock points (the V-to-I's current and the ring's gains).
+The chain is measured at each lock point because its gains follow the band and the control level
+rather than the frequency. At ss_hot, N = 13 locks in band 5 with the gain of N = 12 (32.1 GHz/V at
+iu_vco) and N = 14 in band 6 with that of N = 16 (39.7 against 39.4 GHz/V), so S_f / f² interpolated
+between the N = 12 and N = 16 points read N = 14's jitter 9% low (4.52 against 4.97 ps, in a trial of
+the model bench at ss_hot on 519d2e9 with every ratio measured in full). The ring's own devices make
+about 7% of the jitter power.
+With them scaled from N = 16 and the chain from its short run, the budget reads 0.4 to 1.8% under the
+full measurement at each lock point at ss_hot.
 
 The divider adds white jitter σ_div to every fb edge, which reaches the output as N² times its phase
 noise at fref:

@@ -114,8 +114,8 @@ the point bench's reading of its tables and their garbled forms, and that the no
 transient are the divider fit's.
 
 **Effect:** the divider's share is 0.052 to 0.054 ps at tt and 0.083 to 0.087 ps at ss_hot, against
-0.031 to 0.033 ps with the assumed 0.1 ps. The jitter rows move with the ring's change at N = 12 as
-well (see the note on the ring's noise scaled as f²); the divider alone adds under 0.001 ps.
+0.031 to 0.033 ps with the assumed 0.1 ps, which adds under 0.001 ps to jitter_ps. The rows moved
+further with the chain measured at every ratio (see the note on the ring's noise scaled as f²).
 
 **Outcome:** the budget no longer assumes the divider's jitter. The formula still takes each node's
 crossing to move the fb edge one for one.

@@ -68,3 +68,46 @@ core-minute budget, so the budget's measured sources may add at most 0.3 min a c
 **Outcome:** the ring's and the chain's sources are still measured at the N = 16 lock point only and
 scaled as f² to the other ratios. In the first attempt that scaling read the N = 12 jitter 5.9% low at
 ss_hot (4.417 against 4.695 ps from N = 12's own sources) and 7.9% high at tt.
+
+## Third attempt: the chain at every ratio's own lock point
+
+**Runs:** `signoff sim signoff/akerin.toml model --corner ss_hot` and `--corner tt`, on b9607a1 (before)
+and on this change, one run at a time on a shared machine. A copy of the tree at 519d2e9 outside the
+repository ran the full measurement (settling run, 20 kicks, 20 bias points and the chain) at every
+ratio's lock point once at ss_hot, as the reference for the cheaper forms. Schematic noise sources, model loop.
+
+**First try, the two ends:** the full measurement at the N = 12 and N = 16 lock points, and S_f / f² of
+every group interpolated linearly in frequency between them for N = 13 to 15, as in the first attempt.
+It added 40 s of CPU a corner (121.1 to 161.1 s at ss_hot). Against the reference it read N = 13 2.6%
+high, N = 14 9.1% low and N = 15 4.8% low, and the f² scaling from N = 16 alone read N = 14 11.6% low.
+
+**Cause:** the chain's gains follow the band and the control level, not the frequency. At ss_hot N = 12
+and N = 13 lock in band 5 and N = 14 to 16 in band 6, and df/dV(iu_vco) is 32.1 GHz/V in band 5 at
+both of its ratios and 39.4 to 40.0 GHz/V in band 6 at all three of its. N = 14 locks low in band 6
+(0.285 V) at 4.37 GHz with N = 16's gain, so any rule in frequency alone reads it low.
+
+**Fix:** the chain is measured at every ratio's own lock point, with no kicks and no ring points: the
+settling run, a ring transient that steps iu_vco and pd 1 ns after its restart (5.1k steps against
+14.0k with the kicks) and the chain's .noise at one bias point. The ring's own devices, about 7% of the
+jitter power, come from the full measurement at N = 16 scaled as f². Against the full runs at the same
+lock points, the chain-alone runs read df/dV(iu_vco) 0.8 to 1.1% lower and df/dV(pd) 0.2 to 0.8%
+higher, and the jitter 0.4 to 1.8% low:
+
+| ss_hot, jitter_ps | N = 12 | N = 13 | N = 14 | N = 15 | N = 16 |
+|---|---|---|---|---|---|
+| before (N = 16 scaled as f²) | 4.3725 | 4.4007 | 4.3965 | 4.3842 | 4.4061 |
+| full measurement at each lock point (reference) | 4.6221 | 4.4822 | 4.9733 | 4.6688 | 4.4067 |
+| the two ends, interpolated | 4.6198 | 4.5967 | 4.5227 | 4.4466 | 4.4067 |
+| after: the chain at each lock point | 4.6020 | 4.4048 | 4.8851 | 4.6026 | 4.4067 |
+
+| tt, jitter_ps | N = 12 | N = 13 | N = 14 | N = 15 | N = 16 |
+|---|---|---|---|---|---|
+| before (N = 16 scaled as f²) | 3.4886 | 3.5037 | 3.4901 | 3.4820 | 3.5191 |
+| after: the chain at each lock point | 3.6934 | 3.5391 | 3.7814 | 3.6032 | 3.5193 |
+
+The bench's CPU time is 167.0 s at ss_hot and 166.0 s at tt, against 121.1 and 124.9 s before (the
+divider's jitter included), and the reference form took 247.1 s at ss_hot.
+
+**Outcome:** the budget no longer scales the chain from N = 16. The worst ratio is now N = 14 at both
+corners, 4.885 ps at ss_hot against the 5 ps row, where the scaling read 4.397 ps. The ring's own devices are still
+scaled from N = 16, and the chain-alone runs read 0.4 to 1.8% under the full measurement at ss_hot.
