@@ -150,10 +150,46 @@ at N = 16 and the corner's R and C:
 The figures are from `signoff sim signoff/akerin.toml loopgain` and `signoff sim signoff/akerin.toml
 model` at each corner on commit f0b7ebc (schematic blocks, linearised loop).
 
+### Noise budget
+
+`akerin.noise.jitter` takes the loop gain above and adds each source's phase noise at the output,
+the ring's and the control chain's high-passed by the loop, the divider's low-passed, and integrates
+from 10 kHz to 100 MHz. The control chain's frequency noise is measured at every ratio's own lock
+point: its gains df/dV at iu_vco and pd from current steps in a short ring transient, and its devices'
+noise from .noise at one bias point of the cycle. The ring's own devices, weighted by the impulse
+sensitivity from 20 kicks, are measured at the N = 16 lock point only, and the other ratios take them
+scaled as f² (`akerin.noise.with_ring`).
+
+The chain is measured at each lock point because its gains follow the band and the control level
+rather than the frequency. At ss_hot, N = 13 locks in band 5 with the gain of N = 12 (32.1 GHz/V at
+iu_vco) and N = 14 in band 6 with that of N = 16 (39.7 against 39.4 GHz/V), so S_f / f² interpolated
+between the N = 12 and N = 16 points read N = 14's jitter 9% low (4.52 against 4.97 ps, in a trial of
+the model bench at ss_hot on 519d2e9 with every ratio measured in full). The ring's own devices make
+about 7% of the jitter power.
+With them scaled from N = 16 and the chain from its short run, the budget reads 0.4 to 1.8% under the
+full measurement at each lock point at ss_hot.
+
+The divider adds white jitter σ_div to every fb edge, which reaches the output as N² times its phase
+noise at fref:
+
+    S_φ,div = N² (2π fref σ_div)² / (fref / 2)
+
+σ_div comes from the path that makes the fb edge: q2 falls on the ck edge, then q2b, pb and p switch in
+the prescaler and yb, b, bb and fb in the counter. At each node's mid-swing crossing in the divider
+run, a point run holds every gate node where the run was, leaves the series stacks' inner nodes free,
+and reads by .noise at 1 GHz the noise current S_i into the node's holding source and by its operating
+point the node's charging current I. The node adds
+
+    σ² = S_i t_half / 2 / I²,  t_half = (vdd / 2) / slope
+
+the noise charge of its devices over its half swing divided by its current. The path's nodes add in
+power, and the larger of the run's last two fb edges is taken. The formula takes each node's crossing
+to move the fb edge one for one.
+
 ## Parameters
 
 Each parameter comes from a block run at the bench's own corner, all on the schematics, and the bench
-prints each with its run. The block runs and the noise budget's two transients read the cells with each
+prints each with its run. The block runs and the noise budget's ring transients read the cells with each
 group of identical parallel transistors as one instance with m = its count (`akerin.vcochar.merge_units`),
 which is exact. The .noise points keep every device apart, because the budget reads each device's noise
 by its name.
@@ -168,7 +204,7 @@ by its name.
 | `t_edge` | 20–80 % rise time of up and dn, divided by 0.6 | the same run |
 | `hold`, `vmid_hold` | hold path current against vctrl, and where it crosses zero | hold run of the bias and filter, vctrl forced at eleven levels, ammeter at vmid |
 | `r`, `c1`, `c2` | filter | AC run of the filter with its hold gate off |
-| `t_div` | ring edge to fb edge | `akerin.divchar` with the prescaler and swallow counter, N = 16 at 5 GHz over four fb periods (the loop bench takes its N = 12..16 run instead) |
+| `t_div` | ring edge to fb edge | `akerin.divchar` with the prescaler and swallow counter, N = 16 at 5 GHz over four fb periods. The model bench runs the same circuit and transient in `benches/noise_divider.sp`, which also saves the gate nodes for the noise budget, and the loop bench takes its N = 12..16 run |
 
 ## Measurement conventions
 
