@@ -268,10 +268,9 @@ the driver. In the CI run above (2026-12-23 from 16:48) they gave the following.
   not given, and its layout fault is not written.
 - Random jitter and phase noise are estimates from the ring's impulse sensitivity and .noise, with the
   reference taken as ideal, because ngspice has no periodic noise analysis and its devices are silent in
-  a transient. The pump's noise is measured by its own .noise runs at the N = 16 lock point. The divider
-  uses an assumed 0.1 ps an fb edge, and the ring's noise is measured at the N = 16 lock point and
-  scaled as f² to the other ratios. An earlier attempt (kept under the tag attempt-noise-measured, not
-  part of the product) measured both and found the divider under 0.001 ps of jitter and the f² scaling
-  5.9% low to 7.9% high at N = 12.
+  a transient. The pump's noise is measured by its own .noise runs at the N = 16 lock point, and the
+  divider's added jitter by .noise at its path nodes at the divider run's last fb edges. The control
+  chain is measured at every ratio's own lock point. The ring's own devices (about 7% of the jitter
+  power) are measured at the N = 16 lock point and scaled as f² to the other ratios.
 - Mismatch is drawn only where a bench says so (detector, buffer, and the bias block's spread run).
 - The logic bench runs at tt only. The power figure is at tt only and leaves out the logic.

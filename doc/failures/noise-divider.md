@@ -46,8 +46,7 @@ this fb edge.
 
 **Effect:** at ss_hot the divider's share is now 0.081 to 0.085 ps over the five ratios, against 0.030
 to 0.031 ps with the assumption. jitter_ps at N = 12 moves from 4.69458 to 4.69524 ps, against the run
-with the measured pump and the assumed divider (commit b7c55f0 under the tag attempt-noise-measured,
-`signoff sim signoff/akerin.toml model --corner ss_hot --out build/sig-phase-noise-b`).
+with the measured pump and the assumed divider (an earlier form of the model bench, whose commit is not kept).
 
 **Left as it is:** the formula takes each node's crossing to move the fb edge one for one. An impulse
 sensitivity of each node to the fb edge (a kick at each node, as the ring's) would replace that, at
@@ -56,8 +55,8 @@ inverters, so the ring's restorer is not in it, and the ring's own noise before 
 ring's share.
 
 
-**Outcome in the product:** not landed in this issue. The commits of this attempt are kept under the tag
-attempt-noise-measured, so a clone can check them out and repeat its runs. Only the budget's decks
+**Outcome in the product:** not landed in this issue. The commits of this attempt are not kept in the
+repository, so its runs can't be repeated from a clone; its figures stand as recorded here. Only the budget's decks
 landed. The measured pump noise run finds no operating point at ff_cold (see the note on the pump noise
 bench at ff_cold), and this estimate was built on top of that run. The budget in CI still uses the
 assumed 0.1 ps an edge, against 0.16 to 0.27 ps estimated here, a change of under 0.001 ps of jitter.

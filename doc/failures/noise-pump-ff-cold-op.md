@@ -2,9 +2,9 @@
 
 **Run:** `signoff sim signoff/akerin.toml model --corner ff_cold --out build/sig-noise-ff_cold`, twice.
 
-**What happened:** the first run (commit bee67e1 under the tag attempt-noise-measured) stopped at the pump noise bench: dynamic gmin, true
+**What happened:** the first run (an earlier form of the pump noise run, whose commit is not kept) stopped at the pump noise bench: dynamic gmin, true
 gmin and source stepping all failed for the on state ("trouble with node xbias.enb"). tt, ss_hot,
-ss_cold and ff_hot passed. With a 10 GOhm shunt from every node (commit 2f98d80 under the tag attempt-noise-measured) the on state solved
+ss_cold and ff_hot passed. With a 10 GOhm shunt from every node (a second form, not kept either) the on state solved
 by source stepping, but the off state failed every search again, after "singular matrix: check nodes
 n.xcp.npd02#di", so the bench stopped on that run.
 
@@ -17,8 +17,8 @@ to start the pump's nodes from a power-up transient of the same deck, held by .i
 detector benches do.
 
 
-**Outcome in the product:** not landed in this issue. The commits of this attempt are kept under the tag
-attempt-noise-measured, so a clone can check them out and repeat its runs. Only the budget's decks
+**Outcome in the product:** not landed in this issue. The commits of this attempt are not kept in the
+repository, so its runs can't be repeated from a clone; its figures stand as recorded here. Only the budget's decks
 landed. The measured pump noise run finds no operating point at ff_cold (see the note on the pump noise
 bench at ff_cold), and the model bench must run at every corner.
 

@@ -1,8 +1,7 @@
 # Noise budget: the pump's noise current was an assumed gm/I
 
 **Runs:** `signoff sim signoff/akerin.toml model --corner ss_hot` (schematic noise sources, model loop)
-before the change (commit 4e02e07, `--out build/sig-phase-noise-before`), after it (commit b7c55f0 under the tag attempt-noise-measured,
-`--out build/sig-phase-noise-b`, with the ratio scaling's change), and with the divider's measured
+before the change (commit 4e02e07, `--out build/sig-phase-noise-before`), after it (an earlier form of this change, whose commit is not kept, with the ratio scaling's change), and with the divider's measured
 jitter too (`make phase-noise`, folder build/sig-phase-noise).
 
 **What was assumed:** the pump's current noise in lock was 2 x 4kT·γ·(gm/I)·Icp·d, with gm/I = 10 /V,
@@ -62,8 +61,8 @@ the 56 ps pulse are not in it. The on and off currents are taken as uncorrelated
 amplifier drives both.
 
 
-**Outcome in the product:** not landed in this issue. The commits of this attempt are kept under the tag
-attempt-noise-measured, so a clone can check them out and repeat its runs. Only the budget's decks
+**Outcome in the product:** not landed in this issue. The commits of this attempt are not kept in the
+repository, so its runs can't be repeated from a clone; its figures stand as recorded here. Only the budget's decks
 landed. The measured pump noise run finds no operating point at ff_cold (see the note on the pump noise
 bench at ff_cold), and the model bench must run at every corner. The budget in CI still uses the assumed
 gm/I, which this attempt shows to be optimistic: jitter at ss_hot 4.70 ps with the measured pump against

@@ -1,8 +1,7 @@
 # Noise budget: the ring's noise was scaled as f² from the N = 16 lock point
 
 **Runs:** `signoff sim signoff/akerin.toml model --corner ss_hot` (schematic noise sources, model loop)
-before the change (commit 4e02e07, `--out build/sig-phase-noise-before`), after it (commit b7c55f0 under the tag attempt-noise-measured,
-`--out build/sig-phase-noise-b`, with the pump's change), and with the divider's measured jitter too
+before the change (commit 4e02e07, `--out build/sig-phase-noise-before`), after it (an earlier form of this change, whose commit is not kept, with the pump's change), and with the divider's measured jitter too
 (`make phase-noise`, folder build/sig-phase-noise).
 
 **What was assumed:** the ring's impulse sensitivity, its devices' noise and the control chain's noise
@@ -48,8 +47,8 @@ frequency is not their own operating point. Its error there is not measured. At 
 is zero by construction.
 
 
-**Outcome in the product:** not landed in this issue. The commits of this attempt are kept under the tag
-attempt-noise-measured, so a clone can check them out and repeat its runs. Only the budget's decks
+**Outcome in the product:** not landed in this issue. The commits of this attempt are not kept in the
+repository, so its runs can't be repeated from a clone; its figures stand as recorded here. Only the budget's decks
 landed. The measured pump noise run finds no operating point at ff_cold (see the note on the pump noise
 bench at ff_cold), and this measurement was built with it; it also adds about 1.1 min a corner to the
 model bench. The budget in CI still scales as f^2 from N = 16, which is off by -5.9% (ss_hot) to +7.9%
