@@ -30,10 +30,9 @@ MAX_STEP_S = 2e-12
 EDGE_S = 20e-12
 # The power-up run parks the ring, so its step can be 150 times the table's. At 300 ps it runs at the
 # five corners and the six crossings under the power-up deck's tolerances, and ends with I0 within 1e-5
-# and vmid within 0.1 uV of the 50 ps run. POWERUP_STEP_S is the pump bench's VCO power-up, which keeps
-# 50 ps. The supply ramps over 2 ns because at 0.2 ns trap stalls in the bias block's start at ss_cold.
+# and vmid within 0.1 uV of the 50 ps run. The supply ramps over 2 ns because at 0.2 ns trap stalls
+# in the bias block's start at ss_cold.
 POWERUP_S = 120e-9
-POWERUP_STEP_S = 50e-12
 TABLE_POWERUP_STEP_S = 300e-12
 POWERUP_RAMP_S = 2e-9
 POWERUP_TAIL_S = 30e-9  # the bias must be flat over this last stretch of the power-up
