@@ -1102,7 +1102,7 @@ def report(res, label):
     for k, v in sorted(res["shares_ps"].items(), key=lambda kv: -kv[1]):
         print(f"#   {k:34s} {v:7.3f} ps", flush=True)
     print(f"#   {'total (rss)':34s} {res['jitter_ps']:7.3f} ps, 10 kHz..100 MHz", flush=True)
-    print(f"#   ring and chain {res['basis']}; pump from its own .noise runs at the N = 16 lock point; "
+    print(f"#   control {res['basis']}; pump from its own .noise runs at the N = 16 lock point; "
           f"divider {res['divider_jitter'] * 1e12:.3f} ps white an fb edge from its own runs", flush=True)
 
 
