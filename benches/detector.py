@@ -3,6 +3,7 @@
 import pathlib
 import sys
 import time
+from typing import NamedTuple
 
 import numpy as np
 
@@ -17,51 +18,58 @@ N_SEEDS = 30
 SEED0 = 7100
 CODE = 3
 # The lowest and highest codes the registers accept, at the hot corners, where the off columns leak
-# most: {corner: {level index: ((code, clock-free time after its code step), ...)}}. Each level runs
-# code 3 first, then these. The range's ends bound code 3's error at every corner. A code step kicks
-# vpb, and the replica loop's recovery reaches vctrl through Crx for up to 21 ns (seed 7102 at ss_hot,
-# code 2 to 5; the step to code 5 at 0.20 V at ff_hot needs more than 8 ns too). Both codes run at
-# every level, so that each code is judged over the whole lock control range.
-EXTRA_CODES = {
-    "ff_hot": {0: ((2, 8e-9), (5, 22e-9)), 1: ((2, 8e-9), (5, 22e-9)), 2: ((2, 8e-9), (5, 8e-9))},
-    "ss_hot": {lv: ((2, 13e-9), (5, 22e-9)) for lv in range(3)},
-}
-# A code step is settled when the rest of its decay could move the code's offset by at most this much.
-CODE_SETTLE_S = 0.5e-12
-CODE_SETTLE_FLOOR_A = 0.02e-9
+# most. Each runs at every level, one cycle at zero offset against code 3's slope at the same level.
+EXTRA_CODES = {"ff_hot": (2, 5), "ss_hot": (2, 5)}
 TREF = 3.2e-9
 VMID_RATIO = 0.465
-# Every seed's run starts from its own operating point with hold low, as in lock. pump_en rises at T_PUMP
-# and the clocks follow 2 ns later.
-T_PUMP = 1e-9
-T_FIRST = 3e-9
-# The nominal power-up that gives every seed's operating point its starting guess: hold falls once the
-# bias runs and the run ends once vmid has returned.
-START_HOLD_S = 100e-9
-START_END_S = 150e-9
-START_SAMPLE_S = 5e-9
-SETTLE_V = 2e-3       # iu_cp's window means may differ by this much
 LEAD = 0.4e-9         # a cycle's charge window opens this long before its ref edge
-# Clock-free time between levels. At ss_cold vctrl's current is still up to 2 nA off at the end of the
-# gap after the step up to 0.45 V for some seeds (7120, 7122), which moves their offset there by 0.1 to
-# 0.2 ps against a run that starts at 0.45 V.
-GAP_S = 30e-9
-STEP_IN_GAP = 0.5e-9  # vctrl steps this long into the gap
-OFFSETS_S = (-10e-12, 0.0, 10e-12)
-# One cycle at zero offset for each extra code: its charge over the slope of code 3 at the same level,
-# scaled by the code's current, gives its zero-charge offset.
-EXTRA_OFFSETS_S = (0.0,)
+# Every run is one cycle from its own operating point, with pump_en high and the code and vctrl at
+# their lock values. Its window opens T_OPEN after t = 0.
+T_OPEN = 0.6e-9
+# Code 3 runs zero offset first and then SIDE_S on the side where its charge crosses zero. The two
+# cycles are the two of the three at -10, 0 and +10 ps that bracket the zero.
+SIDE_S = 10e-12
 MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias is not running
+# The current's offset from its value at t = 0 over the last third before the window, held over the
+# window, may move the zero-charge offset by at most this much.
+LEAD_SETTLE_S = 0.1e-12
 # Keep the seeds at 100 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold.
 MAX_STEP_S = 100e-12
+# reltol of the operating point and the first 0.3 ns; the deck continues at 3e-4. A settling run's
+# operating point solves at 1e-4 only (4 of 90 failed at 3e-5 at ss_cold and ff_cold), and its 300 ns
+# take out what that leaves.
+OP_RELTOL = 3e-5
+SETTLE_OP_RELTOL = 1e-4
 # I_u must lie in this range at t = 0 (4 uA at tt): a beta multiplier in its zero-current state gives nA.
 IU_RANGE_A = (2e-6, 8e-6)
-# Newton finds no operating point at -40 C for the nodes that only leakage holds: the detector's latches
-# in reset, the parked ring and the inner nodes of the pump's off columns. The operating point holds
-# these at the nominal power-up's voltages and solves the bias block, the pump's active columns, its
-# replica and dump loops, vmid and the filter. The held nodes are released at t = 0.
-HELD_BLOCKS = ("xpfd", "xvco")
+SETTLE_V = 2e-3       # iu_cp's window means may differ by this much over a seed's runs
+
+# The nominal power-up gives every run's operating point its starting guess. Hold falls once the bias
+# runs, pump_en rises once vmid has returned, and a warm-up cycle follows. Each level then runs one
+# cycle at zero offset, and its state is read one period after that cycle's window opened, where a
+# seed's window opens. vctrl steps to the next level 0.5 ns later, 30 ns ahead of the next window,
+# because the replica loop settles through Crx for up to 28 ns.
+START_HOLD_S = 100e-9
+START_PUMP_S = 150e-9
+START_STATES_S = (160e-9, 195e-9, 230e-9)
+START_SAMPLE_S = 5e-9
+STEP_AFTER_S = 0.5e-9
+# The operating point holds the detector's latches, the parked ring and the nodes that the VCO's disable
+# and band inverters drive, and solves everything else with the seed's own mismatch. The held nodes are
+# released at t = 0. The latches keep the nominal power-up's voltages after a cycle, as in lock.
+HELD_BLOCKS = ("xpfd",)
+HELD_VCO = tuple(f"xvco.{n}{k}" for n in ("r", "sp", "sn") for k in range(1, 6)) + (
+    "xvco.ckb", "xvco.enb", "xvco.pd", "xvco.bk0", "xvco.bk1", "xvco.bk2")
 HELD_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "ck")
+# Newton does not solve the inner nodes of the pump's off columns at -40 C. There the operating point
+# holds them too, and a clock-free run of SETTLE_S with a SETTLE_STEP_S ceiling first settles the seed's
+# own voltages of these nodes, the ring and the held nets, which the cycles then start from. Held at
+# the nominal voltages instead, their release reaches vctrl for several ns (up to 6 aC a window at
+# ss_cold and ff_cold, 0.5 ps). They settle over hundreds of ns: after 20, 100 and 300 ns the current
+# into vctrl still moves by -0.28, -0.03 and +0.004 nA (seed 7100 at ss_cold, vmid).
+SETTLE_BELOW_C = 0.0
+SETTLE_S = 300e-9
+SETTLE_STEP_S = 10e-9
 
 
 def levels(vdd):
@@ -70,72 +78,66 @@ def levels(vdd):
 
 
 def extra_at(corner):
-    """The extra codes benched at this corner, {level index: ((code, settling time), ...)}."""
-    return dict(EXTRA_CODES.get(corner, {}))
+    """The codes besides code 3 that this corner runs at every level."""
+    return tuple(EXTRA_CODES.get(corner, ()))
 
 
-def plan(extra=None):
-    """(level index, code, offset, ref edge) of every cycle, the level steps, the code steps (time, code)
-    and the run's end.
-
-    The first cycle after pump_en rises (level None) is not measured: its charge differs from the
-    next ones by up to 0.02 fC at tt and 0.04 fC at ff_cold. The first cycle after a gap needs no such
-    warm-up. The code returns to code 3 in each level gap.
-    """
-    extra = extra or {}
-    cycles, steps, code_steps, t = [(None, CODE, 0.0, T_FIRST)], [], [], T_FIRST + TREF
-    for lv in range(3):
-        for code, gap in ((CODE, 0.0), *extra.get(lv, ())):
-            if gap:
-                code_steps.append((t - LEAD + STEP_IN_GAP, code))
-                t += gap
-            for off in OFFSETS_S if code == CODE else EXTRA_OFFSETS_S:
-                cycles.append((lv, code, off, t))
-                t += TREF
-        if lv < 2:
-            steps.append(t - LEAD + STEP_IN_GAP)
-            if extra.get(lv):
-                code_steps.append((t - LEAD + STEP_IN_GAP, CODE))
-            t += GAP_S
-    return cycles, steps, code_steps, t - TREF - LEAD + TREF + 50e-12
+def blocks(extra=()):
+    """(code, level index) of every block the bench judges, code 3's first."""
+    return [(CODE, lv) for lv in range(3)] + [(c, lv) for lv in range(3) for c in extra]
 
 
-def windows(extra=None):
-    """(level index, code, offset, t0, t1) of every cycle: one reference period from LEAD before its edge."""
-    return [(lv, code, off, t - LEAD, t - LEAD + TREF) for lv, code, off, t in plan(extra)[0] if lv is not None]
+def plan(offset):
+    """The ref edge, the fb edge, the charge window (t0, t1) and the end of one run."""
+    edge = T_OPEN + LEAD
+    return edge, edge + offset, (T_OPEN, T_OPEN + TREF), T_OPEN + TREF + 50e-12
 
 
-def code_source(name, node, bit, first, code_steps, vdd):
-    """A PWL source line for one code bit: the first code's bit, then each step's, with 20 ps edges."""
-    pts = [(0.0, vdd * ((first >> bit) & 1))]
-    for t, code in code_steps:
-        pts += [(t, pts[-1][1]), (t + 20e-12, vdd * ((code >> bit) & 1))]
-    return f"{name} {node} 0 {pumpchar.pwl(pts)}"
+def start_plan():
+    """The nominal power-up's clock edges (the warm-up cycle's first), level steps and end."""
+    edges = [START_STATES_S[0] - 2 * TREF + LEAD] + [t - TREF + LEAD for t in START_STATES_S]
+    steps = [t + STEP_AFTER_S for t in START_STATES_S[:-1]]
+    return edges, steps, START_STATES_S[-1]
 
 
-def start_include(header, vdd, code):
-    """The power-up's include: header, the nominal cells and parameters."""
+def start_include(header, vdd):
+    """The power-up's include: header, the nominal cells, parameters and the clock sources."""
+    edges, steps, t_end = start_plan()
+    lv = levels(vdd)
     params = {
-        "thold": START_HOLD_S, "tend": START_END_S, "tsample": START_SAMPLE_S, "maxstep": MAX_STEP_S,
-        "level1": levels(vdd)[0], "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1,
+        "thold": START_HOLD_S, "tpump": START_PUMP_S, "tend": t_end, "tsample": START_SAMPLE_S,
+        "maxstep": MAX_STEP_S, "tstep2": steps[0], "tstep3": steps[1],
+        "level1": lv[0], "level2": lv[1], "level3": lv[2],
+        "icp2": (CODE >> 2) & 1, "icp1": (CODE >> 1) & 1, "icp0": CODE & 1,
     }
     lines = [f".include {header}", ".include cells.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
+    lines.append(pumpchar.clock_source("Vrs", "rs", edges, TREF, vdd))
+    lines.append(pumpchar.clock_source("Vfs", "fs", edges, TREF, vdd))
     return "\n".join(lines) + "\n"
 
 
-def start_guess(tab):
-    """Every node's voltage at the power-up's last row (internal device nodes and currents left out)."""
-    guess = {}
-    for name, values in tab.items():
-        if name == "time" or "#" in name or name.startswith("i("):
-            continue
-        node = name[2:-1] if name.startswith("v(") else name
-        guess[node] = float(values[-1])
-    missing = [n for n in ("vbn", "vmid", "vctrl", "xbias.gf", "xcp.rx", "xvco.r1") if n not in guess]
+def row_state(tab, k):
+    """Every node's voltage in row k of a table that ngspice wrote with all vectors (internal device
+    nodes and currents left out)."""
+    return {(name[2:-1] if name.startswith("v(") else name): float(values[k]) for name, values in tab.items()
+            if name != "time" and "#" not in name and not name.startswith("i(")}
+
+
+def start_states(tab):
+    """Every node's voltage at each level's state time."""
+    t = np.asarray(tab["time"], dtype=float)
+    states = []
+    for ts in START_STATES_S:
+        k = np.flatnonzero(np.abs(t - ts) < 1e-3 * START_SAMPLE_S)
+        if k.size != 1:
+            raise spice.SimError(f"the power-up's state has no row at {ts * 1e9:.1f} ns")
+        states.append(row_state(tab, k[0]))
+    missing = [n for n in ("vbn", "vmid", "vctrl", "iu_cp", "xbias.gf", "xcp.rx", "xcp.vpb", "xvco.r1",
+                           "xcp.sr0_1", "xcp.sr4_1") if n not in states[0]]
     if missing:
         raise spice.SimError(f"the power-up's state has no node {', '.join(missing)}")
-    return guess
+    return states
 
 
 def off_columns(code):
@@ -148,35 +150,82 @@ def off_columns(code):
     return [k for k in range(8) if k not in on]
 
 
-def held(node, code=CODE):
-    """Whether the operating point holds this node at the power-up's voltage."""
-    inner = {f"xcp.{side}{k}_{j}" for k in off_columns(code) for side in ("sr", "sk") for j in (1, 2, 3)}
-    return node.split(".")[0] in HELD_BLOCKS or node in HELD_NETS or node in inner
+def code_state(state, code, vdd):
+    """The nominal state at code 3 moved to another code.
+
+    Each column that the code turns on takes column 0's inner nodes, each one it turns off column 4's
+    (off at code 3), and each changed bit's code net, inverter and gate lines their driven levels.
+    """
+    out = dict(state)
+    off, off3 = set(off_columns(code)), set(off_columns(CODE))
+    for k in off ^ off3:
+        src = 4 if k in off else 0
+        for side in ("sr", "sk"):
+            for j in (1, 2, 3):
+                out[f"xcp.{side}{k}_{j}"] = state[f"xcp.{side}{src}_{j}"]
+    for b in range(3):
+        if (code ^ CODE) >> b & 1:
+            on = (code >> b) & 1
+            out[f"c{b}s"] = out[f"icp{b}"] = vdd * on
+            out[f"xcp.icb{b}"] = vdd * (1 - on)
+            out[f"xcp.gp{b}"] = state["xcp.vpb"] if on else vdd
+            out[f"xcp.gn{b}"] = state["iu_cp"] if on else 0.0
+    return out
 
 
-def guess_lines(guess):
-    """.ic lines for the held blocks' nodes, .nodeset lines for the bias block and every other node."""
-    lines = [f".nodeset v({n})={v:.6g}" for n, v in sorted(guess.items()) if not held(n)]
-    lines += [f".ic v({n})={v:.6g}" for n, v in sorted(guess.items()) if held(n)]
+def settles(temp):
+    """Whether a corner at this temperature (C) holds the off columns and settles them first."""
+    return temp < SETTLE_BELOW_C
+
+
+def off_inner(code):
+    """The inner nodes of the pump's columns that the code leaves off."""
+    return {f"xcp.{side}{k}_{j}" for k in off_columns(code) for side in ("sr", "sk") for j in (1, 2, 3)}
+
+
+def held(node, code=CODE, hold_off=False):
+    """Whether the operating point holds this node."""
+    return (node.split(".")[0] in HELD_BLOCKS or node in HELD_VCO or node in HELD_NETS
+            or (hold_off and node in off_inner(code)))
+
+
+def settled_state(state, settled, code=CODE):
+    """The guess with the off columns, the ring and the held nets at a settling run's final voltages."""
+    nodes = off_inner(code) | set(HELD_VCO) | set(HELD_NETS)
+    missing = sorted(n for n in nodes if n in state and n not in settled)
+    if missing:
+        raise spice.SimError(f"the settling run's state has no node {', '.join(missing)}")
+    return {n: settled[n] if n in nodes else v for n, v in state.items()}
+
+
+def guess_lines(state, code=CODE, hold_off=False):
+    """.ic lines for the held nodes, .nodeset lines for every other node; vctrl and C1's node are left
+    to their sources."""
+    free = {n: v for n, v in state.items() if n not in ("vctrl", "xlpf.nz")}
+    lines = [f".nodeset v({n})={v:.6g}" for n, v in sorted(free.items()) if not held(n, code, hold_off)]
+    lines += [f".ic v({n})={v:.6g}" for n, v in sorted(free.items()) if held(n, code, hold_off)]
     return lines
 
 
-def case_include(header, vdd, extra=None, guess=None):
-    """The case's include: header, the seed's cells, parameters, the clock and code sources and the guess."""
-    lv = levels(vdd)
-    cycles, steps, code_steps, t_end = plan(extra)
-    params = {
-        "tpump": T_PUMP, "tend": t_end, "maxstep": MAX_STEP_S,
-        "tstep2": steps[0], "tstep3": steps[1], "level1": lv[0], "level2": lv[1], "level3": lv[2],
-    }
-    ref = [t for *_, t in cycles]
-    fb = [t + off for _, _, off, t in cycles]
+def case_include(header, vdd, level, code, offset, state=None, hold_off=False):
+    """One run's include: header, the seed's cells, parameters, the clock sources and the guess.
+
+    offset None makes the clock-free settling run, which writes every node at its end.
+    """
+    ref, fb, _, t_end = plan(offset or 0.0)
+    params = {"tend": t_end, "maxstep": MAX_STEP_S, "settle": 0}
+    if offset is None:
+        params.update(tend=SETTLE_S, maxstep=SETTLE_STEP_S, settle=1)
+    params.update(level=level, icp2=(code >> 2) & 1, icp1=(code >> 1) & 1, icp0=code & 1)
     lines = [f".include {header}", ".include cells.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
-    lines.append(pumpchar.clock_source("Vrs", "rs", ref, TREF, vdd))
-    lines.append(pumpchar.clock_source("Vfs", "fs", fb, TREF, vdd))
-    lines += [code_source(f"Vc{b}s", f"c{b}s", b, CODE, code_steps, vdd) for b in (2, 1, 0)]
-    lines += guess_lines(guess) if guess else []
+    lines.append(f".options reltol={SETTLE_OP_RELTOL if offset is None else OP_RELTOL:.6g}")
+    if offset is None:
+        lines += [f"Vrs rs 0 {vdd:.6g}", f"Vfs fs 0 {vdd:.6g}"]
+    else:
+        lines.append(pumpchar.clock_source("Vrs", "rs", [ref], TREF, vdd))
+        lines.append(pumpchar.clock_source("Vfs", "fs", [fb], TREF, vdd))
+    lines += guess_lines(state, code, hold_off) if state else []
     return "\n".join(lines) + "\n"
 
 
@@ -191,35 +240,44 @@ def check_filter(net_text):
         raise spice.SimError("akerin_lpf has no node nz (C1's node), which the deck holds at the level")
 
 
-def blocks(extra=None):
-    """(code, level index) of every block the run measures, code 3's first."""
-    extra = extra or {}
-    return [(CODE, lv) for lv in range(3)] + [(c, lv) for lv in range(3) for c, _ in extra.get(lv, ())]
+def side_offset(q0):
+    """The second offset of code 3: toward the zero of a charge that rises with the offset."""
+    if not np.isfinite(q0):
+        raise ValueError(f"the charge at zero offset is not finite: {q0}")
+    return -SIDE_S if q0 > 0 else SIDE_S
 
 
-def lock_offsets(t, i, extra=None):
-    """{(code, level index): (zero-charge offset in s, whether it lies within the offsets run)}.
+def lock_offset(q0, q_side, side):
+    """(zero-charge offset in s, whether it lies between the two offsets, slope in A) of code 3."""
+    x, inside = pumpchar.zero_offset([0.0, side], [q0, q_side], MIN_SLOPE_A)
+    return x, inside, (q_side - q0) / side
 
-    A code with one offset takes the slope of code 3 at the same level, scaled by its current
-    ((code + 1) units against 4); its offset counts as inside when it lies within 10 ps of the cycle's.
-    """
-    w = windows(extra)
-    q = pumpchar.cycle_charges(t, i, [(a, b) for *_, a, b in w])
-    out, slope = {}, {}
-    for code, lv in blocks(extra):
-        sel = [k for k, x in enumerate(w) if x[0] == lv and x[1] == code]
-        offs = [w[k][2] for k in sel]
-        if len(sel) >= 2:
-            out[code, lv] = pumpchar.zero_offset(offs, q[sel], MIN_SLOPE_A)
-            slope[lv] = (q[sel[-1]] - q[sel[0]]) / (offs[-1] - offs[0])
-        elif len(sel) == 1:
-            if lv not in slope:
-                raise ValueError(f"code {code} has one offset and no slope of code {CODE} at level {lv}")
-            x = offs[0] - q[sel[0]] / (slope[lv] * (code + 1) / (CODE + 1))
-            out[code, lv] = (x, abs(x - offs[0]) <= max(OFFSETS_S))
-        else:
-            raise ValueError(f"no cycle of code {code} at level {lv}")
-    return out
+
+def extra_offset(q, slope, code):
+    """(zero-charge offset in s, whether it lies within SIDE_S) of a code's zero-offset cycle: its charge
+    over code 3's slope at the same level, scaled by the code's current ((code + 1) units against 4)."""
+    if not (np.isfinite(q) and np.isfinite(slope)) or slope < MIN_SLOPE_A:
+        raise ValueError(f"code {code} needs a finite charge and code {CODE}'s slope of at least "
+                         f"{MIN_SLOPE_A * 1e6:.0f} uA, have {q} C and {slope} A")
+    x = -q / (slope * (code + 1) / (CODE + 1))
+    return x, abs(x) <= SIDE_S
+
+
+def lead_charge(t, i):
+    """The charge (C) of the current's offset from its value at t = 0, averaged over the last third
+    before the window and held over the window."""
+    h = T_OPEN / 3
+    mean = pumpchar.cycle_charges(t, i, [(T_OPEN - h, T_OPEN)])[0] / h
+    return (mean - float(i[0])) * TREF
+
+
+def check_lead(charge, slope, where):
+    """Fail when a lead's charge could move an offset by more than LEAD_SETTLE_S; returns that (s)."""
+    error = abs(charge / slope)
+    if error > LEAD_SETTLE_S:
+        raise ValueError(f"the start had not settled {where}: it could move the offset by "
+                         f"{error * 1e12:.3f} ps (at most {LEAD_SETTLE_S * 1e12:.2f} ps)")
+    return error
 
 
 def check_bias(i_u, where):
@@ -245,65 +303,20 @@ def check_start(t, i_u):
     return check_bias(float(i_u[0]), "at the operating point")
 
 
-def check_settled(t, v_iu, extra=None):
-    """Fail when the mean of iu_cp over a window differs from another's by more than SETTLE_V.
+def check_settled(means):
+    """Fail when iu_cp's mean over one of a seed's windows differs from another's by more than SETTLE_V.
 
-    A bias still starting gives a pump current that changes under the measurement, so the offsets
-    would be wrong without any other sign. Window means are compared because each switching edge
-    kicks iu_cp by about 10 mV for a few picoseconds.
+    A bias that solved to another state in one run gives a pump current that differs from the other
+    runs', so the offsets would be wrong without any other sign. Returns the span (V).
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v_iu, dtype=float)
-    if t.ndim != 1 or t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)):
-        raise ValueError("iu_cp must be a finite 1-D array as long as the time axis")
-    w = [(a, b) for *_, a, b in windows(extra)]
-    means = pumpchar.cycle_charges(t, v, w) / np.array([b - a for a, b in w])
-    span = float(np.max(means) - np.min(means))
+    v = np.asarray(means, dtype=float)
+    if v.ndim != 1 or v.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("iu_cp needs a finite mean for each of at least two windows")
+    span = float(np.max(v) - np.min(v))
     if span > SETTLE_V:
-        raise ValueError(f"the bias had not settled: iu_cp moves {span * 1e3:.1f} mV over the windows "
-                         f"(at most {SETTLE_V * 1e3:.1f} mV)")
+        raise ValueError(f"the bias differs between runs: iu_cp moves {span * 1e3:.1f} mV over the "
+                         f"windows (at most {SETTLE_V * 1e3:.1f} mV)")
     return span
-
-
-def check_code_steps(t, i, extra=None):
-    """Fail when a code step's settling could still move its code's offset by over CODE_SETTLE_S; returns
-    the largest such error (s).
-
-    The current's means over the three nanoseconds before the step's first window give its decay a
-    nanosecond, r = d2 / d1 (d1, d2 the changes between them), and the charge of the decay's rest within
-    the window, -d2 r^2 (1 - r^3.2) / (1 - r)^2 ns; that over the code's current, (code + 1) / 4 of code
-    3's slope at the level, is the error. Where the current does not decay geometrically (r under 0 or
-    at 1 and over) the last change held over the window stands in. Changes under CODE_SETTLE_FLOOR_A
-    count as settled. A level step's gap also returns the code to 3; its own settling is not judged here.
-    """
-    w = windows(extra)
-    q = pumpchar.cycle_charges(t, i, [(a, b) for *_, a, b in w])
-    _, steps, code_steps, _ = plan(extra)
-    worst = 0.0
-    for ts, code in code_steps:
-        if any(abs(ts - x) < 1e-15 for x in steps):
-            continue
-        k0 = min(k for k, x in enumerate(w) if x[3] > ts)
-        lv, a = w[k0][0], w[k0][3]
-        s3 = [k for k, x in enumerate(w) if x[0] == lv and x[1] == CODE]
-        slope = (q[s3[-1]] - q[s3[0]]) / (w[s3[-1]][2] - w[s3[0]][2]) * (code + 1) / (CODE + 1)
-        m = pumpchar.cycle_charges(t, i, [(a - 3e-9, a - 2e-9), (a - 2e-9, a - 1e-9), (a - 1e-9, a)]) / 1e-9
-        d1, d2 = m[1] - m[0], m[2] - m[1]
-        n = TREF / 1e-9
-        if max(abs(d1), abs(d2)) <= CODE_SETTLE_FLOOR_A:
-            charge = 0.0
-        elif d1 != 0.0 and 0.0 <= d2 / d1 < 1.0:
-            r = d2 / d1
-            charge = d2 * r ** 2 * (1.0 - r ** n) / (1.0 - r) ** 2 * 1e-9
-        else:
-            charge = d2 * TREF
-        error = abs(charge / slope)
-        if error > CODE_SETTLE_S:
-            raise ValueError(f"the step to code {code} at {ts * 1e9:.1f} ns had not settled: its current "
-                             f"({d1 * 1e9:+.2f} then {d2 * 1e9:+.2f} nA a ns) could move the offset by "
-                             f"{error * 1e12:.2f} ps (at most {CODE_SETTLE_S * 1e12:.2f} ps)")
-        worst = max(worst, error)
-    return worst
 
 
 def summary(spe, n_blocks=3):
@@ -315,10 +328,91 @@ def summary(spe, n_blocks=3):
             for j in range(n_blocks)]
 
 
+class Run(NamedTuple):
+    """What the bench reads from one cycle's run."""
+    q: float        # charge into vctrl over the window (C)
+    lead: float     # lead_charge (C)
+    iu_cp: float    # iu_cp's window mean (V)
+    i_u: float      # I_u at t = 0 (A)
+    vmid: float     # vmid at t = 0 (V)
+    points: int
+
+
+def simulate(deck, name, include, cells):
+    """One run from its operating point: its folder and its table, the bias checked at t = 0."""
+    folder, log = spice.run(deck, name, allow=(spice.SINGULAR_AT_OP,),
+                            inputs={"case.inc": include, "cells.sp": cells})
+    spice.check_op_log(log)
+    tab = spice.read_table(folder / "charge.tsv", ["time", "i(Vforce)", "v(iu_cp)", "i(Viu)", "v(vmid)"])
+    check_start(tab["time"], tab["i(Viu)"])
+    return folder, tab
+
+
+def run_cycle(deck, name, include, cells):
+    """One cycle's run."""
+    _, tab = simulate(deck, name, include, cells)
+    t, i = tab["time"], tab["i(Vforce)"]
+    window = [plan(0.0)[2]]
+    return Run(float(pumpchar.cycle_charges(t, i, window)[0]), lead_charge(t, i),
+               float(pumpchar.cycle_charges(t, tab["v(iu_cp)"], window)[0]) / TREF,
+               float(tab["i(Viu)"][0]), float(tab["v(vmid)"][0]), int(t.size))
+
+
+def run_settle(deck, name, include, cells):
+    """One settling run: every node's voltage at its end."""
+    folder, tab = simulate(deck, name, include, cells)
+    if abs(tab["time"][-1] - SETTLE_S) > 1e-3 * SETTLE_S:
+        raise spice.SimError(f"{name}: the settling run ends at {tab['time'][-1]:.3e} s, not {SETTLE_S:.3e} s")
+    state = spice.read_table(folder / "state.tsv")
+    return row_state(state, len(state["time"]) - 1)
+
+
+def run_seed(seed, cells, deck, header, vdd, guess, extra=(), settle=False):
+    """Every block's (zero-charge offset in s, inside) of one seed, and a line on its runs."""
+    lv = levels(vdd)
+    res, done, leads, n_settle = {}, [], [], 0
+
+    def cycle(code, j, offset, state):
+        include = case_include(header, vdd, lv[j], code, offset, state, settle)
+        name = f"detector-seed{seed}/code{code}-level{j + 1}{offset * 1e12:+.0f}ps"
+        done.append(run_cycle(deck, name, include, cells))
+        return done[-1]
+
+    # Bracket code 3's zero with two cycles, then each extra code's at zero offset
+    for j in range(3):
+        slope = None
+        for code in (CODE, *extra):
+            state = guess[code, j]
+            if settle:
+                name = f"detector-seed{seed}/code{code}-level{j + 1}-settle"
+                include = case_include(header, vdd, lv[j], code, None, state, True)
+                state = settled_state(state, run_settle(deck, name, include, cells), code)
+                n_settle += 1
+            first = cycle(code, j, 0.0, state)
+            if code == CODE:
+                side = side_offset(first.q)
+                second = cycle(code, j, side, state)
+                x, inside, slope = lock_offset(first.q, second.q, side)
+                cycles = (first, second)
+            else:
+                x, inside = extra_offset(first.q, slope, code)
+                cycles = (first,)
+            res[code, j] = (x, inside)
+            scaled = slope * (code + 1) / (CODE + 1)
+            leads += [check_lead(c.lead, scaled, f"at {lv[j]:.3f} V, code {code}") for c in cycles]
+    span = check_settled([r.iu_cp for r in done])
+    note = (f"I_u {min(r.i_u for r in done) * 1e6:.3f} to {max(r.i_u for r in done) * 1e6:.3f} uA and vmid "
+            f"{min(r.vmid for r in done):.4f} to {max(r.vmid for r in done):.4f} V at the starts, iu_cp within "
+            f"{span * 1e3:.2f} mV, leads within {max(leads) * 1e12:.3f} ps, {len(done)} cycles, "
+            f"{sum(r.points for r in done)} points" + (f", {n_settle} settling runs" if settle else ""))
+    return res, note
+
+
 def main():
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     corner = spice.corner_param("corner", "corner")
+    settle = settles(float(spice.corner_param("temp")))
     net_text = open(netlist).read()
     check_filter(net_text)
     deck = DECK.read_text()
@@ -326,41 +420,32 @@ def main():
     extra = extra_at(corner)
     runs = blocks(extra)
     print(f"# detector: {N_SEEDS} seeds, levels {lv[0]:.3f} {lv[1]:.3f} {lv[2]:.3f} V, "
-          f"{', '.join(f'code {c} at {lv[j]:.3f} V' for c, j in runs)}", flush=True)
+          f"{', '.join(f'code {c} at {lv[j]:.3f} V' for c, j in runs)}, off columns "
+          f"{'held and settled first' if settle else 'solved'}", flush=True)
 
-    # Power up the nominal cells once for the seeds' starting guess
+    # Power up the nominal cells once for every run's starting guess
     t0 = time.time()
     folder, _ = spice.run(START_DECK.read_text(), "detector-start",
-                          inputs={"start.inc": start_include(header, vdd, CODE), "cells.sp": net_text})
+                          inputs={"start.inc": start_include(header, vdd), "cells.sp": net_text})
     start = spice.read_table(folder / "start.tsv", ["time", "i(Viu)", "v(vmid)"])
     i_nominal = check_bias(float(start["i(Viu)"][-1]), "at the end of the nominal power-up")
-    guess = start_guess(spice.read_table(folder / "state.tsv"))
+    states = start_states(spice.read_table(folder / "state.tsv"))
+    guess = {(code, j): code_state(states[j], code, vdd) for code, j in runs}
     print(f"# nominal power-up: I_u {i_nominal * 1e6:.3f} uA, vmid {start['v(vmid)'][-1]:.4f} V, "
-          f"{len(guess)} nodes, {time.time() - t0:.0f} s", flush=True)
-    include = case_include(header, vdd, extra, guess)
+          f"{len(states[0])} nodes, {time.time() - t0:.0f} s", flush=True)
 
-    # Run every seed from its own operating point
+    # Run every seed's cycles, each from its own operating point
     spe = []
     for s in range(N_SEEDS):
         t0 = time.time()
-        rng = np.random.default_rng(SEED0 + s)
-        cells, n = pumpchar.with_mismatch(net_text, rng)
-        folder, log = spice.run(deck, f"detector-seed{SEED0 + s}", allow=(spice.SINGULAR_AT_OP,),
-                                inputs={"case.inc": include, "cells.sp": cells})
-        spice.check_op_log(log)
-        tab = spice.read_table(folder / "charge.tsv", ["time", "i(Vforce)", "v(iu_cp)", "i(Viu)", "v(vmid)"])
-        i_u = check_start(tab["time"], tab["i(Viu)"])
-        span = check_settled(tab["time"], tab["v(iu_cp)"], extra)
-        res = lock_offsets(tab["time"], tab["i(Vforce)"], extra)
-        tail = check_code_steps(tab["time"], tab["i(Vforce)"], extra) if extra else 0.0
+        seed = SEED0 + s
+        cells, n = pumpchar.with_mismatch(net_text, np.random.default_rng(seed))
+        res, note = run_seed(seed, cells, deck, header, vdd, guess, extra, settle)
         spe.append([res[b][0] for b in runs])
-        outside = [f"code {c} at {lv[j]:.3f} V" for (c, j), (_, inside) in res.items() if not inside]
-        note = f"; outside the offsets run: {', '.join(outside)}" if outside else ""
+        outside = [f"code {c} at {lv[j]:.3f} V" for c, j in runs if not res[c, j][1]]
+        note += f"; outside the offsets run: {', '.join(outside)}" if outside else ""
         text = " ".join(f"{res[b][0] * 1e12:+7.2f}" for b in runs)
-        print(f"# seed {SEED0 + s}: {text} ps (I_u {i_u * 1e6:.3f} uA and vmid {tab['v(vmid)'][0]:.4f} V "
-              f"at the start, iu_cp within {span * 1e3:.2f} mV, code steps within {tail * 1e12:.2f} ps, "
-              f"{n} instances, {tab['time'].size} points, "
-              f"{time.time() - t0:.0f} s{note})", flush=True)
+        print(f"# seed {seed}: {text} ps ({n} instances, {note}, {time.time() - t0:.0f} s)", flush=True)
     for (code, j), (mean, sigma, worst) in zip(runs, summary(spe, len(runs))):
         src = f"schematic, {N_SEEDS} seeds {SEED0}..{SEED0 + N_SEEDS - 1} of 12 mV delvtrand, code {code}, {corner}"
         print(f"# code {code}, vctrl = {lv[j]:.3f} V", flush=True)

@@ -1,11 +1,9 @@
-Akerin detector bench: pump net charge against ref-to-fb offset, vctrl stepped, one mismatch seed
-* case.inc holds the corner header, the seed's cell netlist, the case's parameters, the clock and code
-* sources and the nominal power-up's node voltages
+Akerin detector bench: pump net charge of one cycle at a ref-to-fb offset, one level, code and mismatch seed
+* case.inc holds the corner header, the seed's cell netlist, the run's parameters, the clock sources
+* and the nominal power-up's node voltages
 .include case.inc
 
-* supply and static controls, each through 1 kOhm
-* Every source sits at its lock level from the operating point on (hold low), except pump_en, which
-* rises at tpump, and the code sources (Vc2s, Vc1s, Vc0s in case.inc), which step between the codes.
+* supply and static controls at their lock levels (hold low, pump_en high), each through 1 kOhm
 Vdd   vdd 0 {vdd}
 Vens  ens 0 {vdd}
 Ren   ens en 1k
@@ -16,13 +14,16 @@ Ch    hold 0 20f
 Vhbs  hbs 0 {vdd}
 Rhb   hbs holdb 1k
 Chb   holdb 0 20f
-Vpes  pes 0 pwl(0 0 {tpump} 0 {tpump+20p} {vdd})
+Vpes  pes 0 {vdd}
 Rpe   pes pump_en 1k
 Cpe   pump_en 0 20f
+Vc2s  c2s 0 {vdd*icp2}
 Rc2   c2s icp2 1k
 Cc2   icp2 0 20f
+Vc1s  c1s 0 {vdd*icp1}
 Rc1   c1s icp1 1k
 Cc1   icp1 0 20f
+Vc0s  c0s 0 {vdd*icp0}
 Rc0   c0s icp0 1k
 Cc0   icp0 0 20f
 
@@ -43,24 +44,36 @@ xlpf  vdd 0 vctrl vmid hold holdb akerin_lpf
 xvco  vdd 0 venc vctrl 0 0 0 vbn iu_vco ck akerin_vco
 Vvenc venc 0 0
 
-* hold vctrl at each level: the source takes the net charge of everything on the node
-Vforce vctrl 0 pwl(0 {level1} {tstep2} {level1} {tstep2+20p} {level2} {tstep3} {level2} {tstep3+20p} {level3})
+* hold vctrl at the level: the source takes the net charge of everything on the node
+Vforce vctrl 0 {level}
 
-* Hold C1's node at the same level, as it sits in lock. Without this R would carry C1's charging
-* current through Vforce after every step (tens of uA, decaying over 100 ns).
-Vc1   xlpf.nz 0 pwl(0 {level1} {tstep2} {level1} {tstep2+20p} {level2} {tstep3} {level2} {tstep3+20p} {level3})
+* Hold C1's node at the same level, as it sits in lock, so that R carries no current through Vforce.
+Vc1   xlpf.nz 0 {level}
+
+* flag of the clock-free settling run, which also writes every node
+Vwst  wst 0 {settle}
 
 * Set chgtol far under its 1e-14 C default: a node here holds about 1e-16 C, so the default lets trap
 * take 10 ps steps through a latch's switching, and the run then stops on "timestep too small".
-* Start from the operating point (no uic). case.inc holds the nodes that only leakage sets by .ic and
-* guesses the rest by .nodeset.
-.options method=trap reltol=1e-4 chgtol=1e-16
-.tran 1p {tend} 0 {maxstep}
+* Start from the operating point (no uic). case.inc holds the latches and the parked ring by .ic, guesses
+* the rest by .nodeset and sets reltol for the operating point and the first 0.3 ns.
+.options method=trap chgtol=1e-16
+.tran 100p {tend} 0 {maxstep}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+
+* Continue at reltol 3e-4 once the operating point is found. The operating point needs the tight
+* reltol: at 1e-4 it leaves rx up to 1 uV off, which Crx turns into up to 0.8 aC in the window.
+stop when time > 0.3n
 run
+option reltol=3e-4
+delete all
+resume
 wrdata charge.tsv i(Vforce) v(iu_cp) i(Viu) v(vmid)
+if v(wst)[0] > 0.5
+  wrdata state.tsv all
+end
 .endc
 .end

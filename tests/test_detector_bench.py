@@ -14,126 +14,328 @@ det = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(det)
 
 PS = 1e-12
-ICP = 16e-6
-
-
-def waveform(lock, slope=ICP, extra=None):
-    """Current into vctrl: one 40 ps pulse a cycle carrying slope * (code + 1) / 4 * (offset - lock offset
-    of its level and code); lock holds three offsets (every code) or {code: three offsets}. The run ends
-    where the deck's does."""
-    cycles, _, _, t_end = det.plan(extra)
-    lock = lock if isinstance(lock, dict) else {c: lock for c in (2, 3, 5)}
-    t, i = [0.0], [0.0]
-    for lv, code, off, e in cycles:
-        amp = 0.0 if lv is None else slope * (code + 1) / 4 * (off - lock[code][lv]) / 41e-12  # 40 ps flat, 1 ps ramps
-        for x, y in ((e + 49e-12, 0.0), (e + 50e-12, amp), (e + 90e-12, amp), (e + 91e-12, 0.0)):
-            t.append(x)
-            i.append(y)
-    t.append(t_end)
-    i.append(0.0)
-    return np.array(t), np.array(i)
-
-
-def test_plan_covers_three_levels_three_offsets():
-    w = det.windows()
-    assert len(w) == 9
-    assert sorted({x[0] for x in w}) == [0, 1, 2] and {x[1] for x in w} == {3}
-    for lv in range(3):
-        assert sorted(x[2] for x in w if x[0] == lv) == [-10 * PS, 0.0, 10 * PS]
-    _, steps, code_steps, t_end = det.plan()
-    assert code_steps == []
-    # every level step falls outside every measured window, and every window inside the run
-    for s in steps:
-        assert not any(a <= s <= b for *_, a, b in w)
-    assert all(b <= t_end for *_, b in w)
-
-
 NS = 1e-9
+ICP = 16e-6
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def waveform(offset, lock, slope=ICP, code=3, leak=0.0):
+    """One run's current into vctrl: a 40 ps pulse carrying slope * (code + 1) / 4 * (offset - lock)
+    after the ref edge, a steady leak, and the run's end where the deck's is."""
+    ref, _, _, t_end = det.plan(offset)
+    amp = slope * (code + 1) / 4 * (offset - lock) / 41e-12  # 40 ps flat, 1 ps ramps
+    t = np.array([0.0, ref + 49 * PS, ref + 50 * PS, ref + 90 * PS, ref + 91 * PS, t_end])
+    i = np.array([0.0, 0.0, amp, amp, 0.0, 0.0]) + leak
+    return t, i
+
+
+def charge(offset, lock, **kw):
+    """The charge of one run's window, measured as the bench does."""
+    t, i = waveform(offset, lock, **kw)
+    return float(pumpchar.cycle_charges(t, i, [det.plan(offset)[2]])[0])
+
+
+def lock_of(lock, **kw):
+    """Code 3's zero-charge offset, inside flag and slope, through the bench's two cycles."""
+    q0 = charge(0.0, lock, **kw)
+    side = det.side_offset(q0)
+    return det.lock_offset(q0, charge(side, lock, **kw), side)
+
+
+def test_plan_known_answer():
+    ref, fb, (t0, t1), t_end = det.plan(-10 * PS)
+    assert t0 == pytest.approx(det.T_OPEN)
+    assert ref - t0 == pytest.approx(det.LEAD)
+    assert fb - ref == pytest.approx(-10 * PS)
+    assert t1 - t0 == pytest.approx(det.TREF)
+    assert t_end > t1
+    # the fb edge of the far side still falls inside the window, after the run's start
+    assert t0 < det.plan(-det.SIDE_S)[1] and det.plan(det.SIDE_S)[1] < t1
 
 
 def source_falls(line):
-    """Times at which a clock source line from case_include falls (each one a rising clock edge)."""
+    """Times at which a clock source line falls (each one a rising clock edge)."""
     values = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
     t, v = values[0::2], values[1::2]
     return [t[k - 1] for k in range(1, len(t)) if v[k - 1] > v[k]]
 
 
-def test_plan_known_answer():
-    cycles, steps, _, t_end = det.plan()
-    assert len(cycles) == 10
-    assert [x[0] for x in cycles] == [None, 0, 0, 0, 1, 1, 1, 2, 2, 2]
-    edges = [e / NS for *_, e in cycles]
-    assert edges == pytest.approx([3.0, 6.2, 9.4, 12.6, 45.8, 49.0, 52.2, 85.4, 88.6, 91.8])
-    assert [s / NS for s in steps] == pytest.approx([15.9, 55.5])
-    assert t_end / NS == pytest.approx(94.65)
+def source_lines(text):
+    return {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("V")}
 
 
-def test_warm_up_cycle_is_not_measured():
-    cycles, _, _, _ = det.plan()
-    w = det.windows()
-    assert len(w) == 9 and cycles[0][0] is None
-    # its window would close where the first measured one opens
-    assert w[0][3] == pytest.approx(cycles[0][3] - det.LEAD + det.TREF)
-    # any charge in the warm-up cycle leaves the offsets as they are
-    lock = (2.5 * PS, -4.0 * PS, 7.0 * PS)
-    t, i = waveform(lock)
-    pulse = (t > cycles[0][3] + 49.5 * PS) & (t < cycles[0][3] + 90.5 * PS)
-    assert np.count_nonzero(pulse) == 2
-    i[pulse] += 50e-6
-    got = det.lock_offsets(t, i)
-    for lv, want in enumerate(lock):
-        assert got[3, lv][0] == pytest.approx(want, abs=0.01 * PS)
-
-
-def test_gaps_are_clock_free_and_hold_the_level_steps():
-    cycles, steps, _, _ = det.plan()
-    w = det.windows()
-    text = det.case_include("/x/header.spice", 0.7)
-    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("V")}
+def test_case_include_has_one_cycle_at_the_offset_and_the_code():
+    text = det.case_include("/x/header.spice", 0.7, 0.45, 5, 10 * PS)
+    assert text.startswith(".include /x/header.spice\n.include cells.sp\n")
+    for line in (".param level=0.45", ".param icp2=1", ".param icp1=0", ".param icp0=1", ".param maxstep=1e-10"):
+        assert line in text.splitlines(), line
+    lines = source_lines(text)
     ref, fb = source_falls(lines["Vrs"]), source_falls(lines["Vfs"])
-    assert ref == pytest.approx([e for *_, e in cycles], abs=1e-15)
-    assert fb == pytest.approx([e + off for _, _, off, e in cycles], abs=1e-15)
-    for k, step in enumerate(steps):
-        last = max(b for lv, _, _, _, b in w if lv == k)
-        first = min(a for lv, _, _, a, _ in w if lv == k + 1)
-        assert first - last == pytest.approx(det.GAP_S)
-        assert step - last == pytest.approx(det.STEP_IN_GAP)
-        assert not any(last < e < first for e in ref + fb)
+    assert len(ref) == 1 and len(fb) == 1
+    assert fb[0] - ref[0] == pytest.approx(10 * PS, abs=1e-16)
+    # the clocks fall again within the window: the falling edge's charge belongs to the cycle
+    _, _, (t0, t1), _ = det.plan(10 * PS)
+    rises = [float(x) for x in lines["Vrs"][lines["Vrs"].index("pwl(") + 4:-1].split()][0::2]
+    assert t0 < ref[0] + det.TREF / 2 < t1 and max(rises) < t1
+    assert "Vc2s" not in lines and "Vforce" not in lines
 
 
-def test_lock_offsets_known_answer():
-    lock = (2.5 * PS, -4.0 * PS, 7.0 * PS)
-    t, i = waveform(lock)
-    got = det.lock_offsets(t, i)
-    assert sorted(got) == [(3, 0), (3, 1), (3, 2)]
-    for lv, want in enumerate(lock):
-        x, inside = got[3, lv]
-        assert x == pytest.approx(want, abs=0.01 * PS)
+def test_code_state_known_answer():
+    state = {f"xcp.{side}{k}_{j}": (0.1 if k < 4 else 0.6) + 0.01 * j
+             for side in ("sr", "sk") for k in range(8) for j in (1, 2, 3)}
+    state.update({"xcp.vpb": 0.31, "iu_cp": 0.38, "c2s": 0.0, "icp2": 0.0, "xcp.icb2": 0.7, "xcp.gp2": 0.7,
+                  "xcp.gn2": 0.0, "c0s": 0.7, "icp0": 0.7, "xcp.icb0": 0.0, "xcp.gp0": 0.31, "xcp.gn0": 0.38,
+                  "c1s": 0.7, "icp1": 0.7, "xcp.icb1": 0.0, "xcp.gp1": 0.31, "xcp.gn1": 0.38})
+    assert det.code_state(state, 3, 0.7) == state
+    five = det.code_state(state, 5, 0.7)
+    # columns 4 to 7 turn on (column 0's nodes), 2 and 3 off (column 4's), 1 stays on
+    assert five["xcp.sr6_2"] == state["xcp.sr0_2"] and five["xcp.sk7_3"] == state["xcp.sk0_3"]
+    assert five["xcp.sr2_1"] == state["xcp.sr4_1"] and five["xcp.sk3_2"] == state["xcp.sk4_2"]
+    assert five["xcp.sr1_1"] == state["xcp.sr1_1"]
+    assert (five["icp2"], five["xcp.icb2"], five["xcp.gp2"], five["xcp.gn2"]) == (0.7, 0.0, 0.31, 0.38)
+    assert (five["icp1"], five["xcp.icb1"], five["xcp.gp1"], five["xcp.gn1"]) == (0.0, 0.7, 0.7, 0.0)
+    assert five["icp0"] == 0.7
+    two = det.code_state(state, 2, 0.7)
+    assert two["xcp.sr1_3"] == state["xcp.sr4_3"] and two["xcp.sr2_3"] == state["xcp.sr2_3"]
+    assert (two["icp0"], two["xcp.gp0"], two["xcp.gn0"]) == (0.0, 0.7, 0.0)
+    # the state of code 3 is left as it was
+    assert state["xcp.sr6_2"] == pytest.approx(0.62)
+
+
+def test_code_state_needs_the_pump_nodes():
+    with pytest.raises(KeyError):
+        det.code_state({"xcp.vpb": 0.31, "iu_cp": 0.38}, 5, 0.7)
+
+
+def test_off_columns_follow_the_code():
+    assert det.off_columns(3) == [4, 5, 6, 7]
+    assert det.off_columns(7) == []
+    assert det.off_columns(0) == [1, 2, 3, 4, 5, 6, 7]
+    assert det.off_columns(2) == [1, 4, 5, 6, 7]
+    assert det.off_columns(5) == [2, 3]
+
+
+HELD = ["xvco.r1", "xvco.sp2", "xvco.ckb", "xpfd.au", "ref", "up", "dnb", "xcp.sr4_1", "xcp.sk7_3"]
+SOLVED = ["vdd", "vbn", "vmid", "xbias.gf", "xbias.den", "xcp.rx", "xcp.sr1_2", "xcp.sk3_3", "xvco.g"]
+
+
+def test_held_nodes_are_the_latches_ring_and_off_columns_where_they_settle():
+    for node in HELD:
+        assert det.held(node, 3, hold_off=True), node
+    for node in SOLVED:
+        assert not det.held(node, 3, hold_off=True), node
+    # the VCO's amplifier is solved, its ring held
+    assert not det.held("xvco.tn") and det.held("xvco.sn5") and det.held("xvco.pd")
+    # the off columns are held only where they settle first
+    assert not det.held("xcp.sr4_1", 3) and det.held("xcp.sr4_1", 3, hold_off=True)
+    assert not det.held("xcp.sr4_1", 7, hold_off=True)
+    assert det.held("xcp.sr2_1", 5, hold_off=True) and not det.held("xcp.sr4_1", 5, hold_off=True)
+
+
+def test_only_the_cold_corners_settle_first():
+    assert det.settles(-40.0)
+    assert not det.settles(25.0) and not det.settles(125.0)
+
+
+def test_guess_lines_hold_some_nodes_and_leave_vctrl_to_its_source():
+    state = {n: 0.01 * k for k, n in enumerate(HELD + SOLVED + ["vctrl", "xlpf.nz"])}
+    for hold_off, n_held in ((True, len(HELD)), (False, len(HELD) - 2)):
+        lines = det.guess_lines(state, 3, hold_off)
+        ic = [ln for ln in lines if ln.startswith(".ic ")]
+        assert len(ic) == n_held and len(lines) == len(HELD) + len(SOLVED)
+        assert not any("v(vctrl)" in ln or "v(xlpf.nz)" in ln for ln in lines)
+    text = det.case_include("/x/header.spice", 0.7, 0.2, 3, 0.0, state, True)
+    assert all(ln in text.splitlines() for ln in det.guess_lines(state, 3, True))
+
+
+def test_settled_state_takes_the_off_columns_ring_and_nets_only():
+    state = {"xcp.sr4_1": 0.47, "xcp.sk7_3": 0.28, "xcp.sr1_1": 0.65, "xvco.r2": 0.03, "xvco.g": 0.61,
+             "ck": 0.0, "up": 0.0, "xpfd.uq1": 0.61, "vbn": 0.30}
+    settled = {n: v + 0.01 for n, v in state.items()}
+    got = det.settled_state(state, settled, 3)
+    for node in ("xcp.sr4_1", "xcp.sk7_3", "xvco.r2", "ck", "up"):
+        assert got[node] == settled[node], node
+    # an on column, the VCO's amplifier, the latches and the bias keep the guess
+    for node in ("xcp.sr1_1", "xvco.g", "xpfd.uq1", "vbn"):
+        assert got[node] == state[node], node
+    # code 2 turns column 1 off: its nodes settle too
+    assert det.settled_state(state, settled, 2)["xcp.sr1_1"] == settled["xcp.sr1_1"]
+    with pytest.raises(spice.SimError, match="xvco.r2"):
+        det.settled_state(state, {n: v for n, v in settled.items() if n != "xvco.r2"}, 3)
+
+
+def test_settling_run_is_clock_free_and_writes_its_state():
+    lines = det.case_include("/x/header.spice", 0.7, 0.2, 3, None).splitlines()
+    assert f".param tend={det.SETTLE_S:.6g}" in lines and f".param maxstep={det.SETTLE_STEP_S:.6g}" in lines
+    assert ".param settle=1" in lines and "Vrs rs 0 0.7" in lines and "Vfs fs 0 0.7" in lines
+    assert f".options reltol={det.SETTLE_OP_RELTOL:.6g}" in lines
+    cycle = det.case_include("/x/header.spice", 0.7, 0.2, 3, 0.0).splitlines()
+    assert ".param settle=0" in cycle and ".param maxstep=1e-10" in cycle
+    assert f".options reltol={det.OP_RELTOL:.6g}" in cycle and det.OP_RELTOL < det.SETTLE_OP_RELTOL
+    assert det.SETTLE_S > 30 * det.TREF and det.SETTLE_STEP_S <= det.SETTLE_S / 20
+
+
+def test_row_state_keeps_nodes_only():
+    tab = {"time": np.array([0.0, 1e-9]), "v(vbn)": np.array([0.1, 0.3]), "xcp.rx": np.array([0.2, 0.4]),
+           "vforce#branch": np.array([1e-9, 2e-9]), "i(viu)": np.array([4e-6, 4e-6])}
+    assert det.row_state(tab, 1) == {"vbn": 0.3, "xcp.rx": 0.4}
+
+
+def state_table(skip=(), times=None):
+    """The power-up's state table as ngspice writes it: rows every 5 ns, every node, a branch current
+    and a device node."""
+    times = np.arange(0.0, det.START_STATES_S[-1] + 1e-12, det.START_SAMPLE_S) if times is None else times
+    names = ["vbn", "vmid", "vctrl", "iu_cp", "xbias.gf", "xcp.rx", "xcp.vpb", "xvco.r1", "xcp.sr0_1",
+             "xcp.sr4_1", "vforce#branch", "n.xvco.nps3#t"]
+    tab = {"time": times}
+    for k, name in enumerate(n for n in names if n not in skip):
+        tab[name] = 0.01 * k + times
+    return tab
+
+
+def test_start_states_take_the_row_of_each_level():
+    states = det.start_states(state_table())
+    assert len(states) == 3
+    for ts, state in zip(det.START_STATES_S, states):
+        assert state["vmid"] == pytest.approx(0.01 + ts)
+        assert "vforce#branch" not in state and "n.xvco.nps3#t" not in state and "time" not in state
+
+
+def test_start_states_refuse_a_missing_row_or_node():
+    with pytest.raises(spice.SimError, match="xbias.gf"):
+        det.start_states(state_table(skip=("xbias.gf",)))
+    short = np.arange(0.0, det.START_STATES_S[-1] - 1e-9, det.START_SAMPLE_S)
+    with pytest.raises(spice.SimError, match="no row"):
+        det.start_states(state_table(times=short))
+
+
+def test_start_plan_known_answer():
+    edges, steps, t_end = det.start_plan()
+    assert [e / NS for e in edges] == pytest.approx([154.0, 157.2, 192.2, 227.2])
+    assert [s / NS for s in steps] == pytest.approx([160.5, 195.5])
+    assert t_end == det.START_STATES_S[-1]
+    # each state is read where a seed's window opens, one period after the level's window opened
+    for ts, e in zip(det.START_STATES_S, edges[1:]):
+        assert ts - (e - det.LEAD) == pytest.approx(det.TREF)
+        assert ts / det.START_SAMPLE_S == pytest.approx(round(ts / det.START_SAMPLE_S))
+    # a level step is 30 ns ahead of the next level's window, and no clock edge lies between
+    for s, e in zip(steps, edges[2:]):
+        assert e - det.LEAD - s >= 30 * NS - 1e-15
+        assert not any(s < x < e for x in edges)
+    assert det.START_HOLD_S < det.START_PUMP_S < edges[0] - 2 * NS
+
+
+def test_start_include_has_the_power_up_parameters_and_clocks():
+    text = det.start_include("/x/header.spice", 0.7)
+    assert text.startswith(".include /x/header.spice\n.include cells.sp\n")
+    for name in ("thold", "tpump", "tend", "tsample", "maxstep", "tstep2", "tstep3", "level1", "level2",
+                 "level3", "icp2", "icp1", "icp0"):
+        assert f".param {name}=" in text
+    lines = source_lines(text)
+    assert source_falls(lines["Vrs"]) == pytest.approx(det.start_plan()[0], abs=1e-15)
+    assert source_falls(lines["Vfs"]) == source_falls(lines["Vrs"])
+
+
+def test_side_offset_goes_toward_the_zero():
+    assert det.side_offset(+1e-17) == -det.SIDE_S
+    assert det.side_offset(-1e-17) == det.SIDE_S
+    assert det.side_offset(0.0) == det.SIDE_S
+    with pytest.raises(ValueError):
+        det.side_offset(float("nan"))
+
+
+def test_lock_offset_known_answer_both_sides():
+    for lock in (2.5 * PS, -4.0 * PS, 9.0 * PS, -9.5 * PS):
+        x, inside, slope = lock_of(lock)
+        assert x == pytest.approx(lock, abs=0.01 * PS)
         assert inside
+        assert slope == pytest.approx(ICP, rel=1e-3)
 
 
-def test_lock_offsets_outside_the_offsets_run_is_flagged():
-    lock = (14.0 * PS, -12.0 * PS, 0.0)
-    got = det.lock_offsets(*waveform(lock))
-    assert got[3, 0][0] == pytest.approx(14.0 * PS, abs=0.01 * PS) and not got[3, 0][1]
-    assert got[3, 1][0] == pytest.approx(-12.0 * PS, abs=0.01 * PS) and not got[3, 1][1]
-    assert got[3, 2][1]
+def test_lock_offset_takes_the_points_in_either_order():
+    q0, q1 = charge(0.0, 3 * PS), charge(10 * PS, 3 * PS)
+    a = det.lock_offset(q0, q1, 10 * PS)
+    q0n, q1n = charge(0.0, -3 * PS), charge(-10 * PS, -3 * PS)
+    b = det.lock_offset(q0n, q1n, -10 * PS)
+    assert a[0] == pytest.approx(3 * PS, abs=0.01 * PS) and b[0] == pytest.approx(-3 * PS, abs=0.01 * PS)
+    assert a[2] == pytest.approx(b[2])
+
+
+def test_lock_offset_outside_the_offsets_run_is_flagged():
+    x, inside, _ = lock_of(14.0 * PS)
+    assert x == pytest.approx(14.0 * PS, abs=0.01 * PS) and not inside
+    x, inside, _ = lock_of(-12.0 * PS)
+    assert x == pytest.approx(-12.0 * PS, abs=0.01 * PS) and not inside
 
 
 def test_leak_moves_the_lock_offset_by_leak_times_period_over_icp():
     # a steady 16 nA into vctrl must be balanced by 3.2 ps less up time a cycle
     leak = 16e-9
-    t, i = waveform((0.0, 0.0, 0.0))
-    i = i + leak
-    got = det.lock_offsets(t, i)
-    for x, _ in got.values():
-        assert x == pytest.approx(-leak * det.TREF / ICP, abs=0.02 * PS)
+    x, _, _ = lock_of(0.0, leak=leak)
+    assert x == pytest.approx(-leak * det.TREF / ICP, abs=0.02 * PS)
 
 
-def test_reversed_sign_fails():
-    t, i = waveform((0.0, 0.0, 0.0))
+def test_reversed_sign_and_weak_slope_fail():
+    q0, q1 = charge(0.0, 3 * PS), charge(10 * PS, 3 * PS)
+    with pytest.raises(ValueError, match="does not rise"):
+        det.lock_offset(-q0, -q1, 10 * PS)
+    with pytest.raises(ValueError, match="under"):
+        det.lock_offset(q0 / 10, q1 / 10, 10 * PS)
+
+
+def test_extra_offsets_scale_with_the_code_current():
+    # a slope left unscaled would read code 2 a third high and code 5 a third low
+    _, _, slope = lock_of(1.0 * PS)
+    for code, lock in ((2, 6.0 * PS), (5, -7.0 * PS), (2, -2.0 * PS), (5, 3.0 * PS)):
+        x, inside = det.extra_offset(charge(0.0, lock, code=code), slope, code)
+        assert x == pytest.approx(lock, abs=0.02 * PS), code
+        assert inside
+    x, inside = det.extra_offset(charge(0.0, 14 * PS, code=2), slope, 2)
+    assert x == pytest.approx(14 * PS, abs=0.02 * PS) and not inside
+
+
+def test_extra_offset_refuses_garbled():
     with pytest.raises(ValueError):
-        det.lock_offsets(t, -i)
+        det.extra_offset(float("nan"), ICP, 2)
+    with pytest.raises(ValueError):
+        det.extra_offset(1e-17, -ICP, 5)
+
+
+def release(tail):
+    """A run's current: the known-answer pulse at offset 0 plus tail(t) after t = 0."""
+    t, i = waveform(0.0, 0.0)
+    grid = np.union1d(t, np.linspace(0.0, t[-1], 200001))
+    return grid, np.interp(grid, t, i) + np.where(grid > 0.0, tail(grid), 0.0)
+
+
+def test_lead_charge_known_answer():
+    # a steady 2 nA from the start: 2 nA over the window
+    assert det.lead_charge(*release(lambda x: 2e-9 + 0 * x)) == pytest.approx(2e-9 * det.TREF, rel=1e-3)
+    # 20 nA decaying with 0.1 ns: its mean over the lead's last third, held over the window
+    tau, amp, h = 0.1 * NS, 20e-9, det.T_OPEN / 3
+    want = amp * tau / h * (np.exp(-(det.T_OPEN - h) / tau) - np.exp(-det.T_OPEN / tau)) * det.TREF
+    assert det.lead_charge(*release(lambda x: amp * np.exp(-x / tau))) == pytest.approx(want, rel=0.01)
+    assert det.lead_charge(*release(lambda x: -amp * np.exp(-x / tau))) == pytest.approx(-want, rel=0.01)
+
+
+def test_lead_check_fails_on_a_start_still_moving():
+    # 2 nA held over the window is 0.4 ps at 16 uA, in either sign
+    for amp in (2e-9, -2e-9):
+        with pytest.raises(ValueError, match="start had not settled at 0.2 V"):
+            det.check_lead(det.lead_charge(*release(lambda x: amp + 0 * x)), ICP, "at 0.2 V")
+    # a release gone within the lead passes; 0.3 nA at 16 uA is 0.06 ps
+    assert det.check_lead(det.lead_charge(*release(lambda x: 50e-9 * np.exp(-x / (0.02 * NS)))), ICP, "") < 1e-15
+    got = det.check_lead(det.lead_charge(*release(lambda x: 0.3e-9 + 0 * x)), ICP, "")
+    assert got == pytest.approx(0.3e-9 * det.TREF / ICP, rel=1e-3)
+
+
+def test_lead_charge_refuses_garbled():
+    t, i = release(lambda x: 0 * x)
+    i[3] = np.nan
+    with pytest.raises(ValueError):
+        det.lead_charge(t, i)
+    with pytest.raises(ValueError):
+        det.lead_charge(t[::-1], i[::-1])
 
 
 def test_summary_known_answer_and_worst_in_both_orders():
@@ -156,31 +358,29 @@ def test_summary_refuses_garbled():
 
 
 def test_truncated_run_fails():
-    t, i = waveform((0.0, 0.0, 0.0))
-    keep = t < det.windows()[-1][4] - 1e-9
+    t, i = waveform(0.0, 0.0)
+    keep = t < det.plan(0.0)[2][1] - NS
     with pytest.raises(ValueError):
-        det.lock_offsets(t[keep], i[keep])
+        pumpchar.cycle_charges(t[keep], i[keep], [det.plan(0.0)[2]])
 
 
-def test_garbled_charge_table_fails(tmp_path):
-    from akerin import spice
-    t, i = waveform((0.0, 0.0, 0.0))
+def test_charge_table_case_and_garbled_copies_fail(tmp_path):
     names = ["time", "i(Vforce)", "v(iu_cp)", "i(Viu)", "v(vmid)"]
-    rows = [" ".join(f"{x:.10e}" for x in (a, b, 0.38, 4e-6, 0.33)) for a, b in zip(t, i)]
-    good = tmp_path / "charge.tsv"
-    good.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
-    tab = spice.read_table(good, names)
-    det.lock_offsets(tab["time"], tab["i(Vforce)"])
+    tab = spice.read_table(CASES / "detector_charge.tsv", names)
+    q = pumpchar.cycle_charges(tab["time"], tab["i(Vforce)"], [det.plan(0.0)[2]])[0]
+    # one 40 ps, 1.6 uA pulse: 64 aC
+    assert q == pytest.approx(1.6e-6 * 41e-12, rel=1e-3)
+    assert det.check_start(tab["time"], tab["i(Viu)"]) == pytest.approx(4e-6)
+    lines = (CASES / "detector_charge.tsv").read_text().splitlines()
     bad = tmp_path / "bad.tsv"
-    bad.write_text(" ".join(names) + "\n" + "\n".join(rows[:40] + ["1.0e-9 nan-ish 0.38"] + rows[40:]) + "\n")
-    with pytest.raises(Exception):
+    bad.write_text("\n".join(lines[:4] + ["1.0e-9 nan-ish 0.38"] + lines[4:]) + "\n")
+    with pytest.raises(spice.SimError):
         spice.read_table(bad, names)
-    with pytest.raises(Exception):
+    with pytest.raises(spice.SimError):
         spice.read_table(tmp_path / "missing.tsv", names)
-    i_bad = tab["i(Vforce)"].copy()
-    i_bad[len(i_bad) // 2] = np.nan
-    with pytest.raises(ValueError):
-        det.lock_offsets(tab["time"], i_bad)
+    bad.write_text("\n".join(lines[:1] + [ln.rsplit(" ", 1)[0] for ln in lines[1:]]) + "\n")
+    with pytest.raises(spice.SimError):
+        spice.read_table(bad, names)
 
 
 def test_check_filter_needs_c1_node():
@@ -192,73 +392,20 @@ def test_check_filter_needs_c1_node():
         det.check_filter("* nothing\n")
 
 
-def test_case_include_has_sources_and_parameters():
-    text = det.case_include("/x/header.spice", 0.7)
-    assert text.startswith(".include /x/header.spice\n.include cells.sp\n")
-    for name in ("tstep2", "tstep3", "level1", "level2", "level3", "tpump"):
-        assert f".param {name}=" in text
-    assert "Vrs rs 0 pwl(" in text and "Vfs fs 0 pwl(" in text
-    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("V")}
-    assert lines["Vc2s"] == "Vc2s c2s 0 pwl(0.000000e+00 0)"
-    assert lines["Vc1s"] == "Vc1s c1s 0 pwl(0.000000e+00 0.7)"
-    assert lines["Vc0s"] == "Vc0s c0s 0 pwl(0.000000e+00 0.7)"
-    assert ".param maxstep=1e-10" in text
-    assert ".param maxstep=1e-10" in det.start_include("/x/header.spice", 0.7, 3)
-
-
-def bias_waveform(start_mv=0.0, kick_mv=10.0):
-    """iu_cp at 0.38 V with a 10 mV, 5 ps kick at every ref edge, plus a linear drift of start_mv over
-    the measured windows (positive: still rising at the first window)."""
-    cycles, _, _, t_end = det.plan()
-    w = det.windows()
-    t0, t1 = w[0][3], w[-1][4]
-    t = [0.0]
-    for *_, e in cycles:
-        t += [e, e + 1e-12, e + 5e-12, e + 6e-12]
-    t = np.array(t + [t_end])
-    v = 0.38 - start_mv * 1e-3 * np.clip((t1 - t) / (t1 - t0), 0.0, None)
-    kick = np.zeros(t.size)
-    kick[2::4] = kick_mv * 1e-3
-    kick[3::4] = kick_mv * 1e-3
-    return t, v + kick
-
-
-def test_settled_bias_passes_despite_edge_kicks():
-    t, v = bias_waveform(0.0)
-    assert det.check_settled(t, v) < 0.1e-3
-
-
-def test_settled_span_known_answer():
-    # a 1.5 mV drift over the windows: the window means span a little under 1.5 mV
-    t, v = bias_waveform(1.5, kick_mv=0.0)
-    span = det.check_settled(t, v)
-    assert 1.2e-3 < span < 1.5e-3
-
-
-def test_bias_still_starting_fails():
-    t, v = bias_waveform(3.0)
-    with pytest.raises(ValueError, match="not settled"):
-        det.check_settled(t, v)
-    t, v = bias_waveform(-3.0)
-    with pytest.raises(ValueError, match="not settled"):
-        det.check_settled(t, v)
+def test_settled_span_known_answer_and_failure():
+    assert det.check_settled([0.380, 0.3812, 0.3805]) == pytest.approx(1.2e-3)
+    assert det.check_settled([0.3812, 0.380]) == pytest.approx(1.2e-3)
+    with pytest.raises(ValueError, match="differs between runs"):
+        det.check_settled([0.380, 0.383])
+    with pytest.raises(ValueError, match="differs between runs"):
+        det.check_settled([0.383, 0.380, 0.381])
 
 
 def test_settled_check_refuses_garbled():
-    t, v = bias_waveform(0.0)
     with pytest.raises(ValueError):
-        det.check_settled(t, v[:-1])
-    v2 = v.copy()
-    v2[len(v2) // 2] = np.nan
+        det.check_settled([0.38])
     with pytest.raises(ValueError):
-        det.check_settled(t, v2)
-    keep = t < det.windows()[-1][4] - 1e-9
-    with pytest.raises(ValueError):
-        det.check_settled(t[keep], v[keep])
-
-
-def test_clocks_start_after_pump_enable():
-    assert 0.0 < det.T_PUMP < det.T_FIRST < det.windows()[0][3]
+        det.check_settled([0.38, np.nan])
 
 
 def start_table(i_u=4e-6, t0=0.0):
@@ -299,66 +446,16 @@ def test_bias_start_check_refuses_garbled():
         det.check_start(t[:0], i_u[:0])
 
 
-HELD = ["xvco.r1", "xvco.sp2", "xvco.g", "xpfd.au", "ref", "up", "dnb", "xcp.sr4_1", "xcp.sk7_3"]
-SOLVED = ["vdd", "vbn", "vmid", "vctrl", "xlpf.nz", "xbias.gf", "xbias.den", "xcp.rx", "xcp.sr1_2", "xcp.sk3_3"]
+def test_extra_codes_follow_the_corner():
+    for corner in ("ss_hot", "ff_hot"):
+        assert det.extra_at(corner) == (2, 5)
+    for corner in ("tt", "ss_cold", "ff_cold"):
+        assert det.extra_at(corner) == ()
+    assert det.blocks((2, 5)) == [(3, 0), (3, 1), (3, 2), (2, 0), (5, 0), (2, 1), (5, 1), (2, 2), (5, 2)]
+    assert det.blocks() == [(3, 0), (3, 1), (3, 2)]
 
 
-def state_table(skip=()):
-    """The power-up's state table as ngspice writes it: every node, branch currents and device nodes."""
-    names = [*SOLVED, *HELD, "vforce#branch", "n.xvco.nps3#t"]
-    tab = {"time": np.array([0.0, 150e-9])}
-    for k, name in enumerate(n for n in names if n not in skip):
-        tab[name] = np.array([0.0, 0.01 * k])
-    return tab
-
-
-def test_start_guess_takes_the_last_row_of_every_node():
-    tab = state_table()
-    guess = det.start_guess(tab)
-    assert "vforce#branch" not in guess and "n.xvco.nps3#t" not in guess and "time" not in guess
-    assert len(guess) == len(SOLVED) + len(HELD)
-    assert guess["vbn"] == pytest.approx(0.01)
-    assert guess["xvco.r1"] == tab["xvco.r1"][-1]
-    with pytest.raises(Exception, match="xbias.gf"):
-        det.start_guess(state_table(skip=("xbias.gf",)))
-
-
-def test_off_columns_follow_the_code():
-    assert det.off_columns(3) == [4, 5, 6, 7]
-    assert det.off_columns(7) == []
-    assert det.off_columns(0) == [1, 2, 3, 4, 5, 6, 7]
-    assert det.off_columns(4) == [1, 2, 3]
-
-
-def test_held_nodes_are_the_latches_ring_and_off_columns_only():
-    for node in HELD:
-        assert det.held(node, code=3), node
-    for node in SOLVED:
-        assert not det.held(node, code=3), node
-    # code 7 turns every column on: none of the pump's nodes is held
-    assert not det.held("xcp.sr4_1", code=7)
-
-
-def test_guess_lines_hold_some_nodes_and_guess_the_rest():
-    guess = det.start_guess(state_table())
-    lines = det.guess_lines(guess)
-    ic = [ln for ln in lines if ln.startswith(".ic ")]
-    nodeset = [ln for ln in lines if ln.startswith(".nodeset ")]
-    assert len(ic) == len(HELD) and len(nodeset) == len(SOLVED) and len(lines) == len(guess)
-    assert ".ic v(xcp.sr4_1)=" in "\n".join(ic) and ".nodeset v(vbn)=0.01" in nodeset
-    text = det.case_include("/x/header.spice", 0.7, None, guess)
-    assert all(ln in text.splitlines() for ln in lines)
-
-
-def test_start_include_has_the_power_up_parameters():
-    text = det.start_include("/x/header.spice", 0.7, 3)
-    assert text.startswith(".include /x/header.spice\n.include cells.sp\n")
-    for name in ("thold", "tend", "tsample", "maxstep", "level1", "icp2", "icp1", "icp0"):
-        assert f".param {name}=" in text
-    assert det.START_HOLD_S < det.START_END_S
-
-
-def test_deck_starts_from_the_operating_point_and_writes_the_start_probes():
+def test_deck_runs_one_level_and_code_from_the_operating_point():
     deck = det.DECK.read_text().lower()
     tran = [ln for ln in deck.splitlines() if ln.startswith(".tran")]
     assert len(tran) == 1 and "uic" not in tran[0]
@@ -366,143 +463,27 @@ def test_deck_starts_from_the_operating_point_and_writes_the_start_probes():
     assert len(wr) == 1
     for probe in ("i(vforce)", "v(iu_cp)", "i(viu)", "v(vmid)"):
         assert probe in wr[0]
+    sources = {ln.split()[0]: ln for ln in deck.splitlines() if ln.startswith("v")}
+    assert sources["vforce"].split()[3] == "{level}" and sources["vc1"].split()[3] == "{level}"
+    assert sources["vwst"].split()[3] == "{settle}"
+    assert "if v(wst)[0] > 0.5\n  wrdata state.tsv all\nend" in deck
+    # reltol comes from case.inc until the switch, which falls before any window opens
+    options = [ln for ln in deck.splitlines() if ln.startswith(".options")]
+    assert len(options) == 1 and "reltol" not in options[0]
+    control = deck[deck.index(".control"):]
+    assert "stop when time > 0.3n\nrun\noption reltol=3e-4\ndelete all\nresume\n" in control
+    assert 0.3e-9 < det.T_OPEN
+    assert sources["vpes"].split()[3] == "{vdd}"
+    for b in (2, 1, 0):
+        assert sources[f"vc{b}s"].split()[3] == f"{{vdd*icp{b}}}"
 
 
 def test_power_up_deck_writes_the_state_the_guess_needs():
     deck = det.START_DECK.read_text().lower()
     assert ".include start.inc" in deck
     tran = [ln for ln in deck.splitlines() if ln.startswith(".tran")]
-    assert len(tran) == 1 and "uic" in tran[0]
+    assert len(tran) == 1 and "uic" in tran[0] and "interp" in deck
     assert "wrdata state.tsv all" in deck and "wrdata start.tsv i(viu) v(vmid)" in deck
+    assert "{tpump}" in deck and "{tstep2}" in deck and "{level3}" in deck
     # the enable delay starts high, so that the guess has the gate filter's bypass off as at DC
     assert ".ic v(xbias.den)={vdd}" in deck
-
-
-
-
-HOT = {0: ((2, 8e-9),), 2: ((2, 8e-9), (5, 20e-9))}
-
-
-def pwl_value(line, t):
-    """A PWL source line's value at time t."""
-    values = [float(x) for x in line[line.index("pwl(") + 4:line.rindex(")")].split()]
-    return float(np.interp(t, values[0::2], values[1::2]))
-
-
-def test_extra_codes_follow_the_corner():
-    for corner in ("ss_hot", "ff_hot"):
-        extra = det.extra_at(corner)
-        assert {lv: [c for c, _ in x] for lv, x in extra.items()} == {0: [2, 5], 1: [2, 5], 2: [2, 5]}
-        assert all(gap >= 8e-9 for x in extra.values() for _, gap in x)
-    # the slower corner settles longer
-    assert det.extra_at("ss_hot")[2][1][1] > det.extra_at("ff_hot")[2][1][1]
-    for corner in ("tt", "ss_cold", "ff_cold"):
-        assert det.extra_at(corner) == {}
-    assert det.blocks(HOT) == [(3, 0), (3, 1), (3, 2), (2, 0), (2, 2), (5, 2)]
-    # the registers' lowest and highest codes are both there
-    assert min(c for c, _ in det.blocks(HOT)) == 2 and max(c for c, _ in det.blocks(HOT)) == 5
-
-
-def test_plan_with_extra_codes_known_answer():
-    cycles, steps, code_steps, _ = det.plan(HOT)
-    w = det.windows(HOT)
-    assert len(w) == 12
-    assert [x[1] for x in w if x[0] == 0] == [3, 3, 3, 2]
-    assert [x[1] for x in w if x[0] == 1] == [3, 3, 3]
-    assert [x[1] for x in w if x[0] == 2] == [3, 3, 3, 2, 5]
-    for lv in range(3):
-        assert sorted(x[2] for x in w if x[0] == lv and x[1] == 3) == [-10 * PS, 0.0, 10 * PS]
-        assert all(x[2] == 0.0 for x in w if x[0] == lv and x[1] != 3)
-    assert [c for _, c in code_steps] == [2, 3, 2, 5]
-    # code 3 returns with the first level step, in the same gap
-    assert code_steps[1][0] == pytest.approx(steps[0])
-    # no code step inside a window, and each is followed by its clock-free time
-    ref = [e for *_, e in cycles]
-    fb = [e + off for _, _, off, e in cycles]
-    gaps = [8e-9, det.GAP_S, 8e-9, 20e-9]
-    for (t, _), gap in zip(code_steps, gaps):
-        assert not any(a <= t <= b for *_, a, b in w)
-        nxt = min(e for e in ref if e > t)
-        assert nxt - t == pytest.approx(gap - det.STEP_IN_GAP + det.LEAD)
-        assert min(e for e in fb if e > t) >= nxt - 10 * PS - 1e-15
-
-
-def test_code_sources_hold_each_windows_code():
-    text = det.case_include("/x/header.spice", 0.7, HOT)
-    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("V")}
-    for _, code, _, a, b in det.windows(HOT):
-        mid = 0.5 * (a + b)
-        got = sum(int(pwl_value(lines[f"Vc{bit}s"], mid) > 0.35) << bit for bit in (2, 1, 0))
-        assert got == code, (mid, got, code)
-        for bit in (2, 1, 0):
-            assert pwl_value(lines[f"Vc{bit}s"], a) == pwl_value(lines[f"Vc{bit}s"], b)
-    # the run starts at code 3, as its operating point does
-    assert [pwl_value(lines[f"Vc{bit}s"], 0.0) for bit in (2, 1, 0)] == [0.0, 0.7, 0.7]
-
-
-def test_lock_offsets_of_extra_codes_known_answer():
-    # each code's charge scales with its current, (code + 1) units; a slope left unscaled would read
-    # code 2 a third high and code 5 a third low
-    lock = {3: (2.5 * PS, -4.0 * PS, 7.0 * PS), 2: (6.0 * PS, 0.0, 1.0 * PS), 5: (0.0, 0.0, 9.0 * PS)}
-    got = det.lock_offsets(*waveform(lock, extra=HOT), HOT)
-    assert sorted(got) == sorted(det.blocks(HOT))
-    for (code, lv), (x, inside) in got.items():
-        assert x == pytest.approx(lock[code][lv], abs=0.02 * PS), (code, lv)
-        assert inside
-
-
-def test_lock_offsets_of_extra_codes_in_both_orders_and_flagged_far_out():
-    lock = {3: (0.0, 0.0, 0.0), 2: (14.0 * PS, 0.0, -3.0 * PS), 5: (0.0, 0.0, -14.0 * PS)}
-    got = det.lock_offsets(*waveform(lock, extra=HOT), HOT)
-    assert got[2, 0][0] == pytest.approx(14.0 * PS, abs=0.02 * PS) and not got[2, 0][1]
-    assert got[5, 2][0] == pytest.approx(-14.0 * PS, abs=0.02 * PS) and not got[5, 2][1]
-    assert got[2, 2][1]
-    runs = det.blocks(HOT)
-    spe = [[got[b][0] for b in runs], [got[b][0] + 1 * PS for b in runs]]
-    worst = [x[2] for x in det.summary(spe, len(runs))]
-    assert worst[runs.index((2, 0))] == pytest.approx(14.5 + 3 * np.sqrt(0.5))
-    assert worst[runs.index((5, 2))] == pytest.approx(13.5 + 3 * np.sqrt(0.5))
-    assert worst == pytest.approx([x[2] for x in det.summary(spe[::-1], len(runs))])
-
-
-def settling_waveform(tail):
-    """The known-answer waveform of HOT plus tail(time since the step) after every code step."""
-    t, i = waveform((0.0, 0.0, 0.0), extra=HOT)
-    _, steps, code_steps, t_end = det.plan(HOT)
-    grid = np.union1d(t, np.linspace(0.0, t_end, 400001))
-    i = np.interp(grid, t, i)
-    for ts, _ in code_steps:
-        if not any(abs(ts - s) < 1e-15 for s in steps):
-            after = (grid > ts) & (grid < ts + 40e-9)
-            i[after] += tail(grid[after] - ts)
-    return grid, i
-
-
-def test_code_step_tail_known_answer():
-    # 20 nA decaying with 1 ns: what is left in code 2's window 7.5 ns after its step, over code 2's
-    # current (3/4 of code 3's 16 uA)
-    tau, amp = 1e-9, 20e-9
-    got = det.check_code_steps(*settling_waveform(lambda x: amp * np.exp(-x / tau)), HOT)
-    want = amp * tau * np.exp(-7.5e-9 / tau) * (1 - np.exp(-det.TREF / tau)) / (0.75 * ICP)
-    assert got == pytest.approx(want, rel=0.05)
-
-
-def test_code_step_still_settling_fails():
-    # 50 nA decaying with 3.5 ns, as at ss_hot, leaves 1.0 ps in code 2's window after an 8 ns gap
-    with pytest.raises(ValueError, match="step to code 2 .* had not settled"):
-        det.check_code_steps(*settling_waveform(lambda x: 50e-9 * np.exp(-x / 3.5e-9)), HOT)
-    with pytest.raises(ValueError, match="had not settled"):
-        det.check_code_steps(*settling_waveform(lambda x: -50e-9 * np.exp(-x / 3.5e-9)), HOT)
-    # a current still ramping is not a decay: 2 nA a ns held over the window is 0.53 ps
-    with pytest.raises(ValueError, match="had not settled"):
-        det.check_code_steps(*settling_waveform(lambda x: 2e-9 * x / 1e-9), HOT)
-    # a ramp under the floor passes
-    assert det.check_code_steps(*settling_waveform(lambda x: 0.01e-9 * x / 1e-9), HOT) == 0.0
-
-
-def test_lock_offsets_of_one_offset_needs_code_3(monkeypatch):
-    t, i = waveform((0.0, 0.0, 0.0), extra=HOT)
-    # with one offset of its own, code 3 gives no slope for the extra codes to use
-    monkeypatch.setattr(det, "OFFSETS_S", (0.0,))
-    with pytest.raises(ValueError, match="no slope of code 3"):
-        det.lock_offsets(t, i, HOT)
