@@ -1,5 +1,6 @@
 """Akerin detector bench: static phase error over mismatch seeds."""
 
+import importlib.util
 import pathlib
 import sys
 import time
@@ -13,6 +14,11 @@ from akerin import pumpchar, spice  # noqa: E402
 
 DECK = pathlib.Path(__file__).with_name("detector.sp")
 START_DECK = pathlib.Path(__file__).with_name("detector_start.sp")
+
+# the loop bench's reader of ngspice's node files (wrnodev)
+_spec = importlib.util.spec_from_file_location("loop_bench", pathlib.Path(__file__).with_name("loop.py"))
+loop_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop_bench)
 
 N_SEEDS = 30
 SEED0 = 7100
@@ -35,9 +41,9 @@ MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias
 LEAD_SETTLE_S = 0.1e-12
 # Keep the seeds at 100 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold.
 MAX_STEP_S = 100e-12
-# reltol of the operating point and the first 0.3 ns; the deck continues at 3e-4. A settling run's
-# operating point solves at 1e-4 only (4 of 90 failed at 3e-5 at ss_cold and ff_cold), and its 300 ns
-# take out what that leaves.
+# reltol of the operating point and the first 0.3 ns, after which the deck continues at 3e-4. A
+# settling run's operating point solves at 1e-4 only (4 of 90 failed at 3e-5 at ss_cold and ff_cold),
+# and its 300 ns take out what that leaves.
 OP_RELTOL = 3e-5
 SETTLE_OP_RELTOL = 1e-4
 # I_u must lie in this range at t = 0 (4 uA at tt): a beta multiplier in its zero-current state gives nA.
@@ -198,6 +204,11 @@ def settled_state(state, settled, code=CODE):
     return {n: settled[n] if n in nodes else v for n, v in state.items()}
 
 
+def with_solved(state, solved, code=CODE, hold_off=False):
+    """The guess with every node that the operating point solves taken from solved, where it has it."""
+    return {n: solved[n] if n in solved and not held(n, code, hold_off) else v for n, v in state.items()}
+
+
 def guess_lines(state, code=CODE, hold_off=False):
     """.ic lines for the held nodes, .nodeset lines for every other node; vctrl and C1's node are left
     to their sources."""
@@ -210,12 +221,12 @@ def guess_lines(state, code=CODE, hold_off=False):
 def case_include(header, vdd, level, code, offset, state=None, hold_off=False):
     """One run's include: header, the seed's cells, parameters, the clock sources and the guess.
 
-    offset None makes the clock-free settling run, which writes every node at its end.
+    offset None makes the clock-free settling run.
     """
     ref, fb, _, t_end = plan(offset or 0.0)
-    params = {"tend": t_end, "maxstep": MAX_STEP_S, "settle": 0}
+    params = {"tend": t_end, "maxstep": MAX_STEP_S}
     if offset is None:
-        params.update(tend=SETTLE_S, maxstep=SETTLE_STEP_S, settle=1)
+        params.update(tend=SETTLE_S, maxstep=SETTLE_STEP_S)
     params.update(level=level, icp2=(code >> 2) & 1, icp1=(code >> 1) & 1, icp0=code & 1)
     lines = [f".include {header}", ".include cells.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
@@ -336,6 +347,7 @@ class Run(NamedTuple):
     i_u: float      # I_u at t = 0 (A)
     vmid: float     # vmid at t = 0 (V)
     points: int
+    solved: dict    # every node's voltage after the operating point
 
 
 def simulate(deck, name, include, cells):
@@ -350,12 +362,13 @@ def simulate(deck, name, include, cells):
 
 def run_cycle(deck, name, include, cells):
     """One cycle's run."""
-    _, tab = simulate(deck, name, include, cells)
+    folder, tab = simulate(deck, name, include, cells)
     t, i = tab["time"], tab["i(Vforce)"]
     window = [plan(0.0)[2]]
     return Run(float(pumpchar.cycle_charges(t, i, window)[0]), lead_charge(t, i),
                float(pumpchar.cycle_charges(t, tab["v(iu_cp)"], window)[0]) / TREF,
-               float(tab["i(Viu)"][0]), float(tab["v(vmid)"][0]), int(t.size))
+               float(tab["i(Viu)"][0]), float(tab["v(vmid)"][0]), int(t.size),
+               loop_bench.read_state(folder / "op.ic"))
 
 
 def run_settle(deck, name, include, cells):
@@ -363,8 +376,7 @@ def run_settle(deck, name, include, cells):
     folder, tab = simulate(deck, name, include, cells)
     if abs(tab["time"][-1] - SETTLE_S) > 1e-3 * SETTLE_S:
         raise spice.SimError(f"{name}: the settling run ends at {tab['time'][-1]:.3e} s, not {SETTLE_S:.3e} s")
-    state = spice.read_table(folder / "state.tsv")
-    return row_state(state, len(state["time"]) - 1)
+    return loop_bench.read_state(folder / "end.ic")
 
 
 def run_seed(seed, cells, deck, header, vdd, guess, extra=(), settle=False):
@@ -378,9 +390,11 @@ def run_seed(seed, cells, deck, header, vdd, guess, extra=(), settle=False):
         done.append(run_cycle(deck, name, include, cells))
         return done[-1]
 
-    # Bracket code 3's zero with two cycles, then each extra code's at zero offset
+    # Bracket code 3's zero with two cycles, then each extra code's at zero offset. The runs after a
+    # level's first take its solved nodes as their guess, so that a seed's operating point that needs
+    # gmin stepping needs it once a level.
     for j in range(3):
-        slope = None
+        slope, solved = None, None
         for code in (CODE, *extra):
             state = guess[code, j]
             if settle:
@@ -388,10 +402,13 @@ def run_seed(seed, cells, deck, header, vdd, guess, extra=(), settle=False):
                 include = case_include(header, vdd, lv[j], code, None, state, True)
                 state = settled_state(state, run_settle(deck, name, include, cells), code)
                 n_settle += 1
+            if solved:
+                state = with_solved(state, code_state(solved, code, vdd), code, settle)
             first = cycle(code, j, 0.0, state)
             if code == CODE:
+                solved = first.solved
                 side = side_offset(first.q)
-                second = cycle(code, j, side, state)
+                second = cycle(code, j, side, with_solved(state, solved, code, settle))
                 x, inside, slope = lock_offset(first.q, second.q, side)
                 cycles = (first, second)
             else:

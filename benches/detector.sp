@@ -50,9 +50,6 @@ Vforce vctrl 0 {level}
 * Hold C1's node at the same level, as it sits in lock, so that R carries no current through Vforce.
 Vc1   xlpf.nz 0 {level}
 
-* flag of the clock-free settling run, which also writes every node
-Vwst  wst 0 {settle}
-
 * Set chgtol far under its 1e-14 C default: a node here holds about 1e-16 C, so the default lets trap
 * take 10 ps steps through a latch's switching, and the run then stops on "timestep too small".
 * Start from the operating point (no uic). case.inc holds the latches and the parked ring by .ic, guesses
@@ -66,14 +63,15 @@ option numdgt=10
 
 * Continue at reltol 3e-4 once the operating point is found. The operating point needs the tight
 * reltol: at 1e-4 it leaves rx up to 1 uV off, which Crx turns into up to 0.8 aC in the window.
+* Write every node there (op.ic, the guess of the level's other runs) and at the end (end.ic, the
+* settling run's state).
 stop when time > 0.3n
 run
+wrnodev op.ic
 option reltol=3e-4
 delete all
 resume
+wrnodev end.ic
 wrdata charge.tsv i(Vforce) v(iu_cp) i(Viu) v(vmid)
-if v(wst)[0] > 0.5
-  wrdata state.tsv all
-end
 .endc
 .end

@@ -167,12 +167,26 @@ def test_settled_state_takes_the_off_columns_ring_and_nets_only():
 def test_settling_run_is_clock_free_and_writes_its_state():
     lines = det.case_include("/x/header.spice", 0.7, 0.2, 3, None).splitlines()
     assert f".param tend={det.SETTLE_S:.6g}" in lines and f".param maxstep={det.SETTLE_STEP_S:.6g}" in lines
-    assert ".param settle=1" in lines and "Vrs rs 0 0.7" in lines and "Vfs fs 0 0.7" in lines
+    assert "Vrs rs 0 0.7" in lines and "Vfs fs 0 0.7" in lines
     assert f".options reltol={det.SETTLE_OP_RELTOL:.6g}" in lines
     cycle = det.case_include("/x/header.spice", 0.7, 0.2, 3, 0.0).splitlines()
-    assert ".param settle=0" in cycle and ".param maxstep=1e-10" in cycle
+    assert ".param maxstep=1e-10" in cycle
     assert f".options reltol={det.OP_RELTOL:.6g}" in cycle and det.OP_RELTOL < det.SETTLE_OP_RELTOL
     assert det.SETTLE_S > 30 * det.TREF and det.SETTLE_STEP_S <= det.SETTLE_S / 20
+
+
+def test_with_solved_replaces_the_solved_nodes_only():
+    state = {"vbn": 0.28, "xcp.rx": 0.18, "xpfd.au": 0.7, "xvco.r1": 0.03, "xcp.sr4_1": 0.47, "up": 0.0}
+    solved = {n: v + 0.01 for n, v in state.items()} | {"xcp.vpb": 0.31}
+    got = det.with_solved(state, solved, 3, hold_off=False)
+    assert set(got) == set(state)
+    for node in ("vbn", "xcp.rx", "xcp.sr4_1"):
+        assert got[node] == solved[node], node
+    for node in ("xpfd.au", "xvco.r1", "up"):
+        assert got[node] == state[node], node
+    # where the off columns are held, their held voltages stay
+    assert det.with_solved(state, solved, 3, hold_off=True)["xcp.sr4_1"] == state["xcp.sr4_1"]
+    assert det.with_solved(state, {}, 3) == state
 
 
 def test_row_state_keeps_nodes_only():
@@ -465,13 +479,12 @@ def test_deck_runs_one_level_and_code_from_the_operating_point():
         assert probe in wr[0]
     sources = {ln.split()[0]: ln for ln in deck.splitlines() if ln.startswith("v")}
     assert sources["vforce"].split()[3] == "{level}" and sources["vc1"].split()[3] == "{level}"
-    assert sources["vwst"].split()[3] == "{settle}"
-    assert "if v(wst)[0] > 0.5\n  wrdata state.tsv all\nend" in deck
     # reltol comes from case.inc until the switch, which falls before any window opens
     options = [ln for ln in deck.splitlines() if ln.startswith(".options")]
     assert len(options) == 1 and "reltol" not in options[0]
     control = deck[deck.index(".control"):]
-    assert "stop when time > 0.3n\nrun\noption reltol=3e-4\ndelete all\nresume\n" in control
+    assert ("stop when time > 0.3n\nrun\nwrnodev op.ic\noption reltol=3e-4\ndelete all\nresume\n"
+            "wrnodev end.ic\n") in control
     assert 0.3e-9 < det.T_OPEN
     assert sources["vpes"].split()[3] == "{vdd}"
     for b in (2, 1, 0):
