@@ -41,11 +41,12 @@ MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias
 LEAD_SETTLE_S = 0.1e-12
 # Keep the seeds at 100 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold.
 MAX_STEP_S = 100e-12
-# reltol of the operating point and the first 0.3 ns, after which the deck continues at 3e-4. A
-# settling run's operating point solves at 1e-4 only (4 of 90 failed at 3e-5 at ss_cold and ff_cold),
-# and its 300 ns take out what that leaves.
+# reltol of the operating point and the first 0.3 ns, after which the deck continues at 3e-4. Where the
+# off columns are held, 4 of 90 settling runs failed at 3e-5 (ss_cold and ff_cold). Those operating
+# points solve at 1e-4, and the cycles there start from a settled state that leaves Newton nothing to
+# correct.
 OP_RELTOL = 3e-5
-SETTLE_OP_RELTOL = 1e-4
+HELD_OP_RELTOL = 1e-4
 # I_u must lie in this range at t = 0 (4 uA at tt): a beta multiplier in its zero-current state gives nA.
 IU_RANGE_A = (2e-6, 8e-6)
 SETTLE_V = 2e-3       # iu_cp's window means may differ by this much over a seed's runs
@@ -67,12 +68,15 @@ HELD_BLOCKS = ("xpfd",)
 HELD_VCO = tuple(f"xvco.{n}{k}" for n in ("r", "sp", "sn") for k in range(1, 6)) + (
     "xvco.ckb", "xvco.enb", "xvco.pd", "xvco.bk0", "xvco.bk1", "xvco.bk2")
 HELD_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "ck")
-# Newton does not solve the inner nodes of the pump's off columns at -40 C. There the operating point
-# holds them too, and a clock-free run of SETTLE_S with a SETTLE_STEP_S ceiling first settles the seed's
-# own voltages of these nodes, the ring and the held nets, which the cycles then start from. Held at
-# the nominal voltages instead, their release reaches vctrl for several ns (up to 6 aC a window at
-# ss_cold and ff_cold, 0.5 ps). They settle over hundreds of ns: after 20, 100 and 300 ns the current
-# into vctrl still moves by -0.28, -0.03 and +0.004 nA (seed 7100 at ss_cold, vmid).
+# Newton does not solve the inner nodes of the pump's off columns at -40 C, and with them held it did
+# not converge for 2 of 90 cycles while the VCO's amplifier was solved (seed 7116 at ss_cold and 7124 at
+# ff_cold, 0.45 V). There the operating point holds these nodes and the whole VCO,
+# and a clock-free run of SETTLE_S with a SETTLE_STEP_S ceiling first settles every node but the
+# latches with the seed's own mismatch. The cycles hold those nodes at its end and take the rest from
+# it as their guess. Held at the nominal voltages instead, the off columns' release reaches vctrl for
+# several ns (up to 6 aC a window at ss_cold and ff_cold, 0.5 ps). They settle over hundreds of ns:
+# after 20, 100 and 300 ns the current into vctrl still moves by -0.28, -0.03 and +0.004 nA (seed 7100
+# at ss_cold, vmid).
 SETTLE_BELOW_C = 0.0
 SETTLE_S = 300e-9
 SETTLE_STEP_S = 10e-9
@@ -190,14 +194,15 @@ def off_inner(code):
 
 
 def held(node, code=CODE, hold_off=False):
-    """Whether the operating point holds this node."""
+    """Whether the operating point holds this node. Where it holds the off columns it holds the whole
+    VCO too."""
     return (node.split(".")[0] in HELD_BLOCKS or node in HELD_VCO or node in HELD_NETS
-            or (hold_off and node in off_inner(code)))
+            or (hold_off and (node in off_inner(code) or node.startswith("xvco."))))
 
 
 def settled_state(state, settled, code=CODE):
-    """The guess with the off columns, the ring and the held nets at a settling run's final voltages."""
-    nodes = off_inner(code) | set(HELD_VCO) | set(HELD_NETS)
+    """The guess with every node at a settling run's final voltage but the detector's latches."""
+    nodes = {n for n in state if n.split(".")[0] not in HELD_BLOCKS}
     missing = sorted(n for n in nodes if n in state and n not in settled)
     if missing:
         raise spice.SimError(f"the settling run's state has no node {', '.join(missing)}")
@@ -213,8 +218,9 @@ def guess_lines(state, code=CODE, hold_off=False):
     """.ic lines for the held nodes, .nodeset lines for every other node; vctrl and C1's node are left
     to their sources."""
     free = {n: v for n, v in state.items() if n not in ("vctrl", "xlpf.nz")}
-    lines = [f".nodeset v({n})={v:.6g}" for n, v in sorted(free.items()) if not held(n, code, hold_off)]
-    lines += [f".ic v({n})={v:.6g}" for n, v in sorted(free.items()) if held(n, code, hold_off)]
+    hold = {n for n in free if held(n, code, hold_off)}
+    lines = [f".nodeset v({n})={v:.6g}" for n, v in sorted(free.items()) if n not in hold]
+    lines += [f".ic v({n})={v:.6g}" for n, v in sorted(free.items()) if n in hold]
     return lines
 
 
@@ -230,7 +236,7 @@ def case_include(header, vdd, level, code, offset, state=None, hold_off=False):
     params.update(level=level, icp2=(code >> 2) & 1, icp1=(code >> 1) & 1, icp0=code & 1)
     lines = [f".include {header}", ".include cells.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
-    lines.append(f".options reltol={SETTLE_OP_RELTOL if offset is None else OP_RELTOL:.6g}")
+    lines.append(f".options reltol={HELD_OP_RELTOL if hold_off else OP_RELTOL:.6g}")
     if offset is None:
         lines += [f"Vrs rs 0 {vdd:.6g}", f"Vfs fs 0 {vdd:.6g}"]
     else:

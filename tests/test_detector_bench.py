@@ -67,7 +67,8 @@ def source_lines(text):
 def test_case_include_has_one_cycle_at_the_offset_and_the_code():
     text = det.case_include("/x/header.spice", 0.7, 0.45, 5, 10 * PS)
     assert text.startswith(".include /x/header.spice\n.include cells.sp\n")
-    for line in (".param level=0.45", ".param icp2=1", ".param icp1=0", ".param icp0=1", ".param maxstep=1e-10"):
+    for line in (".param level=0.45", ".param icp2=1", ".param icp1=0", ".param icp0=1",
+                 ".param maxstep=1e-10"):
         assert line in text.splitlines(), line
     lines = source_lines(text)
     ref, fb = source_falls(lines["Vrs"]), source_falls(lines["Vfs"])
@@ -123,11 +124,12 @@ def test_held_nodes_are_the_latches_ring_and_off_columns_where_they_settle():
     for node in HELD:
         assert det.held(node, 3, hold_off=True), node
     for node in SOLVED:
-        assert not det.held(node, 3, hold_off=True), node
+        assert not det.held(node, 3, hold_off=False), node
     # the VCO's amplifier is solved, its ring held
-    assert not det.held("xvco.tn") and det.held("xvco.sn5") and det.held("xvco.pd")
-    # the off columns are held only where they settle first
+    assert not det.held("xvco.tn") and not det.held("xvco.g") and det.held("xvco.sn5") and det.held("xvco.pd")
+    # the off columns are held only where they settle first, and with them the whole VCO
     assert not det.held("xcp.sr4_1", 3) and det.held("xcp.sr4_1", 3, hold_off=True)
+    assert det.held("xvco.g", 3, hold_off=True) and not det.held("vbn", 3, hold_off=True)
     assert not det.held("xcp.sr4_1", 7, hold_off=True)
     assert det.held("xcp.sr2_1", 5, hold_off=True) and not det.held("xcp.sr4_1", 5, hold_off=True)
 
@@ -139,7 +141,8 @@ def test_only_the_cold_corners_settle_first():
 
 def test_guess_lines_hold_some_nodes_and_leave_vctrl_to_its_source():
     state = {n: 0.01 * k for k, n in enumerate(HELD + SOLVED + ["vctrl", "xlpf.nz"])}
-    for hold_off, n_held in ((True, len(HELD)), (False, len(HELD) - 2)):
+    # the off columns' two nodes are held only where they settle first, and the amplifier's g with them
+    for hold_off, n_held in ((True, len(HELD) + 1), (False, len(HELD) - 2)):
         lines = det.guess_lines(state, 3, hold_off)
         ic = [ln for ln in lines if ln.startswith(".ic ")]
         assert len(ic) == n_held and len(lines) == len(HELD) + len(SOLVED)
@@ -148,18 +151,17 @@ def test_guess_lines_hold_some_nodes_and_leave_vctrl_to_its_source():
     assert all(ln in text.splitlines() for ln in det.guess_lines(state, 3, True))
 
 
-def test_settled_state_takes_the_off_columns_ring_and_nets_only():
-    state = {"xcp.sr4_1": 0.47, "xcp.sk7_3": 0.28, "xcp.sr1_1": 0.65, "xvco.r2": 0.03, "xvco.g": 0.61,
-             "ck": 0.0, "up": 0.0, "xpfd.uq1": 0.61, "vbn": 0.30}
-    settled = {n: v + 0.01 for n, v in state.items()}
+def test_settled_state_takes_every_node_but_the_latches():
+    state = {"xcp.sr4_1": 0.47, "xcp.sr1_1": 0.65, "xvco.r2": 0.03, "xvco.g": 0.61, "ck": 0.0, "vbn": 0.30,
+             "xpfd.uq1": 0.61, "xpfd.au": 0.70}
+    settled = {n: v + 0.01 for n, v in state.items()} | {"xcp.rx": 0.18}
     got = det.settled_state(state, settled, 3)
-    for node in ("xcp.sr4_1", "xcp.sk7_3", "xvco.r2", "ck", "up"):
+    assert set(got) == set(state)
+    for node in ("xcp.sr4_1", "xcp.sr1_1", "xvco.r2", "xvco.g", "ck", "vbn"):
         assert got[node] == settled[node], node
-    # an on column, the VCO's amplifier, the latches and the bias keep the guess
-    for node in ("xcp.sr1_1", "xvco.g", "xpfd.uq1", "vbn"):
+    # the latches keep the nominal state after a cycle, as in lock
+    for node in ("xpfd.uq1", "xpfd.au"):
         assert got[node] == state[node], node
-    # code 2 turns column 1 off: its nodes settle too
-    assert det.settled_state(state, settled, 2)["xcp.sr1_1"] == settled["xcp.sr1_1"]
     with pytest.raises(spice.SimError, match="xvco.r2"):
         det.settled_state(state, {n: v for n, v in settled.items() if n != "xvco.r2"}, 3)
 
@@ -168,10 +170,20 @@ def test_settling_run_is_clock_free_and_writes_its_state():
     lines = det.case_include("/x/header.spice", 0.7, 0.2, 3, None).splitlines()
     assert f".param tend={det.SETTLE_S:.6g}" in lines and f".param maxstep={det.SETTLE_STEP_S:.6g}" in lines
     assert "Vrs rs 0 0.7" in lines and "Vfs fs 0 0.7" in lines
-    assert f".options reltol={det.SETTLE_OP_RELTOL:.6g}" in lines
     cycle = det.case_include("/x/header.spice", 0.7, 0.2, 3, 0.0).splitlines()
     assert ".param maxstep=1e-10" in cycle
-    assert f".options reltol={det.OP_RELTOL:.6g}" in cycle and det.OP_RELTOL < det.SETTLE_OP_RELTOL
+    # the operating point solves tighter where the off columns are solved too
+    assert f".options reltol={det.OP_RELTOL:.6g}" in cycle and det.OP_RELTOL < det.HELD_OP_RELTOL
+    for offset in (None, 0.0):
+        held_off = det.case_include("/x/header.spice", 0.7, 0.2, 3, offset, None, True).splitlines()
+        assert f".options reltol={det.HELD_OP_RELTOL:.6g}" in held_off
+    # where the off columns are held the VCO's amplifier is held too; elsewhere it is solved
+    state = {"xvco.g": 0.61, "xvco.r1": 0.03, "xcp.sr4_1": 0.47, "vbn": 0.28}
+    settle = det.case_include("/x/header.spice", 0.7, 0.2, 3, None, state, True).splitlines()
+    assert ".ic v(xvco.g)=0.61" in settle and ".ic v(xcp.sr4_1)=0.47" in settle
+    assert ".nodeset v(vbn)=0.28" in settle
+    cycle = det.case_include("/x/header.spice", 0.7, 0.2, 3, 0.0, state).splitlines()
+    assert ".nodeset v(xvco.g)=0.61" in cycle and ".ic v(xvco.r1)=0.03" in cycle
     assert det.SETTLE_S > 30 * det.TREF and det.SETTLE_STEP_S <= det.SETTLE_S / 20
 
 
@@ -338,7 +350,8 @@ def test_lead_check_fails_on_a_start_still_moving():
         with pytest.raises(ValueError, match="start had not settled at 0.2 V"):
             det.check_lead(det.lead_charge(*release(lambda x: amp + 0 * x)), ICP, "at 0.2 V")
     # a release gone within the lead passes; 0.3 nA at 16 uA is 0.06 ps
-    assert det.check_lead(det.lead_charge(*release(lambda x: 50e-9 * np.exp(-x / (0.02 * NS)))), ICP, "") < 1e-15
+    fast = det.lead_charge(*release(lambda x: 50e-9 * np.exp(-x / (0.02 * NS))))
+    assert det.check_lead(fast, ICP, "") < 1e-15
     got = det.check_lead(det.lead_charge(*release(lambda x: 0.3e-9 + 0 * x)), ICP, "")
     assert got == pytest.approx(0.3e-9 * det.TREF / ICP, rel=1e-3)
 
