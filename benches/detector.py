@@ -41,10 +41,10 @@ MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias
 LEAD_SETTLE_S = 0.1e-12
 # Keep the seeds at 100 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold.
 MAX_STEP_S = 100e-12
-# reltol of the operating point and the first 0.3 ns, after which the deck continues at 3e-4. Where the
-# off columns are held, 4 of 90 settling runs failed at 3e-5 (ss_cold and ff_cold). Those operating
-# points solve at 1e-4, and the cycles there start from a settled state that leaves Newton nothing to
-# correct.
+# reltol of the operating point and the first 0.3 ns, after which a cycle continues at CYCLE_RELTOL.
+# Where the off columns are held, 4 of 90 settling runs failed at 3e-5 (ss_cold and ff_cold). Those
+# operating points solve at 1e-4, and the cycles there start from a settled state that leaves Newton
+# nothing to correct.
 OP_RELTOL = 3e-5
 HELD_OP_RELTOL = 1e-4
 # I_u must lie in this range at t = 0 (4 uA at tt): a beta multiplier in its zero-current state gives nA.
@@ -80,6 +80,11 @@ HELD_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "ck")
 SETTLE_BELOW_C = 0.0
 SETTLE_S = 300e-9
 SETTLE_STEP_S = 10e-9
+# The settling run takes gear at trtol 1 and stays at its operating point's reltol throughout. Seed 7122
+# at ss_cold stalled on node en a few ns after the held nodes' release with trap (at trtol 7 or 1, and
+# at a 1 ns ceiling) and with gear that loosens to 3e-4 or keeps trtol 7; with these it runs through.
+SETTLE_TRTOL = 1
+CYCLE_RELTOL = 3e-4    # a cycle's reltol after its first 0.3 ns
 
 
 def levels(vdd):
@@ -238,8 +243,12 @@ def case_include(header, vdd, level, code, offset, state=None, hold_off=False):
     lines += [f".param {k}={v:.6g}" for k, v in params.items()]
     lines.append(f".options reltol={HELD_OP_RELTOL if hold_off else OP_RELTOL:.6g}")
     if offset is None:
+        lines.append(f".options method=gear maxord=2 trtol={SETTLE_TRTOL:g}")
+        lines.append(f".csparam reltol_run={HELD_OP_RELTOL:.6g}")
         lines += [f"Vrs rs 0 {vdd:.6g}", f"Vfs fs 0 {vdd:.6g}"]
     else:
+        lines.append(".options method=trap")
+        lines.append(f".csparam reltol_run={CYCLE_RELTOL:.6g}")
         lines.append(pumpchar.clock_source("Vrs", "rs", [ref], TREF, vdd))
         lines.append(pumpchar.clock_source("Vfs", "fs", [fb], TREF, vdd))
     lines += guess_lines(state, code, hold_off) if state else []

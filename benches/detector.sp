@@ -53,22 +53,23 @@ Vc1   xlpf.nz 0 {level}
 * Set chgtol far under its 1e-14 C default: a node here holds about 1e-16 C, so the default lets trap
 * take 10 ps steps through a latch's switching, and the run then stops on "timestep too small".
 * Start from the operating point (no uic). case.inc holds the latches and the parked ring by .ic, guesses
-* the rest by .nodeset and sets reltol for the operating point and the first 0.3 ns.
-.options method=trap chgtol=1e-16
+* the rest by .nodeset, sets reltol for the operating point and the first 0.3 ns and the run's reltol
+* after them (reltol_run), and sets the method: trap for a cycle, gear for the clock-free settling run.
+.options chgtol=1e-16
 .tran 100p {tend} 0 {maxstep}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Continue at reltol 3e-4 once the operating point is found. The operating point needs the tight
-* reltol: at 1e-4 it leaves rx up to 1 uV off, which Crx turns into up to 0.8 aC in the window.
-* Write every node there (op.ic, the guess of the level's other runs) and at the end (end.ic, the
-* settling run's state).
+* Continue at reltol_run (3e-4 for a cycle) once the operating point is found. The operating point
+* needs the tight reltol: at 1e-4 it leaves rx up to 1 uV off, which Crx turns into up to 0.8 aC in
+* the window. Write every node there (op.ic, the guess of the level's other runs) and at the end
+* (end.ic, the settling run's state).
 stop when time > 0.3n
 run
 wrnodev op.ic
-option reltol=3e-4
+option reltol=$&reltol_run
 delete all
 resume
 wrnodev end.ic

@@ -181,30 +181,45 @@ Bias and pump at code 3, up held on and then dn held on, vctrl forced, 10 ns a l
 The detector bench runs the detector, the pump, the filter with its hold gate, the bias with vmid and
 the VCO's input, with vctrl held at each level. It reads the zero-charge offset of fb against ref at
 each level over 30 seeds of 12 mV delvtrand on every transistor of the five blocks (seeds 7100 to
-7129). Code 3 runs at every corner with three offsets a level.
+7129). Every cycle is a run of its own from its own operating point, with pump_en high. Code 3 runs
+one cycle at 0 ps and one at 10 ps toward the zero at every level, and the zero is read between them.
+At ss_hot and ff_hot, where the off columns leak most, codes 2 and 5 (the lowest and highest the
+registers accept) run one cycle at 0 ps at every level, read against code 3's slope at the same level
+scaled by the code's current.
 
-At ss_hot and ff_hot, where the off columns leak most, the same run also steps to code 2 and code 5,
-the lowest and highest codes the registers accept: code 2 at 0.20 V and 0.45 V, code 5 at 0.45 V. Each
-takes one cycle at zero offset after a clock-free code step (8 ns at ff_hot, 13 and 22 ns at ss_hot,
-where the replica loop recovers slowest). Its offset is that cycle's charge over code 3's slope at the
-same level, scaled by the code's current. A seed fails if what is left of a code step's decay could
-move its offset by more than 0.5 ps.
+Each seed's operating points take their guess from one nominal power-up a corner, and the first
+operating point of a level guesses that level's other runs. The operating point holds the detector's
+latches and the parked ring and solves everything else at reltol 3e-5, because at 1e-4 it leaves the
+replica loop up to 1 µV off, which Crx turns into up to 0.8 aC in the window. The cycle then runs at
+reltol 3e-4. At −40 °C Newton does not solve the pump's off columns, so a 300 ns clock-free run
+first settles each seed's off columns, ring and held nets, and the cycles hold those at its end. That
+run takes gear at trtol 1 and stays at reltol 1e-4: with trap, or with gear loosened to 3e-4, seed
+7122 stalled at ss_cold a few ns after the held nodes' release.
 
-Each row is a `signoff sim signoff/akerin.toml detector --corner C` run (schematic).
+Against the earlier bench, which stepped the levels and codes inside one transient a seed at the
+default tolerances, every mean, σ and |mean| + 3σ moved by at most 0.14 ps at tt and 0.38 ps at
+ss_hot. The worst figure moved from 15.8 to 15.64 ps at ss_cold and from 9.9 to 9.99 ps at ff_cold
+(the earlier figures from the clean-clone CI run of commit 56efabc). Each change is under a tenth of
+its margin to 30 ps.
+
+Each row is a `signoff sim signoff/akerin.toml detector --corner C` run of this bench (schematic), the
+five corners side by side on one machine.
 
 | corner | code | vctrl (V) | mean (ps) | σ (ps) | \|mean\| + 3σ (ps) |
 |---|---|---|---|---|---|
-| tt | 3 | 0.20 / 0.326 / 0.45 | +0.69 / +0.90 / +1.60 | 3.67 / 3.37 / 3.49 | 11.69 / 11.01 / 12.08 |
-| ss_cold | 3 | 0.20 / 0.309 / 0.45 | +1.32 / +1.39 / +1.90 | 4.62 / 4.53 / 4.95 | 15.19 / 14.97 / 16.74 |
-| ff_hot | 3 | 0.20 / 0.342 / 0.45 | −1.42 / +0.28 / +0.93 | 2.87 / 2.51 / 2.63 | 10.04 / 7.81 / 8.80 |
-| ff_hot | 2 | 0.20 / 0.45 | −1.73 / +0.79 | 3.15 / 2.74 | 11.17 / 9.01 |
-| ff_hot | 5 | 0.45 | +1.26 | 2.34 | 8.29 |
-| ss_hot | 3 | 0.20 / 0.309 / 0.45 | −0.18 / +1.08 / +3.08 | 4.34 / 3.82 / 4.31 | 13.21 / 12.54 / 16.02 |
-| ss_hot | 2 | 0.20 / 0.45 | −0.57 / +2.79 | 4.62 / 4.88 | 14.44 / 17.42 |
-| ss_hot | 5 | 0.45 | +4.32 | 3.62 | 15.18 |
+| tt | 3 | 0.20 / 0.326 / 0.45 | +0.05 / +1.24 / +2.00 | 3.67 / 3.34 / 3.26 | 11.05 / 11.26 / 11.77 |
+| ss_cold | 3 | 0.20 / 0.309 / 0.45 | +0.67 / +1.84 / +2.78 | 4.86 / 4.44 / 4.29 | 15.25 / 15.16 / 15.64 |
+| ff_hot | 3 | 0.20 / 0.342 / 0.45 | −1.78 / +0.34 / +1.08 | 2.70 / 2.46 / 2.41 | 9.88 / 7.71 / 8.30 |
+| ff_hot | 2 | 0.20 / 0.342 / 0.45 | −2.18 / +0.02 / +0.95 | 2.71 / 2.31 / 2.39 | 10.30 / 6.96 / 8.12 |
+| ff_hot | 5 | 0.20 / 0.342 / 0.45 | −1.85 / +0.64 / +1.23 | 2.24 / 2.03 / 1.97 | 8.58 / 6.72 / 7.14 |
+| ff_cold | 3 | 0.20 / 0.342 / 0.45 | +0.35 / +0.91 / +1.15 | 3.21 / 2.97 / 2.95 | 9.99 / 9.82 / 9.99 |
+| ss_hot | 3 | 0.20 / 0.309 / 0.45 | −0.83 / +1.37 / +3.20 | 4.01 / 3.63 / 3.73 | 12.85 / 12.26 / 14.38 |
+| ss_hot | 2 | 0.20 / 0.309 / 0.45 | −1.48 / +0.99 / +3.21 | 3.99 / 3.44 / 4.00 | 13.44 / 11.31 / 15.20 |
+| ss_hot | 5 | 0.20 / 0.309 / 0.45 | −0.88 / +1.69 / +3.86 | 3.22 / 3.01 / 2.77 | 10.56 / 10.72 / 12.16 |
 
-What is left of a code step's decay moves an offset by at most 0.10 ps at ff_hot and 0.40 ps at
-ss_hot. The README's results give the worst figure of every corner from CI.
+A seed fails if the current's drift before its window could move its offset by more than 0.1 ps; the
+largest such move in these runs was 0.070 ps (ss_hot). The README's results give the worst figure of
+every corner from CI.
 
 ### Dump node at code 7
 
@@ -265,6 +280,4 @@ At tt and code 3 the pump draws, by design, about 0.19 mW. It is not measured on
 - The tables above are from runs at single corners while designing. CI runs the hold, detector and
   pump benches at every corner.
 - The detector's flops are single instances, and the pump's arrays carry most of the mismatch.
-- The detector bench runs code 5 at 0.45 V only. At 0.20 V its code step needs 15 ns to settle, which
-  the hot corners' allowance does not hold.
 - The pump's noise with the replica amplifier (its current into vpb) is not in the noise budget yet.
