@@ -172,6 +172,12 @@ def test_settling_run_is_clock_free_and_writes_its_state():
     assert "Vrs rs 0 0.7" in lines and "Vfs fs 0 0.7" in lines
     cycle = det.case_include("/x/header.spice", 0.7, 0.2, 3, 0.0).splitlines()
     assert ".param maxstep=1e-10" in cycle
+    # the settling run at gear, trtol 1 and its operating point's reltol throughout; a cycle at trap,
+    # loosened to 3e-4 after its operating point
+    assert f".options method=gear maxord=2 trtol={det.SETTLE_TRTOL:g}" in lines and det.SETTLE_TRTOL == 1
+    assert f".csparam reltol_run={det.HELD_OP_RELTOL:.6g}" in lines
+    assert ".options method=trap" in cycle and ".csparam reltol_run=0.0003" in cycle
+    assert not any("gear" in ln for ln in cycle) and not any("trap" in ln for ln in lines)
     # the operating point solves tighter where the off columns are solved too
     assert f".options reltol={det.OP_RELTOL:.6g}" in cycle and det.OP_RELTOL < det.HELD_OP_RELTOL
     for offset in (None, 0.0):
@@ -496,8 +502,10 @@ def test_deck_runs_one_level_and_code_from_the_operating_point():
     options = [ln for ln in deck.splitlines() if ln.startswith(".options")]
     assert len(options) == 1 and "reltol" not in options[0]
     control = deck[deck.index(".control"):]
-    assert ("stop when time > 0.3n\nrun\nwrnodev op.ic\noption reltol=3e-4\ndelete all\nresume\n"
+    assert ("stop when time > 0.3n\nrun\nwrnodev op.ic\noption reltol=$&reltol_run\ndelete all\nresume\n"
             "wrnodev end.ic\n") in control
+    # the method comes from case.inc too
+    assert "method" not in options[0]
     assert 0.3e-9 < det.T_OPEN
     assert sources["vpes"].split()[3] == "{vdd}"
     for b in (2, 1, 0):
