@@ -32,12 +32,17 @@ STEADY_V = 0.02                # a node moving less over the settling run's last
 MAX_STEP_S = 1.5e-12
 KICKS = 20
 KICK_SPACING = 3.618           # periods between kicks: the fraction walks the kicks through the cycle
-KICK_Q = 1.0e-15               # charge of one kick (C), alternating in sign
+# The kick and the control steps grow with the ring's node capacitance and the chain's current, so
+# that they move the nodes by as much as they did at a third of the current.
+KICK_Q = 3.0e-15               # charge of one kick (C), alternating in sign
 KICK_WIDTH_S = 2e-12
 DRIFT_DEGREE = 6
-INJECT_A = 3.0e-6              # current stepped into iu_vco, then into pd, for df/dV
+INJECT_A = 9.0e-6              # current stepped into iu_vco, then into pd, for df/dV
 INJECT_SETTLE_S = 1.0e-9
 INJECT_WINDOW_S = 1.0e-9
+# With no kicks the base window opens this long after the restart's two periods: at 1 ns iu_vco was
+# still drifting there, 0.16 mV against the iu step's 0.78 mV (ff_cold, N = 15).
+CHAIN_SETTLE_S = 6.0e-9
 MIN_STEP_V = 1e-4              # a control step must move its node by more than this
 RETURN_FRACTION = 0.2          # share of the iu step that iu_vco may keep in the pd window
 PHASES = 20                    # bias points of the cycle for .noise
@@ -246,7 +251,7 @@ def settled(tab, nodes):
 def ring_case(header, netlist, probe, vctrl, band, period, state, kicks=KICKS):
     """case.inc of the ring bench (RING_DECK): one transient from the settled state, kicks charge kicks
     into r1, then current steps into iu_vco and pd. With no kicks the base window follows the restart
-    after INJECT_SETTLE_S. Returns (text, kick times, step windows)."""
+    after CHAIN_SETTLE_S. Returns (text, kick times, step windows)."""
     if not state:
         raise spice.SimError("the ring bench restarts from a settled state, and none was given")
     count = kicks
@@ -258,7 +263,7 @@ def ring_case(header, netlist, probe, vctrl, band, period, state, kicks=KICKS):
     if count:
         t_i = kicks[-1] + 2 * period + INJECT_WINDOW_S
     else:
-        t_i = RESTART_S + 2 * period + INJECT_SETTLE_S + INJECT_WINDOW_S
+        t_i = RESTART_S + 2 * period + CHAIN_SETTLE_S + INJECT_WINDOW_S
     win = {"base": (t_i - INJECT_WINDOW_S, t_i)}
     t_iu = t_i + 50e-12
     win["iu"] = (t_iu + INJECT_SETTLE_S, t_iu + INJECT_SETTLE_S + INJECT_WINDOW_S)

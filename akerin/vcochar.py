@@ -39,9 +39,9 @@ POWERUP_RAMP_S = 2e-9
 POWERUP_TAIL_S = 30e-9  # the bias must be flat over this last stretch of the power-up
 BIAS_DRIFT_I0 = 1e-3    # relative change of I0 over the tail (under 1e-4 at every corner)
 BIAS_DRIFT_VMID = 0.5e-3  # change of vmid over the tail (V; 10 uV at most)
-# I0 (88 uA at tt) within a factor of 2: the zero-current state gives nA
-I0_MIN_A = 44e-6
-I0_MAX_A = 176e-6
+# I0 (264 uA at tt) within a factor of 2: the zero-current state gives nA
+I0_MIN_A = 132e-6
+I0_MAX_A = 528e-6
 # The ring table's operating point holds every node where the power-up left it except these and the
 # VCO's internal nodes, which it solves with en = 1. The ring stays held where the power-up parked it:
 # held at exact rails instead, r5 sat at exactly 0 V under an off Nxr, and the kit's model gave a

@@ -40,7 +40,7 @@ Cwfb fb 0 20f
 * bias, detector and pump
 xbias vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
 * the VCO's input diode as iu_vco's load
-Nvd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=8
+Nvd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=24
 xpfd vdd 0 ref fb pump_en up upb dn dnb akerin_pfd
 xcp vdd 0 up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl akerin_cp
 Vctrl vctrl 0 {vmid}

@@ -18,7 +18,7 @@ Cwholdb holdb 0 20f
 xbias vdd 0 en hold vbn vbp iu_cp iu_vco vmid_b akerin_bias
 * the pump's and the VCO's input diodes as the bias outputs' loads
 Ncpd iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4
-Nvd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=8
+Nvd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=24
 
 * ammeter between the vmid buffer and the hold gate
 Vm vmid_b vmid 0

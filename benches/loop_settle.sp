@@ -34,7 +34,7 @@ xb vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
 xp vdd 0 ref fb pump_en up upb dn dnb akerin_pfd
 xc vdd 0 up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl akerin_cp
 * the VCO's input diode as iu_vco's load
-Nvcd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=16
+Nvcd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=48
 
 * Write every saved vector: the .save lines in case.inc name the probes.
 .options method=trap

@@ -26,7 +26,7 @@ Viu   iub iu_cp 0
 xcp   vdd 0 up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl akerin_cp
 
 * the VCO's input diode as iu_vco sees it
-Nvcd  iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=16
+Nvcd  iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=48
 
 * vctrl held at the lock level: the source carries the pump's output current
 Vfix  vctrl 0 {vlock} ac 1

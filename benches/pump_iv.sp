@@ -38,7 +38,7 @@ xbias vdd 0 en hold vbn vbp iu_cp iu_vco vmid akerin_bias
 xcp vdd 0 up upb dn dnb icp2 icp1 icp0 vbn iu_cp vctrl akerin_cp
 
 * the VCO's input diode as iu_vco sees it
-Nvcd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=16
+Nvcd iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=48
 
 * vctrl is forced by Vvc in case.inc, whose current is the pump's output current
 

@@ -96,12 +96,12 @@ Npcpb  iu_cp gf scp vdd pmos_lvt l=40n nfin=1
 Npcpc  iu_cp gf scp vdd pmos_lvt l=40n nfin=1
 Npcpd  iu_cp gf scp vdd pmos_lvt l=40n nfin=1
 
-* I0 mirror, 22 I_u
-Rsvc   vdd svc {909*rspread}
-Npvca  iu_vco gf svc vdd pmos_lvt l=40n nfin=22
-Npvcb  iu_vco gf svc vdd pmos_lvt l=40n nfin=22
-Npvcc  iu_vco gf svc vdd pmos_lvt l=40n nfin=22
-Npvcd  iu_vco gf svc vdd pmos_lvt l=40n nfin=22
+* I0 mirror, 66 I_u
+Rsvc   vdd svc {303*rspread}
+Npvca  iu_vco gf svc vdd pmos_lvt l=40n nfin=66
+Npvcb  iu_vco gf svc vdd pmos_lvt l=40n nfin=66
+Npvcc  iu_vco gf svc vdd pmos_lvt l=40n nfin=66
+Npvcd  iu_vco gf svc vdd pmos_lvt l=40n nfin=66
 
 * vmid sink mirror, from gr
 Rsbf   vdd sbf {20k*rspread}

@@ -14,10 +14,10 @@ Vmcp iu_cp dcp 0
 Ndcp dcp dcp 0 0 nmos_lvt l=40n nfin=4
 * I0 alone into the VCO's diode
 Vmvc iu_vco dvc 0
-Ndvc dvc dvc 0 0 nmos_lvt l=40n nfin=44
+Ndvc dvc dvc 0 0 nmos_lvt l=40n nfin=132
 * V0 probe, the VCO's Rdeg at the corner's spread
 Fv0 0 nv0 Vmvc 1
-Rv0 nv0 0 {1.709k*rspread}
+Rv0 nv0 0 {569.7*rspread}
 * tail gates, 12 fins on vbn and 4 on vbp
 Ntl1 tl1 vbn 0 0 nmos_lvt l=40n nfin=12
 Vtl1 vdd tl1 0

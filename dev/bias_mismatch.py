@@ -45,7 +45,7 @@ def deck(hdr, block_text):
         subs.append(text)
         rows += [f"xb{s} vdd 0 en en vbn{s} vbp{s} cp{s} vc{s} vmid{s} akerin_bias_s{s}",
                  f"Vcp{s} cp{s} dcp{s} 0", f"Ndcp{s} dcp{s} dcp{s} 0 0 nmos_lvt l=40n nfin=4",
-                 f"Vvc{s} vc{s} dvc{s} 0", f"Ndvc{s} dvc{s} dvc{s} 0 0 nmos_lvt l=40n nfin=8"]
+                 f"Vvc{s} vc{s} dvc{s} 0", f"Ndvc{s} dvc{s} dvc{s} 0 0 nmos_lvt l=40n nfin=24"]
         probes += [f"i(Vcp{s})", f"i(Vvc{s})", f"v(vmid{s})", f"v(vbn{s})"]
     body = "\n".join(subs + rows)
     return f"""Akerin bias spread over {N_SEEDS} mismatch seeds

@@ -9,7 +9,7 @@ xf vdd 0 vctrl vmid hold holdb akerin_lpf
 
 * mirror outputs into diodes as the pump and VCO present them
 Ncp iu_cp iu_cp 0 0 nmos_lvt l=40n nfin=4
-Nvc iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=8
+Nvc iu_vco iu_vco 0 0 nmos_lvt l=40n nfin=24
 Vvc vctrl 0 0.2
 
 .options method=trap

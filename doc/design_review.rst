@@ -94,7 +94,7 @@ another run.
    * - R-2
      - The ring's control-chain noise breaks the 5 ps jitter row, and no noiseless transient can show it.
      - high
-     - The fixed-current mirrors have filtered gates (20 MΩ, 1 pF, blocks/akerin_bias.sp) and the VCO runs 5.5 times the current at unchanged gm/I (R_deg 1.709 kΩ, I0 88 µA, blocks/akerin_vco.sp).
+     - The fixed-current mirrors have filtered gates (20 MΩ, 1 pF, blocks/akerin_bias.sp) and the VCO runs 16.5 times the first cut's current at unchanged gm/I (R_deg 569.7 Ω, I0 264 µA, blocks/akerin_vco.sp).
      - Row jitter, `model` bench, reads 4.42 ps at worst (ss_hot) in the CI run of 2026-12-23 from 16:48, and the stretch row jitter_stretch is missed at ss_hot only (signoff/pending).
    * - R-3
      - The static phase error has no room left for hold-gate leakage at ff_hot, and the up current droops at 0.45 V at ss_hot.

@@ -839,12 +839,14 @@ def test_ring_case_without_kicks_steps_after_the_restart():
     pwl = next(ln for ln in case.splitlines() if ln.startswith("Ik "))
     vals = [float(x) for x in pwl[pwl.index("(") + 1:pwl.index(")")].split()]
     assert not any(vals[1::2])
-    assert win["base"][0] == pytest.approx(noise.RESTART_S + 2 * period + noise.INJECT_SETTLE_S, rel=1e-9)
+    assert win["base"][0] == pytest.approx(noise.RESTART_S + 2 * period + noise.CHAIN_SETTLE_S, rel=1e-9)
+    assert noise.CHAIN_SETTLE_S > 2 * noise.INJECT_SETTLE_S
     assert win["base"][1] - win["base"][0] == pytest.approx(noise.INJECT_WINDOW_S, rel=1e-9)
-    # the steps keep their spacing, the whole run shorter by the kicks
+    # the steps keep their spacing, the whole run shorter by the kicks less the chain's settling
     for k in ("iu", "pd"):
         assert win[k][0] - win["base"][1] == pytest.approx(win_full[k][0] - win_full["base"][1], rel=1e-9)
-    assert win["pd"][1] < win_full["pd"][1] - noise.KICKS * noise.KICK_SPACING * period * 0.9
+    shorter = noise.KICKS * noise.KICK_SPACING * period * 0.9 - noise.CHAIN_SETTLE_S
+    assert win["pd"][1] < win_full["pd"][1] - shorter
 
 
 def full_and_chain():

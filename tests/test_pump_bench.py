@@ -349,7 +349,7 @@ def test_vco_measured_run_holds_the_powerup_nodes_but_the_ring_control():
     assert guesses == [".nodeset v(xvco.vg)=0.1"]
 
 
-def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=True):
+def fake_vco_run(tmp_path, monkeypatch, powerup_i0=264e-6, start_i0=264e-6, raw=True):
     """vco_run on written tables: a flat power-up tail and a measured run with I0 = start_i0 at t = 0."""
     names, loads = [], []
 
@@ -366,7 +366,7 @@ def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=Tr
                 (d / "nodes.raw").write_text(nodes_raw(["vbn", "ck", *ring], [0.31, 0.0, *ring.values()]))
         else:
             assert ".ic v(vbn)=0.31" in inputs["case.inc"].splitlines()
-            (d / "ck.tsv").write_text(f"time v(ck) i(Viu)\n0 0 {start_i0:.4e}\n1e-9 0.7 88e-6\n")
+            (d / "ck.tsv").write_text(f"time v(ck) i(Viu)\n0 0 {start_i0:.4e}\n1e-9 0.7 264e-6\n")
         return d, ""
 
     monkeypatch.setattr(spice, "run", run)
@@ -377,7 +377,7 @@ def fake_vco_run(tmp_path, monkeypatch, powerup_i0=88e-6, start_i0=88e-6, raw=Tr
 def test_vco_run_powers_up_then_runs_from_the_nodes(tmp_path, monkeypatch):
     tab, names, _ = fake_vco_run(tmp_path, monkeypatch)
     assert names == ["pump-vco-powerup", "pump-vco"]
-    assert tab["i(Viu)"][0] == pytest.approx(88e-6)
+    assert tab["i(Viu)"][0] == pytest.approx(264e-6)
 
 
 def test_vco_runs_read_the_cells_given_and_the_ck_stage_merged(tmp_path, monkeypatch):
@@ -389,7 +389,7 @@ def test_vco_runs_read_the_cells_given_and_the_ck_stage_merged(tmp_path, monkeyp
     assert loads == [{"cells.sp": "* cells\n", "selector_ck.sp": merged}] * 2
 
 
-@pytest.mark.parametrize("kw", [{"powerup_i0": 1e-9}, {"start_i0": 0.0}, {"start_i0": 400e-6}])
+@pytest.mark.parametrize("kw", [{"powerup_i0": 1e-9}, {"start_i0": 0.0}, {"start_i0": 600e-6}])
 def test_vco_run_fails_a_bias_out_of_its_working_state(tmp_path, monkeypatch, kw):
     with pytest.raises(spice.SimError, match="working state"):
         fake_vco_run(tmp_path, monkeypatch, **kw)

@@ -252,12 +252,12 @@ def test_table_case_refuses_a_garbled_start(tmp_path):
                            start={"vbn": "x"})
 
 
-@pytest.mark.parametrize("i0", [88e-6, 60e-6, 130e-6])
+@pytest.mark.parametrize("i0", [264e-6, 180e-6, 390e-6])
 def test_check_start_passes_the_working_state(i0):
     vcochar.check_start(i0)
 
 
-@pytest.mark.parametrize("i0", [0.0, 2e-9, 40e-6, 200e-6, -88e-6, float("nan")])
+@pytest.mark.parametrize("i0", [0.0, 2e-9, 120e-6, 600e-6, -264e-6, float("nan")])
 def test_check_start_fails_off_the_working_state(i0):
     with pytest.raises(spice.SimError, match="working state"):
         vcochar.check_start(i0)
@@ -305,16 +305,16 @@ def test_read_nodes_missing_fails(tmp_path):
         vcochar.read_nodes(tmp_path / "nodes.raw")
 
 
-def tail(i0=(88e-6, 88e-6), vmid=(0.3255, 0.3255)):
+def tail(i0=(264e-6, 264e-6), vmid=(0.3255, 0.3255)):
     return {"time": np.linspace(160e-9, 200e-9, 41), "i(Viu)": np.linspace(*i0, 41),
             "v(vmid)": np.linspace(*vmid, 41)}
 
 
 def test_check_powerup_passes_a_flat_bias():
-    vcochar.check_powerup(tail(i0=(88e-6, 88.05e-6), vmid=(0.3255, 0.3257)))
+    vcochar.check_powerup(tail(i0=(264e-6, 264.15e-6), vmid=(0.3255, 0.3257)))
 
 
-@pytest.mark.parametrize("kw", [{"i0": (80e-6, 88e-6)}, {"i0": (88e-6, 87.8e-6)},
+@pytest.mark.parametrize("kw", [{"i0": (240e-6, 264e-6)}, {"i0": (264e-6, 263.4e-6)},
                                 {"vmid": (0.3245, 0.3255)}, {"vmid": (0.3255, 0.3249)}])
 def test_check_powerup_fails_a_moving_bias(kw):
     with pytest.raises(spice.SimError, match="still moving"):
@@ -326,11 +326,11 @@ def test_check_powerup_fails_the_zero_state():
         vcochar.check_powerup(tail(i0=(1e-9, 1e-9)))
 
 
-def fake_run(tmp_path, monkeypatch, i0_start, f_hz=10e9, with_i0=True, powerup_i0=88e-6):
-    """measure() on written tables: a square ck at f_hz, I0 = i0_start at t = 0 and 88 uA after."""
+def fake_run(tmp_path, monkeypatch, i0_start, f_hz=10e9, with_i0=True, powerup_i0=264e-6):
+    """measure() on written tables: a square ck at f_hz, I0 = i0_start at t = 0 and 264 uA after."""
     t = np.arange(0.0, 80e-9, 5e-12)
     ck = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * f_hz * t + 0.3))
-    i0 = np.where(t == 0, i0_start, 88e-6)
+    i0 = np.where(t == 0, i0_start, 264e-6)
     rows = ["time v(ck) v(vctrl) v(vmid) i(Vddv)" + (" i(Viu)" if with_i0 else "")]
     for k in range(t.size):
         rows.append(f"{t[k]:.6e} {ck[k]:.4f} 0.3 0.3255 -1e-3" + (f" {i0[k]:.3e}" if with_i0 else ""))
@@ -360,7 +360,7 @@ def fake_run(tmp_path, monkeypatch, i0_start, f_hz=10e9, with_i0=True, powerup_i
 
 
 def test_measure_known_answer(tmp_path, monkeypatch):
-    tab, decks = fake_run(tmp_path, monkeypatch, 88e-6)
+    tab, decks = fake_run(tmp_path, monkeypatch, 264e-6)
     assert sorted(decks) == ["vcochar", "vcochar_powerup"]
     assert ".ic v(vbn)=0.31" in decks["vcochar"].splitlines()
     assert tab["f_ghz"] == pytest.approx(np.full((8, 3), 10.0), rel=1e-3)
@@ -376,12 +376,12 @@ def test_measure_fails_when_the_bias_is_off(tmp_path, monkeypatch):
 
 def test_measure_fails_when_the_powerup_left_the_bias_off(tmp_path, monkeypatch):
     with pytest.raises(spice.SimError, match="working state"):
-        fake_run(tmp_path, monkeypatch, 88e-6, powerup_i0=2e-9)
+        fake_run(tmp_path, monkeypatch, 264e-6, powerup_i0=2e-9)
 
 
 def test_measure_fails_on_a_missing_current(tmp_path, monkeypatch):
     with pytest.raises(spice.SimError, match="no column"):
-        fake_run(tmp_path, monkeypatch, 88e-6, with_i0=False)
+        fake_run(tmp_path, monkeypatch, 264e-6, with_i0=False)
 
 
 def test_read_nodes_at_a_time_takes_the_point_before_it(tmp_path):
@@ -414,7 +414,7 @@ def test_powerup_case_takes_its_length(tmp_path):
 def test_measure_fails_without_its_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(vcochar, "POWERUP_DECK", tmp_path / "none.sp")
     with pytest.raises(spice.SimError, match="missing deck"):
-        fake_run(tmp_path, monkeypatch, 88e-6)
+        fake_run(tmp_path, monkeypatch, 264e-6)
 
 
 def test_tight_tolerances_in_the_powerup_only():

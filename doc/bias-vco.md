@@ -6,7 +6,7 @@ the hold voltage vmid. akerin_vco turns the loop's control voltage into the outp
 V-to-I converter sets a control current I_v = vctrl/R_deg + I0, and a five-stage current-starved ring
 runs at a frequency close to c(band)·I_v, with eight bands picked by a three-bit switched capacitor.
 
-Because I_u = 0.6 vdd/R_u and I0 = 22 I_u come from the same kind of resistor as R_deg, the VCO's
+Because I_u = 0.6 vdd/R_u and I0 = 66 I_u come from the same kind of resistor as R_deg, the VCO's
 gain Kvco/f = 1/(vctrl + V0), with V0 = I0·R_deg = 0.15 V, carries no resistor spread, and the loop's
 bandwidth follows from the pump code alone.
 
@@ -23,11 +23,11 @@ cwire = 0.15 fF, ideal R and C with the corner's spread) unless it says model. E
 | | vbn | out | about 1.1 uA a fin at l = 40n (tt) | NMOS tail gates of the pump, the detector and the VCO |
 | | vbp | out | same unit as vbn | PMOS tail gates |
 | | iu_cp | out | I_u = 0.6 vdd/R_u, 4.09 uA at tt | the pump's NMOS diode |
-| | iu_vco | out | I0 = 22 I_u, 89.8 uA at tt | the VCO's NMOS diode |
+| | iu_vco | out | I0 = 66 I_u, 269 uA at tt | the VCO's NMOS diode |
 | | vmid | out | 0.465 vdd | the filter's hold gate; push-pull while hold = 1, a 4 uA keeper in lock |
 | akerin_vco | vdd, vss | supply | 0.665 to 0.735 V | |
 | | en | in | static logic | en = 0 stops the ring with ck low (the selstop bench, every corner) and cuts its current |
-| | vctrl | in | 0.20 to 0.45 V in lock | the filter; gate load only, 22 fins at l = 40n (about 2 fF) |
+| | vctrl | in | 0.20 to 0.45 V in lock | the filter; gate load only, 66 fins at l = 40n (about 6 fF) |
 | | band2, band1, band0 | in | static logic | the logic; code 0 is the lowest band |
 | | vbn | in | | from akerin_bias |
 | | iu_vco | in | | I0 from akerin_bias into the VCO's diode |
@@ -77,8 +77,8 @@ load, which drives a 16-fin PMOS source against a class-A sink of 80 uA while ho
 | A1 tail Nta | 1 | 36 (40n) | about 40 uA, so that A1 slews Cf within the start |
 | Ccr | | 0.5 pF | A1's dominant pole, no overshoot at the start |
 | reference Npr, pump mirror Npcp | 4 each | 1 (40n) | 1 uA a unit |
-| I0 mirror Npvc | 4 | 22 (40n) | I0 = 22 I_u = 88 uA |
-| source resistors Rspr, Rscp, Rsbf (20 kOhm), Rsvc (909 Ohm) | | | 80 mV at tt, which divides the units' threshold mismatch and noise in the current by 2.5 |
+| I0 mirror Npvc | 4 | 66 (40n) | I0 = 66 I_u = 269 uA |
+| source resistors Rspr, Rscp, Rsbf (20 kOhm), Rsvc (303 Ohm) | | | 80 mV at tt, which divides the units' threshold mismatch and noise in the current by 2.5 |
 | gate bypasses Nbyp/Nbypn, Nbyh/Nbyhn | 1 each | 4 (20n) | transmission gates, so their release puts almost no charge on gf |
 | A2 pair Nib1, Nib2 | 16 each | 1 (20n) | input range down to 0.31 V at 0.665 V |
 | A2 load Nbm1, Nbm2 over Rsm1, Rsm2 (25 kOhm) | 8 each | 1 (40n) | 50 mV at 2 uA, so the loads' mismatch counts 2.2x less |
@@ -91,36 +91,38 @@ and vdd at 0.665 V. The block has 125 transistors.
 ## VCO
 
 A rail-to-rail amplifier (an NMOS and a PMOS pair with summed outputs on g, each with a degenerated
-mirror load) drives the pass device Mvi so that vctrl stands across R_deg = 1.709 kOhm. Mvc copies that
+mirror load) drives the pass device Mvi so that vctrl stands across R_deg = 569.7 Ohm. Mvc copies that
 current into the NMOS diode Nd on the iu_vco node, where I0 joins it. The diode sets the five NMOS
 starvers, and through the 1:1 copy Nmp and the PMOS diode Npd, the five PMOS starvers. The inverters
 are five times stronger than the starvers, so the starvers set the current and the inverters' own
-capacitance is the ring's fixed load, with 3 fF a node added. The band bank puts 13.2, 26.4 and
-52.8 fF at every node through NMOS switches that are on for a 0 bit. ck is taken from r5 through a
+capacitance is the ring's fixed load, with 10.3 fF a node added. The band bank puts 39.6, 79.2 and
+158.4 fF at every node through NMOS switches that are on for a 0 bit. ck is taken from r5 through a
 restorer and a driver.
 
-Every current of the V-to-I, the diodes, the copies and the ring is 5.5 times that of the first cut
-(R_deg = 9.4 kOhm, I0 = 16 uA, 1/5.5 of every width here) at the same fins per uA, with R_deg divided
-and the band capacitors multiplied by 5.5. V0, Kvco/f and the
-V-to-I's pole are unchanged by construction, while each device's noise relative to its current falls
-by the square root of 5.5. The price is about 1.4 mW at 5 GHz.
+Every current of the V-to-I, the amplifier, the diodes, the copies and the ring is 16.5 times that of
+the first cut (R_deg = 9.4 kOhm, I0 = 16 uA, 1/16.5 of every width here) at the same fins per uA, with
+R_deg divided and the band capacitors multiplied by 16.5: 5.5 times for the control chain's noise,
+then 3 times more for the jitter's stretch row. V0, Kvco/f and the V-to-I's pole are unchanged by
+construction, while each device's noise relative to its current falls by the square root of the
+factor. The fixed load grew from 3 to 10.3 fF rather than 9 fF, because the wire on each ring node
+does not scale. The price is about 4.8 mW at 5 GHz (tt).
 
 | devices | units | fins a unit (l) | reason |
 |---|---|---|---|
-| tails Ntn, Nptp | 1 each | 44 (40n) | 44 uA, 22 uA a side |
-| NMOS pair Nna, Nnb | 11 each | 1 (40n) | 2 uA a fin keeps tn low, so g reaches 0.2 V at 0.5 V in |
-| PMOS pair Nppa, Nppb | 11 each | 1 (40n) | 2 uA a fin keeps tp high, so g reaches 0.45 V at 0.15 V in |
-| NMOS-pair load Npma, Npmb over Rsla, Rslb (2.7 kOhm) | 1 each | 22 (40n) | 60 mV at 22 uA lowers the loads' share of the offset and noise |
-| PMOS-pair load Nma, Nmb over Rsna, Rsnb (2.7 kOhm) | 11 each | 2 (40n) | as the NMOS-pair load |
-| Cc | | 220 fF | dominant pole, tau about 0.25 ns |
-| Mvi, Mvc | 5 each | 11 (40n) | 14 to 48 uA a unit keeps g inside 0.2 to 0.45 V |
-| Nd, Nmp | 4 each | 11 (40n) | I_v = 0.18 to 0.47 mA, 4 to 10 uA a fin, Vgs about 0.4 V |
-| Npd | 6 | 11 (40n) | a PMOS fin at l = 40n gives 0.65 of an NMOS fin |
-| NMOS starvers Ns1..Ns5 | 4 each | 44 (40n) | 4x the diode; l = 40n for flicker and mirror accuracy |
-| PMOS starvers Nps1..Nps5 | 4 each | 66 (40n) | 4x the PMOS diode |
-| inverters Npi1..5, Ni1..5 | 1 each | 242 (20n) | five times the starvers' current |
-| fixed load Cfx1..5 | | 3 fF | holds band 7 where the first cut had it |
-| band switches N11..N54 | 1 each | 11, 22, 44 (20n) | in proportion to 13.2, 26.4, 52.8 fF, so every switch's R·C is about 4 ps |
+| tails Ntn, Nptp | 1 each | 132 (40n) | 132 uA, 66 uA a side |
+| NMOS pair Nna, Nnb | 11 each | 3 (40n) | 2 uA a fin keeps tn low, so g reaches 0.2 V at 0.5 V in |
+| PMOS pair Nppa, Nppb | 11 each | 3 (40n) | 2 uA a fin keeps tp high, so g reaches 0.45 V at 0.15 V in |
+| NMOS-pair load Npma, Npmb over Rsla, Rslb (900 Ohm) | 1 each | 66 (40n) | 60 mV at 66 uA lowers the loads' share of the offset and noise |
+| PMOS-pair load Nma, Nmb over Rsna, Rsnb (900 Ohm) | 11 each | 6 (40n) | as the NMOS-pair load |
+| Cc | | 660 fF | dominant pole, tau about 0.25 ns |
+| Mvi, Mvc | 5 each | 33 (40n) | 42 to 144 uA a unit keeps g inside 0.2 to 0.45 V |
+| Nd, Nmp | 4 each | 33 (40n) | I_v = 0.54 to 1.4 mA, 4 to 10 uA a fin, Vgs about 0.4 V |
+| Npd | 6 | 33 (40n) | a PMOS fin at l = 40n gives 0.65 of an NMOS fin |
+| NMOS starvers Ns1..Ns5 | 4 each | 132 (40n) | 4x the diode; l = 40n for flicker and mirror accuracy |
+| PMOS starvers Nps1..Nps5 | 4 each | 198 (40n) | 4x the PMOS diode |
+| inverters Npi1..5, Ni1..5 | 1 each | 726 (20n) | five times the starvers' current |
+| fixed load Cfx1..5 | | 10.3 fF | holds band 7 where the first cut had it |
+| band switches N11..N54 | 1 each | 33, 66, 132 (20n) | in proportion to 39.6, 79.2, 158.4 fF, so every switch's R·C is about 4 ps |
 | restorer Nr1, Npr1 | 2 each | 1 (20n) | small extra load on r5 |
 | ck driver Nr2, Npr2 | 3 each | 2 (20n) | about 10 ps edges into 21 fins plus wire |
 
@@ -132,51 +134,51 @@ divide a device's share by the square root of k and leave the nominal circuit as
 
 | figure | value | run |
 |---|---|---|
-| f_low_ghz (band 0 at 0.20 V, row vco_low at most 3.75) | 1.678 GHz | vco, tt |
-| f_high_ghz (band 7 at 0.45 V, row vco_high at least 5.0) | 8.394 GHz | vco, tt |
-| overlap_pct (row band_overlap at least 8) | 30.5 to 47.7% | vco, tt |
-| band 0 / band 7 at vmid | 2.220 / 6.903 GHz | vco, tt |
-| kvco at vmid, band 0 to 7 | 4.33 to 12.24 GHz/V | vco, tt |
-| least tuning above / below vmid inside 0.20 to 0.45 V | 21.6% / 22.7% | vco, tt |
-| largest band step at vmid | 23.6% (band 6 to 7) | vco, tt |
+| f_low_ghz (band 0 at 0.20 V, row vco_low at most 3.75) | 1.673 GHz | vco, tt |
+| f_high_ghz (band 7 at 0.45 V, row vco_high at least 5.0) | 8.387 GHz | vco, tt |
+| overlap_pct (row band_overlap at least 8) | 30.3 to 47.6% | vco, tt |
+| band 0 / band 7 at vmid | 2.213 / 6.892 GHz | vco, tt |
+| kvco at vmid, band 0 to 7 | 4.32 to 12.25 GHz/V | vco, tt |
+| least tuning above / below vmid inside 0.20 to 0.45 V | 21.7% / 22.7% | vco, tt |
+| largest band step at vmid | 23.8% (band 6 to 7) | vco, tt |
 | least DR-2 margin | +6.24% (band 7) | vco, tt |
-| VCO power at the table point nearest 5 GHz (band 4, 0.45 V) | 1.702 mW | vco, tt |
+| VCO power at the table point nearest 5 GHz (band 4, 0.45 V) | 5.088 mW | vco, tt |
 | vmid with hold = 1, loaded by the VCO bench | 0.3282 V | vco, tt |
-| I_u at iu_cp, I0 at iu_vco | 4.094 uA, 89.76 uA | bias, tt |
+| I_u at iu_cp, I0 at iu_vco | 4.094 uA, 269.3 uA | bias, tt |
 | V0 = I0·R_deg | 0.153 V | bias, tt |
 | vbn unit | 1.14 uA a fin (l = 40n) | bias, tt |
 | vmid with hold = 1, unloaded | 0.3281 V (0.465 vdd + 2.6 mV) | bias, tt |
 | vmid Rout sourcing / sinking 60 uA | 32 / 55 Ohm | bias, tt |
-| bias power with I0 = 88 uA, hold / lock | 0.178 / 0.118 mW | bias, tt |
+| bias power with I0 = 269 uA, hold / lock | 0.303 / 0.244 mW | bias, tt |
 | start-up, supply ramp to I0 at 95% | 23.4 ns | bias, tt |
 
 The vco bench is `signoff sim signoff/akerin.toml vco --corner C` and the bias bench is
 `signoff sim dev/bias-vco.toml bias --corner C`, both on the schematic. The vco rows are from the
-bench's run at tt on commit 3052d66. The tuning curves at tt
-are below (`make vco-tt`, schematic).
+bench's run at tt of the VCO at 66 I_u, and the bias rows from the bias bench's run at tt with the
+VCO's diode at 132 fins. The tuning curves at tt are below (`make vco-tt`, schematic).
 
 ![akerin_vco tuning at tt](plots/vco_tuning.png)
 
 ## Corners
 
-Each row is one run of the vco bench at its corner on commit 3052d66 (schematic). The ring table has
+Each row is one run of the vco bench at its corner, on the VCO at 66 I_u (schematic). The ring table has
 three levels (0.20 V, vmid, 0.45 V) in every band, and ck is loaded by the prescaler and the selector.
 
 | corner | vmid V | f_low GHz | f_high GHz | band 0 / 7 at vmid GHz | least overlap % | least tune up / down % | largest step % | least DR-2 margin % | VCO mW near 5 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3282 | 1.678 | 8.394 | 2.220 / 6.903 | 30.5 | 21.6 / 22.7 | 23.6 | +6.24 | 1.702 |
-| ss_hot | 0.3127 | 1.265 | 7.216 | 1.602 / 5.845 | 26.1 | 23.5 / 19.4 | 28.0 | +2.66 | 0.784 |
-| ss_cold | 0.3095 | 1.227 | 7.548 | 1.569 / 6.042 | 25.8 | 24.9 / 19.8 | 29.8 | +1.69 | 0.685 |
-| ff_hot | 0.3514 | 2.367 | 9.066 | 3.169 / 7.729 | 32.7 | 17.3 / 24.0 | 17.6 | +4.93 | 1.560 |
-| ff_cold | 0.3451 | 2.309 | 9.489 | 3.169 / 8.007 | 35.7 | 18.5 / 25.6 | 18.8 | +5.54 | 1.322 |
+| tt | 0.3282 | 1.673 | 8.387 | 2.213 / 6.892 | 30.3 | 21.7 / 22.7 | 23.8 | +6.24 | 5.088 |
+| ss_hot | 0.3127 | 1.260 | 7.197 | 1.597 / 5.824 | 25.9 | 23.6 / 19.4 | 27.8 | +2.55 | 2.338 |
+| ss_cold | 0.3095 | 1.223 | 7.524 | 1.563 / 6.016 | 25.7 | 25.1 / 19.9 | 29.7 | +1.64 | 2.042 |
+| ff_hot | 0.3514 | 2.361 | 9.078 | 3.162 / 7.739 | 32.4 | 17.3 / 24.0 | 17.9 | +4.81 | 4.657 |
+| ff_cold | 0.3451 | 2.304 | 9.501 | 3.161 / 8.015 | 35.5 | 18.5 / 25.6 | 19.1 | +5.44 | 3.942 |
 
 Rows vco_low, vco_high and band_overlap hold at all five corners, and every band's DR-2 margin is
 positive. DR-2 asks that each band tune above and below vmid, inside 0.20 to 0.45 V, by at least half
 the larger step to its neighbours plus one count (1.56%) plus 2%. The corner spread at vmid is K = 2.02
-for band 0 (1.57 to 3.17 GHz) and 1.37 for band 7 (5.84 to 8.01 GHz), and the measured per-band tuning
+for band 0 (1.56 to 3.16 GHz) and 1.38 for band 7 (5.82 to 8.02 GHz), and the measured per-band tuning
 r = f(0.45)/f(0.20) of 1.53 to 1.70 holds the band plan's rule r(1 + 7(r/1.1 - 1)) >= 1.333 K. The
 power column is the table point nearest 5 GHz, which is a different band and level at each corner.
-The largest period drift inside a measurement window was 0.20 to 0.25%.
+The largest period drift inside a measurement window was 0.18 to 0.30%.
 
 ## Ring table
 
@@ -184,7 +186,7 @@ The vco bench measures the ring through akerin.vcochar, and the model, loop and 
 same table for their fits, so its cost counts four times at every corner. It takes two runs:
 
 1. A power-up ramps the supply over 2 ns with the ring parked (en = 0) and hold = 1, runs to 120 ns at a
-   300 ps maximum step, and must end with I0 between 44 and 176 uA and with I0 and vmid flat over its
+   300 ps maximum step, and must end with I0 between 132 and 528 uA and with I0 and vmid flat over its
    last 30 ns.
 2. The table run starts from an operating point that holds the power-up's nodes, releases the ring at
    t = 0 and, at a 2 ps maximum step, steps vctrl through 0.20 V, vmid and 0.45 V with the bands swept
@@ -330,6 +332,6 @@ schematic's noise sources with the model's loop).
   highest level of gb. Doubling A2's tail with Rsm halved and Cm doubled gave 366 Ohm on the same run,
   but it has not had the vco, seeded, hold and loop runs that a change to the buffer needs.
 - The highest frequency the search can meet is band 7 at vmid, up to 8.0 GHz (ff_cold). The table stops
-  at 0.45 V (9.49 GHz at ff_cold).
-- The VCO draws about 1.7 mW at 5 GHz (tt), 1.4 mW more than the first cut, to lower its control
+  at 0.45 V (9.50 GHz at ff_cold).
+- The VCO draws about 5.1 mW at 5 GHz (tt), 4.8 mW more than the first cut, to lower its control
   chain's noise.
