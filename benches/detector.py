@@ -39,8 +39,9 @@ MIN_SLOPE_A = 5e-6     # charge per offset under this means the pump or its bias
 # The current's offset from its value at t = 0 over the last third before the window, held over the
 # window, may move the zero-charge offset by at most this much.
 LEAD_SETTLE_S = 0.1e-12
-# Keep the seeds at 100 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold.
-MAX_STEP_S = 100e-12
+# Keep the seeds at 50 ps: at 200 ps seed 7122 stalled on node en at ss_cold and ff_cold, and at
+# 100 ps seed 7107 at ff_hot, at the first clock edge of its cycle at 0.20 V on the VCO at 66 I_u.
+MAX_STEP_S = 50e-12
 # reltol of the operating point and the first 0.3 ns, after which a cycle continues at CYCLE_RELTOL.
 # Where the off columns are held, 4 of 90 settling runs failed at 3e-5 (ss_cold and ff_cold). Those
 # operating points solve at 1e-4, and the cycles there start from a settled state that leaves Newton

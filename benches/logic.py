@@ -513,7 +513,12 @@ def search_zero_vmid(b):
               f"(model, {r['run']})", flush=True)
         if label == "zero":
             case.check("search started near 0 V", v_start <= ZERO_START_LIMIT, f"{v_start * 1e3:.1f} mV")
-    case.check("same band", picked["zero"] == picked["vmid"] >= 0)
+    # judge at the hold voltage, where the search counts, as lor_search does
+    near = nearest_bands([model.ring_f(b.fit, k, b.params["vmid_hold"]) for k in range(8)], 16)
+    case.check("same band, or its twin in a near tie",
+               min(picked.values()) >= 0 and (picked["zero"] == picked["vmid"] or set(picked.values()) <= near),
+               f"band {picked['zero']} from 0 V, {picked['vmid']} from vmid, within one count of the nearest: "
+               f"{sorted(near)}")
     return case
 
 

@@ -221,26 +221,43 @@ def settled(tab, probes, nets, vdd, where=""):
     return state
 
 
-def start_nodes(vctrl0, bias=None):
+ENABLE_DELAY = ("xpll.xbias.den", "xpll.xbias.denb", "xpll.xbias.dens")
+
+
+def start_nodes(vctrl0, bias=None, vdd=None):
     """Initial conditions of the open-loop run: both filter capacitors at vctrl0, and the bias,
     detector and pump in their settled state (settled_state). The run skips the operating point
     (uic); every other node starts at 0 V under the full supply (dynamic and latching nodes have no DC
-    operating point of their own; see the loop's operating-point failure note)."""
+    operating point of their own; see the loop's operating-point failure note).
+
+    With bias given, the bias's enable delay starts as if en had just risen (den low), so Rf's bypass
+    is on through the open-loop run, as it is while the ring starts in the search. The VCO's start
+    from 0 V kicks the I0 mirror's gate gf, and with Rf in the path the kick stayed for microseconds
+    (gf 3.6 mV above gr at tt, the ring 0.95% slow). The step run takes the delay back (resume_nodes)."""
     nodes = {"vctrl": vctrl0, "xpll.xlpf.nz": vctrl0}
     nodes.update(bias or {})
+    if bias:
+        if vdd is None:
+            raise ValueError("the bias's start needs vdd")
+        nodes.update(dict(zip(ENABLE_DELAY, (0.0, vdd, 0.0))))
     return nodes
 
 
-def resume_nodes(state, vctrl):
+def resume_nodes(state, vctrl, bias=None):
     """The open-loop run's last node voltages with both filter capacitors moved to vctrl. The pump's
     replica node rx moves by the same step, as it does through Crx in the circuit; held, it would
-    kick vctrl by as much again over 2 ns."""
+    kick vctrl by as much again over 2 ns. With bias given, the enable delay's nodes return to the
+    bias's settled state, so that Rf is in gf's path again and holds it through the step run, as in
+    lock: with the bypass left on, gf went on settling and the ring drifted (26.1 ps over the last 10
+    cycles at tt against 8.3)."""
     for node in ("vctrl", "xpll.xlpf.nz", REPLICA):
         if node not in state:
             raise spice.SimError(f"the open-loop run's state has no node {node}")
     nodes = dict(state)
     nodes[REPLICA] = state[REPLICA] + vctrl - state["vctrl"]
     nodes.update({"vctrl": vctrl, "xpll.xlpf.nz": vctrl})
+    if bias:
+        nodes.update({n: bias[n] for n in ENABLE_DELAY})
     return nodes
 
 
@@ -504,7 +521,7 @@ def main():
     # the table's slope, and the run's last state, with vctrl moved there, starts the step run. The
     # ring's start kicks vctrl by about 1 mV, which C1 takes back over a few ns, so the correction
     # starts from the window's own mean vctrl.
-    start = start_nodes(check_start(vctrl0), bias)
+    start = start_nodes(check_start(vctrl0), bias, vdd)
     d_open, _ = spice.run(pumpchar.read_deck(OPEN_DECK), "loop_open",
                           inputs={"case.inc": loop_case(band, start, PRE_STOP), **cells})
     pre = spice.read_table(d_open / "tr.txt", ["time", "v(fb)", "v(ck)", "v(vctrl)"])
@@ -537,7 +554,7 @@ def main():
           f"{n_cycles} reference cycles ({k_md} + {MARGIN_CYCLES} + {LAST}), {t_stop * 1e9:.1f} ns", flush=True)
 
     # step the reference on transistors, resumed from the open-loop state, until settled
-    start_tr = resume_nodes(state, v_start)
+    start_tr = resume_nodes(state, v_start, bias)
     case = loop_case(band, start_tr, t_stop, edges, pump_on_at=t_on)
     d, _ = spice.run(pumpchar.read_deck(STEP_DECK), "loop_tr", inputs={"case.inc": case, **cells})
     tr = spice.read_table(d / "tr.txt", ["time", "v(ref)", "v(fb)", "v(ck)", "v(vctrl)", "i(Vdd)"])

@@ -70,7 +70,7 @@ another run.
      - A repeated band search counts before vctrl settles.
      - high
      - Every search, not only the one after reset, waits FIRST_COUNT_CYC reference cycles with hold = 1 (rtl/akerin_pkg.sv).
-     - The `logic` bench's search_zero_vmid case picks the same band from vctrl near 0 V as from vmid.
+     - The `logic` bench's search_zero_vmid case picks the same band from vctrl near 0 V as from vmid, or the other band of a near tie within the search's one count.
    * - C-3
      - A loss of reference during a band search is never flagged.
      - high

@@ -68,7 +68,7 @@ def test_case_include_has_one_cycle_at_the_offset_and_the_code():
     text = det.case_include("/x/header.spice", 0.7, 0.45, 5, 10 * PS)
     assert text.startswith(".include /x/header.spice\n.include cells.sp\n")
     for line in (".param level=0.45", ".param icp2=1", ".param icp1=0", ".param icp0=1",
-                 ".param maxstep=1e-10"):
+                 ".param maxstep=5e-11"):
         assert line in text.splitlines(), line
     lines = source_lines(text)
     ref, fb = source_falls(lines["Vrs"]), source_falls(lines["Vfs"])
@@ -171,7 +171,7 @@ def test_settling_run_is_clock_free_and_writes_its_state():
     assert f".param tend={det.SETTLE_S:.6g}" in lines and f".param maxstep={det.SETTLE_STEP_S:.6g}" in lines
     assert "Vrs rs 0 0.7" in lines and "Vfs fs 0 0.7" in lines
     cycle = det.case_include("/x/header.spice", 0.7, 0.2, 3, 0.0).splitlines()
-    assert ".param maxstep=1e-10" in cycle
+    assert ".param maxstep=5e-11" in cycle
     # the settling run at gear, trtol 1 and its operating point's reltol throughout; a cycle at trap,
     # loosened to 3e-4 after its operating point
     assert f".options method=gear maxord=2 trtol={det.SETTLE_TRTOL:g}" in lines and det.SETTLE_TRTOL == 1

@@ -708,3 +708,23 @@ def test_cold_starts_keep_each_ratio_and_raise_a_failure():
     assert all(out[n]["pid"] != os.getpid() for n in out)
     with pytest.raises(mb.Stop, match="N = 14"):
         mb.cold_starts({"name": "t"}, {"fail_at": 14}, ratios=(12, 14, 16), start=fake_start)
+
+
+def test_open_loop_starts_with_the_gate_filter_bypassed_and_the_step_run_without():
+    bias = {"xpll.xbias.gf": 0.3223, "xpll.xbias.den": 0.4972, "xpll.xbias.denb": 0.0012,
+            "xpll.xbias.dens": 0.6988}
+    start = loop.start_nodes(0.38, bias, 0.7)
+    # den low as if en had just risen: dens low and denb high turn the bypass on
+    assert (start["xpll.xbias.den"], start["xpll.xbias.denb"], start["xpll.xbias.dens"]) == (0.0, 0.7, 0.0)
+    assert start["xpll.xbias.gf"] == 0.3223 and start["vctrl"] == 0.38 == start["xpll.xlpf.nz"]
+    with pytest.raises(ValueError):
+        loop.start_nodes(0.38, bias)
+    # no bias: only the filter's nodes
+    assert loop.start_nodes(0.38) == {"vctrl": 0.38, "xpll.xlpf.nz": 0.38}
+    state = dict(start, **{loop.REPLICA: 0.19, "xpll.xbias.den": 0.03})
+    resumed = loop.resume_nodes(state, 0.385, bias)
+    for n in loop.ENABLE_DELAY:
+        assert resumed[n] == bias[n]
+    assert resumed[loop.REPLICA] == pytest.approx(0.195)
+    # without the bias the open-loop run's own delay nodes go on
+    assert loop.resume_nodes(state, 0.385)["xpll.xbias.den"] == 0.03

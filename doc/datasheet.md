@@ -255,8 +255,8 @@ the driver. In the CI run above (2026-12-23 from 16:48) they gave the following.
 | lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.4 ns after the last edge, vctrl droop 91.7 mV, seen after 176 ns, locked again after the return |
 | lor_search | an outage during the search, seen on the lor pin | seen 111 ns after the last edge |
 | band_override | a band held a cycle in 400 short of its target | no lock, acquisition time-out, lock after `release_override()` |
-| search_zero_vmid | a search started near 0 V against one from vmid | the same band |
-| lock_windows | 37 lock windows, ref-to-fb offset swept from +7.7 to −6.1 ps, 1 ps rms reference jitter | no loss of lock |
+| search_zero_vmid | a search started near 0 V against one from vmid | the same band, or the other band of a near tie |
+| lock_windows | 102 lock windows, ref-to-fb offset swept from +7.6 to −6.3 ps, 1 ps rms reference jitter | no loss of lock |
 
 ## What was not run
 

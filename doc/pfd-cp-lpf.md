@@ -194,31 +194,34 @@ replica loop up to 1 µV off, which Crx turns into up to 0.8 aC in the window. T
 reltol 3e-4. At −40 °C Newton does not solve the pump's off columns, so a 300 ns clock-free run
 first settles each seed's off columns, ring and held nets, and the cycles hold those at its end. That
 run takes gear at trtol 1 and stays at reltol 1e-4: with trap, or with gear loosened to 3e-4, seed
-7122 stalled at ss_cold a few ns after the held nodes' release.
+7122 stalled at ss_cold a few ns after the held nodes' release. The cycles take a 50 ps largest step:
+at 100 ps seed 7107 stalled at ff_hot at the first clock edge of its cycle at 0.20 V, and against
+100 ps every mean, σ and |mean| + 3σ moved by at most 0.36 ps at tt and 0.12 ps at ss_cold, under a
+tenth of the margin (1.8 and 1.4 ps).
 
 Against the earlier bench, which stepped the levels and codes inside one transient a seed at the
 default tolerances, every mean, σ and |mean| + 3σ moved by at most 0.14 ps at tt and 0.38 ps at
 ss_hot. The worst figure moved from 15.8 to 15.64 ps at ss_cold and from 9.9 to 9.99 ps at ff_cold
 (the earlier figures from the clean-clone CI run of commit 56efabc). Each change is under a tenth of
-its margin to 30 ps.
+its margin to 30 ps. These comparisons ran at a 100 ps step on the VCO before its current was tripled.
 
-Each row is a `signoff sim signoff/akerin.toml detector --corner C` run of this bench (schematic), the
-five corners side by side on one machine.
+Each row is a `signoff sim signoff/akerin.toml detector --corner C` run of this bench at the 50 ps step,
+with the VCO at 66 I_u (schematic), the five corners side by side on one machine.
 
 | corner | code | vctrl (V) | mean (ps) | σ (ps) | \|mean\| + 3σ (ps) |
 |---|---|---|---|---|---|
-| tt | 3 | 0.20 / 0.326 / 0.45 | +0.05 / +1.24 / +2.00 | 3.67 / 3.34 / 3.26 | 11.05 / 11.26 / 11.77 |
-| ss_cold | 3 | 0.20 / 0.309 / 0.45 | +0.67 / +1.84 / +2.78 | 4.86 / 4.44 / 4.29 | 15.25 / 15.16 / 15.64 |
-| ff_hot | 3 | 0.20 / 0.342 / 0.45 | −1.78 / +0.34 / +1.08 | 2.70 / 2.46 / 2.41 | 9.88 / 7.71 / 8.30 |
-| ff_hot | 2 | 0.20 / 0.342 / 0.45 | −2.18 / +0.02 / +0.95 | 2.71 / 2.31 / 2.39 | 10.30 / 6.96 / 8.12 |
-| ff_hot | 5 | 0.20 / 0.342 / 0.45 | −1.85 / +0.64 / +1.23 | 2.24 / 2.03 / 1.97 | 8.58 / 6.72 / 7.14 |
-| ff_cold | 3 | 0.20 / 0.342 / 0.45 | +0.35 / +0.91 / +1.15 | 3.21 / 2.97 / 2.95 | 9.99 / 9.82 / 9.99 |
-| ss_hot | 3 | 0.20 / 0.309 / 0.45 | −0.83 / +1.37 / +3.20 | 4.01 / 3.63 / 3.73 | 12.85 / 12.26 / 14.38 |
-| ss_hot | 2 | 0.20 / 0.309 / 0.45 | −1.48 / +0.99 / +3.21 | 3.99 / 3.44 / 4.00 | 13.44 / 11.31 / 15.20 |
-| ss_hot | 5 | 0.20 / 0.309 / 0.45 | −0.88 / +1.69 / +3.86 | 3.22 / 3.01 / 2.77 | 10.56 / 10.72 / 12.16 |
+| tt | 3 | 0.20 / 0.326 / 0.45 | +0.00 / +1.22 / +2.11 | 3.71 / 3.34 / 3.34 | 11.14 / 11.23 / 12.13 |
+| ss_cold | 3 | 0.20 / 0.309 / 0.45 | +0.80 / +1.84 / +2.80 | 4.83 / 4.46 / 4.28 | 15.29 / 15.22 / 15.63 |
+| ff_hot | 3 | 0.20 / 0.342 / 0.45 | −1.87 / +0.44 / +1.16 | 2.73 / 2.43 / 2.42 | 10.05 / 7.71 / 8.43 |
+| ff_hot | 2 | 0.20 / 0.342 / 0.45 | −2.31 / +0.11 / +1.03 | 2.72 / 2.33 / 2.39 | 10.47 / 7.09 / 8.20 |
+| ff_hot | 5 | 0.20 / 0.342 / 0.45 | −1.86 / +0.69 / +1.23 | 2.25 / 2.03 / 1.97 | 8.60 / 6.79 / 7.15 |
+| ff_cold | 3 | 0.20 / 0.342 / 0.45 | +0.26 / +0.95 / +1.16 | 3.20 / 2.95 / 2.93 | 9.85 / 9.80 / 9.94 |
+| ss_hot | 3 | 0.20 / 0.309 / 0.45 | −0.94 / +1.27 / +3.12 | 4.03 / 3.69 / 3.79 | 13.04 / 12.33 / 14.50 |
+| ss_hot | 2 | 0.20 / 0.309 / 0.45 | −1.57 / +0.84 / +3.13 | 4.09 / 3.50 / 4.00 | 13.83 / 11.34 / 15.14 |
+| ss_hot | 5 | 0.20 / 0.309 / 0.45 | −0.95 / +1.57 / +3.75 | 3.24 / 3.06 / 2.82 | 10.67 / 10.76 / 12.22 |
 
 A seed fails if the current's drift before its window could move its offset by more than 0.1 ps; the
-largest such move in these runs was 0.070 ps (ss_hot). The README's results give the worst figure of
+largest such move in these runs was 0.061 ps (ss_hot). The README's results give the worst figure of
 every corner from CI.
 
 ### Dump node at code 7

@@ -45,6 +45,11 @@ at each level, one period before the state that guesses that level's runs.
   0.218 V and back over about 22 ns. It stopped the same way at trtol 1, at a 1 ns ceiling, with
   gear at the default trtol, and with gear loosened to reltol 3e-4 after 0.3 ns. The settling run now
   takes gear (maxord 2) at trtol 1 and stays at reltol 1e-4 throughout; the cycles keep trap.
+- The cycles at a 100 ps largest step on the VCO at 66 I_u. In the clean-clone CI run of 2026-12-24
+  from 04:10 seed 7107's cycle at 0 ps and 0.20 V stopped at ff_hot on "timestep too small" at node en,
+  at the cycle's first clock edge (1.0 ns). Its deck ran through at 50 ps, with gear or at trtol 1.
+  The cycles now take 50 ps: 1.11k points a seed at tt against 0.91k, and every figure within 0.36 ps
+  at tt and 0.12 ps at ss_cold of the 100 ps runs.
 - The operating point at reltol 2e-4: its failure note is on the detector's operating point.
 - Two offsets at −10 and +10 ps on one line: the zero moved by up to 0.44 ps against the bracket.
 
