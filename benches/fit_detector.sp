@@ -54,6 +54,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 if powerup eq 1
+  * The detector's latches resolve in the supply ramp. With chgtol at its 1e-14 C default, far above the
+  * 1e-16 C a node holds, trap stalled there at 0.3 fF of wire (tt, ss_cold, ff_cold).
+  option reltol=1e-4 chgtol=1e-16
   tran 10p $&tstop $&tstart $&tmax uic
   wrdata state.tsv all
 else

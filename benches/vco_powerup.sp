@@ -46,7 +46,9 @@ xsel vdd 0 ck akerin_selector_ck
 * Ramp from 0 V with uic and park the ring, so that the step can be 25 times the table's.
 * Set reltol to 1e-4 and chgtol far under its 1e-14 C default: a node here holds about 1e-16 C, and with
 * the defaults trap stalls on node en in the supply ramp when R and C are at x0.8 or x1.2.
-.options method=trap interp reltol=1e-4 chgtol=1e-16
+* Run gear: with 0.3 fF of wire trap stalled 5.7 ns after the ramp at ss_hot, while a prescaler node
+* leaked down with ck parked.
+.options method=gear interp reltol=1e-4 chgtol=1e-16
 .tran 1n {tstop} {tstart} {tmax} uic
 .control
 set wr_singlescale

@@ -90,9 +90,9 @@ def spread(tab, vdd):
 
 
 def main():
-    hdr, _ = spice.corner_files()
+    hdr, net = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
-    block = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "blocks" / "akerin_bias.sp")
+    block = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else net)
     text, n = deck(hdr, block.read_text())
     print(f"# bias spread: {block}, {N_SEEDS} seeds from {SEED0}, {n} instances a copy", flush=True)
     d, _ = spice.run(text, "bias_spread")

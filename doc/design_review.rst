@@ -55,7 +55,7 @@ another run.
      - The jitter budget was mis-added and not stated at the worst corner.
      - medium
      - Every term is stated at 125 °C, the lowest bandwidth, R ×1.2 and the peak Kvco/f, and the noise budget (akerin/noise.py) carries each source by name.
-     - Row jitter, `model` bench, prints each source's share at every ratio and corner, the pump's from its own .noise runs, and reads 4.42 ps at worst (ss_hot) in the clean-clone CI run of 2026-12-23 from 16:48, where `make phase-noise` makes doc/plots/phase_noise.png.
+     - Row jitter, `model` bench, prints each source's share at every ratio and corner, the pump's from its own .noise runs, and reads 3.39 ps at worst (ss_hot) in the clean-clone CI run of 2026-12-24 from 06:42, where `make phase-noise` makes doc/plots/phase_noise.png.
    * - DR-9
      - The CI budget didn't add up.
      - medium
@@ -94,8 +94,8 @@ another run.
    * - R-2
      - The ring's control-chain noise breaks the 5 ps jitter row, and no noiseless transient can show it.
      - high
-     - The fixed-current mirrors have filtered gates (20 MΩ, 1 pF, blocks/akerin_bias.sp) and the VCO runs 16.5 times the first cut's current at unchanged gm/I (R_deg 569.7 Ω, I0 264 µA, blocks/akerin_vco.sp).
-     - Row jitter, `model` bench, reads 4.42 ps at worst (ss_hot) in the CI run of 2026-12-23 from 16:48, and the stretch row jitter_stretch is missed at ss_hot only (signoff/pending).
+     - The fixed-current mirrors have filtered gates (20 MΩ, 1 pF, blocks/akerin_bias.sp) and the VCO and its control chain run at I0 = 66 I_u at unchanged gm/I (R_deg 569.7 Ω, blocks/akerin_vco.sp).
+     - Row jitter, `model` bench, reads 3.39 ps at worst (ss_hot) in the clean-clone CI run of 2026-12-24 from 06:42, within the stretch row jitter_stretch's 4 ps too.
    * - R-3
      - The static phase error has no room left for hold-gate leakage at ff_hot, and the up current droops at 0.45 V at ss_hot.
      - high
@@ -226,16 +226,21 @@ another run.
      - medium
      - lor is raised while parked, and on the reference's return the sequencer goes back to FAIL with the same flag, with no lol and no search.
      - The cases "loss of reference parked with unstable / cal_fail / acq_timeout" and "research written while lor is held, parked" of `make rtl-ctrl-bench` (`rtl` bench), and `make sw-test`'s outage while parked with cal_fail.
+   * - R-29
+     - The clean-clone CI run of 56efabc took 60.0 minutes and 355.5 core-minutes on 8 cores, about three hours on a two-core machine against its 120-minute limit.
+     - high
+     - Each fault sits on a row of a short bench (loopgain_phase_margin, rtl_failures, handover), and the long benches are cut by their steps and runs, with their corners, seeds, cases and limits kept.
+     - .ci/run prints each bench's core-minutes (tools/bench_times.py). The clean-clone CI run of 2026-12-24 from 06:42 took 43.0 minutes and 292.1 core-minutes (fault reruns 4.2 minutes), over the aim of 25 minutes and 180 core-minutes, and signoff/pending lists it (cost-ci) with its three attempts (the failure note on the CI cost with short benches).
    * - P-1
      - Faults rerun their row's bench at every corner, so the first cost target can't be met.
      - medium
      - Each bench has an allowance and one coarse ring table, and the whole-transistor run is only as long as its rows need, against a target of 45 minutes on 8 cores and 300 core-minutes.
-     - .ci/run prints the wall time and the core-minutes (tools/bench_times.py); the clean-clone run of 2026-12-23 from 16:48 took 60.0 minutes and 355.5 core-minutes, over the target, and signoff/pending lists it (cost-ci).
+     - .ci/run prints the wall time and the core-minutes (tools/bench_times.py); the clean-clone run of 2026-12-23 from 16:48 took 60.0 minutes and 355.5 core-minutes, and the clean-clone CI run of 2026-12-24 from 06:42 took 43.0 minutes and 292.1 core-minutes, within this target (see R-29).
    * - P-2
      - Most repairs of the control-chain noise move another row: the bandwidth, the tuning margin or the mirrors' saturation.
      - high
      - The repair is that of R-2, filtered mirror gates and then more current at unchanged gm/I with the ring scaled up.
-     - Rows vco_low, vco_high, band_overlap, bandwidth (7.10 MHz at least) and jitter (4.42 ps at worst) are met at every corner on the scaled VCO in the CI run of 2026-12-23 from 16:48.
+     - Rows vco_low, vco_high, band_overlap, bandwidth (7.09 MHz at least) and jitter (3.39 ps at worst) are met at every corner on the scaled VCO in the clean-clone CI run of 2026-12-24 from 06:42.
    * - P-3
      - A hold network fast enough to settle C1 before the first count spends the leakage room of R-3.
      - medium

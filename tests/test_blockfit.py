@@ -310,3 +310,14 @@ def test_block_runs_read_the_cells_with_their_units_merged(monkeypatch, tmp_path
         assert ".include cells.spice" in inputs["case.inc"].splitlines(), name
     # the clocked run starts from the power-up's last row
     assert ".ic v(vbn)=0.2" in runs["blockfit_detector"]["case.inc"].splitlines()
+
+
+def test_detector_fit_tightens_tolerances_in_the_powerup_only():
+    lines = [ln.strip() for ln in blockfit.DETECTOR_DECK.read_text().splitlines()]
+    start, other, end = lines.index("if powerup eq 1"), lines.index("else"), lines.index("end")
+    powerup, clocked = lines[start:other], lines[other:end]
+    assert "option reltol=1e-4 chgtol=1e-16" in powerup
+    assert powerup.index("option reltol=1e-4 chgtol=1e-16") < next(
+        i for i, ln in enumerate(powerup) if ln.startswith("tran "))
+    assert not any("reltol" in ln or "chgtol" in ln for ln in clocked)
+    assert not any("reltol" in ln or "chgtol" in ln for ln in lines if ln.startswith(".option"))

@@ -417,9 +417,9 @@ def test_measure_fails_without_its_deck(tmp_path, monkeypatch):
         fake_run(tmp_path, monkeypatch, 264e-6)
 
 
-def test_tight_tolerances_in_the_powerup_only():
+def test_gear_and_tight_tolerances_in_the_powerup_only():
     up = [ln for ln in card_lines(vcochar.POWERUP_DECK.read_text()) if ln.startswith(".option")]
-    assert up == [".options method=trap interp reltol=1e-4 chgtol=1e-16"]
+    assert up == [".options method=gear interp reltol=1e-4 chgtol=1e-16"]
     table = card_lines(vcochar.TABLE_DECK.read_text())
     assert not any("reltol" in ln or "chgtol" in ln for ln in table)
 

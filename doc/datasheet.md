@@ -24,7 +24,7 @@ the driver page give the design of each part.
 
 ## Specification
 
-The figures come from the clean-clone CI run of 2026-12-23 from 16:48 (commit 56efabc), which ran `signoff run
+The figures come from the clean-clone CI run of 2026-12-24 from 06:42 (commit c90d4cc), which ran `signoff run
 signoff/akerin.toml` at the five corners below, unless a row names another run. "Schematic" means
 transistors, and "model" means the behavioural loop fitted at each corner to block runs of its own bench.
 Minimum and maximum are taken over the five corners, and the last column names the corner of the worst
@@ -38,32 +38,35 @@ value.
 
 | parameter | min | typ (tt) | max | unit | limit | bench, source | worst |
 |---|---|---|---|---|---|---|---|
-| lowest ring frequency (band 0, 0.20 V) | 1.23 | 1.68 | 2.37 | GHz | ≤ 3.75 | `vco`, schematic | ff_hot |
-| highest ring frequency (band 7, 0.45 V) | 7.22 | 8.39 | 9.49 | GHz | ≥ 5.0 | `vco`, schematic | ss_hot |
-| overlap of adjacent bands | 25.8 | 30.5 | | % | ≥ 8 | `vco`, schematic | ss_cold |
-| lock time from reset release, search included | 2.38 | 2.38 to 2.69 | 2.69 | µs | ≤ 3 | `model`, model | tt, ss_hot, ss_cold |
-| loop bandwidth, every ratio, R and C at ×0.8 and ×1.2 | 7.10 | 7.34 to 8.20 | 8.30 | MHz | 4 to 16 | `model`, model | ff_hot |
+| lowest ring frequency (band 0, 0.20 V) | 1.22 | 1.67 | 2.36 | GHz | ≤ 3.75 | `vco`, schematic | ff_hot |
+| highest ring frequency (band 7, 0.45 V) | 7.20 | 8.39 | 9.50 | GHz | ≥ 5.0 | `vco`, schematic | ss_hot |
+| overlap of adjacent bands | 25.7 | 30.3 | | % | ≥ 8 | `vco`, schematic | ss_cold |
+| lock time from reset release, search included | 2.38 | 2.58 to 2.69 | 2.79 | µs | ≤ 3 | `model`, model | ss_hot |
+| loop bandwidth, every ratio, R and C at ×0.8 and ×1.2 | 7.09 | 7.31 to 8.22 | 8.36 | MHz | 4 to 16 | `model`, model | ss_hot, ff_cold |
 | phase margin, same points | 60.7 | 61.4 | | ° | ≥ 50 | `model`, model | ss_hot |
-| random jitter, 10 kHz to 100 MHz (estimate) | 2.88 | 3.53 | 4.42 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate | ss_hot |
-| control voltage at lock | 0.278 | 0.311 to 0.377 | 0.386 | V | 0.20 to 0.45 | `model`, model | ss_cold, ff_cold |
+| random jitter, 10 kHz to 100 MHz (estimate) | 2.02 | 2.62 | 3.39 | ps rms | ≤ 5 (stretch 4) | `model` with the noise budget, estimate | ss_hot |
+| control voltage at lock | 0.280 | 0.312 to 0.379 | 0.381 | V | 0.20 to 0.45 | `model`, model | ss_cold, ff_hot |
 | vctrl − vmid at the search's first count | | 0.69 | 2.62 | mV | ≤ 10 | `hold`, schematic | ss_cold |
-| the same, from vctrl at vdd | | 0.97 | 4.04 | mV | ≤ 10 | `hold`, schematic | ss_cold |
-| reference spur | | −83.0 | −82.2 | dBc | ≤ −35 | `pump`, schematic | ff_hot |
-| static phase error, \|mean\| + 3σ, 30 seeds, pump codes 2 to 5 | | 11.9 | 15.8 | ps | ≤ 30 | `detector`, schematic | ss_cold |
-| shortest output pulse at a handover | 98.9 | | | ps | ≥ 80 | `selector`, schematic | tt |
+| the same, from vctrl at vdd | | 0.98 | 4.05 | mV | ≤ 10 | `hold`, schematic | ss_cold |
+| reference spur | | −83.0 | −82.3 | dBc | ≤ −35 | `pump`, schematic | ff_hot |
+| static phase error, \|mean\| + 3σ, 30 seeds, pump codes 2 to 5 | | 12.1 | 15.6 | ps | ≤ 30 | `detector`, schematic | ss_cold |
+| shortest output pulse at a handover | 98.9 | | | ps | ≥ 80 | `selector`, schematic | ff_cold |
 | shortest output pulse, ring stopped | 99.1 | | | ps | ≥ 80 | `selstop`, schematic | tt |
 | output duty from the ring, 30 seeds, 3.75 and 5.0 GHz | 47.4 | | 52.6 | % | 48 to 52 (stretch) | `buffer`, schematic | ss_cold, ff_cold |
-| phase error after a 102 ps step, last 10 cycles | | 7.6 | 14.3 | ps | ≤ 30 | `loop`, schematic | ff_hot |
+| phase error after a 102 ps step, last 10 cycles | | 15.9 | 19.9 | ps | ≤ 30 | `loop`, schematic | ff_cold |
 | divider count error, closed loop and N = 12 to 16 | | 0 | 0 | cycles | 0 | `loop`, schematic | |
-| supply power at 5 GHz into 20 fF, logic not included | | 1.89 | | mW | ≤ 13 | `loop`, schematic | tt only |
-| model against transistors, phase-step response | | 5.7 | 7.2 | % | ≤ 20 | `loop`, model and schematic | ss_hot |
+| supply power at 5 GHz into 20 fF, logic not included | | 5.02 | | mW | ≤ 13 | `loop`, schematic | tt only |
+| model against transistors, phase-step response | | 4.7 | 4.7 | % | ≤ 20 | `loop`, model and schematic | tt |
 | logic bench, driver scenarios failed | | 0 of 11 | | | 0 | `logic`, model at tt | tt only |
 | unknown outputs after reset | | 0 | | | 0 | `logic`, Icarus RTL simulation | tt only |
+| logic testbench cases failed | | 0 of 102 | | | 0 | `rtl`, Icarus RTL simulation | no corner |
+| loop bandwidth at N = 16 from the blocks' own runs | 7.02 | 7.47 | 8.28 | MHz | 4 to 16 | `loopgain`, schematic | ss_hot |
+| phase margin, same point | 61.8 | 64.5 | | ° | ≥ 50 | `loopgain`, schematic | ff_hot |
 
 The duty row misses its stretch limit at every corner, because the ring's own mismatch gives about 1.3%
 σ of duty. A continuous duty corrector at the pin was sized and not built, because its settling does not
-fit the buffer bench. The jitter row misses its stretch limit at ss_hot (4.42 ps), and the noise
-budget's largest shares there are the ring's control chain, the filter resistor and the pump.
+fit the buffer bench. The jitter row meets its stretch limit of 4 ps at every corner (3.39 ps at
+ss_hot).
 
 The seeded spread of the bias block (30 seeds of 12 mV on every transistor, tt,
 `signoff sim dev/bias-mismatch.toml spread --corner tt`, schematic) is σ = 7.0% for the pump unit
@@ -242,14 +245,14 @@ every wait and time-out is counted on that timer, because the register bus stops
 
 The logic bench (`signoff sim signoff/akerin.toml logic --corner tt`, model fitted at tt, the whole logic
 and this driver in d_cosim, with a 100 MHz host clock for the driver's timer) runs eleven scenarios of
-the driver. In the CI run above (2026-12-23 from 16:48) they gave the following.
+the driver. In the CI run above (2026-12-24 from 06:42) they gave the following.
 
 | case | what it shows | figure |
 |---|---|---|
 | power_up_16 | lock from reset values with no bus write | locked 2.58 µs after reset release, band 5 |
-| power_up_12 | pump codes 1 and 6 refused before any write, then `power_up(12)` | locked at the end of its 2.40 µs run |
+| power_up_12 | pump codes 1 and 6 refused before any write, then `power_up(12)` | locked at the end of its 2.73 µs run |
 | cal_fail | every band too slow | cal_fail, never locked, stopped |
-| short_bands | every band 12% short of 5 GHz | band 7 kept with cal_fail = 0, locked at 0.401 V |
+| short_bands | every band 12% short of 5 GHz | band 7 kept with cal_fail = 0, locked at 0.400 V |
 | ratio_change | 16 to 12, the unchanged N and a write of 11 | unchanged N returns at once, 11 ignored |
 | loss_of_lock | the reference stepped to 234.4 MHz | lol, bypass, a new search and lock |
 | lor_locked | a 1 µs outage while locked, seen by the driver's bus time-out | pump off 25.4 ns after the last edge, vctrl droop 91.7 mV, seen after 176 ns, locked again after the return |
