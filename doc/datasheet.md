@@ -69,9 +69,9 @@ fit the buffer bench. The jitter row meets its stretch limit of 4 ps at every co
 ss_hot).
 
 The seeded spread of the bias block (30 seeds of 12 mV on every transistor, tt,
-`signoff sim dev/bias-mismatch.toml spread --corner tt`, schematic) is σ = 7.0% for the pump unit
-current I_u, 6.8% for the ring's I0 and 8.9 mV for vmid. The `model` bench prints the bandwidth and phase
-margin at ±3σ of I_u as notes.
+`signoff sim dev/bias-mismatch.toml spread --corner tt` on commit b4f8a45, schematic) is σ = 7.0% for
+the pump unit current I_u, 6.8% for the ring's I0 and 5.3 mV for vmid. The `model` bench prints the
+bandwidth and phase margin at ±3σ of I_u as notes.
 
 Two runs outside CI are recorded on the block pages. `make pump-dump` (dump node at code 7, ss_cold, 30
 seeds, schematic) gives 68.7 mV at 3σ against 80 mV. `make band-margin-seeded` (band 7 at ss_hot, 30

@@ -23,3 +23,11 @@ defaults), and the ring table's power-up runs gear. Each deck, copied from the f
 then ran at all five corners at 0.15 and at 0.3 fF with no stall (20 runs). Both runs only settle a
 state that the measured runs start from. The next clean-clone CI run compares every figure with the
 run of c90d4cc.
+
+**Then:** the clean-clone CI run of b4f8a45 (2026-12-24 from 07:45) moved no figure of any bench by more
+than 0.00024 of its unit against the run of c90d4cc, and no loop, detector, pump, hold, selector,
+selstop or buffer figure at all. The model bench stopped at ss_cold: the noise budget's settling run at
+N = 13 met "singular matrix: check nodes xvco.ckb and vddv#branch" at Newton's first try, and dynamic
+gmin stepping then found the point. That is the ring table's own start's pair, which the table's run
+allows and the settling run did not. The settling run now allows it on the same terms (the run still
+fails unless stepping then completes).
