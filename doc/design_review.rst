@@ -230,7 +230,7 @@ another run.
      - The clean-clone CI run of 56efabc took 60.0 minutes and 355.5 core-minutes on 8 cores, about three hours on a two-core machine against its 120-minute limit.
      - high
      - Each fault sits on a row of a short bench (loopgain_phase_margin, rtl_failures, handover), and the long benches are cut by their steps and runs, with their corners, seeds, cases and limits kept.
-     - .ci/run prints each bench's core-minutes (tools/bench_times.py). The clean-clone CI run of 2026-12-24 from 06:42 took 43.0 minutes and 292.1 core-minutes (fault reruns 4.2 minutes), over the aim of 25 minutes and 180 core-minutes, and signoff/pending lists it (cost-ci) with its three attempts (the failure note on the CI cost with short benches).
+     - .ci/run prints each bench's core-minutes (tools/bench_times.py). The clean-clone CI run of 2026-12-24 from 06:42 took 43.0 minutes and 292.1 core-minutes (fault reruns 4.2 minutes), and that of 7d3ee15 from 08:35 44.0 minutes and 294.0, over the aim of 25 minutes and 180 core-minutes, and signoff/pending lists it (cost-ci) with its three attempts (the failure note on the CI cost with short benches).
    * - P-1
      - Faults rerun their row's bench at every corner, so the first cost target can't be met.
      - medium

@@ -42,7 +42,7 @@ the programming table, the registers and the bring-up sequence of the C++ driver
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on 2026-12-24 from 06:42 (commit c90d4cc, `signoff run
+The figures come from the clean-clone run of `.ci/run` on 2026-12-24 from 08:35 (commit 7d3ee15, `signoff run
 signoff/akerin.toml`, all five corners of the limits file), except where a row names another run.
 "Schematic" means transistors (ASAP7 LVT, 0.15 fF on every net, ideal R and C with the corner's spread).
 "Model" means the behavioural loop, fitted at each corner to block runs of the same bench. The worst value
@@ -118,7 +118,8 @@ The clean-clone `.ci/run` of 2026-12-24 from 06:42 (commit c90d4cc) on 8 cores, 
 itself, took 43.0 minutes: 36.6 minutes of benches, 4.2 minutes of fault reruns, and the build and
 tests. The benches took 279.8 core-minutes and the fault reruns 12.3, 292.1 core-minutes in all. That is
 within 45 minutes and 300 core-minutes, and over the 25 minutes and 180 core-minutes that a two-core
-machine needs, which signoff/pending lists (cost-ci). Each bench's CPU time a corner, as `.ci/run`
+machine needs, which signoff/pending lists (cost-ci). The run of 7d3ee15 (2026-12-24 from 08:35), whose
+first 10 minutes shared the machine with one bench run, took 44.0 minutes and 294.0 core-minutes. Each bench's CPU time a corner, as `.ci/run`
 printed them (tools/bench_times.py):
 
 | bench | core-minutes a corner | over its corners | fault rerun |

@@ -278,7 +278,8 @@ when a seed's table fails. CI does not run it.
 | vmid | 0.3127 V | 0.3144 V +- 5.7 mV | |
 
 No seed is below 0, so the band plan's margin holds at ss_hot on all 30 seeded dies. It took 13.0
-minutes on a shared machine.
+minutes on a shared machine. The table is from commit fe02e4e, on the VCO before its current was tripled to
+I0 = 66 I_u, and the target has not been run since.
 
 ## Phase noise and jitter (estimate)
 

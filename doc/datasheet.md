@@ -24,7 +24,7 @@ the driver page give the design of each part.
 
 ## Specification
 
-The figures come from the clean-clone CI run of 2026-12-24 from 06:42 (commit c90d4cc), which ran `signoff run
+The figures come from the clean-clone CI run of 2026-12-24 from 08:35 (commit 7d3ee15), which ran `signoff run
 signoff/akerin.toml` at the five corners below, unless a row names another run. "Schematic" means
 transistors, and "model" means the behavioural loop fitted at each corner to block runs of its own bench.
 Minimum and maximum are taken over the five corners, and the last column names the corner of the worst
@@ -76,7 +76,9 @@ bandwidth and phase margin at ±3σ of I_u as notes.
 Two runs outside CI are recorded on the block pages. `make pump-dump` (dump node at code 7, ss_cold, 30
 seeds, schematic) gives 68.7 mV at 3σ against 80 mV. `make band-margin-seeded` (band 7 at ss_hot, 30
 seeds, schematic) gives a tuning margin of +0.96% at worst (seed 5017), with no seed below 0, since the
-V-to-I amplifier's pairs and loads and the vmid buffer's pair are built of unit instances.
+V-to-I amplifier's pairs and loads and the vmid buffer's pair are built of unit instances. That run
+(commit fe02e4e) was on the VCO before its current was tripled to I0 = 66 I_u, and has not been
+repeated since.
 
 ![tuning curves](plots/vco_tuning.png)
 
@@ -245,7 +247,7 @@ every wait and time-out is counted on that timer, because the register bus stops
 
 The logic bench (`signoff sim signoff/akerin.toml logic --corner tt`, model fitted at tt, the whole logic
 and this driver in d_cosim, with a 100 MHz host clock for the driver's timer) runs eleven scenarios of
-the driver. In the CI run above (2026-12-24 from 06:42) they gave the following.
+the driver. In the CI run above (2026-12-24 from 08:35) they gave the following.
 
 | case | what it shows | figure |
 |---|---|---|

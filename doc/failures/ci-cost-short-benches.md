@@ -8,7 +8,9 @@ rows, whose part is not built, and all three planted faults caught.
 minutes and 200 core-minutes, and a two-core machine finishes inside its 120-minute limit.
 
 **Seen:** 43.0 minutes (benches 36.6, faults 4.2) and 292.1 core-minutes (279.8 benches, 12.3 fault
-reruns). On two cores that is about 146 minutes, still over the limit.
+reruns). On two cores that is about 146 minutes, still over the limit. The clean-clone run of 7d3ee15 (2026-12-24
+from 08:35, two fixes to settling runs later, its first 10 minutes beside one bench run) took 44.0
+minutes and 294.0 core-minutes.
 
 | bench | 56efabc, minutes a corner | c90d4cc, core-minutes a corner | c90d4cc, over its corners |
 |---|---|---|---|
