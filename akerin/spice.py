@@ -94,9 +94,9 @@ def check_log(log, name, allow=()):
 # Newton's first try can meet a singular matrix at a device's internal node (n.<instance>#t, #di, #si)
 # before gmin stepping finds the operating point. A run that allows these lines must pass check_op_log.
 SINGULAR_AT_OP = r"singular matrix:\s+check nodes? n\.\S+#(t|di|si)\b"
-# The ring table's start meets it at one of the VCO's own nodes against a supply's branch: the ring's
-# nodes start held from the power-up and the control path is solved around them.
-SINGULAR_RING_AT_OP = r"singular matrix:\s+check nodes? xvco\.\S+ and \S+#branch\b"
+# The ring table's start meets it at one of the VCO's own nodes against a supply's branch or the driven
+# vctrl: the ring's nodes start held from the power-up and the control path is solved around them.
+SINGULAR_RING_AT_OP = r"singular matrix:\s+check nodes? xvco\.\S+ and (\S+#branch|vctrl)\b"
 OP_FOUND = re.compile(r"(dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
 
 

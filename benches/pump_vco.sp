@@ -50,12 +50,13 @@ xsel  vdd 0 ck akerin_selector_ck
 * stalls on node en. The measured run starts from the power-up's nodes (.ic, no uic) with ring = 1.
 * Set reltol to 1e-4 and chgtol far under its 1e-14 C default in the power-up only: a node here holds
 * about 1e-16 C, and with the defaults trap stalls on node en in the supply ramp at ss_cold and ff_cold.
+* Run the power-up at gear: with 0.3 fF of wire trap stalled at ff_hot after the ramp.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 if powerup
-  option reltol=1e-4 chgtol=1e-16
+  option reltol=1e-4 chgtol=1e-16 method=gear
   tran 1n $&tend $&tstart $&maxstep uic
   wrdata tail.tsv v(vmid) i(Viu)
   set filetype=ascii

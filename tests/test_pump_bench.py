@@ -324,8 +324,8 @@ def test_vco_tight_tolerances_in_the_powerup_only():
     deck = [ln.strip() for ln in pump.VCO_DECK.read_text().splitlines() if not ln.startswith("*")]
     assert not any("reltol" in ln or "chgtol" in ln for ln in deck if ln.lower().startswith(".option"))
     branch = deck[deck.index("if powerup"):deck.index("else")]
-    assert "option reltol=1e-4 chgtol=1e-16" in branch
-    assert branch.index("option reltol=1e-4 chgtol=1e-16") < [ln.startswith("tran") for ln in branch].index(True)
+    assert "option reltol=1e-4 chgtol=1e-16 method=gear" in branch
+    assert branch.index("option reltol=1e-4 chgtol=1e-16 method=gear") < [ln.startswith("tran") for ln in branch].index(True)
     assert not any("reltol" in ln for ln in deck[deck.index("else"):])
 
 

@@ -236,12 +236,15 @@ def test_only_device_internal_nodes_are_allowed_a_singular_matrix():
     assert not re.search(spice.SINGULAR_AT_OP, "Warning: singular matrix:  check node n.xcp.nsk53#dix")
 
 
-def test_singular_ring_at_op_takes_only_vco_nodes_against_a_branch():
+def test_singular_ring_at_op_takes_only_vco_nodes_against_a_branch_or_vctrl():
     ring = "Warning: singular matrix:  check nodes xvco.pbl and vddv#branch"
     assert re.search(spice.SINGULAR_RING_AT_OP, ring)
     assert not re.search(spice.SINGULAR_AT_OP, ring)
     assert not re.search(spice.SINGULAR_RING_AT_OP, "Warning: singular matrix:  check nodes xbias.vk and vddv#branch")
     assert not re.search(spice.SINGULAR_RING_AT_OP, "Warning: singular matrix:  check node xvco.pbl")
+    assert re.search(spice.SINGULAR_RING_AT_OP, "Warning: singular matrix:  check nodes xvco.pbl and vctrl")
+    assert not re.search(spice.SINGULAR_RING_AT_OP, "Warning: singular matrix:  check nodes xvco.pbl and vctrlx")
+    assert not re.search(spice.SINGULAR_RING_AT_OP, "Warning: singular matrix:  check nodes xvco.pbl and vmid")
 
 
 def test_bench_main_states_its_cpu_time_and_exit(capsys):
