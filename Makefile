@@ -10,6 +10,7 @@ include model/model.mk
 include rtl/rtl.mk
 include sw/sw.mk
 include tools/reports.mk
+include flow/flow.mk
 
 # pinned Python packages
 # Installed once for each change of the pin list, so that a fresh machine needs only the tools.
