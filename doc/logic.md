@@ -402,4 +402,99 @@ below, from the bench at tt before (f69151b, the model bench's deck at 4 ps) and
 | vctrl as hold rose, search from 0 V | 50 mV | 25.7 mV | 25.7 mV |
 | lock_windows offset at the sweep's ends | ±5 ps | +7.7 and −6.1 ps (37 windows) | +7.7 and −6.2 ps (102 windows) |
 
-The logic has not been through the stock OpenROAD flow yet.
+## Layout
+
+akerin_ctrl is taken through the stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7), from
+synthesis to the final reports. `make flow` runs flow/run.sh into build/flow on two cores, one log a
+step, and `make logic-layout` draws the routed block from its final GDS. The flow bench (`signoff sim
+signoff/akerin.toml flow`) runs the same script in its own run folder and prints the figures of rows
+flow_routed and flow_slack.
+
+| file | what |
+|---|---|
+| `flow/config.mk` | sources (package first, slang front end), corners, floorplan and repair settings |
+| `flow/akerin_ctrl.sdc` | clocks, crossings, port budgets and derate, in ps and fF |
+| `flow/post_cts.tcl` | timing repair after the clock tree, with the SDC read again |
+| `flow/final_report.tcl` | worst setup and hold slack at each corner, antenna and unrouted nets, power at 312.5 MHz, in reports/asap7/akerin_ctrl/base/6_akerin.rpt |
+| `flow/run.sh` | the steps synth, floorplan, place, cts, route and finish, in an emptied work folder |
+| `flow/plot_layout.py` | doc/plots/logic_layout.png from 6_final.gds |
+| `benches/flow.py` | the flow bench |
+
+### Corners and margins
+
+Synthesis maps at the slow corner (CORNER = WC). From the floorplan on, every step times two corners,
+slow (the kit's SS views, 0.63 V, 100 °C) and fast (FF views, 0.77 V, 0 °C). The SDC derates every cell
+and net delay, data and clock, by 0.95 early and 1.05 late, so every report after synthesis carries
+the derate. Hold is repaired to a margin of 20 ps (HOLD_SLACK_MARGIN).
+
+### Clocks and crossings
+
+| clock | pin | period | reason |
+|---|---|---|---|
+| ref | clk_ref | 3200 ps | 312.5 MHz |
+| fb | clk_fb | 1263 ps | 12 ring cycles at 9.50055 GHz, the highest f_high_ghz of the vco bench at the five corners (ff_cold, CI run on c90d4cc), rounded down |
+
+The crossings report (doc/crossings.md) reads up to 9.849 GHz at a crossing (ss_cold_rc_low), which
+would make the period 1218 ps. The fb domain's own paths keep 0.705 ns of setup slack at the slow
+corner, so that period is met as well.
+
+The two clocks are asynchronous groups. The groups are declared with -allow_paths, so that every
+crossing stays timed and must carry its own bound, and a crossing missing from the list below would
+be timed against the clocks' nearest edges and show as a violation. Each bound is a set_max_delay
+with -ignore_clock_latency, and the hold check of each crossing is removed.
+
+| crossing | bound |
+|---|---|
+| ref to the first stages of the fb synchronisers (search window, lock boundary toggle, Gray count, pump enable, release) | 1263 ps |
+| fb to the first stages of the ref synchronisers (the two acknowledges, the trip) | 1263 ps |
+| ref (rst_ref_n and en) to the reset pins of u_rst_fb | 1263 ps |
+| the held counts (cnt of the band search, held of the lock detector) to ref | 3200 ps |
+| the trip to lor, pump_en and locked | 1263 ps, the 500 ps output budget included |
+| rst_n to u_rst_ref | 3200 ps |
+
+One fb period also keeps the three bits of the Gray count within a ref period of each other. The held
+counts are still for two ref cycles before they are read, so a ref period bounds them. In the final
+layout every path between the clocks ends under one of these bounds (9 endpoints from ref to fb, 24
+from fb to ref), and none has a hold check.
+
+The bus inputs (we, addr, wdata) arrive 1600 ps after ref at most, and every output has a 500 ps budget
+and a 2 fF load. The budgets count from ref's mean arrival at the registers (at_mean_arrival of
+/opt/signoff/sdc.tcl). The flow's own repair after the tree is therefore skipped
+(SKIP_CTS_REPAIR_TIMING = 1), and flow/post_cts.tcl reads the SDC again with the tree built before it
+repairs. The flow unsets SDC_FILE by then, so config.mk passes the path as AKERIN_SDC.
+
+### Results
+
+Every figure is from the flow bench (`signoff sim signoff/akerin.toml flow`) on c1bc5be. `make flow`
+on cf55451 gave the same figures in 10.3 minutes (15.0 CPU-minutes). The worst setup path at the slow
+corner is the trip to the locked pin, and the worst hold path is at the fast corner, at the repair's
+20 ps margin.
+
+| figure | value |
+|---|---|
+| standard cells, fillers left out (162 tap and 222 tie cells among them) | 1840 |
+| their area | 217.6 µm² |
+| die | 24.0 µm × 24.0 µm, 45 % of the core placed |
+| worst setup slack, slow / fast | 0.548 / 0.668 ns |
+| worst hold slack, slow / fast | 0.050 / 0.020 ns |
+| DRC violations, antenna violations, unrouted nets | 0, 0, 0 |
+| power at 312.5 MHz, slow / fast | 244 / 387 µW |
+| bench time | 8.7 min of wall time, 13.0 CPU-minutes, with a load average of 8 to 10 on the machine |
+
+The power is OpenSTA's estimate with both clocks at 3200 ps, as in lock, and its default activity (0.1
+of the clock rate at the inputs, propagated through the logic). No simulated activity is used.
+
+![akerin_ctrl routed on ASAP7](plots/logic_layout.png)
+
+The plot shows M1 (blue), M2 (red), M3 (green), M4 (orange), M5 (purple) and M6 (grey). The M5 and M6
+straps and the bands across the rows are the kit's power grid.
+
+The fourth fault, tests/faults/flow_fb_period_undivided.patch, gives fb the ring's period without the
+ratio of 12 (105 ps). The flow bench on the patched tree ends with flow.slack_ns = -0.594 ns (setup at
+the slow corner), so row flow_slack is missed, in 13.1 minutes.
+
+### Notes
+
+- The kit's FF views give the XOR and XNOR cells a non-unate arc from each input that the SS views
+  lack. OpenSTA warns for each (STA-1111) and times those cells on the unate arcs both views have.
+- The flow ties the SETN pin of every flop to a tie cell of its own, hence the 222 tie cells.
