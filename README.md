@@ -36,7 +36,8 @@ the programming table, the registers and the bring-up sequence of the C++ driver
  bias: beta multiplier + start-up; V/R reference I_u = k·vdd/R_u (pump unit, ring's I0 through a
        filtered mirror gate); vmid buffered, kept in lock
  logic (rtl/, clocks ref and fb): akerin_ctrl = registers, sequencer, band search, lock and loss of lock,
-       loss-of-reference monitor, synchronisers; drives en, hold, pump_en, band, icp, m4, s, sel_vco
+       loss-of-reference monitor, synchronisers; drives en, hold, pump_en, band, icp, m4, s, sel_vco;
+       placed and routed by the stock OpenROAD flow (flow/): 1840 cells, 218 µm² on a 24 × 24 µm die
  sw/: C++ bring-up driver on the register bus
 ```
 
@@ -79,7 +80,8 @@ over the corners is given, with its corner.
 | rtl_cases (project row) | ≥ 102 | 102 | no corner | `rtl`, as above | RTL simulation |
 | loopgain_bandwidth (project row) | 4–16 MHz | 7.02 MHz | ss_hot | `loopgain`: the linearised loop at N = 16 from the ring's bands at vmid and 0.45 V, the pump over the lock range and the filter's AC run | schematic |
 | loopgain_phase_margin (project row) | ≥ 50° | 61.8° | ff_hot | `loopgain`, as above | schematic |
-| flow_routed, flow_slack | | not measured | | the stock flow is not built yet | |
+| flow_routed | ≤ 0 | 0 | slow and fast | `flow`: DRC violations, antenna violations and unrouted nets of akerin_ctrl through the stock OpenROAD flow (run on c1bc5be) | layout |
+| flow_slack | ≥ 0 ns | 0.020 ns | fast (hold) | `flow`: worst setup and hold slack at the slow and fast corners with a 5% derate (setup 0.548 and 0.668 ns, hold 0.050 and 0.020 ns; run on c1bc5be) | layout |
 
 The `model` bench also prints, as notes, bandwidth and phase margin at ±3σ of the pump unit current
 (σ from the bias block's seeded run, `signoff sim dev/bias-mismatch.toml spread --corner tt`) and at
@@ -90,11 +92,13 @@ doc/plots/phase_noise.png is `make phase-noise` (the model bench at ss_hot), the
 doc/plots/lock_transient.png is `make loop-tt`, the tuning curves doc/plots/vco_tuning.png are
 `make vco-tt`, and doc/plots/hold_settle.png is the hold bench at ss_cold.
 
-Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints. Three planted
+Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints. Four planted
 faults are in signoff/akerin.toml, and the CI run above caught each of them: the selector's flops on the
 wrong edge (row handover, `selector` bench at every corner), the lock windows launched on the ref rising
 edge (row rtl_failures, `rtl` bench), and the filter's C1 at a tenth (row loopgain_phase_margin,
-`loopgain` bench, missed at all five corners). The logic's layout fault comes with the flow.
+`loopgain` bench, missed at all five corners). The fourth, fb's period in the logic's constraints
+taken without the divider's ratio of 12 (105 ps), is caught by row flow_slack (−0.594 ns in the flow
+bench's run on a patched copy of cf55451).
 
 ## Commands
 
@@ -145,7 +149,8 @@ identical parallel transistors as one instance.
 
 ## Tools the project needs
 
-ngspice 45 with OSDI and XSPICE (d_cosim), OpenVAF, Verilator and Icarus Verilog, g++, Python 3.11 with
+ngspice 45 with OSDI and XSPICE (d_cosim), OpenVAF, Verilator and Icarus Verilog, OpenROAD-flow-scripts in
+$FLOW_HOME with OpenROAD and Yosys (read_slang built in), g++, Python 3.11 with
 numpy (pytest and matplotlib are installed by the commands above), the ASAP7 kit under $PDK_ROOT, and
 `signoff`, the project's sign-off. signoff's last line is its verdict: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
@@ -160,6 +165,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list, an
 | akerin/ | Python: ngspice runner, measurements, VCO, pump and divider characterisation, block fits, the model's driver, the noise budget |
 | model/ | the behavioural loop: OpenVAF ring, XSPICE detector and divider, pump, filter, hold path |
 | rtl/ | the logic, one module a file, and its d_cosim tops |
+| flow/ | the logic's stock OpenROAD flow: config.mk, the constraints, the hooks, the run script and the layout plot |
 | sw/ | the C++ bring-up driver, its DPI glue and its build rules |
 | tests/ | unit tests (pytest), RTL tests (tests/rtl), cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | the datasheet, the review table, the block pages, the logic page, the wire-load and crossing reports, failure notes (failures/), plots (plots/) |

@@ -263,14 +263,39 @@ the driver. In the CI run above (2026-12-24 from 08:35) they gave the following.
 | search_zero_vmid | a search started near 0 V against one from vmid | the same band, or the other band of a near tie |
 | lock_windows | 102 lock windows, ref-to-fb offset swept from +7.6 to −6.3 ps, 1 ps rms reference jitter | no loss of lock |
 
+## Logic layout
+
+The logic, akerin_ctrl, is placed and routed by the kit's stock OpenROAD flow (`make flow`, or the
+`flow` bench). Synthesis maps at the slow corner, and every later step times the slow and fast corners
+with a 5% derate on every delay. The figures are from `signoff sim signoff/akerin.toml flow` on commit
+c1bc5be (layout).
+
+| parameter | slow | fast | unit | limit |
+|---|---|---|---|---|
+| worst setup slack | 0.548 | 0.668 | ns | ≥ 0 |
+| worst hold slack | 0.050 | 0.020 | ns | ≥ 0 |
+| power, ref and fb at 312.5 MHz, default activity | 244 | 387 | µW | |
+| DRC violations, antenna violations, unrouted nets | 0, 0, 0 | | | 0 |
+| cells (162 tap and 222 tie cells among them, fillers left out) | 1840 | | | |
+| cell area, die | 217.6, 24.0 × 24.0 | | µm², µm | |
+
+The constraints state ref at 3200 ps and fb at 1263 ps, 12 cycles of the ring at its highest frequency
+at any corner (9.50 GHz, ff_cold). The two clocks are asynchronous, and each crossing is bounded by one
+fb or ref period at the synchronisers' first stages.
+
+![logic layout](plots/logic_layout.png)
+
+The routed logic, drawn from the flow's final layout by `make logic-layout`.
+
 ## What was not run
 
 - Nothing analog is drawn on this kit, so no figure comes from an extracted layout, and every wire load
   is the estimated 0.15 fF a net. The wire-load report (`make wireload`) gives every margin with that load
   doubled, and the crossings report (`make crossings`) each block's shortest bench at the corners'
   crossings; both are generated pages beside this one.
-- The logic has not been through the stock OpenROAD flow yet, so its layout, area, power and timing are
-  not given, and its layout fault is not written.
+- The logic's layout comes from the stock OpenROAD flow with the kit's slow and fast Liberty views. No
+  parasitic extraction beyond the flow's own estimate and no LVS were run (the flow's `make lvs` does
+  not run as installed).
 - Random jitter and phase noise are estimates from the ring's impulse sensitivity and .noise, with the
   reference taken as ideal, because ngspice has no periodic noise analysis and its devices are silent in
   a transient. The pump's noise is measured by its own .noise runs at the N = 16 lock point, and the
