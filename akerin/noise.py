@@ -554,8 +554,8 @@ def measure(band, vctrl, f_ghz, start, name="noise", ring=True):
           f"{SETTLE_S * 1e9:.0f} ns", flush=True)
     nodes = state_nodes(bias_lines, vco_lines)
     case = settle_case(header, vcochar.CELLS, merged_probe, vctrl, band, nodes, start)
-    # Newton's first try can meet the ring table's singular pair, a VCO node against a supply branch,
-    # as the table's own start does; check_op_log still fails it unless stepping then finds the point.
+    # Newton's first try can meet the ring table's singular pair (SINGULAR_RING_AT_OP), as the table's
+    # own start does; check_op_log still fails it unless stepping then finds the point.
     sfolder, slog = spice.run(SETTLE_DECK.read_text(), f"{name}_settle",
                               allow=(spice.SINGULAR_AT_OP, spice.SINGULAR_RING_AT_OP),
                               inputs={"case.inc": case, **cells})

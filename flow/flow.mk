@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: flow logic-layout
 
-# synthesis to final reports, two cores (about 3 minutes)
+# synthesis to final reports, two cores (about 10 minutes)
 flow:
 	NUM_CORES=2 $(FLOW_SRC)/run.sh $(FLOW_WORK)
 

@@ -123,7 +123,11 @@ itself, took 43.0 minutes: 36.6 minutes of benches, 4.2 minutes of fault reruns,
 tests. The benches took 279.8 core-minutes and the fault reruns 12.3, 292.1 core-minutes in all. That is
 within 45 minutes and 300 core-minutes, and over the 25 minutes and 180 core-minutes that a two-core
 machine needs, which signoff/pending lists (cost-ci). The run of 7d3ee15 (2026-12-24 from 08:35), whose
-first 10 minutes shared the machine with one bench run, took 44.0 minutes and 294.0 core-minutes. Each bench's CPU time a corner, as `.ci/run`
+first 10 minutes shared the machine with one bench run, took 44.0 minutes and 294.0 core-minutes. With the
+flow bench and its fault, the run of 7a3bce4 (2026-12-24 from 10:44) took 57.2 minutes and 367.5
+core-minutes: the flow took 16.8 core-minutes, its fault's rerun 17.9 and the fault phase 11.3 minutes,
+and every other bench ran 5 to 25% longer beside the flow's two threads. That is over the 45 minutes and
+300 core-minutes of the flow's limit. Each bench's CPU time a corner, as `.ci/run`
 printed them (tools/bench_times.py):
 
 | bench | core-minutes a corner | over its corners | fault rerun |

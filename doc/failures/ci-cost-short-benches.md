@@ -10,7 +10,10 @@ minutes and 200 core-minutes, and a two-core machine finishes inside its 120-min
 **Seen:** 43.0 minutes (benches 36.6, faults 4.2) and 292.1 core-minutes (279.8 benches, 12.3 fault
 reruns). On two cores that is about 146 minutes, still over the limit. The clean-clone run of 7d3ee15 (2026-12-24
 from 08:35, two fixes to settling runs later, its first 10 minutes beside one bench run) took 44.0
-minutes and 294.0 core-minutes.
+minutes and 294.0 core-minutes. With the flow bench and the fourth fault added, the clean-clone run
+of 7a3bce4 (2026-12-24 from 10:44) took 57.2 minutes (spec 42.9, faults 11.3) and 367.5 core-minutes:
+the flow bench 16.8, the flow fault's rerun 17.9, and the detector 96.2, loop 81.1 and model 47.5, each
+5 to 25% above the run of 7d3ee15 beside the flow's two threads.
 
 | bench | 56efabc, minutes a corner | c90d4cc, core-minutes a corner | c90d4cc, over its corners |
 |---|---|---|---|
