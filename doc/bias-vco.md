@@ -285,37 +285,36 @@ I0 = 66 I_u, and the target has not been run since.
 
 ngspice's transient is noiseless, so jitter is estimated by the noise budget from simulated
 sensitivities and device noise (schematic), with the reference taken as ideal. At the corner's N = 16
-lock point, the budget measures the ring's impulse sensitivity at r1 from 20 charge kicks of 1 fC in one
-transient, each ring device's noise current from .noise at 20 bias points of the cycle, and each
-control-chain device's noise at the starvers' gates (iu_vco and pd) turned into frequency noise by
-df/dV of those nodes. These pass through the loop's transfer functions and are integrated from 10 kHz
-to 100 MHz for each ratio. The pump's noise current into vctrl comes from its own .noise runs at the
-same lock point, with up and dn both on and both off, and the on part is taken through the reset
-pulse's duty and its harmonics. The divider's added jitter (0.1 ps a fb edge) is assumed, and the ring's
-and chain's sources are scaled as f² from N = 16 to the other ratios.
+lock point, the budget measures the ring's impulse sensitivity at r1 from 20 charge kicks of 3 fC in one
+transient and each ring device's noise current from .noise at 20 bias points of the cycle. The ring's
+own devices are scaled as f² from there to the other ratios. At every ratio's own lock point it
+measures each control-chain device's noise at the starvers' gates (iu_vco and pd), turned into
+frequency noise by df/dV of those nodes from current steps into them. The pump's noise current into
+vctrl comes from its own .noise runs at the N = 16 lock point, with up and dn both on and both off, and
+the on part is taken through the reset pulse's duty and its harmonics. The divider's added jitter on an
+fb edge comes from .noise at the nodes of its path from the ck edge to fb, at the last fb edges of the
+divider's run at N = 16. These sources pass through the loop's transfer functions and are integrated
+from 10 kHz to 100 MHz for each ratio (akerin/noise.py).
 
-The model bench prints jitter_ps and the shares with its fitted loop (`make phase-noise` at ss_hot,
-model with the schematic's noise sources).
+The model bench prints jitter_ps and each source's share at every ratio with its fitted loop. Jitter at
+the worst ratio, from the model bench at each corner in the clean-clone CI run of 2026-12-24 from 08:35
+(commit 7d3ee15, the schematic's noise sources with the model's loop):
 
-| corner | jitter, worst ratio (ps) | N = 12 to 16 (ps) | pump share, worst ratio (ps) |
-|---|---|---|---|
-| tt | 3.52 (N = 16) | 3.49 to 3.52 | 1.02 |
-| ss_hot | 4.41 (N = 16) | 4.38 to 4.41 | 1.44 |
-| ss_cold | 3.98 (N = 13) | 3.93 to 3.98 | 1.22 |
-| ff_hot | 3.35 (N = 12) | 3.27 to 3.35 | 0.82 |
-| ff_cold | 2.93 (N = 15) | 2.88 to 2.93 | 0.72 |
+| corner | jitter, worst ratio (ps) |
+|---|---|
+| tt | 2.62 |
+| ss_hot | 3.39 |
+| ss_cold | 2.95 |
+| ff_hot | 2.36 |
+| ff_cold | 2.02 |
 
-Each corner's figure is one model bench run at that corner on commit eee2505
-(`signoff sim signoff/akerin.toml model --corner C`). The jitter row (5 ps) holds at every corner in
-this estimate. The stretch row (4 ps) misses at ss_hot and meets at ss_cold by 0.02 ps. With the
-pump's noise from an assumed gm/I of 10 /V the same design read 4.18 ps at ss_hot and 3.38 ps at tt.
-At ss_hot, N = 16, the largest shares are the V-to-I's Mvi and Mvc (1.90 ps), the diode Nd (1.82),
-the filter resistor (1.70), the pump (1.44), the V-to-I amplifier (1.43) with its source resistors
-(0.87), the PMOS copy and diode Nmp, Npd (1.31) and the ring's starvers (1.11). The mirror-gate
-filter's resistor gives 0.17 ps and the V/R reference 0.01.
+The jitter row (5 ps) and the stretch row (4 ps) hold at every corner in this estimate.
 
-The plot of the shares was made by `make phase-noise` (model bench at ss_hot on commit eee2505, the
-schematic's noise sources with the model's loop).
+The plot of the shares was made by `make phase-noise` (the model bench at ss_hot on commit 2384551, the
+schematic's noise sources with the model's loop). In that run the worst ratio is N = 14 at 3.39 ps,
+and its largest shares are the filter resistor (1.77 ps), the pump (1.52), the V-to-I's Mvi and Mvc
+(1.20), the diode Nd (1.19), the V-to-I amplifier (0.96), the PMOS copy and diode Nmp, Npd (0.81), the
+VCO control's other devices (0.61) and R_deg (0.60). The other eleven sources together give 0.95 ps.
 
 ![phase noise by source at ss_hot](plots/phase_noise.png)
 
