@@ -296,11 +296,11 @@ fb edge comes from .noise at the nodes of its path from the ck edge to fb, at th
 divider's run at N = 16. These sources pass through the loop's transfer functions and are integrated
 from 10 kHz to 100 MHz for each ratio (akerin/noise.py).
 
-The model bench prints jitter_ps and each source's share at every ratio with its fitted loop. Jitter at
-the worst ratio, from the model bench at each corner in the clean-clone CI run of 2026-12-24 from 08:35
-(commit 7d3ee15, the schematic's noise sources with the model's loop):
+The model bench prints jitter_ps and each source's share at every ratio with its fitted loop, so every
+figure below is from the model, with the schematic's noise sources. Jitter at the worst ratio, from the
+model bench at each corner in the clean-clone CI run of 2026-12-24 from 08:35 (commit 7d3ee15):
 
-| corner | jitter, worst ratio (ps) |
+| corner | jitter, worst ratio (ps, model) |
 |---|---|
 | tt | 2.62 |
 | ss_hot | 3.39 |
@@ -310,11 +310,11 @@ the worst ratio, from the model bench at each corner in the clean-clone CI run o
 
 The jitter row (5 ps) and the stretch row (4 ps) hold at every corner in this estimate.
 
-The plot of the shares was made by `make phase-noise` (the model bench at ss_hot on commit 2384551, the
-schematic's noise sources with the model's loop). In that run the worst ratio is N = 14 at 3.39 ps,
-and its largest shares are the filter resistor (1.77 ps), the pump (1.52), the V-to-I's Mvi and Mvc
-(1.20), the diode Nd (1.19), the V-to-I amplifier (0.96), the PMOS copy and diode Nmp, Npd (0.81), the
-VCO control's other devices (0.61) and R_deg (0.60). The other eleven sources together give 0.95 ps.
+The plot of the shares was made by `make phase-noise` (the model bench at ss_hot on commit 2384551,
+model). In that run the worst ratio is N = 14 at 3.39 ps, and its largest shares are the filter
+resistor (1.77 ps), the pump (1.52), the V-to-I's Mvi and Mvc (1.20), the diode Nd (1.19), the V-to-I
+amplifier (0.96), the PMOS copy and diode Nmp, Npd (0.81), the VCO control's other devices (0.61) and
+R_deg (0.60). The other eleven sources together give 0.95 ps.
 
 ![phase noise by source at ss_hot](plots/phase_noise.png)
 
